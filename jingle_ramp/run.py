@@ -13,10 +13,12 @@ FATAL = re.compile(r"(^|\s)(error|fatal)\b|simulation\(s\) aborted|timestep too 
                    re.IGNORECASE)
 
 
-def prepare(folder, entry, seed=1):
+def prepare(folder, entry, seed=1, stdcells=True):
     """Write the corner header and ngspice start-up file into a run folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    header = corners.header_text(entry, seed) + f".include {corners.stdcell_netlist()}\n"
+    header = corners.header_text(entry, seed)
+    if stdcells:
+        header += f".include {corners.stdcell_netlist()}\n"
     (folder / "header.spice").write_text(header)
     (folder / ".spiceinit").write_text(corners.spiceinit_text())
     return folder / "header.spice"

@@ -1,0 +1,198 @@
+import warnings
+
+import numpy as np
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _series(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _trace(time, *others):
+    time = _series("time", time)
+    arrays = [_series(name, values) for name, values in others]
+    for (name, _), array in zip(others, arrays):
+        if array.shape != time.shape:
+            raise ValueError(f"{name} has {array.size} samples, time has {time.size}")
+    if time.size < 2:
+        raise ValueError("a trace needs at least two samples")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time decreases")
+    return time, arrays
+
+
+def _find_bad_row(path, skip, width):
+    with open(path) as handle:
+        lines = list(enumerate(handle, 1))[skip:]
+    rows = [(number, line.split()) for number, line in lines if line.strip()]
+    for number, fields in rows:
+        if len(fields) != width:
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, the header has {width}")
+        if not all(_is_number(field) for field in fields):
+            raise ValueError(f"{path}:{number}: not a number in {' '.join(fields)!r}")
+        if not all(np.isfinite(float(field)) for field in fields):
+            raise ValueError(f"{path}:{number}: value that is not finite in {' '.join(fields)!r}")
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} data rows, at least two are needed")
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into arrays keyed by vector name."""
+    header = []
+    with open(path) as handle:
+        for skip, line in enumerate(handle, 1):
+            header = line.split()
+            if header:
+                break
+    if not header:
+        raise ValueError(f"{path}: file is empty")
+    if _is_number(header[0]):
+        raise ValueError(f"{path}: no header line of vector names")
+    if header[0] != "time":
+        raise ValueError(f"{path}: first column is {header[0]!r}, expected 'time'")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)} (header: {' '.join(header)})")
+
+    # on failure read again line by line, because loadtxt names no line
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, comments=None, skiprows=skip, ndmin=2)
+    except ValueError:
+        table = np.empty((0, 0))
+    if table.shape[0] < 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        _find_bad_row(path, skip, len(header))
+        raise ValueError(f"{path}: numpy could not read the data rows")
+
+    time = table[:, 0]
+    step = np.flatnonzero(np.diff(time) < 0)
+    if step.size:
+        later, earlier = time[step[0] + 1], time[step[0]]
+        raise ValueError(f"{path}: time decreases from {earlier:g} to {later:g}")
+
+    result = {"time": time}
+    for name in names:
+        result[name] = table[:, header.index(name)]
+    return result
+
+
+def crossings(time, value, level, edge):
+    """Interpolated times where value crosses level on the given edge ("rise" or "fall").
+
+    A run of samples exactly at the level is one crossing, placed at its first sample, and only
+    when the signal leaves it on the other side.
+    """
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    if not np.isfinite(level):
+        raise ValueError(f"level must be a finite number, got {level}")
+    time, (value,) = _trace(time, ("value", value))
+
+    offset = value - float(level)
+    off_level = np.flatnonzero(offset != 0)
+    sign = np.sign(offset[off_level])
+    change = np.flatnonzero(sign[:-1] != sign[1:])
+    wanted = -1 if edge == "rise" else 1
+    change = change[sign[change] == wanted]
+
+    before = off_level[change]
+    after = off_level[change + 1]
+    fraction = offset[before] / (offset[before] - offset[after])
+    between = time[before] + fraction * (time[after] - time[before])
+    return np.where(after == before + 1, between, time[before + 1])
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """Pair each reference edge with the nearest feedback edge within half a period.
+
+    Returns (ref_times, errors) for the paired reference edges. The error is t_fb - t_ref,
+    positive when ck_fb lags. An exact tie goes to the earlier feedback edge.
+    """
+    ref = _series("ref_edges", ref_edges)
+    fb = np.sort(_series("fb_edges", fb_edges))
+    if ref.size == 0:
+        raise ValueError("no reference edges")
+    if fb.size == 0:
+        raise ValueError("no feedback edges")
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period}")
+
+    later = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    earlier = np.clip(later - 1, 0, fb.size - 1)
+    error_later = fb[later] - ref
+    error_earlier = fb[earlier] - ref
+    errors = np.where(np.abs(error_earlier) <= np.abs(error_later), error_earlier, error_later)
+
+    paired = np.abs(errors) <= period / 2
+    if not np.any(paired):
+        raise ValueError(f"no feedback edge lies within half a period ({period / 2:g}) of a reference edge")
+    return ref[paired], errors[paired]
+
+
+def locked_cycles(errors, tolerance):
+    """Length of the longest final run of errors that all lie within tolerance of the run's mean."""
+    errors = _series("errors", errors)
+    if errors.size == 0:
+        raise ValueError("no errors")
+    if not tolerance >= 0:
+        raise ValueError(f"tolerance must not be negative, got {tolerance}")
+
+    # measure from the last value so that a constant tail has an exact mean of zero
+    tail = (errors - errors[-1])[::-1]
+    count = np.arange(1, tail.size + 1)
+    mean = np.cumsum(tail) / count
+    highest = np.maximum.accumulate(tail)
+    lowest = np.minimum.accumulate(tail)
+    spread = np.maximum(highest - mean, mean - lowest)
+    return int(count[spread <= tolerance][-1])
+
+
+def static_error(errors, count):
+    errors = _series("errors", errors)
+    if count != int(count) or not 1 <= count <= errors.size:
+        raise ValueError(f"count must be a whole number from 1 to {errors.size}, got {count}")
+    return float(abs(np.mean(errors[-int(count):])))
+
+
+def start_error(ref_times, errors, t_start):
+    ref_times = _series("ref_times", ref_times)
+    errors = _series("errors", errors)
+    if ref_times.shape != errors.shape:
+        raise ValueError(f"{ref_times.size} reference times but {errors.size} errors")
+    later = np.flatnonzero(ref_times >= t_start)
+    if later.size == 0:
+        raise ValueError(f"no reference edge at or after {t_start:g}")
+    return float(abs(errors[later[0]]))
+
+
+def average_power(time, current, voltage, t0, t1):
+    """Mean of voltage * current over [t0, t1].
+
+    current is the current delivered by the supply, positive when it supplies power. ngspice's
+    i(vsource) flows into the positive terminal and must be negated first.
+    """
+    time, (current, voltage) = _trace(time, ("current", current), ("voltage", voltage))
+    if not t0 < t1:
+        raise ValueError(f"window start {t0:g} is not before its end {t1:g}")
+    if t0 < time[0] or t1 > time[-1]:
+        raise ValueError(f"window {t0:g} to {t1:g} lies outside the data ({time[0]:g} to {time[-1]:g})")
+
+    power = voltage * current
+    inside = (time > t0) & (time < t1)
+    grid = np.concatenate(([t0], time[inside], [t1]))
+    samples = np.concatenate(([np.interp(t0, time, power)], power[inside], [np.interp(t1, time, power)]))
+    energy = np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2)
+    return float(energy / (t1 - t0))

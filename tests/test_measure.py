@@ -1,0 +1,272 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jingle_ramp.measure import (average_power, crossings, locked_cycles, phase_errors, read_table,
+                                 start_error, static_error)
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+NS = 1e-9
+PERIOD = 2.5 * NS
+
+
+def clock(delay, cycles=8, edge=40 * PS, start=100 * PS):
+    """A 400 MHz 0 to 1.2 V clock with linear edges, sampled on an uneven grid."""
+    corners_t, corners_v = [0.0], [0.0]
+    for n in range(cycles):
+        base = start + delay + n * PERIOD
+        corners_t += [base, base + edge, base + PERIOD / 2, base + PERIOD / 2 + edge]
+        corners_v += [0.0, 1.2, 1.2, 0.0]
+    end = cycles * PERIOD + start + delay
+    corners_t.append(end)
+    corners_v.append(0.0)
+
+    # extra samples keep every segment linear, so interpolation is exact
+    rng = np.random.default_rng(7)
+    time = np.unique(np.concatenate((corners_t, rng.uniform(0.0, end, 400))))
+    return time, np.interp(time, corners_t, corners_v)
+
+
+# read_table
+
+def test_read_table_returns_requested_columns():
+    table = read_table(CASES / "clocks_37ps.txt", ["i(vdd)", "v(ck_fb)"])
+    assert set(table) == {"time", "i(vdd)", "v(ck_fb)"}
+    assert table["time"].size == 50
+    assert table["time"][2] == pytest.approx(137 * PS, abs=1e-18)
+    assert table["v(ck_fb)"][2] == 0.0
+    assert table["v(ck_fb)"][3] == pytest.approx(0.09)
+    assert np.all(table["i(vdd)"] == -2e-3)
+
+
+def test_read_table_missing_file():
+    with pytest.raises(OSError):
+        read_table(CASES / "no_such_file.txt", ["v(out)"])
+
+
+@pytest.mark.parametrize("case, names, message", [
+    ("clocks_37ps.txt", ["v(ck_ref)", "v(ck_out)"], "no column v\\(ck_out\\)"),
+    ("no_header.txt", ["v(out)"], "no header"),
+    ("time_not_first.txt", ["v(out)"], "expected 'time'"),
+    ("word_in_row.txt", ["v(out)"], ":3: not a number"),
+    ("short_row.txt", ["v(out)"], ":3: 2 fields"),
+    ("decreasing_time.txt", ["v(out)"], "time decreases from 2e-10 to 1e-10"),
+    ("narrow_rows.txt", ["v(out)"], ":2: 2 fields"),
+    ("one_row.txt", ["v(out)"], "1 data rows"),
+    ("header_only.txt", ["v(out)"], "0 data rows"),
+    ("not_finite.txt", ["v(out)"], "not finite"),
+    ("empty.txt", ["v(out)"], "empty"),
+])
+def test_read_table_rejects_bad_files(case, names, message):
+    with pytest.raises(ValueError, match=message):
+        read_table(CASES / case, names)
+
+
+# crossings
+
+def test_crossings_rising_edges():
+    time, value = clock(0.0)
+    expected = 120 * PS + np.arange(8) * PERIOD
+    assert crossings(time, value, 0.6, "rise") == pytest.approx(expected, abs=1e-18)
+
+
+def test_crossings_falling_edges():
+    time, value = clock(0.0)
+    expected = 1370 * PS + np.arange(8) * PERIOD
+    assert crossings(time, value, 0.6, "fall") == pytest.approx(expected, abs=1e-18)
+
+
+def test_crossings_interpolates_on_uneven_grid():
+    time = np.array([0.0, 1.0, 3.0, 7.0, 8.0]) * NS
+    value = 0.3 * (time / NS - 4.2)
+    assert crossings(time, value, 0.0, "rise") == pytest.approx([4.2 * NS], abs=1e-18)
+    assert crossings(time, -value, 0.0, "fall") == pytest.approx([4.2 * NS], abs=1e-18)
+    assert crossings(time, value, 0.0, "fall").size == 0
+
+
+def test_crossings_sample_at_level_counts_once():
+    time = np.arange(7.0)
+    value = np.array([0.0, 0.6, 1.2, 0.6, 0.0, 0.6, 0.6])
+    assert list(crossings(time, value, 0.6, "rise")) == [1.0]
+    assert list(crossings(time, value, 0.6, "fall")) == [3.0]
+
+
+def test_crossings_touch_and_plateau():
+    time = np.arange(7.0)
+    touch = np.array([0.0, 0.6, 0.0, 0.6, 0.6, 1.2, 1.2])
+    assert list(crossings(time, touch, 0.6, "rise")) == [3.0]
+    assert list(crossings(time, touch, 0.6, "fall")) == []
+
+
+@pytest.mark.parametrize("edge", ["both", "Rise", "", None])
+def test_crossings_rejects_unknown_edge(edge):
+    time, value = clock(0.0)
+    with pytest.raises(ValueError, match="edge"):
+        crossings(time, value, 0.6, edge)
+
+
+def test_crossings_rejects_bad_traces():
+    with pytest.raises(ValueError, match="samples"):
+        crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, "rise")
+    with pytest.raises(ValueError, match="decreases"):
+        crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5, "rise")
+    with pytest.raises(ValueError, match="at least two"):
+        crossings([], [], 0.5, "rise")
+
+
+# phase_errors
+
+@pytest.mark.parametrize("shift", [37 * PS, -37 * PS])
+def test_phase_errors_sign_follows_lag(shift):
+    ref = crossings(*clock(0.0), 0.6, "rise")
+    fb = crossings(*clock(shift), 0.6, "rise")
+    times, errors = phase_errors(ref, fb, PERIOD)
+    assert times == pytest.approx(ref, abs=1e-18)
+    assert errors == pytest.approx(np.full(8, shift), abs=1e-16)
+
+
+def test_phase_errors_from_wrdata_file():
+    table = read_table(CASES / "clocks_37ps.txt", ["v(ck_ref)", "v(ck_fb)"])
+    ref = crossings(table["time"], table["v(ck_ref)"], 0.6, "rise")
+    fb = crossings(table["time"], table["v(ck_fb)"], 0.6, "rise")
+    times, errors = phase_errors(ref, fb, PERIOD)
+    assert times == pytest.approx(120 * PS + np.arange(6) * PERIOD, abs=1e-16)
+    assert errors == pytest.approx(np.full(6, 37 * PS), abs=1e-16)
+
+
+def test_phase_errors_picks_nearest_in_both_orders():
+    assert phase_errors([10.0], [7.0, 14.0], 10.0)[1] == pytest.approx([-3.0])
+    assert phase_errors([10.0], [6.0, 13.0], 10.0)[1] == pytest.approx([3.0])
+    assert phase_errors([10.0], [13.0, 6.0], 10.0)[1] == pytest.approx([3.0])
+
+
+def test_phase_errors_drops_edges_without_partner():
+    times, errors = phase_errors([0.0, 10.0, 20.0, 30.0], [1.0, 12.0], 10.0)
+    assert list(times) == [0.0, 10.0]
+    assert list(errors) == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("ref, fb, period, message", [
+    ([], [1.0], 10.0, "no reference"),
+    ([1.0], [], 10.0, "no feedback"),
+    ([1.0], [2.0], 0.0, "positive"),
+    ([1.0], [2.0], -10.0, "positive"),
+    ([0.0, 22.0], [5.5, 16.0], 10.0, "half a period"),
+])
+def test_phase_errors_rejects(ref, fb, period, message):
+    with pytest.raises(ValueError, match=message):
+        phase_errors(ref, fb, period)
+
+
+# locked_cycles
+
+def settling():
+    decay = 5 + 300 * 0.8 ** np.arange(10)
+    swing = 5 + 4 * (-1.0) ** np.arange(13)
+    quiet = 5 + 0.5 * (-1.0) ** np.arange(10)
+    return np.concatenate((decay, swing, quiet)) * PS
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("tolerance, expected", [(10, 23), (4.2, 23), (4.1, 22), (3, 10)])
+def test_locked_cycles_counts_settled_tail(sign, tolerance, expected):
+    assert locked_cycles(sign * settling(), tolerance * PS) == expected
+
+
+def test_locked_cycles_takes_longest_suffix():
+    assert locked_cycles([2.0, 2.0, 0.0, 0.0, 0.0, 2.0], 1.0) == 6
+    assert locked_cycles([2.0, 2.0, 0.0, 0.0, 0.0, 2.0], 0.9) == 1
+
+
+def test_locked_cycles_constant_at_zero_tolerance():
+    assert locked_cycles(np.full(50, 0.1 * PS), 0.0) == 50
+
+
+def test_locked_cycles_rejects():
+    with pytest.raises(ValueError, match="no errors"):
+        locked_cycles([], 1.0)
+    with pytest.raises(ValueError, match="negative"):
+        locked_cycles([1.0, 2.0], -1.0)
+
+
+# static_error
+
+@pytest.mark.parametrize("count, expected", [(2, 5.0), (4, 2.5), (6, 50 / 6)])
+def test_static_error_uses_final_cycles(count, expected):
+    errors = np.array([-120, 60, 10, 10, -4, -6]) * PS
+    assert static_error(errors, count) == pytest.approx(expected * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("count", [0, -1, 7, 2.5])
+def test_static_error_rejects_count(count):
+    with pytest.raises(ValueError, match="count"):
+        static_error(np.ones(6) * PS, count)
+
+
+# start_error
+
+@pytest.mark.parametrize("t_start, expected", [(2.5, 60), (2.6, 30), (-1.0, 80), (7.5, 10)])
+def test_start_error_first_edge_at_or_after(t_start, expected):
+    times = np.array([0.0, 2.5, 5.0, 7.5]) * NS
+    errors = np.array([-80, 60, -30, 10]) * PS
+    assert start_error(times, errors, t_start * NS) == pytest.approx(expected * PS, rel=1e-12)
+
+
+def test_start_error_rejects():
+    times = np.array([0.0, 2.5]) * NS
+    with pytest.raises(ValueError, match="no reference edge"):
+        start_error(times, np.array([1.0, 2.0]) * PS, 2.6 * NS)
+    with pytest.raises(ValueError, match="errors"):
+        start_error(times, np.array([1.0]) * PS, 0.0)
+
+
+# average_power
+
+def test_average_power_constant_supply():
+    time = np.array([0.0, 0.3, 0.35, 1.0, 4.0, 4.1, 10.0]) * NS
+    current = np.full(time.size, 2e-3)
+    voltage = np.full(time.size, 1.2)
+    assert average_power(time, current, voltage, 0.2 * NS, 7.0 * NS) == pytest.approx(2.4e-3, rel=1e-12)
+    assert average_power(time, -current, voltage, 0.2 * NS, 7.0 * NS) == pytest.approx(-2.4e-3, rel=1e-12)
+
+
+def test_average_power_ramp_on_uneven_grid():
+    time = np.array([0.0, 1.0, 2.5, 7.0, 10.0]) * NS
+    current = 2e-3 * time / (10 * NS)
+    voltage = np.full(time.size, 1.2)
+    assert average_power(time, current, voltage, 1.5 * NS, 6.0 * NS) == pytest.approx(0.9e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("t0, t1, expected", [(0.0, 5.0, 0.864e-3), (1.05, 1.95, 4.2e-3 / 0.9)])
+def test_average_power_pulse_with_interpolated_ends(t0, t1, expected):
+    time = np.array([0.0, 1.0, 1.1, 1.9, 2.0, 5.0]) * NS
+    current = np.array([0.0, 0.0, 4e-3, 4e-3, 0.0, 0.0])
+    voltage = np.full(time.size, 1.2)
+    assert average_power(time, current, voltage, t0 * NS, t1 * NS) == pytest.approx(expected, rel=1e-12)
+
+
+def test_average_power_from_wrdata_file():
+    table = read_table(CASES / "clocks_37ps.txt", ["v(vdd)", "i(vdd)"])
+    power = average_power(table["time"], -table["i(vdd)"], table["v(vdd)"], 1 * NS, 14 * NS)
+    assert power == pytest.approx(2.4e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("t0, t1, message", [
+    (2.0, 2.0, "not before"),
+    (3.0, 2.0, "not before"),
+    (-1.0, 2.0, "outside"),
+    (1.0, 11.0, "outside"),
+])
+def test_average_power_rejects_window(t0, t1, message):
+    time = np.linspace(0.0, 10.0, 11) * NS
+    with pytest.raises(ValueError, match=message):
+        average_power(time, np.ones(11), np.ones(11), t0 * NS, t1 * NS)
+
+
+def test_average_power_rejects_bad_traces():
+    with pytest.raises(ValueError, match="decreases"):
+        average_power([0.0, 2.0, 1.0, 3.0], np.ones(4), np.ones(4), 0.5, 2.5)
+    with pytest.raises(ValueError, match="samples"):
+        average_power([0.0, 1.0, 2.0], np.ones(3), np.ones(2), 0.5, 1.5)
