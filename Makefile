@@ -1,17 +1,33 @@
-PYTHON ?= .venv/bin/python
+PYTHON := .venv/bin/python
 CORNER ?= typical
+VENV := .venv/ready
 
-.PHONY: setup test loop loop-behavioural signoff clean
+.PHONY: setup test loop loop-r1 loop-behavioural signoff plots clean
 
-setup:
+setup: $(VENV)
+
+$(VENV): requirements.txt
 	python3 -m venv .venv
 	.venv/bin/pip install -q -r requirements.txt
+	touch $@
 
-test:
+test: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-bench-%:
+# closed loop on transistors at one corner
+loop: $(VENV)
+	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER)
+
+# design aid: BLOCKS lists the leaves replaced by behavioural stand-ins, default all
+BLOCKS ?= all
+loop-behavioural: $(VENV)
+	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --behavioural $(BLOCKS)
+
+bench-%: $(VENV)
 	$(PYTHON) -m jingle_ramp.run $* --corner $(CORNER)
+
+signoff: $(VENV)
+	signoff run signoff/dll.toml
 
 clean:
 	rm -rf build

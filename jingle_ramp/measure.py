@@ -196,3 +196,74 @@ def average_power(time, current, voltage, t0, t1):
     samples = np.concatenate(([np.interp(t0, time, power)], power[inside], [np.interp(t1, time, power)]))
     energy = np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2)
     return float(energy / (t1 - t0))
+
+
+def delays_after(ref_edges, out_edges, period):
+    """Delay of each output edge after the latest reference edge before it, in [0, period).
+
+    Returns (out_times, delays) for the output edges that follow a reference edge.
+    """
+    ref = np.sort(_series("ref_edges", ref_edges))
+    out = _series("out_edges", out_edges)
+    if ref.size == 0 or out.size == 0:
+        raise ValueError("no reference or no output edges")
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period}")
+
+    latest = np.searchsorted(ref, out, side="right") - 1
+    follows = latest >= 0
+    if not np.any(follows):
+        raise ValueError("no output edge follows a reference edge")
+    out, latest = out[follows], latest[follows]
+    delays = out - ref[latest]
+    if np.any(delays >= period):
+        raise ValueError(f"an output edge lags its reference edge by a period or more; "
+                         f"reference edges are missing")
+    return out, delays
+
+
+def unwrap_delays(delays, period):
+    """Add whole periods so that successive delays never step by more than half a period."""
+    delays = _series("delays", delays)
+    if delays.size == 0:
+        raise ValueError("no delays")
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period}")
+    steps = np.diff(delays)
+    turns = np.concatenate(([0.0], np.cumsum(-np.round(steps / period))))
+    return delays + turns * period
+
+
+def polarity_overlap(range_a, range_b, period):
+    """Overlap, in degrees, of two delay ranges on the circle of one period.
+
+    Each range is (start, end) in seconds with end > start. The two ranges meet at two junctions;
+    the figure is the smaller overlap of the two, negative where a gap is left between them.
+    """
+    (a_start, a_end), (b_start, b_end) = range_a, range_b
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period}")
+    for start, end in (range_a, range_b):
+        if not (np.isfinite(start) and np.isfinite(end)) or not 0 < end - start < period:
+            raise ValueError(f"range ({start:g}, {end:g}) is not one rising span shorter than a period")
+    shift = (b_start - a_start) % period
+    first = (a_end - a_start) - shift
+    second = shift + (b_end - b_start) - period
+    return float(min(first, second) / period * 360.0)
+
+
+def shortest_phase(rise_edges, fall_edges):
+    """Shortest high or low time of a clock, from its interleaved rising and falling edges."""
+    rises = _series("rise_edges", rise_edges)
+    falls = _series("fall_edges", fall_edges)
+    if rises.size == 0 or falls.size == 0:
+        raise ValueError("a clock needs both rising and falling edges")
+    edges = np.concatenate((rises, falls))
+    kinds = np.concatenate((np.ones(rises.size), -np.ones(falls.size)))
+    order = np.argsort(edges, kind="stable")
+    edges, kinds = edges[order], kinds[order]
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise ValueError("rising and falling edges do not alternate")
+    if edges.size < 2:
+        raise ValueError("a clock needs at least one whole phase")
+    return float(np.min(np.diff(edges)))

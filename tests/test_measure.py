@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jingle_ramp.measure import (average_power, crossings, locked_cycles, phase_errors, read_table,
+from jingle_ramp.measure import (average_power, crossings, delays_after, locked_cycles, phase_errors,
+                                 polarity_overlap, read_table, shortest_phase, unwrap_delays,
                                  start_error, static_error)
 
 CASES = Path(__file__).parent / "cases"
@@ -270,3 +271,115 @@ def test_average_power_rejects_bad_traces():
         average_power([0.0, 2.0, 1.0, 3.0], np.ones(4), np.ones(4), 0.5, 2.5)
     with pytest.raises(ValueError, match="samples"):
         average_power([0.0, 1.0, 2.0], np.ones(3), np.ones(2), 0.5, 1.5)
+
+
+# delay line
+
+def test_delays_after_known_delay():
+    ref = np.arange(6) * PERIOD
+    out = ref + 1.3 * NS
+    times, delays = delays_after(ref, out, PERIOD)
+    assert np.allclose(delays, 1.3 * NS)
+    assert np.allclose(times, out)
+
+
+def test_delays_after_folds_a_delay_longer_than_a_period():
+    ref = np.arange(6) * PERIOD
+    out = ref[:4] + 1.2 * PERIOD
+    _, delays = delays_after(ref, out, PERIOD)
+    assert np.allclose(delays, 0.2 * PERIOD)
+
+
+def test_delays_after_skips_output_before_first_reference():
+    ref = np.array([1.0, 2.0]) * PERIOD
+    out = np.array([0.5, 1.2, 2.7]) * PERIOD
+    times, delays = delays_after(ref, out, PERIOD)
+    assert np.allclose(times, [1.2 * PERIOD, 2.7 * PERIOD])
+    assert np.allclose(delays, [0.2 * PERIOD, 0.7 * PERIOD])
+
+
+def test_delays_after_rejects():
+    with pytest.raises(ValueError, match="no reference"):
+        delays_after([], [1.0], PERIOD)
+    with pytest.raises(ValueError, match="follows"):
+        delays_after([2.0], [1.0], PERIOD)
+    with pytest.raises(ValueError, match="missing"):
+        delays_after([0.0], [1.5 * PERIOD], PERIOD)
+    with pytest.raises(ValueError, match="positive"):
+        delays_after([0.0], [1.0], -PERIOD)
+
+
+def test_unwrap_delays_rising_across_a_period():
+    folded = np.array([0.7, 0.9, 0.1, 0.3]) * PERIOD
+    assert np.allclose(unwrap_delays(folded, PERIOD), np.array([0.7, 0.9, 1.1, 1.3]) * PERIOD)
+
+
+def test_unwrap_delays_falling_across_zero():
+    folded = np.array([0.3, 0.1, 0.9, 0.7]) * PERIOD
+    assert np.allclose(unwrap_delays(folded, PERIOD), np.array([0.3, 0.1, -0.1, -0.3]) * PERIOD)
+
+
+def test_unwrap_delays_rejects():
+    with pytest.raises(ValueError):
+        unwrap_delays([], PERIOD)
+    with pytest.raises(ValueError):
+        unwrap_delays([1.0, float("nan")], PERIOD)
+
+
+def test_polarity_overlap_symmetric_ranges():
+    # two ranges of 0.64 T half a period apart overlap by 0.14 T at each junction
+    high = (0.2 * PERIOD, 0.84 * PERIOD)
+    low = (0.7 * PERIOD, 1.34 * PERIOD)
+    assert polarity_overlap(high, low, PERIOD) == pytest.approx(0.14 * 360)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_polarity_overlap_takes_the_smaller_junction(swap):
+    # the second range starts 0.55 T later: 0.09 T at one junction, 0.19 T at the other
+    high = (0.0, 0.64 * PERIOD)
+    low = (0.55 * PERIOD, 1.19 * PERIOD)
+    pair = (low, high) if swap else (high, low)
+    assert polarity_overlap(*pair, PERIOD) == pytest.approx(0.09 * 360)
+
+
+def test_polarity_overlap_gap_is_negative():
+    high = (0.0, 0.45 * PERIOD)
+    low = (0.5 * PERIOD, 0.95 * PERIOD)
+    assert polarity_overlap(high, low, PERIOD) == pytest.approx(-0.05 * 360)
+
+
+def test_polarity_overlap_is_periodic_in_the_start():
+    high = (0.2 * PERIOD, 0.84 * PERIOD)
+    low = (-0.3 * PERIOD, 0.34 * PERIOD)
+    assert polarity_overlap(high, low, PERIOD) == pytest.approx(0.14 * 360)
+
+
+@pytest.mark.parametrize("bad", [(0.5 * PERIOD, 0.2 * PERIOD), (0.0, 1.2 * PERIOD), (0.0, float("nan"))])
+def test_polarity_overlap_rejects(bad):
+    with pytest.raises(ValueError):
+        polarity_overlap(bad, (0.0, 0.6 * PERIOD), PERIOD)
+
+
+def test_shortest_phase_picks_low_phase():
+    rises = np.array([0.0, 2.5, 5.0]) * NS
+    falls = np.array([1.5, 4.0]) * NS
+    assert shortest_phase(rises, falls) == pytest.approx(1.0 * NS)
+
+
+def test_shortest_phase_picks_high_phase_in_the_other_order():
+    rises = np.array([0.0, 2.5, 5.0]) * NS
+    falls = np.array([0.6, 3.1]) * NS
+    assert shortest_phase(rises, falls) == pytest.approx(0.6 * NS)
+
+
+def test_shortest_phase_finds_a_runt():
+    rises = np.array([0.0, 2.5, 3.4, 5.0]) * NS
+    falls = np.array([1.25, 3.3, 3.75]) * NS
+    assert shortest_phase(rises, falls) == pytest.approx(0.1 * NS)
+
+
+def test_shortest_phase_rejects():
+    with pytest.raises(ValueError, match="alternate"):
+        shortest_phase([0.0, 1.0], [2.0])
+    with pytest.raises(ValueError, match="both"):
+        shortest_phase([0.0], [])

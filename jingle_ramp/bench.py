@@ -1,0 +1,163 @@
+"""Pieces shared by the testbenches that run the whole top level."""
+
+import os
+import resource
+import time
+from pathlib import Path
+
+from . import corners, run
+
+LEAVES = ["ckbuf", "polmux", "saw", "comp", "hitdet", "og", "pd", "cp", "lf",
+          "pwdac", "refgen", "lockdet", "div4"]
+
+# slope codes that the saw testbench's search returns, held as the logic's register output
+# until the logic lands (make bench-saw CORNER=...)
+PRESET_CODE = {
+    ("typical", 400e6): 21, ("slow", 400e6): 21, ("fast", 400e6): 21,
+    ("typical", 200e6): 10, ("slow", 200e6): 10, ("fast", 200e6): 10,
+}
+
+TOP_PORTS = ("ck_ref ck_fb dll_out code0 code1 code2 code3 code4 sel pd_en preset code_chg "
+             "duty0 duty1 duty2 rst hit_s max_s min_s early late clk_logic vctrl vdd 0")
+
+
+class Setup:
+    """Run folder, corner and netlists, from signoff's environment or for a run by hand."""
+
+    def __init__(self, name, corner_name="typical", behavioural=(), folder=""):
+        entry = corners.corner_from_env()
+        if entry is not None:
+            if behavioural:
+                raise SystemExit("behavioural stand-ins are never used in a sign-off run")
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            entry = corners.corner(corner_name)
+            unknown = set(behavioural) - set(LEAVES)
+            if unknown:
+                raise SystemExit(f"unknown leaves {sorted(unknown)}")
+            tag = "behavioural" if behavioural else "transistor"
+            self.folder = Path(folder) if folder else corners.ROOT / "build" / name / tag / entry.name
+            self.header = run.prepare(self.folder, entry, stdcells=False)
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text(cell_netlist(behavioural))
+        self.corner = entry
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(corners.spiceinit_text())
+
+    def includes(self):
+        return [f".include {self.header}",
+                f".include {corners.stdcell_netlist()}",
+                f".include {self.netlist}",
+                f".include {corners.ROOT / 'spice' / 'jingle_ramp.spice'}"]
+
+    def simulate(self, text, name):
+        """Write and run a deck; returns the child CPU seconds it took."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        begun = time.time()
+        run.ngspice(deck, self.folder, timeout=3600)
+        self.wall = time.time() - begun
+        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+
+def preset_code(corner_name, fref):
+    key = (corner_name, float(fref))
+    if key not in PRESET_CODE:
+        raise SystemExit(f"no preset slope code for {corner_name} at {fref / 1e6:g} MHz")
+    return PRESET_CODE[key]
+
+
+def cell_netlist(behavioural):
+    """Leaf definitions, transistor or behavioural, for a run outside signoff."""
+    parts = []
+    for leaf in LEAVES:
+        if leaf in behavioural:
+            path = corners.ROOT / "benches" / "behavioural" / f"{leaf}.spice"
+        else:
+            path = corners.ROOT / "spice" / f"{leaf}.spice"
+        if not path.is_file():
+            raise RuntimeError(f"missing leaf {path}")
+        parts.append(f"* {leaf}\n.include {path}\n")
+    return "".join(parts)
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def register(net, level):
+    """A constant register output, through a kit tie cell on the bench supply."""
+    cell = "sg13g2_tiehi" if level else "sg13g2_tielo"
+    return f"xreg_{net} {net} vddb 0 {cell}"
+
+
+def stepped(net, levels, edge=40e-12):
+    """A register output that changes at given times, through a kit buffer on the bench supply.
+
+    levels is a list of (time, level), the first at time 0.
+    """
+    points = []
+    previous = None
+    for when, level in levels:
+        value = "{vdd}" if level else "0"
+        if previous is not None:
+            points.append(f"{when:.5g} {previous}")
+            points.append(f"{when + edge:.5g} {value}")
+        else:
+            points.append(f"0 {value}")
+        previous = value
+    return (f"vsrc_{net} src_{net} 0 pwl({' '.join(points)})\n"
+            f"xreg_{net} {net} src_{net} vddb 0 sg13g2_buf_1")
+
+
+def reference_clock(fref, delay=1e-9):
+    period = 1.0 / fref
+    return ["* reference clock, 40 ps edges behind 50 ohm",
+            f"vck cksrc 0 pulse(0 {{vdd}} {delay:.4g} 40p 40p {period / 2 - 40e-12:.5g} {period:.5g})",
+            "rck cksrc ck_ref 50"]
+
+
+def supplies():
+    return ["vsup vdd 0 {vdd}", "vbench vddb 0 {vdd}"]
+
+
+def registers(code, duty, sel_levels, pd_en_levels, preset_levels, reset_until=3e-9):
+    lines = ["* logic register outputs"]
+    lines += [register(f"code{index}", level) for index, level in enumerate(bits(code, 5))]
+    lines += [register(f"duty{index}", level) for index, level in enumerate(bits(duty, 3))]
+    lines.append(register("code_chg", 0))
+    for net, levels in (("sel", sel_levels), ("pd_en", pd_en_levels), ("preset", preset_levels)):
+        if len(levels) == 1:
+            lines.append(register(net, levels[0][1]))
+        else:
+            lines.append(stepped(net, levels))
+    lines.append(stepped("rst", [(0, 1), (reset_until, 0)]))
+    return lines
+
+
+def logic_loads():
+    return ["* logic inputs"] + [f"xload_{net} load_{net} {net} vddb 0 sg13g2_buf_1"
+                                 for net in ("hit_s", "max_s", "min_s", "early", "late", "clk_logic")]
+
+
+def top():
+    return [f"xdut {TOP_PORTS} jingle_ramp"]
+
+
+# clock-tree replica: kit buffers, each driving a wire segment
+TREE = {"stages": 6, "cell": "sg13g2_buf_8", "wire_ff": 60}
+
+
+def tree(stages, cell, wire_ff):
+    lines = ["* clock-tree replica"]
+    node = "dll_out"
+    for index in range(stages):
+        lines.append(f"xtw{index} {node} 0 cparasitic c={wire_ff}f")
+        following = "ck_fb" if index == stages - 1 else f"tree{index}"
+        lines.append(f"xtb{index} {following} {node} vddb 0 {cell}")
+        node = following
+    lines.append("xtwfb ck_fb 0 cparasitic c=20f")
+    return lines

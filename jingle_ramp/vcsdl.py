@@ -1,0 +1,152 @@
+"""Delay-line testbench: delay against vctrl in both polarities, and a Select toggle at the top.
+
+python3 -m jingle_ramp.vcsdl [--corner NAME] [--fref HZ]
+"""
+
+import argparse
+import os
+
+import numpy as np
+
+from . import bench, measure
+
+# vctrl steps as fractions of vdd, a little beyond vl and vh, and below vref_amp at the top
+LEVELS = [0.06, 0.08, 0.13, 0.18, 0.24, 0.30, 0.35, 0.40, 0.405]
+HOLD = 3
+START = 8
+SOURCE_OHM = 200
+
+
+def schedule(fref):
+    """Times of each vctrl step: up in Select high, toggle at the top, down in Select low."""
+    period = 1.0 / fref
+    steps = []
+    now = START * period
+    for level in LEVELS:
+        steps.append((now, level, 1))
+        now += HOLD * period
+    toggle = now
+    steps.append((now, LEVELS[-1], 0))
+    now += HOLD * period
+    for level in reversed(LEVELS[:-1]):
+        steps.append((now, level, 0))
+        now += HOLD * period
+    return steps, toggle, now
+
+
+def deck(setup, code, fref):
+    steps, toggle, stop = schedule(fref)
+    previous = "{%g*vdd}" % LEVELS[0]
+    shaped = [f"0 {previous}"]
+    for when, level, _ in steps:
+        shaped.append(f"{when:.5g} {previous}")
+        previous = "{%g*vdd}" % level
+        shaped.append(f"{when + 30e-12:.5g} {previous}")
+
+    lines = ["jingle_ramp delay line"] + setup.includes() + [".option method=trap"]
+    lines += bench.supplies() + bench.reference_clock(fref)
+    lines += bench.registers(code, 4, [(0, 1), (toggle, 0)], [(0, 0)], [(0, 0)])
+    lines += ["* control voltage from the bench, the pump idle",
+              f"vctl ctlsrc 0 pwl({' '.join(shaped)})",
+              f"rctl ctlsrc vctrl {SOURCE_OHM}"]
+    lines += bench.top() + bench.tree(**bench.TREE) + bench.logic_loads()
+    lines += [f".tran 5p {stop:.5g} 0 {min(20e-12, 1 / fref / 100):.3g}",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              "let ckref = v(ck_ref)",
+              "let out = v(dll_out)",
+              "let ctrl = v(vctrl)",
+              "let high = v(xdut.vh)",
+              "let low = v(xdut.vl)",
+              "wrdata vcsdl.dat ckref out ctrl high low",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", steps, toggle
+
+
+def curve(table, steps, fref, select, delays_at):
+    """Mean delay and vctrl over the last cycle of each step of one polarity."""
+    period = 1.0 / fref
+    out_times, delays = delays_at
+    rows = []
+    for index, (when, _, sel) in enumerate(steps):
+        if sel != select:
+            continue
+        end = steps[index + 1][0] if index + 1 < len(steps) else table["time"][-1]
+        start = end - 1.2 * period
+        chosen = (out_times > start) & (out_times <= end)
+        if not np.any(chosen):
+            raise ValueError(f"no dll_out edge in the step at {when:.4g} s")
+        inside = (table["time"] > start) & (table["time"] <= end)
+        rows.append((float(np.mean(table["ctrl"][inside])), float(np.mean(delays[chosen]))))
+    rows.sort()
+    control = np.array([row[0] for row in rows])
+    delay = measure.unwrap_delays(np.array([row[1] for row in rows]), period)
+    if np.any(np.diff(delay) <= 0):
+        raise ValueError(f"delay is not monotonic in vctrl with Select {select}")
+    return control, delay
+
+
+def figures(table, steps, toggle, fref, vdd):
+    period = 1.0 / fref
+    level = vdd / 2
+    ref = measure.crossings(table["time"], table["ckref"], level, "rise")
+    rises = measure.crossings(table["time"], table["out"], level, "rise")
+    falls = measure.crossings(table["time"], table["out"], level, "fall")
+    delays_at = measure.delays_after(ref, rises, period)
+
+    low_tap = float(np.mean(table["low"][-50:]))
+    high_tap = float(np.mean(table["high"][-50:]))
+    results, curves, spans = {}, {}, {}
+    for select, name in ((1, "high"), (0, "low")):
+        control, delay = curve(table, steps, fref, select, delays_at)
+        if not control[0] <= low_tap < high_tap <= control[-1]:
+            raise ValueError("the vctrl steps do not span vl to vh")
+        start = float(np.interp(low_tap, control, delay))
+        end = float(np.interp(high_tap, control, delay))
+        spans[name] = (start, end)
+        curves[name] = (control, delay)
+        results[f"range_{name}_tref"] = (end - start) / period
+    results["overlap_deg"] = measure.polarity_overlap(spans["high"], spans["low"], period)
+
+    after = START * period
+    results["shortest_phase_tref"] = measure.shortest_phase(rises[rises > after],
+                                                            falls[falls > after]) / period
+    near = (rises > toggle - period) & (rises < toggle + 3 * period)
+    results["toggle_edges"] = int(np.count_nonzero(near))
+    return results, curves
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF", 400e6)))
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated leaves to replace by behavioural stand-ins, or 'all'")
+    parser.add_argument("--folder", default="")
+    args = parser.parse_args(argv)
+
+    behavioural = bench.LEAVES if args.behavioural == "all" else [
+        name for name in args.behavioural.split(",") if name]
+    setup = bench.Setup(f"vcsdl_{args.fref / 1e6:g}", args.corner, behavioural, args.folder)
+    code = bench.preset_code(setup.corner.name, args.fref)
+    text, steps, toggle = deck(setup, code, args.fref)
+    cpu = setup.simulate(text, "vcsdl")
+
+    table = measure.read_table(setup.folder / "vcsdl.dat", ["ckref", "out", "ctrl", "high", "low"])
+    results, curves = figures(table, steps, toggle, args.fref, setup.corner.vdd)
+    with open(setup.folder / "tuning.txt", "w") as handle:
+        handle.write("select vctrl_v delay_s\n")
+        for name, (control, delay) in curves.items():
+            for volts, seconds in zip(control, delay):
+                handle.write(f"{name} {volts:.5f} {seconds:.6e}\n")
+    print(f"# corner {setup.corner.name}, {args.fref / 1e6:g} MHz, slope code {code}, "
+          f"ngspice cpu {cpu:.0f} s")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
