@@ -13,8 +13,8 @@ LEAVES = ["ckbuf", "polmux", "saw", "comp", "hitdet", "og", "pd", "cp", "lf",
 # slope codes that the saw testbench's search returns, held as the logic's register output
 # until the logic lands (make bench-saw CORNER=...)
 PRESET_CODE = {
-    ("typical", 400e6): 21, ("slow", 400e6): 21, ("fast", 400e6): 21,
-    ("typical", 200e6): 10, ("slow", 200e6): 10, ("fast", 200e6): 10,
+    ("typical", 400e6): 22, ("slow", 400e6): 27, ("fast", 400e6): 18,
+    ("typical", 200e6): 11, ("slow", 200e6): 13, ("fast", 200e6): 9,
 }
 
 TOP_PORTS = ("ck_ref ck_fb dll_out code0 code1 code2 code3 code4 sel pd_en preset code_chg "
@@ -38,7 +38,7 @@ class Setup:
             if unknown:
                 raise SystemExit(f"unknown leaves {sorted(unknown)}")
             tag = "behavioural" if behavioural else "transistor"
-            self.folder = Path(folder) if folder else corners.ROOT / "build" / name / tag / entry.name
+            self.folder = Path(folder).resolve() if folder else corners.ROOT / "build" / name / tag / entry.name
             self.header = run.prepare(self.folder, entry, stdcells=False)
             self.netlist = self.folder / "cells.spice"
             self.netlist.write_text(cell_netlist(behavioural))

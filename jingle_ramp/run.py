@@ -9,8 +9,8 @@ from pathlib import Path
 from . import corners
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FATAL = re.compile(r"(^|\s)(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|\bfailed\b",
-                   re.IGNORECASE)
+FATAL = re.compile(r"^\s*error\b|\bfatal\b|simulation\(s\) aborted|timestep too small|"
+                   r"no such vector|=\s*failed\b|measurement .* failed", re.IGNORECASE)
 
 
 def prepare(folder, entry, seed=1, stdcells=True):

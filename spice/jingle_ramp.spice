@@ -13,7 +13,7 @@ xmux ck_mux sel ck_int hold vdd vss polmux
 xsaw1 ck_int hold code0 code1 code2 code3 code4 ib_saw1 ramp1 vdd vss saw
 xrise ramp1 vctrl ib_rise vout_rise vdd vss comp
 xamp ramp1 vref_amp ib_amp cmp_amp vdd vss comp
-xsaw2 vout_rise vss code0 code1 code2 code3 code4 ib_saw2 ramp2 vdd vss saw
+xsaw2 vout_rise vss code0 code1 code2 code3 code4 ib_saw2 ramp2 vdd vss saw inputs=1
 xfall ramp2 vpw ib_fall vout_fall vdd vss comp
 xog vout_rise vout_fall rst dll_out vdd vss og
 xhit cmp_amp ck_int code_chg hit vdd vss hitdet

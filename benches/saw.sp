@@ -1,0 +1,217 @@
+saw testbench
+.include header.spice
+.include ../spice/refgen.spice
+.include ../spice/saw.spice
+.include ../spice/comp.spice
+.option method=trap
+
+* the saw under test alone on vdd, everything else on vaux
+vdd vdd 0 {vdd}
+vaux vaux 0 {vdd}
+
+* references, with the outputs not used here sinking from vaux
+xref vl vinit vh vref_amp ib_saw1 ib_saw2 vaux ib_rise vaux ib_amp vaux vaux vaux 0 refgen
+
+* trig from ck_int, 400 MHz with 40 ps edges through a kit buffer
+vtrig trigs 0 dc 0 pulse(0 {vdd} 0.5n 40p 40p 1.21n 2.5n)
+rtrig trigs trigr 50
+xbtrig trig trigr vaux 0 sg13g2_buf_2
+
+* hold starts high so the first ramp starts from ground, as after a select toggle
+vhold holds 0 dc 0 pwl(0 {vdd} 0.3n {vdd} 0.34n 0)
+xbhold hold holds vaux 0 sg13g2_buf_1
+
+* code bits through kit buffers, as from the logic's registers
+vc0 c0s 0 dc 0
+vc1 c1s 0 dc 0
+vc2 c2s 0 dc 0
+vc3 c3s 0 dc 0
+vc4 c4s 0 dc 0
+xbc0 code0 c0s vaux 0 sg13g2_buf_1
+xbc1 code1 c1s vaux 0 sg13g2_buf_1
+xbc2 code2 c2s vaux 0 sg13g2_buf_1
+xbc3 code3 c3s vaux 0 sg13g2_buf_1
+xbc4 code4 c4s vaux 0 sg13g2_buf_1
+
+xsaw trig hold code0 code1 code2 code3 code4 ib_saw1 ramp vdd 0 saw
+
+* ramp load as the rise ramp in the loop: rise and amp comparators and the top level's wire estimate
+* vctrl sits at vinit, held by a source in place of the loop filter
+vctrl vctrl 0 {0.24*vdd}
+xrise ramp vctrl ib_rise vout_rise vaux 0 comp
+xamp ramp vref_amp ib_amp cmp_amp vaux 0 comp
+xwramp ramp 0 cparasitic c=4f
+
+* comparator outputs into kit inverters standing in for og, the fall saw and hitdet
+xlrise rise_next vout_rise vaux 0 sg13g2_inv_2
+xlamp amp_next cmp_amp vaux 0 sg13g2_inv_1
+
+* unit current: a second saw at code 1 with its ramp held by a source
+xunit 0 0 vaux 0 0 0 0 ib_saw2 probe vaux 0 saw
+vprobe probe 0 dc {0.25*vdd}
+
+.control
+op
+let vov = v(vaux) - v(ib_saw2) - @n.xunit.xmsrc0.nsg13_lv_pmos[vth]
+let top = 0.46*v(vdd)
+set supply_v = "$&v(vdd)"
+set vref_v = "$&v(vref_amp)"
+set unit_a = "$&i(vprobe)"
+set vov_v = "$&vov"
+alter vprobe dc = $&top
+op
+let margin = v(vaux) - v(xunit.node0) - @n.xunit.xmsrc0.nsg13_lv_pmos[vdss]
+let droop = (i(vprobe)/$unit_a - 1)*100
+set margin_v = "$&margin"
+set droop_pct = "$&droop"
+
+* state lives in the const plot, results of each run pass through variables
+setplot const
+let supply = $supply_v
+let vref = $vref_v
+let unit = $unit_a
+let half = supply/2
+
+* slope search at 400 and 200 MHz: five trials, then one code above
+foreach period 2.5e-9 5e-9
+  let per = $period
+  let width = per/2 - 40e-12
+  alter @vtrig[pulse] = [ 0 $&supply 0.5e-9 40e-12 40e-12 $&width $&per ]
+  let tstop = 0.5e-9 + 2*per + 0.4e-9
+  let stop = 0.5e-9 + 2*per - 0.05e-9
+  let onset = 0.1*supply
+  let found = 0
+  let bit = 16
+  let pass = 0
+  while pass < 6
+    if pass < 5
+      let trial = found + bit
+    else
+      let trial = found + 1
+      if trial > 31
+        let trial = 31
+      end
+    end
+    let rest = trial
+    let b4 = floor(rest/16)
+    let rest = rest - 16*b4
+    let b3 = floor(rest/8)
+    let rest = rest - 8*b3
+    let b2 = floor(rest/4)
+    let rest = rest - 4*b2
+    let b1 = floor(rest/2)
+    let b0 = rest - 2*b1
+    let l4 = b4*supply
+    let l3 = b3*supply
+    let l2 = b2*supply
+    let l1 = b1*supply
+    let l0 = b0*supply
+    alter vc4 dc = $&l4
+    alter vc3 dc = $&l3
+    alter vc2 dc = $&l2
+    alter vc1 dc = $&l1
+    alter vc0 dc = $&l0
+    tran 5p $&tstop 0 10p
+    meas tran peak_run find v(ramp) when v(xsaw.reset)=$&onset rise=1 td=$&stop
+    set last_run = $curplot
+    set peak_v = "$&peak_run"
+    setplot const
+    let peak = $peak_v
+    if pass < 5
+      if peak < vref
+        let found = trial
+      end
+      let bit = bit/2
+    end
+    let pass = pass + 1
+  end
+
+  * figures at the searched code
+  if per < 3e-9
+    let code400 = trial
+    let excess400 = (peak - vref)*1000
+    let edge = 0.5e-9 + per - 0.1e-9
+    let level = 0.9*supply
+    let l08 = 0.08*supply
+    let l10 = 0.10*supply
+    let l12 = 0.12*supply
+    let l36 = 0.36*supply
+    let l40 = 0.40*supply
+    let cycle = 0.5e-9 + per
+    let cycle_end = cycle + per
+    setplot $last_run
+    meas tran gaterise when v(xsaw.gate)=$&half rise=1 td=$&edge
+    meas tran gatefall when v(xsaw.gate)=$&half fall=1 td=$&edge
+    meas tran trigrise when v(trig)=$&half rise=1 td=$&edge
+    meas tran settle find v(ramp) when v(xsaw.gate)=$&level fall=1 td=$&edge
+    let t1 = gatefall + 0.3e-9
+    let t2 = gatefall + 0.6e-9
+    meas tran v1 find v(ramp) at=$&t1
+    meas tran v2 find v(ramp) at=$&t2
+    meas tran t08 when v(ramp)=$&l08 rise=1 td=$&gatefall
+    meas tran t10 when v(ramp)=$&l10 rise=1 td=$&gatefall
+    meas tran t12 when v(ramp)=$&l12 rise=1 td=$&gatefall
+    meas tran t36 when v(ramp)=$&l36 rise=1 td=$&gatefall
+    meas tran t40 when v(ramp)=$&l40 rise=1 td=$&gatefall
+    meas tran supply_current avg i(vdd) from=$&cycle to=$&cycle_end
+    let trst = (gatefall - gaterise)*1e12
+    let lag = (gatefall - trigrise)*1e12
+    let start = (v1 - (v2 - v1)*(t1 - gatefall)/(t2 - t1))*1000
+    let slope = 0.3*supply/(t40 - t10)
+    let linearity = ((t12 - t08)/(t40 - t36) - 1)*100
+    let ctotal = code400*unit/slope*1e15
+    let power = -supply_current*supply*1e6
+    let ramp_power = (code400 + 4)*unit*supply*1e6
+    let settle_mv = settle*1000
+    let slope_ns = slope*1e-9
+    set trst_v = "$&trst"
+    set lag_v = "$&lag"
+    set start_v = "$&start"
+    set settle_v = "$&settle_mv"
+    set slope_v = "$&slope_ns"
+    set linearity_v = "$&linearity"
+    set ctotal_v = "$&ctotal"
+    set power_v = "$&power"
+    set ramp_power_v = "$&ramp_power"
+    set code400_v = "$&code400"
+    set excess400_v = "$&excess400"
+    setplot const
+  else
+    let code200 = trial
+    let excess200 = (peak - vref)*1000
+    set code200_v = "$&code200"
+    set excess200_v = "$&excess200"
+  end
+end
+
+* hold keeps the ramp in reset through trig edges
+alter @vhold[pwl] = [ 0 $&supply 1e-6 $&supply ]
+alter @vtrig[pulse] = [ 0 $&supply 0.5e-9 40e-12 40e-12 1.21e-9 2.5e-9 ]
+tran 5p 3.4e-9 0 10p
+meas tran held max v(ramp) from=0.4e-9 to=3.4e-9
+let held_mv = held*1000
+set held_v = "$&held_mv"
+
+let unit_ua = $unit_a*1e6
+let vov_mv = $vov_v*1000
+let margin_mv = $margin_v*1000
+echo "code_400 = $code400_v"
+echo "code_200 = $code200_v"
+echo "start_mv = $start_v"
+echo "settle_mv = $settle_v"
+echo "peak_minus_vref_mv = $excess400_v"
+echo "peak_minus_vref_200_mv = $excess200_v"
+echo "trst_ps = $trst_v"
+echo "trig_to_ramp_ps = $lag_v"
+echo "slope_v_per_ns = $slope_v"
+echo "linearity_pct = $linearity_v"
+echo "ctotal_ff = $ctotal_v"
+echo "unit_ua = $&unit_ua"
+echo "unit_droop_pct = $droop_pct"
+echo "vov_mv = $&vov_mv"
+echo "sat_margin_mv = $&margin_mv"
+echo "power_uw = $power_v"
+echo "source_power_uw = $ramp_power_v"
+echo "hold_peak_mv = $held_v"
+.endc
+.end
