@@ -10,7 +10,7 @@ from . import corners
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FATAL = re.compile(r"^\s*error\b|\bfatal\b|simulation\(s\) aborted|timestep too small|"
-                   r"no such vector|=\s*failed\b|measurement .* failed", re.IGNORECASE)
+                   r"no such vector|=\s*failed\b|\bfailed:|measurement .* failed", re.IGNORECASE)
 
 
 def prepare(folder, entry, seed=1, stdcells=True):

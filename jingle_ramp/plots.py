@@ -1,0 +1,73 @@
+"""Figures for the documentation, from the files a testbench run leaves in its folder.
+
+python3 -m jingle_ramp.plots lock|tuning RUN_FOLDER OUT.png --title TITLE
+"""
+
+import argparse
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import measure  # noqa: E402
+
+
+def stamp(figure, folder, source):
+    figure.text(0.01, 0.005, f"made by jingle_ramp/plots.py from {source} in {folder}",
+                fontsize=6, color="0.4")
+
+
+def lock(folder, out, title):
+    errors = np.loadtxt(folder / "errors.txt", ndmin=2)
+    table = measure.read_table(folder / "loop.dat", ["ctrl"])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, ".-", markersize=3)
+    top.axhline(30, color="0.6", linewidth=0.8)
+    top.axhline(-30, color="0.6", linewidth=0.8)
+    top.set_ylabel("phase error (ps)")
+    top.grid(alpha=0.3)
+    bottom.plot(table["time"] * 1e9, table["ctrl"], linewidth=0.8)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(alpha=0.3)
+    figure.suptitle(title, fontsize=10)
+    stamp(figure, folder, "errors.txt and loop.dat")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(out, dpi=110)
+
+
+def tuning(folder, out, title):
+    rows = [line.split() for line in (folder / "tuning.txt").read_text().splitlines()[1:]]
+    if not rows:
+        raise ValueError(f"{folder / 'tuning.txt'} holds no points")
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    for name, label in (("high", "Select high"), ("low", "Select low")):
+        points = np.array([(float(row[1]), float(row[2])) for row in rows if row[0] == name])
+        if points.size == 0:
+            raise ValueError(f"no points for Select {name}")
+        axis.plot(points[:, 0], points[:, 1] * 1e9, "o-", markersize=3, label=label)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("delay ck_ref to dll_out (ns)")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    axis.set_title(title, fontsize=10)
+    stamp(figure, folder, "tuning.txt")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=110)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["lock", "tuning"])
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("out", type=Path)
+    parser.add_argument("--title", required=True)
+    args = parser.parse_args(argv)
+    {"lock": lock, "tuning": tuning}[args.kind](args.folder, args.out, args.title)
+
+
+if __name__ == "__main__":
+    main()
