@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typical
 VENV := .venv/ready
 
-.PHONY: setup test loop loop-r1 loop-behavioural signoff plots clean
+.PHONY: setup test loop loop-r1 vcsdl loop-behavioural signoff plots clean
 
 setup: $(VENV)
 
@@ -17,6 +17,15 @@ test: $(VENV)
 # closed loop on transistors at one corner
 loop: $(VENV)
 	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER)
+
+# design review R1: ck_fb starts lagging by about 350 ps, from a shorter tree replica
+loop-r1: $(VENV)
+	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --tree-stages 3 --folder build/loop/r1/$(CORNER)
+
+# delay against vctrl in both polarities, and a Select toggle
+FREF ?= 400e6
+vcsdl: $(VENV)
+	$(PYTHON) -m jingle_ramp.vcsdl --corner $(CORNER) --fref $(FREF)
 
 # design aid: BLOCKS lists the leaves replaced by behavioural stand-ins, default all
 BLOCKS ?= all

@@ -7,10 +7,15 @@ import numpy as np
 from . import bench, measure
 
 LOCK_TOLERANCE = 10e-12
-ARM_TIME = 20e-9
+ARM_TIME = 10e-9
 
 
-def deck(setup, code, fref, cycles, tree_cfg):
+PROBES = ["xdut.max", "xdut.min", "xdut.up", "xdut.dn", "xdut.vout_rise", "xdut.vout_fall",
+          "dll_out", "xdut.ck_pd_ref", "xdut.ck_pd_fb", "xdut.ck_int", "xdut.ramp1", "xdut.ramp2",
+          "xdut.hold"]
+
+
+def deck(setup, code, fref, cycles, tree_cfg, probe=False):
     period = 1.0 / fref
     stop = ARM_TIME + cycles * period
     lines = ["jingle_ramp closed loop"] + setup.includes() + [".option method=trap"]
@@ -26,8 +31,11 @@ def deck(setup, code, fref, cycles, tree_cfg):
               "let ckfb = v(ck_fb)",
               "let ctrl = v(vctrl)",
               "let supply = -i(vsup)",
-              "wrdata loop.dat ckref ckfb ctrl supply",
-              ".endc",
+              "let out = v(dll_out)",
+              "wrdata loop.dat ckref ckfb ctrl supply out"]
+    if probe:
+        lines.append("wrdata probe.dat " + " ".join(f"v({net})" for net in PROBES))
+    lines += [".endc",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -47,8 +55,13 @@ def figures(table, vdd, fref, arm_time):
     supply = np.full_like(table["time"], vdd)
     power = measure.average_power(table["time"], table["supply"], supply,
                                   window_start, table["time"][-1])
+    out = measure.crossings(table["time"], table["out"], level, "rise")
+    _, tree = measure.delays_after(out, fb[fb > window_start], period)
     return {"start_error_ps": start * 1e12, "locked_cycles": locked,
-            "static_error_ps": static * 1e12, "power_mw": power * 1e3}, (ref_times, errors)
+            "static_error_ps": static * 1e12, "power_mw": power * 1e3,
+            "tree_delay_ps": float(np.mean(tree)) * 1e12,
+            "vctrl_locked_v": float(np.mean(table["ctrl"][table["time"] > window_start]))}, \
+        (ref_times, errors)
 
 
 def main(argv=None):
@@ -56,10 +69,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated leaves to replace by behavioural stand-ins, or 'all'")
-    parser.add_argument("--cycles", type=int, default=120)
+    parser.add_argument("--cycles", type=int, default=80)
     parser.add_argument("--fref", type=float, default=400e6)
     parser.add_argument("--tree-stages", type=int, default=bench.TREE["stages"])
     parser.add_argument("--folder", default="")
+    parser.add_argument("--probe", action="store_true", help="also write inner nodes to probe.dat")
     args = parser.parse_args(argv)
 
     behavioural = bench.LEAVES if args.behavioural == "all" else [
@@ -67,9 +81,9 @@ def main(argv=None):
     setup = bench.Setup("loop", args.corner, behavioural, args.folder)
     code = bench.preset_code(setup.corner.name, args.fref)
     tree_cfg = dict(bench.TREE, stages=args.tree_stages)
-    cpu = setup.simulate(deck(setup, code, args.fref, args.cycles, tree_cfg), "loop")
+    cpu = setup.simulate(deck(setup, code, args.fref, args.cycles, tree_cfg, args.probe), "loop")
 
-    table = measure.read_table(setup.folder / "loop.dat", ["ckref", "ckfb", "ctrl", "supply"])
+    table = measure.read_table(setup.folder / "loop.dat", ["ckref", "ckfb", "ctrl", "supply", "out"])
     results, (ref_times, errors) = figures(table, setup.corner.vdd, args.fref, ARM_TIME)
     with open(setup.folder / "errors.txt", "w") as handle:
         for when, error in zip(ref_times, errors):

@@ -267,3 +267,26 @@ def shortest_phase(rise_edges, fall_edges):
     if edges.size < 2:
         raise ValueError("a clock needs at least one whole phase")
     return float(np.min(np.diff(edges)))
+
+
+def usable_span(working, lost, low, high):
+    """The part of [low, high] that the delay line covers without a missed edge.
+
+    working holds the control levels at which it gave an edge every cycle, lost those at which it
+    missed one. The span runs between working levels, and ends at the last working level below
+    the lowest lost level above its start.
+    """
+    working = np.sort(_series("working", working))
+    lost = _series("lost", lost)
+    if working.size < 2:
+        raise ValueError("at least two working levels are needed")
+    if not low < high:
+        raise ValueError(f"low {low:g} is not below high {high:g}")
+    start = max(low, working[0])
+    end = min(high, working[-1])
+    for level in lost[lost > start]:
+        below = working[working < level]
+        end = min(end, below.max()) if below.size else start
+    if not start < end:
+        raise ValueError("no working span is left between low and high")
+    return float(start), float(end)

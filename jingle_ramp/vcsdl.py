@@ -67,26 +67,34 @@ def deck(setup, code, fref):
 
 
 def curve(table, steps, fref, select, delays_at):
-    """Mean delay and vctrl over the last cycle of each step of one polarity."""
+    """Mean delay and vctrl over the last cycle of each step of one polarity.
+
+    Returns the working steps (control, delay) sorted by vctrl, and the vctrl of the steps in
+    which dll_out had no rising edge.
+    """
     period = 1.0 / fref
     out_times, delays = delays_at
-    rows = []
-    for index, (when, _, sel) in enumerate(steps):
+    rows, lost = [], []
+    for index, (_, _, sel) in enumerate(steps):
         if sel != select:
             continue
         end = steps[index + 1][0] if index + 1 < len(steps) else table["time"][-1]
         start = end - 1.2 * period
-        chosen = (out_times > start) & (out_times <= end)
-        if not np.any(chosen):
-            raise ValueError(f"no dll_out edge in the step at {when:.4g} s")
         inside = (table["time"] > start) & (table["time"] <= end)
-        rows.append((float(np.mean(table["ctrl"][inside])), float(np.mean(delays[chosen]))))
+        control = float(np.mean(table["ctrl"][inside]))
+        chosen = (out_times > start) & (out_times <= end)
+        if np.any(chosen):
+            rows.append((control, float(np.mean(delays[chosen]))))
+        else:
+            lost.append(control)
+    if len(rows) < 2:
+        raise ValueError(f"fewer than two vctrl steps give dll_out edges with Select {select}")
     rows.sort()
     control = np.array([row[0] for row in rows])
     delay = measure.unwrap_delays(np.array([row[1] for row in rows]), period)
     if np.any(np.diff(delay) <= 0):
         raise ValueError(f"delay is not monotonic in vctrl with Select {select}")
-    return control, delay
+    return control, delay, lost
 
 
 def figures(table, steps, toggle, fref, vdd):
@@ -101,14 +109,15 @@ def figures(table, steps, toggle, fref, vdd):
     high_tap = float(np.mean(table["high"][-50:]))
     results, curves, spans = {}, {}, {}
     for select, name in ((1, "high"), (0, "low")):
-        control, delay = curve(table, steps, fref, select, delays_at)
-        if not control[0] <= low_tap < high_tap <= control[-1]:
-            raise ValueError("the vctrl steps do not span vl to vh")
-        start = float(np.interp(low_tap, control, delay))
-        end = float(np.interp(high_tap, control, delay))
+        control, delay, lost = curve(table, steps, fref, select, delays_at)
+        low, high = measure.usable_span(control, lost, low_tap, high_tap)
+        start = float(np.interp(low, control, delay))
+        end = float(np.interp(high, control, delay))
         spans[name] = (start, end)
         curves[name] = (control, delay)
         results[f"range_{name}_tref"] = (end - start) / period
+        results[f"lost_steps_{name}"] = len(lost)
+        results[f"gain_{name}_ns_per_v"] = (end - start) / (high - low) * 1e9
     results["overlap_deg"] = measure.polarity_overlap(spans["high"], spans["low"], period)
 
     after = START * period

@@ -5,7 +5,7 @@ import pytest
 
 from jingle_ramp.measure import (average_power, crossings, delays_after, locked_cycles, phase_errors,
                                  polarity_overlap, read_table, shortest_phase, unwrap_delays,
-                                 start_error, static_error)
+                                 start_error, static_error, usable_span)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -383,3 +383,31 @@ def test_shortest_phase_rejects():
         shortest_phase([0.0, 1.0], [2.0])
     with pytest.raises(ValueError, match="both"):
         shortest_phase([0.0], [])
+
+
+def test_usable_span_clips_to_the_taps():
+    assert usable_span([0.05, 0.1, 0.3, 0.5], [], 0.096, 0.48) == pytest.approx((0.096, 0.48))
+
+
+def test_usable_span_stops_below_a_lost_top():
+    working = [0.07, 0.1, 0.2, 0.3, 0.42]
+    assert usable_span(working, [0.48, 0.49], 0.096, 0.48) == pytest.approx((0.096, 0.42))
+
+
+def test_usable_span_lost_level_in_either_order():
+    working = [0.07, 0.1, 0.2, 0.3, 0.42, 0.5]
+    assert usable_span(working, [0.45, 0.25], 0.096, 0.48) == pytest.approx((0.096, 0.2))
+    assert usable_span(working, [0.25, 0.45], 0.096, 0.48) == pytest.approx((0.096, 0.2))
+
+
+def test_usable_span_starts_at_the_lowest_working_level():
+    assert usable_span([0.15, 0.3, 0.5], [0.07, 0.1], 0.096, 0.48) == pytest.approx((0.15, 0.48))
+
+
+def test_usable_span_rejects():
+    with pytest.raises(ValueError, match="two"):
+        usable_span([0.2], [], 0.1, 0.4)
+    with pytest.raises(ValueError, match="below"):
+        usable_span([0.2, 0.3], [], 0.4, 0.1)
+    with pytest.raises(ValueError, match="no working span"):
+        usable_span([0.05, 0.2], [0.1], 0.096, 0.48)

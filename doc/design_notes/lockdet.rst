@@ -1,0 +1,357 @@
+Lock detector (lockdet) and hit detector (hitdet)
+=================================================
+
+Lock detector
+-------------
+
+Design
+~~~~~~
+
+``spice/lockdet.spice`` samples ``fb`` around the rising edge of ``ref`` with two
+kit flip-flops (sg13g2_dfrbp_1) in a mirrored pair. The early flop is clocked by
+``ref`` and samples an inverted, delayed copy of ``fb``. The late flop is clocked
+by ``fb`` and samples the same copy of ``ref``. ``early`` is high when ``fb``
+rises before ``ref`` by more than the window edge, and ``late`` is high when it
+rises after ``ref`` by more than the edge. Both low means the phase error is
+inside the window. Because the two halves are copies of each other, the edges
+are symmetric about zero and the setup time of the flop enters both edges
+alike.
+
+Each half has two branches from its pin. The clock branch is two inverters, the
+second with a 0.4 µm PMOS, so that the clock reaches the flop with a slow rising
+edge. The data branch is one inv_1-sized inverter followed by 7 kΩ of rppd into
+the flop's D input. The data edge seen by the flop is therefore a falling one,
+whose setup is about 40% shorter than that of a rising edge and spreads less
+over corners. The window edge is the sum of three terms: the falling-data setup,
+which grows by 2.3 times from fast to slow, the rppd delay, which barely moves,
+and minus the extra clock delay of the weak PMOS, which grows faster than the
+setup. The sizes were chosen so that these terms hold the edge between 15 and
+30 ps at typical, slow and fast.
+
+The outputs are taken from flops clocked on the falling edge of ``ref``
+(inverted by three kit inverters from the pin). ``early`` and ``late`` are
+retimed by one flop each, which also brings ``late`` out of the ``fb`` domain.
+``hit``, ``max`` and ``min`` each pass two flops (sg13g2_dfrbpq_1) on the same
+clock. Every output therefore changes about half a cycle after the ``ref``
+rising edge, when the control logic, clocked by ``clk_logic`` from div4 a few
+hundred picoseconds after that rising edge, is not sampling. The ``fb`` pin
+carries a dummy of the first two inverters of that clock chain, so both pins
+see the same load.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - ``ck_ref``, about 7.5 fF (three inv_1-sized inputs)
+   * - fb
+     - in
+     - ``ck_fb``, the same load as ``ref``
+   * - hit
+     - in
+     - from hitdet, ``ck_int`` domain
+   * - max, min
+     - in
+     - window comparator outputs, asynchronous
+   * - early
+     - out
+     - ``fb`` leads ``ref`` by more than the window edge
+   * - late
+     - out
+     - ``fb`` lags ``ref`` by more than the window edge
+   * - hit_s, max_s, min_s
+     - out
+     - synchronised copies
+   * - vdd, vss
+     - supply
+     -
+
+All five outputs change after the falling edge of ``ref`` and hold for a full
+cycle. ``early`` and ``late`` describe the ``ref`` and ``fb`` rising edges of the
+previous cycle. A synchronised output follows its input within two ``ref``
+cycles.
+
+Window edges
+~~~~~~~~~~~~
+
+The edge is the ``fb`` offset at which ``early`` or ``late`` changes, measured
+between the pins at vdd/2 with both pins driven by kit inv_2 from 40 ps pulse
+sources behind 50 Ω. Figures come from the schematic, printed by
+``make bench-lockdet CORNER=typical`` (and ``slow``, ``fast``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - edge_early_ps
+     - -26.7
+     - -22.9
+     - -22.0
+   * - edge_late_ps
+     - 26.1
+     - 19.8
+     - 22.0
+   * - window_centre_ps
+     - -0.3
+     - -1.5
+     - 0.0
+   * - sync_latency_cycles
+     - 1.72
+     - 1.76
+     - 1.68
+   * - power_uw
+     - 174
+     - 146
+     - 206
+
+Both edges lie between 15 and 30 ps at the three corners. The lock time model
+must take an error as inside the window when it lies between the early and the
+late edge of the corner in this table. The widest edge is 26.7 ps (early,
+typical), so lock always means an error under 30 ps. At typical a loop with
+22 ps of static error and a few picoseconds of jitter shows lock, but at slow
+(late edge 19.8 ps) and at fast (22.0 ps) it may not. The edges move by 7 ps
+over the corners, with typical above both slow and fast, so no placement of the
+window serves both aims at every corner, and the 30 ps limit was given
+precedence. The slow corner keeps a 1.5 ps offset of its centre that the pin
+dummy did not remove.
+
+Both outputs also read low in a narrow band where the falling edge of ``fb``
+meets the rising edge of ``ref``, about half a period from lock. The phase
+detector does not rest there, and the logic requires 8 consecutive in-window
+samples.
+
+Most of the power goes to the eight flops clocked every cycle by the output
+clock. A scratch run at typical that removed them, on the revision before the
+falling-edge clock, left about 40 µW of 163 µW for the window pair and its
+branches. Together with hitdet, lockdet exceeds the 0.3 mW budgeted for div4,
+lockdet and the logic.
+
+Testbench
+~~~~~~~~~
+
+``benches/lockdet.sp`` holds two copies of the block, each with its own pair of
+clock drivers. A coarse sweep from -80 to +80 ps in 5 ps steps (copy a on the
+even points, copy b on the odd ones) reads the window flops 0.45 ns after the
+first ``ref`` edge and prints a table to ``run.log``. The deck checks that each
+output changes exactly once over the sweep, then bisects each edge inside its
+5 ps step four times and corrects for the driver delay measured at the pins. A
+last run of 10 ns places ``fb`` 60 ps early on one copy and 60 ps late on the
+other to check the retimed outputs, and switches ``hit``, ``max`` and ``min``
+(kit inverters behind 50 Ω) once at 5 ns. Every output is loaded with the D
+input of a kit flop, as in the control logic.
+
+.. list-table:: Printed figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - edge_early_ps, edge_late_ps
+     - ``fb`` offset at the pins at which ``early`` or ``late`` changes, with its sign
+   * - window_centre_ps
+     - mean of the two edges
+   * - sweep_monotonic
+     - 1 when each output changes exactly once over the sweep
+   * - outputs_retimed_ok
+     - 1 when the retimed outputs read (1, 0) at -60 ps and (0, 1) at +60 ps
+   * - sync_follow_ok
+     - 1 when ``hit_s``, ``max_s`` and ``min_s`` hold the old inputs before the switch and the new ones two ``ref`` cycles after it
+   * - sync_latency_cycles
+     - ``hit`` pin to ``hit_s``, in ``ref`` periods
+   * - power_uw
+     - supply power of one copy at 400 MHz over three cycles, ``fb`` 60 ps early
+
+A corner takes about 5 minutes.
+
+Design notes
+~~~~~~~~~~~~
+
+Equal paths cannot hold the window. With ``ref`` and ``fb`` through two inv_1
+each into clock and D, the edges were at ±64 ps at typical, ±98 ps at slow and
+±33 ps at fast, which is the setup of a rising data edge alone. The falling data
+edge, a slow clock edge and the rppd delay were found by sweeping variants in a
+scratch deck (ngspice on folders prepared by ``jingle_ramp.run.prepare``). A
+weaker data NMOS in place of the resistor moved the edges more at slow than at
+fast and was dropped.
+
+An early version of that scratch deck drove all variants from one ``ref``
+inverter and each ``fb`` from its own, so ``ref`` arrived 37 ps late and every
+edge came out shifted. Each copy now has its own pair of drivers, and the edges
+are referred to the pins.
+
+With a bare inv_1 as the ``fb`` dummy, the ``fb`` side ran 1.2 ps slower than
+the ``ref`` side, whose first clock inverter drives a second stage, and the
+window sat 2.6 ps off centre. The dummy now has the same second stage.
+
+The outputs were first retimed on the rising edge of ``ref``. They then changed
+100 to 250 ps after that edge, in the same range as the ``clk_logic`` edge from
+div4, and the logic's registers could have sampled them while they moved. They
+now change on the falling edge.
+
+The first bench read every figure from vectors made after a ``reset``, which
+ngspice drops with the plot, and a ``>`` inside ``let`` was taken as a file
+redirection. Vectors that must live across runs are now made before the first
+analysis, and comparisons use ``gt`` and ``lt``. The first bench also ran 15
+minutes a corner, with three copies and a 2 ps step. Two copies, a 5 ps step
+(the edges moved by less than 0.1 ps against 2 ps) and reading the window flops
+directly brought it to 5 minutes.
+
+Not run: mismatch (the weak clock PMOS is 0.4 µm by 0.13 µm and will add a few
+picoseconds of spread per edge), the crossing corners, other pin drivers than
+kit inv_2, and 200 MHz.
+
+Hit detector
+------------
+
+Design
+~~~~~~
+
+``spice/hitdet.spice`` records whether the amp comparator fired during the ramp
+that ends at a rising edge of ``ck_int``. A flop with D tied high and clocked by
+``cmp`` (the capture latch) is set by the comparator's rising edge. A second
+flop samples it on a delayed copy of ``ck_int`` and drives ``hit``, which holds
+until the next sample. A pulse after each sample clears the capture latch.
+
+The comparator's rising edge reaches ``cmp`` a comparator delay after the ramp
+crosses ``vref_amp``, and the ramp runs on for the saw's pulse-generator delay
+after ``ck_int`` rises. The sample must therefore come later than these two
+delays together, or the search would leave the ramp peak higher by the slope
+times the shortfall (design review R5). A later sample gives the same answer,
+because the ramp is in reset and the next ramp cannot cross ``vref_amp`` until
+about 1.8 ns after ``ck_int`` at 400 MHz (the highest trial of the search lies
+eight codes above a result of 16). The sample delay is a kit delay gate and an
+rppd-cmim stage (33 kΩ, 15 fF) between inverters, not a replica of the
+comparator, since the block has no bias input. The RC stage spreads from fast to
+slow by about 1.6 times, close to the comparator's 1.4, where kit delay gates
+alone spread by 2.0. The delay covers the comparator as drawn today (518 to
+743 ps from ``make bench-comp``, see ``comp.rst``) and the budgeted 200 ps alike.
+
+``code_chg`` is a level, high for one logic cycle (4 reference cycles) from the
+``clk_logic`` edge at which the code changes, and low for at least two
+``ck_int`` cycles before it rises again. Its rising edge holds the capture latch
+clear at once, and it is released only after the first sample that followed a
+``ck_int`` edge seen with ``code_chg`` high. The ramp running when the code
+changes therefore reads as no hit. When ``code_chg`` rises within the sample
+delay after a ``ck_int`` edge (at 400 MHz with Select low it rises about 150 ps
+after one), the sample of the ramp before, which ran on the old code, also reads
+no hit. Every later ramp is counted.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - cmp
+     - in
+     - amp comparator output, rises when ``ramp1`` passes ``vref_amp``
+   * - ck_int
+     - in
+     - internal clock, one inv_1 input
+   * - code_chg
+     - in
+     - level from the logic, high for one logic cycle from the code change
+   * - hit
+     - out
+     - 1 when the ramp that ended at the last ``ck_int`` edge crossed ``vref_amp``, valid from the sample to the next one
+   * - vdd, vss
+     - supply
+     -
+
+Results
+~~~~~~~
+
+Figures come from the schematic, printed by ``make bench-hitdet CORNER=typical``
+(and ``slow``, ``fast``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - threshold_ps
+     - 849
+     - 1067
+     - 686
+   * - sample_delay_ps
+     - 1082
+     - 1403
+     - 852
+   * - clear_width_ps
+     - 113
+     - 156
+     - 85
+   * - code_chg_ignored
+     - 1
+     - 1
+     - 1
+   * - power_uw
+     - 136
+     - 112
+     - 163
+
+The threshold must exceed the pulse-generator delay plus the amp comparator
+delay at every corner, and the clear pulse must end before the next ramp can
+cross, about 1.8 ns after ``ck_int`` at 400 MHz. At slow the pulse ends about
+1.6 ns after ``ck_int``. At fast the threshold is about 100 ps above the
+comparator as drawn plus the saw's pulse generator. The power is not in any line
+of the budget.
+
+Testbench
+~~~~~~~~~
+
+``benches/hitdet.sp`` drives ``ck_int`` at 400 MHz from a kit inv_2 behind
+50 Ω, loaded by an inv_2 input standing in for the rise saw's trigger and by
+15 fF of wire. ``cmp`` comes from a kit inv_2 (the comparator's last stage) with
+6 fF of wire, and ``hit`` drives a kit flop D input (the lockdet synchroniser)
+and 8 fF. One copy receives a single ``cmp`` edge at a swept offset after the
+second ``ck_int`` edge, and the offset up to which ``hit`` reads 1 is found by
+bisection and referred to the pins. The other copy sees ``cmp`` rise 0.4 ns
+before every ``ck_int`` edge and a four-cycle ``code_chg`` level, once rising
+1.2 ns before an edge and once 150 ps after one.
+
+.. list-table:: Printed figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - threshold_ps
+     - ``cmp`` rise after the ``ck_int`` rise, at the pins, up to which ``hit`` still reads 1 for that ramp
+   * - sample_delay_ps
+     - ``ck_int`` pin to the internal sample clock
+   * - clear_width_ps
+     - width of the clear pulse
+   * - capture_cleared_ok
+     - 1 when a hit 50 ps inside the threshold reads 1 and the following sample reads 0
+   * - code_chg_mid_ramp_ok
+     - 1 when a change 1.2 ns before edge 4 gives samples 3 to 6 of 1, 0, 1, 1
+   * - code_chg_after_edge_ok
+     - 1 when a change 150 ps after edge 4 gives samples 3 to 6 of 1, 0, 0, 1
+   * - code_chg_ignored
+     - both of the above
+   * - power_uw
+     - supply power of the code-change copy at 400 MHz
+
+Design notes
+~~~~~~~~~~~~
+
+The clear pulse was first made with a dlygate4sd1 and was 50 ps wide at
+typical, which did not reset the capture flop, so a hit read 1 again on the next
+sample. A dlygate4sd2 makes it 113 ps.
+
+The first sample delay was three dlygate4sd3 gates. It gave a threshold of
+950 ps at typical, but 1.36 ns at slow, where the clear pulse then ended about
+2 ns after ``ck_int``, too close to the earliest crossing of the next ramp. In
+the bench, ``cmp`` placed 0.7 ns before each edge fell inside the clear pulse at
+slow and every hit was lost. The RC stage replaced two of the gates.
+
+Not run: a version with the real saw and amp comparator, the crossing corners,
+200 MHz, and a Select flip, during which ``ck_int`` may carry a short pulse that
+the delay gate can swallow, so one sample is skipped.
