@@ -20,7 +20,7 @@ loop: $(VENV)
 
 # design review R1: ck_fb starts lagging by about 350 ps, from a shorter tree replica
 loop-r1: $(VENV)
-	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --tree-stages 3 --folder build/loop/r1/$(CORNER)
+	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --tree-stages 1 --folder build/loop/r1/$(CORNER)
 
 # delay against vctrl in both polarities, and a Select toggle
 FREF ?= 400e6

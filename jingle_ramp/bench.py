@@ -148,7 +148,7 @@ def top():
 
 
 # clock-tree replica: kit buffers, each driving a wire segment
-TREE = {"stages": 6, "cell": "sg13g2_buf_8", "wire_ff": 60}
+TREE = {"stages": 4, "cell": "sg13g2_buf_8", "wire_ff": 60}
 
 
 def tree(stages, cell, wire_ff):

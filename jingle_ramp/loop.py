@@ -7,7 +7,7 @@ import numpy as np
 from . import bench, measure
 
 LOCK_TOLERANCE = 10e-12
-ARM_TIME = 10e-9
+ARM_TIME = 40e-9
 
 
 PROBES = ["xdut.max", "xdut.min", "xdut.up", "xdut.dn", "xdut.vout_rise", "xdut.vout_fall",

@@ -1,4 +1,4 @@
-"""Delay-line testbench: delay against vctrl in both polarities, and a Select toggle at the top.
+"""Delay-line testbench: delay against vctrl in both polarities, and a Select toggle at vinit.
 
 python3 -m jingle_ramp.vcsdl [--corner NAME] [--fref HZ]
 """
@@ -15,21 +15,25 @@ LEVELS = [0.06, 0.08, 0.13, 0.18, 0.24, 0.30, 0.35, 0.40, 0.405]
 HOLD = 3
 START = 8
 SOURCE_OHM = 200
+VINIT = 0.24
 
 
 def schedule(fref):
-    """Times of each vctrl step: up in Select high, toggle at the top, down in Select low."""
+    """vctrl steps: up in Select high, back to vinit for the toggle as the logic does, then down
+    in Select low."""
     period = 1.0 / fref
     steps = []
     now = START * period
     for level in LEVELS:
-        steps.append((now, level, 1))
+        steps.append((now, level, 1, True))
         now += HOLD * period
-    toggle = now
-    steps.append((now, LEVELS[-1], 0))
+    steps.append((now, VINIT, 1, False))
     now += HOLD * period
-    for level in reversed(LEVELS[:-1]):
-        steps.append((now, level, 0))
+    toggle = now
+    steps.append((now, VINIT, 0, False))
+    now += (HOLD + 1) * period
+    for level in reversed(LEVELS):
+        steps.append((now, level, 0, True))
         now += HOLD * period
     return steps, toggle, now
 
@@ -38,7 +42,7 @@ def deck(setup, code, fref):
     steps, toggle, stop = schedule(fref)
     previous = "{%g*vdd}" % LEVELS[0]
     shaped = [f"0 {previous}"]
-    for when, level, _ in steps:
+    for when, level, *_ in steps:
         shaped.append(f"{when:.5g} {previous}")
         previous = "{%g*vdd}" % level
         shaped.append(f"{when + 30e-12:.5g} {previous}")
@@ -75,8 +79,8 @@ def curve(table, steps, fref, select, delays_at):
     period = 1.0 / fref
     out_times, delays = delays_at
     rows, lost = [], []
-    for index, (_, _, sel) in enumerate(steps):
-        if sel != select:
+    for index, (_, _, sel, sweep) in enumerate(steps):
+        if sel != select or not sweep:
             continue
         end = steps[index + 1][0] if index + 1 < len(steps) else table["time"][-1]
         start = end - 1.2 * period
@@ -120,11 +124,11 @@ def figures(table, steps, toggle, fref, vdd):
         results[f"gain_{name}_ns_per_v"] = (end - start) / (high - low) * 1e9
     results["overlap_deg"] = measure.polarity_overlap(spans["high"], spans["low"], period)
 
-    after = START * period
-    results["shortest_phase_tref"] = measure.shortest_phase(rises[rises > after],
-                                                            falls[falls > after]) / period
-    near = (rises > toggle - period) & (rises < toggle + 3 * period)
-    results["toggle_edges"] = int(np.count_nonzero(near))
+    window = (rises > toggle - period) & (rises < toggle + 4 * period)
+    closing = (falls > toggle - period) & (falls < toggle + 4 * period)
+    results["toggle_edges"] = int(np.count_nonzero(window))
+    results["toggle_shortest_phase_tref"] = measure.shortest_phase(rises[window],
+                                                                   falls[closing]) / period
     return results, curves
 
 

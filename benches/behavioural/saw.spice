@@ -1,4 +1,4 @@
-.subckt saw trig hold code0 code1 code2 code3 code4 ibias ramp vdd vss
+.subckt saw trig hold code0 code1 code2 code3 code4 ibias ramp vdd vss inputs=2
 rbias vdd ibias 40k
 * reset pulse: trig high and its 100 ps delayed copy still low, or hold
 bd td vss v={vdd}*0.5*(1+tanh(40*(v(trig)-{vdd}/2)))
