@@ -20,7 +20,7 @@ loop: $(VENV)
 
 # design review R1: ck_fb starts lagging by about 350 ps, from a shorter tree replica
 loop-r1: $(VENV)
-	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --tree-stages 1 --folder build/loop/r1/$(CORNER)
+	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --tree-stages 2 --folder build/loop/r1/$(CORNER)
 
 # delay against vctrl in both polarities, and a Select toggle
 FREF ?= 400e6
@@ -34,6 +34,13 @@ loop-behavioural: $(VENV)
 
 bench-%: $(VENV)
 	$(PYTHON) -m jingle_ramp.run $* --corner $(CORNER)
+
+# figures in doc/ from the runs that make loop and make vcsdl leave at the typical corner
+plots: $(VENV)
+	$(PYTHON) -m jingle_ramp.plots lock build/loop/transistor/typical doc/lock_transient.png \
+	  --title "closed loop on transistors, schematic, typical, 400 MHz (make loop)"
+	$(PYTHON) -m jingle_ramp.plots tuning build/vcsdl_400/transistor/typical doc/tuning_400.png \
+	  --title "delay against vctrl, both polarities, schematic, typical, 400 MHz (make vcsdl)"
 
 signoff: $(VENV)
 	signoff run signoff/dll.toml

@@ -24,8 +24,10 @@ and that part stands in ``signoff/pending`` until it exists.
      - pd retimes ``en`` on the falling edge of the buffered ck_ref, so the first error after
        arming lies within ±T/2. The Select hold-off counts from ``pd_en`` rising.
      - pd testbench arming case (``make bench-pd``); transistor loop started with ck_fb lagging
-       350 ps (``make loop-r1``). The model sweep over 64 start phases and the logic case with
-       ``max`` just after a flip belong to the model and the logic, which are pending.
+       (``make loop-r1`` at typical, schematic: 340 ps late at the start, locked for the last
+       21 cycles with a static error of 4.5 ps). The model sweep over 64 start phases and the
+       logic case with ``max`` just after a flip belong to the model and the logic, which are
+       pending.
    * - R2
      - Duty taps spanning 35.5·r points cannot give both ≤ 30% at code 0 and ≥ 65% at code 7
        for r between (k-1)/k and 1.
@@ -46,8 +48,10 @@ and that part stands in ``signoff/pending`` until it exists.
        reached f_ref/19 with four cycles of latency.
      - major
      - g = 0.12 (C_LF = 2.1 pF, pump and ramp on the same unit current) held within ±15%.
-     - Pump and ramp units are both ibias/4 (saw and cp testbenches). The model's bandwidth
-       rows at one to four cycles of latency are pending.
+     - Pump and ramp units are both ibias/4 (saw and cp testbenches). The closed loop at
+       typical corrects about 0.10 of the error a cycle, at the lower edge of the band
+       (pending as ``loop-gain``). The model's bandwidth rows at one to four cycles of latency
+       are pending.
    * - R5
      - The amp comparator's delay, the reset pedestal and window offsets cut the range under
        0.6 T.
@@ -55,15 +59,19 @@ and that part stands in ``signoff/pending`` until it exists.
      - hitdet matches out the amp comparator's delay; ramp current steered to a dummy during
        reset; V_start enters the range; taps at 0.08, 0.40 and 0.42 of vdd.
      - saw testbench prints ``start_mv`` and ``peak_minus_vref_mv`` at typical, slow and fast;
-       the delay-line testbench prints both ranges.
+       the delay-line testbench prints both ranges. It also showed that the rise comparator
+       gives no edge with ``vctrl`` at 0.40 vdd and above at 400 MHz, so the top of the range
+       lies below ``vh`` (pending as ``range-top``).
    * - R6
      - PMOS comparators lose headroom at slow-cold, and the slope search can run past code 31
        and wrap to 0.
      - major
      - Taps lowered, input pairs of L ≥ 0.5 µm in moderate inversion, unit current re-centred,
        the code saturates at 31 with the error bit.
-     - comp testbench at slow-cold (``make bench-comp CORNER=slow_cold``, outside CI). The
-       logic case with Hit stuck low is pending.
+     - comp testbench at slow-cold (``make bench-comp CORNER=slow_cold``, outside CI): its
+       operating point did not converge, and no slow-cold figure was printed. At slow the
+       first tail is 90 mV short of saturation at ``vref_amp``; R6 stays open (pending as
+       ``review-r6``). The logic case with Hit stuck low is pending.
    * - R7
      - Fixed delays in the high time spread the 50% duty beyond its budget.
      - major
@@ -84,8 +92,9 @@ and that part stands in ``signoff/pending`` until it exists.
      - The retimed Select switch cuts a reset pulse and puts a 0.24 ns runt on dll_out.
      - minor
      - polmux raises ``hold`` from the Select toggle until the new clock's first rising edge.
-     - Delay-line testbench toggles Select at the top of the range and prints
-       ``shortest_phase_tref``.
+     - Delay-line testbench toggles Select with ``vctrl`` at ``vinit``, as the logic does after
+       its preset, and prints ``toggle_shortest_phase_tref`` (TOGGLE_TYP T at typical,
+       400 MHz).
    * - R11
      - A slope override far from the searched code shrinks the range or stops the rise
        comparator.
@@ -106,7 +115,8 @@ and that part stands in ``signoff/pending`` until it exists.
        late one.
      - major
      - A ramp that ends without a rise crossing blocks the detector for that cycle and counts
-       as ``max``. This is a rule for the logic and the model.
+       as ``max``. This is a rule for the logic and the model, written into the control logic's
+       description (its Rules section) until they are built.
      - Model case that calibrates at one temperature extreme and runs at the other, pending
        with the model.
    * - S3
@@ -116,7 +126,7 @@ and that part stands in ``signoff/pending`` until it exists.
      - major
      - Every Select change, including those from ``mode`` and ``sel_value``, runs the same
        sequence: detector off, preset, toggle, wait for the new edges to reach ck_fb, re-arm.
-       This is a rule for the logic.
+       This is a rule for the logic, written into its description (its Rules section).
      - Logic testbench case, pending with the logic.
    * - S4
      - The lock window t_w had no value; a window at the flops' pins of ±30 ps never shows lock

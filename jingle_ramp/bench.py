@@ -63,6 +63,16 @@ class Setup:
         return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
 
+def behavioural_leaves(text):
+    """Leaves to replace by behavioural stand-ins: 'all', or a comma-separated list."""
+    return list(LEAVES) if text == "all" else [name for name in text.split(",") if name]
+
+
+def print_figures(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
 def preset_code(corner_name, fref):
     key = (corner_name, float(fref))
     if key not in PRESET_CODE:
@@ -144,11 +154,13 @@ def logic_loads():
 
 
 def top():
-    return [f"xdut {TOP_PORTS} jingle_ramp"]
+    # the ramps start from ground, as after a reset; from the DC point, where they sit at vdd,
+    # the saw's current-source gate line takes some 50 ns to settle
+    return [f"xdut {TOP_PORTS} jingle_ramp", ".ic v(xdut.ramp1)=0 v(xdut.ramp2)=0"]
 
 
 # clock-tree replica: kit buffers, each driving a wire segment
-TREE = {"stages": 4, "cell": "sg13g2_buf_8", "wire_ff": 60}
+TREE = {"stages": 5, "cell": "sg13g2_buf_8", "wire_ff": 60}
 
 
 def tree(stages, cell, wire_ff):

@@ -7,12 +7,13 @@ import numpy as np
 from . import bench, measure
 
 LOCK_TOLERANCE = 10e-12
-ARM_TIME = 40e-9
+ARM_TIME = 20e-9
 
 
 PROBES = ["xdut.max", "xdut.min", "xdut.up", "xdut.dn", "xdut.vout_rise", "xdut.vout_fall",
           "dll_out", "xdut.ck_pd_ref", "xdut.ck_pd_fb", "xdut.ck_int", "xdut.ramp1", "xdut.ramp2",
-          "xdut.hold"]
+          "xdut.hold", "xdut.cmp_amp", "xdut.hit", "xdut.ib_saw1", "xdut.ib_rise", "xdut.vref_amp",
+          "vctrl", "ck_fb"]
 
 
 def deck(setup, code, fref, cycles, tree_cfg, probe=False):
@@ -69,15 +70,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated leaves to replace by behavioural stand-ins, or 'all'")
-    parser.add_argument("--cycles", type=int, default=80)
+    parser.add_argument("--cycles", type=int, default=70)
     parser.add_argument("--fref", type=float, default=400e6)
     parser.add_argument("--tree-stages", type=int, default=bench.TREE["stages"])
     parser.add_argument("--folder", default="")
     parser.add_argument("--probe", action="store_true", help="also write inner nodes to probe.dat")
     args = parser.parse_args(argv)
 
-    behavioural = bench.LEAVES if args.behavioural == "all" else [
-        name for name in args.behavioural.split(",") if name]
+    behavioural = bench.behavioural_leaves(args.behavioural)
     setup = bench.Setup("loop", args.corner, behavioural, args.folder)
     code = bench.preset_code(setup.corner.name, args.fref)
     tree_cfg = dict(bench.TREE, stages=args.tree_stages)
@@ -90,8 +90,7 @@ def main(argv=None):
             handle.write(f"{when:.6e} {error:.6e}\n")
     print(f"# corner {setup.corner.name}, slope code {code}, {args.cycles} cycles, "
           f"tree of {args.tree_stages} stages, ngspice cpu {cpu:.0f} s, wall {setup.wall:.0f} s")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    bench.print_figures(results)
 
 
 if __name__ == "__main__":

@@ -141,8 +141,7 @@ def main(argv=None):
     parser.add_argument("--folder", default="")
     args = parser.parse_args(argv)
 
-    behavioural = bench.LEAVES if args.behavioural == "all" else [
-        name for name in args.behavioural.split(",") if name]
+    behavioural = bench.behavioural_leaves(args.behavioural)
     setup = bench.Setup(f"vcsdl_{args.fref / 1e6:g}", args.corner, behavioural, args.folder)
     code = bench.preset_code(setup.corner.name, args.fref)
     text, steps, toggle = deck(setup, code, args.fref)
@@ -157,8 +156,7 @@ def main(argv=None):
                 handle.write(f"{name} {volts:.5f} {seconds:.6e}\n")
     print(f"# corner {setup.corner.name}, {args.fref / 1e6:g} MHz, slope code {code}, "
           f"ngspice cpu {cpu:.0f} s")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    bench.print_figures(results)
 
 
 if __name__ == "__main__":

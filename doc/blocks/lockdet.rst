@@ -168,43 +168,6 @@ input of a kit flop, as in the control logic.
 
 A corner takes about 5 minutes.
 
-Design notes
-~~~~~~~~~~~~
-
-Equal paths cannot hold the window. With ``ref`` and ``fb`` through two inv_1
-each into clock and D, the edges were at ±64 ps at typical, ±98 ps at slow and
-±33 ps at fast, which is the setup of a rising data edge alone. The falling data
-edge, a slow clock edge and the rppd delay were found by sweeping variants in a
-scratch deck (ngspice on folders prepared by ``jingle_ramp.run.prepare``). A
-weaker data NMOS in place of the resistor moved the edges more at slow than at
-fast and was dropped.
-
-An early version of that scratch deck drove all variants from one ``ref``
-inverter and each ``fb`` from its own, so ``ref`` arrived 37 ps late and every
-edge came out shifted. Each copy now has its own pair of drivers, and the edges
-are referred to the pins.
-
-With a bare inv_1 as the ``fb`` dummy, the ``fb`` side ran 1.2 ps slower than
-the ``ref`` side, whose first clock inverter drives a second stage, and the
-window sat 2.6 ps off centre. The dummy now has the same second stage.
-
-The outputs were first retimed on the rising edge of ``ref``. They then changed
-100 to 250 ps after that edge, in the same range as the ``clk_logic`` edge from
-div4, and the logic's registers could have sampled them while they moved. They
-now change on the falling edge.
-
-The first bench read every figure from vectors made after a ``reset``, which
-ngspice drops with the plot, and a ``>`` inside ``let`` was taken as a file
-redirection. Vectors that must live across runs are now made before the first
-analysis, and comparisons use ``gt`` and ``lt``. The first bench also ran 15
-minutes a corner, with three copies and a 2 ps step. Two copies, a 5 ps step
-(the edges moved by less than 0.1 ps against 2 ps) and reading the window flops
-directly brought it to 5 minutes.
-
-Not run: mismatch (the weak clock PMOS is 0.4 µm by 0.13 µm and will add a few
-picoseconds of spread per edge), the crossing corners, other pin drivers than
-kit inv_2, and 200 MHz.
-
 Hit detector
 ------------
 
@@ -338,20 +301,3 @@ before every ``ck_int`` edge and a four-cycle ``code_chg`` level, once rising
      - both of the above
    * - power_uw
      - supply power of the code-change copy at 400 MHz
-
-Design notes
-~~~~~~~~~~~~
-
-The clear pulse was first made with a dlygate4sd1 and was 50 ps wide at
-typical, which did not reset the capture flop, so a hit read 1 again on the next
-sample. A dlygate4sd2 makes it 113 ps.
-
-The first sample delay was three dlygate4sd3 gates. It gave a threshold of
-950 ps at typical, but 1.36 ns at slow, where the clear pulse then ended about
-2 ns after ``ck_int``, too close to the earliest crossing of the next ramp. In
-the bench, ``cmp`` placed 0.7 ns before each edge fell inside the clear pulse at
-slow and every hit was lost. The RC stage replaced two of the gates.
-
-Not run: a version with the real saw and amp comparator, the crossing corners,
-200 MHz, and a Select flip, during which ``ck_int`` may carry a short pulse that
-the delay gate can swallow, so one sample is skipped.

@@ -239,61 +239,3 @@ vdd. Mismatch is (source - sink) over their mean.
 
 Not run: the crossing corners, mismatch samples, the leakage of the preset gate at
 125 °C, and the noise of the pump.
-
-Design notes
-------------
-
-pd
-~~
-
-The first arming used the kit flop alone. Its clock-to-output delay, the reset gate
-and the precharge of node ``a`` made the detector blind to ``fb`` edges for about
-300 ps after the falling edge of ``ref``, so an offset of -1.2 ns was read as a lag
-of 1.3 ns (``dnw_m1200_ps`` of 1431 ps at typical). Two ``dlygate4sd1`` on both stage
-clocks were not enough, because the precharge through two 0.6 µm PMOS in series
-took about 70 ps and was cut short by the delayed clock. The precharge devices went
-to 1.2 µm, and one ``buf_1`` per clock then served at typical, but -1.2 ns was still
-read as a lag at slow. A second ``buf_1`` centred the window at all three corners.
-The wider precharge devices load ``rst`` and lengthened the reset overlap from
-about 160 ps to 190 ps at typical (266 ps at slow).
-
-With 8 µm steering switches and the first driver pair (NOR, ``inv_1``, ``inv_2`` for
-``up``, a 0.5 µm/0.8 µm gate and ``inv_2`` for ``upb``), ``vctrl`` rose by 0.93 mV a
-period at zero offset, a static offset of about 36 ps. ``upb`` did not reach a full
-low level within the reset pulse. Stronger drivers (``inv_4``) made it 1.49 mV a
-period. The cause was the width of the complementary pulse: when the low pulse of
-``upb`` is narrower than the ``up`` pulse, the coupling of the ``upb`` edge into the
-source node lands while the ``up`` switch is still on and reaches ``vctrl``, and
-the same holds for ``dnb``. The drift grew with switch width (0.64 mV a period at
-3 µm) and changed sign with the width of the pass gate (+0.22 mV at 0.7 µm NMOS,
--0.01 mV at 0.4 µm). The switches are now 3 µm and the gate 0.4 µm/2.4 µm, and the
-static offset is within ±3 ps at the three corners.
-
-cp
-~~
-
-The matching amplifier was first compensated with 0.3 pF. After a preset from
-``vh`` the replica output lagged ``vctrl`` by about 100 mV for 10 ns, because the
-amplifier's 5 µA tail slewed the compensation capacitor. 0.1 pF with 3 kΩ settles
-faster and still gives 10 to 20% overshoot on a 10 mV step near ``vl``. A lag of the
-replica costs little, because the replica node has a high resistance (a 24 mV
-error there is estimated at under 2% of its current).
-
-The sink was sized from a sweep of bare NMOS units (2 to 16 µm wide, 0.5 to 4 µm
-long) at 2.5 µA. None kept 95% of its current at 80 mV and 125 °C, so the R9 margin
-is carried by the replica amplifier, as described above.
-
-Testbenches
-~~~~~~~~~~~
-
-The first pd testbench tied ``ibias`` to vdd through a resistor, so the pump carried
-no current and ``vctrl`` drifted by -6.5 mV a period at every offset, which looked
-like a charge-injection fault. The testbench now takes ``ibias`` and ``vinit`` from
-refgen.
-
-In the first cp runs refgen's ``vinit`` rose by 60 mV when the preset gate dumped
-the loop filter charge into it, and took about 21 ns to return to 2%. A later
-version of refgen settles it in 8.5 ns at typical.
-
-ngspice's control language drops vectors made in one plot when an ``op`` makes the
-next, so the testbenches keep their running values in the ``const`` plot.

@@ -175,23 +175,6 @@ At slow ``hold`` ends 108 ps after the edge, close to the 120 ps reset pulse of
 the saw. A slower saw pulse would extend that one reset, which delays the first
 ramp after a flip and does not shorten any cycle.
 
-Design notes
-~~~~~~~~~~~~
-
-With 1 µm gates in both paths the pass-gate path was 30 ps slower than the
-inverter path. The series resistance of two transmission gates into the mux node
-set it. The pass gate and the mux were widened to 3 µm, and the inverter to
-1.5 µm to match.
-
-The first ``hold`` rose 40 ps after ``ck_int`` had already been cut short, because
-the main mux switched as soon as the retimed select changed. A dlygate4sd1 now
-delays the mux select. The same version ended ``hold`` up to 13 ps before the new
-``ck_int`` edge, because the new clock was taken straight from the kit mux2. Two
-inverters now delay it.
-
-With the saw instance as the load on ``hold`` (a 6 µm PMOS), the lead of ``hold``
-over the cut fell to 6 ps at typical with a nor2b_1. A nor2b_2 restored 50 ps.
-
 og
 --
 
@@ -287,27 +270,6 @@ edge. The rise flop is then still settling and its clock-to-q grows by 20 ps,
 which turns the asymmetry from +11 ps to -9.5 ps. The narrowest pulse after a
 release is 1093 ps at slow.
 
-Design notes
-~~~~~~~~~~~~
-
-The first og took ``dll_out`` from the rise flop alone, as a buffered ``qr``. The
-falling edge then waited for the fall flop, the clear gate and the flop's reset
-path, and the asymmetry was 329 ps at typical. The output became ``qr`` and not
-``qf``.
-
-That version used kit dfrbp_1 flops with an a21oi_1 clear. At the long spacing
-the clear ended about 100 ps before the next rise edge at typical, and the flop's
-recovery added 15 ps to its clock-to-q. An a21oi_2 fixed typical. At slow the
-clear loop (fall flop clock-to-q, clear, reset path through the master latch,
-release) took about 0.85 ns, longer than the 0.76 ns to the next rise edge. The rise
-edge was lost and ``dll_out`` ran at half the frequency. The kit flops were
-replaced by ``og_flop``. Larger input and precharge gates inside the flop loaded
-``clear_n`` and made the loop slower. Smaller gates on ``clear_n`` and a 4 µm /
-5 µm clear gate gave the 216 ps margin above.
-
-A 20 ps maximum step moved the og asymmetry by 1.6 ps. The clock-to-out runs
-now use a 5 ps maximum step, and only the runt windows use 20 ps.
-
 div4
 ----
 
@@ -369,15 +331,6 @@ released while ``ck`` is low at 400, 200 and 100 MHz and while ``ck`` is high at
      - 20.3 / 10.2
      - 18.4 / 9.2
      - 22.6 / 11.3
-
-Design notes
-~~~~~~~~~~~~
-
-The first reset held only ``q`` low. The second stage's clock stays high during
-``rst``, so its precharged node kept whatever it had evaluated last, and when
-``rst`` fell ``q`` rose at once. ``clk_logic`` then rose right at the release,
-0.05 cycles before the next ``ck`` edge. The reset now also holds the input node
-low and the precharged node high.
 
 Testbenches
 -----------

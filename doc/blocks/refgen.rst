@@ -180,53 +180,6 @@ current and ``vinit`` by 2.6% and 3.5%, and it makes the current follow
 port rises with ``vdd``. Neither moves the pump-to-ramp ratio. The crossing
 corners and Monte Carlo mismatch were not run.
 
-Design notes
-~~~~~~~~~~~~
-
-**Two-stage vinit buffer.** The first ``vinit`` buffer was a Miller two-stage
-amplifier with a class-A PMOS pull-up. With the 2.1 pF filter switched on, its
-loop rang and slewed, and ``vctrl`` took 38 to 110 ns to come within 2% of
-``vinit``. Its 6 µm / 1 µm output NMOS also sat at V_DS = 0.29 V against a
-V_DSsat of 0.23 V, with 0.45 mS of gm at 60 µA. It was replaced by the
-level-shifted follower with a capacitively coupled sink, which has no slow
-loop inside the preset.
-
-**Follower gate kicked by vinit.** With a 16 µm / 2 µm follower and no cap on
-``vgn``, a preset moved ``vgn`` by up to 40 mV through the gate capacitance.
-The follower then did not respond, and the same step reached the reference
-resistor, so every bias current jumped by up to 10%. The follower was shortened
-to L = 0.5 µm and ``vgn`` was given 0.5 pF, which holds it within 1.5 mV.
-
-**Follower offset.** With its drain at ``vdd`` the follower carried more
-current than the level shift at the same V_GS, even at L = 2 µm, and ``vinit``
-sat 12 mV high. With the cascode from ``vdd``, ``vinit`` sits 3.7 mV above the
-tap at typical, 1.8 mV of which is the amplifier's offset.
-
-**Slow sink bias.** The first pseudo-resistor (0.15 µm / 20 µm, about 1 MΩ
-with 2 pF) needed several microseconds to bias the sink after power-up, and
-``vinit`` sat at 0.41 V for that time. A 0.15 µm / 1 µm device (about 70 kΩ)
-settles in about 150 ns and still holds the coupling for a preset.
-
-**Sink strength at slow.** At 40 µA the slow corner needed 18.7 ns for a
-preset from ``vh``, too close to 20 ns. The follower and sink were raised to
-60 µA, which gives 13.9 ns.
-
-**Longer amplifier devices.** A 8 µm / 4 µm pair with 0.5 µm / 8 µm loads was
-tried for more gain. At slow the tail left saturation and the reference node
-settled 39 mV below the tap, so the 4 µm / 2 µm pair and 0.5 µm / 4 µm loads
-were kept.
-
-**Misleading benches.** The first preset source had a 50 ns edge where 50 ps
-was meant, which hid the buffer's behaviour behind the switch. The first kick
-measurement ran while the ladder was still settling from power-up and reported
-26 mV of ripple, where the settled figure is 4.8 mV. The first slow run took
-its ``vinit`` reference while the ladder still recovered from the supply step
-and reported 25 ns for the preset from ``vl``. Each preset now takes its
-reference just before its own switch closes, the supply step comes last, and
-the kick is measured from the operating point. With ``comp`` instances as
-loads, the supply current also included the comparators' own current, so the
-bias currents are now summed from the port probes.
-
 Duty DAC (pwdac)
 ----------------
 

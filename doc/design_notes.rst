@@ -1,0 +1,469 @@
+Design notes
+============
+
+Each design failure met while building jingle-ramp, with its cause and its fix, or the reason
+there is none yet. The closed loop and its testbenches come first, then the blocks. The design,
+testbench and results of each block are in ``doc/blocks/``. Figures here come from schematic
+runs (no layout has been drawn); each note names the run where it quotes one.
+
+Closed loop and testbenches
+---------------------------
+
+**XSPICE flops in the behavioural stand-ins.** The first behavioural og and pd were built from
+XSPICE d_dff models behind adc and dac bridges. og's output toggled on the wrong edges and the
+behavioural loop ran at half rate. The stand-ins were rewritten as B-source latches on small
+capacitors, with no XSPICE.
+
+**Behavioural latches settled half way.** Without positive feedback a latch whose set and reset
+overlapped stayed at an intermediate level, and the pump saw partial pulses. Each latch got a weak
+regenerative term that pulls it to the nearer rail.
+
+**Reset race in the behavioural detector.** The set pulse of a stage (an edge detector about 40 ps
+wide) outlasted the reset, so a stage set again as the reset ended and dn stayed high for a whole
+cycle. Reset now takes priority over set, and the edge pulses were narrowed to about 15 ps with
+latches fast enough to follow them.
+
+**Behavioural og cleared from the AND of both latches.** As soon as one latch cleared, the AND fell
+and the other latch regenerated, so og held its fall latch and swallowed the next rise. The clear
+now comes from the fall latch alone, which can set only after a rise.
+
+**Comparator kickback dithered the loop.** With the first transistor comparator in an otherwise
+behavioural loop, the phase error never settled below about ±25 ps from cycle to cycle. The rise
+comparator kicks about 8 fC into vctrl each cycle, about 4 mV on 2.1 pF, which is about 18 ps of
+delay. The second comparator iteration targets 3 fC. The transistor loop with every block locked
+with under 10 ps of spread, because the kick there is the same every cycle once settled.
+
+**A loop collapse seen once with blocks still in development.** One transistor run, with the clock
+path, lock detector and hit detector files being edited while it ran, lost dll_out edges near the
+end of settling and drove vctrl to ground although ``min`` should have blocked dn. The run could not
+be reproduced with the finished blocks, and its cause was not established.
+
+**The runner took a warning for a failure.** The block testbench runner failed any log line with
+the word "failed", which ngspice prints in its harmless "Dynamic gmin stepping failed" warning.
+The pattern now matches error lines, failed measurements and lines of the form "check failed:".
+
+**The delay line lost its edges near the ramp's top.** The delay-line testbench stepped vctrl to
+0.43 of vdd, above the ramp's peak, and stopped with no dll_out edge. The steps now end at 0.405
+of vdd, a step without edges is recorded as lost, and the range is taken over the part of vl to vh
+in which every step gave edges. With the first comparator the steps at 0.40 and 0.405 of vdd are
+lost at typical: the comparator (about 600 ps) cannot finish before the ramp resets when the
+crossing lies less than about 150 ps before it.
+
+**The closed-loop run was too slow.** 100 reference cycles of the whole transistor loop took
+1345 s of CPU, over the 20-minute budget. Every iteration evaluates about 1300 transistors (the
+lock detector's kit flops alone are a quarter), so the run was shortened to what the lock
+needs.
+
+**Start error read before the bias settled.** Armed at 10 ns, the run read a start error of
+409 ps, under the 500 ps row. The ramps start from the dc operating point at ``vdd``, and the
+saw's current-source gate line (about 1.5 pF on the 10 µA bias diode) takes about 50 ns to settle
+from there, so the ramp slope and the delay drift while the detector already runs. Arming at
+40 ns cost CPU time. The testbenches now start both ramps from ground (an initial condition on
+``ramp1`` and ``ramp2``, as after a reset), which settles the bias within 20 ns, and the detector
+is armed at 20 ns.
+
+**Low loop gain.** The planned correction per cycle is 0.12 of the phase error. The first
+transistor loops corrected about 0.07; with the ramp capacitor resized (below) the typical run
+(``make loop``) falls by about 10% a cycle, so about 0.10, at the lower edge of the design
+review's ±15% band. The pump delivers about 38 µA on average during its short pulses against
+55 µA at dc at code 22. The cause inside the pump was not found in this iteration; the lock
+settles within the run, and the row stands in ``signoff/pending``.
+
+**Slope code typed from the first comparator.** The loop testbench holds the slope code that the
+saw testbench's search returns. The second comparator has about 16 fF less input capacitance
+on each ramp, so the old code (22 at typical) gave a ramp 14% steeper than the search would
+choose. The loop locked at ``vctrl`` 0.19 V with a start error of 412 ps, under the 500 ps row.
+The saw testbench was run again at typical, slow and fast with the new comparator, and the codes
+it returned (19, 24 and 15 at 400 MHz) replaced the old ones.
+
+**The saw testbench's search reads the ramp's peak, not the amp comparator.** The slope codes
+typed into the loop come from the saw testbench, whose search compares the simulated peak of the
+ramp with ``vref_amp``. At the code it returns (19 at typical), the peak lies only 5 mV above
+``vref_amp`` for the last few picoseconds of the ramp, and in the closed loop the amp comparator,
+which needs about 450 ps, never fires. The search that the logic will run on hitdet's output
+ends at a higher code. The same lag costs the top of the range: the delay-line testbench gets no
+``dll_out`` edge with ``vctrl`` at 0.40 and 0.405 of vdd, because the rise comparator cannot
+answer a crossing that comes less than about 150 ps before the reset, so the usable top of the
+range lies below ``vh``. Not fixed in this iteration: the cause is the comparator's delay (about
+470 ps at typical against the 200 ps budget), and the search will be run on hitdet's output in
+the loop once the logic exists. Both stand in ``signoff/pending``.
+
+**At slow the loop ran below vl and the rise comparator stuck high.** With Select held high, the
+slow corner starts with ``ck_fb`` 1194 ps late, a target that lies below ``vl`` in that polarity.
+The pump drove ``vctrl`` down at nearly half duty, the 2 µA window comparator raised ``min``
+only once ``vctrl`` had passed 0.074 V, and the pump charge still in flight took it to 0.067 V.
+There the ramp spends less time below ``vctrl`` after each reset than the rise comparator needs
+to recover, its output stayed high and ``dll_out`` stopped. The logic's Select change on
+``min`` (preset to ``vinit``, toggle) is the way out of this state and is not built yet; the
+slow corner's lock rows stay pending until it is. The overshoot past ``vl`` is a finding for the
+window comparator's delay.
+
+**Ramp capacitor sized with the first comparator.** The saw's capacitor was set for 243 fF in
+total with two first-cut comparator inputs of about 47 fF each. The second comparator's inputs
+are about 31 fF, which left 218 fF at typical, put the fast corner's search at code 15, outside
+the planned window of 16 to 27, and lowered the loop's correction per cycle, which is
+proportional to the ramp capacitance, by a tenth. The capacitor was lengthened from 8.9 µm to
+11.3 µm (about 32 fF), and the fall ramp's extra length for its missing second comparator input
+from 3.2 µm to 2.3 µm.
+
+**Single-cycle jumps of the phase error came from the integrator.** With the transient's largest
+step at 20 ps, the settling loop showed isolated jumps of 10 to 30 ps in one cycle, every ten
+or so cycles, with ``vctrl`` unchanged. In a jump cycle the start of ``ramp1`` came 4 ps late
+and its first 0.1 V took 17 ps longer, while ``ck_int``, ``hold`` and the bias lines matched the
+cycle before to within a millivolt, and the same jump repeated with the amp comparator cut off
+the ramp. The same deck with the largest step at 5 ps (a run by hand at typical, before the ramp
+capacitor was resized) settled as a smooth exponential with no jump, and Gear integration at
+20 ps gave about ±3 ps of scatter and no jump. The 5 ps step takes about 2.5 times the CPU time,
+which the 20-minute budget of the closed-loop run does not allow, so the loop testbench keeps
+trapezoidal integration at 20 ps; its figures carry this scatter (the lock count allows 10 ps),
+and the jitter testbench, which is not built yet, must not. At fast the locked loop settles into
+a two-cycle alternation of about ±7 ps; whether it is numerical was not established.
+
+saw
+---
+
+**Kit gates did not form the pulse.** The first pulse generator used a kit
+a21o_2 driving a buf_4, five nand2 steering gates and an inverter. Its output
+rose by only 0.2 V within the 80 ps pulse, because the kit cells need 100 ps
+into 20 fF at typical. The AND gate became a hand-sized AOI driving one small
+inverter, and the load was moved behind a three-stage taper.
+
+**Per-bit steering loaded the pulse.** Steering each bit with its own nand2
+gates put five gate inputs on the pulse node and made the ramp's start kick
+depend on the code. One steering pair after static code switches replaced them.
+
+**Pulse width against corners.** The chain delay moves by a factor of two from
+fast to slow. A chain giving 97 ps at slow left 43 mV on the ramp, and a chain
+giving 111 ps at slow gave 53 ps at fast and left 10 mV there. The chain inv_1,
+inv_1, inv_4 gives 138 ps at slow and 69 ps at fast and grounds the ramp at
+both, so T_rst is 15 % above the 120 ps planned at slow.
+
+**Reset switch size.** A 12 µm switch driven by the early pulse generator left
+0.18 V on the ramp at typical. 16 µm left 9 mV at slow with a 115 ps pulse. 20 µm leaves under 3 mV
+at every corner.
+
+**Half-size dummy overcompensated.** With the steering switch closing before
+the reset switch opens, the half-size dummy (8 µm for 16 µm) lifted V_start to
++26 mV. The reset gate falls in about 50 ps, so most of the channel charge
+leaves through the source to ``vss`` rather than into the ramp. A quarter-size
+dummy gives V_start between -6 and +2 mV over the corners.
+
+**The bench's peak included the reset kick.** Taking the peak as the maximum
+of the ramp caught a 13 mV kick from the steering switch at the start of reset,
+which made code 16 appear to reach ``vref_amp`` at fast. The bench now takes the
+ramp at the instant the steering gate starts to rise.
+
+**Comparator inputs are 43 fF, not 10 fF.** With the real comparators the
+total rose from 244 fF to 310 fF, and the capacitor shrank from 11.1 µm to
+8.9 µm square.
+
+comp
+----
+
+First cut
+~~~~~~~~~
+
+**Symmetric OTA with NMOS diode loads.** The first netlist folded the pair
+currents through NMOS diodes and mirrors to one output. The diode on the idle
+side cut off while the ramp was far below the threshold, and the delay was
+840 ps at typical. Keep-alive currents into the diodes removed the cut-off but
+not the lag, which was set by the mirror gate capacitance. The loads were
+replaced by resistors.
+
+**Pair wells on the tail node.** With the wells tied to the common source, the
+well capacitance loaded the node that must follow the ramp, and the pair
+stayed unbalanced for about 450 ps after the crossing. The wells now go to ``vdd``.
+
+**NMOS loads and inputs near ground.** NMOS diode loads sit at 0.45 to 0.55 V at
+slow_cold, above the pair's source minus its saturation voltage for inputs at
+0.06 vdd. The rppd loads hold the drains near 0.23 V instead.
+
+**Delay against bias current.** Raising the bias tenfold on the two-stage
+netlist did not shorten the delay. The limit is the gain-bandwidth of a
+0.5 µm pair against its own drain capacitance, together with the small
+input-referred window that a 0.21 V/ns ramp needs.
+
+**Bench ramps started at the rail.** The reset pulse was inactive at the
+operating point, so every ramp started near 1.1 V and a 2 µm switch could not
+clear it within 120 ps. The reset was made active at the operating point.
+
+**Ramp capacitor sized without the comparators.** The first ramp capacitor was
+234 fF alone and the slope came out at 0.15 V/ns, because each comparator adds
+about 45 fF.
+
+**Half-recovered edge read as a delay.** At slow, the 0.06 vdd comparator gave
+430 ps because its output was still falling from the previous cycle when the
+ramp crossed. The bench checks that every output is low before it measures.
+
+Second iteration
+~~~~~~~~~~~~~~~~
+
+**Mirror load in the first stage.** A PMOS pair into an NMOS mirror (gain about
+25) was tried first. Before each crossing the mirror output sits near ground, and
+it must charge 15 to 20 fF by 0.4 V with a current that grows as gm·S·t, which
+takes sqrt(2·C·V/(gm·S)), about 390 ps at gm = 0.4 mS, before the next stage
+moves. Four sizings gave 530 to 840 ps at typical on a 0.25 V/ns ramp, so the
+first stage went back to resistor loads.
+
+**Second-stage gates on the first stage.** The first stage alone has a group
+delay of 95 ps. A 2 µm / 0.13 µm second pair with its Miller capacitance raises
+it to 130 ps, and every femtofarad on ``da`` or ``db`` costs about 4 ps.
+Neutralising capacitors from ``inp`` to ``db`` and from ``inn`` to ``da`` (8 fF)
+cut the kick from 6.0 to 4.4 fC but added 35 ps, and were left out.
+
+**Latch as the decision stage.** A second stage with cross-coupled NMOS loads at
+1.2 to 2 times the diodes held its state until the first-stage output was far past
+the crossing, and the delay was 550 to 800 ps. Below a ratio of 1 it was no faster
+than resistor loads.
+
+**Symmetric OTA as the last stage.** NMOS diodes, NMOS mirrors and a PMOS mirror
+give a rail-to-rail last node at both bias currents, but the extra mirror poles
+made it 60 to 100 ps slower than the mirror stage now used.
+
+**Source followers into an NMOS pair.** PMOS followers with their wells on their
+sources, lifting both inputs into an NMOS pair, would have removed the tail
+headroom limit. At 20 µA the followers alone lagged 215 ps into the NMOS gates.
+
+**Skewed inverter against the 2 µA levels.** The fastest variant let ``stage3``
+fall on a crossing into an inverter tripping near 0.7 V, just below the node's
+high level of 0.95 V. At 2 µA that high level is only 0.5 V, so the window
+comparator's low output sat at 0.40 V and drew 77 µW. The polarity was reversed
+and the first inverter now trips near 0.4 V. The testbench holds one window
+instance in each output state, because the first cut's bench checked only the
+low state.
+
+**Systematic offset read as speed.** A size search on the printed delay moved the
+first inverter's trip far from the balance point, and the comparator switched
+before the ramp reached the threshold, which looked like a delay of a few
+picoseconds. The testbench now prints the systematic offset.
+
+**Slope depends on the comparators.** Smaller comparator inputs made the same
+ramp steeper (0.27 V/ns instead of 0.21 V/ns on the old ramp driver), and delays
+compared at different slopes misled by 30 ps or more. At slow, code 19 gave
+0.18 V/ns, and the ramp never reached the 0.45 V end of the input-capacitance
+window. The testbench now sets the code for 0.21 V/ns at each corner and ends the
+window at 0.38 V.
+
+**Operating point of the full testbench.** With saws, og, hitdet, lockdet, pd and
+four refgen instances, the dc operating point failed dynamic gmin, true gmin and
+source stepping, and only the transient fallback converged, which the runner
+reports as a failure. ``.option itl1=1000`` lets it converge directly. A dc sweep
+of the offset instance did not converge at its first point, so the offset is
+taken from a slow triangle in the transient.
+
+**Recovery at 0.06 vdd and 400 MHz.** No candidate returned low between a reset
+and the next crossing with the threshold at 0.06 vdd, because the ramp stays below
+it for only about 460 ps (the reset plus 72 mV at 0.21 V/ns), less than the
+comparator's own delay. An ideal 30 µA, 200 ps current pulse into the first stage
+at each reset did not change this.
+
+**Tail density and headroom.** With the bias diode at 4 µm / 0.5 µm (2.5 µA/µm)
+and a 6 µm pair, the headroom at 0.44 vdd was -105 mV at typical and the first
+tail current fell to 69 %. Running every mirror at a third of that density, with
+an 8 µm pair, moved it to about -59 mV with the same delay.
+
+polmux
+------
+
+With 1 µm gates in both paths the pass-gate path was 30 ps slower than the
+inverter path. The series resistance of two transmission gates into the mux node
+set it. The pass gate and the mux were widened to 3 µm, and the inverter to
+1.5 µm to match.
+
+The first ``hold`` rose 40 ps after ``ck_int`` had already been cut short, because
+the main mux switched as soon as the retimed select changed. A dlygate4sd1 now
+delays the mux select. The same version ended ``hold`` up to 13 ps before the new
+``ck_int`` edge, because the new clock was taken straight from the kit mux2. Two
+inverters now delay it.
+
+With the saw instance as the load on ``hold`` (a 6 µm PMOS), the lead of ``hold``
+over the cut fell to 6 ps at typical with a nor2b_1. A nor2b_2 restored 50 ps.
+
+og
+--
+
+The first og took ``dll_out`` from the rise flop alone, as a buffered ``qr``. The
+falling edge then waited for the fall flop, the clear gate and the flop's reset
+path, and the asymmetry was 329 ps at typical. The output became ``qr`` and not
+``qf``.
+
+That version used kit dfrbp_1 flops with an a21oi_1 clear. At the long spacing
+the clear ended about 100 ps before the next rise edge at typical, and the flop's
+recovery added 15 ps to its clock-to-q. An a21oi_2 fixed typical. At slow the
+clear loop (fall flop clock-to-q, clear, reset path through the master latch,
+release) took about 0.85 ns, longer than the 0.76 ns to the next rise edge. The rise
+edge was lost and ``dll_out`` ran at half the frequency. The kit flops were
+replaced by ``og_flop``. Larger input and precharge gates inside the flop loaded
+``clear_n`` and made the loop slower. Smaller gates on ``clear_n`` and a 4 µm /
+5 µm clear gate gave the 216 ps margin above.
+
+A 20 ps maximum step moved the og asymmetry by 1.6 ps. The clock-to-out runs
+now use a 5 ps maximum step, and only the runt windows use 20 ps.
+
+div4
+----
+
+The first reset held only ``q`` low. The second stage's clock stays high during
+``rst``, so its precharged node kept whatever it had evaluated last, and when
+``rst`` fell ``q`` rose at once. ``clk_logic`` then rose right at the release,
+0.05 cycles before the next ``ck`` edge. The reset now also holds the input node
+low and the precharged node high.
+
+pd, cp and lf
+-------------
+
+pd
+~~
+
+The first arming used the kit flop alone. Its clock-to-output delay, the reset gate
+and the precharge of node ``a`` made the detector blind to ``fb`` edges for about
+300 ps after the falling edge of ``ref``, so an offset of -1.2 ns was read as a lag
+of 1.3 ns (``dnw_m1200_ps`` of 1431 ps at typical). Two ``dlygate4sd1`` on both stage
+clocks were not enough, because the precharge through two 0.6 µm PMOS in series
+took about 70 ps and was cut short by the delayed clock. The precharge devices went
+to 1.2 µm, and one ``buf_1`` per clock then served at typical, but -1.2 ns was still
+read as a lag at slow. A second ``buf_1`` centred the window at all three corners.
+The wider precharge devices load ``rst`` and lengthened the reset overlap from
+about 160 ps to 190 ps at typical (266 ps at slow).
+
+With 8 µm steering switches and the first driver pair (NOR, ``inv_1``, ``inv_2`` for
+``up``, a 0.5 µm/0.8 µm gate and ``inv_2`` for ``upb``), ``vctrl`` rose by 0.93 mV a
+period at zero offset, a static offset of about 36 ps. ``upb`` did not reach a full
+low level within the reset pulse. Stronger drivers (``inv_4``) made it 1.49 mV a
+period. The cause was the width of the complementary pulse: when the low pulse of
+``upb`` is narrower than the ``up`` pulse, the coupling of the ``upb`` edge into the
+source node lands while the ``up`` switch is still on and reaches ``vctrl``, and
+the same holds for ``dnb``. The drift grew with switch width (0.64 mV a period at
+3 µm) and changed sign with the width of the pass gate (+0.22 mV at 0.7 µm NMOS,
+-0.01 mV at 0.4 µm). The switches are now 3 µm and the gate 0.4 µm/2.4 µm, and the
+static offset is within ±3 ps at the three corners.
+
+cp
+~~
+
+The matching amplifier was first compensated with 0.3 pF. After a preset from
+``vh`` the replica output lagged ``vctrl`` by about 100 mV for 10 ns, because the
+amplifier's 5 µA tail slewed the compensation capacitor. 0.1 pF with 3 kΩ settles
+faster and still gives 10 to 20% overshoot on a 10 mV step near ``vl``. A lag of the
+replica costs little, because the replica node has a high resistance (a 24 mV
+error there is estimated at under 2% of its current).
+
+The sink was sized from a sweep of bare NMOS units (2 to 16 µm wide, 0.5 to 4 µm
+long) at 2.5 µA. None kept 95% of its current at 80 mV and 125 °C, so the R9 margin
+is carried by the replica amplifier, as described above.
+
+Testbenches
+~~~~~~~~~~~
+
+The first pd testbench tied ``ibias`` to vdd through a resistor, so the pump carried
+no current and ``vctrl`` drifted by -6.5 mV a period at every offset, which looked
+like a charge-injection fault. The testbench now takes ``ibias`` and ``vinit`` from
+refgen.
+
+In the first cp runs refgen's ``vinit`` rose by 60 mV when the preset gate dumped
+the loop filter charge into it, and took about 21 ns to return to 2%. A later
+version of refgen settles it in 8.5 ns at typical.
+
+ngspice's control language drops vectors made in one plot when an ``op`` makes the
+next, so the testbenches keep their running values in the ``const`` plot.
+
+refgen
+------
+
+**Two-stage vinit buffer.** The first ``vinit`` buffer was a Miller two-stage
+amplifier with a class-A PMOS pull-up. With the 2.1 pF filter switched on, its
+loop rang and slewed, and ``vctrl`` took 38 to 110 ns to come within 2% of
+``vinit``. Its 6 µm / 1 µm output NMOS also sat at V_DS = 0.29 V against a
+V_DSsat of 0.23 V, with 0.45 mS of gm at 60 µA. It was replaced by the
+level-shifted follower with a capacitively coupled sink, which has no slow
+loop inside the preset.
+
+**Follower gate kicked by vinit.** With a 16 µm / 2 µm follower and no cap on
+``vgn``, a preset moved ``vgn`` by up to 40 mV through the gate capacitance.
+The follower then did not respond, and the same step reached the reference
+resistor, so every bias current jumped by up to 10%. The follower was shortened
+to L = 0.5 µm and ``vgn`` was given 0.5 pF, which holds it within 1.5 mV.
+
+**Follower offset.** With its drain at ``vdd`` the follower carried more
+current than the level shift at the same V_GS, even at L = 2 µm, and ``vinit``
+sat 12 mV high. With the cascode from ``vdd``, ``vinit`` sits 3.7 mV above the
+tap at typical, 1.8 mV of which is the amplifier's offset.
+
+**Slow sink bias.** The first pseudo-resistor (0.15 µm / 20 µm, about 1 MΩ
+with 2 pF) needed several microseconds to bias the sink after power-up, and
+``vinit`` sat at 0.41 V for that time. A 0.15 µm / 1 µm device (about 70 kΩ)
+settles in about 150 ns and still holds the coupling for a preset.
+
+**Sink strength at slow.** At 40 µA the slow corner needed 18.7 ns for a
+preset from ``vh``, too close to 20 ns. The follower and sink were raised to
+60 µA, which gives 13.9 ns.
+
+**Longer amplifier devices.** A 8 µm / 4 µm pair with 0.5 µm / 8 µm loads was
+tried for more gain. At slow the tail left saturation and the reference node
+settled 39 mV below the tap, so the 4 µm / 2 µm pair and 0.5 µm / 4 µm loads
+were kept.
+
+**Misleading benches.** The first preset source had a 50 ns edge where 50 ps
+was meant, which hid the buffer's behaviour behind the switch. The first kick
+measurement ran while the ladder was still settling from power-up and reported
+26 mV of ripple, where the settled figure is 4.8 mV. The first slow run took
+its ``vinit`` reference while the ladder still recovered from the supply step
+and reported 25 ns for the preset from ``vl``. Each preset now takes its
+reference just before its own switch closes, the supply step comes last, and
+the kick is measured from the operating point. With ``comp`` instances as
+loads, the supply current also included the comparators' own current, so the
+bias currents are now summed from the port probes.
+
+lockdet
+-------
+
+Equal paths cannot hold the window. With ``ref`` and ``fb`` through two inv_1
+each into clock and D, the edges were at ±64 ps at typical, ±98 ps at slow and
+±33 ps at fast, which is the setup of a rising data edge alone. The falling data
+edge, a slow clock edge and the rppd delay were found by sweeping variants in a
+scratch deck (ngspice on folders prepared by ``jingle_ramp.run.prepare``). A
+weaker data NMOS in place of the resistor moved the edges more at slow than at
+fast and was dropped.
+
+An early version of that scratch deck drove all variants from one ``ref``
+inverter and each ``fb`` from its own, so ``ref`` arrived 37 ps late and every
+edge came out shifted. Each copy now has its own pair of drivers, and the edges
+are referred to the pins.
+
+With a bare inv_1 as the ``fb`` dummy, the ``fb`` side ran 1.2 ps slower than
+the ``ref`` side, whose first clock inverter drives a second stage, and the
+window sat 2.6 ps off centre. The dummy now has the same second stage.
+
+The outputs were first retimed on the rising edge of ``ref``. They then changed
+100 to 250 ps after that edge, in the same range as the ``clk_logic`` edge from
+div4, and the logic's registers could have sampled them while they moved. They
+now change on the falling edge.
+
+The first bench read every figure from vectors made after a ``reset``, which
+ngspice drops with the plot, and a ``>`` inside ``let`` was taken as a file
+redirection. Vectors that must live across runs are now made before the first
+analysis, and comparisons use ``gt`` and ``lt``. The first bench also ran 15
+minutes a corner, with three copies and a 2 ps step. Two copies, a 5 ps step
+(the edges moved by less than 0.1 ps against 2 ps) and reading the window flops
+directly brought it to 5 minutes.
+
+Not run: mismatch (the weak clock PMOS is 0.4 µm by 0.13 µm and will add a few
+picoseconds of spread per edge), the crossing corners, other pin drivers than
+kit inv_2, and 200 MHz.
+
+hitdet
+------
+
+The clear pulse was first made with a dlygate4sd1 and was 50 ps wide at
+typical, which did not reset the capture flop, so a hit read 1 again on the next
+sample. A dlygate4sd2 makes it 113 ps.
+
+The first sample delay was three dlygate4sd3 gates. It gave a threshold of
+950 ps at typical, but 1.36 ns at slow, where the clear pulse then ended about
+2 ns after ``ck_int``, too close to the earliest crossing of the next ramp. In
+the bench, ``cmp`` placed 0.7 ns before each edge fell inside the clear pulse at
+slow and every hit was lost. The RC stage replaced two of the gates.
+
+Not run: a version with the real saw and amp comparator, the crossing corners,
+200 MHz, and a Select flip, during which ``ck_int`` may carry a short pulse that
+the delay gate can swallow, so one sample is skipped.
