@@ -89,14 +89,15 @@ range lies below ``vh``. Not fixed in this iteration: the cause is the comparato
 the loop once the logic exists. Both stand in ``signoff/pending``.
 
 **At slow the loop ran below vl and the rise comparator stuck high.** With Select held high, the
-slow corner starts with ``ck_fb`` 1194 ps late, a target that lies below ``vl`` in that polarity.
-The pump drove ``vctrl`` down at nearly half duty, the 2 µA window comparator raised ``min``
-only once ``vctrl`` had passed 0.074 V, and the pump charge still in flight took it to 0.067 V.
-There the ramp spends less time below ``vctrl`` after each reset than the rise comparator needs
-to recover, its output stayed high and ``dll_out`` stopped. The logic's Select change on
-``min`` (preset to ``vinit``, toggle) is the way out of this state and is not built yet; the
-slow corner's lock rows stay pending until it is. The overshoot past ``vl`` is a finding for the
-window comparator's delay.
+slow corner starts with ``ck_fb`` 1237 ps late (sign-off run), a target that lies below ``vl`` in
+that polarity. In a run by hand with probes, before the ramp capacitor was resized, the pump
+drove ``vctrl`` down at nearly half duty, the 2 µA window comparator raised ``min`` only once
+``vctrl`` had passed 0.074 V (``vl`` is 0.091 V at 1.14 V), and the pump charge still in flight
+took it to 0.067 V; the sign-off run ends at 0.063 V. There the ramp spends less time below
+``vctrl`` after each reset than the rise comparator needs to recover, its output stays high and
+``dll_out`` stops. The logic's Select change on ``min`` (preset to ``vinit``, toggle) is the way
+out of this state and is not built yet; the slow corner's lock rows stay pending until it is.
+The overshoot past ``vl`` is a finding for the window comparator's delay.
 
 **Ramp capacitor sized with the first comparator.** The saw's capacitor was set for 243 fF in
 total with two first-cut comparator inputs of about 47 fF each. The second comparator's inputs

@@ -93,7 +93,7 @@ and that part stands in ``signoff/pending`` until it exists.
      - minor
      - polmux raises ``hold`` from the Select toggle until the new clock's first rising edge.
      - Delay-line testbench toggles Select with ``vctrl`` at ``vinit``, as the logic does after
-       its preset, and prints ``toggle_shortest_phase_tref`` (TOGGLE_TYP T at typical,
+       its preset, and prints ``toggle_shortest_phase_tref`` (0.336 T at typical,
        400 MHz).
    * - R11
      - A slope override far from the searched code shrinks the range or stops the rise

@@ -28,7 +28,53 @@ end of range.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification's limits, as run by `signoff run signoff/dll.toml` (the run made
+for this table, report in `build/signoff/dll/report.json`, same decks and figures as `make loop`
+and `make vcsdl`). All figures come from the schematic netlists in `spice/`; no layout is drawn
+and the loop model is not built, so no figure comes from an extracted layout or from the model.
+Corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
+-40 °C). "Pending" rows are listed, with their reasons, in `signoff/pending`.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| lock_typical | ≥ 20 cycles | 32 | bench `loop`, typical | met |
+| lock_every_corner | ≥ 20 cycles | typical 32, slow 1, fast 18 | bench `loop` | pending: slow needs the logic's Select change; fast falls 2 cycles short |
+| lock_start_error | ≥ 500 ps | typical 599, slow 1237, fast 122 | bench `loop` | pending: fast |
+| static_phase_error | ≤ 30 ps | typical 0.3, slow 552, fast 1.0 | bench `loop` | pending: slow does not lock |
+| static_phase_error_stretch | ≤ 15 ps (stretch) | as above | bench `loop` | printed, not gated |
+| power | ≤ 6 mW | 2.33 | bench `loop`, typical | met |
+| model_agreement | ≤ 20 % | not printed | bench `loop` | pending: no model, no phase step |
+| duty_50 | 46 to 54 % | not printed | no duty testbench | pending |
+| duty_50_stretch | 48 to 52 % (stretch) | not printed | no duty testbench | not gated |
+| duty_50_200_stretch | 46 to 54 % at 200 MHz (stretch) | not printed | no duty testbench | not gated |
+| duty_lowest_code | ≤ 30 % | not printed | no duty testbench | pending |
+| duty_highest_code | ≥ 65 % | not printed | no duty testbench | pending |
+| duty_step_min | ≥ 3 points | not printed | no duty testbench | pending |
+| duty_step_max | ≤ 7 points | not printed | no duty testbench | pending |
+| range_select_high | ≥ 0.6 T | 400 MHz: typical 0.623, slow 0.407, fast 0.735; 200 MHz: typical 0.717, slow 0.618, fast 0.712 | bench `vcsdl` | pending: slow at 400 MHz |
+| range_select_low | ≥ 0.6 T | 400 MHz: typical 0.621, slow 0.335, fast 0.729; 200 MHz: typical 0.719, slow 0.620, fast 0.720 | bench `vcsdl` | pending: slow at 400 MHz |
+| range_overlap | ≥ 30° | 400 MHz: typical 43, slow -86, fast 83; 200 MHz: typical 78, slow 42, fast 77 | bench `vcsdl` | pending: slow at 400 MHz |
+| lock_time_200, lock_time_400 | ≤ 200 cycles | not printed | no model | pending |
+| flip_recovery_200, flip_recovery_400 | ≤ 60 cycles | not printed | no model | pending |
+| bandwidth_widest_200, bandwidth_widest_400 | f_ref/f_bw ≥ 20 | not printed | no model | pending |
+| bandwidth_narrowest_200, bandwidth_narrowest_400 | f_ref/f_bw ≤ 60 | not printed | no model | pending |
+| period_jitter | ≤ 3 ps rms | not printed | no jitter testbench | pending |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | not printed | no logic | pending |
+| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 markers, slack ≥ 0 | not printed | no logic | pending |
+
+The closed-loop run at typical took 979 s of ngspice CPU time (1079 s wall) in that sign-off run,
+with eight simulations sharing the machine's eight cores; `make loop` alone gave 1080 s with
+seven others running. Of the design review's runs asked of the blocks built so far, the loop
+started with `ck_fb` 340 ps late (`make loop-r1`, typical) locked for its last 21 cycles with a
+static error of 4.5 ps, and the Select toggle at `vinit` left no phase on `dll_out` shorter than
+0.336 T at typical and 400 MHz (`vcsdl.toggle_shortest_phase_tref`).
+
+![lock transient](doc/lock_transient.png)
+
+![delay against vctrl](doc/tuning_400.png)
+
+The plots are made by `make plots` from the runs of `make loop` and `make vcsdl` at typical
+(`build/loop/transistor/typical`, `build/vcsdl_400/transistor/typical`).
 
 ## Running it
 
