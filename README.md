@@ -78,7 +78,7 @@ The plots are made by `make plots` from the runs of `make loop` and `make vcsdl`
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine (a Python virtual environment with numpy, scipy,
+Two commands do all the set-up on a fresh machine (a Python virtual environment with numpy,
 matplotlib and pytest from PyPI):
 
 ```
