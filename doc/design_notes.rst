@@ -30,7 +30,7 @@ now comes from the fall latch alone, which can set only after a rise.
 **Comparator kickback dithered the loop.** With the first transistor comparator in an otherwise
 behavioural loop, the phase error never settled below about ±25 ps from cycle to cycle. The rise
 comparator kicks about 8 fC into vctrl each cycle, about 4 mV on 2.1 pF, which is about 18 ps of
-delay. The second comparator iteration targets 3 fC. The transistor loop with every block locked
+delay. The second comparator kicks 3.5 to 5.0 fC (comparator testbench). The transistor loop with every block locked
 with under 10 ps of spread, because the kick there is the same every cycle once settled.
 
 **A loop collapse seen once with blocks still in development.** One transistor run, with the clock
@@ -52,7 +52,7 @@ crossing lies less than about 150 ps before it.
 **The closed-loop run was too slow.** 100 reference cycles of the whole transistor loop took
 1345 s of CPU, over the 20-minute budget. Every iteration evaluates about 1300 transistors (the
 lock detector's kit flops alone are a quarter), so the run was shortened to what the lock
-needs.
+needs: 70 cycles after arming, 979 s of CPU time at typical in the sign-off run.
 
 **Start error read before the bias settled.** Armed at 10 ns, the run read a start error of
 409 ps, under the 500 ps row. The ramps start from the dc operating point at ``vdd``, and the
@@ -74,13 +74,15 @@ saw testbench's search returns. The second comparator has about 16 fF less input
 on each ramp, so the old code (22 at typical) gave a ramp 14% steeper than the search would
 choose. The loop locked at ``vctrl`` 0.19 V with a start error of 412 ps, under the 500 ps row.
 The saw testbench was run again at typical, slow and fast with the new comparator, and the codes
-it returned (19, 24 and 15 at 400 MHz) replaced the old ones.
+it returned (19, 24 and 15 at 400 MHz) replaced the old ones. Once the ramp capacitor was resized
+for the new comparator (below), the search returned 22, 27 and 18 again.
 
 **The saw testbench's search reads the ramp's peak, not the amp comparator.** The slope codes
 typed into the loop come from the saw testbench, whose search compares the simulated peak of the
-ramp with ``vref_amp``. At the code it returns (19 at typical), the peak lies only 5 mV above
-``vref_amp`` for the last few picoseconds of the ramp, and in the closed loop the amp comparator,
-which needs about 450 ps, never fires. The search that the logic will run on hitdet's output
+ramp with ``vref_amp``. At the code it returned before the ramp capacitor was resized (19 at
+typical), the peak lay only 5 mV above ``vref_amp`` for the last few picoseconds of the ramp,
+and in the closed loop the amp comparator, which needs about 450 ps, never fired; at today's
+code (22, 9 mV above) this was not checked again. The search that the logic will run on hitdet's output
 ends at a higher code. The same lag costs the top of the range: the delay-line testbench gets no
 ``dll_out`` edge with ``vctrl`` at 0.40 and 0.405 of vdd, because the rise comparator cannot
 answer a crossing that comes less than about 150 ps before the reset, so the usable top of the
@@ -114,8 +116,9 @@ and its first 0.1 V took 17 ps longer, while ``ck_int``, ``hold`` and the bias l
 cycle before to within a millivolt, and the same jump repeated with the amp comparator cut off
 the ramp. The same deck with the largest step at 5 ps (a run by hand at typical, before the ramp
 capacitor was resized) settled as a smooth exponential with no jump, and Gear integration at
-20 ps gave about ±3 ps of scatter and no jump. The 5 ps step takes about 2.5 times the CPU time,
-which the 20-minute budget of the closed-loop run does not allow, so the loop testbench keeps
+20 ps gave about ±3 ps of scatter and no jump. The 5 ps run took about 2.5 times as long as the
+20 ps one (wall time, with the machine shared; its CPU time was not read), which the 20-minute
+budget of the closed-loop run does not allow, so the loop testbench keeps
 trapezoidal integration at 20 ps; its figures carry this scatter (the lock count allows 10 ps),
 and the jitter testbench, which is not built yet, must not. At fast the locked loop settles into
 a two-cycle alternation of about ±7 ps; whether it is numerical was not established.

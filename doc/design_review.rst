@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and
-worked concrete cases by hand. A second reading of the plan and the specification added cases S1
-to S4. Each row gives the failing case, its severity, the fix adopted (or why there is none) and
-the test or run that covers it. A run that belongs to a later part of the work is named as such,
-and that part stands in ``signoff/pending`` until it exists.
+This table answers the project's design review, whose findings R1 to R11 were worked as concrete
+cases on the plan before any circuit was designed, and the cases S1 to S4 that a second reading
+of the plan and the specification added, with nothing simulated when they were found. Each row
+gives the failing case, its severity, the fix adopted (or why there is none) and the test or run
+that covers it. A run that belongs to a later part of the work is named as such, and that part
+stands in ``signoff/pending`` until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +108,8 @@ and that part stands in ``signoff/pending`` until it exists.
        reset.
      - major
      - The fall flop's D input is the rise flop's output, so a fall without a rise is ignored.
-     - og testbench releases ``rst`` at eight phases of the cycle and prints ``runt_count``.
+     - og testbench releases ``rst`` at eight phases of the cycle and prints ``runt_count``;
+       the sign-off holds it at 0 at typical (project row ``og_runts``).
    * - S2
      - After the only slope search, temperature drift can leave the ramp's top below the max
        threshold plus the window offset; vctrl then passes the ramp's top before ``max``
@@ -135,4 +137,5 @@ and that part stands in ``signoff/pending`` until it exists.
      - Both window edges are specified between 15 and 30 ps at every corner, measured on the
        transistor lockdet with flop setup included, and the model takes them from there.
      - lockdet testbench prints ``edge_early_ps`` and ``edge_late_ps`` at typical, slow and
-       fast; the model's use of them is pending.
+       fast, and the sign-off holds both between 15 and 30 ps at every corner (project rows
+       ``lock_window_early`` and ``lock_window_late``); the model's use of them is pending.

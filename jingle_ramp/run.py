@@ -1,6 +1,11 @@
-"""Run one block testbench at one corner: python3 -m jingle_ramp.run BENCH [--corner NAME]."""
+"""Run one block testbench at one corner: python3 -m jingle_ramp.run BENCH [--corner NAME].
+
+Under signoff (SIGNOFF_CORNER set) the corner, the run folder and the model header come from
+signoff's environment instead, and --corner is ignored.
+"""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -22,6 +27,45 @@ def prepare(folder, entry, seed=1, stdcells=True):
     (folder / "header.spice").write_text(header)
     (folder / ".spiceinit").write_text(corners.spiceinit_text())
     return folder / "header.spice"
+
+
+def prepare_signoff(folder):
+    """Point the deck's header.spice at signoff's model header.
+
+    folder is a subfolder of signoff's run folder, whose own header.spice is signoff's."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {corners.stdcell_netlist()}\n"
+    (folder / "header.spice").write_text(header)
+    (folder / ".spiceinit").write_text(corners.spiceinit_text())
+    return folder / "header.spice"
+
+
+INCLUDE = re.compile(r"^\.include\s+\.\./spice/(\w+)\.spice\s*$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def signoff_deck(deck, folder, netlist):
+    """Copy a block deck into folder, with signoff's netlist in place of the leaves it defines.
+
+    The deck's includes of ../spice/NAME.spice for subcircuits that the netlist defines become
+    one include of the netlist; the other includes point at the project's spice folder."""
+    defined = set(SUBCKT.findall(Path(netlist).read_text()))
+    lines, placed = [], False
+    for line in Path(deck).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and match.group(1) in defined:
+            if not placed:
+                lines.append(f".include {netlist}")
+                placed = True
+            continue
+        if match:
+            line = f".include {corners.ROOT / 'spice' / (match.group(1) + '.spice')}"
+        lines.append(line)
+    if not placed:
+        raise RuntimeError(f"{Path(deck).name} includes none of the cells in {netlist}")
+    copy = folder / Path(deck).name
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
 
 
 def ngspice(deck, folder, timeout=3600):
@@ -56,9 +100,14 @@ def main(argv=None):
     deck = corners.ROOT / "benches" / f"{args.bench}.sp"
     if not deck.is_file():
         sys.exit(f"no deck {deck}")
-    entry = corners.corner(args.corner)
-    folder = corners.ROOT / "build" / "bench" / args.bench / entry.name
-    prepare(folder, entry)
+    if corners.corner_from_env() is not None:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "bench"
+        prepare_signoff(folder)
+        deck = signoff_deck(deck, folder, os.environ["SIGNOFF_NETLIST"])
+    else:
+        entry = corners.corner(args.corner)
+        folder = corners.ROOT / "build" / "bench" / args.bench / entry.name
+        prepare(folder, entry)
     text = ngspice(deck, folder)
     found = figures(text)
     if not found:

@@ -62,6 +62,14 @@ Corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | not printed | no logic | pending |
 | flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 markers, slack ≥ 0 | not printed | no logic | pending |
 
+The project adds three rows of its own for cases of the design review (S1 and S4), run by the
+same sign-off command: `og_runts` (og testbench: runts on `dll_out` after `rst` is released at
+eight phases; at most 0 at typical; 0 in `signoff sim signoff/dll.toml og`) and
+`lock_window_early` and `lock_window_late` (lock detector testbench: window edges between 15 and
+30 ps at every corner; -26.7 and +26.1 ps at typical in `signoff sim signoff/dll.toml lockdet`,
+-22.9 and +19.8 ps at slow and -22.0 and +22.0 ps at fast from `make bench-lockdet`). These three
+rows were added after the sign-off run above and are run in CI.
+
 The closed-loop run at typical took 979 s of ngspice CPU time (1079 s wall) in that sign-off run,
 with eight simulations sharing the machine's eight cores; `make loop` alone gave 1080 s with
 seven others running. Of the design review's runs asked of the blocks built so far, the loop
