@@ -123,6 +123,21 @@ trapezoidal integration at 20 ps; its figures carry this scatter (the lock count
 and the jitter testbench, which is not built yet, must not. At fast the locked loop settles into
 a two-cycle alternation of about ±7 ps; whether it is numerical was not established.
 
+**Two cycles a step left a stale edge in the delay line's figures.** To save CPU time the
+delay-line testbench was tried with two cycles on each ``vctrl`` step instead of three. The first
+``dll_out`` edge after a step still belongs to the old ``vctrl``, and with two cycles the
+last-cycle window sometimes held only that edge; at slow and fast the delay then came out
+non-monotonic in ``vctrl`` and the testbench stopped with an error (runs by hand,
+``make vcsdl CORNER=slow`` and ``fast``). The steps are back at three cycles.
+
+**Block testbenches under signoff.** The design-review rows S1 and S4 run the og and lock
+detector testbenches through signoff. The first try wrote the deck's ``header.spice`` into
+signoff's run folder, where ``SIGNOFF_HEADER`` is that same file, so the header included itself
+and ngspice crashed; the runner now works in a ``bench`` subfolder. The second try ran the
+deck's own copies of the leaves, and signoff refused figures from a command that never read
+``SIGNOFF_NETLIST``; the runner now copies the deck with one include of signoff's netlist in
+place of the leaves that the netlist defines (tests in ``tests/test_run.py``).
+
 saw
 ---
 

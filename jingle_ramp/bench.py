@@ -32,6 +32,8 @@ class Setup:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder.mkdir(parents=True, exist_ok=True)
+            (self.folder / ".spiceinit").write_text(corners.spiceinit_text())
         else:
             entry = corners.corner(corner_name)
             unknown = set(behavioural) - set(LEAVES)
@@ -43,8 +45,6 @@ class Setup:
             self.netlist = self.folder / "cells.spice"
             self.netlist.write_text(cell_netlist(behavioural))
         self.corner = entry
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(corners.spiceinit_text())
 
     def includes(self):
         return [f".include {self.header}",

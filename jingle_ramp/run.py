@@ -18,26 +18,28 @@ FATAL = re.compile(r"^\s*error\b|\bfatal\b|simulation\(s\) aborted|timestep too 
                    r"no such vector|=\s*failed\b|\bfailed:|measurement .* failed", re.IGNORECASE)
 
 
-def prepare(folder, entry, seed=1, stdcells=True):
-    """Write the corner header and ngspice start-up file into a run folder."""
+def write_run_files(folder, header):
+    """Write a deck's header.spice and the ngspice start-up file into a run folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    header = corners.header_text(entry, seed)
-    if stdcells:
-        header += f".include {corners.stdcell_netlist()}\n"
     (folder / "header.spice").write_text(header)
     (folder / ".spiceinit").write_text(corners.spiceinit_text())
     return folder / "header.spice"
+
+
+def prepare(folder, entry, seed=1, stdcells=True):
+    """Write the corner header and ngspice start-up file into a run folder."""
+    header = corners.header_text(entry, seed)
+    if stdcells:
+        header += f".include {corners.stdcell_netlist()}\n"
+    return write_run_files(folder, header)
 
 
 def prepare_signoff(folder):
     """Point the deck's header.spice at signoff's model header.
 
     folder is a subfolder of signoff's run folder, whose own header.spice is signoff's."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {corners.stdcell_netlist()}\n"
-    (folder / "header.spice").write_text(header)
-    (folder / ".spiceinit").write_text(corners.spiceinit_text())
-    return folder / "header.spice"
+    return write_run_files(folder, f".include {os.environ['SIGNOFF_HEADER']}\n"
+                                   f".include {corners.stdcell_netlist()}\n")
 
 
 INCLUDE = re.compile(r"^\.include\s+\.\./spice/(\w+)\.spice\s*$", re.IGNORECASE)

@@ -132,7 +132,8 @@ with every leaf of `spice/`, at the corner that `signoff` (or `CORNER=` outside 
   `ramp2`); `vctrl` starts at `vinit` through the pump's preset.
 - **Tree replica.** `dll_out` drives five kit `sg13g2_buf_8` in series, each driving 60 fF of wire
   (`cparasitic`), with 20 fF more on `ck_fb`. Its delay at typical is about 454 ps
-  (`loop.tree_delay_ps`), which puts `ck_fb` about 600 ps behind `ck_ref` at the start.
+  (`loop.tree_delay_ps`, schematic, sign-off run), which puts `ck_fb` about 600 ps behind
+  `ck_ref` at the start.
   `make loop-r1` uses two stages, so that `ck_fb` starts about 350 ps behind (design review R1).
 - **Loads.** Each logic input of the IP (`hit_s`, `max_s`, `min_s`, `early`, `late`,
   `clk_logic`) drives a kit `sg13g2_buf_1`.
