@@ -98,7 +98,7 @@ The sign-off is `signoff run signoff/dll.toml`. `signoff` is a tool this project
 install; it comes with the machine, as do ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
 last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list in
 `signoff/pending`, which also names every part not built yet. `.ci/run` installs what it uses,
-runs `make test`, then `signoff run signoff/dll.toml` whole, and prints `signoff/pending`.
+runs `make test`, then `signoff run` whole on every configuration in `signoff/` (each `*.toml` that is not a limits file), and prints `signoff/pending`.
 
 Other targets: `make bench-BLOCK CORNER=...` runs one block testbench (`benches/BLOCK.sp`) at one
 corner, `make vcsdl` the delay-line testbench, `make loop-r1` the closed loop started with
