@@ -30,7 +30,7 @@ xmux ck_mux sel ck_int hold vaux 0 polmux
 xwint ck_int 0 cparasitic c=30f
 xwmux ck_mux 0 cparasitic c=8f
 ven en 0 dc {vdd}
-xpd ck_pd_ref ck_pd_fb en 0 0 up upb dn dnb vaux 0 pd
+xpd ck_pd_ref ck_pd_fb en up upb dn dnb vaux 0 pd
 xwpdref ck_pd_ref 0 cparasitic c=12f
 xwpdfb ck_pd_fb 0 cparasitic c=12f
 

@@ -8,7 +8,7 @@ comp testbench: delay, recovery, headroom, offset, power, kickback and input cap
 .include ../spice/lf.spice
 .include ../spice/hitdet.spice
 .include ../spice/lockdet.spice
-.include ../spice/pd.spice
+.include ../spice/cp.spice
 .option method=trap
 * the operating point of all these blocks needs more than the default 100 newton iterations,
 * and gmin and source stepping both fail without it
@@ -131,7 +131,7 @@ xwinhi vctrl vh bhi max vddhi 0 comp
 xwinlo vl vctrl blo min vddlo 0 comp
 xwinup t44 vh bup up vddup 0 comp
 xlock 0 0 0 max min early late hits maxs mins vdd 0 lockdet
-xpd 0 0 0 max min pdup pdupb pddn pddnb vdd 0 pd
+xcp 0 vdd 0 vdd max min 0 0 0 0 0 0 0 vdd 0 0 0 vdd 0 cp
 xfup upq 0 up vdd vdd 0 sg13g2_dfrbpq_1
 xwmax max 0 cparasitic c=10f
 xwmin min 0 cparasitic c=10f

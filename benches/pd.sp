@@ -19,31 +19,27 @@ xbfb fbr ck_fb vdd 0 ckbuf
 xwref ck_ref 0 cparasitic c=12f
 xwfb ck_fb 0 cparasitic c=12f
 
-* en from a logic register, window flags from comparator output inverters
+* en from a logic register
 ven ens 0 dc 0 pwl(0 0 5n 0 5.05n {vdd})
 xben en ens vdd 0 sg13g2_buf_1
-vmax maxs 0 dc {vdd}
-vmin mins 0 dc {vdd}
-xbmax max maxs vdd 0 sg13g2_inv_1
-xbmin min mins vdd 0 sg13g2_inv_1
 
-xpd ck_ref ck_fb en max min up upb dn dnb vdd 0 pd
+xpd ck_ref ck_fb en up upb dn dnb vdd 0 pd
 xwup up 0 cparasitic c=5f
 xwupb upb 0 cparasitic c=5f
 xwdn dn 0 cparasitic c=5f
 xwdnb dnb 0 cparasitic c=5f
 
-* pump at code 21 with its references, preset to vinit until 4 ns
+* pump at code 22 with its references, preset to vinit until 4 ns
 vc1 c1 0 dc {vdd}
-xtie0 code0 c1 vdd 0 sg13g2_buf_1
-xtie1 code1 0 vdd 0 sg13g2_buf_1
+xtie0 code0 0 vdd 0 sg13g2_buf_1
+xtie1 code1 c1 vdd 0 sg13g2_buf_1
 xtie2 code2 c1 vdd 0 sg13g2_buf_1
 xtie3 code3 0 vdd 0 sg13g2_buf_1
 xtie4 code4 c1 vdd 0 sg13g2_buf_1
 vpre pres 0 dc {vdd} pwl(0 {vdd} 4n {vdd} 4.05n 0)
 xbpre preset pres vdd 0 sg13g2_buf_1
 xref vl vinit vh vref_amp vdd vdd ibias vdd vdd vdd vdd vdd vdd 0 refgen
-xcp up upb dn dnb code0 code1 code2 code3 code4 ibias preset vinit vctrl vdd 0 cp
+xcp up upb dn dnb 0 0 0 0 code0 code1 code2 code3 code4 ibias preset vinit vctrl vdd 0 cp
 xlf vctrl 0 lf
 xwv vctrl 0 cparasitic c=20f
 
@@ -177,22 +173,5 @@ if t_up_on < t_dn_on
   echo "arming check failed: the first pulse after arming is an up"
 end
 
-* window gating: max high blocks up, min high blocks dn
-alter @ven[pwl] = [ 0 0 5e-9 0 5.05e-9 $&vddv ]
-let const.td = 0.8e-9
-alter @vfb[pulse] = [ 0 $&vddv $&td 40e-12 40e-12 $&width 2.5e-9 ]
-alter vmax dc = 0
-tran 10p 12.5n
-meas tran up_area integ v(up) from=9.75n to=12.25n
-let upw_m200_max_ps = up_area/vddv*1e12
-echo "upw_m200_max_ps = $&upw_m200_max_ps"
-alter vmax dc = $&vddv
-alter vmin dc = 0
-let const.td = 1.2e-9
-alter @vfb[pulse] = [ 0 $&vddv $&td 40e-12 40e-12 $&width 2.5e-9 ]
-tran 10p 12.5n
-meas tran dn_area integ v(dn) from=9.75n to=12.25n
-let dnw_p200_min_ps = dn_area/vddv*1e12
-echo "dnw_p200_min_ps = $&dnw_p200_min_ps"
 .endc
 .end

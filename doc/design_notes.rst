@@ -354,8 +354,17 @@ period. The cause was the width of the complementary pulse: when the low pulse o
 source node lands while the ``up`` switch is still on and reaches ``vctrl``, and
 the same holds for ``dnb``. The drift grew with switch width (0.64 mV a period at
 3 µm) and changed sign with the width of the pass gate (+0.22 mV at 0.7 µm NMOS,
--0.01 mV at 0.4 µm). The switches are now 3 µm and the gate 0.4 µm/2.4 µm, and the
-static offset is within ±3 ps at the three corners.
+-0.01 mV at 0.4 µm). The switches were made 3 µm and the gate 0.4 µm/2.4 µm, which
+kept the static offset within ±3 ps at the three corners.
+
+**Window gating left the detector.** ``max`` and ``min`` now act inside the pump, so the
+NOR gates that took them became inverters. The kit ``nor2_2`` had a slow rising edge that
+trimmed the start of every command, and with inverters the commands at the detector's
+outputs grew from 193 ps to 258 ps at zero offset (``reset_ps``, ``make bench-pd``,
+typical). The overlap itself did not change. Because the pump now regenerates its switch
+edges, the pass gate that places ``upb`` was tuned again for no net charge in a lock cycle,
+from 0.4 µm/2.4 µm to 1.8 µm/2 µm (a deck by hand with a copy of the detector's output
+stage: -0.81 fC a cycle at 1.35 µm/1.7 µm, -0.07 fC at 1.75 µm/2 µm).
 
 cp
 ~~
@@ -368,8 +377,82 @@ replica costs little, because the replica node has a high resistance (a 24 mV
 error there is estimated at under 2% of its current).
 
 The sink was sized from a sweep of bare NMOS units (2 to 16 µm wide, 0.5 to 4 µm
-long) at 2.5 µA. None kept 95% of its current at 80 mV and 125 °C, so the R9 margin
-is carried by the replica amplifier, as described above.
+long) at 2.5 µA. None kept 95% of its current at 80 mV and 125 °C, so the margin of
+design review R9 is carried by the replica amplifier, as described in the pump's
+document, and no unit meets the 50 mV saturation voltage that the review names.
+
+**Low loop gain, cause.** The first closed loops corrected about 0.10 of the phase
+error a cycle against 0.12. The cause is the dump node. During a one-sided command
+the idle current (the sink's during ``up``, the source's during ``dn``) keeps flowing
+through the dump node, which leaves it off ``vctrl`` by the command's charge over its
+1 pF; the 20 µA buffer took about 5 ns to bring it back. At every later switching the
+source and sink nodes move between dump and ``vctrl`` and carry the difference into
+``vctrl``, against the correction. Their capacitance was measured at 57 fF: with the
+dump node held 5 mV above ``vctrl`` the net charge of a lock cycle moved by 0.29 fC.
+In a deck by hand at typical (code 22, the pump with a copy of the detector's output
+stage, the filter and the three comparator loads), every cycle carried equal 196 ps
+commands and one cycle 106 ps more of ``up`` or of ``dn``. The switches passed 0.99 of
+the dc current times the added width within that cycle, but over that cycle and the
+next four only 0.84 to 0.86, and 0.80 to 0.82 reached the filter. With the dump node
+held at ``vctrl`` by an ideal source in the same deck (a diagnosis only), the switches
+passed 1.01 to 1.03 and the filter took 0.96 to 0.98, the rest going to the comparator
+inputs and the wire. With the ramp's 250 fF and 2.1 pF this gives 0.81·250/2100 = 0.098,
+in line with the loop. The 38 µA "in short pulses" was the charge of short lone pulses
+(1.9 fC in 46 ps, 41 µA), which carries the switches' edge charge; that part is the
+same in ``up`` and ``dn`` and cancels in lock, so it is not gain.
+
+**Loop gain, attempts.** Each figure is the share of the dc current times the added
+width that the switches passed over five cycles, in the deck above.
+
+1. The buffer's tail and its NMOS mirror were doubled, with the 1 pF kept: 0.86,
+   no better, because the doubled mirror's gate capacitance slowed the buffer as much
+   as the current sped it up.
+2. The dump capacitor went to 0.5 pF with the tail at 40 µA and the mirror at its
+   first size: 0.88 for ``up`` and 0.91 for ``dn``. Less capacitance swings further but
+   comes back sooner, and near T·gm the charge given back is least.
+3. The buffer's pair went from 20 µm / 1 µm to 40 µm / 0.5 µm, in weak inversion, for
+   more gm at the same current: 0.93 and 0.96. This is the buffer now.
+
+A pulse test on the buffer alone then showed a slow tail, about 5% of the dip still
+there three periods later, which came from the sink gates: a dip of the sink node
+couples into them and the matching amplifier restores them slowly. 1 pF on the sink
+gates shortened that tail, but in the cp testbench the correction fell from 0.103 to
+0.099 at slow and from 0.109 to 0.108 at typical, because the amplifier then lagged a
+moving ``vctrl``. It was left out. The loop filter was then made 1.88 pF, so that with
+its loads ``vctrl`` carries about 2.1 pF in all; before that the cp testbench gave
+0.109 at typical, 0.103 at slow and 0.110 at fast.
+
+**Switch drive with the window inside the pump.** Kit ``nor2_1`` and ``nand2_1`` gates
+on the switches rose slowly through their series PMOS, so both switches of a pair were
+off at the start of each command. The source node rose by 0.12 V and the net charge of a
+lock cycle with equal commands was +1.8 fC, about 33 ps of static error. Kit ``and2``
+and ``or2`` gates crossed low at the end of each command instead and gave -2.3 fC. A
+NAND or NOR followed by an inverter with a strong PMOS and a weak NMOS closes each switch
+fast and opens it slowly, so a pair overlaps near the top of its swing at both edges and
+the source node moves by under 20 mV. With 2 µm / 0.5 µm inverters a 44 ps command did
+not pass (the up switch's gate peaked at 0.74 V), and 3 µm / 0.8 µm inverters with wider
+gates fixed it. A PMOS on ``blk`` in series with the inverter's PMOS stopped the up
+switch sooner but turned the 44 ps command into a runt again and moved the lock-cycle
+charge by +0.9 fC; a parallel NMOS on ``blk`` does the same job, 133 ps from ``max`` to
+the open switch at typical (``stop_delay_ps``).
+
+**Band bit.** A second four-unit diode behind its own switch gives a current ratio of
+1.96 rather than 2 at typical, because the diode's drain voltage falls with its current
+and the sources' does not. The ramps' band bit is built the same way, and the cp
+testbench's correction per cycle in the low band is within 0.1% of the high band's at
+typical.
+
+lf
+~~
+
+The filter was one 2.1 pF capacitor, and the pump, the three comparator inputs and the
+wire added about 0.2 pF on ``vctrl``. It is now 1.88 pF, so that the total stays near the
+loop's design point (see the loop gain notes above).
+
+Window overshoot
+~~~~~~~~~~~~~~~~
+
+WINDOW
 
 Testbenches
 ~~~~~~~~~~~
@@ -384,7 +467,20 @@ the loop filter charge into it, and took about 21 ns to return to 2%. A later
 version of refgen settles it in 8.5 ns at typical.
 
 ngspice's control language drops vectors made in one plot when an ``op`` makes the
-next, so the testbenches keep their running values in the ``const`` plot.
+next, so the testbenches keep their running values in the ``const`` plot. A
+``let const.name`` makes nothing when ``name`` is not there yet, so every such vector
+is made at the start of the control block.
+
+The cp testbench first drove its commands through a copy of the detector's output
+stage. That stage does not pass a lone command under about 65 ps, so the 50 ps figures
+were empty. Each command and its complement now come from their own sources through a
+kit ``inv_4``. In the same testbench the operating points first set only the command
+and left its complement high, so both switches of a pair were closed and the "source
+current" was the part that went to ``vctrl`` (7 µA of 56 µA); both are set together now.
+
+With an operating point for every code, level and command, the cp testbench took 13.5
+minutes at typical. DC sweeps of the drive level cut the operating points from 27 to 9,
+and the whole testbench now takes about 10 minutes a corner.
 
 refgen
 ------

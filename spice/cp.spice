@@ -1,4 +1,5 @@
-.subckt cp up upb dn dnb code0 code1 code2 code3 code4 ibias preset vinit vctrl vdd vss
+.subckt cp up upb dn dnb max min miss band code0 code1 code2 code3 code4 ibias preset vinit vctrl vdd
++ vss
 
 * control inverters
 xinvc0 codeb0 code0 vdd vss sg13g2_inv_1
@@ -7,11 +8,15 @@ xinvc2 codeb2 code2 vdd vss sg13g2_inv_1
 xinvc3 codeb3 code3 vdd vss sg13g2_inv_1
 xinvc4 codeb4 code4 vdd vss sg13g2_inv_1
 xinvp presetb preset vdd vss sg13g2_inv_1
+xinvb bandb band vdd vss sg13g2_inv_1
 
 * bias diode
 * four source units with their bit switch always on, so each unit carries exactly ibias/4
 xmbs sbias vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.16p as=1.94p pd=9.16u ps=13.94u
 xmbd ibias ibias sbias vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.58p as=0.97p pd=5.16u ps=7.94u
+* low band: four more units behind their own switch halve the unit, as in the ramps
+xmbs2 sbias2 bandb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.16p as=1.94p pd=9.16u ps=13.94u
+xmbd2 ibias ibias sbias2 vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.58p as=0.97p pd=5.16u ps=7.94u
 
 * source array
 * unit 1u/2u: under 1% current change from vl to vh, still saturated at vh at slow
@@ -42,12 +47,58 @@ xmns3 nsrc3 code3 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.32p as=3.1p pd=18
 xmnc4 nsnk vbn nsrc4 vss sg13_lv_nmos w=64u l=1u ng=16 ad=9.28p as=10.84p pd=68.64u ps=77.42u
 xmns4 nsrc4 code4 vss vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=4.64p as=5.42p pd=36.64u ps=41.42u
 
+* switch drive
+* max or miss opens the up switch and min the dn switch, whatever the detector does, and the
+* blocked current goes to the dump node
+xgblk nblk max miss vdd vss sg13g2_nor2_2
+xiblk blk nblk vdd vss sg13g2_inv_2
+xinmin nmin min vdd vss sg13g2_inv_2
+
+* up switch: nand, then an inverter
+xmuan upn up uas vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmuab uas nblk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmuap upn up vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmuaq upn nblk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* strong pull-up, weak pull-down: each switch turns on fast and off slowly, so the steering
+* pair overlaps high (make before break) and the source node stays put at both edges
+xmuip upsw upn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmuin upsw upn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* 1.5u on blk opens the switch one gate after the window, ahead of the slow pull-down; it can
+* only meet the pull-up while the nand is still switching
+xmuik upsw blk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* up dump switch: nor, then an inverter
+xmubp ubs blk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmubq upbn upb ubs vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmubn upbn upb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmubm upbn blk vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmucp upbsw upbn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmucn upbsw upbn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* 2u on nblk closes the dump switch one gate after the window
+xmucq upbsw nblk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* dn switch and its dump switch, copies of the up pair on min
+xmdan dnn dn das vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmdab das nmin vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmdap dnn dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmdaq dnn nmin vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmdip dnsw dnn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmdin dnsw dnn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmdik dnsw min vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmdbp dbs min vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmdbq dnbn dnb dbs vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmdbn dnbn dnb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmdbm dnbn min vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmdcp dnbsw dnbn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmdcn dnbsw dnbn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmdcq dnbsw nmin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
 * steering switches
 * 3u: channel charge small enough for the 3 ps injection budget, the drop is copied in the replica
-xmup psrc up vctrl vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmupd psrc upb dump vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmdn vctrl dn nsnk vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmdnd dump dnb nsnk vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmup psrc upsw vctrl vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmupd psrc upbsw dump vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmdn vctrl dnsw nsnk vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmdnd dump dnbsw nsnk vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * replica branch
 * four units of each array, switches scaled by 4/21 so their drop equals the main one at code 21
@@ -73,18 +124,33 @@ xrz vbn zc vss rppd w=0.5u l=6u
 xcc zc vrep cap_cmim w=8u l=8u
 
 * dump buffer
-* holds the node that takes the steered-off currents at vctrl, tail 8 units (20 ua)
-xmbt btail ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=1.16p as=1.55p pd=10.32u ps=13.1u
-xmbp bmir vctrl btail btail sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.85p pd=21.16u ps=31.94u
-xmbm dump dump btail btail sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.85p pd=21.16u ps=31.94u
-xmbd2 bmir bmir vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u
+* holds the dump node at vctrl. a one-sided pulse leaves dump off by its charge over the dump
+* capacitance, and the source and sink nodes give back that difference times their own
+* capacitance at every switching until dump has caught up, which costs loop gain
+* tail 16 units (40 ua): dump settles within about one period at 400 mhz
+xmbt btail ibias vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=2.32p as=2.71p pd=20.64u ps=23.42u
+* 40u/0.5u in weak inversion for the largest gm at that current; wells on the tail
+xmbp bmir vctrl btail btail sg13_lv_pmos w=40u l=0.5u ng=8 ad=5.8p as=6.8p pd=42.3u ps=50.7u
+xmbm dump dump btail btail sg13_lv_pmos w=40u l=0.5u ng=8 ad=5.8p as=6.8p pd=42.3u ps=50.7u
+xmbm2 bmir bmir vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u
 xmbo dump bmir vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.32p as=3.88p pd=17.16u ps=25.94u
-* 1 pF: a 1.2 ns one-sided pulse moves the dump node by about 60 mV
-xcd dump vss cap_cmim w=26u l=26u
+* 0.5 pF: smaller recovers faster but swings further, this is near the least charge given back
+xcd dump vss cap_cmim w=18.3u l=18.3u
 
 * preset gate
 * 4u: well under 1 kohm at vinit, so the source of vinit sets the settling
 xmpn vctrl preset vinit vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
 xmpp vctrl presetb vinit vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
+
+* wire loads, estimated for the arrays at about 40 um a side
+xwpsrc psrc vss cparasitic c=6f
+xwnsnk nsnk vss cparasitic c=6f
+xwdump dump vss cparasitic c=4f
+xwvbn vbn vss cparasitic c=6f
+xwibias ibias vss cparasitic c=4f
+xwupsw upsw vss cparasitic c=2f
+xwupbsw upbsw vss cparasitic c=2f
+xwdnsw dnsw vss cparasitic c=2f
+xwdnbsw dnbsw vss cparasitic c=2f
 
 .ends cp

@@ -19,8 +19,10 @@ xog vout_rise vout_fall rst dll_out vdd vss og
 xhit cmp_amp ck_int code_chg hit vdd vss hitdet
 
 * detector, pump and filter
-xpd ck_pd_ref ck_pd_fb pd_en max min up upb dn dnb vdd vss pd
-xcp up upb dn dnb code0 code1 code2 code3 code4 ib_cp preset vinit vctrl vdd vss cp
+xpd ck_pd_ref ck_pd_fb pd_en up upb dn dnb vdd vss pd
+* miss and band tied low until hitdet's miss output and the band port reach this level
+xcp up upb dn dnb max min vss vss code0 code1 code2 code3 code4 ib_cp preset vinit vctrl vdd vss
++ cp
 xlf vctrl vss lf
 
 * control window

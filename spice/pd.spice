@@ -1,4 +1,4 @@
-.subckt pd ref fb en max min up upb dn dnb vdd vss
+.subckt pd ref fb en up upb dn dnb vdd vss
 
 * arming
 * refn clocks the flop on the falling edge of ref, fbn is its twin so ref and fb see equal loads
@@ -41,22 +41,28 @@ xmfb5 bfb fbd nfb vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.
 xmfb6 nfb afb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
 * up driver pair
-* inv_4: full swing on the pump switch gate and its wire within the reset pulse
-xgup up0 bfb max vdd vss sg13g2_nor2_2
+* the first stage rises through two pmos in series: it trims the start of every command and
+* keeps the reset overlap near 190 ps at typical
+xmgupa sgup bfb vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.426p as=0.762p pd=3u ps=5.84u
+xmgupb up0 bfb sgup vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.426p as=0.762p pd=3u ps=5.84u
+xmgupn up0 bfb vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.281p as=0.503p pd=2.24u ps=4.32u
+* inv_4: sharp edges into the pump's switch drive and the wire
 xiup1 up1 up0 vdd vss sg13g2_inv_2
 xiup2 up up1 vdd vss sg13g2_inv_4
-* 0.4u/2.4u: a weak nmos slows the rise of upb so its low pulse is as wide as the up pulse,
-* which cancels the gate coupling of the two steering switches into the source node
-xmuptn up0 vdd upt vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xmuptp up0 vss upt vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* 1.9u/2.1u: sets where upb falls against the rise of up, and with it the pump's
+* steering overlap; this size gives no net charge in lock with equal commands at typical
+xmuptn up0 vdd upt vss sg13_lv_nmos w=1.9u l=0.13u ng=1 ad=0.646p as=0.646p pd=4.48u ps=4.48u
+xmuptp up0 vss upt vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u
 xiup3 upb upt vdd vss sg13g2_inv_4
 
 * dn driver pair, a copy of the up pair
-xgdn dn0 bref min vdd vss sg13g2_nor2_2
+xmgdna sgdn bref vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.426p as=0.762p pd=3u ps=5.84u
+xmgdnb dn0 bref sgdn vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.426p as=0.762p pd=3u ps=5.84u
+xmgdnn dn0 bref vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.281p as=0.503p pd=2.24u ps=4.32u
 xidn1 dn1 dn0 vdd vss sg13g2_inv_2
 xidn2 dn dn1 vdd vss sg13g2_inv_4
-xmdntn dn0 vdd dnt vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xmdntp dn0 vss dnt vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xmdntn dn0 vdd dnt vss sg13_lv_nmos w=1.9u l=0.13u ng=1 ad=0.646p as=0.646p pd=4.48u ps=4.48u
+xmdntp dn0 vss dnt vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u
 xidn3 dnb dnt vdd vss sg13g2_inv_4
 
 .ends pd

@@ -1,42 +1,39 @@
 Phase detector, charge pump and loop filter
 ===========================================
 
-The detector compares the buffered ``ck_ref`` and ``ck_fb`` edges and drives the
-current-steering pump, which charges the 2.1 pF loop filter on ``vctrl``. The
-figures below come from the schematics (``spice/pd.spice``, ``spice/cp.spice``,
-``spice/lf.spice``) and were printed by ``make bench-pd CORNER=...`` and
-``make bench-cp CORNER=...``.
+The detector compares the buffered ``ck_ref`` and ``ck_fb`` edges and sends ``up`` and ``dn``
+commands to the current-steering pump, which charges the loop filter on ``vctrl``. The window
+comparators' ``max`` and ``min`` and hitdet's ``miss`` act on the pump's own switches, so the
+window stops the pump whatever the detector does. The figures below come from the schematics
+(``spice/pd.spice``, ``spice/cp.spice``, ``spice/lf.spice``); no layout is drawn.
 
 Phase detector
 --------------
 
-The detector is the dynamic, precharged detector of Kim et al. ("A 960 Mb/s/pin
-interface for skew-tolerant bus using low jitter PLL", IEEE JSSC, May 1997). Each
-input has a TSPC-style stage. Node ``a`` is precharged while the stage clock is low
-and reset is released, and the next rising clock edge discharges node ``b``, which
-is the stage output (active low). Because ``a`` cannot precharge while the clock is
-high, a stage released during the high phase waits for the next rising edge. A
-kit ``o21ai`` raises ``rst`` when both stages have fired, or while the detector is
-disarmed, and the overlap of ``up`` and ``dn`` that this loop produces removes the
-dead zone.
+The detector is the dynamic, precharged detector of Kim et al. ("A 960 Mb/s/pin interface for
+skew-tolerant bus using low jitter PLL", IEEE JSSC, May 1997). Each input has a TSPC-style
+stage. Node ``a`` is precharged while the stage clock is low and reset is released, and the
+next rising clock edge discharges node ``b``, which is the stage output (active low). Because
+``a`` cannot precharge while the clock is high, a stage released during the high phase waits
+for the next rising edge. A kit ``o21ai`` raises ``rst`` when both stages have fired, or while
+the detector is disarmed, and the overlap of ``up`` and ``dn`` that this loop produces removes
+the dead zone.
 
-``up`` is asserted from the ``fb`` edge to the ``ref`` edge when ``fb`` comes first,
-and ``dn`` from the ``ref`` edge to the ``fb`` edge when ``ref`` comes first. A NOR
-with ``max`` (``min``) gates ``up`` (``dn``). Each command leaves through an inverter
-pair, and its complement through a transmission gate and one inverter. The gate is
-sized so that the low pulse of ``upb`` is as wide as the high pulse of ``up``, which
-makes the gate coupling of the two steering switches into the pump's source node
-cancel.
+``up`` is asserted from the ``fb`` edge to the ``ref`` edge when ``fb`` comes first, and ``dn``
+from the ``ref`` edge to the ``fb`` edge when ``ref`` comes first. Each command leaves through
+three inverters, and its complement through two inverters with a transmission gate between
+them. The gate (1.8 µm NMOS, 2 µm PMOS) places the falling edge of ``upb`` against the rising
+edge of ``up``, which sets the pump's steering overlap and with it the net charge of a lock
+cycle with equal commands (see the static offset below).
 
-``en`` is retimed by a kit ``dfrbp`` clocked on the falling edge of ``ref``, with
-``en`` also on its asynchronous clear, so a low ``en`` disarms at once and a rising
-``en`` arms only at a falling edge of ``ref``. The first comparison then pairs edges
-that lie within ±T/2 of each other, which is the cure for the wrong-direction start
-of design review R1. The flop, the reset gate and the precharge together take about
-300 ps at typical, so both stage clocks pass through the same delay (two
-``dlygate4sd1`` and two ``buf_1``). This centres the window of the first pairing on
-the falling edge of ``ref`` at the three corners run, so an offset of -1.2 ns is read as a
-lead and +1.2 ns as a lag.
+``en`` is retimed by a kit ``dfrbp`` clocked on the falling edge of ``ref``, with ``en`` also on
+its asynchronous clear, so a low ``en`` disarms at once and a rising ``en`` arms only at a
+falling edge of ``ref``. The first comparison then pairs edges that lie within ±T/2 of each
+other, which is the cure for the wrong-direction start of design review R1. The flop, the reset
+gate and the precharge together take about 300 ps at typical, so both stage clocks pass
+through the same delay (two ``dlygate4sd1`` and two ``buf_1``). This centres the window of the
+first pairing on the falling edge of ``ref`` at the three corners run, so an offset of -1.2 ns
+is read as a lead and +1.2 ns as a lag.
 
 .. list-table:: pd ports
    :header-rows: 1
@@ -50,9 +47,6 @@ lead and +1.2 ns as a lag.
    * - en
      - in
      - ``pd_en`` from the logic, retimed inside on the falling edge of ``ref``
-   * - max, min
-     - in
-     - window comparator outputs, block ``up`` and ``dn``
    * - up, upb
      - out
      - raise ``vctrl`` (more delay), and its complement
@@ -66,34 +60,65 @@ lead and +1.2 ns as a lag.
 Charge pump
 -----------
 
-A diode of four PMOS units (1 µm/2 µm each) takes ``ibias``, so a unit carries
-ibias/4, the same unit as the ramp sources. The source array holds 1 to 16 units
-per bit behind PMOS bit switches, and the diode has the same switch, always on, so
-the ratio holds exactly. The sink array has NMOS units of 4 µm/1 µm in weak
-inversion, with bit switches at their sources. Four NMOS steering switches of 3 µm
-take the source current either to ``vctrl`` (``up``) or to a dump node (``upb``),
-and the sink current either from ``vctrl`` (``dn``) or from the dump node (``dnb``).
-A five-transistor buffer with a 1 pF capacitor holds the dump node at ``vctrl``, so
-the source and sink drains stay put when the current is steered.
+The unit current is ``ibias/4``, as in the ramps. A diode of four PMOS units (1 µm / 2 µm
+each) takes ``ibias`` behind an always-on switch of the same size as a bit switch. In the low
+band (``band`` high) a second diode of four units behind its own switch doubles the diode, so
+the unit halves exactly as the ramps' does and the correction per cycle does not change with
+the band. The bias lines of the matching amplifier and the dump buffer follow the same diode
+and halve with it. The source array holds 1 to 16 units per bit behind PMOS bit switches. The
+sink array has NMOS units of 4 µm / 1 µm in weak inversion, with bit switches at their sources.
 
-A replica branch of four source and four sink units, with its switches scaled to
-the main ones at code 21, runs continuously. A PMOS-input amplifier compares the
-replica output with ``vctrl`` and drives the gates of every sink unit. The replica
-sink is the amplifier's second stage, compensated by 0.1 pF and 3 kΩ from its drain
-to the gates. The source current is set by ``ibias`` alone and the sink follows it
-at the present ``vctrl``.
+Four NMOS steering switches of 3 µm take the source current either to ``vctrl`` or to a dump
+node, and the sink current either from ``vctrl`` or from the dump node. A buffer holds the
+dump node at ``vctrl``. The switches are driven inside the pump from the detector's commands
+and the window flags:
 
-A bare sink unit at 80 mV and 125 °C carries about 20% less than in saturation,
-because the weak-inversion knee is near 4 kT/q. A device size therefore cannot give
-the 50 mV saturation voltage of design review R9 at slow. The replica amplifier
-raises the sink gates instead, which holds the sink current within 0.4% down to
-``vl`` at slow.
+.. list-table:: Switch drive
+   :header-rows: 1
 
-``preset`` closes a transmission gate of 4 µm devices between ``vinit`` and
-``vctrl``. From ``vh``, the 2.1 pF settle to 2% of ``vinit`` within 20 ns only if
-the source of ``vinit`` has a Thevenin resistance of 2 kΩ or less (3.5 time
-constants, the gate adding a few hundred ohms), or is a buffered node that recovers
-from the 0.4 pC step as quickly. refgen's buffered ``vinit`` does so.
+   * - Switch
+     - Closed when
+   * - up (source to ``vctrl``)
+     - ``up`` and not (``max`` or ``miss``)
+   * - up dump (source to dump)
+     - ``upb`` or ``max`` or ``miss``
+   * - dn (sink from ``vctrl``)
+     - ``dn`` and not ``min``
+   * - dn dump (sink from dump)
+     - ``dnb`` or ``min``
+
+Each gate is a NAND or NOR followed by an inverter with a 3 µm PMOS and a 0.8 µm NMOS. A
+switch therefore closes fast and opens slowly, so the two switches of a pair overlap near the
+top of their swing at both edges and the source and sink nodes never float. Separate devices on
+``blk`` (``max`` or ``miss``) and ``min`` open the switch one gate after the window flag, 160 ps
+from ``max`` to the open up switch at typical. A miss opens only the up switch, so the
+reference-first ``dn`` of a missing ``ck_fb`` edge still brings ``vctrl`` back (design review
+C4).
+
+The dump buffer is a PMOS pair of 40 µm / 0.5 µm in weak inversion on a 40 µA tail, in unity
+gain, with 0.5 pF on the dump node. Its speed sets the loop gain: during a one-sided command the
+idle current leaves the dump node off by the command's charge over the dump capacitance, and at
+every later switching the source and sink nodes (about 60 fF together) carry the difference
+between dump and ``vctrl`` into ``vctrl``, against the correction, until the buffer has caught
+up. This was the cause of the low loop gain of design review L6 (design notes).
+
+A replica branch of four source and four sink units, with its switches scaled to the main
+ones at code 21, runs continuously. A PMOS-input amplifier compares the replica output with
+``vctrl`` and drives the gates of every sink unit. The replica sink is the amplifier's second
+stage, compensated by 0.1 pF and 3 kΩ from its drain to the gates. The source current is set
+by ``ibias`` alone and the sink follows it at the present ``vctrl``.
+
+A bare sink unit at 80 mV and 125 °C carries about 20% less than in saturation, because the
+weak-inversion knee is near 4 kT/q, and a sweep of bare units (2 to 16 µm wide, 0.5 to 4 µm
+long, at 2.5 µA) found no size that keeps 95% of the current there; no size gives the 50 mV
+saturation voltage that design review R9 names. The replica amplifier raises the sink gates
+instead, which holds the sink current within 0.2% down to ``vl`` at slow (below).
+
+``preset`` closes a transmission gate of 4 µm devices between ``vinit`` and ``vctrl``. From
+``vh``, ``vctrl`` settles to 2% of ``vinit`` within 20 ns only if the source of ``vinit`` has a
+Thevenin resistance of 2 kΩ or less (3.5 time constants, the gate adding a few hundred ohms), or
+is a buffered node that recovers from the 0.4 pC step as quickly. refgen's buffered ``vinit``
+does so.
 
 .. list-table:: cp ports
    :header-rows: 1
@@ -103,7 +128,16 @@ from the 0.4 pC step as quickly. refgen's buffered ``vinit`` does so.
      - Function
    * - up, upb, dn, dnb
      - in
-     - steering commands from pd
+     - commands from pd
+   * - max, min
+     - in
+     - window comparator outputs; ``max`` opens the up switch, ``min`` the dn switch
+   * - miss
+     - in
+     - from hitdet; opens the up switch for the cycle after a ramp without a rise crossing
+   * - band
+     - in
+     - high in the low band, halves the unit current
    * - code0 to code4
      - in
      - slope code, binary, the same as the ramps
@@ -126,116 +160,32 @@ from the 0.4 pC step as quickly. refgen's buffered ``vinit`` does so.
 Loop filter
 -----------
 
-``lf`` is one cap_cmim of 37.4 µm by 37.4 µm (2.1 pF) from ``vctrl`` to ``vss``,
-top plate on ``vctrl``.
+``lf`` is one cap_cmim of 35.4 µm by 35.4 µm (1.88 pF) from ``vctrl`` to ``vss``, top plate on
+``vctrl``. The correction per cycle is set by all the capacitance on ``vctrl``: the filter, the
+pump's own inputs and switches, the rise comparator, the two window comparators and the wire.
+With those loads the total is close to the 2.1 pF of the loop's design point.
+
+Loop gain
+---------
+
+The cp testbench estimates the correction per cycle as ``g = C_L·ΔV/(Δw·I_ramp)``. Every cycle
+carries equal ``up`` and ``dn`` commands of 190 ps (the reset overlap), and two further runs add
+100 ps to ``up`` or to ``dn``. ΔV is the change of ``vctrl``'s slope per cycle over cycles 5 to
+8 against the first run, Δw the added width per cycle, ``C_L`` 250 fF scaled by the corner's
+MIM factor (the ramp capacitance, which tracks the filter) and ``I_ramp`` 22 units of
+``ibias/4`` (``ibias/8`` in the low band, run at 3.5 ns). The pump drives ``vctrl`` loaded as in
+the loop, so ΔV counts every capacitance on ``vctrl`` and includes what the dump node gives back
+in the cycles after a one-sided command. Lone commands of 50 to 300 ps give the charge out of
+the pump's port over the command and the next 1.6 ns, against the dc current times the width of
+the command at the pump's input.
+
+The switch drive does not pass a lone command much under 80 ps, which only delays it, so the
+50 ps figures are a runt. The detector never sends one: every command carries the reset
+overlap (258 ps at typical). The charge per command is not proportional to its width near the
+edges (the switches' channel charge and the overlap into the dump node), and that part cancels
+between ``up`` and ``dn`` in lock, which is why the estimate uses added width.
 
 Results
 -------
 
-The pd testbench drives ``ref`` and ``fb`` from 400 MHz pulse sources with 40 ps
-edges behind 50 Ω through two ckbuf instances, and loads the detector with a cp
-instance at code 21, the loop filter and refgen. Widths are pulse areas over one
-period divided by vdd, taken after arming. The drift of ``vctrl`` over six periods
-at small offsets gives the static offset (the offset of zero net charge) and the
-dead zone (the smallest tested offset, 5 ps, from which every larger offset moves
-``vctrl`` the right way relative to the drift at zero offset). The arming case has
-``fb`` lagging 350 ps and ``en`` rising 300 ps after a ``ref`` edge, between the two
-edges, where an unretimed detector would start with a 2150 ps ``up``.
-
-.. list-table:: pd, from make bench-pd CORNER=typical, slow and fast
-   :header-rows: 1
-
-   * - Figure
-     - typical
-     - slow
-     - fast
-   * - upw_m1200_ps / dnw_m1200_ps
-     - 1402 / 180
-     - 1484 / 256
-     - 1348 / 131
-   * - upw_m200_ps / dnw_m200_ps
-     - 397 / 181
-     - 470 / 250
-     - 344 / 133
-   * - upw_p200_ps / dnw_p200_ps
-     - 172 / 387
-     - 240 / 459
-     - 126 / 337
-   * - upw_p1200_ps / dnw_p1200_ps
-     - 167 / 1397
-     - 230 / 1473
-     - 124 / 1346
-   * - reset_ps
-     - 193
-     - 266
-     - 142
-   * - deadzone_ps
-     - 5
-     - 5
-     - 5
-   * - static_offset_ps
-     - 0.07
-     - -2.6
-     - 1.4
-   * - first_dn_ps / first_up_ps
-     - 536 / 170
-     - 604 / 233
-     - 487 / 126
-   * - upw_m200_max_ps, dnw_p200_min_ps
-     - 0, 0
-     - 0, 0
-     - 0, 0
-
-The reset overlap is longer than it needs to be. The static-offset budget allows
-5 ps for pump mismatch times overlap, and at the measured mismatch the overlap costs
-under 1.5 ps at code 21 but about 6 ps at codes 16 and 27 at slow (2.3% of 266 ps).
-A faster reset gate than the kit ``o21ai`` would shorten it.
-
-The cp testbench uses refgen for ``ibias`` and ``vinit``, kit buffers and inverters
-for the code, ``up`` and ``dn``, and holds ``vctrl`` with a stiff source behind
-50 Ω of rppd and a transistor gate that opens when ``preset`` rises. Currents are
-operating points with ``up`` alone, ``dn`` alone and both, at 0.08, 0.24 and 0.40
-vdd. Mismatch is (source - sink) over their mean.
-
-.. list-table:: cp, from make bench-cp CORNER=typical, slow and fast
-   :header-rows: 1
-
-   * - Figure
-     - typical
-     - slow
-     - fast
-   * - source_vl_ua / sink_vl_ua
-     - 53.5 / 53.6
-     - 44.1 / 44.2
-     - 65.5 / 65.6
-   * - source_vh_ua / sink_vh_ua
-     - 52.9 / 53.3
-     - 43.5 / 44.0
-     - 64.8 / 65.2
-   * - sink_droop_vl_pct (vl against vinit)
-     - -0.34
-     - -0.13
-     - -0.30
-   * - mismatch_vl / vinit / vh (%), code 21
-     - -0.21 / -0.26 / -0.58
-     - -0.25 / -0.33 / -0.38
-     - -0.09 / -0.19 / -0.44
-   * - worst mismatch (%), code 16 / 27
-     - -1.28 / 1.15
-     - -2.29 / 2.27
-     - -0.99 / 0.75
-   * - unit_offset_pct (unit against ibias/4)
-     - 0.54
-     - 0.37
-     - 0.79
-   * - preset_settle_ns (vh to 2% of vinit)
-     - 8.5
-     - 13.4
-     - 5.7
-   * - pump_power_uw (code 21, idle)
-     - 119
-     - 93
-     - 153
-
-Not run: the crossing corners, mismatch samples, the leakage of the preset gate at
-125 °C, and the noise of the pump.
+RESULTS
