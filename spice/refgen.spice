@@ -121,14 +121,15 @@ xmn25 nk nk vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.
 xcvi vinit vss cap_cmim w=18u l=18u
 
 * output sinks
-* 4u/4u units, 1% sigma per pair; 2 uA outputs are one finger
+* 4u/4u units, 1% sigma per pair
 xmn10 ib_saw1 nb vss vss sg13_lv_nmos w=4u l=4u ng=5 ad=0.736p as=0.736p pd=6.64u ps=6.64u
 xmn11 ib_saw2 nb vss vss sg13_lv_nmos w=4u l=4u ng=5 ad=0.736p as=0.736p pd=6.64u ps=6.64u
 xmn12 ib_cp nb vss vss sg13_lv_nmos w=4u l=4u ng=5 ad=0.736p as=0.736p pd=6.64u ps=6.64u
-xmn13 ib_rise nb vss vss sg13_lv_nmos w=4u l=4u ng=5 ad=0.736p as=0.736p pd=6.64u ps=6.64u
-xmn14 ib_fall nb vss vss sg13_lv_nmos w=4u l=4u ng=5 ad=0.736p as=0.736p pd=6.64u ps=6.64u
-xmn15 ib_amp nb vss vss sg13_lv_nmos w=4u l=4u ng=5 ad=0.736p as=0.736p pd=6.64u ps=6.64u
-xmn16 ib_hi nb vss vss sg13_lv_nmos w=0.8u l=4u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xmn17 ib_lo nb vss vss sg13_lv_nmos w=0.8u l=4u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+* comparators: two units (20 uA) for rise, fall and amp, one unit (10 uA) for the window pair
+xmn13 ib_rise nb vss vss sg13_lv_nmos w=8u l=4u ng=10 ad=1.16p as=1.472p pd=10.9u ps=13.28u
+xmn14 ib_fall nb vss vss sg13_lv_nmos w=8u l=4u ng=10 ad=1.16p as=1.472p pd=10.9u ps=13.28u
+xmn15 ib_amp nb vss vss sg13_lv_nmos w=8u l=4u ng=10 ad=1.16p as=1.472p pd=10.9u ps=13.28u
+xmn16 ib_hi nb vss vss sg13_lv_nmos w=4u l=4u ng=5 ad=0.736p as=0.736p pd=6.64u ps=6.64u
+xmn17 ib_lo nb vss vss sg13_lv_nmos w=4u l=4u ng=5 ad=0.736p as=0.736p pd=6.64u ps=6.64u
 
 .ends refgen

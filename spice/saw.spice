@@ -70,9 +70,9 @@ xmreset ramp gate vss vss sg13_lv_nmos w=20u l=0.13u ng=10 as=3.68p ad=2.9p ps=2
 * channel charge leaves to vss, and a half-size dummy lifted the start by 20 mV
 xmdummy ramp gateb ramp vss sg13_lv_nmos w=5u l=0.13u ng=3 as=1.05p ad=1.05p ps=7.927u pd=7.927u
 
-* ramp capacitor: about 250 fF in total with two comparator inputs of about 31 fF at typical,
+* ramp capacitor: about 250 fF in total with two comparator inputs of about 40 fF at typical,
 * which sets the loop's correction per cycle with the 2.1 pF filter
-* inputs=1 for the fall ramp adds 31 fF, one comparator input
-xcramp ramp vss cap_cmim w=8.9u l={11.3u+(2-inputs)*2.3u}
+* inputs=1 for the fall ramp adds 40 fF, one comparator input
+xcramp ramp vss cap_cmim w=8.9u l={9.1u+(2-inputs)*3.0u}
 xwire ramp vss cparasitic c=5f
 .ends
