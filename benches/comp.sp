@@ -1,4 +1,4 @@
-comp testbench: delay, recovery, headroom, offset, power, kickback and input capacitance
+comp testbench: delay, recovery, headroom, offset, power, kickback, input and ramp capacitance
 .include header.spice
 .include ../spice/comp.spice
 .include ../spice/refgen.spice
@@ -12,43 +12,74 @@ comp testbench: delay, recovery, headroom, offset, power, kickback and input cap
 .option method=trap
 * the operating point of all these blocks needs more than the default 100 newton iterations,
 * and gmin and source stepping both fail without it
-.option itl1=1000
+.option itl1=1000 noopiter
 
-* rise comparator load as in the loop: og rise input, fall saw trigger and the top level's wire estimate
-.subckt riseload in ibias vdd vss
+* rise comparator load as in the loop: og rise input, fall saw trigger and the top level's wire
+* estimate. The saw's bias is tied to vdd and its ramp to vss, because floating nodes there kept
+* the operating point from converging at slow_cold; its trigger input is unchanged.
+.subckt riseload in vdd vss
 xog in 0 0 ogout vdd vss og
 xwog ogout vss cparasitic c=10f
-xsaw in 0 0 0 0 0 0 ibias sawramp vdd vss saw inputs=1
+xsaw in 0 0 0 0 0 0 vdd vss vdd vss saw inputs=1
 xwin in vss cparasitic c=10f
 .ends
 
 vdd vdd 0 {vdd}
 vddrise vddrise 0 {vdd}
+vddamp vddamp 0 {vdd}
+vddfall vddfall 0 {vdd}
 vddhi vddhi 0 {vdd}
 vddlo vddlo 0 {vdd}
-vddup vddup 0 {vdd}
 
-* references and bias, four refgen instances; sinks not needed end in pmos diodes
-xrefa vl vinit vh vref_amp bsaw1 bsaw2 bspa1 brise bfall bamp bhi blo vdd 0 refgen
-xrefb vlb vinitb vhb vrefb bsawb bsawc b06 b46 b24 b44 bup bspb1 vdd 0 refgen
-xrefc vlc vinitc vhc vrefc bsawd bsawe b08 b40 b42 bdc bspc1 bspc2 vdd 0 refgen
-xrefd vld vinitd vhd vrefd bh42 bh40 bh44 bspd1 bspd2 bspd3 bspd4 bspd5 vdd 0 refgen
-xspa1 bspa1 bspa1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
-xspb1 bspb1 bspb1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
-xspc1 bspc1 bspc1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
-xspc2 bspc2 bspc2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
-xspd1 bspd1 bspd1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
-xspd2 bspd2 bspd2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
-xspd3 bspd3 bspd3 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
-xspd4 bspd4 bspd4 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
-xspd5 bspd5 bspd5 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
+* references and bias from one refgen; the other instances get copies of its 10 uA unit, made
+* from ib_cp by a pmos diode and an nmos diode of the unit's size
+xref vl vinit vh vref_amp bsaw1 bsaw2 bcp bri bfall bamp bhi blo vdd 0 refgen
+xpref bcp bcp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
+xpcopy nref bcp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
+xnref nref nref 0 0 sg13_lv_nmos w=4u l=4u ng=5 ad=0.736p as=0.736p pd=6.64u ps=6.64u
+.subckt sink10 out nref vss
+xn out nref vss vss sg13_lv_nmos w=4u l=4u ng=5 ad=0.736p as=0.736p pd=6.64u ps=6.64u
+.ends
+.subckt sink20 out nref vss
+xn out nref vss vss sg13_lv_nmos w=8u l=4u ng=10 ad=1.16p as=1.472p pd=10.9u ps=13.28u
+.ends
+xsunit bunit nref 0 sink10
+xsr1 bsawr1 nref 0 sink10
+xsr2 bsawr2 nref 0 sink10
+xsb bsawb nref 0 sink10
+xsc bsawc nref 0 sink10
+xsc1 br1 nref 0 sink20
+xsc2 br2 nref 0 sink20
+xsc3 br3 nref 0 sink20
+xsc4 br4 nref 0 sink20
+xscvl bvl nref 0 sink20
+xscvi bvi nref 0 sink20
+xscvh bvh nref 0 sink20
+xscvr bvr nref 0 sink20
+xscdc bdc nref 0 sink20
+xsc42 bh42 nref 0 sink20
+xsc46 bh46 nref 0 sink20
 
-* 0.44 and 0.46 vdd, rppd taps with cmim decoupling
-xr0 vdd t46 0 rppd w=1u l=108u
-xr1 t46 t44 0 rppd w=1u l=4u
-xr2 t44 0 0 rppd w=1u l=88u
+* 0.46, 0.37 and 0.11 vdd, and the recovery thresholds from 0.05 to 0.15 vdd, rppd with
+* cmim decoupling
+xr46a vdd t46 0 rppd w=1u l=108u
+xr46b t46 0 0 rppd w=1u l=92u
 xc46 t46 0 cap_cmim w=25u l=25u
-xc44 t44 0 cap_cmim w=25u l=25u
+xr37a vdd t37 0 rppd w=1u l=126u
+xr37b t37 0 0 rppd w=1u l=74u
+xc37 t37 0 cap_cmim w=25u l=25u
+xr11a vdd t11 0 rppd w=1u l=178u
+xr11b t11 0 0 rppd w=1u l=22u
+xc11 t11 0 cap_cmim w=25u l=25u
+xrt0 vdd tap4 0 rppd w=1u l=170u
+xrt4 tap4 tap3 0 rppd w=1u l=6.667u
+xrt3 tap3 tap2 0 rppd w=1u l=6.667u
+xrt2 tap2 tap1 0 rppd w=1u l=6.667u
+xrt1 tap1 0 0 rppd w=1u l=10u
+xct1 tap1 0 cap_cmim w=26u l=26u
+xct2 tap2 0 cap_cmim w=26u l=26u
+xct3 tap3 0 cap_cmim w=26u l=26u
+xct4 tap4 0 cap_cmim w=26u l=26u
 
 * vpw at duty code 0, 0.06 vdd
 xdac 0 0 0 vpw vdd 0 pwdac
@@ -70,12 +101,12 @@ vhold holds 0 pwl(0 {vdd} 0.3n {vdd} 0.34n 0)
 rhold holds holdr 50
 xbhold hold holdr vdd 0 sg13g2_buf_1
 
-* slope code through kit buffers, 19 to start; the control section then picks the code that
-* gives 0.21 V/ns at this corner, as the slope search does in the loop
-vc0 c0s 0 {vdd}
-vc1 c1s 0 {vdd}
+* slope code through kit buffers, 24 for the first run; the control section then sets the
+* code that the slope search would end on
+vc0 c0s 0 0
+vc1 c1s 0 0
 vc2 c2s 0 0
-vc3 c3s 0 0
+vc3 c3s 0 {vdd}
 vc4 c4s 0 {vdd}
 xbc0 code0 c0s vdd 0 sg13g2_buf_1
 xbc1 code1 c1s vdd 0 sg13g2_buf_1
@@ -87,11 +118,11 @@ xbc4 code4 c4s vdd 0 sg13g2_buf_1
 xsaw1 trig1 hold code0 code1 code2 code3 code4 bsaw1 ramp1 vdd 0 saw
 xwr1 ramp1 0 cparasitic c=4f
 vsense ramp1 inrise 0
-xrise inrise vctrl brise rise vddrise 0 comp
-xamp ramp1 vref_amp bamp amp vdd 0 comp
+xrise inrise vctrl bri rise vddrise 0 comp
+xamp ramp1 vref_amp bamp amp vddamp 0 comp
 xsaw2 rise 0 code0 code1 code2 code3 code4 bsaw2 ramp2 vdd 0 saw inputs=1
 xwr2 ramp2 0 cparasitic c=4f
-xfall ramp2 vpw bfall fall vdd 0 comp
+xfall ramp2 vpw bfall fall vddfall 0 comp
 xog rise fall 0 dllout vdd 0 og
 xwrise rise 0 cparasitic c=10f
 xwfall fall 0 cparasitic c=6f
@@ -99,68 +130,116 @@ xwout dllout 0 cparasitic c=10f
 xhit amp trig1 0 hit vdd 0 hitdet
 xwamp amp 0 cparasitic c=6f
 
-* threshold sweep at 200 MHz, two comparators on each ramp as on ramp1
+* unit current of the saw, code 1 with its ramp held at 0.25 vdd
+xunit 0 0 vdd 0 0 0 0 bunit uramp vdd 0 saw
+vunit uramp 0 {0.25*vdd}
+
+* recovery at 400 MHz: thresholds crossed from about 170 to 450 ps after each reset at typical
+* and from 220 to 560 ps at slow, two comparators on each ramp as on ramp1
+xsawr1 trig1 hold code0 code1 code2 code3 code4 bsawr1 rampr1 vdd 0 saw
+xsawr2 trig1 hold code0 code1 code2 code3 code4 bsawr2 rampr2 vdd 0 saw
+xwrr1 rampr1 0 cparasitic c=4f
+xwrr2 rampr2 0 cparasitic c=4f
+xrc1 rampr1 tap1 br1 or1 vdd 0 comp
+xrc2 rampr1 tap2 br2 or2 vdd 0 comp
+xrc3 rampr2 tap3 br3 or3 vdd 0 comp
+xrc4 rampr2 tap4 br4 or4 vdd 0 comp
+xlr1 or1 vdd 0 riseload
+xlr2 or2 vdd 0 riseload
+xlr3 or3 vdd 0 riseload
+xlr4 or4 vdd 0 riseload
+
+* threshold sweep at 200 MHz on the same slope, two comparators on each ramp as on ramp1
 xsawb trig2 hold code0 code1 code2 code3 code4 bsawb rampb vdd 0 saw
 xsawc trig2 hold code0 code1 code2 code3 code4 bsawc rampc vdd 0 saw
-xsawd trig2 hold code0 code1 code2 code3 code4 bsawd rampd vdd 0 saw
-xsawe trig2 hold code0 code1 code2 code3 code4 bsawe rampe vdd 0 saw
-x06 rampb vpw b06 o06 vdd 0 comp
-x46 rampb t46 b46 o46 vdd 0 comp
-x24 rampc vinit b24 o24 vdd 0 comp
-x44 rampc t44 b44 o44 vdd 0 comp
-x08 rampd vl b08 o08 vdd 0 comp
-x40 rampd vh b40 o40 vdd 0 comp
-x42 rampe vref_amp b42 o42 vdd 0 comp
-xl06 o06 ld06 vdd 0 riseload
-xl46 o46 ld46 vdd 0 riseload
-xl24 o24 ld24 vdd 0 riseload
-xl44 o44 ld44 vdd 0 riseload
-xl08 o08 ld08 vdd 0 riseload
-xl40 o40 ld40 vdd 0 riseload
-xhit42 o42 trig2 0 hit42 vdd 0 hitdet
+xwrb rampb 0 cparasitic c=4f
+xwrc rampc 0 cparasitic c=4f
+xcvl rampb vl bvl ovl vdd 0 comp
+xcvh rampb vh bvh ovh vdd 0 comp
+xcvi rampc vinit bvi ovi vdd 0 comp
+xcvr rampc vref_amp bvr ovr vdd 0 comp
+xlvl ovl vdd 0 riseload
+xlvh ovh vdd 0 riseload
+xlvi ovi vdd 0 riseload
+xhitr ovr trig2 0 hitr vdd 0 hitdet
+xwovr ovr 0 cparasitic c=6f
 
 * offset instance at vinit: a slow triangle from -20 to +20 mV and back, so the
 * comparator delay cancels in the mean of the two switching points
-vofs ofsp vinit pwl(0 -20m 1n -20m 5.8n 20m 10.6n -20m)
+vofs ofsp vinit pwl(0 -20m 1n -20m 4n 20m 7n -20m)
 xoff ofsp vinit bdc ooff vdd 0 comp
-xloff ooff ldoff vdd 0 riseload
+xloff ooff vdd 0 riseload
 
-* window pair on vctrl at 2 uA, into lockdet and pd as in the loop, and a third one held high
-* into a kit flop like lockdet's synchroniser input
-xwinhi vctrl vh bhi max vddhi 0 comp
-xwinlo vl vctrl blo min vddlo 0 comp
-xwinup t44 vh bup up vddup 0 comp
+* window pair: vwh starts at 0.37 vdd and is pulled up through vh, vwl starts at 0.11 vdd and is
+* pulled down through vl, each a loop filter moved through rppd and a switch at about 24 mV/ns,
+* the pump's own slope at the searched code; outputs into lockdet and pd as in the loop
+xlfh vwh 0 lf
+xrlfh t37 vwh 0 rppd w=0.5u l=2000u
+xlfl vwl 0 lf
+xrlfl t11 vwl 0 rppd w=0.5u l=2000u
+xrph vdd ph 0 rppd w=1u l=54u
+xpsw vwh upb ph vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
+xrpl vwl pl 0 rppd w=1u l=6.2u
+xnsw pl dn 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
+vup ups 0 pwl(0 {vdd} 1n {vdd} 1.04n 0)
+vdn dns 0 pwl(0 0 1n 0 1.04n {vdd})
+xbup upb ups vdd 0 sg13g2_buf_1
+xbdn dn dns vdd 0 sg13g2_buf_1
+xwinhi vwh vh bhi max vddhi 0 comp
+xwinlo vl vwl blo min vddlo 0 comp
 xlock 0 0 0 max min early late hits maxs mins vdd 0 lockdet
 xpd 0 0 0 max min pdup pdupb pddn pddnb vdd 0 pd
-xfup upq 0 up vdd vdd 0 sg13g2_dfrbpq_1
 xwmax max 0 cparasitic c=10f
 xwmin min 0 cparasitic c=10f
 
 * headroom instances, both inputs on one level
-xh42 vrefd vrefd bh42 oh42 vdd 0 comp
-xh40 vhd vhd bh40 oh40 vdd 0 comp
-xh44 t44 t44 bh44 oh44 vdd 0 comp
+xh42 vref_amp vref_amp bh42 oh42 vdd 0 comp
+xh46 t46 t46 bh46 oh46 vdd 0 comp
 xwh42 oh42 0 cparasitic c=5f
-xwh40 oh40 0 cparasitic c=5f
-xwh44 oh44 0 cparasitic c=5f
+xwh46 oh46 0 cparasitic c=5f
 
 .control
-op
-* tail source-drain voltage less the model's saturation voltage
-let headroom_vref = (v(vdd) - v(xh42.tail1) - @n.xh42.xmt1.nsg13_lv_pmos[vdss])*1e3
-let headroom_vh = (v(vdd) - v(xh40.tail1) - @n.xh40.xmt1.nsg13_lv_pmos[vdss])*1e3
-let headroom_cm44 = (v(vdd) - v(xh44.tail1) - @n.xh44.xmt1.nsg13_lv_pmos[vdss])*1e3
-let tail_ratio = @n.xh44.xmt1.nsg13_lv_pmos[ids]/@n.xoff.xmt1.nsg13_lv_pmos[ids]
+* first run at code 24, which also gives the operating point: the first tail's source-drain
+* voltage against the model's saturation voltage with both inputs at vref_amp, and the saw's
+* unit current
+save all @n.xh42.xmt1.nsg13_lv_pmos[vdss] @n.xh42.xmt1.nsg13_lv_pmos[ids] @n.xh46.xmt1.nsg13_lv_pmos[ids]
+tran 20p 4.6n 0 20p
+let tail_vsd = (v(vdd)[0] - v(xh42.tail1)[0])*1e3
+let tail_knee = @n.xh42.xmt1.nsg13_lv_pmos[vdss][0]*1e3
+let headroom_vref = tail_vsd - tail_knee
+let tail_ratio = @n.xh46.xmt1.nsg13_lv_pmos[ids][0]/@n.xh42.xmt1.nsg13_lv_pmos[ids][0]
+let unit = i(vunit)[0]
+let unit_ua = unit*1e6
+echo "tail_vsd_mv = $&tail_vsd"
+echo "tail_knee_mv = $&tail_knee"
 echo "headroom_vref_mv = $&headroom_vref"
-echo "headroom_vh_mv = $&headroom_vh"
-echo "headroom_cm44_mv = $&headroom_cm44"
-echo "tail_current_cm44_ratio = $&tail_ratio"
+echo "tail_current_046_ratio = $&tail_ratio"
+echo "saw_unit_ua = $&unit_ua"
+set unit_a = "$&unit"
 
-* slope of the first ramp at code 19, then the code for 0.21 V/ns
-tran 4p 3.2n 0 4p
-meas tran ta when v(ramp1)=0.15 rise=1
-meas tran tb when v(ramp1)=0.3 rise=1
-let code = floor(19*0.21/(0.15/(tb - ta)*1e-9) + 0.5)
+* The slope search ends one code above the largest whose ramp misses, and a ramp gives hit only
+* if it reaches vref_amp one amp comparator delay before its reset. The code is the smallest
+* that does so, from the first ramp1 cycle at code 24 and the delay at vref_amp on that slope.
+let onset = 0.1*v(vdd)[0]
+meas tran treset24 when v(xsaw1.reset)=$&onset rise=1 td=2.5n
+meas tran peak24 find v(ramp1) at=$&treset24
+meas tran vref24 find v(vref_amp) at=$&treset24
+let l25 = 0.25*peak24
+let l75 = 0.75*peak24
+meas tran t25 when v(ramp1)=$&l25 rise=1
+meas tran t75 when v(ramp1)=$&l75 rise=1
+let s24 = 0.5*peak24/(t75 - t25)
+let t0 = t25 - l25/s24
+meas tran txa24 when v(rampc)=v(vref_amp) rise=1
+let half24 = v(vdd)[0]/2
+meas tran toa24 when v(ovr)=$&half24 rise=1
+let tamp24 = toa24 - txa24
+let code = ceil(24*vref24/(s24*(treset24 - tamp24 - t0)))
+if code > 31
+  let code = 31
+end
+let tamp24_ps = tamp24*1e12
+echo "amp_delay_code24_ps = $&tamp24_ps"
 let supply = v(vdd)[0]
 let bit0 = (code - 2*floor(code/2))*supply
 let bit1 = (floor(code/2) - 2*floor(code/4))*supply
@@ -168,83 +247,123 @@ let bit2 = (floor(code/4) - 2*floor(code/8))*supply
 let bit3 = (floor(code/8) - 2*floor(code/16))*supply
 let bit4 = (floor(code/16) - 2*floor(code/32))*supply
 echo "slope_code = $&code"
+set code_v = "$&code"
 alter vc0 dc = $&bit0
 alter vc1 dc = $&bit1
 alter vc2 dc = $&bit2
 alter vc3 dc = $&bit3
 alter vc4 dc = $&bit4
 
-tran 4p 11.6n 0 4p
+tran 20p 8n 0 20p
 let supply = v(vdd)[0]
 let half = supply/2
+let code = $code_v
 
-* first crossing of each 200 MHz ramp, the comparators start low
-meas tran tx06 when v(rampb)=v(vpw) rise=1
-meas tran to06 when v(o06)=$&half rise=1
-meas tran tx46 when v(rampb)=v(t46) rise=1
-meas tran to46 when v(o46)=$&half rise=1
-meas tran tx24 when v(rampc)=v(vinit) rise=1
-meas tran to24 when v(o24)=$&half rise=1
-meas tran tx44 when v(rampc)=v(t44) rise=1
-meas tran to44 when v(o44)=$&half rise=1
-meas tran tx08 when v(rampd)=v(vl) rise=1
-meas tran to08 when v(o08)=$&half rise=1
-meas tran tx40 when v(rampd)=v(vh) rise=1
-meas tran to40 when v(o40)=$&half rise=1
-meas tran tx42 when v(rampe)=v(vref_amp) rise=1
-meas tran to42 when v(o42)=$&half rise=1
-let delay_06 = (to06 - tx06)*1e12
-let delay_08 = (to08 - tx08)*1e12
-let delay_24 = (to24 - tx24)*1e12
-let delay_40 = (to40 - tx40)*1e12
-let delay_42 = (to42 - tx42)*1e12
-let delay_44 = (to44 - tx44)*1e12
-let delay_46 = (to46 - tx46)*1e12
+* thresholds on the 200 MHz ramps, first crossing; every comparator starts low
+meas tran txvl when v(rampb)=v(vl) rise=1
+meas tran tovl when v(ovl)=$&half rise=1
+meas tran txvh when v(rampb)=v(vh) rise=1
+meas tran tovh when v(ovh)=$&half rise=1
+meas tran txvi when v(rampc)=v(vinit) rise=1
+meas tran tovi when v(ovi)=$&half rise=1
+meas tran txvr when v(rampc)=v(vref_amp) rise=1
+meas tran tovr when v(ovr)=$&half rise=1
+let delay_vl = (tovl - txvl)*1e12
+let delay_vh = (tovh - txvh)*1e12
+let delay_vinit = (tovi - txvi)*1e12
+let delay_vref = (tovr - txvr)*1e12
+echo "delay_vl_ps = $&delay_vl"
+echo "delay_vinit_ps = $&delay_vinit"
+echo "delay_vh_ps = $&delay_vh"
+echo "delay_vref_amp_ps = $&delay_vref"
 
-* recovery after the first reset: ramp falling through the threshold to the output at vdd/2,
-* and the lowest output before the next crossing; 9999 ps means the output never fell
-meas tran tf06 when v(rampb)=v(vpw) fall=1
-meas tran tn06 when v(rampb)=v(vpw) rise=2
-meas tran lo06 min v(o06) from=$&tf06 to=$&tn06
-meas tran tf24 when v(rampc)=v(vinit) fall=1
-meas tran tn24 when v(rampc)=v(vinit) rise=2
-meas tran lo24 min v(o24) from=$&tf24 to=$&tn24
-meas tran tf46 when v(rampb)=v(t46) fall=1
-meas tran tn46 when v(rampb)=v(t46) rise=2
-meas tran lo46 min v(o46) from=$&tf46 to=$&tn46
-let recovery_06 = 9999
-let recovery_24 = 9999
-let recovery_46 = 9999
-if lo06 < half
-  meas tran tr06 when v(o06)=$&half fall=1 td=$&tf06
-  let recovery_06 = (tr06 - tf06)*1e12
-end
-if lo24 < half
-  meas tran tr24 when v(o24)=$&half fall=1 td=$&tf24
-  let recovery_24 = (tr24 - tf24)*1e12
-end
-if lo46 < half
-  meas tran tr46 when v(o46)=$&half fall=1 td=$&tf46
-  let recovery_46 = (tr46 - tf46)*1e12
-end
-
-* delay line at 400 MHz: rise comparator in its third cycle, slope around that crossing
+* rise comparator in the delay line, third 400 MHz cycle, and the slope around that crossing
 meas tran txr when v(ramp1)=v(vctrl) rise=3
 meas tran tor when v(rise)=$&half rise=1 td=$&txr
-let delay_vinit_400 = (tor - txr)*1e12
+let delay_rise_400 = (tor - txr)*1e12
 let tlo = txr - 100p
 let thi = txr + 100p
 meas tran vlo find v(ramp1) at=$&tlo
 meas tran vhi find v(ramp1) at=$&thi
 let slope = (vhi - vlo)/200p*1e-9
+echo "delay_rise_400mhz_ps = $&delay_rise_400"
+echo "slope_v_per_ns = $&slope"
 
-* fall comparator at duty code 0: lowest output between each reset of ramp2 and its next crossing
+* ramp capacitance from the slope between 0.1 and 0.4 vdd in the second cycle and the unit current
+let l10 = 0.1*supply
+let l40 = 0.4*supply
+meas tran t10 when v(ramp1)=$&l10 rise=2
+meas tran t40 when v(ramp1)=$&l40 rise=2
+let ramp_cap = code*$unit_a*(t40 - t10)/(0.3*supply)*1e15
+let correction = ramp_cap/2100
+echo "ramp_capacitance_ff = $&ramp_cap"
+echo "correction_per_cycle = $&correction"
+
+* amp comparator and hitdet at the code: hit of the second ramp, sampled after its reset
+let thit = 7n
+meas tran hitv find v(hit) at=$&thit
+let hit_at_code = 0
+if hitv > half
+  let hit_at_code = 1
+end
+echo "hit_at_code = $&hit_at_code"
+
+* recovery: each threshold's delay after the second and third resets against its delay on the
+* first ramp, which starts from rest. A crossing passes when the output is low at the crossing,
+* still low 10 ps before the normal delay and high 10 ps after it. The reset instant is the
+* ramp falling through 0.2 vdd.
+let l20 = 0.2*supply
+let recovery = 9999
+foreach k 1 2 3 4
+  if $k < 3
+    set rampk = rampr1
+  else
+    set rampk = rampr2
+  end
+  meas tran treset2 when v($rampk)=$&l20 fall=1
+  meas tran treset3 when v($rampk)=$&l20 fall=2
+  meas tran tx1 when v($rampk)=v(tap$k) rise=1
+  meas tran to1 when v(or$k)=$&half rise=1
+  let normal = to1 - tx1
+  let pass = 1
+  meas tran tx2 when v($rampk)=v(tap$k) rise=1 td=$&treset2
+  meas tran tx3 when v($rampk)=v(tap$k) rise=1 td=$&treset3
+  foreach tx tx2 tx3
+    let ta = $tx
+    let tb = $tx + normal - 10p
+    let tc = $tx + normal + 10p
+    meas tran va find v(or$k) at=$&ta
+    meas tran vb find v(or$k) at=$&tb
+    meas tran vc find v(or$k) at=$&tc
+    if va > half
+      let pass = 0
+    end
+    if vb > half
+      let pass = 0
+    end
+    if vc < half
+      let pass = 0
+    end
+  end
+  let after = (tx3 - treset3)*1e12
+  let normal_ps = normal*1e12
+  echo "recovery_crossing_ps_$k = $&after"
+  echo "recovery_normal_delay_ps_$k = $&normal_ps"
+  echo "recovery_pass_$k = $&pass"
+  if pass > 0
+    if after < recovery
+      let recovery = after
+    end
+  end
+end
+echo "recovery_ps = $&recovery"
+
+* fall comparator at duty code 0: lowest output between each of two resets of ramp2 and its next crossing
 let fall_missed = 0
 let fall_worst = 0
-foreach k 1 2 3
+foreach k 1 2
   meas tran tfa when v(ramp2)=v(vpw) fall=$k
-  let kn = $k + 1
-  meas tran tna when v(ramp2)=v(vpw) rise=$&kn
+  meas tran tna when v(ramp2)=v(vpw) rise=$k
   meas tran loa min v(fall) from=$&tfa to=$&tna
   if loa > fall_worst
     let fall_worst = loa
@@ -253,6 +372,8 @@ foreach k 1 2 3
     let fall_missed = fall_missed + 1
   end
 end
+echo "fall_code0_missed_of_2 = $&fall_missed"
+echo "fall_code0_worst_low_v = $&fall_worst"
 
 * kick into vctrl and charge drawn by the rise input, third ramp1 cycle
 meas tran tstart when v(ramp1)=0.02 rise=3
@@ -263,6 +384,8 @@ meas tran tend when v(ramp1)=0.38 rise=3
 meas tran vrstart find v(ramp1) at=$&tstart
 meas tran qin integ i(vsense) from=$&tstart to=$&tend
 let cin = qin/(0.38 - vrstart)*1e15
+echo "kick_fc = $&kick"
+echo "cin_ff = $&cin"
 
 * systematic offset, mean of the two switching points of the triangle
 meas tran tup when v(ooff)=$&half rise=1
@@ -272,51 +395,47 @@ meas tran vdn find v(ofsp) at=$&tdn
 meas tran vrefup find v(vinit) at=$&tup
 meas tran vrefdn find v(vinit) at=$&tdn
 let offset = (vup - vrefup + vdn - vrefdn)/2*1e3
-
-* power of the rise instance over the last four 400 MHz cycles, window instances in both states
-meas tran irise avg i(vddrise) from=1.6n to=11.6n
-meas tran ihi avg i(vddhi) from=1.6n to=11.6n
-meas tran ilo avg i(vddlo) from=1.6n to=11.6n
-meas tran iup avg i(vddup) from=1.6n to=11.6n
-let power = -irise*supply*1e6
-let power_hi = -ihi*supply*1e6
-let power_lo = -ilo*supply*1e6
-let power_up = -iup*supply*1e6
-let power_win_low = power_hi
-if power_lo > power_win_low
-  let power_win_low = power_lo
-end
-let power_win = power_win_low
-if power_up > power_win
-  let power_win = power_up
-end
-meas tran whi find v(max) at=11.5n
-meas tran wlo find v(min) at=11.5n
-meas tran wup find v(up) at=11.5n
-
-echo "delay_06_ps = $&delay_06"
-echo "delay_08_ps = $&delay_08"
-echo "delay_24_ps = $&delay_24"
-echo "delay_40_ps = $&delay_40"
-echo "delay_42_ps = $&delay_42"
-echo "delay_44_ps = $&delay_44"
-echo "delay_46_ps = $&delay_46"
-echo "delay_vinit_400mhz_ps = $&delay_vinit_400"
-echo "recovery_06_ps = $&recovery_06"
-echo "recovery_24_ps = $&recovery_24"
-echo "recovery_46_ps = $&recovery_46"
-echo "fall_code0_missed_of_3 = $&fall_missed"
-echo "fall_code0_worst_low_v = $&fall_worst"
-echo "slope_v_per_ns = $&slope"
-echo "power_uw = $&power"
-echo "power_win_uw = $&power_win"
-echo "power_win_low_state_uw = $&power_win_low"
-echo "kick_fc = $&kick"
-echo "cin_ff = $&cin"
 echo "offset_mv = $&offset"
-echo "win_hi_out_v = $&whi"
-echo "win_lo_out_v = $&wlo"
-echo "win_high_state_out_v = $&wup"
+
+* window pair: vwh up through vh, vwl down through vl
+meas tran txhi when v(vwh)=v(vh) rise=1
+meas tran tohi when v(max)=$&half rise=1
+meas tran txlo when v(vwl)=v(vl) fall=1
+meas tran tolo when v(min)=$&half rise=1
+let delay_hi = (tohi - txhi)*1e12
+let delay_lo = (tolo - txlo)*1e12
+let thi1 = txhi - 200p
+let thi2 = txhi + 200p
+meas tran vhi1 find v(vwh) at=$&thi1
+meas tran vhi2 find v(vwh) at=$&thi2
+let tlo1 = txlo - 200p
+let tlo2 = txlo + 200p
+meas tran vlo1 find v(vwl) at=$&tlo1
+meas tran vlo2 find v(vwl) at=$&tlo2
+let slope_hi = (vhi2 - vhi1)/400p*1e-9
+let slope_lo = (vlo1 - vlo2)/400p*1e-9
+echo "delay_win_hi_ps = $&delay_hi"
+echo "delay_win_lo_ps = $&delay_lo"
+echo "window_hi_input_slope_v_per_ns = $&slope_hi"
+echo "window_lo_input_slope_v_per_ns = $&slope_lo"
+
+* power: three timing instances over the second and third 400 MHz cycles, the window pair
+* with both outputs low (before 1.5 ns) and both high (after 4 ns)
+meas tran irise avg i(vddrise) from=3n to=8n
+meas tran iamp avg i(vddamp) from=3n to=8n
+meas tran ifall avg i(vddfall) from=3n to=8n
+meas tran ihilow avg i(vddhi) from=0.2n to=1.5n
+meas tran ilolow avg i(vddlo) from=0.2n to=1.5n
+meas tran ihihigh avg i(vddhi) from=4n to=8n
+meas tran ilohigh avg i(vddlo) from=4n to=8n
+let power_rise = -irise*supply*1e6
+let power_timing = -(irise + iamp + ifall)*supply*1e6
+let power_window = -(ihilow + ilolow)*supply*1e6
+let power_window_high = -(ihihigh + ilohigh)*supply*1e6
+echo "power_rise_uw = $&power_rise"
+echo "power_timing_three_uw = $&power_timing"
+echo "power_window_pair_uw = $&power_window"
+echo "power_window_pair_high_uw = $&power_window_high"
 
 .endc
 .end

@@ -29,8 +29,8 @@ xls2 ds2 ds2 vddl vddl sg13_lv_pmos w=4.8u l=3u ng=4 ad=0.696p as=1.164p pd=5.96
 xlcp dcp dcp scp vddl sg13_lv_pmos w=4u l=2u ng=4 ad=0.58p as=0.97p pd=5.16u ps=7.94u
 xlcs scp 0 vddl vddl sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.16p as=1.94p pd=9.16u ps=13.94u
 * rise and fall comparator bias diodes, copies of xmb in comp
-xlri dri dri vddl vddl sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
-xlfa dfa dfa vddl vddl sg13_lv_pmos w=4u l=1u ng=2 ad=0.58p as=1.36p pd=4.58u ps=9.36u
+xlri dri dri vddl vddl sg13_lv_pmos w=40u l=0.3u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
+xlfa dfa dfa vddl vddl sg13_lv_pmos w=40u l=0.3u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
 
 * amp and window comparators on their taps
 * the amp comparator sees a 400 MHz ramp to 0.46 vdd, as ramp1 after the slope search
@@ -81,9 +81,10 @@ let six = unitvec(6)
 let six[0] = ib_saw1_ua
 let six[1] = ib_saw2_ua
 let six[2] = ib_cp_ua
-let six[3] = ib_rise_ua
-let six[4] = ib_fall_ua
-let six[5] = ib_amp_ua
+* the comparator sinks are two units each
+let six[3] = ib_rise_ua/2
+let six[4] = ib_fall_ua/2
+let six[5] = ib_amp_ua/2
 let spread_pct = (vecmax(six) - vecmin(six))/mean(six)*100
 let cp_saw_pct = (ib_cp_ua/ib_saw1_ua - 1)*100
 let saw_port_v = v(ib_saw1)
