@@ -281,6 +281,97 @@ and a 6 µm pair, the headroom at 0.44 vdd was -105 mV at typical and the first
 tail current fell to 69 %. Running every mirror at a third of that density, with
 an 8 µm pair, moved it to about -59 mV with the same delay.
 
+Third iteration
+~~~~~~~~~~~~~~~
+
+The third iteration was to reach 200 ps at slow with 60 mV of tail headroom at slow_cold.
+The headroom was met and the delay was not. Unless a note names the committed testbench, its
+figures come from runs by hand on a small deck: one comparator driven by a 0.21 V/ns ramp from
+an ideal source and loaded by a kit inv_2 and 10 fF.
+
+**Pair sized for headroom.** At slow_cold a 0.2 µm pair with its wells on its source keeps
+V_SG at or below 0.50 V with both inputs at ``vref_amp`` only up to about 0.75 µA/µm, and the
+tail's ``vdss`` does not fall below about 0.1 V at any width. A 40 µm pair at 60 µA was chosen;
+the committed testbench gives 73 mV of headroom at slow_cold. The price is speed. The pair's
+drain carries about 0.55 fF/µm (gate overlap 0.39 fF/µm plus junction), and the overlap feeds
+the ramp forward into the drain. AC runs of the pair alone at slow, with an ideal tail source and
+ideal load resistors, gave about 45 ps of lag as the load resistance goes to zero and 95 ps at a
+stage gain of 1, against 20 ps and 40 ps for a 10 µm pair at the same current, which needs
+65 mV more V_SG at slow_cold.
+
+**Attempt 1, two stages as planned.** The pair with rppd loads, then a 3 µm to 6 µm / 0.13 µm
+pair into an NMOS mirror, one inverter and the output inverter: 580 to 610 ps at slow. The
+mirror node has a gain under 2 at 0.13 µm and sits at ground before a crossing, so it reaches
+its balance level 150 to 190 ps after the first stage does. A resistor from the mirror node to
+the mirror's diode, meant as a clamp, fed the mirror and cut the stage gain to 0.6. A
+self-biased inverter as clamp, with a scaled copy of it as the next inverter, did not hold the
+mirror node at the inverter's trip point, so the copy did not switch at balance.
+
+**Attempt 2, push-pull output node.** Two resistor-loaded stages, then a pair into NMOS diodes
+mirrored to a push-pull node clamped by a self-biased inverter, with a scaled copy of that
+inverter as the output. A coordinate search over sizes at slow reached 480 ps at slow and
+413 ps at typical, but drew 720 µW at typical, because the clamp and the output inverter
+conduct near their trip point at rest. Held to 300 µW at slow (about 400 µW at typical), it
+gave 660 ps at slow.
+
+**Attempt 3, folded cascode.** The pair's currents folded through NMOS common-gate devices
+into a PMOS mirror and a weakly clamped output node, so that the pair's drain capacitance sits
+on a low-impedance node. A coordinate search gave 600 to 620 ps at slow. The fold node carries
+the pair's 22 fF and the sinks' drains, and its output node fell against the common-gate device
+before each crossing. The sinks' mismatch alone is estimated at 1.5 to 2 mV of offset a side.
+
+**Adopted: the second iteration's chain around the new pair.** Three resistor- and mirror-loaded
+stages with the currents raised (13.5 times ``ibias``, 270 µA at 20 µA of bias) gave 577 ps at
+slow and 500 ps at typical on the small deck, with a systematic offset of -4.7 mV at slow and
+314 µW at typical, against 529 ps at slow for the second iteration's own chain with its 8 µm
+pair (which misses the headroom). The committed testbench gives the figures in the block
+document.
+
+**Why 200 ps at slow is out of reach.** Two kit-sized inverters into the rise comparator's load
+took 110 to 180 ps at slow even with their input moving at 5 to 20 mV/ps. That leaves well under
+100 ps for the gain in front of them, while the pair alone, sized for the headroom, lags about
+95 ps at a gain of 1. An estimate with a chain of ideal integrators after the pair, each at
+60 Grad/s (optimistic for these stages at slow; AC runs of the candidates' second stages gave
+15 to 25 Grad/s at typical), still needs about 160 ps before the output inverter on a 0.21 V/ns
+ramp. Real stages need resistive loads or clamps to stay near balance before a crossing, and
+add to that.
+
+**Follower clamp on stage3.** An NMOS follower from ``tail3`` holding ``stage3`` off the ground,
+as in the second iteration, saved 40 ps at slow but moved the offset from -4.7 to -10.8 mV,
+because it conducts near the balance point. Smaller followers traded delay for offset at the
+same rate. It was left out.
+
+**Offset against speed.** A 4 µm / 0.2 µm second pair and a 2 µm / 0.26 µm mirror bring the
+Pelgrom estimate to about 2.1 mV but add 95 ps at slow. The faster sizes were kept, with an
+estimate of 2.9 mV.
+
+**Forward well bias.** With the wells 0.3 V below the common source a 10 µm pair needs 0.51 V of
+V_SG at slow_cold (single-device runs), about what the 40 µm pair needs at zero bias, and the
+first stage's lag would halve. It is not used: it moves the wells off the common source, which is
+a change to the plan.
+
+**Slope code without the amp comparator's delay.** The testbench first chose the smallest code
+whose ramp reaches ``vref_amp`` at the reset (23 at typical), and hitdet saw no hit at that code,
+because the amp comparator needs about 480 ps of overdrive. The testbench now requires the ramp to
+reach ``vref_amp`` one amp delay before the reset. That gives 27 at typical and 31, the top
+code, at slow and slow_cold, where hitdet still sees a hit but no code is left above it.
+
+**Testbench run time.** The first full testbench (four refgen instances, six recovery instances,
+4 ps steps) took 565 s of CPU at typical, most of it in operating points, which went through
+1000 direct Newton steps before gmin and source stepping, once for each of three analyses. With ``noopiter``, one refgen whose unit current is copied for the other
+instances, the headroom read from the first transient's initial point and 20 ps steps, a
+corner takes 180 to 200 s.
+
+**Floating bias in the load saws.** At slow_cold the testbench's operating point failed gmin
+stepping, source stepping and the transient fallback, as in the second iteration. The cause was
+the saws inside the rise loads, whose bias and ramp nodes floated. Tied to ``vdd`` and ``vss``
+(their trigger inputs, the actual load, are unchanged), the operating point converges in about
+30 s at slow_cold.
+
+**Ramp capacitor.** The new inputs are 36 to 48 fF against 31 fF for the second iteration, so
+``xcramp`` was shortened from 11.3 µm to 9.1 µm and the fall ramp's extension for its missing
+second input lengthened from 2.3 µm to 3.0 µm.
+
 polmux
 ------
 

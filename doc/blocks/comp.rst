@@ -4,33 +4,30 @@ Comparator (comp)
 Design
 ------
 
-``spice/comp.spice`` is a continuous-time comparator of three differential gain
-stages and two inverters. Every bias current is mirrored from ``ibias`` by a
-diode-connected PMOS, so the fast instances (10 µA) and the window instances
-(2 µA) use the same netlist. The static supply current is 18 times ``ibias``.
-The output rises when ``inp`` is above ``inn``.
+``spice/comp.spice`` is a continuous-time comparator of three PMOS-input stages and two
+inverters. The output rises when ``inp`` is above ``inn``. Every branch is mirrored from
+``ibias`` by the diode ``xmb`` (40 µm / 0.3 µm, 0.5 µA/µm at 20 µA), so one netlist serves the
+timing instances (rise, fall and amp, 20 µA of bias, two refgen units) and the window pair
+(win_hi and win_lo, 10 µA, one unit), whose currents are all half as large.
 
-The first stage is a PMOS pair of 8 µm / 0.5 µm with its wells on ``vdd`` and
-rppd loads of 9 kΩ to ``vss``. It carries 80 µA and has a gain of 2.5, with the
-drains at 0.34 V. Resistor loads keep NMOS mismatch out of the first stage and
-bound its swing, so it recovers quickly from a saturated state. The pair width is
-set by kickback and input capacitance rather than by offset. The bias diode
-(12 µm / 0.5 µm) and every tail source run at 0.83 µA/µm, so the 96 µm first
-tail source keeps a small saturation voltage at high common mode.
+The first stage is a 40 µm / 0.2 µm PMOS pair in 20 fingers with its wells on its common source
+``tail1``, loaded by 5.3 kΩ of rppd. Its width is set by headroom. At slow_cold with both inputs
+at ``vref_amp`` the pair needs about 0.50 V of V_SG, and its 120 µm / 0.3 µm tail source has a
+saturation voltage (the model's ``vdss``) of about 0.10 V. That leaves 73 mV between the tail's
+V_SD and its knee, against the 60 mV the plan asks for. A narrower pair is faster but fails
+that margin (see the design notes). The drains sit at 0.16 V with a gain of 3.0 at typical, low
+enough for the second pair at fast.
 
-The second stage is a short PMOS pair (2 µm / 0.13 µm, 40 µA) with 12 kΩ loads,
-a gain of 2.1 and outputs at 0.23 V. The third stage is a short PMOS pair
-(1.5 µm / 0.13 µm, 50 µA) into an NMOS mirror, whose output node ``stage3``
-rises on a crossing. An NMOS follower from the third tail holds ``stage3`` near
-0.2 V before a crossing instead of at ground, which saves about 30 ps. The first
-inverter trips near 0.4 V (NMOS 1 µm / 0.3 µm against PMOS 0.4 µm / 0.13 µm),
-and an inverter of kit inv_2 size drives the output.
-
-The resistive levels scale with ``ibias``. At 2 µA the first-stage drains sit at
-0.07 V, and ``stage3`` swings only between 0.3 V and 0.58 V, so the first
-inverter's trip must lie inside that range. The operating point was checked with
-both input states at 10 µA and 2 µA at typical, slow, fast and slow_cold, and the
-output was within 2 µV of its rail in every case.
+The second stage is a 3 µm / 0.13 µm pair at five times ``ibias`` with 7.9 kΩ loads, a gain of
+2.5 and outputs at 0.39 V. The third stage is a 2 µm / 0.13 µm pair at 4.5 times ``ibias`` into
+an NMOS mirror (1 µm / 0.13 µm), whose output ``stage3`` rises on a crossing. Its balance level
+is the mirror's V_GS (0.68 V at typical), and the gain to ``stage3`` is 47 in all. The first
+inverter (1.5 µm NMOS against 0.3 µm PMOS) trips below that level, near 0.4 V, and an inverter of
+kit inv_2 size drives the load. Resistor loads keep the first two stages' swings within
+``I·R`` and their mismatch low. Estimated wire loads of 1 to 3 fF (kit ``cparasitic``) sit on
+every inner node, for the drawn pair. The plan's row has two gain stages ahead of the inverter;
+three are used because no two-stage candidate was faster within the power budget (design notes,
+third iteration).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -40,13 +37,13 @@ output was within 2 µV of its rail in every case.
      - Function
    * - inp
      - in
-     - ramp (rise, amp, fall) or ``vctrl`` (win_hi) or ``vl`` (win_lo)
+     - ramp (rise, amp, fall), ``vctrl`` (win_hi) or ``vl`` (win_lo)
    * - inn
      - in
-     - threshold: ``vctrl``, ``vref_amp``, ``vpw``, ``vh`` or ``vctrl``
+     - threshold: ``vctrl``, ``vref_amp``, ``vpw``, ``vh``, or ``vctrl`` (win_lo)
    * - ibias
      - in
-     - current sunk by refgen, 10 µA on rise, amp and fall, 2 µA on win_hi and win_lo
+     - current sunk by refgen: 20 µA for rise, fall and amp, 10 µA for win_hi and win_lo
    * - out
      - out
      - high when ``inp`` > ``inn``
@@ -59,140 +56,148 @@ output was within 2 µV of its rail in every case.
 
    * - Branch
      - Current (× ``ibias``)
+     - At 20 µA
    * - bias diode
      - 1
+     - 20 µA
    * - first stage tail
-     - 8
+     - 3
+     - 60 µA
    * - second stage tail
-     - 4
-   * - third stage tail
      - 5
+     - 100 µA
+   * - third stage tail
+     - 4.5
+     - 90 µA
    * - total
-     - 18
+     - 13.5
+     - 270 µA
 
 Delay
 ~~~~~
 
-For a ramp input each stage adds a lag rather than a fixed delay. An AC analysis
-at balance (0.24 vdd, typical) gives a group delay of 129 ps to the first-stage
-outputs, 221 ps to the second-stage outputs and 462 ps to ``stage3``, with gains
-of 2.5, 5.3 and 23 from the input. The transient delay on a 0.21 V/ns ramp is
-close to the last figure. Each stage's lag is its gain divided by its
-gain-bandwidth, and with about 40 µA per branch no stage of this kit exceeds
-about 4·10¹⁰ rad/s once it is loaded by the next one. A cascade of such stages
-cannot reach the output swing in less than about 280 ps, before the output
-inverter.
-
-For comparison, a chain of three kit inv_1 driven by the same 0.21 V/ns ramp takes
-347 ps from its dc switching point to the third output (a separate ngspice run at
-typical, not part of the testbench), and the first inverter alone takes 200 ps.
+The delay is 470 to 500 ps at typical and 585 to 625 ps at slow, against the plan's 200 ps at
+slow. In a run by hand at slow on a one-comparator deck (ideal 0.21 V/ns ramp), the first
+stage's differential output crossed zero 220 ps after the input, the second stage's 75 ps
+later, and the output followed about 280 ps after that, through the third stage and the two
+inverters. The first stage's lag is set by the headroom rule, which limits the pair to about
+0.75 µA/µm, while the pair's drain carries 0.55 fF/µm and its gate overlap feeds the ramp
+forward into the drain. Two kit-sized inverters into the rise comparator's load alone took
+110 to 180 ps at slow. The design notes give the three attempts at a faster chain and why none
+reached the budget within the power allowed.
 
 Offset
 ~~~~~~
 
-The estimate uses the kit mismatch models: σ(V_T) = 2.2 mV·µm/√(WL) per PMOS and
-3.9 mV·µm/√(WL) per NMOS (``sg13g2_moslv_mismatch.lib``), and 1.5 %·µm/√(WL) on
-rppd sheet resistance (``smm_rsh`` in ``resistors_mod_mismatch.lib``). Later
-stages are divided by the gain in front of them.
+The estimate uses the kit's mismatch parameters for sg13_lv devices (σ(V_T) of
+2.2 mV·µm/√(WL) for PMOS and 3.9 mV·µm/√(WL) for NMOS) and for rppd (1.5 %·µm/√(WL) on the sheet
+resistance). Each source is divided by the gain in front of it at typical (3.0 after the first
+stage, 7.5 after the second). No Monte Carlo run was made.
 
-.. list-table:: Input-referred offset, one sigma
+.. list-table:: Input-referred offset, one sigma, typical
    :header-rows: 1
 
    * - Source
      - Estimate
-   * - first pair, WL = 4 µm²
+   * - first pair, 40 µm × 0.2 µm
+     - 1.1 mV
+   * - first-stage loads, 0.47 % of the 0.16 V drop, over 3.0
+     - 0.25 mV
+   * - second pair, 3 µm × 0.13 µm, 5.0 mV over 3.0
      - 1.6 mV
-   * - first-stage rppd loads, 0.5 µm × 17.3 µm, times I/gm = 0.14 V
-     - 1.0 mV
-   * - second pair, WL = 0.26 µm², 6.1 mV divided by 2.5
-     - 2.4 mV
-   * - third pair and NMOS mirror, 16.5 mV divided by 5.3
-     - 3.1 mV
+   * - second-stage loads, 0.39 % of the 0.39 V drop, over 7.5
+     - 0.2 mV
+   * - third pair, 2 µm × 0.13 µm (6.1 mV), and NMOS mirror, 1 µm × 0.13 µm (14 mV), over 7.5
+     - 2.0 mV
    * - total
-     - 4.3 mV
+     - 2.9 mV
 
-The systematic offset printed by the testbench (about -6.6 mV at typical) comes
-from the first inverter tripping below the balance level of ``stage3`` with only
-23 of dc gain in front of it. It is the same for every threshold within 2 mV and
-appears in the delay figures as an early switch of about 30 ps. No Monte Carlo
-run was made.
+The fall comparator's offset is the same estimate, against the plan's 2 mV. The systematic
+offset printed by the testbench (-2.7 to -5.6 mV) comes from the first inverter tripping below
+the mirror's balance level (about 0.27 V below it, over a gain of 47), and it appears in the
+delay figures as an early switch of 10 to 22 ps.
 
 Testbench
 ---------
 
-``benches/comp.sp`` drives the comparators from sawtooth ramps made by
-``spice/saw.spice`` and takes ``vl``, ``vinit``, ``vh``, ``vref_amp`` and every
-bias from four instances of ``spice/refgen.spice``. A short first run at code 19
-measures the slope, and the code is then set for 0.21 V/ns at that corner, as
-the slope search does in the loop; the code and the resulting slope are printed. The levels 0.44 and 0.46 vdd
-come from an rppd ladder with cmim decoupling, and 0.06 vdd is the ``vpw`` output
-of ``spice/pwdac.spice`` at duty code 0. ``vctrl`` is ``spice/lf.spice`` held at
-``vinit`` through 1 MΩ of rppd. Every ramp and comparator starts low because
-``hold`` is high for the first 0.34 ns.
+``benches/comp.sp`` drives the comparators from sawtooth ramps made by ``spice/saw.spice`` and
+takes ``vl``, ``vinit``, ``vh``, ``vref_amp`` and every bias from ``spice/refgen.spice``. One
+refgen instance biases the delay line and the window pair directly; the other instances get
+copies of its 10 µA unit, made from its ``ib_cp`` output by a PMOS diode, an NMOS diode of the
+unit's size and sinks of one or two units. Every ramp and comparator starts low, because ``hold``
+keeps the saws in reset for the first 0.34 ns. Triggers are driven through 50 Ω and kit buffers
+with 40 ps edges.
 
-The delay line runs at 400 MHz as in the loop: the rise comparator on ``vctrl``
-and the amp comparator on ``vref_amp`` sit on ramp1, the rise output triggers a
-second saw whose ramp feeds the fall comparator at ``vpw``, and both outputs
-drive ``spice/og.spice``. The amp output drives ``spice/hitdet.spice``. Seven
-more comparators sit on four 200 MHz ramps, two to a ramp, for the threshold
-sweep, each loaded like the rise comparator by an og rise input, a saw trigger
-and 10 fF. The window pair sits on ``vctrl`` at 2 µA and drives
-``spice/lockdet.spice`` and ``spice/pd.spice``, and a third window instance is
-held in the high state into a kit flop, so both output states are checked.
+A first run at code 24 measures the slope of ramp1 and the amp comparator's delay at
+``vref_amp``. The main run then uses the smallest code whose ramp reaches ``vref_amp`` one amp
+delay before its reset, which is where the slope search on hitdet ends; hitdet's output is
+printed to confirm a hit at that code. The delay line runs at 400 MHz as in the loop: rise and
+amp comparators on ramp1 (``vctrl`` is ``spice/lf.spice`` held at ``vinit`` through 1 MΩ), the
+rise output triggering a second saw whose ramp feeds the fall comparator at ``vpw`` for duty code
+0, both outputs into ``spice/og.spice`` and the amp output into ``spice/hitdet.spice``. Four
+comparators on two 200 MHz ramps at the same code give the delay at ``vl``, ``vinit``, ``vh`` and
+``vref_amp``, each loaded like the rise comparator (og rise input, saw trigger and 10 fF) or, at
+``vref_amp``, by hitdet. Four more on two 400 MHz ramps, with thresholds from 0.05 to 0.15 vdd,
+give the recovery. The window pair sits on two loop filters, one pulled up through ``vh`` and one
+pulled down through ``vl`` by rppd and a switch, and drives ``spice/lockdet.spice`` and
+``spice/pd.spice``. An offset instance sees a ±20 mV triangle around ``vinit``, and two
+headroom instances have both inputs at ``vref_amp`` and at 0.46 vdd. A unit-code saw with its
+ramp held at 0.25 vdd gives the unit current. One corner takes 180 to 200 s of CPU.
 
 .. list-table:: Printed figures
    :header-rows: 1
 
    * - Figure
      - Definition
-   * - delay_06_ps ... delay_46_ps
-     - first crossing of a 200 MHz ramp to ``out`` at vdd/2, thresholds 0.06, 0.08,
-       0.24, 0.40, 0.42, 0.44 and 0.46 vdd; 0.42 is loaded by hitdet
-   * - delay_vinit_400mhz_ps
+   * - tail_vsd_mv, tail_knee_mv, headroom_vref_mv
+     - first tail's V_SD, its ``vdss`` and their difference, both inputs at ``vref_amp``
+   * - tail_current_046_ratio
+     - first tail current with both inputs at 0.46 vdd over that at ``vref_amp``
+   * - saw_unit_ua
+     - unit current of the saw, at code 1 with its ramp held at 0.25 vdd
+   * - amp_delay_code24_ps, slope_code, hit_at_code
+     - amp delay used to choose the code, the code, and hitdet's output after the second ramp
+   * - slope_v_per_ns
+     - ramp1 over 200 ps around the rise crossing, third cycle
+   * - delay_vl_ps, delay_vinit_ps, delay_vh_ps, delay_vref_amp_ps
+     - first crossing of a 200 MHz ramp to ``out`` at vdd/2
+   * - delay_rise_400mhz_ps
      - rise comparator on ``vctrl`` at ``vinit``, third 400 MHz cycle
-   * - recovery_06_ps, recovery_24_ps, recovery_46_ps
-     - ramp falling through the threshold at its first reset to ``out`` at vdd/2;
-       9999 means ``out`` stayed above vdd/2 until the next crossing
-   * - fall_code0_missed_of_3, fall_code0_worst_low_v
-     - fall comparator at duty code 0 (0.06 vdd), 400 MHz: cycles in which ``out``
-       did not fall below vdd/2 between a reset of ramp2 and its next crossing, and
-       the highest of those minima
-   * - slope_code, slope_v_per_ns
-     - code chosen for 0.21 V/ns, and ramp1 over 200 ps around the rise crossing
-   * - headroom_vref_mv, headroom_vh_mv, headroom_cm44_mv
-     - first tail V_SD less the PSP ``vdss`` of the tail, both inputs at 0.42, 0.40
-       or 0.44 vdd
-   * - tail_current_cm44_ratio
-     - first tail current with both inputs at 0.44 vdd over that at 0.24 vdd
-   * - offset_mv
-     - mean of the two switching points of a ±20 mV triangle at ``vinit``
-       (within about 0.5 mV of a dc sweep)
-   * - power_uw
-     - supply power of the rise instance at 400 MHz
-   * - power_win_uw, power_win_low_state_uw
-     - largest supply power of the three window instances, and of the two in the
-       low state (normal operation)
+   * - recovery_crossing_ps_k, recovery_normal_delay_ps_k, recovery_pass_k
+     - for each recovery threshold: its crossing after the third reset (ramp falling through
+       0.2 vdd), its delay on the first ramp, and 1 when after both the second and the third
+       reset ``out`` is low at the crossing, low 10 ps before the first-ramp delay and high
+       10 ps after it
+   * - recovery_ps
+     - the earliest crossing that passes, 9999 when none does
+   * - fall_code0_missed_of_2, fall_code0_worst_low_v
+     - fall comparator at duty code 0: cycles in which ``out`` did not fall below vdd/2 between a
+       reset of ramp2 and its next crossing, and the highest of those minima
+   * - ramp_capacitance_ff, correction_per_cycle
+     - code times unit current over the ramp1 slope between 0.1 and 0.4 vdd (second cycle), and
+       that capacitance over the 2.1 pF filter
    * - kick_fc
      - 2.1 pF times the change of ``vctrl`` from the ramp start to the rise output
    * - cin_ff
      - charge drawn by the rise input while ramp1 rises from 0.02 V to 0.38 V, over that rise
-   * - win_hi_out_v, win_lo_out_v, win_high_state_out_v
-     - window outputs at the end of the run
+   * - offset_mv
+     - mean of the two switching points of the triangle
+   * - delay_win_hi_ps, delay_win_lo_ps, window_hi_input_slope_v_per_ns, window_lo_input_slope_v_per_ns
+     - crossing of ``vh`` (rising) or ``vl`` (falling) to ``max`` or ``min`` at vdd/2, and the
+       input's slope there
+   * - power_rise_uw, power_timing_three_uw
+     - supply power of the rise instance, and of rise, amp and fall together, over the second
+       and third 400 MHz cycles
+   * - power_window_pair_uw, power_window_pair_high_uw
+     - supply power of the window pair with both outputs low, and with both high
 
 Results
 -------
 
-Figures come from the schematic and were printed by ``make bench-comp CORNER=typical``
-(and ``slow`` and ``fast``), before the saw's ramp capacitor was lengthened by 2.4 µm. The
-testbench sets the slope code for 0.21 V/ns at each corner, so the figures depend little on that
-capacitor, but they were not printed again. At slow_cold (ss, 1.14 V, -40 °C) the testbench's
-operating point did not converge: gmin and source stepping failed, and ngspice's transient
-fallback had not finished after 40 minutes of CPU time under ``make bench-comp
-CORNER=slow_cold``, nor after 52 minutes in a second run by hand with more stepping
-(``itl1=5000 gminsteps=200 srcsteps=200``), so no slow_cold figures were printed.
-The first cut, on its own testbench with the 0.06 vdd measurements removed, gave -72 mV of
-headroom at 0.44 vdd and 707 ps of delay at ``vref_amp`` at slow_cold.
-A value of "no recovery" means that the output stayed above vdd/2 until the next crossing.
+Figures come from the schematic, printed by ``make bench-comp CORNER=typical`` (and ``slow``,
+``fast`` and ``slow_cold``). The comparator testbench is not part of CI at any corner.
+Because a hit needs the ramp at ``vref_amp`` one amp delay before the reset, the searched codes
+give 0.26 to 0.29 V/ns rather than the 0.21 V/ns of a ramp that just reaches ``vref_amp``.
 
 .. list-table::
    :header-rows: 1
@@ -201,130 +206,202 @@ A value of "no recovery" means that the output stayed above vdd/2 until the next
      - typical
      - slow
      - fast
-   * - delay_06_ps
-     - 465
-     - 577
-     - 382
-   * - delay_08_ps
-     - 467
-     - 579
-     - 384
-   * - delay_24_ps
-     - 473
-     - 587
-     - 387
-   * - delay_40_ps
-     - 489
-     - 613
-     - 397
-   * - delay_42_ps
-     - 443
-     - 547
-     - 364
-   * - delay_44_ps
-     - 501
-     - 629
-     - 404
-   * - delay_46_ps
-     - 505
-     - 636
-     - 405
-   * - delay_vinit_400mhz_ps
-     - 466
-     - 580
-     - 381
-   * - recovery_06_ps
-     - no recovery
-     - no recovery
-     - no recovery
-   * - recovery_24_ps
-     - 480
-     - 629
-     - 370
-   * - recovery_46_ps
-     - 448
-     - 583
-     - 345
-   * - fall_code0_missed_of_3
-     - 3
-     - 3
-     - 3
-   * - slope_code
-     - 18
-     - 23
-     - 15
-   * - slope_v_per_ns
-     - 0.211
-     - 0.212
-     - 0.219
+     - slow_cold
+   * - tail_vsd_mv
+     - 283
+     - 282
+     - 321
+     - 171
+   * - tail_knee_mv
+     - 125
+     - 155
+     - 108
+     - 98.4
    * - headroom_vref_mv
-     - -45.4
-     - -89.8
-     - 13.2
-   * - headroom_vh_mv
-     - -29.5
-     - -77.6
-     - 32.7
-   * - headroom_cm44_mv
-     - -59.4
-     - -101
-     - -5.17
-   * - tail_current_cm44_ratio
-     - 0.822
-     - 0.738
-     - 0.896
-   * - offset_mv
-     - -6.55
-     - -9.56
-     - -4.54
-   * - power_uw
-     - 255
-     - 199
-     - 328
-   * - power_win_uw
-     - 53.4
-     - 41.3
-     - 75.8
-   * - power_win_low_state_uw
-     - 49.7
-     - 38.8
-     - 66.2
+     - 158
+     - 127
+     - 214
+     - 72.9
+   * - tail_current_046_ratio
+     - 0.982
+     - 0.986
+     - 0.979
+     - 0.964
+   * - saw_unit_ua
+     - 2.58
+     - 2.09
+     - 3.24
+     - 2.12
+   * - amp_delay_code24_ps
+     - 479
+     - 588
+     - 382
+     - 546
+   * - slope_code
+     - 27
+     - 31
+     - 21
+     - 31
+   * - hit_at_code
+     - 1
+     - 1
+     - 1
+     - 1
+   * - slope_v_per_ns
+     - 0.286
+     - 0.261
+     - 0.277
+     - 0.269
+   * - delay_vl_ps
+     - 494
+     - 618
+     - 406
+     - 566
+   * - delay_vinit_ps
+     - 486
+     - 611
+     - 397
+     - 558
+   * - delay_vh_ps
+     - 500
+     - 625
+     - 409
+     - 580
+   * - delay_vref_amp_ps
+     - 473
+     - 586
+     - 389
+     - 547
+   * - delay_rise_400mhz_ps
+     - 483
+     - 606
+     - 400
+     - 545
+   * - recovery_crossing_ps_1
+     - 149
+     - 198
+     - 112
+     - 220
+   * - recovery_crossing_ps_2
+     - 242
+     - 308
+     - 193
+     - 342
+   * - recovery_crossing_ps_3
+     - 380
+     - 471
+     - 319
+     - 513
+   * - recovery_crossing_ps_4
+     - 515
+     - 621
+     - 452
+     - 666
+   * - recovery_ps
+     - none (9999)
+     - none (9999)
+     - none (9999)
+     - none (9999)
+   * - fall_code0_missed_of_2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - ramp_capacitance_ff
+     - 248
+     - 256
+     - 248
+     - 245
+   * - correction_per_cycle
+     - 0.118
+     - 0.122
+     - 0.118
+     - 0.117
    * - kick_fc
-     - 4.26
-     - 3.46
-     - 5.02
+     - 9.56
+     - 7.77
+     - 11.3
+     - 8.90
    * - cin_ff
-     - 31.7
-     - 30.1
-     - 32.9
+     - 48.4
+     - 41.2
+     - 36.0
+     - 37.5
+   * - offset_mv
+     - -4.30
+     - -5.65
+     - -2.68
+     - -4.50
+   * - delay_win_hi_ps
+     - 707
+     - 590
+     - 633
+     - 820
+   * - delay_win_lo_ps
+     - 770
+     - 815
+     - 663
+     - 907
+   * - window_hi_input_slope_v_per_ns
+     - 0.017
+     - 0.012
+     - 0.023
+     - 0.011
+   * - window_lo_input_slope_v_per_ns
+     - 0.026
+     - 0.020
+     - 0.034
+     - 0.021
+   * - power_rise_uw
+     - 326
+     - 261
+     - 423
+     - 249
+   * - power_timing_three_uw
+     - 906
+     - 714
+     - 1178
+     - 672
+   * - power_window_pair_uw
+     - 346
+     - 273
+     - 450
+     - 266
+   * - power_window_pair_high_uw
+     - 339
+     - 274
+     - 429
+     - 259
 
-The first cut (two stages, a 16 µm / 0.5 µm pair) was measured only on the first testbench,
-which drove the inputs from ideal-slope ramps of kit devices: 550 to 640 ps of delay at typical,
-8 fC of kick into ``vctrl`` and 47 fF of input capacitance. It was not run on this testbench.
+Every recovery instance failed at every corner (``recovery_pass_k`` 0): its output was still high
+at the crossing. The recovery instances' first-ramp delays lie within 10 ps of the threshold
+sweep's at each corner.
 
 Limits not met
 ~~~~~~~~~~~~~~
 
-The limits below are the architecture's budgets; none of them is a row of the specification's
-table on its own, and each is listed in ``signoff/pending``.
+The limits below are the plan's budgets for the comparator. None is a row of the
+specification's table on its own; they feed the range, duty and static phase error rows.
 
-* Delay is 440 to 505 ps at typical, 547 to 636 ps at slow and 364 to 405 ps at fast, against
-  200 ps at slow. At ``vref_amp`` the spread over the three corners is ±92 ps against ±50 ps.
-  The delay is set by the gain-bandwidth of each stage (see Delay above).
-* With its threshold at 0.06 vdd the comparator never returns low at 400 MHz, at any corner
-  run: the ramp stays below that level for less time than the comparator needs to recover. The
-  fall comparator at duty code 0 therefore misses every edge (``fall_code0_missed_of_3``), and
-  the rise comparator loses its edges when ``vctrl`` is below about 0.07 vdd.
-* The first tail leaves saturation by the model's ``vdss`` at typical (-45 mV at ``vref_amp``,
-  -59 mV at 0.44 vdd) and at slow (-90 and -101 mV), against +60 mV of headroom at 0.44 vdd at
-  slow-cold (design review R6). At 0.44 vdd the tail current falls to 0.82 of its value at 0.24
-  vdd at typical.
-* Kickback into ``vctrl`` is 3.5 to 5.0 fC, against the 4 ps share of the static phase error
-  (about 2 fC).
-* The offset estimate is 4.3 mV (one sigma) against 2 mV for the fall comparator, and the
-  systematic offset is -4.5 to -9.6 mV.
-* A window instance draws 53 µW at typical against 50 µW.
+* Delay is 470 to 500 ps at typical, 585 to 625 ps at slow and 390 to 410 ps at fast, against
+  200 ps at slow, and the amp comparator's 390 to 590 ps is far from the 100 ps aimed at. The
+  spread over typical, slow and fast is ±107 ps at ``vinit`` against ±50 ps. The design notes
+  give the three attempts and the reasons.
+* No recovery crossing fires within 10 ps of its first-ramp delay at any corner, up to the
+  latest tested (450 to 670 ps after the reset), so recovery is longer than that, against 350 ps
+  at slow. The output is still high from the previous crossing when the next one comes. The fall
+  comparator at duty code 0 therefore misses every edge, as before.
+* The code chosen at slow and slow_cold is 31, the top code, where a hit still comes; any more
+  amp delay or less unit current runs the search out of codes.
+* The window pair takes 590 to 910 ps on inputs moving at 11 to 34 mV/ns, against 250 ps. The
+  systematic offset makes both fire early, by 80 to 460 ps at these slopes, so the lag itself
+  is longer still.
+* The offset estimate is 2.9 mV (one sigma) against 2 mV for the fall comparator.
+* Kickback into ``vctrl`` is 7.8 to 11.3 fC, against about 2 fC for the static phase error's
+  4 ps share; the second iteration gave 3.5 to 5.0 fC with an 8 µm pair.
+Met: 73 mV of headroom at slow_cold with a converged operating point, 0.91 mW for the three
+timing instances and 0.35 mW for the window pair at typical (1.18 mW and 0.45 mW at fast), and a
+ramp capacitance of 245 to 256 fF, which gives a correction of 0.117 to 0.122 per cycle against
+0.12 ±15 %.
 
-Not run: Monte Carlo offset, ``.noise``, the fast_hot_low and passive crossing
-corners, and the lowest threshold at which the fall comparator still recovers at
-400 MHz.
+Not run: Monte Carlo offset, ``.noise``, the fast_hot_low and passive crossing corners.
