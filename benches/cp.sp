@@ -85,6 +85,68 @@ xtgp drvr relb vctrl vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.45p as=3.4p pd=10.
 .control
 * vectors that outlive an analysis are made here, in the const plot
 setplot const
+let mismatch_c16_max_pct = 0
+let mismatch_c27_max_pct = 0
+let mismatch_c22_max_pct = 0
+let source_vl_ua = 0
+let sink_vl_ua = 0
+let source_vinit_ua = 0
+let sink_vinit_ua = 0
+let source_vh_ua = 0
+let sink_vh_ua = 0
+let vctrl_vl_mv = 0
+let vctrl_vh_mv = 0
+let sink_droop_vl_pct = 0
+let sink_droop_vh_pct = 0
+let mismatch_vl_pct = 0
+let mismatch_vinit_pct = 0
+let mismatch_vh_pct = 0
+let ibias_ua = 0
+let unit_ua = 0
+let unit_offset_pct = 0
+let source_band1_ua = 0
+let sink_band1_ua = 0
+let band_ratio = 0
+let pump_power_uw = 0
+let pump_power_band1_uw = 0
+let preset_settle_ns = 0
+let w_up_50_ps = 0
+let q_up_50_fc = 0
+let q_up_50_ratio = 0
+let w_up_100_ps = 0
+let q_up_100_fc = 0
+let q_up_100_ratio = 0
+let w_up_200_ps = 0
+let q_up_200_fc = 0
+let q_up_200_ratio = 0
+let w_up_300_ps = 0
+let q_up_300_fc = 0
+let q_up_300_ratio = 0
+let q_up_slope_ratio = 0
+let w_dn_50_ps = 0
+let q_dn_50_fc = 0
+let q_dn_50_ratio = 0
+let w_dn_100_ps = 0
+let q_dn_100_fc = 0
+let q_dn_100_ratio = 0
+let w_dn_200_ps = 0
+let q_dn_200_fc = 0
+let q_dn_200_ratio = 0
+let w_dn_300_ps = 0
+let q_dn_300_fc = 0
+let q_dn_300_ratio = 0
+let q_dn_slope_ratio = 0
+let g_up = 0
+let g_dn = 0
+let g_est = 0
+let g_band1_up = 0
+let g_band1_dn = 0
+let g_band1 = 0
+let g_band_ratio = 0
+let q_up_max_fc = 0
+let q_miss_fc = 0
+let q_dn_min_fc = 0
+let stop_delay_ps = 0
 let vddv = 0
 let lo = 0
 let hi = 0
@@ -190,44 +252,25 @@ foreach code 16 27 22
 end
 let const.source = isrc
 let const.sink = isnk
-let mismatch_c16_max_pct = worsts[0]
-let mismatch_c27_max_pct = worsts[1]
-let mismatch_c22_max_pct = worsts[2]
-let source_vl_ua = source[0]*1e6
-let sink_vl_ua = sink[0]*1e6
-let source_vinit_ua = source[1]*1e6
-let sink_vinit_ua = sink[1]*1e6
-let source_vh_ua = source[2]*1e6
-let sink_vh_ua = sink[2]*1e6
-let vctrl_vl_mv = vset[0]*1e3
-let vctrl_vh_mv = vset[2]*1e3
-let ibias_ua = ib*1e6
-let unit_ua = source[1]*1e6/22
-let unit_offset_pct = 100*(unit_ua/(ibias_ua/4) - 1)
-let sink_droop_vl_pct = 100*(1 - sink[0]/sink[1])
-let sink_droop_vh_pct = 100*(1 - sink[2]/sink[1])
-let mismatch_vl_pct = mismatch[0]
-let mismatch_vinit_pct = mismatch[1]
-let mismatch_vh_pct = mismatch[2]
-echo "mismatch_c16_max_pct = $&mismatch_c16_max_pct"
-echo "mismatch_c27_max_pct = $&mismatch_c27_max_pct"
-echo "mismatch_c22_max_pct = $&mismatch_c22_max_pct"
-echo "source_vl_ua = $&source_vl_ua"
-echo "sink_vl_ua = $&sink_vl_ua"
-echo "source_vinit_ua = $&source_vinit_ua"
-echo "sink_vinit_ua = $&sink_vinit_ua"
-echo "source_vh_ua = $&source_vh_ua"
-echo "sink_vh_ua = $&sink_vh_ua"
-echo "vctrl_vl_mv = $&vctrl_vl_mv"
-echo "vctrl_vh_mv = $&vctrl_vh_mv"
-echo "sink_droop_vl_pct = $&sink_droop_vl_pct"
-echo "sink_droop_vh_pct = $&sink_droop_vh_pct"
-echo "mismatch_vl_pct = $&mismatch_vl_pct"
-echo "mismatch_vinit_pct = $&mismatch_vinit_pct"
-echo "mismatch_vh_pct = $&mismatch_vh_pct"
-echo "ibias_ua = $&ibias_ua"
-echo "unit_ua = $&unit_ua"
-echo "unit_offset_pct = $&unit_offset_pct"
+let const.mismatch_c16_max_pct = worsts[0]
+let const.mismatch_c27_max_pct = worsts[1]
+let const.mismatch_c22_max_pct = worsts[2]
+let const.source_vl_ua = source[0]*1e6
+let const.sink_vl_ua = sink[0]*1e6
+let const.source_vinit_ua = source[1]*1e6
+let const.sink_vinit_ua = sink[1]*1e6
+let const.source_vh_ua = source[2]*1e6
+let const.sink_vh_ua = sink[2]*1e6
+let const.vctrl_vl_mv = vset[0]*1e3
+let const.vctrl_vh_mv = vset[2]*1e3
+let const.ibias_ua = ib*1e6
+let const.unit_ua = source[1]*1e6/22
+let const.unit_offset_pct = 100*(unit_ua/(ibias_ua/4) - 1)
+let const.sink_droop_vl_pct = 100*(1 - sink[0]/sink[1])
+let const.sink_droop_vh_pct = 100*(1 - sink[2]/sink[1])
+let const.mismatch_vl_pct = mismatch[0]
+let const.mismatch_vinit_pct = mismatch[1]
+let const.mismatch_vh_pct = mismatch[2]
 if abs(sink_droop_vl_pct) > 5
   echo "sink check failed: the sink at vl is more than 5% off its current at vinit"
 end
@@ -253,16 +296,11 @@ let const.snkband1 = -i(vdrv)
 alter vdna dc = 0
 alter vdnn dc = $&vddv
 alter vband dc = 0
-let source_band1_ua = srcband1*1e6
-let sink_band1_ua = snkband1*1e6
-let band_ratio = source[1]/srcband1
-let pump_power_uw = powerband0*1e6
-let pump_power_band1_uw = powerband1*1e6
-echo "source_band1_ua = $&source_band1_ua"
-echo "sink_band1_ua = $&sink_band1_ua"
-echo "band_ratio = $&band_ratio"
-echo "pump_power_uw = $&pump_power_uw"
-echo "pump_power_band1_uw = $&pump_power_band1_uw"
+let const.source_band1_ua = srcband1*1e6
+let const.sink_band1_ua = snkband1*1e6
+let const.band_ratio = source[1]/srcband1
+let const.pump_power_uw = powerband0*1e6
+let const.pump_power_band1_uw = powerband1*1e6
 if abs(band_ratio - 2) > 0.1
   echo "band check failed: the low band does not halve the pump current"
 end
@@ -282,8 +320,7 @@ let const.settle = t_settled - t_preset
 if gap_end > gapband
   echo "preset settling check failed: vctrl still outside 2% of vinit at 40 ns"
 end
-let preset_settle_ns = settle*1e9
-echo "preset_settle_ns = $&preset_settle_ns"
+let const.preset_settle_ns = settle*1e9
 
 * pulse runs: vctrl preset at vinit until 1 ns, the bench drive open throughout
 alter @vrel[pwl] = [ 0 0 1 0 ]
@@ -323,60 +360,34 @@ while k < 8
 end
 alter @vdna[pulse] = [ 0 0 $&t0 40e-12 40e-12 1e-9 1e-6 ]
 alter @vdnn[pulse] = [ $&vddv $&vddv $&t0 40e-12 40e-12 1e-9 1e-6 ]
-let q_up_50_fc = qup[0]*1e15
-let q_up_100_fc = qup[1]*1e15
-let q_up_200_fc = qup[2]*1e15
-let q_up_300_fc = qup[3]*1e15
-let q_dn_50_fc = qdn[0]*1e15
-let q_dn_100_fc = qdn[1]*1e15
-let q_dn_200_fc = qdn[2]*1e15
-let q_dn_300_fc = qdn[3]*1e15
-let w_up_50_ps = wup[0]*1e12
-let w_up_100_ps = wup[1]*1e12
-let w_up_200_ps = wup[2]*1e12
-let w_up_300_ps = wup[3]*1e12
-let w_dn_50_ps = wdn[0]*1e12
-let w_dn_100_ps = wdn[1]*1e12
-let w_dn_200_ps = wdn[2]*1e12
-let w_dn_300_ps = wdn[3]*1e12
+let const.q_up_50_fc = qup[0]*1e15
+let const.q_up_100_fc = qup[1]*1e15
+let const.q_up_200_fc = qup[2]*1e15
+let const.q_up_300_fc = qup[3]*1e15
+let const.q_dn_50_fc = qdn[0]*1e15
+let const.q_dn_100_fc = qdn[1]*1e15
+let const.q_dn_200_fc = qdn[2]*1e15
+let const.q_dn_300_fc = qdn[3]*1e15
+let const.w_up_50_ps = wup[0]*1e12
+let const.w_up_100_ps = wup[1]*1e12
+let const.w_up_200_ps = wup[2]*1e12
+let const.w_up_300_ps = wup[3]*1e12
+let const.w_dn_50_ps = wdn[0]*1e12
+let const.w_dn_100_ps = wdn[1]*1e12
+let const.w_dn_200_ps = wdn[2]*1e12
+let const.w_dn_300_ps = wdn[3]*1e12
 let ratio_up = qup/(source[1]*wup)
 let ratio_dn = qdn/(sink[1]*wdn)
-let q_up_50_ratio = ratio_up[0]
-let q_up_100_ratio = ratio_up[1]
-let q_up_200_ratio = ratio_up[2]
-let q_up_300_ratio = ratio_up[3]
-let q_dn_50_ratio = ratio_dn[0]
-let q_dn_100_ratio = ratio_dn[1]
-let q_dn_200_ratio = ratio_dn[2]
-let q_dn_300_ratio = ratio_dn[3]
-let q_up_slope_ratio = (qup[3] - qup[1])/(source[1]*(wup[3] - wup[1]))
-let q_dn_slope_ratio = (qdn[3] - qdn[1])/(sink[1]*(wdn[3] - wdn[1]))
-echo "w_up_50_ps = $&w_up_50_ps"
-echo "q_up_50_fc = $&q_up_50_fc"
-echo "q_up_50_ratio = $&q_up_50_ratio"
-echo "w_up_100_ps = $&w_up_100_ps"
-echo "q_up_100_fc = $&q_up_100_fc"
-echo "q_up_100_ratio = $&q_up_100_ratio"
-echo "w_up_200_ps = $&w_up_200_ps"
-echo "q_up_200_fc = $&q_up_200_fc"
-echo "q_up_200_ratio = $&q_up_200_ratio"
-echo "w_up_300_ps = $&w_up_300_ps"
-echo "q_up_300_fc = $&q_up_300_fc"
-echo "q_up_300_ratio = $&q_up_300_ratio"
-echo "q_up_slope_ratio = $&q_up_slope_ratio"
-echo "w_dn_50_ps = $&w_dn_50_ps"
-echo "q_dn_50_fc = $&q_dn_50_fc"
-echo "q_dn_50_ratio = $&q_dn_50_ratio"
-echo "w_dn_100_ps = $&w_dn_100_ps"
-echo "q_dn_100_fc = $&q_dn_100_fc"
-echo "q_dn_100_ratio = $&q_dn_100_ratio"
-echo "w_dn_200_ps = $&w_dn_200_ps"
-echo "q_dn_200_fc = $&q_dn_200_fc"
-echo "q_dn_200_ratio = $&q_dn_200_ratio"
-echo "w_dn_300_ps = $&w_dn_300_ps"
-echo "q_dn_300_fc = $&q_dn_300_fc"
-echo "q_dn_300_ratio = $&q_dn_300_ratio"
-echo "q_dn_slope_ratio = $&q_dn_slope_ratio"
+let const.q_up_50_ratio = ratio_up[0]
+let const.q_up_100_ratio = ratio_up[1]
+let const.q_up_200_ratio = ratio_up[2]
+let const.q_up_300_ratio = ratio_up[3]
+let const.q_dn_50_ratio = ratio_dn[0]
+let const.q_dn_100_ratio = ratio_dn[1]
+let const.q_dn_200_ratio = ratio_dn[2]
+let const.q_dn_300_ratio = ratio_dn[3]
+let const.q_up_slope_ratio = (qup[3] - qup[1])/(source[1]*(wup[3] - wup[1]))
+let const.q_dn_slope_ratio = (qdn[3] - qdn[1])/(sink[1]*(wdn[3] - wdn[1]))
 
 * loop gain. Every cycle carries the reset overlap on both commands, and the second and third
 * runs add 100 ps of up or of dn. vctrl's slope over cycles 5 to 8, against the first run's,
@@ -416,20 +427,13 @@ foreach bandlevel 0 1
 end
 alter vband dc = 0
 let const.period = 2.5e-9
-let g_up = gains[0]
-let g_dn = gains[1]
-let g_est = (gains[0] + gains[1])/2
-let g_band1_up = gains[2]
-let g_band1_dn = gains[3]
-let g_band1 = (gains[2] + gains[3])/2
-let g_band_ratio = g_band1/g_est
-echo "g_up = $&g_up"
-echo "g_dn = $&g_dn"
-echo "g_est = $&g_est"
-echo "g_band1_up = $&g_band1_up"
-echo "g_band1_dn = $&g_band1_dn"
-echo "g_band1 = $&g_band1"
-echo "g_band_ratio = $&g_band_ratio"
+let const.g_up = gains[0]
+let const.g_dn = gains[1]
+let const.g_est = (gains[0] + gains[1])/2
+let const.g_band1_up = gains[2]
+let const.g_band1_dn = gains[3]
+let const.g_band1 = (gains[2] + gains[3])/2
+let const.g_band_ratio = g_band1/g_est
 alter @vupa[pulse] = [ 0 0 $&t0 40e-12 40e-12 1e-9 1e-6 ]
 alter @vupn[pulse] = [ $&vddv $&vddv $&t0 40e-12 40e-12 1e-9 1e-6 ]
 alter @vdna[pulse] = [ 0 0 $&t0 40e-12 40e-12 1e-9 1e-6 ]
@@ -461,12 +465,9 @@ let const.qmin = qbase - q_pulse
 alter @vmin[pulse] = [ 0 0 0 40e-12 40e-12 1e-6 2e-6 ]
 alter @vdna[pulse] = [ 0 0 $&t0 40e-12 40e-12 1e-9 1e-6 ]
 alter @vdnn[pulse] = [ $&vddv $&vddv $&t0 40e-12 40e-12 1e-9 1e-6 ]
-let q_up_max_fc = qmax*1e15
-let q_miss_fc = qmiss*1e15
-let q_dn_min_fc = qmin*1e15
-echo "q_up_max_fc = $&q_up_max_fc"
-echo "q_miss_fc = $&q_miss_fc"
-echo "q_dn_min_fc = $&q_dn_min_fc"
+let const.q_up_max_fc = qmax*1e15
+let const.q_miss_fc = qmiss*1e15
+let const.q_dn_min_fc = qmin*1e15
 if abs(qmax) > 0.1*qup[3]
   echo "gating check failed: max lets more than a tenth of a 300 ps up through"
 end
@@ -486,7 +487,70 @@ tran 5p 4n 0 5p
 meas tran t_max when v(max)=0.6 rise=1
 meas tran t_open when v(xcp.upsw)=0.6 fall=1
 let const.stopdelay = t_open - t_max
-let stop_delay_ps = stopdelay*1e12
+let const.stop_delay_ps = stopdelay*1e12
+
+* figures, printed last so that no simulator message lands inside one
+echo "mismatch_c16_max_pct = $&mismatch_c16_max_pct"
+echo "mismatch_c27_max_pct = $&mismatch_c27_max_pct"
+echo "mismatch_c22_max_pct = $&mismatch_c22_max_pct"
+echo "source_vl_ua = $&source_vl_ua"
+echo "sink_vl_ua = $&sink_vl_ua"
+echo "source_vinit_ua = $&source_vinit_ua"
+echo "sink_vinit_ua = $&sink_vinit_ua"
+echo "source_vh_ua = $&source_vh_ua"
+echo "sink_vh_ua = $&sink_vh_ua"
+echo "vctrl_vl_mv = $&vctrl_vl_mv"
+echo "vctrl_vh_mv = $&vctrl_vh_mv"
+echo "sink_droop_vl_pct = $&sink_droop_vl_pct"
+echo "sink_droop_vh_pct = $&sink_droop_vh_pct"
+echo "mismatch_vl_pct = $&mismatch_vl_pct"
+echo "mismatch_vinit_pct = $&mismatch_vinit_pct"
+echo "mismatch_vh_pct = $&mismatch_vh_pct"
+echo "ibias_ua = $&ibias_ua"
+echo "unit_ua = $&unit_ua"
+echo "unit_offset_pct = $&unit_offset_pct"
+echo "source_band1_ua = $&source_band1_ua"
+echo "sink_band1_ua = $&sink_band1_ua"
+echo "band_ratio = $&band_ratio"
+echo "pump_power_uw = $&pump_power_uw"
+echo "pump_power_band1_uw = $&pump_power_band1_uw"
+echo "preset_settle_ns = $&preset_settle_ns"
+echo "w_up_50_ps = $&w_up_50_ps"
+echo "q_up_50_fc = $&q_up_50_fc"
+echo "q_up_50_ratio = $&q_up_50_ratio"
+echo "w_up_100_ps = $&w_up_100_ps"
+echo "q_up_100_fc = $&q_up_100_fc"
+echo "q_up_100_ratio = $&q_up_100_ratio"
+echo "w_up_200_ps = $&w_up_200_ps"
+echo "q_up_200_fc = $&q_up_200_fc"
+echo "q_up_200_ratio = $&q_up_200_ratio"
+echo "w_up_300_ps = $&w_up_300_ps"
+echo "q_up_300_fc = $&q_up_300_fc"
+echo "q_up_300_ratio = $&q_up_300_ratio"
+echo "q_up_slope_ratio = $&q_up_slope_ratio"
+echo "w_dn_50_ps = $&w_dn_50_ps"
+echo "q_dn_50_fc = $&q_dn_50_fc"
+echo "q_dn_50_ratio = $&q_dn_50_ratio"
+echo "w_dn_100_ps = $&w_dn_100_ps"
+echo "q_dn_100_fc = $&q_dn_100_fc"
+echo "q_dn_100_ratio = $&q_dn_100_ratio"
+echo "w_dn_200_ps = $&w_dn_200_ps"
+echo "q_dn_200_fc = $&q_dn_200_fc"
+echo "q_dn_200_ratio = $&q_dn_200_ratio"
+echo "w_dn_300_ps = $&w_dn_300_ps"
+echo "q_dn_300_fc = $&q_dn_300_fc"
+echo "q_dn_300_ratio = $&q_dn_300_ratio"
+echo "q_dn_slope_ratio = $&q_dn_slope_ratio"
+echo "g_up = $&g_up"
+echo "g_dn = $&g_dn"
+echo "g_est = $&g_est"
+echo "g_band1_up = $&g_band1_up"
+echo "g_band1_dn = $&g_band1_dn"
+echo "g_band1 = $&g_band1"
+echo "g_band_ratio = $&g_band_ratio"
+echo "q_up_max_fc = $&q_up_max_fc"
+echo "q_miss_fc = $&q_miss_fc"
+echo "q_dn_min_fc = $&q_dn_min_fc"
 echo "stop_delay_ps = $&stop_delay_ps"
 .endc
 .end

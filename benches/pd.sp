@@ -45,6 +45,21 @@ xwv vctrl 0 cparasitic c=20f
 
 .control
 setplot const
+let upw_m1200_ps = 0
+let dnw_m1200_ps = 0
+let upw_m200_ps = 0
+let dnw_m200_ps = 0
+let upw_p200_ps = 0
+let dnw_p200_ps = 0
+let upw_p1200_ps = 0
+let dnw_p1200_ps = 0
+let reset_ps = 0
+let reset_dn_ps = 0
+let deadzone_ps = 0
+let static_offset_ps = 0
+let first_dn_ps = 0
+let first_up_ps = 0
+let first_net_ps = 0
 let vddv = 0
 let td = 0
 let width = 0
@@ -104,55 +119,42 @@ while k < n
   let const.k = k + 1
 end
 
-let upw_m1200_ps = ups[0]
-let dnw_m1200_ps = dns[0]
-let upw_m200_ps = ups[2]
-let dnw_m200_ps = dns[2]
-let upw_p200_ps = ups[10]
-let dnw_p200_ps = dns[10]
-let upw_p1200_ps = ups[12]
-let dnw_p1200_ps = dns[12]
-let reset_ps = ups[6]
-let reset_dn_ps = dns[6]
-echo "upw_m1200_ps = $&upw_m1200_ps"
-echo "dnw_m1200_ps = $&dnw_m1200_ps"
-echo "upw_m200_ps = $&upw_m200_ps"
-echo "dnw_m200_ps = $&dnw_m200_ps"
-echo "upw_p200_ps = $&upw_p200_ps"
-echo "dnw_p200_ps = $&dnw_p200_ps"
-echo "upw_p1200_ps = $&upw_p1200_ps"
-echo "dnw_p1200_ps = $&dnw_p1200_ps"
-echo "reset_ps = $&reset_ps"
-echo "reset_dn_ps = $&reset_dn_ps"
-echo "disarmed_pulse_ps = $&idle"
+let const.upw_m1200_ps = ups[0]
+let const.dnw_m1200_ps = dns[0]
+let const.upw_m200_ps = ups[2]
+let const.dnw_m200_ps = dns[2]
+let const.upw_p200_ps = ups[10]
+let const.dnw_p200_ps = dns[10]
+let const.upw_p1200_ps = ups[12]
+let const.dnw_p1200_ps = dns[12]
+let const.reset_ps = ups[6]
+let const.reset_dn_ps = dns[6]
 
 * dead zone: smallest tested offset from which every larger one moves vctrl the right way
 * relative to the drift at zero offset
-let deadzone_ps = 1200
+let const.deadzone_ps = 1200
 let const.k = 2
 while k < 6
   if nets[k] > nets[6] & nets[12 - k] < nets[6]
-    let deadzone_ps = abs(offsets[k])
+    let const.deadzone_ps = abs(offsets[k])
   else
     break
   end
   let const.k = k + 1
 end
-echo "deadzone_ps = $&deadzone_ps"
 
 * offset of zero net charge per period, interpolated
-let static_offset_ps = 1e6
+let const.static_offset_ps = 1e6
 let const.k = 2
 while k < 10
   if nets[k] >= 0 & nets[k + 1] < 0
-    let static_offset_ps = offsets[k] + (offsets[k + 1] - offsets[k])*nets[k]/(nets[k] - nets[k + 1])
+    let const.static_offset_ps = offsets[k] + (offsets[k + 1] - offsets[k])*nets[k]/(nets[k] - nets[k + 1])
   end
   let const.k = k + 1
 end
 if static_offset_ps > 1e5
   echo "static offset search failed: no sign change between -200 and 200 ps"
 end
-echo "static_offset_ps = $&static_offset_ps"
 
 * arming: fb lags 350 ps and en rises 300 ps after a ref edge, between the two edges
 let const.td = 1.35e-9
@@ -163,15 +165,29 @@ meas tran t_dn_on when v(dn)=0.6 rise=1 from=6.3n
 meas tran t_dn_off when v(dn)=0.6 fall=1 from=6.3n
 meas tran t_up_on when v(up)=0.6 rise=1 from=6.3n
 meas tran t_up_off when v(up)=0.6 fall=1 from=6.3n
-let first_dn_ps = (t_dn_off - t_dn_on)*1e12
-let first_up_ps = (t_up_off - t_up_on)*1e12
-echo "first_dn_ps = $&first_dn_ps"
-let first_net_ps = first_dn_ps - first_up_ps
-echo "first_up_ps = $&first_up_ps"
-echo "first_net_ps = $&first_net_ps"
+let const.first_dn_ps = (t_dn_off - t_dn_on)*1e12
+let const.first_up_ps = (t_up_off - t_up_on)*1e12
+let const.first_net_ps = first_dn_ps - first_up_ps
 if t_up_on < t_dn_on
   echo "arming check failed: the first pulse after arming is an up"
 end
 
+* figures, printed last so that no simulator message lands inside one
+echo "upw_m1200_ps = $&upw_m1200_ps"
+echo "dnw_m1200_ps = $&dnw_m1200_ps"
+echo "upw_m200_ps = $&upw_m200_ps"
+echo "dnw_m200_ps = $&dnw_m200_ps"
+echo "upw_p200_ps = $&upw_p200_ps"
+echo "dnw_p200_ps = $&dnw_p200_ps"
+echo "upw_p1200_ps = $&upw_p1200_ps"
+echo "dnw_p1200_ps = $&dnw_p1200_ps"
+echo "reset_ps = $&reset_ps"
+echo "reset_dn_ps = $&reset_dn_ps"
+echo "deadzone_ps = $&deadzone_ps"
+echo "static_offset_ps = $&static_offset_ps"
+echo "first_dn_ps = $&first_dn_ps"
+echo "first_up_ps = $&first_up_ps"
+echo "first_net_ps = $&first_net_ps"
+echo "disarmed_pulse_ps = $&idle"
 .endc
 .end

@@ -12,8 +12,7 @@ window testbench: vctrl overshoot past vh and vl before the window stops the pum
 
 vdd vdd 0 {vdd}
 
-* clocks: 400 MHz, 40 ps edges behind 50 ohm, through the matched input buffers;
-* ck_fb leads by 1.1 ns (vctrl driven up) or lags by 1.1 ns (driven down)
+* clocks: 400 MHz, 40 ps edges behind 50 ohm, through the matched input buffers
 vref refs 0 dc 0 pulse(0 {vdd} 1n 40p 40p 1.21n 2.5n)
 vfb fbs 0 dc 0 pulse(0 {vdd} 2.4n 40p 40p 1.21n 2.5n)
 rref refs refr 50
@@ -67,55 +66,79 @@ xwib2 ib_lo 0 cparasitic c=10f
 .control
 setplot const
 let vddv = 0
-let over = vector(2)
-let delays = vector(2)
-let slews = vector(2)
+let offsets = vector(2)
+let offsets[0] = 1.1e-9
+let offsets[1] = 0.85e-9
+let over = 0*vector(2)
+let chatter = 0*vector(2)
+let atflag = 0*vector(2)
+let slews = 0*vector(2)
 let j = 0
+let k = 0
+let td = 0
+let stop = 0
+let before = 0
 op
 let const.vddv = v(vdd)
 
-* up: run until vctrl has passed vh and the pump has stopped, overshoot with the charge
-* that was still in flight
-tran 5p 40n 0 10p
-meas tran t_cross when v(vctrl)=v(vh) rise=1
-meas tran t_flag when v(max)=0.6 rise=1
-meas tran peak max v(vctrl) from=4n to=40n
-meas tran vh_level find v(vh) at=39n
-let before = t_cross - 5e-9
-meas tran v_before find v(vctrl) at=$&before
-let const.over[0] = peak - vh_level
-let const.delays[0] = t_flag - t_cross
-let const.slews[0] = (vh_level - v_before)/5e-9
-if t_flag < t_cross
-  echo "window check failed: max rose before vctrl reached vh"
-end
-
-* dn: the same towards vl
-alter @vfb[pulse] = [ 0 $&vddv 2.1e-9 40e-12 40e-12 1.21e-9 2.5e-9 ]
-tran 5p 40n 0 10p
-meas tran t_cross when v(vctrl)=v(vl) fall=1
-meas tran t_flag when v(min)=0.6 rise=1
-meas tran trough min v(vctrl) from=4n to=40n
-meas tran vl_level find v(vl) at=39n
-let before = t_cross - 5e-9
-meas tran v_before find v(vctrl) at=$&before
-let const.over[1] = vl_level - trough
-let const.delays[1] = t_flag - t_cross
-let const.slews[1] = (v_before - vl_level)/5e-9
-if t_flag < t_cross
-  echo "window check failed: min rose before vctrl reached vl"
+* ck_fb leads by each offset (up, j = 0) or lags by it (dn, j = 1). The overshoot is the furthest
+* vctrl gets past the threshold until 5 ns after the window flag first rises, so the command in
+* flight and the charge the pump gives back afterwards are in it; the worst of the offsets is
+* kept, because the crossing falls at a different point of a command in each. The furthest over
+* the whole run is printed too: once the flag is up the reset-width commands take vctrl back
+* under the threshold, the flag drops, and the next command passes again
+while j < 2
+  let const.k = 0
+  while k < 2
+    if j < 0.5
+      let const.td = 3.5e-9 - offsets[k]
+    else
+      let const.td = 1e-9 + offsets[k]
+    end
+    alter @vfb[pulse] = [ 0 $&vddv $&td 40e-12 40e-12 1.21e-9 2.5e-9 ]
+    tran 5p 40n 0 10p
+    if j < 0.5
+      meas tran t_flag when v(max)=0.6 rise=1
+      meas tran level find v(vh) at=39n
+      let dev = v(vctrl) - level
+    else
+      meas tran t_flag when v(min)=0.6 rise=1
+      meas tran level find v(vl) at=39n
+      let dev = level - v(vctrl)
+    end
+    let const.stop = t_flag + 5e-9
+    let const.before = t_flag - 5e-9
+    meas tran pk_first max dev from=4n to=$&stop
+    meas tran pk_whole max dev from=4n to=40n
+    meas tran at_flag find dev at=$&t_flag
+    meas tran dev_before find dev at=$&before
+    if pk_first > over[j]
+      let const.over[j] = pk_first
+      let const.atflag[j] = at_flag
+      let const.slews[j] = (at_flag - dev_before)/5e-9
+    end
+    if pk_whole > chatter[j]
+      let const.chatter[j] = pk_whole
+    end
+    let const.k = k + 1
+  end
+  let const.j = j + 1
 end
 
 let overshoot_hi_mv = over[0]*1e3
 let overshoot_lo_mv = over[1]*1e3
-let window_delay_hi_ps = delays[0]*1e12
-let window_delay_lo_ps = delays[1]*1e12
+let flag_hi_mv = atflag[0]*1e3
+let flag_lo_mv = atflag[1]*1e3
+let chatter_hi_mv = chatter[0]*1e3
+let chatter_lo_mv = chatter[1]*1e3
 let slew_hi_mv_per_ns = slews[0]*1e-6
 let slew_lo_mv_per_ns = slews[1]*1e-6
 echo "overshoot_hi_mv = $&overshoot_hi_mv"
 echo "overshoot_lo_mv = $&overshoot_lo_mv"
-echo "window_delay_hi_ps = $&window_delay_hi_ps"
-echo "window_delay_lo_ps = $&window_delay_lo_ps"
+echo "flag_hi_mv = $&flag_hi_mv"
+echo "flag_lo_mv = $&flag_lo_mv"
+echo "chatter_hi_mv = $&chatter_hi_mv"
+echo "chatter_lo_mv = $&chatter_lo_mv"
 echo "slew_hi_mv_per_ns = $&slew_hi_mv_per_ns"
 echo "slew_lo_mv_per_ns = $&slew_lo_mv_per_ns"
 .endc

@@ -63,9 +63,10 @@ xmuaq upn nblk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.6
 * pair overlaps high (make before break) and the source node stays put at both edges
 xmuip upsw upn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmuin upsw upn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-* 1.5u on blk opens the switch one gate after the window, ahead of the slow pull-down; it can
-* only meet the pull-up while the nand is still switching
-xmuik upsw blk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* 3u on max and on miss open the switch straight from the flags, ahead of the slow
+* pull-down; they can only meet the pull-up while the nand is still switching
+xmuik upsw max vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.435p as=1.02p pd=3.58u ps=7.36u
+xmuil upsw miss vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.435p as=1.02p pd=3.58u ps=7.36u
 
 * up dump switch: nor, then an inverter
 xmubp ubs blk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -84,7 +85,7 @@ xmdap dnn dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u
 xmdaq dnn nmin vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xmdip dnsw dnn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmdin dnsw dnn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xmdik dnsw min vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmdik dnsw min vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.435p as=1.02p pd=3.58u ps=7.36u
 xmdbp dbs min vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmdbq dnbn dnb dbs vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmdbn dnbn dnb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u

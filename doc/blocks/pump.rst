@@ -22,9 +22,11 @@ the dead zone.
 ``up`` is asserted from the ``fb`` edge to the ``ref`` edge when ``fb`` comes first, and ``dn``
 from the ``ref`` edge to the ``fb`` edge when ``ref`` comes first. Each command leaves through
 three inverters, and its complement through two inverters with a transmission gate between
-them. The gate (1.8 µm NMOS, 2 µm PMOS) places the falling edge of ``upb`` against the rising
-edge of ``up``, which sets the pump's steering overlap and with it the net charge of a lock
-cycle with equal commands (see the static offset below).
+them. The first inverter pulls up through two PMOS in series, which trims the start of every
+command and keeps the commands near the reset overlap. The gate (1.87 µm NMOS, 2.1 µm PMOS)
+places the falling edge of ``upb`` against the rising edge of ``up``. That sets the pump's
+steering overlap and with it the net charge of a lock cycle with equal commands, and the size
+centres the static offset between the slow and fast corners.
 
 ``en`` is retimed by a kit ``dfrbp`` clocked on the falling edge of ``ref``, with ``en`` also on
 its asynchronous clear, so a low ``en`` disarms at once and a rising ``en`` arms only at a
@@ -89,11 +91,11 @@ and the window flags:
 
 Each gate is a NAND or NOR followed by an inverter with a 3 µm PMOS and a 0.8 µm NMOS. A
 switch therefore closes fast and opens slowly, so the two switches of a pair overlap near the
-top of their swing at both edges and the source and sink nodes never float. Separate devices on
-``blk`` (``max`` or ``miss``) and ``min`` open the switch one gate after the window flag, 160 ps
-from ``max`` to the open up switch at typical. A miss opens only the up switch, so the
-reference-first ``dn`` of a missing ``ck_fb`` edge still brings ``vctrl`` back (design review
-C4).
+top of their swing at both edges and the source and sink nodes never float. A 3 µm NMOS on
+each of ``max``, ``miss`` and ``min`` pulls the switch's gate down straight from the flag, and the
+gate logic then holds it open and closes the dump switch. A miss opens only the up switch, so
+the reference-first ``dn`` of a missing ``ck_fb`` edge still brings ``vctrl`` back (design
+review C4).
 
 The dump buffer is a PMOS pair of 40 µm / 0.5 µm in weak inversion on a 40 µA tail, in unity
 gain, with 0.5 pF on the dump node. Its speed sets the loop gain: during a one-sided command the
@@ -160,7 +162,7 @@ does so.
 Loop filter
 -----------
 
-``lf`` is one cap_cmim of 35.4 µm by 35.4 µm (1.88 pF) from ``vctrl`` to ``vss``, top plate on
+``lf`` is one cap_cmim of 34.8 µm by 34.8 µm (1.82 pF) from ``vctrl`` to ``vss``, top plate on
 ``vctrl``. The correction per cycle is set by all the capacitance on ``vctrl``: the filter, the
 pump's own inputs and switches, the rise comparator, the two window comparators and the wire.
 With those loads the total is close to the 2.1 pF of the loop's design point.
