@@ -128,7 +128,9 @@ module dll_ctrl #(
     assign change_request = (sel_held && (sel_value != sel))
                          || (target_code != code) || (target_band != band);
 
-    assign in_window = !early && !late;
+    // a sample with a missing dll_out edge is never in the window: with ck_fb stopped the
+    // lock detector's late flop gets no clock and keeps its last value
+    assign in_window = !early && !late && !miss_s;
     assign trial_below = hit_s ? below : code;
 
     always_comb begin

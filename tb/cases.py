@@ -1,0 +1,594 @@
+"""Named cases of the logic testbench: dll_ctrl in Icarus, closed around the loop model.
+
+Each case prints one line, PASS or FAIL with its name and what it checked, and fails its cocotb
+test when any check fails.
+"""
+
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+
+from model import loop as model_loop
+from model import params as model_params
+from tb.harness import Loop, within
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# plant parameters: the model's parameter file for the typical corner, or LOGIC_MODEL_PARAMS
+PARAMS = Path(os.environ.get("LOGIC_MODEL_PARAMS", ROOT / "model" / "params" / "typical.toml"))
+
+# timing of the logic as the architecture sets it, in logic cycles; never read from the design
+PRESET_CYCLES = 2
+HOLDOFF_CYCLES = 8
+LOCK_SAMPLES = 8
+UNLOCK_SAMPLES = 4
+BAND_TRIAL_CODE = 20
+
+# the specification's figures that the cases hold the loop to
+LOCK_LIMIT_REFS = 200
+PHASE_LIMIT = 30e-12
+
+# tree delays of the cold starts, one to two periods as in the clock tree's span
+COLD_TREE = {400e6: 3.1e-9, 200e6: 7.3e-9}
+
+# a calibration that cannot succeed: every ramp slope halved, so that vref_amp would need codes
+# above 31 in both bands (the search at full slope ends between 20 and 31)
+FAILED_SLOPE_SCALE = 0.5
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.results = []
+
+    def check(self, ok, text):
+        self.results.append((bool(ok), text))
+        return bool(ok)
+
+    def finish(self):
+        failed = [text for ok, text in self.results if not ok]
+        passed = [text for ok, text in self.results if ok]
+        if not self.results:
+            failed = ["no check ran"]
+        verdict = "FAIL" if failed else "PASS"
+        shown = ([f"missed: {text}" for text in failed] + passed)
+        print(f"{verdict} {self.name}: " + "; ".join(shown), flush=True)
+        assert not failed, f"{self.name}: " + "; ".join(failed)
+
+
+def params():
+    return model_params.load(PARAMS)
+
+
+def start_clock(dut, fref):
+    Clock(dut.clk, round(4e12 / fref), unit="ps").start(start_high=False)
+
+
+def period(fref):
+    return 1.0 / fref
+
+
+def tree_for(plant_params, fref, code, band, vctrl, sel=1, shortest=0.3e-9):
+    """Tree delay that puts the locked point at vctrl in the polarity sel."""
+    line = model_loop.line_delay(plant_params, fref, code, band, vctrl, inverted=(sel == 0))
+    if line is None:
+        raise ValueError(f"no dll_out edge at vctrl {vctrl:.3f} V, code {code}, band {band}")
+    tree = (-line) % period(fref)
+    while tree < shortest:
+        tree += period(fref)
+    return tree
+
+
+def reachable(plant_params, fref, code, band, tree, sel):
+    """vctrl inside the window whose line delay plus the tree is whole periods, or None."""
+    best = None
+    steps = 400
+    for index in range(steps + 1):
+        vctrl = plant_params.vl + (plant_params.vh - plant_params.vl) * index / steps
+        line = model_loop.line_delay(plant_params, fref, code, band, vctrl, inverted=(sel == 0))
+        if line is None:
+            continue
+        offset = (line + tree + period(fref) / 2) % period(fref) - period(fref) / 2
+        if best is None or abs(offset) < abs(best[1]):
+            best = (vctrl, offset)
+    if best is None or abs(best[1]) > 5e-12:
+        return None
+    return best[0]
+
+
+async def search_only(dut, plant_params, fref):
+    """Code and band that the search returns, from a short run of its own."""
+    loop = Loop(dut, model_loop.Plant(plant_params, fref, COLD_TREE[fref], 0.0), fref)
+    await loop.reset()
+    record = await loop.run(40, until=lambda entry: entry["pd_en"])
+    if not record["pd_en"]:
+        raise RuntimeError("the search did not end within 40 logic cycles")
+    return record["code"], record["band"]
+
+
+async def locked_loop(dut, plant_params, fref, tree, mode=0, sel_value=1, cycles=120):
+    """A loop from reset, run until lock has held for LOCK_SAMPLES cycles or cycles pass."""
+    loop = Loop(dut, model_loop.Plant(plant_params, fref, tree, 0.0), fref)
+    loop.configure(mode=mode, sel_value=sel_value)
+    await loop.reset()
+    count = 0
+
+    def held(record):
+        nonlocal count
+        count = count + 1 if record["lock"] else 0
+        return count >= LOCK_SAMPLES
+
+    await loop.run(cycles, until=held)
+    return loop
+
+
+def settled(loop, case, refs_after, what):
+    """Lock held at the end and phase error within the limit over the last refs_after cycles."""
+    last = loop.records[-1]
+    errors = loop.phase_errors(len(loop.plant.history) - refs_after, -1)
+    worst = max((abs(error) for error in errors if error is not None), default=math.inf)
+    case.check(last["lock"], f"{what}: lock high at the end")
+    case.check(within(errors, PHASE_LIMIT),
+               f"{what}: phase error within 30 ps over the last {refs_after - 1} reference "
+               f"cycles (worst {worst * 1e12:.1f} ps)")
+
+
+def select_changes(loop, start=0):
+    return loop.changes("sel", start)
+
+
+def sar_codes(hits, band_hit):
+    """Codes that the search must drive, and its result, for the hit answers it was given."""
+    below, codes = 0, [BAND_TRIAL_CODE]
+    for bit, hit in zip(range(4, -1, -1), hits):
+        trial = below | (1 << bit)
+        codes.append(trial)
+        if not hit:
+            below = trial
+    return codes, min(below + 1, 31), below == 31
+
+
+# cold start and band choice
+
+async def cold_start(dut, fref, expected_band):
+    name = f"cold_start_{fref / 1e6:.0f}"
+    case = Case(name)
+    start_clock(dut, fref)
+    plant_params = params()
+    loop = Loop(dut, model_loop.Plant(plant_params, fref, COLD_TREE[fref], 0.0), fref)
+    await loop.reset()
+    await loop.run(120)
+    release = loop.release_ref
+    held = loop.lock_held_from(loop.release_cycle)
+    if case.check(held is not None, "lock declared and held to the end of 120 logic cycles"):
+        lock_ref = loop.records[held]["ref"]
+        case.check(lock_ref - release <= LOCK_LIMIT_REFS,
+                   f"lock {lock_ref - release} reference cycles after reset release "
+                   f"(limit {LOCK_LIMIT_REFS})")
+        errors = loop.phase_errors(lock_ref, -1)
+        case.check(within(errors, PHASE_LIMIT),
+                   f"phase error within 30 ps over the {len(errors)} cycles from lock on")
+    last = loop.records[-1]
+    case.check(last["band"] == expected_band and 20 <= last["code"] <= 31 and not last["error"],
+               f"band {last['band']} and code {last['code']} (band {expected_band}, code 20 to "
+               f"31, no error)")
+    case.check(len(select_changes(loop, loop.release_cycle)) <= 1,
+               f"{len(select_changes(loop, loop.release_cycle))} Select changes (at most one)")
+    case.finish()
+
+
+@cocotb.test()
+async def cold_start_400(dut):
+    await cold_start(dut, 400e6, 0)
+
+
+@cocotb.test()
+async def cold_start_200(dut):
+    await cold_start(dut, 200e6, 1)
+
+
+async def band_choice(dut, fref, expected_band):
+    case = Case(f"band_choice_{fref / 1e6:.0f}")
+    start_clock(dut, fref)
+    loop = Loop(dut, model_loop.Plant(params(), fref, COLD_TREE[fref], 0.0), fref)
+    await loop.reset()
+    await loop.run(40, until=lambda entry: entry["pd_en"])
+    records = loop.since_release()
+
+    # the trials start at the third edge after release, past the reset synchroniser
+    # the record after an edge holds what the logic samples at the next edge
+    reads = [records[index] for index in (2, 4, 6, 8, 10, 12)]
+    trial_codes = [records[index]["code"] for index in (2, 3, 5, 7, 9, 11)]
+    trial_bands = [records[index]["band"] for index in (2, 3, 5, 7, 9, 11)]
+    hits = [record["sense"]["hit_s"] for record in reads]
+    case.check(trial_codes[0] == BAND_TRIAL_CODE and trial_bands[0] == 0,
+               f"band trial at code {trial_codes[0]}, band {trial_bands[0]} (20, high band)")
+    case.check(all(band == hits[0] for band in trial_bands[1:]),
+               f"hit {hits[0]} at the band trial gives band {trial_bands[1]} "
+               f"(expected {expected_band})")
+    case.check(trial_bands[1] == expected_band, f"band {trial_bands[1]} at {fref / 1e6:.0f} MHz")
+    codes, result, _ = sar_codes(hits[1:], hits[0])
+    case.check(trial_codes == codes, f"trial codes {trial_codes} follow the hits {hits[1:]}")
+    final = records[-1]
+    case.check(final["code"] == result and 20 <= result <= 31,
+               f"search ends at code {final['code']}, one above the largest code without a "
+               f"hit ({result - 1}), within 20 to 31")
+    marked = all(record["code_chg"] == int(record["code"] != previous["code"]
+                                           or record["band"] != previous["band"])
+                 for previous, record in zip(records[2:], records[3:]))
+    case.check(marked, "code_chg high in exactly the logic cycles that follow a code change")
+    case.finish()
+
+
+@cocotb.test()
+async def band_choice_400(dut):
+    await band_choice(dut, 400e6, 0)
+
+
+@cocotb.test()
+async def band_choice_200(dut):
+    await band_choice(dut, 200e6, 1)
+
+
+@cocotb.test()
+async def calibration_fails(dut):
+    case = Case("calibration_fails")
+    fref = 400e6
+    start_clock(dut, fref)
+    base = params()
+    slow = base.replace(**{name: getattr(base, name) * FAILED_SLOPE_SCALE
+                           for name in ("slope_per_code_high", "slope_offset_high",
+                                        "slope_per_code_low", "slope_offset_low")})
+    loop = Loop(dut, model_loop.Plant(slow, fref, COLD_TREE[fref], 0.0), fref)
+    await loop.reset()
+    await loop.run(30)
+    records = loop.since_release()
+    case.check(not any(record["sense"]["hit_s"] for record in records[:16]),
+               "no hit during the search with every slope halved")
+    last = records[-1]
+    case.check(last["code"] == 31 and last["band"] == 0,
+               f"code {last['code']}, band {last['band']} (31, high band)")
+    case.check(last["error"] == 1, f"error bit {last['error']} (1)")
+    case.check(last["pd_en"] == 1 and last["preset"] == 0,
+               "the detector is armed at code 31 all the same")
+    case.finish()
+
+
+# Select control
+
+async def flip_setup(dut, fref):
+    """Lock at a target just beyond vh in Select high, so that the loop flips once on max."""
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    top = model_loop.line_delay(plant_params, fref, code, band, plant_params.vh)
+    if top is None:
+        raise RuntimeError("no dll_out edge at vh")
+    total = top + 40e-12
+    tree = (-total) % period(fref)
+    while tree < 0.3e-9:
+        tree += period(fref)
+    loop = Loop(dut, model_loop.Plant(plant_params, fref, tree, 0.0), fref)
+    await loop.reset()
+    return loop, plant_params, code, band, tree
+
+
+@cocotb.test()
+async def max_after_flip(dut):
+    """Design review R1: max high just after a flip waits for the hold-off."""
+    case = Case("max_after_flip")
+    fref = 400e6
+    start_clock(dut, fref)
+    loop, _, _, _, _ = await flip_setup(dut, fref)
+    state = {"armed": None, "force": 0}
+
+    def stimulus(record):
+        # from the first pd_en rise after the first flip, max is held for the given cycles
+        flips = select_changes(loop, loop.release_cycle)
+        if flips and state["armed"] is None and record["pd_en"] and record["cycle"] > flips[0]:
+            state["armed"] = record["cycle"]
+        if state["armed"] is not None and record["cycle"] - state["armed"] < state["force"]:
+            return {"max_s": 1}
+        return None
+
+    state["force"] = HOLDOFF_CYCLES + 2
+    loop.override = stimulus
+    await loop.run(60, until=lambda record: state["armed"] is not None
+                   and record["cycle"] > state["armed"] + HOLDOFF_CYCLES + 4)
+    flips = select_changes(loop, loop.release_cycle)
+    if case.check(state["armed"] is not None, "the loop flipped once on max and re-armed"):
+        armed = state["armed"]
+        later = [cycle for cycle in flips if cycle > armed]
+        drops = [record["cycle"] for record in loop.records[armed + 1:]
+                 if not record["pd_en"]]
+        case.check(drops and drops[0] == armed + HOLDOFF_CYCLES,
+                   f"with max held from the re-arming, pd_en falls "
+                   f"{drops[0] - armed if drops else None} cycles after it ({HOLDOFF_CYCLES})")
+        case.check(len(later) == 1 and later[0] == armed + HOLDOFF_CYCLES + PRESET_CYCLES,
+                   f"the second flip comes {later[0] - armed if later else None} cycles after "
+                   f"the re-arming ({HOLDOFF_CYCLES + PRESET_CYCLES})")
+
+    # max released before the hold-off ends: no flip at all
+    loop, _, _, _, _ = await flip_setup(dut, fref)
+    state.update(armed=None, force=HOLDOFF_CYCLES - 2)
+    loop.override = stimulus
+    await loop.run(60, until=lambda record: state["armed"] is not None
+                   and record["cycle"] > state["armed"] + HOLDOFF_CYCLES + 6)
+    if case.check(state["armed"] is not None, "second run: flipped once on max and re-armed"):
+        armed = state["armed"]
+        later = [cycle for cycle in select_changes(loop, loop.release_cycle) if cycle > armed]
+        case.check(not later, f"max held for {HOLDOFF_CYCLES - 2} cycles after the re-arming "
+                              f"gives no second flip ({len(later)} seen)")
+    case.finish()
+
+
+@cocotb.test()
+async def toggle_miss(dut):
+    """Design review C4: the miss of a toggle's held ramp requests no second flip."""
+    case = Case("toggle_miss")
+    fref = 400e6
+    start_clock(dut, fref)
+    loop, _, _, _, _ = await flip_setup(dut, fref)
+    state = {"flip": None, "armed": None}
+
+    def stimulus(record):
+        # the toggle's miss, as the plant makes it, is stretched on the logic's input from the
+        # flip to two cycles past the re-arming, so that the logic samples it whatever its phase
+        flips = select_changes(loop, loop.release_cycle)
+        if flips and state["flip"] is None:
+            state["flip"] = flips[0]
+        if state["flip"] is not None and state["armed"] is None and record["pd_en"]:
+            state["armed"] = record["cycle"]
+        if state["flip"] is not None and (state["armed"] is None
+                                          or record["cycle"] < state["armed"] + 2):
+            return {"miss_s": 1}
+        return None
+
+    loop.override = stimulus
+    await loop.run(150)
+    if case.check(state["armed"] is not None, "the loop flipped on max and re-armed"):
+        flip_ref = loop.records[state["flip"]]["ref"]
+        misses = [entry for entry in loop.plant.history[flip_ref - 4:flip_ref + 12]
+                  if entry["miss"]]
+        case.check(misses, f"the plant's held ramp made a miss after the toggle "
+                           f"({len(misses)} reference cycles)")
+        flips = select_changes(loop, loop.release_cycle)
+        case.check(len(flips) == 1, f"{len(flips)} Select change in the run (one)")
+        settled(loop, case, 40, "after the flip")
+    case.finish()
+
+
+@cocotb.test()
+async def select_write_armed(dut):
+    """Design review S3: Select written through mode and sel_value while the detector is armed."""
+    case = Case("select_write_armed")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+
+    # the locked point, in Select high, farthest from the window's edges in both polarities
+    choice, margin = None, 0.0
+    span = plant_params.vh - plant_params.vl
+    for index in range(1, 40):
+        vctrl = plant_params.vl + span * index / 40
+        tree = tree_for(plant_params, fref, code, band, vctrl)
+        other = reachable(plant_params, fref, code, band, tree, 0)
+        if other is None:
+            continue
+        nearest = min(vctrl - plant_params.vl, plant_params.vh - vctrl,
+                      other - plant_params.vl, plant_params.vh - other)
+        if nearest > margin:
+            choice, margin = vctrl, nearest
+    if not case.check(choice is not None and margin >= 0.05 * span,
+                      f"a locked point with {margin * 1e3:.0f} mV to the window's edges in both "
+                      f"polarities (at least 5% of the window)"):
+        case.finish()
+    tree = tree_for(plant_params, fref, code, band, choice)
+    loop = await locked_loop(dut, plant_params, fref, tree)
+    case.check(loop.records[-1]["lock"] and loop.records[-1]["sel"] == 1,
+               "locked in Select high before the write")
+    written = len(loop.records)
+    loop.configure(mode=1, sel_value=0)
+    await loop.run(120)
+    records = loop.records[written:]
+    flips = select_changes(loop, written - 1)
+    if case.check(len(flips) == 1, f"{len(flips)} Select change after the write (one)"):
+        toggle = flips[0]
+        before = loop.records[toggle - PRESET_CYCLES:toggle]
+        case.check(all(not record["pd_en"] and record["preset"] for record in before),
+                   f"pd_en low and preset high for the {PRESET_CYCLES} cycles before Select moves")
+        armed = [record["cycle"] for record in records if record["cycle"] > toggle
+                 and record["pd_en"]]
+        case.check(armed and armed[0] - toggle >= 2,
+                   f"pd_en rises {armed[0] - toggle if armed else None} cycles after the toggle "
+                   f"(at least 2)")
+    case.check(loop.records[-1]["sel"] == 0 and loop.records[-1]["loss_of_lock"] == 1,
+               "Select held low, loss of lock recorded")
+    settled(loop, case, 40, "relock in Select low")
+    case.finish()
+
+
+# ramps without a rise crossing
+
+async def drift_case(dut, name, mode):
+    """Design review S2 and C4: the ramp's top falls below vctrl after lock."""
+    case = Case(name)
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    locked_at = plant_params.vh - 0.03
+    tree = tree_for(plant_params, fref, code, band, locked_at)
+    loop = await locked_loop(dut, plant_params, fref, tree, mode=mode, sel_value=1)
+    case.check(loop.records[-1]["lock"], f"locked near the top of the window ({locked_at:.3f} V)")
+
+    # slope lowered until the latest crossing that fires lies 10 mV under the locked vctrl
+    ramp_time = (period(fref) - plant_params.release_delay + plant_params.reset_onset
+                 - plant_params.comp_fire_lead)
+    full = model_loop.slope(plant_params, code, band)
+    low, high = 0.3, 1.0
+    for _ in range(40):
+        middle = (low + high) / 2
+        top = model_loop.ramp_level(plant_params, full * middle, ramp_time)
+        if top - plant_params.comp_offset < loop.plant.history[-1]["vctrl"] - 0.01:
+            low = middle
+        else:
+            high = middle
+    scale = low
+    drifted = plant_params.replace(
+        slope_per_code_high=plant_params.slope_per_code_high * scale,
+        slope_offset_high=plant_params.slope_offset_high * scale,
+        slope_per_code_low=plant_params.slope_per_code_low * scale,
+        slope_offset_low=plant_params.slope_offset_low * scale)
+    changed = len(loop.records)
+    changed_ref = len(loop.plant.history)
+    loop.plant.set_params(drifted)
+    await loop.run(150)
+    misses = [entry for entry in loop.plant.history[changed_ref:] if entry["miss"]]
+    case.check(misses, f"ramps without a rise crossing after the slope fell to {scale:.2f} of "
+                       f"its value ({len(misses)} reference cycles)")
+    seen = [record["cycle"] for record in loop.records[changed:] if record["sense"]["miss_s"]]
+    flips = select_changes(loop, changed - 1)
+    if mode == 0:
+        if case.check(seen and flips, "miss_s seen and Select flipped"):
+            request = loop.records[flips[0] - PRESET_CYCLES - 1]
+            case.check(request["sense"]["miss_s"] and not request["sense"]["max_s"]
+                       and not request["sense"]["min_s"],
+                       "the flip was requested by miss alone")
+    else:
+        case.check(seen, f"miss_s seen by the logic ({len(seen)} cycles)")
+        case.check(not flips, f"{len(flips)} Select changes in mode 1 (none)")
+    settled(loop, case, 40, "recovered")
+    case.finish()
+
+
+@cocotb.test()
+async def miss_automatic(dut):
+    await drift_case(dut, "miss_automatic", 0)
+
+
+@cocotb.test()
+async def miss_select_held(dut):
+    await drift_case(dut, "miss_select_held", 1)
+
+
+# slope override
+
+async def override_case(dut, name, offset=None, value=None):
+    """Design review R11: a slope written over the searched one holds Select."""
+    case = Case(name)
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    target = value if value is not None else code + offset
+    target = max(0, min(31, target))
+    tree = tree_for(plant_params, fref, code, band, plant_params.vinit)
+    loop = await locked_loop(dut, plant_params, fref, tree, mode=1, sel_value=1)
+    case.check(loop.records[-1]["lock"], f"locked at code {code} with Select held high")
+    expect_lock = reachable(plant_params, fref, target, band, tree, 1) is not None
+    written = len(loop.records)
+    loop.configure(mode=2, sel_value=1, slope=(band << 5) | target)
+    await loop.run(120)
+    records = loop.records[written:]
+    moved = [record for record in records if record["code"] != code]
+    if case.check(moved, f"code moved to {target}" if moved else "code never moved"):
+        first = moved[0]["cycle"]
+        case.check(all(record["code"] == target and record["band"] == band
+                       for record in loop.records[first:]),
+                   f"code {target} and band {band} held after the write")
+        case.check(loop.records[first]["code_chg"] and not loop.records[first + 1]["code_chg"],
+                   "code_chg high for the one cycle of the change")
+        case.check(all(not record["pd_en"] for record in loop.records[first - PRESET_CYCLES:first + 1]),
+                   "pd_en low before the code moved")
+    flips = select_changes(loop, written - 1)
+    case.check(not flips, f"{len(flips)} Select changes (none)")
+    held = loop.lock_held_from(written)
+    if expect_lock:
+        settled(loop, case, 40, f"code {target} reaches the target, relock")
+    else:
+        case.check(held is None, f"code {target} cannot reach the target in the window: "
+                                 f"no lock at the end")
+    case.finish()
+
+
+@cocotb.test()
+async def override_zero(dut):
+    await override_case(dut, "override_zero", value=0)
+
+
+@cocotb.test()
+async def override_below(dut):
+    await override_case(dut, "override_k_minus_2", offset=-2)
+
+
+@cocotb.test()
+async def override_above(dut):
+    await override_case(dut, "override_k_plus_4", offset=4)
+
+
+@cocotb.test()
+async def override_top(dut):
+    await override_case(dut, "override_31", value=31)
+
+
+# lock detection and reset
+
+@cocotb.test()
+async def loss_and_relock(dut):
+    case = Case("loss_and_relock")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    tree = tree_for(plant_params, fref, code, band, plant_params.vinit)
+    loop = await locked_loop(dut, plant_params, fref, tree)
+    case.check(loop.records[-1]["lock"] and not loop.records[-1]["loss_of_lock"],
+               "locked, no loss of lock before the step")
+    # a step of ck_ref alone passes through the delay line to ck_fb, so the tree delay steps
+    stepped = len(loop.records)
+    loop.plant.tree_delay += 0.2 * period(fref)
+    await loop.run(100)
+    records = loop.records[stepped:]
+    dropped = [record["cycle"] for record in records if not record["lock"]]
+    if case.check(dropped, "lock fell after a tree delay step of 0.2 T"):
+        case.check(dropped[0] - stepped <= UNLOCK_SAMPLES + 2,
+                   f"lock fell {dropped[0] - stepped} logic cycles after the step "
+                   f"(within {UNLOCK_SAMPLES + 2})")
+        case.check(all(record["loss_of_lock"] for record in loop.records[dropped[0]:]),
+                   "loss of lock set and held")
+    case.check(not select_changes(loop, stepped - 1), "no Select change")
+    settled(loop, case, 40, "relock after the step")
+    case.finish()
+
+
+@cocotb.test()
+async def reset_in_search(dut):
+    case = Case("reset_in_search")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    loop = Loop(dut, model_loop.Plant(plant_params, fref, COLD_TREE[fref], 0.0), fref)
+    await loop.reset()
+    await loop.run(9)
+    middle = loop.records[-1]
+    trials = len(loop.changes("code", loop.release_cycle))
+    case.check(middle["preset"] and not middle["pd_en"] and trials >= 2,
+               f"in the search, {trials} trial codes driven, when rst rises")
+    await loop.reset()
+    reset_records = loop.records[-2:]
+    case.check(all(record["code"] == BAND_TRIAL_CODE and record["band"] == 0 and record["sel"]
+                   and record["preset"] and not record["pd_en"] and record["status"] == 0b01000
+                   for record in reset_records),
+               "outputs at their reset values while rst is high")
+    await loop.run(120)
+    searched = [record for record in loop.since_release() if record["pd_en"]]
+    case.check(searched and searched[0]["code"] == code and searched[0]["band"] == band,
+               f"the search run again gives code {searched[0]['code'] if searched else None} "
+               f"(undisturbed search: {code})")
+    settled(loop, case, 40, "lock after the second search")
+    case.finish()

@@ -1,0 +1,96 @@
+"""Tests of the logic testbench's harness, case helpers, runner and command."""
+
+import pytest
+
+from model import loop as model_loop
+from model import params as model_params
+from tb import cases, harness, logic_bench, runner
+
+PS = 1e-12
+ROUND_PARAMS = cases.ROOT / "tests" / "cases" / "model_params.toml"
+
+
+def records(values, name="lock"):
+    return [{"cycle": index, name: value} for index, value in enumerate(values)]
+
+
+def test_within_takes_the_magnitude_and_needs_every_edge():
+    assert harness.within([10 * PS, -29 * PS], 30 * PS)
+    assert not harness.within([10 * PS, -31 * PS], 30 * PS)
+    assert not harness.within([-31 * PS, 10 * PS], 30 * PS)
+    assert not harness.within([10 * PS, None], 30 * PS)
+    assert not harness.within([], 30 * PS)
+
+
+def test_lock_held_from_finds_the_final_run():
+    assert harness.lock_held_from(records([0, 1, 1, 0, 1, 1, 1])) == 4
+    assert harness.lock_held_from(records([1, 1, 1])) == 0
+    assert harness.lock_held_from(records([1, 1, 0])) is None
+    assert harness.lock_held_from(records([0, 1, 1, 0, 1]), start=2) == 4
+    assert harness.lock_held_from([]) is None
+
+
+def test_changes_names_the_cycle_of_the_new_value():
+    assert harness.changes(records([1, 1, 0, 0, 1], "sel"), "sel") == [2, 4]
+    assert harness.changes(records([1, 1, 0, 0, 1], "sel"), "sel", start=3) == [4]
+    assert harness.changes(records([0, 0, 0], "sel"), "sel") == []
+
+
+def test_search_codes_for_a_threshold():
+    # the ramp reaches vref_amp from code 23 up: trials 16, 24, 20, 22, 23
+    codes, result, error = cases.sar_codes([0, 1, 0, 0, 1], band_hit=0)
+    assert codes == [20, 16, 24, 20, 22, 23]
+    assert (result, error) == (23, False)
+    # from code 24 up: the last trial misses and the search ends one above it
+    assert cases.sar_codes([0, 1, 0, 0, 0], band_hit=0)[1:] == (24, False)
+
+
+def test_search_codes_saturate_when_hit_never_rises():
+    codes, result, error = cases.sar_codes([0, 0, 0, 0, 0], band_hit=0)
+    assert codes == [20, 16, 24, 28, 30, 31]
+    assert (result, error) == (31, True)
+
+
+def test_tree_and_reachable_agree_on_a_locked_point():
+    plant = model_params.load(ROUND_PARAMS)
+    fref = 400e6
+    tree = cases.tree_for(plant, fref, 23, 0, 0.3)
+    line = model_loop.line_delay(plant, fref, 23, 0, 0.3)
+    assert tree >= 0.3e-9
+    assert abs(((line + tree) * fref) - round((line + tree) * fref)) < 1e-6
+    assert cases.reachable(plant, fref, 23, 0, tree, 1) == pytest.approx(0.3, abs=2e-3)
+
+
+def test_reachable_refuses_a_point_outside_the_window():
+    plant = model_params.load(ROUND_PARAMS)
+    fref = 400e6
+    top = model_loop.line_delay(plant, fref, 23, 0, plant.vh)
+    tree = (-(top + 100 * PS)) % (1 / fref)
+    assert cases.reachable(plant, fref, 23, 0, tree, 1) is None
+
+
+def test_runner_fails_on_a_design_that_does_not_build(tmp_path):
+    garbled = tmp_path / "dll_ctrl.sv"
+    garbled.write_text(runner.RTL.read_text().replace("endmodule", ""))
+    with pytest.raises(runner.RunnerError):
+        runner.run("tb.cases", tmp_path / "run", rtl=garbled)
+
+
+def test_bench_fails_without_a_parameter_file(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        logic_bench.main(["--params", str(tmp_path / "none.toml"), "--folder", str(tmp_path)])
+    assert stop.value.code not in (0, None)
+
+
+def test_bench_counts_the_cases_that_catch_a_missing_hold_off(tmp_path):
+    tests, failed, verdicts = runner.run("tb.cases", tmp_path, parameters={"HOLDOFF_CYCLES": 0},
+                                         testcase=["max_after_flip", "toggle_miss"],
+                                         env={"LOGIC_MODEL_PARAMS": str(ROUND_PARAMS)})
+    assert (tests, failed) == (2, 2)
+    assert [line.split()[:2] for line in verdicts] == [["FAIL", "max_after_flip:"],
+                                                       ["FAIL", "toggle_miss:"]]
+
+
+def test_runner_fails_on_a_test_module_that_does_not_load(tmp_path):
+    with pytest.raises(runner.RunnerError):
+        runner.run("tb.no_such_cases", tmp_path)
