@@ -486,3 +486,35 @@ slow and every hit was lost. The RC stage replaced two of the gates.
 Not run: a version with the real saw and amp comparator, the crossing corners,
 200 MHz, and a Select flip, during which ``ck_int`` may carry a short pulse that
 the delay gate can swallow, so one sample is skipped.
+
+logic
+-----
+
+A dead output looked locked. With ``ck_fb`` stopped, the lock detector's late
+flop, clocked by ``ck_fb``, keeps its last value and the early flop reads no
+edge, so both flags read low and the first logic counted such samples as in the
+window. The slope override to code 0 in the logic testbench would have kept its
+lock with no ``dll_out`` edge. A sample with ``miss_s`` high now counts as out of
+the window.
+
+A step of ``ck_ref`` did not take the loop out of lock. The first loss-of-lock
+case stepped the model's ``ck_ref`` by 0.2 T, but the step reaches ``ck_fb``
+through the delay line within the loop's latency, so the phase error was 500 ps
+for one reference cycle only and lock never fell. The case steps the tree delay
+instead, which the loop must correct.
+
+The testbench's reachability check compared the line delay with the whole loop
+delay, a multiple of the period, so it called every override target
+unreachable. It now asks for a line delay plus tree delay of whole periods. The
+Select-write case first asked for 15% of the window as margin in both
+polarities, which the model's test parameters could not give; it now takes the
+locked point with the largest margin and asks for 5%.
+
+Under pytest the cocotb runner ends the process when a case fails, so a test
+that expected failing cases stopped pytest itself. The runner now hides the
+pytest marker while the cases run and counts failures from the results file.
+
+The first co-simulation smoke deck ran a 100 MHz ``clk_logic`` with a 10 ps
+step and took about two minutes of CPU, most of it in the kit buffers. A 200 MHz
+clock and a 100 ps largest step, with the edges still breakpoints of the
+sources, brought it to about 17 s with the same checks.

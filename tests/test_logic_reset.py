@@ -17,7 +17,7 @@ def test_a_register_without_reset_is_counted(tmp_path):
     broken = tmp_path / "dll_ctrl.sv"
     broken.write_text(text.replace(RESET_LINE, ""))
     # code keeps its unknown power-up value through reset, and code_chg follows it
-    assert reset_test.run(broken, tmp_path / "run") >= 5
+    assert reset_test.run(broken, tmp_path / "run") == 6
 
 
 def test_a_missing_design_fails(tmp_path):

@@ -1,48 +1,317 @@
-Control logic (not built yet)
-=============================
+Control logic (dll_ctrl)
+========================
 
-The control logic is not written yet. Until it lands, the closed-loop and delay-line testbenches
-hold its register outputs (slope code, Select, ``pd_en``, ``preset``, ``code_chg`` and the duty
-code) with kit tie cells and kit buffers driven by stepped bench sources, as the README's
-testbench conditions say. This page holds the rules that its description must carry, taken from
-the architecture's start-up sequence and from the project's design review, so that they are not
-lost before the logic is written. Each rule names the case in the design review that asks for it
-and the test that is to cover it; those tests stand in ``signoff/pending`` with the logic.
+``rtl/dll_ctrl.sv`` runs on ``clk_logic`` (f_ref/4, 50 to 100 MHz). It searches the
+slope code after reset, arms the phase detector, changes Select when ``vctrl``
+leaves the window, declares lock and holds the registers. Every output comes from
+a flop. ``rst`` clears every flop at once and is released through a two-flop
+synchroniser, so the logic starts two edges after ``rst`` falls. The inputs from
+the IP (``hit_s``, ``max_s``, ``min_s``, ``miss_s``, ``early``, ``late``) change
+after the falling edge of ``ck_ref`` and are sampled directly. The configuration
+inputs come from another clock domain and pass two-flop synchronisers.
 
-Sequence
---------
-
-After reset the logic holds ``preset`` (``vctrl`` at ``vinit``), ``pd_en`` low and Select high,
-and searches the slope code: it finds the largest code whose ramp misses ``vref_amp`` in five
-trials of two logic cycles each, and ends one code above it. A search that reaches 31 with no Hit
-stops at 31 and sets the error bit. The logic then releases ``preset`` and raises ``pd_en``. On a
-synchronised ``max`` or ``min`` it runs the Select-change sequence below. Lock is declared after
-8 consecutive in-window samples of the lock detector, and lost after 4 out-of-window samples or a
-Select change.
-
-Rules
+Ports
 -----
 
-**One Select-change sequence for every source (review case S3).** Every change of Select, whether
-it comes from ``max`` or ``min``, from the mode register or from the debug Select value, runs the
-same sequence: drop ``pd_en``, preset ``vctrl`` to ``vinit`` for two logic cycles, toggle Select,
-wait until the new edges have passed the tree replica to ``ck_fb``, and raise ``pd_en`` again.
-A change written through the debug register while the detector is armed must not reach the
-polarity switch directly. Test: a logic testbench case that writes the debug Select value with
-the detector armed and checks that ``pd_en`` falls before Select moves and that the loop relocks.
+.. list-table::
+   :header-rows: 1
 
-**A ramp without a rise crossing counts as max (review case S2).** When a ramp ends without its
-rise comparator firing (``vctrl`` above the ramp's top, for instance after the temperature has
-moved since the only slope search), that cycle's detector comparison is blocked and the cycle is
-treated as ``max``, which starts the Select-change sequence. A missing ``dll_out`` edge must
-never reach the detector as a late edge. The same rule goes into the loop model. Tests: a model
-case that calibrates the slope at one temperature extreme and runs at the other, and a logic
-testbench case with the rise comparator held silent.
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - ``clk_logic`` from div4
+   * - rst
+     - in
+     - asserts at once, active high; released on the second ``clk`` edge after it falls
+   * - hit_s, max_s, min_s, miss_s
+     - in
+     - synchronised hit, window and miss flags from lockdet
+   * - early, late
+     - in
+     - lock window flags from lockdet
+   * - duty_reg[2:0], mode_reg[1:0], sel_value_reg, slope_reg[5:0]
+     - in
+     - configuration registers, synchronised inside
+   * - code[4:0], band
+     - out
+     - slope code and band of both ramps and the pump (band 1 is the low band)
+   * - sel
+     - out
+     - Select, to polmux
+   * - pd_en, preset
+     - out
+     - detector enable, and the preset of ``vctrl`` to ``vinit``
+   * - code_chg
+     - out
+     - high for the logic cycle after every change of ``code`` or ``band``
+   * - duty[2:0]
+     - out
+     - duty code, to pwdac
+   * - status[4:0]
+     - out
+     - {band, sel, error, loss_of_lock, lock}
 
-**Hold-off after a Select change (architecture, start-up sequence).** Further changes wait 8 logic
-cycles from ``pd_en`` rising and then act on any ``max`` or ``min`` still present. Test: the
-logic testbench, and the planted fault that removes the hold-off.
+Start-up and slope search
+-------------------------
 
-**Slope override (design review R11).** A slope code written over the searched one holds Select,
-and the datasheet warns that a code far from the searched one shrinks the range or stops the
-rise comparator. Test: the logic testbench with overrides of 0, k-2, k+4 and 31.
+In reset the outputs are ``code`` 20, ``band`` 0, Select high, ``preset`` high,
+``pd_en`` low and ``code_chg`` high. The first two logic cycles after the release
+are the band trial. The ramp runs at code 20 in the high band, and a hit read at
+the end of the trial selects the low band, which halves the unit current of both
+ramps and of the pump.
+
+The search then finds the largest code whose ramp misses ``vref_amp`` by
+successive approximation, in five trials of two logic cycles each. A trial
+drives its code on the first edge, and ``code_chg`` is high for that cycle, so
+hitdet ignores the ramp that was running when the code changed. ``hit_s`` is read
+on the second edge after it. A trial without a hit keeps its bit. The search ends
+one code above the largest code without a hit. When no trial hit, that code would
+be 32, so the result saturates at 31 and the error bit is set.
+
+The final code is driven with ``preset`` still high and ``pd_en`` low, followed
+by the tree wait of two logic cycles, after which ``preset`` falls and ``pd_en``
+rises on the same edge. The detector arms on the next falling edge of ``ck_ref``.
+The search runs after every reset, in every mode. In mode 1 or 2 Select takes
+``sel_value`` on the edge that drives the final code, and in mode 2 that edge
+drives the slope register's code and band instead of the searched ones.
+
+.. list-table:: Start-up, in logic cycles from the falling edge of ``rst``
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+   * - reset release
+     - 2
+   * - band trial
+     - 2
+   * - five trials
+     - 10
+   * - tree wait
+     - 2
+   * - total, to ``pd_en`` rising
+     - 16 (64 reference cycles)
+
+The architecture's lock-time account has 12 reference cycles for reset,
+synchronisers and arming and 40 for the search. The band trial and the tree
+wait add 12 more, which brings its worst case to 188 reference cycles at
+200 MHz and 175 at 400 MHz against the 200-cycle limit.
+
+Select changes
+--------------
+
+Every change of Select, and every change of the slope code or band after the
+search, runs one sequence:
+
+1. ``pd_en`` falls and ``preset`` rises on the edge that takes the request.
+2. Two logic cycles later Select toggles (or takes ``sel_value``), and the new
+   code and band are driven.
+3. Two logic cycles later, when the new edges have passed a tree replica of up to
+   2.2 reference periods to ``ck_fb``, ``preset`` falls and ``pd_en`` rises.
+
+A change written through ``mode_reg`` and ``sel_value_reg`` while the detector is
+armed therefore never reaches Select directly (design review S3).
+
+In automatic mode a synchronised ``max``, ``min`` or ``miss`` requests a toggle.
+Requests wait for the hold-off of 8 logic cycles from ``pd_en`` rising, and a
+flag still present when it ends is acted on at once (design review R1). A miss
+gates ``up`` in the pump, as ``max`` does, and leaves ``dn`` free, so with Select
+held (modes 1 and 2) the loop brings ``vctrl`` back into the span through ``dn``
+and no toggle is requested (design review S2 and C4). The ramp that polmux holds
+in reset at a toggle ends without a crossing and makes one miss. It arrives
+during the tree wait, when no request is taken, and the hold-off covers any later
+sample, so it never causes a second toggle.
+
+Lock detection
+--------------
+
+While the detector is armed each logic cycle takes one sample of the lock
+detector. A sample is in the window when ``early``, ``late`` and ``miss_s`` are
+all low. Lock is declared after 8 consecutive samples in the window and lost
+after 4 consecutive samples out of it, or at the start of any Select or slope
+change. Losing a declared lock sets ``loss_of_lock``, which holds until reset,
+and lock may be declared again.
+
+``miss_s`` takes part because with ``ck_fb`` stopped the lock detector's late
+flop gets no clock and keeps its last value, while the early flop reads no edge,
+so a dead output would otherwise look locked.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Function
+   * - duty
+     - 3
+     - duty code, passed to ``duty[2:0]``
+   * - mode
+     - 2
+     - 0 automatic; 1 Select held at ``sel_value``; 2 slope from ``slope``, Select held at ``sel_value``; 3 behaves as 0
+   * - sel_value
+     - 1
+     - Select in modes 1 and 2
+   * - slope
+     - 6
+     - bit 5 the band, bits 4 to 0 the code, in mode 2
+   * - status
+     - 5
+     - read only, below
+
+.. list-table:: Status bits
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Meaning
+   * - 0
+     - lock
+     - 8 consecutive samples in the window, not lost since
+   * - 1
+     - loss_of_lock
+     - a declared lock was lost (sticky until reset)
+   * - 2
+     - error
+     - the search saw no hit and stopped at code 31
+   * - 3
+     - sel
+     - Select as driven
+   * - 4
+     - band
+     - band as driven
+
+Each configuration word passes two flops and is taken only when two successive
+synchronised samples agree, so bits that cross on different edges never show a
+mode or slope code that was not written. A write reaches the logic on the fourth
+edge after it appears on the inputs. A slope code far from the searched one
+can shrink the delay range or stop the rise comparator (design review R11), and
+Select is held in mode 2 for that reason.
+
+Timing constants
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Unit
+   * - TRIAL_CYCLES
+     - 2
+     - logic cycles a search trial
+   * - BAND_TRIAL_CODE
+     - 20
+     - code of the band trial (high band)
+   * - PRESET_CYCLES
+     - 2
+     - ``preset`` before Select moves
+   * - TREE_WAIT_CYCLES
+     - 2
+     - Select or code change to ``pd_en`` rising
+   * - HOLDOFF_CYCLES
+     - 8
+     - ``pd_en`` rising to the first request taken
+   * - LOCK_SAMPLES
+     - 8
+     - consecutive samples in the window for lock
+   * - UNLOCK_SAMPLES
+     - 4
+     - consecutive samples out of the window to lose it
+
+Counters are five bits wide, so each constant must lie between 1 and 31
+(``HOLDOFF_CYCLES`` may be 0).
+
+Co-simulation
+-------------
+
+``jingle_ramp/cosim.py`` puts the logic into an ngspice deck. ``fragment(folder)``
+compiles the RTL with a wrapper of scalar ports (``dll_ctrl_cosim``) into
+``folder/dll_ctrl.vvp`` and returns the deck lines. Each IP output that the logic
+reads is loaded by a kit ``sg13g2_buf_1`` whose output goes through an
+``adc_bridge`` at ``vdd``/2 with 5 ps delays. ``rst`` and the configuration nets
+(``duty_reg0`` and so on) come from the bench through the same bridge. The
+``d_cosim`` instance runs Icarus (``ivlng``) with a 100 ps delay, about a kit
+flop's clock to output. Each register output leaves through a ``dac_bridge`` with
+40 ps edges into a kit ``sg13g2_buf_1`` on the bench supply, which drives the IP,
+and the status bits leave on nets ``status0`` to ``status4`` through the bridge
+alone.
+
+Verification
+------------
+
+Lint and synthesis, run on the current RTL:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Result
+   * - ``verilator --lint-only -Wall rtl/dll_ctrl.sv``
+     - no warning
+   * - ``yosys -p "read_slang rtl/dll_ctrl.sv; synth -top dll_ctrl; stat"``
+     - no warning, 411 cells of which 103 flops
+
+The reset test (``python -m tb.reset_test``, ``tb/reset_tb.sv`` in Icarus) holds
+every input at x, asserts ``rst`` with the clock still x, runs four clock cycles
+in reset with the inputs x, then drives the inputs, releases ``rst`` and runs 60
+cycles. It prints ``reset_unknown_outputs``, the number of output bits that were
+x or z at any of the 67 checks from the assertion of ``rst`` on. It prints 0. A
+copy of the RTL with the reset of ``code`` removed, made in a temporary folder by
+``tests/test_logic_reset.py``, gives 6 (the five code bits and ``code_chg``).
+
+The co-simulation smoke test (``tests/test_cosim.py``) runs the fragment at the
+typical corner with a 200 MHz ``clk_logic`` from a 50 Ω pulse source through a kit
+buffer, ``rst`` released at 10 ns and ``hit_s`` stepped so that the search must
+drive the trials 20, 16, 24, 20, 22 and 21 and end at 22. It checks every trial
+code on the kit buffers' outputs, the sequence of ``preset``, ``pd_en``, ``sel``,
+``code_chg``, ``duty`` and ``status``, and that ``pd_en`` rises 180 to 350 ps after
+its ``clk_logic`` edge. It takes about 17 s of CPU.
+
+Logic testbench
+---------------
+
+``python -m tb.logic_bench`` (bench ``logic``) runs the reset test and the cases
+of ``tb/cases.py`` in cocotb on Icarus, each closed around the loop model
+(``model.loop.Plant``) as its plant (``tb/harness.py``). At each rising edge of
+``clk`` the harness reads the logic's outputs, runs the plant for four reference
+cycles, and drives the plant's sense outputs into the logic at the falling edge.
+A case may put a stimulus on those inputs in place of the plant's value, and the
+case says so. Every case prints PASS or FAIL with the checks it made, and the
+bench prints ``failures``, ``cases`` and ``reset_unknown_outputs``. The
+expectations use the architecture's constants (hold-off 8, preset 2, lock 8 and
+unlock 4 samples), never the design's own parameters, so a design built with
+another hold-off fails.
+
+.. list-table:: Cases
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - cold_start_400, cold_start_200
+     - lock within 200 reference cycles of reset release and held, phase error within 30 ps from lock on, band 0 at 400 MHz and 1 at 200 MHz, code 20 to 31, at most one Select change; tree delay 3.1 ns (400 MHz) and 7.3 ns (200 MHz)
+   * - band_choice_400, band_choice_200
+     - band trial at code 20 in the high band, band follows its hit, every trial code follows the hits read, the result is one above the largest code without a hit, ``code_chg`` high exactly after each code change
+   * - calibration_fails
+     - every ramp slope of the model halved (design review R6): no hit, code 31 in the high band, error bit set, detector armed
+   * - max_after_flip
+     - design review R1: a flip on ``max`` with the target 40 ps beyond the delay at ``vh``; ``max_s`` held high from the re-arming for 10 cycles gives the decision 8 cycles after ``pd_en`` rose and the toggle 2 cycles later; held for 6 cycles it gives no second flip
+   * - toggle_miss
+     - design review C4: the plant's held ramp makes a miss at the toggle; ``miss_s`` is held high from the toggle until two cycles after the re-arming, and exactly one Select change follows; relock
+   * - select_write_armed
+     - design review S3: locked in Select high at a point that Select low also reaches, then mode 1 with ``sel_value`` 0 written; ``pd_en`` low and ``preset`` high for the two cycles before Select moves, ``pd_en`` rises at least two cycles after it, loss of lock set, relock in Select low
+   * - miss_automatic, miss_select_held
+     - design review S2 and C4: locked 30 mV under ``vh``, then the model's slopes lowered until the last crossing that still fires lies 10 mV under ``vctrl``; ramps miss, mode 0 flips on ``miss`` alone, mode 1 makes no Select change; relock in both
+   * - override_zero, override_k_minus_2, override_k_plus_4, override_31
+     - design review R11: locked at ``vinit`` in mode 1, then mode 2 with the code written; ``pd_en`` low before the code moves, the code and band held, ``code_chg`` for one cycle, no Select change; relock where the model's line delay reaches the target within the window, no lock where it does not
+   * - loss_and_relock
+     - tree delay stepped by 0.2 T after lock: lock falls within 6 logic cycles, loss of lock set and held, no Select change, relock
+   * - reset_in_search
+     - ``rst`` raised after three trial codes: outputs at their reset values at once; the search run again gives the undisturbed code; lock
+
+A step of ``ck_ref`` alone is no disturbance for this loop, because the step
+passes through the delay line to ``ck_fb`` within the loop's latency, so the
+loss-of-lock case steps the tree delay.
