@@ -411,6 +411,35 @@ async def select_write_armed(dut):
     case.finish()
 
 
+@cocotb.test()
+async def mode_three(dut):
+    """The undefined mode 3 behaves as automatic."""
+    case = Case("mode_three")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    tree = tree_for(plant_params, fref, code, band, plant_params.vinit)
+    loop = await locked_loop(dut, plant_params, fref, tree)
+    case.check(loop.records[-1]["lock"] and loop.records[-1]["sel"] == 1, "locked in Select high")
+    written = len(loop.records)
+    loop.configure(mode=3, sel_value=0, slope=(1 << 5) | 5)
+    await loop.run(12)
+    case.check(not select_changes(loop, written - 1) and loop.records[-1]["pd_en"]
+               and loop.records[-1]["code"] == code and loop.records[-1]["lock"],
+               "mode 3 with sel_value 0 and a slope written: Select, code and lock unchanged")
+
+    # a stimulus of max for one cycle, taken as in automatic mode
+    pulsed = len(loop.records)
+    loop.override = lambda record: {"max_s": 1} if record["cycle"] == pulsed else None
+    await loop.run(12)
+    flips = select_changes(loop, pulsed)
+    case.check(len(flips) == 1 and flips[0] == pulsed + 1 + PRESET_CYCLES,
+               f"one cycle of max_s gives a toggle {flips[0] - pulsed if flips else None} "
+               f"cycles later ({1 + PRESET_CYCLES})")
+    case.finish()
+
+
 # ramps without a rise crossing
 
 async def drift_case(dut, name, mode):

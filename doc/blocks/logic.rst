@@ -307,10 +307,22 @@ another hold-off fails.
      - design review S2 and C4: locked 30 mV under ``vh``, then the model's slopes lowered until the last crossing that still fires lies 10 mV under ``vctrl``; ramps miss, mode 0 flips on ``miss`` alone, mode 1 makes no Select change; relock in both
    * - override_zero, override_k_minus_2, override_k_plus_4, override_31
      - design review R11: locked at ``vinit`` in mode 1, then mode 2 with the code written; ``pd_en`` low before the code moves, the code and band held, ``code_chg`` for one cycle, no Select change; relock where the model's line delay reaches the target within the window, no lock where it does not
+   * - mode_three
+     - mode 3 written with ``sel_value`` 0 and a slope while locked changes nothing; one cycle of ``max_s`` then gives a toggle as in mode 0
    * - loss_and_relock
      - tree delay stepped by 0.2 T after lock: lock falls within 6 logic cycles, loss of lock set and held, no Select change, relock
    * - reset_in_search
      - ``rst`` raised after three trial codes: outputs at their reset values at once; the search run again gives the undisturbed code; lock
+
+Other testbenches can close the logic around the model in the same way.
+``tb.harness.Loop(dut, plant, fref)`` holds one run: ``configure`` writes the
+registers, ``reset`` holds ``rst`` for two logic cycles while the plant runs on the
+reset outputs, and ``run`` steps logic cycles. ``records`` holds one entry per
+logic cycle (outputs, status bits, what the plant returned and what the logic
+was given, and the plant's reference-cycle count), and ``release_ref`` is the
+plant's reference-cycle count at the release of ``rst``. ``tb.runner.run`` builds
+the design for Icarus, with parameter overrides if given, runs a cocotb test
+module and returns the number of tests, the number failed and the verdict lines.
 
 A step of ``ck_ref`` alone is no disturbance for this loop, because the step
 passes through the delay line to ``ck_fb`` within the loop's latency, so the
