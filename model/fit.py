@@ -1,0 +1,815 @@
+"""Fit the loop model's parameters at one corner from the decks in benches/model.
+
+python3 -m model.fit [--corner NAME] [--out FILE]; under signoff the corner comes from its
+environment. Each reader takes a deck's wrdata table and returns figures; a missing or garbled
+table, or a waveform that does not show what the deck is built to show, raises FitError.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jingle_ramp import corners, measure
+
+from . import decks, params
+
+ROOT = corners.ROOT
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# stimulus
+
+def bit_sources(prefix, changes, vdd_net="vaux", edge=40e-12):
+    """PWL sources and kit buffers for a 5-bit code and a band bit that change over time.
+
+    changes is a list of (time, code, band), the first at time 0."""
+    lines = []
+    names = [f"{prefix}{bit}" for bit in range(5)] + [f"{prefix}band"]
+    for index, name in enumerate(names):
+        points, previous = [], None
+        for when, code, band in changes:
+            level = band if index == 5 else (code >> index) & 1
+            value = "{vdd}" if level else "0"
+            if previous is None:
+                points.append(f"0 {value}")
+            elif value != previous:
+                points.append(f"{when:.5g} {previous}")
+                points.append(f"{when + edge:.5g} {value}")
+            previous = value
+        lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)})")
+        lines.append(f"x{name} {name} {name}_src {vdd_net} 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+# readers
+
+def read(path, names):
+    try:
+        return measure.read_table(path, names)
+    except (OSError, ValueError) as error:
+        raise FitError(str(error)) from error
+
+
+def edges(time, value, level, edge="rise"):
+    return measure.crossings(time, value, level, edge)
+
+
+def ramp_cycle(time, ramp, start, stop, low, high):
+    """One ramp between two trig edges: release, start level, slope and reset onset.
+
+    The release is the ramp's lowest point after the trig edge, where the reset switch opens.
+    The slope is the least-squares line through the samples between low and high volts, and
+    the start level is that line's value at the release."""
+    inside = (time >= start) & (time <= stop + 0.4e-9)
+    if np.count_nonzero(inside) < 10:
+        raise FitError(f"ramp cycle at {start:.4g} s has too few samples")
+    t, v = time[inside], ramp[inside]
+    early = t <= start + 0.5e-9
+    lowest = int(np.argmin(np.where(early, v, np.inf)))
+    rising = (t > t[lowest]) & (t < stop) & (v >= low) & (v <= high)
+    if np.count_nonzero(rising) < 5:
+        raise FitError(f"ramp cycle at {start:.4g} s never runs from {low:.3g} to {high:.3g} V")
+    slope, intercept = np.polyfit(t[rising], v[rising], 1)
+    if slope <= 0:
+        raise FitError(f"ramp cycle at {start:.4g} s does not rise")
+    residual = float(np.max(np.abs(slope * t[rising] + intercept - v[rising])) / slope)
+    late = t >= stop - 0.2e-9
+    peak = int(np.argmax(np.where(late, v, -np.inf)))
+    return {"start": float(slope * t[lowest] + intercept), "slope": float(slope),
+            "intercept": float(intercept),
+            "release": float(t[lowest] - start), "onset": float(t[peak] - stop),
+            "peak": float(v[peak]), "t0": float(t[lowest]), "residual": residual,
+            "samples": (t, v)}
+
+
+def fit_line(codes, slopes):
+    codes = np.asarray(codes, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    if codes.size < 2 or np.ptp(codes) == 0:
+        raise FitError("a slope line needs two codes or more")
+    per_code, offset = np.polyfit(codes, slopes, 1)
+    residual = float(np.max(np.abs(per_code * codes + offset - slopes) / slopes))
+    return float(per_code), float(offset), residual
+
+
+def fit_clipping(times, values, slope, intercept, low):
+    """Knee and ceiling of a clipped ramp, by least squares over a grid, from the level low."""
+    line_all = slope * times + intercept
+    use = line_all >= low
+    values, line_all = values[use], line_all[use]
+    top = float(np.max(values))
+    if line_all.size < 10 or float(np.max(line_all)) < top + 0.05:
+        raise FitError("the clipping ramp never leaves its straight line")
+    best = None
+    for knee in np.linspace(low, top, 60):
+        for ceiling in np.linspace(top + 0.001, top + 0.3, 60):
+            line = line_all
+            span = ceiling - knee
+            bent = ceiling - span * np.exp(-np.maximum(line - knee, 0) / span)
+            model = np.where(line <= knee, line, bent)
+            error = float(np.mean((model - values) ** 2))
+            if best is None or error < best[0]:
+                best = (error, float(knee), float(ceiling))
+    return best[1], best[2], math.sqrt(best[0])
+
+
+def read_ramp(path, settings, period):
+    """Figures of the ramp deck: refgen taps and the ramps that settings name.
+
+    settings maps a ramp's key to (code, band, trig column, indices of the trig edges that
+    start the ramps to read)."""
+    columns = [f"ramp_{key}_v" for key in settings] + [f"rise_{key}_v" for key in settings]
+    triggers = sorted({entry[2] for entry in settings.values()})
+    table = read(path, ["vl_v", "vinit_v", "vh_v", "vref_v", "vdd_v"] + triggers + columns)
+    time = table["time"]
+    vdd = float(np.median(table["vdd_v"]))
+    figures = {"vdd": vdd}
+    settled = time > time[-1] / 2
+    for name, column in (("vl", "vl_v"), ("vinit", "vinit_v"), ("vh", "vh_v"),
+                         ("vref_amp", "vref_v")):
+        figures[name] = float(np.mean(table[column][settled]))
+    cycles = []
+    for key, (code, band, trigger, indices) in settings.items():
+        rises = edges(time, table[trigger], vdd / 2)
+        if rises.size < max(indices) + 2:
+            raise FitError(f"ramp deck: {rises.size} edges on {trigger}, "
+                           f"{max(indices) + 2} needed")
+        for index in indices:
+            cycle = ramp_cycle(time, table[f"ramp_{key}_v"], rises[index], rises[index + 1],
+                               figures["vl"], figures["vh"])
+            cycle.update(key=key, code=code, band=band, index=index,
+                         period=rises[index + 1] - rises[index])
+            # rise comparator against vinit on this ramp
+            start, stop = rises[index], rises[index + 1]
+            vinit = np.full_like(time, figures["vinit"])
+            crossing = crossing_after(time, table[f"ramp_{key}_v"], vinit, start + 0.3e-9, stop)
+            fired = edges(time, table[f"rise_{key}_v"], vdd / 2)
+            fired = fired[fired > crossing] if crossing is not None else fired[:0]
+            if crossing is None or not fired.size or fired[0] > stop + 0.2e-9:
+                raise FitError(f"ramp deck: no rise comparator edge on ramp {key} at {start:.4g} s")
+            cycle["comp_delay"] = float(fired[0] - crossing)
+            cycles.append(cycle)
+    return figures, cycles
+
+
+# the whole fit
+
+def tie_lines(settings):
+    lines = []
+    for key, (code, band) in settings.items():
+        bits = [(code >> index) & 1 for index in range(5)] + [band]
+        names = [f"{key}{index}" for index in range(5)] + [f"{key}band"]
+        for name, level in zip(names, bits):
+            cell = "sg13g2_tiehi" if level else "sg13g2_tielo"
+            lines.append(f"xtie_{name} {name} vaux 0 {cell}")
+    return "\n".join(lines)
+
+
+def pulse_train(name, rises, high, stop, vdd="{vdd}", edge=40e-12):
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.5g} 0", f"{rise + edge:.5g} {vdd}", f"{rise + edge + high:.5g} {vdd}",
+                   f"{rise + 2 * edge + high:.5g} 0"]
+    return f"{name} {name.lstrip('v')}_src 0 pwl({' '.join(points)})"
+
+
+def characterise_ramp(runner, fref=400e6):
+    """Three ramps at once: codes 16 and 31 in the high band, 24 in the low band (or in the
+    high band when the saw has no band input). The code 31 ramp first runs for two periods."""
+    band = runner.has_port("saw", "band")
+    period = 1 / fref
+    first = 0.5e-9
+    rises_b = [first, first + period, first + 3 * period]
+    settings = {"a": (16, 0, "trig_v", [0, 1, 2]), "b": (31, 0, "trig_b_v", [0, 1]),
+                "c": (24, 1 if band else 0, "trig_v", [0, 1, 2])}
+    stop = first + 3 * period + 0.6e-9
+    substitutions = {
+        "code_ties": tie_lines({key: entry[:2] for key, entry in settings.items()}),
+        "stop": f"{stop:.4g}", "period": f"{period:.4g}", "high": f"{period / 2 - 40e-12:.4g}",
+        "trig_b_source": pulse_train("vtrig_b", rises_b, period / 2 - 40e-12, stop)}
+    runner.simulate("ramp", substitutions)
+    figures, cycles = read_ramp(runner.folder / "ramp.dat", settings, period)
+    return figures, cycles, band
+
+
+def ramp_parameters(figures, cycles, band_port):
+    values, sources = {}, {}
+    deck = "benches/model/ramp.sp"
+    for name in ("vdd", "vl", "vinit", "vh", "vref_amp"):
+        values[name] = figures[name]
+        sources[name] = f"{deck}, mean of the refgen tap over the second half of the run"
+
+    normal = [cycle for cycle in cycles if cycle["period"] < 1.5 * cycles[0]["period"]]
+    long = [cycle for cycle in cycles if cycle not in normal]
+    cycles = normal
+    high = [cycle for cycle in cycles if cycle["band"] == 0]
+    low = [cycle for cycle in cycles if cycle["band"] == 1]
+    per_code, offset, residual = fit_line([c["code"] for c in high], [c["slope"] for c in high])
+    values["slope_per_code_high"], values["slope_offset_high"] = per_code, offset
+    bend = max(c["residual"] for c in cycles)
+    text = (f"{deck}, least-squares lines through each ramp from vl to vh (largest departure "
+            f"{bend * 1e12:.0f} ps), then a line through codes {sorted({c['code'] for c in high})}"
+            f" (largest error {residual * 100:.1f}%)")
+    sources["slope_per_code_high"] = sources["slope_offset_high"] = text
+    if low:
+        code = low[0]["code"]
+        ratio = float(np.mean([c["slope"] for c in low])) / (per_code * code + offset)
+        values["slope_per_code_low"] = ratio * per_code
+        values["slope_offset_low"] = ratio * offset
+        text = (f"{deck}, the high band's line scaled by the low band's slope at code {code} "
+                f"(ratio {ratio:.3f})")
+    else:
+        values["slope_per_code_low"] = per_code / 2
+        values["slope_offset_low"] = offset / 2
+        text = ("half the high band's line: the saw in this netlist has no band input, and "
+                "the band halves the unit current")
+    sources["slope_per_code_low"] = sources["slope_offset_low"] = text
+
+    values["release_delay"] = float(np.mean([c["release"] for c in cycles]))
+    values["reset_onset"] = float(np.mean([c["onset"] for c in cycles]))
+    values["ramp_start"] = float(np.mean([c["start"] for c in cycles]))
+    sources["release_delay"] = (f"{deck}, trig at vdd/2 to the ramp's lowest point after it, "
+                                "where the reset switch opens, mean of all ramps")
+    sources["reset_onset"] = f"{deck}, trig at vdd/2 to the ramp's peak, mean of all ramps"
+    sources["ramp_start"] = f"{deck}, each ramp's fitted line at its release, mean of all ramps"
+
+    if not long:
+        raise FitError("no ramp of two periods for the clipping")
+    cycle = long[0]
+    times, samples = cycle["samples"]
+    ramp_end = cycle["t0"] - cycle["release"] + cycle["period"] + cycle["onset"]
+    use = times <= ramp_end
+    knee, ceiling, error = fit_clipping(times[use], samples[use], cycle["slope"],
+                                        cycle["intercept"], values["vl"])
+    values["ramp_knee"], values["ramp_ceiling"] = knee, ceiling
+    sources["ramp_knee"] = sources["ramp_ceiling"] = (
+        f"{deck}, code 31 in the high band over two periods, least squares of the ramp against its "
+        f"line bending into the ceiling, rms error {error * 1e3:.1f} mV")
+    return values, sources
+
+
+# delay path
+
+def delay_plan(vl, vinit, vh):
+    """vctrl level of each 400 MHz cycle, and the cycle at whose start Select falls."""
+    margin = 0.02
+    levels = [vinit, vinit, vl + margin, vh - margin, vh - margin, vh - margin]
+    return levels, 4
+
+
+def step_points(levels, first_edge, period, settle=0.1e-9, edge=40e-12):
+    points = [f"0 {levels[0]:.5g}"]
+    for index in range(1, len(levels)):
+        when = first_edge + index * period + settle
+        points += [f"{when:.5g} {levels[index - 1]:.5g}", f"{when + edge:.5g} {levels[index]:.5g}"]
+    return " ".join(points)
+
+
+def searched_code(values, fref, band=0):
+    """One above the largest code whose ramp stays under vref_amp, as the logic's search ends,
+    taken from the ramp deck's line with an ideal comparison."""
+    below = 0
+    for code in range(32):
+        per_code = values["slope_per_code_low" if band else "slope_per_code_high"]
+        offset = values["slope_offset_low" if band else "slope_offset_high"]
+        ramp_time = 1 / fref - values["release_delay"] + values["reset_onset"]
+        if values["ramp_start"] + (per_code * code + offset) * ramp_time < values["vref_amp"]:
+            below = code
+    return min(below + 1, 31)
+
+
+def characterise_delay(runner, ramp_values, fref=400e6):
+    period = 1 / fref
+    first = 0.5e-9
+    levels, toggle_cycle = delay_plan(ramp_values["vl"], ramp_values["vinit"], ramp_values["vh"])
+    code = searched_code(ramp_values, fref)
+    toggle = first + toggle_cycle * period - 0.6e-9
+    stop = first + len(levels) * period + 0.6e-9
+    substitutions = {
+        "period": f"{period:.4g}", "high": f"{period / 2 - 40e-12:.4g}", "stop": f"{stop:.4g}",
+        "toggle": f"{toggle:.4g}", "toggle_end": f"{toggle + 40e-12:.4g}",
+        "vctrl_points": step_points(levels, first, period),
+        "code_ties": tie_lines({"k": (code, 0)})}
+    runner.simulate("delay", substitutions)
+    return read_delay(runner.folder / "delay.dat", levels, toggle_cycle, period, code)
+
+
+def crossing_after(time, signal, threshold, start, stop):
+    """First rising crossing of signal over threshold (arrays) within start to stop, or None."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        return None
+    found = edges(time[inside], signal[inside] - threshold[inside], 0.0)
+    return float(found[0]) if found.size else None
+
+
+def read_delay(path, levels, toggle_cycle, period, code):
+    names = ["ck_ref_v", "ck_int_v", "ramp_v", "vctrl_v", "rise_v", "out_v", "hit_v", "amp_v",
+             "offset_v", "ofsp_v", "vinit_v", "clk_v", "logic_v", "vdd_v"]
+    table = read(path, names)
+    time = table["time"]
+    vdd = float(np.median(table["vdd_v"]))
+    half = vdd / 2
+    ref_rises = edges(time, table["ck_ref_v"], half)
+    ref_falls = edges(time, table["ck_ref_v"], half, "fall")
+    ck_int = edges(time, table["ck_int_v"], half)
+    rise_out = edges(time, table["rise_v"], half)
+    out = edges(time, table["out_v"], half)
+    if ref_rises.size < len(levels) or ck_int.size < len(levels) - 1:
+        raise FitError(f"delay deck: {ref_rises.size} ck_ref and {ck_int.size} ck_int edges")
+
+    def after(series, when, within=period):
+        later = series[(series > when) & (series < when + within)]
+        return float(later[0]) if later.size else None
+
+    # clock path, Select high
+    clock = [after(ck_int, ref_rises[index]) for index in range(1, toggle_cycle)]
+    if None in clock:
+        raise FitError("delay deck: a ck_ref edge before the toggle gave no ck_int edge")
+    clock_delay = float(np.mean([edge - ref_rises[index + 1] for index, edge in enumerate(clock)]))
+
+    # Select low after the toggle: ck_int follows the falling edge of ck_ref
+    inverted = []
+    for fall in ref_falls[ref_falls > ref_rises[toggle_cycle] + period]:
+        edge = after(ck_int, fall, period / 2)
+        if edge is not None:
+            inverted.append(edge - fall)
+    if not inverted:
+        raise FitError("delay deck: no ck_int edge after the Select toggle")
+    old = ck_int[ck_int < ref_rises[toggle_cycle] + period / 2]
+    new = ck_int[ck_int > ref_rises[toggle_cycle] + period / 2]
+    jump = float(new[0] - old[-1]) if old.size and new.size else math.nan
+
+    # rise comparator per cycle: ramp crossing vctrl, its output, og
+    crossings_seen = []
+    for index in range(1, toggle_cycle):
+        start = ck_int[ck_int > ref_rises[index]][0]
+        crossing = crossing_after(time, table["ramp_v"], table["vctrl_v"], start + 0.1e-9,
+                                  start + period)
+        if crossing is None:
+            raise FitError(f"delay deck: the ramp never crosses vctrl in cycle {index}")
+        fired = after(rise_out, crossing, period / 2)
+        if fired is None:
+            raise FitError(f"delay deck: no rise comparator edge in cycle {index}")
+        level = float(np.interp(crossing, time, table["vctrl_v"]))
+        near = (time > crossing - 50e-12) & (time < crossing + 50e-12)
+        local = float(np.polyfit(time[near], table["ramp_v"][near], 1)[0])
+        output = after(out, fired, period / 2)
+        if output is None:
+            raise FitError(f"delay deck: no dll_out edge in cycle {index}")
+        crossings_seen.append({"cycle": index, "level": level, "delay": fired - crossing,
+                               "slope": local, "og": output - fired,
+                               "elapsed": crossing - start})
+
+    # hit: the first hit edge after the ck_int edge that ends a ramp with an amp crossing
+    hits = edges(time, table["hit_v"], half)
+    if not hits.size:
+        raise FitError("delay deck: hit never rose")
+    before = ck_int[ck_int < hits[0]]
+    hit_delay = float(hits[0] - before[-1])
+
+    # offset from the triangle
+    up = edges(time, table["offset_v"], half)
+    down = edges(time, table["offset_v"], half, "fall")
+    up, down = up[up > 2e-9], down[down > 2e-9]
+    if not up.size or not down.size:
+        raise FitError("delay deck: the offset comparator did not switch both ways")
+    difference = table["ofsp_v"] - table["vinit_v"]
+    offset = float((np.interp(up[0], time, difference) + np.interp(down[0], time, difference)) / 2)
+
+    # logic output: ck_ref rising edge to the register's output through div4
+    clock_edges = edges(time, table["clk_v"], half)
+    logic = np.sort(np.concatenate([edges(time, table["logic_v"], half),
+                                    edges(time, table["logic_v"], half, "fall")]))
+    spans = []
+    for edge in clock_edges:
+        source = ref_rises[ref_rises < edge]
+        change = logic[logic > edge]
+        if source.size and change.size and change[0] - edge < period:
+            spans.append(float(change[0] - source[-1]))
+    if not spans:
+        raise FitError("delay deck: the logic register never followed clk_logic")
+
+    # recovery: the output falls after the next reset; a crossing must come late enough that
+    # its edge follows that fall
+    falls = edges(time, table["rise_v"], half, "fall")
+    lows = []
+    for item in crossings_seen:
+        start = ck_int[ck_int > ref_rises[item["cycle"]]][0]
+        following = ck_int[ck_int > start + period / 2]
+        if following.size:
+            fall = falls[falls > following[0]]
+            if fall.size and fall[0] < following[0] + period:
+                lows.append(float(fall[0] - following[0]))
+    if not lows:
+        raise FitError("delay deck: the rise comparator's output never fell after a reset")
+
+    return {"code": code, "og_delay": float(np.median([item["og"] for item in crossings_seen])),
+            "low_after_edge": max(lows), "ck_int_delay": clock_delay, "ck_int_delay_inverted": float(np.mean(inverted)),
+            "select_jump": jump, "crossings": crossings_seen, "hit_sample_delay": hit_delay,
+            "offset": offset, "logic_output_delay": float(np.mean(spans))}
+
+
+# detector, pump and window comparators
+
+def pump_plan(period, first=0.5e-9):
+    offsets = [0.0, 0.0, 0.0, 100e-12, 100e-12, -100e-12, -100e-12]
+    pulses = [("up", 100e-12, 8.0e-9), ("up", 300e-12, 10.0e-9), ("dn", 100e-12, 12.0e-9),
+              ("dn", 300e-12, 14.0e-9)]
+    return offsets, pulses, 7.0e-9, 16.0e-9
+
+
+def triangle(start, swing, slope, sign=1):
+    rise = 2 * swing / slope
+    values = [(0.0, -sign * swing), (start, -sign * swing), (start + rise, sign * swing),
+              (start + 2 * rise, -sign * swing)]
+    return " ".join(f"{when:.5g} {value:.5g}" for when, value in values)
+
+
+def characterise_pump(runner, ramp_values, code, fref=400e6):
+    period = 1 / fref
+    first = 0.5e-9
+    offsets, pulses, preset_end, stop = pump_plan(period, first)
+    fb_rises = [first + index * period + offset for index, offset in enumerate(offsets)]
+    fb_rises += [first + index * period for index in range(len(offsets), int(stop / period) + 1)]
+    sources = []
+    for name in ("up", "dn"):
+        starts = [(width, when) for kind, width, when in pulses if kind == name]
+        points = ["0 {vdd}"]
+        for width, when in starts:
+            points += [f"{when:.5g} {{vdd}}", f"{when + 20e-12:.5g} 0",
+                       f"{when + 20e-12 + width:.5g} 0", f"{when + 40e-12 + width:.5g} {{vdd}}"]
+        sources.append(f"v{name} {name}_src 0 pwl({' '.join(points)})")
+    slew = 20e-3 / 1e-9
+    substitutions = {
+        "period": f"{period:.4g}", "high": f"{period / 2 - 40e-12:.4g}", "stop": f"{stop:.4g}",
+        "code_ties": tie_lines({"k": (code, 0)}),
+        "fb_source": pulse_train("vfb", fb_rises, period / 2 - 40e-12, stop),
+        "pulse_sources": "\n".join(sources),
+        "preset_end": f"{preset_end:.4g}", "preset_end_edge": f"{preset_end + 40e-12:.4g}",
+        "preset_from": f"{ramp_values['vh']:.4g}",
+        "triangle": triangle(1e-9, 50e-3, slew), "triangle_lo": triangle(1e-9, 50e-3, slew, -1)}
+    runner.simulate("pump", substitutions)
+    return read_pump(runner.folder / "pump.dat", offsets, pulses, preset_end, period, slew, code)
+
+
+def pulse_widths(time, signal, level, start, stop):
+    rises = edges(time, signal, level)
+    falls = edges(time, signal, level, "fall")
+    widths = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(float(later[0] - rise))
+    return widths
+
+
+def read_pump(path, offsets, pulses, preset_end, period, slew, code):
+    names = ["ck_pd_ref_v", "ck_ref_v", "ck_pd_fb_v", "ck_fb_v", "up2_v", "dn2_v", "vctrl2_v",
+             "up1_v", "dn1_v", "vctrl1_v", "preset_v", "vinit_v", "vl_v", "vh_v", "tri_hi_v",
+             "tri_lo_v", "max_v", "min_v", "vdd_v"]
+    table = read(path, names)
+    table["tri_hi_v"] = table["tri_hi_v"] - table["vh_v"]
+    table["tri_lo_v"] = table["tri_lo_v"] - table["vl_v"]
+    time = table["time"]
+    vdd = float(np.median(table["vdd_v"]))
+    half = vdd / 2
+    result = {"code": code}
+
+    # detector input buffers
+    ref = edges(time, table["ck_ref_v"], half)
+    ref_pd = edges(time, table["ck_pd_ref_v"], half)
+    fb = edges(time, table["ck_fb_v"], half)
+    fb_pd = edges(time, table["ck_pd_fb_v"], half)
+    if ref.size < len(offsets) or fb.size < len(offsets):
+        raise FitError("pump deck: too few clock edges at the detector")
+    result["pd_input_delay"] = float(np.mean([ref_pd[ref_pd > edge][0] - edge for edge in ref[:4]]))
+    fb_delay = float(np.mean([fb_pd[fb_pd > edge][0] - edge for edge in fb[:4]]))
+    result["pd_fb_skew"] = fb_delay - result["pd_input_delay"]
+
+    # pulses at zero offset, in the cycles after arming
+    zero = [index for index, offset in enumerate(offsets) if offset == 0 and index >= 1]
+    window = (ref[zero[0]] - period / 2, ref[zero[-1]] + period / 2)
+    up = pulse_widths(time, table["up2_v"], half, *window)
+    dn = pulse_widths(time, table["dn2_v"], half, *window)
+    if not up or not dn:
+        raise FitError("pump deck: the detector gave no up or dn pulse at zero offset")
+    result["pd_reset_overlap"] = float((np.mean(up) + np.mean(dn)) / 2)
+    late = [index for index, offset in enumerate(offsets) if offset > 0]
+    window = (ref[late[0]] - period / 2, ref[late[-1]] + period / 2)
+    wide = pulse_widths(time, table["dn2_v"], half, *window)
+    result["pd_dn_width_late"] = float(np.mean(wide)) if wide else math.nan
+    result["pd_late_offset"] = max(offsets)
+
+    # charge per pulse on the pump alone
+    charges = {"up": [], "dn": []}
+    vctrl = table["vctrl1_v"]
+    for kind, width, when in pulses:
+        before = float(np.interp(when - 0.2e-9, time, vctrl))
+        after = float(np.interp(when + width + 1.2e-9, time, vctrl))
+        charges[kind].append((width, after - before))
+    for kind, sign in (("up", 1), ("dn", -1)):
+        (w1, d1), (w2, d2) = charges[kind]
+        rate = sign * (d2 - d1) / (w2 - w1)
+        if rate <= 0:
+            raise FitError(f"pump deck: {kind} pulses move vctrl the wrong way")
+        result[f"pump_{kind}_rate"] = rate / code
+        result[f"pump_{kind}_dead"] = w1 - sign * d1 / rate
+        result[f"pump_{kind}_steps"] = charges[kind]
+
+    # preset: exponential from vh towards vinit
+    inside = (time > 0.3e-9) & (time < preset_end - 0.3e-9)
+    gap = np.abs(vctrl[inside] - table["vinit_v"][inside])
+    usable = gap > 2e-3
+    if np.count_nonzero(usable) < 5:
+        raise FitError("pump deck: the preset left no gap to fit")
+    decay = np.polyfit(time[inside][usable], np.log(gap[usable]), 1)[0]
+    if decay >= 0:
+        raise FitError("pump deck: vctrl does not approach vinit during the preset")
+    result["preset_time_constant"] = float(-1 / decay)
+
+    # window comparators on the triangles
+    for name, output, column, sign in (("high", "max_v", "tri_hi_v", 1),
+                                       ("low", "min_v", "tri_lo_v", -1)):
+        rises = edges(time, table[output], half)
+        falls = edges(time, table[output], half, "fall")
+        rises, falls = rises[rises > 1e-9], falls[falls > 1e-9]
+        if not rises.size or not falls.size:
+            raise FitError(f"pump deck: the {name} window comparator did not switch both ways")
+        at_rise = float(np.interp(rises[0], time, table[column]))
+        at_fall = float(np.interp(falls[0], time, table[column]))
+        result[f"window_offset_{name}"] = sign * (at_rise + at_fall) / 2
+        result[f"window_delay_{name}"] = sign * (at_rise - at_fall) / (2 * slew)
+    return result
+
+
+# lock detector
+
+def lockdet_offsets(count=7, near=10e-12, far=70e-12):
+    step = (far - near) / (count - 1)
+    early = [-far + index * step for index in range(count)]
+    late = [far - index * step for index in range(count)]
+    return early, late
+
+
+def characterise_lockdet(runner, fref=400e6):
+    period = 1 / fref
+    first = 0.5e-9
+    early, late = lockdet_offsets()
+    cycles = len(early) + 1
+    stop = first + (cycles + 1) * period
+    sources = []
+    for name, offsets in (("vfba", early), ("vfbb", late)):
+        falls = [first] + [first + (index + 1) * period + offset
+                           for index, offset in enumerate(offsets)]
+        falls += [first + index * period for index in range(cycles, cycles + 2)]
+        # the drivers invert: the source falls where the pin is to rise
+        points = ["0 {vdd}"]
+        for fall in falls:
+            points += [f"{fall:.5g} {{vdd}}", f"{fall + 40e-12:.5g} 0",
+                       f"{fall + period / 2:.5g} 0", f"{fall + period / 2 + 40e-12:.5g} {{vdd}}"]
+        sources.append(f"{name} {name[1:]}_src 0 pwl({' '.join(points)})")
+    substitutions = {"period": f"{period:.4g}", "high": f"{period / 2 - 40e-12:.4g}",
+                     "stop": f"{stop:.4g}", "fb_sources": "\n".join(sources)}
+    runner.simulate("lockdet", substitutions)
+    return read_lockdet(runner.folder / "lockdet.dat", period)
+
+
+def window_edge(offsets, flags):
+    """The offset where a flag changes once along a monotonic scan: the midpoint of the last
+    set and first clear sample."""
+    changes = [index for index in range(1, len(flags)) if flags[index] != flags[index - 1]]
+    if len(changes) != 1:
+        raise FitError(f"lock detector: the flag changes {len(changes)} times over the scan")
+    index = changes[0]
+    return (offsets[index - 1] + offsets[index]) / 2
+
+
+def read_lockdet(path, period):
+    names = ["ref_v", "ref_b_v", "fb_a_v", "fb_b_v", "early_a_v", "late_a_v", "early_b_v",
+             "late_b_v", "vdd_v"]
+    table = read(path, names)
+    time = table["time"]
+    half = float(np.median(table["vdd_v"])) / 2
+    found = {}
+    for copy, flag in (("a", "early"), ("b", "late")):
+        ref = edges(time, table["ref_v" if copy == "a" else "ref_b_v"], half)
+        fb = edges(time, table[f"fb_{copy}_v"], half)
+        offsets, flags = [], []
+        for index in range(1, ref.size - 1):
+            nearest = fb[np.argmin(np.abs(fb - ref[index]))]
+            if abs(nearest - ref[index]) > period / 4:
+                continue
+            # the window flop has settled well before the next ck_ref edge
+            when = ref[index + 1] - 0.1e-9
+            offsets.append(float(nearest - ref[index]))
+            flags.append(int(np.interp(when, time, table[f"{flag}_{copy}_v"]) > half))
+        if len(offsets) < 5:
+            raise FitError(f"lock detector: {len(offsets)} usable cycles on copy {copy}")
+        found[flag] = window_edge(offsets, flags)
+    return {"lock_edge_early": found["early"], "lock_edge_late": found["late"]}
+
+
+# assembly
+
+def comparator_parameters(ramp_cycles, delay, values):
+    """Offset, delay law, fire lead and recovery of the timing comparator."""
+    deck_a, deck_b = "benches/model/ramp.sp", "benches/model/delay.sp"
+    offset = delay["offset"]
+    result, sources = {"comp_offset": offset}, {}
+    sources["comp_offset"] = (f"{deck_b}, mean of the two switching points of a comparator on a "
+                              "triangle of +-20 mV around vinit")
+
+    # slope exponent from the three ramps of the ramp deck, crossing vinit
+    slopes = np.array([cycle["slope"] for cycle in ramp_cycles if cycle["index"] >= 1])
+    measured = np.array([cycle["comp_delay"] for cycle in ramp_cycles if cycle["index"] >= 1])
+    intrinsic = measured - offset / slopes
+    if np.any(intrinsic <= 0) or np.ptp(slopes) < 0.2 * np.mean(slopes):
+        raise FitError("ramp deck: comparator delays do not give a slope law")
+    exponent = float(-np.polyfit(np.log(slopes), np.log(intrinsic), 1)[0])
+
+    # reference and level dependence from the delay path
+    cycles = delay["crossings"]
+    reference = min(cycles, key=lambda cycle: abs(cycle["level"] - values["vinit"]))
+    reference_delay = reference["delay"] - offset / reference["slope"]
+    levels = np.array([cycle["level"] for cycle in cycles])
+    scaled = np.array([reference_delay * (reference["slope"] / cycle["slope"]) ** exponent
+                       for cycle in cycles])
+    residual = np.array([cycle["delay"] - offset / cycle["slope"] for cycle in cycles]) - scaled
+    per_volt = float(np.polyfit(levels - reference["level"], residual, 1)[0])
+    result.update(comp_delay=reference_delay, comp_reference_slope=reference["slope"],
+                  comp_reference_level=reference["level"], comp_delay_per_volt=per_volt,
+                  comp_delay_slope_exponent=exponent)
+    text = (f"{deck_b}, rise comparator in the delay path: crossing of vctrl by the ramp to its "
+            f"output at vdd/2, less offset/slope, at code {delay['code']}")
+    for name in ("comp_delay", "comp_reference_slope", "comp_reference_level"):
+        sources[name] = text + ", the cycle nearest vinit"
+    sources["comp_delay_per_volt"] = text + f", line through {len(cycles)} levels from vl to vh"
+    sources["comp_delay_slope_exponent"] = (
+        f"{deck_a}, rise comparators at vinit on ramps of codes 16, 24 and 31, log-log line "
+        "of delay against slope")
+
+    # a crossing needs its overdrive to last about the comparator's own delay before the reset
+    top = max(cycles, key=lambda cycle: cycle["level"])
+    result["comp_fire_lead"] = top["delay"] - offset / top["slope"]
+    sources["comp_fire_lead"] = (f"the comparator's delay at its highest level in {deck_b}: an "
+                                 "overdrive shorter than the delay gives no edge")
+    result["comp_recovery"] = max(0.0, delay["low_after_edge"] - values["release_delay"]
+                                  - min(cycle["delay"] for cycle in cycles))
+    sources["comp_recovery"] = (f"{deck_b}, the rise comparator's output falls this long after "
+                                "the ramp's release, less its rising delay")
+    return result, sources
+
+
+def assemble(ramp, delay, pump, lockdet, band_port, pump_band_port, corner_text):
+    figures, cycles = ramp
+    values, sources = ramp_parameters(figures, cycles, band_port)
+    comparator, text = comparator_parameters(cycles, delay, values)
+    values.update(comparator)
+    sources.update(text)
+    deck_b, deck_c, deck_d = ("benches/model/delay.sp", "benches/model/pump.sp",
+                              "benches/model/lockdet.sp")
+    values["ck_int_delay"] = delay["ck_int_delay"]
+    sources["ck_int_delay"] = f"{deck_b}, ck_ref at the pin to ck_int at vdd/2, Select high"
+    values["ck_int_delay_inverted"] = delay["ck_int_delay_inverted"]
+    sources["ck_int_delay_inverted"] = (f"{deck_b}, falling ck_ref to rising ck_int after "
+                                        f"Select fell (step across the toggle "
+                                        f"{delay['select_jump'] * 1e12:.1f} ps)")
+    values["og_delay"] = delay["og_delay"]
+    sources["og_delay"] = f"{deck_b}, rise comparator output to dll_out at vdd/2, median of cycles"
+    values["hit_sample_delay"] = delay["hit_sample_delay"]
+    sources["hit_sample_delay"] = f"{deck_b}, ck_int edge to the first rising edge of hit"
+    values["logic_output_delay"] = delay["logic_output_delay"]
+    sources["logic_output_delay"] = (f"{deck_b}, ck_ref rising edge through div4, a kit buf_4 "
+                                     "and a kit dfrbpq_1 to its buffered output")
+
+    for name in ("pd_input_delay", "pd_fb_skew", "pd_reset_overlap", "preset_time_constant"):
+        values[name] = pump[name]
+    sources["pd_input_delay"] = f"{deck_c}, ck_ref to the ckbuf output at vdd/2"
+    sources["pd_fb_skew"] = (f"{deck_c}, ck_fb's ckbuf delay (driven by a kit buf_8) less "
+                             "ck_ref's (behind 50 ohm)")
+    sources["pd_reset_overlap"] = f"{deck_c}, mean width of up and dn at zero offset, detector into the pump"
+    sources["preset_time_constant"] = f"{deck_c}, exponential fit of vctrl from vh to vinit"
+    code = pump["code"]
+    for kind in ("up", "dn"):
+        values[f"pump_{kind}_rate_per_code"] = pump[f"pump_{kind}_rate"]
+        values[f"pump_{kind}_dead"] = pump[f"pump_{kind}_dead"]
+        steps = ", ".join(f"{width * 1e12:.0f} ps: {step * 1e3:.2f} mV"
+                          for width, step in pump[f"pump_{kind}_steps"])
+        text = (f"{deck_c}, single {kind} pulses from kit inverters at code {code} on the "
+                f"loop filter ({steps}), line through the two")
+        sources[f"pump_{kind}_rate_per_code"] = text + ", divided by the code"
+        sources[f"pump_{kind}_dead"] = text + ", width at zero charge"
+    if pump_band_port:
+        raise FitError("the pump has a band input; its low band is not characterised yet")
+    values["pump_low_band_ratio"] = 0.5
+    sources["pump_low_band_ratio"] = ("the band halves the pump's unit current; the pump in "
+                                      "this netlist has no band input")
+    values["window_delay"] = (pump["window_delay_high"] + pump["window_delay_low"]) / 2
+    sources["window_delay"] = (f"{deck_c}, window comparators on a triangle at 20 mV/ns around "
+                               "their thresholds, half the gap of the two switching points over "
+                               "the slew, mean of both")
+    for name in ("high", "low"):
+        values[f"window_offset_{name}"] = pump[f"window_offset_{name}"]
+        sources[f"window_offset_{name}"] = (f"{deck_c}, mean of the two switching points on "
+                                            "the triangle")
+    for name in ("lock_edge_early", "lock_edge_late"):
+        values[name] = lockdet[name]
+        sources[name] = f"{deck_d}, ck_fb stepped against ck_ref cycle by cycle, midpoint of the change"
+    for name in sources:
+        sources[name] = f"{sources[name]}; {corner_text}"
+    return values, sources
+
+
+def characterise(folder, corner_name="typical", temperature=None, parts=("ramp", "delay", "pump",
+                                                                        "lockdet")):
+    """Run the decks, two at a time, each in its own folder; returns their results."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    folder = Path(folder)
+
+    def runner(name):
+        return decks.Runner(folder / name, corner_name, temperature)
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = {name: pool.submit(job, runner(name))
+                 for name, job in (("ramp", characterise_ramp), ("lockdet", characterise_lockdet))
+                 if name in parts}
+        if "ramp" in first:
+            results["ramp"] = first["ramp"].result()
+        ramp_figures, ramp_cycles, band = results["ramp"]
+        values, _ = ramp_parameters(ramp_figures, ramp_cycles, band)
+        code = searched_code(values, 400e6)
+        later = {}
+        if "delay" in parts:
+            later["delay"] = pool.submit(characterise_delay, runner("delay"), values)
+        if "pump" in parts:
+            pump_runner = runner("pump")
+            later["pump"] = pool.submit(characterise_pump, pump_runner, values, code)
+        for name, future in list(first.items()) + list(later.items()):
+            if name not in results:
+                results[name] = future.result()
+        if "pump" in parts:
+            results["pump_band_port"] = pump_runner.has_port("cp", "band")
+        corner = runner("corner").corner
+    results["corner"] = corner
+    return results
+
+
+def corner_text(corner, temperature=None):
+    temp = corner.temp if temperature is None else temperature
+    return (f"{corner.name} corner ({corner.process}, {corner.vdd:g} V, {temp:g} C, passives "
+            f"{corner.res}), schematic netlist")
+
+
+def fit(folder, corner_name="typical", temperature=None):
+    import resource
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    results = characterise(folder, corner_name, temperature)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    figures, cycles, band = results["ramp"]
+    values, sources = assemble((figures, cycles), results["delay"], results["pump"],
+                               results["lockdet"], band, results["pump_band_port"],
+                               corner_text(results["corner"], temperature))
+    return values, sources, cpu, results["corner"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--temperature", type=float, default=None,
+                        help="run the decks at this temperature instead of the corner's")
+    parser.add_argument("--out", default="", help="parameter file to write")
+    parser.add_argument("--folder", default="")
+    args = parser.parse_args(argv)
+
+    entry = corners.corner_from_env() or corners.corner(args.corner)
+    folder = Path(args.folder) if args.folder else ROOT / "build" / "model" / "fit" / entry.name
+    try:
+        values, sources, cpu, corner = fit(folder, args.corner, args.temperature)
+    except (FitError, decks.DeckError, RuntimeError) as error:
+        sys.exit(f"model fit failed: {error}")
+    command = f"python -m model.fit --corner {corner.name}"
+    if args.temperature is not None:
+        command += f" --temperature {args.temperature:g}"
+    header = [f"loop model parameters, {corner_text(corner, args.temperature)}",
+              f"generated by model/fit.py ({command}) from the decks in benches/model,",
+              f"{cpu:.0f} s of ngspice CPU time; do not edit by hand"]
+    text = params.dump(values, sources, header)
+    out = Path(args.out) if args.out else folder / "params.toml"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    params.load(out)
+    print(f"# wrote {out}, ngspice cpu {cpu:.0f} s")
+
+
+if __name__ == "__main__":
+    main()
