@@ -518,3 +518,48 @@ The first co-simulation smoke deck ran a 100 MHz ``clk_logic`` with a 10 ps
 step and took about two minutes of CPU, most of it in the kit buffers. A 200 MHz
 clock and a 100 ps largest step, with the edges still breakpoints of the
 sources, brought it to about 17 s with the same checks.
+
+Loop model
+----------
+
+**The lock detector testbench was too slow for the model.** The lock detector testbench finds
+its window edges with 21 separate short transients and takes about 375 s of CPU time at
+typical (``make bench-lockdet``, run by hand), more than the whole characterisation may take. The
+model's lockdet deck instead moves ``ck_fb`` against ``ck_ref`` by a new offset each cycle in one
+transient, with one detector for each edge.
+
+**A lock window scan that never changed.** The first scan read the retimed ``early`` and ``late``
+ports from 32 to 12 ps on each side and saw no change, not even at 32 ps, although the window
+edges lie near 26 ps. Reading the window flops themselves over 70 to 10 ps found the edges near
+±25 ps at typical. The deck now reads the window flops over 42 to 12 ps in 5 ps steps. Why the
+first scan saw no change was not established.
+
+**Operating point of the characterisation decks.** Dynamic and true gmin stepping fail on the
+delay deck and take about 20 s of its CPU time before source stepping converges in 3 s. The decks
+go straight to source stepping (``.option gminsteps=0``).
+
+**The delay deck took 161 s.** With the duty ladder on the fall comparator, ``vctrl`` stepped
+through 200 Ω (two cycles a level to settle) and nine cycles, the delay deck took 161 s of CPU
+time at typical. The fall comparator now takes ``vinit`` as its threshold (it only resets og
+here), ``vctrl`` is stepped through 20 Ω so that it settles within the reset, and the deck runs
+six cycles: 72 s with another deck beside it.
+
+**Window comparators on a short triangle.** On a ±20 mV triangle at 30 mV/ns the 2 µA window
+comparators never reached half supply before the input turned back. The triangle is now ±50 mV at
+20 mV/ns. On it the comparators switch about 1.7 ns after their input crosses the threshold at
+typical, which is the ``window_delay`` of the model.
+
+**The first ramp after hold has no reset.** The pedestal and release are taken at the ramp's
+lowest point after its trig edge. The first ramp of a deck starts from the hold, not from a
+reset, and gave a release of 31 ps and a pedestal of -46 mV. Release, onset and pedestal are
+taken only from ramps that follow another ramp; the slopes of all ramps agree within 0.1%.
+
+**The ramp is not straight.** Between ``vl`` and ``vh`` the ramp departs from its least-squares
+line by up to 18 ps at typical, because the comparators' input capacitance changes as their pairs
+switch. The model uses the straight line through that span, and the slope law's fit over codes
+16, 24 and 31 holds within 1%.
+
+**Pump up and down rates differ by 12%.** The pump deck's single pulses at code 21 and typical
+give 1.01 mV/ns per code up and 1.14 mV/ns per code down on the loop filter, with dead widths of
++35 ps (up) and -54 ps (down). The architecture budgets 3% of mismatch after the replica
+amplifier. The model carries both rates; the pump's own testbench is the place to find the cause.

@@ -551,7 +551,7 @@ def read_pump(path, offsets, pulses, preset_end, period, slew, code):
 
 # lock detector
 
-def lockdet_offsets(count=7, near=10e-12, far=70e-12):
+def lockdet_offsets(count=7, near=12e-12, far=42e-12):
     step = (far - near) / (count - 1)
     early = [-far + index * step for index in range(count)]
     late = [far - index * step for index in range(count)]
