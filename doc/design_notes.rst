@@ -528,11 +528,15 @@ typical (``make bench-lockdet``, run by hand), more than the whole characterisat
 model's lockdet deck instead moves ``ck_fb`` against ``ck_ref`` by a new offset each cycle in one
 transient, with one detector for each edge.
 
-**A lock window scan that never changed.** The first scan read the retimed ``early`` and ``late``
-ports from 32 to 12 ps on each side and saw no change, not even at 32 ps, although the window
-edges lie near 26 ps. Reading the window flops themselves over 70 to 10 ps found the edges near
-±25 ps at typical. The deck now reads the window flops over 42 to 12 ps in 5 ps steps. Why the
-first scan saw no change was not established.
+**A lock window scan that never changed.** A scan of the retimed ``early`` and ``late`` ports
+from 32 to 12 ps on each side saw no change, not even at 32 ps, although the lock detector
+testbench puts the edges near 26 ps. Reading the window flops themselves over 70 to 10 ps in
+10 ps steps found one change on each side, between 30 and 20 ps at typical. The same flops read
+over 42 to 12 ps in 5 ps steps again never changed (both at typical, runs by hand). The deck keeps
+the 10 ps scan, so the model's window edges carry ±5 ps of resolution. Why the finer scans
+never changed was not established; it is open for the lock detector's designer, since the
+lock detector testbench takes each point from the first edge after its operating point, not from
+a running clock.
 
 **Operating point of the characterisation decks.** Dynamic and true gmin stepping fail on the
 delay deck and take about 20 s of its CPU time before source stepping converges in 3 s. The decks
@@ -563,3 +567,9 @@ switch. The model uses the straight line through that span, and the slope law's 
 give 1.01 mV/ns per code up and 1.14 mV/ns per code down on the loop filter, with dead widths of
 +35 ps (up) and -54 ps (down). The architecture budgets 3% of mismatch after the replica
 amplifier. The model carries both rates; the pump's own testbench is the place to find the cause.
+
+**A step down of vctrl lost a dll_out edge.** The delay deck first stepped ``vctrl`` from
+``vinit`` down to ``vl`` plus 20 mV. The rise edge of the lower cycle then came about 1 ns after
+``ck_int``, when og was still taking the fall of the cycle before (its fall comparator runs at
+``vinit`` in this deck), and og dropped it (typical, model bench run). The levels now only rise
+from cycle to cycle, as they do for most of a real settling.

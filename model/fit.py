@@ -258,8 +258,10 @@ def ramp_parameters(figures, cycles, band_port):
 
 def delay_plan(vl, vinit, vh):
     """vctrl level of each 400 MHz cycle, and the cycle at whose start Select falls."""
+    # levels only rise from cycle to cycle: a step down brings the rise edge before og has
+    # taken the previous cycle's fall, and og drops it
     margin = 0.02
-    levels = [vinit, vinit, vl + margin, vh - margin, vh - margin, vh - margin]
+    levels = [vl + margin, vl + margin, vinit, vh - margin, vh - margin, vh - margin]
     return levels, 4
 
 
@@ -551,7 +553,7 @@ def read_pump(path, offsets, pulses, preset_end, period, slew, code):
 
 # lock detector
 
-def lockdet_offsets(count=7, near=12e-12, far=42e-12):
+def lockdet_offsets(count=7, near=10e-12, far=70e-12):
     step = (far - near) / (count - 1)
     early = [-far + index * step for index in range(count)]
     late = [far - index * step for index in range(count)]
