@@ -231,9 +231,11 @@ def ramp_parameters(figures, cycles, band_port):
                 "the band halves the unit current")
     sources["slope_per_code_low"] = sources["slope_offset_low"] = text
 
-    values["release_delay"] = float(np.mean([c["release"] for c in cycles]))
-    values["reset_onset"] = float(np.mean([c["onset"] for c in cycles]))
-    values["ramp_start"] = float(np.mean([c["start"] for c in cycles]))
+    # the first ramp of the deck follows the hold, not a reset, so it gives slopes only
+    timed = [c for c in cycles if c["index"] >= 1]
+    values["release_delay"] = float(np.mean([c["release"] for c in timed]))
+    values["reset_onset"] = float(np.mean([c["onset"] for c in timed]))
+    values["ramp_start"] = float(np.mean([c["start"] for c in timed]))
     sources["release_delay"] = (f"{deck}, trig at vdd/2 to the ramp's lowest point after it, "
                                 "where the reset switch opens, mean of all ramps")
     sources["reset_onset"] = f"{deck}, trig at vdd/2 to the ramp's peak, mean of all ramps"
