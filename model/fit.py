@@ -145,7 +145,10 @@ def read_ramp(path, settings, period):
                                figures["vl"], figures["vh"])
             cycle.update(key=key, code=code, band=band, index=index,
                          period=rises[index + 1] - rises[index])
-            # rise comparator against vinit on this ramp
+            # rise comparator against vinit on this ramp; the first ramp after the hold gives
+            # its slope only
+            if index == 0:
+                continue
             start, stop = rises[index], rises[index + 1]
             vinit = np.full_like(time, figures["vinit"])
             crossing = crossing_after(time, table[f"ramp_{key}_v"], vinit, start + 0.3e-9, stop)
