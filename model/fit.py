@@ -147,6 +147,7 @@ def read_ramp(path, settings, period):
                          period=rises[index + 1] - rises[index])
             # rise comparator against vinit on this ramp; the first ramp after the hold gives
             # its slope only
+            cycles.append(cycle)
             if index == 0:
                 continue
             start, stop = rises[index], rises[index + 1]
@@ -157,7 +158,6 @@ def read_ramp(path, settings, period):
             if crossing is None or not fired.size or fired[0] > stop + 0.2e-9:
                 raise FitError(f"ramp deck: no rise comparator edge on ramp {key} at {start:.4g} s")
             cycle["comp_delay"] = float(fired[0] - crossing)
-            cycles.append(cycle)
     return figures, cycles
 
 
