@@ -256,9 +256,15 @@ time.
 Results
 -------
 
-The figures below are model figures, on parameters fitted to the schematic netlists.
+The figures below are model figures, on parameters fitted to the schematic netlists, from
+``python -m model.bench --corner typical`` run by hand outside signoff. The bench has not been run
+at slow and fast, nor under ``signoff sim``, yet.
 
-.. include:: model_results.rst
+The parameter file ``model/params/typical.toml`` comes from that run's decks: the ramp reaches
+``vref_amp`` a fire lead before its end from code 27 in the high band at 400 MHz and from code 23
+in the low band at 200 MHz, and g is 0.110 at 400 MHz and 0.109 at 200 MHz at ``vinit``, against
+the architecture's 0.12 ±15% (model, typical, schematic). The lock, flip and bandwidth figures of
+the bench at typical are not recorded here yet.
 
 Limits of the model
 -------------------
