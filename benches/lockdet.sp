@@ -77,6 +77,8 @@ let level_early_a = 0
 let level_late_a = 0
 let level_early_b = 0
 let level_late_b = 0
+let rail = 0
+let undecided = 0
 
 * coarse sweep from -80 to +80 ps in 5 ps, copy a on the even points and copy b on the odd ones.
 * the window flops are read 0.45 ns after the first ref edge, ahead of the retiming flops,
@@ -96,6 +98,11 @@ while run < 17
   let level_late_a = v(xdut_a.late_raw)[last]
   let level_early_b = v(xdut_b.early_raw)[last]
   let level_late_b = v(xdut_b.late_raw)[last]
+  let rail = v(vdd)[last]
+  let undecided = undecided + (abs(level_early_a - rail/2) lt rail/4) + (abs(level_late_a - rail/2) lt rail/4)
+  if point_b < 33
+    let undecided = undecided + (abs(level_early_b - rail/2) lt rail/4) + (abs(level_late_b - rail/2) lt rail/4)
+  end
   let early_bits[point_a] = level_early_a gt $half
   let late_bits[point_a] = level_late_a gt $half
   let offset_ps = shift_a*1e12
@@ -113,7 +120,7 @@ while run < 17
   let run = run + 1
 end
 
-* each output must change exactly once across the sweep
+* each output must change exactly once across the sweep, with every flop settled to a rail
 let point = 1
 while point < 33
   if early_bits[point] ne early_bits[point - 1]
@@ -126,7 +133,8 @@ while point < 33
   end
   let point = point + 1
 end
-let sweep_ok = (early_changes eq 1) & (late_changes eq 1) & (early_bits[0] eq 1) & (late_bits[32] eq 1)
+let sweep_ok = (early_changes eq 1) & (late_changes eq 1) & (early_bits[0] eq 1) & (late_bits[32] eq 1) & (undecided eq 0)
+echo "sweep_undecided_points = $&undecided"
 echo "sweep_monotonic = $&sweep_ok"
 
 * refine each edge inside its 5 ps step, copy a on early and copy b on late
@@ -190,12 +198,29 @@ meas tran min_before find v(min_s) at=4.9n
 meas tran hit_after find v(hit_s) at=10n
 meas tran max_after find v(max_s) at=10n
 meas tran min_after find v(min_s) at=10n
+
+* each output must change once, two falling ref edges after its input, which neither a lone
+* flop nor a third one would give
 meas tran hit_pin when v(hit)=$half rise=1
-meas tran hit_out when v(hit_s)=$half rise=last
-let sync_ok = (hit_before lt 0.3) & (max_before gt 0.9) & (min_before lt 0.3) & (hit_after gt 0.9) & (max_after lt 0.3) & (min_after gt 0.9)
+meas tran max_pin when v(max)=$half fall=1
+meas tran min_pin when v(min)=$half rise=1
+meas tran hit_out when v(hit_s)=$half rise=1 td=$&hit_pin
+meas tran max_out when v(max_s)=$half fall=1 td=$&max_pin
+meas tran min_out when v(min_s)=$half rise=1 td=$&min_pin
+meas tran hit_out_last when v(hit_s)=$half rise=last
+meas tran max_out_last when v(max_s)=$half fall=last
+meas tran min_out_last when v(min_s)=$half rise=last
 let sync_latency_cycles = (hit_out - hit_pin)/2.5n
-echo "sync_follow_ok = $&sync_ok"
+let sync_latency_max_cycles = (max_out - max_pin)/2.5n
+let sync_latency_min_cycles = (min_out - min_pin)/2.5n
+let levels_ok = (hit_before lt 0.3) & (max_before gt 0.9) & (min_before lt 0.3) & (hit_after gt 0.9) & (max_after lt 0.3) & (min_after gt 0.9)
+let once_ok = (abs(hit_out_last - hit_out) lt 1p) & (abs(max_out_last - max_out) lt 1p) & (abs(min_out_last - min_out) lt 1p)
+let latency_ok = (sync_latency_cycles gt 1) & (sync_latency_cycles lt 2.5) & (sync_latency_max_cycles gt 1) & (sync_latency_max_cycles lt 2.5) & (sync_latency_min_cycles gt 1) & (sync_latency_min_cycles lt 2.5)
+let sync_ok = levels_ok & once_ok & latency_ok
 echo "sync_latency_cycles = $&sync_latency_cycles"
+echo "sync_latency_max_cycles = $&sync_latency_max_cycles"
+echo "sync_latency_min_cycles = $&sync_latency_min_cycles"
+echo "sync_follow_ok = $&sync_ok"
 
 * copy a over three whole ref cycles
 let supply_power = -v(vdd_a)*i(vsupply_a)

@@ -93,6 +93,7 @@ let high = 1.25e-9
 let phase = 0
 let runts = 0
 let pulses_min = 100
+let pulses_max = -1
 set by_phase = ""
 let width_min = 1
 let width_max = 0
@@ -104,28 +105,30 @@ while phase < 8
   tran 5p $&stop 0 20p
   let half = v(vdd)[0]/2
 
-  * every dll_out pulse that starts within 20 cycles of the release
+  * every dll_out pulse that starts within 20 cycles of the release.
+  * the rising edges are counted on the samples, so that a missing pulse lowers the count
+  * instead of failing a measure
   let limit = release + 20*per
-  let count = 0
+  let above = v(out) gt half
+  let last = length(above) - 1
+  let rising = (above[1,last] gt above[0,last-1]) and (time[1,last] gt release) and (time[1,last] lt limit)
+  let count = floor(mean(rising)*length(rising) + 0.5)
   let bad = 0
   let narrow = 1
   let wide = 0
   let edge = 1
-  while edge < 21
+  while edge <= count
     meas tran up when v(out)=$&half rise=$&edge td=$&release
-    if up < limit
-      meas tran down when v(out)=$&half fall=1 td=$&up
-      let width = down - up
-      let count = count + 1
-      if width < high/2
-        let bad = bad + 1
-      end
-      if width < narrow
-        let narrow = width
-      end
-      if width > wide
-        let wide = width
-      end
+    meas tran down when v(out)=$&half fall=1 td=$&up
+    let width = down - up
+    if width < high/2
+      let bad = bad + 1
+    end
+    if width < narrow
+      let narrow = width
+    end
+    if width > wide
+      let wide = width
     end
     let edge = edge + 1
   end
@@ -138,6 +141,9 @@ while phase < 8
   let runts = runts + $bad_v
   if $count_v < pulses_min
     let pulses_min = $count_v
+  end
+  if $count_v > pulses_max
+    let pulses_max = $count_v
   end
   set by_phase = "$by_phase $bad_v/$count_v"
   if $narrow_v < width_min
@@ -154,6 +160,7 @@ let width_max_ps = width_max*1e12
 echo "runts/pulses at each release phase:$by_phase"
 echo "runt_count = $&runts"
 echo "pulses_per_window_min = $&pulses_min"
+echo "pulses_per_window_max = $&pulses_max"
 echo "width_min_ps = $&width_min_ps"
 echo "width_max_ps = $&width_max_ps"
 .endc

@@ -44,25 +44,41 @@ def deck(setup, code, fref, cycles, tree_cfg, probe=False):
 def figures(table, vdd, fref, arm_time):
     period = 1.0 / fref
     level = vdd / 2
-    ref = measure.crossings(table["time"], table["ckref"], level, "rise")
-    fb = measure.crossings(table["time"], table["ckfb"], level, "rise")
-    ref_times, errors = measure.phase_errors(ref, fb, period)
-    keep = ref_times >= arm_time
-    ref_times, errors = ref_times[keep], errors[keep]
-    start = measure.start_error(ref_times, errors, arm_time)
+    time = table["time"]
+    ref = measure.crossings(time, table["ckref"], level, "rise")
+    fb = measure.crossings(time, table["ckfb"], level, "rise")
+    out = measure.crossings(time, table["out"], level, "rise")
+
+    # cycles from arming on whose windows the run's end does not cut short
+    ref = ref[(ref >= arm_time) & (ref + period / 2 <= time[-1])]
+    if ref.size == 0:
+        raise ValueError(f"no whole reference cycle after arming at {arm_time:g}")
+
+    # a cycle without exactly one ck_fb and one dll_out edge has no error and ends a locked run.
+    # dll_out is counted in the window of its own edge, the ck_fb window moved earlier by the tree
+    errors, _ = measure.phase_errors(ref, fb, period)
+    tree_lag = measure.typical_lag(out, fb, period)
+    out_counts = measure.edges_per_cycle(ref, out, period, shift=tree_lag)
+    errors[out_counts != 1] = np.nan
+
+    results = {}
+    if np.isfinite(errors[0]):
+        results["start_error_ps"] = measure.start_error(ref, errors, arm_time) * 1e12
     locked = measure.locked_cycles(errors, LOCK_TOLERANCE)
-    static = measure.static_error(errors, max(locked, 1))
-    window_start = ref_times[len(errors) - max(locked, 1)]
-    supply = np.full_like(table["time"], vdd)
-    power = measure.average_power(table["time"], table["supply"], supply,
-                                  window_start, table["time"][-1])
-    out = measure.crossings(table["time"], table["out"], level, "rise")
+    results["locked_cycles"] = locked
+    results["edge_fault_cycles"] = int(np.count_nonzero(np.isnan(errors)))
+    if locked == 0:
+        return results, (ref, errors)
+
+    window_start = ref[ref.size - locked]
+    results["static_error_ps"] = measure.static_error(errors, locked) * 1e12
+    supply = np.full_like(time, vdd)
+    results["power_mw"] = measure.average_power(time, table["supply"], supply,
+                                                window_start, time[-1]) * 1e3
     _, tree = measure.delays_after(out, fb[fb > window_start], period)
-    return {"start_error_ps": start * 1e12, "locked_cycles": locked,
-            "static_error_ps": static * 1e12, "power_mw": power * 1e3,
-            "tree_delay_ps": float(np.mean(tree)) * 1e12,
-            "vctrl_locked_v": float(np.mean(table["ctrl"][table["time"] > window_start]))}, \
-        (ref_times, errors)
+    results["tree_delay_ps"] = float(np.mean(tree)) * 1e12
+    results["vctrl_locked_v"] = float(np.mean(table["ctrl"][time > window_start]))
+    return results, (ref, errors)
 
 
 def main(argv=None):

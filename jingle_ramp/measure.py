@@ -115,40 +115,78 @@ def crossings(time, value, level, edge):
     return np.where(after == before + 1, between, time[before + 1])
 
 
-def phase_errors(ref_edges, fb_edges, period):
-    """Pair each reference edge with the nearest feedback edge within half a period.
+def edges_per_cycle(ref_edges, edges, period, shift=0.0):
+    """Number of edges in the period centred on each reference edge less shift.
 
-    Returns (ref_times, errors) for the paired reference edges. The error is t_fb - t_ref,
-    positive when ck_fb lags. An exact tie goes to the earlier feedback edge.
+    A window runs from half a period before that instant to half a period after it, and holds
+    an edge at its start but not one at its end, so that windows tile the time axis.
+    """
+    ref = _series("ref_edges", ref_edges)
+    edges = np.sort(_series("edges", edges))
+    if ref.size == 0:
+        raise ValueError("no reference edges")
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period}")
+    if not np.isfinite(shift):
+        raise ValueError(f"shift must be a finite number, got {shift}")
+    start = ref - shift - period / 2
+    return np.searchsorted(edges, start + period) - np.searchsorted(edges, start)
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """Phase error of every reference cycle, t_fb - t_ref, positive when ck_fb lags.
+
+    The cycle's feedback edge is the one within half a period of its reference edge, in the
+    window of edges_per_cycle. A cycle with no feedback edge there, or more than one, gets nan.
+    Returns (errors, counts), one of each per reference edge.
     """
     ref = _series("ref_edges", ref_edges)
     fb = np.sort(_series("fb_edges", fb_edges))
-    if ref.size == 0:
-        raise ValueError("no reference edges")
-    if fb.size == 0:
-        raise ValueError("no feedback edges")
+    counts = edges_per_cycle(ref, fb, period)
+    first = np.searchsorted(fb, ref - period / 2)
+    single = counts == 1
+    errors = np.full(ref.size, np.nan)
+    errors[single] = fb[first[single]] - ref[single]
+    return errors, counts
+
+
+def typical_lag(lead_edges, lag_edges, period):
+    """Median delay of the lag edges after the latest lead edge before each, counting only
+    delays shorter than a period, so that a lone missing or extra edge does not move it."""
+    lead = np.sort(_series("lead_edges", lead_edges))
+    lag = _series("lag_edges", lag_edges)
     if not period > 0:
         raise ValueError(f"period must be positive, got {period}")
-
-    later = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
-    earlier = np.clip(later - 1, 0, fb.size - 1)
-    error_later = fb[later] - ref
-    error_earlier = fb[earlier] - ref
-    errors = np.where(np.abs(error_earlier) <= np.abs(error_later), error_earlier, error_later)
-
-    paired = np.abs(errors) <= period / 2
-    if not np.any(paired):
-        raise ValueError(f"no feedback edge lies within half a period ({period / 2:g}) of a reference edge")
-    return ref[paired], errors[paired]
+    latest = np.searchsorted(lead, lag, side="right") - 1
+    follows = latest >= 0
+    delays = lag[follows] - lead[latest[follows]]
+    delays = delays[delays < period]
+    if delays.size == 0:
+        raise ValueError("no lag edge lies within a period after a lead edge")
+    return float(np.median(delays))
 
 
 def locked_cycles(errors, tolerance):
-    """Length of the longest final run of errors that all lie within tolerance of the run's mean."""
-    errors = _series("errors", errors)
+    """Length of the longest final run of errors that all lie within tolerance of the run's mean.
+
+    nan marks a cycle without exactly one edge, which ends the run, so a last cycle of nan gives
+    no locked run at all (0).
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1:
+        raise ValueError(f"errors must be one-dimensional, got shape {errors.shape}")
     if errors.size == 0:
         raise ValueError("no errors")
+    if np.any(np.isinf(errors)):
+        raise ValueError("errors hold an infinite value")
     if not tolerance >= 0:
         raise ValueError(f"tolerance must not be negative, got {tolerance}")
+
+    broken = np.flatnonzero(np.isnan(errors))
+    if broken.size:
+        errors = errors[broken[-1] + 1:]
+    if errors.size == 0:
+        return 0
 
     # measure from the last value so that a constant tail has an exact mean of zero
     tail = (errors - errors[-1])[::-1]
@@ -161,21 +199,29 @@ def locked_cycles(errors, tolerance):
 
 
 def static_error(errors, count):
-    errors = _series("errors", errors)
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1:
+        raise ValueError(f"errors must be one-dimensional, got shape {errors.shape}")
     if count != int(count) or not 1 <= count <= errors.size:
         raise ValueError(f"count must be a whole number from 1 to {errors.size}, got {count}")
-    return float(abs(np.mean(errors[-int(count):])))
+    final = errors[-int(count):]
+    if not np.all(np.isfinite(final)):
+        raise ValueError("a cycle of the final run has no single feedback edge")
+    return float(abs(np.mean(final)))
 
 
 def start_error(ref_times, errors, t_start):
     ref_times = _series("ref_times", ref_times)
-    errors = _series("errors", errors)
+    errors = np.asarray(errors, dtype=float)
     if ref_times.shape != errors.shape:
         raise ValueError(f"{ref_times.size} reference times but {errors.size} errors")
     later = np.flatnonzero(ref_times >= t_start)
     if later.size == 0:
         raise ValueError(f"no reference edge at or after {t_start:g}")
-    return float(abs(errors[later[0]]))
+    first = errors[later[0]]
+    if not np.isfinite(first):
+        raise ValueError(f"the first cycle at or after {t_start:g} has no single feedback edge")
+    return float(abs(first))
 
 
 def average_power(time, current, voltage, t0, t1):

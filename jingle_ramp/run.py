@@ -14,8 +14,10 @@ from pathlib import Path
 from . import corners
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+GARBLED = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*\S*\s*$")
 FATAL = re.compile(r"^\s*error\b|\bfatal\b|simulation\(s\) aborted|timestep too small|"
-                   r"no such vector|=\s*failed\b|\bfailed:|measurement .* failed", re.IGNORECASE)
+                   r"no such vector|=\s*failed\b|\bfailed:|measurement .* failed|"
+                   r"^\s*meas\b.*\bfailed!", re.IGNORECASE)
 
 
 def write_run_files(folder, header):
@@ -85,11 +87,17 @@ def ngspice(deck, folder, timeout=3600):
 
 
 def figures(text):
+    """Every "name = number" line of a log, in order.
+
+    A line of that shape whose one value is no plain number (nan, an unexpanded variable,
+    nothing) fails, so that a figure that was not computed never passes as absent."""
     found = []
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         match = FIGURE.match(line)
         if match:
             found.append((match.group(1), float(match.group(2))))
+        elif GARBLED.match(line):
+            raise ValueError(f"log line {number} names a figure but holds no number: {line.strip()!r}")
     return found
 
 
@@ -111,7 +119,10 @@ def main(argv=None):
         folder = corners.ROOT / "build" / "bench" / args.bench / entry.name
         prepare(folder, entry)
     text = ngspice(deck, folder)
-    found = figures(text)
+    try:
+        found = figures(text)
+    except ValueError as error:
+        sys.exit(f"{deck.name}: {error}, see {folder / 'run.log'}")
     if not found:
         sys.exit(f"{deck.name}: no 'name = number' line printed, see {folder / 'run.log'}")
     for name, value in found:

@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jingle_ramp.measure import (average_power, crossings, delays_after, locked_cycles, phase_errors,
-                                 polarity_overlap, read_table, shortest_phase, unwrap_delays,
-                                 start_error, static_error, usable_span)
+from jingle_ramp.measure import (average_power, crossings, delays_after, edges_per_cycle, locked_cycles,
+                                 phase_errors, polarity_overlap, read_table, shortest_phase,
+                                 start_error, static_error, typical_lag, unwrap_delays, usable_span)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -117,48 +117,123 @@ def test_crossings_rejects_bad_traces():
         crossings([], [], 0.5, "rise")
 
 
+# edges_per_cycle
+
+def test_edges_per_cycle_counts_each_window():
+    ref = np.array([10.0, 20.0, 30.0, 40.0])
+    edges = [9.0, 19.0, 21.0, 39.0]
+    assert list(edges_per_cycle(ref, edges, 10.0)) == [1, 2, 0, 1]
+
+
+def test_edges_per_cycle_window_closed_at_its_start():
+    ref = np.array([10.0, 20.0])
+    assert list(edges_per_cycle(ref, [5.0, 25.0], 10.0)) == [1, 0]
+    assert list(edges_per_cycle(ref, [15.0], 10.0)) == [0, 1]
+
+
+@pytest.mark.parametrize("shift, expected", [(3.0, [1, 1, 1]), (8.0, [0, 1, 1]), (-3.0, [1, 1, 0])])
+def test_edges_per_cycle_shift_moves_windows_earlier(shift, expected):
+    # a clock 3 units ahead of the reference edges
+    ref = np.array([10.0, 20.0, 30.0])
+    counts = edges_per_cycle(ref, [7.0, 17.0, 27.0], 10.0, shift=shift)
+    assert list(counts) == expected
+
+
+@pytest.mark.parametrize("ref, edges, period, shift, message", [
+    ([], [1.0], 10.0, 0.0, "no reference"),
+    ([1.0], [2.0], 0.0, 0.0, "positive"),
+    ([1.0], [2.0], 10.0, float("nan"), "shift"),
+    ([1.0], [float("nan")], 10.0, 0.0, "not finite"),
+])
+def test_edges_per_cycle_rejects(ref, edges, period, shift, message):
+    with pytest.raises(ValueError, match=message):
+        edges_per_cycle(ref, edges, period, shift)
+
+
 # phase_errors
 
 @pytest.mark.parametrize("shift", [37 * PS, -37 * PS])
 def test_phase_errors_sign_follows_lag(shift):
     ref = crossings(*clock(0.0), 0.6, "rise")
     fb = crossings(*clock(shift), 0.6, "rise")
-    times, errors = phase_errors(ref, fb, PERIOD)
-    assert times == pytest.approx(ref, abs=1e-18)
+    errors, counts = phase_errors(ref, fb, PERIOD)
     assert errors == pytest.approx(np.full(8, shift), abs=1e-16)
+    assert list(counts) == [1] * 8
 
 
 def test_phase_errors_from_wrdata_file():
     table = read_table(CASES / "clocks_37ps.txt", ["v(ck_ref)", "v(ck_fb)"])
     ref = crossings(table["time"], table["v(ck_ref)"], 0.6, "rise")
     fb = crossings(table["time"], table["v(ck_fb)"], 0.6, "rise")
-    times, errors = phase_errors(ref, fb, PERIOD)
-    assert times == pytest.approx(120 * PS + np.arange(6) * PERIOD, abs=1e-16)
+    errors, _ = phase_errors(ref, fb, PERIOD)
+    assert ref == pytest.approx(120 * PS + np.arange(6) * PERIOD, abs=1e-16)
     assert errors == pytest.approx(np.full(6, 37 * PS), abs=1e-16)
 
 
-def test_phase_errors_picks_nearest_in_both_orders():
-    assert phase_errors([10.0], [7.0, 14.0], 10.0)[1] == pytest.approx([-3.0])
-    assert phase_errors([10.0], [6.0, 13.0], 10.0)[1] == pytest.approx([3.0])
-    assert phase_errors([10.0], [13.0, 6.0], 10.0)[1] == pytest.approx([3.0])
+def test_phase_errors_half_period_either_side():
+    errors, _ = phase_errors([10.0, 20.0], [6.0, 24.0], 10.0)
+    assert list(errors) == [-4.0, 4.0]
 
 
-def test_phase_errors_drops_edges_without_partner():
-    times, errors = phase_errors([0.0, 10.0, 20.0, 30.0], [1.0, 12.0], 10.0)
-    assert list(times) == [0.0, 10.0]
-    assert list(errors) == [1.0, 2.0]
+def test_phase_errors_missing_edge_is_nan_not_dropped():
+    errors, counts = phase_errors([0.0, 10.0, 20.0, 30.0], [1.0, 12.0, 31.0], 10.0)
+    assert list(counts) == [1, 1, 0, 1]
+    assert errors[[0, 1, 3]] == pytest.approx([1.0, 2.0, 1.0])
+    assert np.isnan(errors[2])
+
+
+@pytest.mark.parametrize("fb", [[7.0, 14.0], [14.0, 7.0]])
+def test_phase_errors_extra_edge_is_nan_in_either_order(fb):
+    errors, counts = phase_errors([0.0, 10.0, 20.0], [0.5] + fb + [21.0], 10.0)
+    assert list(counts) == [1, 2, 1]
+    assert np.isnan(errors[1])
+    assert errors[[0, 2]] == pytest.approx([0.5, 1.0])
+
+
+def test_phase_errors_without_feedback_edges():
+    errors, counts = phase_errors([0.0, 10.0], [], 10.0)
+    assert list(counts) == [0, 0]
+    assert np.all(np.isnan(errors))
 
 
 @pytest.mark.parametrize("ref, fb, period, message", [
     ([], [1.0], 10.0, "no reference"),
-    ([1.0], [], 10.0, "no feedback"),
     ([1.0], [2.0], 0.0, "positive"),
     ([1.0], [2.0], -10.0, "positive"),
-    ([0.0, 22.0], [5.5, 16.0], 10.0, "half a period"),
+    ([1.0], [[2.0]], 10.0, "one-dimensional"),
 ])
 def test_phase_errors_rejects(ref, fb, period, message):
     with pytest.raises(ValueError, match=message):
         phase_errors(ref, fb, period)
+
+
+# typical_lag
+
+def test_typical_lag_of_a_clean_pair():
+    lead = np.arange(10) * 10.0
+    assert typical_lag(lead, lead + 3.0, 10.0) == pytest.approx(3.0)
+
+
+def test_typical_lag_folds_a_lag_longer_than_a_period():
+    lead = np.arange(10) * 10.0
+    assert typical_lag(lead, lead + 23.0, 10.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("extra", [[41.0], [41.0, 71.0]])
+def test_typical_lag_ignores_lone_faults(extra):
+    # a glitch on the lead clock shortens one lag, a missing lead edge drops one
+    lead = np.concatenate((np.delete(np.arange(10) * 10.0, 6), extra))
+    lag = np.arange(10) * 10.0 + 3.0
+    assert typical_lag(lead, lag, 10.0) == pytest.approx(3.0)
+
+
+def test_typical_lag_rejects():
+    with pytest.raises(ValueError, match="within a period"):
+        typical_lag([0.0], [25.0], 10.0)
+    with pytest.raises(ValueError, match="within a period"):
+        typical_lag([5.0], [1.0], 10.0)
+    with pytest.raises(ValueError, match="positive"):
+        typical_lag([0.0], [1.0], 0.0)
 
 
 # locked_cycles
@@ -185,11 +260,37 @@ def test_locked_cycles_constant_at_zero_tolerance():
     assert locked_cycles(np.full(50, 0.1 * PS), 0.0) == 50
 
 
+@pytest.mark.parametrize("broken, expected", [(15, 17), (30, 2), (31, 1)])
+def test_locked_cycles_ends_at_a_cycle_without_one_edge(broken, expected):
+    errors = settling()
+    errors[broken] = np.nan
+    assert locked_cycles(errors, 10 * PS) == expected
+
+
+@pytest.mark.parametrize("first, second", [(12, 27), (27, 12)])
+def test_locked_cycles_counts_after_the_later_fault_in_either_order(first, second):
+    errors = settling()
+    errors[first] = np.nan
+    errors[second] = np.nan
+    assert locked_cycles(errors, 10 * PS) == 33 - 27 - 1
+
+
+def test_locked_cycles_last_cycle_broken_gives_none():
+    errors = settling()
+    errors[-1] = np.nan
+    assert locked_cycles(errors, 10 * PS) == 0
+    assert locked_cycles([np.nan], 10 * PS) == 0
+
+
 def test_locked_cycles_rejects():
     with pytest.raises(ValueError, match="no errors"):
         locked_cycles([], 1.0)
     with pytest.raises(ValueError, match="negative"):
         locked_cycles([1.0, 2.0], -1.0)
+    with pytest.raises(ValueError, match="infinite"):
+        locked_cycles([1.0, float("inf")], 1.0)
+    with pytest.raises(ValueError):
+        locked_cycles([1.0, "garbled"], 1.0)
 
 
 # static_error
@@ -204,6 +305,13 @@ def test_static_error_uses_final_cycles(count, expected):
 def test_static_error_rejects_count(count):
     with pytest.raises(ValueError, match="count"):
         static_error(np.ones(6) * PS, count)
+
+
+def test_static_error_over_a_broken_cycle_fails():
+    errors = np.array([np.nan, 60, np.nan, 10, -4, -6]) * PS
+    assert static_error(errors, 3) == pytest.approx(0.0, abs=1e-24)
+    with pytest.raises(ValueError, match="no single feedback edge"):
+        static_error(errors, 4)
 
 
 # start_error
@@ -221,6 +329,8 @@ def test_start_error_rejects():
         start_error(times, np.array([1.0, 2.0]) * PS, 2.6 * NS)
     with pytest.raises(ValueError, match="errors"):
         start_error(times, np.array([1.0]) * PS, 0.0)
+    with pytest.raises(ValueError, match="no single feedback edge"):
+        start_error(times, np.array([1.0, np.nan]) * PS, 1.0 * NS)
 
 
 # average_power
@@ -376,6 +486,29 @@ def test_shortest_phase_finds_a_runt():
     rises = np.array([0.0, 2.5, 3.4, 5.0]) * NS
     falls = np.array([1.25, 3.3, 3.75]) * NS
     assert shortest_phase(rises, falls) == pytest.approx(0.1 * NS)
+
+
+def test_shortest_phase_of_a_select_toggle_from_the_waveform():
+    # dll_out at 400 MHz whose high time is cut to 0.336 T at a toggle in cycle 4, after which
+    # the edges move half a period later; read at vdd/2 from a sampled waveform
+    rises = np.array([0, 1, 2, 3, 4, 5.5, 6.5, 7.5, 8.5]) * PERIOD + 100 * PS
+    highs = np.where(np.arange(rises.size) == 4, 0.336, 0.5) * PERIOD
+    corners_t, corners_v = [0.0], [0.0]
+    for rise, high in zip(rises, highs):
+        corners_t += [rise - 20 * PS, rise + 20 * PS, rise + high - 20 * PS, rise + high + 20 * PS]
+        corners_v += [0.0, 1.2, 1.2, 0.0]
+    corners_t.append(rises[-1] + PERIOD)
+    corners_v.append(0.0)
+    rng = np.random.default_rng(3)
+    time = np.unique(np.concatenate((corners_t, rng.uniform(0.0, corners_t[-1], 3000))))
+    value = np.interp(time, corners_t, corners_v)
+
+    toggle = 4 * PERIOD
+    up = crossings(time, value, 0.6, "rise")
+    down = crossings(time, value, 0.6, "fall")
+    window = (up > toggle - PERIOD) & (up < toggle + 4 * PERIOD)
+    closing = (down > toggle - PERIOD) & (down < toggle + 4 * PERIOD)
+    assert shortest_phase(up[window], down[closing]) / PERIOD == pytest.approx(0.336, abs=1e-6)
 
 
 def test_shortest_phase_rejects():

@@ -1,4 +1,6 @@
-"""Tests of the block testbench runner's deck copy under signoff."""
+"""Tests of the block testbench runner."""
+
+import os
 
 import pytest
 
@@ -36,3 +38,147 @@ def test_signoff_deck_fails_on_a_missing_netlist(tmp_path):
     deck = write(tmp_path / "x.sp", "x\n.include ../spice/og.spice\n.end\n")
     with pytest.raises(FileNotFoundError):
         run.signoff_deck(deck, tmp_path, tmp_path / "none.spice")
+
+
+# figures
+
+LOG = """Circuit: og testbench
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1238
+rise_in             =  2.561270e-08
+supply              =  -1.672998e-04 from=  2.530000e-08 to=  3.000000e-08
+asym_ps = -4.28
+runts/pulses at each release phase: 0/19 0/20
+runt_count = 0
+pulses_per_window_min = 19
+edge_early_ps = -26.7197
+fraction = .5
+whole = 3.
+large = 1.5E+3
+"""
+
+
+def test_figures_reads_each_value_as_printed():
+    assert run.figures(LOG) == [("rise_in", 2.56127e-08), ("asym_ps", -4.28), ("runt_count", 0.0),
+                                ("pulses_per_window_min", 19.0), ("edge_early_ps", -26.7197),
+                                ("fraction", 0.5), ("whole", 3.0), ("large", 1500.0)]
+
+
+def test_figures_keeps_repeats_in_order():
+    assert run.figures("up = 1e-9\nup = 2.5e-9\n") == [("up", 1e-9), ("up", 2.5e-9)]
+
+
+@pytest.mark.parametrize("line", ["sync_latency_cycles = nan", "code_400 = $code400_v",
+                                  "runt_count = ", "width_ps = 12ps", "power_uw = inf"])
+def test_figures_refuses_a_figure_that_is_no_number(line):
+    with pytest.raises(ValueError, match="line 2 names a figure"):
+        run.figures(f"ok = 1\n{line}\n")
+
+
+# ngspice
+
+def deck(folder, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    path = folder / "check.sp"
+    path.write_text("runner check\nv1 a 0 pulse(0 1 1n 0.1n 0.1n 1n 5n)\nr1 a 0 1k\n"
+                    ".control\ntran 10p 12n\n" + body + ".endc\n.end\n")
+    return path
+
+
+def test_ngspice_returns_the_log_of_a_clean_run(tmp_path):
+    path = deck(tmp_path, "meas tran up when v(a)=0.5 rise=1\nlet up_ns = up*1e9\n"
+                          "echo \"up_ns = $&up_ns\"\n")
+    text = run.ngspice(path, tmp_path)
+    assert run.figures(text)[-1][0] == "up_ns"
+    assert run.figures(text)[-1][1] == pytest.approx(1.05, abs=0.01)
+    assert (tmp_path / "run.log").read_text() == text
+
+
+def test_ngspice_fails_on_a_failed_measure(tmp_path):
+    # a fourth rising edge would come after the end of the run
+    path = deck(tmp_path, "meas tran up when v(a)=0.5 rise=4\necho \"done = 1\"\n")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        run.ngspice(path, tmp_path)
+
+
+def test_ngspice_fails_on_an_unknown_node(tmp_path):
+    path = deck(tmp_path, "meas tran up when v(nowhere)=0.5 rise=1\n")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        run.ngspice(path, tmp_path)
+
+
+def fake_ngspice(tmp_path, monkeypatch, output, code):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\nprintf '%s\\n' '{output}'\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    path = tmp_path / "check.sp"
+    path.write_text("runner check\n.end\n")
+    return path
+
+
+def test_ngspice_fails_on_a_nonzero_exit(tmp_path, monkeypatch):
+    path = fake_ngspice(tmp_path, monkeypatch, "result = 1", 3)
+    with pytest.raises(RuntimeError, match="exit 3"):
+        run.ngspice(path, tmp_path)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  up  when(WHEN) : out of interval",
+    " meas tran up when v(a)=0.5 rise=5 failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22",
+    "run simulation(s) aborted",
+    "preset settling check failed: vctrl still outside 2% of vinit at 40 ns",
+    "Error: no such vector v(nowhere)",
+])
+def test_ngspice_fails_on_a_fatal_line_with_a_clean_exit(tmp_path, monkeypatch, line):
+    path = fake_ngspice(tmp_path, monkeypatch, line, 0)
+    with pytest.raises(RuntimeError, match="exit 0"):
+        run.ngspice(path, tmp_path)
+
+
+@pytest.mark.parametrize("line", ["Warning: Dynamic gmin stepping failed",
+                                  "Note: Simulation executed from .control section"])
+def test_ngspice_passes_a_harmless_warning(tmp_path, monkeypatch, line):
+    path = fake_ngspice(tmp_path, monkeypatch, line, 0)
+    assert line in run.ngspice(path, tmp_path)
+
+
+def test_ngspice_missing_tool_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    path = tmp_path / "check.sp"
+    path.write_text("runner check\n.end\n")
+    with pytest.raises(FileNotFoundError):
+        run.ngspice(path, tmp_path)
+
+
+# main
+
+def run_main(tmp_path, monkeypatch, capsys, log):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "og.sp").write_text("og testbench\n.end\n")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(corners, "ROOT", tmp_path)
+    monkeypatch.setattr(run, "prepare", lambda folder, entry: folder.mkdir(parents=True))
+    monkeypatch.setattr(run, "ngspice", lambda deck, folder: log)
+    run.main(["og", "--corner", "slow"])
+    return capsys.readouterr().out
+
+
+def test_main_prints_the_figures_of_the_log(tmp_path, monkeypatch, capsys):
+    out = run_main(tmp_path, monkeypatch, capsys, LOG)
+    assert out.splitlines() == ["rise_in = 2.56127e-08", "asym_ps = -4.28", "runt_count = 0",
+                                "pulses_per_window_min = 19", "edge_early_ps = -26.7197",
+                                "fraction = 0.5", "whole = 3", "large = 1500"]
+    assert (tmp_path / "build" / "bench" / "og" / "slow").is_dir()
+
+
+@pytest.mark.parametrize("log, message", [("Circuit: og testbench\n", "no 'name = number' line"),
+                                          ("runt_count = nan\n", "holds no number")])
+def test_main_fails_without_a_readable_figure(tmp_path, monkeypatch, capsys, log, message):
+    with pytest.raises(SystemExit, match=message):
+        run_main(tmp_path, monkeypatch, capsys, log)

@@ -137,12 +137,22 @@ with every leaf of `spice/`, at the corner that `signoff` (or `CORNER=` outside 
   `make loop-r1` uses two stages, so that `ck_fb` starts about 350 ps behind (design review R1).
 - **Loads.** Each logic input of the IP (`hit_s`, `max_s`, `min_s`, `early`, `late`,
   `clk_logic`) drives a kit `sg13g2_buf_1`.
-- **Figures.** Edges are read at `vdd`/2. The phase error of a reference cycle is the time of the
-  nearest rising edge of `ck_fb` less that of `ck_ref`, positive when `ck_fb` lags. A cycle is
-  locked when its error lies within 10 ps of the mean over the final run of such cycles;
-  `loop.locked_cycles` counts that final run and `loop.static_error_ps` is the magnitude of its
-  mean. `loop.power_mw` is the mean of `vdd` times the IP's supply current over the locked
-  cycles. The loop runs 70 reference cycles after arming.
+- **Figures.** Edges are read at `vdd`/2. Every reference cycle after arming is checked for
+  its edges. The `ck_fb` window of a cycle is the period centred on its `ck_ref` rising edge,
+  and its `dll_out` window is that period moved earlier by the tree replica's delay, taken as
+  the median lag of `ck_fb` after `dll_out` within one period, so that both edges of a locked
+  loop lie mid-window. A cycle with exactly one rising edge in each window has a phase error,
+  the time of its `ck_fb` edge less that of `ck_ref`, positive when `ck_fb` lags. A cycle with
+  a missing or extra edge has none, and `loop.edge_fault_cycles` counts such cycles. The locked
+  run is the final run of cycles whose errors all lie within 10 ps of the run's mean, so a
+  missing or extra edge ends it, and a fault in the last cycle leaves no locked run at all.
+  `loop.locked_cycles` counts that run and `loop.static_error_ps` is the magnitude of its
+  mean. `loop.power_mw` is the mean of `vdd` times the IP's supply current from the reference
+  edge of the first locked cycle to the end of the run. Without a locked run
+  `loop.static_error_ps`, `loop.power_mw`, `loop.tree_delay_ps` and `loop.vctrl_locked_v` are
+  not printed, so their rows fail. In the same way no `loop.start_error_ps` is printed when the
+  first cycle after arming has a missing or extra `ck_fb` edge. The loop runs 70 reference cycles after arming, and a cycle counts
+  only if its windows end within the run.
 - **Delay line.** `vctrl` is stepped through 200 Ω from 0.06 to 0.405 of `vdd`, three cycles a
   step, in Select high, brought back to `vinit`, Select is toggled, and the steps are repeated
   downwards in Select low. A step is lost when it gives no `dll_out` edge; the range of a
