@@ -72,8 +72,11 @@ def signoff_deck(deck, folder, netlist):
     return copy
 
 
-def ngspice(deck, folder, timeout=3600):
-    """Run a deck in batch mode inside its run folder and return the log text."""
+def ngspice(deck, folder, timeout=None):
+    """Run a deck in batch mode inside its run folder and return the log text.
+
+    A deck ends by its own step and cycle counts, so no wall-clock limit is set unless a caller
+    passes one (in seconds)."""
     log = folder / "run.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
