@@ -190,12 +190,29 @@ meas tran min_before find v(min_s) at=4.9n
 meas tran hit_after find v(hit_s) at=10n
 meas tran max_after find v(max_s) at=10n
 meas tran min_after find v(min_s) at=10n
+
+* each output must change once, two falling ref edges after its input, which neither a lone
+* flop nor a third one would give
 meas tran hit_pin when v(hit)=$half rise=1
-meas tran hit_out when v(hit_s)=$half rise=last
-let sync_ok = (hit_before lt 0.3) & (max_before gt 0.9) & (min_before lt 0.3) & (hit_after gt 0.9) & (max_after lt 0.3) & (min_after gt 0.9)
+meas tran max_pin when v(max)=$half fall=1
+meas tran min_pin when v(min)=$half rise=1
+meas tran hit_out when v(hit_s)=$half rise=1 td=$&hit_pin
+meas tran max_out when v(max_s)=$half fall=1 td=$&max_pin
+meas tran min_out when v(min_s)=$half rise=1 td=$&min_pin
+meas tran hit_out_last when v(hit_s)=$half rise=last
+meas tran max_out_last when v(max_s)=$half fall=last
+meas tran min_out_last when v(min_s)=$half rise=last
 let sync_latency_cycles = (hit_out - hit_pin)/2.5n
-echo "sync_follow_ok = $&sync_ok"
+let sync_latency_max_cycles = (max_out - max_pin)/2.5n
+let sync_latency_min_cycles = (min_out - min_pin)/2.5n
+let levels_ok = (hit_before lt 0.3) & (max_before gt 0.9) & (min_before lt 0.3) & (hit_after gt 0.9) & (max_after lt 0.3) & (min_after gt 0.9)
+let once_ok = (abs(hit_out_last - hit_out) lt 1p) & (abs(max_out_last - max_out) lt 1p) & (abs(min_out_last - min_out) lt 1p)
+let latency_ok = (sync_latency_cycles gt 1) & (sync_latency_cycles lt 2.5) & (sync_latency_max_cycles gt 1) & (sync_latency_max_cycles lt 2.5) & (sync_latency_min_cycles gt 1) & (sync_latency_min_cycles lt 2.5)
+let sync_ok = levels_ok & once_ok & latency_ok
 echo "sync_latency_cycles = $&sync_latency_cycles"
+echo "sync_latency_max_cycles = $&sync_latency_max_cycles"
+echo "sync_latency_min_cycles = $&sync_latency_min_cycles"
+echo "sync_follow_ok = $&sync_ok"
 
 * copy a over three whole ref cycles
 let supply_power = -v(vdd_a)*i(vsupply_a)
