@@ -11,7 +11,7 @@ the subcircuit has it; every other port of the subcircuit must be named.
 
 import os
 import re
-import resource
+import subprocess
 from pathlib import Path
 
 from jingle_ramp import corners, run
@@ -127,10 +127,24 @@ class Runner:
         self.absent += absent
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        log = run.ngspice(deck, self.folder, timeout=1800)
-        self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        return log
+        return self.ngspice(deck)
+
+    def ngspice(self, deck):
+        """Run a deck in its folder as jingle_ramp.run does, keeping its own CPU time (two
+        decks run at once, so the children's total cannot tell them apart)."""
+        log = self.folder / "run.log"
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        self.cpu += usage.ru_utime + usage.ru_stime
+        code = os.waitstatus_to_exitcode(status)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines() if run.FATAL.search(line)]
+        if code != 0 or bad:
+            detail = "\n".join(bad[:10])
+            raise DeckError(f"ngspice failed on {deck} (exit {code}), see {log}\n{detail}")
+        return text
 
     def has_port(self, cell, port):
         return port in self.ports.get(cell, [])

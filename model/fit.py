@@ -278,24 +278,23 @@ def step_points(levels, first_edge, period, settle=0.1e-9, edge=40e-12):
     return " ".join(points)
 
 
-def searched_code(values, fref, band=0):
-    """One above the largest code whose ramp stays under vref_amp, as the logic's search ends,
-    taken from the ramp deck's line with an ideal comparison."""
+def searched_code(values, fref, band=0, lead=0.0):
+    """One above the largest code whose ramp stays under vref_amp until lead before its end, as
+    the logic's search ends on Hit, taken from the ramp deck's line."""
     below = 0
+    per_code = values["slope_per_code_low" if band else "slope_per_code_high"]
+    offset = values["slope_offset_low" if band else "slope_offset_high"]
+    ramp_time = 1 / fref - values["release_delay"] + values["reset_onset"] - lead
     for code in range(32):
-        per_code = values["slope_per_code_low" if band else "slope_per_code_high"]
-        offset = values["slope_offset_low" if band else "slope_offset_high"]
-        ramp_time = 1 / fref - values["release_delay"] + values["reset_onset"]
         if values["ramp_start"] + (per_code * code + offset) * ramp_time < values["vref_amp"]:
             below = code
     return min(below + 1, 31)
 
 
-def characterise_delay(runner, ramp_values, fref=400e6):
+def characterise_delay(runner, ramp_values, code, fref=400e6):
     period = 1 / fref
     first = 0.5e-9
     levels, toggle_cycle = delay_plan(ramp_values["vl"], ramp_values["vinit"], ramp_values["vh"])
-    code = searched_code(ramp_values, fref)
     toggle = first + toggle_cycle * period - 0.6e-9
     stop = first + len(levels) * period + 0.6e-9
     substitutions = {
@@ -425,11 +424,12 @@ def read_delay(path, levels, toggle_cycle, period, code):
 
 # detector, pump and window comparators
 
-def pump_plan(period, first=0.5e-9):
-    offsets = [0.0, 0.0, 0.0, 100e-12, 100e-12, -100e-12, -100e-12]
-    pulses = [("up", 100e-12, 8.0e-9), ("up", 300e-12, 10.0e-9), ("dn", 100e-12, 12.0e-9),
-              ("dn", 300e-12, 14.0e-9)]
-    return offsets, pulses, 7.0e-9, 16.0e-9
+def pump_plan():
+    """ck_fb offsets at the source, one a reference cycle; the detector is armed from the
+    second cycle on. The buf_8 that drives ck_fb adds about 55 ps, so -55 ps is near zero."""
+    # errors of 0 and +-50 and +-100 ps: the charge per cycle bends beyond about 100 ps, and
+    # the loop's small-signal gain is the one that the bandwidth and settling need
+    return [0.0, -55e-12, -5e-12, 45e-12, -105e-12, -155e-12]
 
 
 def triangle(start, swing, slope, sign=1):
@@ -442,28 +442,22 @@ def triangle(start, swing, slope, sign=1):
 def characterise_pump(runner, ramp_values, code, fref=400e6):
     period = 1 / fref
     first = 0.5e-9
-    offsets, pulses, preset_end, stop = pump_plan(period, first)
+    offsets = pump_plan()
+    stop = first + len(offsets) * period + 0.1e-9
     fb_rises = [first + index * period + offset for index, offset in enumerate(offsets)]
-    fb_rises += [first + index * period for index in range(len(offsets), int(stop / period) + 1)]
-    sources = []
-    for name in ("up", "dn"):
-        starts = [(width, when) for kind, width, when in pulses if kind == name]
-        points = ["0 {vdd}"]
-        for width, when in starts:
-            points += [f"{when:.5g} {{vdd}}", f"{when + 20e-12:.5g} 0",
-                       f"{when + 20e-12 + width:.5g} 0", f"{when + 40e-12 + width:.5g} {{vdd}}"]
-        sources.append(f"v{name} {name}_src 0 pwl({' '.join(points)})")
+    fb_rises.append(first + len(offsets) * period - 55e-12)
+    preset_start = 0.5e-9
     slew = 20e-3 / 1e-9
     substitutions = {
         "period": f"{period:.4g}", "high": f"{period / 2 - 40e-12:.4g}", "stop": f"{stop:.4g}",
         "code_ties": tie_lines({"k": (code, 0)}),
         "fb_source": pulse_train("vfb", fb_rises, period / 2 - 40e-12, stop),
-        "pulse_sources": "\n".join(sources),
-        "preset_end": f"{preset_end:.4g}", "preset_end_edge": f"{preset_end + 40e-12:.4g}",
-        "preset_from": f"{ramp_values['vh']:.4g}",
+        "preset_start": f"{preset_start:.4g}", "preset_start_edge": f"{preset_start + 40e-12:.4g}",
+        "preset_from": f"{ramp_values['vh']:.4g}", "start_level": f"{ramp_values['vinit']:.4g}",
         "triangle": triangle(1e-9, 50e-3, slew), "triangle_lo": triangle(1e-9, 50e-3, slew, -1)}
     runner.simulate("pump", substitutions)
-    return read_pump(runner.folder / "pump.dat", offsets, pulses, preset_end, period, slew, code)
+    return read_pump(runner.folder / "pump.dat", period, slew, code, preset_start,
+                     ramp_values["vinit"])
 
 
 def pulse_widths(time, signal, level, start, stop):
@@ -477,10 +471,65 @@ def pulse_widths(time, signal, level, start, stop):
     return widths
 
 
-def read_pump(path, offsets, pulses, preset_end, period, slew, code):
+def detector_cycles(time, table, period, half):
+    """Per reference cycle with both detector pulses: the error at the detector's inputs
+    (feedback less reference), the pulse widths and the change of vctrl over the cycle."""
+    ref = edges(time, table["ck_ref_v"], half)
+    ref_pd = edges(time, table["ck_pd_ref_v"], half)
+    fb_pd = edges(time, table["ck_pd_fb_v"], half)
+    vctrl = table["vctrl2_v"]
+    cycles = []
+    for index in range(ref.size - 1):
+        start, stop = ref[index], ref[index + 1]
+        up = pulse_widths(time, table["up2_v"], half, start, start + period / 2)
+        dn = pulse_widths(time, table["dn2_v"], half, start, start + period / 2)
+        own = ref_pd[(ref_pd > start) & (ref_pd < start + period / 2)]
+        if not up or not dn or not own.size or not fb_pd.size:
+            continue
+        fb = fb_pd[np.argmin(np.abs(fb_pd - own[0]))]
+        before = float(np.interp(start - 50e-12, time, vctrl))
+        after = float(np.interp(stop - 50e-12, time, vctrl))
+        cycles.append({"error": float(fb - own[0]), "up": up[0], "dn": dn[0],
+                       "step": after - before, "level": before})
+    return cycles
+
+
+def fit_charge(cycles, code):
+    """Pump rates and dead widths from the detector's cycles.
+
+    The change of vctrl over a cycle is r_up*(overlap + lag - d_up) - r_dn*(overlap + lead -
+    d_dn), with lag and lead the feedback's delay behind and ahead of the reference. The rates
+    and the constant follow by least squares; the constant fixes only the difference of the
+    two charges that no width accounts for, which is split evenly between up and dn."""
+    early = [c for c in cycles if c["error"] < -25e-12]
+    late = [c for c in cycles if c["error"] > 25e-12]
+    if len(early) < 2 or len(late) < 2 or len(cycles) < 5:
+        raise FitError(f"pump deck: {len(early)} cycles with ck_fb early and {len(late)} late "
+                       f"of {len(cycles)}, two of each and five in all needed")
+    errors = np.array([c["error"] for c in cycles])
+    steps = np.array([c["step"] for c in cycles])
+    # errors in ps keep the columns of the same size
+    picoseconds = errors * 1e12
+    design = np.column_stack([np.maximum(-picoseconds, 0), -np.maximum(picoseconds, 0),
+                              np.ones_like(picoseconds)])
+    solution, *_ = np.linalg.lstsq(design, steps, rcond=None)
+    residual = float(np.max(np.abs(design @ solution - steps)))
+    up_rate, dn_rate, constant = solution[0] * 1e12, solution[1] * 1e12, solution[2]
+    if up_rate <= 0 or dn_rate <= 0:
+        raise FitError(f"pump deck: the detector moves vctrl the wrong way (up "
+                       f"{up_rate:.3g} V/s, dn {dn_rate:.3g} V/s)")
+    overlap = float(np.mean([min(c["up"], c["dn"]) for c in cycles]))
+    extra = (constant - (up_rate - dn_rate) * overlap) / 2
+    return {"pump_up_rate": float(up_rate) / code, "pump_dn_rate": float(dn_rate) / code,
+            "pump_up_dead": float(-extra / up_rate), "pump_dn_dead": float(extra / dn_rate),
+            "pd_reset_overlap": overlap, "charge_constant": float(constant),
+            "charge_residual": residual, "charge_errors": [float(e) for e in errors]}
+
+
+def read_pump(path, period, slew, code, preset_start, vinit):
     names = ["ck_pd_ref_v", "ck_ref_v", "ck_pd_fb_v", "ck_fb_v", "up2_v", "dn2_v", "vctrl2_v",
-             "up1_v", "dn1_v", "vctrl1_v", "preset_v", "vinit_v", "vl_v", "vh_v", "tri_hi_v",
-             "tri_lo_v", "max_v", "min_v", "vdd_v"]
+             "vctrl1_v", "preset_v", "vinit_v", "vl_v", "vh_v", "tri_hi_v", "tri_lo_v", "max_v",
+             "min_v", "vdd_v"]
     table = read(path, names)
     table["tri_hi_v"] = table["tri_hi_v"] - table["vh_v"]
     table["tri_lo_v"] = table["tri_lo_v"] - table["vl_v"]
@@ -494,45 +543,19 @@ def read_pump(path, offsets, pulses, preset_end, period, slew, code):
     ref_pd = edges(time, table["ck_pd_ref_v"], half)
     fb = edges(time, table["ck_fb_v"], half)
     fb_pd = edges(time, table["ck_pd_fb_v"], half)
-    if ref.size < len(offsets) or fb.size < len(offsets):
+    if ref.size < 4 or fb.size < 4:
         raise FitError("pump deck: too few clock edges at the detector")
     result["pd_input_delay"] = float(np.mean([ref_pd[ref_pd > edge][0] - edge for edge in ref[:4]]))
     fb_delay = float(np.mean([fb_pd[fb_pd > edge][0] - edge for edge in fb[:4]]))
     result["pd_fb_skew"] = fb_delay - result["pd_input_delay"]
 
-    # pulses at zero offset, in the cycles after arming
-    zero = [index for index, offset in enumerate(offsets) if offset == 0 and index >= 1]
-    window = (ref[zero[0]] - period / 2, ref[zero[-1]] + period / 2)
-    up = pulse_widths(time, table["up2_v"], half, *window)
-    dn = pulse_widths(time, table["dn2_v"], half, *window)
-    if not up or not dn:
-        raise FitError("pump deck: the detector gave no up or dn pulse at zero offset")
-    result["pd_reset_overlap"] = float((np.mean(up) + np.mean(dn)) / 2)
-    late = [index for index, offset in enumerate(offsets) if offset > 0]
-    window = (ref[late[0]] - period / 2, ref[late[-1]] + period / 2)
-    wide = pulse_widths(time, table["dn2_v"], half, *window)
-    result["pd_dn_width_late"] = float(np.mean(wide)) if wide else math.nan
-    result["pd_late_offset"] = max(offsets)
+    # charge per cycle against the error at the detector
+    result.update(fit_charge(detector_cycles(time, table, period, half), code))
 
-    # charge per pulse on the pump alone
-    charges = {"up": [], "dn": []}
+    # preset: exponential approach of vinit from vh
     vctrl = table["vctrl1_v"]
-    for kind, width, when in pulses:
-        before = float(np.interp(when - 0.2e-9, time, vctrl))
-        after = float(np.interp(when + width + 1.2e-9, time, vctrl))
-        charges[kind].append((width, after - before))
-    for kind, sign in (("up", 1), ("dn", -1)):
-        (w1, d1), (w2, d2) = charges[kind]
-        rate = sign * (d2 - d1) / (w2 - w1)
-        if rate <= 0:
-            raise FitError(f"pump deck: {kind} pulses move vctrl the wrong way")
-        result[f"pump_{kind}_rate"] = rate / code
-        result[f"pump_{kind}_dead"] = w1 - sign * d1 / rate
-        result[f"pump_{kind}_steps"] = charges[kind]
-
-    # preset: exponential from vh towards vinit
-    inside = (time > 0.3e-9) & (time < preset_end - 0.3e-9)
-    gap = np.abs(vctrl[inside] - table["vinit_v"][inside])
+    inside = time > preset_start + 0.3e-9
+    gap = np.abs(vctrl[inside] - vinit)
     usable = gap > 2e-3
     if np.count_nonzero(usable) < 5:
         raise FitError("pump deck: the preset left no gap to fit")
@@ -558,69 +581,97 @@ def read_pump(path, offsets, pulses, preset_end, period, slew, code):
 
 # lock detector
 
-def lockdet_offsets(count=7, near=10e-12, far=70e-12):
-    step = (far - near) / (count - 1)
-    early = [-far + index * step for index in range(count)]
-    late = [far - index * step for index in range(count)]
-    return early, late
+def lockdet_plan():
+    """ck_fb offset and scan of every reference cycle, one list for each copy.
+
+    The window flops keep their state over a band of offsets, so each edge is scanned from the
+    state that it leaves: the edge that sets a clear flag outwards in 10 ps steps, then, after
+    a cycle that sets the flag for certain, the edge that clears it inwards in 2 ps steps.
+    Copy a scans early and copy b late."""
+    plan = {}
+    for copy, sign, flag in (("a", -1, "early"), ("b", 1, "late")):
+        entries = [(0.0, "start")]
+        entries += [(sign * (40e-12 + 10e-12 * index), f"{flag}_set") for index in range(6)]
+        entries += [(sign * 100e-12, "set")]
+        entries += [(sign * (31e-12 - 2e-12 * index), f"{flag}_clear") for index in range(9)]
+        plan[copy] = entries
+    return plan
 
 
-def characterise_lockdet(runner, fref=400e6):
+def characterise_lockdet(runner, fref=1e9):
+    # the window flops settle well within half of this period; at typical the edges came out
+    # within 0.1 ps of those at 400 MHz, at a little over half the cost
     period = 1 / fref
     first = 0.5e-9
-    early, late = lockdet_offsets()
-    cycles = len(early) + 1
-    stop = first + (cycles + 1) * period
+    plan = lockdet_plan()
+    cycles = max(len(entries) for entries in plan.values())
+    stop = first + cycles * period + 0.1e-9
     sources = []
-    for name, offsets in (("vfba", early), ("vfbb", late)):
-        falls = [first] + [first + (index + 1) * period + offset
-                           for index, offset in enumerate(offsets)]
-        falls += [first + index * period for index in range(cycles, cycles + 2)]
+    for copy, entries in plan.items():
         # the drivers invert: the source falls where the pin is to rise
         points = ["0 {vdd}"]
-        for fall in falls:
-            points += [f"{fall:.5g} {{vdd}}", f"{fall + 40e-12:.5g} 0",
-                       f"{fall + period / 2:.5g} 0", f"{fall + period / 2 + 40e-12:.5g} {{vdd}}"]
-        sources.append(f"{name} {name[1:]}_src 0 pwl({' '.join(points)})")
+        for index in range(cycles + 1):
+            offset = entries[index][0] if index < len(entries) else 0.0
+            fall = first + index * period + offset
+            points += [f"{fall:.6g} {{vdd}}", f"{fall + 40e-12:.6g} 0",
+                       f"{fall + period / 2:.6g} 0", f"{fall + period / 2 + 40e-12:.6g} {{vdd}}"]
+        sources.append(f"vfb{copy} fb{copy}_src 0 pwl({' '.join(points)})")
     substitutions = {"period": f"{period:.4g}", "high": f"{period / 2 - 40e-12:.4g}",
                      "stop": f"{stop:.4g}", "fb_sources": "\n".join(sources)}
     runner.simulate("lockdet", substitutions)
-    return read_lockdet(runner.folder / "lockdet.dat", period)
+    return read_lockdet(runner.folder / "lockdet.dat", period, plan)
 
 
-def window_edge(offsets, flags):
-    """The offset where a flag changes once along a monotonic scan: the midpoint of the last
-    set and first clear sample."""
+def window_edge(offsets, flags, leaves):
+    """Offset where a flag leaves the state leaves (1 set, 0 clear) once along a scan: the
+    midpoint of the last sample in that state and the first out of it."""
     changes = [index for index in range(1, len(flags)) if flags[index] != flags[index - 1]]
     if len(changes) != 1:
-        raise FitError(f"lock detector: the flag changes {len(changes)} times over the scan")
+        raise FitError(f"lock detector: the flag changes {len(changes)} times over the scan "
+                       f"from {offsets[0] * 1e12:.0f} to {offsets[-1] * 1e12:.0f} ps")
     index = changes[0]
+    if flags[0] != leaves:
+        raise FitError(f"lock detector: the scan from {offsets[0] * 1e12:.0f} ps starts with "
+                       f"the flag {'clear' if leaves else 'set'}")
     return (offsets[index - 1] + offsets[index]) / 2
 
 
-def read_lockdet(path, period):
-    names = ["ref_v", "ref_b_v", "fb_a_v", "fb_b_v", "early_a_v", "late_a_v", "early_b_v",
+def read_lockdet(path, period, plan):
+    names = ["ref_a_v", "ref_b_v", "fb_a_v", "fb_b_v", "early_a_v", "late_a_v", "early_b_v",
              "late_b_v", "vdd_v"]
     table = read(path, names)
     time = table["time"]
     half = float(np.median(table["vdd_v"])) / 2
-    found = {}
-    for copy, flag in (("a", "early"), ("b", "late")):
-        ref = edges(time, table["ref_v" if copy == "a" else "ref_b_v"], half)
+    scans = {}
+    for copy, entries in plan.items():
+        ref = edges(time, table[f"ref_{copy}_v"], half)
         fb = edges(time, table[f"fb_{copy}_v"], half)
-        offsets, flags = [], []
-        for index in range(1, ref.size - 1):
+        if ref.size < len(entries) + 1 or not fb.size:
+            raise FitError(f"lock detector: {ref.size} ck_ref edges on copy {copy}, "
+                           f"{len(entries) + 1} needed")
+        for index, (planned, scan) in enumerate(entries):
             nearest = fb[np.argmin(np.abs(fb - ref[index]))]
-            if abs(nearest - ref[index]) > period / 4:
+            offset = float(nearest - ref[index])
+            if abs(offset - planned) > 10e-12:
+                raise FitError(f"lock detector: ck_fb {offset * 1e12:.1f} ps from ck_ref in "
+                               f"cycle {index} of copy {copy}, {planned * 1e12:.0f} ps planned")
+            if scan in ("start", "set"):
                 continue
-            # the window flop has settled well before the next ck_ref edge
-            when = ref[index + 1] - 0.1e-9
-            offsets.append(float(nearest - ref[index]))
-            flags.append(int(np.interp(when, time, table[f"{flag}_{copy}_v"]) > half))
-        if len(offsets) < 5:
-            raise FitError(f"lock detector: {len(offsets)} usable cycles on copy {copy}")
-        found[flag] = window_edge(offsets, flags)
-    return {"lock_edge_early": found["early"], "lock_edge_late": found["late"]}
+            # each window flop has settled well before the next ck_ref edge
+            flag = "early" if scan.startswith("early") else "late"
+            level = np.interp(ref[index + 1] - 0.1e-9, time, table[f"{flag}_{copy}_v"])
+            scans.setdefault(scan, ([], []))
+            scans[scan][0].append(offset)
+            scans[scan][1].append(int(level > half))
+    found = {}
+    for scan, name, leaves in (("early_clear", "lock_edge_early", 1),
+                               ("late_clear", "lock_edge_late", 1),
+                               ("early_set", "lock_edge_early_set", 0),
+                               ("late_set", "lock_edge_late_set", 0)):
+        if scan not in scans:
+            raise FitError(f"lock detector: no {scan.replace('_', ' ')} scan in the plan")
+        found[name] = window_edge(*scans[scan], leaves)
+    return found
 
 
 # assembly
@@ -701,18 +752,21 @@ def assemble(ramp, delay, pump, lockdet, band_port, pump_band_port, corner_text)
     sources["pd_input_delay"] = f"{deck_c}, ck_ref to the ckbuf output at vdd/2"
     sources["pd_fb_skew"] = (f"{deck_c}, ck_fb's ckbuf delay (driven by a kit buf_8) less "
                              "ck_ref's (behind 50 ohm)")
-    sources["pd_reset_overlap"] = f"{deck_c}, mean width of up and dn at zero offset, detector into the pump"
-    sources["preset_time_constant"] = f"{deck_c}, exponential fit of vctrl from vh to vinit"
+    sources["pd_reset_overlap"] = (f"{deck_c}, width of the later of up and dn at vdd/2, mean of "
+                                   "the detector's cycles")
+    sources["preset_time_constant"] = (f"{deck_c}, exponential fit of vctrl from vh towards the "
+                                       "ramp deck's vinit, preset through refgen's tap")
     code = pump["code"]
+    errors = ", ".join(f"{error * 1e12:.0f}" for error in pump["charge_errors"])
+    text = (f"{deck_c}, the detector into the pump at code {code} from vinit, vctrl's change over "
+            f"each cycle at errors of {errors} ps at the detector's inputs, least squares "
+            f"(largest departure {pump['charge_residual'] * 1e3:.2f} mV)")
     for kind in ("up", "dn"):
         values[f"pump_{kind}_rate_per_code"] = pump[f"pump_{kind}_rate"]
         values[f"pump_{kind}_dead"] = pump[f"pump_{kind}_dead"]
-        steps = ", ".join(f"{width * 1e12:.0f} ps: {step * 1e3:.2f} mV"
-                          for width, step in pump[f"pump_{kind}_steps"])
-        text = (f"{deck_c}, single {kind} pulses from kit inverters at code {code} on the "
-                f"loop filter ({steps}), line through the two")
         sources[f"pump_{kind}_rate_per_code"] = text + ", divided by the code"
-        sources[f"pump_{kind}_dead"] = text + ", width at zero charge"
+        sources[f"pump_{kind}_dead"] = (text + ", the charge that no width accounts for split "
+                                        "evenly between up and dn")
     if pump_band_port:
         raise FitError("the pump has a band input; its low band is not characterised yet")
     values["pump_low_band_ratio"] = 0.5
@@ -728,45 +782,44 @@ def assemble(ramp, delay, pump, lockdet, band_port, pump_band_port, corner_text)
                                             "the triangle")
     for name in ("lock_edge_early", "lock_edge_late"):
         values[name] = lockdet[name]
-        sources[name] = f"{deck_d}, ck_fb stepped against ck_ref cycle by cycle, midpoint of the change"
+        sources[name] = (f"{deck_d}, ck_fb stepped inwards by 2 ps a cycle from a set flag, "
+                         "midpoint of the change")
+    for name in ("lock_edge_early_set", "lock_edge_late_set"):
+        values[name] = lockdet[name]
+        sources[name] = (f"{deck_d}, ck_fb stepped outwards by 10 ps a cycle from a clear "
+                         "flag, midpoint of the change")
     for name in sources:
         sources[name] = f"{sources[name]}; {corner_text}"
     return values, sources
 
 
-def characterise(folder, corner_name="typical", temperature=None, parts=("ramp", "delay", "pump",
-                                                                        "lockdet")):
-    """Run the decks, two at a time, each in its own folder; returns their results."""
+def characterise(folder, corner_name="typical", temperature=None):
+    """Run the decks, two at a time, each in its own folder; returns their results and the
+    CPU time of each deck."""
     from concurrent.futures import ThreadPoolExecutor
 
     folder = Path(folder)
-
-    def runner(name):
-        return decks.Runner(folder / name, corner_name, temperature)
-
+    runners = {name: decks.Runner(folder / name, corner_name, temperature)
+               for name in ("ramp", "lockdet", "delay", "pump")}
     results = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = {name: pool.submit(job, runner(name))
-                 for name, job in (("ramp", characterise_ramp), ("lockdet", characterise_lockdet))
-                 if name in parts}
-        if "ramp" in first:
-            results["ramp"] = first["ramp"].result()
+        first = {"ramp": pool.submit(characterise_ramp, runners["ramp"]),
+                 "lockdet": pool.submit(characterise_lockdet, runners["lockdet"])}
+        results["ramp"] = first["ramp"].result()
         ramp_figures, ramp_cycles, band = results["ramp"]
         values, _ = ramp_parameters(ramp_figures, ramp_cycles, band)
-        code = searched_code(values, 400e6)
-        later = {}
-        if "delay" in parts:
-            later["delay"] = pool.submit(characterise_delay, runner("delay"), values)
-        if "pump" in parts:
-            pump_runner = runner("pump")
-            later["pump"] = pool.submit(characterise_pump, pump_runner, values, code)
+        # the decks run at the code that the search will find: the amp comparator needs about
+        # its own delay before the ramp ends, taken here from the rise comparators on the ramps
+        lead = float(np.mean([c["comp_delay"] for c in ramp_cycles if "comp_delay" in c]))
+        code = searched_code(values, 400e6, lead=lead)
+        later = {"delay": pool.submit(characterise_delay, runners["delay"], values, code),
+                 "pump": pool.submit(characterise_pump, runners["pump"], values, code)}
         for name, future in list(first.items()) + list(later.items()):
             if name not in results:
                 results[name] = future.result()
-        if "pump" in parts:
-            results["pump_band_port"] = pump_runner.has_port("cp", "band")
-        corner = runner("corner").corner
-    results["corner"] = corner
+    results["pump_band_port"] = runners["pump"].has_port("cp", "band")
+    results["corner"] = runners["ramp"].corner
+    results["cpu"] = {name: runner.cpu for name, runner in runners.items()}
     return results
 
 
@@ -777,11 +830,8 @@ def corner_text(corner, temperature=None):
 
 
 def fit(folder, corner_name="typical", temperature=None):
-    import resource
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     results = characterise(folder, corner_name, temperature)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    cpu = sum(results["cpu"].values())
     figures, cycles, band = results["ramp"]
     values, sources = assemble((figures, cycles), results["delay"], results["pump"],
                                results["lockdet"], band, results["pump_band_port"],

@@ -360,8 +360,11 @@ class Plant:
             self._window_change(name, time, value)
 
     def _window_change(self, name, time, value):
-        threshold = dict(self._thresholds())[name]
-        state = int(value > threshold) if name == "max" else int(value < threshold)
+        p = self.params
+        if name == "max":
+            state = int(value > p.vh + p.window_offset_high)
+        else:
+            state = int(value < p.vl - p.window_offset_low)
         changes = self.window_input[name]
         if changes[-1][1] != state:
             changes.append((time, state))
@@ -393,7 +396,7 @@ class Plant:
         self.next_ref = t + self.period
 
         self._push(t + p.pd_input_delay, PD_REF)
-        self._push(t + abs(p.lock_edge_early) + 1e-15, EARLY_SAMPLE, t)
+        self._push(t + max(0.0, p.lock_edge_early, p.lock_edge_early_set) + 1e-15, EARLY_SAMPLE, t)
         self._push(t + self.period / 2, REF_FALL)
         if self.polarity == 1:
             self._schedule_ck_int(t + p.ck_int_delay)
@@ -509,15 +512,16 @@ class Plant:
             del self.fb_rises[:8]
         self._push(t + p.pd_input_delay + p.pd_fb_skew, PD_FB)
 
-        # late flop: clocked by ck_fb, samples ck_ref lock_edge_late earlier
-        seen = t - p.lock_edge_late
+        # late flop: clocked by ck_fb, samples ck_ref; the edge depends on the flop's state
+        seen = t - (p.lock_edge_late if self.late_raw else p.lock_edge_late_set)
         self.late_raw = int(any(rise <= seen < rise + self.period / 2
                                 for rise in self.ref_rises))
 
     def _early_sample(self, ref_time):
         # early flop: clocked by ck_ref, samples ck_fb, which stays high for half a period
         p = self.params
-        self.early_raw = int(any(ref_time - self.period / 2 < rise <= ref_time + p.lock_edge_early
+        edge = p.lock_edge_early if self.early_raw else p.lock_edge_early_set
+        self.early_raw = int(any(ref_time - self.period / 2 < rise <= ref_time + edge
                                  for rise in self.fb_rises))
 
     def _finish_records(self, now):

@@ -81,8 +81,10 @@ SCHEMA = [
     ("preset_time_constant", "s", "time constant of vctrl towards vinit during a preset"),
 
     # lock detector
-    ("lock_edge_early", "s", "ck_fb offset below which early is set"),
-    ("lock_edge_late", "s", "ck_fb offset above which late is set"),
+    ("lock_edge_early", "s", "ck_fb offset above which a set early flag clears"),
+    ("lock_edge_late", "s", "ck_fb offset below which a set late flag clears"),
+    ("lock_edge_early_set", "s", "ck_fb offset below which a clear early flag sets"),
+    ("lock_edge_late_set", "s", "ck_fb offset above which a clear late flag sets"),
 ]
 
 UNITS = {name: unit for name, unit, _ in SCHEMA}
@@ -93,6 +95,12 @@ class Params:
     values: dict
     sources: dict = field(default_factory=dict)
     path: str = ""
+
+    def __post_init__(self):
+        # plain attributes: the plant reads them on every event
+        for name, value in self.values.items():
+            if name not in ("values", "sources", "path"):
+                object.__setattr__(self, name, value)
 
     def __getattr__(self, name):
         values = object.__getattribute__(self, "values")

@@ -18,8 +18,14 @@ from tb.harness import Loop
 PHASE_LIMIT = 30e-12
 STARTS = 64
 TREE_SPAN = 2.2
-LOCK_RUN_LOGIC_CYCLES = 110
-FLIP_STEP = 0.3
+# run lengths in logic cycles of four reference cycles
+LOCK_RUN = 75
+SETTLE_RUN = 64
+DRIFT_RUN = 500
+TAIL_RUN = 60
+SWEEP_RATE = 1e-12
+# a recovered flip holds its error within the limit this many reference cycles
+HOLD = 60
 
 
 def settings():
@@ -55,7 +61,7 @@ async def from_reset(dut, plant, fref, cycles):
 
 def lock_cycles(loop):
     """Reference cycles from reset release to lock held with the error inside the limit from
-    then on; None when the run ends without both."""
+    then on; None when the run ends without both, or with them for fewer than HOLD cycles."""
     held = loop.lock_held_from(loop.release_cycle)
     if held is None:
         return None
@@ -65,7 +71,8 @@ def lock_cycles(loop):
     settled = settled_from(errors)
     if settled is None:
         return None
-    return max(lock_ref, settled)
+    found = max(lock_ref, settled)
+    return found if found <= len(errors) - HOLD else None
 
 
 @cocotb.test()
@@ -80,75 +87,65 @@ async def lock_from_reset(dut):
         tree = TREE_SPAN * period * index / (STARTS - 1)
         phase = period * ((index * 37) % STARTS) / STARTS
         plant = model_loop.Plant(p, fref, tree, phase)
-        loop = await from_reset(dut, plant, fref, LOCK_RUN_LOGIC_CYCLES)
+        loop = await from_reset(dut, plant, fref, LOCK_RUN)
         cycles = lock_cycles(loop)
         flips = len(loop.changes("sel", loop.release_cycle))
         runs.append({"tree": tree, "phase": phase, "cycles": cycles, "flips": flips,
                      "code": loop.records[-1]["code"], "band": loop.records[-1]["band"],
                      "error": loop.records[-1]["error"]})
-    write("lock", runs)
+    write("lock", {"cap": 4 * LOCK_RUN, "runs": runs})
 
 
-async def flip_case(dut, p, fref, tree, step):
-    plant = model_loop.Plant(p, fref, tree, 0.0)
-    loop = await from_reset(dut, plant, fref, 90)
-    before = len(loop.records)
-    start_ref = len(plant.history)
-    plant.phase_step(step)
-    await loop.run(60)
-    flips = loop.changes("sel", before - 1)
-    if not flips:
-        return None
-    flip_ref = loop.records[flips[0]]["ref"] + 1
-    errors = loop.phase_errors(flip_ref)
-    errors = errors[:len(errors) - 1]
-    settled = settled_from(errors)
-    return {"tree": tree, "step": step, "flips": len(flips), "start_ref": start_ref,
-            "recovery": None if settled is None else settled}
+def back_within(errors, limit=PHASE_LIMIT, hold=HOLD):
+    """First index from which hold cycles in a row have an edge within limit, or None."""
+    run = 0
+    for index, error in enumerate(errors):
+        run = run + 1 if error is not None and abs(error) <= limit else 0
+        if run == hold:
+            return index + 1 - hold
+    return None
 
 
-@cocotb.test()
-async def select_flips(dut):
-    """Phase steps of 0.3 T each way from lock, which leave the window and flip Select, over
-    tree delays from 0 to 2.2 periods."""
-    p, fref, period = settings()
-    Loop(dut, model_loop.Plant(p, fref, 0.0), fref).start()
-    runs = []
-    for index in range(12):
-        tree = TREE_SPAN * period * index / 11
-        for sign in (1, -1):
-            for size in (FLIP_STEP, 2 * FLIP_STEP):
-                found = await flip_case(dut, p, fref, tree, sign * size * period)
-                if found is not None:
-                    runs.append(found)
-                    break
-    write("flips", runs)
+def flip_recoveries(loop, first_cycle):
+    """Recovery of every Select change from logic cycle first_cycle on: reference cycles from
+    the change until the error is back within the limit for hold cycles, looked for up to the
+    next change or the end of the run; None where that never happens, with the cycles it had."""
+    found = []
+    refs = [loop.records[cycle]["ref"] + 1 for cycle in loop.changes("sel", first_cycle)]
+    for index, flip_ref in enumerate(refs):
+        last_ref = refs[index + 1] if index + 1 < len(refs) else len(loop.plant.history) - 1
+        errors = loop.phase_errors(flip_ref, last_ref)
+        found.append({"ref": flip_ref, "recovery": back_within(errors), "span": len(errors)})
+    return found
 
 
 @cocotb.test()
 async def tree_sweeps(dut):
-    """The tree delay swept up through 2.2 periods and back down, tracked through its flips."""
+    """The tree delay swept up through 2.2 periods and back down, tracked through its flips;
+    the flips give the recovery figure."""
     p, fref, period = settings()
     Loop(dut, model_loop.Plant(p, fref, 0.0), fref).start()
-    rate = 1e-12
     results = []
     for direction in (1, -1):
         start = 0.0 if direction > 0 else TREE_SPAN * period
         plant = model_loop.Plant(p, fref, start, 0.0)
-        loop = await from_reset(dut, plant, fref, 90)
+        loop = await from_reset(dut, plant, fref, SETTLE_RUN)
         sweep_ref = len(plant.history)
-        steps = int(TREE_SPAN * period / rate / 4)
+        sweep_cycle = len(loop.records) - 1
+        steps = int(TREE_SPAN * period / SWEEP_RATE / 4)
         for _ in range(steps):
-            plant.tree_delay += direction * 4 * rate
+            plant.tree_delay += direction * 4 * SWEEP_RATE
             await loop.step()
-        await loop.run(40)
+        await loop.run(TAIL_RUN)
         errors = loop.phase_errors(sweep_ref)[:-1]
         missing = sum(1 for error in errors if error is None)
-        flips = len(loop.changes("sel", len(loop.records) - steps - 40))
-        worst = max((abs(error) for error in errors[-40 * 4:] if error is not None), default=None)
-        results.append({"direction": direction, "flips": flips, "missing_edges": missing,
+        recoveries = flip_recoveries(loop, sweep_cycle)
+        worst = max((abs(error) for error in errors[-4 * TAIL_RUN:] if error is not None),
+                    default=None)
+        results.append({"direction": direction, "flips": len(recoveries),
+                        "recoveries": recoveries, "missing_edges": missing,
                         "final_worst": worst, "locked": loop.records[-1]["lock"]})
-    write("sweeps", results)
+    write("sweeps", {"rate": SWEEP_RATE, "runs": results})
 
 
 def blended(cold, hot, weight):
@@ -169,18 +166,18 @@ async def temperature_drift(dut):
     for name, first, second in (("cold_to_hot", cold, hot), ("hot_to_cold", hot, cold)):
         for tree in (0.3 * period, 1.1 * period, 1.9 * period):
             plant = model_loop.Plant(first, fref, tree, 0.0)
-            loop = await from_reset(dut, plant, fref, 90)
+            loop = await from_reset(dut, plant, fref, SETTLE_RUN)
             code = loop.records[-1]["code"]
-            for step in range(500):
-                plant.set_params(blended(first, second, (step + 1) / 500))
+            for step in range(DRIFT_RUN):
+                plant.set_params(blended(first, second, (step + 1) / DRIFT_RUN))
                 await loop.step()
-            await loop.run(60)
-            tail = loop.phase_errors(len(plant.history) - 60 * 4)[:-1]
+            await loop.run(TAIL_RUN)
+            tail = loop.phase_errors(len(plant.history) - TAIL_RUN * 4)[:-1]
             errors = [error for error in tail if error is not None]
-            flips = len(loop.changes("sel", len(loop.records) - 560))
-            misses = sum(record["miss"] for record in plant.history[-2000:])
+            flips = len(loop.changes("sel", len(loop.records) - DRIFT_RUN - TAIL_RUN))
+            misses = sum(record["miss"] for record in plant.history[-4 * DRIFT_RUN:])
             results.append({"case": name, "tree": tree, "code": code, "flips": flips,
                             "misses": misses, "missing_edges": len(tail) - len(errors),
                             "final_worst": max(map(abs, errors)) if errors else None,
                             "locked": loop.records[-1]["lock"]})
-    write("drift", results)
+    write("drift", {"tail": 4 * TAIL_RUN, "runs": results})

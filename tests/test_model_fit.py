@@ -134,13 +134,17 @@ def test_clipping_fit_refuses_a_straight_ramp():
 
 
 def test_window_edge_is_the_midpoint_of_the_change():
-    assert fit.window_edge([-40e-12, -35e-12, -30e-12, -25e-12], [1, 1, 0, 0]) == \
-        pytest.approx(-32.5e-12)
-    assert fit.window_edge([40e-12, 35e-12, 30e-12], [1, 0, 0]) == pytest.approx(37.5e-12)
+    assert fit.window_edge([-31e-12, -29e-12, -27e-12, -25e-12], [1, 1, 0, 0], 1) == \
+        pytest.approx(-28e-12)
+    assert fit.window_edge([40e-12, 50e-12, 60e-12], [0, 0, 1], 0) == pytest.approx(55e-12)
     with pytest.raises(fit.FitError, match="0 times"):
-        fit.window_edge([1, 2, 3], [0, 0, 0])
+        fit.window_edge([1, 2, 3], [0, 0, 0], 0)
     with pytest.raises(fit.FitError, match="2 times"):
-        fit.window_edge([1, 2, 3], [0, 1, 0])
+        fit.window_edge([1, 2, 3], [0, 1, 0], 0)
+    with pytest.raises(fit.FitError, match="starts with the flag set"):
+        fit.window_edge([1, 2, 3], [1, 0, 0], 0)
+    with pytest.raises(fit.FitError, match="starts with the flag clear"):
+        fit.window_edge([1, 2, 3], [0, 1, 1], 1)
 
 
 def test_pulse_widths_of_a_known_train():
@@ -158,6 +162,8 @@ def test_searched_code_is_one_above_the_last_miss():
     # a ramp of 2.4 ns reaches 0.5 V from 20.8 codes on, so code 20 is the last miss
     assert fit.searched_code(values, 400e6) == 21
     assert fit.searched_code(dict(values, slope_per_code_high=1e5), 400e6) == 31
+    # half a nanosecond of lead leaves 1.9 ns, which reaches 0.5 V from 26.3 codes on
+    assert fit.searched_code(values, 400e6, lead=0.5e-9) == 27
 
 
 def test_reader_fails_on_a_garbled_table(tmp_path):
@@ -171,31 +177,66 @@ def test_reader_fails_on_a_garbled_table(tmp_path):
         fit.read(tmp_path / "absent.dat", ["trig_v"])
 
 
-def test_lock_detector_reader_on_a_known_window(tmp_path):
-    # ck_fb moves from 40 ps early to 10 ps early on copy a; early is set below -27 ps
-    period, step = 2.5e-9, 1e-12
-    offsets = [0.0, -40e-12, -35e-12, -30e-12, -25e-12, -20e-12, 0.0]
-    time = np.arange(0, (len(offsets) + 1) * period, step)
+def lockdet_table(path, plan, period, decide, shift=0.0):
+    """A lock detector deck's table for a plan, each flag set by decide(copy, offset, state)."""
+    cycles = max(len(entries) for entries in plan.values())
+    time = np.arange(0, (cycles + 1.5) * period, 0.5e-12)
     columns = {name: np.zeros_like(time) for name in
-               ("ref_v", "ref_b_v", "fb_a_v", "fb_b_v", "early_a_v", "late_a_v", "early_b_v",
+               ("ref_a_v", "ref_b_v", "fb_a_v", "fb_b_v", "early_a_v", "late_a_v", "early_b_v",
                 "late_b_v")}
-    late_offsets = [0.0, 40e-12, 35e-12, 30e-12, 25e-12, 20e-12, 0.0]
-    for index in range(len(offsets)):
-        edge = 0.5e-9 + index * period
-        for name in ("ref_v", "ref_b_v"):
-            columns[name][(time >= edge) & (time < edge + period / 2)] = 1.2
-        for name, shift in (("fb_a_v", offsets[index]), ("fb_b_v", late_offsets[index])):
-            columns[name][(time >= edge + shift) & (time < edge + shift + period / 2)] = 1.2
-        later = (time >= edge + 0.3e-9) & (time < edge + period + 0.3e-9)
-        columns["early_a_v"][later] = 1.2 if offsets[index] < -27e-12 else 0.0
-        columns["late_b_v"][later] = 1.2 if late_offsets[index] > 22e-12 else 0.0
-    path = tmp_path / "lockdet.dat"
+    for copy, entries in plan.items():
+        state = {"early": 1, "late": 1}
+        for index in range(cycles + 1):
+            offset = entries[index][0] if index < len(entries) else 0.0
+            edge = 0.5e-9 + index * period
+            columns[f"ref_{copy}_v"][(time >= edge) & (time < edge + period / 2)] = 1.2
+            rise = edge + offset + shift
+            columns[f"fb_{copy}_v"][(time >= rise) & (time < rise + period / 2)] = 1.2
+            for flag in ("early", "late"):
+                state[flag] = decide(flag, offset + shift, state[flag])
+                later = (time >= edge + 0.3e-9) & (time < edge + period + 0.3e-9)
+                columns[f"{flag}_{copy}_v"][later] = 1.2 * state[flag]
     names = list(columns)
     table = np.column_stack([time] + [columns[name] for name in names] + [np.full_like(time, 1.2)])
     np.savetxt(path, table, header=" ".join(["time"] + names + ["vdd_v"]), comments="")
-    found = fit.read_lockdet(path, period)
-    assert found["lock_edge_early"] == pytest.approx(-27.5e-12, abs=1.5e-12)
-    assert found["lock_edge_late"] == pytest.approx(22.5e-12, abs=1.5e-12)
+
+
+def sticky_window(flag, offset, state):
+    # clears inside 24 ps of ck_ref (early) or 22 ps (late), sets beyond 63 and 57 ps
+    if flag == "early":
+        return int(offset < (-24e-12 if state else -63e-12))
+    return int(offset > (22e-12 if state else 57e-12))
+
+
+def test_lock_detector_reader_on_a_known_window(tmp_path):
+    period = 1e-9
+    plan = fit.lockdet_plan()
+    path = tmp_path / "lockdet.dat"
+    lockdet_table(path, plan, period, sticky_window)
+    found = fit.read_lockdet(path, period, plan)
+    assert found["lock_edge_early"] == pytest.approx(-24e-12, abs=1.01e-12)
+    assert found["lock_edge_late"] == pytest.approx(22e-12, abs=1.01e-12)
+    assert found["lock_edge_early_set"] == pytest.approx(-65e-12, abs=5.01e-12)
+    assert found["lock_edge_late_set"] == pytest.approx(55e-12, abs=5.01e-12)
+
+
+def test_lock_detector_reader_refuses_a_window_outside_its_scans(tmp_path):
+    period = 1e-9
+    plan = fit.lockdet_plan()
+    path = tmp_path / "lockdet.dat"
+    lockdet_table(path, plan, period, lambda flag, offset, state: int(
+        offset < -12e-12 if flag == "early" else offset > 21e-12 if state else offset > 57e-12))
+    with pytest.raises(fit.FitError, match="0 times over the scan from -31 to -15 ps"):
+        fit.read_lockdet(path, period, plan)
+
+
+def test_lock_detector_reader_refuses_a_clock_off_its_plan(tmp_path):
+    period = 1e-9
+    plan = fit.lockdet_plan()
+    path = tmp_path / "lockdet.dat"
+    lockdet_table(path, plan, period, sticky_window, shift=15e-12)
+    with pytest.raises(fit.FitError, match="planned"):
+        fit.read_lockdet(path, period, plan)
 
 
 def test_comparator_law_from_known_delays():
@@ -220,3 +261,76 @@ def test_comparator_law_from_known_delays():
     assert found["comp_recovery"] == pytest.approx(0.7e-9 - 0.27e-9 - (183e-12 + 20e-12),
                                                    rel=1e-6)
     assert set(sources) == set(found)
+
+
+def charge_cycles(up_rate, dn_rate, overlap, up_dead, dn_dead, errors):
+    cycles = []
+    for error in errors:
+        up = overlap + max(-error, 0.0)
+        dn = overlap + max(error, 0.0)
+        step = up_rate * (up - up_dead) - dn_rate * (dn - dn_dead)
+        cycles.append({"error": error, "up": up, "dn": dn, "step": step, "level": 0.29})
+    return cycles
+
+
+@pytest.mark.parametrize("up_rate, dn_rate", [(27e6, 31e6), (31e6, 27e6)])
+def test_charge_law_from_known_rates(up_rate, dn_rate):
+    errors = [0.0, 50e-12, 100e-12, -50e-12, -100e-12]
+    cycles = charge_cycles(up_rate, dn_rate, 180e-12, 4e-12, -4e-12 * up_rate / dn_rate, errors)
+    found = fit.fit_charge(cycles, 27)
+    assert found["pump_up_rate"] == pytest.approx(up_rate / 27, rel=1e-9)
+    assert found["pump_dn_rate"] == pytest.approx(dn_rate / 27, rel=1e-9)
+    assert found["pump_up_dead"] == pytest.approx(4e-12, rel=1e-6)
+    assert found["pump_dn_dead"] == pytest.approx(-4e-12 * up_rate / dn_rate, rel=1e-6)
+    assert found["pd_reset_overlap"] == pytest.approx(180e-12, rel=1e-9)
+    assert found["charge_residual"] < 1e-9
+
+
+def test_charge_law_keeps_the_static_error():
+    # dead widths split evenly; the error where up and dn balance is what the cycles show
+    cycles = charge_cycles(30e6, 30e6, 180e-12, 10e-12, -5e-12, [0.0, 50e-12, 100e-12,
+                                                                  -50e-12, -100e-12])
+    found = fit.fit_charge(cycles, 30)
+    up, dn = found["pump_up_dead"], found["pump_dn_dead"]
+    assert up == pytest.approx(-dn, rel=1e-6)
+    # up charges 15 ps less than dn at zero error, so the balance lies 15 ps early
+    assert 30e6 * (180e-12 + 15e-12 - up) == pytest.approx(30e6 * (180e-12 - dn), rel=1e-6)
+
+
+def test_charge_law_needs_both_sides_and_the_right_sense():
+    one_side = charge_cycles(30e6, 30e6, 180e-12, 0.0, 0.0, [0.0, 50e-12, 100e-12, 150e-12,
+                                                             -50e-12])
+    with pytest.raises(fit.FitError, match="1 cycles with ck_fb early"):
+        fit.fit_charge(one_side, 30)
+    backwards = charge_cycles(-30e6, -30e6, 180e-12, 0.0, 0.0, [0.0, 50e-12, 100e-12,
+                                                               -50e-12, -100e-12])
+    with pytest.raises(fit.FitError, match="wrong way"):
+        fit.fit_charge(backwards, 30)
+
+
+def test_detector_cycles_of_a_known_run():
+    period, step = 2.5e-9, 1e-12
+    time = np.arange(0, 4.5 * period, step)
+    table = {name: np.zeros_like(time) for name in
+             ("ck_ref_v", "ck_pd_ref_v", "ck_pd_fb_v", "up2_v", "dn2_v", "vctrl2_v")}
+    vctrl = np.full_like(time, 0.29)
+    for index, error in enumerate([None, 40e-12, -60e-12, None]):
+        edge = 0.5e-9 + index * period
+        table["ck_ref_v"][(time >= edge) & (time < edge + period / 2)] = 1.2
+        ref_pd = edge + 70e-12
+        table["ck_pd_ref_v"][(time >= ref_pd) & (time < ref_pd + period / 2)] = 1.2
+        if error is None:
+            continue
+        fb_pd = ref_pd + error
+        table["ck_pd_fb_v"][(time >= fb_pd) & (time < fb_pd + period / 2)] = 1.2
+        end = max(ref_pd, fb_pd) + 180e-12
+        table["dn2_v"][(time >= ref_pd) & (time < end)] = 1.2
+        table["up2_v"][(time >= fb_pd) & (time < end)] = 1.2
+        vctrl[time >= end] += 30e6 * (end - fb_pd) - 30e6 * (end - ref_pd)
+    table["vctrl2_v"] = vctrl
+    cycles = fit.detector_cycles(time, table, period, 0.6)
+    assert [c["error"] for c in cycles] == pytest.approx([40e-12, -60e-12], abs=1.5e-12)
+    assert [c["dn"] for c in cycles] == pytest.approx([220e-12, 180e-12], abs=1.5e-12)
+    assert [c["up"] for c in cycles] == pytest.approx([180e-12, 240e-12], abs=1.5e-12)
+    assert cycles[0]["step"] == pytest.approx(-1.2e-3, abs=1e-5)
+    assert cycles[1]["step"] == pytest.approx(1.8e-3, abs=1e-5)

@@ -261,6 +261,18 @@ def test_lock_window_flags(base):
         assert (sense["early"], sense["late"]) == (early, late), offset
 
 
+def test_lock_window_flags_keep_their_state_between_the_edges(base):
+    sticky = base.replace(lock_edge_early_set=-60e-12, lock_edge_late_set=60e-12)
+    line = loop.line_delay(sticky, FREF, 22, 0, 0.288)
+    for sign, name in ((-1, "early"), (1, "late")):
+        plant = loop.Plant(sticky, FREF, 3 * PERIOD - line + sign * 40e-12, 0.0)
+        flags = []
+        for offset in (40e-12, 80e-12, 40e-12, 10e-12, 40e-12):
+            plant.tree_delay = 3 * PERIOD - line + sign * offset
+            flags.append(run(plant, 2)[name])
+        assert flags == [0, 1, 1, 0, 0], name
+
+
 def test_synchroniser_takes_two_falling_edges(base):
     plant = loop.Plant(base, FREF, 0.0, 0.0)
     run(plant, 2, code=31)

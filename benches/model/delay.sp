@@ -74,7 +74,7 @@ xloffset offset_load offset_out vaux 0 sg13g2_inv_2
 xwoffset offset_out 0 cparasitic c=10f
 
 .control
-tran 2p {stop} 0 10p
+tran 2p {stop} 0 20p
 set wr_singlescale
 set wr_vecnames
 let ck_ref_v = v(ck_ref)

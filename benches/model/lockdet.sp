@@ -1,4 +1,4 @@
-model characterisation: lock detector window edges
+model characterisation: lock detector window edges, from either state of the window flops
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -9,7 +9,8 @@ vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 
 * ck_ref and ck_fb from kit inv_2 behind 50 ohm; ck_fb moves against ck_ref by a new offset
-* each cycle, towards the early edge on copy a and towards the late edge on copy b
+* each cycle, scanning the edges that clear a set flag on copy a and those that set a clear one
+* on copy b
 vref ref_src 0 pulse({vdd} 0 0.5n 40p 40p {high} {period})
 rref_a ref_src refa_r 50
 xrefadrv ref_a refa_r vaux 0 sg13g2_inv_2
@@ -34,7 +35,7 @@ xllb llb late_b vaux 0 sg13g2_inv_1
 tran 2p {stop} 0 10p
 set wr_singlescale
 set wr_vecnames
-let ref_v = v(ref_a)
+let ref_a_v = v(ref_a)
 let ref_b_v = v(ref_b)
 let fb_a_v = v(fb_a)
 let fb_b_v = v(fb_b)
@@ -44,6 +45,6 @@ let late_a_v = v(xdut_a.late_raw)
 let early_b_v = v(xdut_b.early_raw)
 let late_b_v = v(xdut_b.late_raw)
 let vdd_v = v(vdd)
-wrdata lockdet.dat ref_v ref_b_v fb_a_v fb_b_v early_a_v late_a_v early_b_v late_b_v vdd_v
+wrdata lockdet.dat ref_a_v ref_b_v fb_a_v fb_b_v early_a_v late_a_v early_b_v late_b_v vdd_v
 .endc
 .end

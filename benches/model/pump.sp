@@ -1,4 +1,4 @@
-model characterisation: detector pulses, pump charge per pulse, preset, window comparators
+model characterisation: detector and pump charge per cycle, preset, window comparators
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -12,8 +12,9 @@ vaux vaux 0 {vdd}
 {code_ties}
 xlow0 low vaux 0 sg13g2_tielo
 
-* detector: ck_ref behind 50 ohm, ck_fb from a kit buf_8 as at the end of the tree replica,
-* both through their ckbuf; ck_fb follows ck_ref by the offsets of each cycle
+* detector into the pump on its filter, from vinit: ck_ref behind 50 ohm, ck_fb from a kit buf_8
+* as at the end of the tree replica, both through their ckbuf; ck_fb follows ck_ref by the
+* offsets of each cycle
 vck ck_src 0 pulse(0 {vdd} 0.5n 40p 40p {high} {period})
 rck ck_src ck_ref 50
 xwck ck_ref 0 cparasitic c=15f
@@ -34,18 +35,14 @@ xwup2 up2 0 cparasitic c=5f
 xwdn2 dn2 0 cparasitic c=5f
 xwv2 vctrl2 0 cparasitic c=12f
 
-* pump alone: a preset from vh, then single up and dn pulses of two widths from kit inverters
-{pulse_sources}
-xupdrv up1 up_src vaux 0 sg13g2_inv_4
-xupbdrv upb1 up1 vaux 0 sg13g2_inv_4
-xdndrv dn1 dn_src vaux 0 sg13g2_inv_4
-xdnbdrv dnb1 dn1 vaux 0 sg13g2_inv_4
-vpre pre_src 0 pwl(0 {vdd} {preset_end} {vdd} {preset_end_edge} 0)
+* second pump alone: held at vh, then preset towards vinit with up and dn off
+xhigh0 high vaux 0 sg13g2_tiehi
+vpre pre_src 0 pwl(0 0 {preset_start} 0 {preset_start_edge} {vdd})
 xpre preset1 pre_src vaux 0 sg13g2_buf_1
-*> xcp1 cp up=up1 upb=upb1 dn=dn1 dnb=dnb1 ?max=low ?min=low ?miss=low ?band=kband code0=k0 code1=k1 code2=k2 code3=k3 code4=k4 ibias=ib_cp1 preset=preset1 vinit=vinit vctrl=vctrl1 vdd=vdd vss=0
+*> xcp1 cp up=low upb=high dn=low dnb=high ?max=low ?min=low ?miss=low ?band=kband code0=k0 code1=k1 code2=k2 code3=k3 code4=k4 ibias=ib_cp1 preset=preset1 vinit=vinit vctrl=vctrl1 vdd=vdd vss=0
 *> xlf1 lf vctrl=vctrl1 vss=0
 xwv1 vctrl1 0 cparasitic c=12f
-.ic v(vctrl1)={preset_from}
+.ic v(vctrl1)={preset_from} v(vctrl2)={start_level}
 
 * window comparators on a triangle at the pump's slew around each threshold
 vtri_hi tri_hi vh pwl({triangle})
@@ -58,7 +55,7 @@ xlmax max_load ck_ref max vaux vaux 0 sg13g2_dfrbpq_1
 xlmin min_load ck_ref min vaux vaux 0 sg13g2_dfrbpq_1
 
 .control
-tran 2p {stop} 0 10p
+tran 2p {stop} 0 20p
 set wr_singlescale
 set wr_vecnames
 let ck_pd_ref_v = v(ck_pd_ref)
@@ -68,8 +65,6 @@ let ck_fb_v = v(ck_fb)
 let up2_v = v(up2)
 let dn2_v = v(dn2)
 let vctrl2_v = v(vctrl2)
-let up1_v = v(up1)
-let dn1_v = v(dn1)
 let vctrl1_v = v(vctrl1)
 let preset_v = v(preset1)
 let vinit_v = v(vinit)
@@ -80,6 +75,6 @@ let tri_lo_v = v(tri_lo)
 let max_v = v(max)
 let min_v = v(min)
 let vdd_v = v(vdd)
-wrdata pump.dat ck_pd_ref_v ck_ref_v ck_pd_fb_v ck_fb_v up2_v dn2_v vctrl2_v up1_v dn1_v vctrl1_v preset_v vinit_v vl_v vh_v tri_hi_v tri_lo_v max_v min_v vdd_v
+wrdata pump.dat ck_pd_ref_v ck_ref_v ck_pd_fb_v ck_fb_v up2_v dn2_v vctrl2_v vctrl1_v preset_v vinit_v vl_v vh_v tri_hi_v tri_lo_v max_v min_v vdd_v
 .endc
 .end

@@ -55,7 +55,7 @@ xlrise_c rise_c_next rise_c vaux 0 sg13g2_inv_2
 xlamp_c amp_c_next amp_c vaux 0 sg13g2_inv_1
 
 .control
-tran 2p {stop} 0 10p
+tran 2p {stop} 0 20p
 set wr_singlescale
 set wr_vecnames
 let trig_v = v(trig_a)

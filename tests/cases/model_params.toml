@@ -234,14 +234,26 @@ value = 2e-09
 unit = "s"
 source = "round value for the model's hand-worked tests"
 
-# ck_fb offset below which early is set
+# ck_fb offset above which a set early flag clears
 [lock_edge_early]
 value = -2.5e-11
 unit = "s"
 source = "round value for the model's hand-worked tests"
 
-# ck_fb offset above which late is set
+# ck_fb offset below which a set late flag clears
 [lock_edge_late]
 value = 2.5e-11
 unit = "s"
 source = "round value for the model's hand-worked tests"
+
+# ck_fb offset below which a clear early flag sets
+[lock_edge_early_set]
+value = -2.5e-11
+unit = "s"
+source = "round value for the model's hand-worked tests, no hysteresis"
+
+# ck_fb offset above which a clear late flag sets
+[lock_edge_late_set]
+value = 2.5e-11
+unit = "s"
+source = "round value for the model's hand-worked tests, no hysteresis"
