@@ -38,10 +38,14 @@ def drift_params(base, base_ramp, ramp, temperature, corner):
     text = f"; {fit.corner_text(corner, temperature)}"
     sources = {name: source + text for name, source in sources.items()}
 
-    def delay_at_24(found):
-        return sum(c["comp_delay"] for c in found[1] if c["code"] == 24 and c["index"] >= 1)
-
-    ratio = delay_at_24(ramp) / delay_at_24(base_ramp)
+    # the rise comparator's delay on the ramps that fire in both runs
+    delays = {(c["key"], c["index"]): c["comp_delay"] for c in base_ramp[1] if "comp_delay" in c}
+    pairs = [(c["comp_delay"], delays[c["key"], c["index"]]) for c in cycles
+             if "comp_delay" in c and (c["key"], c["index"]) in delays]
+    if not pairs:
+        raise fit.FitError(f"ramp deck at {temperature:g} C: no ramp fires in both runs")
+    ratio = sum(new for new, _ in pairs) / sum(old for _, old in pairs)
+    codes = sorted({c["code"] for c in cycles if "comp_delay" in c})
     merged = dict(base.values)
     merged.update(values)
     merged_sources = dict(base.sources)
@@ -49,8 +53,8 @@ def drift_params(base, base_ramp, ramp, temperature, corner):
     for name in ("comp_delay", "comp_fire_lead"):
         merged[name] = base.values[name] * ratio
         merged_sources[name] = (f"{base.sources[name]}, scaled by the rise comparator's delay "
-                                f"at code 24 in benches/model/ramp.sp at {temperature:g} C over "
-                                f"that at the corner ({ratio:.3f})")
+                                f"at codes {codes} in benches/model/ramp.sp at {temperature:g} C "
+                                f"over that at the corner ({ratio:.3f})")
     return merged, merged_sources
 
 
@@ -224,7 +228,7 @@ def report(p, results, runs):
         codes = sorted({(run["code"], run["band"]) for run in found["lock"]["runs"]})
         lines.append(f"# {tag} MHz: searched (code, band) {codes}; {unlocked} of {len(lock)} "
                      f"lock runs not locked within 30 ps at the end of {cap} cycles")
-        lines.append(f"model.lock_cycles_{tag} = {worst(lock, cap)}")
+        lines.append(f"lock_cycles_{tag} = {worst(lock, cap)}")
 
         sweeps = found["sweeps"]["runs"]
         flips = [(flip["recovery"], flip["span"]) for sweep in sweeps
@@ -234,7 +238,7 @@ def report(p, results, runs):
         never = sum(1 for recovery, _ in flips if recovery is None)
         lines.append(f"# {tag} MHz: {len(flips)} flips in the tree sweeps, {never} never back "
                      f"within 30 ps before the next flip or the end")
-        lines.append(f"model.flip_recovery_cycles_{tag} = "
+        lines.append(f"flip_recovery_cycles_{tag} = "
                      f"{max(span if recovery is None else recovery for recovery, span in flips)}")
 
         code, band = max(((run["code"], run["band"]) for run in found["lock"]["runs"]),
@@ -247,15 +251,15 @@ def report(p, results, runs):
         lines.append(f"# {tag} MHz bandwidth at code {code}, band {band}: g {min(gains):.4f} to "
                      f"{max(gains):.4f}, latency {latencies} cycles over {len(points)} locked "
                      f"points")
-        lines.append(f"model.bw_divisor_low_{tag} = {min(divisors):.4g}")
-        lines.append(f"model.bw_divisor_high_{tag} = {max(divisors):.4g}")
+        lines.append(f"bw_divisor_low_{tag} = {min(divisors):.4g}")
+        lines.append(f"bw_divisor_high_{tag} = {max(divisors):.4g}")
 
         for sweep in sweeps:
             way = "up" if sweep["direction"] > 0 else "down"
-            lines.append(f"model.sweep_{way}_flips_{tag} = {sweep['flips']}")
-            lines.append(f"model.sweep_{way}_missing_edges_{tag} = {sweep['missing_edges']}")
+            lines.append(f"sweep_{way}_flips_{tag} = {sweep['flips']}")
+            lines.append(f"sweep_{way}_missing_edges_{tag} = {sweep['missing_edges']}")
             worst_error = sweep["final_worst"]
-            lines.append(f"model.sweep_{way}_final_error_ps_{tag} = "
+            lines.append(f"sweep_{way}_final_error_ps_{tag} = "
                          f"{math.nan if worst_error is None else worst_error * 1e12:.4g}")
         for case in ("cold_to_hot", "hot_to_cold"):
             cases = [item for item in found["drift"]["runs"] if item["case"] == case]
@@ -263,14 +267,14 @@ def report(p, results, runs):
                 raise RuntimeError(f"no S2 {case} run at {tag} MHz")
             locked = sum(item["locked"] for item in cases)
             errors = [item["final_worst"] for item in cases if item["final_worst"] is not None]
-            lines.append(f"model.s2_{case}_locked_{tag} = {locked}")
-            lines.append(f"model.s2_{case}_runs_{tag} = {len(cases)}")
-            lines.append(f"model.s2_{case}_flips_{tag} = {sum(item['flips'] for item in cases)}")
-            lines.append(f"model.s2_{case}_misses_{tag} = {sum(item['misses'] for item in cases)}")
-            lines.append(f"model.s2_{case}_missing_edges_{tag} = "
+            lines.append(f"s2_{case}_locked_{tag} = {locked}")
+            lines.append(f"s2_{case}_runs_{tag} = {len(cases)}")
+            lines.append(f"s2_{case}_flips_{tag} = {sum(item['flips'] for item in cases)}")
+            lines.append(f"s2_{case}_misses_{tag} = {sum(item['misses'] for item in cases)}")
+            lines.append(f"s2_{case}_missing_edges_{tag} = "
                          f"{sum(item['missing_edges'] for item in cases)}")
             worst_error = max(errors) * 1e12 if errors else math.nan
-            lines.append(f"model.s2_{case}_final_error_ps_{tag} = {worst_error:.4g}")
+            lines.append(f"s2_{case}_final_error_ps_{tag} = {worst_error:.4g}")
     return lines
 
 

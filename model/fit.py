@@ -146,7 +146,7 @@ def read_ramp(path, settings, period):
             cycle.update(key=key, code=code, band=band, index=index,
                          period=rises[index + 1] - rises[index])
             # rise comparator against vinit on this ramp; the first ramp after the hold gives
-            # its slope only
+            # its slope only, and a slow ramp may cross too late for an edge (slow corner)
             cycles.append(cycle)
             if index == 0:
                 continue
@@ -155,9 +155,10 @@ def read_ramp(path, settings, period):
             crossing = crossing_after(time, table[f"ramp_{key}_v"], vinit, start + 0.3e-9, stop)
             fired = edges(time, table[f"rise_{key}_v"], vdd / 2)
             fired = fired[fired > crossing] if crossing is not None else fired[:0]
-            if crossing is None or not fired.size or fired[0] > stop + 0.2e-9:
-                raise FitError(f"ramp deck: no rise comparator edge on ramp {key} at {start:.4g} s")
-            cycle["comp_delay"] = float(fired[0] - crossing)
+            if crossing is not None and fired.size and fired[0] < stop + 0.2e-9:
+                cycle["comp_delay"] = float(fired[0] - crossing)
+    if not any("comp_delay" in cycle for cycle in cycles):
+        raise FitError("ramp deck: no rise comparator edge on any ramp")
     return figures, cycles
 
 
@@ -501,8 +502,8 @@ def fit_charge(cycles, code):
     d_dn), with lag and lead the feedback's delay behind and ahead of the reference. The rates
     and the constant follow by least squares; the constant fixes only the difference of the
     two charges that no width accounts for, which is split evenly between up and dn."""
-    early = [c for c in cycles if c["error"] < -25e-12]
-    late = [c for c in cycles if c["error"] > 25e-12]
+    early = [c for c in cycles if c["error"] < -10e-12]
+    late = [c for c in cycles if c["error"] > 10e-12]
     if len(early) < 2 or len(late) < 2 or len(cycles) < 5:
         raise FitError(f"pump deck: {len(early)} cycles with ck_fb early and {len(late)} late "
                        f"of {len(cycles)}, two of each and five in all needed")
@@ -585,14 +586,14 @@ def lockdet_plan():
     """ck_fb offset and scan of every reference cycle, one list for each copy.
 
     The window flops keep their state over a band of offsets, so each edge is scanned from the
-    state that it leaves: the edge that sets a clear flag outwards in 10 ps steps, then, after
+    state that it leaves: the edge that sets a clear flag outwards in 12 ps steps, then, after
     a cycle that sets the flag for certain, the edge that clears it inwards in 2 ps steps.
     Copy a scans early and copy b late."""
     plan = {}
     for copy, sign, flag in (("a", -1, "early"), ("b", 1, "late")):
         entries = [(0.0, "start")]
-        entries += [(sign * (40e-12 + 10e-12 * index), f"{flag}_set") for index in range(6)]
-        entries += [(sign * 100e-12, "set")]
+        entries += [(sign * (40e-12 + 12e-12 * index), f"{flag}_set") for index in range(7)]
+        entries += [(sign * 150e-12, "set")]
         entries += [(sign * (31e-12 - 2e-12 * index), f"{flag}_clear") for index in range(9)]
         plan[copy] = entries
     return plan
@@ -685,8 +686,12 @@ def comparator_parameters(ramp_cycles, delay, values):
                               "triangle of +-20 mV around vinit")
 
     # slope exponent from the three ramps of the ramp deck, crossing vinit
-    slopes = np.array([cycle["slope"] for cycle in ramp_cycles if cycle["index"] >= 1])
-    measured = np.array([cycle["comp_delay"] for cycle in ramp_cycles if cycle["index"] >= 1])
+    timed = [cycle for cycle in ramp_cycles if "comp_delay" in cycle]
+    slopes = np.array([cycle["slope"] for cycle in timed])
+    measured = np.array([cycle["comp_delay"] for cycle in timed])
+    codes = sorted({cycle["code"] for cycle in timed})
+    if len(codes) < 2:
+        raise FitError(f"ramp deck: rise comparator edges at codes {codes} only, two needed")
     intrinsic = measured - offset / slopes
     if np.any(intrinsic <= 0) or np.ptp(slopes) < 0.2 * np.mean(slopes):
         raise FitError("ramp deck: comparator delays do not give a slope law")
@@ -710,8 +715,8 @@ def comparator_parameters(ramp_cycles, delay, values):
         sources[name] = text + ", the cycle nearest vinit"
     sources["comp_delay_per_volt"] = text + f", line through {len(cycles)} levels from vl to vh"
     sources["comp_delay_slope_exponent"] = (
-        f"{deck_a}, rise comparators at vinit on ramps of codes 16, 24 and 31, log-log line "
-        "of delay against slope")
+        f"{deck_a}, rise comparators at vinit on the ramps of codes {codes} that fire before "
+        "their reset, log-log line of delay against slope")
 
     # a crossing needs its overdrive to last about the comparator's own delay before the reset
     top = max(cycles, key=lambda cycle: cycle["level"])
@@ -782,11 +787,11 @@ def assemble(ramp, delay, pump, lockdet, band_port, pump_band_port, corner_text)
                                             "the triangle")
     for name in ("lock_edge_early", "lock_edge_late"):
         values[name] = lockdet[name]
-        sources[name] = (f"{deck_d}, ck_fb stepped inwards by 2 ps a cycle from a set flag, "
+        sources[name] = (f"{deck_d} at 1 GHz, ck_fb stepped inwards by 2 ps a cycle from a set flag, "
                          "midpoint of the change")
     for name in ("lock_edge_early_set", "lock_edge_late_set"):
         values[name] = lockdet[name]
-        sources[name] = (f"{deck_d}, ck_fb stepped outwards by 10 ps a cycle from a clear "
+        sources[name] = (f"{deck_d} at 1 GHz, ck_fb stepped outwards by 12 ps a cycle from a clear "
                          "flag, midpoint of the change")
     for name in sources:
         sources[name] = f"{sources[name]}; {corner_text}"

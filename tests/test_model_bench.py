@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import bench, params, scenarios
@@ -109,13 +110,13 @@ def test_report_takes_the_worst_run_at_each_frequency():
     found = {200e6: runs([120] * 63 + [180], [20, 35]), 400e6: runs([None] + [90] * 63, [None])}
     lines = bench.report(p, {"pump": {"code": 22}}, found)
     values = figures(lines)
-    assert values["model.lock_cycles_200"] == 180
-    assert values["model.lock_cycles_400"] == 300
-    assert values["model.flip_recovery_cycles_200"] == 35
-    assert values["model.flip_recovery_cycles_400"] == 400
-    assert values["model.s2_cold_to_hot_final_error_ps_200"] == pytest.approx(6)
+    assert values["lock_cycles_200"] == 180
+    assert values["lock_cycles_400"] == 300
+    assert values["flip_recovery_cycles_200"] == 35
+    assert values["flip_recovery_cycles_400"] == 400
+    assert values["s2_cold_to_hot_final_error_ps_200"] == pytest.approx(6)
     for tag in ("200", "400"):
-        assert 20 < values[f"model.bw_divisor_low_{tag}"] <= values[f"model.bw_divisor_high_{tag}"]
+        assert 20 < values[f"bw_divisor_low_{tag}"] <= values[f"bw_divisor_high_{tag}"]
     assert all(math.isfinite(value) for value in values.values())
 
 
@@ -139,3 +140,34 @@ def test_ledger_splits_the_cpu_time_by_part():
     assert ledger.parts["counting"] > 0
     assert ledger.parts["nothing"] < ledger.parts["counting"]
     assert ledger.text().endswith("s in all")
+
+
+def test_drift_takes_the_comparator_ratio_from_ramps_that_fire_in_both_runs():
+    base = params.load(CASES / "model_params.toml")
+
+    def ramp(delays):
+        figures = {"vdd": 1.2, "vl": 0.1, "vinit": 0.29, "vh": 0.48, "vref_amp": 0.5}
+        cycles = []
+        for key, code, slope, samples in (("a", 16, 0.16e9, 3), ("b", 31, 0.31e9, 2),
+                                          ("c", 24, 0.24e9, 3)):
+            for index in range(samples):
+                cycle = {"key": key, "code": code, "band": 0, "index": index, "slope": slope,
+                         "period": 2.5e-9 if not (key == "b" and index == 0) else 5e-9,
+                         "release": 0.27e-9, "onset": 0.15e-9, "start": 0.0, "residual": 0.0,
+                         "intercept": -slope * 0.27e-9, "t0": 0.27e-9,
+                         "samples": (np.linspace(0, 5e-9, 400),
+                                     np.minimum(np.linspace(0, 5e-9, 400) * slope, 1.0))}
+                if index and delays.get(key):
+                    cycle["comp_delay"] = delays[key]
+                cycles.append(cycle)
+        return figures, cycles, False
+
+    corner = type("Corner", (), {"name": "typical", "process": "tt", "vdd": 1.2, "temp": 25.0,
+                                 "res": "typ"})()
+    merged, sources = bench.drift_params(base, ramp({"a": 500e-12, "b": 400e-12, "c": 450e-12}),
+                                         ramp({"b": 600e-12, "c": 675e-12}), 125.0, corner)
+    assert merged["comp_delay"] == pytest.approx(base.comp_delay * 1.5)
+    assert merged["comp_fire_lead"] == pytest.approx(base.comp_fire_lead * 1.5)
+    assert "1.500" in sources["comp_delay"]
+    with pytest.raises(bench.fit.FitError, match="no ramp fires in both"):
+        bench.drift_params(base, ramp({"a": 500e-12}), ramp({"b": 600e-12}), 125.0, corner)

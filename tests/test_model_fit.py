@@ -216,7 +216,7 @@ def test_lock_detector_reader_on_a_known_window(tmp_path):
     found = fit.read_lockdet(path, period, plan)
     assert found["lock_edge_early"] == pytest.approx(-24e-12, abs=1.01e-12)
     assert found["lock_edge_late"] == pytest.approx(22e-12, abs=1.01e-12)
-    assert found["lock_edge_early_set"] == pytest.approx(-65e-12, abs=5.01e-12)
+    assert found["lock_edge_early_set"] == pytest.approx(-58e-12, abs=6.01e-12)
     assert found["lock_edge_late_set"] == pytest.approx(55e-12, abs=5.01e-12)
 
 
@@ -334,3 +334,11 @@ def test_detector_cycles_of_a_known_run():
     assert [c["up"] for c in cycles] == pytest.approx([180e-12, 240e-12], abs=1.5e-12)
     assert cycles[0]["step"] == pytest.approx(-1.2e-3, abs=1e-5)
     assert cycles[1]["step"] == pytest.approx(1.8e-3, abs=1e-5)
+
+
+def test_comparator_law_needs_edges_at_two_codes():
+    cycles = [{"slope": 0.31e9, "index": 1, "code": 31, "comp_delay": 400e-12},
+              {"slope": 0.16e9, "index": 1, "code": 16}]
+    delay = {"offset": 0.0, "crossings": [], "code": 21, "low_after_edge": 0.7e-9}
+    with pytest.raises(fit.FitError, match=r"codes \[31\] only"):
+        fit.comparator_parameters(cycles, delay, {"vinit": 0.29, "release_delay": 0.27e-9})
