@@ -528,15 +528,34 @@ typical (``make bench-lockdet``, run by hand), more than the whole characterisat
 model's lockdet deck instead moves ``ck_fb`` against ``ck_ref`` by a new offset each cycle in one
 transient, with one detector for each edge.
 
-**A lock window scan that never changed.** A scan of the retimed ``early`` and ``late`` ports
-from 32 to 12 ps on each side saw no change, not even at 32 ps, although the lock detector
-testbench puts the edges near 26 ps. Reading the window flops themselves over 70 to 10 ps in
-10 ps steps found one change on each side, between 30 and 20 ps at typical. The same flops read
-over 42 to 12 ps in 5 ps steps again never changed (both at typical, runs by hand). The deck keeps
-the 10 ps scan, so the model's window edges carry ±5 ps of resolution. Why the finer scans
-never changed was not established; it is open for the lock detector's designer, since the
-lock detector testbench takes each point from the first edge after its operating point, not from
-a running clock.
+**A lock window scan that never changed.** A scan of the window flops over 42 to 12 ps in 5 ps
+steps never changed, while a scan over 70 to 10 ps in 10 ps steps changed between 30 and 20 ps
+on each side. The window flops keep their state over a band of offsets. A kit flop with the slow,
+RC-filtered data edge of the lock detector leaves its master node near mid-rail when the data edge
+comes within some tens of picoseconds of the clock, and the slave's old state, which the master
+sees through the opening slave gate, then decides the outcome. At typical a set ``early`` flag
+clears once ``ck_fb`` is less than 24 ps early, but a clear one sets only beyond 58 ps (lockdet
+deck of the model bench, ``signoff sim signoff/dll.toml model --corner typical``). The 10 ps scan
+entered at 70 ps and so measured the clearing edge; the 5 ps scan entered at 42 ps from a clear
+flag and never reached the setting edge. The deck now scans each edge from the state that it
+leaves (clearing edges in 2 ps steps, setting edges in 12 ps steps), and the model carries both.
+
+The lock detector testbench takes each point from the first edge after the operating point, so
+it sees neither the band nor the state that a running clock leaves. Copies of the detector run by
+hand with a cycle at 80 ps before the probe gave the clearing edge between -23 and -25 ps with
+largest steps of 2, 5, 10, 20, 50 and 100 ps, and between -27 and -29 ps when the probe was the
+first edge after the operating point (typical, 5 ps). The lock detector testbench prints -26.7 and
+26.1 ps at typical, -22.9 and 19.8 ps at slow, -22.0 and 22.0 ps at fast; the running-clock edges
+are -24.4 and 23.9, -26.4 and 25.7, -20.1 and 19.9 ps, and the setting edges lie at ±58, ±82 and
+±46 ps. This is a finding for the lock detector's designer: a flag, once set, stays set until the
+error is well inside the window, and loss of lock needs an error beyond the setting edge.
+
+**The window flops' decisions depend on the time step.** The full scan with a largest step of
+100 ps put the late clearing edge above 31 ps, against 23.9 ps with 10 ps; 20 ps moved it by 2 ps.
+Decisions this close to the flop's setup follow the integration of the master node, so the deck
+keeps a largest step of 10 ps. It runs its clock at 1 GHz instead, where the flops still settle
+well within each half period, which gave the same edges within 0.1 ps as 400 MHz at typical for a
+little over half the CPU time (70 to 90 s for two copies of 18 cycles).
 
 **Operating point of the characterisation decks.** Dynamic and true gmin stepping fail on the
 delay deck and take about 20 s of its CPU time before source stepping converges in 3 s. The decks
@@ -563,10 +582,75 @@ line by up to 18 ps at typical, because the comparators' input capacitance chang
 switch. The model uses the straight line through that span, and the slope law's fit over codes
 16, 24 and 31 holds within 1%.
 
-**Pump up and down rates differ by 12%.** The pump deck's single pulses at code 21 and typical
-give 1.01 mV/ns per code up and 1.14 mV/ns per code down on the loop filter, with dead widths of
-+35 ps (up) and -54 ps (down). The architecture budgets 3% of mismatch after the replica
-amplifier. The model carries both rates; the pump's own testbench is the place to find the cause.
+**The single pump pulses gave the loop a 121 ps static error.** The pump deck first drove a
+pump alone with single up and dn pulses of 100 and 300 ps from kit inverters, which gave 1.01 and
+1.14 mV/ns per code and dead widths of +33 ps (up) and -52 ps (down) at typical. With those
+figures the modelled loop balanced the charges of its two overlapping pulses only at a phase
+error of -121 ps, and no lock run of the model bench locked (``python -m model.bench --corner
+typical``, first full run). The detector-driven pump of the same deck, once started at ``vinit``
+instead of the 0.79 V that its operating point gave it, balanced within 9 ps: the single pulses
+switch ``up`` and ``upb`` through an inverter each, so both steering switches are briefly off, and
+they inject charge that overlapping detector pulses do not. The pump is now fitted from the
+detector into the pump, at errors of 0, ±50 and ±100 ps at the detector's inputs: vctrl's change
+over each cycle gives both rates and the charge that no width accounts for, which is split evenly
+between up and dn. At typical the rates differ by 3% (1.136 and 1.169 mV/ns per code), at fast by
+24% (1.438 and 1.787). The charge per cycle bends beyond about 100 ps: between ±50 and ±100 ps it
+grows about 20% slower than between 0 and ±50 ps, so the model's acquisition from large errors is
+somewhat fast.
+
+**The preset time constant came from a dragged vinit.** The deck held the preset pump at ``vh``
+with ``.ic`` through its operating point, with the preset already on, which pulled refgen's
+``vinit`` tap up to 0.44 V. The fit then followed ``vctrl`` towards that moving tap and gave 3.8 ns,
+while ``vctrl`` was still 100 mV from the settled ``vinit`` after 7 ns. The preset now starts after
+the operating point and the fit follows ``vctrl`` towards the ramp deck's ``vinit``: 2.3 ns at
+typical.
+
+**The decks ran at the wrong code.** The delay and pump decks took their code from the ramp
+deck's line with an ideal comparison against ``vref_amp``, code 22 at typical, while the logic's
+search on Hit found 27 (model bench at typical). The amp comparator needs about its own delay
+before the reset, so the decks now leave that delay, taken from the rise comparators on the ramp
+deck's ramps, at the end of the ramp: code 27 at typical, 31 at slow, 20 at fast.
+
+**At slow the code 16 ramp fires no comparator.** It crosses ``vinit`` too late for its rise
+comparator (about 560 ps) to fire before the reset, and the ramp reader stopped the bench. The
+slope law now uses the ramps that fire before their reset, at least two codes, and the S2 decks
+scale the comparator delay by the ramps that fire in both runs.
+
+**The pump deck's errors shifted at the corners.** The kit buf_8 that drives ``ck_fb`` is about
+25 ps slower at slow than at typical, which moved the nominal -50 ps cycle to -25 ps, and the
+reader, which wanted errors beyond ±25 ps, found one early cycle. It now classes errors at ±10 ps.
+
+**Flips from phase steps flipped twice.** The first flip runs stepped ``ck_ref`` by ±0.3 or
+±0.6 T from lock. A step that brings the next edge earlier ends a ramp before its crossing, the
+logic takes the miss as a reason to flip, and the loop then finds its target beyond the window in
+the new polarity and flips back. Recovery from the first flip then took 65 to 89 cycles at
+typical, against 27 to 36 cycles for single flips (``python -m model.bench --corner typical``,
+second full run). The plant also clamped a backward step at the current time, so those steps
+were smaller than asked. The flip figure now comes from the tree sweeps in both directions that
+the architecture names, whose flips come from ``max`` and ``min``. That a single miss can flip
+Select during a reference phase step is a finding for the logic's designer.
+
+**Lock runs pinned at the window edge.** In one of 64 lock runs at typical 200 MHz, six at slow
+400 MHz and one at fast 400 MHz, the target lies beyond ``vh`` or ``vl``. ``vctrl`` then rests at
+the threshold, where ``max`` (or ``min``) gates the pump and follows every other reference cycle,
+or three cycles in four. That pattern repeats with the reference, and the logic, which samples
+``max_s`` and ``min_s`` once every four reference cycles, always samples the same phase of it and
+never requests the flip. The error stays at 145 to 400 ps and the bench counts the run as its
+length (300 cycles), so ``lock_time_200`` misses at typical and ``lock_time_400`` at slow and fast
+(sign-off runs of bench ``model``). The cause is in the logic and the synchronisers, not in the
+model or its fit: ``max_s`` and ``min_s`` must be held for the logic, for example set by any
+reference cycle and cleared when the logic has read them. Not fixed here; the logic and the lock
+detector belong to other designers. The model's window comparator is a fixed delay after a
+threshold, whereas at the millivolt overdrive of this chatter the transistor comparator would be
+slower and smoother, so the exact pattern is a model figure only; the hazard of a sampled pulse
+train is not.
+
+**The bench took about 6 minutes of CPU time.** Its first full run at typical took 237 s of
+ngspice CPU time and about 130 s in cocotb. The decks now use largest steps of 20 ps (ramp,
+delay, pump) where 10 ps moved no delay by more than 3 ps and no rate by more than 1.3%, the
+plant reads its parameters as plain attributes (four times faster), the lock runs last 300
+reference cycles and the sweeps 1 ps a cycle without the phase-step runs. A corner now takes
+180 to 235 s in all, depending on the load of the machine.
 
 **A step down of vctrl lost a dll_out edge.** The delay deck first stepped ``vctrl`` from
 ``vinit`` down to ``vl`` plus 20 mV. The rise edge of the lower cycle then came about 1 ns after

@@ -61,15 +61,21 @@ a long ``dn`` pulse.
 
     code · pump_up_rate_per_code (· pump_low_band_ratio in the low band),
 
-starting ``pump_up_dead`` after the pulse starts; ``dn`` likewise falls. ``max`` and ``miss``
+starting ``pump_up_dead`` after the pulse starts; ``dn`` likewise falls. A negative dead width
+moves its charge at the start of the pulse. The rates and dead widths describe the pump as the
+detector drives it, with both pulses present in every cycle, so a static error follows from
+them as it does in the circuit. ``max`` and ``miss``
 keep ``up`` off, and ``min`` keeps ``dn`` off. ``max`` follows ``vctrl > vh + window_offset_high``
 and ``min`` follows ``vctrl < vl − window_offset_low``, each ``window_delay`` late, so a pulse in
 flight overshoots the window by its slew times that delay. While ``preset`` is high ``vctrl``
 approaches ``vinit`` with ``preset_time_constant``.
 
-**Lock detector and synchronisers.** ``early`` is set when ``ck_fb`` rose more than
-``−lock_edge_early`` before ``ck_ref``, within the half period that ``ck_fb`` stays high; ``late``
-is set when ``ck_ref`` was still high ``lock_edge_late`` before a ``ck_fb`` edge. Both are
+**Lock detector and synchronisers.** The window flops keep their state over a band of offsets.
+A set ``early`` stays set while ``ck_fb`` rises more than ``−lock_edge_early`` before ``ck_ref``
+(within the half period that ``ck_fb`` stays high), and a clear one sets only when ``ck_fb``
+rises more than ``−lock_edge_early_set`` before it. ``late`` likewise stays set while ``ck_ref``
+was high ``lock_edge_late`` before a ``ck_fb`` edge, and sets from clear at
+``lock_edge_late_set``. Both are
 retimed, and ``hit``, ``max``, ``min`` and ``miss`` pass two flops, on the falling edges of
 ``ck_ref``. The logic clock follows ``ck_ref`` through the divider, and the logic's outputs reach
 the IP ``logic_output_delay`` after its edge.
@@ -159,12 +165,12 @@ by the fit and used by the logic testbench.
      - delay
    * - pd_reset_overlap
      - s
-     - detector pulse width at zero error
+     - width of the later detector pulse
      - pump
    * - pump_up_rate_per_code, pump_dn_rate_per_code, pump_up_dead, pump_dn_dead
      - V/s, V/s, s, s
-     - charge per pulse against width
-     - pump
+     - charge per detector cycle against the error
+     - pump (detector into the pump)
    * - pump_low_band_ratio
      - 1
      - low-band pump current
@@ -175,7 +181,11 @@ by the fit and used by the logic testbench.
      - pump
    * - lock_edge_early, lock_edge_late
      - s
-     - lock window edges
+     - edges where a set window flag clears
+     - lockdet
+   * - lock_edge_early_set, lock_edge_late_set
+     - s
+     - edges where a clear window flag sets
      - lockdet
 
 Characterisation decks
@@ -187,34 +197,48 @@ change; a port written ``?port=net`` is connected only where the cell has it. Ea
 its clocks from 40 ps sources behind 50 Ω into kit cells, loads each block with its next stage,
 and takes its references and bias currents from refgen. The fit runs them two at a time, each in
 its own folder, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` under signoff, or through the
-project's corner header and ``spice/`` outside it.
+project's corner header and ``spice/`` outside it. The delay and pump decks run at the code that
+the logic's search will find, taken from the ramp deck's slopes with the rise comparator's delay
+left before the end of the ramp.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 56 30
+   :widths: 12 52 26 10
 
    * - Deck
      - What it runs
      - Gives
+     - Largest step
    * - ramp
      - three saws on one ``ck_int`` stand-in at 400 MHz, codes 16 and 31 in the high band and 24
        in the low band, each loaded by a rise and an amp comparator; the code 31 ramp runs for
        two periods once
-     - taps, slopes, release, onset, pedestal, clipping, comparator delay at three slopes
+     - taps, slopes, release, onset, pedestal, clipping, comparator delay on the ramps that fire
+       before their reset
+     - 20 ps
    * - delay
      - ckbuf, polmux, both saws, rise, amp and fall comparators, og, hitdet, the first tree stage,
        div4 with one kit register; ``vctrl`` stepped through 20 Ω on the loop filter, Select
        toggled once; an offset instance on a ±20 mV triangle
      - clock path, comparator law, og, hit sample, logic output delay, offset
+     - 20 ps
    * - pump
-     - two ckbufs and pd into one pump on its filter, ``ck_fb`` stepped by 0 and ±100 ps; a second
-       pump driven by single up and dn pulses of 100 and 300 ps after a preset from ``vh``; both
-       window comparators on a 20 mV/ns triangle
-     - detector pulses, pump rates and dead widths, preset, window comparators
+     - two ckbufs and pd into one pump on its filter, started at ``vinit``, with errors of 0,
+       ±50 and ±100 ps at the detector's inputs, one a cycle; a second pump held at ``vh`` and
+       then preset; both window comparators on a 20 mV/ns triangle
+     - detector delays and overlap, pump rates and dead widths, preset, window comparators
+     - 20 ps
    * - lockdet
-     - two lock detectors, ``ck_fb`` stepped against ``ck_ref`` by 10 ps a cycle from ±70 to
-       ±10 ps
-     - window edges
+     - two lock detectors at 1 GHz, one for each flag: ``ck_fb`` stepped outwards from a clear
+       flag by 12 ps a cycle from 40 to 112 ps, then set at 150 ps and stepped inwards by 2 ps a
+       cycle from 31 to 15 ps
+     - the edges that set and clear each flag
+     - 10 ps
+
+The window flops decide close to their setup time, where a largest step of 20 ps moved an edge by
+2 ps and 100 ps by more than 7 ps, so the lockdet deck keeps 10 ps and runs its clock at 1 GHz to
+save time; at typical its edges agreed with those at 400 MHz within 0.1 ps. The other decks moved
+no delay by more than 3 ps and no rate by more than 1.3% between 10 and 20 ps.
 
 The bench also runs the ramp deck at −40 and 125 °C at the corner's process and supply for the
 S2 case; the corner's own run serves the extreme that it sits at.
@@ -225,7 +249,9 @@ Model bench
 ``python -m model.bench`` (bench ``model`` in ``signoff/dll.toml``) characterises and fits the
 corner, writes ``params.toml`` into its run folder, and runs ``model/scenarios.py`` under cocotb
 with the logic testbench's harness (``tb/harness.py``) at 200 and 400 MHz, two simulators at a
-time.
+time. Its comment lines give the CPU time of each part (characterisation decks, fit, S2 ramp
+decks, logic runs, bandwidth) and of each deck; a corner must take no more than 5 minutes of CPU
+time in all.
 
 .. list-table::
    :header-rows: 1
@@ -233,22 +259,22 @@ time.
 
    * - Figure
      - Run
-   * - model.lock_cycles_200, _400
-     - 64 runs from reset, tree delays spread from 0 to 2.2 T and the reference's phase against
-       the logic clock stepped over the period; reference cycles from reset release until lock
-       is held and every later error lies within 30 ps, worst run. A run that never gets there
-       counts as its length, 440 cycles.
-   * - model.flip_recovery_cycles_200, _400
-     - from lock at 12 tree delays, a phase step of 0.3 T (0.6 T where that does not flip) each
-       way; reference cycles from the Select change until every later error lies within 30 ps,
-       worst flip; 240 where a flip never settles
-   * - model.bw_divisor_low_200, _high_200, _low_400, _high_400
+   * - lock_cycles_200, _400
+     - 64 runs of 300 reference cycles from reset, tree delays spread from 0 to 2.2 T and the
+       reference's phase against the logic clock stepped over the period; cycles from reset
+       release until lock is held and every later error lies within 30 ps, worst run. A run that
+       does not get there at least 60 cycles before its end counts as 300.
+   * - flip_recovery_cycles_200, _400
+     - the flips of the two tree sweeps below; cycles from each Select change until the error
+       lies within 30 ps for 60 cycles in a row, worst flip. A flip that never gets there before
+       the next one counts as the cycles in between.
+   * - bw_divisor_low_200, _high_200, _low_400, _high_400
      - smallest and largest f_ref/f_bw over 45 tree delays from 0 to 2.2 T in both polarities,
        at the searched code, with g and L of each locked point
-   * - model.sweep_*
+   * - sweep_*
      - the tree delay swept up and down through 2.2 T at 1 ps a cycle after lock: Select flips,
-       missing edges, and the largest error over the last 160 cycles
-   * - model.s2_*
+       missing edges, and the largest error over the last 240 cycles
+   * - s2_*
      - design review S2: searched at one temperature extreme, then moved to the other over 2000
        reference cycles with no new search, at three tree delays; runs locked at the end, flips,
        misses, missing edges and the largest error over the last 240 cycles
@@ -256,15 +282,119 @@ time.
 Results
 -------
 
-The figures below are model figures, on parameters fitted to the schematic netlists, from
-``python -m model.bench --corner typical`` run by hand outside signoff. The bench has not been run
-at slow and fast, nor under ``signoff sim``, yet.
+Model figures on parameters fitted to the schematic netlists, from ``signoff sim signoff/dll.toml
+model --corner typical`` (and ``slow``, ``fast``). Corners are typical (tt, 1.2 V, 25 °C), slow
+(ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C).
 
-The parameter file ``model/params/typical.toml`` comes from that run's decks: the ramp reaches
-``vref_amp`` a fire lead before its end from code 27 in the high band at 400 MHz and from code 23
-in the low band at 200 MHz, and g is 0.110 at 400 MHz and 0.109 at 200 MHz at ``vinit``, against
-the architecture's 0.12 ±15% (model, typical, schematic). The lock, flip and bandwidth figures of
-the bench at typical are not recorded here yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - Limit
+   * - lock_cycles_200
+     - 300
+     - 168
+     - 172
+     - ≤ 200 cycles
+   * - lock_cycles_400
+     - 172
+     - 300
+     - 300
+     - ≤ 200 cycles
+   * - flip_recovery_cycles_200
+     - 33
+     - 35
+     - 28
+     - ≤ 60 cycles
+   * - flip_recovery_cycles_400
+     - 30
+     - 30
+     - 27
+     - ≤ 60 cycles
+   * - bw_divisor_low_200, _high_200
+     - 35.7, 50.8
+     - 36.8, 51.9
+     - 30.1, 45.4
+     - 20 to 60
+   * - bw_divisor_low_400, _high_400
+     - 35.3, 50.4
+     - 36.2, 51.3
+     - 29.5, 44.9
+     - 20 to 60
+   * - s2 runs locked at the end, 200 MHz (cold to hot, hot to cold)
+     - 3 of 3, 3 of 3
+     - 3 of 3, 3 of 3
+     - 3 of 3, 3 of 3
+     -
+   * - s2 runs locked at the end, 400 MHz
+     - 3 of 3, 3 of 3
+     - 2 of 3, 2 of 3
+     - 3 of 3, 3 of 3
+     -
+   * - s2 flips, misses and missing edges
+     - 0
+     - 0
+     - 0
+     -
+   * - s2 largest final error, 200 and 400 MHz
+     - 6.2, 6.1 ps
+     - 6.2, 451 ps
+     - 10.6, 10.1 ps
+     -
+   * - loop gain g at the searched code (400 MHz) and ``vinit``
+     - 0.117 (code 27)
+     - 0.115 (code 31)
+     - 0.130 (code 20)
+     - planned 0.102 to 0.138
+   * - CPU time of the bench
+     - 234 s
+     - 177 s
+     - 232 s
+     - 300 s
+
+Every lock run that misses its row (one at typical 200 MHz, six at slow 400 MHz, one at fast
+400 MHz) and the two S2 runs at slow 400 MHz that end unlocked rest at ``vh`` or ``vl`` with the
+phase error at 145 to 450 ps. There ``max`` or ``min`` follows a pattern that repeats every two or
+four reference cycles, and the logic, sampling once every four, never sees it and never flips
+Select. This lies in the logic and its synchronisers, not in the model or its fit (design notes,
+loop model). At slow 400 MHz the search also ends at code 31 with the error flag set, because the
+ramp does not reach ``vref_amp`` a comparator delay before its end.
+
+The lock window edges from the lockdet deck, against the lock detector testbench, which takes
+each point from the first edge after its operating point:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Edge (ps)
+     - typical
+     - slow
+     - fast
+   * - clears early, clears late (model deck)
+     - −24.4, 23.9
+     - −26.4, 25.7
+     - −20.1, 19.9
+   * - sets early, sets late (model deck)
+     - −58.0, 58.1
+     - −82.0, 82.0
+     - −46.0, 46.0
+   * - edge_early_ps, edge_late_ps (lock detector testbench)
+     - −26.7, 26.1
+     - −22.9, 19.8
+     - −22.0, 22.0
+
+The two disagree by 2 to 6 ps because the testbench's flops start from the operating point's
+state, not from one that a previous sample left; a set flag decides differently from there (design
+notes, loop model). The clearing edges carry ±1 ps of scan resolution and the setting edges
+±6 ps.
+
+``model/params/typical.toml`` is the typical sign-off run's ``params.toml``, written by
+``model/bench.py``, and is what the logic testbench uses.
 
 Limits of the model
 -------------------
@@ -274,6 +404,9 @@ cuts is ignored by the hit detector. ``vctrl`` is held during a ramp between pum
 detector pulse that overlaps the ramp's crossing moves that crossing only once the pulse has
 ended. The fire lead is taken as the comparator's own delay at the top of the window, and the
 recovery from the time its output falls after the reset, rather than from searches of the
-latest and earliest crossings that still give an edge. The pump's and the saw's low band are
-taken as half the high band's current where the netlists have no band input. Random jitter and
-device noise are not in the model.
+latest and earliest crossings that still give an edge. The charge per detector cycle is linear
+on each side of zero error, fitted between ±100 ps; beyond that the circuit's charge grows about
+20% more slowly, so acquisition from large errors is a little faster in the model. The window
+comparators are a threshold and a fixed delay, whatever the overdrive. The pump's and the saw's
+low band are taken as half the high band's current where the netlists have no band input. Random
+jitter and device noise are not in the model.

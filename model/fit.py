@@ -586,22 +586,20 @@ def lockdet_plan():
     """ck_fb offset and scan of every reference cycle, one list for each copy.
 
     The window flops keep their state over a band of offsets, so each edge is scanned from the
-    state that it leaves: the edge that sets a clear flag outwards in 12 ps steps, then, after
+    state that it leaves: the edge that sets a clear flag outwards in 13 ps steps, then, after
     a cycle that sets the flag for certain, the edge that clears it inwards in 2 ps steps.
     Copy a scans early and copy b late."""
     plan = {}
     for copy, sign, flag in (("a", -1, "early"), ("b", 1, "late")):
         entries = [(0.0, "start")]
-        entries += [(sign * (40e-12 + 12e-12 * index), f"{flag}_set") for index in range(7)]
+        entries += [(sign * (40e-12 + 13e-12 * index), f"{flag}_set") for index in range(6)]
         entries += [(sign * 150e-12, "set")]
-        entries += [(sign * (31e-12 - 2e-12 * index), f"{flag}_clear") for index in range(9)]
+        entries += [(sign * (33e-12 - 2e-12 * index), f"{flag}_clear") for index in range(10)]
         plan[copy] = entries
     return plan
 
 
-def characterise_lockdet(runner, fref=1e9):
-    # the window flops settle well within half of this period; at typical the edges came out
-    # within 0.1 ps of those at 400 MHz, at a little over half the cost
+def characterise_lockdet(runner, fref=400e6):
     period = 1 / fref
     first = 0.5e-9
     plan = lockdet_plan()
@@ -787,11 +785,11 @@ def assemble(ramp, delay, pump, lockdet, band_port, pump_band_port, corner_text)
                                             "the triangle")
     for name in ("lock_edge_early", "lock_edge_late"):
         values[name] = lockdet[name]
-        sources[name] = (f"{deck_d} at 1 GHz, ck_fb stepped inwards by 2 ps a cycle from a set flag, "
+        sources[name] = (f"{deck_d}, ck_fb stepped inwards by 2 ps a cycle from a set flag, "
                          "midpoint of the change")
     for name in ("lock_edge_early_set", "lock_edge_late_set"):
         values[name] = lockdet[name]
-        sources[name] = (f"{deck_d} at 1 GHz, ck_fb stepped outwards by 12 ps a cycle from a clear "
+        sources[name] = (f"{deck_d}, ck_fb stepped outwards by 13 ps a cycle from a clear "
                          "flag, midpoint of the change")
     for name in sources:
         sources[name] = f"{sources[name]}; {corner_text}"

@@ -209,29 +209,29 @@ def sticky_window(flag, offset, state):
 
 
 def test_lock_detector_reader_on_a_known_window(tmp_path):
-    period = 1e-9
+    period = 2.5e-9
     plan = fit.lockdet_plan()
     path = tmp_path / "lockdet.dat"
     lockdet_table(path, plan, period, sticky_window)
     found = fit.read_lockdet(path, period, plan)
     assert found["lock_edge_early"] == pytest.approx(-24e-12, abs=1.01e-12)
     assert found["lock_edge_late"] == pytest.approx(22e-12, abs=1.01e-12)
-    assert found["lock_edge_early_set"] == pytest.approx(-58e-12, abs=6.01e-12)
-    assert found["lock_edge_late_set"] == pytest.approx(55e-12, abs=5.01e-12)
+    assert found["lock_edge_early_set"] == pytest.approx(-63e-12, abs=6.6e-12)
+    assert found["lock_edge_late_set"] == pytest.approx(57e-12, abs=6.6e-12)
 
 
 def test_lock_detector_reader_refuses_a_window_outside_its_scans(tmp_path):
-    period = 1e-9
+    period = 2.5e-9
     plan = fit.lockdet_plan()
     path = tmp_path / "lockdet.dat"
     lockdet_table(path, plan, period, lambda flag, offset, state: int(
         offset < -12e-12 if flag == "early" else offset > 21e-12 if state else offset > 57e-12))
-    with pytest.raises(fit.FitError, match="0 times over the scan from -31 to -15 ps"):
+    with pytest.raises(fit.FitError, match="0 times over the scan from -33 to -15 ps"):
         fit.read_lockdet(path, period, plan)
 
 
 def test_lock_detector_reader_refuses_a_clock_off_its_plan(tmp_path):
-    period = 1e-9
+    period = 2.5e-9
     plan = fit.lockdet_plan()
     path = tmp_path / "lockdet.dat"
     lockdet_table(path, plan, period, sticky_window, shift=15e-12)
