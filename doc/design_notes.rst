@@ -529,33 +529,35 @@ model's lockdet deck instead moves ``ck_fb`` against ``ck_ref`` by a new offset 
 transient, with one detector for each edge.
 
 **A lock window scan that never changed.** A scan of the window flops over 42 to 12 ps in 5 ps
-steps never changed, while a scan over 70 to 10 ps in 10 ps steps changed between 30 and 20 ps
-on each side. The window flops keep their state over a band of offsets. A kit flop with the slow,
+steps never changed, while a scan over 70 to 10 ps in 10 ps steps changed between 30 and 20 ps on
+each side. The window flops keep their state over a band of offsets. A kit flop with the slow,
 RC-filtered data edge of the lock detector leaves its master node near mid-rail when the data edge
 comes within some tens of picoseconds of the clock, and the slave's old state, which the master
 sees through the opening slave gate, then decides the outcome. At typical a set ``early`` flag
-clears once ``ck_fb`` is less than 24 ps early, but a clear one sets only beyond 58 ps (lockdet
+clears once ``ck_fb`` is less than 24 ps early, but a clear one sets only beyond 59.5 ps (lockdet
 deck of the model bench, ``signoff sim signoff/dll.toml model --corner typical``). The 10 ps scan
 entered at 70 ps and so measured the clearing edge; the 5 ps scan entered at 42 ps from a clear
-flag and never reached the setting edge. The deck now scans each edge from the state that it
-leaves (clearing edges in 2 ps steps, setting edges in 12 ps steps), and the model carries both.
+flag and never reached the setting edge. The deck now scans each edge from the state that it leaves
+(clearing edges in 2 ps steps, setting edges in 13 ps steps), and the model carries both.
 
-The lock detector testbench takes each point from the first edge after the operating point, so
-it sees neither the band nor the state that a running clock leaves. Copies of the detector run by
-hand with a cycle at 80 ps before the probe gave the clearing edge between -23 and -25 ps with
-largest steps of 2, 5, 10, 20, 50 and 100 ps, and between -27 and -29 ps when the probe was the
-first edge after the operating point (typical, 5 ps). The lock detector testbench prints -26.7 and
-26.1 ps at typical, -22.9 and 19.8 ps at slow, -22.0 and 22.0 ps at fast; the running-clock edges
-are -24.4 and 23.9, -26.4 and 25.7, -20.1 and 19.9 ps, and the setting edges lie at ±58, ±82 and
-±46 ps. This is a finding for the lock detector's designer: a flag, once set, stays set until the
-error is well inside the window, and loss of lock needs an error beyond the setting edge.
+The lock detector testbench takes each point from the first edge after the operating point, so it
+sees neither the band nor the state that a running clock leaves. Copies of the detector run by hand
+with a cycle at 80 ps before the probe gave the clearing edge between -23 and -25 ps with largest
+steps of 2, 5, 10, 20, 50 and 100 ps, and between -27 and -29 ps when the probe was the first edge
+after the operating point (typical, 5 ps). The lock detector testbench prints -26.7 and 26.1 ps at
+typical, -22.9 and 19.8 ps at slow, -22.0 and 22.0 ps at fast; the running-clock edges are -24.4
+and 23.9, -28.4 and 27.5, -20.1 and 19.9 ps, and the setting edges lie at ±59.5, ±85.5 and ±46.5 ps
+(sign-off runs of bench ``model``). This is a finding for the lock detector: a flag, once set,
+stays set until the error is well inside the window, and loss of lock needs an error beyond the
+setting edge.
 
 **The window flops' decisions depend on the time step.** The full scan with a largest step of
 100 ps put the late clearing edge above 31 ps, against 23.9 ps with 10 ps; 20 ps moved it by 2 ps.
 Decisions this close to the flop's setup follow the integration of the master node, so the deck
-keeps a largest step of 10 ps. It runs its clock at 1 GHz instead, where the flops still settle
-well within each half period, which gave the same edges within 0.1 ps as 400 MHz at typical for a
-little over half the CPU time (70 to 90 s for two copies of 18 cycles).
+keeps a largest step of 10 ps. A clock of 1 GHz gave the same edges as 400 MHz within 0.1 ps at
+typical but 2 ps smaller at slow, and breakpoints every 10 ps around each edge with a largest step
+of 50 ps moved the typical edges by 2 ps and saved nothing, so the deck runs at 400 MHz: about
+120 s of CPU time for two copies of 17 cycles, half of the bench.
 
 **Operating point of the characterisation decks.** Dynamic and true gmin stepping fail on the
 delay deck and take about 20 s of its CPU time before source stepping converges in 3 s. The decks
@@ -628,29 +630,29 @@ typical, against 27 to 36 cycles for single flips (``python -m model.bench --cor
 second full run). The plant also clamped a backward step at the current time, so those steps
 were smaller than asked. The flip figure now comes from the tree sweeps in both directions that
 the architecture names, whose flips come from ``max`` and ``min``. That a single miss can flip
-Select during a reference phase step is a finding for the logic's designer.
+Select during a reference phase step is a finding for the logic.
 
-**Lock runs pinned at the window edge.** In one of 64 lock runs at typical 200 MHz, six at slow
+**Lock runs pinned at the window edge.** In one of 64 lock runs at typical 200 MHz, five at slow
 400 MHz and one at fast 400 MHz, the target lies beyond ``vh`` or ``vl``. ``vctrl`` then rests at
 the threshold, where ``max`` (or ``min``) gates the pump and follows every other reference cycle,
 or three cycles in four. That pattern repeats with the reference, and the logic, which samples
 ``max_s`` and ``min_s`` once every four reference cycles, always samples the same phase of it and
-never requests the flip. The error stays at 145 to 400 ps and the bench counts the run as its
+never requests the flip. The error stays at 145 to 450 ps and the bench counts the run as its
 length (300 cycles), so ``lock_time_200`` misses at typical and ``lock_time_400`` at slow and fast
 (sign-off runs of bench ``model``). The cause is in the logic and the synchronisers, not in the
 model or its fit: ``max_s`` and ``min_s`` must be held for the logic, for example set by any
-reference cycle and cleared when the logic has read them. Not fixed here; the logic and the lock
-detector belong to other designers. The model's window comparator is a fixed delay after a
-threshold, whereas at the millivolt overdrive of this chatter the transistor comparator would be
-slower and smoother, so the exact pattern is a model figure only; the hazard of a sampled pulse
-train is not.
+reference cycle and cleared when the logic has read them. This is not fixed in this iteration. The
+model's window comparator is a fixed delay after a threshold, whereas at the millivolt overdrive of
+this chatter the transistor comparator would be slower and smoother, so the exact pattern is a
+model figure only; the hazard of a sampled pulse train is not.
 
 **The bench took about 6 minutes of CPU time.** Its first full run at typical took 237 s of
 ngspice CPU time and about 130 s in cocotb. The decks now use largest steps of 20 ps (ramp,
 delay, pump) where 10 ps moved no delay by more than 3 ps and no rate by more than 1.3%, the
-plant reads its parameters as plain attributes (four times faster), the lock runs last 300
-reference cycles and the sweeps 1 ps a cycle without the phase-step runs. A corner now takes
-180 to 235 s in all, depending on the load of the machine.
+S2 ramp decks leave out the two-period ramp (the clipping stays the corner's), the plant reads its
+parameters as plain attributes (four times faster), the lock runs last 300 reference cycles, and
+the tree sweeps at 1 ps a cycle replace the phase-step runs. A corner now takes 220 to 265 s in
+all on a machine loaded by other runs (sign-off runs of bench ``model``).
 
 **A step down of vctrl lost a dll_out edge.** The delay deck first stepped ``vctrl`` from
 ``vinit`` down to ``vl`` plus 20 mV. The rise edge of the lower cycle then came about 1 ns after

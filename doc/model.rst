@@ -229,19 +229,19 @@ left before the end of the ramp.
      - detector delays and overlap, pump rates and dead widths, preset, window comparators
      - 20 ps
    * - lockdet
-     - two lock detectors at 1 GHz, one for each flag: ``ck_fb`` stepped outwards from a clear
-       flag by 12 ps a cycle from 40 to 112 ps, then set at 150 ps and stepped inwards by 2 ps a
-       cycle from 31 to 15 ps
+     - two lock detectors at 400 MHz, one for each flag: ``ck_fb`` set at 150 ps, stepped
+       inwards by 2 ps a cycle from 33 to 15 ps, then outwards from the clear flag by 13 ps a
+       cycle from 40 to 105 ps
      - the edges that set and clear each flag
      - 10 ps
 
 The window flops decide close to their setup time, where a largest step of 20 ps moved an edge by
-2 ps and 100 ps by more than 7 ps, so the lockdet deck keeps 10 ps and runs its clock at 1 GHz to
-save time; at typical its edges agreed with those at 400 MHz within 0.1 ps. The other decks moved
-no delay by more than 3 ps and no rate by more than 1.3% between 10 and 20 ps.
+2 ps and 100 ps by more than 7 ps, so the lockdet deck keeps 10 ps. The other decks moved no delay
+by more than 3 ps and no rate by more than 1.3% between 10 and 20 ps.
 
-The bench also runs the ramp deck at −40 and 125 °C at the corner's process and supply for the
-S2 case; the corner's own run serves the extreme that it sits at.
+The bench also runs the ramp deck, without the two-period ramp, at −40 and 125 °C at the corner's
+process and supply for the S2 case; the corner's own run serves the extreme that it sits at, and
+the clipping stays the corner's.
 
 Model bench
 -----------
@@ -335,15 +335,20 @@ model --corner typical`` (and ``slow``, ``fast``). Corners are typical (tt, 1.2 
      - 2 of 3, 2 of 3
      - 3 of 3, 3 of 3
      -
-   * - s2 flips, misses and missing edges
+   * - s2 flips and misses (each), all runs
+     - 1 (200 MHz, hot to cold)
+     - 0
+     - 1 (400 MHz, cold to hot)
+     -
+   * - s2 missing edges, all runs
      - 0
      - 0
      - 0
      -
    * - s2 largest final error, 200 and 400 MHz
-     - 6.2, 6.1 ps
+     - 6.1, 6.0 ps
      - 6.2, 451 ps
-     - 10.6, 10.1 ps
+     - 10.9, 10.3 ps
      -
    * - loop gain g at the searched code (400 MHz) and ``vinit``
      - 0.117 (code 27)
@@ -351,12 +356,12 @@ model --corner typical`` (and ``slow``, ``fast``). Corners are typical (tt, 1.2 
      - 0.130 (code 20)
      - planned 0.102 to 0.138
    * - CPU time of the bench
-     - 234 s
-     - 177 s
-     - 232 s
+     - 250 s
+     - 222 s
+     - 263 s
      - 300 s
 
-Every lock run that misses its row (one at typical 200 MHz, six at slow 400 MHz, one at fast
+Every lock run that misses its row (one at typical 200 MHz, five at slow 400 MHz, one at fast
 400 MHz) and the two S2 runs at slow 400 MHz that end unlocked rest at ``vh`` or ``vl`` with the
 phase error at 145 to 450 ps. There ``max`` or ``min`` follows a pattern that repeats every two or
 four reference cycles, and the logic, sampling once every four, never sees it and never flips
@@ -377,21 +382,23 @@ each point from the first edge after its operating point:
      - fast
    * - clears early, clears late (model deck)
      - −24.4, 23.9
-     - −26.4, 25.7
+     - −28.4, 27.5
      - −20.1, 19.9
    * - sets early, sets late (model deck)
-     - −58.0, 58.1
-     - −82.0, 82.0
-     - −46.0, 46.0
+     - −59.5, 59.5
+     - −85.5, 85.5
+     - −46.5, 46.5
    * - edge_early_ps, edge_late_ps (lock detector testbench)
      - −26.7, 26.1
      - −22.9, 19.8
      - −22.0, 22.0
 
-The two disagree by 2 to 6 ps because the testbench's flops start from the operating point's
-state, not from one that a previous sample left; a set flag decides differently from there (design
-notes, loop model). The clearing edges carry ±1 ps of scan resolution and the setting edges
-±6 ps.
+The two disagree by 2 to 8 ps because the testbench's flops start from the operating point's
+state, not from one that a previous sample left, and a set flag decides differently from there
+(design notes, loop model). The clearing edges carry ±1 ps of scan resolution and the setting
+edges ±6.5 ps. The one miss and flip of two S2 runs is the S2 case itself: a ramp ended without
+its crossing as the temperature moved, the logic flipped Select on the miss, and the run locked
+again.
 
 ``model/params/typical.toml`` is the typical sign-off run's ``params.toml``, written by
 ``model/bench.py``, and is what the logic testbench uses.

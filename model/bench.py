@@ -32,9 +32,9 @@ def write_params(path, values, sources, header):
 
 def drift_params(base, base_ramp, ramp, temperature, corner):
     """The corner's parameters with the ramp, its references and the comparator's delay taken
-    from a ramp deck run at another temperature."""
+    from a ramp deck run at another temperature; the clipping stays the corner's."""
     figures, cycles, band = ramp
-    values, sources = fit.ramp_parameters(figures, cycles, band)
+    values, sources = fit.ramp_parameters(figures, cycles, band, clipping=False)
     text = f"; {fit.corner_text(corner, temperature)}"
     sources = {name: source + text for name, source in sources.items()}
 
@@ -180,7 +180,8 @@ def main(argv=None):
                 else:
                     runners[temperature] = decks.Runner(folder / f"ramp_{temperature:g}",
                                                         args.corner, temperature)
-                    jobs[temperature] = pool.submit(fit.characterise_ramp, runners[temperature])
+                    jobs[temperature] = pool.submit(fit.characterise_ramp, runners[temperature],
+                                                    clipping=False)
             for temperature, job in jobs.items():
                 extremes[temperature] = drift_params(corner_params, results["ramp"],
                                                      job.result(), temperature, corner)

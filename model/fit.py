@@ -183,16 +183,23 @@ def pulse_train(name, rises, high, stop, vdd="{vdd}", edge=40e-12):
     return f"{name} {name.lstrip('v')}_src 0 pwl({' '.join(points)})"
 
 
-def characterise_ramp(runner, fref=400e6):
+def characterise_ramp(runner, fref=400e6, clipping=True):
     """Three ramps at once: codes 16 and 31 in the high band, 24 in the low band (or in the
-    high band when the saw has no band input). The code 31 ramp first runs for two periods."""
+    high band when the saw has no band input). For the clipping the code 31 ramp first runs for
+    two periods; without it the deck is a period shorter."""
     band = runner.has_port("saw", "band")
     period = 1 / fref
     first = 0.5e-9
-    rises_b = [first, first + period, first + 3 * period]
-    settings = {"a": (16, 0, "trig_v", [0, 1, 2]), "b": (31, 0, "trig_b_v", [0, 1]),
-                "c": (24, 1 if band else 0, "trig_v", [0, 1, 2])}
-    stop = first + 3 * period + 0.6e-9
+    if clipping:
+        rises_b = [first, first + period, first + 3 * period]
+        settings = {"a": (16, 0, "trig_v", [0, 1, 2]), "b": (31, 0, "trig_b_v", [0, 1]),
+                    "c": (24, 1 if band else 0, "trig_v", [0, 1, 2])}
+        stop = first + 3 * period + 0.6e-9
+    else:
+        rises_b = [first, first + period, first + 2 * period]
+        settings = {"a": (16, 0, "trig_v", [0, 1]), "b": (31, 0, "trig_b_v", [0, 1]),
+                    "c": (24, 1 if band else 0, "trig_v", [0, 1])}
+        stop = first + 2 * period + 0.6e-9
     substitutions = {
         "code_ties": tie_lines({key: entry[:2] for key, entry in settings.items()}),
         "stop": f"{stop:.4g}", "period": f"{period:.4g}", "high": f"{period / 2 - 40e-12:.4g}",
@@ -202,7 +209,7 @@ def characterise_ramp(runner, fref=400e6):
     return figures, cycles, band
 
 
-def ramp_parameters(figures, cycles, band_port):
+def ramp_parameters(figures, cycles, band_port, clipping=True):
     values, sources = {}, {}
     deck = "benches/model/ramp.sp"
     for name in ("vdd", "vl", "vinit", "vh", "vref_amp"):
@@ -245,6 +252,8 @@ def ramp_parameters(figures, cycles, band_port):
     sources["reset_onset"] = f"{deck}, trig at vdd/2 to the ramp's peak, mean of all ramps"
     sources["ramp_start"] = f"{deck}, each ramp's fitted line at its release, mean of all ramps"
 
+    if not clipping:
+        return values, sources
     if not long:
         raise FitError("no ramp of two periods for the clipping")
     cycle = long[0]
@@ -586,15 +595,14 @@ def lockdet_plan():
     """ck_fb offset and scan of every reference cycle, one list for each copy.
 
     The window flops keep their state over a band of offsets, so each edge is scanned from the
-    state that it leaves: the edge that sets a clear flag outwards in 13 ps steps, then, after
-    a cycle that sets the flag for certain, the edge that clears it inwards in 2 ps steps.
-    Copy a scans early and copy b late."""
+    state that it leaves: after a cycle that sets the flag for certain, the edge that clears it
+    inwards in 2 ps steps, then the edge that sets the clear flag outwards in 13 ps steps. Copy a
+    scans early and copy b late."""
     plan = {}
     for copy, sign, flag in (("a", -1, "early"), ("b", 1, "late")):
-        entries = [(0.0, "start")]
-        entries += [(sign * (40e-12 + 13e-12 * index), f"{flag}_set") for index in range(6)]
-        entries += [(sign * 150e-12, "set")]
+        entries = [(sign * 150e-12, "set")]
         entries += [(sign * (33e-12 - 2e-12 * index), f"{flag}_clear") for index in range(10)]
+        entries += [(sign * (40e-12 + 13e-12 * index), f"{flag}_set") for index in range(6)]
         plan[copy] = entries
     return plan
 

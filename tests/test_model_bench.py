@@ -169,5 +169,6 @@ def test_drift_takes_the_comparator_ratio_from_ramps_that_fire_in_both_runs():
     assert merged["comp_delay"] == pytest.approx(base.comp_delay * 1.5)
     assert merged["comp_fire_lead"] == pytest.approx(base.comp_fire_lead * 1.5)
     assert "1.500" in sources["comp_delay"]
+    assert merged["ramp_knee"] == base.ramp_knee
     with pytest.raises(bench.fit.FitError, match="no ramp fires in both"):
         bench.drift_params(base, ramp({"a": 500e-12}), ramp({"b": 600e-12}), 125.0, corner)
