@@ -573,3 +573,28 @@ amplifier. The model carries both rates; the pump's own testbench is the place t
 ``ck_int``, when og was still taking the fall of the cycle before (its fall comparator runs at
 ``vinit`` in this deck), and og dropped it (typical, model bench run). The levels now only rise
 from cycle to cycle, as they do for most of a real settling.
+
+A loop stuck at ``vh`` never flipped. On the model's hand-worked test parameters
+with the target 0.1 T beyond the delay at ``vh`` (case flip_at_vh), ``max`` gated
+``up``, the detector's reset-overlap ``dn`` pulse took ``vctrl`` back under
+``vh`` in the next cycle, and ``max`` was high in alternate reference cycles. The
+logic samples ``max_s`` every fourth reference cycle in a fixed phase, and at
+three of four phases of ``ck_ref`` against the logic clock it read ``max_s`` low
+at every edge, so the loop stayed at ``vh``. No rule of the logic can see a flag
+that is low at every one of its samples, and a watchdog on a lasting ``early``
+or ``late`` would have to outwait the slowest creep to ``vh`` (47 reference
+cycles at 200 MHz in the lock-time account), four times the 12 cycles that the
+account leaves under the limit. The fix belongs to the
+synchronisers: ``max_s``, ``min_s`` and ``miss_s`` must hold until the logic
+has sampled them, in lockdet and in the model. Until then the case is a listed
+miss.
+
+The logic bench cannot show lock on the model's typical parameters. The model
+fitted at typical settles with ``ck_fb`` 121 ps early, where its pump's up and
+down charges balance (dead width 33 ps up, 52 ps of excess down, rates 12%
+apart), and never enters the lock window; the transistor loop settles at 0.3 ps.
+The flip cases first waited for a flip on the model's own ``max`` and could not
+test the hold-off when the loop never got there. They now start the flip with one
+cycle of ``max_s`` and keep their stimulus from the re-arming on, so the
+hold-off is tested whatever the plant does, and a later request on the plant's
+own flags is told apart from one on the stimulus.

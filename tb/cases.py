@@ -140,6 +140,19 @@ def select_changes(loop, start=0):
     return loop.changes("sel", start)
 
 
+def falls(loop, start):
+    """Logic cycles after start at which pd_en fell."""
+    return [record["cycle"] for previous, record in zip(loop.records[start:], loop.records[start + 1:])
+            if previous["pd_en"] and not record["pd_en"]]
+
+
+def requested_by_plant(loop, cycle):
+    """True when the request that pd_en fell for came from a flag of the plant's own."""
+    sample = loop.records[cycle - 1]
+    return sample["sense"] == sample["plant"] and any(
+        sample["plant"][name] for name in ("max_s", "min_s", "miss_s"))
+
+
 def sar_codes(hits, band_hit):
     """Codes that the search must drive, and its result, for the hit answers it was given."""
     below, codes = 0, [BAND_TRIAL_CODE]
@@ -259,117 +272,9 @@ async def calibration_fails(dut):
 
 # Select control
 
-async def flip_setup(dut, fref):
-    """Lock at a target just beyond vh in Select high, so that the loop flips once on max."""
-    plant_params = params()
-    code, band = await search_only(dut, plant_params, fref)
-    top = model_loop.line_delay(plant_params, fref, code, band, plant_params.vh)
-    if top is None:
-        raise RuntimeError("no dll_out edge at vh")
-    total = top + 40e-12
-    tree = (-total) % period(fref)
-    while tree < 0.3e-9:
-        tree += period(fref)
-    loop = Loop(dut, model_loop.Plant(plant_params, fref, tree, 0.0), fref)
-    await loop.reset()
-    return loop, plant_params, code, band, tree
-
-
-@cocotb.test()
-async def max_after_flip(dut):
-    """Design review R1: max high just after a flip waits for the hold-off."""
-    case = Case("max_after_flip")
-    fref = 400e6
-    start_clock(dut, fref)
-    loop, _, _, _, _ = await flip_setup(dut, fref)
-    state = {"armed": None, "force": 0}
-
-    def stimulus(record):
-        # from the first pd_en rise after the first flip, max is held for the given cycles
-        flips = select_changes(loop, loop.release_cycle)
-        if flips and state["armed"] is None and record["pd_en"] and record["cycle"] > flips[0]:
-            state["armed"] = record["cycle"]
-        if state["armed"] is not None and record["cycle"] - state["armed"] < state["force"]:
-            return {"max_s": 1}
-        return None
-
-    state["force"] = HOLDOFF_CYCLES + 2
-    loop.override = stimulus
-    await loop.run(60, until=lambda record: state["armed"] is not None
-                   and record["cycle"] > state["armed"] + HOLDOFF_CYCLES + 4)
-    flips = select_changes(loop, loop.release_cycle)
-    if case.check(state["armed"] is not None, "the loop flipped once on max and re-armed"):
-        armed = state["armed"]
-        later = [cycle for cycle in flips if cycle > armed]
-        drops = [record["cycle"] for record in loop.records[armed + 1:]
-                 if not record["pd_en"]]
-        case.check(drops and drops[0] == armed + HOLDOFF_CYCLES,
-                   f"with max held from the re-arming, pd_en falls "
-                   f"{drops[0] - armed if drops else None} cycles after it ({HOLDOFF_CYCLES})")
-        case.check(len(later) == 1 and later[0] == armed + HOLDOFF_CYCLES + PRESET_CYCLES,
-                   f"the second flip comes {later[0] - armed if later else None} cycles after "
-                   f"the re-arming ({HOLDOFF_CYCLES + PRESET_CYCLES})")
-
-    # max released before the hold-off ends: no flip at all
-    loop, _, _, _, _ = await flip_setup(dut, fref)
-    state.update(armed=None, force=HOLDOFF_CYCLES - 2)
-    loop.override = stimulus
-    await loop.run(60, until=lambda record: state["armed"] is not None
-                   and record["cycle"] > state["armed"] + HOLDOFF_CYCLES + 6)
-    if case.check(state["armed"] is not None, "second run: flipped once on max and re-armed"):
-        armed = state["armed"]
-        later = [cycle for cycle in select_changes(loop, loop.release_cycle) if cycle > armed]
-        case.check(not later, f"max held for {HOLDOFF_CYCLES - 2} cycles after the re-arming "
-                              f"gives no second flip ({len(later)} seen)")
-    case.finish()
-
-
-@cocotb.test()
-async def toggle_miss(dut):
-    """Design review C4: the miss of a toggle's held ramp requests no second flip."""
-    case = Case("toggle_miss")
-    fref = 400e6
-    start_clock(dut, fref)
-    loop, _, _, _, _ = await flip_setup(dut, fref)
-    state = {"flip": None, "armed": None}
-
-    def stimulus(record):
-        # the toggle's miss, as the plant makes it, is stretched on the logic's input from the
-        # flip to two cycles past the re-arming, so that the logic samples it whatever its phase
-        flips = select_changes(loop, loop.release_cycle)
-        if flips and state["flip"] is None:
-            state["flip"] = flips[0]
-        if state["flip"] is not None and state["armed"] is None and record["pd_en"]:
-            state["armed"] = record["cycle"]
-        if state["flip"] is not None and (state["armed"] is None
-                                          or record["cycle"] < state["armed"] + 2):
-            return {"miss_s": 1}
-        return None
-
-    loop.override = stimulus
-    await loop.run(150)
-    if case.check(state["armed"] is not None, "the loop flipped on max and re-armed"):
-        flip_ref = loop.records[state["flip"]]["ref"]
-        misses = [entry for entry in loop.plant.history[flip_ref - 4:flip_ref + 12]
-                  if entry["miss"]]
-        case.check(misses, f"the plant's held ramp made a miss after the toggle "
-                           f"({len(misses)} reference cycles)")
-        flips = select_changes(loop, loop.release_cycle)
-        case.check(len(flips) == 1, f"{len(flips)} Select change in the run (one)")
-        settled(loop, case, 40, "after the flip")
-    case.finish()
-
-
-@cocotb.test()
-async def select_write_armed(dut):
-    """Design review S3: Select written through mode and sel_value while the detector is armed."""
-    case = Case("select_write_armed")
-    fref = 400e6
-    start_clock(dut, fref)
-    plant_params = params()
-    code, band = await search_only(dut, plant_params, fref)
-
-    # the locked point, in Select high, farthest from the window's edges in both polarities
+def both_polarities(plant_params, fref, code, band):
+    """The locked point in Select high farthest from the window's edges in both polarities,
+    and that margin."""
     choice, margin = None, 0.0
     span = plant_params.vh - plant_params.vl
     for index in range(1, 40):
@@ -382,8 +287,161 @@ async def select_write_armed(dut):
                       other - plant_params.vl, plant_params.vh - other)
         if nearest > margin:
             choice, margin = vctrl, nearest
+    return choice, margin
+
+
+async def overlap_loop(dut, case, fref):
+    """A loop from reset whose target both polarities reach, or None when there is none."""
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    choice, margin = both_polarities(plant_params, fref, code, band)
+    span = plant_params.vh - plant_params.vl
     if not case.check(choice is not None and margin >= 0.05 * span,
-                      f"a locked point with {margin * 1e3:.0f} mV to the window's edges in both "
+                      f"a target with {margin * 1e3:.0f} mV to the window's edges in both "
+                      f"polarities (at least 5% of the window)"):
+        return None
+    tree = tree_for(plant_params, fref, code, band, choice)
+    loop = Loop(dut, model_loop.Plant(plant_params, fref, tree, 0.0), fref)
+    await loop.reset()
+    return loop
+
+
+class Stimulus:
+    """max_s for one cycle once the detector has been armed for the hold-off and 4 cycles, which
+    starts a flip; then, from the re-arming, held values for a number of cycles."""
+
+    def __init__(self, loop, held, cycles):
+        self.loop, self.held, self.cycles = loop, held, cycles
+        self.pulse = self.flip = self.armed = None
+
+    def __call__(self, record):
+        records = self.loop.since_release()
+        if self.pulse is None:
+            armed = [entry for entry in records if entry["pd_en"]]
+            if len(armed) > HOLDOFF_CYCLES + 4:
+                self.pulse = record["cycle"]
+                return {"max_s": 1}
+            return None
+        if self.flip is None:
+            flips = select_changes(self.loop, self.pulse)
+            self.flip = flips[0] if flips else None
+        if self.flip is not None and self.armed is None and record["pd_en"]:
+            self.armed = record["cycle"]
+        if self.flip is not None and self.armed is None:
+            return self.held.get("during")
+        if self.armed is not None and record["cycle"] - self.armed < self.cycles:
+            return self.held.get("after")
+        return None
+
+
+@cocotb.test()
+async def max_after_flip(dut):
+    """Design review R1: max high just after a flip waits for the hold-off."""
+    case = Case("max_after_flip")
+    fref = 400e6
+    start_clock(dut, fref)
+    for cycles, second in ((HOLDOFF_CYCLES + 2, True), (HOLDOFF_CYCLES - 2, False)):
+        loop = await overlap_loop(dut, case, fref)
+        if loop is None:
+            break
+        stimulus = Stimulus(loop, {"after": {"max_s": 1}}, cycles)
+        loop.override = stimulus
+        await loop.run(80, until=lambda record: stimulus.armed is not None
+                       and record["cycle"] > stimulus.armed + HOLDOFF_CYCLES + 6)
+        if not case.check(stimulus.armed is not None,
+                          f"one cycle of max_s flipped Select and the detector re-armed "
+                          f"(max_s then held for {cycles} cycles)"):
+            continue
+        armed = stimulus.armed
+        later = [cycle for cycle in select_changes(loop, armed) if cycle > armed]
+        drops = falls(loop, armed)
+        if second:
+            case.check(drops and drops[0] == armed + HOLDOFF_CYCLES,
+                       f"max_s held from the re-arming: pd_en falls "
+                       f"{drops[0] - armed if drops else None} cycles after it ({HOLDOFF_CYCLES})")
+            case.check(len(later) == 1 and later[0] == armed + HOLDOFF_CYCLES + PRESET_CYCLES,
+                       f"the second flip comes {later[0] - armed if later else None} cycles "
+                       f"after the re-arming ({HOLDOFF_CYCLES + PRESET_CYCLES})")
+        else:
+            own = [cycle for cycle in drops if not requested_by_plant(loop, cycle)]
+            case.check(not own and (not drops or drops[0] >= armed + HOLDOFF_CYCLES),
+                       f"max_s held for {cycles} cycles from the re-arming: no request taken "
+                       f"before the hold-off's end and none from the stimulus "
+                       f"({len(drops)} taken, {len(own)} from the stimulus)")
+    case.finish()
+
+
+@cocotb.test()
+async def toggle_miss(dut):
+    """Design review C4: the miss of a toggle's held ramp requests no second flip."""
+    case = Case("toggle_miss")
+    fref = 400e6
+    start_clock(dut, fref)
+    loop = await overlap_loop(dut, case, fref)
+    if loop is not None:
+        # the toggle's miss is stretched on the logic's input from the flip to two cycles past
+        # the re-arming, so that the logic samples it whatever its phase
+        stimulus = Stimulus(loop, {"during": {"miss_s": 1}, "after": {"miss_s": 1}}, 2)
+        loop.override = stimulus
+        await loop.run(150)
+        if case.check(stimulus.armed is not None,
+                      "one cycle of max_s flipped Select and the detector re-armed"):
+            flip_ref = loop.records[stimulus.flip]["ref"]
+            misses = [entry for entry in loop.plant.history[flip_ref - 4:flip_ref + 12]
+                      if entry["miss"]]
+            case.check(misses, f"the plant's held ramp made a miss after the toggle "
+                               f"({len(misses)} reference cycles)")
+            drops = falls(loop, stimulus.armed)
+            own = [cycle for cycle in drops if not requested_by_plant(loop, cycle)]
+            case.check(not own and (not drops or drops[0] >= stimulus.armed + HOLDOFF_CYCLES),
+                       f"no request taken before the hold-off's end and none from the miss "
+                       f"({len(drops)} taken later on the plant's own flags)")
+            settled(loop, case, 40, "after the flip")
+    case.finish()
+
+
+@cocotb.test()
+async def flip_at_vh(dut):
+    """A target a tenth of a period beyond the delay at vh in Select high must give one flip on
+    max and a relock, at four phases of the reference against the logic clock."""
+    case = Case("flip_at_vh")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    top = model_loop.line_delay(plant_params, fref, code, band, plant_params.vh)
+    tree = (-(top + 0.1 * period(fref))) % period(fref)
+    while tree < 0.3e-9:
+        tree += period(fref)
+    for quarter in range(4):
+        phase = quarter * period(fref) / 4
+        loop = Loop(dut, model_loop.Plant(plant_params, fref, tree, phase), fref)
+        await loop.reset()
+        await loop.run(100)
+        flips = select_changes(loop, loop.release_cycle)
+        stuck = loop.records[-1]["plant"]
+        high = sum(entry["max"] for entry in loop.plant.history[-40:])
+        case.check(len(flips) >= 1,
+                   f"phase {quarter}/4 T: {len(flips)} Select changes (at least one); max high "
+                   f"in {high} of the last 40 reference cycles, max_s {stuck['max_s']} at the "
+                   f"last sample")
+        if flips:
+            settled(loop, case, 40, f"phase {quarter}/4 T, relock")
+    case.finish()
+
+
+@cocotb.test()
+async def select_write_armed(dut):
+    """Design review S3: Select written through mode and sel_value while the detector is armed."""
+    case = Case("select_write_armed")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    choice, margin = both_polarities(plant_params, fref, code, band)
+    span = plant_params.vh - plant_params.vl
+    if not case.check(choice is not None and margin >= 0.05 * span,
+                      f"a target with {margin * 1e3:.0f} mV to the window's edges in both "
                       f"polarities (at least 5% of the window)"):
         case.finish()
     tree = tree_for(plant_params, fref, code, band, choice)

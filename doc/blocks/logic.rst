@@ -298,9 +298,11 @@ another hold-off fails.
    * - calibration_fails
      - every ramp slope of the model halved (design review R6): no hit, code 31 in the high band, error bit set, detector armed
    * - max_after_flip
-     - design review R1: a flip on ``max`` with the target 40 ps beyond the delay at ``vh``; ``max_s`` held high from the re-arming for 10 cycles gives the decision 8 cycles after ``pd_en`` rose and the toggle 2 cycles later; held for 6 cycles it gives no second flip
+     - design review R1: from reset at a target that both polarities reach, one cycle of ``max_s`` (a stimulus) starts a flip; ``max_s`` held high from the re-arming for 10 cycles gives the decision 8 cycles after ``pd_en`` rose and the toggle 2 cycles later; held for 6 cycles, no request is taken before the hold-off's end and none from the stimulus
    * - toggle_miss
-     - design review C4: the plant's held ramp makes a miss at the toggle; ``miss_s`` is held high from the toggle until two cycles after the re-arming, and exactly one Select change follows; relock
+     - design review C4: as above, with ``miss_s`` held high from the toggle until two cycles after the re-arming; the plant's held ramp makes a miss, no request is taken before the hold-off's end and none from the miss; relock
+   * - flip_at_vh
+     - the target 0.1 T beyond the delay at ``vh`` in Select high, at four phases of ``ck_ref`` against the logic clock: at least one flip, and relock
    * - select_write_armed
      - design review S3: locked in Select high at a point that Select low also reaches, then mode 1 with ``sel_value`` 0 written; ``pd_en`` low and ``preset`` high for the two cycles before Select moves, ``pd_en`` rises at least two cycles after it, loss of lock set, relock in Select low
    * - miss_automatic, miss_select_held
@@ -327,3 +329,34 @@ module and returns the number of tests, the number failed and the verdict lines.
 A step of ``ck_ref`` alone is no disturbance for this loop, because the step
 passes through the delay line to ``ck_fb`` within the loop's latency, so the
 loss-of-lock case steps the tree delay.
+
+Results
+-------
+
+``python -m tb.logic_bench`` on the model of commit eec43f6 with its parameter file
+``model/params/typical.toml`` (fitted to the schematic netlists at typical) printed
+``failures = 14``, ``cases = 18`` and ``reset_unknown_outputs = 0`` in about 17 s.
+The four cases that passed are band_choice_400, band_choice_200 (codes 27 in the
+high band and 23 in the low band), calibration_fails and max_after_flip. Every
+check that failed is a lock or settling check: with these parameters the model
+settles with ``ck_fb`` 121 ps early, outside the ±25 ps lock window, so lock is
+never declared. Its pump moves 1.01 mV/ns per code up with a dead width of 33 ps
+and 1.15 mV/ns per code down with 52 ps of excess, which balance only at that
+error (1.01·(205 + 121 − 33) = 1.15·(205 + 52) ps, with 205 ps of reset
+overlap), where the transistor loop at typical settles at 0.3 ps. Every check of
+the logic's own sequence in the failing cases passed.
+
+The same command with ``--params tests/cases/model_params.toml`` (the model's
+hand-worked test parameters, g = 0.12 and no dead widths) printed
+``failures = 1`` and ``cases = 18``. The one failure is flip_at_vh, at three of
+its four phases. There the loop reaches ``vh``, ``max`` gates ``up``, and the
+detector's reset-overlap ``dn`` pulse pulls ``vctrl`` back under ``vh`` in the
+next cycle, so ``max`` is high in alternate reference cycles. The synchronised
+``max_s`` carries the same pattern, the logic samples every fourth cycle in a
+fixed phase, and at three phases it reads ``max_s`` low at every edge. The loop
+then stays at ``vh`` with the target out of reach. The logic sees no edge of that
+pattern and cannot correct it. The synchronised ``max``, ``min`` and ``miss``
+must hold until the logic has sampled them, in lockdet and in the model.
+
+A design built with ``HOLDOFF_CYCLES`` of 0 fails max_after_flip and toggle_miss
+(``tests/test_logic_bench.py``, model test parameters).
