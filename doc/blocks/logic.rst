@@ -253,7 +253,7 @@ Lint and synthesis, run on the current RTL:
    * - ``verilator --lint-only -Wall rtl/dll_ctrl.sv``
      - no warning
    * - ``yosys -p "read_slang rtl/dll_ctrl.sv; synth -top dll_ctrl; stat"``
-     - no warning, 411 cells of which 103 flops
+     - no warning, 414 cells of which 103 flops
 
 The reset test (``python -m tb.reset_test``, ``tb/reset_tb.sv`` in Icarus) holds
 every input at x, asserts ``rst`` with the clock still x, runs four clock cycles
