@@ -111,7 +111,10 @@ search, runs one sequence:
    2.2 reference periods to ``ck_fb``, ``preset`` falls and ``pd_en`` rises.
 
 A change written through ``mode_reg`` and ``sel_value_reg`` while the detector is
-armed therefore never reaches Select directly (design review S3).
+armed therefore never reaches Select directly (design review S3). From the request
+to ``pd_en`` rising a flip takes 16 reference cycles, 4 more than the
+architecture's flip account of 12, which leaves 49 of the 60 cycles allowed for
+flip recovery.
 
 In automatic mode a synchronised ``max``, ``min`` or ``miss`` requests a toggle.
 Requests wait for the hold-off of 8 logic cycles from ``pd_en`` rising, and a
