@@ -142,7 +142,8 @@ def select_changes(loop, start=0):
 
 def falls(loop, start):
     """Logic cycles after start at which pd_en fell."""
-    return [record["cycle"] for previous, record in zip(loop.records[start:], loop.records[start + 1:])
+    pairs = zip(loop.records[start:], loop.records[start + 1:])
+    return [record["cycle"] for previous, record in pairs
             if previous["pd_en"] and not record["pd_en"]]
 
 
@@ -589,7 +590,8 @@ async def override_case(dut, name, offset=None, value=None):
                    f"code {target} and band {band} held after the write")
         case.check(loop.records[first]["code_chg"] and not loop.records[first + 1]["code_chg"],
                    "code_chg high for the one cycle of the change")
-        case.check(all(not record["pd_en"] for record in loop.records[first - PRESET_CYCLES:first + 1]),
+        before = loop.records[first - PRESET_CYCLES:first + 1]
+        case.check(all(not record["pd_en"] for record in before),
                    "pd_en low before the code moved")
     flips = select_changes(loop, written - 1)
     case.check(not flips, f"{len(flips)} Select changes (none)")

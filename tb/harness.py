@@ -91,7 +91,8 @@ class Loop:
         return record
 
     async def run(self, cycles, until=None):
-        """Step up to cycles logic cycles, or until until(record) is true; returns the last record."""
+        """Step up to cycles logic cycles, or until until(record) is true; returns the last
+        record."""
         record = None
         for _ in range(cycles):
             record = await self.step()

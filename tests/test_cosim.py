@@ -77,7 +77,8 @@ def code_at(table, when_ns):
 
 
 def test_the_search_runs_through_the_deck(smoke):
-    assert [code_at(smoke, when) for when, _ in EXPECTED_CODES] == [code for _, code in EXPECTED_CODES]
+    driven = [code_at(smoke, when) for when, _ in EXPECTED_CODES]
+    assert driven == [code for _, code in EXPECTED_CODES]
 
 
 def test_the_sequence_outputs_follow_the_logic(smoke):
@@ -105,7 +106,8 @@ def test_outputs_leave_a_clock_edge_through_the_delay_and_a_kit_buffer(smoke):
 
 def test_wrapper_binds_vectors_most_significant_first():
     text = cosim.wrapper_text()
-    assert ".slope_reg({slope_reg5, slope_reg4, slope_reg3, slope_reg2, slope_reg1, slope_reg0})" in text
+    bits = ", ".join(f"slope_reg{index}" for index in range(5, -1, -1))
+    assert f".slope_reg({{{bits}}})" in text
     assert ".clk(clk_logic)" in text
     assert "`timescale 1ns/1ps" in text
 
