@@ -486,3 +486,115 @@ slow and every hit was lost. The RC stage replaced two of the gates.
 Not run: a version with the real saw and amp comparator, the crossing corners,
 200 MHz, and a Select flip, during which ``ck_int`` may carry a short pulse that
 the delay gate can swallow, so one sample is skipped.
+
+logic
+-----
+
+A dead output looked locked. With ``ck_fb`` stopped, the lock detector's late
+flop, clocked by ``ck_fb``, keeps its last value and the early flop reads no
+edge, so both flags read low and the first logic counted such samples as in the
+window. The slope override to code 0 in the logic testbench would have kept its
+lock with no ``dll_out`` edge. A sample with ``miss_s`` high now counts as out of
+the window.
+
+A step of ``ck_ref`` did not take the loop out of lock. The first loss-of-lock
+case stepped the model's ``ck_ref`` by 0.2 T, but the step reaches ``ck_fb``
+through the delay line within the loop's latency, so the phase error was 500 ps
+for one reference cycle only and lock never fell. The case steps the tree delay
+instead, which the loop must correct.
+
+The testbench's reachability check compared the line delay with the whole loop
+delay, a multiple of the period, so it called every override target
+unreachable. It now asks for a line delay plus tree delay of whole periods. The
+Select-write case first asked for 15% of the window as margin in both
+polarities, which the model's test parameters could not give; it now takes the
+locked point with the largest margin and asks for 5%.
+
+Under pytest the cocotb runner ends the process when a case fails, so a test
+that expected failing cases stopped pytest itself. The runner now hides the
+pytest marker while the cases run and counts failures from the results file.
+
+The first co-simulation smoke deck ran a 100 MHz ``clk_logic`` with a 10 ps
+step and took about two minutes of CPU, most of it in the kit buffers. A 200 MHz
+clock and a 100 ps largest step, with the edges still breakpoints of the
+sources, brought it to about 17 s with the same checks.
+
+Loop model
+----------
+
+**The lock detector testbench was too slow for the model.** The lock detector testbench finds
+its window edges with 21 separate short transients and takes about 375 s of CPU time at
+typical (``make bench-lockdet``, run by hand), more than the whole characterisation may take. The
+model's lockdet deck instead moves ``ck_fb`` against ``ck_ref`` by a new offset each cycle in one
+transient, with one detector for each edge.
+
+**A lock window scan that never changed.** A scan of the retimed ``early`` and ``late`` ports
+from 32 to 12 ps on each side saw no change, not even at 32 ps, although the lock detector
+testbench puts the edges near 26 ps. Reading the window flops themselves over 70 to 10 ps in
+10 ps steps found one change on each side, between 30 and 20 ps at typical. The same flops read
+over 42 to 12 ps in 5 ps steps again never changed (both at typical, runs by hand). The deck keeps
+the 10 ps scan, so the model's window edges carry ±5 ps of resolution. Why the finer scans
+never changed was not established; it is open for the lock detector's designer, since the
+lock detector testbench takes each point from the first edge after its operating point, not from
+a running clock.
+
+**Operating point of the characterisation decks.** Dynamic and true gmin stepping fail on the
+delay deck and take about 20 s of its CPU time before source stepping converges in 3 s. The decks
+go straight to source stepping (``.option gminsteps=0``).
+
+**The delay deck took 161 s.** With the duty ladder on the fall comparator, ``vctrl`` stepped
+through 200 Ω (two cycles a level to settle) and nine cycles, the delay deck took 161 s of CPU
+time at typical. The fall comparator now takes ``vinit`` as its threshold (it only resets og
+here), ``vctrl`` is stepped through 20 Ω so that it settles within the reset, and the deck runs
+six cycles: 72 s with another deck beside it.
+
+**Window comparators on a short triangle.** On a ±20 mV triangle at 30 mV/ns the 2 µA window
+comparators never reached half supply before the input turned back. The triangle is now ±50 mV at
+20 mV/ns. On it the comparators switch about 1.7 ns after their input crosses the threshold at
+typical, which is the ``window_delay`` of the model.
+
+**The first ramp after hold has no reset.** The pedestal and release are taken at the ramp's
+lowest point after its trig edge. The first ramp of a deck starts from the hold, not from a
+reset, and gave a release of 31 ps and a pedestal of -46 mV. Release, onset and pedestal are
+taken only from ramps that follow another ramp; the slopes of all ramps agree within 0.1%.
+
+**The ramp is not straight.** Between ``vl`` and ``vh`` the ramp departs from its least-squares
+line by up to 18 ps at typical, because the comparators' input capacitance changes as their pairs
+switch. The model uses the straight line through that span, and the slope law's fit over codes
+16, 24 and 31 holds within 1%.
+
+**Pump up and down rates differ by 12%.** The pump deck's single pulses at code 21 and typical
+give 1.01 mV/ns per code up and 1.14 mV/ns per code down on the loop filter, with dead widths of
++35 ps (up) and -54 ps (down). The architecture budgets 3% of mismatch after the replica
+amplifier. The model carries both rates; the pump's own testbench is the place to find the cause.
+
+**A step down of vctrl lost a dll_out edge.** The delay deck first stepped ``vctrl`` from
+``vinit`` down to ``vl`` plus 20 mV. The rise edge of the lower cycle then came about 1 ns after
+``ck_int``, when og was still taking the fall of the cycle before (its fall comparator runs at
+``vinit`` in this deck), and og dropped it (typical, model bench run). The levels now only rise
+from cycle to cycle, as they do for most of a real settling.
+
+A loop stuck at ``vh`` never flipped. On the model's hand-worked test parameters
+with the target 0.1 T beyond the delay at ``vh`` (case flip_at_vh), ``max`` gated
+``up``, the detector's reset-overlap ``dn`` pulse took ``vctrl`` back under
+``vh`` in the next cycle, and ``max`` was high in alternate reference cycles. The
+logic samples ``max_s`` every fourth reference cycle in a fixed phase, and at
+three of four phases of ``ck_ref`` against the logic clock it read ``max_s`` low
+at every edge, so the loop stayed at ``vh``. No rule of the logic can see a flag
+that is low at every one of its samples, and a watchdog on a lasting ``early``
+or ``late`` would have to outwait the slowest creep to ``vh`` (47 reference
+cycles at 200 MHz in the lock-time account), four times the 12 cycles that the
+account leaves under the limit. The fix belongs to the
+synchronisers: ``max_s``, ``min_s`` and ``miss_s`` must hold until the logic
+has sampled them, in lockdet and in the model. Until then the case is a listed
+miss.
+
+The logic bench cannot show lock on the model's typical parameters. The model
+fitted at typical settles with ``ck_fb`` 121 ps early, where its pump's up and
+down charges balance (dead width 33 ps up, 52 ps of excess down, rates 12%
+apart), and never enters the lock window; the transistor loop settles at 0.3 ps.
+The flip cases first waited for a flip on the model's own ``max`` and could not
+test the hold-off when the loop never got there. They now start the flip with one
+cycle of ``max_s`` and keep their stimulus from the re-arming on, so the
+hold-off is tested whatever the plant does, and a later request on the plant's
+own flags is told apart from one on the stimulus.
