@@ -63,19 +63,17 @@ a long ``dn`` pulse.
 
 starting ``pump_up_dead`` after the pulse starts; ``dn`` likewise falls. A negative dead width
 moves its charge at the start of the pulse. The rates and dead widths describe the pump as the
-detector drives it, with both pulses present in every cycle, so a static error follows from
-them as it does in the circuit. ``max`` and ``miss``
-keep ``up`` off, and ``min`` keeps ``dn`` off. ``max`` follows ``vctrl > vh + window_offset_high``
-and ``min`` follows ``vctrl < vl − window_offset_low``, each ``window_delay`` late, so a pulse in
-flight overshoots the window by its slew times that delay. While ``preset`` is high ``vctrl``
-approaches ``vinit`` with ``preset_time_constant``.
+detector drives it, with both pulses present in every cycle, so a static error follows from them as
+it does in the circuit. ``max`` and ``miss`` keep ``up`` off, and ``min`` keeps ``dn`` off. ``max``
+follows ``vctrl > vh + window_offset_high`` and ``min`` follows ``vctrl < vl − window_offset_low``,
+each ``window_delay`` late, so a pulse in flight overshoots the window by its slew times that
+delay. While ``preset`` is high ``vctrl`` approaches ``vinit`` with ``preset_time_constant``.
 
-**Lock detector and synchronisers.** The window flops keep their state over a band of offsets.
-A set ``early`` stays set while ``ck_fb`` rises more than ``−lock_edge_early`` before ``ck_ref``
-(within the half period that ``ck_fb`` stays high), and a clear one sets only when ``ck_fb``
-rises more than ``−lock_edge_early_set`` before it. ``late`` likewise stays set while ``ck_ref``
-was high ``lock_edge_late`` before a ``ck_fb`` edge, and sets from clear at
-``lock_edge_late_set``. Both are
+**Lock detector and synchronisers.** The window flops keep their state over a band of offsets. A
+set ``early`` stays set while ``ck_fb`` rises more than ``−lock_edge_early`` before ``ck_ref``
+(within the half period that ``ck_fb`` stays high), and a clear one sets only when ``ck_fb`` rises
+more than ``−lock_edge_early_set`` before it. ``late`` likewise stays set while ``ck_ref`` was high
+``lock_edge_late`` before a ``ck_fb`` edge, and sets from clear at ``lock_edge_late_set``. Both are
 retimed, and ``hit``, ``max``, ``min`` and ``miss`` pass two flops, on the falling edges of
 ``ck_ref``. The logic clock follows ``ck_ref`` through the divider, and the logic's outputs reach
 the IP ``logic_output_delay`` after its edge.
