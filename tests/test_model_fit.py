@@ -342,3 +342,26 @@ def test_comparator_law_needs_edges_at_two_codes():
     delay = {"offset": 0.0, "crossings": [], "code": 21, "low_after_edge": 0.7e-9}
     with pytest.raises(fit.FitError, match=r"codes \[31\] only"):
         fit.comparator_parameters(cycles, delay, {"vinit": 0.29, "release_delay": 0.27e-9})
+
+
+def check_deck(folder, body):
+    path = folder / "check.sp"
+    path.write_text("deck check\nv1 a 0 pulse(0 1 1n 0.1n 0.1n 1n 5n)\nr1 a 0 1k\n"
+                    ".control\ntran 10p 12n\n" + body + ".endc\n.end\n")
+    return path
+
+
+def test_runner_keeps_the_cpu_time_of_its_own_deck(tmp_path):
+    runner = decks.Runner(tmp_path / "run", "typical")
+    text = runner.ngspice(check_deck(runner.folder, "meas tran up when v(a)=0.5 rise=1\n"))
+    assert "up" in text and (runner.folder / "run.log").read_text() == text
+    first = runner.cpu
+    assert first > 0
+    runner.ngspice(check_deck(runner.folder, "meas tran up when v(a)=0.5 rise=2\n"))
+    assert runner.cpu > first
+
+
+def test_runner_fails_on_a_failed_measure(tmp_path):
+    runner = decks.Runner(tmp_path / "run", "typical")
+    with pytest.raises(decks.DeckError, match="ngspice failed"):
+        runner.ngspice(check_deck(runner.folder, "meas tran up when v(a)=0.5 rise=4\n"))
