@@ -10,7 +10,6 @@ import numpy as np
 
 from . import bench, corners, measure, run
 
-CELLS = ["ckbuf", "polmux", "saw", "comp", "hitdet", "og", "pwdac", "refgen", "lf"]
 DUTY_CODES = range(8)
 HALF_CODE = 4
 TOP_CODE = 31
@@ -21,8 +20,8 @@ TRIALS = 5
 # the ck_ref edge) and early enough that the next code reaches the saw before the next reset
 READ_DELAY = 2.3e-9
 
-# integration: trtol 3 keeps a high time within about 2 ps of a 5 ps step run, where the
-# default of 7 scattered it by 10 ps from cycle to cycle
+# trtol 3 steadies the high time to about 2 ps from cycle to cycle, where the default of 7
+# scattered it by 10 ps at the same cost
 OPTIONS = ".option method=trap trtol=3 klu gminsteps=0"
 STEP = "5p"
 MAX_STEP = "20p"
@@ -187,7 +186,7 @@ def alter_code(prefix, vector_names):
 
 
 def code_levels(code_vector, target):
-    """Control lines that split a code held in a vector into five bit levels t0..t4."""
+    """Control lines that split a code held in a vector into five bit levels, target0 to 4."""
     lines = [f"let rest = {code_vector}"]
     for index in (4, 3, 2, 1, 0):
         lines += [f"let bit{index} = floor(rest/{2 ** index})",
@@ -278,7 +277,7 @@ def duty_control(name, duty, code_prefix, fref, vdd):
     return lines
 
 
-def deck(setup, ports, fref, vdd, codes):
+def deck(setup, ports, fref, vdd, codes, above):
     lines = ["jingle_ramp duty cycle",
              f".include {setup.header}",
              f".include {corners.stdcell_netlist()}",
@@ -288,9 +287,11 @@ def deck(setup, ports, fref, vdd, codes):
     lines += search_control(fref, vdd)
     for code in codes:
         lines += duty_control(f"duty{code}", code, "chosen", fref, vdd)
-    lines += ["setplot const", f"if code < {TOP_CODE}"]
-    lines += ["  " + line for line in duty_control("above", HALF_CODE, "upper", fref, vdd)]
-    lines += ["end", ".endc", ".end"]
+    if above:
+        lines += ["setplot const", f"if code < {TOP_CODE}"]
+        lines += ["  " + line for line in duty_control("above", HALF_CODE, "upper", fref, vdd)]
+        lines.append("end")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -432,10 +433,14 @@ def simulate(folder, text):
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
 
+def at_400(fref):
+    return abs(fref - 400e6) < 1
+
+
 def default_codes(fref):
     """Every duty code at a 400 MHz run without mismatch; the 50% code alone in a mismatch
     sample and at other frequencies, where only its rows apply."""
-    if os.environ.get("SIGNOFF_SEED") or abs(fref - 400e6) > 1:
+    if os.environ.get("SIGNOFF_SEED") or not at_400(fref):
         return [HALF_CODE]
     return list(DUTY_CODES)
 
@@ -451,7 +456,7 @@ def parse_codes(text, fref):
     return codes
 
 
-def figures(folder, codes, fref, vdd):
+def figures(folder, codes, fref, vdd, above=True):
     period = 1 / fref
     results, failures = {}, []
 
@@ -479,11 +484,10 @@ def figures(folder, codes, fref, vdd):
     if len(codes) == len(DUTY_CODES) and len(duties) == len(codes):
         results["step_min_pct"], results["step_max_pct"] = steps([duties[k] for k in codes])
 
-    above = folder / "above.dat"
-    if code < TOP_CODE:
+    if above and code < TOP_CODE:
         try:
-            results["code4_above_pct"] = code_figures(measure.read_table(above, names), vdd,
-                                                      period, code + 1)[0]
+            results["code4_above_pct"] = code_figures(
+                measure.read_table(folder / "above.dat", names), vdd, period, code + 1)[0]
         except ValueError as problem:
             failures.append(f"duty code {HALF_CODE} at slope code {code + 1}: {problem}")
     if error:
@@ -504,8 +508,10 @@ def main(argv=None):
     setup = bench.Setup(f"duty_{args.fref / 1e6:g}", args.corner, (), args.folder)
     vdd = setup.corner.vdd
     ports = subckt_ports(setup.netlist)
-    cpu = simulate(setup.folder, deck(setup, ports, args.fref, vdd, codes))
-    results, failures = figures(setup.folder, codes, args.fref, vdd)
+    # the slope code one above the searched one matters for the end codes at 400 MHz
+    above = at_400(args.fref)
+    cpu = simulate(setup.folder, deck(setup, ports, args.fref, vdd, codes, above))
+    results, failures = figures(setup.folder, codes, args.fref, vdd, above)
 
     print(f"# corner {setup.corner.name}, {args.fref / 1e6:g} MHz, duty codes "
           f"{','.join(map(str, codes))}, ngspice cpu {cpu:.0f} s")

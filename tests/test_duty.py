@@ -390,3 +390,19 @@ def test_codes_by_run(monkeypatch):
     assert duty.parse_codes("0,4,7", 400e6) == [0, 4, 7]
     with pytest.raises(SystemExit):
         duty.parse_codes("0,7", 400e6)
+
+
+def test_deck_runs_the_search_then_each_code(tmp_path):
+    setup = type("Setup", (), {"header": tmp_path / "header.spice",
+                               "netlist": tmp_path / "cells.spice"})()
+    text = duty.deck(setup, PORTS, 400e6, VDD, [0, 4, 7], above=True)
+    control = text[text.index(".control"):]
+    reads = duty.read_times(400e6)
+    for when in reads:
+        assert f"stop when time > {when:.6g}" in control
+    assert control.count("resume") == 2 * duty.TRIALS - 2 + 4
+    assert "wrdata duty0.dat" in control and "wrdata duty7.dat" in control
+    assert "wrdata duty1.dat" not in control
+    assert control.index("wrdata search.dat") < control.index("wrdata duty0.dat")
+    assert "above.dat" in control
+    assert "above.dat" not in duty.deck(setup, PORTS, 400e6, VDD, [4], above=False)
