@@ -16,9 +16,10 @@ TOP_CODE = 31
 FIRST_TRIAL = 16
 TRIALS = 5
 
-# hit is read this long after a ck_ref edge: after hitdet's sample at slow (about 2.0 ns from
-# the ck_ref edge) and early enough that the next code reaches the saw before the next reset
-READ_DELAY = 2.3e-9
+# hit is read this long after a ck_ref edge. hitdet's sample moves hit up to 2.17 ns after the
+# edge (slow, 200 MHz), and at 400 MHz and fast the next code must still reach the saw before
+# the reset that follows the next edge ends, about 2.75 ns after it
+READ_DELAY = 2.5e-9
 
 # trtol 3 steadies the high time to about 2 ps from cycle to cycle, where the default of 7
 # scattered it by 10 ps at the same cost
