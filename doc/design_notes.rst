@@ -486,3 +486,49 @@ slow and every hit was lost. The RC stage replaced two of the gates.
 Not run: a version with the real saw and amp comparator, the crossing corners,
 200 MHz, and a Select flip, during which ``ck_int`` may carry a short pulse that
 the delay gate can swallow, so one sample is skipped.
+
+duty
+----
+
+**Duty codes stepped inside one transient.** The first plan stepped the duty code from 0 to 7 a
+few cycles each in one transient after the slope search. pwdac's ``vpw`` carries 2 pF and
+settles to 2% of a step in about 160 ns at typical (pwdac testbench), so each code would have
+been read close to the tap of the one before it. Each code now runs its own transient from its
+operating point, where ``vpw`` has settled, in the same ngspice run as the search.
+
+**Operating point.** With ngspice's defaults the operating point of the deck took 25 to 45 s
+of CPU, because dynamic and true gmin stepping both failed before source stepping converged.
+KLU with gmin stepping switched off (``gminsteps=0``) goes straight to source stepping, which
+converges in 2 to 5 s.
+
+**Select toggled in the first cycle.** At the operating point the retiming flops in polmux
+settled in the inverted state at typical, so the first ``ck_int`` edge toggled Select and
+``hold`` took a cycle. The slave node of each flop now starts at ``vdd`` (an initial condition),
+as after the logic's reset with Select high.
+
+**Integration scatter.** With trap at the default trtol of 7 and a 20 ps largest step the high
+time at code 4 moved by 5 to 10 ps from one cycle to the next (typical, by hand). trtol 3 holds
+it within about 2 ps at the same cost, and reads about 6 ps longer than a 5 ps step with
+trtol 1, which took 2.7 times as long. Gear at 20 ps scattered by about 5 ps.
+
+**Hit read too early at slow and 200 MHz.** The search first read ``hit`` 2.3 ns after a
+``ck_ref`` edge. At slow and 200 MHz hitdet's sample moved ``hit`` 2.17 ns after the edge, inside
+the 0.2 ns before the read in which the testbench requires it steady, and the run stopped. The
+read is now at 2.5 ns, which at 400 MHz and fast still leaves the next code about 0.1 ns to
+reach the saw before the reset that follows the next edge ends.
+
+**Run time.** The budget is a minute of CPU a sample. Each reference cycle of this deck costs
+about 7 s (about 720 PSP devices at about 10 ms an iteration, 4 to 5 iterations a time point),
+and the search alone takes ten cycles, so a mismatch sample takes about 2 minutes and a sweep
+of eight codes 4 to 5 minutes. The mismatch samples and 200 MHz runs measure code 4 alone for
+this reason. A continuous search with a code change every period does not help, because hitdet
+answers only about 1.5 ns into the next ramp, and a search of five fresh transients costs an
+operating point more per trial.
+
+**Code 0 loses its falling edge (design review L4).** With the first comparator code 0 gives no
+falling edge at typical, slow and fast, because the fall ramp stays under ``vpw`` for less time
+after its reset than the fall comparator needs to recover. At slow code 1's fall also comes more
+than a period after its rise, and code 7's high phase lasts more than a period. A is 684 ps at
+typical (894 ps at slow, 503 ps at fast) against 300 ± 60 ps, and code 4 gives 68.4% at typical.
+The cause is the comparator's delay and recovery (comparator notes above); the testbench waits
+for the redesigned comparator.

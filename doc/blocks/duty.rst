@@ -1,0 +1,183 @@
+Duty-cycle testbench
+====================
+
+The duty cycle of ``dll_out`` is set on the fall path. Each rise edge of the rise comparator
+restarts the fall ramp, the fall comparator fires when that ramp passes ``vpw`` from pwdac, and
+og turns the two comparator edges into the high phase of ``dll_out``. The high time is
+``A + vpw/S``, where S is the fall ramp's slope (set by the slope code) and A is the fixed part
+(fall pulse generator, reset, fall comparator and og). The testbench
+``jingle_ramp/duty.py`` (bench ``duty``) measures it on the transistor netlists of the leaves,
+with the slope code that the logic's search on ``hit`` would choose in the same mismatch sample.
+
+Testbench
+---------
+
+The deck holds the fall path and everything that shapes its edges. It does not include the top
+level. Each leaf is instantiated by port name from the netlist in use, so that a leaf that gains
+a port (the saw's ``band``, hitdet's ``rise`` and ``miss``) is wired by name, and a port the
+testbench does not know stops the run.
+
+.. list-table:: Deck
+   :header-rows: 1
+
+   * - Part
+     - Contents
+   * - reference clock
+     - 0 to ``vdd`` pulse with 40 ps edges behind 50 Ω into ``ck_ref``, which also drives the
+       detector's ckbuf and 15 fF of wire
+   * - clock path
+     - ckbuf and polmux make ``ck_int`` (15 fF), Select held high
+   * - rise ramp
+     - saw on ``ck_int``, rise comparator against ``vctrl``, amp comparator against
+       ``vref_amp``, hitdet on the amp comparator, ``hit`` (and ``miss``) into a kit flop's D
+       input
+   * - fall ramp
+     - saw with ``inputs=1`` on the rise comparator's output, fall comparator against ``vpw``
+       from pwdac
+   * - output
+     - og, ``dll_out`` into a kit buf_8 with 60 fF of wire, the first stage of the tree
+       replica, and 20 fF after it
+   * - ``vctrl``
+     - lf (2.1 pF) held at refgen's ``vinit`` through a 1 µm by 7 µm rppd (about 1.9 kΩ), as
+       during a preset
+   * - bias
+     - refgen; the pump and window-comparator outputs each sink into a PMOS diode of the size of
+       that block's own input
+   * - registers
+     - slope code, duty code, ``band`` (when the saw has it: low at 400 MHz, high at 200 MHz),
+       Select and ``code_chg`` from kit buf_1 cells on the bench supply, their inputs set by the
+       control script; ``rst`` from a buf_1, released at the first ``ck_ref`` edge
+   * - wires
+     - the top level's estimates on every net of the deck
+
+One ngspice run makes every figure of a sample, so the search and the duty codes see the same
+mismatch. Both ramps start from ground, and Select's two retiming flops in polmux start in the
+state that holds the non-inverted clock, as after the logic's reset. The first ``ck_ref`` edge
+comes at 0.45 T less 0.8 ns (at least 0.1 ns), so that the fall ramp has run for about a period
+when the first rise edge restarts it.
+
+Slope search
+~~~~~~~~~~~~
+
+The search runs in one transient, as the logic runs it on ``hit``: five trials from code 16, a
+trial that misses ``vref_amp`` keeps its code, and each following trial adds the next lower
+bit. The result is one code above the largest code that missed, at most 31, and a search that
+never hit sets ``search_error``. Trial k runs on the ramp that starts at the ``ck_int`` edge
+after the ``ck_ref`` edge 2(k-1) and is read 2.5 ns after ``ck_ref`` edge 2k-1, once hitdet has
+sampled it (about 2.2 ns after that edge at slow). The next trial's code and ``code_chg`` are
+applied at the read, so the ramp running then is mixed and hitdet ignores it, and ``code_chg``
+falls one period later. Each trial therefore takes two reference periods, against two logic
+cycles in the logic. The script writes ``hit`` and the code bits, and Python repeats the search
+from the recorded ``hit``. A code that differs from the one the deck applied, or ``hit`` moving
+within 0.2 ns before a read, fails the run.
+
+Duty codes
+~~~~~~~~~~
+
+pwdac's 2 pF on ``vpw`` settles to 2% of a step in about 160 ns (pwdac testbench), so a code
+stepped within one transient would be read near the tap of the code before it. Each duty code
+therefore runs its own transient from its operating point, at which ``vpw`` has settled, with
+the searched slope code. The transient stops at the first rising edge of ``dll_out`` and again
+at the falling edge that follows, and the duty cycle is that high time over the reference
+period, with both crossings at ``vdd``/2. A trace with no rise, no fall, any other edge, or a
+high phase of a period or more gives no figure for that code, and the testbench exits with an
+error after printing the figures it has. Without the stops the transient would end three
+periods after the first ``ck_ref`` edge.
+
+A run without mismatch at 400 MHz measures codes 0 to 7. A mismatch sample, and a run at
+another frequency, measures code 4 alone, which is the only code their rows judge;
+``--codes all`` measures every code there too. Every 400 MHz run also measures code 4 with the
+slope code one above the searched one, unless the search ended at 31.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``slope_code``
+     - the searched slope code
+   * - ``search_error``
+     - 1 when no trial hit and the code saturated at 31; the run then also fails
+   * - ``code0_pct`` to ``code7_pct``
+     - high time of ``dll_out`` at that duty code over the reference period
+   * - ``step_min_pct``, ``step_max_pct``
+     - smallest and largest difference between neighbouring codes, code k+1 less code k, so a
+       duty that falls from one code to the next gives a negative smallest step
+   * - ``fixed_high_ps``
+     - A at code 4: the high time less ``vpw/S``, where ``vpw/S`` is taken as twice the fall
+       ramp's time from ``vpw``/2 to ``vpw`` (exact for a straight ramp from ground)
+   * - ``code4_above_pct``
+     - code 4 with the slope code one above the searched one (design review R2)
+
+Accuracy and run time
+~~~~~~~~~~~~~~~~~~~~~
+
+The deck integrates with trap at trtol 3 and a largest step of 20 ps. At the default trtol of 7
+the high time at code 4 moved by 5 to 10 ps from one cycle to the next. At trtol 3 it holds
+within about 2 ps, and reads about 6 ps (0.25 points) longer than with a 5 ps step and trtol 1.
+The first high phase after the operating point was 4 ps longer than the 22nd cycle of the same
+run (0.16 points), with ``vpw`` still drifting by about 0.02 mV a cycle under the fall
+comparator's kick (typical, code 4, slope code 22, runs by hand with the first comparator).
+
+Every figure below comes from the schematic. Each cycle of this deck costs about 7 s of CPU
+(about 720 PSP devices at about 10 ms an iteration), and the search alone takes ten periods. A
+mismatch sample took 114 to 147 s of ngspice CPU, a sweep of the eight codes 261 to 305 s and a
+200 MHz run 135 to 183 s, with other simulations sharing the machine (runs listed below). The sweeps exceed the
+three minutes allowed a run.
+
+Results with the first comparator
+---------------------------------
+
+Runs of ``signoff sim signoff/dll.toml duty --corner CORNER --samples 3 -j 2`` (two samples at
+typical), schematic, 400 MHz unless noted. The slow 200 MHz figures come from
+``python -m jingle_ramp.duty --corner slow --fref 200e6``, because the sign-off run read ``hit``
+too early there (design notes). The nominal sweep failed at each corner on the codes shown, so
+signoff took no figure from it, and the table gives its printed figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - ``slope_code``
+     - 22
+     - 26
+     - 18
+   * - ``code0_pct`` to ``code7_pct``
+     - no fall, 47.2, 54.4, 61.4, 68.4, 75.4, 82.4, 89.5
+     - no fall, fall after a period, 63.7, 71.1, 78.5, 85.8, 93.1, fall after a period
+     - no fall, 40.6, 47.4, 54.1, 60.8, 67.6, 74.5, 81.4
+   * - ``fixed_high_ps``
+     - 684
+     - 894
+     - 503
+   * - ``code4_above_pct``
+     - 66.3
+     - 76.6
+     - 58.8
+   * - ``code4_pct``, mismatch samples
+     - 67.9, 67.0
+     - 77.6, 76.2, 74.9
+     - 60.5, 59.7, 58.7
+   * - ``fixed_high_ps``, mismatch samples
+     - 685, 647
+     - 886, 833, 812
+     - 511, 476, 457
+   * - ``code4_pct`` at 200 MHz
+     - 52.0 (slope code 12)
+     - 58.6 (slope code 14)
+     - 47.1 (slope code 10)
+   * - ``fixed_high_ps`` at 200 MHz
+     - 719
+     - 955
+     - 520
+
+Code 0 loses its falling edge at every corner (design review L4): the fall ramp stays under
+``vpw`` for less time after its reset than the fall comparator needs to recover. At slow the
+fall of code 1 comes more than a period after the rise, and code 7's high phase lasts more
+than a period. A is 684 ps at typical against the 300 ps planned, because the fall comparator
+alone takes about 440 ps from the ramp's crossing of ``vpw`` to its output, so each code sits 17
+to 20 points above its planned duty at typical and code 4 misses the 46 to 54% row at every
+corner and in every sample.
