@@ -155,8 +155,8 @@ def circuit(ports, fref, vdd):
         instance(ports, "xlf", "lf", {"vctrl": "vctrl", **supply}),
         "* bias outputs of the blocks left out, each into a diode like its own input",
         "xmload_cp ib_cp ib_cp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.58p as=0.97p pd=5.16u ps=7.94u",
-        "xmload_hi ib_hi ib_hi vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6 ad=1.74p as=2.52p pd=13.74u ps=18.52u",
-        "xmload_lo ib_lo ib_lo vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6 ad=1.74p as=2.52p pd=13.74u ps=18.52u",
+        "xmload_hi ib_hi ib_hi vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u",
+        "xmload_lo ib_lo ib_lo vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u",
         "* detector outputs into the lock detector's synchroniser flops",
         "xload_hit hit_q 0 hit vdd vdd 0 sg13g2_dfrbpq_1",
     ]
