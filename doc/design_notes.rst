@@ -525,10 +525,16 @@ this reason. A continuous search with a code change every period does not help, 
 answers only about 1.5 ns into the next ramp, and a search of five fresh transients costs an
 operating point more per trial.
 
-**Code 0 loses its falling edge (design review L4).** With the first comparator code 0 gives no
-falling edge at typical, slow and fast, because the fall ramp stays under ``vpw`` for less time
-after its reset than the fall comparator needs to recover. At slow code 1's fall also comes more
-than a period after its rise, and code 7's high phase lasts more than a period. A is 684 ps at
-typical (894 ps at slow, 503 ps at fast) against 300 ± 60 ps, and code 4 gives 68.4% at typical.
-The cause is the comparator's delay and recovery (comparator notes above); the testbench waits
-for the redesigned comparator.
+**Codes 0 and 1 lose their falling edge (design review L4).** With the first comparator code 0
+gave no falling edge at typical, slow and fast, because the fall ramp stays under ``vpw`` for
+less time after its reset than the fall comparator needs to recover. At slow code 1's fall also
+came more than a period after its rise, and code 7's high phase lasted more than a period. A was
+684 ps at typical (894 ps at slow, 503 ps at fast) against 300 ± 60 ps, and code 4 gave 68.4% at
+typical. With the redesigned comparator codes 0 and 1 both lose their falling edge at every
+corner. In a run by hand at typical the fall comparator's output fell 380 to 400 ps after the
+fall ramp's reset from a peak of about 0.65 V, while code 1's ramp passed ``vpw`` 315 ps after
+it, and at code 4 the comparator fired 473 ps after its crossing. A is 650 ps at typical,
+871 ps at slow and 485 ps at fast, and code 4 gives 61.8%, 75.7% and 54.1%
+(``signoff sim signoff/dll.toml duty``). The cause lies in the comparator, whose delay and
+recovery have not reached the architecture's 200 ps and 350 ps at slow. The testbench is
+unchanged.

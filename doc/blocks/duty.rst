@@ -121,14 +121,94 @@ comparator's kick (typical, code 4, slope code 22, runs by hand with the first c
 
 Every figure below comes from the schematic. Each cycle of this deck costs about 7 s of CPU
 (about 720 PSP devices at about 10 ms an iteration), and the search alone takes ten periods. A
-mismatch sample took 114 to 147 s of ngspice CPU, a sweep of the eight codes 261 to 305 s and a
-200 MHz run 135 to 183 s, with other simulations sharing the machine (runs listed below). The sweeps exceed the
-three minutes allowed a run.
+mismatch sample takes about 2 minutes of ngspice CPU and a sweep of the eight codes 4 to 5
+minutes, with other simulations sharing the machine (times with each set of results below). The
+sweeps exceed the three minutes allowed a run.
+
+Results
+-------
+
+Runs of ``signoff sim signoff/dll.toml duty --corner CORNER --samples 3 -j 2``, schematic, with
+the redesigned comparator, 400 MHz unless noted. The nominal sweep failed at every corner on
+codes 0 and 1, so signoff took no figure from it, and the table gives its printed figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - ``slope_code``
+     - 24
+     - 26
+     - 20
+   * - ``code0_pct``, ``code1_pct``
+     - no fall, no fall
+     - no fall, no fall
+     - no fall, no fall
+   * - ``code2_pct`` to ``code7_pct``
+     - 47.8, 54.9, 61.8, 68.8, 75.6, 82.6
+     - 59.7, 67.9, 75.7, 83.3, 91.0, 98.6
+     - 40.3, 47.4, 54.1, 60.7, 67.5, 74.3
+   * - steps from code 2 to 7 (points)
+     - 6.86 to 7.15
+     - 7.64 to 8.24
+     - 6.59 to 7.07
+   * - ``fixed_high_ps``
+     - 650
+     - 871
+     - 485
+   * - ``code4_above_pct``
+     - 60.3
+     - 73.9
+     - 52.4
+   * - ``slope_code``, mismatch samples
+     - 24, 24, 23
+     - 28, 26, 26
+     - 20, 20, 20
+   * - ``code4_pct``, mismatch samples
+     - 61.8, 62.6, 62.3
+     - 71.9, 76.2, 74.2
+     - 53.6, 54.3, 52.6
+   * - ``fixed_high_ps``, mismatch samples
+     - 640, 674, 654
+     - 847, 892, 865
+     - 464, 494, 484
+   * - ``code4_above_pct``, mismatch samples
+     - 60.5, 60.7, 60.9
+     - 70.3, 74.5, 72.5
+     - 51.9, 52.2, 51.0
+   * - ``code4_pct`` at 200 MHz (slope code)
+     - 45.7 (13)
+     - 52.6 (15)
+     - 43.3 (10)
+   * - ``fixed_high_ps`` at 200 MHz
+     - 558
+     - 830
+     - 293
+
+Codes 0 and 1 lose their falling edge at every corner (design review L4). In a run by hand at
+typical with the comparator outputs probed (slope code 24), the fall ramp was back at ground
+278 ps after the rise comparator's edge, from a peak of 0.63 to 0.66 V, the fall comparator's
+output fell 380 to 400 ps after that, and at code 1 the ramp passed ``vpw`` 315 ps after the
+reset, before the comparator had recovered, so it never fired again. At code 4 the comparator
+fired 473 ps after the ramp passed ``vpw``, against the 200 ps at slow that the fixed part of
+300 ps assumes. A is therefore 650 ps at typical and 871 ps at slow, and codes 2 to 7 lie 11 to
+13 points above their planned duties at typical, 23 to 29 at slow and 3 to 5 at fast. Code 4
+misses the 46 to 54% row at typical and slow in every sample. At fast it gives 54.1% without
+mismatch and 52.6 to 54.3% over the samples. The steps of 7.64 to 8.24 points at slow would
+miss the 7-point row even with the end codes working. The cause is the fall comparator's delay
+and recovery, not the testbench.
+
+Mismatch samples took 105 to 145 s of ngspice CPU, the sweeps 230 to 270 s and the 200 MHz runs
+133 to 163 s.
 
 Results with the first comparator
 ---------------------------------
 
-Runs of ``signoff sim signoff/dll.toml duty --corner CORNER --samples 3 -j 2`` (two samples at
+These figures were taken before the comparator was redesigned, with the same testbench except
+for the diode that loads the window comparators' bias outputs. Runs of ``signoff sim signoff/dll.toml duty --corner CORNER --samples 3 -j 2`` (two samples at
 typical), schematic, 400 MHz unless noted. The slow 200 MHz figures come from
 ``python -m jingle_ramp.duty --corner slow --fref 200e6``, because the sign-off run read ``hit``
 too early there (design notes). The nominal sweep failed at each corner on the codes shown, so
