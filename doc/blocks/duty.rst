@@ -64,7 +64,7 @@ trial that misses ``vref_amp`` keeps its code, and each following trial adds the
 bit. The result is one code above the largest code that missed, at most 31, and a search that
 never hit sets ``search_error``. Trial k runs on the ramp that starts at the ``ck_int`` edge
 after the ``ck_ref`` edge 2(k-1) and is read 2.5 ns after ``ck_ref`` edge 2k-1, once hitdet has
-sampled it (about 2.2 ns after that edge at slow). The next trial's code and ``code_chg`` are
+sampled it (up to 2.17 ns after that edge, at slow and 200 MHz). The next trial's code and ``code_chg`` are
 applied at the read, so the ramp running then is mixed and hitdet ignores it, and ``code_chg``
 falls one period later. Each trial therefore takes two reference periods, against two logic
 cycles in the logic. The script writes ``hit`` and the code bits, and Python repeats the search
@@ -85,7 +85,7 @@ error after printing the figures it has. Without the stops the transient would e
 periods after the first ``ck_ref`` edge.
 
 A run without mismatch at 400 MHz measures codes 0 to 7. A mismatch sample, and a run at
-another frequency, measures code 4 alone, which is the only code their rows judge;
+another frequency, measures code 4 alone, which is the only code their rows judge.
 ``--codes all`` measures every code there too. Every 400 MHz run also measures code 4 with the
 slope code one above the searched one, unless the search ended at 31.
 
@@ -97,7 +97,7 @@ slope code one above the searched one, unless the search ended at 31.
    * - ``slope_code``
      - the searched slope code
    * - ``search_error``
-     - 1 when no trial hit and the code saturated at 31; the run then also fails
+     - 1 when no trial hit and the code saturated at 31, which also fails the run
    * - ``code0_pct`` to ``code7_pct``
      - high time of ``dll_out`` at that duty code over the reference period
    * - ``step_min_pct``, ``step_max_pct``
