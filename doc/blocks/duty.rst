@@ -41,12 +41,12 @@ testbench does not know stops the run.
      - lf (2.1 pF) held at refgen's ``vinit`` through a 1 µm by 7 µm rppd (about 1.9 kΩ), as
        during a preset
    * - bias
-     - refgen; the pump and window-comparator outputs each sink into a PMOS diode of the size of
-       that block's own input
+     - refgen, whose pump and window-comparator outputs each sink into a PMOS diode of the size
+       of that block's own input
    * - registers
      - slope code, duty code, ``band`` (when the saw has it: low at 400 MHz, high at 200 MHz),
        Select and ``code_chg`` from kit buf_1 cells on the bench supply, their inputs set by the
-       control script; ``rst`` from a buf_1, released at the first ``ck_ref`` edge
+       control script, and ``rst`` from a buf_1, released at the first ``ck_ref`` edge
    * - wires
      - the top level's estimates on every net of the deck
 
