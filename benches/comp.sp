@@ -114,13 +114,15 @@ xbc2 code2 c2s vdd 0 sg13g2_buf_1
 xbc3 code3 c3s vdd 0 sg13g2_buf_1
 xbc4 code4 c4s vdd 0 sg13g2_buf_1
 
-* delay line at 400 MHz: rise and amp comparators on ramp1, fall comparator on ramp2
+* delay line at 400 MHz: rise and amp comparators on ramp1, fall comparator on ramp2. The fall saw
+* also starts in reset: from a ramp at the top its switching kicks the source gates, whose 1.5 pF
+* on a 10 uA diode takes tens of ns to settle, and the ramp runs fast meanwhile.
 xsaw1 trig1 hold code0 code1 code2 code3 code4 bsaw1 ramp1 vdd 0 saw
 xwr1 ramp1 0 cparasitic c=4f
 vsense ramp1 inrise 0
 xrise inrise vctrl bri rise vddrise 0 comp
 xamp ramp1 vref_amp bamp amp vddamp 0 comp
-xsaw2 rise 0 code0 code1 code2 code3 code4 bsaw2 ramp2 vdd 0 saw inputs=1
+xsaw2 rise hold code0 code1 code2 code3 code4 bsaw2 ramp2 vdd 0 saw inputs=1
 xwr2 ramp2 0 cparasitic c=4f
 xfall ramp2 vpw bfall fall vddfall 0 comp
 xog rise fall 0 dllout vdd 0 og
@@ -289,7 +291,8 @@ let slope = (vhi - vlo)/200p*1e-9
 echo "delay_rise_400mhz_ps = $&delay_rise_400"
 echo "slope_v_per_ns = $&slope"
 
-* ramp capacitance from the slope between 0.1 and 0.4 vdd in the second cycle and the unit current
+* ramp capacitance from the slope between 0.1 and 0.4 vdd in the second cycle and the unit current,
+* for ramp1 and for the fall ramp (after its first reset) with its one comparator input
 let l10 = 0.1*supply
 let l40 = 0.4*supply
 meas tran t10 when v(ramp1)=$&l10 rise=2
@@ -298,6 +301,12 @@ let ramp_cap = code*$unit_a*(t40 - t10)/(0.3*supply)*1e15
 let correction = ramp_cap/2100
 echo "ramp_capacitance_ff = $&ramp_cap"
 echo "correction_per_cycle = $&correction"
+let l20 = 0.2*supply
+meas tran tfr when v(ramp2)=$&l20 fall=1
+meas tran f10 when v(ramp2)=$&l10 rise=1 td=$&tfr
+meas tran f40 when v(ramp2)=$&l40 rise=1 td=$&tfr
+let fall_cap = code*$unit_a*(f40 - f10)/(0.3*supply)*1e15
+echo "fall_ramp_capacitance_ff = $&fall_cap"
 
 * amp comparator and hitdet at the code: hit of the second ramp, sampled after its reset
 let thit = 7n
@@ -363,7 +372,8 @@ let fall_missed = 0
 let fall_worst = 0
 foreach k 1 2
   meas tran tfa when v(ramp2)=v(vpw) fall=$k
-  meas tran tna when v(ramp2)=v(vpw) rise=$k
+  let kn = $k + 1
+  meas tran tna when v(ramp2)=v(vpw) rise=$&kn
   meas tran loa min v(fall) from=$&tfa to=$&tna
   if loa > fall_worst
     let fall_worst = loa

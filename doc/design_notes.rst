@@ -360,7 +360,7 @@ code, at slow and slow_cold, where hitdet still sees a hit but no code is left a
 4 ps steps) took 565 s of CPU at typical, most of it in operating points, which went through
 1000 direct Newton steps before gmin and source stepping, once for each of three analyses. With ``noopiter``, one refgen whose unit current is copied for the other
 instances, the headroom read from the first transient's initial point and 20 ps steps, a
-corner takes 180 to 200 s.
+corner takes 170 to 200 s.
 
 **Floating bias in the load saws.** At slow_cold the testbench's operating point failed gmin
 stepping, source stepping and the transient fallback, as in the second iteration. The cause was
@@ -368,9 +368,16 @@ the saws inside the rise loads, whose bias and ramp nodes floated. Tied to ``vdd
 (their trigger inputs, the actual load, are unchanged), the operating point converges in about
 30 s at slow_cold.
 
-**Ramp capacitor.** The new inputs are 36 to 48 fF against 31 fF for the second iteration, so
+**Fall ramp started at the top.** The fall saw, with ``hold`` tied low as in the loop, sat with
+its ramp at the top at the operating point. Its first reset swung the current sources' common
+drain by about 0.6 V, which kicked the 1.5 pF gate line of the sources, and the fall ramp ran
+1.7 times steeper than ramp1 for the rest of the run (a saw alone showed twice its dc current
+through its first ramps). The testbench now holds the fall saw in reset at the start as well.
+
+**Ramp capacitor.** The new inputs are 38 to 48 fF against 31 fF for the second iteration, so
 ``xcramp`` was shortened from 11.3 µm to 9.1 µm and the fall ramp's extension for its missing
-second input lengthened from 2.3 µm to 3.0 µm.
+second input lengthened from 2.3 µm to 3.0 µm. The committed testbench gives 245 to 256 fF on
+ramp1 and 246 to 266 fF on the fall ramp over the four corners run.
 
 polmux
 ------

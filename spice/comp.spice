@@ -7,11 +7,11 @@ xmb ibias ibias vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 ad=7.6p as=8.2p pd=47.6u
 * first stage, pair with its wells on tail1, resistor loads
 * 3x ibias; 120u keeps vdss near 0.1 V at slow_cold
 xmt1 tail1 ibias vdd vdd sg13_lv_pmos w=120u l=0.3u ng=60 ad=22.8p as=23.4p pd=142.8u ps=147.4u
-* 40u/0.2u at 0.75 uA/um: vsg 0.50 V at slow_cold, so tail1 keeps 60 mV over its knee with both
-* inputs at vref_amp; narrower is faster but loses that margin
+* 40u/0.2u at 0.75 uA/um: vsg 0.50 V at slow_cold, so tail1 keeps over 60 mV above its knee with
+* both inputs at vref_amp; narrower is faster but loses that margin
 xm1 da inp tail1 tail1 sg13_lv_pmos w=40u l=0.2u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
 xm2 db inn tail1 tail1 sg13_lv_pmos w=40u l=0.2u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
-* 5.3 kohm: drains at 0.16 V, gain about 2.5, and the second pair stays in saturation at fast
+* 5.3 kohm: drains at 0.16 V, gain about 3, and the second pair stays in saturation at fast
 xr1a da vss vss rppd w=1u l=20u
 xr1b db vss vss rppd w=1u l=20u
 
@@ -21,7 +21,7 @@ xmt2 tail2 ibias vdd vdd sg13_lv_pmos w=200u l=0.3u ng=100 ad=38p as=38.6p pd=23
 * 3u/0.13u: small gates on da and db, the slowest nodes
 xm3 ea da tail2 vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 xm4 eb db tail2 vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
-* 7.9 kohm: outputs at 0.39 V, gain about 2
+* 7.9 kohm: outputs at 0.39 V, gain about 2.5
 xr2a ea vss vss rppd w=1u l=30u
 xr2b eb vss vss rppd w=1u l=30u
 

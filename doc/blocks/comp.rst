@@ -125,7 +125,8 @@ takes ``vl``, ``vinit``, ``vh``, ``vref_amp`` and every bias from ``spice/refgen
 refgen instance biases the delay line and the window pair directly; the other instances get
 copies of its 10 µA unit, made from its ``ib_cp`` output by a PMOS diode, an NMOS diode of the
 unit's size and sinks of one or two units. Every ramp and comparator starts low, because ``hold``
-keeps the saws in reset for the first 0.34 ns. Triggers are driven through 50 Ω and kit buffers
+keeps the saws in reset for the first 0.34 ns; the fall saw is held too, unlike in the loop,
+because a saw that starts with its ramp at the top runs fast for tens of nanoseconds. Triggers are driven through 50 Ω and kit buffers
 with 40 ps edges.
 
 A first run at code 24 measures the slope of ramp1 and the amp comparator's delay at
@@ -142,7 +143,7 @@ give the recovery. The window pair sits on two loop filters, one pulled up throu
 pulled down through ``vl`` by rppd and a switch, and drives ``spice/lockdet.spice`` and
 ``spice/pd.spice``. An offset instance sees a ±20 mV triangle around ``vinit``, and two
 headroom instances have both inputs at ``vref_amp`` and at 0.46 vdd. A unit-code saw with its
-ramp held at 0.25 vdd gives the unit current. One corner takes 180 to 200 s of CPU.
+ramp held at 0.25 vdd gives the unit current. One corner takes 170 to 200 s of CPU.
 
 .. list-table:: Printed figures
    :header-rows: 1
@@ -176,6 +177,8 @@ ramp held at 0.25 vdd gives the unit current. One corner takes 180 to 200 s of C
    * - ramp_capacitance_ff, correction_per_cycle
      - code times unit current over the ramp1 slope between 0.1 and 0.4 vdd (second cycle), and
        that capacitance over the 2.1 pF filter
+   * - fall_ramp_capacitance_ff
+     - the same for the fall ramp, with its one comparator input
    * - kick_fc
      - 2.1 pF times the change of ``vctrl`` from the ramp start to the rise output
    * - cin_ff
@@ -253,17 +256,17 @@ give 0.26 to 0.29 V/ns rather than the 0.21 V/ns of a ramp that just reaches ``v
      - 0.277
      - 0.269
    * - delay_vl_ps
-     - 494
+     - 493
      - 618
      - 406
      - 566
    * - delay_vinit_ps
-     - 486
+     - 485
      - 611
      - 397
      - 558
    * - delay_vh_ps
-     - 500
+     - 501
      - 625
      - 409
      - 580
@@ -271,32 +274,32 @@ give 0.26 to 0.29 V/ns rather than the 0.21 V/ns of a ramp that just reaches ``v
      - 473
      - 586
      - 389
-     - 547
+     - 546
    * - delay_rise_400mhz_ps
      - 483
      - 606
-     - 400
+     - 399
      - 545
    * - recovery_crossing_ps_1
-     - 149
-     - 198
+     - 150
+     - 199
      - 112
-     - 220
+     - 221
    * - recovery_crossing_ps_2
      - 242
-     - 308
-     - 193
-     - 342
+     - 310
+     - 194
+     - 343
    * - recovery_crossing_ps_3
-     - 380
-     - 471
-     - 319
-     - 513
+     - 381
+     - 473
+     - 320
+     - 515
    * - recovery_crossing_ps_4
      - 515
-     - 621
-     - 452
-     - 666
+     - 623
+     - 453
+     - 667
    * - recovery_ps
      - none (9999)
      - none (9999)
@@ -317,16 +320,21 @@ give 0.26 to 0.29 V/ns rather than the 0.21 V/ns of a ramp that just reaches ``v
      - 0.122
      - 0.118
      - 0.117
+   * - fall_ramp_capacitance_ff
+     - 254
+     - 266
+     - 246
+     - 263
    * - kick_fc
      - 9.56
-     - 7.77
-     - 11.3
-     - 8.90
+     - 7.78
+     - 11.4
+     - 8.91
    * - cin_ff
      - 48.4
-     - 41.2
-     - 36.0
-     - 37.5
+     - 43.6
+     - 38.4
+     - 42.7
    * - offset_mv
      - -4.30
      - -5.65
@@ -338,10 +346,10 @@ give 0.26 to 0.29 V/ns rather than the 0.21 V/ns of a ramp that just reaches ``v
      - 633
      - 820
    * - delay_win_lo_ps
-     - 770
+     - 772
      - 815
      - 663
-     - 907
+     - 906
    * - window_hi_input_slope_v_per_ns
      - 0.017
      - 0.012
@@ -355,13 +363,13 @@ give 0.26 to 0.29 V/ns rather than the 0.21 V/ns of a ramp that just reaches ``v
    * - power_rise_uw
      - 326
      - 261
-     - 423
+     - 424
      - 249
    * - power_timing_three_uw
-     - 906
-     - 714
-     - 1178
-     - 672
+     - 910
+     - 721
+     - 1183
+     - 676
    * - power_window_pair_uw
      - 346
      - 273
@@ -369,7 +377,7 @@ give 0.26 to 0.29 V/ns rather than the 0.21 V/ns of a ramp that just reaches ``v
      - 266
    * - power_window_pair_high_uw
      - 339
-     - 274
+     - 275
      - 429
      - 259
 
@@ -397,11 +405,11 @@ specification's table on its own; they feed the range, duty and static phase err
   systematic offset makes both fire early, by 80 to 460 ps at these slopes, so the lag itself
   is longer still.
 * The offset estimate is 2.9 mV (one sigma) against 2 mV for the fall comparator.
-* Kickback into ``vctrl`` is 7.8 to 11.3 fC, against about 2 fC for the static phase error's
+* Kickback into ``vctrl`` is 7.8 to 11.4 fC, against about 2 fC for the static phase error's
   4 ps share; the second iteration gave 3.5 to 5.0 fC with an 8 µm pair.
 Met: 73 mV of headroom at slow_cold with a converged operating point, 0.91 mW for the three
 timing instances and 0.35 mW for the window pair at typical (1.18 mW and 0.45 mW at fast), and a
 ramp capacitance of 245 to 256 fF, which gives a correction of 0.117 to 0.122 per cycle against
-0.12 ±15 %.
+0.12 ±15 %. The fall ramp, with its one comparator input, is 246 to 266 fF.
 
 Not run: Monte Carlo offset, ``.noise``, the fast_hot_low and passive crossing corners.
