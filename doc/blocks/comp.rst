@@ -407,6 +407,7 @@ specification's table on its own; they feed the range, duty and static phase err
 * The offset estimate is 2.9 mV (one sigma) against 2 mV for the fall comparator.
 * Kickback into ``vctrl`` is 7.8 to 11.4 fC, against about 2 fC for the static phase error's
   4 ps share; the second iteration gave 3.5 to 5.0 fC with an 8 µm pair.
+
 Met: 73 mV of headroom at slow_cold with a converged operating point, 0.91 mW for the three
 timing instances and 0.35 mW for the window pair at typical (1.18 mW and 0.45 mW at fast), and a
 ramp capacitance of 245 to 256 fF, which gives a correction of 0.117 to 0.122 per cycle against
