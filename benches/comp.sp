@@ -18,7 +18,7 @@ comp testbench: delay, recovery, headroom, offset, power, kickback and input cap
 .subckt riseload in ibias vdd vss
 xog in 0 0 ogout vdd vss og
 xwog ogout vss cparasitic c=10f
-xsaw in 0 0 0 0 0 0 ibias sawramp vdd vss saw inputs=1
+xsaw in 0 0 0 0 0 0 0 ibias sawramp vdd vss saw inputs=1
 xwin in vss cparasitic c=10f
 .ends
 
@@ -84,26 +84,26 @@ xbc3 code3 c3s vdd 0 sg13g2_buf_1
 xbc4 code4 c4s vdd 0 sg13g2_buf_1
 
 * delay line at 400 MHz: rise and amp comparators on ramp1, fall comparator on ramp2
-xsaw1 trig1 hold code0 code1 code2 code3 code4 bsaw1 ramp1 vdd 0 saw
+xsaw1 trig1 hold 0 code0 code1 code2 code3 code4 bsaw1 ramp1 vdd 0 saw
 xwr1 ramp1 0 cparasitic c=4f
 vsense ramp1 inrise 0
 xrise inrise vctrl brise rise vddrise 0 comp
 xamp ramp1 vref_amp bamp amp vdd 0 comp
-xsaw2 rise 0 code0 code1 code2 code3 code4 bsaw2 ramp2 vdd 0 saw inputs=1
+xsaw2 rise 0 0 code0 code1 code2 code3 code4 bsaw2 ramp2 vdd 0 saw inputs=1
 xwr2 ramp2 0 cparasitic c=4f
 xfall ramp2 vpw bfall fall vdd 0 comp
 xog rise fall 0 dllout vdd 0 og
 xwrise rise 0 cparasitic c=10f
 xwfall fall 0 cparasitic c=6f
 xwout dllout 0 cparasitic c=10f
-xhit amp trig1 0 hit vdd 0 hitdet
+xhit amp rise trig1 0 hit miss vdd 0 hitdet
 xwamp amp 0 cparasitic c=6f
 
 * threshold sweep at 200 MHz, two comparators on each ramp as on ramp1
-xsawb trig2 hold code0 code1 code2 code3 code4 bsawb rampb vdd 0 saw
-xsawc trig2 hold code0 code1 code2 code3 code4 bsawc rampc vdd 0 saw
-xsawd trig2 hold code0 code1 code2 code3 code4 bsawd rampd vdd 0 saw
-xsawe trig2 hold code0 code1 code2 code3 code4 bsawe rampe vdd 0 saw
+xsawb trig2 hold 0 code0 code1 code2 code3 code4 bsawb rampb vdd 0 saw
+xsawc trig2 hold 0 code0 code1 code2 code3 code4 bsawc rampc vdd 0 saw
+xsawd trig2 hold 0 code0 code1 code2 code3 code4 bsawd rampd vdd 0 saw
+xsawe trig2 hold 0 code0 code1 code2 code3 code4 bsawe rampe vdd 0 saw
 x06 rampb vpw b06 o06 vdd 0 comp
 x46 rampb t46 b46 o46 vdd 0 comp
 x24 rampc vinit b24 o24 vdd 0 comp
@@ -117,7 +117,7 @@ xl24 o24 ld24 vdd 0 riseload
 xl44 o44 ld44 vdd 0 riseload
 xl08 o08 ld08 vdd 0 riseload
 xl40 o40 ld40 vdd 0 riseload
-xhit42 o42 trig2 0 hit42 vdd 0 hitdet
+xhit42 o42 0 trig2 0 hit42 miss42 vdd 0 hitdet
 
 * offset instance at vinit: a slow triangle from -20 to +20 mV and back, so the
 * comparator delay cancels in the mean of the two switching points
@@ -130,7 +130,7 @@ xloff ooff ldoff vdd 0 riseload
 xwinhi vctrl vh bhi max vddhi 0 comp
 xwinlo vl vctrl blo min vddlo 0 comp
 xwinup t44 vh bup up vddup 0 comp
-xlock 0 0 0 max min early late hits maxs mins vdd 0 lockdet
+xlock 0 0 0 max min 0 early late hits maxs mins misss vdd 0 lockdet
 xpd 0 0 0 max min pdup pdupb pddn pddnb vdd 0 pd
 xfup upq 0 up vdd vdd 0 sg13g2_dfrbpq_1
 xwmax max 0 cparasitic c=10f

@@ -30,10 +30,10 @@ xmindrv min min_drive vdd 0 sg13g2_inv_1
 * two copies, each with its own clock pair
 xref_a ref_a vdd clock_driver shift=0
 xfb_a fb_a vdd clock_driver shift={offset_a}
-xdut_a ref_a fb_a hit max min early_a late_a hit_s max_s min_s vdd_a 0 lockdet
+xdut_a ref_a fb_a hit max min hit early_a late_a hit_s max_s min_s miss_s vdd_a 0 lockdet
 xref_b ref_b vdd clock_driver shift=0
 xfb_b fb_b vdd clock_driver shift={offset_b}
-xdut_b ref_b fb_b hit max min early_b late_b hit_b max_b min_b vdd 0 lockdet
+xdut_b ref_b fb_b hit max min hit early_b late_b hit_b max_b min_b miss_b vdd 0 lockdet
 
 * loads: a kit flop d input of the control logic on every output used
 .subckt logic_load in vdd

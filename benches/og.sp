@@ -18,7 +18,7 @@ rfall falls fallr 100
 xbfall fall fallr vaux 0 sg13g2_buf_2
 
 * rise also triggers the fall saw; its bias is tied off, only the trig input matters here
-xsaw rise 0 0 0 0 0 0 vaux ramp2 vaux 0 saw
+xsaw rise 0 0 0 0 0 0 0 vaux ramp2 vaux 0 saw
 xwrise rise 0 cparasitic c=10f
 xwfall fall 0 cparasitic c=6f
 

@@ -34,9 +34,9 @@ xc1 code1 0 vaux 0 sg13g2_buf_1
 xc2 code2 c1 vaux 0 sg13g2_buf_1
 xc3 code3 0 vaux 0 sg13g2_buf_1
 xc4 code4 c1 vaux 0 sg13g2_buf_1
-xsaw ck_int hold code0 code1 code2 code3 code4 ib_saw1 ramp vaux 0 saw
+xsaw ck_int hold 0 code0 code1 code2 code3 code4 ib_saw1 ramp vaux 0 saw
 xwramp ramp 0 cparasitic c=24f
-xhit 0 ck_int 0 hit vaux 0 hitdet
+xhit 0 0 ck_int 0 hit miss vaux 0 hitdet
 xwint ck_int 0 cparasitic c=15f
 xwhold hold 0 cparasitic c=6f
 

@@ -3,6 +3,7 @@ saw testbench
 .include ../spice/refgen.spice
 .include ../spice/saw.spice
 .include ../spice/comp.spice
+.include ../spice/hitdet.spice
 .option method=trap
 
 * the saw under test alone on vdd, everything else on vaux
@@ -21,7 +22,9 @@ xbtrig trig trigr vaux 0 sg13g2_buf_2
 vhold holds 0 dc 0 pwl(0 {vdd} 0.3n {vdd} 0.34n 0)
 xbhold hold holds vaux 0 sg13g2_buf_1
 
-* code bits through kit buffers, as from the logic's registers
+* code and band bits through kit buffers, as from the logic's registers
+vband bands 0 dc 0
+xbband band bands vaux 0 sg13g2_buf_1
 vc0 c0s 0 dc 0
 vc1 c1s 0 dc 0
 vc2 c2s 0 dc 0
@@ -33,7 +36,7 @@ xbc2 code2 c2s vaux 0 sg13g2_buf_1
 xbc3 code3 c3s vaux 0 sg13g2_buf_1
 xbc4 code4 c4s vaux 0 sg13g2_buf_1
 
-xsaw trig hold code0 code1 code2 code3 code4 ib_saw1 ramp vdd 0 saw
+xsaw trig hold band code0 code1 code2 code3 code4 ib_saw1 ramp vdd 0 saw
 
 * ramp load as the rise ramp in the loop: rise and amp comparators and the top level's wire estimate
 * vctrl sits at vinit, held by a source in place of the loop filter
@@ -42,12 +45,15 @@ xrise ramp vctrl ib_rise vout_rise vaux 0 comp
 xamp ramp vref_amp ib_amp cmp_amp vaux 0 comp
 xwramp ramp 0 cparasitic c=4f
 
-* comparator outputs into kit inverters standing in for og, the fall saw and hitdet
+* the amp comparator into hitdet, as the logic's search sees it; the rise output into a kit
+* inverter standing in for og and the fall saw
+xhit cmp_amp vout_rise trig 0 hit miss vaux 0 hitdet
 xlrise rise_next vout_rise vaux 0 sg13g2_inv_2
-xlamp amp_next cmp_amp vaux 0 sg13g2_inv_1
+xlhit hit_next hit vaux 0 sg13g2_inv_1
 
 * unit current: a second saw at code 1 with its ramp held by a source
-xunit 0 0 vaux 0 0 0 0 ib_saw2 probe vaux 0 saw
+vunitband unitband 0 dc 0
+xunit 0 0 unitband vaux 0 0 0 0 ib_saw2 probe vaux 0 saw
 vprobe probe 0 dc {0.25*vdd}
 
 .control
@@ -64,32 +70,46 @@ let margin = v(vaux) - v(xunit.node0) - @n.xunit.xmsrc0.nsg13_lv_pmos[vdss]
 let droop = (i(vprobe)/$unit_a - 1)*100
 set margin_v = "$&margin"
 set droop_pct = "$&droop"
+let quarter = 0.25*v(vdd)
+alter vprobe dc = $&quarter
+alter vunitband dc = $supply_v
+op
+set unit_low_a = "$&i(vprobe)"
 
 * state lives in the const plot, results of each run pass through variables
 setplot const
 let supply = $supply_v
 let vref = $vref_v
 let unit = $unit_a
+let unit_low = $unit_low_a
 let half = supply/2
 
-* slope search at 400 and 200 MHz: five trials, then one code above
+* slope search at 400 and 200 MHz as the logic runs it on hit: a trial at code 20 of the high
+* band picks the band, then five trials find the largest code whose ramp gives no hit, and
+* the search ends one code above it. hit is read after the sample of the second ramp.
 foreach period 2.5e-9 5e-9
   let per = $period
   let width = per/2 - 40e-12
   alter @vtrig[pulse] = [ 0 $&supply 0.5e-9 40e-12 40e-12 $&width $&per ]
-  let tstop = 0.5e-9 + 2*per + 0.4e-9
+  let tstop = 0.5e-9 + 2*per + 1.9e-9
   let stop = 0.5e-9 + 2*per - 0.05e-9
+  let read = 0.5e-9 + 2*per + 1.8e-9
   let onset = 0.1*supply
+  let band = 0
   let found = 0
   let bit = 16
   let pass = 0
-  while pass < 6
-    if pass < 5
-      let trial = found + bit
+  while pass < 7
+    if pass = 0
+      let trial = 20
     else
-      let trial = found + 1
-      if trial > 31
-        let trial = 31
+      if pass < 6
+        let trial = found + bit
+      else
+        let trial = found + 1
+        if trial > 31
+          let trial = 31
+        end
       end
     end
     let rest = trial
@@ -106,29 +126,47 @@ foreach period 2.5e-9 5e-9
     let l2 = b2*supply
     let l1 = b1*supply
     let l0 = b0*supply
+    let lband = band*supply
     alter vc4 dc = $&l4
     alter vc3 dc = $&l3
     alter vc2 dc = $&l2
     alter vc1 dc = $&l1
     alter vc0 dc = $&l0
+    alter vband dc = $&lband
     tran 5p $&tstop 0 10p
     meas tran peak_run find v(ramp) when v(xsaw.reset)=$&onset rise=1 td=$&stop
+    meas tran hit_run find v(hit) at=$&read
     set last_run = $curplot
     set peak_v = "$&peak_run"
+    set hit_v = "$&hit_run"
     setplot const
     let peak = $peak_v
-    if pass < 5
-      if peak < vref
-        let found = trial
+    let hit = $hit_v
+    if pass = 0
+      if hit > half
+        let band = 1
       end
-      let bit = bit/2
+    end
+    if pass > 0
+      if pass < 6
+        if hit < half
+          let found = trial
+        end
+        let bit = bit/2
+      end
     end
     let pass = pass + 1
+  end
+  let error = 0
+  if found = 31
+    let error = 1
   end
 
   * figures at the searched code
   if per < 3e-9
     let code400 = trial
+    let band400 = band
+    let error400 = error
     let excess400 = (peak - vref)*1000
     let edge = 0.5e-9 + per - 0.1e-9
     let level = 0.9*supply
@@ -174,12 +212,18 @@ foreach period 2.5e-9 5e-9
     set power_v = "$&power"
     set ramp_power_v = "$&ramp_power"
     set code400_v = "$&code400"
+    set band400_v = "$&band400"
+    set error400_v = "$&error400"
     set excess400_v = "$&excess400"
     setplot const
   else
     let code200 = trial
+    let band200 = band
+    let error200 = error
     let excess200 = (peak - vref)*1000
     set code200_v = "$&code200"
+    set band200_v = "$&band200"
+    set error200_v = "$&error200"
     set excess200_v = "$&excess200"
   end
 end
@@ -193,10 +237,15 @@ let held_mv = held*1000
 set held_v = "$&held_mv"
 
 let unit_ua = $unit_a*1e6
+let low_ratio = $unit_low_a/$unit_a
 let vov_mv = $vov_v*1000
 let margin_mv = $margin_v*1000
 echo "code_400 = $code400_v"
+echo "band_400 = $band400_v"
+echo "error_400 = $error400_v"
 echo "code_200 = $code200_v"
+echo "band_200 = $band200_v"
+echo "error_200 = $error200_v"
 echo "start_mv = $start_v"
 echo "settle_mv = $settle_v"
 echo "peak_minus_vref_mv = $excess400_v"
@@ -207,6 +256,7 @@ echo "slope_v_per_ns = $slope_v"
 echo "linearity_pct = $linearity_v"
 echo "ctotal_ff = $ctotal_v"
 echo "unit_ua = $&unit_ua"
+echo "unit_low_band_ratio = $&low_ratio"
 echo "unit_droop_pct = $droop_pct"
 echo "vov_mv = $&vov_mv"
 echo "sat_margin_mv = $&margin_mv"

@@ -10,15 +10,15 @@ from . import corners, run
 LEAVES = ["ckbuf", "polmux", "saw", "comp", "hitdet", "og", "pd", "cp", "lf",
           "pwdac", "refgen", "lockdet", "div4"]
 
-# slope codes that the saw testbench's search returns, held as the logic's register output
-# until the logic lands (make bench-saw CORNER=...)
+# slope code and band that the saw testbench's search on hit returns, held as the logic's
+# register output in the closed loop (make bench-saw CORNER=...)
 PRESET_CODE = {
-    ("typical", 400e6): 22, ("slow", 400e6): 27, ("fast", 400e6): 18,
-    ("typical", 200e6): 11, ("slow", 200e6): 13, ("fast", 200e6): 9,
+    ("typical", 400e6): (22, 0), ("slow", 400e6): (27, 0), ("fast", 400e6): (18, 0),
+    ("typical", 200e6): (22, 1), ("slow", 200e6): (26, 1), ("fast", 200e6): (18, 1),
 }
 
-TOP_PORTS = ("ck_ref ck_fb dll_out code0 code1 code2 code3 code4 sel pd_en preset code_chg "
-             "duty0 duty1 duty2 rst hit_s max_s min_s early late clk_logic vctrl vdd 0")
+TOP_PORTS = ("ck_ref ck_fb dll_out code0 code1 code2 code3 code4 band sel pd_en preset code_chg "
+             "duty0 duty1 duty2 rst hit_s max_s min_s miss_s early late clk_logic vctrl vdd 0")
 
 
 class Setup:
@@ -46,11 +46,14 @@ class Setup:
             self.netlist.write_text(cell_netlist(behavioural))
         self.corner = entry
 
-    def includes(self):
+    def includes(self, top=None):
+        """Model header, kit cells, the leaves and the top level (or a part of it made by
+        top_subset)."""
+        top = top or corners.ROOT / "spice" / "jingle_ramp.spice"
         return [f".include {self.header}",
                 f".include {corners.stdcell_netlist()}",
                 f".include {self.netlist}",
-                f".include {corners.ROOT / 'spice' / 'jingle_ramp.spice'}"]
+                f".include {top}"]
 
     def simulate(self, text, name):
         """Write and run a deck; returns the child CPU seconds it took."""
@@ -74,6 +77,7 @@ def print_figures(results):
 
 
 def preset_code(corner_name, fref):
+    """(code, band) for a corner and frequency."""
     key = (corner_name, float(fref))
     if key not in PRESET_CODE:
         raise SystemExit(f"no preset slope code for {corner_name} at {fref / 1e6:g} MHz")
@@ -134,9 +138,10 @@ def supplies():
     return ["vsup vdd 0 {vdd}", "vbench vddb 0 {vdd}"]
 
 
-def registers(code, duty, sel_levels, pd_en_levels, preset_levels, reset_until=3e-9):
+def registers(code, band, duty, sel_levels, pd_en_levels, preset_levels, reset_until=3e-9):
     lines = ["* logic register outputs"]
     lines += [register(f"code{index}", level) for index, level in enumerate(bits(code, 5))]
+    lines.append(register("band", band))
     lines += [register(f"duty{index}", level) for index, level in enumerate(bits(duty, 3))]
     lines.append(register("code_chg", 0))
     for net, levels in (("sel", sel_levels), ("pd_en", pd_en_levels), ("preset", preset_levels)):
@@ -150,7 +155,7 @@ def registers(code, duty, sel_levels, pd_en_levels, preset_levels, reset_until=3
 
 def logic_loads():
     return ["* logic inputs"] + [f"xload_{net} load_{net} {net} vddb 0 sg13g2_buf_1"
-                                 for net in ("hit_s", "max_s", "min_s", "early", "late", "clk_logic")]
+                                 for net in ("hit_s", "max_s", "min_s", "miss_s", "early", "late", "clk_logic")]
 
 
 def top():
@@ -173,3 +178,53 @@ def tree(stages, cell, wire_ff):
         node = following
     lines.append("xtwfb ck_fb 0 cparasitic c=20f")
     return lines
+
+
+def top_lines():
+    """Instance lines of the top level with continuations joined, and its port list."""
+    text = (corners.ROOT / "spice" / "jingle_ramp.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    header = [line for line in lines if line.lower().startswith(".subckt jingle_ramp")]
+    if len(header) != 1:
+        raise RuntimeError("spice/jingle_ramp.spice holds no single .subckt jingle_ramp line")
+    ports = header[0].split()[2:]
+    instances = {}
+    for line in lines:
+        if line[0] in "xX":
+            fields = line.split()
+            instances[fields[0]] = fields
+    return ports, instances
+
+
+def top_subset(name, keep, promoted=()):
+    """A subcircuit holding the listed instances of the top level and the wire loads of their nets.
+
+    Its ports are the top level's ports that the kept instances use, in the top level's order,
+    then the internal nets in promoted, which the testbench drives in place of the blocks left out.
+    Returns (ports, text).
+    """
+    top_ports, instances = top_lines()
+    missing = [instance for instance in keep if instance not in instances]
+    if missing:
+        raise RuntimeError(f"the top level has no instance {', '.join(missing)}")
+    nets = set()
+    for instance in keep:
+        fields = instances[instance]
+        cell = [field for field in fields[1:] if "=" not in field][-1]
+        nets.update(fields[1:fields.index(cell)])
+    unused = [net for net in promoted if net not in nets]
+    if unused:
+        raise RuntimeError(f"promoted nets {', '.join(unused)} are not used by the kept instances")
+    body = [" ".join(instances[instance]) for instance in keep]
+    for instance, fields in instances.items():
+        if fields[-2:-1] and fields[-2] == "cparasitic" and fields[1] in nets:
+            body.append(" ".join(fields))
+    ports = [port for port in top_ports if port in nets or port in ("vdd", "vss")]
+    ports += list(promoted)
+    text = "\n".join([f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}"]) + "\n"
+    return ports, text

@@ -21,7 +21,7 @@ def deck(setup, code, fref, cycles, tree_cfg, probe=False):
     stop = ARM_TIME + cycles * period
     lines = ["jingle_ramp closed loop"] + setup.includes() + [".option method=trap"]
     lines += bench.supplies() + bench.reference_clock(fref)
-    lines += bench.registers(code, 4, [(0, 1)], [(0, 0), (ARM_TIME, 1)], [(0, 1), (ARM_TIME, 0)])
+    lines += bench.registers(*code, 4, [(0, 1)], [(0, 0), (ARM_TIME, 1)], [(0, 1), (ARM_TIME, 0)])
     lines += bench.top() + bench.tree(**tree_cfg) + bench.logic_loads()
     lines += [f".tran 5p {stop:.5g} 0 20p",
               ".control",
@@ -88,7 +88,7 @@ def main(argv=None):
     with open(setup.folder / "errors.txt", "w") as handle:
         for when, error in zip(ref_times, errors):
             handle.write(f"{when:.6e} {error:.6e}\n")
-    print(f"# corner {setup.corner.name}, slope code {code}, {args.cycles} cycles, "
+    print(f"# corner {setup.corner.name}, slope code {code[0]}, band {code[1]}, {args.cycles} cycles, "
           f"tree of {args.tree_stages} stages, ngspice cpu {cpu:.0f} s, wall {setup.wall:.0f} s")
     bench.print_figures(results)
 

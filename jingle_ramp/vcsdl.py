@@ -10,17 +10,31 @@ import numpy as np
 
 from . import bench, measure
 
-# vctrl steps as fractions of vdd, a little beyond vl and vh, and below vref_amp at the top
-LEVELS = [0.06, 0.08, 0.13, 0.18, 0.24, 0.30, 0.35, 0.40, 0.405]
+# vctrl steps as (fraction of vdd, volts): vl and vh, and 10 mV beyond each, the window
+# comparators' overshoot budget
+OVERSHOOT = 0.010
+LEVELS = [(0.08, -OVERSHOOT), (0.08, 0), (0.13, 0), (0.18, 0), (0.24, 0), (0.30, 0), (0.35, 0),
+          (0.40, 0), (0.40, OVERSHOOT)]
 HOLD = 3
 START = 8
 SOURCE_OHM = 200
-VINIT = 0.24
+VINIT = (0.24, 0)
+
+# the delay path of the top level with its next-stage loads; the search adds the synchroniser
+# and the logic clock
+DELAY_PATH = ["xckmux", "xckref", "xmux", "xsaw1", "xrise", "xamp", "xsaw2", "xfall", "xog", "xhit",
+              "xref", "xdac"]
+SEARCH_PATH = DELAY_PATH + ["xlock", "xdiv"]
+
+
+def level_text(level):
+    fraction, volts = level
+    return "{%g*vdd%+g}" % (fraction, volts) if volts else "{%g*vdd}" % fraction
 
 
 def schedule(fref):
     """vctrl steps: up in Select high, back to vinit for the toggle as the logic does, then down
-    in Select low."""
+    in Select low. Each step is (start, level, sel, sweep)."""
     period = 1.0 / fref
     steps = []
     now = START * period
@@ -38,57 +52,126 @@ def schedule(fref):
     return steps, toggle, now
 
 
-def deck(setup, code, fref):
+def delay_path(setup, name, keep, promoted=()):
+    ports, text = bench.top_subset(name, keep, promoted)
+    path = setup.folder / f"{name}.spice"
+    path.write_text(text)
+    return ports, path
+
+
+def tree_load():
+    """og drives the first stage of the tree replica."""
+    return ["* first stage of the clock-tree replica",
+            f"xtw0 dll_out 0 cparasitic c={bench.TREE['wire_ff']}f",
+            f"xtb0 tree0 dll_out vddb 0 {bench.TREE['cell']}",
+            f"xtw1 tree0 0 cparasitic c={bench.TREE['wire_ff']}f"]
+
+
+def sweep_deck(setup, code, band, fref):
     steps, toggle, stop = schedule(fref)
-    previous = "{%g*vdd}" % LEVELS[0]
+    ports, path = delay_path(setup, "delay_path", DELAY_PATH)
+    previous = level_text(LEVELS[0])
     shaped = [f"0 {previous}"]
     for when, level, *_ in steps:
         shaped.append(f"{when:.5g} {previous}")
-        previous = "{%g*vdd}" % level
+        previous = level_text(level)
         shaped.append(f"{when + 30e-12:.5g} {previous}")
 
-    lines = ["jingle_ramp delay line"] + setup.includes() + [".option method=trap"]
+    lines = ["jingle_ramp delay line"] + setup.includes(path) + [".option method=trap"]
     lines += bench.supplies() + bench.reference_clock(fref)
-    lines += bench.registers(code, 4, [(0, 1), (toggle, 0)], [(0, 0)], [(0, 0)])
-    lines += ["* control voltage from the bench, the pump idle",
+    lines += bench.registers(code, band, 4, [(0, 1), (toggle, 0)], [(0, 0)], [(0, 0)])
+    lines += ["* control voltage from the bench",
               f"vctl ctlsrc 0 pwl({' '.join(shaped)})",
-              f"rctl ctlsrc vctrl {SOURCE_OHM}"]
-    lines += bench.top() + bench.tree(**bench.TREE) + bench.logic_loads()
+              f"rctl ctlsrc vctrl {SOURCE_OHM}",
+              "* lockdet and div4 pins on ck_ref",
+              "xwlock ck_ref 0 cparasitic c=10f",
+              f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} delay_path",
+              ".ic v(xdut.ramp1)=0 v(xdut.ramp2)=0"]
+    lines += tree_load()
     lines += [f".tran 5p {stop:.5g} 0 {min(20e-12, 1 / fref / 100):.3g}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
               "let ckref = v(ck_ref)",
+              "let ckint = v(xdut.ck_int)",
               "let out = v(dll_out)",
               "let ctrl = v(vctrl)",
               "let high = v(xdut.vh)",
               "let low = v(xdut.vl)",
-              "wrdata vcsdl.dat ckref out ctrl high low",
+              "wrdata vcsdl.dat ckref ckint out ctrl high low",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", steps, toggle
 
 
-def curve(table, steps, fref, select, delays_at):
-    """Mean delay and vctrl over the last cycle of each step of one polarity.
+def search_deck(setup, fref):
+    """The delay path with the control logic in ngspice, run until its slope search ends."""
+    try:
+        from . import cosim
+    except ImportError as error:
+        raise RuntimeError("the slope search needs the control logic's d_cosim fragment, "
+                           "jingle_ramp/cosim.py, which is missing") from error
+    raise RuntimeError(f"the d_cosim fragment {cosim.__file__} is not wired into the search yet")
 
-    Returns the working steps (control, delay) sorted by vctrl, and the vctrl of the steps in
-    which dll_out had no rising edge.
+
+def ramp_boundary(ramp_starts, out_edges, period):
+    """Phase after a ramp start, in [0, period), that separates the output edges of one ramp
+    from those of the next: the middle of the widest gap in the edges' phases."""
+    starts = np.sort(np.asarray(ramp_starts, dtype=float))
+    out = np.asarray(out_edges, dtype=float)
+    latest = np.searchsorted(starts, out, side="right") - 1
+    out, latest = out[latest >= 0], latest[latest >= 0]
+    if out.size < 2:
+        raise ValueError("fewer than two output edges follow a ramp start")
+    phases = np.sort((out - starts[latest]) % period)
+    gaps = np.append(np.diff(phases), phases[0] + period - phases[-1])
+    widest = int(np.argmax(gaps))
+    if gaps[widest] < 0.1 * period:
+        raise ValueError("output edges fill the whole period, so no ramp boundary is found")
+    return float((phases[widest] + gaps[widest] / 2) % period)
+
+
+def step_edges(ramp_starts, out_edges, begin, end, boundary):
+    """Output edges of the ramps that start and end inside [begin, end), one list a ramp.
+
+    An edge belongs to the latest ramp that started at least boundary before it."""
+    starts = np.sort(np.asarray(ramp_starts, dtype=float))
+    out = np.sort(np.asarray(out_edges, dtype=float))
+    owner = np.searchsorted(starts, out - boundary, side="right") - 1
+    ramps = [index for index in range(starts.size - 1)
+             if starts[index] >= begin and starts[index + 1] <= end]
+    return [(starts[index], starts[index + 1], out[owner == index]) for index in ramps]
+
+
+def curve(table, steps, fref, select, edges):
+    """Delay and vctrl of each step of one polarity.
+
+    A step works when each ramp that runs wholly inside it gives exactly one dll_out edge.
+    Returns the working steps' vctrl and delay sorted by vctrl, and the vctrl of the lost steps.
     """
     period = 1.0 / fref
-    out_times, delays = delays_at
+    ref, ramp_starts, rises = edges
+    chosen = [index for index, step in enumerate(steps) if step[2] == select and step[3]]
+    span = (steps[chosen[0]][0], steps[chosen[-1] + 1][0] if chosen[-1] + 1 < len(steps)
+            else table["time"][-1])
+    inside = (rises >= span[0]) & (rises < span[1] + period)
+    boundary = ramp_boundary(ramp_starts, rises[inside], period)
+
     rows, lost = [], []
-    for index, (_, _, sel, sweep) in enumerate(steps):
-        if sel != select or not sweep:
-            continue
+    for index in chosen:
+        begin = steps[index][0]
         end = steps[index + 1][0] if index + 1 < len(steps) else table["time"][-1]
-        start = end - 1.2 * period
-        inside = (table["time"] > start) & (table["time"] <= end)
-        control = float(np.mean(table["ctrl"][inside]))
-        chosen = (out_times > start) & (out_times <= end)
-        if np.any(chosen):
-            rows.append((control, float(np.mean(delays[chosen]))))
+        ramps = step_edges(ramp_starts, rises, begin, end, boundary)
+        if not ramps:
+            raise ValueError(f"no ramp runs wholly inside the step at {begin:g} s")
+        first, last = ramps[0][0], ramps[-1][1]
+        window = (table["time"] >= first) & (table["time"] <= last)
+        control = float(np.mean(table["ctrl"][window]))
+        if all(found.size == 1 for _, _, found in ramps):
+            made = np.array([found[0] for _, _, found in ramps])
+            _, delays = measure.delays_after(ref, made, period)
+            rows.append((control, float(np.mean(delays))))
         else:
             lost.append(control)
     if len(rows) < 2:
@@ -105,15 +188,17 @@ def figures(table, steps, toggle, fref, vdd):
     period = 1.0 / fref
     level = vdd / 2
     ref = measure.crossings(table["time"], table["ckref"], level, "rise")
+    ramp_starts = measure.crossings(table["time"], table["ckint"], level, "rise")
     rises = measure.crossings(table["time"], table["out"], level, "rise")
     falls = measure.crossings(table["time"], table["out"], level, "fall")
-    delays_at = measure.delays_after(ref, rises, period)
+    if ref.size == 0 or ramp_starts.size == 0:
+        raise ValueError("no ck_ref or no ck_int edges")
 
     low_tap = float(np.mean(table["low"][-50:]))
     high_tap = float(np.mean(table["high"][-50:]))
     results, curves, spans = {}, {}, {}
     for select, name in ((1, "high"), (0, "low")):
-        control, delay, lost = curve(table, steps, fref, select, delays_at)
+        control, delay, lost = curve(table, steps, fref, select, (ref, ramp_starts, rises))
         low, high = measure.usable_span(control, lost, low_tap, high_tap)
         start = float(np.interp(low, control, delay))
         end = float(np.interp(high, control, delay))
@@ -136,27 +221,35 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF", 400e6)))
-    parser.add_argument("--behavioural", default="",
-                        help="comma-separated leaves to replace by behavioural stand-ins, or 'all'")
     parser.add_argument("--folder", default="")
+    parser.add_argument("--slope", default="",
+                        help="CODE,BAND: skip the logic's search and hold this code (design runs "
+                             "only, refused under signoff)")
     args = parser.parse_args(argv)
 
-    behavioural = bench.behavioural_leaves(args.behavioural)
-    setup = bench.Setup(f"vcsdl_{args.fref / 1e6:g}", args.corner, behavioural, args.folder)
-    code = bench.preset_code(setup.corner.name, args.fref)
-    text, steps, toggle = deck(setup, code, args.fref)
+    setup = bench.Setup(f"vcsdl_{args.fref / 1e6:g}", args.corner, (), args.folder)
+    if args.slope:
+        if os.environ.get("SIGNOFF_CORNER"):
+            raise SystemExit("a sign-off run takes its slope code from the logic's search")
+        code, band = (int(field) for field in args.slope.split(","))
+        search_cpu = 0.0
+        print(f"# slope code {code} and band {band} given on the command line, not searched")
+    else:
+        code, band, search_cpu = search_deck(setup, args.fref)
+    text, steps, toggle = sweep_deck(setup, code, band, args.fref)
     cpu = setup.simulate(text, "vcsdl")
 
-    table = measure.read_table(setup.folder / "vcsdl.dat", ["ckref", "out", "ctrl", "high", "low"])
+    table = measure.read_table(setup.folder / "vcsdl.dat",
+                               ["ckref", "ckint", "out", "ctrl", "high", "low"])
     results, curves = figures(table, steps, toggle, args.fref, setup.corner.vdd)
     with open(setup.folder / "tuning.txt", "w") as handle:
         handle.write("select vctrl_v delay_s\n")
         for name, (control, delay) in curves.items():
             for volts, seconds in zip(control, delay):
                 handle.write(f"{name} {volts:.5f} {seconds:.6e}\n")
-    print(f"# corner {setup.corner.name}, {args.fref / 1e6:g} MHz, slope code {code}, "
-          f"ngspice cpu {cpu:.0f} s")
-    bench.print_figures(results)
+    print(f"# corner {setup.corner.name}, {args.fref / 1e6:g} MHz, ngspice cpu {search_cpu:.0f} s "
+          f"for the search and {cpu:.0f} s for the sweep")
+    bench.print_figures({"slope_code": code, "band": band, **results})
 
 
 if __name__ == "__main__":

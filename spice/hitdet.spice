@@ -1,4 +1,4 @@
-.subckt hitdet cmp ck_int code_chg hit vdd vss
+.subckt hitdet cmp rise ck_int code_chg hit miss vdd vss
 
 * clock input, one inv_1 on ck_int
 xckinv ck_int_b ck_int vdd vss sg13g2_inv_1
@@ -33,5 +33,15 @@ xcapture captured cmp vdd capture_reset_b vdd vss sg13g2_dfrbpq_1
 
 * hit, valid for the cycle after each sample
 xsample hit ck_sample captured vdd vdd vss sg13g2_dfrbpq_1
+
+* miss: the rise comparator's edge is captured like cmp but sampled about 0.4 ns after ck_int,
+* later than a crossing near vh leaves the comparator and earlier than the next ramp can cross
+* vl less the window overshoot. the ck_sample flop only retimes it, so miss changes with hit.
+xmissclk ck_miss ck_early vdd vss sg13g2_buf_1
+xmissdelay ck_miss_late ck_miss vdd vss sg13g2_dlygate4sd2_1
+xmisspulse rise_reset_b ck_miss_late ck_miss vdd vss sg13g2_nand2b_1
+xrisecapture rise_seen rise vdd rise_reset_b vdd vss sg13g2_dfrbpq_1
+xrisesample crossed crossed_b ck_miss rise_seen vdd vdd vss sg13g2_dfrbp_1
+xmissout miss ck_sample crossed_b vdd vdd vss sg13g2_dfrbpq_1
 
 .ends

@@ -1,5 +1,5 @@
-.subckt jingle_ramp ck_ref ck_fb dll_out code0 code1 code2 code3 code4 sel pd_en preset code_chg
-+ duty0 duty1 duty2 rst hit_s max_s min_s early late clk_logic vctrl vdd vss
+.subckt jingle_ramp ck_ref ck_fb dll_out code0 code1 code2 code3 code4 band sel pd_en preset
++ code_chg duty0 duty1 duty2 rst hit_s max_s min_s miss_s early late clk_logic vctrl vdd vss
 
 * input buffers, matched for the detector
 xckmux ck_ref ck_mux vdd vss ckbuf
@@ -10,13 +10,13 @@ xckfb ck_fb ck_pd_fb vdd vss ckbuf
 xmux ck_mux sel ck_int hold vdd vss polmux
 
 * delay line
-xsaw1 ck_int hold code0 code1 code2 code3 code4 ib_saw1 ramp1 vdd vss saw
+xsaw1 ck_int hold band code0 code1 code2 code3 code4 ib_saw1 ramp1 vdd vss saw
 xrise ramp1 vctrl ib_rise vout_rise vdd vss comp
 xamp ramp1 vref_amp ib_amp cmp_amp vdd vss comp
-xsaw2 vout_rise vss code0 code1 code2 code3 code4 ib_saw2 ramp2 vdd vss saw inputs=1
+xsaw2 vout_rise vss band code0 code1 code2 code3 code4 ib_saw2 ramp2 vdd vss saw inputs=1
 xfall ramp2 vpw ib_fall vout_fall vdd vss comp
 xog vout_rise vout_fall rst dll_out vdd vss og
-xhit cmp_amp ck_int code_chg hit vdd vss hitdet
+xhit cmp_amp vout_rise ck_int code_chg hit miss vdd vss hitdet
 
 * detector, pump and filter
 xpd ck_pd_ref ck_pd_fb pd_en max min up upb dn dnb vdd vss pd
@@ -32,7 +32,7 @@ xref vl vinit vh vref_amp ib_saw1 ib_saw2 ib_cp ib_rise ib_fall ib_amp ib_hi ib_
 xdac duty0 duty1 duty2 vpw vdd vss pwdac
 
 * lock detector, synchronisers and logic clock
-xlock ck_ref ck_fb hit max min early late hit_s max_s min_s vdd vss lockdet
+xlock ck_ref ck_fb hit max min miss early late hit_s max_s min_s miss_s vdd vss lockdet
 xdiv ck_ref rst clk_logic vdd vss div4
 
 * wire loads, estimated for a 120 um by 160 um floorplan at 0.15 fF/um
@@ -47,6 +47,7 @@ xw_vout_rise vout_rise vss cparasitic c=10f
 xw_vout_fall vout_fall vss cparasitic c=6f
 xw_cmp_amp cmp_amp vss cparasitic c=6f
 xw_hit hit vss cparasitic c=8f
+xw_miss miss vss cparasitic c=8f
 xw_up up vss cparasitic c=5f
 xw_upb upb vss cparasitic c=5f
 xw_dn dn vss cparasitic c=5f

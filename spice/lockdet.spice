@@ -1,4 +1,4 @@
-.subckt lockdet ref fb hit max min early late hit_s max_s min_s vdd vss
+.subckt lockdet ref fb hit max min miss early late hit_s max_s min_s miss_s vdd vss
 
 * ref side of the window
 * 0.74u/1.12u: inv_1 sizes, about 2.5 fF on the pin
@@ -48,5 +48,7 @@ xmax1 max_meta sync_clock max vdd vdd vss sg13g2_dfrbpq_1
 xmax2 max_s sync_clock max_meta vdd vdd vss sg13g2_dfrbpq_1
 xmin1 min_meta sync_clock min vdd vdd vss sg13g2_dfrbpq_1
 xmin2 min_s sync_clock min_meta vdd vdd vss sg13g2_dfrbpq_1
+xmiss1 miss_meta sync_clock miss vdd vdd vss sg13g2_dfrbpq_1
+xmiss2 miss_s sync_clock miss_meta vdd vdd vss sg13g2_dfrbpq_1
 
 .ends

@@ -1,4 +1,4 @@
-.subckt saw trig hold code0 code1 code2 code3 code4 ibias ramp vdd vss inputs=2
+.subckt saw trig hold band code0 code1 code2 code3 code4 ibias ramp vdd vss inputs=2
 
 * pulse generator
 * the chain sets the pulse: 138 ps at slow, 69 ps at fast, the shortest that still grounds the ramp at fast
@@ -43,6 +43,15 @@ xenable4 enable4b code4 vdd vss sg13g2_inv_1
 * bias diode, four units, so a unit carries ibias/4
 * 1.2u/3u unit: v_ov 0.37 V at typical, 0.36 V at fast, and 3.6 um2 for matching
 xmbias ibias ibias vdd vdd sg13_lv_pmos w=4.8u l=3u ng=4 as=1.164p ad=0.696p ps=9.14u pd=5.96u
+
+* low band: a second diode of the same size halves the unit current. its drain stays on ibias
+* and only its gate is switched, so the switch carries no current and adds no error.
+xbandinv bandb band vdd vss sg13g2_inv_1
+xmbandn ibias band gband vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbandp ibias bandb gband vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pulls the idle half off in the high band
+xmbandoff gband band vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbias2 ibias gband vdd vdd sg13_lv_pmos w=4.8u l=3u ng=4 as=1.164p ad=0.696p ps=9.14u pd=5.96u
 
 * binary sources, 1 to 16 units
 xmsrc0 node0 ibias vdd vdd sg13_lv_pmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u

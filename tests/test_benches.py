@@ -77,62 +77,157 @@ def test_loop_figures_missing_column_fails():
         loop.figures(table, VDD, FREF, 5 * PERIOD)
 
 
-def vcsdl_table(gain, offset, lost_above=None):
-    """A delay line whose delay is offset + gain * vctrl, plus half a period with Select low."""
+RAMP_LAG = 250 * PS
+
+
+def level_volts(level):
+    fraction, volts = level
+    return fraction * VDD + volts
+
+
+def vcsdl_table(gain, offset, lost=lambda volts, ramp: False, high_time=None):
+    """A delay line whose ramp started at each ck_int edge gives dll_out offset + gain * vctrl
+    later, vctrl taken at the middle of the ramp; lost(volts, ramp) drops a ramp's edge.
+
+    ck_int follows ck_ref by RAMP_LAG, and by half a period more with Select low.
+    """
+    high_time = PERIOD / 2 if high_time is None else high_time
     steps, toggle, stop = vcsdl.schedule(FREF)
-    edges = []
-    grid_ctrl_t, grid_ctrl_v = [0.0], [vcsdl.LEVELS[0] * VDD]
-    for index, (when, level, sel, _) in enumerate(steps):
-        end = steps[index + 1][0] if index + 1 < len(steps) else stop
-        volts = level * VDD
-        grid_ctrl_t += [when, when + 1 * PS]
-        grid_ctrl_v += [grid_ctrl_v[-1], volts]
-        delay = offset + gain * volts + (0 if sel else PERIOD / 2)
-        if lost_above is not None and volts > lost_above:
-            continue
-        first = np.ceil((when - delay) / PERIOD)
-        for n in np.arange(first, np.floor((end - delay) / PERIOD) + 1):
-            rise = n * PERIOD + delay
-            if when + 0.3 * PERIOD < rise <= end and rise < stop - PERIOD:
-                edges.append(rise)
+    times = [step[0] for step in steps]
+
+    def control(when):
+        index = np.searchsorted(times, when, side="right") - 1
+        return level_volts(steps[index][1]) if index >= 0 else level_volts(vcsdl.LEVELS[0])
+
     refs = PERIOD * np.arange(1, int(stop / PERIOD) - 1)
+    ramps, edges = [], []
+    for ref in refs:
+        for shift, select in ((0.0, 1), (PERIOD / 2, 0)):
+            start = ref + RAMP_LAG + shift
+            index = np.searchsorted(times, start, side="right") - 1
+            current = steps[index][2] if index >= 0 else 1
+            if current != select or (select == 0 and start < toggle + PERIOD):
+                continue
+            ramps.append(start)
+            volts = control(start + PERIOD / 2)
+            if not lost(volts, len(ramps) - 1):
+                edges.append(start + offset + gain * volts)
+    edges = [edge for edge in edges if edge < stop - PERIOD]
+
+    ctrl_t, ctrl_v = [0.0], [level_volts(vcsdl.LEVELS[0])]
+    for when, level, *_ in steps:
+        ctrl_t += [when, when + 1 * PS]
+        ctrl_v += [ctrl_v[-1], level_volts(level)]
     grid = np.unique(np.concatenate([np.linspace(0, stop, 40000), square(refs, PERIOD / 2, stop)[0],
-                                     square(edges, PERIOD / 2, stop)[0]]))
+                                     square(ramps, PERIOD / 2, stop)[0],
+                                     square(edges, high_time, stop)[0]]))
     table = {"time": grid,
              "ckref": sample(grid, square(refs, PERIOD / 2, stop)),
-             "out": sample(grid, square(edges, PERIOD / 2, stop)),
-             "ctrl": np.interp(grid, grid_ctrl_t, grid_ctrl_v),
+             "ckint": sample(grid, square(ramps, PERIOD / 2, stop)),
+             "out": sample(grid, square(edges, high_time, stop)),
+             "ctrl": np.interp(grid, ctrl_t, ctrl_v),
              "high": np.full_like(grid, 0.40 * VDD),
              "low": np.full_like(grid, 0.08 * VDD)}
-    return table, steps, toggle
+    return table, steps, toggle, ramps
+
+
+GAIN = 4.8 * NS
+OFFSET = 0.9 * NS
 
 
 def test_vcsdl_figures_known_gain():
-    gain = 4.8 * NS
-    table, steps, toggle = vcsdl_table(gain, 0.9 * NS)
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET)
     results, curves = vcsdl.figures(table, steps, toggle, FREF, VDD)
-    span = gain * 0.32 * VDD / PERIOD
+    span = GAIN * 0.32 * VDD / PERIOD
     assert results["range_high_tref"] == pytest.approx(span, rel=0.01)
     assert results["range_low_tref"] == pytest.approx(span, rel=0.01)
     assert results["gain_high_ns_per_v"] == pytest.approx(4.8, rel=0.01)
     # two spans of 0.737 T half a period apart overlap by 0.237 T at each junction
     assert results["overlap_deg"] == pytest.approx((span - 0.5) * 360, abs=1.0)
     assert results["lost_steps_high"] == 0
+    assert results["lost_steps_low"] == 0
     control, delay = curves["low"]
     assert np.all(np.diff(delay) > 0)
+    assert control[0] == pytest.approx(0.08 * VDD - vcsdl.OVERSHOOT, abs=1e-3)
+    assert control[-1] == pytest.approx(0.40 * VDD + vcsdl.OVERSHOOT, abs=1e-3)
 
 
-def test_vcsdl_figures_lost_top_shortens_the_range():
-    gain = 4.8 * NS
-    table, steps, toggle = vcsdl_table(gain, 0.9 * NS, lost_above=0.43)
+def test_vcsdl_figures_lost_top_counts_the_widened_window():
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: volts > 0.43)
     results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["lost_steps_high"] == 2
     assert results["lost_steps_low"] == 2
-    assert results["range_high_tref"] == pytest.approx(gain * (0.35 - 0.08) * VDD / PERIOD, rel=0.01)
+    assert results["range_high_tref"] == pytest.approx(GAIN * (0.35 - 0.08) * VDD / PERIOD, rel=0.01)
+
+
+def test_vcsdl_figures_lost_beyond_vh_only_keeps_the_range():
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: volts > 0.485)
+    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert results["lost_steps_high"] == 1
+    assert results["lost_steps_low"] == 1
+    assert results["range_low_tref"] == pytest.approx(GAIN * 0.32 * VDD / PERIOD, rel=0.01)
+
+
+def one_ramp_of_step(level, select, which):
+    """Ramp index of one of the ramps that run wholly inside the step at level in a polarity."""
+    table, steps, _, ramps = vcsdl_table(GAIN, OFFSET)
+    for index, (when, step_level, sel, sweep) in enumerate(steps):
+        if step_level == level and sel == select and sweep:
+            end = steps[index + 1][0]
+            inside = [number for number in range(len(ramps) - 1)
+                      if ramps[number] >= when and ramps[number + 1] <= end]
+            return inside[which]
+    raise AssertionError("no such step")
+
+
+@pytest.mark.parametrize("which", [0, -1])
+def test_vcsdl_one_missing_edge_loses_its_step(which):
+    missing = one_ramp_of_step((0.24, 0), 1, which)
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: ramp == missing)
+    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert results["lost_steps_high"] == 1
+    assert results["lost_steps_low"] == 0
+    # the span now ends at the last working step below the lost one
+    assert results["range_high_tref"] == pytest.approx(GAIN * (0.18 - 0.08) * VDD / PERIOD, rel=0.01)
+
+
+def test_vcsdl_toggle_shortest_phase_known_clock():
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, high_time=0.3 * PERIOD)
+    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert results["toggle_shortest_phase_tref"] == pytest.approx(0.3, abs=0.01)
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, high_time=0.7 * PERIOD)
+    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert results["toggle_shortest_phase_tref"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_vcsdl_ramp_boundary_known_phases():
+    starts = PERIOD * np.arange(10)
+    edges = starts[:-1] + np.tile([0.3, 0.6, 0.9], 3)[:9] * PERIOD
+    assert vcsdl.ramp_boundary(starts, edges, PERIOD) == pytest.approx(0.1 * PERIOD, abs=1 * PS)
+    # an edge a whole ramp late belongs to the ramp before: ramp 2's edge at 3.05 T
+    owned = vcsdl.step_edges(starts, [1.35 * PERIOD, 3.05 * PERIOD], 1 * PERIOD, 4 * PERIOD,
+                             0.1 * PERIOD)
+    assert [found.size for _, _, found in owned] == [1, 1, 0]
+
+
+def test_vcsdl_ramp_boundary_without_a_gap_fails():
+    starts = PERIOD * np.arange(12)
+    edges = starts[:-1] + np.linspace(0.02, 0.98, 11) * PERIOD
+    with pytest.raises(ValueError):
+        vcsdl.ramp_boundary(starts, edges, PERIOD)
+    with pytest.raises(ValueError):
+        vcsdl.ramp_boundary(starts, edges[:1], PERIOD)
 
 
 def test_vcsdl_figures_garbled_control_fails():
-    table, steps, toggle = vcsdl_table(4.8 * NS, 0.9 * NS)
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET)
     table["ctrl"] = table["ctrl"][::-1].copy()
     with pytest.raises(ValueError):
+        vcsdl.figures(table, steps, toggle, FREF, VDD)
+
+
+def test_vcsdl_figures_missing_ck_int_fails():
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET)
+    del table["ckint"]
+    with pytest.raises(KeyError):
         vcsdl.figures(table, steps, toggle, FREF, VDD)
