@@ -25,6 +25,15 @@ VINIT = (0.24, 0)
 DELAY_PATH = ["xckmux", "xckref", "xmux", "xsaw1", "xrise", "xamp", "xsaw2", "xfall", "xog", "xhit",
               "xref", "xdac"]
 SEARCH_PATH = DELAY_PATH + ["xlock", "xdiv"]
+RESET = 3e-9
+# largest time step a period: 20 ps at 400 MHz. the operating point goes straight to source
+# stepping, because the failed gmin stepping before it took three times as long.
+STEPS = 125
+OPTIONS = ".option method=trap klu gminsteps=0"
+# hitdet's outputs change about 0.9 to 1.4 ns after the edge that ends a ramp
+MISS_READ = 2e-9
+# logic cycles from reset to pd_en rising: release, band trial, five trials, tree wait
+SEARCH_CYCLES = 16
 
 
 def level_text(level):
@@ -49,7 +58,9 @@ def schedule(fref):
     for level in reversed(LEVELS):
         steps.append((now, level, 0, True))
         now += HOLD * period
-    return steps, toggle, now
+    # a last cycle at the same level, so the last step ends like the others and its miss is read
+    steps.append((now, LEVELS[0], 0, False))
+    return steps, toggle, now + period + MISS_READ
 
 
 def delay_path(setup, name, keep, promoted=()):
@@ -68,6 +79,7 @@ def tree_load():
 
 
 def sweep_deck(setup, code, band, fref):
+    period = 1.0 / fref
     steps, toggle, stop = schedule(fref)
     ports, path = delay_path(setup, "delay_path", DELAY_PATH)
     previous = level_text(LEVELS[0])
@@ -77,7 +89,7 @@ def sweep_deck(setup, code, band, fref):
         previous = level_text(level)
         shaped.append(f"{when + 30e-12:.5g} {previous}")
 
-    lines = ["jingle_ramp delay line"] + setup.includes(path) + [".option method=trap"]
+    lines = ["jingle_ramp delay line"] + setup.includes(path) + [OPTIONS]
     lines += bench.supplies() + bench.reference_clock(fref)
     lines += bench.registers(code, band, 4, [(0, 1), (toggle, 0)], [(0, 0)], [(0, 0)])
     lines += ["* control voltage from the bench",
@@ -88,7 +100,7 @@ def sweep_deck(setup, code, band, fref):
               f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} delay_path",
               ".ic v(xdut.ramp1)=0 v(xdut.ramp2)=0"]
     lines += tree_load()
-    lines += [f".tran 5p {stop:.5g} 0 {min(20e-12, 1 / fref / 100):.3g}",
+    lines += [f".tran 5p {stop:.5g} 0 {period / STEPS:.3g}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -98,21 +110,70 @@ def sweep_deck(setup, code, band, fref):
               "let out = v(dll_out)",
               "let ctrl = v(vctrl)",
               "let high = v(xdut.vh)",
+              "let miss = v(xdut.miss)",
               "let low = v(xdut.vl)",
-              "wrdata vcsdl.dat ckref ckint out ctrl high low",
+              "wrdata vcsdl.dat ckref ckint out ctrl high low miss",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", steps, toggle
 
 
 def search_deck(setup, fref):
-    """The delay path with the control logic in ngspice, run until its slope search ends."""
+    """The delay path with the control logic in ngspice, from reset to the end of its search."""
     try:
         from . import cosim
     except ImportError as error:
         raise RuntimeError("the slope search needs the control logic's d_cosim fragment, "
                            "jingle_ramp/cosim.py, which is missing") from error
-    raise RuntimeError(f"the d_cosim fragment {cosim.__file__} is not wired into the search yet")
+    period = 1.0 / fref
+    stop = RESET + (SEARCH_CYCLES + 2) * 4 * period
+    ports, path = delay_path(setup, "search_path", SEARCH_PATH, ["max", "min"])
+    lines = ["jingle_ramp delay line, slope search"] + setup.includes(path)
+    lines += [OPTIONS] + bench.supplies() + bench.reference_clock(fref)
+    lines.append(bench.stepped("rst", [(0, 1), (RESET, 0)]))
+    lines += ["* configuration: duty 4, automatic mode"]
+    settings = {"duty_reg2": 1, "sel_value_reg": 1}
+    lines += [bench.register(net, settings.get(net, 0)) for net in cosim.BENCH_INPUTS[1:]]
+    lines += ["* window flags: the window comparators are left out, vctrl is held at vinit",
+              bench.register("max", 0), bench.register("min", 0),
+              f"vctl ctlsrc 0 {level_text(VINIT)}",
+              f"rctl ctlsrc vctrl {SOURCE_OHM}",
+              f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} search_path",
+              ".ic v(xdut.ramp1)=0 v(xdut.ramp2)=0"]
+    lines += [line.replace("tree0", "ck_fb") for line in tree_load()]
+    # compiled into a subfolder of the run folder, the logic drove every output low and
+    # reported nothing, so it is compiled into the run folder itself
+    lines += cosim.fragment(setup.folder, supply="vddb")
+    probes = [f"code{index}" for index in range(5)] + ["band", "pd_en", "status2"]
+    lines += [f".tran 5p {stop:.5g} 0 {period / STEPS:.3g}",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              "wrdata search.dat " + " ".join(f"v({net})" for net in probes),
+              ".endc",
+              ".end"]
+    cpu = setup.simulate("\n".join(lines) + "\n", "search")
+    table = measure.read_table(setup.folder / "search.dat", [f"v({net})" for net in probes])
+    code, band, error = searched_code(table, setup.corner.vdd)
+    return code, band, error, cpu
+
+
+def searched_code(table, vdd):
+    """Code, band and error bit that the logic drives when it arms the detector."""
+    armed = measure.crossings(table["time"], table["v(pd_en)"], vdd / 2, "rise")
+    if armed.size != 1:
+        raise ValueError(f"pd_en rose {armed.size} times during the search run, expected once")
+    when = armed[0] + 100e-12
+
+    def bit(net):
+        value = float(np.interp(when, table["time"], table[f"v({net})"]))
+        if 0.2 * vdd < value < 0.8 * vdd:
+            raise ValueError(f"{net} is between levels ({value:.3f} V) when the detector is armed")
+        return int(value > vdd / 2)
+
+    code = sum(bit(f"code{index}") << index for index in range(5))
+    return code, bit("band"), bit("status2")
 
 
 def ramp_boundary(ramp_starts, out_edges, period):
@@ -148,23 +209,24 @@ def curve(table, steps, fref, select, edges):
     """Delay and vctrl of each step of one polarity.
 
     A step works when each ramp that runs wholly inside it gives exactly one dll_out edge.
-    Returns the working steps' vctrl and delay sorted by vctrl, and the vctrl of the lost steps.
+    Returns the working steps' vctrl and delay sorted by vctrl, the vctrl of the lost steps, and
+    (end, edges made) for each of those ramps.
     """
     period = 1.0 / fref
     ref, ramp_starts, rises = edges
     chosen = [index for index, step in enumerate(steps) if step[2] == select and step[3]]
-    span = (steps[chosen[0]][0], steps[chosen[-1] + 1][0] if chosen[-1] + 1 < len(steps)
-            else table["time"][-1])
+    span = (steps[chosen[0]][0], steps[chosen[-1] + 1][0])
     inside = (rises >= span[0]) & (rises < span[1] + period)
     boundary = ramp_boundary(ramp_starts, rises[inside], period)
 
-    rows, lost = [], []
+    rows, lost, ramp_ends = [], [], []
     for index in chosen:
         begin = steps[index][0]
-        end = steps[index + 1][0] if index + 1 < len(steps) else table["time"][-1]
+        end = steps[index + 1][0]
         ramps = step_edges(ramp_starts, rises, begin, end, boundary)
         if not ramps:
             raise ValueError(f"no ramp runs wholly inside the step at {begin:g} s")
+        ramp_ends += [(finish, found.size) for _, finish, found in ramps]
         first, last = ramps[0][0], ramps[-1][1]
         window = (table["time"] >= first) & (table["time"] <= last)
         control = float(np.mean(table["ctrl"][window]))
@@ -181,7 +243,20 @@ def curve(table, steps, fref, select, edges):
     delay = measure.unwrap_delays(np.array([row[1] for row in rows]), period)
     if np.any(np.diff(delay) <= 0):
         raise ValueError(f"delay is not monotonic in vctrl with Select {select}")
-    return control, delay, lost
+    return control, delay, lost, ramp_ends
+
+
+def miss_disagreements(table, ramp_ends, vdd):
+    """Ramps for which hitdet's miss, read MISS_READ after the ramp's end, disagrees with dll_out:
+    miss must be low after a ramp with its edge and high after one without."""
+    count = 0
+    for end, made in ramp_ends:
+        when = end + MISS_READ
+        if when > table["time"][-1]:
+            raise ValueError(f"the run ends before miss is read for the ramp ending at {end:g} s")
+        high = float(np.interp(when, table["time"], table["miss"])) > vdd / 2
+        count += int(high != (made == 0))
+    return count
 
 
 def figures(table, steps, toggle, fref, vdd):
@@ -197,8 +272,11 @@ def figures(table, steps, toggle, fref, vdd):
     low_tap = float(np.mean(table["low"][-50:]))
     high_tap = float(np.mean(table["high"][-50:]))
     results, curves, spans = {}, {}, {}
+    disagreements = 0
     for select, name in ((1, "high"), (0, "low")):
-        control, delay, lost = curve(table, steps, fref, select, (ref, ramp_starts, rises))
+        control, delay, lost, ramp_ends = curve(table, steps, fref, select,
+                                                (ref, ramp_starts, rises))
+        disagreements += miss_disagreements(table, ramp_ends, vdd)
         low, high = measure.usable_span(control, lost, low_tap, high_tap)
         start = float(np.interp(low, control, delay))
         end = float(np.interp(high, control, delay))
@@ -208,6 +286,7 @@ def figures(table, steps, toggle, fref, vdd):
         results[f"lost_steps_{name}"] = len(lost)
         results[f"gain_{name}_ns_per_v"] = (end - start) / (high - low) * 1e9
     results["overlap_deg"] = measure.polarity_overlap(spans["high"], spans["low"], period)
+    results["miss_disagreements"] = disagreements
 
     window = (rises > toggle - period) & (rises < toggle + 4 * period)
     closing = (falls > toggle - period) & (falls < toggle + 4 * period)
@@ -232,15 +311,15 @@ def main(argv=None):
         if os.environ.get("SIGNOFF_CORNER"):
             raise SystemExit("a sign-off run takes its slope code from the logic's search")
         code, band = (int(field) for field in args.slope.split(","))
-        search_cpu = 0.0
+        error, search_cpu = 0, 0.0
         print(f"# slope code {code} and band {band} given on the command line, not searched")
     else:
-        code, band, search_cpu = search_deck(setup, args.fref)
+        code, band, error, search_cpu = search_deck(setup, args.fref)
     text, steps, toggle = sweep_deck(setup, code, band, args.fref)
     cpu = setup.simulate(text, "vcsdl")
 
     table = measure.read_table(setup.folder / "vcsdl.dat",
-                               ["ckref", "ckint", "out", "ctrl", "high", "low"])
+                               ["ckref", "ckint", "out", "ctrl", "high", "low", "miss"])
     results, curves = figures(table, steps, toggle, args.fref, setup.corner.vdd)
     with open(setup.folder / "tuning.txt", "w") as handle:
         handle.write("select vctrl_v delay_s\n")
@@ -249,7 +328,7 @@ def main(argv=None):
                 handle.write(f"{name} {volts:.5f} {seconds:.6e}\n")
     print(f"# corner {setup.corner.name}, {args.fref / 1e6:g} MHz, ngspice cpu {search_cpu:.0f} s "
           f"for the search and {cpu:.0f} s for the sweep")
-    bench.print_figures({"slope_code": code, "band": band, **results})
+    bench.print_figures({"slope_code": code, "band": band, "search_error": error, **results})
 
 
 if __name__ == "__main__":

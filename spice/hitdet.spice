@@ -34,14 +34,25 @@ xcapture captured cmp vdd capture_reset_b vdd vss sg13g2_dfrbpq_1
 * hit, valid for the cycle after each sample
 xsample hit ck_sample captured vdd vdd vss sg13g2_dfrbpq_1
 
-* miss: the rise comparator's edge is captured like cmp but sampled about 0.4 ns after ck_int,
-* later than a crossing near vh leaves the comparator and earlier than the next ramp can cross
-* vl less the window overshoot. the ck_sample flop only retimes it, so miss changes with hit.
-xmissclk ck_miss ck_early vdd vss sg13g2_buf_1
-xmissdelay ck_miss_late ck_miss vdd vss sg13g2_dlygate4sd2_1
-xmisspulse rise_reset_b ck_miss_late ck_miss vdd vss sg13g2_nand2b_1
-xrisecapture rise_seen rise vdd rise_reset_b vdd vss sg13g2_dfrbpq_1
-xrisesample crossed crossed_b ck_miss rise_seen vdd vdd vss sg13g2_dfrbp_1
+* miss: a rise edge sets a latch of two nand gates, which the sample about 0.37 ns after ck_int
+* reads and a pulse as long as the set pulse then clears. a kit flop in its place was blind
+* from 240 ps before its sample to 300 ps after it (clock to output, setup, clear pulse and
+* recovery), which reached the earliest crossing of the next ramp. the ck_sample flop only
+* retimes the result, so miss changes with hit.
+xrisedly rise_late rise vdd vss sg13g2_dlygate4sd2_1
+xriseinv rise_late_b rise_late vdd vss sg13g2_inv_1
+xriseset rise_set_n rise rise_late_b vdd vss sg13g2_nand2_1
+xlatch1 rise_seen rise_set_n rise_seen_b vdd vss sg13g2_nand2_1
+xlatch2 rise_seen_b rise_clear_n rise_seen vdd vss sg13g2_nand2_1
+
+xmissdly1 ck_miss_early ck_buf vdd vss sg13g2_dlygate4sd2_1
+xmissdly2 ck_miss ck_miss_early vdd vss sg13g2_dlygate4sd1_1
+xmisssample crossed crossed_b ck_miss rise_seen vdd vdd vss sg13g2_dfrbp_1
+* the clear starts a buffer after the sample clock, for the flop's hold time
+xclrbuf ck_clear ck_miss vdd vss sg13g2_buf_1
+xclrdly ck_clear_late ck_clear vdd vss sg13g2_dlygate4sd2_1
+xclrinv ck_clear_late_b ck_clear_late vdd vss sg13g2_inv_1
+xclrpulse rise_clear_n ck_clear ck_clear_late_b vdd vss sg13g2_nand2_1
 xmissout miss ck_sample crossed_b vdd vdd vss sg13g2_dfrbpq_1
 
 .ends

@@ -100,7 +100,7 @@ def vcsdl_table(gain, offset, lost=lambda volts, ramp: False, high_time=None):
         return level_volts(steps[index][1]) if index >= 0 else level_volts(vcsdl.LEVELS[0])
 
     refs = PERIOD * np.arange(1, int(stop / PERIOD) - 1)
-    ramps, edges = [], []
+    ramps, edges, missed = [], [], []
     for ref in refs:
         for shift, select in ((0.0, 1), (PERIOD / 2, 0)):
             start = ref + RAMP_LAG + shift
@@ -112,12 +112,23 @@ def vcsdl_table(gain, offset, lost=lambda volts, ramp: False, high_time=None):
             volts = control(start + PERIOD / 2)
             if not lost(volts, len(ramps) - 1):
                 edges.append(start + offset + gain * volts)
+            else:
+                missed.append(len(ramps) - 1)
     edges = [edge for edge in edges if edge < stop - PERIOD]
 
     ctrl_t, ctrl_v = [0.0], [level_volts(vcsdl.LEVELS[0])]
     for when, level, *_ in steps:
         ctrl_t += [when, when + 1 * PS]
         ctrl_v += [ctrl_v[-1], level_volts(level)]
+    # hitdet's miss: high from 1 ns after the end of a ramp without its edge to 1 ns after the next
+    miss_t, miss_v = [0.0], [0.0]
+    for index in missed:
+        if index + 2 < len(ramps):
+            begin, finish = ramps[index + 1] + 1 * NS, ramps[index + 2] + 1 * NS
+            miss_t += [begin, begin + 1 * PS, finish, finish + 1 * PS]
+            miss_v += [0.0, VDD, VDD, 0.0]
+    miss_t.append(stop)
+    miss_v.append(0.0)
     grid = np.unique(np.concatenate([np.linspace(0, stop, 40000), square(refs, PERIOD / 2, stop)[0],
                                      square(ramps, PERIOD / 2, stop)[0],
                                      square(edges, high_time, stop)[0]]))
@@ -126,9 +137,15 @@ def vcsdl_table(gain, offset, lost=lambda volts, ramp: False, high_time=None):
              "ckint": sample(grid, square(ramps, PERIOD / 2, stop)),
              "out": sample(grid, square(edges, high_time, stop)),
              "ctrl": np.interp(grid, ctrl_t, ctrl_v),
+             "miss": np.interp(grid, *merge_points(miss_t, miss_v)),
              "high": np.full_like(grid, 0.40 * VDD),
              "low": np.full_like(grid, 0.08 * VDD)}
     return table, steps, toggle, ramps
+
+
+def merge_points(times, values):
+    order = np.argsort(times, kind="stable")
+    return np.array(times)[order], np.array(values)[order]
 
 
 GAIN = 4.8 * NS
@@ -146,6 +163,7 @@ def test_vcsdl_figures_known_gain():
     assert results["overlap_deg"] == pytest.approx((span - 0.5) * 360, abs=1.0)
     assert results["lost_steps_high"] == 0
     assert results["lost_steps_low"] == 0
+    assert results["miss_disagreements"] == 0
     control, delay = curves["low"]
     assert np.all(np.diff(delay) > 0)
     assert control[0] == pytest.approx(0.08 * VDD - vcsdl.OVERSHOOT, abs=1e-3)
@@ -187,6 +205,7 @@ def test_vcsdl_one_missing_edge_loses_its_step(which):
     results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["lost_steps_high"] == 1
     assert results["lost_steps_low"] == 0
+    assert results["miss_disagreements"] == 0
     # the span now ends at the last working step below the lost one
     assert results["range_high_tref"] == pytest.approx(GAIN * (0.18 - 0.08) * VDD / PERIOD, rel=0.01)
 
@@ -231,3 +250,17 @@ def test_vcsdl_figures_missing_ck_int_fails():
     del table["ckint"]
     with pytest.raises(KeyError):
         vcsdl.figures(table, steps, toggle, FREF, VDD)
+
+
+def test_vcsdl_miss_that_disagrees_is_counted():
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: volts > 0.43)
+    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert results["miss_disagreements"] == 0
+    # a miss stuck low disagrees with the two lost steps of each polarity, two ramps each
+    table["miss"] = np.zeros_like(table["miss"])
+    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert results["miss_disagreements"] == 8
+    # and stuck high with every other ramp
+    table["miss"] = np.full_like(table["miss"], VDD)
+    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert results["miss_disagreements"] == 2 * 2 * len(vcsdl.LEVELS) - 8

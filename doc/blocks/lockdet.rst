@@ -31,8 +31,8 @@ setup. The sizes were chosen so that these terms hold the edge between 15 and
 The outputs are taken from flops clocked on the falling edge of ``ref``
 (inverted by three kit inverters from the pin). ``early`` and ``late`` are
 retimed by one flop each, which also brings ``late`` out of the ``fb`` domain.
-``hit``, ``max`` and ``min`` each pass two flops (sg13g2_dfrbpq_1) on the same
-clock. Every output therefore changes about half a cycle after the ``ref``
+``hit``, ``max``, ``min`` and ``miss`` each pass two flops (sg13g2_dfrbpq_1) on
+the same clock. Every output therefore changes about half a cycle after the ``ref``
 rising edge, when the control logic, clocked by ``clk_logic`` from div4 a few
 hundred picoseconds after that rising edge, is not sampling. The ``fb`` pin
 carries a dummy of the first two inverters of that clock chain, so both pins
@@ -56,20 +56,23 @@ see the same load.
    * - max, min
      - in
      - window comparator outputs, asynchronous
+   * - miss
+     - in
+     - from hitdet, ``ck_int`` domain
    * - early
      - out
      - ``fb`` leads ``ref`` by more than the window edge
    * - late
      - out
      - ``fb`` lags ``ref`` by more than the window edge
-   * - hit_s, max_s, min_s
+   * - hit_s, max_s, min_s, miss_s
      - out
      - synchronised copies
    * - vdd, vss
      - supply
      -
 
-All five outputs change after the falling edge of ``ref`` and hold for a full
+All six outputs change after the falling edge of ``ref`` and hold for a full
 cycle. ``early`` and ``late`` describe the ``ref`` and ``fb`` rising edges of the
 previous cycle. A synchronised output follows its input within two ``ref``
 cycles.
@@ -204,6 +207,33 @@ delay after a ``ck_int`` edge (at 400 MHz with Select low it rises about 150 ps
 after one), the sample of the ramp before, which ran on the old code, also reads
 no hit. Every later ramp is counted.
 
+``miss`` is high for the cycle after a ramp that ended without a rise
+comparator crossing. A rising edge of ``rise`` (``vout_rise``) pulls one input of
+a latch of two kit nand2 gates low for about 190 ps (a dlygate4sd2 and an
+inverter), which sets it. A kit flop samples the latch on ``ck_miss``, about
+370 ps after ``ck_int`` at typical (two kit inverters, a dlygate4sd2 and a
+dlygate4sd1), and a pulse of the same length then clears it. The result is
+retimed by a flop on ``ck_sample``, so ``miss`` changes with ``hit``. The
+latch has no code-change blanking, because the slope code does not decide
+whether a ramp crosses ``vctrl``.
+
+The sample has to separate the crossings of the ramp that ended from those of
+the next one. The latest edge of the old ramp comes with ``vctrl`` at ``vh``
+plus the window's 10 mV overshoot. The search leaves the peak at least
+0.02 vdd above ``vh`` and a slope times the amp comparator's delay more, so
+that crossing lies about 150 to 260 ps before the reset starts, and the edge
+leaves the comparator one delay later: about 50, 105 and 150 ps after
+``ck_int`` at fast, typical and slow with the comparator budget of 200 ps at
+slow. The earliest edge of the next ramp comes with ``vctrl`` at ``vl`` less
+the overshoot, which the new ramp reaches 280 to 330 ps after its reset, so
+the edge follows ``ck_int`` by about 525, 650 and 820 ps. An edge that falls
+between the split (the latest edge still counted for the old ramp) and the
+end of the clear is counted for neither ramp. That blind interval must lie
+between the two bounds above. A kit flop as the capture element was blind for
+about 540 ps (its clock to output, the sample flop's setup, the clear pulse
+and its reset recovery), which reached the earliest edge of the next ramp, so
+the latch of nand gates replaced it.
+
 .. list-table:: Ports
    :header-rows: 1
 
@@ -213,6 +243,9 @@ no hit. Every later ramp is counted.
    * - cmp
      - in
      - amp comparator output, rises when ``ramp1`` passes ``vref_amp``
+   * - rise
+     - in
+     - rise comparator output (``vout_rise``), one kit nand2 and one delay gate input
    * - ck_int
      - in
      - internal clock, one inv_1 input
@@ -222,6 +255,9 @@ no hit. Every later ramp is counted.
    * - hit
      - out
      - 1 when the ramp that ended at the last ``ck_int`` edge crossed ``vref_amp``, valid from the sample to the next one
+   * - miss
+     - out
+     - 1 when the ramp that ended at the last ``ck_int`` edge had no ``rise`` edge, valid with ``hit``
    * - vdd, vss
      - supply
      -
