@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typical
 VENV := .venv/ready
 
-.PHONY: setup test loop loop-r1 vcsdl loop-behavioural signoff plots clean
+.PHONY: setup test loop loop-r1 vcsdl vcsdl-lowcode loop-behavioural signoff plots clean
 
 setup: $(VENV)
 
@@ -26,6 +26,13 @@ loop-r1: $(VENV)
 FREF ?= 400e6
 vcsdl: $(VENV)
 	$(PYTHON) -m jingle_ramp.vcsdl --corner $(CORNER) --fref $(FREF)
+
+# design review C1: the delay line at the frequency where the high band's search ends at its
+# lowest code at slow; outside CI, result recorded in doc/blocks/saw.rst
+LOWCODE_FREF ?= 290e6
+vcsdl-lowcode: $(VENV)
+	$(PYTHON) -m jingle_ramp.vcsdl --corner $(CORNER) --fref $(LOWCODE_FREF) \
+	  --folder build/vcsdl_lowcode/$(CORNER)
 
 # design aid: BLOCKS lists the leaves replaced by behavioural stand-ins, default all
 BLOCKS ?= all

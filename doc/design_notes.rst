@@ -138,6 +138,28 @@ deck's own copies of the leaves, and signoff refused figures from a command that
 ``SIGNOFF_NETLIST``; the runner now copies the deck with one include of signoff's netlist in
 place of the leaves that the netlist defines (tests in ``tests/test_run.py``).
 
+**The delay-line testbench ran the whole top level.** Its runs took 14 to 26 minutes of CPU.
+It now builds a subcircuit of the top level's delay path alone (``bench.top_subset``, which
+copies the instance lines and wire loads of the listed instances), leaving out pd, cp, lf and
+the window comparators. The operating point of that path failed dynamic and true gmin stepping
+before source stepping found it, which took 43 s of a 146 s run of 30 ns; going straight to
+source stepping took 13 s, and KLU cut the transient by about a tenth with the same edges to
+0.1 ps (runs by hand at typical, 400 MHz, code 24).
+
+**The logic drove nothing in the delay-line search.** The first search deck compiled the logic
+into a subfolder of its run folder. ngspice reported no error, but every output of the logic
+stayed low for the whole run, so pd_en never rose; the logic's own smoke deck shows the same
+when compiled into a subfolder. The search compiles it into the run folder itself, and a run
+in which pd_en does not rise exactly once fails.
+
+**A step counted with one edge in three cycles.** The delay-line testbench took a step as
+working when its last cycle had an edge. A step now works only when every ramp that starts
+and ends inside it gives exactly one ``dll_out`` edge. An edge is given to the latest ramp
+that started at least a boundary before it, where the boundary is the middle of the widest
+gap in the phases of all edges of the polarity after their ramp starts, so a ramp whose edge
+comes after the next ramp has started is still counted. With three cycles a step, two ramps
+lie wholly inside each step.
+
 saw
 ---
 
@@ -175,6 +197,22 @@ ramp at the instant the steering gate starts to rise.
 **Comparator inputs are 43 fF, not 10 fF.** With the real comparators the
 total rose from 244 fF to 310 fF, and the capacitor shrank from 11.1 µm to
 8.9 µm square.
+
+**Band bit.** The low band doubles the bias diode, so a unit carries ibias/8 in place of
+ibias/4. The second diode keeps its drain on ``ibias`` and only its gate is switched, between
+``ibias`` and ``vdd``, so the switch carries no current and its resistance sets no error. With
+the ramp held at 0.25 vdd the low-band unit is 0.512 of the high-band one at typical
+(``unit_low_band_ratio``, ``make bench-saw``), not 0.5, because the diode's V_SD falls with its
+current while the source's stays. The pump's band bit must halve its copy by the same ratio,
+or its correction per cycle moves by 2.3% between the bands.
+
+**Search on the ramp's peak.** The saw testbench chose its code by comparing the simulated
+ramp with ``vref_amp`` at the instant the steering gate turns, while the logic searches on
+hitdet's ``hit``, which needs the amp comparator to fire before the sample. The testbench now
+searches on ``hit`` from a hitdet instance on the amp comparator, with the band trial first, as
+the logic does. With the first comparator (about 470 ps at typical) this moved the typical code
+at 400 MHz from 22 to 24. The bench takes about 7 minutes of CPU a corner in place of 75 s,
+because every trial now runs 1.5 ns further, to the sample after the second ramp.
 
 comp
 ----
@@ -486,6 +524,25 @@ slow and every hit was lost. The RC stage replaced two of the gates.
 Not run: a version with the real saw and amp comparator, the crossing corners,
 200 MHz, and a Select flip, during which ``ck_int`` may carry a short pulse that
 the delay gate can swallow, so one sample is skipped.
+
+**Miss captured by a kit flop.** The first ``miss`` used a second capture flop, clocked by the
+rise comparator and sampled 0.5 ns after ``ck_int``, with the same clear pulse as ``hit``. The
+hitdet testbench found it blind from 277 ps to 756 ps after ``ck_int`` at typical, because the
+flop's clock to output and the sample flop's setup come before the sample and the clear pulse
+and the flop's reset recovery after it. A crossing of the next ramp at ``vl`` less the window's
+overshoot leaves the comparator about 650 ps after ``ck_int`` at typical, so it would have
+been lost and read as a miss. A latch of two kit nor2 gates set by a 30 to 50 ps pulse was tried
+next, but the pulse reached only 0.9 to 1.0 V and never flipped the latch. The latch is now two
+nand2 gates set and cleared by pulses of about 190 ps, and the sample comes 370 ps after
+``ck_int``. The blind interval is 186 ps to 432 ps at typical (``miss_split_ps``,
+``miss_blind_end_ps``).
+
+**Real ramps in the hitdet testbench.** A copy of the rise saw, both comparators and refgen was
+added to the hitdet testbench to drive ``rise`` from a real ramp, with ``vctrl`` stepped from
+ramp to ramp. Every 5 ns run of the testbench then took about two minutes of CPU, with sixteen
+runs a corner. The testbench drives ``rise`` from a kit inverter instead, and the delay-line
+testbench checks ``miss`` against the ``dll_out`` edges of every ramp of its sweep, on the real
+blocks at each corner and frequency (``vcsdl.miss_disagreements``).
 
 logic
 -----

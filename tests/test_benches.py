@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jingle_ramp import loop, vcsdl
+from jingle_ramp import bench, loop, vcsdl
 
 PS = 1e-12
 NS = 1e-9
@@ -264,3 +264,39 @@ def test_vcsdl_miss_that_disagrees_is_counted():
     table["miss"] = np.full_like(table["miss"], VDD)
     results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["miss_disagreements"] == 2 * 2 * len(vcsdl.LEVELS) - 8
+
+
+def test_delay_path_subset_of_the_top_level():
+    ports, text = bench.top_subset("delay_path", vcsdl.DELAY_PATH)
+    assert ports[:3] == ["ck_ref", "dll_out", "code0"]
+    assert "band" in ports and "vctrl" in ports and ports[-1] == "vss"
+    assert "ck_fb" not in ports and "up" not in text
+    assert "xw_ramp1 ramp1 vss cparasitic" in text
+    assert "xwinhi" not in text and "xcp " not in text
+    ports, text = bench.top_subset("search_path", vcsdl.SEARCH_PATH, ["max", "min"])
+    assert ports[-2:] == ["max", "min"] and "miss_s" in ports and "ck_fb" in ports
+
+
+def test_delay_path_subset_refuses_what_the_top_level_lacks():
+    with pytest.raises(RuntimeError):
+        bench.top_subset("delay_path", vcsdl.DELAY_PATH + ["xnokit"])
+    with pytest.raises(RuntimeError):
+        bench.top_subset("delay_path", vcsdl.DELAY_PATH, ["up"])
+
+
+def test_searched_code_read_when_the_detector_arms():
+    time = np.linspace(0, 100 * NS, 1001)
+    table = {"time": time}
+    for index, level in enumerate([1, 0, 1, 1, 0]):
+        table[f"v(code{index})"] = np.where(time > 50 * NS, level * VDD, 0.0)
+    table["v(band)"] = np.full_like(time, VDD)
+    table["v(status2)"] = np.zeros_like(time)
+    table["v(pd_en)"] = np.where(time > 60 * NS, VDD, 0.0)
+    assert vcsdl.searched_code(table, VDD) == (13, 1, 0)
+    table["v(pd_en)"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        vcsdl.searched_code(table, VDD)
+    table["v(pd_en)"] = np.where(time > 60 * NS, VDD, 0.0)
+    table["v(band)"] = np.full_like(time, VDD / 2)
+    with pytest.raises(ValueError):
+        vcsdl.searched_code(table, VDD)

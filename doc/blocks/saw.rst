@@ -17,7 +17,12 @@ pulse up to the reset switch with a fan-out of about 2.5 a stage.
 
 The current source is a diode of four units on ``ibias`` and binary sources of
 1, 2, 4, 8 and 16 units, each unit 1.2 µm / 3 µm. A unit therefore carries
-exactly ``ibias/4``. Static PMOS switches driven by the code bits connect the
+exactly ``ibias/4`` in the high band. ``band`` high joins a second diode of four
+units, so a unit carries ``ibias/8``. The second diode's drain stays on
+``ibias`` and only its gate is switched, by a transmission gate to ``ibias`` or
+a pull-up to ``vdd``, so the switch carries no current. The pump halves its
+unit current with the same bit, which keeps the correction per cycle
+``α·C_L/C_LF`` the same in both bands. Static PMOS switches driven by the code bits connect the
 enabled sources to a common node (``sum``), and one steering pair sends that
 current to the ramp or, during reset, to ``vss``. The sources never leave
 saturation and the steering pair's charge kick does not depend on the code. The
@@ -44,6 +49,9 @@ the top level, the rise ramp totals 250.6 fF at typical (``ctotal_ff``). The par
    * - hold
      - in
      - high keeps the ramp in reset
+   * - band
+     - in
+     - high selects the low band, half the unit current
    * - code0 to code4
      - in
      - slope code, binary, 1.2 V CMOS

@@ -112,9 +112,10 @@ served by PyPI.
 
 ## Testbench conditions
 
-The closed-loop testbench (`jingle_ramp/loop.py`, bench `loop`) and the delay-line testbench
-(`jingle_ramp/vcsdl.py`, bench `vcsdl`) run the whole transistor top level, `spice/jingle_ramp.spice`
-with every leaf of `spice/`, at the corner that `signoff` (or `CORNER=` outside it) names.
+The closed-loop testbench (`jingle_ramp/loop.py`, bench `loop`) runs the whole transistor top
+level, `spice/jingle_ramp.spice` with every leaf of `spice/`, at the corner that `signoff` (or
+`CORNER=` outside it) names. The delay-line testbench (`jingle_ramp/vcsdl.py`, bench `vcsdl`)
+runs the top level's delay path alone, as described under Delay line below.
 
 - **Supplies.** The IP runs from `vdd` at the corner's voltage. Everything that belongs to the
   bench (register stand-ins, tree replica, loads on the logic inputs) runs from a second source
@@ -143,11 +144,23 @@ with every leaf of `spice/`, at the corner that `signoff` (or `CORNER=` outside 
   `loop.locked_cycles` counts that final run and `loop.static_error_ps` is the magnitude of its
   mean. `loop.power_mw` is the mean of `vdd` times the IP's supply current over the locked
   cycles. The loop runs 70 reference cycles after arming.
-- **Delay line.** `vctrl` is stepped through 200 Ω from 0.06 to 0.405 of `vdd`, three cycles a
-  step, in Select high, brought back to `vinit`, Select is toggled, and the steps are repeated
-  downwards in Select low. A step is lost when it gives no `dll_out` edge; the range of a
-  polarity is the delay span over the steps within `vl` to `vh` that all gave edges, as a share
-  of the period.
+- **Delay line.** The testbench copies from the top level the instances of ckbuf (both on
+  `ck_ref`), polmux, both saws, the rise, amp and fall comparators, hitdet, og, refgen and
+  pwdac, with the wire loads of their nets; og drives the first stage of the tree replica.
+  Lockdet and div4 join them for the search, and a 10 fF wire estimate stands for their pins on
+  `ck_ref` in the sweep. The slope code and band are the ones that the control logic's search
+  returns on this path: a first deck runs `rtl/dll_ctrl.sv` through d_cosim (`jingle_ramp/cosim.py`)
+  from reset, with `vctrl` held at `vinit` through 200 Ω and the window flags low, and reads
+  the code and band when `pd_en` rises (`vcsdl.slope_code`, `vcsdl.band`). The sweep deck
+  holds them with tie cells. `vctrl` is stepped through 200 Ω over `vl` less 10 mV, `vl`, 0.13,
+  0.18, 0.24, 0.30 and 0.35 of `vdd`, `vh` and `vh` plus 10 mV, three cycles a step, in Select
+  high, brought back to `vinit`, Select is toggled, and the steps are repeated downwards in
+  Select low. The 10 mV on each side is the budget for the window comparators' overshoot. A
+  step works when every ramp that starts and ends inside it (two of the three) gives exactly one
+  `dll_out` edge; `vcsdl.lost_steps_high` and `vcsdl.lost_steps_low` count the others over the
+  widened window. The range of a polarity is the delay span from `vl` to `vh`, over working
+  steps only, as a share of the period. `vcsdl.miss_disagreements` counts the ramps for which
+  hitdet's `miss` disagrees with `dll_out`. The largest time step is a 125th of the period.
 
 ## Repository
 
