@@ -150,7 +150,12 @@ source stepping took 13 s, and KLU cut the transient by about a tenth with the s
 into a subfolder of its run folder. ngspice reported no error, but every output of the logic
 stayed low for the whole run, so pd_en never rose; the logic's own smoke deck shows the same
 when compiled into a subfolder. The search compiles it into the run folder itself, and a run
-in which pd_en does not rise exactly once fails.
+in which pd_en does not rise exactly once fails. It still drove nothing: ``rst`` was high from
+time zero, so the logic's asynchronous reset saw no edge, and div4 holds ``clk_logic`` low
+while ``rst`` is high, so no clock edge reset it either (a run by hand of the search deck with
+a clock source in place of the delay path showed the outputs follow once ``clk_logic`` runs
+during reset). The search deck now raises ``rst`` at 0.5 ns. The logic's reset acts on an
+edge of ``rst`` in simulation, so every deck that runs it must assert ``rst`` after time zero.
 
 **A step counted with one edge in three cycles.** The delay-line testbench took a step as
 working when its last cycle had an edge. A step now works only when every ramp that starts

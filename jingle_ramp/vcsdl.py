@@ -130,7 +130,9 @@ def search_deck(setup, fref):
     ports, path = delay_path(setup, "search_path", SEARCH_PATH, ["max", "min"])
     lines = ["jingle_ramp delay line, slope search"] + setup.includes(path)
     lines += [OPTIONS] + bench.supplies() + bench.reference_clock(fref)
-    lines.append(bench.stepped("rst", [(0, 1), (RESET, 0)]))
+    # rst rises after time zero: asserted from the start, it gave the logic no edge, and with
+    # div4 holding clk_logic low in reset the logic never left its unknown state
+    lines.append(bench.stepped("rst", [(0, 0), (RESET / 6, 1), (RESET, 0)]))
     lines += ["* configuration: duty 4, automatic mode"]
     settings = {"duty_reg2": 1, "sel_value_reg": 1}
     lines += [bench.register(net, settings.get(net, 0)) for net in cosim.BENCH_INPUTS[1:]]

@@ -314,7 +314,18 @@ and 8 fF. One copy receives a single ``cmp`` edge at a swept offset after the
 second ``ck_int`` edge, and the offset up to which ``hit`` reads 1 is found by
 bisection and referred to the pins. The other copy sees ``cmp`` rise 0.4 ns
 before every ``ck_int`` edge and a four-cycle ``code_chg`` level, once rising
-1.2 ns before an edge and once 150 ps after one.
+1.2 ns before an edge and once 150 ps after one. ``rise`` comes from the same
+kind of driver as ``cmp``, and ``miss`` drives the same load as ``hit``. In the
+same ten runs, a single ``rise`` edge on the first copy finds the split (the
+latest edge after the second ``ck_int`` edge still counted for the ramp that
+ended there) and one on the second copy finds the end of the blind interval (the
+earliest edge counted for the ramp that starts there), each to 2 ps. A last run
+gives the first ramp an edge 50 ps before the split, the second none and the
+third an edge 50 ps after the blind interval. Real ramps are not used here,
+because a copy of the saw, both comparators and refgen made each run of the
+testbench four times longer; the delay-line testbench checks ``miss`` against
+``dll_out`` on the real blocks instead (``vcsdl.miss_disagreements``). The
+testbench takes about 13 minutes of CPU a corner.
 
 .. list-table:: Printed figures
    :header-rows: 1
@@ -335,5 +346,13 @@ before every ``ck_int`` edge and a four-cycle ``code_chg`` level, once rising
      - 1 when a change 150 ps after edge 4 gives samples 3 to 6 of 1, 0, 0, 1
    * - code_chg_ignored
      - both of the above
+   * - miss_split_ps
+     - ``rise`` edge after the ``ck_int`` rise, at the pins, up to which it counts for the ramp that ended at that edge
+   * - miss_blind_end_ps
+     - ``rise`` edge after the ``ck_int`` rise from which it counts for the ramp that started at that edge
+   * - miss_sample_delay_ps
+     - ``ck_int`` pin to ``ck_miss``
+   * - miss_case_ok
+     - 1 when ramps with an edge, none and an edge give ``miss`` of 0, 1 and 0
    * - power_uw
      - supply power of the code-change copy at 400 MHz
