@@ -276,32 +276,58 @@ Figures come from the schematic, printed by ``make bench-hitdet CORNER=typical``
      - slow
      - fast
    * - threshold_ps
-     - 849
-     - 1067
-     - 686
+     - 870
+     - 1093
+     - 700
    * - sample_delay_ps
-     - 1082
-     - 1403
-     - 852
+     - 1099
+     - 1426
+     - 863
    * - clear_width_ps
-     - 113
-     - 156
-     - 85
+     - 114
+     - 158
+     - 86
    * - code_chg_ignored
      - 1
      - 1
      - 1
+   * - miss_split_ps
+     - 186
+     - 254
+     - 133
+   * - miss_blind_end_ps
+     - 432
+     - 607
+     - 312
+   * - miss_sample_delay_ps
+     - 368
+     - 519
+     - 265
+   * - miss_case_ok
+     - 1
+     - 1
+     - 1
    * - power_uw
-     - 136
-     - 112
-     - 163
+     - 207
+     - 170
+     - 243
 
 The threshold must exceed the pulse-generator delay plus the amp comparator
 delay at every corner, and the clear pulse must end before the next ramp can
 cross, about 1.8 ns after ``ck_int`` at 400 MHz. At slow the pulse ends about
 1.6 ns after ``ck_int``. At fast the threshold is about 100 ps above the
 comparator as drawn plus the saw's pulse generator. The power is not in any line
-of the budget.
+of the budget; the miss path added about 70 µW at typical.
+
+The blind interval of ``miss`` (from ``miss_split_ps`` to ``miss_blind_end_ps``)
+lies between the bounds worked out above at every corner: the latest edge of the
+old ramp (about 50, 105 and 150 ps at fast, typical and slow) comes 80 to 100 ps
+before it starts, and the earliest edge of the next ramp (about 525, 650 and
+820 ps) 210 to 220 ps after it ends. The bounds assume the comparator budget of
+200 ps at slow. The first comparator, at about 470 ps at typical, puts the
+latest edge of a crossing near ``vh`` after the split, so with it a ramp that
+crossed close to ``vh`` is counted for the next ramp and the ramp that ended
+reads as a miss.
 
 Testbench
 ~~~~~~~~~

@@ -68,15 +68,19 @@ the top level, the rise ramp totals 250.6 fF at typical (``ctotal_ff``). The par
 Results
 -------
 
-The figures below come from the schematic, from
-``make bench-saw CORNER=typical`` (and ``slow``, ``fast``). The testbench
-``benches/saw.sp`` drives ``trig`` from a 400 MHz pulse source with 40 ps edges
-through 50 Ω and a kit buf_2, takes the bias and ``vref_amp`` from refgen, and
-loads the ramp with the real rise and amp comparators (the second comparator,
-``spice/comp.spice`` as committed) and the 4 fF wire estimate. The slope search is run as the logic runs
-it: five trials for the largest code whose ramp stays below ``vref_amp`` when
-the steering switch starts to turn off, then one code above. The unit current
-is measured on a second instance at code 1 with its ramp held at 0.25 vdd.
+The figures below come from the schematic, from ``make bench-saw CORNER=typical``
+(and ``slow``, ``fast``), with the comparator of the first transistor loop
+(``spice/comp.spice`` as committed, about 470 ps at typical). The testbench
+``benches/saw.sp`` drives ``trig`` from a pulse source with 40 ps edges through
+50 Ω and a kit buf_2, takes the bias and ``vref_amp`` from refgen, and loads the
+ramp with the real rise and amp comparators and the 4 fF wire estimate. The amp
+comparator drives a hitdet instance, and the slope search runs as the logic runs
+it on ``hit``: a trial at code 20 of the high band picks the band (a hit selects
+the low band), five trials find the largest code whose second ramp gives no hit,
+and the search ends one code above it, at 31 with the error flag if no trial hit.
+The unit current is measured on a second instance at code 1 with its ramp held
+at 0.25 vdd, in both bands. The remaining figures are taken at the code searched
+for 400 MHz.
 
 .. list-table:: Bench figures
    :header-rows: 1
@@ -85,55 +89,51 @@ is measured on a second instance at code 1 with its ramp held at 0.25 vdd.
      - typical
      - slow
      - fast
-   * - code_400
-     - 22
-     - 27
-     - 18
-   * - code_200
-     - 11
-     - 13
-     - 9
+   * - code_400, band_400, error_400
+     - 24, 0, 0
+     - 30, 0, 0
+     - 31, 1, 1
+   * - code_200, band_200, error_200
+     - 22, 1, 0
+     - 27, 1, 0
+     - 17, 1, 0
    * - start_mv (V_start)
-     - 9.7
-     - 9.3
-     - 21.2
+     - 12.2
+     - 12.0
+     - 17.8
    * - settle_mv (ramp as the reset gate falls through 0.9 vdd)
-     - -1.8
-     - -0.3
-     - -1.7
+     - -1.3
+     - 0.4
+     - -2.7
    * - peak_minus_vref_mv at 400 MHz
-     - 9.1
-     - 0.1
-     - 28.5
+     - 55.8
+     - 52.8
+     - -39.9
    * - peak_minus_vref_200_mv
-     - 25.8
-     - 3.8
-     - 39.6
+     - 38.1
+     - 35.5
+     - 18.5
    * - trst_ps
      - 101
-     - 138
+     - 139
      - 70
    * - trig_to_ramp_ps (trig to the end of reset)
-     - 252
-     - 347
-     - 181
+     - 255
+     - 352
+     - 184
    * - slope_v_per_ns
-     - 0.219
-     - 0.211
-     - 0.226
-   * - linearity_pct
-     - 4.7
-     - 4.7
-     - 2.6
-   * - ctotal_ff
-     - 251
-     - 263
-     - 244
+     - 0.239
+     - 0.234
+     - 0.202
    * - unit_ua
      - 2.50
      - 2.06
      - 3.06
-   * - vov_mv (unit source)
+   * - unit_low_band_ratio
+     - 0.512
+     - 0.513
+     - 0.511
+   * - vov_mv (unit source, high band)
      - 370
      - 396
      - 361
@@ -142,33 +142,41 @@ is measured on a second instance at code 1 with its ramp held at 0.25 vdd.
      - 136
      - 296
    * - power_uw
-     - 186
-     - 166
-     - 208
+     - 192
+     - 173
+     - 200
    * - source_power_uw (sources and bias diode)
-     - 78
-     - 73
-     - 85
+     - 84
+     - 80
+     - 135
    * - hold_peak_mv
      - 0.03
      - 0.02
      - 0.03
 
+At fast and 400 MHz the trial at code 20 already gives a hit, so the search takes
+the low band, where no code reaches ``vref_amp`` and it ends at 31 with the error
+flag. The figures taken at that code (slope, linearity, ``ctotal_ff``) are then
+those of the low band's code 31 and are not comparable, so ``ctotal_ff`` and
+``linearity_pct`` are left out of the table (251 fF and 4.8 % at typical, 264 fF
+and 5.1 % at slow). With this comparator the lowest code that hits at 400 MHz
+spreads from about 20 at fast to 30 at slow, so the 20 to 31 window leaves no
+margin: every code would have to rise by between 2.6 % and 5 %, which no unit
+current can be trusted to give at all three corners. The amp comparator is being
+redesigned for about 100 ps at slow, which lowers every searched code by roughly
+a sixth and narrows the spread, so the unit current is centred on it once it is
+in (see the design notes). The mirror ratio is unchanged from the first
+transistor loop until then.
+
 V_start is extrapolated from the straight ramp between 0.3 ns and 0.6 ns after
 the reset gate falls, so it includes the charge kicks of the reset switch, the
-dummy and the steering switch. The linearity figure compares the slope between
-0.36 and 0.40 vdd with the slope between 0.08 and 0.12 vdd. Most of it comes from
-the comparator inputs, whose capacitance changes as the pair switches. With
-10 fF capacitors in their place the figure was -1.5 % at typical. The power
-beyond the sources is the pulse generator and the reset drive, which the power
-budget counts in the clock path. One bench run takes about 75 s of CPU.
+dummy and the steering switch. The power beyond the sources is the pulse
+generator and the reset drive, which the power budget counts in the clock path.
+One bench run takes about 7 minutes of CPU, most of it in the fourteen searched
+transients, each of which runs to the hitdet sample after its second ramp.
 
-The search codes hold their windows at all three corners, but with almost no
-margin at slow: at 250.6 fF (typical) the slow ramp at code 27 passes ``vref_amp`` by
-only 0.1 mV. The spread comes from the refgen unit current (2.06 to 3.06 µA) and the
-MIM corners, and it fills most of the 16 to 27 window on its own. The search itself
-compares the simulated ramp with ``vref_amp``; the logic will search on hitdet's output,
-which includes the amp comparator's delay (see the design notes).
+The low band lowers each source's V_ov (the jitter budget asks for 0.3 V), but
+the jitter row is set at 400 MHz, in the high band.
 
 Not run: the fall configuration (``inputs=1``), the crossing corners, noise and
 mismatch.
