@@ -29,7 +29,7 @@ vcsdl: $(VENV)
 
 # design review C1: the delay line at the frequency where the high band's search ends at its
 # lowest code at slow; outside CI, result recorded in doc/blocks/saw.rst
-LOWCODE_FREF ?= 290e6
+LOWCODE_FREF ?= 305e6
 vcsdl-lowcode: $(VENV)
 	$(PYTHON) -m jingle_ramp.vcsdl --corner $(CORNER) --fref $(LOWCODE_FREF) \
 	  --folder build/vcsdl_lowcode/$(CORNER)

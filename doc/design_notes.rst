@@ -157,6 +157,14 @@ a clock source in place of the delay path showed the outputs follow once ``clk_l
 during reset). The search deck now raises ``rst`` at 0.5 ns. The logic's reset acts on an
 edge of ``rst`` in simulation, so every deck that runs it must assert ``rst`` after time zero.
 
+**The delay-line run is over its CPU budget.** The delay path alone runs at about 7 s of CPU a
+reference cycle at 400 MHz with the largest step at 20 ps. The search deck, from reset to the
+logic arming the detector, needs 73 reference cycles plus lockdet and div4, and took 1632 s;
+the sweep of 71 cycles took 544 s (typical, 400 MHz, ``make vcsdl``, on a machine shared with
+seven other simulations). The run takes about 36 minutes against the 8 planned. A largest
+step of 50 ps cut the CPU of the delay path by only a fifth and moved one ``dll_out`` edge by
+34 ps, so the step stays at a 125th of the period.
+
 **A step counted with one edge in three cycles.** The delay-line testbench took a step as
 working when its last cycle had an edge. A step now works only when every ramp that starts
 and ends inside it gives exactly one ``dll_out`` edge. An edge is given to the latest ramp

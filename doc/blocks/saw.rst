@@ -178,5 +178,57 @@ transients, each of which runs to the hitdet sample after its second ramp.
 The low band lowers each source's V_ov (the jitter budget asks for 0.3 V), but
 the jitter row is set at 400 MHz, in the high band.
 
+Delay line
+----------
+
+The delay-line testbench (``make vcsdl CORNER=... FREF=...``, bench ``vcsdl``)
+runs the top level's delay path with the code and band that the control logic's
+search returns on that path, then steps ``vctrl`` over ``vl`` to ``vh`` widened by
+10 mV on each side (the README's testbench conditions give the details). The
+figures below come from the schematic with the first comparator, one run each.
+
+.. list-table:: Delay line, schematic, first comparator
+   :header-rows: 1
+
+   * - Run
+     - code, band
+     - range high / low (T)
+     - overlap (°)
+     - lost steps high / low
+     - miss disagreements
+     - CPU search + sweep (s)
+   * - typical, 400 MHz
+     - 23, 0
+     - 0.690 / 0.689
+     - 68.0
+     - 2 / 2
+     - 6
+     - 1632 + 544
+
+The two lost steps of each polarity at typical are ``vl`` less 10 mV and ``vh``
+plus 10 mV: the rise comparator of the first transistor loop gives no edge there,
+so the window's overshoot is not covered (design review L5 and C2). The six ramps
+on which ``miss`` disagrees with ``dll_out`` lie at ``vh`` and ``vh`` plus 10 mV.
+There the crossing leaves the first comparator about 470 ps late, after hitdet's
+split, so the ramp that ended reads as a miss although it made its edge.
+
+The run at the lowest code that the high band's search returns (design review
+C1), ``make vcsdl-lowcode CORNER=slow``, was not run. Its frequency
+(``LOWCODE_FREF``, 305 MHz) is an estimate from the slow search at 400 MHz with the
+first comparator, and is to be set again from the search once the unit current is
+centred on the new comparator.
+
+Between 200 and 400 MHz the band trial leaves a gap. The low band is taken
+whenever code 20 of the high band hits, that is wherever the high band's search
+would end at 20 or below, but the low band needs twice that code, so it ends at
+31 with the error flag wherever the high band would need more than about 15.5.
+Scaled from the typical search at 400 MHz (code 23, an estimate by the ramp time
+and not a run), this holds from about 300 to 365 MHz, where the ramp then stops
+short of ``vref_amp`` and the range of each polarity falls below half a period.
+A band trial at a lower code would put the high band's lowest codes under 20
+(design review C1), and with the code spread over corners no single band step of
+a 5-bit code keeps every search between 20 and 31 over the whole 200 to 400 MHz
+span.
+
 Not run: the fall configuration (``inputs=1``), the crossing corners, noise and
 mismatch.
