@@ -124,10 +124,11 @@ runs the top level's delay path alone, as described under Delay line below.
 - **Logic outputs.** Until the control logic lands, its register outputs are held by kit cells:
   the slope code, duty code 4, `code_chg` and (in the loop) Select by `sg13g2_tiehi` and
   `sg13g2_tielo`, and `rst`, `pd_en`, `preset` and (in the delay-line testbench) Select by
-  stepped bench sources through `sg13g2_buf_1`, which give them real edges. The slope code is
-  the one that the saw testbench's search returns at the corner (`make bench-saw`: 22 at
-  typical, 27 at slow and 18 at fast for 400 MHz; 11, 13 and 9 for 200 MHz), typed into
-  `jingle_ramp/bench.py`. `rst` falls at 3 ns; `preset` is held and `pd_en` low until 20 ns,
+  stepped bench sources through `sg13g2_buf_1`, which give them real edges. In the loop the slope code
+  and band are the ones that the saw testbench's search on `hit` returns at the corner
+  (`make bench-saw`, first comparator: code 24, 30 and 31 at typical, slow and fast for
+  400 MHz, the last in the low band with the error flag; 22, 27 and 17 in the low band for
+  200 MHz), typed into `jingle_ramp/bench.py`. `rst` falls at 3 ns; `preset` is held and `pd_en` low until 20 ns,
   when the detector is armed and the phase error is first read.
 - **Start.** Both ramps start from ground, as after a reset (an initial condition on `ramp1` and
   `ramp2`); `vctrl` starts at `vinit` through the pump's preset.
@@ -136,7 +137,7 @@ runs the top level's delay path alone, as described under Delay line below.
   (`loop.tree_delay_ps`, schematic, sign-off run), which puts `ck_fb` about 600 ps behind
   `ck_ref` at the start.
   `make loop-r1` uses two stages, so that `ck_fb` starts about 350 ps behind (design review R1).
-- **Loads.** Each logic input of the IP (`hit_s`, `max_s`, `min_s`, `early`, `late`,
+- **Loads.** Each logic input of the IP (`hit_s`, `max_s`, `min_s`, `miss_s`, `early`, `late`,
   `clk_logic`) drives a kit `sg13g2_buf_1`.
 - **Figures.** Edges are read at `vdd`/2. The phase error of a reference cycle is the time of the
   nearest rising edge of `ck_fb` less that of `ck_ref`, positive when `ck_fb` lags. A cycle is
