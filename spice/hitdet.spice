@@ -34,11 +34,10 @@ xcapture captured cmp vdd capture_reset_b vdd vss sg13g2_dfrbpq_1
 * hit, valid for the cycle after each sample
 xsample hit ck_sample captured vdd vdd vss sg13g2_dfrbpq_1
 
-* miss: a rise edge sets a latch of two nand gates, which the sample about 0.37 ns after ck_int
-* reads and a pulse as long as the set pulse then clears. a kit flop in its place was blind
-* from 240 ps before its sample to 300 ps after it (clock to output, setup, clear pulse and
-* recovery), which reached the earliest crossing of the next ramp. the ck_sample flop only
-* retimes the result, so miss changes with hit.
+* miss: a rise edge sets a latch of two nand gates, read at ck_miss (0.37 ns after ck_int at
+* typical) and then cleared by a pulse as long as the set pulse. a kit flop in the latch's
+* place was blind for about 480 ps around its sample, which reached the earliest crossing of
+* the next ramp. ck_sample only retimes the result, so miss changes with hit.
 xrisedly rise_late rise vdd vss sg13g2_dlygate4sd2_1
 xriseinv rise_late_b rise_late vdd vss sg13g2_inv_1
 xriseset rise_set_n rise rise_late_b vdd vss sg13g2_nand2_1
