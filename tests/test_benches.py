@@ -300,3 +300,21 @@ def test_searched_code_read_when_the_detector_arms():
     table["v(band)"] = np.full_like(time, VDD / 2)
     with pytest.raises(ValueError):
         vcsdl.searched_code(table, VDD)
+
+
+def test_vcsdl_ramp_boundary_takes_the_widest_gap_inside_or_across_the_period():
+    starts = PERIOD * np.arange(9)
+    inside = starts[:-1] + np.tile([0.1, 0.2, 0.7, 0.8], 2) * PERIOD
+    assert vcsdl.ramp_boundary(starts, inside, PERIOD) == pytest.approx(0.45 * PERIOD, abs=1 * PS)
+    across = starts[:-1] + np.tile([0.3, 0.4, 0.5, 0.6], 2) * PERIOD
+    assert vcsdl.ramp_boundary(starts, across, PERIOD) == pytest.approx(0.95 * PERIOD, abs=1 * PS)
+
+
+def test_searched_code_refuses_a_detector_armed_twice():
+    time = np.linspace(0, 100 * NS, 1001)
+    table = {"time": time, "v(band)": np.zeros_like(time), "v(status2)": np.zeros_like(time)}
+    for index in range(5):
+        table[f"v(code{index})"] = np.zeros_like(time)
+    table["v(pd_en)"] = np.where((time > 40 * NS) & (time < 50 * NS) | (time > 70 * NS), VDD, 0.0)
+    with pytest.raises(ValueError):
+        vcsdl.searched_code(table, VDD)
