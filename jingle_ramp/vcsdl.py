@@ -32,7 +32,8 @@ STEPS = 125
 OPTIONS = ".option method=trap klu gminsteps=0"
 # hitdet's outputs change about 0.9 to 1.4 ns after the edge that ends a ramp
 MISS_READ = 2e-9
-# logic cycles from reset to pd_en rising: release, band trial, five trials, tree wait
+# logic cycles from reset to pd_en rising: release, band trial, five trials, tree wait. pd_en
+# rose 15.4 cycles after rst fell at typical and 400 MHz, so the run stops half a cycle after 16
 SEARCH_CYCLES = 16
 
 
@@ -126,7 +127,7 @@ def search_deck(setup, fref):
         raise RuntimeError("the slope search needs the control logic's d_cosim fragment, "
                            "jingle_ramp/cosim.py, which is missing") from error
     period = 1.0 / fref
-    stop = RESET + (SEARCH_CYCLES + 2) * 4 * period
+    stop = RESET + (SEARCH_CYCLES + 0.5) * 4 * period
     ports, path = delay_path(setup, "search_path", SEARCH_PATH, ["max", "min"])
     lines = ["jingle_ramp delay line, slope search"] + setup.includes(path)
     lines += [OPTIONS] + bench.supplies() + bench.reference_clock(fref)

@@ -204,8 +204,21 @@ figures below come from the schematic with the first comparator, one run each.
      - 2 / 2
      - 6
      - 1632 + 544
+   * - slow, 400 MHz
+     - 28, 0
+     - 0.387 / none
+     - none
+     - 5 / 9
+     - 3 (Select high)
+     - 1719 (whole run)
 
-The two lost steps of each polarity at typical are ``vl`` less 10 mV and ``vh``
+At slow and 400 MHz the testbench stopped with an error, because no step of
+Select low gave an edge on every ramp: from 0.13 to 0.35 vdd each step gave two
+edges in three cycles, which the rule of design review A4 no longer counts. The
+Select high figures above were read from the same run's data with the
+testbench's own functions (only 0.18 to 0.35 vdd work, about 0.39 T), so the
+slow range rows stay unmet with this comparator, as the first landing found. The
+two lost steps of each polarity at typical are ``vl`` less 10 mV and ``vh``
 plus 10 mV: the rise comparator of the first transistor loop gives no edge there,
 so the window's overshoot is not covered (design review L5 and C2). The six ramps
 on which ``miss`` disagrees with ``dll_out`` lie at ``vh`` and ``vh`` plus 10 mV.
