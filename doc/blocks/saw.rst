@@ -185,7 +185,10 @@ The delay-line testbench (``make vcsdl CORNER=... FREF=...``, bench ``vcsdl``)
 runs the top level's delay path with the code and band that the control logic's
 search returns on that path, then steps ``vctrl`` over ``vl`` to ``vh`` widened by
 10 mV on each side (the README's testbench conditions give the details). The
-figures below come from the schematic with the first comparator, one run each.
+figures below come from the schematic with the first comparator, one run each
+(``make vcsdl`` with ``CORNER`` and ``FREF`` as in the first column), on a machine
+shared with six to eight other simulations. The runs at slow and fast for 200 MHz
+were not made in this iteration.
 
 .. list-table:: Delay line, schematic, first comparator
    :header-rows: 1
@@ -204,6 +207,13 @@ figures below come from the schematic with the first comparator, one run each.
      - 2 / 2
      - 6
      - 1632 + 544
+   * - typical, 200 MHz
+     - 22, 1
+     - 0.713 / 0.697
+     - 73.7
+     - 0 / 0
+     - 1
+     - 2291 + 707
    * - slow, 400 MHz
      - 28, 0
      - 0.387 / none
@@ -221,7 +231,8 @@ slow range rows stay unmet with this comparator, as the first landing found. The
 two lost steps of each polarity at typical are ``vl`` less 10 mV and ``vh``
 plus 10 mV: the rise comparator of the first transistor loop gives no edge there,
 so the window's overshoot is not covered (design review L5 and C2). The six ramps
-on which ``miss`` disagrees with ``dll_out`` lie at ``vh`` and ``vh`` plus 10 mV.
+on which ``miss`` disagrees with ``dll_out`` lie at ``vh`` and ``vh`` plus 10 mV
+(one at ``vh`` plus 10 mV at 200 MHz).
 There the crossing leaves the first comparator about 470 ps late, after hitdet's
 split, so the ramp that ended reads as a miss although it made its edge.
 
