@@ -19,8 +19,9 @@ xog vout_rise vout_fall rst dll_out vdd vss og
 xhit cmp_amp vout_rise ck_int code_chg hit miss vdd vss hitdet
 
 * detector, pump and filter
-xpd ck_pd_ref ck_pd_fb pd_en max min up upb dn dnb vdd vss pd
-xcp up upb dn dnb code0 code1 code2 code3 code4 ib_cp preset vinit vctrl vdd vss cp
+xpd ck_pd_ref ck_pd_fb pd_en up upb dn dnb vdd vss pd
+xcp up upb dn dnb max min miss band code0 code1 code2 code3 code4 ib_cp preset vinit vctrl vdd vss
++ cp
 xlf vctrl vss lf
 
 * control window
