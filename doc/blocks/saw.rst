@@ -162,11 +162,11 @@ those of the low band's code 31 and are not comparable, so ``ctotal_ff`` and
 and 5.1 % at slow). With this comparator the lowest code that hits at 400 MHz
 spreads from about 20 at fast to 30 at slow, so the 20 to 31 window leaves no
 margin: every code would have to rise by between 2.6 % and 5 %, which no unit
-current can be trusted to give at all three corners. The amp comparator is being
-redesigned for about 100 ps at slow, which lowers every searched code by roughly
-a sixth and narrows the spread, so the unit current is centred on it once it is
-in (see the design notes). The mirror ratio is unchanged from the first
-transistor loop until then.
+current can be trusted to give at all three corners. The redesigned comparator was
+merged at the end of this iteration, after every run in this document, and the
+unit current has not been centred on it yet. A faster amp comparator lowers every
+searched code and narrows the spread, so the mirror ratio (unchanged from the
+first transistor loop) is to be set from the search with it.
 
 V_start is extrapolated from the straight ramp between 0.3 ns and 0.6 ns after
 the reset gate falls, so it includes the charge kicks of the reset switch, the
