@@ -166,7 +166,10 @@ current can be trusted to give at all three corners. The redesigned comparator w
 merged at the end of this iteration, after every run in this document, and the
 unit current has not been centred on it yet. A faster amp comparator lowers every
 searched code and narrows the spread, so the mirror ratio (unchanged from the
-first transistor loop) is to be set from the search with it.
+first transistor loop) is to be set from the search with it. One saw testbench
+run at typical after the merge (``make bench-saw CORNER=typical``) searched
+code 25 in the high band at 400 MHz and 23 in the low band at 200 MHz, with the
+peak 73.6 mV and 56.7 mV above ``vref_amp``; slow and fast were not run with it.
 
 V_start is extrapolated from the straight ramp between 0.3 ns and 0.6 ns after
 the reset gate falls, so it includes the charge kicks of the reset switch, the
