@@ -8,7 +8,7 @@ comp testbench: delay, recovery, headroom, offset, power, kickback, input and ra
 .include ../spice/lf.spice
 .include ../spice/hitdet.spice
 .include ../spice/lockdet.spice
-.include ../spice/pd.spice
+.include ../spice/cp.spice
 .option method=trap
 * the operating point of all these blocks needs more than the default 100 newton iterations,
 * and gmin and source stepping both fail without it
@@ -20,7 +20,7 @@ comp testbench: delay, recovery, headroom, offset, power, kickback, input and ra
 .subckt riseload in vdd vss
 xog in 0 0 ogout vdd vss og
 xwog ogout vss cparasitic c=10f
-xsaw in 0 0 0 0 0 0 vdd vss vdd vss saw inputs=1
+xsaw in 0 0 0 0 0 0 0 vdd vss vdd vss saw inputs=1
 xwin in vss cparasitic c=10f
 .ends
 
@@ -117,29 +117,29 @@ xbc4 code4 c4s vdd 0 sg13g2_buf_1
 * delay line at 400 MHz: rise and amp comparators on ramp1, fall comparator on ramp2. The fall saw
 * also starts in reset: from a ramp at the top its switching kicks the source gates, whose 1.5 pF
 * on a 10 uA diode takes tens of ns to settle, and the ramp runs fast meanwhile.
-xsaw1 trig1 hold code0 code1 code2 code3 code4 bsaw1 ramp1 vdd 0 saw
+xsaw1 trig1 hold 0 code0 code1 code2 code3 code4 bsaw1 ramp1 vdd 0 saw
 xwr1 ramp1 0 cparasitic c=4f
 vsense ramp1 inrise 0
 xrise inrise vctrl bri rise vddrise 0 comp
 xamp ramp1 vref_amp bamp amp vddamp 0 comp
-xsaw2 rise hold code0 code1 code2 code3 code4 bsaw2 ramp2 vdd 0 saw inputs=1
+xsaw2 rise hold 0 code0 code1 code2 code3 code4 bsaw2 ramp2 vdd 0 saw inputs=1
 xwr2 ramp2 0 cparasitic c=4f
 xfall ramp2 vpw bfall fall vddfall 0 comp
 xog rise fall 0 dllout vdd 0 og
 xwrise rise 0 cparasitic c=10f
 xwfall fall 0 cparasitic c=6f
 xwout dllout 0 cparasitic c=10f
-xhit amp trig1 0 hit vdd 0 hitdet
+xhit amp rise trig1 0 hit miss vdd 0 hitdet
 xwamp amp 0 cparasitic c=6f
 
 * unit current of the saw, code 1 with its ramp held at 0.25 vdd
-xunit 0 0 vdd 0 0 0 0 bunit uramp vdd 0 saw
+xunit 0 0 0 vdd 0 0 0 0 bunit uramp vdd 0 saw
 vunit uramp 0 {0.25*vdd}
 
 * recovery at 400 MHz: thresholds crossed from about 170 to 450 ps after each reset at typical
 * and from 220 to 560 ps at slow, two comparators on each ramp as on ramp1
-xsawr1 trig1 hold code0 code1 code2 code3 code4 bsawr1 rampr1 vdd 0 saw
-xsawr2 trig1 hold code0 code1 code2 code3 code4 bsawr2 rampr2 vdd 0 saw
+xsawr1 trig1 hold 0 code0 code1 code2 code3 code4 bsawr1 rampr1 vdd 0 saw
+xsawr2 trig1 hold 0 code0 code1 code2 code3 code4 bsawr2 rampr2 vdd 0 saw
 xwrr1 rampr1 0 cparasitic c=4f
 xwrr2 rampr2 0 cparasitic c=4f
 xrc1 rampr1 tap1 br1 or1 vdd 0 comp
@@ -152,8 +152,8 @@ xlr3 or3 vdd 0 riseload
 xlr4 or4 vdd 0 riseload
 
 * threshold sweep at 200 MHz on the same slope, two comparators on each ramp as on ramp1
-xsawb trig2 hold code0 code1 code2 code3 code4 bsawb rampb vdd 0 saw
-xsawc trig2 hold code0 code1 code2 code3 code4 bsawc rampc vdd 0 saw
+xsawb trig2 hold 0 code0 code1 code2 code3 code4 bsawb rampb vdd 0 saw
+xsawc trig2 hold 0 code0 code1 code2 code3 code4 bsawc rampc vdd 0 saw
 xwrb rampb 0 cparasitic c=4f
 xwrc rampc 0 cparasitic c=4f
 xcvl rampb vl bvl ovl vdd 0 comp
@@ -163,7 +163,7 @@ xcvr rampc vref_amp bvr ovr vdd 0 comp
 xlvl ovl vdd 0 riseload
 xlvh ovh vdd 0 riseload
 xlvi ovi vdd 0 riseload
-xhitr ovr trig2 0 hitr vdd 0 hitdet
+xhitr ovr 0 trig2 0 hitr missr vdd 0 hitdet
 xwovr ovr 0 cparasitic c=6f
 
 * offset instance at vinit: a slow triangle from -20 to +20 mV and back, so the
@@ -189,8 +189,8 @@ xbup upb ups vdd 0 sg13g2_buf_1
 xbdn dn dns vdd 0 sg13g2_buf_1
 xwinhi vwh vh bhi max vddhi 0 comp
 xwinlo vl vwl blo min vddlo 0 comp
-xlock 0 0 0 max min early late hits maxs mins vdd 0 lockdet
-xpd 0 0 0 max min pdup pdupb pddn pddnb vdd 0 pd
+xlock 0 0 0 max min 0 early late hits maxs mins misss vdd 0 lockdet
+xcp 0 vdd 0 vdd max min 0 0 0 0 0 0 0 vdd 0 0 0 vdd 0 cp
 xwmax max 0 cparasitic c=10f
 xwmin min 0 cparasitic c=10f
 

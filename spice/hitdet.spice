@@ -1,4 +1,4 @@
-.subckt hitdet cmp ck_int code_chg hit vdd vss
+.subckt hitdet cmp rise ck_int code_chg hit miss vdd vss
 
 * clock input, one inv_1 on ck_int
 xckinv ck_int_b ck_int vdd vss sg13g2_inv_1
@@ -33,5 +33,25 @@ xcapture captured cmp vdd capture_reset_b vdd vss sg13g2_dfrbpq_1
 
 * hit, valid for the cycle after each sample
 xsample hit ck_sample captured vdd vdd vss sg13g2_dfrbpq_1
+
+* miss: a rise edge sets a latch of two nand gates, read at ck_miss (0.37 ns after ck_int at
+* typical) and then cleared by a pulse as long as the set pulse. a kit flop in the latch's
+* place was blind for about 480 ps around its sample, which reached the earliest crossing of
+* the next ramp. ck_sample only retimes the result, so miss changes with hit.
+xrisedly rise_late rise vdd vss sg13g2_dlygate4sd2_1
+xriseinv rise_late_b rise_late vdd vss sg13g2_inv_1
+xriseset rise_set_n rise rise_late_b vdd vss sg13g2_nand2_1
+xlatch1 rise_seen rise_set_n rise_seen_b vdd vss sg13g2_nand2_1
+xlatch2 rise_seen_b rise_clear_n rise_seen vdd vss sg13g2_nand2_1
+
+xmissdly1 ck_miss_early ck_buf vdd vss sg13g2_dlygate4sd2_1
+xmissdly2 ck_miss ck_miss_early vdd vss sg13g2_dlygate4sd1_1
+xmisssample crossed crossed_b ck_miss rise_seen vdd vdd vss sg13g2_dfrbp_1
+* the clear starts a buffer after the sample clock, for the flop's hold time
+xclrbuf ck_clear ck_miss vdd vss sg13g2_buf_1
+xclrdly ck_clear_late ck_clear vdd vss sg13g2_dlygate4sd2_1
+xclrinv ck_clear_late_b ck_clear_late vdd vss sg13g2_inv_1
+xclrpulse rise_clear_n ck_clear ck_clear_late_b vdd vss sg13g2_nand2_1
+xmissout miss ck_sample crossed_b vdd vdd vss sg13g2_dfrbpq_1
 
 .ends

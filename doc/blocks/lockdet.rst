@@ -31,8 +31,8 @@ setup. The sizes were chosen so that these terms hold the edge between 15 and
 The outputs are taken from flops clocked on the falling edge of ``ref``
 (inverted by three kit inverters from the pin). ``early`` and ``late`` are
 retimed by one flop each, which also brings ``late`` out of the ``fb`` domain.
-``hit``, ``max`` and ``min`` each pass two flops (sg13g2_dfrbpq_1) on the same
-clock. Every output therefore changes about half a cycle after the ``ref``
+``hit``, ``max``, ``min`` and ``miss`` each pass two flops (sg13g2_dfrbpq_1) on
+the same clock. Every output therefore changes about half a cycle after the ``ref``
 rising edge, when the control logic, clocked by ``clk_logic`` from div4 a few
 hundred picoseconds after that rising edge, is not sampling. The ``fb`` pin
 carries a dummy of the first two inverters of that clock chain, so both pins
@@ -56,20 +56,23 @@ see the same load.
    * - max, min
      - in
      - window comparator outputs, asynchronous
+   * - miss
+     - in
+     - from hitdet, ``ck_int`` domain
    * - early
      - out
      - ``fb`` leads ``ref`` by more than the window edge
    * - late
      - out
      - ``fb`` lags ``ref`` by more than the window edge
-   * - hit_s, max_s, min_s
+   * - hit_s, max_s, min_s, miss_s
      - out
      - synchronised copies
    * - vdd, vss
      - supply
      -
 
-All five outputs change after the falling edge of ``ref`` and hold for a full
+All six outputs change after the falling edge of ``ref`` and hold for a full
 cycle. ``early`` and ``late`` describe the ``ref`` and ``fb`` rising edges of the
 previous cycle. A synchronised output follows its input within two ``ref``
 cycles.
@@ -204,6 +207,33 @@ delay after a ``ck_int`` edge (at 400 MHz with Select low it rises about 150 ps
 after one), the sample of the ramp before, which ran on the old code, also reads
 no hit. Every later ramp is counted.
 
+``miss`` is high for the cycle after a ramp that ended without a rise
+comparator crossing. A rising edge of ``rise`` (``vout_rise``) pulls one input of
+a latch of two kit nand2 gates low for about 190 ps (a dlygate4sd2 and an
+inverter), which sets it. A kit flop samples the latch on ``ck_miss``, about
+370 ps after ``ck_int`` at typical (two kit inverters, a dlygate4sd2 and a
+dlygate4sd1), and a pulse of the same length then clears it. The result is
+retimed by a flop on ``ck_sample``, so ``miss`` changes with ``hit``. The
+latch has no code-change blanking, because the slope code does not decide
+whether a ramp crosses ``vctrl``.
+
+The sample has to separate the crossings of the ramp that ended from those of
+the next one. The latest edge of the old ramp comes with ``vctrl`` at ``vh``
+plus the window's 10 mV overshoot. The search leaves the peak at least
+0.02 vdd above ``vh`` and a slope times the amp comparator's delay more, so
+that crossing lies about 150 to 260 ps before the reset starts, and the edge
+leaves the comparator one delay later: about 50, 105 and 150 ps after
+``ck_int`` at fast, typical and slow with the comparator budget of 200 ps at
+slow. The earliest edge of the next ramp comes with ``vctrl`` at ``vl`` less
+the overshoot, which the new ramp reaches 280 to 330 ps after its reset, so
+the edge follows ``ck_int`` by about 525, 650 and 820 ps. An edge that falls
+between the split (the latest edge still counted for the old ramp) and the
+end of the clear is counted for neither ramp. That blind interval must lie
+between the two bounds above. A kit flop as the capture element was blind for
+about 540 ps (its clock to output, the sample flop's setup, the clear pulse
+and its reset recovery), which reached the earliest edge of the next ramp, so
+the latch of nand gates replaced it.
+
 .. list-table:: Ports
    :header-rows: 1
 
@@ -213,6 +243,9 @@ no hit. Every later ramp is counted.
    * - cmp
      - in
      - amp comparator output, rises when ``ramp1`` passes ``vref_amp``
+   * - rise
+     - in
+     - rise comparator output (``vout_rise``), one kit nand2 and one delay gate input
    * - ck_int
      - in
      - internal clock, one inv_1 input
@@ -222,6 +255,9 @@ no hit. Every later ramp is counted.
    * - hit
      - out
      - 1 when the ramp that ended at the last ``ck_int`` edge crossed ``vref_amp``, valid from the sample to the next one
+   * - miss
+     - out
+     - 1 when the ramp that ended at the last ``ck_int`` edge had no ``rise`` edge, valid with ``hit``
    * - vdd, vss
      - supply
      -
@@ -240,32 +276,58 @@ Figures come from the schematic, printed by ``make bench-hitdet CORNER=typical``
      - slow
      - fast
    * - threshold_ps
-     - 849
-     - 1067
-     - 686
+     - 870
+     - 1093
+     - 700
    * - sample_delay_ps
-     - 1082
-     - 1403
-     - 852
+     - 1099
+     - 1426
+     - 863
    * - clear_width_ps
-     - 113
-     - 156
-     - 85
+     - 114
+     - 158
+     - 86
    * - code_chg_ignored
      - 1
      - 1
      - 1
+   * - miss_split_ps
+     - 186
+     - 254
+     - 133
+   * - miss_blind_end_ps
+     - 432
+     - 607
+     - 312
+   * - miss_sample_delay_ps
+     - 368
+     - 519
+     - 265
+   * - miss_case_ok
+     - 1
+     - 1
+     - 1
    * - power_uw
-     - 136
-     - 112
-     - 163
+     - 207
+     - 170
+     - 243
 
 The threshold must exceed the pulse-generator delay plus the amp comparator
 delay at every corner, and the clear pulse must end before the next ramp can
 cross, about 1.8 ns after ``ck_int`` at 400 MHz. At slow the pulse ends about
 1.6 ns after ``ck_int``. At fast the threshold is about 100 ps above the
 comparator as drawn plus the saw's pulse generator. The power is not in any line
-of the budget.
+of the budget; the miss path added about 70 µW at typical.
+
+The blind interval of ``miss`` (from ``miss_split_ps`` to ``miss_blind_end_ps``)
+lies between the bounds worked out above at every corner: the latest edge of the
+old ramp (about 50, 105 and 150 ps at fast, typical and slow) comes 80 to 100 ps
+before it starts, and the earliest edge of the next ramp (about 525, 650 and
+820 ps) 210 to 220 ps after it ends. The bounds assume the comparator budget of
+200 ps at slow. The first comparator, at about 470 ps at typical, puts the
+latest edge of a crossing near ``vh`` after the split, so with it a ramp that
+crossed close to ``vh`` is counted for the next ramp and the ramp that ended
+reads as a miss.
 
 Testbench
 ~~~~~~~~~
@@ -278,7 +340,18 @@ and 8 fF. One copy receives a single ``cmp`` edge at a swept offset after the
 second ``ck_int`` edge, and the offset up to which ``hit`` reads 1 is found by
 bisection and referred to the pins. The other copy sees ``cmp`` rise 0.4 ns
 before every ``ck_int`` edge and a four-cycle ``code_chg`` level, once rising
-1.2 ns before an edge and once 150 ps after one.
+1.2 ns before an edge and once 150 ps after one. ``rise`` comes from the same
+kind of driver as ``cmp``, and ``miss`` drives the same load as ``hit``. In the
+same ten runs, a single ``rise`` edge on the first copy finds the split (the
+latest edge after the second ``ck_int`` edge still counted for the ramp that
+ended there) and one on the second copy finds the end of the blind interval (the
+earliest edge counted for the ramp that starts there), each to 2 ps. A last run
+gives the first ramp an edge 50 ps before the split, the second none and the
+third an edge 50 ps after the blind interval. Real ramps are not used here,
+because a copy of the saw, both comparators and refgen made each run of the
+testbench four times longer; the delay-line testbench checks ``miss`` against
+``dll_out`` on the real blocks instead (``vcsdl.miss_disagreements``). The
+testbench takes about 13 minutes of CPU a corner.
 
 .. list-table:: Printed figures
    :header-rows: 1
@@ -299,5 +372,13 @@ before every ``ck_int`` edge and a four-cycle ``code_chg`` level, once rising
      - 1 when a change 150 ps after edge 4 gives samples 3 to 6 of 1, 0, 0, 1
    * - code_chg_ignored
      - both of the above
+   * - miss_split_ps
+     - ``rise`` edge after the ``ck_int`` rise, at the pins, up to which it counts for the ramp that ended at that edge
+   * - miss_blind_end_ps
+     - ``rise`` edge after the ``ck_int`` rise from which it counts for the ramp that started at that edge
+   * - miss_sample_delay_ps
+     - ``ck_int`` pin to ``ck_miss``
+   * - miss_case_ok
+     - 1 when ramps with an edge, none and an edge give ``miss`` of 0, 1 and 0
    * - power_uw
      - supply power of the code-change copy at 400 MHz

@@ -17,7 +17,12 @@ pulse up to the reset switch with a fan-out of about 2.5 a stage.
 
 The current source is a diode of four units on ``ibias`` and binary sources of
 1, 2, 4, 8 and 16 units, each unit 1.2 µm / 3 µm. A unit therefore carries
-exactly ``ibias/4``. Static PMOS switches driven by the code bits connect the
+exactly ``ibias/4`` in the high band. ``band`` high joins a second diode of four
+units, so a unit carries ``ibias/8``. The second diode's drain stays on
+``ibias`` and only its gate is switched, by a transmission gate to ``ibias`` or
+a pull-up to ``vdd``, so the switch carries no current. The pump halves its
+unit current with the same bit, which keeps the correction per cycle
+``α·C_L/C_LF`` the same in both bands. Static PMOS switches driven by the code bits connect the
 enabled sources to a common node (``sum``), and one steering pair sends that
 current to the ramp or, during reset, to ``vss``. The sources never leave
 saturation and the steering pair's charge kick does not depend on the code. The
@@ -44,6 +49,9 @@ the top level, the rise ramp totals 250.6 fF at typical (``ctotal_ff``). The par
    * - hold
      - in
      - high keeps the ramp in reset
+   * - band
+     - in
+     - high selects the low band, half the unit current
    * - code0 to code4
      - in
      - slope code, binary, 1.2 V CMOS
@@ -60,15 +68,19 @@ the top level, the rise ramp totals 250.6 fF at typical (``ctotal_ff``). The par
 Results
 -------
 
-The figures below come from the schematic, from
-``make bench-saw CORNER=typical`` (and ``slow``, ``fast``). The testbench
-``benches/saw.sp`` drives ``trig`` from a 400 MHz pulse source with 40 ps edges
-through 50 Ω and a kit buf_2, takes the bias and ``vref_amp`` from refgen, and
-loads the ramp with the real rise and amp comparators (the second comparator,
-``spice/comp.spice`` as committed) and the 4 fF wire estimate. The slope search is run as the logic runs
-it: five trials for the largest code whose ramp stays below ``vref_amp`` when
-the steering switch starts to turn off, then one code above. The unit current
-is measured on a second instance at code 1 with its ramp held at 0.25 vdd.
+The figures below come from the schematic, from ``make bench-saw CORNER=typical``
+(and ``slow``, ``fast``), with the comparator of the first transistor loop
+(``spice/comp.spice`` as committed, about 470 ps at typical). The testbench
+``benches/saw.sp`` drives ``trig`` from a pulse source with 40 ps edges through
+50 Ω and a kit buf_2, takes the bias and ``vref_amp`` from refgen, and loads the
+ramp with the real rise and amp comparators and the 4 fF wire estimate. The amp
+comparator drives a hitdet instance, and the slope search runs as the logic runs
+it on ``hit``: a trial at code 20 of the high band picks the band (a hit selects
+the low band), five trials find the largest code whose second ramp gives no hit,
+and the search ends one code above it, at 31 with the error flag if no trial hit.
+The unit current is measured on a second instance at code 1 with its ramp held
+at 0.25 vdd, in both bands. The remaining figures are taken at the code searched
+for 400 MHz.
 
 .. list-table:: Bench figures
    :header-rows: 1
@@ -77,55 +89,51 @@ is measured on a second instance at code 1 with its ramp held at 0.25 vdd.
      - typical
      - slow
      - fast
-   * - code_400
-     - 22
-     - 27
-     - 18
-   * - code_200
-     - 11
-     - 13
-     - 9
+   * - code_400, band_400, error_400
+     - 24, 0, 0
+     - 30, 0, 0
+     - 31, 1, 1
+   * - code_200, band_200, error_200
+     - 22, 1, 0
+     - 27, 1, 0
+     - 17, 1, 0
    * - start_mv (V_start)
-     - 9.7
-     - 9.3
-     - 21.2
+     - 12.2
+     - 12.0
+     - 17.8
    * - settle_mv (ramp as the reset gate falls through 0.9 vdd)
-     - -1.8
-     - -0.3
-     - -1.7
+     - -1.3
+     - 0.4
+     - -2.7
    * - peak_minus_vref_mv at 400 MHz
-     - 9.1
-     - 0.1
-     - 28.5
+     - 55.8
+     - 52.8
+     - -39.9
    * - peak_minus_vref_200_mv
-     - 25.8
-     - 3.8
-     - 39.6
+     - 38.1
+     - 35.5
+     - 18.5
    * - trst_ps
      - 101
-     - 138
+     - 139
      - 70
    * - trig_to_ramp_ps (trig to the end of reset)
-     - 252
-     - 347
-     - 181
+     - 255
+     - 352
+     - 184
    * - slope_v_per_ns
-     - 0.219
-     - 0.211
-     - 0.226
-   * - linearity_pct
-     - 4.7
-     - 4.7
-     - 2.6
-   * - ctotal_ff
-     - 251
-     - 263
-     - 244
+     - 0.239
+     - 0.234
+     - 0.202
    * - unit_ua
      - 2.50
      - 2.06
      - 3.06
-   * - vov_mv (unit source)
+   * - unit_low_band_ratio
+     - 0.512
+     - 0.513
+     - 0.511
+   * - vov_mv (unit source, high band)
      - 370
      - 396
      - 361
@@ -134,33 +142,120 @@ is measured on a second instance at code 1 with its ramp held at 0.25 vdd.
      - 136
      - 296
    * - power_uw
-     - 186
-     - 166
-     - 208
+     - 192
+     - 173
+     - 200
    * - source_power_uw (sources and bias diode)
-     - 78
-     - 73
-     - 85
+     - 84
+     - 80
+     - 135
    * - hold_peak_mv
      - 0.03
      - 0.02
      - 0.03
 
+At fast and 400 MHz the trial at code 20 already gives a hit, so the search takes
+the low band, where no code reaches ``vref_amp`` and it ends at 31 with the error
+flag. The figures taken at that code (slope, linearity, ``ctotal_ff``) are then
+those of the low band's code 31 and are not comparable, so ``ctotal_ff`` and
+``linearity_pct`` are left out of the table (251 fF and 4.8 % at typical, 264 fF
+and 5.1 % at slow). With this comparator the lowest code that hits at 400 MHz
+spreads from about 20 at fast to 30 at slow, so the 20 to 31 window leaves no
+margin: every code would have to rise by between 2.6 % and 5 %, which no unit
+current can be trusted to give at all three corners. The redesigned comparator was
+merged at the end of this iteration, after every run in this document, and the
+unit current has not been centred on it yet. A faster amp comparator lowers every
+searched code and narrows the spread, so the mirror ratio (unchanged from the
+first transistor loop) is to be set from the search with it. One saw testbench
+run at typical after the merge (``make bench-saw CORNER=typical``) searched
+code 25 in the high band at 400 MHz and 23 in the low band at 200 MHz, with the
+peak 73.6 mV and 56.7 mV above ``vref_amp``; slow and fast were not run with it.
+
 V_start is extrapolated from the straight ramp between 0.3 ns and 0.6 ns after
 the reset gate falls, so it includes the charge kicks of the reset switch, the
-dummy and the steering switch. The linearity figure compares the slope between
-0.36 and 0.40 vdd with the slope between 0.08 and 0.12 vdd. Most of it comes from
-the comparator inputs, whose capacitance changes as the pair switches. With
-10 fF capacitors in their place the figure was -1.5 % at typical. The power
-beyond the sources is the pulse generator and the reset drive, which the power
-budget counts in the clock path. One bench run takes about 75 s of CPU.
+dummy and the steering switch. The power beyond the sources is the pulse
+generator and the reset drive, which the power budget counts in the clock path.
+One bench run takes about 7 minutes of CPU, most of it in the fourteen searched
+transients, each of which runs to the hitdet sample after its second ramp.
 
-The search codes hold their windows at all three corners, but with almost no
-margin at slow: at 250.6 fF (typical) the slow ramp at code 27 passes ``vref_amp`` by
-only 0.1 mV. The spread comes from the refgen unit current (2.06 to 3.06 µA) and the
-MIM corners, and it fills most of the 16 to 27 window on its own. The search itself
-compares the simulated ramp with ``vref_amp``; the logic will search on hitdet's output,
-which includes the amp comparator's delay (see the design notes).
+The low band lowers each source's V_ov (the jitter budget asks for 0.3 V), but
+the jitter row is set at 400 MHz, in the high band.
+
+Delay line
+----------
+
+The delay-line testbench (``make vcsdl CORNER=... FREF=...``, bench ``vcsdl``)
+runs the top level's delay path with the code and band that the control logic's
+search returns on that path, then steps ``vctrl`` over ``vl`` to ``vh`` widened by
+10 mV on each side (the README's testbench conditions give the details). The
+figures below come from the schematic with the first comparator, one run each
+(``make vcsdl`` with ``CORNER`` and ``FREF`` as in the first column), on a machine
+shared with six to eight other simulations. The runs at slow and fast for 200 MHz
+were not made in this iteration.
+
+.. list-table:: Delay line, schematic, first comparator
+   :header-rows: 1
+
+   * - Run
+     - code, band
+     - range high / low (T)
+     - overlap (°)
+     - lost steps high / low
+     - miss disagreements
+     - CPU search + sweep (s)
+   * - typical, 400 MHz
+     - 23, 0
+     - 0.690 / 0.689
+     - 68.0
+     - 2 / 2
+     - 6
+     - 1632 + 544
+   * - typical, 200 MHz
+     - 22, 1
+     - 0.713 / 0.697
+     - 73.7
+     - 0 / 0
+     - 1
+     - 2291 + 707
+   * - slow, 400 MHz
+     - 28, 0
+     - 0.387 / none
+     - none
+     - 5 / 9
+     - 3 (Select high)
+     - 1719 (whole run)
+
+At slow and 400 MHz the testbench stopped with an error, because no step of
+Select low gave an edge on every ramp: from 0.13 to 0.35 vdd each step gave two
+edges in three cycles, which the rule of design review A4 no longer counts. The
+Select high figures above were read from the same run's data with the
+testbench's own functions (only 0.18 to 0.35 vdd work, about 0.39 T), so the
+slow range rows stay unmet with this comparator, as the first landing found. The
+two lost steps of each polarity at typical are ``vl`` less 10 mV and ``vh``
+plus 10 mV: the rise comparator of the first transistor loop gives no edge there,
+so the window's overshoot is not covered (design review L5 and C2). The six ramps
+on which ``miss`` disagrees with ``dll_out`` lie at ``vh`` and ``vh`` plus 10 mV
+(one at ``vh`` plus 10 mV at 200 MHz).
+There the crossing leaves the first comparator about 470 ps late, after hitdet's
+split, so the ramp that ended reads as a miss although it made its edge.
+
+The run at the lowest code that the high band's search returns (design review
+C1), ``make vcsdl-lowcode CORNER=slow``, was not run. Its frequency
+(``LOWCODE_FREF``, 305 MHz) is an estimate from the slow search at 400 MHz with the
+first comparator, and is to be set again from the search once the unit current is
+centred on the new comparator.
+
+Between 200 and 400 MHz the band trial leaves a gap. The low band is taken
+whenever code 20 of the high band hits, that is wherever the high band's search
+would end at 20 or below, but the low band needs twice that code, so it ends at
+31 with the error flag wherever the high band would need more than about 15.5.
+Scaled from the typical search at 400 MHz (code 23, an estimate by the ramp time
+and not a run), this holds from about 300 to 365 MHz, where the ramp then stops
+short of ``vref_amp`` and the range of each polarity falls below half a period.
+A band trial at a lower code would put the high band's lowest codes under 20
+(design review C1), and with the code spread over corners no single band step of
+a 5-bit code keeps every search between 20 and 31 over the whole 200 to 400 MHz
+span.
 
 Not run: the fall configuration (``inputs=1``), the crossing corners, noise and
 mismatch.

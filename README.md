@@ -112,9 +112,10 @@ served by PyPI.
 
 ## Testbench conditions
 
-The closed-loop testbench (`jingle_ramp/loop.py`, bench `loop`) and the delay-line testbench
-(`jingle_ramp/vcsdl.py`, bench `vcsdl`) run the whole transistor top level, `spice/jingle_ramp.spice`
-with every leaf of `spice/`, at the corner that `signoff` (or `CORNER=` outside it) names.
+The closed-loop testbench (`jingle_ramp/loop.py`, bench `loop`) runs the whole transistor top
+level, `spice/jingle_ramp.spice` with every leaf of `spice/`, at the corner that `signoff` (or
+`CORNER=` outside it) names. The delay-line testbench (`jingle_ramp/vcsdl.py`, bench `vcsdl`)
+runs the top level's delay path alone, as described under Delay line below.
 
 - **Supplies.** The IP runs from `vdd` at the corner's voltage. Everything that belongs to the
   bench (register stand-ins, tree replica, loads on the logic inputs) runs from a second source
@@ -123,10 +124,11 @@ with every leaf of `spice/`, at the corner that `signoff` (or `CORNER=` outside 
 - **Logic outputs.** Until the control logic lands, its register outputs are held by kit cells:
   the slope code, duty code 4, `code_chg` and (in the loop) Select by `sg13g2_tiehi` and
   `sg13g2_tielo`, and `rst`, `pd_en`, `preset` and (in the delay-line testbench) Select by
-  stepped bench sources through `sg13g2_buf_1`, which give them real edges. The slope code is
-  the one that the saw testbench's search returns at the corner (`make bench-saw`: 22 at
-  typical, 27 at slow and 18 at fast for 400 MHz; 11, 13 and 9 for 200 MHz), typed into
-  `jingle_ramp/bench.py`. `rst` falls at 3 ns; `preset` is held and `pd_en` low until 20 ns,
+  stepped bench sources through `sg13g2_buf_1`, which give them real edges. In the loop the slope code
+  and band are the ones that the saw testbench's search on `hit` returns at the corner
+  (`make bench-saw`, first comparator: code 24, 30 and 31 at typical, slow and fast for
+  400 MHz, the last in the low band with the error flag; 22, 27 and 17 in the low band for
+  200 MHz), typed into `jingle_ramp/bench.py`. `rst` falls at 3 ns; `preset` is held and `pd_en` low until 20 ns,
   when the detector is armed and the phase error is first read.
 - **Start.** Both ramps start from ground, as after a reset (an initial condition on `ramp1` and
   `ramp2`); `vctrl` starts at `vinit` through the pump's preset.
@@ -135,7 +137,7 @@ with every leaf of `spice/`, at the corner that `signoff` (or `CORNER=` outside 
   (`loop.tree_delay_ps`, schematic, sign-off run), which puts `ck_fb` about 600 ps behind
   `ck_ref` at the start.
   `make loop-r1` uses two stages, so that `ck_fb` starts about 350 ps behind (design review R1).
-- **Loads.** Each logic input of the IP (`hit_s`, `max_s`, `min_s`, `early`, `late`,
+- **Loads.** Each logic input of the IP (`hit_s`, `max_s`, `min_s`, `miss_s`, `early`, `late`,
   `clk_logic`) drives a kit `sg13g2_buf_1`.
 - **Figures.** Edges are read at `vdd`/2. Every reference cycle after arming is checked for
   its edges. The `ck_fb` window of a cycle is the period centred on its `ck_ref` rising edge,
@@ -153,11 +155,23 @@ with every leaf of `spice/`, at the corner that `signoff` (or `CORNER=` outside 
   not printed, so their rows fail. In the same way no `loop.start_error_ps` is printed when the
   first cycle after arming has a missing or extra `ck_fb` edge. The loop runs 70 reference cycles after arming, and a cycle counts
   only if its windows end within the run.
-- **Delay line.** `vctrl` is stepped through 200 Ω from 0.06 to 0.405 of `vdd`, three cycles a
-  step, in Select high, brought back to `vinit`, Select is toggled, and the steps are repeated
-  downwards in Select low. A step is lost when it gives no `dll_out` edge; the range of a
-  polarity is the delay span over the steps within `vl` to `vh` that all gave edges, as a share
-  of the period.
+- **Delay line.** The testbench copies from the top level the instances of ckbuf (both on
+  `ck_ref`), polmux, both saws, the rise, amp and fall comparators, hitdet, og, refgen and
+  pwdac, with the wire loads of their nets; og drives the first stage of the tree replica.
+  Lockdet and div4 join them for the search, and a 10 fF wire estimate stands for their pins on
+  `ck_ref` in the sweep. The slope code and band are the ones that the control logic's search
+  returns on this path: a first deck runs `rtl/dll_ctrl.sv` through d_cosim (`jingle_ramp/cosim.py`)
+  from reset, with `vctrl` held at `vinit` through 200 Ω and the window flags low, and reads
+  the code and band when `pd_en` rises (`vcsdl.slope_code`, `vcsdl.band`). The sweep deck
+  holds them with tie cells. `vctrl` is stepped through 200 Ω over `vl` less 10 mV, `vl`, 0.13,
+  0.18, 0.24, 0.30 and 0.35 of `vdd`, `vh` and `vh` plus 10 mV, three cycles a step, in Select
+  high, brought back to `vinit`, Select is toggled, and the steps are repeated downwards in
+  Select low. The 10 mV on each side is the budget for the window comparators' overshoot. A
+  step works when every ramp that starts and ends inside it (two of the three) gives exactly one
+  `dll_out` edge; `vcsdl.lost_steps_high` and `vcsdl.lost_steps_low` count the others over the
+  widened window. The range of a polarity is the delay span from `vl` to `vh`, over working
+  steps only, as a share of the period. `vcsdl.miss_disagreements` counts the ramps for which
+  hitdet's `miss` disagrees with `dll_out`. The largest time step is a 125th of the period.
 
 ## Repository
 
