@@ -130,7 +130,7 @@ xloff ooff ldoff vdd 0 riseload
 xwinhi vctrl vh bhi max vddhi 0 comp
 xwinlo vl vctrl blo min vddlo 0 comp
 xwinup t44 vh bup up vddup 0 comp
-xlock 0 0 0 max min 0 early late hits maxs mins misss vdd 0 lockdet
+xlock 0 0 0 max min 0 0 early late hits maxs mins misss vdd 0 lockdet
 xpd 0 0 0 max min pdup pdupb pddn pddnb vdd 0 pd
 xfup upq 0 up vdd vdd 0 sg13g2_dfrbpq_1
 xwmax max 0 cparasitic c=10f

@@ -591,18 +591,22 @@ def read_pump(path, period, slew, code, preset_start, vinit):
 
 # lock detector
 
+LOCK_SCAN_POINTS = 14
+
+
 def lockdet_plan():
     """ck_fb offset and scan of every reference cycle, one list for each copy.
 
-    The window flops keep their state over a band of offsets, so each edge is scanned from the
-    state that it leaves: after a cycle that sets the flag for certain, the edge that clears it
-    inwards in 2 ps steps, then the edge that sets the clear flag outwards in 13 ps steps. Copy a
-    scans early and copy b late."""
+    Each edge is scanned from the state that it leaves, in 2 ps steps: after a cycle that sets
+    the flag for certain, inwards from 36 to 10 ps for the edge that clears it, then outwards
+    from 10 ps for the edge that sets it again. Copy a scans early and copy b late."""
     plan = {}
     for copy, sign, flag in (("a", -1, "early"), ("b", 1, "late")):
         entries = [(sign * 150e-12, "set")]
-        entries += [(sign * (33e-12 - 2e-12 * index), f"{flag}_clear") for index in range(10)]
-        entries += [(sign * (40e-12 + 13e-12 * index), f"{flag}_set") for index in range(6)]
+        entries += [(sign * (36e-12 - 2e-12 * index), f"{flag}_clear")
+                    for index in range(LOCK_SCAN_POINTS)]
+        entries += [(sign * (10e-12 + 2e-12 * index), f"{flag}_set")
+                    for index in range(LOCK_SCAN_POINTS)]
         plan[copy] = entries
     return plan
 
@@ -664,7 +668,7 @@ def read_lockdet(path, period, plan):
                                f"cycle {index} of copy {copy}, {planned * 1e12:.0f} ps planned")
             if scan in ("start", "set"):
                 continue
-            # each window flop has settled well before the next ck_ref edge
+            # the retimed flag of a cycle holds from its falling ck_ref edge to the next one
             flag = "early" if scan.startswith("early") else "late"
             level = np.interp(ref[index + 1] - 0.1e-9, time, table[f"{flag}_{copy}_v"])
             scans.setdefault(scan, ([], []))
@@ -797,7 +801,7 @@ def assemble(ramp, delay, pump, lockdet, band_port, pump_band_port, corner_text)
                          "midpoint of the change")
     for name in ("lock_edge_early_set", "lock_edge_late_set"):
         values[name] = lockdet[name]
-        sources[name] = (f"{deck_d}, ck_fb stepped outwards by 13 ps a cycle from a clear "
+        sources[name] = (f"{deck_d}, ck_fb stepped outwards by 2 ps a cycle from a clear "
                          "flag, midpoint of the change")
     for name in sources:
         sources[name] = f"{sources[name]}; {corner_text}"

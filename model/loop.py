@@ -217,6 +217,11 @@ class Plant:
         self.meta = {"hit": 0, "max": 0, "min": 0, "miss": 0}
         self.synced = {"hit": 0, "max": 0, "min": 0, "miss": 0}
 
+        # max, min and miss are held over the logic period, restarted on the first falling
+        # ck_ref edge after the logic clock edge
+        self.held = {"max": 0, "min": 0, "miss": 0}
+        self.restart = False
+
     # interface to the logic
 
     def logic_cycle(self, drive):
@@ -229,9 +234,10 @@ class Plant:
             self._apply_drive(drive)
         else:
             self._push(edge + self.params.logic_output_delay, DRIVE, drive)
+        self.restart = True
         self._run_until(self.logic_edges * 4 * self.period + self.step_total)
-        return {"hit_s": self.synced["hit"], "max_s": self.synced["max"],
-                "min_s": self.synced["min"], "miss_s": self.synced["miss"],
+        return {"hit_s": self.synced["hit"], "max_s": self.held["max"],
+                "min_s": self.held["min"], "miss_s": self.held["miss"],
                 "early": self.early, "late": self.late}
 
     def phase_step(self, seconds):
@@ -408,13 +414,21 @@ class Plant:
         if self.drive["pd_en"]:
             self._push(t + p.pd_input_delay, PD_ARM)
 
-        # synchronisers and the lock detector's retiming, on the falling edge
-        values = {"hit": self.hit, "max": self.window_output("max", t),
-                  "min": self.window_output("min", t), "miss": self.miss}
+        # synchronisers, flag hold and the lock detector's retiming, on the falling edge;
+        # every flop takes its input from before the edge
+        values = self.flag_inputs(t)
+        for name in self.held:
+            self.held[name] = int(self.synced[name] or (self.held[name] and not self.restart))
+        self.restart = False
         for name in self.synced:
             self.synced[name] = self.meta[name]
             self.meta[name] = values[name]
         self.early, self.late = self.early_raw, self.late_raw
+
+    def flag_inputs(self, time):
+        """hit, max, min and miss as the synchronisers take them at a falling ck_ref edge."""
+        return {"hit": self.hit, "max": self.window_output("max", time),
+                "min": self.window_output("min", time), "miss": self.miss}
 
     def _schedule_ck_int(self, time):
         self.pending_ck_int.append(time)

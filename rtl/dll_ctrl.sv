@@ -111,6 +111,7 @@ module dll_ctrl #(
     logic       lock, lock_next;
     logic       loss_of_lock, loss_next;
     logic       error, error_next;
+    logic       miss_before;
 
     // delay-line setting and Select while running
     logic [4:0] target_code;
@@ -123,8 +124,11 @@ module dll_ctrl #(
     assign target_code = slope_override ? slope_code : searched_code;
     assign target_band = slope_override ? slope_band : searched_band;
 
-    // a miss asks for a flip only in automatic mode; max, min and miss all wait for the hold-off
-    assign flip_request = !sel_held && (holdoff >= HOLDOFF) && (max_s || min_s || miss_s);
+    // a miss asks for a flip only in automatic mode, and only in two samples running: a lone
+    // miss, such as a ramp cut short by an early ck_ref edge, recovers through dn alone.
+    // max, min and miss all wait for the hold-off
+    assign flip_request = !sel_held && (holdoff >= HOLDOFF)
+                       && (max_s || min_s || (miss_s && miss_before));
     assign change_request = (sel_held && (sel_value != sel))
                          || (target_code != code) || (target_band != band);
 
@@ -269,6 +273,7 @@ module dll_ctrl #(
             lock <= 1'b0;
             loss_of_lock <= 1'b0;
             error <= 1'b0;
+            miss_before <= 1'b0;
         end else begin
             state <= state_next;
             timer <= timer_next;
@@ -289,6 +294,7 @@ module dll_ctrl #(
             lock <= lock_next;
             loss_of_lock <= loss_next;
             error <= error_next;
+            miss_before <= miss_s;
         end
     end
 

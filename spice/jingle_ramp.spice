@@ -32,7 +32,7 @@ xref vl vinit vh vref_amp ib_saw1 ib_saw2 ib_cp ib_rise ib_fall ib_amp ib_hi ib_
 xdac duty0 duty1 duty2 vpw vdd vss pwdac
 
 * lock detector, synchronisers and logic clock
-xlock ck_ref ck_fb hit max min miss early late hit_s max_s min_s miss_s vdd vss lockdet
+xlock ck_ref ck_fb hit max min miss clk_logic early late hit_s max_s min_s miss_s vdd vss lockdet
 xdiv ck_ref rst clk_logic vdd vss div4
 
 * wire loads, estimated for a 120 um by 160 um floorplan at 0.15 fF/um

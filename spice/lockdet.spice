@@ -1,4 +1,4 @@
-.subckt lockdet ref fb hit max min miss early late hit_s max_s min_s miss_s vdd vss
+.subckt lockdet ref fb hit max min miss clk_logic early late hit_s max_s min_s miss_s vdd vss
 
 * ref side of the window
 * 0.74u/1.12u: inv_1 sizes, about 2.5 fF on the pin
@@ -24,8 +24,17 @@ xrfbdat fb_slow fb_data vss rppd w=0.5u l=13.5u
 
 * window flops
 * each samples the other clock, inverted, so the falling data edge with its shorter setup is the one timed
-xearly early_q early_raw ref_clock fb_data vdd vdd vss sg13g2_dfrbp_1
-xlate late_q late_raw fb_clock ref_data vdd vdd vss sg13g2_dfrbp_1
+xearly early_q early_raw ref_clock fb_data window_clear_b vdd vss sg13g2_dfrbp_1
+xlate late_q late_raw fb_clock ref_data window_clear_b vdd vss sg13g2_dfrbp_1
+
+* window flops reset after every retiming edge, so each sample starts from the set state.
+* a flop that kept its last state moved its edge by 35 ps towards that state: the slave's
+* charge, fed back through its opening transmission gate, decides a master node that the
+* cell's weak input stage is still slewing.
+xclearstart window_clear_start sync_clock vdd vss sg13g2_dlygate4sd1_1
+xclearend window_clear_end window_clear_start vdd vss sg13g2_dlygate4sd1_1
+xclearendinv window_clear_end_b window_clear_end vdd vss sg13g2_inv_1
+xclear window_clear_b window_clear_start window_clear_end_b vdd vss sg13g2_nand2_1
 
 * falling-edge clock for the outputs, copied on fb as a dummy. every output changes half a
 * cycle after the ref rising edge, clear of the logic's capture edge that div4 derives from it.
@@ -45,10 +54,24 @@ xlateretime late sync_clock late_raw vdd vdd vss sg13g2_dfrbpq_1
 xhit1 hit_meta sync_clock hit vdd vdd vss sg13g2_dfrbpq_1
 xhit2 hit_s sync_clock hit_meta vdd vdd vss sg13g2_dfrbpq_1
 xmax1 max_meta sync_clock max vdd vdd vss sg13g2_dfrbpq_1
-xmax2 max_s sync_clock max_meta vdd vdd vss sg13g2_dfrbpq_1
+xmax2 max_sync sync_clock max_meta vdd vdd vss sg13g2_dfrbpq_1
 xmin1 min_meta sync_clock min vdd vdd vss sg13g2_dfrbpq_1
-xmin2 min_s sync_clock min_meta vdd vdd vss sg13g2_dfrbpq_1
+xmin2 min_sync sync_clock min_meta vdd vdd vss sg13g2_dfrbpq_1
 xmiss1 miss_meta sync_clock miss vdd vdd vss sg13g2_dfrbpq_1
-xmiss2 miss_s sync_clock miss_meta vdd vdd vss sg13g2_dfrbpq_1
+xmiss2 miss_sync sync_clock miss_meta vdd vdd vss sg13g2_dfrbpq_1
+
+* flag hold over the logic period
+* max, min and miss can be high in one reference cycle of four, and the logic samples once in
+* four, so each is or-ed over the cycles between two logic samples. restart_b is low at the
+* first sync clock edge after clk_logic rises, while the sample of clk_logic from the edge
+* before is still low, and the hold then takes the new flag alone.
+xlogicseen logic_seen logic_seen_b sync_clock clk_logic vdd vdd vss sg13g2_dfrbp_1
+xrestart restart_b clk_logic logic_seen_b vdd vss sg13g2_nand2_1
+xmaxor max_next max_s restart_b max_sync vdd vss sg13g2_a21o_1
+xmaxhold max_s sync_clock max_next vdd vdd vss sg13g2_dfrbpq_1
+xminor min_next min_s restart_b min_sync vdd vss sg13g2_a21o_1
+xminhold min_s sync_clock min_next vdd vdd vss sg13g2_dfrbpq_1
+xmissor miss_next miss_s restart_b miss_sync vdd vss sg13g2_a21o_1
+xmisshold miss_s sync_clock miss_next vdd vdd vss sg13g2_dfrbpq_1
 
 .ends

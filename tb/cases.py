@@ -38,6 +38,9 @@ COLD_TREE = {400e6: 3.1e-9, 200e6: 7.3e-9}
 # above 31 in both bands (the search at full slope ends between 20 and 31)
 FAILED_SLOPE_SCALE = 0.5
 
+# a step of ck_ref, as a fraction of the period, that ends one ramp before its crossing
+LONE_MISS_STEP = 0.45
+
 
 class Case:
     def __init__(self, name):
@@ -266,8 +269,10 @@ async def calibration_fails(dut):
     case.check(last["code"] == 31 and last["band"] == 0,
                f"code {last['code']}, band {last['band']} (31, high band)")
     case.check(last["error"] == 1, f"error bit {last['error']} (1)")
-    case.check(last["pd_en"] == 1 and last["preset"] == 0,
-               "the detector is armed at code 31 all the same")
+    # the ramps at half slope miss vinit, so in automatic mode Select may flip after arming
+    armed = [record for record in records if record["pd_en"] and not record["preset"]]
+    case.check(armed and all(record["code"] == 31 for record in armed),
+               f"the detector is armed at code 31 all the same ({len(armed)} armed cycles)")
     case.finish()
 
 
@@ -431,6 +436,65 @@ async def flip_at_vh(dut):
     case.finish()
 
 
+class PulsedMax(model_loop.Plant):
+    """The plant with max at lockdet's synchroniser forced high in one reference cycle of four,
+    the pattern that the detector's dn pulses can leave at vh, from a given cycle for a given
+    number of cycles. The pump still takes max from the comparator."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.pulses = set()
+
+    def flag_inputs(self, time):
+        values = super().flag_inputs(time)
+        cycle = math.floor((time - self.start_phase) / self.period)
+        values["max"] = int(values["max"] or cycle in self.pulses)
+        return values
+
+
+@cocotb.test()
+async def max_one_in_four(dut):
+    """max high in one reference cycle of four, at each of the four phases against the logic
+    clock: the held flag must reach a logic sample and flip Select."""
+    case = Case("max_one_in_four")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    choice, margin = both_polarities(plant_params, fref, code, band)
+    if not case.check(choice is not None, "a target that both polarities reach"):
+        case.finish()
+    tree = tree_for(plant_params, fref, code, band, choice)
+    for quarter in range(4):
+        plant = PulsedMax(plant_params, fref, tree, 0.0)
+        loop = Loop(dut, plant, fref)
+        await loop.reset()
+        count = 0
+
+        def held(record):
+            nonlocal count
+            count = count + 1 if record["lock"] else 0
+            return count >= LOCK_SAMPLES
+
+        await loop.run(120, until=held)
+        start = len(loop.records)
+        first = len(plant.history) + 4
+        first += (quarter - first) % 4
+        plant.pulses = {first, first + 4}
+        await loop.run(60)
+        flips = select_changes(loop, start - 1)
+        if case.check(len(flips) == 1, f"phase {quarter}/4: {len(flips)} Select changes (one)"):
+            requests = [record for record in loop.records[start:flips[0]]
+                        if record["plant"]["max_s"]]
+            taken = requests[0]["cycle"] + 1 + PRESET_CYCLES if requests else None
+            case.check(taken == flips[0],
+                       f"phase {quarter}/4: the first sample with max_s flips Select "
+                       f"{flips[0] - requests[0]['cycle'] if requests else None} cycles later "
+                       f"({1 + PRESET_CYCLES})")
+            settled(loop, case, 40, f"phase {quarter}/4, relock")
+    case.finish()
+
+
 @cocotb.test()
 async def select_write_armed(dut):
     """Design review S3: Select written through mode and sel_value while the detector is armed."""
@@ -501,8 +565,21 @@ async def mode_three(dut):
 
 # ramps without a rise crossing
 
-async def drift_case(dut, name, mode):
-    """Design review S2 and C4: the ramp's top falls below vctrl after lock."""
+def top_delay(plant_params, fref, code, band):
+    """Line delay at the highest vctrl that still gives an edge, Select high."""
+    low, high = plant_params.vl, plant_params.ramp_ceiling
+    for _ in range(40):
+        middle = (low + high) / 2
+        if model_loop.line_delay(plant_params, fref, code, band, middle) is None:
+            high = middle
+        else:
+            low = middle
+    return model_loop.line_delay(plant_params, fref, code, band, low)
+
+
+async def drift_case(dut, name, mode, beyond=False):
+    """Design review S2 and C4: the ramp's top falls below vctrl after lock; with beyond, the
+    target then moves a tenth of a period past the delay at the ramp's top, under vh."""
     case = Case(name)
     fref = 400e6
     start_clock(dut, fref)
@@ -534,22 +611,40 @@ async def drift_case(dut, name, mode):
     changed = len(loop.records)
     changed_ref = len(loop.plant.history)
     loop.plant.set_params(drifted)
+    if beyond:
+        top = top_delay(drifted, fref, code, band)
+        tree = (-(top + 0.1 * period(fref))) % period(fref)
+        while tree < 0.3e-9:
+            tree += period(fref)
+        loop.plant.tree_delay = tree
     await loop.run(150)
     misses = [entry for entry in loop.plant.history[changed_ref:] if entry["miss"]]
     case.check(misses, f"ramps without a rise crossing after the slope fell to {scale:.2f} of "
                        f"its value ({len(misses)} reference cycles)")
     seen = [record["cycle"] for record in loop.records[changed:] if record["sense"]["miss_s"]]
     flips = select_changes(loop, changed - 1)
-    if mode == 0:
+    if mode == 0 and beyond:
         if case.check(seen and flips, "miss_s seen and Select flipped"):
             request = loop.records[flips[0] - PRESET_CYCLES - 1]
-            case.check(request["sense"]["miss_s"] and not request["sense"]["max_s"]
-                       and not request["sense"]["min_s"],
-                       "the flip was requested by miss alone")
-    else:
+            before = loop.records[flips[0] - PRESET_CYCLES - 2]
+            flags = [name for name in ("max_s", "min_s") if request["sense"][name]]
+            if request["sense"]["miss_s"] and before["sense"]["miss_s"]:
+                flags.append("miss_s in two samples running")
+            # the missing edges can also slip the detector, whose dn then runs vctrl to vl
+            case.check(flags and request["sense"] == request["plant"],
+                       f"the flip was requested by the plant's own {', '.join(flags) or 'nothing'}")
+        settled(loop, case, 40, "relock in the other polarity")
+    elif beyond:
         case.check(seen, f"miss_s seen by the logic ({len(seen)} cycles)")
         case.check(not flips, f"{len(flips)} Select changes in mode 1 (none)")
-    settled(loop, case, 40, "recovered")
+        tail = loop.plant.history[-41:-1]
+        edges = sum(1 for entry in tail if entry["phase_error"] is not None)
+        case.check(edges >= 30, f"dll_out edges in {edges} of the last 40 reference cycles with "
+                                f"the target out of reach (at least 30)")
+    else:
+        case.check(not flips, f"{len(flips)} Select changes (none): the misses recover "
+                              f"through dn")
+        settled(loop, case, 40, "recovered")
     case.finish()
 
 
@@ -561,6 +656,57 @@ async def miss_automatic(dut):
 @cocotb.test()
 async def miss_select_held(dut):
     await drift_case(dut, "miss_select_held", 1)
+
+
+@cocotb.test()
+async def beyond_top_automatic(dut):
+    await drift_case(dut, "beyond_top_automatic", 0, beyond=True)
+
+
+@cocotb.test()
+async def beyond_top_select_held(dut):
+    await drift_case(dut, "beyond_top_select_held", 1, beyond=True)
+
+
+@cocotb.test()
+async def lone_miss(dut):
+    """A ck_ref edge that comes early cuts one ramp short; that one miss must recover through
+    dn in automatic mode, while a miss in two samples running flips Select."""
+    case = Case("lone_miss")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    choice, margin = both_polarities(plant_params, fref, code, band)
+    tree = tree_for(plant_params, fref, code, band, choice if choice else plant_params.vinit)
+    loop = await locked_loop(dut, plant_params, fref, tree)
+    case.check(loop.records[-1]["lock"], "locked in automatic mode")
+
+    # a phase step of ck_ref
+    stepped = len(loop.records)
+    stepped_ref = len(loop.plant.history)
+    loop.plant.phase_step(-LONE_MISS_STEP * period(fref))
+    await loop.run(60)
+    misses = sum(entry["miss"] for entry in loop.plant.history[stepped_ref:])
+    seen = [record["cycle"] for record in loop.records[stepped:] if record["sense"]["miss_s"]]
+    case.check(misses == 1, f"ck_ref {LONE_MISS_STEP:.2f} T early: {misses} ramps without a "
+                            f"crossing (one)")
+    case.check(len(seen) == 1, f"miss_s in {len(seen)} logic samples (one)")
+    case.check(not select_changes(loop, stepped - 1), "no Select change")
+    settled(loop, case, 40, "after the step")
+
+    # miss_s in two samples running, a stimulus
+    if choice is not None:
+        pulsed = len(loop.records)
+        loop.override = lambda record: ({"miss_s": 1} if record["cycle"] in (pulsed, pulsed + 1)
+                                        else None)
+        await loop.run(12)
+        flips = select_changes(loop, pulsed)
+        case.check(len(flips) == 1 and flips[0] == pulsed + 2 + PRESET_CYCLES,
+                   f"miss_s in two samples running gives a toggle "
+                   f"{flips[0] - pulsed if flips else None} cycles after the first "
+                   f"({2 + PRESET_CYCLES})")
+    case.finish()
 
 
 # slope override

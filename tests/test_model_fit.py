@@ -202,10 +202,10 @@ def lockdet_table(path, plan, period, decide, shift=0.0):
 
 
 def sticky_window(flag, offset, state):
-    # clears inside 24 ps of ck_ref (early) or 22 ps (late), sets beyond 63 and 57 ps
+    # clears inside 24 ps of ck_ref (early) or 22 ps (late), sets beyond 31 and 27 ps
     if flag == "early":
-        return int(offset < (-24e-12 if state else -63e-12))
-    return int(offset > (22e-12 if state else 57e-12))
+        return int(offset < (-24e-12 if state else -31e-12))
+    return int(offset > (22e-12 if state else 27e-12))
 
 
 def test_lock_detector_reader_on_a_known_window(tmp_path):
@@ -216,8 +216,8 @@ def test_lock_detector_reader_on_a_known_window(tmp_path):
     found = fit.read_lockdet(path, period, plan)
     assert found["lock_edge_early"] == pytest.approx(-24e-12, abs=1.01e-12)
     assert found["lock_edge_late"] == pytest.approx(22e-12, abs=1.01e-12)
-    assert found["lock_edge_early_set"] == pytest.approx(-63e-12, abs=6.6e-12)
-    assert found["lock_edge_late_set"] == pytest.approx(57e-12, abs=6.6e-12)
+    assert found["lock_edge_early_set"] == pytest.approx(-31e-12, abs=1.01e-12)
+    assert found["lock_edge_late_set"] == pytest.approx(27e-12, abs=1.01e-12)
 
 
 def test_lock_detector_reader_refuses_a_window_outside_its_scans(tmp_path):
@@ -225,8 +225,8 @@ def test_lock_detector_reader_refuses_a_window_outside_its_scans(tmp_path):
     plan = fit.lockdet_plan()
     path = tmp_path / "lockdet.dat"
     lockdet_table(path, plan, period, lambda flag, offset, state: int(
-        offset < -12e-12 if flag == "early" else offset > 21e-12 if state else offset > 57e-12))
-    with pytest.raises(fit.FitError, match="0 times over the scan from -33 to -15 ps"):
+        offset < -8e-12 if flag == "early" else offset > 21e-12 if state else offset > 27e-12))
+    with pytest.raises(fit.FitError, match="0 times over the scan from -36 to -10 ps"):
         fit.read_lockdet(path, period, plan)
 
 

@@ -283,6 +283,41 @@ def test_synchroniser_takes_two_falling_edges(base):
     assert first_hit >= 1
 
 
+class PulsedMax(loop.Plant):
+    """max forced high at the synchroniser in the listed reference cycles."""
+
+    def __init__(self, *args, cycles=(), **kwargs):
+        super().__init__(*args, **kwargs)
+        self.cycles = set(cycles)
+
+    def flag_inputs(self, time):
+        values = super().flag_inputs(time)
+        values["max"] = int(math.floor((time - self.start_phase) / self.period) in self.cycles)
+        return values
+
+
+@pytest.mark.parametrize("start", [0.0, 0.3 * PERIOD, 0.7 * PERIOD])
+@pytest.mark.parametrize("quarter", range(4))
+def test_flag_in_one_cycle_of_four_reaches_every_logic_sample(base, quarter, start):
+    pulses = [cycle for cycle in range(8, 40) if cycle % 4 == quarter]
+    plant = PulsedMax(base, FREF, 0.0, start, cycles=pulses)
+    samples = [plant.logic_cycle(drive())["max_s"] for _ in range(14)]
+    assert samples[4:10] == [1] * 6
+    assert samples[12:] == [0, 0]
+
+
+@pytest.mark.parametrize("start", [0.0, 0.3 * PERIOD, 0.7 * PERIOD])
+@pytest.mark.parametrize("cycle", range(16, 20))
+def test_flag_in_one_cycle_is_seen_in_exactly_one_logic_sample(base, cycle, start):
+    plant = PulsedMax(base, FREF, 0.0, start, cycles=[cycle])
+    samples = [plant.logic_cycle(drive())["max_s"] for _ in range(10)]
+    assert sum(samples) == 1
+    # three falling edges through the synchroniser and the hold, then the next logic edge
+    seen = samples.index(1) + 1
+    fall = start + (cycle + 0.5) * PERIOD
+    assert 0 < seen * 4 * PERIOD - (fall + 2 * PERIOD) <= 4 * PERIOD
+
+
 # logic interface
 
 def test_drive_must_be_whole(base):

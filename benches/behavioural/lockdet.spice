@@ -1,4 +1,4 @@
-.subckt lockdet ref fb hit max min miss early late hit_s max_s min_s miss_s vdd vss
+.subckt lockdet ref fb hit max min miss clk_logic early late hit_s max_s min_s miss_s vdd vss
 * levels passed through; the window is not modelled
 rhit hit hit_s 10k
 rmax max max_s 10k

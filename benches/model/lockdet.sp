@@ -9,8 +9,8 @@ vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 
 * ck_ref and ck_fb from kit inv_2 behind 50 ohm; ck_fb moves against ck_ref by a new offset
-* each cycle, scanning the edges that clear a set flag on copy a and those that set a clear one
-* on copy b
+* each cycle, scanning early on copy a and late on copy b, first inwards from a set flag and
+* then outwards from a clear one
 vref ref_src 0 pulse({vdd} 0 0.5n 40p 40p {high} {period})
 rref_a ref_src refa_r 50
 xrefadrv ref_a refa_r vaux 0 sg13g2_inv_2
@@ -22,8 +22,8 @@ xfbadrv fb_a fba_r vaux 0 sg13g2_inv_2
 rfbb fbb_src fbb_r 50
 xfbbdrv fb_b fbb_r vaux 0 sg13g2_inv_2
 
-*> xdut_a lockdet ref=ref_a fb=fb_a hit=0 max=0 min=0 ?miss=0 early=early_a late=late_a hit_s=hs_a max_s=ms_a min_s=ns_a ?miss_s=xs_a vdd=vdd vss=0
-*> xdut_b lockdet ref=ref_b fb=fb_b hit=0 max=0 min=0 ?miss=0 early=early_b late=late_b hit_s=hs_b max_s=ms_b min_s=ns_b ?miss_s=xs_b vdd=vdd vss=0
+*> xdut_a lockdet ref=ref_a fb=fb_a hit=0 max=0 min=0 ?miss=0 ?clk_logic=0 early=early_a late=late_a hit_s=hs_a max_s=ms_a min_s=ns_a ?miss_s=xs_a vdd=vdd vss=0
+*> xdut_b lockdet ref=ref_b fb=fb_b hit=0 max=0 min=0 ?miss=0 ?clk_logic=0 early=early_b late=late_b hit_s=hs_b max_s=ms_b min_s=ns_b ?miss_s=xs_b vdd=vdd vss=0
 
 * loads on the window outputs, about a logic flop's d input each
 xlea lea early_a vaux 0 sg13g2_inv_1
@@ -39,11 +39,11 @@ let ref_a_v = v(ref_a)
 let ref_b_v = v(ref_b)
 let fb_a_v = v(fb_a)
 let fb_b_v = v(fb_b)
-* the window flops themselves, ahead of their retiming
-let early_a_v = v(xdut_a.early_raw)
-let late_a_v = v(xdut_a.late_raw)
-let early_b_v = v(xdut_b.early_raw)
-let late_b_v = v(xdut_b.late_raw)
+* the retimed flags, as the logic reads them; the window flops themselves are reset in every cycle
+let early_a_v = v(early_a)
+let late_a_v = v(late_a)
+let early_b_v = v(early_b)
+let late_b_v = v(late_b)
 let vdd_v = v(vdd)
 wrdata lockdet.dat ref_a_v ref_b_v fb_a_v fb_b_v early_a_v late_a_v early_b_v late_b_v vdd_v
 .endc
