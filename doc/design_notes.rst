@@ -517,6 +517,42 @@ minutes a corner, with three copies and a 2 ps step. Two copies, a 5 ps step
 (the edges moved by less than 0.1 ps against 2 ps) and reading the window flops
 directly brought it to 5 minutes.
 
+The window flops had a memory of 35 ps. Scanned with a running clock, a set
+``early`` flag cleared once ``fb`` was less than about 24 ps early, but a clear
+one set only beyond 59.5 ps at typical (±85.5 ps at slow, ±46.5 ps at fast, model
+bench), so the loss-of-lock edge was two to three times the lock edge. In a
+scratch run at typical two copies driven from the same sources, one after a set
+cycle and one after a clear one, held their states for seven cycles at −45 ps
+although their D inputs and clocks agreed to the millivolt. The 7 kΩ data path
+settles within about 40 ps and is not the cause. The kit flop's input stage, a
+0.42 µm inverter behind the master's transmission gate, slews the master node
+over about 60 ps, and with the data edge that close to the clock the node is
+still near mid-rail when the slave's gate opens. The slave's stored charge then
+tips the master towards the state it already holds. A sharp clock into the flop
+(a 1.12 µm PMOS in the second clock inverter) left the memory in place and moved
+the clearing edge to ±50 ps. The window flops are now reset after every
+retiming edge, so every sample starts from the set state, and in the same
+scratch scan the edges from both states agreed within its 2 ps steps (−23.4 and
++22.7 ps at typical).
+
+The first testbench took every point from the first edge after its operating
+point, so it measured one state only and missed the memory. It now measures each
+edge from a running clock, from a set and from a clear flag, and holds the worse
+of the two to the rows. A first cut of it with 5 ps sweep steps, a 5 ps largest
+step and a 50 ns flag run needed over 12 minutes of CPU for its first analysis
+on a loaded machine. Steps of 10 ps in the sweep, a largest step of 10 ps (the
+model's notes found no change of an edge from 10 ps down) and a 41 ns flag run
+replaced it.
+
+The logic samples once in four reference cycles, and ``max_s``, ``min_s`` and
+``miss_s`` followed their inputs cycle by cycle. With the target beyond ``vh``
+``max`` can be high in one cycle of two or four, and at a fixed phase the logic
+read ``max_s`` low at every sample and never flipped Select (model bench: one
+lock run at typical 200 MHz, five at slow and one at fast 400 MHz rested at
+``vh`` or ``vl`` with 145 to 450 ps of error). Each of these flags now passes a
+third flop that ORs it over the cycles between two logic samples, restarted by
+``clk_logic``.
+
 Not run: mismatch (the weak clock PMOS is 0.4 µm by 0.13 µm and will add a few
 picoseconds of spread per edge), the crossing corners, other pin drivers than
 kit inv_2, and 200 MHz.
@@ -588,6 +624,55 @@ The first co-simulation smoke deck ran a 100 MHz ``clk_logic`` with a 10 ps
 step and took about two minutes of CPU, most of it in the kit buffers. A 200 MHz
 clock and a 100 ps largest step, with the edges still breakpoints of the
 sources, brought it to about 17 s with the same checks.
+
+A loop stuck at ``vh`` never flipped. On the model's hand-worked test parameters
+with the target 0.1 T beyond the delay at ``vh`` (case flip_at_vh), ``max`` gated
+``up``, the detector's reset-overlap ``dn`` pulse took ``vctrl`` back under
+``vh`` in the next cycle, and ``max`` was high in alternate reference cycles. The
+logic samples ``max_s`` every fourth reference cycle in a fixed phase, and at
+three of four phases of ``ck_ref`` against the logic clock it read ``max_s`` low
+at every edge, so the loop stayed at ``vh``. No rule of the logic can see a flag
+that is low at every one of its samples, and a watchdog on a lasting ``early``
+or ``late`` would have to outwait the slowest creep to ``vh`` (47 reference
+cycles at 200 MHz in the lock-time account), four times the 12 cycles that the
+account leaves under the limit. lockdet now holds ``max_s``, ``min_s`` and
+``miss_s`` until the logic has sampled them (lockdet above), and the model does
+the same. Case max_one_in_four puts ``max`` in one reference cycle of four at
+each phase and fails at three of them on a model without the hold.
+
+The logic bench could not show lock on the model's first typical parameters.
+That model settled with ``ck_fb`` 121 ps early, where its pump's up and down
+charges balanced (dead width 33 ps up, 52 ps of excess down, rates 12% apart),
+and never entered the lock window, while the transistor loop settles at 0.3 ps.
+The pump is now fitted from the detector into the pump (loop model below). The
+flip cases first waited for a flip on the model's own ``max`` and could not test
+the hold-off when the loop never got there. They now start the flip with one
+cycle of ``max_s`` and keep their stimulus from the re-arming on, so the
+hold-off is tested whatever the plant does, and a later request on the plant's
+own flags is told apart from one on the stimulus.
+
+A single miss flipped Select. A ``ck_ref`` edge that comes early, as in a phase
+step, ends one ramp before its crossing, and the logic took that one miss as a
+request in automatic mode; the loop then found its target beyond the window in
+the new polarity and flipped back (model bench, phase-step runs). The
+reference-first ``dn`` pulse of the missing edge already brings ``vctrl`` back
+into the span. A miss now requests a flip only when ``miss_s`` is high in two
+samples running. The S2 drift cases then stopped flipping in mode 0, because
+their misses last a few cycles and ``dn`` recovers them; they now expect no flip,
+and two cases move the target beyond the lowered ramp's top, where mode 0 must
+flip. In the model that flip comes from ``min``: the missing edges let the
+detector pair each ``ck_ref`` edge with the next ``ck_fb`` edge, and ``dn`` runs
+``vctrl`` down to ``vl``.
+
+The first max_one_in_four case forced the model's window comparator output,
+which the pump also reads, so ``up`` ran free in three cycles of four, ``vctrl``
+passed the ramp's top and the flip came from ``min``. The case now forces only
+the input of lockdet's synchroniser.
+
+calibration_fails read the detector as armed only at its last sample. With every
+slope halved the ramps at code 31 miss ``vinit``, so in automatic mode Select
+toggles after arming and ``pd_en`` is low at some samples. The case now checks
+that the detector was armed at code 31 after the search.
 
 Loop model
 ----------
@@ -729,28 +814,3 @@ all on a machine loaded by other runs (sign-off runs of bench ``model``).
 ``ck_int``, when og was still taking the fall of the cycle before (its fall comparator runs at
 ``vinit`` in this deck), and og dropped it (typical, model bench run). The levels now only rise
 from cycle to cycle, as they do for most of a real settling.
-
-A loop stuck at ``vh`` never flipped. On the model's hand-worked test parameters
-with the target 0.1 T beyond the delay at ``vh`` (case flip_at_vh), ``max`` gated
-``up``, the detector's reset-overlap ``dn`` pulse took ``vctrl`` back under
-``vh`` in the next cycle, and ``max`` was high in alternate reference cycles. The
-logic samples ``max_s`` every fourth reference cycle in a fixed phase, and at
-three of four phases of ``ck_ref`` against the logic clock it read ``max_s`` low
-at every edge, so the loop stayed at ``vh``. No rule of the logic can see a flag
-that is low at every one of its samples, and a watchdog on a lasting ``early``
-or ``late`` would have to outwait the slowest creep to ``vh`` (47 reference
-cycles at 200 MHz in the lock-time account), four times the 12 cycles that the
-account leaves under the limit. The fix belongs to the
-synchronisers: ``max_s``, ``min_s`` and ``miss_s`` must hold until the logic
-has sampled them, in lockdet and in the model. Until then the case is a listed
-miss.
-
-The logic bench cannot show lock on the model's typical parameters. The model
-fitted at typical settles with ``ck_fb`` 121 ps early, where its pump's up and
-down charges balance (dead width 33 ps up, 52 ps of excess down, rates 12%
-apart), and never enters the lock window; the transistor loop settles at 0.3 ps.
-The flip cases first waited for a flip on the model's own ``max`` and could not
-test the hold-off when the loop never got there. They now start the flip with one
-cycle of ``max_s`` and keep their stimulus from the re-arming on, so the
-hold-off is tested whatever the plant does, and a later request on the plant's
-own flags is told apart from one on the stimulus.

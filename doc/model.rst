@@ -69,14 +69,20 @@ follows ``vctrl > vh + window_offset_high`` and ``min`` follows ``vctrl < vl −
 each ``window_delay`` late, so a pulse in flight overshoots the window by its slew times that
 delay. While ``preset`` is high ``vctrl`` approaches ``vinit`` with ``preset_time_constant``.
 
-**Lock detector and synchronisers.** The window flops keep their state over a band of offsets. A
-set ``early`` stays set while ``ck_fb`` rises more than ``−lock_edge_early`` before ``ck_ref``
-(within the half period that ``ck_fb`` stays high), and a clear one sets only when ``ck_fb`` rises
-more than ``−lock_edge_early_set`` before it. ``late`` likewise stays set while ``ck_ref`` was high
-``lock_edge_late`` before a ``ck_fb`` edge, and sets from clear at ``lock_edge_late_set``. Both are
-retimed, and ``hit``, ``max``, ``min`` and ``miss`` pass two flops, on the falling edges of
-``ck_ref``. The logic clock follows ``ck_ref`` through the divider, and the logic's outputs reach
-the IP ``logic_output_delay`` after its edge.
+**Lock detector and synchronisers.** Each window flag has two edges, one for each state that the
+previous sample left. A set ``early`` stays set while ``ck_fb`` rises more than
+``−lock_edge_early`` before ``ck_ref`` (within the half period that ``ck_fb`` stays high), and a
+clear one sets when ``ck_fb`` rises more than ``−lock_edge_early_set`` before it. ``late``
+likewise stays set while ``ck_ref`` was high ``lock_edge_late`` before a ``ck_fb`` edge, and sets
+from clear at ``lock_edge_late_set``. The circuit resets its window flops in every cycle, so the
+two edges of a flag agree within the deck's resolution, but the model keeps both as the deck
+measures them. Both flags are retimed on the falling edges of ``ck_ref``. ``hit`` passes two
+flops on those edges. ``max``, ``min`` and ``miss`` pass two flops and a hold, which at each
+falling edge takes the flag from the second flop and ORs it with what it holds, except at the
+first falling edge after a logic clock edge, where it takes the new flag alone. The logic reads
+the hold, so a flag seen at any falling edge reaches exactly one logic sample. The logic clock
+follows ``ck_ref`` through the divider, and the logic's outputs reach the IP
+``logic_output_delay`` after its edge.
 
 **Small-signal loop.** A small error changes the ``dn`` or ``up`` width one for one, so the
 correction per cycle is
@@ -228,8 +234,8 @@ left before the end of the ramp.
      - 20 ps
    * - lockdet
      - two lock detectors at 400 MHz, one for each flag: ``ck_fb`` set at 150 ps, stepped
-       inwards by 2 ps a cycle from 33 to 15 ps, then outwards from the clear flag by 13 ps a
-       cycle from 40 to 105 ps
+       inwards by 2 ps a cycle from 36 to 10 ps, then outwards from the clear flag by 2 ps a
+       cycle from 10 to 36 ps; the retimed flags are read
      - the edges that set and clear each flag
      - 10 ps
 

@@ -7,8 +7,11 @@ leaves the window, declares lock and holds the registers. Every output comes fro
 a flop. ``rst`` clears every flop at once and is released through a two-flop
 synchroniser, so the logic starts two edges after ``rst`` falls. The inputs from
 the IP (``hit_s``, ``max_s``, ``min_s``, ``miss_s``, ``early``, ``late``) change
-after the falling edge of ``ck_ref`` and are sampled directly. The configuration
-inputs come from another clock domain and pass two-flop synchronisers.
+after the falling edge of ``ck_ref`` and are sampled directly. lockdet holds
+``max_s``, ``min_s`` and ``miss_s`` high from any reference cycle in which their
+inputs were high until the logic has sampled them, so a flag that lasts one
+reference cycle in four is never missed. The configuration inputs come from
+another clock domain and pass two-flop synchronisers.
 
 Ports
 -----
@@ -25,9 +28,12 @@ Ports
    * - rst
      - in
      - asserts at once, active high; released on the second ``clk`` edge after it falls
-   * - hit_s, max_s, min_s, miss_s
+   * - hit_s
      - in
-     - synchronised hit, window and miss flags from lockdet
+     - synchronised hit flag from lockdet
+   * - max_s, min_s, miss_s
+     - in
+     - synchronised window and miss flags from lockdet, held over the logic period
    * - early, late
      - in
      - lock window flags from lockdet
@@ -116,15 +122,21 @@ to ``pd_en`` rising a flip takes 16 reference cycles, 4 more than the
 architecture's flip account of 12, which leaves 49 of the 60 cycles allowed for
 flip recovery.
 
-In automatic mode a synchronised ``max``, ``min`` or ``miss`` requests a toggle.
-Requests wait for the hold-off of 8 logic cycles from ``pd_en`` rising, and a
-flag still present when it ends is acted on at once (design review R1). A miss
-gates ``up`` in the pump, as ``max`` does, and leaves ``dn`` free, so with Select
-held (modes 1 and 2) the loop brings ``vctrl`` back into the span through ``dn``
-and no toggle is requested (design review S2 and C4). The ramp that polmux holds
-in reset at a toggle ends without a crossing and makes one miss. It arrives
-during the tree wait, when no request is taken, and the hold-off covers any later
-sample, so it never causes a second toggle.
+In automatic mode ``max_s`` or ``min_s`` in one sample requests a toggle, and
+``miss_s`` requests one when it is high in two samples running. Requests wait
+for the hold-off of 8 logic cycles from ``pd_en`` rising, and a flag still
+present when it ends is acted on at once (design review R1). The sample of
+``miss_s`` is kept every cycle, so a miss present in the last sample of the
+hold-off and the first after it also counts. A miss gates ``up`` in the pump, as
+``max`` does, and leaves ``dn`` free, so the reference-first ``dn`` pulse of the
+missing edge brings ``vctrl`` back into the span (design review S2 and C4). A
+lone miss, such as a ramp cut short by a ``ck_ref`` edge that comes early in a
+phase step, therefore recovers through ``dn`` without a toggle. A ramp whose top
+stays below ``vctrl`` misses again and again, and then Select toggles. With
+Select held (modes 1 and 2) a miss never requests a toggle. The ramp that polmux
+holds in reset at a toggle ends without a crossing and makes one miss. It
+arrives during the tree wait, when no request is taken, and the hold-off covers
+any later sample, so it never causes a second toggle.
 
 Lock detection
 --------------
@@ -136,9 +148,10 @@ after 4 consecutive samples out of it, or at the start of any Select or slope
 change. Losing a declared lock sets ``loss_of_lock``, which holds until reset,
 and lock may be declared again.
 
-``miss_s`` takes part because with ``ck_fb`` stopped the lock detector's late
-flop gets no clock and keeps its last value, while the early flop reads no edge,
-so a dead output would otherwise look locked.
+``miss_s`` takes part because a ramp without a crossing leaves a cycle without a
+``dll_out`` edge, which the window flops alone may not show. With ``ck_fb``
+stopped altogether the late flop gets no clock and reads its reset state, so the
+sample is out of the window on ``late`` as well.
 
 Registers
 ---------
@@ -256,7 +269,7 @@ Lint and synthesis, run on the current RTL:
    * - ``verilator --lint-only -Wall rtl/dll_ctrl.sv``
      - no warning
    * - ``yosys -p "read_slang rtl/dll_ctrl.sv; synth -top dll_ctrl; stat"``
-     - no warning, 414 cells of which 103 flops
+     - no warning, 410 cells of which 104 flops
 
 The reset test (``python -m tb.reset_test``, ``tb/reset_tb.sv`` in Icarus) holds
 every input at x, asserts ``rst`` with the clock still x, runs four clock cycles
@@ -299,17 +312,23 @@ another hold-off fails.
    * - band_choice_400, band_choice_200
      - band trial at code 20 in the high band, band follows its hit, every trial code follows the hits read, the result is one above the largest code without a hit, ``code_chg`` high exactly after each code change
    * - calibration_fails
-     - every ramp slope of the model halved (design review R6): no hit, code 31 in the high band, error bit set, detector armed
+     - every ramp slope of the model halved (design review R6): no hit, code 31 in the high band, error bit set, detector armed at code 31 (the ramps then miss ``vinit``, so Select may toggle after arming)
    * - max_after_flip
      - design review R1: from reset at a target that both polarities reach, one cycle of ``max_s`` (a stimulus) starts a flip; ``max_s`` held high from the re-arming for 10 cycles gives the decision 8 cycles after ``pd_en`` rose and the toggle 2 cycles later; held for 6 cycles, no request is taken before the hold-off's end and none from the stimulus
    * - toggle_miss
      - design review C4: as above, with ``miss_s`` held high from the toggle until two cycles after the re-arming; the plant's held ramp makes a miss, no request is taken before the hold-off's end and none from the miss; relock
    * - flip_at_vh
      - the target 0.1 T beyond the delay at ``vh`` in Select high, at four phases of ``ck_ref`` against the logic clock: at least one flip, and relock
+   * - max_one_in_four
+     - locked at a target that both polarities reach, then ``max`` at the plant's synchroniser input high in one reference cycle of four, twice, at each of the four phases against the logic clock (the pump still takes the comparator's ``max``): exactly one flip, taken at the first sample that has ``max_s``, and relock
    * - select_write_armed
      - design review S3: locked in Select high at a point that Select low also reaches, then mode 1 with ``sel_value`` 0 written; ``pd_en`` low and ``preset`` high for the two cycles before Select moves, ``pd_en`` rises at least two cycles after it, loss of lock set, relock in Select low
    * - miss_automatic, miss_select_held
-     - design review S2 and C4: locked 30 mV under ``vh``, then the model's slopes lowered until the last crossing that still fires lies 10 mV under ``vctrl``; ramps miss, mode 0 flips on ``miss`` alone, mode 1 makes no Select change; relock in both
+     - design review S2 and C4: locked 30 mV under ``vh``, then the model's slopes lowered until the last crossing that still fires lies 10 mV under ``vctrl``; ramps miss, ``dn`` brings ``vctrl`` under the ramp's top, no Select change in mode 0 or 1; relock in both
+   * - beyond_top_automatic, beyond_top_select_held
+     - design review S2: as above, and the target then moved 0.1 T beyond the delay at the lowered ramp's top, which lies under ``vh``; mode 0 flips on the plant's own flags (``miss_s`` in two samples running, or ``min_s`` where the missing edges let the detector slip and run ``vctrl`` to ``vl``) and relocks; mode 1 sees ``miss_s``, makes no Select change and keeps ``dll_out`` edges in at least 30 of the last 40 reference cycles
+   * - lone_miss
+     - locked in mode 0, then ``ck_ref`` 0.45 T early, which ends one ramp before its crossing: one miss, ``miss_s`` in one sample, no Select change, relock; then ``miss_s`` in two samples running (a stimulus) gives a toggle 4 cycles after the first
    * - override_zero, override_k_minus_2, override_k_plus_4, override_31
      - design review R11: locked at ``vinit`` in mode 1, then mode 2 with the code written; ``pd_en`` low before the code moves, the code and band held, ``code_chg`` for one cycle, no Select change; relock where the model's line delay reaches the target within the window, no lock where it does not
    * - mode_three
