@@ -693,18 +693,21 @@ clears once ``ck_fb`` is less than 24 ps early, but a clear one sets only beyond
 deck of the model bench, ``signoff sim signoff/dll.toml model --corner typical``). The 10 ps scan
 entered at 70 ps and so measured the clearing edge; the 5 ps scan entered at 42 ps from a clear
 flag and never reached the setting edge. The deck now scans each edge from the state that it leaves
-(clearing edges in 2 ps steps, setting edges in 13 ps steps), and the model carries both.
+(clearing edges in 2 ps steps, setting edges in 13 ps steps), and the model carries both. The memory was a fault of the lock detector and is repaired there
+(lockdet above): its window flops are now reset in every cycle. The deck scans both edges in
+2 ps steps and reads the retimed flags, since the window flops are reset before the next
+``ck_ref`` edge, and the clearing and setting edges now agree.
 
-The lock detector testbench takes each point from the first edge after the operating point, so it
-sees neither the band nor the state that a running clock leaves. Copies of the detector run by hand
+The lock detector testbench took each point from the first edge after the operating point, so it
+saw neither the band nor the state that a running clock leaves. Copies of the detector run by hand
 with a cycle at 80 ps before the probe gave the clearing edge between -23 and -25 ps with largest
 steps of 2, 5, 10, 20, 50 and 100 ps, and between -27 and -29 ps when the probe was the first edge
 after the operating point (typical, 5 ps). The lock detector testbench prints -26.7 and 26.1 ps at
 typical, -22.9 and 19.8 ps at slow, -22.0 and 22.0 ps at fast; the running-clock edges are -24.4
 and 23.9, -28.4 and 27.5, -20.1 and 19.9 ps, and the setting edges lie at ±59.5, ±85.5 and ±46.5 ps
-(sign-off runs of bench ``model``). This is a finding for the lock detector: a flag, once set,
-stays set until the error is well inside the window, and loss of lock needs an error beyond the
-setting edge.
+(sign-off runs of bench ``model``). A flag, once set, stayed set until the error was well
+inside the window, and loss of lock needed an error beyond the setting edge. The testbench now
+measures both states with the clock running.
 
 **The window flops' decisions depend on the time step.** The full scan with a largest step of
 100 ps put the late clearing edge above 31 ps, against 23.9 ps with 10 ps; 20 ps moved it by 2 ps.
@@ -784,8 +787,9 @@ the new polarity and flips back. Recovery from the first flip then took 65 to 89
 typical, against 27 to 36 cycles for single flips (``python -m model.bench --corner typical``,
 second full run). The plant also clamped a backward step at the current time, so those steps
 were smaller than asked. The flip figure now comes from the tree sweeps in both directions that
-the architecture names, whose flips come from ``max`` and ``min``. That a single miss can flip
-Select during a reference phase step is a finding for the logic.
+the architecture names, whose flips come from ``max`` and ``min``. That a single miss could flip
+Select during a reference phase step was a fault of the logic, which now asks for a miss in two
+samples running (logic above).
 
 **Lock runs pinned at the window edge.** In one of 64 lock runs at typical 200 MHz, five at slow
 400 MHz and one at fast 400 MHz, the target lies beyond ``vh`` or ``vl``. ``vctrl`` then rests at
