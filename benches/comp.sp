@@ -189,7 +189,7 @@ xbup upb ups vdd 0 sg13g2_buf_1
 xbdn dn dns vdd 0 sg13g2_buf_1
 xwinhi vwh vh bhi max vddhi 0 comp
 xwinlo vl vwl blo min vddlo 0 comp
-xlock 0 0 0 max min 0 early late hits maxs mins misss vdd 0 lockdet
+xlock 0 0 0 max min 0 0 early late hits maxs mins misss vdd 0 lockdet
 xcp 0 vdd 0 vdd max min 0 0 0 0 0 0 0 vdd 0 0 0 vdd 0 cp
 xwmax max 0 cparasitic c=10f
 xwmin min 0 cparasitic c=10f
