@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typical
 VENV := .venv/ready
 
-.PHONY: setup test loop loop-r1 vcsdl vcsdl-lowcode loop-behavioural signoff plots clean
+.PHONY: setup test loop loop-r1 loop-full loop-halfstep vcsdl vcsdl-lowcode signoff plots clean
 
 setup: $(VENV)
 
@@ -14,13 +14,24 @@ $(VENV): requirements.txt
 test: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-# closed loop on transistors at one corner
+# closed loop at one corner, in the form that the corner uses in sign-off
 loop: $(VENV)
 	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER)
 
-# design review R1: ck_fb starts lagging by about 350 ps, from a shorter tree replica
+# the whole run on transistors with the logic from reset; outside CI, for its CPU time
+loop-full: $(VENV)
+	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --form full --folder build/loop/full/$(CORNER)
+
+# design review R1: ck_fb starts about 350 ps late, on transistors with the logic from reset;
+# outside CI, result in the design notes
 loop-r1: $(VENV)
-	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --tree-stages 2 --folder build/loop/r1/$(CORNER)
+	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --form full --start-lag 350e-12 \
+	  --folder build/loop/r1/$(CORNER)
+
+# design review L8: the loop at half the largest time step; outside CI, result in the design notes
+loop-halfstep: $(VENV)
+	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --max-step 10e-12 \
+	  --folder build/loop/halfstep/$(CORNER)
 
 # delay against vctrl in both polarities, and a Select toggle
 FREF ?= 400e6
@@ -34,18 +45,15 @@ vcsdl-lowcode: $(VENV)
 	$(PYTHON) -m jingle_ramp.vcsdl --corner $(CORNER) --fref $(LOWCODE_FREF) \
 	  --folder build/vcsdl_lowcode/$(CORNER)
 
-# design aid: BLOCKS lists the leaves replaced by behavioural stand-ins, default all
-BLOCKS ?= all
-loop-behavioural: $(VENV)
-	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --behavioural $(BLOCKS)
-
 bench-%: $(VENV)
 	$(PYTHON) -m jingle_ramp.run $* --corner $(CORNER)
 
-# figures in doc/ from the runs that make loop and make vcsdl leave at the typical corner
+# figures in doc/ from the runs that make loop and make vcsdl leave
 plots: $(VENV)
-	$(PYTHON) -m jingle_ramp.plots lock build/loop/transistor/typical doc/lock_transient.png \
-	  --title "closed loop on transistors, schematic, typical, 400 MHz (make loop)"
+	$(PYTHON) -m jingle_ramp.plots transient build/loop/transistor/typical doc/lock_transient.png \
+	  --title "loop bench, typical, 400 MHz (make loop): model settling, schematic lock and step"
+	$(PYTHON) -m jingle_ramp.plots transient build/loop/transistor/slow doc/lock_transient_slow.png \
+	  --title "loop bench, slow, 400 MHz (make loop CORNER=slow): model settling, schematic lock and step"
 	$(PYTHON) -m jingle_ramp.plots tuning build/vcsdl_400/transistor/typical doc/tuning_400.png \
 	  --title "delay against vctrl, both polarities, schematic, typical, 400 MHz (make vcsdl)"
 

@@ -1,65 +1,274 @@
-"""Closed-loop testbench: python3 -m jingle_ramp.loop [--corner NAME] [--behavioural BLOCKS]."""
+"""Closed-loop testbench: python3 -m jingle_ramp.loop [--corner NAME] [--form full|split].
+
+Under signoff the corner and the run folder come from its environment.
+"""
 
 import argparse
+import copy
+import json
+import math
+import os
+import resource
+import sys
+import time as clock
+from pathlib import Path
 
 import numpy as np
 
-from . import bench, measure
+from . import bench, corners, cosim, measure
 
 LOCK_TOLERANCE = 10e-12
 ARM_TIME = 20e-9
+RESET = 3e-9
+FIRST_EDGE = 1e-9
+EDGE = 40e-12
+STEP = 250e-12
+START_LAG = 600e-12
+
+# integration. trtol=1 holds the locked loop's cycle-to-cycle scatter under 2 ps at a 20 ps
+# largest step; the sparse solver's operating point was singular at vout_rise with KLU until
+# rshunt was added
+MAX_STEP = 20e-12
+OPTIONS = ".option method=trap klu rshunt=1e12 trtol=1 gminsteps=0"
+
+# tree replica: kit buffers, each driving a wire estimate, with 20 fF more on ck_fb
+TREE_CELL = "sg13g2_buf_8"
+TREE_WIRE_FF = 60
+TREE_MOST = 40
+
+# the split form: the model settles, then the transistors run from its locked state. The
+# response is compared over its first RESPONSE_CYCLES; the run goes on until the transistors
+# have held lock again for longer than the row asks
+CYCLES_BEFORE_STEP = 12
+RESPONSE_CYCLES = 40
+CYCLES_AFTER_STEP = 56
+SETTLE_LOGIC_CYCLES = 120
+HOLD_LOGIC_CYCLES = 8
+
+# the full form: logic from reset in the transistor deck
+SEARCH_LOGIC_CYCLES = 16
+FULL_SETTLE_CYCLES = 100
+
+# the form each locked corner uses, from the CPU time of the full form (design notes)
+FORMS = {"typical": "split", "slow": "split", "fast": "split"}
+
+PROBES = ["xdut.max", "xdut.min", "xdut.up", "xdut.dn", "xdut.vout_rise", "xdut.ck_int",
+          "xdut.ramp1", "xdut.hit", "xdut.miss", "clk_logic", "max_s", "min_s", "miss_s"]
+LOGIC_NETS = ([f"code{index}" for index in range(5)] + ["band", "sel", "pd_en", "preset"]
+              + [f"status{index}" for index in range(5)])
 
 
-PROBES = ["xdut.max", "xdut.min", "xdut.up", "xdut.dn", "xdut.vout_rise", "xdut.vout_fall",
-          "dll_out", "xdut.ck_pd_ref", "xdut.ck_pd_fb", "xdut.ck_int", "xdut.ramp1", "xdut.ramp2",
-          "xdut.hold", "xdut.cmp_amp", "xdut.hit", "xdut.ib_saw1", "xdut.ib_rise", "xdut.vref_amp",
-          "vctrl", "ck_fb"]
+class LoopError(RuntimeError):
+    pass
 
 
-def deck(setup, code, fref, cycles, tree_cfg, probe=False):
+# reference clock
+
+def clock_edges(fref, stop, step_at=None, step=STEP):
+    """Rising edges of ck_ref from FIRST_EDGE to stop; those at or after step_at come step later."""
     period = 1.0 / fref
-    stop = ARM_TIME + cycles * period
-    lines = ["jingle_ramp closed loop"] + setup.includes() + [".option method=trap"]
-    lines += bench.supplies() + bench.reference_clock(fref)
-    lines += bench.registers(*code, 4, [(0, 1)], [(0, 0), (ARM_TIME, 1)], [(0, 1), (ARM_TIME, 0)])
-    lines += bench.top() + bench.tree(**tree_cfg) + bench.logic_loads()
-    lines += [f".tran 5p {stop:.5g} 0 20p",
+    rises = FIRST_EDGE + period * np.arange(int((stop - FIRST_EDGE) / period) + 1)
+    if step_at is not None:
+        rises = np.where(rises >= step_at, rises + step, rises)
+    return rises[rises < stop]
+
+
+def reference_clock(fref, stop, step_at=None, step=STEP):
+    """ck_ref as a PWL source with 40 ps edges behind 50 ohm, with an optional phase step."""
+    period = 1.0 / fref
+    points = ["0 0"]
+    for rise in clock_edges(fref, stop, step_at, step):
+        fall = rise + period / 2
+        points.append(f"{rise:.6g} 0 {rise + EDGE:.6g} {{vdd}} {fall:.6g} {{vdd}} "
+                      f"{fall + EDGE:.6g} 0")
+    return ["* reference clock, 40 ps edges behind 50 ohm",
+            f"vck cksrc 0 pwl({' '.join(points)})",
+            "rck cksrc ck_ref 50"]
+
+
+# tree replica
+
+def tree_lines(stages):
+    return bench.tree(stages, TREE_CELL, TREE_WIRE_FF)
+
+
+def tree_deck(setup):
+    """A chain of TREE_MOST replica stages driven like dll_out, for the delay of each length."""
+    lines = ["jingle_ramp tree replica delay"] + setup.includes()[:2]
+    lines += ["vbench vddb 0 {vdd}",
+              "vin insrc 0 pwl(0 0 0.2n 0 0.24n {vdd})",
+              "rin insrc drive 50",
+              f"xdrive dll_out drive vddb 0 {TREE_CELL}"]
+    lines += tree_lines(TREE_MOST)
+    nodes = [f"tree{index}" for index in range(TREE_MOST - 1)] + ["ck_fb"]
+    lines += [f".tran 1p {0.3e-9 + TREE_MOST * 0.3e-9:.4g} 0 5p",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              "let ckref = v(ck_ref)",
-              "let ckfb = v(ck_fb)",
-              "let ctrl = v(vctrl)",
-              "let supply = -i(vsup)",
-              "let out = v(dll_out)",
-              "wrdata loop.dat ckref ckfb ctrl supply out"]
-    if probe:
-        lines.append("wrdata probe.dat " + " ".join(f"v({net})" for net in PROBES))
-    lines += [".endc",
+              "wrdata tree.dat v(dll_out) " + " ".join(f"v({node})" for node in nodes),
+              ".endc",
               ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", nodes
 
 
-def figures(table, vdd, fref, arm_time):
+def tree_delays(table, nodes, vdd):
+    """Delay from dll_out to the output of each stage, one rising edge each."""
+    start = measure.crossings(table["time"], table["v(dll_out)"], vdd / 2, "rise")
+    if start.size != 1:
+        raise LoopError(f"the tree deck's input rose {start.size} times, expected once")
+    delays = []
+    for node in nodes:
+        found = measure.crossings(table["time"], table[f"v({node})"], vdd / 2, "rise")
+        if found.size != 1:
+            raise LoopError(f"{node} rose {found.size} times in the tree deck, expected once")
+        delays.append(found[0] - start[0])
+    delays = np.array(delays)
+    if np.any(np.diff(delays) <= 0):
+        raise LoopError("the tree replica's delay does not grow with its length")
+    return delays
+
+
+def wrapped(error, period):
+    """A phase error taken into [-T/2, T/2)."""
+    return (error + period / 2) % period - period / 2
+
+
+def choose_stages(line_delay, delays, period, target):
+    """Fewest stages whose predicted start error lies within half a stage of target, or else
+    nearest to it; returns (stages, error)."""
+    errors = np.array([wrapped(line_delay + delay, period) for delay in delays])
+    half_stage = float(np.max(np.diff(np.concatenate(([0.0], delays))))) / 2
+    close = np.flatnonzero(np.abs(errors - target) <= half_stage)
+    best = int(close[0]) if close.size else int(np.argmin(np.abs(errors - target)))
+    return best + 1, float(errors[best])
+
+
+# model
+
+def fitted_params(folder, corner_name):
+    """The model bench's characterisation and fit at the corner, written to params.toml."""
+    from model import bench as model_bench
+    from model import fit
+
+    values, sources, cpu, corner = fit.fit(folder / "fit", corner_name)
+    header = [f"loop model parameters, {fit.corner_text(corner)}",
+              "generated by jingle_ramp/loop.py through model.fit from the decks in benches/model",
+              f"(python -m jingle_ramp.loop --corner {corner.name}); do not edit by hand"]
+    return model_bench.write_params(folder / "params.toml", values, sources, header), cpu
+
+
+def predicted_search(p, fref):
+    """Code and band that the logic's search ends at on the model: the band trial at code 20,
+    then one above the largest code whose ramp gives no Hit."""
+    from model import loop as model_loop
+
+    period = 1.0 / fref
+    window = period - p.release_delay + p.reset_onset - p.comp_fire_lead
+
+    def hit(code, band):
+        ramp_slope = model_loop.slope(p, code, band)
+        return model_loop.crossing_delay(p, ramp_slope, p.vref_amp + p.comp_offset) <= window
+
+    band = int(hit(20, 0))
+    misses = [code for code in range(32) if not hit(code, band)]
+    below = max(misses) if misses else 0
+    return min(below + 1, 31), band
+
+
+def line_at(p, fref, code, band, vctrl, sel):
+    from model import loop as model_loop
+
+    delay = model_loop.line_delay(p, fref, code, band, vctrl, inverted=not sel)
+    if delay is None:
+        raise LoopError(f"the model gives no dll_out edge at code {code}, band {band}, "
+                        f"vctrl {vctrl:.3f} V, Select {sel}")
+    return delay
+
+
+# transistor decks
+
+def logic_lines(setup):
+    """The control logic through d_cosim, reset after time zero, configured for automatic mode
+    and duty code 4."""
+    lines = [bench.stepped("rst", [(0, 0), (RESET / 6, 1), (RESET, 0)])]
+    lines += ["* configuration registers: duty 4, automatic mode"]
+    settings = {"duty_reg2": 1, "sel_value_reg": 1}
+    lines += [bench.register(net, settings.get(net, 0)) for net in cosim.BENCH_INPUTS[1:]]
+    return lines + cosim.fragment(setup.folder, supply="vddb")
+
+
+def held_lines(state):
+    """Register outputs held by kit cells at a locked state; the detector is armed at ARM_TIME, on
+    the falling edge of ck_ref after it."""
+    lines = ["* logic register outputs, held"]
+    lines += [bench.register(f"code{index}", level)
+              for index, level in enumerate(bench.bits(state["code"], 5))]
+    lines.append(bench.register("band", state["band"]))
+    lines += [bench.register(f"duty{index}", level) for index, level in enumerate(bench.bits(4, 3))]
+    lines += [bench.register("code_chg", 0), bench.register("sel", state["sel"]),
+              bench.register("preset", 0), bench.stepped("pd_en", [(0, 0), (ARM_TIME, 1)]),
+              bench.stepped("rst", [(0, 1), (RESET, 0)])]
+    return lines + bench.logic_loads()
+
+
+def deck(setup, fref, stages, stop, step_at, logic, state=None, max_step=MAX_STEP, probe=False):
+    """The whole top level with the tree replica, the logic (logic=True, from reset) or its
+    outputs held at state, and ck_ref stepped at step_at."""
+    lines = ["jingle_ramp closed loop"] + setup.includes() + [OPTIONS]
+    lines += bench.supplies() + reference_clock(fref, stop, step_at)
+    lines += logic_lines(setup) if logic else held_lines(state)
+    lines += bench.top() + tree_lines(stages)
+    if state is not None:
+        lines.append(f".ic v(vctrl)={state['vctrl']:.6g}")
+    columns = ["ckref", "ckfb", "ctrl", "supply", "out"]
+    lets = ["let ckref = v(ck_ref)", "let ckfb = v(ck_fb)", "let ctrl = v(vctrl)",
+            "let supply = -i(vsup)", "let out = v(dll_out)"]
+    nets = LOGIC_NETS if logic else []
+    nets = nets + (PROBES if probe else [])
+    lines += [f".tran 5p {stop:.6g} 0 {max_step:.3g}",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run"] + lets + [
+              "wrdata loop.dat " + " ".join(columns + [f"v({net})" for net in nets]),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", columns, [f"v({net})" for net in nets]
+
+
+# figures
+
+def cycle_errors(table, vdd, fref, begin, end):
+    """Reference edges in [begin, end) whose windows the data covers, and their phase errors.
+
+    A cycle without exactly one ck_fb edge and one dll_out edge has an error of nan."""
     period = 1.0 / fref
     level = vdd / 2
     time = table["time"]
     ref = measure.crossings(time, table["ckref"], level, "rise")
     fb = measure.crossings(time, table["ckfb"], level, "rise")
     out = measure.crossings(time, table["out"], level, "rise")
-
-    # cycles from arming on whose windows the run's end does not cut short
-    ref = ref[(ref >= arm_time) & (ref + period / 2 <= time[-1])]
+    ref = ref[(ref >= begin) & (ref < end) & (ref + period / 2 <= time[-1])]
     if ref.size == 0:
-        raise ValueError(f"no whole reference cycle after arming at {arm_time:g}")
+        raise ValueError(f"no whole reference cycle from {begin:g} to {end:g}")
+    if fb.size == 0 or out.size == 0:
+        return ref, np.full(ref.size, np.nan), None
 
-    # a cycle without exactly one ck_fb and one dll_out edge has no error and ends a locked run.
     # dll_out is counted in the window of its own edge, the ck_fb window moved earlier by the tree
     errors, _ = measure.phase_errors(ref, fb, period)
     tree_lag = measure.typical_lag(out, fb, period)
     out_counts = measure.edges_per_cycle(ref, out, period, shift=tree_lag)
     errors[out_counts != 1] = np.nan
+    return ref, errors, (fb, out)
+
+
+def figures(table, vdd, fref, arm_time, end_time=None):
+    """Lock figures of the cycles from arm_time to end_time (the end of the data by default)."""
+    period = 1.0 / fref
+    time = table["time"]
+    end_time = time[-1] if end_time is None else end_time
+    ref, errors, edges = cycle_errors(table, vdd, fref, arm_time, end_time)
 
     results = {}
     if np.isfinite(errors[0]):
@@ -71,42 +280,421 @@ def figures(table, vdd, fref, arm_time):
         return results, (ref, errors)
 
     window_start = ref[ref.size - locked]
+    window_end = min(ref[-1] + period / 2, time[-1])
+    final = errors[-locked:]
     results["static_error_ps"] = measure.static_error(errors, locked) * 1e12
+    results["scatter_ps"] = float(np.std(final)) * 1e12
+    results["largest_jump_ps"] = (float(np.max(np.abs(np.diff(final)))) * 1e12
+                                  if locked > 1 else 0.0)
     supply = np.full_like(time, vdd)
     results["power_mw"] = measure.average_power(time, table["supply"], supply,
-                                                window_start, time[-1]) * 1e3
-    _, tree = measure.delays_after(out, fb[fb > window_start], period)
+                                                window_start, window_end) * 1e3
+    fb, out = edges
+    inside = fb[(fb > window_start) & (fb < window_end)]
+    _, tree = measure.delays_after(out, inside, period)
     results["tree_delay_ps"] = float(np.mean(tree)) * 1e12
-    results["vctrl_locked_v"] = float(np.mean(table["ctrl"][time > window_start]))
+    span = (time > window_start) & (time < window_end)
+    results["vctrl_locked_v"] = float(np.mean(table["ctrl"][span]))
     return results, (ref, errors)
+
+
+def step_response(ref, errors, step_at, cycles, before=4):
+    """Phase error of the cycles after the step, less the mean of the last cycles before it.
+
+    ref and errors come from cycle_errors; the first cycle is that of the first stepped edge."""
+    ref = np.asarray(ref, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    after = np.flatnonzero(ref >= step_at)
+    earlier = np.flatnonzero(ref < step_at)
+    if after.size < cycles:
+        raise ValueError(f"{after.size} cycles after the step, {cycles} needed")
+    if earlier.size < before:
+        raise ValueError(f"{earlier.size} cycles before the step, {before} needed")
+    baseline = errors[earlier[-before:]]
+    response = errors[after[:cycles]]
+    if not (np.all(np.isfinite(baseline)) and np.all(np.isfinite(response))):
+        raise ValueError("a cycle around the step has a missing or extra edge")
+    return response - float(np.mean(baseline))
+
+
+def step_mismatch(measured, modelled, step):
+    """Largest gap between two step responses as a share of the step, in percent."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.shape != modelled.shape or measured.ndim != 1 or measured.size == 0:
+        raise ValueError(f"responses of {measured.shape} and {modelled.shape} cycles")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise ValueError("a response holds a value that is not finite")
+    if not step > 0:
+        raise ValueError(f"step must be positive, got {step}")
+    return float(np.max(np.abs(measured - modelled)) / step * 100)
+
+
+def correction_sign(ref, errors, control, time, cycles=10):
+    """1 when vctrl moves against the phase error over the first cycles (delay grows with
+    vctrl in both polarities), else 0; with the error below the lock tolerance, 1 when it stays
+    there."""
+    ref = np.asarray(ref, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref.size < cycles + 1 or not np.all(np.isfinite(errors[:cycles + 1])):
+        raise ValueError(f"the first {cycles + 1} cycles do not all have single edges")
+    start = float(np.interp(ref[0], time, control))
+    end = float(np.interp(ref[cycles], time, control))
+    first = errors[0]
+    if abs(first) < LOCK_TOLERANCE:
+        return int(np.all(np.abs(errors[:cycles + 1]) < 2 * LOCK_TOLERANCE))
+    return int((end - start) * first < 0 and abs(errors[cycles]) < abs(first))
+
+
+def level_at(table, net, when, vdd):
+    value = float(np.interp(when, table["time"], table[net]))
+    if 0.2 * vdd < value < 0.8 * vdd:
+        raise ValueError(f"{net} is between levels ({value:.3f} V) at {when:g} s")
+    return int(value > vdd / 2)
+
+
+def logic_state(table, when, vdd):
+    code = sum(level_at(table, f"v(code{index})", when, vdd) << index for index in range(5))
+    return {"code": code, "band": level_at(table, "v(band)", when, vdd),
+            "sel": level_at(table, "v(sel)", when, vdd),
+            "pd_en": level_at(table, "v(pd_en)", when, vdd),
+            "lock": level_at(table, "v(status0)", when, vdd)}
+
+
+def flips(table, vdd, begin=0.0):
+    time = table["time"]
+    level = vdd / 2
+    changes = np.concatenate((measure.crossings(time, table["v(sel)"], level, "rise"),
+                              measure.crossings(time, table["v(sel)"], level, "fall")))
+    return np.sort(changes[changes >= begin])
+
+
+# model runs
+
+def model_step(p, fref, tree_delay, state, step=STEP, before_cycles=None, cycles=RESPONSE_CYCLES):
+    """The model from a locked state with the logic's outputs held: settle, then ck_ref steps.
+
+    Returns the response as step_response does, from the plant's own cycles."""
+    from model import loop as model_loop
+
+    before_cycles = 4 * HOLD_LOGIC_CYCLES if before_cycles is None else before_cycles
+    plant = model_loop.Plant(p, fref, tree_delay)
+    plant.polarity = state["sel"]
+    plant.vctrl = state["vctrl"]
+    drive = {"code": state["code"], "band": state["band"], "sel": state["sel"], "pd_en": 1,
+             "preset": 0, "code_chg": 0}
+    while len(plant.history) < before_cycles:
+        plant.logic_cycle(drive)
+    step_index = len(plant.history)
+    plant.phase_step(step)
+    while len(plant.history) < step_index + cycles + 2:
+        plant.logic_cycle(drive)
+    records = plant.history[:step_index + cycles]
+    ref = np.array([record["time"] for record in records])
+    errors = np.array([np.nan if record["phase_error"] is None else record["phase_error"]
+                       for record in records])
+    return step_response(ref, errors, ref[step_index], cycles)
+
+
+def settling_results(path):
+    try:
+        found = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise LoopError(f"the settling run left no readable results: {error}") from error
+    for key in ("history", "records", "release_ref"):
+        if key not in found:
+            raise LoopError(f"the settling run's results lack {key}")
+    return found
+
+
+def settling_run(folder, params_path, fref, tree_delay):
+    """The control logic in Icarus around the fitted model, from reset to lock held."""
+    from tb import runner
+
+    results = folder / "settling.json"
+    if results.exists():
+        results.unlink()
+    env = {"LOOP_PARAMS": str(params_path), "LOOP_FREF": repr(fref),
+           "LOOP_TREE": repr(tree_delay), "LOOP_RESULTS": str(results)}
+    tests, failed, _ = runner.run("jingle_ramp.loop", folder, env=env)
+    if failed:
+        raise LoopError(f"the settling run failed, see {folder / 'cocotb.log'}")
+    return settling_results(results)
+
+
+def settling_figures(found, fref):
+    """Lock figures of the model's settling run from the detector's arming to its end, the same
+    measurement as on the transistors with a missing edge as nan."""
+    history = found["history"]
+    records = found["records"]
+    armed = [index for index, entry in enumerate(history)
+             if index >= found["release_ref"] and entry["pd_en"] and not entry["preset"]]
+    if not armed:
+        raise LoopError("the logic never armed the detector in the settling run")
+    first = armed[0]
+    errors = np.array([np.nan if entry["phase_error"] is None else entry["phase_error"]
+                       for entry in history[first:-1]])
+    if errors.size == 0:
+        raise LoopError("the settling run ends as the detector is armed")
+    results = {"locked_cycles": measure.locked_cycles(errors, LOCK_TOLERANCE),
+               "edge_fault_cycles": int(np.count_nonzero(np.isnan(errors)))}
+    if np.isfinite(errors[0]):
+        results["start_error_ps"] = abs(float(errors[0])) * 1e12
+    if results["locked_cycles"]:
+        results["static_error_ps"] = measure.static_error(errors, results["locked_cycles"]) * 1e12
+    final = history[-1]
+    selects = [record["sel"] for record in records]
+    state = {"code": final["code"], "band": final["band"], "sel": final["sel"],
+             "vctrl": final["vctrl"], "flips": sum(1 for a, b in zip(selects, selects[1:]) if a != b),
+             "lock": records[-1]["lock"], "arm_ref": first,
+             "searched": (records[-1]["code"], records[-1]["band"])}
+    return results, errors, state
+
+
+try:
+    import cocotb
+except ImportError:
+    cocotb = None
+
+if cocotb is not None:
+    @cocotb.test()
+    async def settling(dut):
+        """The fitted model from reset, until the logic has held lock for HOLD_LOGIC_CYCLES."""
+        from model import loop as model_loop
+        from model import params as model_params
+        from tb.harness import Loop
+
+        p = model_params.load(os.environ["LOOP_PARAMS"])
+        fref = float(os.environ["LOOP_FREF"])
+        plant = model_loop.Plant(p, fref, float(os.environ["LOOP_TREE"]))
+        loop = Loop(dut, plant, fref)
+        loop.start()
+        await loop.reset()
+        held = 0
+        for _ in range(SETTLE_LOGIC_CYCLES):
+            record = await loop.step()
+            held = held + 1 if record["lock"] else 0
+            if held > HOLD_LOGIC_CYCLES:
+                break
+        keys = ("time", "phase_error", "vctrl", "sel", "code", "band", "pd_en", "preset")
+        history = [{key: entry[key] for key in keys} for entry in plant.history]
+        records = [{key: record[key] for key in ("cycle", "ref", "code", "band", "sel", "pd_en",
+                                                 "preset", "lock")}
+                   for record in loop.records]
+        Path(os.environ["LOOP_RESULTS"]).write_text(json.dumps(
+            {"history": history, "records": records, "release_ref": loop.release_ref}))
+
+
+# the two forms
+
+def subfolder(setup, name):
+    """A copy of setup that runs its decks in a folder of its own."""
+    part = copy.copy(setup)
+    part.folder = setup.folder / name
+    part.folder.mkdir(parents=True, exist_ok=True)
+    (part.folder / ".spiceinit").write_text(corners.spiceinit_text())
+    return part
+
+
+def logic_clock_faults(table, vdd, fref, begin, end):
+    """Four-cycle windows from begin to end without exactly one clk_logic rising edge."""
+    period = 1.0 / fref
+    edges = measure.crossings(table["time"], table["v(clk_logic)"], vdd / 2, "rise")
+    starts = begin + 4 * period * np.arange(int((end - begin) / (4 * period)))
+    counts = np.searchsorted(edges, starts + 4 * period) - np.searchsorted(edges, starts)
+    return int(np.count_nonzero(counts != 1))
+
+
+def split_form(setup, p, fref, stages, tree_delay, max_step):
+    """Run 1 on the model from reset, run 2 on transistors from its locked state. Returns the
+    printed groups, each a list of comment lines and a dict of figures."""
+    period = 1.0 / fref
+    vdd = setup.corner.vdd
+
+    # run 1: the model settles with the logic acting
+    params_path = setup.folder / "model" / "params.toml"
+    found = settling_run(setup.folder / "settling", params_path, fref, tree_delay)
+    settle, settle_errors, state = settling_figures(found, fref)
+    np.savetxt(setup.folder / "settling_errors.txt", settle_errors)
+    first = {"start_error_ps": settle.get("start_error_ps"),
+             "settling_locked_cycles": settle["locked_cycles"],
+             "settling_edge_fault_cycles": settle["edge_fault_cycles"],
+             "settling_flips": state["flips"],
+             "settling_static_error_ps": settle.get("static_error_ps")}
+    notes = [f"# run 1, settling (model): the fitted model with the logic in Icarus from reset; "
+             f"searched code {state['searched'][0]}, band {state['searched'][1]}, "
+             f"{state['flips']} Select flips, lock {'held' if state['lock'] else 'not held'} at "
+             f"the end, vctrl {state['vctrl']:.4f} V, Select {state['sel']}"]
+    groups = [(notes, first)]
+
+    # run 2: the transistors from that state, then the phase step
+    first_armed = FIRST_EDGE + period * math.ceil((ARM_TIME - FIRST_EDGE) / period)
+    step_at = first_armed + CYCLES_BEFORE_STEP * period - period / 4
+    stop = step_at + (CYCLES_AFTER_STEP + 1) * period
+    text, columns, nets = deck(setup, fref, stages, stop, step_at, False, state, max_step,
+                               probe=True)
+    cpu = setup.simulate(text, "loop")
+    table = measure.read_table(setup.folder / "loop.dat", columns + nets)
+    ref, errors, _ = cycle_errors(table, vdd, fref, ARM_TIME, stop)
+    write_errors(setup.folder / "errors.txt", ref, errors)
+    second = {}
+    if np.isfinite(errors[0]):
+        second["transistor_start_error_ps"] = float(errors[0]) * 1e12
+    second["edge_fault_cycles"] = int(np.count_nonzero(np.isnan(errors)))
+    second["logic_clock_faults"] = logic_clock_faults(table, vdd, fref, ARM_TIME, stop)
+    held, _ = figures(table, vdd, fref, step_at, stop)
+    for name in ("locked_cycles", "static_error_ps", "scatter_ps", "largest_jump_ps", "power_mw",
+                 "tree_delay_ps", "vctrl_locked_v"):
+        if name in held:
+            second[name] = held[name]
+    after = ref >= step_at
+    second["step_correction_ok"] = correction_sign(ref[after], errors[after], table["ctrl"],
+                                                   table["time"])
+    second["cpu_s"] = cpu
+    notes = [f"# run 2, transistors (schematic): the whole top level, the logic's outputs held "
+             f"by kit cells at run 1's code, band and Select, vctrl started at run 1's, armed at "
+             f"{ARM_TIME * 1e9:g} ns, ck_ref stepped by {STEP * 1e12:g} ps at "
+             f"{step_at * 1e9:.3f} ns, {CYCLES_AFTER_STEP} cycles after it; lock figures from "
+             f"the final locked cycles; ngspice cpu {cpu:.0f} s, wall {setup.wall:.0f} s"]
+    groups.append((notes, second))
+
+    # the model runs the same step from the same state
+    if "tree_delay_ps" in held:
+        measured = step_response(ref, errors, step_at, RESPONSE_CYCLES)
+        at_step = dict(state, vctrl=float(np.interp(step_at, table["time"], table["ctrl"])))
+        modelled = model_step(p, fref, held["tree_delay_ps"] * 1e-12, at_step)
+        write_responses(setup.folder / "step.txt", measured, modelled)
+        notes = [f"# run 2's step against the fitted model's run of the same step from run 2's "
+                 f"vctrl, code, band, Select and tree delay (model), over {RESPONSE_CYCLES} "
+                 f"cycles"]
+        groups.append((notes, {"step_mismatch_pct": step_mismatch(measured, modelled, STEP)}))
+    return groups
+
+
+def full_form(setup, p, fref, stages, tree_delay, max_step):
+    """One transistor run with the logic from reset, then the model's run of its step."""
+    period = 1.0 / fref
+    vdd = setup.corner.vdd
+    arm_estimate = RESET + SEARCH_LOGIC_CYCLES * 4 * period
+    step_at = FIRST_EDGE + period * math.ceil((arm_estimate + FULL_SETTLE_CYCLES * period
+                                               - FIRST_EDGE) / period) - period / 4
+    stop = step_at + (RESPONSE_CYCLES + 1) * period
+    text, columns, nets = deck(setup, fref, stages, stop, step_at, True, None, max_step, probe=True)
+    cpu = setup.simulate(text, "loop")
+    table = measure.read_table(setup.folder / "loop.dat", columns + nets)
+    armed = measure.crossings(table["time"], table["v(pd_en)"], vdd / 2, "rise")
+    if armed.size == 0:
+        raise LoopError("the logic never raised pd_en")
+    arm_time = float(armed[0])
+    start = logic_state(table, arm_time + period, vdd)
+    at_step = logic_state(table, step_at, vdd)
+    selects = flips(table, vdd)
+    held, _ = figures(table, vdd, fref, arm_time, step_at)
+    ref, errors, _ = cycle_errors(table, vdd, fref, arm_time, stop)
+    write_errors(setup.folder / "errors.txt", ref, errors)
+    held["flips"] = int(selects.size)
+    held["cpu_s"] = cpu
+    notes = [f"# transistors (schematic) with the logic through d_cosim from reset, automatic "
+             f"mode: searched code {start['code']}, band {start['band']}, detector armed at "
+             f"{arm_time * 1e9:.2f} ns, Select flips at "
+             f"{', '.join(f'{when * 1e9:.1f}' for when in selects) or 'none'} ns, lock "
+             f"{'declared' if at_step['lock'] else 'not declared'} at the step, ck_ref stepped by "
+             f"{STEP * 1e12:g} ps at {step_at * 1e9:.3f} ns; lock figures from the cycles before "
+             f"the step; ngspice cpu {cpu:.0f} s, wall {setup.wall:.0f} s"]
+    notes += aliasing_notes(table, vdd, fref, arm_time, step_at)
+    groups = [(notes, held)]
+    if "tree_delay_ps" in held:
+        measured = step_response(ref, errors, step_at, RESPONSE_CYCLES)
+        state = dict(at_step, vctrl=float(np.interp(step_at, table["time"], table["ctrl"])))
+        modelled = model_step(p, fref, held["tree_delay_ps"] * 1e-12, state)
+        write_responses(setup.folder / "step.txt", measured, modelled)
+        notes = [f"# the step against the fitted model's run of the same step from the same "
+                 f"vctrl, code, band, Select and tree delay (model), over {RESPONSE_CYCLES} cycles"]
+        groups.append((notes, {"step_mismatch_pct": step_mismatch(measured, modelled, STEP)}))
+    return groups
+
+
+def aliasing_notes(table, vdd, fref, begin, end):
+    """Reference cycles in which max was high while the logic read max_s low at every edge of
+    clk_logic: the max-aliasing hazard."""
+    period = 1.0 / fref
+    time = table["time"]
+    falls = measure.crossings(time, table["ckref"], vdd / 2, "fall")
+    falls = falls[(falls > begin) & (falls < end)]
+    high = [when for when in falls if np.interp(when, time, table["v(xdut.max)"]) > vdd / 2]
+    if not high:
+        return []
+    logic = measure.crossings(time, table["v(clk_logic)"], vdd / 2, "rise")
+    logic = logic[(logic > high[0]) & (logic < high[-1] + 8 * period)]
+    seen = [when for when in logic if np.interp(when, time, table["v(max_s)"]) > vdd / 2]
+    first_cycle = int(round((high[0] - FIRST_EDGE) / period))
+    return [f"# max high at {len(high)} ck_ref falling edges from cycle {first_cycle} "
+            f"({high[0] * 1e9:.1f} ns) to {high[-1] * 1e9:.1f} ns; max_s high at {len(seen)} of "
+            f"{logic.size} clk_logic edges in that span"]
+
+
+def write_errors(path, ref, errors):
+    with open(path, "w") as handle:
+        for when, error in zip(ref, errors):
+            handle.write(f"{when:.6e} {error:.6e}\n")
+
+
+def write_responses(path, measured, modelled):
+    with open(path, "w") as handle:
+        handle.write("cycle transistors_s model_s\n")
+        for index, (first, second) in enumerate(zip(measured, modelled)):
+            handle.write(f"{index} {first:.6e} {second:.6e}\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
-    parser.add_argument("--behavioural", default="",
-                        help="comma-separated leaves to replace by behavioural stand-ins, or 'all'")
-    parser.add_argument("--cycles", type=int, default=70)
+    parser.add_argument("--form", choices=["full", "split"], default="",
+                        help="full: the logic from reset on transistors; split: the model "
+                             "settles, the transistors run from its locked state")
     parser.add_argument("--fref", type=float, default=400e6)
-    parser.add_argument("--tree-stages", type=int, default=bench.TREE["stages"])
+    parser.add_argument("--start-lag", type=float, default=START_LAG,
+                        help="phase error to aim the tree replica at, seconds, ck_fb late")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP)
     parser.add_argument("--folder", default="")
-    parser.add_argument("--probe", action="store_true", help="also write inner nodes to probe.dat")
     args = parser.parse_args(argv)
 
-    behavioural = bench.behavioural_leaves(args.behavioural)
-    setup = bench.Setup("loop", args.corner, behavioural, args.folder)
-    code = bench.preset_code(setup.corner.name, args.fref)
-    tree_cfg = dict(bench.TREE, stages=args.tree_stages)
-    cpu = setup.simulate(deck(setup, code, args.fref, args.cycles, tree_cfg, args.probe), "loop")
+    begun = clock.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    setup = bench.Setup("loop", args.corner, (), args.folder)
+    corner = setup.corner
+    form = args.form or FORMS.get(corner.name, "split")
+    if os.environ.get("SIGNOFF_CORNER") and args.max_step != MAX_STEP:
+        raise SystemExit("a sign-off run integrates at the bench's own largest step")
+    period = 1.0 / args.fref
 
-    table = measure.read_table(setup.folder / "loop.dat", ["ckref", "ckfb", "ctrl", "supply", "out"])
-    results, (ref_times, errors) = figures(table, setup.corner.vdd, args.fref, ARM_TIME)
-    with open(setup.folder / "errors.txt", "w") as handle:
-        for when, error in zip(ref_times, errors):
-            handle.write(f"{when:.6e} {error:.6e}\n")
-    print(f"# corner {setup.corner.name}, slope code {code[0]}, band {code[1]}, {args.cycles} cycles, "
-          f"tree of {args.tree_stages} stages, ngspice cpu {cpu:.0f} s, wall {setup.wall:.0f} s")
-    bench.print_figures(results)
+    try:
+        p, fit_cpu = fitted_params(setup.folder / "model", corner.name)
+        code, band = predicted_search(p, args.fref)
+        tree_setup = subfolder(setup, "tree")
+        text, nodes = tree_deck(tree_setup)
+        tree_cpu = tree_setup.simulate(text, "tree")
+        table = measure.read_table(tree_setup.folder / "tree.dat",
+                                   ["v(dll_out)"] + [f"v({node})" for node in nodes])
+        delays = tree_delays(table, nodes, corner.vdd)
+        line = line_at(p, args.fref, code, band, p.vinit, 1)
+        stages, predicted = choose_stages(line, delays, period, args.start_lag)
+        print(f"# corner {corner.name}, {args.fref / 1e6:g} MHz, {form} form; model fit "
+              f"{fit_cpu:.0f} s and tree deck {tree_cpu:.0f} s of ngspice cpu")
+        print(f"# model search: code {code}, band {band}; line delay at vinit {line * 1e12:.0f} ps;"
+              f" tree replica of {stages} {TREE_CELL} with {TREE_WIRE_FF} fF each, "
+              f"{delays[stages - 1] * 1e12:.0f} ps, predicted start error {predicted * 1e12:.0f} ps")
+        run = split_form if form == "split" else full_form
+        groups = run(setup, p, args.fref, stages, float(delays[stages - 1]), args.max_step)
+    except (LoopError, ValueError, RuntimeError, OSError) as error:
+        sys.exit(f"loop bench failed: {error}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"# bench total: {cpu:.0f} s of child cpu, {clock.time() - begun:.0f} s wall")
+    for notes, results in groups:
+        for line in notes:
+            print(line)
+        bench.print_figures({name: value for name, value in results.items() if value is not None})
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from jingle_ramp import bench, loop, vcsdl
+from jingle_ramp import bench, loop, measure, vcsdl
 
 PS = 1e-12
 NS = 1e-9
@@ -404,3 +406,206 @@ def test_searched_code_read_when_the_detector_arms():
     table["v(band)"] = np.full_like(time, VDD / 2)
     with pytest.raises(ValueError):
         vcsdl.searched_code(table, VDD)
+
+
+# closed loop: reference clock, tree replica, step response and the model's runs
+
+def clock_rises(points_line, vdd=VDD):
+    numbers = points_line.split("pwl(")[1].rstrip(")").replace("{vdd}", str(vdd)).split()
+    values = np.array(numbers, dtype=float).reshape(-1, 2)
+    return measure.crossings(values[:, 0], values[:, 1], vdd / 2, "rise")
+
+
+def test_reference_clock_steps_every_later_edge_by_the_step():
+    step_at = 10.3 * NS
+    lines = loop.reference_clock(FREF, 20 * NS, step_at)
+    rises = clock_rises(lines[1])
+    plain = 1 * NS + PERIOD * np.arange(rises.size) + 20 * PS
+    later = plain >= step_at
+    assert rises[~later] == pytest.approx(plain[~later], abs=0.01 * PS)
+    assert rises[later] == pytest.approx(plain[later] + 250 * PS, abs=0.01 * PS)
+    assert np.count_nonzero(~later) == 4
+    assert lines[2].split()[-1] == "50"
+
+
+def test_reference_clock_without_a_step_is_periodic():
+    rises = clock_rises(loop.reference_clock(FREF, 20 * NS)[1])
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, PERIOD), abs=0.01 * PS)
+
+
+def tree_table(delays, missing=None):
+    nodes = [f"tree{index}" for index in range(len(delays) - 1)] + ["ck_fb"]
+    grid = np.linspace(0, 10 * NS, 20001)
+    table = {"time": grid, "v(dll_out)": np.clip((grid - 1 * NS) / (20 * PS), 0, 1) * VDD}
+    for node, delay in zip(nodes, delays):
+        wave = np.clip((grid - 1 * NS - delay) / (20 * PS), 0, 1) * VDD
+        table[f"v({node})"] = np.zeros_like(grid) if node == missing else wave
+    return table, nodes
+
+
+def test_tree_delays_known_chain():
+    expected = 90 * PS * np.arange(1, 6)
+    table, nodes = tree_table(expected)
+    assert loop.tree_delays(table, nodes, VDD) == pytest.approx(expected, abs=0.1 * PS)
+
+
+def test_tree_delays_missing_edge_fails():
+    table, nodes = tree_table(90 * PS * np.arange(1, 6), missing="tree2")
+    with pytest.raises(loop.LoopError, match="tree2 rose 0 times"):
+        loop.tree_delays(table, nodes, VDD)
+
+
+def test_choose_stages_lands_nearest_the_target():
+    delays = 100 * PS * np.arange(1, 41)
+    # the line gives 2000 ps: 1100 ps more wraps to 600 ps late, 2400 ps more to 600 ps early
+    stages, error = loop.choose_stages(2000 * PS, delays, PERIOD, 600 * PS)
+    assert stages == 11
+    assert error == pytest.approx(600 * PS)
+    stages, error = loop.choose_stages(2000 * PS, delays, PERIOD, -600 * PS)
+    assert stages == 24
+    assert error == pytest.approx(-600 * PS)
+
+
+def test_wrapped_keeps_the_sign_of_a_short_error():
+    assert loop.wrapped(2600 * PS, PERIOD) == pytest.approx(100 * PS)
+    assert loop.wrapped(2400 * PS, PERIOD) == pytest.approx(-100 * PS)
+
+
+def step_cycles(response, before=6, baseline=3 * PS):
+    ref = PERIOD * np.arange(before + len(response))
+    errors = np.concatenate((np.full(before, baseline), np.asarray(response) + baseline))
+    return ref, errors, ref[before] - PERIOD / 4
+
+
+def test_step_response_takes_the_baseline_off():
+    response = [-250 * PS, -250 * PS, 30 * PS, 20 * PS, 10 * PS]
+    ref, errors, step_at = step_cycles(response)
+    assert loop.step_response(ref, errors, step_at, 5) == pytest.approx(response, abs=1e-18)
+
+
+def test_step_response_with_a_missing_edge_fails():
+    ref, errors, step_at = step_cycles([-250 * PS, 30 * PS, 20 * PS])
+    errors[-2] = np.nan
+    with pytest.raises(ValueError, match="missing or extra edge"):
+        loop.step_response(ref, errors, step_at, 3)
+
+
+def test_step_response_needs_its_cycles():
+    ref, errors, step_at = step_cycles([-250 * PS, 30 * PS])
+    with pytest.raises(ValueError, match="cycles after the step"):
+        loop.step_response(ref, errors, step_at, 3)
+
+
+@pytest.mark.parametrize("first, second", [(10, 60), (60, 10)])
+def test_step_mismatch_takes_the_largest_gap_in_either_order(first, second):
+    measured = np.array([-250, 40, 20, 10]) * PS
+    modelled = measured.copy()
+    modelled[1] += first * PS
+    modelled[3] -= second * PS
+    assert loop.step_mismatch(measured, modelled, 250 * PS) == pytest.approx(24.0)
+
+
+def test_step_mismatch_of_unequal_lengths_fails():
+    with pytest.raises(ValueError, match="responses of"):
+        loop.step_mismatch(np.zeros(4), np.zeros(3), 250 * PS)
+    with pytest.raises(ValueError, match="not finite"):
+        loop.step_mismatch(np.array([0, np.nan]), np.zeros(2), 250 * PS)
+
+
+def correction_case(first, slope):
+    ref = PERIOD * np.arange(12)
+    errors = first * 0.9 ** np.arange(12)
+    time = np.linspace(-PERIOD, 13 * PERIOD, 200)
+    return ref, errors, 0.2 + slope * time / PERIOD, time
+
+
+def test_correction_sign_known_cases():
+    # ck_fb 250 ps early needs a longer delay, so vctrl must rise
+    assert loop.correction_sign(*correction_case(-250 * PS, 1e-3)) == 1
+    assert loop.correction_sign(*correction_case(-250 * PS, -1e-3)) == 0
+    assert loop.correction_sign(*correction_case(250 * PS, -1e-3)) == 1
+    assert loop.correction_sign(*correction_case(250 * PS, 1e-3)) == 0
+
+
+def test_correction_sign_needs_ten_whole_cycles():
+    ref, errors, control, time = correction_case(-250 * PS, 1e-3)
+    errors[4] = np.nan
+    with pytest.raises(ValueError, match="single edges"):
+        loop.correction_sign(ref, errors, control, time)
+
+
+def test_logic_clock_faults_counts_a_missing_edge():
+    refs = 1 * NS + PERIOD * np.arange(40)
+    logic = refs[2::4]
+    grid = np.linspace(0, 40 * PERIOD + 2 * NS, 40001)
+    table = {"time": grid, "v(clk_logic)": sample(grid, square(logic, 2 * PERIOD, grid[-1]))}
+    assert loop.logic_clock_faults(table, VDD, FREF, refs[0], refs[-1]) == 0
+    table["v(clk_logic)"] = sample(grid, square(np.delete(logic, 4), 2 * PERIOD, grid[-1]))
+    assert loop.logic_clock_faults(table, VDD, FREF, refs[0], refs[-1]) == 1
+
+
+def test_logic_state_between_levels_fails():
+    grid = np.linspace(0, 10 * NS, 11)
+    table = {"time": grid, "v(sel)": np.full(11, 0.5 * VDD)}
+    with pytest.raises(ValueError, match="between levels"):
+        loop.level_at(table, "v(sel)", 5 * NS, VDD)
+
+
+def settling_found(errors, armed_from=3):
+    history = []
+    for index, error in enumerate(errors):
+        armed = index >= armed_from
+        history.append({"time": index * PERIOD, "phase_error": error, "vctrl": 0.2, "sel": 1,
+                        "code": 24, "band": 0, "pd_en": int(armed), "preset": int(not armed)})
+    records = [{"cycle": index, "ref": 4 * index, "code": 24, "band": 0, "sel": 1 - (index == 2),
+                "pd_en": 1, "preset": 0, "lock": 1} for index in range(len(errors) // 4)]
+    return {"history": history, "records": records, "release_ref": 1}
+
+
+def test_settling_figures_known_run():
+    errors = [None, 100e-12, 100e-12] + list(700 * PS * 0.8 ** np.arange(40) - 2 * PS) + [None]
+    results, measured, state = loop.settling_figures(settling_found(errors), FREF)
+    assert results["start_error_ps"] == pytest.approx(698, abs=0.01)
+    assert measured.size == 40
+    expected = 40 - np.flatnonzero(700 * 0.8 ** np.arange(40) <= 10)[0] + 1
+    assert abs(results["locked_cycles"] - expected) <= 1
+    assert state["flips"] == 2
+    assert state["code"] == 24
+
+
+def test_settling_figures_missing_edge_ends_the_lock():
+    errors = [None, None, None] + [5 * PS] * 30 + [None] + [5 * PS] * 6 + [None]
+    results, _, _ = loop.settling_figures(settling_found(errors), FREF)
+    assert results["locked_cycles"] == 6
+    assert results["edge_fault_cycles"] == 1
+
+
+def test_settling_results_missing_file_fails(tmp_path):
+    with pytest.raises(loop.LoopError, match="no readable results"):
+        loop.settling_results(tmp_path / "absent.json")
+
+
+@pytest.fixture
+def model_params():
+    from model import params
+    return params.load(Path(__file__).parent / "cases" / "model_params.toml")
+
+
+def test_predicted_search_on_hand_worked_parameters(model_params):
+    # 10 mV/ns a code reaches vref_amp (0.504 V) 150 ps before the reset from code 21 on at
+    # 400 MHz: the window is 2500 - 150 + 50 - 150 = 2250 ps, and 21 * 10 mV/ns * 2.25 ns = 0.4725 V
+    code, band = loop.predicted_search(model_params, FREF)
+    window = PERIOD - 150e-12 + 50e-12 - 150e-12
+    assert band == 0
+    assert (code - 1) * 1e7 * window < 0.504 <= code * 1e7 * window
+
+
+def test_model_step_starts_at_the_step_and_returns(model_params):
+    from model import loop as model_loop
+
+    line = model_loop.line_delay(model_params, FREF, 22, 0, 0.15)
+    state = {"code": 22, "band": 0, "sel": 1, "vctrl": 0.15}
+    response = loop.model_step(model_params, FREF, PERIOD - line, state, cycles=20)
+    assert response[0] == pytest.approx(-250 * PS, abs=1 * PS)
+    assert response[1] == pytest.approx(0.12 * 250 * PS, rel=0.02)
+    assert abs(response[-1]) < abs(response[1]) * 0.5
