@@ -38,12 +38,15 @@ TREE_MOST = 40
 
 # the split form: the model settles, then the transistors run from its locked state. The
 # response is compared over its first RESPONSE_CYCLES; the run goes on until the transistors
-# have held lock again for longer than the row asks
+# have held lock again for longer than the row asks. The model steps between logic cycles, so
+# the cycles before the step are a multiple of four
 CYCLES_BEFORE_STEP = 12
-RESPONSE_CYCLES = 40
-CYCLES_AFTER_STEP = 56
+RESPONSE_CYCLES = 32
+CYCLES_AFTER_STEP = 36
+FINAL_CYCLES = 20
 SETTLE_LOGIC_CYCLES = 120
 HOLD_LOGIC_CYCLES = 8
+MODEL_WARMUP_LOGIC_CYCLES = 2
 
 # the full form: logic from reset in the transistor deck
 SEARCH_LOGIC_CYCLES = 16
@@ -279,13 +282,14 @@ def figures(table, vdd, fref, arm_time, end_time=None):
     if locked == 0:
         return results, (ref, errors)
 
-    window_start = ref[ref.size - locked]
+    # the figures of a locked loop come from its final cycles, after the settling's tail
+    final = min(locked, FINAL_CYCLES)
+    window_start = ref[ref.size - final]
     window_end = min(ref[-1] + period / 2, time[-1])
-    final = errors[-locked:]
-    results["static_error_ps"] = measure.static_error(errors, locked) * 1e12
-    results["scatter_ps"] = float(np.std(final)) * 1e12
-    results["largest_jump_ps"] = (float(np.max(np.abs(np.diff(final)))) * 1e12
-                                  if locked > 1 else 0.0)
+    tail = errors[-final:]
+    results["static_error_ps"] = measure.static_error(errors, final) * 1e12
+    results["scatter_ps"] = float(np.std(tail)) * 1e12
+    results["largest_jump_ps"] = float(np.max(np.abs(np.diff(tail)))) * 1e12 if final > 1 else 0.0
     supply = np.full_like(time, vdd)
     results["power_mw"] = measure.average_power(time, table["supply"], supply,
                                                 window_start, window_end) * 1e3
@@ -371,29 +375,70 @@ def flips(table, vdd, begin=0.0):
 
 # model runs
 
-def model_step(p, fref, tree_delay, state, step=STEP, before_cycles=None, cycles=RESPONSE_CYCLES):
-    """The model from a locked state with the logic's outputs held: settle, then ck_ref steps.
-
-    Returns the response as step_response does, from the plant's own cycles."""
+def matching_vctrl(p, fref, tree_delay, state, error):
+    """The vctrl at which the model's phase error with the logic's outputs of state is error."""
     from model import loop as model_loop
 
-    before_cycles = 4 * HOLD_LOGIC_CYCLES if before_cycles is None else before_cycles
-    plant = model_loop.Plant(p, fref, tree_delay)
+    def offset(vctrl):
+        line = model_loop.line_delay(p, fref, state["code"], state["band"], vctrl,
+                                     inverted=not state["sel"])
+        return None if line is None else wrapped(line + tree_delay, 1.0 / fref) - error
+
+    levels = np.linspace(p.vl, p.vh, 401)
+    values = [offset(level) for level in levels]
+    for index in range(len(levels) - 1):
+        low, high = values[index], values[index + 1]
+        if low is None or high is None or low > 0 or high < 0 or high - low > 0.5 / fref:
+            continue
+        left, right = levels[index], levels[index + 1]
+        for _ in range(50):
+            middle = (left + right) / 2
+            if offset(middle) < 0:
+                left = middle
+            else:
+                right = middle
+        return (left + right) / 2
+    raise LoopError(f"the model gives no phase error of {error * 1e12:.1f} ps between vl and vh "
+                    f"at code {state['code']}, band {state['band']}, Select {state['sel']}")
+
+
+def model_step(p, fref, tree_delay, state, start_error, before_cycles=CYCLES_BEFORE_STEP,
+               cycles=RESPONSE_CYCLES, step=STEP):
+    """The model's run of the transistors' step: from the phase error of the first cycle after
+    arming, with the logic's outputs of state held, before_cycles to the step and cycles after.
+
+    Returns the response as step_response does, and the model's errors from the first cycle."""
+    from model import loop as model_loop
+
+    if before_cycles % 4:
+        raise ValueError("the model steps ck_ref between logic cycles, every fourth reference")
+    # reference edges half a period off the logic clock's, so that every logic cycle takes
+    # exactly four of them and the step lands on the edge it is meant for
+    plant = model_loop.Plant(p, fref, tree_delay, start_phase=0.5 / fref)
     plant.polarity = state["sel"]
-    plant.vctrl = state["vctrl"]
-    drive = {"code": state["code"], "band": state["band"], "sel": state["sel"], "pd_en": 1,
+    plant.vctrl = matching_vctrl(p, fref, tree_delay, state, start_error)
+    drive = {"code": state["code"], "band": state["band"], "sel": state["sel"], "pd_en": 0,
              "preset": 0, "code_chg": 0}
-    while len(plant.history) < before_cycles:
+
+    # the line runs with the detector off, then the detector is armed as on the transistors
+    for _ in range(MODEL_WARMUP_LOGIC_CYCLES):
+        plant.logic_cycle(drive)
+    first = len(plant.history)
+    drive["pd_en"] = 1
+    while len(plant.history) < first + before_cycles:
         plant.logic_cycle(drive)
     step_index = len(plant.history)
     plant.phase_step(step)
     while len(plant.history) < step_index + cycles + 2:
         plant.logic_cycle(drive)
-    records = plant.history[:step_index + cycles]
+    if first != 4 * MODEL_WARMUP_LOGIC_CYCLES or step_index != first + before_cycles:
+        raise LoopError(f"the model took {first} and {step_index} reference edges where "
+                        f"{4 * MODEL_WARMUP_LOGIC_CYCLES} and {first + before_cycles} were due")
+    records = plant.history[first:step_index + cycles]
     ref = np.array([record["time"] for record in records])
     errors = np.array([np.nan if record["phase_error"] is None else record["phase_error"]
                        for record in records])
-    return step_response(ref, errors, ref[step_index], cycles)
+    return step_response(ref, errors, ref[before_cycles], cycles), errors
 
 
 def settling_results(path):
@@ -414,8 +459,8 @@ def settling_run(folder, params_path, fref, tree_delay):
     results = folder / "settling.json"
     if results.exists():
         results.unlink()
-    env = {"LOOP_PARAMS": str(params_path), "LOOP_FREF": repr(fref),
-           "LOOP_TREE": repr(tree_delay), "LOOP_RESULTS": str(results)}
+    env = {"LOOP_PARAMS": str(params_path), "LOOP_FREF": repr(float(fref)),
+           "LOOP_TREE": repr(float(tree_delay)), "LOOP_RESULTS": str(results)}
     tests, failed, _ = runner.run("jingle_ramp.loop", folder, env=env)
     if failed:
         raise LoopError(f"the settling run failed, see {folder / 'cocotb.log'}")
@@ -561,12 +606,13 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
     # the model runs the same step from the same state
     if "tree_delay_ps" in held:
         measured = step_response(ref, errors, step_at, RESPONSE_CYCLES)
-        at_step = dict(state, vctrl=float(np.interp(step_at, table["time"], table["ctrl"])))
-        modelled = model_step(p, fref, held["tree_delay_ps"] * 1e-12, at_step)
+        modelled, modelled_errors = model_step(p, fref, held["tree_delay_ps"] * 1e-12, state,
+                                               errors[0])
         write_responses(setup.folder / "step.txt", measured, modelled)
-        notes = [f"# run 2's step against the fitted model's run of the same step from run 2's "
-                 f"vctrl, code, band, Select and tree delay (model), over {RESPONSE_CYCLES} "
-                 f"cycles"]
+        np.savetxt(setup.folder / "model_errors.txt", modelled_errors)
+        notes = [f"# run 2 against the fitted model (model) run from run 2's phase error at "
+                 f"arming, with the same code, band, Select, tree delay and step, over "
+                 f"{RESPONSE_CYCLES} cycles after the step"]
         groups.append((notes, {"step_mismatch_pct": step_mismatch(measured, modelled, STEP)}))
     return groups
 
@@ -578,7 +624,7 @@ def full_form(setup, p, fref, stages, tree_delay, max_step):
     arm_estimate = RESET + SEARCH_LOGIC_CYCLES * 4 * period
     step_at = FIRST_EDGE + period * math.ceil((arm_estimate + FULL_SETTLE_CYCLES * period
                                                - FIRST_EDGE) / period) - period / 4
-    stop = step_at + (RESPONSE_CYCLES + 1) * period
+    stop = step_at + (CYCLES_AFTER_STEP + 1) * period
     text, columns, nets = deck(setup, fref, stages, stop, step_at, True, None, max_step, probe=True)
     cpu = setup.simulate(text, "loop")
     table = measure.read_table(setup.folder / "loop.dat", columns + nets)
@@ -605,11 +651,15 @@ def full_form(setup, p, fref, stages, tree_delay, max_step):
     groups = [(notes, held)]
     if "tree_delay_ps" in held:
         measured = step_response(ref, errors, step_at, RESPONSE_CYCLES)
-        state = dict(at_step, vctrl=float(np.interp(step_at, table["time"], table["ctrl"])))
-        modelled = model_step(p, fref, held["tree_delay_ps"] * 1e-12, state)
+        stepped = int(np.flatnonzero(ref >= step_at)[0])
+        begin = stepped - CYCLES_BEFORE_STEP
+        if begin < 0 or not np.isfinite(errors[begin]):
+            raise LoopError("no single-edge cycle to start the model's run of the step from")
+        modelled, _ = model_step(p, fref, held["tree_delay_ps"] * 1e-12, at_step, errors[begin])
         write_responses(setup.folder / "step.txt", measured, modelled)
-        notes = [f"# the step against the fitted model's run of the same step from the same "
-                 f"vctrl, code, band, Select and tree delay (model), over {RESPONSE_CYCLES} cycles"]
+        notes = [f"# the step against the fitted model (model) run from the phase error "
+                 f"{CYCLES_BEFORE_STEP} cycles before it, with the same code, band, Select, tree "
+                 f"delay and step, over {RESPONSE_CYCLES} cycles after it"]
         groups.append((notes, {"step_mismatch_pct": step_mismatch(measured, modelled, STEP)}))
     return groups
 

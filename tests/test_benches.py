@@ -600,12 +600,46 @@ def test_predicted_search_on_hand_worked_parameters(model_params):
     assert (code - 1) * 1e7 * window < 0.504 <= code * 1e7 * window
 
 
-def test_model_step_starts_at_the_step_and_returns(model_params):
+def test_matching_vctrl_gives_the_asked_error(model_params):
+    from model import loop as model_loop
+
+    state = {"code": 22, "band": 0, "sel": 1}
+    tree = PERIOD - model_loop.line_delay(model_params, FREF, 22, 0, 0.15)
+    for error in (-55 * PS, 40 * PS):
+        vctrl = loop.matching_vctrl(model_params, FREF, tree, state, error)
+        line = model_loop.line_delay(model_params, FREF, 22, 0, vctrl)
+        assert loop.wrapped(line + tree, PERIOD) == pytest.approx(error, abs=0.01 * PS)
+    # a longer delay needs a higher vctrl
+    assert (loop.matching_vctrl(model_params, FREF, tree, state, 40 * PS)
+            > loop.matching_vctrl(model_params, FREF, tree, state, -55 * PS))
+
+
+def test_model_step_from_lock_returns_by_the_correction(model_params):
+    # g = 0.12 with one cycle of latency: the stepped edge reaches ck_fb one cycle later, and
+    # the error left is the correction made meanwhile, which then decays by 0.88 a cycle
     from model import loop as model_loop
 
     line = model_loop.line_delay(model_params, FREF, 22, 0, 0.15)
-    state = {"code": 22, "band": 0, "sel": 1, "vctrl": 0.15}
-    response = loop.model_step(model_params, FREF, PERIOD - line, state, cycles=20)
+    state = {"code": 22, "band": 0, "sel": 1}
+    response, errors = loop.model_step(model_params, FREF, PERIOD - line, state, 0.0, cycles=20)
+    assert errors[0] == pytest.approx(0.0, abs=0.01 * PS)
     assert response[0] == pytest.approx(-250 * PS, abs=1 * PS)
     assert response[1] == pytest.approx(0.12 * 250 * PS, rel=0.02)
-    assert abs(response[-1]) < abs(response[1]) * 0.5
+    assert response[2] == pytest.approx(0.88 * 0.12 * 250 * PS, rel=0.02)
+
+
+def test_model_step_keeps_the_start_error(model_params):
+    from model import loop as model_loop
+
+    line = model_loop.line_delay(model_params, FREF, 22, 0, 0.15)
+    state = {"code": 22, "band": 0, "sel": 1}
+    _, errors = loop.model_step(model_params, FREF, PERIOD - line, state, 40 * PS, cycles=8)
+    assert errors[0] == pytest.approx(40 * PS, abs=0.01 * PS)
+    assert errors[1] == pytest.approx(40 * PS, abs=0.01 * PS)
+    assert errors[2] == pytest.approx(0.88 * 40 * PS, rel=0.02)
+
+
+def test_model_step_between_logic_cycles_only(model_params):
+    with pytest.raises(ValueError, match="every fourth"):
+        loop.model_step(model_params, FREF, 1 * NS, {"code": 22, "band": 0, "sel": 1}, 0.0,
+                        before_cycles=10)
