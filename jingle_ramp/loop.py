@@ -9,16 +9,16 @@ import json
 import math
 import os
 import resource
+import subprocess
 import sys
 import time as clock
 from pathlib import Path
 
 import numpy as np
 
-from . import bench, corners, cosim, measure
+from . import bench, corners, cosim, measure, run
 
 LOCK_TOLERANCE = 10e-12
-ARM_TIME = 20e-9
 RESET = 3e-9
 FIRST_EDGE = 1e-9
 EDGE = 40e-12
@@ -41,16 +41,19 @@ TREE_MOST = 40
 # have held lock again for longer than the row asks. The model steps between logic cycles, so
 # the cycles before the step are a multiple of four
 CYCLES_BEFORE_STEP = 12
-RESPONSE_CYCLES = 32
-CYCLES_AFTER_STEP = 36
+RESPONSE_CYCLES = 24
+CYCLES_AFTER_STEP = 28
 FINAL_CYCLES = 20
+# run 2 arms at 10 ns, while the saw's bias still settles from the ramps' start at ground; the
+# detector follows the drift, and the cycles before the step are not figures of the lock
+SPLIT_ARM_TIME = 10e-9
 SETTLE_LOGIC_CYCLES = 120
 HOLD_LOGIC_CYCLES = 8
 MODEL_WARMUP_LOGIC_CYCLES = 2
 
 # the full form: logic from reset in the transistor deck
 SEARCH_LOGIC_CYCLES = 16
-FULL_SETTLE_CYCLES = 100
+FULL_SETTLE_CYCLES = 80
 
 # the form each locked corner uses, from the CPU time of the full form (design notes)
 FORMS = {"typical": "split", "slow": "split", "fast": "split"}
@@ -202,15 +205,15 @@ def logic_lines(setup):
 
 
 def held_lines(state):
-    """Register outputs held by kit cells at a locked state; the detector is armed at ARM_TIME, on
-    the falling edge of ck_ref after it."""
+    """Register outputs held by kit cells at a locked state; the detector is armed at
+    SPLIT_ARM_TIME, on the falling edge of ck_ref after it."""
     lines = ["* logic register outputs, held"]
     lines += [bench.register(f"code{index}", level)
               for index, level in enumerate(bench.bits(state["code"], 5))]
     lines.append(bench.register("band", state["band"]))
     lines += [bench.register(f"duty{index}", level) for index, level in enumerate(bench.bits(4, 3))]
     lines += [bench.register("code_chg", 0), bench.register("sel", state["sel"]),
-              bench.register("preset", 0), bench.stepped("pd_en", [(0, 0), (ARM_TIME, 1)]),
+              bench.register("preset", 0), bench.stepped("pd_en", [(0, 0), (SPLIT_ARM_TIME, 1)]),
               bench.stepped("rst", [(0, 1), (RESET, 0)])]
     return lines + bench.logic_loads()
 
@@ -532,6 +535,18 @@ if cocotb is not None:
 
 # the two forms
 
+def simulate(setup, text, name):
+    """Write and run a deck in the setup's folder; returns its CPU and wall seconds.
+
+    The run ends by its own stop time, with no wall-clock limit."""
+    deck_path = setup.folder / f"{name}.sp"
+    deck_path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    begun = clock.time()
+    run.ngspice(deck_path, setup.folder)
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, clock.time() - begun
+
+
 def subfolder(setup, name):
     """A copy of setup that runs its decks in a folder of its own."""
     part = copy.copy(setup)
@@ -573,20 +588,20 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
     groups = [(notes, first)]
 
     # run 2: the transistors from that state, then the phase step
-    first_armed = FIRST_EDGE + period * math.ceil((ARM_TIME - FIRST_EDGE) / period)
+    first_armed = FIRST_EDGE + period * math.ceil((SPLIT_ARM_TIME - FIRST_EDGE) / period)
     step_at = first_armed + CYCLES_BEFORE_STEP * period - period / 4
     stop = step_at + (CYCLES_AFTER_STEP + 1) * period
     text, columns, nets = deck(setup, fref, stages, stop, step_at, False, state, max_step,
                                probe=True)
-    cpu = setup.simulate(text, "loop")
+    cpu, wall = simulate(setup, text, "loop")
     table = measure.read_table(setup.folder / "loop.dat", columns + nets)
-    ref, errors, _ = cycle_errors(table, vdd, fref, ARM_TIME, stop)
+    ref, errors, _ = cycle_errors(table, vdd, fref, SPLIT_ARM_TIME, stop)
     write_errors(setup.folder / "errors.txt", ref, errors)
     second = {}
     if np.isfinite(errors[0]):
         second["transistor_start_error_ps"] = float(errors[0]) * 1e12
     second["edge_fault_cycles"] = int(np.count_nonzero(np.isnan(errors)))
-    second["logic_clock_faults"] = logic_clock_faults(table, vdd, fref, ARM_TIME, stop)
+    second["logic_clock_faults"] = logic_clock_faults(table, vdd, fref, SPLIT_ARM_TIME, stop)
     held, _ = figures(table, vdd, fref, step_at, stop)
     for name in ("locked_cycles", "static_error_ps", "scatter_ps", "largest_jump_ps", "power_mw",
                  "tree_delay_ps", "vctrl_locked_v"):
@@ -598,9 +613,9 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
     second["cpu_s"] = cpu
     notes = [f"# run 2, transistors (schematic): the whole top level, the logic's outputs held "
              f"by kit cells at run 1's code, band and Select, vctrl started at run 1's, armed at "
-             f"{ARM_TIME * 1e9:g} ns, ck_ref stepped by {STEP * 1e12:g} ps at "
+             f"{SPLIT_ARM_TIME * 1e9:g} ns, ck_ref stepped by {STEP * 1e12:g} ps at "
              f"{step_at * 1e9:.3f} ns, {CYCLES_AFTER_STEP} cycles after it; lock figures from "
-             f"the final locked cycles; ngspice cpu {cpu:.0f} s, wall {setup.wall:.0f} s"]
+             f"the final locked cycles; ngspice cpu {cpu:.0f} s, wall {wall:.0f} s"]
     groups.append((notes, second))
 
     # the model runs the same step from the same state
@@ -626,7 +641,7 @@ def full_form(setup, p, fref, stages, tree_delay, max_step):
                                                - FIRST_EDGE) / period) - period / 4
     stop = step_at + (CYCLES_AFTER_STEP + 1) * period
     text, columns, nets = deck(setup, fref, stages, stop, step_at, True, None, max_step, probe=True)
-    cpu = setup.simulate(text, "loop")
+    cpu, wall = simulate(setup, text, "loop")
     table = measure.read_table(setup.folder / "loop.dat", columns + nets)
     armed = measure.crossings(table["time"], table["v(pd_en)"], vdd / 2, "rise")
     if armed.size == 0:
@@ -646,7 +661,7 @@ def full_form(setup, p, fref, stages, tree_delay, max_step):
              f"{', '.join(f'{when * 1e9:.1f}' for when in selects) or 'none'} ns, lock "
              f"{'declared' if at_step['lock'] else 'not declared'} at the step, ck_ref stepped by "
              f"{STEP * 1e12:g} ps at {step_at * 1e9:.3f} ns; lock figures from the cycles before "
-             f"the step; ngspice cpu {cpu:.0f} s, wall {setup.wall:.0f} s"]
+             f"the step; ngspice cpu {cpu:.0f} s, wall {wall:.0f} s"]
     notes += aliasing_notes(table, vdd, fref, arm_time, step_at)
     groups = [(notes, held)]
     if "tree_delay_ps" in held:
@@ -723,7 +738,7 @@ def main(argv=None):
         code, band = predicted_search(p, args.fref)
         tree_setup = subfolder(setup, "tree")
         text, nodes = tree_deck(tree_setup)
-        tree_cpu = tree_setup.simulate(text, "tree")
+        tree_cpu, _ = simulate(tree_setup, text, "tree")
         table = measure.read_table(tree_setup.folder / "tree.dat",
                                    ["v(dll_out)"] + [f"v({node})" for node in nodes])
         delays = tree_delays(table, nodes, corner.vdd)
@@ -734,9 +749,9 @@ def main(argv=None):
         print(f"# model search: code {code}, band {band}; line delay at vinit {line * 1e12:.0f} ps;"
               f" tree replica of {stages} {TREE_CELL} with {TREE_WIRE_FF} fF each, "
               f"{delays[stages - 1] * 1e12:.0f} ps, predicted start error {predicted * 1e12:.0f} ps")
-        run = split_form if form == "split" else full_form
-        groups = run(setup, p, args.fref, stages, float(delays[stages - 1]), args.max_step)
-    except (LoopError, ValueError, RuntimeError, OSError) as error:
+        form_run = split_form if form == "split" else full_form
+        groups = form_run(setup, p, args.fref, stages, float(delays[stages - 1]), args.max_step)
+    except (LoopError, ValueError, RuntimeError, OSError, subprocess.SubprocessError) as error:
         sys.exit(f"loop bench failed: {error}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
