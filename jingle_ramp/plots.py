@@ -41,40 +41,35 @@ def lock(folder, out, title):
 
 def transient(folder, out, title):
     """The loop bench's runs: the model's settling run, then the transistors' lock, phase step
-    and relock with the model's response to the same step."""
+    and relock beside the model's run of the same step."""
     settling = np.loadtxt(folder / "settling_errors.txt", ndmin=1)
     errors = np.loadtxt(folder / "errors.txt", ndmin=2)
-    step = np.loadtxt(folder / "step.txt", skiprows=1, ndmin=2)
+    modelled = np.loadtxt(folder / "model_errors.txt", ndmin=1)
     table = measure.read_table(folder / "loop.dat", ["ctrl"])
-    if settling.size == 0 or errors.shape[0] == 0 or step.shape[0] == 0:
+    if settling.size == 0 or errors.shape[0] == 0 or modelled.size == 0:
         raise ValueError(f"{folder} holds an empty run")
-    period = float(np.median(np.diff(errors[:, 0])))
-    cycle = np.round((errors[:, 0] - errors[0, 0]) / period)
     figure, (first, second, third) = plt.subplots(3, 1, figsize=(6.4, 6.4))
     first.plot(np.arange(settling.size), settling * 1e12, ".-", markersize=3)
-    first.set_title("run 1: fitted model with the logic, from the detector's arming",
+    first.set_title("run 1: fitted model with the logic, from the detector's arming (model)",
                     fontsize=8)
-    first.set_ylabel("phase error (ps)")
     first.set_xlabel("reference cycle", fontsize=8)
-    second.plot(cycle, errors[:, 1] * 1e12, ".-", markersize=3, label="transistors")
-    stepped = int(np.argmax(np.diff(errors[:, 0]) > 1.05 * period)) + 1
-    baseline = float(np.nanmean(errors[stepped - 4:stepped, 1]))
-    second.plot(cycle[stepped] + step[:, 0], (step[:, 2] + baseline) * 1e12, "-",
-                linewidth=0.9, label="model, same step")
-    second.set_title("run 2: transistors (schematic) from run 1's state, 250 ps step of ck_ref",
-                     fontsize=8)
-    second.set_ylabel("phase error (ps)")
+    second.plot(np.arange(errors.shape[0]), errors[:, 1] * 1e12, ".-", markersize=3,
+                label="transistors (schematic)")
+    second.plot(np.arange(modelled.size), modelled * 1e12, "-", linewidth=0.9,
+                label="fitted model, same start and step")
+    second.set_title("run 2: transistors from run 1's state, 250 ps step of ck_ref", fontsize=8)
     second.set_xlabel("reference cycle after arming", fontsize=8)
     second.legend(fontsize=7)
+    for axis in (first, second):
+        axis.set_ylabel("phase error (ps)")
+        axis.axhline(0, color="0.6", linewidth=0.6)
     third.plot(table["time"] * 1e9, table["ctrl"], linewidth=0.8)
     third.set_ylabel("vctrl (V)")
     third.set_xlabel("time (ns), run 2", fontsize=8)
-    for axis in (first, second):
-        axis.axhline(0, color="0.6", linewidth=0.6)
     for axis in (first, second, third):
         axis.grid(alpha=0.3)
     figure.suptitle(title, fontsize=9)
-    stamp(figure, folder, "settling_errors.txt, errors.txt, step.txt and loop.dat")
+    stamp(figure, folder, "settling_errors.txt, errors.txt, model_errors.txt and loop.dat")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(out, dpi=100)
 
