@@ -1,10 +1,10 @@
-hitdet sampling threshold and code change blanking
+hitdet sampling threshold, code change blanking and miss
 .include header.spice
 .include ../spice/hitdet.spice
 .option method=trap
 .options noinit
 
-.param cmp_offset=0 change_time=20n
+.param cmp_offset=0 change_time=20n rise_offset=0 rise_period=100n late_offset=50n
 vsupply vdd 0 {vdd}
 * the code-change copy has its own supply for the power figure
 vsupply_c vdd_c 0 {vdd}
@@ -33,11 +33,15 @@ xload q 0 in vdd vdd 0 sg13g2_dfrbpq_1
 xwire in 0 cparasitic c=8f
 .ends
 
-* threshold copy: one cmp edge placed cmp_offset after the second ck_int edge, code_chg low
+* threshold copy: one cmp edge placed cmp_offset after the second ck_int edge, code_chg low.
+* rise, from the rise comparator, has its own edge rise_offset after that edge; it takes the
+* same driver as cmp, and miss the same load as hit.
 xck_t ck_int_t vdd ck_int_driver
 xcmp_t cmp_t vdd cmp_driver first={2.76n+cmp_offset}
-xdut_t cmp_t ck_int_t 0 hit_t vdd 0 hitdet
+xrise_t rise_t vdd cmp_driver first={2.76n+rise_offset} period={rise_period}
+xdut_t cmp_t rise_t ck_int_t 0 hit_t miss_t vdd 0 hitdet
 xload_t hit_t vdd hit_load
+xloadm_t miss_t vdd hit_load
 
 * code-change copy: cmp rises 0.4 ns before every ck_int edge and falls 0.2 ns after it,
 * as on a ramp that crosses vref_amp in time; code_chg is a level held for four cycles
@@ -47,7 +51,9 @@ vchange change_source 0 pwl(0 {vdd} {change_time-0.03n} {vdd} {change_time+0.01n
 + {change_time+9.97n} 0 {change_time+10.01n} {vdd})
 rchange change_source change_drive 50
 xchangedrv code_chg_c change_drive vdd 0 sg13g2_inv_1
-xdut_c cmp_c ck_int_c code_chg_c hit_c vdd_c 0 hitdet
+* a single rise edge late_offset after the second ck_int edge, for the end of miss's blind interval
+xrise_c rise_c vdd cmp_driver first={2.76n+late_offset}
+xdut_c cmp_c rise_c ck_int_c code_chg_c hit_c miss_c vdd_c 0 hitdet
 xload_c hit_c vdd hit_load
 
 .control
@@ -59,22 +65,50 @@ let offset_in = 0
 let offset_out = 2n
 let try_offset = 0
 let hit_second = 0
+let split_in = 0
+let split_out = 2n
+let try_split = 0
+let miss_second = 0
+let late_in = 2n
+let late_out = 0
+let try_late = 0
+let miss_third = 0
 let run = 0
 let mid_ok = 0
 let edge_ok = 0
 let power_uw = 0
 
-* threshold: hit after the second ck_int edge reads 1 up to this cmp offset
-while run < 12
+* threshold: hit after the second ck_int edge reads 1 up to this cmp offset.
+* split: a rise edge up to this offset after the second edge counts for the ramp that ended
+* there, so miss after the second edge reads 0. late: from this offset on it counts for the
+* ramp that starts there, so miss after the third edge reads 0; between the two it is lost.
+* the three are bisected in the same runs, to 2 ps.
+while run < 10
   let try_offset = (offset_in + offset_out)/2
+  let try_split = (split_in + split_out)/2
+  let try_late = (late_in + late_out)/2
   alterparam cmp_offset = $&try_offset
+  alterparam rise_offset = $&try_split
+  alterparam late_offset = $&try_late
   reset
-  tran $step 5.09n
-  let hit_second = v(hit_t)[length(time) - 1]
+  tran $step 7.6n
+  meas tran hit_second find v(hit_t) at=5.09n
+  meas tran miss_second find v(miss_t) at=5.09n
+  meas tran miss_third find v(miss_c) at=7.59n
   if hit_second gt $half
     let offset_in = try_offset
   else
     let offset_out = try_offset
+  end
+  if miss_second lt $half
+    let split_in = try_split
+  else
+    let split_out = try_split
+  end
+  if miss_third lt $half
+    let late_in = try_late
+  else
+    let late_out = try_late
   end
   let run = run + 1
 end
@@ -83,6 +117,7 @@ end
 * hit must read 1 after edge 2 and be cleared after edge 3
 let try_offset = offset_in - 50p
 alterparam cmp_offset = $&try_offset
+alterparam late_offset = 50n
 reset
 tran $step 7.6n
 meas tran hit_second_in find v(hit_t) at=5.09n
@@ -101,6 +136,30 @@ echo "threshold_ps = $&threshold_ps"
 echo "sample_delay_ps = $&sample_delay_ps"
 echo "clear_width_ps = $&clear_width_ps"
 echo "capture_cleared_ok = $&clear_ok"
+
+* miss: ramp 1 crosses 50 ps before the split, ramp 2 has no crossing, and ramp 3 crosses
+* 50 ps after the blind interval; miss reads 0, 1, 0 after edges 2 to 4
+let try_split = split_in - 50p
+let gap = 2.5n + late_in + 50p - try_split
+alterparam rise_offset = $&try_split
+alterparam rise_period = $&gap
+reset
+tran $step 10.1n
+meas tran miss_s2 find v(miss_t) at=5.09n
+meas tran miss_s3 find v(miss_t) at=7.59n
+meas tran miss_s4 find v(miss_t) at=10.09n
+meas tran ck_rise_m when v(ck_int_t)=$half rise=2
+meas tran rise_pin when v(rise_t)=$half rise=1
+meas tran miss_clock when v(xdut_t.ck_miss)=$half rise=2
+let rise_shift = rise_pin - ck_rise_m - try_split
+let split_ps = ((split_in + split_out)/2 + rise_shift)*1e12
+let blind_ps = ((late_in + late_out)/2 + rise_shift)*1e12
+let miss_clock_ps = (miss_clock - ck_rise_m)*1e12
+let miss_ok = (miss_s2 lt 0.3) & (miss_s3 gt 0.9) & (miss_s4 lt 0.3)
+echo "miss_split_ps = $&split_ps"
+echo "miss_blind_end_ps = $&blind_ps"
+echo "miss_sample_delay_ps = $&miss_clock_ps"
+echo "miss_case_ok = $&miss_ok"
 
 * code change in mid ramp (before edge 4) and just after an edge (edge 4 plus 150 ps).
 * samples n = 3 to 6 are read 2.3 ns after edge n.

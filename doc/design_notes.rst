@@ -138,6 +138,41 @@ deck's own copies of the leaves, and signoff refused figures from a command that
 ``SIGNOFF_NETLIST``; the runner now copies the deck with one include of signoff's netlist in
 place of the leaves that the netlist defines (tests in ``tests/test_run.py``).
 
+**The delay-line testbench ran the whole top level.** Its runs took 14 to 26 minutes of CPU.
+It now builds a subcircuit of the top level's delay path alone (``bench.top_subset``, which
+copies the instance lines and wire loads of the listed instances), leaving out pd, cp, lf and
+the window comparators. The operating point of that path failed dynamic and true gmin stepping
+before source stepping found it, which took 43 s of a 146 s run of 30 ns; going straight to
+source stepping took 13 s, and KLU cut the transient by about a tenth with the same edges to
+0.1 ps (runs by hand at typical, 400 MHz, code 24).
+
+**The logic drove nothing in the delay-line search.** The first search deck compiled the logic
+into a subfolder of its run folder. ngspice reported no error, but every output of the logic
+stayed low for the whole run, so pd_en never rose; the logic's own smoke deck shows the same
+when compiled into a subfolder. The search compiles it into the run folder itself, and a run
+in which pd_en does not rise exactly once fails. It still drove nothing: ``rst`` was high from
+time zero, so the logic's asynchronous reset saw no edge, and div4 holds ``clk_logic`` low
+while ``rst`` is high, so no clock edge reset it either (a run by hand of the search deck with
+a clock source in place of the delay path showed the outputs follow once ``clk_logic`` runs
+during reset). The search deck now raises ``rst`` at 0.5 ns. The logic's reset acts on an
+edge of ``rst`` in simulation, so every deck that runs it must assert ``rst`` after time zero.
+
+**The delay-line run is over its CPU budget.** The delay path alone runs at about 7 s of CPU a
+reference cycle at 400 MHz with the largest step at 20 ps. The search deck, from reset to the
+logic arming the detector, needs 73 reference cycles plus lockdet and div4, and took 1632 s;
+the sweep of 71 cycles took 544 s (typical, 400 MHz, ``make vcsdl``, on a machine shared with
+seven other simulations). The run takes about 36 minutes against the 8 planned. A largest
+step of 50 ps cut the CPU of the delay path by only a fifth and moved one ``dll_out`` edge by
+34 ps, so the step stays at a 125th of the period.
+
+**A step counted with one edge in three cycles.** The delay-line testbench took a step as
+working when its last cycle had an edge. A step now works only when every ramp that starts
+and ends inside it gives exactly one ``dll_out`` edge. An edge is given to the latest ramp
+that started at least a boundary before it, where the boundary is the middle of the widest
+gap in the phases of all edges of the polarity after their ramp starts, so a ramp whose edge
+comes after the next ramp has started is still counted. With three cycles a step, two ramps
+lie wholly inside each step.
+
 saw
 ---
 
@@ -175,6 +210,22 @@ ramp at the instant the steering gate starts to rise.
 **Comparator inputs are 43 fF, not 10 fF.** With the real comparators the
 total rose from 244 fF to 310 fF, and the capacitor shrank from 11.1 µm to
 8.9 µm square.
+
+**Band bit.** The low band doubles the bias diode, so a unit carries ibias/8 in place of
+ibias/4. The second diode keeps its drain on ``ibias`` and only its gate is switched, between
+``ibias`` and ``vdd``, so the switch carries no current and its resistance sets no error. With
+the ramp held at 0.25 vdd the low-band unit is 0.512 of the high-band one at typical
+(``unit_low_band_ratio``, ``make bench-saw``), not 0.5, because the diode's V_SD falls with its
+current while the source's stays. The pump's band bit must halve its copy by the same ratio,
+or its correction per cycle moves by 2.3% between the bands.
+
+**Search on the ramp's peak.** The saw testbench chose its code by comparing the simulated
+ramp with ``vref_amp`` at the instant the steering gate turns, while the logic searches on
+hitdet's ``hit``, which needs the amp comparator to fire before the sample. The testbench now
+searches on ``hit`` from a hitdet instance on the amp comparator, with the band trial first, as
+the logic does. With the first comparator (about 470 ps at typical) this moved the typical code
+at 400 MHz from 22 to 24. The bench takes about 7 minutes of CPU a corner in place of 75 s,
+because every trial now runs 1.5 ns further, to the sample after the second ramp.
 
 comp
 ----
@@ -360,7 +411,7 @@ code, at slow and slow_cold, where hitdet still sees a hit but no code is left a
 4 ps steps) took 565 s of CPU at typical, most of it in operating points, which went through
 1000 direct Newton steps before gmin and source stepping, once for each of three analyses. With ``noopiter``, one refgen whose unit current is copied for the other
 instances, the headroom read from the first transient's initial point and 20 ps steps, a
-corner takes 180 to 200 s.
+corner takes 170 to 200 s.
 
 **Floating bias in the load saws.** At slow_cold the testbench's operating point failed gmin
 stepping, source stepping and the transient fallback, as in the second iteration. The cause was
@@ -368,9 +419,16 @@ the saws inside the rise loads, whose bias and ramp nodes floated. Tied to ``vdd
 (their trigger inputs, the actual load, are unchanged), the operating point converges in about
 30 s at slow_cold.
 
-**Ramp capacitor.** The new inputs are 36 to 48 fF against 31 fF for the second iteration, so
+**Fall ramp started at the top.** The fall saw, with ``hold`` tied low as in the loop, sat with
+its ramp at the top at the operating point. Its first reset swung the current sources' common
+drain by about 0.6 V, which kicked the 1.5 pF gate line of the sources, and the fall ramp ran
+1.7 times steeper than ramp1 for the rest of the run (a saw alone showed twice its dc current
+through its first ramps). The testbench now holds the fall saw in reset at the start as well.
+
+**Ramp capacitor.** The new inputs are 38 to 48 fF against 31 fF for the second iteration, so
 ``xcramp`` was shortened from 11.3 µm to 9.1 µm and the fall ramp's extension for its missing
-second input lengthened from 2.3 µm to 3.0 µm.
+second input lengthened from 2.3 µm to 3.0 µm. The committed testbench gives 245 to 256 fF on
+ramp1 and 246 to 266 fF on the fall ramp over the four corners run.
 
 polmux
 ------
@@ -653,6 +711,42 @@ minutes a corner, with three copies and a 2 ps step. Two copies, a 5 ps step
 (the edges moved by less than 0.1 ps against 2 ps) and reading the window flops
 directly brought it to 5 minutes.
 
+The window flops had a memory of 35 ps. Scanned with a running clock, a set
+``early`` flag cleared once ``fb`` was less than about 24 ps early, but a clear
+one set only beyond 59.5 ps at typical (±85.5 ps at slow, ±46.5 ps at fast, model
+bench), so the loss-of-lock edge was two to three times the lock edge. In a
+scratch run at typical two copies driven from the same sources, one after a set
+cycle and one after a clear one, held their states for seven cycles at −45 ps
+although their D inputs and clocks agreed to the millivolt. The 7 kΩ data path
+settles within about 40 ps and is not the cause. The kit flop's input stage, a
+0.42 µm inverter behind the master's transmission gate, slews the master node
+over about 60 ps, and with the data edge that close to the clock the node is
+still near mid-rail when the slave's gate opens. The slave's stored charge then
+tips the master towards the state it already holds. A sharp clock into the flop
+(a 1.12 µm PMOS in the second clock inverter) left the memory in place and moved
+the clearing edge to ±50 ps. The window flops are now reset after every
+retiming edge, so every sample starts from the set state, and in the same
+scratch scan the edges from both states agreed within its 2 ps steps (−23.4 and
++22.7 ps at typical).
+
+The first testbench took every point from the first edge after its operating
+point, so it measured one state only and missed the memory. It now measures each
+edge from a running clock, from a set and from a clear flag, and holds the worse
+of the two to the rows. A first cut of it with 5 ps sweep steps, a 5 ps largest
+step and a 50 ns flag run needed over 12 minutes of CPU for its first analysis
+on a loaded machine. Steps of 10 ps in the sweep, a largest step of 10 ps (the
+model's notes found no change of an edge from 10 ps down) and a 41 ns flag run
+replaced it.
+
+The logic samples once in four reference cycles, and ``max_s``, ``min_s`` and
+``miss_s`` followed their inputs cycle by cycle. With the target beyond ``vh``
+``max`` can be high in one cycle of two or four, and at a fixed phase the logic
+read ``max_s`` low at every sample and never flipped Select (model bench: one
+lock run at typical 200 MHz, five at slow and one at fast 400 MHz rested at
+``vh`` or ``vl`` with 145 to 450 ps of error). Each of these flags now passes a
+third flop that ORs it over the cycles between two logic samples, restarted by
+``clk_logic``.
+
 Not run: mismatch (the weak clock PMOS is 0.4 µm by 0.13 µm and will add a few
 picoseconds of spread per edge), the crossing corners, other pin drivers than
 kit inv_2, and 200 MHz.
@@ -673,3 +767,300 @@ slow and every hit was lost. The RC stage replaced two of the gates.
 Not run: a version with the real saw and amp comparator, the crossing corners,
 200 MHz, and a Select flip, during which ``ck_int`` may carry a short pulse that
 the delay gate can swallow, so one sample is skipped.
+
+**Miss captured by a kit flop.** The first ``miss`` used a second capture flop, clocked by the
+rise comparator and sampled 0.5 ns after ``ck_int``, with the same clear pulse as ``hit``. The
+hitdet testbench found it blind from 277 ps to 756 ps after ``ck_int`` at typical, because the
+flop's clock to output and the sample flop's setup come before the sample and the clear pulse
+and the flop's reset recovery after it. A crossing of the next ramp at ``vl`` less the window's
+overshoot leaves the comparator about 650 ps after ``ck_int`` at typical, so it would have
+been lost and read as a miss. A latch of two kit nor2 gates set by a 30 to 50 ps pulse was tried
+next, but the pulse reached only 0.9 to 1.0 V and never flipped the latch. The latch is now two
+nand2 gates set and cleared by pulses of about 190 ps, and the sample comes 370 ps after
+``ck_int``. The blind interval is 186 ps to 432 ps at typical (``miss_split_ps``,
+``miss_blind_end_ps``).
+
+**Real ramps in the hitdet testbench.** A copy of the rise saw, both comparators and refgen was
+added to the hitdet testbench to drive ``rise`` from a real ramp, with ``vctrl`` stepped from
+ramp to ramp. Every 5 ns run of the testbench then took about two minutes of CPU, with sixteen
+runs a corner. The testbench drives ``rise`` from a kit inverter instead, and the delay-line
+testbench checks ``miss`` against the ``dll_out`` edges of every ramp of its sweep, on the real
+blocks at each corner and frequency (``vcsdl.miss_disagreements``).
+
+logic
+-----
+
+A dead output looked locked. With ``ck_fb`` stopped, the lock detector's late
+flop, clocked by ``ck_fb``, keeps its last value and the early flop reads no
+edge, so both flags read low and the first logic counted such samples as in the
+window. The slope override to code 0 in the logic testbench would have kept its
+lock with no ``dll_out`` edge. A sample with ``miss_s`` high now counts as out of
+the window.
+
+A step of ``ck_ref`` did not take the loop out of lock. The first loss-of-lock
+case stepped the model's ``ck_ref`` by 0.2 T, but the step reaches ``ck_fb``
+through the delay line within the loop's latency, so the phase error was 500 ps
+for one reference cycle only and lock never fell. The case steps the tree delay
+instead, which the loop must correct.
+
+The testbench's reachability check compared the line delay with the whole loop
+delay, a multiple of the period, so it called every override target
+unreachable. It now asks for a line delay plus tree delay of whole periods. The
+Select-write case first asked for 15% of the window as margin in both
+polarities, which the model's test parameters could not give; it now takes the
+locked point with the largest margin and asks for 5%.
+
+Under pytest the cocotb runner ends the process when a case fails, so a test
+that expected failing cases stopped pytest itself. The runner now hides the
+pytest marker while the cases run and counts failures from the results file.
+
+The first co-simulation smoke deck ran a 100 MHz ``clk_logic`` with a 10 ps
+step and took about two minutes of CPU, most of it in the kit buffers. A 200 MHz
+clock and a 100 ps largest step, with the edges still breakpoints of the
+sources, brought it to about 17 s with the same checks.
+
+A loop stuck at ``vh`` never flipped. On the model's hand-worked test parameters
+with the target 0.1 T beyond the delay at ``vh`` (case flip_at_vh), ``max`` gated
+``up``, the detector's reset-overlap ``dn`` pulse took ``vctrl`` back under
+``vh`` in the next cycle, and ``max`` was high in alternate reference cycles. The
+logic samples ``max_s`` every fourth reference cycle in a fixed phase, and at
+three of four phases of ``ck_ref`` against the logic clock it read ``max_s`` low
+at every edge, so the loop stayed at ``vh``. No rule of the logic can see a flag
+that is low at every one of its samples, and a watchdog on a lasting ``early``
+or ``late`` would have to outwait the slowest creep to ``vh`` (47 reference
+cycles at 200 MHz in the lock-time account), four times the 12 cycles that the
+account leaves under the limit. lockdet now holds ``max_s``, ``min_s`` and
+``miss_s`` until the logic has sampled them (lockdet above), and the model does
+the same. Case max_one_in_four puts ``max`` in one reference cycle of four at
+each phase and fails at three of them on a model without the hold.
+
+The logic bench could not show lock on the model's first typical parameters.
+That model settled with ``ck_fb`` 121 ps early, where its pump's up and down
+charges balanced (dead width 33 ps up, 52 ps of excess down, rates 12% apart),
+and never entered the lock window, while the transistor loop settles at 0.3 ps.
+The pump is now fitted from the detector into the pump (loop model below). The
+flip cases first waited for a flip on the model's own ``max`` and could not test
+the hold-off when the loop never got there. They now start the flip with one
+cycle of ``max_s`` and keep their stimulus from the re-arming on, so the
+hold-off is tested whatever the plant does, and a later request on the plant's
+own flags is told apart from one on the stimulus.
+
+A single miss flipped Select. A ``ck_ref`` edge that comes early, as in a phase
+step, ends one ramp before its crossing, and the logic took that one miss as a
+request in automatic mode; the loop then found its target beyond the window in
+the new polarity and flipped back (model bench, phase-step runs). The
+reference-first ``dn`` pulse of the missing edge already brings ``vctrl`` back
+into the span. A miss now requests a flip only when ``miss_s`` is high in two
+samples running. The S2 drift cases then stopped flipping in mode 0, because
+their misses last a few cycles and ``dn`` recovers them; they now expect no flip,
+and two cases move the target beyond the lowered ramp's top, where mode 0 must
+flip. In the model that flip comes from ``min``: the missing edges let the
+detector pair each ``ck_ref`` edge with the next ``ck_fb`` edge, and ``dn`` runs
+``vctrl`` down to ``vl``.
+
+The first max_one_in_four case forced the model's window comparator output,
+which the pump also reads, so ``up`` ran free in three cycles of four, ``vctrl``
+passed the ramp's top and the flip came from ``min``. The case now forces only
+the input of lockdet's synchroniser.
+
+calibration_fails read the detector as armed only at its last sample. With every
+slope halved the ramps at code 31 miss ``vinit``, so in automatic mode Select
+toggles after arming and ``pd_en`` is low at some samples. The case now checks
+that the detector was armed at code 31 after the search.
+
+Loop model
+----------
+
+**The lock detector testbench was too slow for the model.** The lock detector testbench finds
+its window edges with 21 separate short transients and takes about 375 s of CPU time at
+typical (``make bench-lockdet``, run by hand), more than the whole characterisation may take. The
+model's lockdet deck instead moves ``ck_fb`` against ``ck_ref`` by a new offset each cycle in one
+transient, with one detector for each edge.
+
+**A lock window scan that never changed.** A scan of the window flops over 42 to 12 ps in 5 ps
+steps never changed, while a scan over 70 to 10 ps in 10 ps steps changed between 30 and 20 ps on
+each side. The window flops keep their state over a band of offsets. A kit flop with the slow,
+RC-filtered data edge of the lock detector leaves its master node near mid-rail when the data edge
+comes within some tens of picoseconds of the clock, and the slave's old state, which the master
+sees through the opening slave gate, then decides the outcome. At typical a set ``early`` flag
+clears once ``ck_fb`` is less than 24 ps early, but a clear one sets only beyond 59.5 ps (lockdet
+deck of the model bench, ``signoff sim signoff/dll.toml model --corner typical``). The 10 ps scan
+entered at 70 ps and so measured the clearing edge; the 5 ps scan entered at 42 ps from a clear
+flag and never reached the setting edge. The deck now scans each edge from the state that it leaves
+(clearing edges in 2 ps steps, setting edges in 13 ps steps), and the model carries both. The memory was a fault of the lock detector and is repaired there
+(lockdet above): its window flops are now reset in every cycle. The deck scans both edges in
+2 ps steps and reads the retimed flags, since the window flops are reset before the next
+``ck_ref`` edge, and the clearing and setting edges now agree.
+
+The lock detector testbench took each point from the first edge after the operating point, so it
+saw neither the band nor the state that a running clock leaves. Copies of the detector run by hand
+with a cycle at 80 ps before the probe gave the clearing edge between -23 and -25 ps with largest
+steps of 2, 5, 10, 20, 50 and 100 ps, and between -27 and -29 ps when the probe was the first edge
+after the operating point (typical, 5 ps). The lock detector testbench prints -26.7 and 26.1 ps at
+typical, -22.9 and 19.8 ps at slow, -22.0 and 22.0 ps at fast; the running-clock edges are -24.4
+and 23.9, -28.4 and 27.5, -20.1 and 19.9 ps, and the setting edges lie at ±59.5, ±85.5 and ±46.5 ps
+(sign-off runs of bench ``model``). A flag, once set, stayed set until the error was well
+inside the window, and loss of lock needed an error beyond the setting edge. The testbench now
+measures both states with the clock running.
+
+**The window flops' decisions depend on the time step.** The full scan with a largest step of
+100 ps put the late clearing edge above 31 ps, against 23.9 ps with 10 ps; 20 ps moved it by 2 ps.
+Decisions this close to the flop's setup follow the integration of the master node, so the deck
+keeps a largest step of 10 ps. A clock of 1 GHz gave the same edges as 400 MHz within 0.1 ps at
+typical but 2 ps smaller at slow, and breakpoints every 10 ps around each edge with a largest step
+of 50 ps moved the typical edges by 2 ps and saved nothing, so the deck runs at 400 MHz: about
+120 s of CPU time for two copies of 17 cycles, half of the bench.
+
+**Operating point of the characterisation decks.** Dynamic and true gmin stepping fail on the
+delay deck and take about 20 s of its CPU time before source stepping converges in 3 s. The decks
+go straight to source stepping (``.option gminsteps=0``).
+
+**The delay deck took 161 s.** With the duty ladder on the fall comparator, ``vctrl`` stepped
+through 200 Ω (two cycles a level to settle) and nine cycles, the delay deck took 161 s of CPU
+time at typical. The fall comparator now takes ``vinit`` as its threshold (it only resets og
+here), ``vctrl`` is stepped through 20 Ω so that it settles within the reset, and the deck runs
+six cycles: 72 s with another deck beside it.
+
+**Window comparators on a short triangle.** On a ±20 mV triangle at 30 mV/ns the 2 µA window
+comparators never reached half supply before the input turned back. The triangle is now ±50 mV at
+20 mV/ns. On it the comparators switch about 1.7 ns after their input crosses the threshold at
+typical, which is the ``window_delay`` of the model.
+
+**The first ramp after hold has no reset.** The pedestal and release are taken at the ramp's
+lowest point after its trig edge. The first ramp of a deck starts from the hold, not from a
+reset, and gave a release of 31 ps and a pedestal of -46 mV. Release, onset and pedestal are
+taken only from ramps that follow another ramp; the slopes of all ramps agree within 0.1%.
+
+**The ramp is not straight.** Between ``vl`` and ``vh`` the ramp departs from its least-squares
+line by up to 18 ps at typical, because the comparators' input capacitance changes as their pairs
+switch. The model uses the straight line through that span, and the slope law's fit over codes
+16, 24 and 31 holds within 1%.
+
+**The single pump pulses gave the loop a 121 ps static error.** The pump deck first drove a
+pump alone with single up and dn pulses of 100 and 300 ps from kit inverters, which gave 1.01 and
+1.14 mV/ns per code and dead widths of +33 ps (up) and -52 ps (down) at typical. With those
+figures the modelled loop balanced the charges of its two overlapping pulses only at a phase
+error of -121 ps, and no lock run of the model bench locked (``python -m model.bench --corner
+typical``, first full run). The detector-driven pump of the same deck, once started at ``vinit``
+instead of the 0.79 V that its operating point gave it, balanced within 9 ps: the single pulses
+switch ``up`` and ``upb`` through an inverter each, so both steering switches are briefly off, and
+they inject charge that overlapping detector pulses do not. The pump is now fitted from the
+detector into the pump, at errors of 0, ±50 and ±100 ps at the detector's inputs: vctrl's change
+over each cycle gives both rates and the charge that no width accounts for, which is split evenly
+between up and dn. At typical the rates differ by 3% (1.136 and 1.169 mV/ns per code), at fast by
+24% (1.438 and 1.787). The charge per cycle bends beyond about 100 ps: between ±50 and ±100 ps it
+grows about 20% slower than between 0 and ±50 ps, so the model's acquisition from large errors is
+somewhat fast.
+
+**The preset time constant came from a dragged vinit.** The deck held the preset pump at ``vh``
+with ``.ic`` through its operating point, with the preset already on, which pulled refgen's
+``vinit`` tap up to 0.44 V. The fit then followed ``vctrl`` towards that moving tap and gave 3.8 ns,
+while ``vctrl`` was still 100 mV from the settled ``vinit`` after 7 ns. The preset now starts after
+the operating point and the fit follows ``vctrl`` towards the ramp deck's ``vinit``: 2.3 ns at
+typical.
+
+**The decks ran at the wrong code.** The delay and pump decks took their code from the ramp
+deck's line with an ideal comparison against ``vref_amp``, code 22 at typical, while the logic's
+search on Hit found 27 (model bench at typical). The amp comparator needs about its own delay
+before the reset, so the decks now leave that delay, taken from the rise comparators on the ramp
+deck's ramps, at the end of the ramp: code 27 at typical, 31 at slow, 20 at fast.
+
+**At slow the code 16 ramp fires no comparator.** It crosses ``vinit`` too late for its rise
+comparator (about 560 ps) to fire before the reset, and the ramp reader stopped the bench. The
+slope law now uses the ramps that fire before their reset, at least two codes, and the S2 decks
+scale the comparator delay by the ramps that fire in both runs.
+
+**The pump deck's errors shifted at the corners.** The kit buf_8 that drives ``ck_fb`` is about
+25 ps slower at slow than at typical, which moved the nominal -50 ps cycle to -25 ps, and the
+reader, which wanted errors beyond ±25 ps, found one early cycle. It now classes errors at ±10 ps.
+
+**Flips from phase steps flipped twice.** The first flip runs stepped ``ck_ref`` by ±0.3 or
+±0.6 T from lock. A step that brings the next edge earlier ends a ramp before its crossing, the
+logic takes the miss as a reason to flip, and the loop then finds its target beyond the window in
+the new polarity and flips back. Recovery from the first flip then took 65 to 89 cycles at
+typical, against 27 to 36 cycles for single flips (``python -m model.bench --corner typical``,
+second full run). The plant also clamped a backward step at the current time, so those steps
+were smaller than asked. The flip figure now comes from the tree sweeps in both directions that
+the architecture names, whose flips come from ``max`` and ``min``. That a single miss could flip
+Select during a reference phase step was a fault of the logic, which now asks for a miss in two
+samples running (logic above).
+
+**Lock runs pinned at the window edge.** In one of 64 lock runs at typical 200 MHz, five at slow
+400 MHz and one at fast 400 MHz, the target lies beyond ``vh`` or ``vl``. ``vctrl`` then rests at
+the threshold, where ``max`` (or ``min``) gates the pump and follows every other reference cycle,
+or three cycles in four. That pattern repeats with the reference, and the logic, which samples
+``max_s`` and ``min_s`` once every four reference cycles, always samples the same phase of it and
+never requests the flip. The error stays at 145 to 450 ps and the bench counts the run as its
+length (300 cycles), so ``lock_time_200`` misses at typical and ``lock_time_400`` at slow and fast
+(sign-off runs of bench ``model``). The cause is in the logic and the synchronisers, not in the
+model or its fit: ``max_s`` and ``min_s`` must be held for the logic, for example set by any
+reference cycle and cleared when the logic has read them. This is not fixed in this iteration. The
+model's window comparator is a fixed delay after a threshold, whereas at the millivolt overdrive of
+this chatter the transistor comparator would be slower and smoother, so the exact pattern is a
+model figure only; the hazard of a sampled pulse train is not.
+
+**The bench took about 6 minutes of CPU time.** Its first full run at typical took 237 s of
+ngspice CPU time and about 130 s in cocotb. The decks now use largest steps of 20 ps (ramp,
+delay, pump) where 10 ps moved no delay by more than 3 ps and no rate by more than 1.3%, the
+S2 ramp decks leave out the two-period ramp (the clipping stays the corner's), the plant reads its
+parameters as plain attributes (four times faster), the lock runs last 300 reference cycles, and
+the tree sweeps at 1 ps a cycle replace the phase-step runs. A corner now takes 220 to 265 s in
+all on a machine loaded by other runs (sign-off runs of bench ``model``).
+
+**A step down of vctrl lost a dll_out edge.** The delay deck first stepped ``vctrl`` from
+``vinit`` down to ``vl`` plus 20 mV. The rise edge of the lower cycle then came about 1 ns after
+``ck_int``, when og was still taking the fall of the cycle before (its fall comparator runs at
+``vinit`` in this deck), and og dropped it (typical, model bench run). The levels now only rise
+from cycle to cycle, as they do for most of a real settling.
+
+duty
+----
+
+**Duty codes stepped inside one transient.** The first plan stepped the duty code from 0 to 7 a
+few cycles each in one transient after the slope search. pwdac's ``vpw`` carries 2 pF and
+settles to 2% of a step in about 160 ns at typical (pwdac testbench), so each code would have
+been read close to the tap of the one before it. Each code now runs its own transient from its
+operating point, where ``vpw`` has settled, in the same ngspice run as the search.
+
+**Operating point.** With ngspice's defaults the operating point of the deck took 25 to 45 s
+of CPU, because dynamic and true gmin stepping both failed before source stepping converged.
+KLU with gmin stepping switched off (``gminsteps=0``) goes straight to source stepping, which
+converges in 2 to 5 s.
+
+**Select toggled in the first cycle.** At the operating point the retiming flops in polmux
+settled in the inverted state at typical, so the first ``ck_int`` edge toggled Select and
+``hold`` took a cycle. The slave node of each flop now starts at ``vdd`` (an initial condition),
+as after the logic's reset with Select high.
+
+**Integration scatter.** With trap at the default trtol of 7 and a 20 ps largest step the high
+time at code 4 moved by 5 to 10 ps from one cycle to the next (typical, by hand). trtol 3 holds
+it within about 2 ps at the same cost, and reads about 6 ps longer than a 5 ps step with
+trtol 1, which took 2.7 times as long. Gear at 20 ps scattered by about 5 ps.
+
+**Hit read too early at slow and 200 MHz.** The search first read ``hit`` 2.3 ns after a
+``ck_ref`` edge. At slow and 200 MHz hitdet's sample moved ``hit`` 2.17 ns after the edge, inside
+the 0.2 ns before the read in which the testbench requires it steady, and the run stopped. The
+read is now at 2.5 ns, which at 400 MHz and fast still leaves the next code about 0.1 ns to
+reach the saw before the reset that follows the next edge ends.
+
+**Run time.** The budget is a minute of CPU a sample. Each reference cycle of this deck costs
+about 7 s (about 720 PSP devices at about 10 ms an iteration, 4 to 5 iterations a time point),
+and the search alone takes ten cycles, so a mismatch sample takes about 2 minutes and a sweep
+of eight codes 4 to 5 minutes. The mismatch samples and 200 MHz runs measure code 4 alone for
+this reason. A continuous search with a code change every period does not help, because hitdet
+answers only about 1.5 ns into the next ramp, and a search of five fresh transients costs an
+operating point more per trial.
+
+**Codes 0 and 1 lose their falling edge (design review L4).** With the first comparator code 0
+gave no falling edge at typical, slow and fast, because the fall ramp stays under ``vpw`` for
+less time after its reset than the fall comparator needs to recover. At slow code 1's fall also
+came more than a period after its rise, and code 7's high phase lasted more than a period. A was
+684 ps at typical (894 ps at slow, 503 ps at fast) against 300 ± 60 ps, and code 4 gave 68.4% at
+typical. With the redesigned comparator codes 0 and 1 both lose their falling edge at every
+corner. In a run by hand at typical the fall comparator's output fell 380 to 400 ps after the
+fall ramp's reset from a peak of about 0.65 V, while code 1's ramp passed ``vpw`` 315 ps after
+it, and at code 4 the comparator fired 473 ps after its crossing. A is 650 ps at typical,
+871 ps at slow and 485 ps at fast, and code 4 gives 61.8%, 75.7% and 54.1%
+(``signoff sim signoff/dll.toml duty``). The cause lies in the comparator, whose delay and
+recovery have not reached the architecture's 200 ps and 350 ps at slow. The testbench is
+unchanged.

@@ -1,0 +1,423 @@
+Loop model
+==========
+
+The loop model (``model/``) is an edge-by-edge description of the analog loop, in Python with
+numpy. It is the plant that the control logic closes in Icarus under cocotb, both in the logic
+testbench and in the model bench, and it carries the rows of the specification that are judged
+on the model: lock time, flip recovery and bandwidth. Its parameters are fitted at each corner to
+short characterisation decks of the blocks (``benches/model/``), so every figure it gives is a
+model figure on parameters from the schematic netlists at that corner.
+
+Time runs in seconds from the plant's origin, where the first logic clock edge is taken. Events
+are handled in time order, one reference cycle after another.
+
+Equations
+---------
+
+**Clock path.** With Select high, ``ck_int`` rises ``ck_int_delay`` after each rising edge of
+``ck_ref``. With Select low it rises ``ck_int_delay_inverted`` after each falling edge. Select
+is retimed on the rising edge of ``ck_int``. On the edge where the retimed value changes, the
+ramp is held in reset (``hold``) and the next ``ck_int`` edge comes from the new polarity, half a
+period later, so a flip moves every later edge by T/2 and costs exactly one ramp.
+
+**Ramp.** A ramp is released ``release_delay`` after its ``ck_int`` edge and ends
+``reset_onset`` after the next one. Its slope is
+
+    S = slope_per_code · code + slope_offset
+
+for the band in use. From the release it follows the straight line
+``v = ramp_start + S·t`` up to ``ramp_knee`` and then bends into the ceiling,
+
+    v = ceiling − (ceiling − knee) · exp(−(line − knee)/(ceiling − knee)),
+
+which keeps the slope continuous at the knee.
+
+**Timing comparators.** The rise comparator fires when the ramp reaches
+``vctrl + comp_offset``. Its delay at local slope S and crossing level L is
+
+    t_d = comp_delay · (comp_reference_slope / S)^comp_delay_slope_exponent
+          + comp_delay_per_volt · (L − comp_reference_level).
+
+A crossing gives an edge only when it comes at least ``comp_recovery`` after the release and at
+least ``comp_fire_lead`` before the end of the ramp. Otherwise the ramp ends without a rise
+crossing, which is a miss. The amp comparator shares the cell and the law: a ramp gives a Hit
+when it reaches ``vref_amp + comp_offset`` a fire lead before its end. ``dll_out`` rises
+``og_delay`` after the rise comparator, and ``ck_fb`` follows by the tree replica's delay, which
+is an argument of the plant and may change during a run.
+
+**Hit detector.** ``hit_sample_delay`` after each ``ck_int`` edge, ``hit`` and ``miss`` take the
+values of the ramp that this edge ended and hold them for a cycle. The first sample after
+``code_chg`` rises gives no Hit.
+
+**Detector.** ``ck_pd_ref`` and ``ck_pd_fb`` lag ``ck_ref`` and ``ck_fb`` by ``pd_input_delay``
+(the feedback input by ``pd_fb_skew`` more). The detector arms on the falling edge of
+``ck_pd_ref`` after ``pd_en`` rises and disarms at once when it falls. Armed, each stage takes the
+first edge of its input; a reference edge starts ``dn`` and a feedback edge starts ``up``. When
+both have fired, both pulses end ``pd_reset_overlap`` later, and edges during that reset are
+lost. The first error after arming therefore lies within ±T/2, and a missing feedback edge gives
+a long ``dn`` pulse.
+
+**Pump and filter.** While ``up`` is on, ``vctrl`` rises at
+
+    code · pump_up_rate_per_code (· pump_low_band_ratio in the low band),
+
+starting ``pump_up_dead`` after the pulse starts; ``dn`` likewise falls. A negative dead width
+moves its charge at the start of the pulse. The rates and dead widths describe the pump as the
+detector drives it, with both pulses present in every cycle, so a static error follows from them as
+it does in the circuit. ``max`` and ``miss`` keep ``up`` off, and ``min`` keeps ``dn`` off. ``max``
+follows ``vctrl > vh + window_offset_high`` and ``min`` follows ``vctrl < vl − window_offset_low``,
+each ``window_delay`` late, so a pulse in flight overshoots the window by its slew times that
+delay. While ``preset`` is high ``vctrl`` approaches ``vinit`` with ``preset_time_constant``.
+
+**Lock detector and synchronisers.** Each window flag has two edges, one for each state that the
+previous sample left. A set ``early`` stays set while ``ck_fb`` rises more than
+``−lock_edge_early`` before ``ck_ref`` (within the half period that ``ck_fb`` stays high), and a
+clear one sets when ``ck_fb`` rises more than ``−lock_edge_early_set`` before it. ``late``
+likewise stays set while ``ck_ref`` was high ``lock_edge_late`` before a ``ck_fb`` edge, and sets
+from clear at ``lock_edge_late_set``. The circuit resets its window flops in every cycle, so the
+two edges of a flag agree within the deck's resolution, but the model keeps both as the deck
+measures them. Both flags are retimed on the falling edges of ``ck_ref``. ``hit`` passes two
+flops on those edges. ``max``, ``min`` and ``miss`` pass two flops and a hold, which at each
+falling edge takes the flag from the second flop and ORs it with what it holds, except at the
+first falling edge after a logic clock edge, where it takes the new flag alone. The logic reads
+the hold, so a flag seen at any falling edge reaches exactly one logic sample. The logic clock
+follows ``ck_ref`` through the divider, and the logic's outputs reach the IP
+``logic_output_delay`` after its edge.
+
+**Small-signal loop.** A small error changes the ``dn`` or ``up`` width one for one, so the
+correction per cycle is
+
+    g = code · (pump_up_rate_per_code + pump_dn_rate_per_code)/2 · (1/S + comp_delay_per_volt),
+
+which is free of the code when ``slope_offset`` is small. The correction made at the end of a
+detector pulse reaches the detector with the first ramp whose crossing comes later, L reference
+cycles after the comparison (``loop.latency``). The phase of the line then obeys
+d[n+1] = d[n] − g·e[n+1−L], whose closed-loop response is
+
+    H(z) = g·z^−L / (1 − z^−1 + g·z^−L),
+
+and the bandwidth figure is f_ref/f_bw at the −3 dB point of |H|. For L = 1 and g = 0.12 this is
+49.1.
+
+Parameters
+----------
+
+Every parameter is a TOML table with its value, its unit and the run or equation that gave it
+(``model/params.py``). A missing parameter, a wrong unit or a value that is not a finite number
+stops the load with ``ParamError`` naming the parameter. ``model/params/typical.toml`` is written
+by the fit and used by the logic testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 36 30
+
+   * - Parameter
+     - Unit
+     - Meaning
+     - Deck
+   * - vdd, vl, vinit, vh, vref_amp
+     - V
+     - supply and refgen taps
+     - ramp
+   * - ck_int_delay, ck_int_delay_inverted
+     - s
+     - clock path in each polarity
+     - delay
+   * - pd_input_delay, pd_fb_skew
+     - s
+     - detector input buffers
+     - pump
+   * - logic_output_delay
+     - s
+     - ``ck_ref`` through div4 and a kit register
+     - delay
+   * - release_delay, reset_onset, ramp_start
+     - s, s, V
+     - reset dead time, end of the ramp, pedestal
+     - ramp
+   * - slope_per_code_high, slope_offset_high, slope_per_code_low, slope_offset_low
+     - V/s
+     - slope against code in each band
+     - ramp
+   * - ramp_knee, ramp_ceiling
+     - V
+     - clipping
+     - ramp (code 31 over two periods)
+   * - comp_offset
+     - V
+     - timing comparator offset
+     - delay (triangle)
+   * - comp_delay, comp_reference_slope, comp_reference_level, comp_delay_per_volt
+     - s, V/s, V, s/V
+     - comparator delay law
+     - delay
+   * - comp_delay_slope_exponent
+     - 1
+     - delay against input slope
+     - ramp (codes 16, 24, 31)
+   * - comp_fire_lead, comp_recovery
+     - s
+     - usable span of the ramp
+     - delay
+   * - window_delay, window_offset_high, window_offset_low
+     - s, V, V
+     - window comparators
+     - pump (triangle)
+   * - og_delay, hit_sample_delay
+     - s
+     - output generator, hit detector sample
+     - delay
+   * - pd_reset_overlap
+     - s
+     - width of the later detector pulse
+     - pump
+   * - pump_up_rate_per_code, pump_dn_rate_per_code, pump_up_dead, pump_dn_dead
+     - V/s, V/s, s, s
+     - charge per detector cycle against the error
+     - pump (detector into the pump)
+   * - pump_low_band_ratio
+     - 1
+     - low-band pump current
+     - the band rule (no band input yet)
+   * - preset_time_constant
+     - s
+     - preset of ``vctrl``
+     - pump
+   * - lock_edge_early, lock_edge_late
+     - s
+     - edges where a set window flag clears
+     - lockdet
+   * - lock_edge_early_set, lock_edge_late_set
+     - s
+     - edges where a clear window flag sets
+     - lockdet
+
+Characterisation decks
+----------------------
+
+The decks are plain ngspice decks in which a line ``*> NAME CELL port=net ...`` becomes an
+instance in the subcircuit's own port order, so that they follow the blocks' ports as these
+change; a port written ``?port=net`` is connected only where the cell has it. Each deck drives
+its clocks from 40 ps sources behind 50 Ω into kit cells, loads each block with its next stage,
+and takes its references and bias currents from refgen. The fit runs them two at a time, each in
+its own folder, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` under signoff, or through the
+project's corner header and ``spice/`` outside it. The delay and pump decks run at the code that
+the logic's search will find, taken from the ramp deck's slopes with the rise comparator's delay
+left before the end of the ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 52 26 10
+
+   * - Deck
+     - What it runs
+     - Gives
+     - Largest step
+   * - ramp
+     - three saws on one ``ck_int`` stand-in at 400 MHz, codes 16 and 31 in the high band and 24
+       in the low band, each loaded by a rise and an amp comparator; the code 31 ramp runs for
+       two periods once
+     - taps, slopes, release, onset, pedestal, clipping, comparator delay on the ramps that fire
+       before their reset
+     - 20 ps
+   * - delay
+     - ckbuf, polmux, both saws, rise, amp and fall comparators, og, hitdet, the first tree stage,
+       div4 with one kit register; ``vctrl`` stepped through 20 Ω on the loop filter, Select
+       toggled once; an offset instance on a ±20 mV triangle
+     - clock path, comparator law, og, hit sample, logic output delay, offset
+     - 20 ps
+   * - pump
+     - two ckbufs and pd into one pump on its filter, started at ``vinit``, with errors of 0,
+       ±50 and ±100 ps at the detector's inputs, one a cycle; a second pump held at ``vh`` and
+       then preset; both window comparators on a 20 mV/ns triangle
+     - detector delays and overlap, pump rates and dead widths, preset, window comparators
+     - 20 ps
+   * - lockdet
+     - two lock detectors at 400 MHz, one for each flag: ``ck_fb`` set at 150 ps, stepped
+       inwards by 2 ps a cycle from 36 to 10 ps, then outwards from the clear flag by 2 ps a
+       cycle from 10 to 36 ps; the retimed flags are read
+     - the edges that set and clear each flag
+     - 10 ps
+
+The window flops decide close to their setup time, where a largest step of 20 ps moved an edge by
+2 ps and 100 ps by more than 7 ps, so the lockdet deck keeps 10 ps. The other decks moved no delay
+by more than 3 ps and no rate by more than 1.3% between 10 and 20 ps.
+
+The bench also runs the ramp deck, without the two-period ramp, at −40 and 125 °C at the corner's
+process and supply for the S2 case; the corner's own run serves the extreme that it sits at, and
+the clipping stays the corner's.
+
+Model bench
+-----------
+
+``python -m model.bench`` (bench ``model`` in ``signoff/dll.toml``) characterises and fits the
+corner, writes ``params.toml`` into its run folder, and runs ``model/scenarios.py`` under cocotb
+with the logic testbench's harness (``tb/harness.py``) at 200 and 400 MHz, two simulators at a
+time. Its comment lines give the CPU time of each part (characterisation decks, fit, S2 ramp
+decks, logic runs, bandwidth) and of each deck; a corner must take no more than 5 minutes of CPU
+time in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Run
+   * - lock_cycles_200, _400
+     - 64 runs of 300 reference cycles from reset, tree delays spread from 0 to 2.2 T and the
+       reference's phase against the logic clock stepped over the period; cycles from reset
+       release until lock is held and every later error lies within 30 ps, worst run. A run that
+       does not get there at least 60 cycles before its end counts as 300.
+   * - flip_recovery_cycles_200, _400
+     - the flips of the two tree sweeps below; cycles from each Select change until the error
+       lies within 30 ps for 60 cycles in a row, worst flip. A flip that never gets there before
+       the next one counts as the cycles in between.
+   * - bw_divisor_low_200, _high_200, _low_400, _high_400
+     - smallest and largest f_ref/f_bw over 45 tree delays from 0 to 2.2 T in both polarities,
+       at the searched code, with g and L of each locked point
+   * - sweep_*
+     - the tree delay swept up and down through 2.2 T at 1 ps a cycle after lock: Select flips,
+       missing edges, and the largest error over the last 240 cycles
+   * - s2_*
+     - design review S2: searched at one temperature extreme, then moved to the other over 2000
+       reference cycles with no new search, at three tree delays; runs locked at the end, flips,
+       misses, missing edges and the largest error over the last 240 cycles
+
+Results
+-------
+
+Model figures on parameters fitted to the schematic netlists, from ``signoff sim signoff/dll.toml
+model --corner typical`` (and ``slow``, ``fast``). Corners are typical (tt, 1.2 V, 25 °C), slow
+(ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - Limit
+   * - lock_cycles_200
+     - 300
+     - 168
+     - 172
+     - ≤ 200 cycles
+   * - lock_cycles_400
+     - 172
+     - 300
+     - 300
+     - ≤ 200 cycles
+   * - flip_recovery_cycles_200
+     - 33
+     - 35
+     - 28
+     - ≤ 60 cycles
+   * - flip_recovery_cycles_400
+     - 30
+     - 30
+     - 27
+     - ≤ 60 cycles
+   * - bw_divisor_low_200, _high_200
+     - 35.7, 50.8
+     - 36.8, 51.9
+     - 30.1, 45.4
+     - 20 to 60
+   * - bw_divisor_low_400, _high_400
+     - 35.3, 50.4
+     - 36.2, 51.3
+     - 29.5, 44.9
+     - 20 to 60
+   * - s2 runs locked at the end, 200 MHz (cold to hot, hot to cold)
+     - 3 of 3, 3 of 3
+     - 3 of 3, 3 of 3
+     - 3 of 3, 3 of 3
+     -
+   * - s2 runs locked at the end, 400 MHz
+     - 3 of 3, 3 of 3
+     - 2 of 3, 2 of 3
+     - 3 of 3, 3 of 3
+     -
+   * - s2 flips and misses (each), all runs
+     - 1 (200 MHz, hot to cold)
+     - 0
+     - 1 (400 MHz, cold to hot)
+     -
+   * - s2 missing edges, all runs
+     - 0
+     - 0
+     - 0
+     -
+   * - s2 largest final error, 200 and 400 MHz
+     - 6.1, 6.0 ps
+     - 6.2, 451 ps
+     - 10.9, 10.3 ps
+     -
+   * - loop gain g at the searched code (400 MHz) and ``vinit``
+     - 0.117 (code 27)
+     - 0.115 (code 31)
+     - 0.130 (code 20)
+     - planned 0.102 to 0.138
+   * - CPU time of the bench
+     - 250 s
+     - 222 s
+     - 263 s
+     - 300 s
+
+Every lock run that misses its row (one at typical 200 MHz, five at slow 400 MHz, one at fast
+400 MHz) and the two S2 runs at slow 400 MHz that end unlocked rest at ``vh`` or ``vl`` with the
+phase error at 145 to 450 ps. There ``max`` or ``min`` follows a pattern that repeats every two or
+four reference cycles, and the logic, sampling once every four, never sees it and never flips
+Select. This lies in the logic and its synchronisers, not in the model or its fit (design notes,
+loop model). At slow 400 MHz the search also ends at code 31 with the error flag set, because the
+ramp does not reach ``vref_amp`` a comparator delay before its end.
+
+The lock window edges from the lockdet deck, against the lock detector testbench, which takes
+each point from the first edge after its operating point:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Edge (ps)
+     - typical
+     - slow
+     - fast
+   * - clears early, clears late (model deck)
+     - −24.4, 23.9
+     - −28.4, 27.5
+     - −20.1, 19.9
+   * - sets early, sets late (model deck)
+     - −59.5, 59.5
+     - −85.5, 85.5
+     - −46.5, 46.5
+   * - edge_early_ps, edge_late_ps (lock detector testbench)
+     - −26.7, 26.1
+     - −22.9, 19.8
+     - −22.0, 22.0
+
+The two disagree by 2 to 8 ps because the testbench's flops start from the operating point's
+state, not from one that a previous sample left, and a set flag decides differently from there
+(design notes, loop model). The clearing edges carry ±1 ps of scan resolution and the setting
+edges ±6.5 ps. The one miss and flip of two S2 runs is the S2 case itself: a ramp ended without
+its crossing as the temperature moved, the logic flipped Select on the miss, and the run locked
+again.
+
+``model/params/typical.toml`` is the typical sign-off run's ``params.toml``, written by
+``model/bench.py``, and is what the logic testbench uses.
+
+Limits of the model
+-------------------
+
+A ramp keeps the slope of the code in effect at its release; the one ramp that a code change
+cuts is ignored by the hit detector. ``vctrl`` is held during a ramp between pump events, so a
+detector pulse that overlaps the ramp's crossing moves that crossing only once the pulse has
+ended. The fire lead is taken as the comparator's own delay at the top of the window, and the
+recovery from the time its output falls after the reset, rather than from searches of the
+latest and earliest crossings that still give an edge. The charge per detector cycle is linear
+on each side of zero error, fitted between ±100 ps; beyond that the circuit's charge grows about
+20% more slowly, so acquisition from large errors is a little faster in the model. The window
+comparators are a threshold and a fixed delay, whatever the overdrive. The pump's and the saw's
+low band are taken as half the high band's current where the netlists have no band input. Random
+jitter and device noise are not in the model.
