@@ -4,7 +4,10 @@ Design notes
 Each design failure met while building jingle-ramp, with its cause and its fix, or the reason
 there is none yet. The closed loop and its testbenches come first, then the blocks. The design,
 testbench and results of each block are in ``doc/blocks/``. Figures here come from schematic
-runs (no layout has been drawn); each note names the run where it quotes one.
+runs (no layout has been drawn) or, where a note says so, from the loop model. Most notes name the
+run that gave their figures. The earlier notes on the behavioural stand-ins and some first-cut
+block notes quote runs made by hand on a copy of the deck, which were not kept, and say so or
+name no run; their figures are history, and every limit is judged by the sign-off runs.
 
 Closed loop and testbenches
 ---------------------------

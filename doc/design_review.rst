@@ -69,10 +69,10 @@ stands in ``signoff/pending`` until it exists.
      - major
      - Taps lowered, input pairs of L ≥ 0.5 µm in moderate inversion, unit current re-centred,
        the code saturates at 31 with the error bit.
-     - comp testbench at slow-cold (``make bench-comp CORNER=slow_cold``, outside CI): its
-       operating point did not converge, and no slow-cold figure was printed. At slow the
-       first tail is 90 mV short of saturation at ``vref_amp``; R6 stays open (pending as
-       ``review-r6``). The logic case with Hit stuck low is pending.
+     - The first landing's comparator did not converge at slow-cold. The redesigned one does,
+       with 72.9 mV of tail headroom at ``vref_amp`` (``make bench-comp CORNER=slow_cold``,
+       schematic, once, outside CI; L2 and C5 below). The logic saturates at code 31 with the
+       error bit (logic case calibration_fails). SEE-R6
    * - R7
      - Fixed delays in the high time spread the 50% duty beyond its budget.
      - major
@@ -87,8 +87,11 @@ stands in ``signoff/pending`` until it exists.
      - At slow the pump sink is below its saturation voltage at vl and loses 10 to 20% of its
        current.
      - minor
-     - Sink sized for V_DS,sat ≤ 50 mV, current within 5% down to vl.
-     - cp testbench at slow with vctrl at vl and vh (``make bench-cp CORNER=slow``).
+     - No sink size reaches a V_DS,sat of 50 mV within the pump's area, so a replica amplifier
+       raises the sink gates instead and holds the sink current within 0.2% down to ``vl`` at
+       slow.
+     - cp testbench at slow with vctrl at vl and vh (``make bench-cp CORNER=slow``, schematic,
+       outside CI).
    * - R10
      - The retimed Select switch cuts a reset pulse and puts a 0.24 ns runt on dll_out.
      - minor
@@ -108,8 +111,9 @@ stands in ``signoff/pending`` until it exists.
        reset.
      - major
      - The fall flop's D input is the rise flop's output, so a fall without a rise is ignored.
-     - og testbench releases ``rst`` at eight phases of the cycle and prints ``runt_count``;
-       the sign-off holds it at 0 at typical (project row ``og_runts``).
+     - og testbench releases ``rst`` at eight phases of the cycle and prints ``runt_count`` and
+       the pulses per window; the sign-off holds them at typical, slow and fast (project rows
+       ``og_runts``, ``og_pulses_per_window_min`` and ``og_pulses_per_window_max``).
    * - S2
      - After the only slope search, temperature drift can leave the ramp's top below the max
        threshold plus the window offset; vctrl then passes the ramp's top before ``max``
@@ -138,4 +142,175 @@ stands in ``signoff/pending`` until it exists.
        transistor lockdet with flop setup included, and the model takes them from there.
      - lockdet testbench prints ``edge_early_ps`` and ``edge_late_ps`` at typical, slow and
        fast, and the sign-off holds both between 15 and 30 ps at every corner (project rows
-       ``lock_window_early`` and ``lock_window_late``); the model's use of them is pending.
+       ``lock_window_early`` and ``lock_window_late``). The model takes both edges from the
+       lock detector deck of the model bench at its corner.
+
+Review of the first landing
+---------------------------
+
+The first landing's circuits and measurements were reviewed as a design review (findings L1 to
+L8 on the circuits, A1 to A5 on the measurements), and the plan's change that followed was
+reviewed again (C1 to C5). The rows below give what was built for each and the run that shows
+it, with what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The comparator took 440 to 505 ps at typical and 547 to 636 ps at slow, with about
+       630 ps of recovery, against 200 ps at slow; at slow and 400 MHz the ranges fell to 0.41
+       and 0.34 T and the overlap to -86°.
+     - critical
+     - Three iterations of the comparator, the last with three recorded attempts (design
+       notes, comp): wells on the common source, moderate inversion, estimated wire loads, the
+       ramp capacitor re-budgeted to 245 to 256 fF for its input. Out of reach: 586 to 625 ps
+       at slow, 473 to 501 ps at typical, 389 to 409 ps at fast, and no recovery within 620 ps
+       at slow, because the headroom rule at slow-cold bounds the pair's current density and
+       the kit's gates add their own delay at slow.
+     - Comparator testbench at typical, slow, fast and slow-cold (``make bench-comp
+       CORNER=...``, schematic, outside CI) prints delay at ``vl``, ``vinit``, ``vh`` and
+       ``vref_amp``, recovery from crossings 250 to 450 ps after the reset, and power. Open as
+       ``comp-budgets``; the range rows at slow stay open with it.
+   * - L2
+     - At slow-cold the first tail had 6 mV at ``vref_amp`` and the operating point never
+       converged.
+     - critical
+     - Wells on the common source and a first stage sized for the headroom at ``vref_amp``
+       (C5).
+     - Comparator testbench at slow-cold converges and prints 72.9 mV of tail headroom at
+       ``vref_amp`` against a knee of 98.4 mV at a V_SD of 171 mV (``make bench-comp
+       CORNER=slow_cold``, schematic, once, outside CI). Met.
+   * - L3
+     - The range and loop testbenches took their codes from the saw testbench's ideal
+       comparison, not from the logic's search on ``hit``.
+     - major
+     - The delay-line and loop testbenches find their code with the logic's search on
+       ``hit`` (RTL through ``d_cosim``, or the fitted model for the loop's first run) and
+       print it.
+     - ``vcsdl.slope_code`` and ``vcsdl.band`` in every delay-line run of the sign-off;
+       SEE-VCSDL
+   * - L4
+     - Duty code 0 lost every falling edge at every corner, because the fall ramp stays under
+       ``vpw`` for less time than the comparator's recovery.
+     - major
+     - The recovery of L1, not reached.
+     - Duty testbench at every corner, codes 0 to 7 (bench ``duty``): codes 0 and 1 lose their
+       falling edge at every corner. Open as ``duty_lowest_code`` with ``comp-budgets``.
+   * - L5
+     - At slow the rise comparator dropped cycles below about 0.13 vdd while ``min`` asserted
+       at 0.08 vdd, and the window comparator and the pump charge in flight overshot ``vl`` by
+       41 mV.
+     - major
+     - ``max``, ``min`` and ``miss`` open the pump's own switches; the delay-line testbench
+       steps ``vctrl`` over the window widened by ±10 mV and counts lost edges.
+     - SEE-L5
+   * - L6
+     - The loop corrected about 0.10 of the error a cycle against 0.12 ±15%; the pump gave
+       38 µA in short pulses against 55 µA at dc.
+     - major
+     - SEE-L6
+     - SEE-L6T
+   * - L7
+     - The comparator's inner nodes carried no wire load.
+     - minor
+     - Estimated wire loads of 2 to 3 fF on ``ibias``, ``tail1``, ``da``, ``db``, ``tail2``,
+       ``ea``, ``eb`` and ``tail3`` in the comparator's subcircuit.
+     - Every comparator figure of L1 is taken with them (comparator testbench).
+   * - L8
+     - With a 20 ps largest step the settling loop jumped by 10 to 30 ps in single cycles.
+     - major
+     - SEE-L8
+     - SEE-L8T
+   * - A1
+     - A reference edge without a feedback edge within T/2 was dropped, and the lock count was
+       taken over the rest.
+     - critical
+     - Edges are counted in every cycle; a cycle with a missing or extra ``ck_fb`` or
+       ``dll_out`` edge ends the locked run, and the loop bench prints
+       ``loop.edge_fault_cycles``.
+     - tests/test_measure.py (``test_phase_errors_missing_edge_is_nan_not_dropped``,
+       ``test_phase_errors_extra_edge_is_nan_in_either_order``) and tests/test_benches.py
+       (``test_loop_figures_one_missing_feedback_edge_ends_the_run``,
+       ``test_loop_figures_later_fault_sets_the_count_in_either_order``), in ``make test``.
+   * - A2
+     - Doubling every parsed figure, disabling the ngspice failure check, doubling the
+       Select-toggle figure and averaging power over the whole run left every test passing.
+     - major
+     - Tests with a known answer for each: the runner's figure parser, its failure check on
+       exit codes and fatal lines, the toggle figure on a known clock, and power over the
+       locked cycles only.
+     - Each of the four changes was applied to a copy of this landing, and ``pytest tests``
+       failed on each (run once on this landing: the parser in tests/test_run.py, the failure
+       check in tests/test_run.py, the toggle figure in
+       ``test_vcsdl_toggle_shortest_phase_known_clock``, the power window in
+       ``test_loop_figures_power_over_the_locked_cycles_only``).
+   * - A3
+     - The lock detector's sweep, retiming and synchroniser checks and og's pulses per window
+       had no row, and ``og_runts`` ran at typical only.
+     - major
+     - Project rows ``lock_sweep_monotonic``, ``lock_outputs_retimed``, ``lock_sync_follow``,
+       ``og_pulses_per_window_min``, ``og_pulses_per_window_max`` and ``og_runts`` in the
+       sign-off configuration, at every corner.
+     - Benches ``lockdet`` and ``og`` in the sign-off at typical, slow and fast. SEE-A3
+   * - A4
+     - The delay-line range counted a step whose last cycle had an edge; at slow three steps
+       gave two edges in three cycles and counted.
+     - major
+     - A step counts only with an edge in every cycle of it.
+     - ``test_vcsdl_one_missing_edge_loses_its_step`` (missing edge in the first, middle and
+       last cycle of a step), in ``make test``; range rows in the sign-off.
+   * - A5
+     - Documents claimed what was not run: the pump sink's sizing, a slow-cold operating
+       point, figures without a run, the fast lock reason, and a CI that ran one
+       configuration.
+     - minor
+     - Each text says what was run: R9 above gives the replica amplifier that holds the sink,
+       R6 and the comparator's document give the converged slow-cold run, the pending reasons
+       name what was seen, and ``.ci/run`` runs ``signoff run`` on every configuration in
+       ``signoff/``.
+     - Read against the runs when this table was written; figures in the design notes that
+       still name no run are listed in the design notes' introduction.
+   * - C1
+     - At slow the searched threshold sits one comparator delay above ``vref_amp``, and codes
+       16 to 22 at 400 MHz and code 8 at 200 MHz leave too little range.
+     - critical
+     - A band bit halves the unit current of both ramps and of the pump at the lower
+       frequencies, chosen by the logic's first trial, so that every search ends between
+       codes 20 and 31.
+     - SEE-C1
+   * - C2
+     - The window comparators and the pump charge in flight overshot the window by 41 mV, past
+       the last edge of the rise comparator.
+     - major
+     - ``max`` and ``min`` open the pump's own switches, and the overshoot is budgeted at
+       10 mV.
+     - SEE-C2
+   * - C3
+     - Recovery was defined as the output back low, not as the earliest crossing that still
+       fires at its normal delay.
+     - major
+     - Recovery is the earliest crossing after the reset that still fires within 10 ps of the
+       normal delay, 350 ps at slow.
+     - Comparator testbench with crossings 250 to 450 ps (up to 670 ps) after the reset: none
+       fires within 10 ps of its normal delay at any corner. Open as ``comp-budgets``.
+   * - C4
+     - With Select held and the target beyond ``vh``, a miss blocked the detector and
+       ``dll_out`` stopped.
+     - major
+     - A miss gates ``up`` only and requests a flip only in automatic mode, and only when it
+       persists; the miss made by a Select toggle's held ramp requests none.
+     - Logic testbench cases miss_automatic, miss_select_held, lone_miss and toggle_miss (bench
+       ``logic``); the pump's up switch opens on ``miss`` (cp testbench).
+   * - C5
+     - The 60 mV tail margin could not be met at 0.44 vdd at slow-cold.
+     - major
+     - The margin is taken at ``vref_amp`` and the first stage is sized for it.
+     - Comparator testbench at slow-cold prints the tail's V_SD against its knee at
+       ``vref_amp``: 72.9 mV of headroom (``make bench-comp CORNER=slow_cold``, once, outside
+       CI). Met.

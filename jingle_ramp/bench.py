@@ -61,7 +61,7 @@ class Setup:
         deck.write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         begun = time.time()
-        run.ngspice(deck, self.folder, timeout=3600)
+        run.ngspice(deck, self.folder)
         self.wall = time.time() - begun
         return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
