@@ -66,30 +66,37 @@ xwib2 ib_lo 0 cparasitic c=10f
 .control
 setplot const
 let vddv = 0
-let offsets = vector(2)
-let offsets[0] = 1.1e-9
-let offsets[1] = 0.85e-9
-let over = 0*vector(2)
-let chatter = 0*vector(2)
-let atflag = 0*vector(2)
-let slews = 0*vector(2)
+let offsets = vector(4)
+let offsets[0] = 1.15e-9
+let offsets[1] = 1.0e-9
+let offsets[2] = 0.85e-9
+let offsets[3] = 0.7e-9
+let over = vector(2)
+let over[0] = -1
+let over[1] = -1
+let atflag = vector(2)
+let lags = vector(2)
+let slews = vector(2)
+let chatter = vector(2)
+let chatter[0] = -1
+let chatter[1] = -1
 let j = 0
 let k = 0
 let td = 0
 let stop = 0
 let before = 0
+let cross = 0
 op
 let const.vddv = v(vdd)
 
-* ck_fb leads by each offset (up, j = 0) or lags by it (dn, j = 1). The overshoot is the furthest
-* vctrl gets past the threshold until 5 ns after the window flag first rises, so the command in
-* flight and the charge the pump gives back afterwards are in it; the worst of the offsets is
-* kept, because the crossing falls at a different point of a command in each. The furthest over
-* the whole run is printed too: once the flag is up the reset-width commands take vctrl back
-* under the threshold, the flag drops, and the next command passes again
+* ck_fb leads by each offset (up, j = 0) or lags by it (dn, j = 1). Each offset gives another
+* step per cycle, so the crossing lands at another point of a command. The overshoot is the
+* furthest vctrl gets past the threshold until 5 ns after the flag first rises, which takes in
+* the command in flight and what the dump node gives back; the worst offset is kept with its
+* crossing-to-flag lag. Later passes, once the flag has dropped again, count only as chatter
 while j < 2
   let const.k = 0
-  while k < 2
+  while k < 4
     if j < 0.5
       let const.td = 3.5e-9 - offsets[k]
     else
@@ -110,11 +117,17 @@ while j < 2
     let const.before = t_flag - 5e-9
     meas tran pk_first max dev from=4n to=$&stop
     meas tran pk_whole max dev from=4n to=40n
+    let const.cross = t_flag
+    if pk_whole > 0
+      meas tran t_cross when dev=0 rise=1
+      let const.cross = t_cross
+    end
     meas tran at_flag find dev at=$&t_flag
     meas tran dev_before find dev at=$&before
     if pk_first > over[j]
       let const.over[j] = pk_first
       let const.atflag[j] = at_flag
+      let const.lags[j] = t_flag - cross
       let const.slews[j] = (at_flag - dev_before)/5e-9
     end
     if pk_whole > chatter[j]
@@ -129,6 +142,8 @@ let overshoot_hi_mv = over[0]*1e3
 let overshoot_lo_mv = over[1]*1e3
 let flag_hi_mv = atflag[0]*1e3
 let flag_lo_mv = atflag[1]*1e3
+let lag_hi_ps = lags[0]*1e12
+let lag_lo_ps = lags[1]*1e12
 let chatter_hi_mv = chatter[0]*1e3
 let chatter_lo_mv = chatter[1]*1e3
 let slew_hi_mv_per_ns = slews[0]*1e-6
@@ -137,6 +152,8 @@ echo "overshoot_hi_mv = $&overshoot_hi_mv"
 echo "overshoot_lo_mv = $&overshoot_lo_mv"
 echo "flag_hi_mv = $&flag_hi_mv"
 echo "flag_lo_mv = $&flag_lo_mv"
+echo "lag_hi_ps = $&lag_hi_ps"
+echo "lag_lo_ps = $&lag_lo_ps"
 echo "chatter_hi_mv = $&chatter_hi_mv"
 echo "chatter_lo_mv = $&chatter_lo_mv"
 echo "slew_hi_mv_per_ns = $&slew_hi_mv_per_ns"

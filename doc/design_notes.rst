@@ -553,6 +553,13 @@ in line with the loop. The 38 µA "in short pulses" was the charge of short lone
 (1.9 fC in 46 ps, 41 µA), which carries the switches' edge charge; that part is the
 same in ``up`` and ``dn`` and cancels in lock, so it is not gain.
 
+The cp testbench shows the same on the present pump. With only the dump buffer put back to
+the landing's (20 µA tail, 20 µm / 1 µm pair, 1 pF), the correction per cycle at typical fell
+from 0.122 to 0.102 (0.103 for ``up``, 0.100 for ``dn``), while the charge of lone commands of
+100 to 300 ps moved by only 0.01 to 0.04 of the dc current times the width. The loss therefore
+lies in the cycles after a command, not in the command itself. That run used a copy of the
+netlist in a build folder and is not part of the testbench.
+
 **Loop gain, attempts.** Each figure is the share of the dc current times the added
 width that the switches passed over five cycles, in the deck above.
 
@@ -586,7 +593,10 @@ not pass (the up switch's gate peaked at 0.74 V), and 3 µm / 0.8 µm inverters 
 gates fixed it. A PMOS on ``blk`` in series with the inverter's PMOS stopped the up
 switch sooner but turned the 44 ps command into a runt again and moved the lock-cycle
 charge by +0.9 fC; a parallel NMOS on ``blk`` does the same job, 133 ps from ``max`` to
-the open switch at typical (``stop_delay_ps``).
+the open switch at typical (``stop_delay_ps``). The NMOS now sits on ``max`` and on ``miss``
+themselves (and on ``min`` for the dn switch), 3 µm each, which skips the NOR and its
+inverter. The up switch's gate then passes half supply 78 ps after ``max`` at typical, 105 ps
+at slow and 59 ps at fast (``make bench-cp CORNER=...``).
 
 **Band bit.** A second four-unit diode behind its own switch gives a current ratio of
 1.96 rather than 2 at typical, because the diode's drain voltage falls with its current
@@ -598,13 +608,42 @@ lf
 ~~
 
 The filter was one 2.1 pF capacitor, and the pump, the three comparator inputs and the
-wire added about 0.2 pF on ``vctrl``. It is now 1.88 pF, so that the total stays near the
-loop's design point (see the loop gain notes above).
+wire added about 0.2 pF on ``vctrl``. It went to 1.88 pF, so that the total stayed near the
+loop's design point (see the loop gain notes above). The redesigned comparator has larger
+inputs (about 40 fF against 31 fF each, as the saw's ramp capacitor records), and the filter
+is now 1.82 pF. The cp testbench then gives a correction per cycle of 0.122 at typical, 0.115
+at slow and 0.122 at fast.
 
 Window overshoot
 ~~~~~~~~~~~~~~~~
 
-WINDOW
+The first landing's 2 µA window comparators and the pump charge in flight took ``vctrl`` 41 mV
+past the window. ``max``, ``min`` and ``miss`` now act on the pump's switches. A first version
+drove them through ``blk`` one gate after the flag (133 ps from ``max`` to the open switch at
+typical); the flags now drive a 3 µm NMOS on each switch gate directly (78 ps at typical, 105 ps
+at slow). The window testbench first ran two offsets of ``ck_fb``, which gave 11.2 mV past ``vh``
+at slow. Four offsets put the crossing at more points of a command and give 13.9 mV past ``vh``
+and 3.6 mV past ``vl`` at slow, 16.6 and 22.2 mV at typical and 27.8 and 34.0 mV at fast
+(``make bench-window CORNER=...``), against 10 mV at slow.
+
+The pump is not what sets these figures. In every worst case the window comparator flagged the
+crossing 550 to 770 ps after it, with ``vctrl`` already 10.4 mV (slow) to 30.2 mV (fast) past the
+threshold, and at slow the furthest point came 200 ps before ``max`` reached half supply. A run
+with the waveforms saved (slow, 0.85 ns offset) showed the crossing of ``vh`` at 26.65 ns, the
+furthest point (about 10 mV) at 27.07 ns as the command ended, and ``max`` at half supply at
+27.17 ns. The 10 mV budget was set for window comparators of 250 ps, and the comparator of the
+third iteration takes 590 to 910 ps on inputs moving at 11 to 34 mV/ns (comparator document).
+No change to the pump's stop was made for it.
+
+After the flag ``vctrl`` still rose by up to 4 mV over about 2 ns at typical. A run with the
+waveforms saved (typical, 1.0 ns offset) showed the dump node 132 mV below ``vctrl`` at the end
+of the command, because the buffer's 40 µA tail cannot supply the sink's 79 µA at code 31 (31
+units of 2.54 µA). While the dump node recovered, 3 to 8 µA flowed into ``vctrl`` in proportion
+to the slope of the buffer's tail, as through about 0.1 pF. With the wells of the buffer's pair
+moved from the tail to ``vdd`` the return was still two thirds as large (2.6 mV against 3.9 mV),
+so most of it passes through the pair's gate-to-source capacitance. It delays part of the
+command's charge rather than adding to it, and removing it would not lower the slow figure,
+whose furthest point lies before the flag. The wells were left on the tail.
 
 Testbenches
 ~~~~~~~~~~~

@@ -102,7 +102,10 @@ gain, with 0.5 pF on the dump node. Its speed sets the loop gain: during a one-s
 idle current leaves the dump node off by the command's charge over the dump capacitance, and at
 every later switching the source and sink nodes (about 60 fF together) carry the difference
 between dump and ``vctrl`` into ``vctrl``, against the correction, until the buffer has caught
-up. This was the cause of the low loop gain of design review L6 (design notes).
+up. This was the cause of the low loop gain of design review L6. With the first landing's
+buffer (20 µA tail, 20 µm / 1 µm pair, 1 pF) in place of the present one and nothing else
+changed, the cp testbench gives a correction per cycle of 0.102 at typical against 0.122
+(design notes).
 
 A replica branch of four source and four sink units, with its switches scaled to the main
 ones at code 21, runs continuously. A PMOS-input amplifier compares the replica output with
@@ -181,11 +184,41 @@ in the cycles after a one-sided command. Lone commands of 50 to 300 ps give the 
 the pump's port over the command and the next 1.6 ns, against the dc current times the width of
 the command at the pump's input.
 
-The switch drive does not pass a lone command much under 80 ps, which only delays it, so the
-50 ps figures are a runt. The detector never sends one: every command carries the reset
-overlap (258 ps at typical). The charge per command is not proportional to its width near the
-edges (the switches' channel charge and the overlap into the dump node), and that part cancels
-between ``up`` and ``dn`` in lock, which is why the estimate uses added width.
+A lone command of 100 to 300 ps passes 0.87 to 1.0 of the dc current times its width at the
+three corners. A shorter one is mostly lost in the switch drive, whose gates do not reach full
+swing in time: at 44 ps only 0.28 to 0.30 of the charge passes at typical, and none at slow.
+This is the deficit in short pulses that the first landing measured (38 µA against 55 µA at
+dc). The loop does not see it, because the detector sends every command with the reset overlap
+(187 ps at typical). The part of the charge that does not scale with width (the switches'
+channel charge and the overlap into the dump node) is the same for ``up`` and ``dn`` and cancels
+in lock, which is why the estimate uses added width.
+
+Window stop
+-----------
+
+The window testbench runs the detector, pump, filter and both window comparators at code 31,
+the largest pump current, with ``ck_fb`` leading or lagging ``ck_ref`` by a fixed 0.7, 0.85, 1.0
+or 1.15 ns. ``vctrl`` starts at ``vinit`` and runs into ``vh`` or ``vl`` in steps of one command a
+cycle, and each offset puts the crossing at another point of a command. The overshoot is the
+furthest ``vctrl`` gets past the threshold until 5 ns after the flag first rises, so the command
+in flight and any charge returned later are included, and the worst of the four offsets is
+printed.
+
+``max`` takes the up switch's gate to half supply 78 ps after it crosses half supply itself at
+typical, 105 ps at slow and 59 ps at fast (``stop_delay_ps``). The overshoot is nonetheless set
+by the window comparators. In the worst cases the flag rises 550 to 770 ps after the crossing,
+while a command at code 31 moves ``vctrl`` by about 24 mV/ns at slow and 34 mV/ns at typical, so
+``vctrl`` is already 10.4 mV (slow) to 30.2 mV (fast) past the threshold when the flag rises. At
+slow the furthest point past ``vh`` comes before ``max`` reaches half supply, at the end of a
+command that the flag no longer reaches. The overshoot misses the 10 mV budget at slow (13.9 mV
+past ``vh``), and no change of the pump's stop can bring it there, because that budget assumes
+window comparators of 250 ps and the comparator document gives 590 to 910 ps.
+
+After the flag ``vctrl`` can still rise by up to 4 mV over about 2 ns. During a long one-sided
+command the dump buffer cannot keep up with the idle current, and the dump node falls up to
+130 mV below ``vctrl``. The buffer's tail follows it, and the input pair's gate capacitance to
+the tail (about 0.1 pF) holds back part of the command's charge, which returns to ``vctrl`` as
+the dump node recovers. This delays part of the command's charge without adding to it.
 
 Results
 -------
