@@ -518,6 +518,14 @@ edges, the pass gate that places ``upb`` was tuned again for no net charge in a 
 from 0.4 µm/2.4 µm to 1.8 µm/2 µm (a deck by hand with a copy of the detector's output
 stage: -0.81 fC a cycle at 1.35 µm/1.7 µm, -0.07 fC at 1.75 µm/2 µm).
 
+**Steering gate with the flags on the switch gates.** With the flags driving the pump's
+switch gates directly and the gate at 1.87 µm / 2.1 µm, the static offset was 2.41 ps at
+typical, -0.26 ps at slow and 5.43 ps at fast (``static_offset_ps``, ``make bench-pd``). At
+1.79 µm it was -1.43 ps at slow and 4.34 ps at fast. The offset moves by about 14 ps per µm of
+the NMOS at both corners, so the 5.7 ps between slow and fast stays and only its centre can be
+set. The NMOS is now 1.69 µm, which gives -0.07 ps at typical, -3.04 ps at slow and 2.67 ps
+at fast.
+
 cp
 ~~
 

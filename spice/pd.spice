@@ -49,9 +49,9 @@ xmgupn up0 bfb vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.281p as=0.503p pd=
 * inv_4: sharp edges into the pump's switch drive and the wire
 xiup1 up1 up0 vdd vss sg13g2_inv_2
 xiup2 up up1 vdd vss sg13g2_inv_4
-* 1.87u/2.1u: sets where upb falls against the rise of up, and with it the pump's
+* 1.69u/2.1u: sets where upb falls against the rise of up, and with it the pump's
 * steering overlap; this size centres the static offset between slow and fast
-xmuptn up0 vdd upt vss sg13_lv_nmos w=1.87u l=0.13u ng=1 ad=0.636p as=0.636p pd=4.42u ps=4.42u
+xmuptn up0 vdd upt vss sg13_lv_nmos w=1.69u l=0.13u ng=1 ad=0.575p as=0.575p pd=4.06u ps=4.06u
 xmuptp up0 vss upt vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u
 xiup3 upb upt vdd vss sg13g2_inv_4
 
@@ -61,7 +61,7 @@ xmgdnb dn0 bref sgdn vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.426p as=0.762p p
 xmgdnn dn0 bref vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.281p as=0.503p pd=2.24u ps=4.32u
 xidn1 dn1 dn0 vdd vss sg13g2_inv_2
 xidn2 dn dn1 vdd vss sg13g2_inv_4
-xmdntn dn0 vdd dnt vss sg13_lv_nmos w=1.87u l=0.13u ng=1 ad=0.636p as=0.636p pd=4.42u ps=4.42u
+xmdntn dn0 vdd dnt vss sg13_lv_nmos w=1.69u l=0.13u ng=1 ad=0.575p as=0.575p pd=4.06u ps=4.06u
 xmdntp dn0 vss dnt vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 ad=0.714p as=0.714p pd=4.88u ps=4.88u
 xidn3 dnb dnt vdd vss sg13g2_inv_4
 

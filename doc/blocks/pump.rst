@@ -23,7 +23,7 @@ the dead zone.
 from the ``ref`` edge to the ``fb`` edge when ``ref`` comes first. Each command leaves through
 three inverters, and its complement through two inverters with a transmission gate between
 them. The first inverter pulls up through two PMOS in series, which trims the start of every
-command and keeps the commands near the reset overlap. The gate (1.87 µm NMOS, 2.1 µm PMOS)
+command and keeps the commands near the reset overlap. The gate (1.69 µm NMOS, 2.1 µm PMOS)
 places the falling edge of ``upb`` against the rising edge of ``up``. That sets the pump's
 steering overlap and with it the net charge of a lock cycle with equal commands, and the size
 centres the static offset between the slow and fast corners.
@@ -189,7 +189,7 @@ three corners. A shorter one is mostly lost in the switch drive, whose gates do 
 swing in time: at 44 ps only 0.28 to 0.30 of the charge passes at typical, and none at slow.
 This is the deficit in short pulses that the first landing measured (38 µA against 55 µA at
 dc). The loop does not see it, because the detector sends every command with the reset overlap
-(187 ps at typical). The part of the charge that does not scale with width (the switches'
+(188 ps at typical). The part of the charge that does not scale with width (the switches'
 channel charge and the overlap into the dump node) is the same for ``up`` and ``dn`` and cancels
 in lock, which is why the estimate uses added width.
 
@@ -212,7 +212,9 @@ while a command at code 31 moves ``vctrl`` by about 24 mV/ns at slow and 34 mV/n
 slow the furthest point past ``vh`` comes before ``max`` reaches half supply, at the end of a
 command that the flag no longer reaches. The overshoot misses the 10 mV budget at slow (13.9 mV
 past ``vh``), and no change of the pump's stop can bring it there, because that budget assumes
-window comparators of 250 ps and the comparator document gives 590 to 910 ps.
+window comparators of 250 ps and the comparator document gives 590 to 910 ps. Toward ``vl`` at
+slow ``min`` rose 75 ps before ``vctrl`` reached ``vl`` in the worst case, and the overshoot there
+is 3.6 mV.
 
 After the flag ``vctrl`` can still rise by up to 4 mV over about 2 ns. During a long one-sided
 command the dump buffer cannot keep up with the idle current, and the dump node falls up to
@@ -223,4 +225,317 @@ the dump node recovers. This delays part of the command's charge without adding 
 Results
 -------
 
-RESULTS
+Every figure below comes from the schematics at the three corners, one run of each testbench
+per corner:
+
+.. code-block:: none
+
+   make bench-cp CORNER=typical        (and CORNER=slow, CORNER=fast)
+   make bench-pd CORNER=typical
+   make bench-window CORNER=typical
+
+The correction per cycle lies between 0.114 and 0.124 in both bands at the three corners,
+inside 0.12 ±15% (0.102 to 0.138). The window flags block a 300 ps command to within 0.002 fC,
+and ``miss`` leaves the ``dn`` charge alone. The overshoot past ``vh`` at slow (13.9 mV) misses
+the 10 mV budget, for the reason given under Window stop.
+
+.. list-table:: Pump currents and supply (cp testbench, code 22 unless named)
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - typical
+     - slow
+     - fast
+   * - ``ibias_ua``
+     - ``ibias`` from refgen (µA)
+     - 10.10
+     - 8.34
+     - 12.33
+   * - ``unit_ua``
+     - unit current, source at ``vinit`` over 22 (µA)
+     - 2.537
+     - 2.093
+     - 3.107
+   * - ``source_vinit_ua``
+     - source current at ``vinit`` (µA)
+     - 55.8
+     - 46.0
+     - 68.4
+   * - ``sink_vinit_ua``
+     - sink current at ``vinit`` (µA)
+     - 55.9
+     - 46.2
+     - 68.5
+   * - ``sink_droop_vl_pct``
+     - sink current lost at ``vl`` against ``vinit`` (%)
+     - -0.15
+     - 0.27
+     - -0.21
+   * - ``mismatch_c16_max_pct``
+     - worst up/dn mismatch over ``vl``, ``vinit``, ``vh``, code 16 (%)
+     - -1.28
+     - -2.29
+     - -0.99
+   * - ``mismatch_c22_max_pct``
+     - the same, code 22 (%)
+     - -0.46
+     - -0.27
+     - -0.33
+   * - ``mismatch_c27_max_pct``
+     - the same, code 27 (%)
+     - 1.15
+     - 2.27
+     - 0.75
+   * - ``band_ratio``
+     - source current, high band over low band
+     - 1.959
+     - 1.957
+     - 1.960
+   * - ``pump_power_uw``
+     - idle supply power, high band (µW)
+     - 146
+     - 115
+     - 188
+   * - ``pump_power_band1_uw``
+     - idle supply power, low band (µW)
+     - 81
+     - 63
+     - 104
+   * - ``preset_settle_ns``
+     - ``vctrl`` from ``vh`` to within 2% of ``vinit`` (ns)
+     - 7.7
+     - 12.2
+     - 5.2
+
+.. list-table:: Charge per command and correction per cycle (cp testbench)
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - typical
+     - slow
+     - fast
+   * - ``q_up_50_ratio``
+     - charge of a lone 50 ps ``up`` over dc current times width
+     - 0.30
+     - -0.00
+     - 1.00
+   * - ``q_up_100_ratio``
+     - charge of a lone 100 ps ``up`` over dc current times width
+     - 0.92
+     - 0.96
+     - 0.91
+   * - ``q_up_200_ratio``
+     - charge of a lone 200 ps ``up`` over dc current times width
+     - 0.92
+     - 0.92
+     - 0.93
+   * - ``q_up_300_ratio``
+     - charge of a lone 300 ps ``up`` over dc current times width
+     - 0.93
+     - 0.92
+     - 0.93
+   * - ``q_dn_50_ratio``
+     - the same for ``dn``
+     - 0.28
+     - 0.00
+     - 0.82
+   * - ``q_dn_100_ratio``
+     - the same for ``dn``
+     - 1.00
+     - 0.87
+     - 1.00
+   * - ``q_dn_200_ratio``
+     - the same for ``dn``
+     - 0.99
+     - 0.99
+     - 0.97
+   * - ``q_dn_300_ratio``
+     - the same for ``dn``
+     - 0.96
+     - 0.97
+     - 0.95
+   * - ``q_up_slope_ratio``
+     - charge per added width from 100 to 300 ps over dc current, ``up``
+     - 0.93
+     - 0.90
+     - 0.94
+   * - ``q_dn_slope_ratio``
+     - the same for ``dn``
+     - 0.94
+     - 1.02
+     - 0.93
+   * - ``g_up``
+     - correction per cycle, 100 ps more ``up``
+     - 0.123
+     - 0.116
+     - 0.123
+   * - ``g_dn``
+     - correction per cycle, 100 ps more ``dn``
+     - 0.121
+     - 0.115
+     - 0.121
+   * - ``g_est``
+     - mean of the two
+     - 0.122
+     - 0.115
+     - 0.122
+   * - ``g_band1``
+     - the mean in the low band at 3.5 ns
+     - 0.122
+     - 0.114
+     - 0.124
+   * - ``q_up_max_fc``
+     - charge of a 300 ps ``up`` with ``max`` high (fC)
+     - -0.000
+     - -0.000
+     - -0.001
+   * - ``q_miss_fc``
+     - net charge of 300 ps ``up`` and ``dn`` with ``miss`` high (fC)
+     - -16.0
+     - -13.3
+     - -19.5
+   * - ``q_dn_min_fc``
+     - charge of a 300 ps ``dn`` with ``min`` high (fC)
+     - 0.001
+     - 0.000
+     - 0.001
+   * - ``stop_delay_ps``
+     - ``max`` at half supply to the up switch's gate at half supply (ps)
+     - 78
+     - 105
+     - 59
+
+.. list-table:: Phase detector (pd testbench, ``ck_fb`` offset against ``ck_ref``, negative when early)
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - typical
+     - slow
+     - fast
+   * - ``reset_ps``
+     - ``up`` width at zero offset, the reset overlap (ps)
+     - 188
+     - 261
+     - 136
+   * - ``reset_dn_ps``
+     - ``dn`` width at zero offset (ps)
+     - 189
+     - 263
+     - 137
+   * - ``upw_m200_ps``
+     - ``up`` width at -200 ps (ps)
+     - 400
+     - 475
+     - 345
+   * - ``dnw_m200_ps``
+     - ``dn`` width at -200 ps (ps)
+     - 174
+     - 242
+     - 123
+   * - ``upw_p200_ps``
+     - ``up`` width at +200 ps (ps)
+     - 165
+     - 232
+     - 117
+   * - ``dnw_p200_ps``
+     - ``dn`` width at +200 ps (ps)
+     - 390
+     - 464
+     - 338
+   * - ``upw_m1200_ps``
+     - ``up`` width at -1.2 ns (ps)
+     - 1410
+     - 1494
+     - 1352
+   * - ``dnw_p1200_ps``
+     - ``dn`` width at +1.2 ns (ps)
+     - 1407
+     - 1487
+     - 1351
+   * - ``deadzone_ps``
+     - smallest offset from which every larger one moves ``vctrl`` the right way (ps)
+     - 5
+     - 5
+     - 5
+   * - ``static_offset_ps``
+     - offset of zero net charge a cycle, detector and pump at code 22 (ps)
+     - -0.07
+     - -3.04
+     - 2.67
+   * - ``first_dn_ps``
+     - first ``dn`` after arming, ``ck_fb`` 350 ps late (ps)
+     - 539
+     - 608
+     - 487
+   * - ``first_up_ps``
+     - first ``up`` after arming, the reset overlap (ps)
+     - 161
+     - 222
+     - 116
+   * - ``disarmed_pulse_ps``
+     - command width while disarmed (ps)
+     - 0.000
+     - 0.004
+     - 0.001
+
+.. list-table:: Window stop (window testbench, code 31, worst of four offsets)
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - typical
+     - slow
+     - fast
+   * - ``overshoot_hi_mv``
+     - furthest ``vctrl`` above ``vh`` within 5 ns of ``max`` (mV)
+     - 16.6
+     - 13.9
+     - 27.8
+   * - ``overshoot_lo_mv``
+     - furthest ``vctrl`` below ``vl`` within 5 ns of ``min`` (mV)
+     - 22.2
+     - 3.6
+     - 34.0
+   * - ``flag_hi_mv``
+     - ``vctrl`` above ``vh`` as ``max`` crosses half supply (mV)
+     - 11.6
+     - 10.4
+     - 26.7
+   * - ``flag_lo_mv``
+     - ``vctrl`` below ``vl`` as ``min`` crosses half supply (mV)
+     - 18.5
+     - -1.6
+     - 30.2
+   * - ``lag_hi_ps``
+     - crossing of ``vh`` to ``max`` at half supply (ps)
+     - 769
+     - 742
+     - 598
+   * - ``lag_lo_ps``
+     - crossing of ``vl`` to ``min`` at half supply (ps)
+     - 594
+     - -75
+     - 673
+   * - ``chatter_hi_mv``
+     - furthest above ``vh`` over the whole run (mV)
+     - 22.8
+     - 13.9
+     - 27.8
+   * - ``chatter_lo_mv``
+     - furthest below ``vl`` over the whole run (mV)
+     - 24.6
+     - 12.7
+     - 34.0
+   * - ``slew_hi_mv_per_ns``
+     - mean slope of ``vctrl`` over the 5 ns before ``max`` (mV/ns)
+     - 14.0
+     - 11.0
+     - 19.0
+   * - ``slew_lo_mv_per_ns``
+     - the same before ``min`` (mV/ns)
+     - 12.4
+     - 8.9
+     - 20.2
