@@ -630,13 +630,13 @@ past the window. ``max``, ``min`` and ``miss`` now act on the pump's switches. A
 drove them through ``blk`` one gate after the flag (133 ps from ``max`` to the open switch at
 typical); the flags now drive a 3 µm NMOS on each switch gate directly (78 ps at typical, 105 ps
 at slow). The window testbench first ran two offsets of ``ck_fb``, which gave 11.2 mV past ``vh``
-at slow. Four offsets put the crossing at more points of a command and give 13.9 mV past ``vh``
-and 3.6 mV past ``vl`` at slow, 16.6 and 22.2 mV at typical and 27.8 and 34.0 mV at fast
-(``make bench-window CORNER=...``), against 10 mV at slow.
+at slow. Four offsets put the crossing at more points of a command and give 13.4 mV past ``vh``
+and 1.9 mV past ``vl`` at slow, 16.1 and 20.8 mV at typical and 28.0 and 34.1 mV at fast
+(``make bench-window CORNER=...``, detector gate at 1.69 µm), against 10 mV at slow.
 
 The pump is not what sets these figures. In every worst case the window comparator flagged the
-crossing 550 to 770 ps after it, with ``vctrl`` already 10.4 mV (slow) to 30.2 mV (fast) past the
-threshold, and at slow the furthest point came 200 ps before ``max`` reached half supply. A run
+crossing 530 to 750 ps after it, with ``vctrl`` already 10.2 mV (slow) to 30.1 mV (fast) past the
+threshold, and at slow the furthest point came 230 ps before ``max`` reached half supply. A run
 with the waveforms saved (slow, 0.85 ns offset) showed the crossing of ``vh`` at 26.65 ns, the
 furthest point (about 10 mV) at 27.07 ns as the command ended, and ``max`` at half supply at
 27.17 ns. The 10 mV budget was set for window comparators of 250 ps, and the comparator of the

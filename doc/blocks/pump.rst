@@ -206,15 +206,15 @@ printed.
 
 ``max`` takes the up switch's gate to half supply 78 ps after it crosses half supply itself at
 typical, 105 ps at slow and 59 ps at fast (``stop_delay_ps``). The overshoot is nonetheless set
-by the window comparators. In the worst cases the flag rises 550 to 770 ps after the crossing,
+by the window comparators. In the worst cases the flag rises 530 to 750 ps after the crossing,
 while a command at code 31 moves ``vctrl`` by about 24 mV/ns at slow and 34 mV/ns at typical, so
-``vctrl`` is already 10.4 mV (slow) to 30.2 mV (fast) past the threshold when the flag rises. At
+``vctrl`` is already 10.2 mV (slow) to 30.1 mV (fast) past the threshold when the flag rises. At
 slow the furthest point past ``vh`` comes before ``max`` reaches half supply, at the end of a
-command that the flag no longer reaches. The overshoot misses the 10 mV budget at slow (13.9 mV
+command that the flag no longer reaches. The overshoot misses the 10 mV budget at slow (13.4 mV
 past ``vh``), and no change of the pump's stop can bring it there, because that budget assumes
 window comparators of 250 ps and the comparator document gives 590 to 910 ps. Toward ``vl`` at
-slow ``min`` rose 75 ps before ``vctrl`` reached ``vl`` in the worst case, and the overshoot there
-is 3.6 mV.
+slow ``min`` rose 150 ps before ``vctrl`` reached ``vl`` in the worst case, and the overshoot there
+is 1.9 mV.
 
 After the flag ``vctrl`` can still rise by up to 4 mV over about 2 ns. During a long one-sided
 command the dump buffer cannot keep up with the idle current, and the dump node falls up to
@@ -236,7 +236,7 @@ per corner:
 
 The correction per cycle lies between 0.114 and 0.124 in both bands at the three corners,
 inside 0.12 ±15% (0.102 to 0.138). The window flags block a 300 ps command to within 0.002 fC,
-and ``miss`` leaves the ``dn`` charge alone. The overshoot past ``vh`` at slow (13.9 mV) misses
+and ``miss`` leaves the ``dn`` charge alone. The overshoot past ``vh`` at slow (13.4 mV) misses
 the 10 mV budget, for the reason given under Window stop.
 
 .. list-table:: Pump currents and supply (cp testbench, code 22 unless named)
@@ -491,51 +491,51 @@ the 10 mV budget, for the reason given under Window stop.
      - fast
    * - ``overshoot_hi_mv``
      - furthest ``vctrl`` above ``vh`` within 5 ns of ``max`` (mV)
-     - 16.6
-     - 13.9
-     - 27.8
+     - 16.1
+     - 13.4
+     - 28.0
    * - ``overshoot_lo_mv``
      - furthest ``vctrl`` below ``vl`` within 5 ns of ``min`` (mV)
-     - 22.2
-     - 3.6
-     - 34.0
+     - 20.8
+     - 1.9
+     - 34.1
    * - ``flag_hi_mv``
      - ``vctrl`` above ``vh`` as ``max`` crosses half supply (mV)
-     - 11.6
-     - 10.4
-     - 26.7
+     - 11.8
+     - 10.2
+     - 26.9
    * - ``flag_lo_mv``
      - ``vctrl`` below ``vl`` as ``min`` crosses half supply (mV)
-     - 18.5
-     - -1.6
-     - 30.2
+     - 16.6
+     - -3.2
+     - 30.1
    * - ``lag_hi_ps``
      - crossing of ``vh`` to ``max`` at half supply (ps)
-     - 769
-     - 742
-     - 598
+     - 752
+     - 750
+     - 602
    * - ``lag_lo_ps``
      - crossing of ``vl`` to ``min`` at half supply (ps)
-     - 594
-     - -75
-     - 673
+     - 532
+     - -150
+     - 672
    * - ``chatter_hi_mv``
      - furthest above ``vh`` over the whole run (mV)
-     - 22.8
-     - 13.9
-     - 27.8
+     - 23.2
+     - 13.4
+     - 28.0
    * - ``chatter_lo_mv``
      - furthest below ``vl`` over the whole run (mV)
-     - 24.6
-     - 12.7
-     - 34.0
+     - 23.2
+     - 3.6
+     - 34.1
    * - ``slew_hi_mv_per_ns``
      - mean slope of ``vctrl`` over the 5 ns before ``max`` (mV/ns)
-     - 14.0
+     - 12.0
      - 11.0
-     - 19.0
+     - 18.9
    * - ``slew_lo_mv_per_ns``
      - the same before ``min`` (mV/ns)
-     - 12.4
-     - 8.9
-     - 20.2
+     - 12.5
+     - 9.0
+     - 20.3
