@@ -86,8 +86,10 @@ def read_times(fref):
 
 
 def register(net, level, vdd):
-    """A register output from a kit buffer on the bench supply, its level changed by alter."""
-    return [f"vreg_{net} src_{net} 0 dc {vdd if level else 0:g}",
+    """A register output from a kit buffer on the bench supply. Its level is the parameter
+    reg_NET, which alterparam sets before a reset, and alter changes it inside a transient."""
+    return [f".param reg_{net}={vdd if level else 0:g}",
+            f"vreg_{net} src_{net} 0 dc {{reg_{net}}}",
             f"xreg_{net} {net} src_{net} vddb 0 sg13g2_buf_1"]
 
 
@@ -258,10 +260,13 @@ def duty_control(name, duty, code_prefix, fref, vdd):
     three periods and the missing edge fails the measurement."""
     stop = clock_start(fref) + 3 / fref
     lines = [f"* {name}", "setplot const"]
-    lines += alter_code("code", [f"{code_prefix}{index}" for index in range(5)])
-    lines += [f"alter vreg_duty{index} dc = {vdd if level else 0:g}"
+    lines += [f"alterparam reg_code{index} = $&{code_prefix}{index}" for index in range(5)]
+    lines += [f"alterparam reg_duty{index} = {vdd if level else 0:g}"
               for index, level in enumerate(bits(duty, 3))]
-    lines += ["alter vreg_code_chg dc = 0",
+    # reset before each transient, because ngspice starts the operating point from the state
+    # where the last transient stopped, and from some of those states it does not converge
+    lines += ["alterparam reg_code_chg = 0",
+              "reset",
               "delete all",
               f"stop when v(dll_out) > {vdd / 2:g}",
               f"tran {STEP} {stop:.6g} 0 {MAX_STEP}",

@@ -350,8 +350,8 @@ def test_circuit_ties_the_band_by_frequency():
     ports["hitdet"] = ["cmp", "rise", "ck_int", "code_chg", "hit", "miss", "vdd", "vss"]
     high = duty.circuit(ports, 400e6, VDD)
     low = duty.circuit(ports, 200e6, VDD)
-    assert "vreg_band src_band 0 dc 0" in high
-    assert "vreg_band src_band 0 dc 1.2" in low
+    assert ".param reg_band=0" in high and "vreg_band src_band 0 dc {reg_band}" in high
+    assert ".param reg_band=1.2" in low
     assert "xsaw1 ck_int hold band code0 code1 code2 code3 code4 ib_saw1 ramp1 vdd 0 saw" in high
     assert "xhit cmp_amp vout_rise ck_int code_chg hit miss vdd 0 hitdet" in high
 
@@ -406,3 +406,25 @@ def test_deck_runs_the_search_then_each_code(tmp_path):
     assert control.index("wrdata search.dat") < control.index("wrdata duty0.dat")
     assert "above.dat" in control
     assert "above.dat" not in duty.deck(setup, PORTS, 400e6, VDD, [4], above=False)
+
+
+def test_each_code_starts_from_a_fresh_operating_point(tmp_path):
+    setup = type("Setup", (), {"header": tmp_path / "header.spice",
+                               "netlist": tmp_path / "cells.spice"})()
+    text = duty.deck(setup, PORTS, 400e6, VDD, [0, 4, 7], above=True)
+    control = text[text.index(".control"):].splitlines()
+    transients = [index for index, line in enumerate(control) if line.strip().startswith("tran ")]
+    assert len(transients) == 5
+    for begin, end in zip(transients, transients[1:]):
+        between = [line.strip() for line in control[begin:end]]
+        assert between.count("reset") == 1
+        registers = [line.split()[1] for line in between[between.index("reset") - 10:]
+                     if line.startswith("alterparam")]
+        assert sorted(registers) == sorted([f"reg_code{index}" for index in range(5)]
+                                           + [f"reg_duty{index}" for index in range(3)]
+                                           + ["reg_code_chg"])
+    # the search alters its registers inside one transient, with no reset
+    assert "reset" not in control[:transients[0]]
+    seven = control[transients[3] - 12:transients[3]]
+    assert [line.strip() for line in seven if "reg_duty" in line] == [
+        f"alterparam reg_duty{index} = {VDD:g}" for index in range(3)]
