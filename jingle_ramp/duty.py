@@ -443,12 +443,22 @@ def at_400(fref):
     return abs(fref - 400e6) < 1
 
 
+def mismatch_sample():
+    return bool(os.environ.get("SIGNOFF_SEED"))
+
+
 def default_codes(fref):
     """Every duty code at a 400 MHz run without mismatch; the 50% code alone in a mismatch
     sample and at other frequencies, where only its rows apply."""
-    if os.environ.get("SIGNOFF_SEED") or not at_400(fref):
+    if mismatch_sample() or not at_400(fref):
         return [HALF_CODE]
     return list(DUTY_CODES)
+
+
+def measures_above(fref):
+    """Code 4 at the slope code one above the searched one, for the end codes at 400 MHz. No
+    row reads it, so a mismatch sample leaves it out."""
+    return at_400(fref) and not mismatch_sample()
 
 
 def parse_codes(text, fref):
@@ -514,8 +524,7 @@ def main(argv=None):
     setup = bench.Setup(f"duty_{args.fref / 1e6:g}", args.corner, (), args.folder)
     vdd = setup.corner.vdd
     ports = subckt_ports(setup.netlist)
-    # the slope code one above the searched one matters for the end codes at 400 MHz
-    above = at_400(args.fref)
+    above = measures_above(args.fref)
     cpu = simulate(setup.folder, deck(setup, ports, args.fref, vdd, codes, above))
     results, failures = figures(setup.folder, codes, args.fref, vdd, above)
 

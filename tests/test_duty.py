@@ -392,6 +392,14 @@ def test_codes_by_run(monkeypatch):
         duty.parse_codes("0,7", 400e6)
 
 
+def test_above_in_the_nominal_400_mhz_run_alone(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert duty.measures_above(400e6)
+    assert not duty.measures_above(200e6)
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    assert not duty.measures_above(400e6)
+
+
 def test_deck_runs_the_search_then_each_code(tmp_path):
     setup = type("Setup", (), {"header": tmp_path / "header.spice",
                                "netlist": tmp_path / "cells.spice"})()
