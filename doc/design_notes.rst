@@ -1030,6 +1030,20 @@ of CPU, because dynamic and true gmin stepping both failed before source steppin
 KLU with gmin stepping switched off (``gminsteps=0``) goes straight to source stepping, which
 converges in 2 to 5 s.
 
+**Operating point after an earlier transient.** In a sign-off run with 12 samples, fast sample 2
+stopped with "Transient op failed, timestep too small", so it gave no code-4 figure. The failing
+operating point was the third of the run, for code 4 at the slope code above the searched one
+(21), after the search and the code-4 transient. Source stepping failed, and so did ngspice's
+transient operating point. The same operating point converged from a fresh start of the deck and
+after one earlier transient at code 20. ngspice starts each operating point from the node
+voltages and device states where the last transient stopped, so whether it converged depended on
+what ran before it. The register levels are now deck parameters. Each duty code sets them with
+``alterparam`` and runs ``reset`` before its transient, so that every operating point starts from
+the deck as the first one does. The mismatch draw survives the reset (the node voltages of the
+operating point were the same before and after a reset in fast sample 2, and differed in sample
+3). Fast sample 2 then ran whole, and its code-4 high phase agreed with that of the failed run to
+within 0.1 ps (53.86%, runs by hand with the kit's mismatch sections and seed 2, schematic).
+
 **Select toggled in the first cycle.** At the operating point the retiming flops in polmux
 settled in the inverted state at typical, so the first ``ck_int`` edge toggled Select and
 ``hold`` took a cycle. The slave node of each flop now starts at ``vdd`` (an initial condition),
@@ -1053,6 +1067,42 @@ of eight codes 4 to 5 minutes. The mismatch samples and 200 MHz runs measure cod
 this reason. A continuous search with a code change every period does not help, because hitdet
 answers only about 1.5 ns into the next ramp, and a search of five fresh transients costs an
 operating point more per trial.
+
+**Run time of a mismatch sample.** With the sign-off run at 12 samples a sample took 94 to
+167 s of ngspice CPU and a corner 1829 to 2383 s (``signoff sim signoff/dll.toml duty``, all
+three corners, machine shared). At typical the search took 2094 time points and 8630 iterations
+against 359 time points for code 4, so the search sets the run time. Each change below was run
+by hand on typical sample 1, two decks side by side so that both saw the same load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figures
+     - CPU
+     - Kept
+   * - ``reset`` before each duty code (the repair above)
+     - code 4 moved by 0.001 points
+     - 149 s against 144 s for the deck before it
+     - yes
+   * - code 4 at the slope code above the searched one left out of mismatch samples
+     - no row reads it, the others are unchanged
+     - 138 s against 165 s
+     - yes
+   * - trtol 7 and a 50 ps largest step in the search only
+     - the amp comparator's edge in a hit trial moved by 33 ps and ``ck_int``'s edges by up to
+       6.5 ps, enough to change the code of a sample near a code boundary
+     - 6195 iterations in the search against 8630
+     - no
+   * - a 50 ps largest step in the search at trtol 3
+     - not compared
+     - 8410 iterations against 8630, because the truncation error sets the step almost
+       everywhere
+     - no
+
+A sample therefore stays at about twice the minute budgeted. The ten periods of the search are
+fixed by the logic's algorithm, and the looser integration that took fewer time points in them
+moved the edges that decide ``hit``.
 
 **Codes 0 and 1 lose their falling edge (design review L4).** With the first comparator code 0
 gave no falling edge at typical, slow and fast, because the fall ramp stays under ``vpw`` for

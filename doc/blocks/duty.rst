@@ -45,8 +45,9 @@ testbench does not know stops the run.
        of that block's own input
    * - registers
      - slope code, duty code, ``band`` (when the saw has it: low at 400 MHz, high at 200 MHz),
-       Select and ``code_chg`` from kit buf_1 cells on the bench supply, their inputs set by the
-       control script, and ``rst`` from a buf_1, released at the first ``ck_ref`` edge
+       Select and ``code_chg`` from kit buf_1 cells on the bench supply, each input a source
+       whose level is a deck parameter (``reg_code0`` and so on), and ``rst`` from a buf_1,
+       released at the first ``ck_ref`` edge
    * - wires
      - the top level's estimates on every net of the deck
 
@@ -77,7 +78,11 @@ Duty codes
 pwdac's 2 pF on ``vpw`` settles to 2% of a step in about 160 ns (pwdac testbench), so a code
 stepped within one transient would be read near the tap of the code before it. Each duty code
 therefore runs its own transient from its operating point, at which ``vpw`` has settled, with
-the searched slope code. The transient stops at the first rising edge of ``dll_out`` and again
+the searched slope code. Before each of these transients the control script sets the register
+parameters with ``alterparam`` and resets the circuit. The operating point then starts from the
+deck, as the search's does, and not from the state where the transient before it stopped, from
+which it can fail to converge (Design notes, duty). The mismatch draw is kept through the reset.
+The transient stops at the first rising edge of ``dll_out`` and again
 at the falling edge that follows, and the duty cycle is that high time over the reference
 period, with both crossings at ``vdd``/2. A trace with no rise, no fall, any other edge, or a
 high phase of a period or more gives no figure for that code, and the testbench exits with an
@@ -86,8 +91,9 @@ periods after the first ``ck_ref`` edge.
 
 A run without mismatch at 400 MHz measures codes 0 to 7. A mismatch sample, and a run at
 another frequency, measures code 4 alone, which is the only code their rows judge.
-``--codes all`` measures every code there too. Every 400 MHz run also measures code 4 with the
-slope code one above the searched one, unless the search ended at 31.
+``--codes all`` measures every code there too. A 400 MHz run without mismatch also measures
+code 4 with the slope code one above the searched one, unless the search ended at 31. No row
+reads that figure, so the mismatch samples leave it out.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -107,7 +113,8 @@ slope code one above the searched one, unless the search ended at 31.
      - A at code 4: the high time less ``vpw/S``, where ``vpw/S`` is taken as twice the fall
        ramp's time from ``vpw``/2 to ``vpw`` (exact for a straight ramp from ground)
    * - ``code4_above_pct``
-     - code 4 with the slope code one above the searched one (design review R2)
+     - code 4 with the slope code one above the searched one (design review R2), in a 400 MHz
+       run without mismatch
 
 Accuracy and run time
 ~~~~~~~~~~~~~~~~~~~~~
@@ -119,18 +126,22 @@ The first high phase after the operating point was 4 ps longer than the 22nd cyc
 run (0.16 points), with ``vpw`` still drifting by about 0.02 mV a cycle under the fall
 comparator's kick (typical, code 4, slope code 22, runs by hand with the first comparator).
 
-Every figure below comes from the schematic. Each cycle of this deck costs about 7 s of CPU
-(about 720 PSP devices at about 10 ms an iteration), and the search alone takes ten periods. A
-mismatch sample takes about 2 minutes of ngspice CPU and a sweep of the eight codes 4 to 5
-minutes, with other simulations sharing the machine (times with each set of results below). The
-sweeps exceed the three minutes allowed a run.
+Every figure below comes from the schematic. The deck holds about 860 transistors, and an
+iteration costs about 12 ms of CPU on the shared machine. A mismatch sample runs two operating
+points of about 320 iterations each, then the search and the code-4 transient. At typical the search took 2094
+time points and 8630 iterations, and code 4 359 time points, so the search is about four fifths
+of a sample. Its ten periods are set by the logic's algorithm: five trials of two periods,
+because hitdet answers only after the next ramp has started. A sample took 94 to 167 s of
+ngspice CPU in the runs below, against the minute that the plan allows, and a sweep of the eight
+codes 326 to 424 s. The settings tried to shorten a sample are listed in the design notes.
 
 Results
 -------
 
-Runs of ``signoff sim signoff/dll.toml duty --corner CORNER --samples 3 -j 2``, schematic, with
-the redesigned comparator, 400 MHz unless noted. The nominal sweep failed at every corner on
-codes 0 and 1, so signoff took no figure from it, and the table gives its printed figures.
+Runs of ``signoff sim signoff/dll.toml duty --corner CORNER -j 2`` with the 12 samples of the
+rows, schematic, 400 MHz unless noted, with the saw's ``band`` input, hitdet's ``miss`` and the
+redesigned comparator. Every run ran whole. The nominal sweep failed at every corner
+on codes 0 and 1, so signoff took no figure from it, and the table gives its printed figures.
 
 .. list-table::
    :header-rows: 1
@@ -148,45 +159,53 @@ codes 0 and 1, so signoff took no figure from it, and the table gives its printe
      - no fall, no fall
      - no fall, no fall
    * - ``code2_pct`` to ``code7_pct``
-     - 47.8, 54.9, 61.8, 68.8, 75.6, 82.6
-     - 59.7, 67.9, 75.7, 83.3, 91.0, 98.6
-     - 40.3, 47.4, 54.1, 60.7, 67.5, 74.3
+     - 47.8, 54.9, 61.9, 68.9, 75.8, 82.7
+     - 59.4, 67.7, 75.4, 83.1, 90.8, 98.4
+     - 40.2, 47.1, 53.9, 60.7, 67.3, 74.0
    * - steps from code 2 to 7 (points)
-     - 6.86 to 7.15
-     - 7.64 to 8.24
-     - 6.59 to 7.07
+     - 6.91 to 7.20
+     - 7.66 to 8.23
+     - 6.66 to 6.98
    * - ``fixed_high_ps``
-     - 650
-     - 871
-     - 485
+     - 652
+     - 866
+     - 480
    * - ``code4_above_pct``
-     - 60.3
-     - 73.9
-     - 52.4
-   * - ``slope_code``, mismatch samples
-     - 24, 24, 23
-     - 28, 26, 26
-     - 20, 20, 20
-   * - ``code4_pct``, mismatch samples
-     - 61.8, 62.6, 62.3
-     - 71.9, 76.2, 74.2
-     - 53.6, 54.3, 52.6
-   * - ``fixed_high_ps``, mismatch samples
-     - 640, 674, 654
-     - 847, 892, 865
-     - 464, 494, 484
-   * - ``code4_above_pct``, mismatch samples
-     - 60.5, 60.7, 60.9
-     - 70.3, 74.5, 72.5
-     - 51.9, 52.2, 51.0
+     - 60.1
+     - 73.7
+     - 51.9
+   * - ``slope_code``, 12 samples
+     - 24, one sample 23
+     - 26, three samples 28
+     - 20
+   * - ``code4_pct``, 12 samples
+     - 60.2 to 62.9
+     - 72.2 to 76.7
+     - 52.4 to 54.9
+   * - ``fixed_high_ps``, 12 samples
+     - 619 to 675
+     - 832 to 901
+     - 450 to 497
    * - ``code4_pct`` at 200 MHz (slope code)
-     - 45.7 (13)
-     - 52.6 (15)
-     - 43.3 (10)
+     - 49.2 (23)
+     - 57.2 (26)
+     - 43.8 (19)
    * - ``fixed_high_ps`` at 200 MHz
-     - 558
-     - 830
-     - 293
+     - 539
+     - 826
+     - 262
+   * - ngspice CPU, each sample
+     - 116 to 155 s
+     - 94 to 124 s
+     - 127 to 167 s
+   * - ngspice CPU, sweep and 200 MHz run
+     - 371 s, 216 s
+     - 326 s, 179 s
+     - 424 s, 212 s
+   * - ngspice CPU, the corner's 14 runs
+     - 2204 s
+     - 1829 s
+     - 2383 s
 
 Codes 0 and 1 lose their falling edge at every corner (design review L4). In a run by hand at
 typical with the comparator outputs probed (slope code 24), the fall ramp was back at ground
@@ -194,15 +213,16 @@ typical with the comparator outputs probed (slope code 24), the fall ramp was ba
 output fell 380 to 400 ps after that, and at code 1 the ramp passed ``vpw`` 315 ps after the
 reset, before the comparator had recovered, so it never fired again. At code 4 the comparator
 fired 473 ps after the ramp passed ``vpw``, against the 200 ps at slow that the fixed part of
-300 ps assumes. A is therefore 650 ps at typical and 871 ps at slow, and codes 2 to 7 lie 11 to
-13 points above their planned duties at typical, 23 to 29 at slow and 3 to 5 at fast. Code 4
-misses the 46 to 54% row at typical and slow in every sample. At fast it gives 54.1% without
-mismatch and 52.6 to 54.3% over the samples. The steps of 7.64 to 8.24 points at slow would
-miss the 7-point row even with the end codes working. The cause is the fall comparator's delay
-and recovery, not the testbench.
+300 ps assumes. A is therefore 652 ps at typical and 866 ps at slow, and codes 2 to 7 lie 11 to
+13 points above their planned duties at typical, 22 to 29 at slow and 3 to 5 at fast. Code 4
+misses the 46 to 54% row at typical and slow in every sample. At fast it gives 53.9% without
+mismatch and 52.4 to 54.9% over the samples, four of which lie above 54%. The steps of 7.66 to
+8.23 points at slow would miss the 7-point row even with the end codes working. The cause is the
+fall comparator's delay and recovery, not the testbench.
 
-Mismatch samples took 105 to 145 s of ngspice CPU, the sweeps 230 to 270 s and the 200 MHz runs
-133 to 163 s.
+The 200 MHz runs use the saw's low band, which the runs with the first comparator did not
+have, so their slope codes are about twice those below. The CPU times were taken with other
+simulations sharing the machine, at a load average of 10 to 15 on its eight cores.
 
 Results with the first comparator
 ---------------------------------
