@@ -868,6 +868,13 @@ slope halved the ramps at code 31 miss ``vinit``, so in automatic mode Select
 toggles after arming and ``pd_en`` is low at some samples. The case now checks
 that the detector was armed at code 31 after the search.
 
+Cases crashed on the fitted typical parameters. Once the model carried the rise
+comparator's recovery, the lowest levels of the window gave no ``dll_out`` edge,
+and the search for a point that both polarities reach asked the model for the
+tree delay at such a level, which raised an error in four cases, so they printed
+no verdict (``python -m tb.logic_bench`` on an early parameter file of this
+round). The search now skips levels without an edge.
+
 Loop model
 ----------
 
@@ -994,7 +1001,8 @@ never requests the flip. The error stays at 145 to 450 ps and the bench counts t
 length (300 cycles), so ``lock_time_200`` misses at typical and ``lock_time_400`` at slow and fast
 (sign-off runs of bench ``model``). The cause is in the logic and the synchronisers, not in the
 model or its fit: ``max_s`` and ``min_s`` must be held for the logic, for example set by any
-reference cycle and cleared when the logic has read them. This is not fixed in this iteration. The
+reference cycle and cleared when the logic has read them. lockdet and the model now hold the flags
+(logic above), and no lock run rests at the window's edge any more. The
 model's window comparator is a fixed delay after a threshold, whereas at the millivolt overdrive of
 this chatter the transistor comparator would be slower and smoother, so the exact pattern is a
 model figure only; the hazard of a sampled pulse train is not.
@@ -1012,6 +1020,71 @@ all on a machine loaded by other runs (sign-off runs of bench ``model``).
 ``ck_int``, when og was still taking the fall of the cycle before (its fall comparator runs at
 ``vinit`` in this deck), and og dropped it (typical, model bench run). The levels now only rise
 from cycle to cycle, as they do for most of a real settling.
+
+**The delay deck lost its dll_out edge after the comparator was redesigned.** The bench stopped
+with "delay deck: no dll_out edge in cycle 2" at typical (``signoff sim signoff/dll.toml model
+--corner typical``). Three faults of the deck lay behind it, each shown by a run by hand with
+more probes. First, polmux's retiming flops settled in the inverted state at the operating point,
+so the first ``ck_int`` edge came only after a Select toggle, 2 ns into the run. The rise ramp
+ran unreset into its ceiling in the meantime, and the kick through the gate capacitance of its
+current sources pulled the saw's ``ibias`` node from 0.485 V to 0.38 V. That node settles in
+about 50 ns, so the ramp ran about 45% steep for the rest of the deck (0.41 V/ns at code 27,
+against 0.28 V/ns in the ramp deck). The committed typical parameters carry the same fault:
+their ``comp_reference_slope`` is 1.45 times the slope line at the same code. The deck now
+starts both ramps at ground and the flops in the non-inverted state, as the duty testbench
+does. Second, the fall ramp, triggered only by the first rise edge, started from its saturated
+start-up level, the fall comparator did not recover before its next crossing, og never took that
+cycle's fall and dropped the next rise. og is now held in reset through the first cycle. Third,
+with the real slope the rise comparator gives no edge at ``vl`` plus 20 mV at 400 MHz typical:
+the ramp crosses 0.37 ns after its release, while the comparator's output is still coming down
+from the previous edge, and the output dips for about 110 ps, which og does not take as a clock.
+The deck's lowest level lay outside the span in which the comparator works.
+
+**The recovery came from the wrong edge.** The fit took the comparator's recovery as the time
+its output falls after the reset, less its rising delay, which gave 0 at typical. A crossing
+that comes before the output has fallen gives no edge at all, as the previous note shows. The
+delay deck now runs a staircase of three ``vctrl`` levels before the middle and top levels. They
+cross a quarter, a half and three quarters of a comparator delay after the time at which the ramp
+deck's comparator output comes down, and the recovery is taken midway between the last level
+that gives no ``dll_out`` edge within 10 ps of the delay law of the upper levels and the first
+from which every one does. At typical 400 MHz (code 26) the level at 106 mV gave no edge and
+140 mV gave its normal delay (recovery 0.44 ns after the release), at slow (code 31) 124 mV and
+163 mV (0.56 ns), at fast (code 21) 90 mV and 118 mV (0.31 ns), in sign-off runs of bench
+``model``. The model therefore loses its edges in the lowest 10 to 40 mV of the window, which
+cuts each polarity's range at 400 MHz. The upper end still comes from the comparator's delay at
+the top level, where it fires.
+
+**The fall comparator sat on vinit.** At slow the fall ramp crosses ``vinit`` so late that the
+fall edge came 2.3 ns after the rise, and og had not cleared when the next rise came 0.3 ns
+later, so the rise of the middle level was lost ("no dll_out edge in cycle 5", sign-off run at
+slow). The fall comparator now takes ``vpw`` from pwdac at duty code 4, the logic's default, as
+in the top level.
+
+**Bias sinks of the decks.** When the comparators moved to two refgen units, the decks kept
+their wiring: the pump deck's fitted pump ran on ``ib_rise`` (two units, twice its current), the
+ramp deck's third rise comparator and two of its amp comparators on one unit, and the delay
+deck's offset instance on ``ib_cp``. Every instance now takes the sink that it has in the top
+level; the offset instance takes the two window sinks together.
+
+**The low band is measured.** The fit took the low band as half the high band. The ramp deck's
+third saw and a second detector and pump in the pump deck now run with their own band inputs
+high. At typical the low band's slope is 0.496 of the high band's line at code 24, and the
+pump's up and dn rates 0.483 and 0.517 of the high band's (sign-off run at typical).
+
+**The slow ramps no longer fired at vinit.** With the comparator at about 480 ps the code 16
+ramp and the low band's code 24 ramp cross ``vinit`` too late to fire before their reset at
+400 MHz typical, which leaves the slope law one code. Their rise comparators now take a
+threshold at 0.16 vdd from a source through 20 Ω in place of ``vctrl``, and the slope exponent
+is fitted with the delay's level dependence taken out.
+
+**The lock detector deck took five minutes.** With the flag hold and synchronisers the lock
+detector has 14 kit flops, and the deck of two copies over 29 cycles at a largest step of 10 ps
+took 310 s of CPU time at typical, more than the bench may take. The deck now runs one copy, the
+early scans and then the late ones, in 4 ps steps from 32 to 16 ps inwards and from 14 to 30 ps
+outwards, which interleave on a 2 ps grid, at a largest step of 20 ps. A run by hand with seven
+points a scan gave the same four edges at 10 and 20 ps within 0.3 ps (182 and 110 s of CPU
+time). The edges from a set and from a clear flag now differ by 2 ps, one grid step, because the
+window flops are reset in every cycle.
 
 duty
 ----

@@ -154,11 +154,15 @@ by the fit and used by the logic testbench.
    * - comp_delay_slope_exponent
      - 1
      - delay against input slope
-     - ramp (codes 16, 24, 31)
-   * - comp_fire_lead, comp_recovery
+     - ramp (codes 16 and 31 high, 24 low)
+   * - comp_fire_lead
      - s
-     - usable span of the ramp
-     - delay
+     - top of the usable span of the ramp
+     - delay (top level)
+   * - comp_recovery
+     - s
+     - bottom of the usable span of the ramp
+     - delay (staircase)
    * - window_delay, window_offset_high, window_offset_low
      - s, V, V
      - window comparators
@@ -177,8 +181,8 @@ by the fit and used by the logic testbench.
      - pump (detector into the pump)
    * - pump_low_band_ratio
      - 1
-     - low-band pump current
-     - the band rule (no band input yet)
+     - low-band pump current, mean of the up and dn ratios
+     - pump (second detector and pump, band high)
    * - preset_time_constant
      - s
      - preset of ``vctrl``
@@ -201,9 +205,13 @@ change; a port written ``?port=net`` is connected only where the cell has it. Ea
 its clocks from 40 ps sources behind 50 Ω into kit cells, loads each block with its next stage,
 and takes its references and bias currents from refgen. The fit runs them two at a time, each in
 its own folder, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` under signoff, or through the
-project's corner header and ``spice/`` outside it. The delay and pump decks run at the code that
-the logic's search will find, taken from the ramp deck's slopes with the rise comparator's delay
-left before the end of the ramp.
+project's corner header and ``spice/`` outside it. Every comparator and pump takes the refgen
+sink that it has in the top level. The delay and pump decks run at the code that the logic's
+search will find, taken from the ramp deck's slopes with the rise comparator's delay left before
+the end of the ramp. The delay deck places its levels from the ramp deck as well: a staircase
+that crosses a quarter, a half and three quarters of a comparator delay after the rise
+comparator's output has come down from its last edge, and a top level that crosses a comparator
+delay and 100 ps before the reset.
 
 .. list-table::
    :header-rows: 1
@@ -215,33 +223,37 @@ left before the end of the ramp.
      - Largest step
    * - ramp
      - three saws on one ``ck_int`` stand-in at 400 MHz, codes 16 and 31 in the high band and 24
-       in the low band, each loaded by a rise and an amp comparator; the code 31 ramp runs for
-       two periods once
+       in the low band (band input high), each loaded by a rise and an amp comparator; the code
+       31 ramp runs for two periods once; the rise comparators of the code 16 and 24 ramps take
+       0.16 vdd from a source through 20 Ω, the code 31 one ``vinit``
      - taps, slopes, release, onset, pedestal, clipping, comparator delay on the ramps that fire
-       before their reset
+       before their reset, and when its output comes down after the next reset
      - 20 ps
    * - delay
-     - ckbuf, polmux, both saws, rise, amp and fall comparators, og, hitdet, the first tree stage,
-       div4 with one kit register; ``vctrl`` stepped through 20 Ω on the loop filter, Select
-       toggled once; an offset instance on a ±20 mV triangle
-     - clock path, comparator law, og, hit sample, logic output delay, offset
+     - ckbuf, polmux, both saws, rise, amp and fall comparators (the fall one on ``vpw`` from
+       pwdac at duty code 4), og, hitdet, the first tree stage, div4 with one kit register; both
+       ramps start at ground and polmux in the non-inverted state; og leaves reset after the
+       first cycle; ``vctrl`` stepped through 20 Ω on the loop filter over the staircase, the
+       middle and the top level, Select toggled once; an offset instance on a ±20 mV triangle
+     - clock path, comparator law and recovery, og, hit sample, logic output delay, offset
      - 20 ps
    * - pump
      - two ckbufs and pd into one pump on its filter, started at ``vinit``, with errors of 0,
-       ±50 and ±100 ps at the detector's inputs, one a cycle; a second pump held at ``vh`` and
-       then preset; both window comparators on a 20 mV/ns triangle
-     - detector delays and overlap, pump rates and dead widths, preset, window comparators
+       ±50 and ±100 ps at the detector's inputs, one a cycle, and a copy of all three with the
+       pump's band input high; a further pump held at ``vh`` and then preset; both window
+       comparators on a 20 mV/ns triangle
+     - detector delays and overlap, pump rates and dead widths in both bands, preset, window
+       comparators
      - 20 ps
    * - lockdet
-     - two lock detectors at 400 MHz, one for each flag: ``ck_fb`` set at 150 ps, stepped
-       inwards by 2 ps a cycle from 36 to 10 ps, then outwards from the clear flag by 2 ps a
-       cycle from 10 to 36 ps; the retimed flags are read
+     - one lock detector at 400 MHz: ``ck_fb`` set at 150 ps early, stepped inwards by 4 ps a
+       cycle from 32 to 16 ps, then outwards from the clear flag from 14 to 30 ps; then the same
+       on the late side; the retimed flags are read
      - the edges that set and clear each flag
-     - 10 ps
+     - 20 ps
 
-The window flops decide close to their setup time, where a largest step of 20 ps moved an edge by
-2 ps and 100 ps by more than 7 ps, so the lockdet deck keeps 10 ps. The other decks moved no delay
-by more than 3 ps and no rate by more than 1.3% between 10 and 20 ps.
+The decks moved no delay by more than 3 ps and no rate by more than 1.3% between largest steps of
+10 and 20 ps, and the lock detector's edges by no more than 0.3 ps.
 
 The bench also runs the ramp deck, without the two-period ramp, at −40 and 125 °C at the corner's
 process and supply for the S2 case; the corner's own run serves the extreme that it sits at, and
@@ -413,11 +425,12 @@ Limits of the model
 A ramp keeps the slope of the code in effect at its release; the one ramp that a code change
 cuts is ignored by the hit detector. ``vctrl`` is held during a ramp between pump events, so a
 detector pulse that overlaps the ramp's crossing moves that crossing only once the pulse has
-ended. The fire lead is taken as the comparator's own delay at the top of the window, and the
-recovery from the time its output falls after the reset, rather than from searches of the
-latest and earliest crossings that still give an edge. The charge per detector cycle is linear
-on each side of zero error, fitted between ±100 ps; beyond that the circuit's charge grows about
+ended. The fire lead is taken as the comparator's own delay at the top level of the delay deck,
+rather than from a search of the latest crossing that still gives an edge. The recovery is known
+to within half a step of the delay deck's staircase (about 17 mV at typical and 20 mV at slow).
+The charge per detector cycle is linear on each side of zero error, fitted between ±100 ps;
+beyond that the circuit's charge grows about
 20% more slowly, so acquisition from large errors is a little faster in the model. The window
-comparators are a threshold and a fixed delay, whatever the overdrive. The pump's and the saw's
-low band are taken as half the high band's current where the netlists have no band input. Random
-jitter and device noise are not in the model.
+comparators are a threshold and a fixed delay, whatever the overdrive. The low band's slope line
+is the high band's scaled by one code's ratio. Random jitter and device noise are not in the
+model.

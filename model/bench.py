@@ -33,8 +33,8 @@ def write_params(path, values, sources, header):
 def drift_params(base, base_ramp, ramp, temperature, corner):
     """The corner's parameters with the ramp, its references and the comparator's delay taken
     from a ramp deck run at another temperature; the clipping stays the corner's."""
-    figures, cycles, band = ramp
-    values, sources = fit.ramp_parameters(figures, cycles, band, clipping=False)
+    figures, cycles = ramp
+    values, sources = fit.ramp_parameters(figures, cycles, clipping=False)
     text = f"; {fit.corner_text(corner, temperature)}"
     sources = {name: source + text for name, source in sources.items()}
 
@@ -155,11 +155,9 @@ def main(argv=None):
         ledger.close("characterisation decks")
 
         # fit
-        figures, cycles, band = results["ramp"]
         corner = results["corner"]
-        values, sources = fit.assemble((figures, cycles), results["delay"], results["pump"],
-                                       results["lockdet"], band, results["pump_band_port"],
-                                       fit.corner_text(corner))
+        values, sources = fit.assemble(results["ramp"], results["delay"], results["pump"],
+                                       results["lockdet"], fit.corner_text(corner))
         if os.environ.get("SIGNOFF_DIR"):
             command = f"bench model of signoff/dll.toml under signoff, {corner.name} corner"
         else:

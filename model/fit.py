@@ -123,10 +123,12 @@ def read_ramp(path, settings, period):
     """Figures of the ramp deck: refgen taps and the ramps that settings name.
 
     settings maps a ramp's key to (code, band, trig column, indices of the trig edges that
-    start the ramps to read)."""
+    start the ramps to read, column of its rise comparator's threshold)."""
     columns = [f"ramp_{key}_v" for key in settings] + [f"rise_{key}_v" for key in settings]
-    triggers = sorted({entry[2] for entry in settings.values()})
-    table = read(path, ["vl_v", "vinit_v", "vh_v", "vref_v", "vdd_v"] + triggers + columns)
+    extra = sorted({entry[2] for entry in settings.values()}
+                   | {entry[4] for entry in settings.values()})
+    extra = [name for name in extra if name != "vinit_v"]
+    table = read(path, ["vl_v", "vinit_v", "vh_v", "vref_v", "vdd_v"] + extra + columns)
     time = table["time"]
     vdd = float(np.median(table["vdd_v"]))
     figures = {"vdd": vdd}
@@ -135,7 +137,7 @@ def read_ramp(path, settings, period):
                          ("vref_amp", "vref_v")):
         figures[name] = float(np.mean(table[column][settled]))
     cycles = []
-    for key, (code, band, trigger, indices) in settings.items():
+    for key, (code, band, trigger, indices, threshold) in settings.items():
         rises = edges(time, table[trigger], vdd / 2)
         if rises.size < max(indices) + 2:
             raise FitError(f"ramp deck: {rises.size} edges on {trigger}, "
@@ -145,18 +147,25 @@ def read_ramp(path, settings, period):
                                figures["vl"], figures["vh"])
             cycle.update(key=key, code=code, band=band, index=index,
                          period=rises[index + 1] - rises[index])
-            # rise comparator against vinit on this ramp; the first ramp after the hold gives
-            # its slope only, and a slow ramp may cross too late for an edge (slow corner)
+            # rise comparator against its threshold on this ramp; the first ramp after the hold
+            # gives its slope only, and a slow ramp may cross too late for an edge
             cycles.append(cycle)
             if index == 0:
                 continue
             start, stop = rises[index], rises[index + 1]
-            vinit = np.full_like(time, figures["vinit"])
-            crossing = crossing_after(time, table[f"ramp_{key}_v"], vinit, start + 0.3e-9, stop)
+            level = float(np.mean(table[threshold][settled]))
+            crossing = crossing_after(time, table[f"ramp_{key}_v"], np.full_like(time, level),
+                                      start + 0.3e-9, stop)
             fired = edges(time, table[f"rise_{key}_v"], vdd / 2)
             fired = fired[fired > crossing] if crossing is not None else fired[:0]
             if crossing is not None and fired.size and fired[0] < stop + 0.2e-9:
                 cycle["comp_delay"] = float(fired[0] - crossing)
+                cycle["comp_level"] = level
+                # the output comes down only after the reset that ends the ramp
+                falls = edges(time, table[f"rise_{key}_v"], vdd / 2, "fall")
+                falls = falls[(falls > stop) & (falls < stop + period)]
+                if falls.size:
+                    cycle["comp_low"] = float(falls[0] - stop)
     if not any("comp_delay" in cycle for cycle in cycles):
         raise FitError("ramp deck: no rise comparator edge on any ramp")
     return figures, cycles
@@ -183,33 +192,38 @@ def pulse_train(name, rises, high, stop, vdd="{vdd}", edge=40e-12):
     return f"{name} {name.lstrip('v')}_src 0 pwl({' '.join(points)})"
 
 
+# between vl and vinit: late enough after the reset for the comparator to be down again, early
+# enough for the code 16 ramp and the low band's to fire before their reset at slow
+RAMP_THRESHOLD = 0.16
+
+
 def characterise_ramp(runner, fref=400e6, clipping=True):
-    """Three ramps at once: codes 16 and 31 in the high band, 24 in the low band (or in the
-    high band when the saw has no band input). For the clipping the code 31 ramp first runs for
-    two periods; without it the deck is a period shorter."""
-    band = runner.has_port("saw", "band")
+    """Three ramps at once: codes 16 and 31 in the high band, 24 in the low band. For the
+    clipping the code 31 ramp first runs for two periods; without it the deck is a period
+    shorter. The slow ramps a and c are timed at RAMP_THRESHOLD of vdd, which they cross early
+    enough for an edge before their reset, and b at vinit."""
     period = 1 / fref
     first = 0.5e-9
+    indices = [0, 1, 2] if clipping else [0, 1]
+    settings = {"a": (16, 0, "trig_v", indices, "thr_v"),
+                "b": (31, 0, "trig_b_v", [0, 1], "vinit_v"),
+                "c": (24, 1, "trig_v", indices, "thr_v")}
     if clipping:
         rises_b = [first, first + period, first + 3 * period]
-        settings = {"a": (16, 0, "trig_v", [0, 1, 2]), "b": (31, 0, "trig_b_v", [0, 1]),
-                    "c": (24, 1 if band else 0, "trig_v", [0, 1, 2])}
         stop = first + 3 * period + 0.6e-9
     else:
         rises_b = [first, first + period, first + 2 * period]
-        settings = {"a": (16, 0, "trig_v", [0, 1]), "b": (31, 0, "trig_b_v", [0, 1]),
-                    "c": (24, 1 if band else 0, "trig_v", [0, 1])}
         stop = first + 2 * period + 0.6e-9
     substitutions = {
         "code_ties": tie_lines({key: entry[:2] for key, entry in settings.items()}),
         "stop": f"{stop:.4g}", "period": f"{period:.4g}", "high": f"{period / 2 - 40e-12:.4g}",
-        "trig_b_source": pulse_train("vtrig_b", rises_b, period / 2 - 40e-12, stop)}
+        "trig_b_source": pulse_train("vtrig_b", rises_b, period / 2 - 40e-12, stop),
+        "threshold": f"{RAMP_THRESHOLD * runner.corner.vdd:.4g}"}
     runner.simulate("ramp", substitutions)
-    figures, cycles = read_ramp(runner.folder / "ramp.dat", settings, period)
-    return figures, cycles, band
+    return read_ramp(runner.folder / "ramp.dat", settings, period)
 
 
-def ramp_parameters(figures, cycles, band_port, clipping=True):
+def ramp_parameters(figures, cycles, clipping=True):
     values, sources = {}, {}
     deck = "benches/model/ramp.sp"
     for name in ("vdd", "vl", "vinit", "vh", "vref_amp"):
@@ -228,19 +242,15 @@ def ramp_parameters(figures, cycles, band_port, clipping=True):
             f"{bend * 1e12:.0f} ps), then a line through codes {sorted({c['code'] for c in high})}"
             f" (largest error {residual * 100:.1f}%)")
     sources["slope_per_code_high"] = sources["slope_offset_high"] = text
-    if low:
-        code = low[0]["code"]
-        ratio = float(np.mean([c["slope"] for c in low])) / (per_code * code + offset)
-        values["slope_per_code_low"] = ratio * per_code
-        values["slope_offset_low"] = ratio * offset
-        text = (f"{deck}, the high band's line scaled by the low band's slope at code {code} "
-                f"(ratio {ratio:.3f})")
-    else:
-        values["slope_per_code_low"] = per_code / 2
-        values["slope_offset_low"] = offset / 2
-        text = ("half the high band's line: the saw in this netlist has no band input, and "
-                "the band halves the unit current")
-    sources["slope_per_code_low"] = sources["slope_offset_low"] = text
+    if not low:
+        raise FitError("ramp deck: no ramp in the low band")
+    code = low[0]["code"]
+    ratio = float(np.mean([c["slope"] for c in low])) / (per_code * code + offset)
+    values["slope_per_code_low"] = ratio * per_code
+    values["slope_offset_low"] = ratio * offset
+    sources["slope_per_code_low"] = sources["slope_offset_low"] = (
+        f"{deck}, the high band's line scaled by the slope of the saw with its band input high "
+        f"at code {code} (ratio {ratio:.3f})")
 
     # the first ramp of the deck follows the hold, not a reset, so it gives slopes only
     timed = [c for c in cycles if c["index"] >= 1]
@@ -271,13 +281,77 @@ def ramp_parameters(figures, cycles, band_port, clipping=True):
 
 # delay path
 
-def delay_plan(vl, vinit, vh):
-    """vctrl level of each 400 MHz cycle, and the cycle at whose start Select falls."""
+# the first cycle runs the ramps from their operating point, so og is held in reset through it
+DELAY_FIRST_CYCLE = 1
+DELAY_MARGIN = 0.02
+SPAN_MARGIN = 0.1e-9
+# crossings after the rise comparator's output has come down, in parts of its delay
+STAIRCASE = (0.25, 0.5, 0.75)
+# a crossing fires normally when its delay lies within this of the law through the upper levels
+RECOVERY_TOLERANCE = 10e-12
+
+
+def span_levels(values, code, fref, low_after, lead):
+    """vctrl levels of the staircase that finds the rise comparator's recovery, and the highest
+    level at which it still fires before the reset.
+
+    The output of the comparator comes down low_after past ck_int when the ramp crosses late;
+    the staircase crosses a quarter, a half and three quarters of a comparator delay (lead)
+    after that."""
+    ramp_slope = values["slope_per_code_high"] * code + values["slope_offset_high"]
+    stairs = [values["ramp_start"] + ramp_slope * (low_after + lead * part
+                                                   - values["release_delay"])
+              for part in STAIRCASE]
+    latest = 1 / fref - values["release_delay"] + values["reset_onset"] - lead - SPAN_MARGIN
+    return stairs, values["ramp_start"] + ramp_slope * latest
+
+
+def delay_plan(vl, vinit, vh, stairs=(), highest=None):
+    """vctrl level of each 400 MHz cycle, the cycle at whose start Select falls, and the
+    number of staircase cycles after the first.
+
+    The staircase levels come first; then a middle and a top level, which must give edges.
+    The middle one is vinit unless that lies outside the staircase's top and the top level."""
+    stairs = [level for level in stairs]
+    low = max([vl + DELAY_MARGIN] + stairs)
+    high = min(vh - DELAY_MARGIN, highest if highest is not None else math.inf)
+    if high <= low:
+        raise FitError(f"delay deck: no span for the rise comparator between {low:.3f} and "
+                       f"{high:.3f} V")
+    if stairs != sorted(stairs):
+        raise FitError("delay deck: the staircase levels must rise")
+    middle = vinit if low < vinit < high else (low + high) / 2
+    if not stairs:
+        stairs = [low]
     # levels only rise from cycle to cycle: a step down brings the rise edge before og has
     # taken the previous cycle's fall, and og drops it
-    margin = 0.02
-    levels = [vl + margin, vl + margin, vinit, vh - margin, vh - margin, vh - margin]
-    return levels, 4
+    levels = [stairs[0]] * DELAY_FIRST_CYCLE + stairs + [middle, high] + [high] * 2
+    return levels, DELAY_FIRST_CYCLE + len(stairs) + 2, len(stairs)
+
+
+def recovery(stairs, upper):
+    """Elapsed time from the ramp's release at which the rise comparator starts to fire
+    normally: midway between the last staircase crossing that does not and the first of those
+    from which every later one does, or that first one when the whole staircase fires.
+
+    stairs lists each staircase cycle's elapsed time, delay (None without an edge on dll_out)
+    and level; upper lists (level, delay) of the levels above, whose line gives the normal
+    delay."""
+    if len(upper) < 2:
+        raise FitError("delay deck: the recovery needs the delays of two upper levels")
+    (low_level, low_delay), (high_level, high_delay) = upper[0], upper[-1]
+    per_volt = (high_delay - low_delay) / (high_level - low_level)
+    found, failed = None, None
+    for elapsed, delay, level in reversed(stairs):
+        normal = low_delay + per_volt * (level - low_level)
+        if delay is None or delay > normal + RECOVERY_TOLERANCE:
+            failed = elapsed
+            break
+        found = elapsed
+    if found is None:
+        raise FitError("delay deck: no staircase level fires normally, the rise comparator "
+                       "recovers later than the staircase reaches")
+    return found if failed is None else (found + failed) / 2
 
 
 def step_points(levels, first_edge, period, settle=0.1e-9, edge=40e-12):
@@ -301,19 +375,32 @@ def searched_code(values, fref, band=0, lead=0.0):
     return min(below + 1, 31)
 
 
-def characterise_delay(runner, ramp_values, code, fref=400e6):
+def characterise_delay(runner, ramp_values, code, span=((), None), fref=400e6):
     period = 1 / fref
     first = 0.5e-9
-    levels, toggle_cycle = delay_plan(ramp_values["vl"], ramp_values["vinit"], ramp_values["vh"])
+    levels, toggle_cycle, stairs = delay_plan(ramp_values["vl"], ramp_values["vinit"],
+                                              ramp_values["vh"], *span)
     toggle = first + toggle_cycle * period - 0.6e-9
-    stop = first + len(levels) * period + 0.6e-9
+    # the run ends once the first falling ck_ref edge after the held cycle has given ck_int
+    stop = first + (toggle_cycle + 1.5) * period + 0.5e-9
     substitutions = {
         "period": f"{period:.4g}", "high": f"{period / 2 - 40e-12:.4g}", "stop": f"{stop:.4g}",
         "toggle": f"{toggle:.4g}", "toggle_end": f"{toggle + 40e-12:.4g}",
+        "og_release": f"{first + DELAY_FIRST_CYCLE * period:.4g}",
+        "og_release_end": f"{first + DELAY_FIRST_CYCLE * period + 40e-12:.4g}",
         "vctrl_points": step_points(levels, first, period),
+        "supply": f"{runner.corner.vdd:g}",
         "code_ties": tie_lines({"k": (code, 0)})}
     runner.simulate("delay", substitutions)
-    return read_delay(runner.folder / "delay.dat", levels, toggle_cycle, period, code)
+    return read_delay(runner.folder / "delay.dat", levels, toggle_cycle, period, code, stairs)
+
+
+def release_after(time, ramp, start, window=0.5e-9):
+    """Time from a ck_int edge to the ramp's lowest point after it, where the reset opens."""
+    inside = (time >= start) & (time <= start + window)
+    if np.count_nonzero(inside) < 2:
+        raise FitError(f"delay deck: no ramp samples after the ck_int edge at {start:.4g} s")
+    return float(time[inside][np.argmin(ramp[inside])] - start)
 
 
 def crossing_after(time, signal, threshold, start, stop):
@@ -325,7 +412,7 @@ def crossing_after(time, signal, threshold, start, stop):
     return float(found[0]) if found.size else None
 
 
-def read_delay(path, levels, toggle_cycle, period, code):
+def read_delay(path, levels, toggle_cycle, period, code, stairs=0):
     names = ["ck_ref_v", "ck_int_v", "ramp_v", "vctrl_v", "rise_v", "out_v", "hit_v", "amp_v",
              "offset_v", "ofsp_v", "vinit_v", "clk_v", "logic_v", "vdd_v"]
     table = read(path, names)
@@ -362,23 +449,29 @@ def read_delay(path, levels, toggle_cycle, period, code):
     new = ck_int[ck_int > ref_rises[toggle_cycle] + period / 2]
     jump = float(new[0] - old[-1]) if old.size and new.size else math.nan
 
-    # rise comparator per cycle: ramp crossing vctrl, its output, og
-    crossings_seen = []
-    for index in range(1, toggle_cycle):
+    # rise comparator per cycle: ramp crossing vctrl, its output, og; the staircase cycles
+    # may lose their edge, the upper levels must not
+    crossings_seen, staircase = [], []
+    for index in range(DELAY_FIRST_CYCLE, toggle_cycle):
         start = ck_int[ck_int > ref_rises[index]][0]
+        release = start + release_after(time, table["ramp_v"], start)
         crossing = crossing_after(time, table["ramp_v"], table["vctrl_v"], start + 0.1e-9,
                                   start + period)
         if crossing is None:
             raise FitError(f"delay deck: the ramp never crosses vctrl in cycle {index}")
+        level = float(np.interp(crossing, time, table["vctrl_v"]))
         fired = after(rise_out, crossing, period / 2)
+        output = after(out, fired, period / 2) if fired is not None else None
+        if index < DELAY_FIRST_CYCLE + stairs:
+            delay = fired - crossing if output is not None else None
+            staircase.append((crossing - release, delay, level))
+            continue
         if fired is None:
             raise FitError(f"delay deck: no rise comparator edge in cycle {index}")
-        level = float(np.interp(crossing, time, table["vctrl_v"]))
-        near = (time > crossing - 50e-12) & (time < crossing + 50e-12)
-        local = float(np.polyfit(time[near], table["ramp_v"][near], 1)[0])
-        output = after(out, fired, period / 2)
         if output is None:
             raise FitError(f"delay deck: no dll_out edge in cycle {index}")
+        near = (time > crossing - 50e-12) & (time < crossing + 50e-12)
+        local = float(np.polyfit(time[near], table["ramp_v"][near], 1)[0])
         crossings_seen.append({"cycle": index, "level": level, "delay": fired - crossing,
                                "slope": local, "og": output - fired,
                                "elapsed": crossing - start})
@@ -412,22 +505,11 @@ def read_delay(path, levels, toggle_cycle, period, code):
     if not spans:
         raise FitError("delay deck: the logic register never followed clk_logic")
 
-    # recovery: the output falls after the next reset; a crossing must come late enough that
-    # its edge follows that fall
-    falls = edges(time, table["rise_v"], half, "fall")
-    lows = []
-    for item in crossings_seen:
-        start = ck_int[ck_int > ref_rises[item["cycle"]]][0]
-        following = ck_int[ck_int > start + period / 2]
-        if following.size:
-            fall = falls[falls > following[0]]
-            if fall.size and fall[0] < following[0] + period:
-                lows.append(float(fall[0] - following[0]))
-    if not lows:
-        raise FitError("delay deck: the rise comparator's output never fell after a reset")
+    upper = [(item["level"], item["delay"]) for item in crossings_seen]
+    recovered = recovery(staircase, upper) if staircase else None
 
     return {"code": code, "og_delay": float(np.median([item["og"] for item in crossings_seen])),
-            "low_after_edge": max(lows), "ck_int_delay": clock_delay, "ck_int_delay_inverted": float(np.mean(inverted)),
+            "recovery": recovered, "staircase": staircase, "ck_int_delay": clock_delay, "ck_int_delay_inverted": float(np.mean(inverted)),
             "select_jump": jump, "crossings": crossings_seen, "hit_sample_delay": hit_delay,
             "offset": offset, "logic_output_delay": float(np.mean(spans))}
 
@@ -481,18 +563,19 @@ def pulse_widths(time, signal, level, start, stop):
     return widths
 
 
-def detector_cycles(time, table, period, half):
+def detector_cycles(time, table, period, half, copy="2"):
     """Per reference cycle with both detector pulses: the error at the detector's inputs
-    (feedback less reference), the pulse widths and the change of vctrl over the cycle."""
+    (feedback less reference), the pulse widths and the change of vctrl over the cycle, for
+    the detector and pump of one copy."""
     ref = edges(time, table["ck_ref_v"], half)
     ref_pd = edges(time, table["ck_pd_ref_v"], half)
     fb_pd = edges(time, table["ck_pd_fb_v"], half)
-    vctrl = table["vctrl2_v"]
+    vctrl = table[f"vctrl{copy}_v"]
     cycles = []
     for index in range(ref.size - 1):
         start, stop = ref[index], ref[index + 1]
-        up = pulse_widths(time, table["up2_v"], half, start, start + period / 2)
-        dn = pulse_widths(time, table["dn2_v"], half, start, start + period / 2)
+        up = pulse_widths(time, table[f"up{copy}_v"], half, start, start + period / 2)
+        dn = pulse_widths(time, table[f"dn{copy}_v"], half, start, start + period / 2)
         own = ref_pd[(ref_pd > start) & (ref_pd < start + period / 2)]
         if not up or not dn or not own.size or not fb_pd.size:
             continue
@@ -509,8 +592,10 @@ def fit_charge(cycles, code):
 
     The change of vctrl over a cycle is r_up*(overlap + lag - d_up) - r_dn*(overlap + lead -
     d_dn), with lag and lead the feedback's delay behind and ahead of the reference. The rates
-    and the constant follow by least squares; the constant fixes only the difference of the
-    two charges that no width accounts for, which is split evenly between up and dn."""
+    follow by least squares. The constant is then set so that the charge vanishes where the
+    two cycles that bracket the balance put it, because the charge is steeper near zero error
+    than the lines through the whole scan. The constant fixes only the difference of the two
+    charges that no width accounts for, which is split evenly between up and dn."""
     early = [c for c in cycles if c["error"] < -10e-12]
     late = [c for c in cycles if c["error"] > 10e-12]
     if len(early) < 2 or len(late) < 2 or len(cycles) < 5:
@@ -524,21 +609,54 @@ def fit_charge(cycles, code):
                               np.ones_like(picoseconds)])
     solution, *_ = np.linalg.lstsq(design, steps, rcond=None)
     residual = float(np.max(np.abs(design @ solution - steps)))
-    up_rate, dn_rate, constant = solution[0] * 1e12, solution[1] * 1e12, solution[2]
+    up_rate, dn_rate = solution[0] * 1e12, solution[1] * 1e12
     if up_rate <= 0 or dn_rate <= 0:
         raise FitError(f"pump deck: the detector moves vctrl the wrong way (up "
                        f"{up_rate:.3g} V/s, dn {dn_rate:.3g} V/s)")
+    balance = charge_balance(errors, steps)
+    constant = (dn_rate if balance > 0 else up_rate) * balance
     overlap = float(np.mean([min(c["up"], c["dn"]) for c in cycles]))
     extra = (constant - (up_rate - dn_rate) * overlap) / 2
     return {"pump_up_rate": float(up_rate) / code, "pump_dn_rate": float(dn_rate) / code,
             "pump_up_dead": float(-extra / up_rate), "pump_dn_dead": float(extra / dn_rate),
             "pd_reset_overlap": overlap, "charge_constant": float(constant),
-            "charge_residual": residual, "charge_errors": [float(e) for e in errors]}
+            "charge_balance": balance, "charge_residual": residual,
+            "charge_errors": [float(e) for e in errors]}
+
+
+def charge_balance(errors, steps):
+    """Error at which the change of vctrl per cycle vanishes, interpolated between the two
+    cycles nearest each other in error whose changes have opposite signs."""
+    order = np.argsort(errors)
+    errors, steps = np.asarray(errors)[order], np.asarray(steps)[order]
+    for index in range(len(errors) - 1):
+        left, right = steps[index], steps[index + 1]
+        if left == 0:
+            return float(errors[index])
+        if left * right < 0:
+            return float(errors[index] - left * (errors[index + 1] - errors[index])
+                         / (right - left))
+    if steps[-1] == 0:
+        return float(errors[-1])
+    raise FitError(f"pump deck: the charge per cycle keeps its sign from "
+                   f"{errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps")
+
+
+def low_band_ratios(high, low):
+    """The low band's up and dn rates over the high band's, from two fits of fit_charge."""
+    ratios = {}
+    for kind in ("up", "dn"):
+        ratio = low[f"pump_{kind}_rate"] / high[f"pump_{kind}_rate"]
+        if not 0.2 < ratio < 1:
+            raise FitError(f"pump deck: the low band's {kind} rate is {ratio:.3f} of the high "
+                           f"band's")
+        ratios[f"pump_low_band_{kind}"] = ratio
+    return ratios
 
 
 def read_pump(path, period, slew, code, preset_start, vinit):
     names = ["ck_pd_ref_v", "ck_ref_v", "ck_pd_fb_v", "ck_fb_v", "up2_v", "dn2_v", "vctrl2_v",
-             "vctrl1_v", "preset_v", "vinit_v", "vl_v", "vh_v", "tri_hi_v", "tri_lo_v", "max_v",
+             "up3_v", "dn3_v", "vctrl3_v", "vctrl1_v", "preset_v", "vinit_v", "vl_v", "vh_v", "tri_hi_v", "tri_lo_v", "max_v",
              "min_v", "vdd_v"]
     table = read(path, names)
     table["tri_hi_v"] = table["tri_hi_v"] - table["vh_v"]
@@ -559,8 +677,11 @@ def read_pump(path, period, slew, code, preset_start, vinit):
     fb_delay = float(np.mean([fb_pd[fb_pd > edge][0] - edge for edge in fb[:4]]))
     result["pd_fb_skew"] = fb_delay - result["pd_input_delay"]
 
-    # charge per cycle against the error at the detector
+    # charge per cycle against the error at the detector, high band, then the low band's copy
+    # on the same errors
     result.update(fit_charge(detector_cycles(time, table, period, half), code))
+    low = fit_charge(detector_cycles(time, table, period, half, copy="3"), code)
+    result.update(low_band_ratios(result, low))
 
     # preset: exponential approach of vinit from vh
     vctrl = table["vctrl1_v"]
@@ -591,35 +712,40 @@ def read_pump(path, period, slew, code, preset_start, vinit):
 
 # lock detector
 
-LOCK_SCAN_POINTS = 14
+LOCK_SCAN_POINTS = 4
+LOCK_SCAN_STEP = 4e-12
+LOCK_MAX_STEP = 20e-12
 
 
 def lockdet_plan():
     """ck_fb offset and scan of every reference cycle, one list for each copy.
 
-    Each edge is scanned from the state that it leaves, in 2 ps steps: after a cycle that sets
-    the flag for certain, inwards from 36 to 10 ps for the edge that clears it, then outwards
-    from 10 ps for the edge that sets it again. Copy a scans early and copy b late."""
-    plan = {}
-    for copy, sign, flag in (("a", -1, "early"), ("b", 1, "late")):
-        entries = [(sign * 150e-12, "set")]
-        entries += [(sign * (36e-12 - 2e-12 * index), f"{flag}_clear")
+    Each edge is scanned from the state that it leaves, in 4 ps steps inside the 15 to 30 ps
+    that the edges must keep: after a cycle that sets the flag for certain, inwards from 30 to
+    18 ps for the edge that clears it, then outwards from 16 to 28 ps for the edge that sets it
+    again. The two scans interleave, so a detector without memory shows the same edge on a 2 ps
+    grid. One copy scans early, then late."""
+    entries = []
+    for sign, flag in ((-1, "early"), (1, "late")):
+        entries.append((sign * 150e-12, "set"))
+        entries += [(sign * (30e-12 - LOCK_SCAN_STEP * index), f"{flag}_clear")
                     for index in range(LOCK_SCAN_POINTS)]
-        entries += [(sign * (10e-12 + 2e-12 * index), f"{flag}_set")
+        entries += [(sign * (16e-12 + LOCK_SCAN_STEP * index), f"{flag}_set")
                     for index in range(LOCK_SCAN_POINTS)]
-        plan[copy] = entries
-    return plan
+    return {"a": entries}
 
 
-def characterise_lockdet(runner, fref=400e6):
+def characterise_lockdet(runner, fref=400e6, max_step=LOCK_MAX_STEP):
     period = 1 / fref
     first = 0.5e-9
     plan = lockdet_plan()
+    if list(plan) != ["a"]:
+        raise FitError("lock detector: the deck holds one copy, a")
     cycles = max(len(entries) for entries in plan.values())
     stop = first + cycles * period + 0.1e-9
     sources = []
     for copy, entries in plan.items():
-        # the drivers invert: the source falls where the pin is to rise
+        # the driver inverts: the source falls where the pin is to rise
         points = ["0 {vdd}"]
         for index in range(cycles + 1):
             offset = entries[index][0] if index < len(entries) else 0.0
@@ -628,7 +754,8 @@ def characterise_lockdet(runner, fref=400e6):
                        f"{fall + period / 2:.6g} 0", f"{fall + period / 2 + 40e-12:.6g} {{vdd}}"]
         sources.append(f"vfb{copy} fb{copy}_src 0 pwl({' '.join(points)})")
     substitutions = {"period": f"{period:.4g}", "high": f"{period / 2 - 40e-12:.4g}",
-                     "stop": f"{stop:.4g}", "fb_sources": "\n".join(sources)}
+                     "stop": f"{stop:.4g}", "fb_sources": "\n".join(sources),
+                     "max_step": f"{max_step:.4g}"}
     runner.simulate("lockdet", substitutions)
     return read_lockdet(runner.folder / "lockdet.dat", period, plan)
 
@@ -648,9 +775,8 @@ def window_edge(offsets, flags, leaves):
 
 
 def read_lockdet(path, period, plan):
-    names = ["ref_a_v", "ref_b_v", "fb_a_v", "fb_b_v", "early_a_v", "late_a_v", "early_b_v",
-             "late_b_v", "vdd_v"]
-    table = read(path, names)
+    names = [f"{kind}_{copy}_v" for copy in plan for kind in ("ref", "fb", "early", "late")]
+    table = read(path, names + ["vdd_v"])
     time = table["time"]
     half = float(np.median(table["vdd_v"])) / 2
     scans = {}
@@ -695,27 +821,32 @@ def comparator_parameters(ramp_cycles, delay, values):
     sources["comp_offset"] = (f"{deck_b}, mean of the two switching points of a comparator on a "
                               "triangle of +-20 mV around vinit")
 
-    # slope exponent from the three ramps of the ramp deck, crossing vinit
+    # slope exponent from the ramps of the ramp deck, and the level dependence from the delay
+    # path at one slope; the ramps cross at two levels, so each fit takes the other's result
     timed = [cycle for cycle in ramp_cycles if "comp_delay" in cycle]
     slopes = np.array([cycle["slope"] for cycle in timed])
     measured = np.array([cycle["comp_delay"] for cycle in timed])
+    ramp_levels = np.array([cycle.get("comp_level", values["vinit"]) for cycle in timed])
     codes = sorted({cycle["code"] for cycle in timed})
     if len(codes) < 2:
         raise FitError(f"ramp deck: rise comparator edges at codes {codes} only, two needed")
-    intrinsic = measured - offset / slopes
-    if np.any(intrinsic <= 0) or np.ptp(slopes) < 0.2 * np.mean(slopes):
+    if np.ptp(slopes) < 0.2 * np.mean(slopes):
         raise FitError("ramp deck: comparator delays do not give a slope law")
-    exponent = float(-np.polyfit(np.log(slopes), np.log(intrinsic), 1)[0])
-
-    # reference and level dependence from the delay path
     cycles = delay["crossings"]
     reference = min(cycles, key=lambda cycle: abs(cycle["level"] - values["vinit"]))
     reference_delay = reference["delay"] - offset / reference["slope"]
     levels = np.array([cycle["level"] for cycle in cycles])
-    scaled = np.array([reference_delay * (reference["slope"] / cycle["slope"]) ** exponent
-                       for cycle in cycles])
-    residual = np.array([cycle["delay"] - offset / cycle["slope"] for cycle in cycles]) - scaled
-    per_volt = float(np.polyfit(levels - reference["level"], residual, 1)[0])
+    per_volt = 0.0
+    for _ in range(3):
+        intrinsic = measured - offset / slopes - per_volt * (ramp_levels - reference["level"])
+        if np.any(intrinsic <= 0):
+            raise FitError("ramp deck: comparator delays do not give a slope law")
+        exponent = float(-np.polyfit(np.log(slopes), np.log(intrinsic), 1)[0])
+        scaled = np.array([reference_delay * (reference["slope"] / cycle["slope"]) ** exponent
+                           for cycle in cycles])
+        residual = (np.array([cycle["delay"] - offset / cycle["slope"] for cycle in cycles])
+                    - scaled)
+        per_volt = float(np.polyfit(levels - reference["level"], residual, 1)[0])
     result.update(comp_delay=reference_delay, comp_reference_slope=reference["slope"],
                   comp_reference_level=reference["level"], comp_delay_per_volt=per_volt,
                   comp_delay_slope_exponent=exponent)
@@ -723,26 +854,32 @@ def comparator_parameters(ramp_cycles, delay, values):
             f"output at vdd/2, less offset/slope, at code {delay['code']}")
     for name in ("comp_delay", "comp_reference_slope", "comp_reference_level"):
         sources[name] = text + ", the cycle nearest vinit"
-    sources["comp_delay_per_volt"] = text + f", line through {len(cycles)} levels from vl to vh"
+    sources["comp_delay_per_volt"] = (text + f", line through {len(cycles)} levels inside the "
+                                       "span where it fires")
     sources["comp_delay_slope_exponent"] = (
-        f"{deck_a}, rise comparators at vinit on the ramps of codes {codes} that fire before "
-        "their reset, log-log line of delay against slope")
+        f"{deck_a}, rise comparators on the ramps of codes {codes} that fire before their "
+        "reset, less the level dependence, log-log line of delay against slope")
 
     # a crossing needs its overdrive to last about the comparator's own delay before the reset
     top = max(cycles, key=lambda cycle: cycle["level"])
     result["comp_fire_lead"] = top["delay"] - offset / top["slope"]
     sources["comp_fire_lead"] = (f"the comparator's delay at its highest level in {deck_b}: an "
                                  "overdrive shorter than the delay gives no edge")
-    result["comp_recovery"] = max(0.0, delay["low_after_edge"] - values["release_delay"]
-                                  - min(cycle["delay"] for cycle in cycles))
-    sources["comp_recovery"] = (f"{deck_b}, the rise comparator's output falls this long after "
-                                "the ramp's release, less its rising delay")
+    if delay["recovery"] is None:
+        raise FitError("delay deck: no staircase for the comparator's recovery")
+    result["comp_recovery"] = delay["recovery"]
+    levels = ", ".join(f"{level * 1e3:.0f}" for _, _, level in delay["staircase"])
+    sources["comp_recovery"] = (f"{deck_b}, vctrl in a staircase of {levels} mV: time after "
+                                "the ramp's release midway between the last crossing that gives "
+                                "no dll_out edge within "
+                                f"{RECOVERY_TOLERANCE * 1e12:.0f} ps of the delay law of the "
+                                "levels above and the first from which every one does")
     return result, sources
 
 
-def assemble(ramp, delay, pump, lockdet, band_port, pump_band_port, corner_text):
+def assemble(ramp, delay, pump, lockdet, corner_text):
     figures, cycles = ramp
-    values, sources = ramp_parameters(figures, cycles, band_port)
+    values, sources = ramp_parameters(figures, cycles)
     comparator, text = comparator_parameters(cycles, delay, values)
     values.update(comparator)
     sources.update(text)
@@ -782,11 +919,11 @@ def assemble(ramp, delay, pump, lockdet, band_port, pump_band_port, corner_text)
         sources[f"pump_{kind}_rate_per_code"] = text + ", divided by the code"
         sources[f"pump_{kind}_dead"] = (text + ", the charge that no width accounts for split "
                                         "evenly between up and dn")
-    if pump_band_port:
-        raise FitError("the pump has a band input; its low band is not characterised yet")
-    values["pump_low_band_ratio"] = 0.5
-    sources["pump_low_band_ratio"] = ("the band halves the pump's unit current; the pump in "
-                                      "this netlist has no band input")
+    up, dn = pump["pump_low_band_up"], pump["pump_low_band_dn"]
+    values["pump_low_band_ratio"] = (up + dn) / 2
+    sources["pump_low_band_ratio"] = (f"{deck_c}, a second detector and pump with the band input "
+                                      f"high on the same errors, its up and dn rates over the "
+                                      f"high band's ({up:.3f} and {dn:.3f}), mean of the two")
     values["window_delay"] = (pump["window_delay_high"] + pump["window_delay_low"]) / 2
     sources["window_delay"] = (f"{deck_c}, window comparators on a triangle at 20 mV/ns around "
                                "their thresholds, half the gap of the two switching points over "
@@ -821,18 +958,21 @@ def characterise(folder, corner_name="typical", temperature=None):
         first = {"ramp": pool.submit(characterise_ramp, runners["ramp"]),
                  "lockdet": pool.submit(characterise_lockdet, runners["lockdet"])}
         results["ramp"] = first["ramp"].result()
-        ramp_figures, ramp_cycles, band = results["ramp"]
-        values, _ = ramp_parameters(ramp_figures, ramp_cycles, band)
+        ramp_figures, ramp_cycles = results["ramp"]
+        values, _ = ramp_parameters(ramp_figures, ramp_cycles)
         # the decks run at the code that the search will find: the amp comparator needs about
         # its own delay before the ramp ends, taken here from the rise comparators on the ramps
         lead = float(np.mean([c["comp_delay"] for c in ramp_cycles if "comp_delay" in c]))
         code = searched_code(values, 400e6, lead=lead)
-        later = {"delay": pool.submit(characterise_delay, runners["delay"], values, code),
+        lows = [c["comp_low"] for c in ramp_cycles if "comp_low" in c]
+        if not lows:
+            raise FitError("ramp deck: no rise comparator output came down after a reset")
+        span = span_levels(values, code, 400e6, max(lows), lead)
+        later = {"delay": pool.submit(characterise_delay, runners["delay"], values, code, span),
                  "pump": pool.submit(characterise_pump, runners["pump"], values, code)}
         for name, future in list(first.items()) + list(later.items()):
             if name not in results:
                 results[name] = future.result()
-    results["pump_band_port"] = runners["pump"].has_port("cp", "band")
     results["corner"] = runners["ramp"].corner
     results["cpu"] = {name: runner.cpu for name, runner in runners.items()}
     return results
@@ -847,10 +987,8 @@ def corner_text(corner, temperature=None):
 def fit(folder, corner_name="typical", temperature=None):
     results = characterise(folder, corner_name, temperature)
     cpu = sum(results["cpu"].values())
-    figures, cycles, band = results["ramp"]
-    values, sources = assemble((figures, cycles), results["delay"], results["pump"],
-                               results["lockdet"], band, results["pump_band_port"],
-                               corner_text(results["corner"], temperature))
+    values, sources = assemble(results["ramp"], results["delay"], results["pump"],
+                               results["lockdet"], corner_text(results["corner"], temperature))
     return values, sources, cpu, results["corner"]
 
 

@@ -285,6 +285,9 @@ def both_polarities(plant_params, fref, code, band):
     span = plant_params.vh - plant_params.vl
     for index in range(1, 40):
         vctrl = plant_params.vl + span * index / 40
+        # the low end of the window may lie inside the rise comparator's recovery
+        if model_loop.line_delay(plant_params, fref, code, band, vctrl) is None:
+            continue
         tree = tree_for(plant_params, fref, code, band, vctrl)
         other = reachable(plant_params, fref, code, band, tree, 0)
         if other is None:

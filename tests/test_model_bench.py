@@ -151,7 +151,8 @@ def test_drift_takes_the_comparator_ratio_from_ramps_that_fire_in_both_runs():
         for key, code, slope, samples in (("a", 16, 0.16e9, 3), ("b", 31, 0.31e9, 2),
                                           ("c", 24, 0.24e9, 3)):
             for index in range(samples):
-                cycle = {"key": key, "code": code, "band": 0, "index": index, "slope": slope,
+                cycle = {"key": key, "code": code, "band": int(key == "c"), "index": index,
+                         "slope": slope,
                          "period": 2.5e-9 if not (key == "b" and index == 0) else 5e-9,
                          "release": 0.27e-9, "onset": 0.15e-9, "start": 0.0, "residual": 0.0,
                          "intercept": -slope * 0.27e-9, "t0": 0.27e-9,
@@ -160,7 +161,7 @@ def test_drift_takes_the_comparator_ratio_from_ramps_that_fire_in_both_runs():
                 if index and delays.get(key):
                     cycle["comp_delay"] = delays[key]
                 cycles.append(cycle)
-        return figures, cycles, False
+        return figures, cycles
 
     corner = type("Corner", (), {"name": "typical", "process": "tt", "vdd": 1.2, "temp": 25.0,
                                  "res": "typ"})()

@@ -181,9 +181,8 @@ def lockdet_table(path, plan, period, decide, shift=0.0):
     """A lock detector deck's table for a plan, each flag set by decide(copy, offset, state)."""
     cycles = max(len(entries) for entries in plan.values())
     time = np.arange(0, (cycles + 1.5) * period, 0.5e-12)
-    columns = {name: np.zeros_like(time) for name in
-               ("ref_a_v", "ref_b_v", "fb_a_v", "fb_b_v", "early_a_v", "late_a_v", "early_b_v",
-                "late_b_v")}
+    columns = {f"{kind}_{copy}_v": np.zeros_like(time) for copy in plan
+               for kind in ("ref", "fb", "early", "late")}
     for copy, entries in plan.items():
         state = {"early": 1, "late": 1}
         for index in range(cycles + 1):
@@ -202,10 +201,10 @@ def lockdet_table(path, plan, period, decide, shift=0.0):
 
 
 def sticky_window(flag, offset, state):
-    # clears inside 24 ps of ck_ref (early) or 22 ps (late), sets beyond 31 and 27 ps
+    # clears inside 25 ps of ck_ref (early) or 21 ps (late), sets beyond 27 ps on either side
     if flag == "early":
-        return int(offset < (-24e-12 if state else -31e-12))
-    return int(offset > (22e-12 if state else 27e-12))
+        return int(offset < (-25e-12 if state else -27e-12))
+    return int(offset > (21e-12 if state else 27e-12))
 
 
 def test_lock_detector_reader_on_a_known_window(tmp_path):
@@ -214,10 +213,27 @@ def test_lock_detector_reader_on_a_known_window(tmp_path):
     path = tmp_path / "lockdet.dat"
     lockdet_table(path, plan, period, sticky_window)
     found = fit.read_lockdet(path, period, plan)
-    assert found["lock_edge_early"] == pytest.approx(-24e-12, abs=1.01e-12)
-    assert found["lock_edge_late"] == pytest.approx(22e-12, abs=1.01e-12)
-    assert found["lock_edge_early_set"] == pytest.approx(-31e-12, abs=1.01e-12)
-    assert found["lock_edge_late_set"] == pytest.approx(27e-12, abs=1.01e-12)
+    # midpoints of the 4 ps scans
+    assert found["lock_edge_early"] == pytest.approx(-24e-12, abs=0.5e-12)
+    assert found["lock_edge_late"] == pytest.approx(20e-12, abs=0.5e-12)
+    assert found["lock_edge_early_set"] == pytest.approx(-26e-12, abs=0.5e-12)
+    assert found["lock_edge_late_set"] == pytest.approx(26e-12, abs=0.5e-12)
+
+
+def test_lock_plan_scans_each_edge_both_ways_on_one_copy():
+    plan = fit.lockdet_plan()
+    assert list(plan) == ["a"]
+    scans = {}
+    for offset, scan in plan["a"]:
+        scans.setdefault(scan, []).append(round(offset * 1e12))
+    assert scans["early_clear"] == [-30, -26, -22, -18]
+    assert scans["early_set"] == [-16, -20, -24, -28]
+    assert scans["late_clear"] == [30, 26, 22, 18]
+    assert scans["late_set"] == [16, 20, 24, 28]
+    # each scan starts from the state that it leaves
+    order = [scan for _, scan in plan["a"]]
+    assert order.index("early_clear") == order.index("set") + 1
+    assert order.index("late_clear") == len(order) - 1 - order[::-1].index("set") + 1
 
 
 def test_lock_detector_reader_refuses_a_window_outside_its_scans(tmp_path):
@@ -226,7 +242,7 @@ def test_lock_detector_reader_refuses_a_window_outside_its_scans(tmp_path):
     path = tmp_path / "lockdet.dat"
     lockdet_table(path, plan, period, lambda flag, offset, state: int(
         offset < -8e-12 if flag == "early" else offset > 21e-12 if state else offset > 27e-12))
-    with pytest.raises(fit.FitError, match="0 times over the scan from -36 to -10 ps"):
+    with pytest.raises(fit.FitError, match="0 times over the scan from -30 to -18 ps"):
         fit.read_lockdet(path, period, plan)
 
 
@@ -243,23 +259,25 @@ def test_comparator_law_from_known_delays():
     # delays of 200 ps at 0.25 V/ns scaling as 1/sqrt(slope), 100 ps/V with level, 5 mV offset
     offset = 0.005
     ramp_cycles = []
-    for code, slope in ((16, 0.16e9), (24, 0.24e9), (31, 0.31e9)):
-        intrinsic = 200e-12 * math.sqrt(0.25e9 / slope)
-        ramp_cycles.append({"slope": slope, "index": 1, "code": code,
+    # two of the ramps are timed 0.1 V under vinit
+    for code, slope, level in ((16, 0.16e9, 0.19), (24, 0.24e9, 0.19), (31, 0.31e9, 0.29)):
+        intrinsic = 200e-12 * math.sqrt(0.25e9 / slope) + 100e-12 * (level - 0.29)
+        ramp_cycles.append({"slope": slope, "index": 1, "code": code, "comp_level": level,
                             "comp_delay": intrinsic + offset / slope})
     crossings = []
     for level in (0.12, 0.29, 0.46):
         intrinsic = 200e-12 + 100e-12 * (level - 0.29)
         crossings.append({"level": level, "slope": 0.25e9, "delay": intrinsic + offset / 0.25e9})
-    delay = {"offset": offset, "crossings": crossings, "code": 21, "low_after_edge": 0.7e-9}
+    delay = {"offset": offset, "crossings": crossings, "code": 21, "recovery": 0.43e-9,
+             "staircase": [(0.3e-9, None, 0.1), (0.43e-9, 0.46e-9, 0.12)]}
     found, sources = fit.comparator_parameters(ramp_cycles, delay, {"vinit": 0.29,
                                                                     "release_delay": 0.27e-9})
     assert found["comp_delay_slope_exponent"] == pytest.approx(0.5, rel=1e-6)
     assert found["comp_delay"] == pytest.approx(200e-12, rel=1e-6)
     assert found["comp_delay_per_volt"] == pytest.approx(100e-12, rel=1e-6)
     assert found["comp_fire_lead"] == pytest.approx(217e-12, rel=1e-6)
-    assert found["comp_recovery"] == pytest.approx(0.7e-9 - 0.27e-9 - (183e-12 + 20e-12),
-                                                   rel=1e-6)
+    assert found["comp_recovery"] == pytest.approx(0.43e-9, rel=1e-6)
+    assert "100, 120 mV" in sources["comp_recovery"]
     assert set(sources) == set(found)
 
 
@@ -339,7 +357,8 @@ def test_detector_cycles_of_a_known_run():
 def test_comparator_law_needs_edges_at_two_codes():
     cycles = [{"slope": 0.31e9, "index": 1, "code": 31, "comp_delay": 400e-12},
               {"slope": 0.16e9, "index": 1, "code": 16}]
-    delay = {"offset": 0.0, "crossings": [], "code": 21, "low_after_edge": 0.7e-9}
+    delay = {"offset": 0.0, "crossings": [], "code": 21, "recovery": 0.43e-9,
+             "staircase": []}
     with pytest.raises(fit.FitError, match=r"codes \[31\] only"):
         fit.comparator_parameters(cycles, delay, {"vinit": 0.29, "release_delay": 0.27e-9})
 
@@ -365,3 +384,176 @@ def test_runner_fails_on_a_failed_measure(tmp_path):
     runner = decks.Runner(tmp_path / "run", "typical")
     with pytest.raises(decks.DeckError, match="ngspice failed"):
         runner.ngspice(check_deck(runner.folder, "meas tran up when v(a)=0.5 rise=4\n"))
+
+
+def test_span_levels_from_the_comparator_return_and_lead():
+    values = {"slope_per_code_high": 1e7, "slope_offset_high": 0.0, "release_delay": 0.25e-9,
+              "reset_onset": 0.15e-9, "ramp_start": 0.0}
+    # 0.2 V/ns at code 20; the output comes down 0.7 ns after ck_int, 0.45 ns after the release,
+    # and the staircase crosses from a quarter to three quarters of a comparator delay later
+    stairs, high = fit.span_levels(values, 20, 400e6, 0.7e-9, 0.4e-9)
+    assert stairs == pytest.approx([0.2e9 * (0.45e-9 + 0.4e-9 * part)
+                                    for part in fit.STAIRCASE], rel=1e-9)
+    assert stairs == sorted(stairs)
+    # 2.4 ns of ramp less the lead and the margin
+    assert high == pytest.approx(0.2e9 * (2.4e-9 - 0.4e-9 - fit.SPAN_MARGIN), rel=1e-9)
+
+
+def test_delay_plan_keeps_its_levels_inside_the_span():
+    first = fit.DELAY_FIRST_CYCLE
+    levels, toggle, stairs = fit.delay_plan(0.1, 0.29, 0.48)
+    assert stairs == 1
+    assert levels[first:toggle] == pytest.approx([0.12, 0.29, 0.46])
+    assert levels == sorted(levels)
+    levels, toggle, stairs = fit.delay_plan(0.1, 0.29, 0.48, [0.11, 0.15, 0.2], highest=0.4)
+    assert stairs == 3
+    assert levels[:first] == pytest.approx([0.11] * first)
+    assert levels[first:toggle] == pytest.approx([0.11, 0.15, 0.2, 0.29, 0.4])
+    # vinit under the staircase's top: the middle level moves to the centre of what is left
+    levels, toggle, stairs = fit.delay_plan(0.1, 0.29, 0.48, [0.2, 0.3], highest=0.44)
+    assert levels[first:toggle] == pytest.approx([0.2, 0.3, 0.37, 0.44])
+    with pytest.raises(fit.FitError, match="no span"):
+        fit.delay_plan(0.1, 0.29, 0.48, [0.45], highest=0.44)
+    with pytest.raises(fit.FitError, match="must rise"):
+        fit.delay_plan(0.1, 0.29, 0.48, [0.2, 0.15])
+
+
+def test_recovery_is_the_first_of_the_levels_that_all_fire_normally():
+    upper = [(0.29, 480e-12), (0.46, 490e-12)]
+    # the law through the upper levels gives 466 ps at 0.15 V and 471 ps at 0.2 V
+    stairs = [(0.3e-9, None, 0.1), (0.45e-9, 600e-12, 0.13), (0.6e-9, 470e-12, 0.15),
+              (0.75e-9, 475e-12, 0.2)]
+    assert fit.recovery(stairs, upper) == pytest.approx(0.525e-9)
+    # a slow edge above a good one ends the search there
+    stairs[2] = (0.6e-9, 500e-12, 0.15)
+    assert fit.recovery(stairs, upper) == pytest.approx(0.675e-9)
+    # a whole staircase that fires gives its first crossing, in either order of the delays
+    assert fit.recovery([(0.3e-9, 471e-12, 0.2), (0.4e-9, 472e-12, 0.25)],
+                        upper) == pytest.approx(0.3e-9)
+    assert fit.recovery([(0.3e-9, 472e-12, 0.2), (0.4e-9, 471e-12, 0.25)],
+                        upper) == pytest.approx(0.3e-9)
+    with pytest.raises(fit.FitError, match="no staircase level"):
+        fit.recovery([(0.3e-9, None, 0.1), (0.45e-9, 600e-12, 0.2)], upper)
+    with pytest.raises(fit.FitError, match="two upper levels"):
+        fit.recovery(stairs, upper[:1])
+
+
+def detector_table(rates, period=2.5e-9, step=1e-12):
+    """Two detector and pump copies on the same errors, copy 2 and 3 at their own rates."""
+    time = np.arange(0, 4.5 * period, step)
+    names = ["ck_ref_v", "ck_pd_ref_v", "ck_pd_fb_v"] + [f"{kind}{copy}_v" for copy in rates
+                                                         for kind in ("up", "dn", "vctrl")]
+    table = {name: np.zeros_like(time) for name in names}
+    for copy in rates:
+        table[f"vctrl{copy}_v"] += 0.29
+    for index, error in enumerate([None, 40e-12, -60e-12, None]):
+        edge = 0.5e-9 + index * period
+        table["ck_ref_v"][(time >= edge) & (time < edge + period / 2)] = 1.2
+        ref_pd = edge + 70e-12
+        table["ck_pd_ref_v"][(time >= ref_pd) & (time < ref_pd + period / 2)] = 1.2
+        if error is None:
+            continue
+        fb_pd = ref_pd + error
+        table["ck_pd_fb_v"][(time >= fb_pd) & (time < fb_pd + period / 2)] = 1.2
+        end = max(ref_pd, fb_pd) + 180e-12
+        for copy, (up_rate, dn_rate) in rates.items():
+            table[f"dn{copy}_v"][(time >= ref_pd) & (time < end)] = 1.2
+            table[f"up{copy}_v"][(time >= fb_pd) & (time < end)] = 1.2
+            table[f"vctrl{copy}_v"][time >= end] += (up_rate * (end - fb_pd)
+                                                     - dn_rate * (end - ref_pd))
+    return time, table
+
+
+@pytest.mark.parametrize("high, low", [((30e6, 30e6), (15e6, 16e6)),
+                                       ((15e6, 16e6), (30e6, 30e6))])
+def test_detector_cycles_read_each_copy_on_its_own(high, low):
+    time, table = detector_table({"2": high, "3": low})
+    for copy, (up_rate, dn_rate) in (("2", high), ("3", low)):
+        cycles = fit.detector_cycles(time, table, 2.5e-9, 0.6, copy=copy)
+        assert [c["error"] for c in cycles] == pytest.approx([40e-12, -60e-12], abs=1.5e-12)
+        assert cycles[0]["step"] == pytest.approx(up_rate * 180e-12 - dn_rate * 220e-12,
+                                                  abs=1e-5)
+        assert cycles[1]["step"] == pytest.approx(up_rate * 240e-12 - dn_rate * 180e-12,
+                                                  abs=1e-5)
+    del table["vctrl3_v"]
+    with pytest.raises(KeyError):
+        fit.detector_cycles(time, table, 2.5e-9, 0.6, copy="3")
+
+
+@pytest.mark.parametrize("scale", [(0.5, 0.55), (0.55, 0.5)])
+def test_low_band_ratios_of_known_rates(scale):
+    errors = [0.0, 50e-12, 100e-12, -50e-12, -100e-12]
+    high = fit.fit_charge(charge_cycles(30e6, 32e6, 180e-12, 0.0, 0.0, errors), 27)
+    low = fit.fit_charge(charge_cycles(30e6 * scale[0], 32e6 * scale[1], 180e-12, 0.0, 0.0,
+                                       errors), 27)
+    found = fit.low_band_ratios(high, low)
+    assert found["pump_low_band_up"] == pytest.approx(scale[0], rel=1e-9)
+    assert found["pump_low_band_dn"] == pytest.approx(scale[1], rel=1e-9)
+    # a low band as strong as the high one is no band at all
+    with pytest.raises(fit.FitError, match="low band's up rate"):
+        fit.low_band_ratios(high, high)
+
+
+def ramp_table(path, low_after, delay=400e-12, period=2.5e-9):
+    """A ramp deck's table with one ramp a: 0.3 V/ns from 250 ps after each trig edge, its rise
+    comparator at vinit firing delay after the crossing and falling low_after after the next
+    trig edge."""
+    time = np.arange(0, 7.6e-9, 1e-12)
+    trig_edges = [0.5e-9 + index * period for index in range(3)]
+    trig = np.zeros_like(time)
+    ramp = np.zeros_like(time)
+    rise = np.zeros_like(time)
+    for edge in trig_edges:
+        trig[(time >= edge) & (time < edge + period / 2)] = 1.2
+        after = time - edge - 250e-12
+        inside = (time >= edge) & (time < edge + period)
+        ramp[inside] = np.maximum(after[inside], 0) * 0.3e9
+    for edge in trig_edges[1:]:
+        fired = edge + 250e-12 + 0.29 / 0.3e9 + delay
+        rise[(time >= fired) & (time < edge + period + low_after)] = 1.2
+    columns = {"vl_v": 0.1, "vinit_v": 0.29, "vh_v": 0.48, "vref_v": 0.5, "vdd_v": 1.2}
+    table = [time, trig, ramp, rise] + [np.full_like(time, value) for value in columns.values()]
+    header = ["time", "trig_v", "ramp_a_v", "rise_a_v"] + list(columns)
+    np.savetxt(path, np.column_stack(table), header=" ".join(header), comments="")
+
+
+@pytest.mark.parametrize("low_after", [0.6e-9, 0.8e-9])
+def test_ramp_reader_times_the_comparator_and_its_return(tmp_path, low_after):
+    path = tmp_path / "ramp.dat"
+    ramp_table(path, low_after)
+    figures, cycles = fit.read_ramp(path, {"a": (24, 0, "trig_v", [0, 1], "vinit_v")}, 2.5e-9)
+    timed = [cycle for cycle in cycles if "comp_delay" in cycle]
+    assert [cycle["index"] for cycle in timed] == [1]
+    assert timed[0]["comp_delay"] == pytest.approx(400e-12, abs=2e-12)
+    assert timed[0]["comp_low"] == pytest.approx(low_after, abs=2e-12)
+    assert timed[0]["comp_level"] == pytest.approx(0.29)
+    assert timed[0]["slope"] == pytest.approx(0.3e9, rel=1e-3)
+    assert figures["vinit"] == pytest.approx(0.29)
+
+
+def test_charge_balance_between_the_cycles_that_bracket_it():
+    errors = np.array([-100e-12, -50e-12, -12e-12, 39e-12, 89e-12])
+    steps = np.array([4.9e-3, 3.3e-3, 1.4e-3, -1.0e-3, -2.6e-3])
+    # 1.4 mV at -12 ps and -1.0 mV at 39 ps vanish at 17.75 ps, in either order of the cycles
+    assert fit.charge_balance(errors, steps) == pytest.approx(17.75e-12, rel=1e-9)
+    assert fit.charge_balance(errors[::-1], steps[::-1]) == pytest.approx(17.75e-12, rel=1e-9)
+    with pytest.raises(fit.FitError, match="keeps its sign from -100 to 89 ps"):
+        fit.charge_balance(errors, np.abs(steps))
+
+
+def test_charge_law_puts_its_balance_where_the_cycles_do():
+    # the charge near zero error is steeper than the lines through the whole scan
+    cycles = charge_cycles(30e6, 33e6, 150e-12, 0.0, 0.0, [0.0, 50e-12, 100e-12, -50e-12,
+                                                          -100e-12])
+    cycles[0]["step"] += 0.6e-3
+    found = fit.fit_charge(cycles, 21)
+    balance = found["charge_balance"]
+    up_rate, dn_rate = found["pump_up_rate"] * 21, found["pump_dn_rate"] * 21
+    overlap = found["pd_reset_overlap"]
+    # the model's charge at the balance, with the fitted rates and dead widths
+    charge = (up_rate * (overlap - found["pump_up_dead"])
+              - dn_rate * (overlap + balance - found["pump_dn_dead"]))
+    assert balance > 0
+    assert charge == pytest.approx(0.0, abs=1e-9)
+    step_zero, step_fifty = cycles[0]["step"], cycles[1]["step"]
+    assert balance == pytest.approx(50e-12 * step_zero / (step_zero - step_fifty), rel=1e-9)

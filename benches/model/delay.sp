@@ -10,7 +10,8 @@ vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 
 * references and bias
-*> xref refgen vl=vl vinit=vinit vh=vh vref_amp=vref_amp ib_saw1=ib_saw1 ib_saw2=ib_saw2 ib_cp=ib_offset ib_rise=ib_rise ib_fall=ib_fall ib_amp=ib_amp ib_hi=vaux ib_lo=vaux vdd=vdd vss=0
+* the offset instance takes the two one-unit window sinks together, a timing comparator's bias
+*> xref refgen vl=vl vinit=vinit vh=vh vref_amp=vref_amp ib_saw1=ib_saw1 ib_saw2=ib_saw2 ib_cp=vaux ib_rise=ib_rise ib_fall=ib_fall ib_amp=ib_amp ib_hi=ib_offset ib_lo=ib_offset vdd=vdd vss=0
 
 * reference clock, 40 ps edges behind 50 ohm
 vck ck_src 0 pulse(0 {vdd} 0.5n 40p 40p {high} {period})
@@ -22,6 +23,10 @@ vsel sel_src 0 pwl(0 {vdd} {toggle} {vdd} {toggle_end} 0)
 xsel sel sel_src vaux 0 sg13g2_buf_1
 vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.04n 0)
 xrst rst rst_src vaux 0 sg13g2_buf_1
+* og leaves reset a cycle later than the divider, so that the ramps' first cycle from the
+* operating point does not reach it
+vogrst og_rst_src 0 pwl(0 {vdd} {og_release} {vdd} {og_release_end} 0)
+xogrst og_rst og_rst_src vaux 0 sg13g2_buf_1
 {code_ties}
 
 * vctrl stepped through 20 ohm onto the loop filter, settled within the reset
@@ -36,13 +41,19 @@ xwckmux ck_mux 0 cparasitic c=8f
 *> xmux polmux ck=ck_mux sel=sel ck_int=ck_int hold=hold vdd=vdd vss=0
 xwckint ck_int 0 cparasitic c=15f
 xwhold hold 0 cparasitic c=6f
-*> xsaw1 saw trig=ck_int hold=hold code0=k0 code1=k1 code2=k2 code3=k3 code4=k4 ?band=kband ibias=ib_saw1 ramp=ramp1 vdd=vdd vss=0
+*> xsaw1 saw trig=ck_int hold=hold code0=k0 code1=k1 code2=k2 code3=k3 code4=k4 band=kband ibias=ib_saw1 ramp=ramp1 vdd=vdd vss=0
 *> xrise comp inp=ramp1 inn=vctrl ibias=ib_rise out=vout_rise vdd=vdd vss=0
 *> xamp comp inp=ramp1 inn=vref_amp ibias=ib_amp out=cmp_amp vdd=vdd vss=0
-*> xsaw2 saw trig=vout_rise hold=0 code0=k0 code1=k1 code2=k2 code3=k3 code4=k4 ?band=kband ibias=ib_saw2 ramp=ramp2 vdd=vdd vss=0 | inputs=1
-* the fall comparator only resets og each cycle here, so vinit serves as its threshold
-*> xfall comp inp=ramp2 inn=vinit ibias=ib_fall out=vout_fall vdd=vdd vss=0
-*> xog og rise=vout_rise fall=vout_fall rst=rst out=dll_out vdd=vdd vss=0
+*> xsaw2 saw trig=vout_rise hold=0 code0=k0 code1=k1 code2=k2 code3=k3 code4=k4 band=kband ibias=ib_saw2 ramp=ramp2 vdd=vdd vss=0 | inputs=1
+* fall comparator on vpw at duty code 4, the logic's default: a higher threshold such as vinit
+* leaves og too little time to clear between a fall and the next rise at slow
+xduty0 d0 vaux 0 sg13g2_tielo
+xduty1 d1 vaux 0 sg13g2_tielo
+xduty2 d2 vaux 0 sg13g2_tiehi
+*> xdac pwdac duty0=d0 duty1=d1 duty2=d2 vpw=vpw vdd=vdd vss=0
+xwvpw vpw 0 cparasitic c=6f
+*> xfall comp inp=ramp2 inn=vpw ibias=ib_fall out=vout_fall vdd=vdd vss=0
+*> xog og rise=vout_rise fall=vout_fall rst=og_rst out=dll_out vdd=vdd vss=0
 *> xhit hitdet cmp=cmp_amp ?rise=vout_rise ck_int=ck_int code_chg=0 hit=hit ?miss=miss vdd=vdd vss=0
 xwramp1 ramp1 0 cparasitic c=4f
 xwramp2 ramp2 0 cparasitic c=4f
@@ -72,6 +83,12 @@ vofs ofsp vinit pwl(0 -20m 2n -20m 7n 20m 12n -20m)
 *> xoffset comp inp=ofsp inn=vinit ibias=ib_offset out=offset_out vdd=vaux vss=0
 xloffset offset_load offset_out vaux 0 sg13g2_inv_2
 xwoffset offset_out 0 cparasitic c=10f
+
+* both ramps start from ground and Select's retiming flops (the slave node of the kit flop is
+* its q) hold the non-inverted clock, as after a reset. Otherwise the first cycle toggles Select,
+* the rise ramp runs unreset into its ceiling, and the kick on its source gates lifts the ramp
+* current by about a third for the rest of the run
+.ic v(ramp1)=0 v(ramp2)=0 v(xmux.xselr.net5)={supply} v(xmux.xselq.net5)={supply}
 
 .control
 tran 2p {stop} 0 20p

@@ -355,30 +355,29 @@ loss-of-lock case steps the tree delay.
 Results
 -------
 
-``python -m tb.logic_bench`` on the model of commit eec43f6 with its parameter file
-``model/params/typical.toml`` (fitted to the schematic netlists at typical) printed
-``failures = 14``, ``cases = 18`` and ``reset_unknown_outputs = 0`` in about 17 s.
-The four cases that passed are band_choice_400, band_choice_200 (codes 27 in the
-high band and 23 in the low band), calibration_fails and max_after_flip. Every
-check that failed is a lock or settling check: with these parameters the model
-settles with ``ck_fb`` 121 ps early, outside the ±25 ps lock window, so lock is
-never declared. Its pump moves 1.01 mV/ns per code up with a dead width of 33 ps
-and 1.15 mV/ns per code down with 52 ps of excess, which balance only at that
-error (1.01·(205 + 121 − 33) = 1.15·(205 + 52) ps, with 205 ps of reset
-overlap), where the transistor loop at typical settles at 0.3 ps. Every check of
-the logic's own sequence in the failing cases passed.
+``python -m tb.logic_bench`` on ``model/params/typical.toml`` (fitted at typical to the
+schematic netlists by ``signoff sim signoff/dll.toml model --corner typical``) printed
+``failures = 0``, ``cases = 22`` and ``reset_unknown_outputs = 0`` in about 9 s. The searches
+end at code 26 in the high band at 400 MHz and code 23 in the low band at 200 MHz, and the cold
+starts lock 124 reference cycles after reset release. On these parameters the model settles with
+``ck_fb`` 15 ps late, where the pump's charges balance, inside the lock window of about ±23 ps.
 
-The same command with ``--params tests/cases/model_params.toml`` (the model's
-hand-worked test parameters, g = 0.12 and no dead widths) printed
-``failures = 1`` and ``cases = 18``. The one failure is flip_at_vh, at three of
-its four phases. There the loop reaches ``vh``, ``max`` gates ``up``, and the
-detector's reset-overlap ``dn`` pulse pulls ``vctrl`` back under ``vh`` in the
-next cycle, so ``max`` is high in alternate reference cycles. The synchronised
-``max_s`` carries the same pattern, the logic samples every fourth cycle in a
-fixed phase, and at three phases it reads ``max_s`` low at every edge. The loop
-then stays at ``vh`` with the target out of reach. The logic sees no edge of that
-pattern and cannot correct it. The synchronised ``max``, ``min`` and ``miss``
-must hold until the logic has sampled them, in lockdet and in the model.
+The parameters carry the rise comparator's recovery: it gives no edge for a crossing less than
+about 0.44 ns after the ramp's release, so the lowest 9 mV of the window above ``vl`` give no
+``dll_out`` edge at 400 MHz and code 26, and each polarity spans 0.544 T. Where a case looks for
+a point that both polarities reach, it skips the levels without an edge, and the best such point
+lies 20 mV from the window's edges, against the 19.5 mV (5% of the window) that those cases ask
+for. On parameters from an earlier run of the bench, which took the recovery at the first
+staircase level that fires (0.51 ns, no edge in the lowest 30 mV), the margin was 11 mV, and
+max_after_flip, toggle_miss and select_write_armed failed on that precondition alone;
+beyond_top_select_held lost every ``dll_out`` edge, because ``dn`` ran ``vctrl`` into the levels
+without an edge, where ``min`` stops ``dn`` only at ``vl`` and Select is held.
+
+calibration_fails had failed because it read the detector as armed at its last sample only. With
+every slope halved the ramps at code 31 miss, so in automatic mode Select toggles after arming
+and ``pd_en`` is low at some samples. The architecture's rule is that a search without Hit ends at
+31 with the error bit set and arms the detector all the same, which the logic does, so the case
+was at fault; it now checks every armed sample after the search.
 
 A design built with ``HOLDOFF_CYCLES`` of 0 fails max_after_flip and toggle_miss
 (``tests/test_logic_bench.py``, model test parameters).
