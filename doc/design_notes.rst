@@ -1083,8 +1083,30 @@ took 310 s of CPU time at typical, more than the bench may take. The deck now ru
 early scans and then the late ones, in 4 ps steps from 32 to 16 ps inwards and from 14 to 30 ps
 outwards, which interleave on a 2 ps grid, at a largest step of 20 ps. A run by hand with seven
 points a scan gave the same four edges at 10 and 20 ps within 0.3 ps (182 and 110 s of CPU
-time). The edges from a set and from a clear flag now differ by 2 ps, one grid step, because the
-window flops are reset in every cycle.
+time). The edges from a set and from a clear flag came 2 ps apart, one grid step, because the
+window flops are reset in every cycle and each scan sees only its own half of the grid. Taken as
+two edges they made a band of 2 ps in which the model's flag toggled every cycle, and at fast,
+where the loop settles 18.6 ps late and the edges lay at 18 and 20 ps, no lock run locked
+(sign-off run at fast). Where the two scans together change the flag exactly once, both edges
+are now that one change on the 2 ps grid; a detector with more memory than the grid keeps two.
+
+**The static error came from lines through the whole scan.** At fast the model settled with
+``ck_fb`` 21.9 ps late, where its fitted charge per cycle vanishes, while the pump deck's own
+cycles change sign between -12 ps (+1.42 mV) and +39 ps (-0.95 mV), which puts the balance near
+18.5 ps (sign-off run at fast). Near zero error both detector pulses change width, and the charge
+per cycle there is about 1.3 times steeper than the lines through ±50 and ±100 ps, so the
+least-squares constant missed the balance by 3.4 ps. The rates still come from the lines, and
+the constant now puts the balance where the two cycles that bracket it do.
+
+**Rows that the model still misses.** With these fixes every lock run ends at typical and at
+200 MHz at every corner (sign-off runs of bench ``model``). At slow and 400 MHz five of 64 lock
+runs do not lock and 12 of the 22 flips of the tree sweeps never settle: the search ends at code
+31 with the error bit, the rise comparator fires normally only from 0.56 ns after the release to
+0.63 ns before the reset, and each polarity spans 0.463 T, so 7% of the tree delays lie out of
+reach of both. At fast the loop settles 18.7 ps late against lock window edges of ±19.0 ps, and
+one lock run of 64 at 400 MHz stays outside the window. Neither lies in the logic or the model:
+the first is the comparator's delay and recovery with the saw's current, the second the static
+offset of the detector and pump against the lock detector's window at fast.
 
 duty
 ----

@@ -74,9 +74,9 @@ previous sample left. A set ``early`` stays set while ``ck_fb`` rises more than
 ``−lock_edge_early`` before ``ck_ref`` (within the half period that ``ck_fb`` stays high), and a
 clear one sets when ``ck_fb`` rises more than ``−lock_edge_early_set`` before it. ``late``
 likewise stays set while ``ck_ref`` was high ``lock_edge_late`` before a ``ck_fb`` edge, and sets
-from clear at ``lock_edge_late_set``. The circuit resets its window flops in every cycle, so the
-two edges of a flag agree within the deck's resolution, but the model keeps both as the deck
-measures them. Both flags are retimed on the falling edges of ``ck_ref``. ``hit`` passes two
+from clear at ``lock_edge_late_set``. The circuit resets its window flops in every cycle, and
+where the deck's two scans of a flag change it exactly once between them, both edges take that
+one value. Both flags are retimed on the falling edges of ``ck_ref``. ``hit`` passes two
 flops on those edges. ``max``, ``min`` and ``miss`` pass two flops and a hold, which at each
 falling edge takes the flag from the second flop and ORs it with what it holds, except at the
 first falling edge after a logic clock edge, where it takes the new flag alone. The logic reads
@@ -312,109 +312,91 @@ model --corner typical`` (and ``slow``, ``fast``). Corners are typical (tt, 1.2 
      - fast
      - Limit
    * - lock_cycles_200
-     - 300
-     - 168
      - 172
+     - 184
+     - 180
      - ≤ 200 cycles
    * - lock_cycles_400
      - 172
-     - 300
-     - 300
+     - 300 (5 of 64 runs)
+     - 300 (1 of 64 runs)
      - ≤ 200 cycles
    * - flip_recovery_cycles_200
-     - 33
      - 35
-     - 28
+     - 37
+     - 31
      - ≤ 60 cycles
    * - flip_recovery_cycles_400
+     - 33
+     - 93 (12 of 22 flips)
      - 30
-     - 30
-     - 27
      - ≤ 60 cycles
    * - bw_divisor_low_200, _high_200
-     - 35.7, 50.8
-     - 36.8, 51.9
-     - 30.1, 45.4
+     - 33.8, 49.0
+     - 35.8, 50.9
+     - 24.9, 40.4
      - 20 to 60
    * - bw_divisor_low_400, _high_400
-     - 35.3, 50.4
-     - 36.2, 51.3
-     - 29.5, 44.9
+     - 34.6, 49.7
+     - 36.1, 51.2
+     - 26.9, 42.3
      - 20 to 60
-   * - s2 runs locked at the end, 200 MHz (cold to hot, hot to cold)
-     - 3 of 3, 3 of 3
-     - 3 of 3, 3 of 3
-     - 3 of 3, 3 of 3
+   * - searched code, 400 MHz (high band) and 200 MHz (low band)
+     - 26, 23
+     - 31 (error bit), 28
+     - 21, 20
      -
-   * - s2 runs locked at the end, 400 MHz
+   * - loop gain g at the 400 MHz code and ``vinit``
+     - 0.119
+     - 0.115
+     - 0.138
+     - planned 0.102 to 0.138
+   * - settled error (``ck_fb`` late), lock window edges
+     - 13.9, ±23.3 ps
+     - 13.7, ±27.6 ps
+     - 18.7, ±19.0 ps
+     -
+   * - usable ``vctrl`` and range of a polarity, 400 MHz
+     - 105 to 487 mV, 0.544 T
+     - 133 to 443 mV, 0.463 T
+     - 101 to 514 mV, 0.590 T
+     -
+   * - s2 runs locked at the end (cold to hot, hot to cold), each frequency
      - 3 of 3, 3 of 3
-     - 2 of 3, 2 of 3
+     - 3 of 3, 3 of 3
      - 3 of 3, 3 of 3
      -
    * - s2 flips and misses (each), all runs
-     - 1 (200 MHz, hot to cold)
+     - 0
      - 0
      - 1 (400 MHz, cold to hot)
      -
-   * - s2 missing edges, all runs
-     - 0
-     - 0
-     - 0
-     -
-   * - s2 largest final error, 200 and 400 MHz
-     - 6.1, 6.0 ps
-     - 6.2, 451 ps
-     - 10.9, 10.3 ps
-     -
-   * - loop gain g at the searched code (400 MHz) and ``vinit``
-     - 0.117 (code 27)
-     - 0.115 (code 31)
-     - 0.130 (code 20)
-     - planned 0.102 to 0.138
    * - CPU time of the bench
-     - 250 s
-     - 222 s
-     - 263 s
+     - 264 s
+     - 251 s
+     - 282 s
      - 300 s
 
-Every lock run that misses its row (one at typical 200 MHz, five at slow 400 MHz, one at fast
-400 MHz) and the two S2 runs at slow 400 MHz that end unlocked rest at ``vh`` or ``vl`` with the
-phase error at 145 to 450 ps. There ``max`` or ``min`` follows a pattern that repeats every two or
-four reference cycles, and the logic, sampling once every four, never sees it and never flips
-Select. This lies in the logic and its synchronisers, not in the model or its fit (design notes,
-loop model). At slow 400 MHz the search also ends at code 31 with the error flag set, because the
-ramp does not reach ``vref_amp`` a comparator delay before its end.
+At slow and 400 MHz the search ends at code 31 with the error bit set, and the rise comparator
+gives a normal edge only for crossings from 0.56 ns after the ramp's release to 0.63 ns before
+its reset. Each polarity then spans 0.463 T, less than the half period that makes the two
+polarities meet, so 7% of the tree delays lie out of reach of both. The five lock runs that do
+not lock sit at such tree delays and flip Select back and forth, and the downward tree sweep
+flips 15 times where it crosses them. The cause lies in the comparator's delay and recovery and
+in the saw's current, which leaves the slow search at the top code, not in the logic or the
+model.
 
-The lock window edges from the lockdet deck, against the lock detector testbench, which takes
-each point from the first edge after its operating point:
+At fast the model settles 18.7 ps late, where the detector's and pump's charges balance, and the
+lock window's edges lie at ±19.0 ps. Every lock run at 200 MHz and 63 of 64 at 400 MHz lock, but
+with 0.3 ps of margin; the one that does not stays out of the window after its flip. The cause
+is the static offset of the detector and pump at fast, where up moves more charge than dn at zero
+error (rates of 1.74 and 1.93 mV/ns per code, pump deck), against a lock window that the lock
+detector narrows to 19 ps at fast.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Edge (ps)
-     - typical
-     - slow
-     - fast
-   * - clears early, clears late (model deck)
-     - −24.4, 23.9
-     - −28.4, 27.5
-     - −20.1, 19.9
-   * - sets early, sets late (model deck)
-     - −59.5, 59.5
-     - −85.5, 85.5
-     - −46.5, 46.5
-   * - edge_early_ps, edge_late_ps (lock detector testbench)
-     - −26.7, 26.1
-     - −22.9, 19.8
-     - −22.0, 22.0
-
-The two disagree by 2 to 8 ps because the testbench's flops start from the operating point's
-state, not from one that a previous sample left, and a set flag decides differently from there
-(design notes, loop model). The clearing edges carry ±1 ps of scan resolution and the setting
-edges ±6.5 ps. The one miss and flip of two S2 runs is the S2 case itself: a ramp ended without
-its crossing as the temperature moved, the logic flipped Select on the miss, and the run locked
-again.
+The lock window edges come from the lockdet deck's two interleaved scans, which change each flag
+exactly once together at every corner, so one edge serves both states. The lock detector
+testbench gives −26.7 and 26.1 ps at typical, −22.9 and 19.8 ps at slow and −22.0 and 22.0 ps at
+fast from the first edge after its operating point; it was not run again here.
 
 ``model/params/typical.toml`` is the typical sign-off run's ``params.toml``, written by
 ``model/bench.py``, and is what the logic testbench uses.

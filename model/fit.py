@@ -808,6 +808,21 @@ def read_lockdet(path, period, plan):
         if scan not in scans:
             raise FitError(f"lock detector: no {scan.replace('_', ' ')} scan in the plan")
         found[name] = window_edge(*scans[scan], leaves)
+
+    # The two scans of a flag interleave. Where together they change the flag once, the flag
+    # keeps no state at this resolution, and both edges are that one change; two edges a grid
+    # step apart would otherwise make a band in which the model's flag toggles every cycle.
+    for flag in ("early", "late"):
+        offsets = scans[f"{flag}_clear"][0] + scans[f"{flag}_set"][0]
+        flags = scans[f"{flag}_clear"][1] + scans[f"{flag}_set"][1]
+        order = sorted(range(len(offsets)), key=lambda index: -abs(offsets[index]))
+        merged = ([offsets[index] for index in order], [flags[index] for index in order])
+        changes = sum(1 for index in range(1, len(order))
+                      if merged[1][index] != merged[1][index - 1])
+        found[f"merged_{flag}"] = changes == 1 and merged[1][0] == 1
+        if found[f"merged_{flag}"]:
+            edge = window_edge(*merged, 1)
+            found[f"lock_edge_{flag}"] = found[f"lock_edge_{flag}_set"] = edge
     return found
 
 
@@ -932,14 +947,16 @@ def assemble(ramp, delay, pump, lockdet, corner_text):
         values[f"window_offset_{name}"] = pump[f"window_offset_{name}"]
         sources[f"window_offset_{name}"] = (f"{deck_c}, mean of the two switching points on "
                                             "the triangle")
-    for name in ("lock_edge_early", "lock_edge_late"):
-        values[name] = lockdet[name]
-        sources[name] = (f"{deck_d}, ck_fb stepped inwards by 2 ps a cycle from a set flag, "
-                         "midpoint of the change")
-    for name in ("lock_edge_early_set", "lock_edge_late_set"):
-        values[name] = lockdet[name]
-        sources[name] = (f"{deck_d}, ck_fb stepped outwards by 2 ps a cycle from a clear "
-                         "flag, midpoint of the change")
+    for flag in ("early", "late"):
+        for name, scan in ((f"lock_edge_{flag}", "inwards by 4 ps a cycle from a set flag"),
+                           (f"lock_edge_{flag}_set", "outwards by 4 ps a cycle from a clear flag")):
+            values[name] = lockdet[name]
+            if lockdet.get(f"merged_{flag}"):
+                sources[name] = (f"{deck_d}, ck_fb stepped inwards from a set flag and outwards "
+                                 "from a clear one, 4 ps a cycle on interleaved grids, which "
+                                 "change the flag once together: midpoint of that change")
+            else:
+                sources[name] = f"{deck_d}, ck_fb stepped {scan}, midpoint of the change"
     for name in sources:
         sources[name] = f"{sources[name]}; {corner_text}"
     return values, sources

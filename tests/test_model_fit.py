@@ -201,9 +201,10 @@ def lockdet_table(path, plan, period, decide, shift=0.0):
 
 
 def sticky_window(flag, offset, state):
-    # clears inside 25 ps of ck_ref (early) or 21 ps (late), sets beyond 27 ps on either side
+    # clears inside 21 ps of ck_ref, sets beyond 27 ps, on either side: more memory than the
+    # 4 ps steps of each scan hide
     if flag == "early":
-        return int(offset < (-25e-12 if state else -27e-12))
+        return int(offset < (-21e-12 if state else -27e-12))
     return int(offset > (21e-12 if state else 27e-12))
 
 
@@ -214,10 +215,27 @@ def test_lock_detector_reader_on_a_known_window(tmp_path):
     lockdet_table(path, plan, period, sticky_window)
     found = fit.read_lockdet(path, period, plan)
     # midpoints of the 4 ps scans
-    assert found["lock_edge_early"] == pytest.approx(-24e-12, abs=0.5e-12)
+    assert found["lock_edge_early"] == pytest.approx(-20e-12, abs=0.5e-12)
     assert found["lock_edge_late"] == pytest.approx(20e-12, abs=0.5e-12)
     assert found["lock_edge_early_set"] == pytest.approx(-26e-12, abs=0.5e-12)
     assert found["lock_edge_late_set"] == pytest.approx(26e-12, abs=0.5e-12)
+    assert not found["merged_early"] and not found["merged_late"]
+
+
+def test_lock_detector_without_memory_gives_one_edge_on_the_merged_grid(tmp_path):
+    period = 2.5e-9
+    plan = fit.lockdet_plan()
+    path = tmp_path / "lockdet.dat"
+    # one edge at 19 ps early and 23 ps late, whatever the state
+    lockdet_table(path, plan, period, lambda flag, offset, state: int(
+        offset < -19e-12 if flag == "early" else offset > 23e-12))
+    found = fit.read_lockdet(path, period, plan)
+    # samples at 20 and 18 ps early, 24 and 22 ps late, from the two scans together
+    assert found["lock_edge_early"] == pytest.approx(-19e-12, abs=0.5e-12)
+    assert found["lock_edge_early_set"] == found["lock_edge_early"]
+    assert found["lock_edge_late"] == pytest.approx(23e-12, abs=0.5e-12)
+    assert found["lock_edge_late_set"] == found["lock_edge_late"]
+    assert found["merged_early"] and found["merged_late"]
 
 
 def test_lock_plan_scans_each_edge_both_ways_on_one_copy():

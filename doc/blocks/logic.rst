@@ -359,8 +359,9 @@ Results
 schematic netlists by ``signoff sim signoff/dll.toml model --corner typical``) printed
 ``failures = 0``, ``cases = 22`` and ``reset_unknown_outputs = 0`` in about 9 s. The searches
 end at code 26 in the high band at 400 MHz and code 23 in the low band at 200 MHz, and the cold
-starts lock 124 reference cycles after reset release. On these parameters the model settles with
-``ck_fb`` 15 ps late, where the pump's charges balance, inside the lock window of about ±23 ps.
+starts lock 124 (400 MHz) and 120 (200 MHz) reference cycles after reset release. On these
+parameters the model settles with ``ck_fb`` 13.9 ps late, where the pump's charges balance,
+inside the lock window of ±23.3 ps.
 
 The parameters carry the rise comparator's recovery: it gives no edge for a crossing less than
 about 0.44 ns after the ramp's release, so the lowest 9 mV of the window above ``vl`` give no
