@@ -575,3 +575,81 @@ def test_charge_law_puts_its_balance_where_the_cycles_do():
     assert charge == pytest.approx(0.0, abs=1e-9)
     step_zero, step_fifty = cycles[0]["step"], cycles[1]["step"]
     assert balance == pytest.approx(50e-12 * step_zero / (step_zero - step_fifty), rel=1e-9)
+
+
+def delay_table(path, levels, toggle, lose_middle=False, period=2.5e-9, step=1e-12):
+    """A delay deck's table: ck_int 250 ps after ck_ref (after its falls from the toggle on),
+    ramps of 0.27 V/ns released 265 ps after ck_int, a rise comparator that fires 480 ps after
+    its crossing when that comes at least 0.4 ns after the release, og 360 ps later, and the
+    offset, hit and logic columns."""
+    first = 0.5e-9
+    time = np.arange(0, first + (toggle + 1.5) * period + 0.5e-9, step)
+    ref_rises = [first + index * period for index in range(len(levels))]
+    ck_int = [rise + 250e-12 for rise in ref_rises[:toggle + 1]]
+    ck_int += [rise + period / 2 + 250e-12 for rise in ref_rises[toggle:]]
+    columns = {name: np.zeros_like(time) for name in
+               ("ck_ref_v", "ck_int_v", "ramp_v", "vctrl_v", "rise_v", "out_v", "hit_v",
+                "amp_v", "offset_v", "ofsp_v", "vinit_v", "clk_v", "logic_v", "vdd_v")}
+    for rise in ref_rises:
+        columns["ck_ref_v"][(time >= rise) & (time < rise + period / 2)] = 1.2
+    for edge in ck_int:
+        columns["ck_int_v"][(time >= edge) & (time < edge + period / 2)] = 1.2
+    for index, level in enumerate(levels):
+        columns["vctrl_v"][time >= first + index * period + 0.1e-9] = level
+    for index, edge in enumerate(ck_int[:-1]):
+        release = edge + 265e-12
+        inside = (time >= edge) & (time < ck_int[index + 1])
+        falling = inside & (time < release)
+        columns["ramp_v"][falling] = 0.6 * (release - time[falling]) / 265e-12 - 0.01
+        rising = inside & (time >= release)
+        columns["ramp_v"][rising] = 0.27e9 * (time[rising] - release) - 0.01
+        if index >= toggle:
+            continue
+        level = levels[index]
+        elapsed = (level + 0.01) / 0.27e9
+        if elapsed < 0.4e-9 or (lose_middle and index == toggle - 2):
+            continue
+        fired = release + elapsed + 480e-12 + 60e-12 * (level - 0.29)
+        columns["rise_v"][(time >= fired) & (time < fired + 1e-9)] = 1.2
+        columns["out_v"][(time >= fired + 360e-12) & (time < fired + 1.2e-9)] = 1.2
+    columns["hit_v"][time >= 3e-9] = 1.2
+    columns["vinit_v"][:] = 0.29
+    triangle = np.interp(time, [0, 2e-9, 7e-9, 12e-9, 20e-9], [-0.02, -0.02, 0.02, -0.02, -0.02])
+    columns["ofsp_v"] = 0.29 + triangle
+    columns["offset_v"][triangle > 0.005] = 1.2
+    for index in range(0, len(levels), 4):
+        edge = ref_rises[index] + 200e-12
+        columns["clk_v"][(time >= edge) & (time < edge + 2 * period)] = 1.2
+        columns["logic_v"][time >= edge + 400e-12] = 1.2 * ((index // 4 + 1) % 2)
+    columns["vdd_v"][:] = 1.2
+    names = list(columns)
+    np.savetxt(path, np.column_stack([time] + [columns[name] for name in names]),
+               header=" ".join(["time"] + names), comments="")
+
+
+def test_delay_reader_takes_the_recovery_from_the_staircase(tmp_path):
+    levels, toggle, stairs = fit.delay_plan(0.1, 0.29, 0.48, [0.08, 0.15, 0.19], highest=0.45)
+    path = tmp_path / "delay.dat"
+    delay_table(path, levels, toggle)
+    found = fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)
+    # 0.08 V is crossed 0.33 ns after the release, too early; 0.15 V at 0.59 ns fires
+    assert [delay is None for _, delay, _ in found["staircase"]] == [True, False, False]
+    assert found["recovery"] == pytest.approx((0.09 / 0.27e9 + 0.16 / 0.27e9) / 2, abs=3e-12)
+    assert [c["level"] for c in found["crossings"]] == pytest.approx([0.29, 0.45], abs=1e-3)
+    assert found["crossings"][0]["delay"] == pytest.approx(480e-12, abs=3e-12)
+    assert found["og_delay"] == pytest.approx(360e-12, abs=3e-12)
+    assert found["ck_int_delay"] == pytest.approx(250e-12, abs=2e-12)
+    assert found["ck_int_delay_inverted"] == pytest.approx(250e-12, abs=2e-12)
+    assert found["offset"] == pytest.approx(0.005, abs=2e-4)
+    assert found["logic_output_delay"] == pytest.approx(600e-12, abs=2e-12)
+
+
+def test_delay_reader_fails_on_a_lost_edge_above_the_staircase(tmp_path):
+    levels, toggle, stairs = fit.delay_plan(0.1, 0.29, 0.48, [0.08, 0.15, 0.19], highest=0.45)
+    path = tmp_path / "delay.dat"
+    delay_table(path, levels, toggle, lose_middle=True)
+    with pytest.raises(fit.FitError, match=f"no rise comparator edge in cycle {toggle - 2}"):
+        fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)
+    path.write_text("time ck_ref_v\n0 0\n")
+    with pytest.raises(fit.FitError, match="no column"):
+        fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)
