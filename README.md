@@ -87,7 +87,7 @@ The plots are made by `make plots` from the runs of `make loop` and `make vcsdl`
 ## Running it
 
 Two commands do all the set-up on a fresh machine (a Python virtual environment with numpy,
-matplotlib and pytest from PyPI):
+matplotlib, pytest and cocotb from PyPI):
 
 ```
 make loop      # the closed loop on transistors at 400 MHz and the typical corner
@@ -106,9 +106,10 @@ corner, `make vcsdl` the delay-line testbench, `make loop-r1` the closed loop st
 listed blocks replaced by behavioural stand-ins (`benches/behavioural/`), and `make plots` the
 figures in `doc/`.
 
-The specification names cocotb and klayout for the model, the logic testbench and the layout
-scripts; none of these parts exists yet, so neither package is installed. All packages named are
-served by PyPI.
+The logic testbench runs under cocotb with Icarus Verilog (`iverilog` and `vvp` come with the
+machine), and cocotb is installed into the virtual environment from PyPI with the other packages
+of `requirements.txt`. klayout, which the specification names for the layout scripts, is not
+installed yet, because no layout is drawn.
 
 ## Testbench conditions
 
