@@ -809,9 +809,9 @@ def read_lockdet(path, period, plan):
             raise FitError(f"lock detector: no {scan.replace('_', ' ')} scan in the plan")
         found[name] = window_edge(*scans[scan], leaves)
 
-    # The two scans of a flag interleave. Where together they change the flag once, the flag
-    # keeps no state at this resolution, and both edges are that one change; two edges a grid
-    # step apart would otherwise make a band in which the model's flag toggles every cycle.
+    # the two scans of a flag interleave. where together they change the flag once, it keeps
+    # no state at this resolution and both edges take that one change, because two edges a
+    # grid step apart make a band in which the model's flag toggles every cycle
     for flag in ("early", "late"):
         offsets = scans[f"{flag}_clear"][0] + scans[f"{flag}_set"][0]
         flags = scans[f"{flag}_clear"][1] + scans[f"{flag}_set"][1]

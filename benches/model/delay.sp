@@ -85,9 +85,9 @@ xloffset offset_load offset_out vaux 0 sg13g2_inv_2
 xwoffset offset_out 0 cparasitic c=10f
 
 * both ramps start from ground and Select's retiming flops (the slave node of the kit flop is
-* its q) hold the non-inverted clock, as after a reset. Otherwise the first cycle toggles Select,
-* the rise ramp runs unreset into its ceiling, and the kick on its source gates lifts the ramp
-* current by about a third for the rest of the run
+* its q) hold the non-inverted clock, as after a reset. from the bare operating point the first
+* cycle toggled Select, the rise ramp ran unreset into its ceiling, and the kick on its source
+* gates lifted the ramp current by about 45% for the rest of the run
 .ic v(ramp1)=0 v(ramp2)=0 v(xmux.xselr.net5)={supply} v(xmux.xselq.net5)={supply}
 
 .control
