@@ -1126,8 +1126,9 @@ KLU with gmin stepping switched off (``gminsteps=0``) goes straight to source st
 converges in 2 to 5 s.
 
 **Operating point after an earlier transient.** In a sign-off run with 12 samples, fast sample 2
-stopped with "Transient op failed, timestep too small", so it gave no code-4 figure. The failing
-operating point was the third of the run, for code 4 at the slope code above the searched one
+stopped with "Transient op failed, timestep too small", so it gave no code-4 figure, and a run by
+hand with the kit's mismatch sections and seed 2 stopped in the same way. The failing operating
+point was the third of the run, for code 4 at the slope code above the searched one
 (21), after the search and the code-4 transient. Source stepping failed, and so did ngspice's
 transient operating point. The same operating point converged from a fresh start of the deck and
 after one earlier transient at code 20. ngspice starts each operating point from the node
