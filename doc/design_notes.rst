@@ -918,6 +918,13 @@ slope halved the ramps at code 31 miss ``vinit``, so in automatic mode Select
 toggles after arming and ``pd_en`` is low at some samples. The case now checks
 that the detector was armed at code 31 after the search.
 
+Cases crashed on the fitted typical parameters. Once the model carried the rise
+comparator's recovery, the lowest levels of the window gave no ``dll_out`` edge,
+and the search for a point that both polarities reach asked the model for the
+tree delay at such a level, which raised an error in four cases, so they printed
+no verdict (``python -m tb.logic_bench`` on an early parameter file of this
+round). The search now skips levels without an edge.
+
 Loop model
 ----------
 
@@ -1044,7 +1051,8 @@ never requests the flip. The error stays at 145 to 450 ps and the bench counts t
 length (300 cycles), so ``lock_time_200`` misses at typical and ``lock_time_400`` at slow and fast
 (sign-off runs of bench ``model``). The cause is in the logic and the synchronisers, not in the
 model or its fit: ``max_s`` and ``min_s`` must be held for the logic, for example set by any
-reference cycle and cleared when the logic has read them. This is not fixed in this iteration. The
+reference cycle and cleared when the logic has read them. lockdet and the model now hold the flags
+(logic above), and no lock run rests at the window's edge any more. The
 model's window comparator is a fixed delay after a threshold, whereas at the millivolt overdrive of
 this chatter the transistor comparator would be slower and smoother, so the exact pattern is a
 model figure only; the hazard of a sampled pulse train is not.
@@ -1063,6 +1071,93 @@ all on a machine loaded by other runs (sign-off runs of bench ``model``).
 ``vinit`` in this deck), and og dropped it (typical, model bench run). The levels now only rise
 from cycle to cycle, as they do for most of a real settling.
 
+**The delay deck lost its dll_out edge after the comparator was redesigned.** The bench stopped
+with "delay deck: no dll_out edge in cycle 2" at typical (``signoff sim signoff/dll.toml model
+--corner typical``). Three faults of the deck lay behind it, each shown by a run by hand with
+more probes. First, polmux's retiming flops settled in the inverted state at the operating point,
+so the first ``ck_int`` edge came only after a Select toggle, 2 ns into the run. The rise ramp
+ran unreset into its ceiling in the meantime, and the kick through the gate capacitance of its
+current sources pulled the saw's ``ibias`` node from 0.485 V to 0.38 V. That node settles in
+about 50 ns, so the ramp ran about 45% steep for the rest of the deck (0.41 V/ns at code 27,
+against 0.28 V/ns in the ramp deck). The committed typical parameters carry the same fault:
+their ``comp_reference_slope`` is 1.45 times the slope line at the same code. The deck now
+starts both ramps at ground and the flops in the non-inverted state, as the duty testbench
+does. Second, the fall ramp, triggered only by the first rise edge, started from its saturated
+start-up level, the fall comparator did not recover before its next crossing, og never took that
+cycle's fall and dropped the next rise. og is now held in reset through the first cycle. Third,
+with the real slope the rise comparator gives no edge at ``vl`` plus 20 mV at 400 MHz typical:
+the ramp crosses 0.37 ns after its release, while the comparator's output is still coming down
+from the previous edge, and the output dips for about 110 ps, which og does not take as a clock.
+The deck's lowest level lay outside the span in which the comparator works.
+
+**The recovery came from the wrong edge.** The fit took the comparator's recovery as the time
+its output falls after the reset, less its rising delay, which gave 0 at typical. A crossing
+that comes before the output has fallen gives no edge at all, as the previous note shows. The
+delay deck now runs a staircase of three ``vctrl`` levels before the middle and top levels. They
+cross a quarter, a half and three quarters of a comparator delay after the time at which the ramp
+deck's comparator output comes down, and the recovery is taken midway between the last level
+that gives no ``dll_out`` edge within 10 ps of the delay law of the upper levels and the first
+from which every one does. At typical 400 MHz (code 26) the level at 106 mV gave no edge and
+140 mV gave its normal delay (recovery 0.44 ns after the release), at slow (code 31) 124 mV and
+163 mV (0.56 ns), at fast (code 21) 90 mV and 118 mV (0.31 ns), in sign-off runs of bench
+``model``. The model therefore loses its edges in the lowest 10 to 40 mV of the window, which
+cuts each polarity's range at 400 MHz. The upper end still comes from the comparator's delay at
+the top level, where it fires.
+
+**The fall comparator sat on vinit.** At slow the fall ramp crosses ``vinit`` so late that the
+fall edge came 2.3 ns after the rise, and og had not cleared when the next rise came 0.3 ns
+later, so the rise of the middle level was lost ("no dll_out edge in cycle 5", sign-off run at
+slow). The fall comparator now takes ``vpw`` from pwdac at duty code 4, the logic's default, as
+in the top level.
+
+**Bias sinks of the decks.** When the comparators moved to two refgen units, the decks kept
+their wiring: the pump deck's fitted pump ran on ``ib_rise`` (two units, twice its current), the
+ramp deck's third rise comparator and two of its amp comparators on one unit, and the delay
+deck's offset instance on ``ib_cp``. Every instance now takes the sink that it has in the top
+level; the offset instance takes the two window sinks together.
+
+**The low band is measured.** The fit took the low band as half the high band. The ramp deck's
+third saw and a second detector and pump in the pump deck now run with their own band inputs
+high. At typical the low band's slope is 0.496 of the high band's line at code 24, and the
+pump's up and dn rates 0.483 and 0.517 of the high band's (sign-off run at typical).
+
+**The slow ramps no longer fired at vinit.** With the comparator at about 480 ps the code 16
+ramp and the low band's code 24 ramp cross ``vinit`` too late to fire before their reset at
+400 MHz typical, which leaves the slope law one code. Their rise comparators now take a
+threshold at 0.16 vdd from a source through 20 Ω in place of ``vctrl``, and the slope exponent
+is fitted with the delay's level dependence taken out.
+
+**The lock detector deck took five minutes.** With the flag hold and synchronisers the lock
+detector has 14 kit flops, and the deck of two copies over 29 cycles at a largest step of 10 ps
+took 310 s of CPU time at typical, more than the bench may take. The deck now runs one copy, the
+early scans and then the late ones, in 4 ps steps from 32 to 16 ps inwards and from 14 to 30 ps
+outwards, which interleave on a 2 ps grid, at a largest step of 20 ps. A run by hand with seven
+points a scan gave the same four edges at 10 and 20 ps within 0.3 ps (182 and 110 s of CPU
+time). The edges from a set and from a clear flag came 2 ps apart, one grid step, because the
+window flops are reset in every cycle and each scan sees only its own half of the grid. Taken as
+two edges they made a band of 2 ps in which the model's flag toggled every cycle, and at fast,
+where the loop settles 18.6 ps late and the edges lay at 18 and 20 ps, no lock run locked
+(sign-off run at fast). Where the two scans together change the flag exactly once, both edges
+are now that one change on the 2 ps grid; a detector with more memory than the grid keeps two.
+
+**The static error came from lines through the whole scan.** At fast the model settled with
+``ck_fb`` 21.9 ps late, where its fitted charge per cycle vanishes, while the pump deck's own
+cycles change sign between -12 ps (+1.42 mV) and +39 ps (-0.95 mV), which puts the balance near
+18.5 ps (sign-off run at fast). Near zero error both detector pulses change width, and the charge
+per cycle there is about 1.3 times steeper than the lines through ±50 and ±100 ps, so the
+least-squares constant missed the balance by 3.4 ps. The rates still come from the lines, and
+the constant now puts the balance where the two cycles that bracket it do.
+
+**Rows that the model still misses.** With these fixes every lock run ends at typical and at
+200 MHz at every corner (sign-off runs of bench ``model``). At slow and 400 MHz five of 64 lock
+runs do not lock and 12 of the 22 flips of the tree sweeps never settle: the search ends at code
+31 with the error bit, the rise comparator fires normally only from 0.56 ns after the release to
+0.63 ns before the reset, and each polarity spans 0.463 T, so 7% of the tree delays lie out of
+reach of both. At fast the loop settles 18.7 ps late against lock window edges of ±19.0 ps, and
+one lock run of 64 at 400 MHz stays outside the window. Neither lies in the logic or the model:
+the first is the comparator's delay and recovery with the saw's current, the second the static
+offset of the detector and pump against the lock detector's window at fast.
+
 duty
 ----
 
@@ -1076,6 +1171,21 @@ operating point, where ``vpw`` has settled, in the same ngspice run as the searc
 of CPU, because dynamic and true gmin stepping both failed before source stepping converged.
 KLU with gmin stepping switched off (``gminsteps=0``) goes straight to source stepping, which
 converges in 2 to 5 s.
+
+**Operating point after an earlier transient.** In a sign-off run with 12 samples, fast sample 2
+stopped with "Transient op failed, timestep too small", so it gave no code-4 figure, and a run by
+hand with the kit's mismatch sections and seed 2 stopped in the same way. The failing operating
+point was the third of the run, for code 4 at the slope code above the searched one
+(21), after the search and the code-4 transient. Source stepping failed, and so did ngspice's
+transient operating point. The same operating point converged from a fresh start of the deck and
+after one earlier transient at code 20. ngspice starts each operating point from the node
+voltages and device states where the last transient stopped, so whether it converged depended on
+what ran before it. The register levels are now deck parameters. Each duty code sets them with
+``alterparam`` and runs ``reset`` before its transient, so that every operating point starts from
+the deck as the first one does. The mismatch draw survives the reset (the node voltages of the
+operating point were the same before and after a reset in fast sample 2, and differed in sample
+3). Fast sample 2 then ran whole, and its code-4 high phase agreed with that of the failed run to
+within 0.1 ps (53.86%, runs by hand with the kit's mismatch sections and seed 2, schematic).
 
 **Select toggled in the first cycle.** At the operating point the retiming flops in polmux
 settled in the inverted state at typical, so the first ``ck_int`` edge toggled Select and
@@ -1100,6 +1210,42 @@ of eight codes 4 to 5 minutes. The mismatch samples and 200 MHz runs measure cod
 this reason. A continuous search with a code change every period does not help, because hitdet
 answers only about 1.5 ns into the next ramp, and a search of five fresh transients costs an
 operating point more per trial.
+
+**Run time of a mismatch sample.** With the sign-off run at 12 samples a sample took 94 to
+167 s of ngspice CPU and a corner 1829 to 2383 s (``signoff sim signoff/dll.toml duty``, all
+three corners, machine shared). At typical the search took 2094 time points and 8630 iterations
+against 359 time points for code 4, so the search sets the run time. Each change below was run
+by hand on typical sample 1, two decks side by side so that both saw the same load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figures
+     - CPU
+     - Kept
+   * - ``reset`` before each duty code (the repair above)
+     - code 4 moved by 0.001 points
+     - 149 s against 144 s for the deck before it
+     - yes
+   * - code 4 at the slope code above the searched one left out of mismatch samples
+     - no row reads it, the others are unchanged
+     - 138 s against 165 s
+     - yes
+   * - trtol 7 and a 50 ps largest step in the search only
+     - the amp comparator's edge in a hit trial moved by 33 ps and ``ck_int``'s edges by up to
+       6.5 ps, enough to change the code of a sample near a code boundary
+     - 6195 iterations in the search against 8630
+     - no
+   * - a 50 ps largest step in the search at trtol 3
+     - not compared
+     - 8410 iterations against 8630, because the truncation error sets the step almost
+       everywhere
+     - no
+
+A sample therefore stays at about twice the minute budgeted. The ten periods of the search are
+fixed by the logic's algorithm, and the looser integration that took fewer time points in them
+moved the edges that decide ``hit``.
 
 **Codes 0 and 1 lose their falling edge (design review L4).** With the first comparator code 0
 gave no falling edge at typical, slow and fast, because the fall ramp stays under ``vpw`` for
