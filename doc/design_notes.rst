@@ -628,7 +628,7 @@ Window overshoot
 The first landing's 2 µA window comparators and the pump charge in flight took ``vctrl`` 41 mV
 past the window. ``max``, ``min`` and ``miss`` now act on the pump's switches. A first version
 drove them through ``blk`` one gate after the flag (133 ps from ``max`` to the open switch at
-typical); the flags now drive a 3 µm NMOS on each switch gate directly (78 ps at typical, 105 ps
+typical). The flags now drive a 3 µm NMOS on each switch gate directly (78 ps at typical, 105 ps
 at slow). The window testbench first ran two offsets of ``ck_fb``, which gave 11.2 mV past ``vh``
 at slow. Four offsets put the crossing at more points of a command and give 13.4 mV past ``vh``
 and 1.9 mV past ``vl`` at slow, 16.1 and 20.8 mV at typical and 28.0 and 34.1 mV at fast
