@@ -214,8 +214,15 @@ it, with what is still open.
      - The loop corrected about 0.10 of the error a cycle against 0.12 ±15%; the pump gave
        38 µA in short pulses against 55 µA at dc.
      - major
-     - SEE-L6
-     - SEE-L6T
+     - The deficit in short pulses is the switch drive trimming commands under about 100 ps,
+       which lock never sends, since every command carries the reset overlap (188 ps at
+       typical). The loss was the dump buffer, whose lag after a one-sided command returned
+       charge into ``vctrl``: it now has a 40 µA tail, a 40 µm / 0.5 µm pair in weak inversion
+       and 0.5 pF. Loop filter 1.82 pF.
+     - cp testbench prints the charge of lone commands of 44 to 297 ps and the correction per
+       cycle: 0.122 at typical, 0.115 at slow and 0.122 at fast (0.122, 0.114 and 0.124 in the
+       low band); with the landing's buffer put back, 0.102 at typical (``make bench-cp
+       CORNER=...``, schematic, outside CI). The model's bandwidth rows in the sign-off.
    * - L7
      - The comparator's inner nodes carried no wire load.
      - minor
@@ -290,7 +297,11 @@ it, with what is still open.
      - major
      - ``max`` and ``min`` open the pump's own switches, and the overshoot is budgeted at
        10 mV.
-     - SEE-C2
+     - Window testbench at typical, slow and fast (``make bench-window CORNER=...``,
+       schematic, outside CI): 13.4 mV past ``vh`` at slow against 10 mV, 16.1 and 20.8 mV at
+       typical, 28.0 and 34.1 mV at fast. ``max`` opens the up switch 59 to 105 ps after the
+       flag, but the window comparators flag the crossing 530 to 750 ps late. Open as
+       ``window-overshoot`` with ``comp-budgets``.
    * - C3
      - Recovery was defined as the output back low, not as the earliest crossing that still
        fires at its normal delay.
