@@ -61,7 +61,7 @@ class Setup:
         deck.write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         begun = time.time()
-        run.ngspice(deck, self.folder, timeout=3600)
+        run.ngspice(deck, self.folder)
         self.wall = time.time() - begun
         return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
@@ -199,6 +199,53 @@ def top_lines():
             fields = line.split()
             instances[fields[0]] = fields
     return ports, instances
+
+
+def leaf_subset(netlist, leaf, name, keep, ports):
+    """A subcircuit holding the listed instances of one leaf, as the leaf's own netlist defines
+    them, with the given ports. Nets of the leaf that are not ports stay internal."""
+    try:
+        text = _leaf_text(Path(netlist), leaf)
+    except LookupError as error:
+        raise RuntimeError(str(error)) from error
+    instances = {}
+    for line in text:
+        fields = line.split()
+        if fields[0][0] in "xX":
+            instances[fields[0]] = line
+    missing = [instance for instance in keep if instance not in instances]
+    if missing:
+        raise RuntimeError(f"leaf {leaf} has no instance {', '.join(missing)}")
+    body = [instances[instance] for instance in keep]
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}"]) + "\n"
+
+
+def _leaf_text(netlist, leaf, depth=0):
+    """Lines of .subckt leaf in a netlist, following its .include lines."""
+    if not netlist.is_file():
+        raise RuntimeError(f"missing netlist {netlist}")
+    lines, inside = [], False
+    for raw in netlist.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == leaf:
+            inside = True
+        elif keyword == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(line)
+        elif keyword == ".include" and depth < 2:
+            try:
+                return _leaf_text(Path(words[1].strip("\"'")), leaf, depth + 1)
+            except LookupError:
+                continue
+    raise LookupError(f"no .subckt {leaf} in {netlist}")
 
 
 def top_subset(name, keep, promoted=()):

@@ -15,26 +15,43 @@ from . import bench, measure
 OVERSHOOT = 0.010
 LEVELS = [(0.08, -OVERSHOOT), (0.08, 0), (0.13, 0), (0.18, 0), (0.24, 0), (0.30, 0), (0.35, 0),
           (0.40, 0), (0.40, OVERSHOOT)]
-HOLD = 3
+HOLD = 2
 START = 8
 SOURCE_OHM = 200
 VINIT = (0.24, 0)
+REFERENCE_DELAY = 1e-9
 
-# the delay path of the top level with its next-stage loads; the search adds the synchroniser
-# and the logic clock
+# vctrl moves while the rise ramp is held in reset, so that every ramp of a step runs wholly
+# at its level. the move starts CHANGE_AFTER the estimated ramp start and takes EDGE; a ramp
+# whose reset began up to RESET_ALLOWANCE before the move still counts for the new level.
+CHANGE_AFTER = 100e-12
+EDGE = 30e-12
+RESET_ALLOWANCE = 200e-12
+# ck_ref to ck_int when no search has measured it: 247 ps at typical and 400 MHz
+DEFAULT_LAG = 250e-12
+
+# the delay path of the top level with its next-stage loads
 DELAY_PATH = ["xckmux", "xckref", "xmux", "xsaw1", "xrise", "xamp", "xsaw2", "xfall", "xog", "xhit",
               "xref", "xdac"]
-SEARCH_PATH = DELAY_PATH + ["xlock", "xdiv"]
+# the search reads hit alone, so it keeps what loads ramp1 and what makes hit_s and clk_logic:
+# the fall ramp, og and pwdac go, and of hitdet and lockdet only the hit path stays
+SEARCH_PATH = ["xckmux", "xckref", "xmux", "xsaw1", "xrise", "xamp", "xref", "xdiv"]
+# xmissdly1 stays as the load on ck_buf: without it the sample came 26 ps early
+HIT_PATH = ["xckinv", "xckbuf", "xdelay1", "xrcdrive", "xrcres", "xrccap", "xrcout", "xdelaybuf",
+            "xpulsedelay", "xpulse", "xchange1", "xchange2", "xcapreset", "xcapture", "xsample",
+            "xmissdly1"]
+SYNCHRONISER = ["xsyncinv", "xsyncmid", "xsyncbuf", "xhit1", "xhit2"]
 RESET = 3e-9
 # largest time step a period: 20 ps at 400 MHz. the operating point goes straight to source
 # stepping, because the failed gmin stepping before it took three times as long.
 STEPS = 125
+SEARCH_STEPS = 125
 OPTIONS = ".option method=trap klu gminsteps=0"
 # hitdet's outputs change about 0.9 to 1.4 ns after the edge that ends a ramp
 MISS_READ = 2e-9
 # logic cycles from reset to pd_en rising: release, band trial, five trials, tree wait. pd_en
-# rose 15.4 cycles after rst fell at typical and 400 MHz, so the run stops half a cycle after 16
-SEARCH_CYCLES = 16
+# rose 15.4 cycles after rst fell at typical and 400 MHz, so the run stops at 15.75
+SEARCH_CYCLES = 15.75
 
 
 def level_text(level):
@@ -42,26 +59,35 @@ def level_text(level):
     return "{%g*vdd%+g}" % (fraction, volts) if volts else "{%g*vdd}" % fraction
 
 
-def schedule(fref):
+def schedule(fref, lag=DEFAULT_LAG):
     """vctrl steps: up in Select high, back to vinit for the toggle as the logic does, then down
-    in Select low. Each step is (start, level, sel, sweep)."""
+    in Select low. Each step is (start, level, sel, sweep); a step starts CHANGE_AFTER the
+    estimated start of a ramp, lag after a ck_ref edge, rising with Select high and falling
+    with Select low."""
     period = 1.0 / fref
     steps = []
-    now = START * period
+    cycle = START
     for level in LEVELS:
-        steps.append((now, level, 1, True))
-        now += HOLD * period
-    steps.append((now, VINIT, 1, False))
-    now += HOLD * period
-    toggle = now
-    steps.append((now, VINIT, 0, False))
-    now += (HOLD + 1) * period
+        steps.append((cycle, level, 1, True))
+        cycle += HOLD
+    # one cycle more at vinit, so the edges of the last step are out of the toggle's window
+    steps.append((cycle, VINIT, 1, False))
+    cycle += HOLD + 1
+    toggle_cycle = cycle
+    steps.append((cycle, VINIT, 0, False))
+    cycle += HOLD + 1
     for level in reversed(LEVELS):
-        steps.append((now, level, 0, True))
-        now += HOLD * period
+        steps.append((cycle, level, 0, True))
+        cycle += HOLD
     # a last cycle at the same level, so the last step ends like the others and its miss is read
-    steps.append((now, LEVELS[0], 0, False))
-    return steps, toggle, now + period + MISS_READ
+    steps.append((cycle, LEVELS[0], 0, False))
+
+    def when(number, select):
+        return REFERENCE_DELAY + (number + (0 if select else 0.5)) * period + lag + CHANGE_AFTER
+
+    timed = [(when(number, sel), level, sel, sweep) for number, level, sel, sweep in steps]
+    toggle = REFERENCE_DELAY + toggle_cycle * period - period / 4
+    return timed, toggle, timed[-1][0] + period + MISS_READ
 
 
 def delay_path(setup, name, keep, promoted=()):
@@ -79,19 +105,19 @@ def tree_load():
             f"xtw1 tree0 0 cparasitic c={bench.TREE['wire_ff']}f"]
 
 
-def sweep_deck(setup, code, band, fref):
+def sweep_deck(setup, code, band, fref, lag=DEFAULT_LAG):
     period = 1.0 / fref
-    steps, toggle, stop = schedule(fref)
+    steps, toggle, stop = schedule(fref, lag)
     ports, path = delay_path(setup, "delay_path", DELAY_PATH)
     previous = level_text(LEVELS[0])
     shaped = [f"0 {previous}"]
     for when, level, *_ in steps:
         shaped.append(f"{when:.5g} {previous}")
         previous = level_text(level)
-        shaped.append(f"{when + 30e-12:.5g} {previous}")
+        shaped.append(f"{when + EDGE:.5g} {previous}")
 
     lines = ["jingle_ramp delay line"] + setup.includes(path) + [OPTIONS]
-    lines += bench.supplies() + bench.reference_clock(fref)
+    lines += bench.supplies() + bench.reference_clock(fref, REFERENCE_DELAY)
     lines += bench.registers(code, band, 4, [(0, 1), (toggle, 0)], [(0, 0)], [(0, 0)])
     lines += ["* control voltage from the bench",
               f"vctl ctlsrc 0 pwl({' '.join(shaped)})",
@@ -120,38 +146,53 @@ def sweep_deck(setup, code, band, fref):
 
 
 def search_deck(setup, fref):
-    """The delay path with the control logic in ngspice, from reset to the end of its search."""
+    """The delay path with the control logic in ngspice, from reset to the end of its search.
+    Returns the code, band and error bit, the lag of ck_int after ck_ref and the CPU time."""
     try:
         from . import cosim
     except ImportError as error:
         raise RuntimeError("the slope search needs the control logic's d_cosim fragment, "
                            "jingle_ramp/cosim.py, which is missing") from error
     period = 1.0 / fref
-    stop = RESET + (SEARCH_CYCLES + 0.5) * 4 * period
-    ports, path = delay_path(setup, "search_path", SEARCH_PATH, ["max", "min"])
+    stop = RESET + SEARCH_CYCLES * 4 * period
+    ports, path = delay_path(setup, "search_path", SEARCH_PATH, ["ck_int", "cmp_amp"])
+    parts = [bench.leaf_subset(setup.netlist, "hitdet", "hit_path", HIT_PATH,
+                               ["cmp", "ck_int", "code_chg", "hit", "vdd", "vss"]),
+             bench.leaf_subset(setup.netlist, "lockdet", "hit_synchroniser", SYNCHRONISER,
+                               ["ref", "hit", "hit_s", "vdd", "vss"])]
+    with open(path, "a") as handle:
+        handle.write("".join(parts))
+
     lines = ["jingle_ramp delay line, slope search"] + setup.includes(path)
-    lines += [OPTIONS] + bench.supplies() + bench.reference_clock(fref)
+    lines += [OPTIONS] + bench.supplies() + bench.reference_clock(fref, REFERENCE_DELAY)
     # rst rises after time zero: asserted from the start, it gave the logic no edge, and with
     # div4 holding clk_logic low in reset the logic never left its unknown state
     lines.append(bench.stepped("rst", [(0, 0), (RESET / 6, 1), (RESET, 0)]))
     lines += ["* configuration: duty 4, automatic mode"]
     settings = {"duty_reg2": 1, "sel_value_reg": 1}
     lines += [bench.register(net, settings.get(net, 0)) for net in cosim.BENCH_INPUTS[1:]]
-    lines += ["* window flags: the window comparators are left out, vctrl is held at vinit",
-              bench.register("max", 0), bench.register("min", 0),
+    lines += ["* the logic reads only hit_s until it arms the detector",
+              *[bench.register(net, 0) for net in ("max_s", "min_s", "miss_s", "early", "late")],
               f"vctl ctlsrc 0 {level_text(VINIT)}",
               f"rctl ctlsrc vctrl {SOURCE_OHM}",
               f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} search_path",
-              ".ic v(xdut.ramp1)=0 v(xdut.ramp2)=0"]
-    lines += [line.replace("tree0", "ck_fb") for line in tree_load()]
+              "xhit cmp_amp ck_int code_chg hit vdd 0 hit_path",
+              "xwhit hit 0 cparasitic c=8f",
+              "xsync ck_ref hit hit_s vdd 0 hit_synchroniser",
+              "* the rest of lockdet's pins on ck_ref",
+              "xwlock ck_ref 0 cparasitic c=5f",
+              ".ic v(xdut.ramp1)=0"]
     # compiled into a subfolder of the run folder, the logic drove every output low and
     # reported nothing, so it is compiled into the run folder itself
     lines += cosim.fragment(setup.folder, supply="vddb")
-    probes = [f"code{index}" for index in range(5)] + ["band", "pd_en", "status2"]
-    lines += [f".tran 5p {stop:.5g} 0 {period / STEPS:.3g}",
+    probes = [f"code{index}" for index in range(5)] + ["band", "pd_en", "status2", "ck_ref", "ck_int"]
+    # with an XSPICE device in the deck ngspice drops trtol from 7 to 1 for the whole circuit,
+    # which took twice the time steps; xtrtol keeps the sweep deck's 7
+    lines += [f".tran 5p {stop:.5g} 0 {period / SEARCH_STEPS:.3g}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
+              "set xtrtol=7",
               "run",
               "wrdata search.dat " + " ".join(f"v({net})" for net in probes),
               ".endc",
@@ -159,7 +200,21 @@ def search_deck(setup, fref):
     cpu = setup.simulate("\n".join(lines) + "\n", "search")
     table = measure.read_table(setup.folder / "search.dat", [f"v({net})" for net in probes])
     code, band, error = searched_code(table, setup.corner.vdd)
-    return code, band, error, cpu
+    lag = ramp_lag(table, setup.corner.vdd, period)
+    return code, band, error, lag, cpu
+
+
+def ramp_lag(table, vdd, period):
+    """Median lag of a ck_int rising edge after the ck_ref rising edge before it, Select high."""
+    ref = measure.crossings(table["time"], table["v(ck_ref)"], vdd / 2, "rise")
+    ramps = measure.crossings(table["time"], table["v(ck_int)"], vdd / 2, "rise")
+    if ref.size < 4 or ramps.size < 4:
+        raise ValueError("too few ck_ref or ck_int edges to read the ramp's lag")
+    _, lags = measure.delays_after(ref, ramps, period)
+    lag = float(np.median(lags))
+    if not 0 < lag < period / 4:
+        raise ValueError(f"ck_int follows ck_ref by {lag * 1e12:.0f} ps, not within a quarter period")
+    return lag
 
 
 def searched_code(table, vdd):
@@ -211,7 +266,8 @@ def step_edges(ramp_starts, out_edges, begin, end, boundary):
 def curve(table, steps, fref, select, edges):
     """Delay and vctrl of each step of one polarity.
 
-    A step works when each ramp that runs wholly inside it gives exactly one dll_out edge.
+    A step works when each ramp that runs wholly inside it gives exactly one dll_out edge, and
+    its delay is that of its last ramp.
     Returns the working steps' vctrl and delay sorted by vctrl, the vctrl of the lost steps, and
     (end, edges made) for each of those ramps.
     """
@@ -226,17 +282,19 @@ def curve(table, steps, fref, select, edges):
     for index in chosen:
         begin = steps[index][0]
         end = steps[index + 1][0]
-        ramps = step_edges(ramp_starts, rises, begin, end, boundary)
-        if not ramps:
-            raise ValueError(f"no ramp runs wholly inside the step at {begin:g} s")
+        ramps = step_edges(ramp_starts, rises, begin - RESET_ALLOWANCE, end, boundary)
+        if len(ramps) != HOLD:
+            raise ValueError(f"{len(ramps)} ramps run wholly inside the step at {begin:g} s, "
+                             f"not {HOLD}: the steps are not aligned with the ramps")
         ramp_ends += [(finish, found.size) for _, finish, found in ramps]
         first, last = ramps[0][0], ramps[-1][1]
-        window = (table["time"] >= first) & (table["time"] <= last)
+        window = (table["time"] >= max(first, begin + EDGE)) & (table["time"] <= last)
         control = float(np.mean(table["ctrl"][window]))
+        # the rise comparator remembers the cycle before, so the first ramp after a change
+        # comes out up to 36 ps off; the delay is read on the last ramp of the step
         if all(found.size == 1 for _, _, found in ramps):
-            made = np.array([found[0] for _, _, found in ramps])
-            _, delays = measure.delays_after(ref, made, period)
-            rows.append((control, float(np.mean(delays))))
+            _, delays = measure.delays_after(ref, [ramps[-1][2][0]], period)
+            rows.append((control, float(delays[0])))
         else:
             lost.append(control)
     if len(rows) < 2:
@@ -305,20 +363,22 @@ def main(argv=None):
     parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF", 400e6)))
     parser.add_argument("--folder", default="")
     parser.add_argument("--slope", default="",
-                        help="CODE,BAND: skip the logic's search and hold this code (design runs "
-                             "only, refused under signoff)")
+                        help="CODE,BAND[,LAG_PS]: skip the logic's search and hold this code, with "
+                             "ck_int LAG_PS after ck_ref (design runs only, refused under signoff)")
     args = parser.parse_args(argv)
 
     setup = bench.Setup(f"vcsdl_{args.fref / 1e6:g}", args.corner, (), args.folder)
     if args.slope:
         if os.environ.get("SIGNOFF_CORNER"):
             raise SystemExit("a sign-off run takes its slope code from the logic's search")
-        code, band = (int(field) for field in args.slope.split(","))
+        fields = args.slope.split(",")
+        code, band = int(fields[0]), int(fields[1])
+        lag = float(fields[2]) * 1e-12 if len(fields) > 2 else DEFAULT_LAG
         error, search_cpu = 0, 0.0
         print(f"# slope code {code} and band {band} given on the command line, not searched")
     else:
-        code, band, error, search_cpu = search_deck(setup, args.fref)
-    text, steps, toggle = sweep_deck(setup, code, band, args.fref)
+        code, band, error, lag, search_cpu = search_deck(setup, args.fref)
+    text, steps, toggle = sweep_deck(setup, code, band, args.fref, lag)
     cpu = setup.simulate(text, "vcsdl")
 
     table = measure.read_table(setup.folder / "vcsdl.dat",
@@ -331,7 +391,8 @@ def main(argv=None):
                 handle.write(f"{name} {volts:.5f} {seconds:.6e}\n")
     print(f"# corner {setup.corner.name}, {args.fref / 1e6:g} MHz, ngspice cpu {search_cpu:.0f} s "
           f"for the search and {cpu:.0f} s for the sweep")
-    bench.print_figures({"slope_code": code, "band": band, "search_error": error, **results})
+    bench.print_figures({"slope_code": code, "band": band, "search_error": error,
+                         "ramp_lag_ps": lag * 1e12, "cpu_s": search_cpu + cpu, **results})
 
 
 if __name__ == "__main__":

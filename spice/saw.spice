@@ -40,9 +40,10 @@ xenable2 enable2b code2 vdd vss sg13g2_inv_1
 xenable3 enable3b code3 vdd vss sg13g2_inv_1
 xenable4 enable4b code4 vdd vss sg13g2_inv_1
 
-* bias diode, four units, so a unit carries ibias/4
-* 1.2u/3u unit: v_ov 0.37 V at typical, 0.36 V at fast, and 3.6 um2 for matching
-xmbias ibias ibias vdd vdd sg13_lv_pmos w=4.8u l=3u ng=4 as=1.164p ad=0.696p ps=9.14u pd=5.96u
+* bias diode of 4.5 units (1.35u fingers), so a unit carries ibias/4.5. the ratio centres the
+* searched codes between the slow and fast corners at 200 MHz, with the amp comparator as it is
+* 1.2u/3u unit: 3.6 um2 for matching
+xmbias ibias ibias vdd vdd sg13_lv_pmos w=5.4u l=3u ng=4 as=1.3095p ad=0.783p ps=10.04u pd=6.56u
 
 * low band: a second diode of the same size halves the unit current. its drain stays on ibias
 * and only its gate is switched, so the switch carries no current and adds no error.
@@ -51,7 +52,7 @@ xmbandn ibias band gband vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 xmbandp ibias bandb gband vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * pulls the idle half off in the high band
 xmbandoff gband band vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbias2 ibias gband vdd vdd sg13_lv_pmos w=4.8u l=3u ng=4 as=1.164p ad=0.696p ps=9.14u pd=5.96u
+xmbias2 ibias gband vdd vdd sg13_lv_pmos w=5.4u l=3u ng=4 as=1.3095p ad=0.783p ps=10.04u pd=6.56u
 
 * binary sources, 1 to 16 units
 xmsrc0 node0 ibias vdd vdd sg13_lv_pmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u

@@ -183,7 +183,7 @@ def test_loop_figures_garbled_column_fails(column, garble, message):
         loop.figures(table, VDD, FREF, 0.0)
 
 
-RAMP_LAG = 250 * PS
+RAMP_LAG = 180 * PS
 
 
 def level_volts(level):
@@ -191,33 +191,35 @@ def level_volts(level):
     return fraction * VDD + volts
 
 
-def vcsdl_table(gain, offset, lost=lambda volts, ramp: False, high_time=None):
+def vcsdl_table(gain, offset, lost=lambda volts, ramp: False, high_time=None, history=0.0):
     """A delay line whose ramp started at each ck_int edge gives dll_out offset + gain * vctrl
     later, vctrl taken at the middle of the ramp; lost(volts, ramp) drops a ramp's edge.
 
-    ck_int follows ck_ref by RAMP_LAG, and by half a period more with Select low.
+    ck_int follows ck_ref by RAMP_LAG, and by half a period more with Select low. The first
+    ramp after each change of vctrl keeps the share history of the delay before the change.
     """
     high_time = PERIOD / 2 if high_time is None else high_time
-    steps, toggle, stop = vcsdl.schedule(FREF)
+    steps, toggle, stop = vcsdl.schedule(FREF, RAMP_LAG)
     times = [step[0] for step in steps]
 
     def control(when):
         index = np.searchsorted(times, when, side="right") - 1
         return level_volts(steps[index][1]) if index >= 0 else level_volts(vcsdl.LEVELS[0])
 
-    refs = PERIOD * np.arange(1, int(stop / PERIOD) - 1)
+    refs = vcsdl.REFERENCE_DELAY + PERIOD * np.arange(0, int(stop / PERIOD) - 1)
     ramps, edges, missed = [], [], []
     for ref in refs:
         for shift, select in ((0.0, 1), (PERIOD / 2, 0)):
             start = ref + RAMP_LAG + shift
-            index = np.searchsorted(times, start, side="right") - 1
+            index = np.searchsorted(times, start + vcsdl.RESET_ALLOWANCE, side="right") - 1
             current = steps[index][2] if index >= 0 else 1
             if current != select or (select == 0 and start < toggle + PERIOD):
                 continue
             ramps.append(start)
             volts = control(start + PERIOD / 2)
+            memory = history * gain * (control(start - PERIOD / 2) - volts)
             if not lost(volts, len(ramps) - 1):
-                edges.append(start + offset + gain * volts)
+                edges.append(start + offset + gain * volts + memory)
             else:
                 missed.append(len(ramps) - 1)
     edges = [edge for edge in edges if edge < stop - PERIOD]
@@ -276,6 +278,14 @@ def test_vcsdl_figures_known_gain():
     assert control[-1] == pytest.approx(0.40 * VDD + vcsdl.OVERSHOOT, abs=1e-3)
 
 
+def test_vcsdl_delay_is_read_on_the_last_ramp_of_a_step():
+    # a first ramp that keeps a tenth of the step would take a twentieth off the mean of two
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, history=0.1)
+    results, curves = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert results["gain_high_ns_per_v"] == pytest.approx(4.8, rel=0.005)
+    assert results["range_low_tref"] == pytest.approx(GAIN * 0.32 * VDD / PERIOD, rel=0.005)
+
+
 def test_vcsdl_figures_lost_top_counts_the_widened_window():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: volts > 0.43)
     results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
@@ -299,7 +309,8 @@ def one_ramp_of_step(level, select, which):
         if step_level == level and sel == select and sweep:
             end = steps[index + 1][0]
             inside = [number for number in range(len(ramps) - 1)
-                      if ramps[number] >= when and ramps[number + 1] <= end]
+                      if ramps[number] >= when - vcsdl.RESET_ALLOWANCE
+                      and ramps[number + 1] <= end]
             return inside[which]
     raise AssertionError("no such step")
 
@@ -379,8 +390,68 @@ def test_delay_path_subset_of_the_top_level():
     assert "ck_fb" not in ports and "up" not in text
     assert "xw_ramp1 ramp1 vss cparasitic" in text
     assert "xwinhi" not in text and "xcp " not in text
-    ports, text = bench.top_subset("search_path", vcsdl.SEARCH_PATH, ["max", "min"])
-    assert ports[-2:] == ["max", "min"] and "miss_s" in ports and "ck_fb" in ports
+    ports, text = bench.top_subset("search_path", vcsdl.SEARCH_PATH, ["ck_int", "cmp_amp"])
+    assert ports[-2:] == ["ck_int", "cmp_amp"] and "clk_logic" in ports and "ck_fb" not in ports
+    assert "xsaw2" not in text and "xog" not in text and "xlock" not in text and "xhit" not in text
+
+
+def test_leaf_subset_copies_the_listed_instances(tmp_path):
+    leaf = tmp_path / "leaf.spice"
+    leaf.write_text(".subckt other a b\nxkeep a b cell\n.ends\n"
+                    ".subckt flops d clk q vdd vss\n* comment\nxinv clkb clk vdd vss inv\n"
+                    "xflop q clkb d\n+ vdd vss dff\nxdrop q vss cap\n.ends flops\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {leaf}\n")
+    text = bench.leaf_subset(netlist, "flops", "part", ["xinv", "xflop"], ["d", "clk", "q", "vdd", "vss"])
+    assert text.splitlines() == [".subckt part d clk q vdd vss", "xinv clkb clk vdd vss inv",
+                                 "xflop q clkb d vdd vss dff", ".ends part"]
+    with pytest.raises(RuntimeError):
+        bench.leaf_subset(netlist, "flops", "part", ["xnokit"], ["d"])
+    with pytest.raises(RuntimeError):
+        bench.leaf_subset(netlist, "nokit", "part", ["xinv"], ["d"])
+    with pytest.raises(RuntimeError):
+        bench.leaf_subset(tmp_path / "missing.spice", "flops", "part", ["xinv"], ["d"])
+
+
+def test_leaves_hold_the_hit_path_of_the_search():
+    spice = Path(__file__).parent.parent / "spice"
+    text = bench.leaf_subset(spice / "lockdet.spice", "lockdet", "hit_synchroniser",
+                             vcsdl.SYNCHRONISER, ["ref", "hit", "hit_s", "vdd", "vss"])
+    assert "xhit2 hit_s sync_clock hit_meta" in text and "xearly" not in text
+    text = bench.leaf_subset(spice / "hitdet.spice", "hitdet", "hit_path", vcsdl.HIT_PATH,
+                             ["cmp", "ck_int", "code_chg", "hit", "vdd", "vss"])
+    assert "xsample hit ck_sample captured" in text and "xmissout" not in text
+
+
+def test_ramp_lag_known_answer():
+    time = np.linspace(0, 20 * PERIOD, 40001)
+    refs = PERIOD * np.arange(20)
+    table = {"time": time, "v(ck_ref)": sample(time, square(refs, PERIOD / 2, 20 * PERIOD)),
+             "v(ck_int)": sample(time, square(refs + 170 * PS, PERIOD / 2, 20 * PERIOD))}
+    assert vcsdl.ramp_lag(table, VDD, PERIOD) == pytest.approx(170 * PS, abs=2 * PS)
+    # ck_int half a period late is the other polarity, not a lag
+    table["v(ck_int)"] = sample(time, square(refs + PERIOD / 2, PERIOD / 2, 20 * PERIOD))
+    with pytest.raises(ValueError):
+        vcsdl.ramp_lag(table, VDD, PERIOD)
+    table["v(ck_int)"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        vcsdl.ramp_lag(table, VDD, PERIOD)
+
+
+def test_vcsdl_steps_start_inside_the_reset_of_a_ramp():
+    steps, toggle, stop = vcsdl.schedule(FREF, RAMP_LAG)
+    for when, _, select, _ in steps:
+        edge = vcsdl.REFERENCE_DELAY + (0 if select else PERIOD / 2) + RAMP_LAG
+        assert (when - edge) % PERIOD == pytest.approx(vcsdl.CHANGE_AFTER, abs=0.1 * PS)
+    assert stop > steps[-1][0] + PERIOD
+
+
+def test_vcsdl_sweep_out_of_step_with_the_ramps_fails():
+    # ramps a quarter period later than the schedule expects straddle every step
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET)
+    shifted = [(when - PERIOD / 4, *rest) for when, *rest in steps]
+    with pytest.raises(ValueError):
+        vcsdl.figures(table, shifted, toggle, FREF, VDD)
 
 
 def test_delay_path_subset_refuses_what_the_top_level_lacks():
