@@ -173,6 +173,55 @@ gap in the phases of all edges of the polarity after their ramp starts, so a ram
 comes after the next ramp has started is still counted. With three cycles a step, two ramps
 lie wholly inside each step.
 
+**XSPICE devices lowered trtol in the search.** Once a deck holds an XSPICE device, ngspice
+sets trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"),
+and the logic's d_cosim instance and its bridges are such devices. The first 45 ns of the
+search deck took 4616 time points, 1025 of them rejected, and 223 s of CPU. With ``set
+xtrtol=7`` before ``run`` the same 45 ns took 2729 time points, 112 rejected, and 119 s. The
+amp comparator's output edges moved by up to 8.5 ps, and the whole search returned the same
+code with both settings (24 in the high band, typical, 400 MHz, bias diode of four units, runs
+by hand). The search deck now sets ``xtrtol`` to 7, the value of the sweep deck, which has no
+XSPICE device. The loop testbench runs the logic through d_cosim as well and still runs at
+trtol 1.
+
+**The search ran blocks it does not read.** The search deck carried the fall ramp, og, pwdac,
+the whole of lockdet and hitdet's miss path, although the logic reads only ``hit_s`` until it
+arms the detector. It now keeps ckbuf, polmux, the rise saw, the rise and amp comparators,
+refgen and div4 from the top level, the hit path of hitdet and the ``hit`` synchroniser of
+lockdet, copied from the leaves' own netlists (``bench.leaf_subset``), and kit tie cells hold
+``max_s``, ``min_s``, ``miss_s``, ``early`` and ``late`` low. The rise comparator stays because
+its input is about 40 fF of the 250 fF on ``ramp1``. Without the miss path the amp
+comparator's edges in the first 45 ns were the same as with the whole of hitdet and the CPU
+fell from 132 s to 107 s, but the hit sample came 26 ps early, because one of the miss path's
+delay gates loads ``ck_buf`` (typical, 400 MHz, runs by hand). That gate was put back, and the
+deck with it was not compared again. A largest step of 50 ps in the search cut its CPU by
+another fifth and returned the same code at typical and 400 MHz (28), but it moved the amp
+comparator's first edges by up to 29 ps, more than the margin of a trial near the searched
+code, so the search keeps a 125th of the period. The run stops 15.75 logic cycles after
+``rst`` falls, 0.3 to 0.4 of a cycle after ``pd_en`` rises.
+
+**The sweep's steps straddled ramps, and the comparator remembers a cycle.** ``vctrl`` moved
+at a fixed point of the reference period, in the middle of a ramp, so one ramp a step ran at
+two levels and three cycles a step were needed to give two whole ramps. ``vctrl`` now moves
+100 ps after the rise ramp's reset starts, at the lag of ``ck_int`` after ``ck_ref`` that the
+search run measures (247 to 249 ps at typical), so every ramp runs at one level and two cycles
+a step give two whole ramps. The testbench fails when a step holds fewer, which a lag 100 ps
+off did in a run with the lag guessed. The sweep then showed that the first ramp after a
+change is not settled. With the rise comparator's recovery longer than the time from one
+ramp's reset to the next crossing, its delay depends on when it last fired. Going up in Select
+high the first ramp came 15 to 34 ps before the second, and going down in Select low 3 to 42 ps
+after it (typical, 400 MHz, code 28). A step's delay is now read on its last ramp,
+whose cycle before ran at the same level, while every ramp of the step must still give exactly
+one edge. The sweep has 51 reference cycles in place of 71.
+
+**The delay-line run after these changes.** A whole run at typical and 400 MHz takes 309 s of
+CPU for the search and 395 s for the sweep, 704 s in all, against 2176 s before and the 480 s
+planned (``signoff sim signoff/dll.toml vcsdl --corner typical``, with seven to twelve other
+simulations on the machine's eight cores). Most time points now sit at the largest step (the
+first 45 ns of the search took 2729 of them, against the 2250 that the largest step alone
+asks for), and a larger step in the sweep moved a ``dll_out`` edge by 34 ps (above), so the
+run stays over its budget.
+
 saw
 ---
 

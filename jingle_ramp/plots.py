@@ -1,6 +1,7 @@
 """Figures for the documentation, from the files a testbench run leaves in its folder.
 
-python3 -m jingle_ramp.plots lock|transient|tuning RUN_FOLDER OUT.png --title TITLE
+python3 -m jingle_ramp.plots lock|transient RUN_FOLDER OUT.png --title TITLE
+python3 -m jingle_ramp.plots tuning RUN_FOLDER... OUT.png --title TITLE
 """
 
 import argparse
@@ -74,35 +75,57 @@ def transient(folder, out, title):
     figure.savefig(out, dpi=100)
 
 
-def tuning(folder, out, title):
-    rows = [line.split() for line in (folder / "tuning.txt").read_text().splitlines()[1:]]
-    if not rows:
-        raise ValueError(f"{folder / 'tuning.txt'} holds no points")
-    figure, axis = plt.subplots(figsize=(6.4, 3.8))
-    for name, label in (("high", "Select high"), ("low", "Select low")):
-        points = np.array([(float(row[1]), float(row[2])) for row in rows if row[0] == name])
-        if points.size == 0:
-            raise ValueError(f"no points for Select {name}")
-        axis.plot(points[:, 0], points[:, 1] * 1e9, "o-", markersize=3, label=label)
+def tuning_points(folder):
+    """Working steps of a delay-line run, {polarity: (vctrl, delay)}, from its tuning.txt."""
+    path = Path(folder) / "tuning.txt"
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["select", "vctrl_v", "delay_s"]:
+        raise ValueError(f"{path} has no header line")
+    curves = {}
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != 3 or fields[0] not in ("high", "low"):
+            raise ValueError(f"{path}: unreadable line {line!r}")
+        curves.setdefault(fields[0], []).append((float(fields[1]), float(fields[2])))
+    for name in ("high", "low"):
+        if len(curves.get(name, [])) < 2:
+            raise ValueError(f"{path} holds fewer than two points for Select {name}")
+    return {name: np.array(points).T for name, points in curves.items()}
+
+
+def tuning(folders, out, title):
+    """Delay against vctrl in both polarities, one colour a run."""
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    for number, folder in enumerate(folders):
+        curves = tuning_points(folder)
+        colour = f"C{number}"
+        for name, style in (("high", "o-"), ("low", "s--")):
+            control, delay = curves[name]
+            axis.plot(control, delay * 1e9, style, color=colour, markersize=3,
+                      label=f"{Path(folder).name}, Select {name}")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("delay ck_ref to dll_out (ns)")
     axis.grid(alpha=0.3)
-    axis.legend()
-    axis.set_title(title, fontsize=10)
-    stamp(figure, folder, "tuning.txt")
+    axis.legend(fontsize=6)
+    axis.set_title(title, fontsize=8)
+    stamp(figure, ", ".join(str(folder) for folder in folders), "tuning.txt")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out, dpi=110)
+    figure.savefig(out, dpi=100)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["lock", "transient", "tuning"])
-    parser.add_argument("folder", type=Path)
+    parser.add_argument("folder", type=Path, nargs="+", help="run folders; tuning takes several")
     parser.add_argument("out", type=Path)
     parser.add_argument("--title", required=True)
     args = parser.parse_args(argv)
-    {"lock": lock, "transient": transient, "tuning": tuning}[args.kind](args.folder, args.out,
-                                                                       args.title)
+    if args.kind == "tuning":
+        tuning(args.folder, args.out, args.title)
+    elif len(args.folder) != 1:
+        raise SystemExit(f"{args.kind} takes one run folder")
+    else:
+        {"lock": lock, "transient": transient}[args.kind](args.folder[0], args.out, args.title)
 
 
 if __name__ == "__main__":

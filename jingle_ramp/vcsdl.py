@@ -45,12 +45,11 @@ RESET = 3e-9
 # largest time step a period: 20 ps at 400 MHz. the operating point goes straight to source
 # stepping, because the failed gmin stepping before it took three times as long.
 STEPS = 125
-SEARCH_STEPS = 125
 OPTIONS = ".option method=trap klu gminsteps=0"
 # hitdet's outputs change about 0.9 to 1.4 ns after the edge that ends a ramp
 MISS_READ = 2e-9
 # logic cycles from reset to pd_en rising: release, band trial, five trials, tree wait. pd_en
-# rose 15.4 cycles after rst fell at typical and 400 MHz, so the run stops at 15.75
+# rose 15.35 to 15.43 cycles after rst fell at typical, 400 and 200 MHz, so the run stops at 15.75
 SEARCH_CYCLES = 15.75
 
 
@@ -188,7 +187,7 @@ def search_deck(setup, fref):
     probes = [f"code{index}" for index in range(5)] + ["band", "pd_en", "status2", "ck_ref", "ck_int"]
     # with an XSPICE device in the deck ngspice drops trtol from 7 to 1 for the whole circuit,
     # which took twice the time steps; xtrtol keeps the sweep deck's 7
-    lines += [f".tran 5p {stop:.5g} 0 {period / SEARCH_STEPS:.3g}",
+    lines += [f".tran 5p {stop:.5g} 0 {period / STEPS:.3g}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",

@@ -732,3 +732,32 @@ def test_model_step_between_logic_cycles_only(model_params):
     with pytest.raises(ValueError, match="every fourth"):
         loop.model_step(model_params, FREF, 1 * NS, {"code": 22, "band": 0, "sel": 1}, 0.0,
                         before_cycles=10)
+
+
+# tuning plot
+
+def write_tuning(folder, text):
+    folder.mkdir()
+    (folder / "tuning.txt").write_text(text)
+    return folder
+
+
+def test_tuning_points_known_file(tmp_path):
+    from jingle_ramp import plots
+    folder = write_tuning(tmp_path / "typical", "select vctrl_v delay_s\nhigh 0.1 1.0e-9\n"
+                          "high 0.2 1.5e-9\nlow 0.1 2.2e-9\nlow 0.2 2.7e-9\n")
+    curves = plots.tuning_points(folder)
+    assert curves["high"][0].tolist() == [0.1, 0.2]
+    assert curves["low"][1] == pytest.approx([2.2e-9, 2.7e-9])
+    plots.tuning([folder], tmp_path / "tuning.png", "known")
+    assert (tmp_path / "tuning.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("text", ["", "select vctrl_v delay_s\nhigh 0.1 1e-9\nhigh 0.2 2e-9\n",
+                                  "select vctrl_v delay_s\nhigh 0.1 1e-9\nhigh 0.2\nlow 0.1 1e-9\n"
+                                  "low 0.2 2e-9\n",
+                                  "vctrl_v delay_s\nhigh 0.1 1e-9\nhigh 0.2 2e-9\nlow 0.1 1e-9\n"])
+def test_tuning_points_missing_or_garbled_fails(tmp_path, text):
+    from jingle_ramp import plots
+    with pytest.raises(ValueError):
+        plots.tuning_points(write_tuning(tmp_path / "run", text))

@@ -15,10 +15,12 @@ The pulse width is the chain delay. ``hold`` high keeps ``resetb`` low, so the
 ramp stays in reset for as long as polmux holds it. Three inverters taper the
 pulse up to the reset switch with a fan-out of about 2.5 a stage.
 
-The current source is a diode of four units on ``ibias`` and binary sources of
-1, 2, 4, 8 and 16 units, each unit 1.2 µm / 3 µm. A unit therefore carries
-exactly ``ibias/4`` in the high band. ``band`` high joins a second diode of four
-units, so a unit carries ``ibias/8``. The second diode's drain stays on
+The current source is a diode of 4.5 units on ``ibias`` (four fingers of
+1.35 µm / 3 µm) and binary sources of 1, 2, 4, 8 and 16 units, each unit
+1.2 µm / 3 µm. A unit therefore carries ``ibias/4.5`` in the high band. ``band``
+high joins a second diode of the same size, so a unit carries ``ibias/9``. The
+ratio is set so that the logic's search ends between codes 20 and 31 at 200 MHz
+at every corner (Slope code below). The second diode's drain stays on
 ``ibias`` and only its gate is switched, by a transmission gate to ``ibias`` or
 a pull-up to ``vdd``, so the switch carries no current. The pump halves its
 unit current with the same bit, which keeps the correction per cycle
@@ -69,8 +71,10 @@ Results
 -------
 
 The figures below come from the schematic, from ``make bench-saw CORNER=typical``
-(and ``slow``, ``fast``), with the comparator of the first transistor loop
-(``spice/comp.spice`` as committed, about 470 ps at typical). The testbench
+(and ``slow``, ``fast``), with the comparator of the first transistor loop and the
+bias diode of four units. The testbench has not been run with the 4.5-unit
+diode, so the codes, unit current, V_ov and saturation margin in the table
+belong to the four-unit diode. The testbench
 ``benches/saw.sp`` drives ``trig`` from a pulse source with 40 ps edges through
 50 Ω and a kit buf_2, takes the bias and ``vref_amp`` from refgen, and loads the
 ramp with the real rise and amp comparators and the 4 fF wire estimate. The amp
@@ -159,17 +163,7 @@ the low band, where no code reaches ``vref_amp`` and it ends at 31 with the erro
 flag. The figures taken at that code (slope, linearity, ``ctotal_ff``) are then
 those of the low band's code 31 and are not comparable, so ``ctotal_ff`` and
 ``linearity_pct`` are left out of the table (251 fF and 4.8 % at typical, 264 fF
-and 5.1 % at slow). With this comparator the lowest code that hits at 400 MHz
-spreads from about 20 at fast to 30 at slow, so the 20 to 31 window leaves no
-margin: every code would have to rise by between 2.6 % and 5 %, which no unit
-current can be trusted to give at all three corners. The redesigned comparator was
-merged at the end of this iteration, after every run in this document, and the
-unit current has not been centred on it yet. A faster amp comparator lowers every
-searched code and narrows the spread, so the mirror ratio (unchanged from the
-first transistor loop) is to be set from the search with it. One saw testbench
-run at typical after the merge (``make bench-saw CORNER=typical``) searched
-code 25 in the high band at 400 MHz and 23 in the low band at 200 MHz, with the
-peak 73.6 mV and 56.7 mV above ``vref_amp``; slow and fast were not run with it.
+and 5.1 % at slow).
 
 V_start is extrapolated from the straight ramp between 0.3 ns and 0.6 ns after
 the reset gate falls, so it includes the charge kicks of the reset switch, the
