@@ -76,7 +76,8 @@ def transient(folder, out, title):
 
 
 def tuning_points(folder):
-    """Working steps of a delay-line run, {polarity: (vctrl, delay)}, from its tuning.txt."""
+    """Working steps of a delay-line run, {polarity: (vctrl, delay)}, from its tuning.txt. A
+    polarity without working steps is left out."""
     path = Path(folder) / "tuning.txt"
     lines = path.read_text().splitlines()
     if not lines or lines[0].split() != ["select", "vctrl_v", "delay_s"]:
@@ -87,8 +88,10 @@ def tuning_points(folder):
         if len(fields) != 3 or fields[0] not in ("high", "low"):
             raise ValueError(f"{path}: unreadable line {line!r}")
         curves.setdefault(fields[0], []).append((float(fields[1]), float(fields[2])))
-    for name in ("high", "low"):
-        if len(curves.get(name, [])) < 2:
+    if not curves:
+        raise ValueError(f"{path} holds no points")
+    for name, points in curves.items():
+        if len(points) < 2:
             raise ValueError(f"{path} holds fewer than two points for Select {name}")
     return {name: np.array(points).T for name, points in curves.items()}
 
@@ -100,6 +103,10 @@ def tuning(folders, out, title):
         curves = tuning_points(folder)
         colour = f"C{number}"
         for name, style in (("high", "o-"), ("low", "s--")):
+            if name not in curves:
+                axis.plot([], [], style, color=colour,
+                          label=f"{Path(folder).name}, Select {name}: no working step")
+                continue
             control, delay = curves[name]
             axis.plot(control, delay * 1e9, style, color=colour, markersize=3,
                       label=f"{Path(folder).name}, Select {name}")

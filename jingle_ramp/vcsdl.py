@@ -267,15 +267,19 @@ def curve(table, steps, fref, select, edges):
 
     A step works when each ramp that runs wholly inside it gives exactly one dll_out edge, and
     its delay is that of its last ramp.
-    Returns the working steps' vctrl and delay sorted by vctrl, the vctrl of the lost steps, and
-    (end, edges made) for each of those ramps.
+    Returns the working steps' vctrl and delay sorted by vctrl (empty with fewer than two), the
+    vctrl of the lost steps, and (end, edges made) for each of those ramps.
     """
     period = 1.0 / fref
     ref, ramp_starts, rises = edges
     chosen = [index for index, step in enumerate(steps) if step[2] == select and step[3]]
     span = (steps[chosen[0]][0], steps[chosen[-1] + 1][0])
     inside = (rises >= span[0]) & (rises < span[1] + period)
-    boundary = ramp_boundary(ramp_starts, rises[inside], period)
+    # with fewer than two edges no step can work, and any boundary serves to count them
+    if np.count_nonzero(inside) < 2:
+        boundary = period / 2
+    else:
+        boundary = ramp_boundary(ramp_starts, rises[inside], period)
 
     rows, lost, ramp_ends = [], [], []
     for index in chosen:
@@ -297,7 +301,7 @@ def curve(table, steps, fref, select, edges):
         else:
             lost.append(control)
     if len(rows) < 2:
-        raise ValueError(f"fewer than two vctrl steps give dll_out edges with Select {select}")
+        return np.array([]), np.array([]), lost, ramp_ends
     rows.sort()
     control = np.array([row[0] for row in rows])
     delay = measure.unwrap_delays(np.array([row[1] for row in rows]), period)
@@ -320,6 +324,8 @@ def miss_disagreements(table, ramp_ends, vdd):
 
 
 def figures(table, steps, toggle, fref, vdd):
+    """Figures of a sweep, the working steps of each polarity, and the reasons why a polarity
+    has no range (fewer than two working steps, or none between vl and vh)."""
     period = 1.0 / fref
     level = vdd / 2
     ref = measure.crossings(table["time"], table["ckref"], level, "rise")
@@ -331,21 +337,29 @@ def figures(table, steps, toggle, fref, vdd):
 
     low_tap = float(np.mean(table["low"][-50:]))
     high_tap = float(np.mean(table["high"][-50:]))
-    results, curves, spans = {}, {}, {}
+    results, curves, spans, failures = {}, {}, {}, []
     disagreements = 0
     for select, name in ((1, "high"), (0, "low")):
         control, delay, lost, ramp_ends = curve(table, steps, fref, select,
                                                 (ref, ramp_starts, rises))
         disagreements += miss_disagreements(table, ramp_ends, vdd)
-        low, high = measure.usable_span(control, lost, low_tap, high_tap)
+        results[f"lost_steps_{name}"] = len(lost)
+        if control.size < 2:
+            failures.append(f"fewer than two vctrl steps give dll_out edges with Select {select}")
+            continue
+        curves[name] = (control, delay)
+        try:
+            low, high = measure.usable_span(control, lost, low_tap, high_tap)
+        except ValueError as error:
+            failures.append(f"Select {select}: {error}")
+            continue
         start = float(np.interp(low, control, delay))
         end = float(np.interp(high, control, delay))
         spans[name] = (start, end)
-        curves[name] = (control, delay)
         results[f"range_{name}_tref"] = (end - start) / period
-        results[f"lost_steps_{name}"] = len(lost)
         results[f"gain_{name}_ns_per_v"] = (end - start) / (high - low) * 1e9
-    results["overlap_deg"] = measure.polarity_overlap(spans["high"], spans["low"], period)
+    if len(spans) == 2:
+        results["overlap_deg"] = measure.polarity_overlap(spans["high"], spans["low"], period)
     results["miss_disagreements"] = disagreements
 
     window = (rises > toggle - period) & (rises < toggle + 4 * period)
@@ -353,7 +367,7 @@ def figures(table, steps, toggle, fref, vdd):
     results["toggle_edges"] = int(np.count_nonzero(window))
     results["toggle_shortest_phase_tref"] = measure.shortest_phase(rises[window],
                                                                    falls[closing]) / period
-    return results, curves
+    return results, curves, failures
 
 
 def main(argv=None):
@@ -382,7 +396,7 @@ def main(argv=None):
 
     table = measure.read_table(setup.folder / "vcsdl.dat",
                                ["ckref", "ckint", "out", "ctrl", "high", "low", "miss"])
-    results, curves = figures(table, steps, toggle, args.fref, setup.corner.vdd)
+    results, curves, failures = figures(table, steps, toggle, args.fref, setup.corner.vdd)
     with open(setup.folder / "tuning.txt", "w") as handle:
         handle.write("select vctrl_v delay_s\n")
         for name, (control, delay) in curves.items():
@@ -392,6 +406,8 @@ def main(argv=None):
           f"for the search and {cpu:.0f} s for the sweep")
     bench.print_figures({"slope_code": code, "band": band, "search_error": error,
                          "ramp_lag_ps": lag * 1e12, "cpu_s": search_cpu + cpu, **results})
+    if failures:
+        raise SystemExit("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -262,7 +262,7 @@ OFFSET = 0.9 * NS
 
 def test_vcsdl_figures_known_gain():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET)
-    results, curves = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, curves, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     span = GAIN * 0.32 * VDD / PERIOD
     assert results["range_high_tref"] == pytest.approx(span, rel=0.01)
     assert results["range_low_tref"] == pytest.approx(span, rel=0.01)
@@ -272,6 +272,7 @@ def test_vcsdl_figures_known_gain():
     assert results["lost_steps_high"] == 0
     assert results["lost_steps_low"] == 0
     assert results["miss_disagreements"] == 0
+    assert failures == []
     control, delay = curves["low"]
     assert np.all(np.diff(delay) > 0)
     assert control[0] == pytest.approx(0.08 * VDD - vcsdl.OVERSHOOT, abs=1e-3)
@@ -281,14 +282,14 @@ def test_vcsdl_figures_known_gain():
 def test_vcsdl_delay_is_read_on_the_last_ramp_of_a_step():
     # a first ramp that keeps a tenth of the step would take a twentieth off the mean of two
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, history=0.1)
-    results, curves = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, curves, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["gain_high_ns_per_v"] == pytest.approx(4.8, rel=0.005)
     assert results["range_low_tref"] == pytest.approx(GAIN * 0.32 * VDD / PERIOD, rel=0.005)
 
 
 def test_vcsdl_figures_lost_top_counts_the_widened_window():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: volts > 0.43)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["lost_steps_high"] == 2
     assert results["lost_steps_low"] == 2
     assert results["range_high_tref"] == pytest.approx(GAIN * (0.35 - 0.08) * VDD / PERIOD, rel=0.01)
@@ -296,7 +297,7 @@ def test_vcsdl_figures_lost_top_counts_the_widened_window():
 
 def test_vcsdl_figures_lost_beyond_vh_only_keeps_the_range():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: volts > 0.485)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["lost_steps_high"] == 1
     assert results["lost_steps_low"] == 1
     assert results["range_low_tref"] == pytest.approx(GAIN * 0.32 * VDD / PERIOD, rel=0.01)
@@ -319,7 +320,7 @@ def one_ramp_of_step(level, select, which):
 def test_vcsdl_one_missing_edge_loses_its_step(which):
     missing = one_ramp_of_step((0.24, 0), 1, which)
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: ramp == missing)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["lost_steps_high"] == 1
     assert results["lost_steps_low"] == 0
     assert results["miss_disagreements"] == 0
@@ -327,12 +328,25 @@ def test_vcsdl_one_missing_edge_loses_its_step(which):
     assert results["range_high_tref"] == pytest.approx(GAIN * (0.18 - 0.08) * VDD / PERIOD, rel=0.01)
 
 
+def test_vcsdl_polarity_without_edges_has_no_range():
+    # Select low loses every ramp: its range and the overlap are not given, Select high's are
+    table, steps, toggle, ramps = vcsdl_table(GAIN, OFFSET)
+    low_ramps = {number for number, start in enumerate(ramps) if start > toggle + PERIOD}
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: ramp in low_ramps)
+    results, curves, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert len(failures) == 1 and "Select 0" in failures[0]
+    assert "range_low_tref" not in results and "overlap_deg" not in results
+    assert results["lost_steps_low"] == len(vcsdl.LEVELS)
+    assert results["range_high_tref"] == pytest.approx(GAIN * 0.32 * VDD / PERIOD, rel=0.01)
+    assert list(curves) == ["high"]
+
+
 def test_vcsdl_toggle_shortest_phase_known_clock():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, high_time=0.3 * PERIOD)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["toggle_shortest_phase_tref"] == pytest.approx(0.3, abs=0.01)
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, high_time=0.7 * PERIOD)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["toggle_shortest_phase_tref"] == pytest.approx(0.3, abs=0.01)
 
 
@@ -371,15 +385,15 @@ def test_vcsdl_figures_missing_ck_int_fails():
 
 def test_vcsdl_miss_that_disagrees_is_counted():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: volts > 0.43)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["miss_disagreements"] == 0
     # a miss stuck low disagrees with the two lost steps of each polarity, two ramps each
     table["miss"] = np.zeros_like(table["miss"])
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["miss_disagreements"] == 8
     # and stuck high with every other ramp
     table["miss"] = np.full_like(table["miss"], VDD)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["miss_disagreements"] == 2 * 2 * len(vcsdl.LEVELS) - 8
 
 
@@ -753,7 +767,15 @@ def test_tuning_points_known_file(tmp_path):
     assert (tmp_path / "tuning.png").stat().st_size > 0
 
 
-@pytest.mark.parametrize("text", ["", "select vctrl_v delay_s\nhigh 0.1 1e-9\nhigh 0.2 2e-9\n",
+def test_tuning_points_without_one_polarity(tmp_path):
+    from jingle_ramp import plots
+    folder = write_tuning(tmp_path / "slow", "select vctrl_v delay_s\nhigh 0.1 1e-9\nhigh 0.2 2e-9\n")
+    assert list(plots.tuning_points(folder)) == ["high"]
+    plots.tuning([folder], tmp_path / "tuning.png", "one polarity")
+
+
+@pytest.mark.parametrize("text", ["", "select vctrl_v delay_s\n",
+                                  "select vctrl_v delay_s\nhigh 0.1 1e-9\nlow 0.2 2e-9\n",
                                   "select vctrl_v delay_s\nhigh 0.1 1e-9\nhigh 0.2\nlow 0.1 1e-9\n"
                                   "low 0.2 2e-9\n",
                                   "vctrl_v delay_s\nhigh 0.1 1e-9\nhigh 0.2 2e-9\nlow 0.1 1e-9\n"])
