@@ -276,6 +276,19 @@ the logic does. With the first comparator (about 470 ps at typical) this moved t
 at 400 MHz from 22 to 24. The bench takes about 7 minutes of CPU a corner in place of 75 s,
 because every trial now runs 1.5 ns further, to the sample after the second ramp.
 
+**Unit current re-centred on the redesigned comparator.** With the bias diode at four units
+and the redesigned comparator, the logic's search ended at code 31 with the error bit at slow
+and 400 MHz, and at fast and 400 MHz code 20 of the high band already gave Hit, so the search
+took the low band and saturated there. Bisections by hand of the diode's width on a copy of
+the saw testbench showed that at 400 MHz the slow corner needs 1.64 to 1.69 times the fast
+corner's code, against the factor 1.55 between codes 20 and 31, so no width serves both
+corners there (saw block document, Slope code). The spread comes from the passive corners,
+which move R·C, and from the amp comparator's delay, 389 ps at fast and 586 ps at slow. The
+diode was set to 4.5 units (5.4 µm), which keeps 200 MHz inside the window at every corner and
+fast 400 MHz in the high band, and leaves slow 400 MHz at 31 with the error bit. The delay-line
+runs put slow 200 MHz at 31, where the saw testbench's code at four units (26), scaled to 4.5
+units, had suggested 29 or 30, so the window is met there with no margin.
+
 comp
 ----
 

@@ -10,11 +10,11 @@ from . import corners, run
 LEAVES = ["ckbuf", "polmux", "saw", "comp", "hitdet", "og", "pd", "cp", "lf",
           "pwdac", "refgen", "lockdet", "div4"]
 
-# slope code and band that the saw testbench's search on hit returns, held as the logic's
-# register output in the closed loop (make bench-saw CORNER=...)
+# slope code and band that the logic's search returns in the delay-line testbench, for a bench
+# that holds the code in place of the logic (signoff sim signoff/dll.toml vcsdl --corner ...)
 PRESET_CODE = {
-    ("typical", 400e6): (24, 0), ("slow", 400e6): (30, 0), ("fast", 400e6): (31, 1),
-    ("typical", 200e6): (22, 1), ("slow", 200e6): (27, 1), ("fast", 200e6): (17, 1),
+    ("typical", 400e6): (28, 0), ("slow", 400e6): (31, 0), ("fast", 400e6): (22, 0),
+    ("typical", 200e6): (24, 1), ("slow", 200e6): (31, 1), ("fast", 200e6): (21, 1),
 }
 
 TOP_PORTS = ("ck_ref ck_fb dll_out code0 code1 code2 code3 code4 band sel pd_en preset code_chg "
