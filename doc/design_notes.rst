@@ -222,6 +222,21 @@ first 45 ns of the search took 2729 of them, against the 2250 that the largest s
 asks for), and a larger step in the sweep moved a ``dll_out`` edge by 34 ps (above), so the
 run stays over its budget.
 
+**The range at 400 MHz is set by the rise comparator.** With the centred saw the delay-line
+runs at 400 MHz lose ``vl`` and ``vl`` less 10 mV at every corner. The ramp passes them about
+0.37 ns after its reset at typical, sooner than the rise comparator recovers from its previous
+crossing (no recovery within 620 ps at slow, comparator testbench). At slow the runs lose
+``vh`` and above as well. At slow in Select low the first ramp after each downward step of
+``vctrl`` gives no edge from 0.30 to 0.13 vdd, so no step works there. The ranges are 0.46 to
+0.61 T at typical and fast and 0.38 T at slow (saw block document, Delay line). Not repaired
+here: the comparator is out of reach of its budgets after its recorded attempts.
+
+**Scatter of the delay at fast and 200 MHz.** At fast and 200 MHz every step gave its edges,
+but two ramps at the same ``vctrl`` differed by up to 192 ps, and the delay of Select low was
+not monotonic, so the testbench failed the run (``signoff sim signoff/dll.toml vcsdl --corner
+fast``). The run writes neither ``ramp1`` nor the rise comparator's output, and the cause was
+not found in this iteration.
+
 saw
 ---
 
@@ -288,6 +303,15 @@ diode was set to 4.5 units (5.4 µm), which keeps 200 MHz inside the window at e
 fast 400 MHz in the high band, and leaves slow 400 MHz at 31 with the error bit. The delay-line
 runs put slow 200 MHz at 31, where the saw testbench's code at four units (26), scaled to 4.5
 units, had suggested 29 or 30, so the window is met there with no margin.
+
+**The band trial leaves a gap.** The trial at high-band code 20 takes the low band wherever
+the high band would end at 20 or below, but the low band's unit is 0.513 of the high band's,
+so it saturates at 31 with the error bit wherever the high band would need more than 15.9.
+Runs inside that gap gave ranges of 0.55 and 0.40 T at typical and 275 MHz and 0.59 and
+0.43 T at slow and 257 MHz, with the top of the window lost (saw block document, Band
+change). No unit ratio of one band bit closes the gap while every search ends between 20 and
+31. A trial at code 15 closes it at the cost of high-band codes 16 to 20: a search by hand with
+the logic so compiled ended at 19 in the high band at typical and 275 MHz.
 
 comp
 ----

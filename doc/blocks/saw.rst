@@ -175,81 +175,234 @@ transients, each of which runs to the hitdet sample after its second ramp.
 The low band lowers each source's V_ov (the jitter budget asks for 0.3 V), but
 the jitter row is set at 400 MHz, in the high band.
 
+Slope code
+----------
+
+The logic's search ends at the smallest code whose ramp gives Hit, so the code is
+the critical current of the corner and frequency over the unit current, rounded
+up. The critical current spreads widely over the corners: the passive corners
+move R and C by about 10 % each, and the amp comparator (389 to 586 ps from fast
+to slow) sets how early the ramp must pass ``vref_amp``. Bisections of the bias
+diode's width on a copy of the saw testbench, with the amp comparator into
+hitdet and two ramps at a fixed code, found the width at which a code just gives
+Hit (runs by hand, schematic):
+
+.. list-table:: Width at which a code just gives Hit
+   :header-rows: 1
+
+   * - Corner, frequency
+     - Code, band
+     - Diode width (µm)
+   * - fast, 400 MHz
+     - 20, high
+     - 4.92
+   * - fast, 200 MHz
+     - 19, low
+     - 5.09
+   * - slow, 400 MHz
+     - 24, high
+     - 3.54 to 3.65
+
+The code is close to proportional to the width, so at 400 MHz the slow corner
+needs 1.64 to 1.69 times the code of the fast corner, more than the factor 1.55
+between codes 20 and 31. No unit current puts both corners inside the window at
+400 MHz with the comparator as it is. The diode was set to 5.4 µm, which keeps
+every corner inside the window at 200 MHz and the fast corner in the high band
+at 400 MHz. The slow corner then saturates at 400 MHz. The codes below are those
+of the delay-line runs (``signoff sim signoff/dll.toml vcsdl --corner ...``,
+schematic).
+
+.. list-table:: Searched code with the 4.5-unit diode
+   :header-rows: 1
+
+   * - Corner
+     - 400 MHz: code, band, error
+     - 200 MHz: code, band, error
+   * - typical
+     - 28, high, 0
+     - 24, low, 0
+   * - slow
+     - 31, high, 1
+     - 31, low, 0
+   * - fast
+     - 22, high, 0
+     - 21, low, 0
+
+At slow and 200 MHz code 30 misses and 31 gives Hit, so that corner sits at the
+top of the window with no margin. The saw testbench's search at four units (26
+at slow and 200 MHz), scaled to 4.5 units, had put it at 29 or 30.
+
+The pump's copy of the unit current is set by its own mirror. With the saw's
+unit lowered to 4/4.5 and the searched codes raised by 4.5/4, the pump's current
+at the searched code, and with it the loop's correction per cycle, rises by
+about 12 % unless the pump's ratio follows.
+
 Delay line
 ----------
 
 The delay-line testbench (``make vcsdl CORNER=... FREF=...``, bench ``vcsdl``)
 runs the top level's delay path with the code and band that the control logic's
-search returns on that path, then steps ``vctrl`` over ``vl`` to ``vh`` widened by
-10 mV on each side (the README's testbench conditions give the details). The
-figures below come from the schematic with the first comparator, one run each
-(``make vcsdl`` with ``CORNER`` and ``FREF`` as in the first column), on a machine
-shared with six to eight other simulations. The runs at slow and fast for 200 MHz
-were not made in this iteration.
+search returns, then steps ``vctrl`` over ``vl`` to ``vh`` widened by 10 mV on
+each side. The README's testbench conditions give the details. A step works when
+both of its ramps give exactly one ``dll_out`` edge, and its delay is read on
+the second ramp. The figures below come from one run each of ``signoff sim
+signoff/dll.toml vcsdl --corner typical`` (and ``slow``, ``fast``), which runs
+200 and 400 MHz, on the schematic, with seven to twelve other simulations on the
+machine's eight cores.
 
-.. list-table:: Delay line, schematic, first comparator
+.. list-table:: Delay line, schematic, redesigned comparator, 4.5-unit diode
    :header-rows: 1
 
    * - Run
-     - code, band
      - range high / low (T)
      - overlap (°)
      - lost steps high / low
      - miss disagreements
      - CPU search + sweep (s)
    * - typical, 400 MHz
-     - 23, 0
-     - 0.690 / 0.689
-     - 68.0
-     - 2 / 2
-     - 6
-     - 1632 + 544
+     - 0.460 / 0.572
+     - -13.1
+     - 4 / 3
+     - 7
+     - 309 + 395
    * - typical, 200 MHz
-     - 22, 1
-     - 0.713 / 0.697
-     - 73.7
-     - 0 / 0
-     - 1
-     - 2291 + 707
+     - 0.611 / 0.605
+     - 38.4
+     - 2 / 2
+     - 2
+     - 352 + 510
    * - slow, 400 MHz
-     - 28, 0
-     - 0.387 / none
+     - 0.383 / none
      - none
      - 5 / 9
-     - 3 (Select high)
-     - 1719 (whole run)
+     - 9
+     - not printed
+   * - slow, 200 MHz
+     - 0.682 / 0.681
+     - 64.2
+     - 0 / 0
+     - 7
+     - 378 + 432
+   * - fast, 400 MHz
+     - 0.491 / 0.608
+     - -2.0
+     - 4 / 2
+     - 7
+     - 362 + 470
+   * - fast, 200 MHz
+     - none (failed)
+     - none
+     - 0 / 0
+     - not printed
+     - not printed
 
-At slow and 400 MHz the testbench stopped with an error, because no step of
-Select low gave an edge on every ramp: from 0.13 to 0.35 vdd each step gave two
-edges in three cycles, which the rule of design review A4 no longer counts. The
-Select high figures above were read from the same run's data with the
-testbench's own functions (only 0.18 to 0.35 vdd work, about 0.39 T), so the
-slow range rows stay unmet with this comparator, as the first landing found. The
-two lost steps of each polarity at typical are ``vl`` less 10 mV and ``vh``
-plus 10 mV: the rise comparator of the first transistor loop gives no edge there,
-so the window's overshoot is not covered (design review L5 and C2). The six ramps
-on which ``miss`` disagrees with ``dll_out`` lie at ``vh`` and ``vh`` plus 10 mV
-(one at ``vh`` plus 10 mV at 200 MHz).
-There the crossing leaves the first comparator about 470 ps late, after hitdet's
-split, so the ramp that ended reads as a miss although it made its edge.
+At 400 MHz the window is not inside the rise comparator's working span. At
+typical, ``vl`` and ``vl`` less 10 mV give no edge in either polarity, and in
+Select high the step at 0.13 vdd loses one of its two edges, so the range of
+Select high starts at 0.18 vdd. ``vh`` gives its edges, and ``vh`` plus 10 mV
+loses one of two. Fast loses the same steps, and there Select low alone meets
+its row. At slow, ``vl``, 0.13 vdd, ``vh`` and above are lost in Select high,
+and in Select low no step keeps both of its edges. From 0.30 to 0.13 vdd the
+first ramp after the downward change of ``vctrl`` gives none, so the testbench
+fails the run, and the Select high figures of that run were read from its data
+with the testbench's own functions. Both ends are set by the comparator, not by
+the ramp. The ramp reaches ``vl`` less 10 mV about 0.37 ns after its reset ends
+(0.23 V/ns at typical, from the delay's slope against ``vctrl``), and the
+comparator has no recovery within 620 ps at slow. At the top, a crossing too
+close to the next reset is not answered (``signoff/pending``, range-top and
+comp-budgets).
+
+At 200 MHz the ramp is half as steep. At typical and slow every step down to
+``vl`` less 10 mV keeps its edges and the rows are met, and at typical ``vh`` and
+``vh`` plus 10 mV are lost. At fast every step gave both of its edges, but two
+ramps at the same ``vctrl`` differed by up to 192 ps, and in Select low the
+second ramp at ``vh`` plus 10 mV came 47 ps before the one at ``vh``. The delay
+was then not monotonic in ``vctrl`` and the testbench failed the run. Read on
+the second ramps, Select high spans 0.752 T. The cause of the scatter was not
+found, because the run keeps neither ``ramp1`` nor the comparator's output.
+
+At 400 MHz the first ramp after a change of ``vctrl`` differs from the second by
+up to 42 ps at typical and 63 ps at fast (145 ps at ``vh`` plus 10 mV in Select
+low), because the rise comparator's delay depends on how long ago it last fired
+(design notes). Two ramps do not show
+whether a step near the ends of the span would work once settled, such as
+0.13 vdd in Select high, which gives its first edge after the lost steps below
+it and not its second.
+
+Band change
+-----------
+
+The low band's unit is 0.513 of the high band's (``unit_low_band_ratio``, saw
+testbench with the four-unit diode), so a
+search in the low band ends at about 1.95 times the code that the high band would
+reach. The trial at high-band code 20 takes the low band wherever the high band
+would end at 20 or below, and the low band stays at or below 31 only where the
+high band would need 15.9 or less. Where the high band would end between 16 and
+20, the low band saturates at 31 with the error bit and its ramp stops short of
+``vref_amp``. Taking the code as inversely proportional to the period less a
+fixed time, the typical searches (28 in the high band at 400 MHz, 24 in the low
+band at 200 MHz) give 0.43 ns for that time and put the gap between about 250
+and 305 MHz at typical.
+
+Two runs inside the gap confirm it. The first is ``make vcsdl CORNER=typical
+FREF=275e6``. The second was meant as the run at the high band's lowest code
+(``make vcsdl-lowcode CORNER=slow LOWCODE_FREF=257e6``) and landed in the gap at
+slow. Both are schematic runs.
+
+.. list-table:: Delay line inside the band gap, schematic
+   :header-rows: 1
+
+   * - Run
+     - code, band, error
+     - range high / low (T)
+     - overlap (°)
+     - lost steps high / low
+     - CPU search + sweep (s)
+   * - typical, 275 MHz
+     - 31, low, 1
+     - 0.546 / 0.396
+     - -35.5
+     - 3 / 4
+     - 402 + 403
+   * - slow, 257 MHz
+     - 31, low, 1
+     - 0.588 / 0.433
+     - -27.0
+     - 3 / 4
+     - 376 + 392
+
+In both runs the saturated ramp stops short of the window's top. Select high
+loses 0.35 vdd and above, and Select low 0.30 vdd and above, while the bottom of
+the window keeps its edges. A search at slow and 265 MHz also took the low band
+and saturated, so at slow the gap reaches from just above 200 MHz, where the low
+band already ends at 31, to beyond 265 MHz.
+
+No unit ratio of the one band bit closes the gap while every search ends between
+20 and 31. For the two windows to meet, the ratio between the bands' units may be
+at most 31/20 = 1.55, and together they then cover high-band codes from 12.9 to
+31, a factor of 2.4. At one corner the high-band code changes by a factor of about
+2.3 from 200 to 400 MHz (28 against 24 × 0.513 at typical), and the same windows
+must also take the factor of 1.64 to 1.69 between the slow and fast corners, about
+3.8 in all. The gap can be closed only by giving up part of the window. With the
+trial at code 15 (the logic's ``BAND_TRIAL_CODE``) the low band is taken only
+where the high band would end at 15 or below, so the low band ends at 29 or below,
+and the high band ends between 16 and 31 with no gap. Codes 16 to 20 leave the
+peak up to 1/15 rather than 1/19 above the searched threshold, which costs about
+1.3 % of the range by the plan's range formula (design review C1).
+
+A search with the trial at code 15 (the logic compiled with ``BAND_TRIAL_CODE``
+at 15, a run by hand of the delay-line search deck at typical and 275 MHz) stayed
+in the high band and ended at code 19 without the error bit, where the logic as
+committed ends at 31 in the low band with it. The delay line was not swept at
+that code.
+
+Lowest code of the high band
+----------------------------
 
 The run at the lowest code that the high band's search returns (design review
-C1), ``make vcsdl-lowcode CORNER=slow``, was not run. Its frequency
-(``LOWCODE_FREF``, 305 MHz) is an estimate from the slow search at 400 MHz with the
-first comparator, and is to be set again from the search once the unit current is
-centred on the new comparator.
-
-Between 200 and 400 MHz the band trial leaves a gap. The low band is taken
-whenever code 20 of the high band hits, that is wherever the high band's search
-would end at 20 or below, but the low band needs twice that code, so it ends at
-31 with the error flag wherever the high band would need more than about 15.5.
-Scaled from the typical search at 400 MHz (code 23, an estimate by the ramp time
-and not a run), this holds from about 300 to 365 MHz, where the ramp then stops
-short of ``vref_amp`` and the range of each polarity falls below half a period.
-A band trial at a lower code would put the high band's lowest codes under 20
-(design review C1), and with the code spread over corners no single band step of
-a 5-bit code keeps every search between 20 and 31 over the whole 200 to 400 MHz
-span.
+C1) is ``make vcsdl-lowcode CORNER=slow`` at the frequency where the slow search
+first stays in the high band. At 257 and 265 MHz the search took the low band
+(Band change above).
 
 Not run: the fall configuration (``inputs=1``), the crossing corners, noise and
 mismatch.
