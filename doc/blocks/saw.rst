@@ -402,7 +402,33 @@ Lowest code of the high band
 The run at the lowest code that the high band's search returns (design review
 C1) is ``make vcsdl-lowcode CORNER=slow`` at the frequency where the slow search
 first stays in the high band. At 257 and 265 MHz the search took the low band
-(Band change above).
+(Band change above), and at 268, 272 and 278 MHz it ended at 22, 22 and 23 in
+the high band, so code 21 falls, if at all, in the few megahertz above 265 MHz
+and 22 is the lowest code found. The sweep at 272 MHz
+(``make vcsdl-lowcode CORNER=slow LOWCODE_FREF=272e6``, schematic, 377 + 429 s of
+CPU) gave these figures:
+
+.. list-table:: Delay line at slow and 272 MHz, code 22 of the high band
+   :header-rows: 1
+
+   * - Figure
+     - Select high
+     - Select low
+   * - range (T)
+     - 0.455
+     - 0.559
+   * - lost steps
+     - 4
+     - 3
+   * - overlap (°)
+     - -17.1
+     -
+
+Both polarities lose ``vl``, ``vl`` less 10 mV and ``vh`` plus 10 mV, and Select
+high loses 0.13 vdd as well, as at 400 MHz. The range here is limited by the span
+of ``vctrl`` that the rise comparator serves, not by the quantization of code 22.
+The searches at 268 and 278 MHz were made by ``python -m jingle_ramp.vcsdl`` with
+the same settings, and their sweeps were stopped.
 
 Not run: the fall configuration (``inputs=1``), the crossing corners, noise and
 mismatch.
