@@ -333,9 +333,8 @@ Band change
 -----------
 
 The low band's unit is 0.513 of the high band's (``unit_low_band_ratio``, saw
-testbench with the four-unit diode), so a
-search in the low band ends at about 1.95 times the code that the high band would
-reach. The trial at high-band code 20 takes the low band wherever the high band
+testbench with the four-unit diode), so a search in the low band ends at about
+1.95 times the code that the high band would reach. The trial at high-band code 20 takes the low band wherever the high band
 would end at 20 or below, and the low band stays at or below 31 only where the
 high band would need 15.9 or less. Where the high band would end between 16 and
 20, the low band saturates at 31 with the error bit and its ramp stops short of
@@ -374,8 +373,8 @@ slow. Both are schematic runs.
 In both runs the saturated ramp stops short of the window's top. Select high
 loses 0.35 vdd and above, and Select low 0.30 vdd and above, while the bottom of
 the window keeps its edges. A search at slow and 265 MHz also took the low band
-and saturated, so at slow the gap reaches from just above 200 MHz, where the low
-band already ends at 31, to beyond 265 MHz.
+and saturated, and the slow search at 200 MHz already ends at 31 in the low band,
+so at slow the gap starts just above 200 MHz and reaches beyond 265 MHz.
 
 No unit ratio of the one band bit closes the gap while every search ends between
 20 and 31. For the two windows to meet, the ratio between the bands' units may be
@@ -420,13 +419,11 @@ CPU) gave these figures:
    * - lost steps
      - 4
      - 3
-   * - overlap (°)
-     - -17.1
-     -
 
-Both polarities lose ``vl``, ``vl`` less 10 mV and ``vh`` plus 10 mV, and Select
-high loses 0.13 vdd as well, as at 400 MHz. The range here is limited by the span
-of ``vctrl`` that the rise comparator serves, not by the quantization of code 22.
+The overlap is -17.1°, so the two ranges leave a gap. Both polarities lose
+``vl``, ``vl`` less 10 mV and ``vh`` plus 10 mV, and Select high loses 0.13 vdd
+as well, as at 400 MHz. The range here is limited by the span of ``vctrl`` that
+the rise comparator serves, not by the quantization of code 22.
 The searches at 268 and 278 MHz were made by ``python -m jingle_ramp.vcsdl`` with
 the same settings, and their sweeps were stopped.
 
