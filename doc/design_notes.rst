@@ -217,7 +217,8 @@ one edge. The sweep has 51 reference cycles in place of 71.
 **The delay-line run after these changes.** A whole run at typical and 400 MHz takes 309 s of
 CPU for the search and 395 s for the sweep, 704 s in all, against 2176 s before and the 480 s
 planned (``signoff sim signoff/dll.toml vcsdl --corner typical``, with seven to twelve other
-simulations on the machine's eight cores). Most time points now sit at the largest step (the
+simulations on the machine's eight cores). The other complete runs took 768 to 862 s, with
+searches of 309 to 402 s and sweeps of 392 to 510 s over all of them. Most time points now sit at the largest step (the
 first 45 ns of the search took 2729 of them, against the 2250 that the largest step alone
 asks for), and a larger step in the sweep moved a ``dll_out`` edge by 34 ps (above), so the
 run stays over its budget.
