@@ -176,6 +176,71 @@ gap in the phases of all edges of the polarity after their ramp starts, so a ram
 comes after the next ramp has started is still counted. With three cycles a step, two ramps
 lie wholly inside each step.
 
+**XSPICE devices lowered trtol in the search.** Once a deck holds an XSPICE device, ngspice
+sets trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"),
+and the logic's d_cosim instance and its bridges are such devices. The first 45 ns of the
+search deck took 4616 time points, 1025 of them rejected, and 223 s of CPU. With ``set
+xtrtol=7`` before ``run`` the same 45 ns took 2729 time points, 112 rejected, and 119 s. The
+amp comparator's output edges moved by up to 8.5 ps, and the whole search returned the same
+code with both settings (24 in the high band, typical, 400 MHz, bias diode of four units, runs
+by hand). The search deck now sets ``xtrtol`` to 7, the value of the sweep deck, which has no
+XSPICE device. The loop testbench runs the logic through d_cosim as well and still runs at
+trtol 1.
+
+**The search ran blocks it does not read.** The search deck carried the fall ramp, og, pwdac,
+the whole of lockdet and hitdet's miss path, although the logic reads only ``hit_s`` until it
+arms the detector. It now keeps ckbuf, polmux, the rise saw, the rise and amp comparators,
+refgen and div4 from the top level, the hit path of hitdet and the ``hit`` synchroniser of
+lockdet, copied from the leaves' own netlists (``bench.leaf_subset``), and kit tie cells hold
+``max_s``, ``min_s``, ``miss_s``, ``early`` and ``late`` low. The rise comparator stays because
+its input is about 40 fF of the 250 fF on ``ramp1``. Without the miss path the amp
+comparator's edges in the first 45 ns were the same as with the whole of hitdet and the CPU
+fell from 132 s to 107 s, but the hit sample came 26 ps early, because one of the miss path's
+delay gates loads ``ck_buf`` (typical, 400 MHz, runs by hand). That gate was put back, and the
+deck with it was not compared again. A largest step of 50 ps in the search cut its CPU by
+another fifth and returned the same code at typical and 400 MHz (28), but it moved the amp
+comparator's first edges by up to 29 ps, more than the margin of a trial near the searched
+code, so the search keeps a 125th of the period. The run stops 15.75 logic cycles after
+``rst`` falls, 0.3 to 0.4 of a cycle after ``pd_en`` rises.
+
+**The sweep's steps straddled ramps, and the comparator remembers a cycle.** ``vctrl`` moved
+at a fixed point of the reference period, in the middle of a ramp, so one ramp a step ran at
+two levels and three cycles a step were needed to give two whole ramps. ``vctrl`` now moves
+100 ps after the rise ramp's reset starts, at the lag of ``ck_int`` after ``ck_ref`` that the
+search run measures (247 to 249 ps at typical), so every ramp runs at one level and two cycles
+a step give two whole ramps. The testbench fails when a step holds fewer, which a lag 100 ps
+off did in a run with the lag guessed. The sweep then showed that the first ramp after a
+change is not settled. With the rise comparator's recovery longer than the time from one
+ramp's reset to the next crossing, its delay depends on when it last fired. Going up in Select
+high the first ramp came 15 to 34 ps before the second, and going down in Select low 3 to 42 ps
+after it (typical, 400 MHz, code 28). A step's delay is now read on its last ramp,
+whose cycle before ran at the same level, while every ramp of the step must still give exactly
+one edge. The sweep has 51 reference cycles in place of 71.
+
+**The delay-line run after these changes.** A whole run at typical and 400 MHz takes 309 s of
+CPU for the search and 395 s for the sweep, 704 s in all, against 2176 s before and the 480 s
+planned (``signoff sim signoff/dll.toml vcsdl --corner typical``, with seven to twelve other
+simulations on the machine's eight cores). The other complete runs took 768 to 862 s, with
+searches of 309 to 402 s and sweeps of 392 to 510 s over all of them. Most time points now sit at the largest step (the
+first 45 ns of the search took 2729 of them, against the 2250 that the largest step alone
+asks for), and a larger step in the sweep moved a ``dll_out`` edge by 34 ps (above), so the
+run stays over its budget.
+
+**The range at 400 MHz is set by the rise comparator.** With the centred saw the delay-line
+runs at 400 MHz lose ``vl`` and ``vl`` less 10 mV at every corner. The ramp passes them about
+0.37 ns after its reset at typical, sooner than the rise comparator recovers from its previous
+crossing (no recovery within 620 ps at slow, comparator testbench). At slow the runs lose
+``vh`` and above as well. At slow in Select low the first ramp after each downward step of
+``vctrl`` gives no edge from 0.30 to 0.13 vdd, so no step works there. The ranges are 0.46 to
+0.61 T at typical and fast and 0.38 T at slow (saw block document, Delay line). Not repaired
+here: the comparator is out of reach of its budgets after its recorded attempts.
+
+**Scatter of the delay at fast and 200 MHz.** At fast and 200 MHz every step gave its edges,
+but two ramps at the same ``vctrl`` differed by up to 192 ps, and the delay of Select low was
+not monotonic, so the testbench failed the run (``signoff sim signoff/dll.toml vcsdl --corner
+fast``). The run writes neither ``ramp1`` nor the rise comparator's output, and the cause was
+not found in this iteration.
+
 saw
 ---
 
@@ -229,6 +294,28 @@ searches on ``hit`` from a hitdet instance on the amp comparator, with the band 
 the logic does. With the first comparator (about 470 ps at typical) this moved the typical code
 at 400 MHz from 22 to 24. The bench takes about 7 minutes of CPU a corner in place of 75 s,
 because every trial now runs 1.5 ns further, to the sample after the second ramp.
+
+**Unit current re-centred on the redesigned comparator.** With the bias diode at four units
+and the redesigned comparator, the logic's search ended at code 31 with the error bit at slow
+and 400 MHz, and at fast and 400 MHz code 20 of the high band already gave Hit, so the search
+took the low band and saturated there. Bisections by hand of the diode's width on a copy of
+the saw testbench showed that at 400 MHz the slow corner needs 1.64 to 1.69 times the fast
+corner's code, against the factor 1.55 between codes 20 and 31, so no width serves both
+corners there (saw block document, Slope code). The spread comes from the passive corners,
+which move R·C, and from the amp comparator's delay, 389 ps at fast and 586 ps at slow. The
+diode was set to 4.5 units (5.4 µm), which keeps 200 MHz inside the window at every corner and
+fast 400 MHz in the high band, and leaves slow 400 MHz at 31 with the error bit. The delay-line
+runs put slow 200 MHz at 31, where the saw testbench's code at four units (26), scaled to 4.5
+units, had suggested 29 or 30, so the window is met there with no margin.
+
+**The band trial leaves a gap.** The trial at high-band code 20 takes the low band wherever
+the high band would end at 20 or below, but the low band's unit is 0.513 of the high band's,
+so it saturates at 31 with the error bit wherever the high band would need more than 15.9.
+Runs inside that gap gave ranges of 0.55 and 0.40 T at typical and 275 MHz and 0.59 and
+0.43 T at slow and 257 MHz, with the top of the window lost (saw block document, Band
+change). No unit ratio of one band bit closes the gap while every search ends between 20 and
+31. A trial at code 15 closes it at the cost of high-band codes 16 to 20: a search by hand with
+the logic so compiled ended at 19 in the high band at typical and 275 MHz.
 
 comp
 ----

@@ -10,11 +10,11 @@ from . import corners, run
 LEAVES = ["ckbuf", "polmux", "saw", "comp", "hitdet", "og", "pd", "cp", "lf",
           "pwdac", "refgen", "lockdet", "div4"]
 
-# slope code and band that the saw testbench's search on hit returns, held as the logic's
-# register output in the closed loop (make bench-saw CORNER=...)
+# slope code and band that the logic's search returns in the delay-line testbench, for a bench
+# that holds the code in place of the logic (signoff sim signoff/dll.toml vcsdl --corner ...)
 PRESET_CODE = {
-    ("typical", 400e6): (24, 0), ("slow", 400e6): (30, 0), ("fast", 400e6): (31, 1),
-    ("typical", 200e6): (22, 1), ("slow", 200e6): (27, 1), ("fast", 200e6): (17, 1),
+    ("typical", 400e6): (28, 0), ("slow", 400e6): (31, 0), ("fast", 400e6): (22, 0),
+    ("typical", 200e6): (24, 1), ("slow", 200e6): (31, 1), ("fast", 200e6): (21, 1),
 }
 
 TOP_PORTS = ("ck_ref ck_fb dll_out code0 code1 code2 code3 code4 band sel pd_en preset code_chg "
@@ -199,6 +199,53 @@ def top_lines():
             fields = line.split()
             instances[fields[0]] = fields
     return ports, instances
+
+
+def leaf_subset(netlist, leaf, name, keep, ports):
+    """A subcircuit holding the listed instances of one leaf, as the leaf's own netlist defines
+    them, with the given ports. Nets of the leaf that are not ports stay internal."""
+    try:
+        text = _leaf_text(Path(netlist), leaf)
+    except LookupError as error:
+        raise RuntimeError(str(error)) from error
+    instances = {}
+    for line in text:
+        fields = line.split()
+        if fields[0][0] in "xX":
+            instances[fields[0]] = line
+    missing = [instance for instance in keep if instance not in instances]
+    if missing:
+        raise RuntimeError(f"leaf {leaf} has no instance {', '.join(missing)}")
+    body = [instances[instance] for instance in keep]
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}"]) + "\n"
+
+
+def _leaf_text(netlist, leaf, depth=0):
+    """Lines of .subckt leaf in a netlist, following its .include lines."""
+    if not netlist.is_file():
+        raise RuntimeError(f"missing netlist {netlist}")
+    lines, inside = [], False
+    for raw in netlist.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == leaf:
+            inside = True
+        elif keyword == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(line)
+        elif keyword == ".include" and depth < 2:
+            try:
+                return _leaf_text(Path(words[1].strip("\"'")), leaf, depth + 1)
+            except LookupError:
+                continue
+    raise LookupError(f"no .subckt {leaf} in {netlist}")
 
 
 def top_subset(name, keep, promoted=()):

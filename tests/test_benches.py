@@ -183,7 +183,7 @@ def test_loop_figures_garbled_column_fails(column, garble, message):
         loop.figures(table, VDD, FREF, 0.0)
 
 
-RAMP_LAG = 250 * PS
+RAMP_LAG = 180 * PS
 
 
 def level_volts(level):
@@ -191,33 +191,35 @@ def level_volts(level):
     return fraction * VDD + volts
 
 
-def vcsdl_table(gain, offset, lost=lambda volts, ramp: False, high_time=None):
+def vcsdl_table(gain, offset, lost=lambda volts, ramp: False, high_time=None, history=0.0):
     """A delay line whose ramp started at each ck_int edge gives dll_out offset + gain * vctrl
     later, vctrl taken at the middle of the ramp; lost(volts, ramp) drops a ramp's edge.
 
-    ck_int follows ck_ref by RAMP_LAG, and by half a period more with Select low.
+    ck_int follows ck_ref by RAMP_LAG, and by half a period more with Select low. The first
+    ramp after each change of vctrl keeps the share history of the delay before the change.
     """
     high_time = PERIOD / 2 if high_time is None else high_time
-    steps, toggle, stop = vcsdl.schedule(FREF)
+    steps, toggle, stop = vcsdl.schedule(FREF, RAMP_LAG)
     times = [step[0] for step in steps]
 
     def control(when):
         index = np.searchsorted(times, when, side="right") - 1
         return level_volts(steps[index][1]) if index >= 0 else level_volts(vcsdl.LEVELS[0])
 
-    refs = PERIOD * np.arange(1, int(stop / PERIOD) - 1)
+    refs = vcsdl.REFERENCE_DELAY + PERIOD * np.arange(0, int(stop / PERIOD) - 1)
     ramps, edges, missed = [], [], []
     for ref in refs:
         for shift, select in ((0.0, 1), (PERIOD / 2, 0)):
             start = ref + RAMP_LAG + shift
-            index = np.searchsorted(times, start, side="right") - 1
+            index = np.searchsorted(times, start + vcsdl.RESET_ALLOWANCE, side="right") - 1
             current = steps[index][2] if index >= 0 else 1
             if current != select or (select == 0 and start < toggle + PERIOD):
                 continue
             ramps.append(start)
             volts = control(start + PERIOD / 2)
+            memory = history * gain * (control(start - PERIOD / 2) - volts)
             if not lost(volts, len(ramps) - 1):
-                edges.append(start + offset + gain * volts)
+                edges.append(start + offset + gain * volts + memory)
             else:
                 missed.append(len(ramps) - 1)
     edges = [edge for edge in edges if edge < stop - PERIOD]
@@ -260,7 +262,7 @@ OFFSET = 0.9 * NS
 
 def test_vcsdl_figures_known_gain():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET)
-    results, curves = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, curves, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     span = GAIN * 0.32 * VDD / PERIOD
     assert results["range_high_tref"] == pytest.approx(span, rel=0.01)
     assert results["range_low_tref"] == pytest.approx(span, rel=0.01)
@@ -270,15 +272,24 @@ def test_vcsdl_figures_known_gain():
     assert results["lost_steps_high"] == 0
     assert results["lost_steps_low"] == 0
     assert results["miss_disagreements"] == 0
+    assert failures == []
     control, delay = curves["low"]
     assert np.all(np.diff(delay) > 0)
     assert control[0] == pytest.approx(0.08 * VDD - vcsdl.OVERSHOOT, abs=1e-3)
     assert control[-1] == pytest.approx(0.40 * VDD + vcsdl.OVERSHOOT, abs=1e-3)
 
 
+def test_vcsdl_delay_is_read_on_the_last_ramp_of_a_step():
+    # a first ramp that keeps a tenth of the step would take a twentieth off the mean of two
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, history=0.1)
+    results, curves, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert results["gain_high_ns_per_v"] == pytest.approx(4.8, rel=0.005)
+    assert results["range_low_tref"] == pytest.approx(GAIN * 0.32 * VDD / PERIOD, rel=0.005)
+
+
 def test_vcsdl_figures_lost_top_counts_the_widened_window():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: volts > 0.43)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["lost_steps_high"] == 2
     assert results["lost_steps_low"] == 2
     assert results["range_high_tref"] == pytest.approx(GAIN * (0.35 - 0.08) * VDD / PERIOD, rel=0.01)
@@ -286,7 +297,7 @@ def test_vcsdl_figures_lost_top_counts_the_widened_window():
 
 def test_vcsdl_figures_lost_beyond_vh_only_keeps_the_range():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: volts > 0.485)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["lost_steps_high"] == 1
     assert results["lost_steps_low"] == 1
     assert results["range_low_tref"] == pytest.approx(GAIN * 0.32 * VDD / PERIOD, rel=0.01)
@@ -299,7 +310,8 @@ def one_ramp_of_step(level, select, which):
         if step_level == level and sel == select and sweep:
             end = steps[index + 1][0]
             inside = [number for number in range(len(ramps) - 1)
-                      if ramps[number] >= when and ramps[number + 1] <= end]
+                      if ramps[number] >= when - vcsdl.RESET_ALLOWANCE
+                      and ramps[number + 1] <= end]
             return inside[which]
     raise AssertionError("no such step")
 
@@ -308,7 +320,7 @@ def one_ramp_of_step(level, select, which):
 def test_vcsdl_one_missing_edge_loses_its_step(which):
     missing = one_ramp_of_step((0.24, 0), 1, which)
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: ramp == missing)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["lost_steps_high"] == 1
     assert results["lost_steps_low"] == 0
     assert results["miss_disagreements"] == 0
@@ -316,12 +328,25 @@ def test_vcsdl_one_missing_edge_loses_its_step(which):
     assert results["range_high_tref"] == pytest.approx(GAIN * (0.18 - 0.08) * VDD / PERIOD, rel=0.01)
 
 
+def test_vcsdl_polarity_without_edges_has_no_range():
+    # Select low loses every ramp: its range and the overlap are not given, Select high's are
+    table, steps, toggle, ramps = vcsdl_table(GAIN, OFFSET)
+    low_ramps = {number for number, start in enumerate(ramps) if start > toggle + PERIOD}
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: ramp in low_ramps)
+    results, curves, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert len(failures) == 1 and "Select 0" in failures[0]
+    assert "range_low_tref" not in results and "overlap_deg" not in results
+    assert results["lost_steps_low"] == len(vcsdl.LEVELS)
+    assert results["range_high_tref"] == pytest.approx(GAIN * 0.32 * VDD / PERIOD, rel=0.01)
+    assert list(curves) == ["high"]
+
+
 def test_vcsdl_toggle_shortest_phase_known_clock():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, high_time=0.3 * PERIOD)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["toggle_shortest_phase_tref"] == pytest.approx(0.3, abs=0.01)
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, high_time=0.7 * PERIOD)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["toggle_shortest_phase_tref"] == pytest.approx(0.3, abs=0.01)
 
 
@@ -360,15 +385,15 @@ def test_vcsdl_figures_missing_ck_int_fails():
 
 def test_vcsdl_miss_that_disagrees_is_counted():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET, lost=lambda volts, ramp: volts > 0.43)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["miss_disagreements"] == 0
     # a miss stuck low disagrees with the two lost steps of each polarity, two ramps each
     table["miss"] = np.zeros_like(table["miss"])
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["miss_disagreements"] == 8
     # and stuck high with every other ramp
     table["miss"] = np.full_like(table["miss"], VDD)
-    results, _ = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, _, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
     assert results["miss_disagreements"] == 2 * 2 * len(vcsdl.LEVELS) - 8
 
 
@@ -379,8 +404,68 @@ def test_delay_path_subset_of_the_top_level():
     assert "ck_fb" not in ports and "up" not in text
     assert "xw_ramp1 ramp1 vss cparasitic" in text
     assert "xwinhi" not in text and "xcp " not in text
-    ports, text = bench.top_subset("search_path", vcsdl.SEARCH_PATH, ["max", "min"])
-    assert ports[-2:] == ["max", "min"] and "miss_s" in ports and "ck_fb" in ports
+    ports, text = bench.top_subset("search_path", vcsdl.SEARCH_PATH, ["ck_int", "cmp_amp"])
+    assert ports[-2:] == ["ck_int", "cmp_amp"] and "clk_logic" in ports and "ck_fb" not in ports
+    assert "xsaw2" not in text and "xog" not in text and "xlock" not in text and "xhit" not in text
+
+
+def test_leaf_subset_copies_the_listed_instances(tmp_path):
+    leaf = tmp_path / "leaf.spice"
+    leaf.write_text(".subckt other a b\nxkeep a b cell\n.ends\n"
+                    ".subckt flops d clk q vdd vss\n* comment\nxinv clkb clk vdd vss inv\n"
+                    "xflop q clkb d\n+ vdd vss dff\nxdrop q vss cap\n.ends flops\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {leaf}\n")
+    text = bench.leaf_subset(netlist, "flops", "part", ["xinv", "xflop"], ["d", "clk", "q", "vdd", "vss"])
+    assert text.splitlines() == [".subckt part d clk q vdd vss", "xinv clkb clk vdd vss inv",
+                                 "xflop q clkb d vdd vss dff", ".ends part"]
+    with pytest.raises(RuntimeError):
+        bench.leaf_subset(netlist, "flops", "part", ["xnokit"], ["d"])
+    with pytest.raises(RuntimeError):
+        bench.leaf_subset(netlist, "nokit", "part", ["xinv"], ["d"])
+    with pytest.raises(RuntimeError):
+        bench.leaf_subset(tmp_path / "missing.spice", "flops", "part", ["xinv"], ["d"])
+
+
+def test_leaves_hold_the_hit_path_of_the_search():
+    spice = Path(__file__).parent.parent / "spice"
+    text = bench.leaf_subset(spice / "lockdet.spice", "lockdet", "hit_synchroniser",
+                             vcsdl.SYNCHRONISER, ["ref", "hit", "hit_s", "vdd", "vss"])
+    assert "xhit2 hit_s sync_clock hit_meta" in text and "xearly" not in text
+    text = bench.leaf_subset(spice / "hitdet.spice", "hitdet", "hit_path", vcsdl.HIT_PATH,
+                             ["cmp", "ck_int", "code_chg", "hit", "vdd", "vss"])
+    assert "xsample hit ck_sample captured" in text and "xmissout" not in text
+
+
+def test_ramp_lag_known_answer():
+    time = np.linspace(0, 20 * PERIOD, 40001)
+    refs = PERIOD * np.arange(20)
+    table = {"time": time, "v(ck_ref)": sample(time, square(refs, PERIOD / 2, 20 * PERIOD)),
+             "v(ck_int)": sample(time, square(refs + 170 * PS, PERIOD / 2, 20 * PERIOD))}
+    assert vcsdl.ramp_lag(table, VDD, PERIOD) == pytest.approx(170 * PS, abs=2 * PS)
+    # ck_int half a period late is the other polarity, not a lag
+    table["v(ck_int)"] = sample(time, square(refs + PERIOD / 2, PERIOD / 2, 20 * PERIOD))
+    with pytest.raises(ValueError):
+        vcsdl.ramp_lag(table, VDD, PERIOD)
+    table["v(ck_int)"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        vcsdl.ramp_lag(table, VDD, PERIOD)
+
+
+def test_vcsdl_steps_start_inside_the_reset_of_a_ramp():
+    steps, toggle, stop = vcsdl.schedule(FREF, RAMP_LAG)
+    for when, _, select, _ in steps:
+        edge = vcsdl.REFERENCE_DELAY + (0 if select else PERIOD / 2) + RAMP_LAG
+        assert (when - edge) % PERIOD == pytest.approx(vcsdl.CHANGE_AFTER, abs=0.1 * PS)
+    assert stop > steps[-1][0] + PERIOD
+
+
+def test_vcsdl_sweep_out_of_step_with_the_ramps_fails():
+    # ramps a quarter period later than the schedule expects straddle every step
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET)
+    shifted = [(when - PERIOD / 4, *rest) for when, *rest in steps]
+    with pytest.raises(ValueError):
+        vcsdl.figures(table, shifted, toggle, FREF, VDD)
 
 
 def test_delay_path_subset_refuses_what_the_top_level_lacks():
@@ -661,3 +746,40 @@ def test_model_step_between_logic_cycles_only(model_params):
     with pytest.raises(ValueError, match="every fourth"):
         loop.model_step(model_params, FREF, 1 * NS, {"code": 22, "band": 0, "sel": 1}, 0.0,
                         before_cycles=10)
+
+
+# tuning plot
+
+def write_tuning(folder, text):
+    folder.mkdir()
+    (folder / "tuning.txt").write_text(text)
+    return folder
+
+
+def test_tuning_points_known_file(tmp_path):
+    from jingle_ramp import plots
+    folder = write_tuning(tmp_path / "typical", "select vctrl_v delay_s\nhigh 0.1 1.0e-9\n"
+                          "high 0.2 1.5e-9\nlow 0.1 2.2e-9\nlow 0.2 2.7e-9\n")
+    curves = plots.tuning_points(folder)
+    assert curves["high"][0].tolist() == [0.1, 0.2]
+    assert curves["low"][1] == pytest.approx([2.2e-9, 2.7e-9])
+    plots.tuning([folder], tmp_path / "tuning.png", "known")
+    assert (tmp_path / "tuning.png").stat().st_size > 0
+
+
+def test_tuning_points_without_one_polarity(tmp_path):
+    from jingle_ramp import plots
+    folder = write_tuning(tmp_path / "slow", "select vctrl_v delay_s\nhigh 0.1 1e-9\nhigh 0.2 2e-9\n")
+    assert list(plots.tuning_points(folder)) == ["high"]
+    plots.tuning([folder], tmp_path / "tuning.png", "one polarity")
+
+
+@pytest.mark.parametrize("text", ["", "select vctrl_v delay_s\n",
+                                  "select vctrl_v delay_s\nhigh 0.1 1e-9\nlow 0.2 2e-9\n",
+                                  "select vctrl_v delay_s\nhigh 0.1 1e-9\nhigh 0.2\nlow 0.1 1e-9\n"
+                                  "low 0.2 2e-9\n",
+                                  "vctrl_v delay_s\nhigh 0.1 1e-9\nhigh 0.2 2e-9\nlow 0.1 1e-9\n"])
+def test_tuning_points_missing_or_garbled_fails(tmp_path, text):
+    from jingle_ramp import plots
+    with pytest.raises(ValueError):
+        plots.tuning_points(write_tuning(tmp_path / "run", text))
