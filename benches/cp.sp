@@ -393,14 +393,14 @@ let const.q_dn_slope_ratio = (qdn[3] - qdn[1])/(sink[1]*(wdn[3] - wdn[1]))
 * runs add 100 ps of up or of dn. vctrl's slope over cycles 5 to 8, against the first run's,
 * is the correction, taken on every capacitance on vctrl once the dump node has caught up:
 * g = c_l*dv/(dw*i_ramp), with c_l 250 fF scaled by the corner's mim and i_ramp 22 units
-* of ibias/4 (ibias/8 in the low band, run at 3.5 ns)
+* of ibias/4.5 (ibias/9 in the low band, run at 3.5 ns)
 foreach bandlevel 0 1
   if $bandlevel > 0
     let const.period = 3.5e-9
-    let const.unitcur = ib/8
+    let const.unitcur = ib/9
     alter vband dc = $&vddv
   else
-    let const.unitcur = ib/4
+    let const.unitcur = ib/4.5
   end
   let const.ta = t0 + 5*period - 0.4e-9
   let const.tb = t0 + 9*period - 0.4e-9

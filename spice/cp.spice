@@ -11,12 +11,13 @@ xinvp presetb preset vdd vss sg13g2_inv_1
 xinvb bandb band vdd vss sg13g2_inv_1
 
 * bias diode
-* four source units with their bit switch always on, so each unit carries exactly ibias/4
-xmbs sbias vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.16p as=1.94p pd=9.16u ps=13.94u
-xmbd ibias ibias sbias vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.58p as=0.97p pd=5.16u ps=7.94u
-* low band: four more units behind their own switch halve the unit, as in the ramps
-xmbs2 sbias2 bandb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.16p as=1.94p pd=9.16u ps=13.94u
-xmbd2 ibias ibias sbias2 vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.58p as=0.97p pd=5.16u ps=7.94u
+* 4.5 source units with their bit switch always on, so each unit carries ibias/4.5, as in the
+* ramps; pump and ramp on the same unit keep the correction per cycle
+xmbs sbias vss vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 ad=1.305p as=2.183p pd=10.16u ps=15.44u
+xmbd ibias ibias sbias vdd sg13_lv_pmos w=4.5u l=2u ng=4 ad=0.653p as=1.091p pd=5.66u ps=8.69u
+* low band: as many units again behind their own switch halve the unit, as in the ramps
+xmbs2 sbias2 bandb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4 ad=1.305p as=2.183p pd=10.16u ps=15.44u
+xmbd2 ibias ibias sbias2 vdd sg13_lv_pmos w=4.5u l=2u ng=4 ad=0.653p as=1.091p pd=5.66u ps=8.69u
 
 * source array
 * unit 1u/2u: under 1% current change from vl to vh, still saturated at vh at slow
