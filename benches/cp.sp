@@ -265,7 +265,7 @@ let const.vctrl_vl_mv = vset[0]*1e3
 let const.vctrl_vh_mv = vset[2]*1e3
 let const.ibias_ua = ib*1e6
 let const.unit_ua = source[1]*1e6/22
-let const.unit_offset_pct = 100*(unit_ua/(ibias_ua/4) - 1)
+let const.unit_offset_pct = 100*(unit_ua/(ibias_ua/4.5) - 1)
 let const.sink_droop_vl_pct = 100*(1 - sink[0]/sink[1])
 let const.sink_droop_vh_pct = 100*(1 - sink[2]/sink[1])
 let const.mismatch_vl_pct = mismatch[0]
