@@ -40,7 +40,7 @@ vcsdl: $(VENV)
 
 # design review C1: the delay line at the frequency where the high band's search ends at its
 # lowest code at slow; outside CI, result recorded in doc/blocks/saw.rst
-LOWCODE_FREF ?= 305e6
+LOWCODE_FREF ?= 272e6
 vcsdl-lowcode: $(VENV)
 	$(PYTHON) -m jingle_ramp.vcsdl --corner $(CORNER) --fref $(LOWCODE_FREF) \
 	  --folder build/vcsdl_lowcode/$(CORNER)
@@ -54,8 +54,9 @@ plots: $(VENV)
 	  --title "loop bench, typical, 400 MHz (make loop): model settling, schematic lock and step"
 	$(PYTHON) -m jingle_ramp.plots transient build/loop/transistor/slow doc/lock_transient_slow.png \
 	  --title "loop bench, slow, 400 MHz (make loop CORNER=slow): model settling, schematic lock and step"
-	$(PYTHON) -m jingle_ramp.plots tuning build/vcsdl_400/transistor/typical doc/tuning_400.png \
-	  --title "delay against vctrl, both polarities, schematic, typical, 400 MHz (make vcsdl)"
+	$(PYTHON) -m jingle_ramp.plots tuning build/vcsdl_400/transistor/typical \
+	  build/vcsdl_400/transistor/slow build/vcsdl_400/transistor/fast doc/tuning_400.png \
+	  --title "delay against vctrl, both polarities, schematic, 400 MHz (make vcsdl CORNER=...)"
 
 signoff: $(VENV)
 	signoff run signoff/dll.toml
