@@ -72,7 +72,7 @@ stands in ``signoff/pending`` until it exists.
      - The first landing's comparator did not converge at slow-cold. The redesigned one does,
        with 72.9 mV of tail headroom at ``vref_amp`` (``make bench-comp CORNER=slow_cold``,
        schematic, once, outside CI; L2 and C5 below). The logic saturates at code 31 with the
-       error bit (logic case calibration_fails). SEE-R6
+       error bit (logic case calibration_fails). The saw's unit was re-centred to ibias/4.5: the search ends at 28, 31 (error bit) and 22 at 400 MHz and at 24, 31 and 21 at 200 MHz at typical, slow and fast (bench ``vcsdl``), so slow still runs out of codes; open as ``review-r6``.
    * - R7
      - Fixed delays in the high time spread the 50% duty beyond its budget.
      - major
@@ -194,7 +194,11 @@ it, with what is still open.
        ``hit`` (RTL through ``d_cosim``, or the fitted model for the loop's first run) and
        print it.
      - ``vcsdl.slope_code`` and ``vcsdl.band`` in every delay-line run of the sign-off;
-       SEE-VCSDL
+       the search ends at 28, 31 (error bit) and 22 at 400 MHz and at 24, 31 and 21 at 200 MHz
+       at typical, slow and fast (``signoff sim signoff/dll.toml vcsdl``, schematic). The
+       model bench and the loop bench take their codes from the same search run on the fitted
+       model, and print them. The slow code is past 29, so the
+       finding stays open (``review-r6``).
    * - L4
      - Duty code 0 lost every falling edge at every corner, because the fall ramp stays under
        ``vpw`` for less time than the comparator's recovery.
@@ -209,7 +213,11 @@ it, with what is still open.
      - major
      - ``max``, ``min`` and ``miss`` open the pump's own switches; the delay-line testbench
        steps ``vctrl`` over the window widened by ±10 mV and counts lost edges.
-     - SEE-L5
+     - Delay-line testbench over ``vl`` less 10 mV to ``vh`` plus 10 mV, every ramp of a step
+       checked (bench ``vcsdl``): at 400 MHz ``vl`` and ``vl`` less 10 mV give no edge at any
+       corner, and at slow the edges below 0.30 vdd are lost after a downward step; the
+       window testbench measures overshoots of up to 34 mV at fast, beyond the ±10 mV the
+       sweep covers. Open as ``range-top``, ``window-overshoot`` and ``comp-budgets``.
    * - L6
      - The loop corrected about 0.10 of the error a cycle against 0.12 ±15%; the pump gave
        38 µA in short pulses against 55 µA at dc.
@@ -264,7 +272,7 @@ it, with what is still open.
      - Project rows ``lock_sweep_monotonic``, ``lock_outputs_retimed``, ``lock_sync_follow``,
        ``og_pulses_per_window_min``, ``og_pulses_per_window_max`` and ``og_runts`` in the
        sign-off configuration, at every corner.
-     - Benches ``lockdet`` and ``og`` in the sign-off at typical, slow and fast. SEE-A3
+     - Benches ``lockdet`` and ``og`` in the sign-off at typical, slow and fast. All six rows met at every corner (``signoff sim signoff/dll.toml lockdet og``, schematic, run on this landing): og gives 0 runts and 19 to 20 pulses per window, and the lock detector 1 for each check, with the window edges between 19.6 and 27.7 ps.
    * - A4
      - The delay-line range counted a step whose last cycle had an edge; at slow three steps
        gave two edges in three cycles and counted.
@@ -290,7 +298,11 @@ it, with what is still open.
      - A band bit halves the unit current of both ramps and of the pump at the lower
        frequencies, chosen by the logic's first trial, so that every search ends between
        codes 20 and 31.
-     - SEE-C1
+     - Delay-line testbench at the searched code at every corner and both frequencies (bench
+       ``vcsdl``) and at the lowest code of the high band's search at slow, code 22 at
+       272 MHz (``make vcsdl-lowcode CORNER=slow``): 0.455 and 0.559 T, -17.1°. Between the
+       bands the rule leaves a gap, where the low band's search saturates at 31 (about 250 to
+       305 MHz at typical); open as ``band-gap``.
    * - C2
      - The window comparators and the pump charge in flight overshot the window by 41 mV, past
        the last edge of the rise comparator.

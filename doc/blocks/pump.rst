@@ -249,63 +249,63 @@ the 10 mV budget, for the reason given under Window stop.
      - fast
    * - ``ibias_ua``
      - ``ibias`` from refgen (µA)
-     - 10.10
-     - 8.34
-     - 12.33
+     - 10.13
+     - 8.37
+     - 12.36
    * - ``unit_ua``
      - unit current, source at ``vinit`` over 22 (µA)
-     - 2.537
-     - 2.093
-     - 3.107
+     - 2.291
+     - 1.884
+     - 2.815
    * - ``source_vinit_ua``
      - source current at ``vinit`` (µA)
-     - 55.8
-     - 46.0
-     - 68.4
+     - 50.4
+     - 41.5
+     - 61.9
    * - ``sink_vinit_ua``
      - sink current at ``vinit`` (µA)
-     - 55.9
-     - 46.2
-     - 68.5
+     - 50.5
+     - 41.6
+     - 62.0
    * - ``sink_droop_vl_pct``
      - sink current lost at ``vl`` against ``vinit`` (%)
-     - -0.15
-     - 0.27
-     - -0.21
+     - -0.17
+     - 0.18
+     - -0.23
    * - ``mismatch_c16_max_pct``
      - worst up/dn mismatch over ``vl``, ``vinit``, ``vh``, code 16 (%)
-     - -1.28
-     - -2.29
-     - -0.99
+     - -1.15
+     - -1.95
+     - -0.93
    * - ``mismatch_c22_max_pct``
      - the same, code 22 (%)
      - -0.46
-     - -0.27
-     - -0.33
+     - -0.46
+     - -0.32
    * - ``mismatch_c27_max_pct``
      - the same, code 27 (%)
-     - 1.15
-     - 2.27
-     - 0.75
+     - 0.98
+     - 1.94
+     - 0.63
    * - ``band_ratio``
      - source current, high band over low band
-     - 1.959
-     - 1.957
+     - 1.961
      - 1.960
+     - 1.958
    * - ``pump_power_uw``
      - idle supply power, high band (µW)
-     - 146
-     - 115
-     - 188
+     - 133
+     - 104
+     - 172
    * - ``pump_power_band1_uw``
      - idle supply power, low band (µW)
-     - 81
-     - 63
-     - 104
+     - 74
+     - 58
+     - 95
    * - ``preset_settle_ns``
      - ``vctrl`` from ``vh`` to within 2% of ``vinit`` (ns)
-     - 7.7
-     - 12.2
+     - 7.8
+     - 12.3
      - 5.2
 
 .. list-table:: Charge per command and correction per cycle (cp testbench)
@@ -318,48 +318,48 @@ the 10 mV budget, for the reason given under Window stop.
      - fast
    * - ``q_up_50_ratio``
      - charge of a lone 50 ps ``up`` over dc current times width
-     - 0.30
+     - 0.31
      - -0.00
-     - 1.00
+     - 1.01
    * - ``q_up_100_ratio``
      - charge of a lone 100 ps ``up`` over dc current times width
      - 0.92
      - 0.96
-     - 0.91
+     - 0.90
    * - ``q_up_200_ratio``
      - charge of a lone 200 ps ``up`` over dc current times width
+     - 0.91
+     - 0.91
      - 0.92
-     - 0.92
-     - 0.93
    * - ``q_up_300_ratio``
      - charge of a lone 300 ps ``up`` over dc current times width
-     - 0.93
      - 0.92
+     - 0.91
      - 0.93
    * - ``q_dn_50_ratio``
      - the same for ``dn``
-     - 0.28
+     - 0.27
      - 0.00
-     - 0.82
+     - 0.81
    * - ``q_dn_100_ratio``
      - the same for ``dn``
-     - 1.00
-     - 0.87
-     - 1.00
+     - 1.01
+     - 0.86
+     - 1.01
    * - ``q_dn_200_ratio``
      - the same for ``dn``
      - 0.99
-     - 0.99
+     - 1.00
      - 0.97
    * - ``q_dn_300_ratio``
      - the same for ``dn``
-     - 0.96
+     - 0.97
      - 0.97
      - 0.95
    * - ``q_up_slope_ratio``
      - charge per added width from 100 to 300 ps over dc current, ``up``
      - 0.93
-     - 0.90
+     - 0.89
      - 0.94
    * - ``q_dn_slope_ratio``
      - the same for ``dn``
@@ -368,34 +368,34 @@ the 10 mV budget, for the reason given under Window stop.
      - 0.93
    * - ``g_up``
      - correction per cycle, 100 ps more ``up``
-     - 0.123
-     - 0.116
-     - 0.123
+     - 0.124
+     - 0.115
+     - 0.125
    * - ``g_dn``
      - correction per cycle, 100 ps more ``dn``
      - 0.121
-     - 0.115
-     - 0.121
+     - 0.114
+     - 0.123
    * - ``g_est``
      - mean of the two
-     - 0.122
+     - 0.123
      - 0.115
-     - 0.122
+     - 0.124
    * - ``g_band1``
      - the mean in the low band at 3.5 ns
      - 0.122
-     - 0.114
-     - 0.124
+     - 0.113
+     - 0.126
    * - ``q_up_max_fc``
      - charge of a 300 ps ``up`` with ``max`` high (fC)
      - -0.000
-     - -0.000
+     - 0.000
      - -0.001
    * - ``q_miss_fc``
      - net charge of 300 ps ``up`` and ``dn`` with ``miss`` high (fC)
-     - -16.0
-     - -13.3
-     - -19.5
+     - -14.5
+     - -12.0
+     - -17.7
    * - ``q_dn_min_fc``
      - charge of a 300 ps ``dn`` with ``min`` high (fC)
      - 0.001
