@@ -699,6 +699,13 @@ and the sources' does not. The ramps' band bit is built the same way, and the cp
 testbench's correction per cycle in the low band is within 0.1% of the high band's at
 typical.
 
+**Unit after the saw's re-centring.** The saw's unit moved from ``ibias/4`` to ``ibias/4.5``
+to bring the searched codes into the code window. With the pump still on ``ibias/4`` the
+correction per cycle would have risen by 12.5%, to about 0.137 at typical and 0.140 at fast in
+the low band, past the 0.138 top of its band. The pump's diodes are now 4.5 units as well, and
+the cp testbench gives 0.123, 0.115 and 0.124 (0.122, 0.113 and 0.126 in the low band) at
+typical, slow and fast (``make bench-cp CORNER=...``).
+
 lf
 ~~
 

@@ -62,9 +62,9 @@ is read as a lead and +1.2 ns as a lag.
 Charge pump
 -----------
 
-The unit current is ``ibias/4``, as in the ramps. A diode of four PMOS units (1 µm / 2 µm
-each) takes ``ibias`` behind an always-on switch of the same size as a bit switch. In the low
-band (``band`` high) a second diode of four units behind its own switch doubles the diode, so
+The unit current is ``ibias/4.5``, as in the ramps. A diode of 4.5 PMOS units (4.5 µm / 2 µm in
+four fingers) takes ``ibias`` behind an always-on switch scaled like a bit switch. In the low
+band (``band`` high) a second diode of the same size behind its own switch doubles the diode, so
 the unit halves exactly as the ramps' does and the correction per cycle does not change with
 the band. The bias lines of the matching amplifier and the dump buffer follow the same diode
 and halve with it. The source array holds 1 to 16 units per bit behind PMOS bit switches. The
@@ -178,7 +178,7 @@ carries equal ``up`` and ``dn`` commands of 190 ps (the reset overlap), and two 
 100 ps to ``up`` or to ``dn``. ΔV is the change of ``vctrl``'s slope per cycle over cycles 5 to
 8 against the first run, Δw the added width per cycle, ``C_L`` 250 fF scaled by the corner's
 MIM factor (the ramp capacitance, which tracks the filter) and ``I_ramp`` 22 units of
-``ibias/4`` (``ibias/8`` in the low band, run at 3.5 ns). The pump drives ``vctrl`` loaded as in
+``ibias/4.5`` (``ibias/9`` in the low band, run at 3.5 ns). The pump drives ``vctrl`` loaded as in
 the loop, so ΔV counts every capacitance on ``vctrl`` and includes what the dump node gives back
 in the cycles after a one-sided command. Lone commands of 50 to 300 ps give the charge out of
 the pump's port over the command and the next 1.6 ns, against the dc current times the width of
@@ -234,7 +234,7 @@ per corner:
    make bench-pd CORNER=typical
    make bench-window CORNER=typical
 
-The correction per cycle lies between 0.114 and 0.124 in both bands at the three corners,
+The correction per cycle lies between 0.113 and 0.126 in both bands at the three corners,
 inside 0.12 ±15% (0.102 to 0.138). The window flags block a 300 ps command to within 0.002 fC,
 and ``miss`` leaves the ``dn`` charge alone. The overshoot past ``vh`` at slow (13.4 mV) misses
 the 10 mV budget, for the reason given under Window stop.
