@@ -115,6 +115,22 @@ def test_loop_figures_clean_lock_counts_exactly():
     assert results["locked_cycles"] == LOCK_CYCLES - LOCK_START
     assert results["static_error_ps"] == pytest.approx(4.0, abs=0.05)
     assert results["edge_fault_cycles"] == 0
+    # 3 and 5 ps in turn: every step between cycles is 2 ps
+    assert results["cycle_scatter_ps"] == pytest.approx(2.0, abs=0.05)
+    assert results["largest_jump_ps"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_loop_figures_cycle_scatter_of_a_single_jump():
+    # a 6 ps jump and its return within a steady drift of 0.2 ps a cycle
+    cycles = 30
+    errors = 2 + 0.2 * np.arange(cycles)
+    errors[-10] += 6
+    table, refs = loop_table(errors * PS, 300 * PS, 2e-3, cycles)
+    results, _ = loop.figures(table, VDD, FREF, refs[0] - PERIOD / 4)
+    assert results["locked_cycles"] == cycles
+    assert results["largest_jump_ps"] == pytest.approx(6.2, abs=0.05)
+    # 19 steps from the final 20 cycles: 17 of 0.2 ps, one of +6.2 ps and one of -5.8 ps
+    assert results["cycle_scatter_ps"] == pytest.approx(1.945, abs=0.05)
 
 
 def test_loop_figures_power_over_the_locked_cycles_only():
