@@ -28,9 +28,11 @@ loop-r1: $(VENV)
 	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --form full --start-lag 350e-12 \
 	  --folder build/loop/r1/$(CORNER)
 
-# design review L8: the loop at half the largest time step; outside CI, result in the design notes
+# design review L8: the loop at half the largest time step, on the parameters that make loop
+# fitted at the corner; outside CI, figures in the design notes
 loop-halfstep: $(VENV)
-	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --max-step 10e-12 \
+	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --max-step 5e-12 \
+	  --params build/loop/transistor/$(CORNER)/model/params.toml \
 	  --folder build/loop/halfstep/$(CORNER)
 
 # delay against vctrl in both polarities, and a Select toggle

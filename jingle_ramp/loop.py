@@ -28,7 +28,7 @@ START_LAG = 600e-12
 # integration. trtol=1 holds the locked loop's cycle-to-cycle scatter under 2 ps at a 20 ps
 # largest step; the sparse solver's operating point was singular at vout_rise with KLU until
 # rshunt was added
-MAX_STEP = 20e-12
+MAX_STEP = 10e-12
 OPTIONS = ".option method=trap klu rshunt=1e12 trtol=1 gminsteps=0"
 
 # tree replica: kit buffers, each driving a wire estimate, with 20 fF more on ck_fb
@@ -40,8 +40,8 @@ TREE_MOST = 40
 # lock and take the step. The model steps between logic cycles, so the cycles before the step
 # are a multiple of four
 CYCLES_BEFORE_STEP = 28
-RESPONSE_CYCLES = 24
-CYCLES_AFTER_STEP = 24
+RESPONSE_CYCLES = 20
+CYCLES_AFTER_STEP = 20
 FINAL_CYCLES = 20
 # run 2 arms at 10 ns, while the saw's bias still settles from the ramps' start at ground. The
 # detector follows the drift, and the locked run before the step starts once it has settled
@@ -241,10 +241,14 @@ def deck(setup, fref, stages, stop, step_at, logic, state=None, max_step=MAX_STE
             "let supply = -i(vsup)", "let out = v(dll_out)"]
     nets = LOGIC_NETS if logic else []
     nets = nets + (PROBES if probe else [])
+    # keep only what is written out: every node of the top level held in memory costs about
+    # a gigabyte over the run
+    kept = ["ck_ref", "ck_fb", "vctrl", "dll_out"] + nets
     lines += [f".tran 5p {stop:.6g} 0 {max_step:.3g}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
+              "save " + " ".join(f"v({net})" for net in kept) + " vsup#branch",
               "run"] + lets + [
               "wrdata loop.dat " + " ".join(columns + [f"v({net})" for net in nets]),
               ".endc",

@@ -677,3 +677,22 @@ def test_model_step_between_logic_cycles_only(model_params):
     with pytest.raises(ValueError, match="every fourth"):
         loop.model_step(model_params, FREF, 1 * NS, {"code": 22, "band": 0, "sel": 1}, 0.0,
                         before_cycles=10)
+
+
+class DeckSetup:
+    def includes(self):
+        return []
+
+
+@pytest.mark.parametrize("probe", [False, True])
+def test_loop_deck_saves_every_vector_it_writes(probe):
+    state = {"code": 27, "band": 0, "sel": 1, "vctrl": 0.13}
+    text, columns, nets = loop.deck(DeckSetup(), FREF, 8, 20 * NS, 15 * NS, False, state,
+                                    probe=probe)
+    lines = text.splitlines()
+    saved = set(next(line for line in lines if line.startswith("save ")).split()[1:])
+    written = nets + [line.split("=", 1)[1].strip().lstrip("-") for line in lines
+                      if line.startswith("let ")]
+    assert len(written) == len(columns) + len(nets)
+    assert {vector.replace("i(vsup)", "vsup#branch") for vector in written} <= saved
+    assert lines.index(next(line for line in lines if line.startswith("save "))) < lines.index("run")

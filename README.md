@@ -112,49 +112,85 @@ served by PyPI.
 
 ## Testbench conditions
 
-The closed-loop testbench (`jingle_ramp/loop.py`, bench `loop`) runs the whole transistor top
-level, `spice/jingle_ramp.spice` with every leaf of `spice/`, at the corner that `signoff` (or
-`CORNER=` outside it) names. The delay-line testbench (`jingle_ramp/vcsdl.py`, bench `vcsdl`)
-runs the top level's delay path alone, as described under Delay line below.
+The closed-loop testbench (`jingle_ramp/loop.py`, bench `loop`) uses the specification's two-run
+form at every corner, because one transistor run with the logic from reset would take over the
+30 minutes a corner that the specification allows (design notes, closed loop). At the corner that
+`signoff` (or `CORNER=` outside it) names, it runs in turn:
+
+1. the model bench's fit (`model.fit`, decks in `benches/model`), which writes the loop model's
+   parameters;
+2. a chain of 40 tree-replica stages, which gives the delay of every length;
+3. run 1 (model): the control logic `rtl/dll_ctrl.sv` in Icarus, closed through cocotb around the
+   fitted model (`model.loop.Plant`) from reset in automatic mode, until the logic has held its
+   lock output for more than 8 logic cycles (120 logic cycles at most);
+4. run 2 (schematic): the whole transistor top level, `spice/jingle_ramp.spice` with every leaf of
+   `spice/`, from run 1's final state, holding lock for 28 reference cycles and then taking a
+   250 ps step of `ck_ref`;
+5. the fitted model's run of the same step from the same state.
+
+`make loop-full` runs the one-run form instead (the logic through d_cosim from reset on
+transistors), outside CI. The delay-line testbench (`jingle_ramp/vcsdl.py`, bench `vcsdl`) runs
+the top level's delay path alone, as described under Delay line below.
 
 - **Supplies.** The IP runs from `vdd` at the corner's voltage. Everything that belongs to the
   bench (register stand-ins, tree replica, loads on the logic inputs) runs from a second source
   at the same voltage, so the IP's power is the first source's alone.
-- **Reference clock.** `ck_ref` is a 0 to `vdd` pulse source with 40 ps edges behind 50 Ω.
-- **Logic outputs.** Until the control logic lands, its register outputs are held by kit cells:
-  the slope code, duty code 4, `code_chg` and (in the loop) Select by `sg13g2_tiehi` and
-  `sg13g2_tielo`, and `rst`, `pd_en`, `preset` and (in the delay-line testbench) Select by
-  stepped bench sources through `sg13g2_buf_1`, which give them real edges. In the loop the slope code
-  and band are the ones that the saw testbench's search on `hit` returns at the corner
-  (`make bench-saw`, first comparator: code 24, 30 and 31 at typical, slow and fast for
-  400 MHz, the last in the low band with the error flag; 22, 27 and 17 in the low band for
-  200 MHz), typed into `jingle_ramp/bench.py`. `rst` falls at 3 ns; `preset` is held and `pd_en` low until 20 ns,
-  when the detector is armed and the phase error is first read.
-- **Start.** Both ramps start from ground, as after a reset (an initial condition on `ramp1` and
-  `ramp2`); `vctrl` starts at `vinit` through the pump's preset.
-- **Tree replica.** `dll_out` drives five kit `sg13g2_buf_8` in series, each driving 60 fF of wire
-  (`cparasitic`), with 20 fF more on `ck_fb`. Its delay at typical is about 454 ps
-  (`loop.tree_delay_ps`, schematic, sign-off run), which puts `ck_fb` about 600 ps behind
-  `ck_ref` at the start.
-  `make loop-r1` uses two stages, so that `ck_fb` starts about 350 ps behind (design review R1).
+- **Reference clock.** `ck_ref` is a 0 to `vdd` source with 40 ps edges behind 50 Ω. In run 2
+  the rising edge 28 cycles after the first one that follows arming, and every edge after it,
+  come 250 ps late.
+- **Logic outputs.** In run 2 the logic's register outputs are held by kit cells
+  (`sg13g2_tiehi`, `sg13g2_tielo`): the slope code, band and Select at run 1's final values,
+  duty code 4, and `code_chg` and `preset` low. `rst` and `pd_en` come from stepped bench
+  sources through `sg13g2_buf_1`, which give them real edges. `rst` falls at 3 ns and `pd_en`
+  rises at 10 ns, when the detector is armed and the phase error is first read.
+- **Start.** Run 1 starts from the logic's reset, which presets `vctrl` to `vinit`. In run 2 both
+  ramps start from ground, as after a reset (an initial condition on `ramp1` and `ramp2`), and
+  `vctrl` starts at run 1's final level.
+- **Tree replica.** `dll_out` drives a chain of kit `sg13g2_buf_8`, each driving 60 fF of wire
+  (`cparasitic`), with 20 fF more on `ck_fb`. Its length is set at each corner so that the loop
+  starts with `ck_fb` about 600 ps late. The fitted model gives the delay line's delay with
+  `vctrl` at `vinit`, Select high, at the code and band that its search predicts, and the
+  fewest stages that bring the wrapped phase error within half a stage of 600 ps are used. Both
+  runs use that chain, and the model takes its delay from the chain's deck. `make loop-r1` aims
+  at 350 ps instead (design review R1).
 - **Loads.** Each logic input of the IP (`hit_s`, `max_s`, `min_s`, `miss_s`, `early`, `late`,
   `clk_logic`) drives a kit `sg13g2_buf_1`.
+- **Integration.** Run 2 uses the trapezoidal rule with KLU, `rshunt` of 1e12 Ω, `trtol=1` and
+  a largest step of 10 ps (design review L8, design notes).
 - **Figures.** Edges are read at `vdd`/2. Every reference cycle after arming is checked for
   its edges. The `ck_fb` window of a cycle is the period centred on its `ck_ref` rising edge,
   and its `dll_out` window is that period moved earlier by the tree replica's delay, taken as
   the median lag of `ck_fb` after `dll_out` within one period, so that both edges of a locked
   loop lie mid-window. A cycle with exactly one rising edge in each window has a phase error,
   the time of its `ck_fb` edge less that of `ck_ref`, positive when `ck_fb` lags. A cycle with
-  a missing or extra edge has none, and `loop.edge_fault_cycles` counts such cycles. The locked
-  run is the final run of cycles whose errors all lie within 10 ps of the run's mean, so a
-  missing or extra edge ends it, and a fault in the last cycle leaves no locked run at all.
-  `loop.locked_cycles` counts that run and `loop.static_error_ps` is the magnitude of its
-  mean. `loop.power_mw` is the mean of `vdd` times the IP's supply current from the reference
-  edge of the first locked cycle to the end of the run. Without a locked run
-  `loop.static_error_ps`, `loop.power_mw`, `loop.tree_delay_ps` and `loop.vctrl_locked_v` are
-  not printed, so their rows fail. In the same way no `loop.start_error_ps` is printed when the
-  first cycle after arming has a missing or extra `ck_fb` edge. The loop runs 70 reference cycles after arming, and a cycle counts
-  only if its windows end within the run.
+  a missing or extra edge has none. A cycle counts only if its windows end within the run. The
+  locked run is the final run of cycles whose errors all lie within 10 ps of the run's mean, so
+  a missing or extra edge ends it, and a fault in its last cycle leaves no locked run at all.
+  Run 1 reads the model's cycles in the same way. The figures are:
+
+| Figure | Run | Taken as |
+|---|---|---|
+| `loop.start_error_ps` | 1 | magnitude of the phase error in the first cycle after the logic arms the detector |
+| `loop.settling_locked_cycles`, `loop.settling_static_error_ps` | 1 | length of the locked run to the end of the run, and magnitude of its mean error |
+| `loop.settling_flips` | 1 | Select changes from reset to the end |
+| `loop.transistor_start_error_ps` | 2 | signed error of the first cycle after arming |
+| `loop.locked_cycles` | 2 | length of the locked run that ends at the step |
+| `loop.static_error_ps` | 2 | magnitude of the mean error over the final 20 cycles of that run (the whole run if shorter) |
+| `loop.cycle_scatter_ps`, `loop.largest_jump_ps` | 2 | standard deviation and largest magnitude of the change from one of those cycles to the next |
+| `loop.power_mw` | 2 | mean of `vdd` times the IP's supply current over those cycles |
+| `loop.tree_delay_ps`, `loop.vctrl_locked_v` | 2 | mean lag of `ck_fb` after `dll_out`, and mean `vctrl`, over those cycles |
+| `loop.edge_fault_cycles` | 2 | cycles from arming to the end with a missing or extra edge |
+| `loop.logic_clock_faults` | 2 | four-cycle windows from arming to the end without exactly one rising edge of `clk_logic` |
+| `loop.step_correction_ok` | 2 | 1 when `vctrl` moves against the error over the first 10 cycles from the step and the error shrinks |
+| `loop.step_mismatch_pct` | 2 and model | largest gap between the transistors' and the model's errors over the 20 cycles from the step, each less the mean of its own 4 cycles before the step, as a share of 250 ps |
+| `loop.cpu_s` | 2 | ngspice CPU time of run 2 |
+
+The model's run of the step starts at the `vctrl` that gives run 2's error in the first cycle
+after arming, with run 2's code, band, Select and tree delay, and steps on the same cycle.
+Without a locked run in run 2 the figures from `loop.static_error_ps` to `loop.vctrl_locked_v`
+and `loop.step_mismatch_pct` are not printed, so their rows fail. In the same way no
+`loop.start_error_ps` is printed when the first cycle after arming has a missing or extra edge.
+
 - **Delay line.** The testbench copies from the top level the instances of ckbuf (both on
   `ck_ref`), polmux, both saws, the rise, amp and fall comparators, hitdet, og, refgen and
   pwdac, with the wire loads of their nets; og drives the first stage of the tree replica.
