@@ -121,10 +121,121 @@ the ramp. The same deck with the largest step at 5 ps (a run by hand at typical,
 capacitor was resized) settled as a smooth exponential with no jump, and Gear integration at
 20 ps gave about ±3 ps of scatter and no jump. The 5 ps run took about 2.5 times as long as the
 20 ps one (wall time, with the machine shared; its CPU time was not read), which the 20-minute
-budget of the closed-loop run does not allow, so the loop testbench keeps
-trapezoidal integration at 20 ps; its figures carry this scatter (the lock count allows 10 ps),
-and the jitter testbench, which is not built yet, must not. At fast the locked loop settles into
-a two-cycle alternation of about ±7 ps; whether it is numerical was not established.
+budget of the closed-loop run did not allow. At fast the locked loop of that time settled into
+a two-cycle alternation of about ±7 ps; whether it was numerical was not established. The step
+and tolerance were then chosen as in the next note.
+
+**Integration step of the closed loop (design review L8).** Runs by hand at typical held
+``vctrl`` at 0.24 vdd through 200 Ω, with code 22 and Select high, on the whole top level as it
+stood before the delay path was merged, and read the delay from ``ck_ref`` to ``dll_out`` over
+30 cycles after 20 ns. The change of that delay from one cycle to the next was:
+
+.. list-table:: Cycle-to-cycle change of the delay with vctrl held, schematic, typical
+   :header-rows: 1
+
+   * - Integration
+     - rms change (ps)
+     - largest change (ps)
+     - run time
+   * - trap, 20 ps, default trtol
+     - 6.05
+     - 16.4
+     - 1
+   * - trap, 20 ps, trtol=2
+     - 2.05
+     - 5.3
+     - 1.30
+   * - trap, 20 ps, trtol=1
+     - 0.98
+     - 2.6
+     - 1.72
+   * - trap, 5 ps
+     - 0.18
+     - 0.56
+     - 2.06
+   * - trap, 20 ps, trtol=1, KLU, rshunt=1e12
+     - 1.09
+     - 2.3
+     - 1.28
+
+Run times are relative to the first row, from the wall clock of single runs on a machine shared
+with other simulations; their CPU time was not read. KLU failed the operating point, singular at
+``vout_rise``, until ``rshunt`` of 1e12 Ω was added.
+
+The loop testbench then took trapezoidal integration with KLU, ``rshunt=1e12`` and ``trtol=1``.
+Its run 2 was made at typical at several largest steps, each from the same state (code 27,
+Select high), which run 1 reached on a parameter file that ``make loop`` had fitted at typical
+before the delay path was merged, because the fit failed on the merged netlist at the time
+(``python -m jingle_ramp.loop --corner typical --params FILE --max-step STEP``, the current
+transistor top level, schematic). Every run armed the detector at 10 ns and stepped ``ck_ref``
+28 cycles later. The 20 ps and first 10 ps runs ran 24 cycles after the step and kept every
+node in memory, the others 20 cycles and the written vectors only.
+
+.. list-table:: Run 2 of the loop testbench against the largest step, schematic, typical
+   :header-rows: 1
+
+   * - Largest step
+     - 20 ps
+     - 10 ps
+     - 10 ps
+     - 5 ps
+   * - locked cycles before the step
+     - 21
+     - 20
+     - 20
+     - 20
+   * - static error (ps)
+     - 8.00
+     - 7.84
+     - 7.84
+     - 7.71
+   * - cycle-to-cycle scatter (ps)
+     - 1.25
+     - 0.80
+     - 0.80
+     - 0.68
+   * - largest change (ps)
+     - 2.76
+     - 2.06
+     - 2.06
+     - 2.25
+   * - step mismatch with the model (%)
+     - 21.8
+     - 21.4
+     - 21.4
+     - 21.2
+   * - ngspice CPU (s)
+     - 2055
+     - 1814
+     - 1650
+     - 1980
+
+The 10 ps step gives 0.8 ps of cycle-to-cycle scatter, and its runs took less CPU than the
+20 ps run, so the testbench integrates at 10 ps. The run at half that step (5 ps) gives the same
+lock and step figures within 0.2 ps (static error, scatter, tree delay) and 0.2 points (step
+mismatch), and the error of every cycle within 3.2 ps (0.75 ps rms over the 49 cycles). ``make
+loop-halfstep CORNER=typical`` repeats the 5 ps run on the parameters that ``make loop`` fitted
+at the corner.
+
+**The closed loop from reset takes too long for one transistor run.** Run 2 at a 10 ps step
+took about 31 s of CPU a reference cycle at typical (1650 s for 53 cycles, table above). The
+one-run form needs the logic's search (16 logic cycles, 64 reference cycles), the settling from
+600 ps, 20 locked cycles and the step, about 175 cycles, which is well over an hour a corner at
+that rate (an estimate, because the one-run form was not run on the current top level). The specification allows 30 minutes, so the
+loop testbench uses its two-run form at every corner (README, testbench conditions), and
+``make loop-full`` keeps the one-run form for runs outside CI.
+
+**A long cycle steepens the next ramp.** In run 2 at typical (both 20 ps and 10 ps runs above)
+the stepped cycle lasted 2749 ps, and the rise ramp ran on into its clipping (peak 677 mV
+against 666 mV). The ramp after it rose at 0.285 V/ns against 0.261 V/ns in the cycles before,
+about 9% steeper, and the one after that at 0.265 V/ns. With ``vctrl`` at the same 144 mV as
+in the cycles that followed, its crossing came about 38 ps earlier and the rise comparator
+answered about 15 ps sooner on the steeper ramp. The fitted model has no memory of the previous
+cycle's length. In the first cycle after the step the transistors' error lay 25 ps below its
+level before the step and the model's 30 ps above it, a gap of 54 ps (21.8% of the step), while
+the later cycles differ by 12 ps at most. This gap sets ``loop.step_mismatch_pct`` at typical.
+A Select flip changes one cycle's length by half a period, so the same memory acts on every
+flip. Its cause inside the saw was not established.
 
 **Two cycles a step left a stale edge in the delay line's figures.** To save CPU time the
 delay-line testbench was tried with two cycles on each ``vctrl`` step instead of three. The first

@@ -40,12 +40,12 @@ TREE_MOST = 40
 # lock and take the step. The model steps between logic cycles, so the cycles before the step
 # are a multiple of four
 CYCLES_BEFORE_STEP = 28
-RESPONSE_CYCLES = 20
-CYCLES_AFTER_STEP = 20
+RESPONSE_CYCLES = 16
+CYCLES_AFTER_STEP = 16
 FINAL_CYCLES = 20
-# run 2 arms at 10 ns, while the saw's bias still settles from the ramps' start at ground. The
+# run 2 arms at 5 ns, while the saw's bias still settles from the ramps' start at ground. The
 # detector follows the drift, and the locked run before the step starts once it has settled
-SPLIT_ARM_TIME = 10e-9
+SPLIT_ARM_TIME = 5e-9
 SETTLE_LOGIC_CYCLES = 120
 HOLD_LOGIC_CYCLES = 8
 MODEL_WARMUP_LOGIC_CYCLES = 2

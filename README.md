@@ -143,7 +143,7 @@ the top level's delay path alone, as described under Delay line below.
   (`sg13g2_tiehi`, `sg13g2_tielo`): the slope code, band and Select at run 1's final values,
   duty code 4, and `code_chg` and `preset` low. `rst` and `pd_en` come from stepped bench
   sources through `sg13g2_buf_1`, which give them real edges. `rst` falls at 3 ns and `pd_en`
-  rises at 10 ns, when the detector is armed and the phase error is first read.
+  rises at 5 ns, when the detector is armed and the phase error is first read.
 - **Start.** Run 1 starts from the logic's reset, which presets `vctrl` to `vinit`. In run 2 both
   ramps start from ground, as after a reset (an initial condition on `ramp1` and `ramp2`), and
   `vctrl` starts at run 1's final level.
@@ -183,7 +183,7 @@ the top level's delay path alone, as described under Delay line below.
 | `loop.edge_fault_cycles` | 2 | cycles from arming to the end with a missing or extra edge |
 | `loop.logic_clock_faults` | 2 | four-cycle windows from arming to the end without exactly one rising edge of `clk_logic` |
 | `loop.step_correction_ok` | 2 | 1 when `vctrl` moves against the error over the first 10 cycles from the step and the error shrinks |
-| `loop.step_mismatch_pct` | 2 and model | largest gap between the transistors' and the model's errors over the 20 cycles from the step, each less the mean of its own 4 cycles before the step, as a share of 250 ps |
+| `loop.step_mismatch_pct` | 2 and model | largest gap between the transistors' and the model's errors over the 16 cycles from the step, each less the mean of its own 4 cycles before the step, as a share of 250 ps |
 | `loop.cpu_s` | 2 | ngspice CPU time of run 2 |
 
 The model's run of the step starts at the `vctrl` that gives run 2's error in the first cycle
