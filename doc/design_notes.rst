@@ -235,7 +235,9 @@ cycle's length. In the first cycle after the step the transistors' error lay 25 
 level before the step and the model's 30 ps above it, a gap of 54 ps (21.8% of the step), while
 the later cycles differ by 12 ps at most. This gap sets ``loop.step_mismatch_pct`` at typical.
 A Select flip changes one cycle's length by half a period, so the same memory acts on every
-flip. Its cause inside the saw was not established.
+flip. The loop model's notes describe a ramp that ran into its ceiling and pulled the saw's
+``ibias`` node down through its current sources' gate capacitance (delay deck). ``ibias`` was not
+probed in run 2, so whether the same kick steepens the ramp here was not established.
 
 **Two cycles a step left a stale edge in the delay line's figures.** To save CPU time the
 delay-line testbench was tried with two cycles on each ``vctrl`` step instead of three. The first

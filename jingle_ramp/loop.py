@@ -39,9 +39,9 @@ TREE_MOST = 40
 # the split form: the model settles, then the transistors run from its locked state, hold
 # lock and take the step. The model steps between logic cycles, so the cycles before the step
 # are a multiple of four
-CYCLES_BEFORE_STEP = 28
-RESPONSE_CYCLES = 16
-CYCLES_AFTER_STEP = 16
+CYCLES_BEFORE_STEP = 32
+RESPONSE_CYCLES = 12
+CYCLES_AFTER_STEP = 12
 FINAL_CYCLES = 20
 # run 2 arms at 5 ns, while the saw's bias still settles from the ramps' start at ground. The
 # detector follows the drift, and the locked run before the step starts once it has settled
@@ -58,7 +58,8 @@ FULL_SETTLE_CYCLES = 80
 FORMS = {"typical": "split", "slow": "split", "fast": "split"}
 
 PROBES = ["xdut.max", "xdut.min", "xdut.up", "xdut.dn", "xdut.vout_rise", "xdut.ck_int",
-          "xdut.ramp1", "xdut.hit", "xdut.miss", "clk_logic", "max_s", "min_s", "miss_s"]
+          "xdut.ramp1", "xdut.ib_saw1", "xdut.hit", "xdut.miss", "clk_logic", "max_s", "min_s",
+          "miss_s"]
 LOGIC_NETS = ([f"code{index}" for index in range(5)] + ["band", "sel", "pd_en", "preset"]
               + [f"status{index}" for index in range(5)])
 

@@ -125,7 +125,7 @@ form at every corner, because one transistor run with the logic from reset would
    fitted model (`model.loop.Plant`) from reset in automatic mode, until the logic has held its
    lock output for more than 8 logic cycles (120 logic cycles at most);
 4. run 2 (schematic): the whole transistor top level, `spice/jingle_ramp.spice` with every leaf of
-   `spice/`, from run 1's final state, holding lock for 28 reference cycles and then taking a
+   `spice/`, from run 1's final state, for 32 reference cycles after arming and 12 more after a
    250 ps step of `ck_ref`;
 5. the fitted model's run of the same step from the same state.
 
@@ -137,7 +137,7 @@ the top level's delay path alone, as described under Delay line below.
   bench (register stand-ins, tree replica, loads on the logic inputs) runs from a second source
   at the same voltage, so the IP's power is the first source's alone.
 - **Reference clock.** `ck_ref` is a 0 to `vdd` source with 40 ps edges behind 50 Ω. In run 2
-  the rising edge 28 cycles after the first one that follows arming, and every edge after it,
+  the rising edge 32 cycles after the first one that follows arming, and every edge after it,
   come 250 ps late.
 - **Logic outputs.** In run 2 the logic's register outputs are held by kit cells
   (`sg13g2_tiehi`, `sg13g2_tielo`): the slope code, band and Select at run 1's final values,
@@ -183,7 +183,7 @@ the top level's delay path alone, as described under Delay line below.
 | `loop.edge_fault_cycles` | 2 | cycles from arming to the end with a missing or extra edge |
 | `loop.logic_clock_faults` | 2 | four-cycle windows from arming to the end without exactly one rising edge of `clk_logic` |
 | `loop.step_correction_ok` | 2 | 1 when `vctrl` moves against the error over the first 10 cycles from the step and the error shrinks |
-| `loop.step_mismatch_pct` | 2 and model | largest gap between the transistors' and the model's errors over the 16 cycles from the step, each less the mean of its own 4 cycles before the step, as a share of 250 ps |
+| `loop.step_mismatch_pct` | 2 and model | largest gap between the transistors' and the model's errors over the 12 cycles from the step, each less the mean of its own 4 cycles before the step, as a share of 250 ps |
 | `loop.cpu_s` | 2 | ngspice CPU time of run 2 |
 
 The model's run of the step starts at the `vctrl` that gives run 2's error in the first cycle
