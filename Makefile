@@ -54,8 +54,6 @@ bench-%: $(VENV)
 plots: $(VENV)
 	$(PYTHON) -m jingle_ramp.plots transient build/loop/transistor/typical doc/lock_transient.png \
 	  --title "loop bench, typical, 400 MHz (make loop): model settling, schematic lock and step"
-	$(PYTHON) -m jingle_ramp.plots transient build/loop/transistor/slow doc/lock_transient_slow.png \
-	  --title "loop bench, slow, 400 MHz (make loop CORNER=slow): model settling, schematic lock and step"
 	$(PYTHON) -m jingle_ramp.plots tuning build/vcsdl_400/transistor/typical doc/tuning_400.png \
 	  --title "delay against vctrl, both polarities, schematic, typical, 400 MHz (make vcsdl)"
 

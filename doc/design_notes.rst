@@ -239,6 +239,20 @@ flip. The loop model's notes describe a ramp that ran into its ceiling and pulle
 ``ibias`` node down through its current sources' gate capacitance (delay deck). ``ibias`` was not
 probed in run 2, so whether the same kick steepens the ramp here was not established.
 
+**At slow the loop's target lies between the two polarities' ranges.** The model fitted at slow
+(``python -m model.fit --corner slow``, 178 s of CPU) gives an edge only for ``vctrl`` from 0.134
+to 0.443 V, because the rise comparator needs 0.56 ns to recover after the reset and 0.63 ns to
+fire before it. At the searched code 31 the line then spans 2414 to 3571 ps with Select high and
+3662 to 4819 ps with Select low, 0.46 T each, and taken over one period the two ranges leave gaps
+of 91 ps and 95 ps. The tree replica of the loop testbench (one stage, 130 ps) puts the target at
+a line delay of 2370 ps, inside the second gap. In run 1 at slow (``python -m jingle_ramp.loop
+--corner slow --params FILE`` on that fit) the logic never declared lock in 120 logic cycles.
+With Select high the error fell from 571 ps to about 50 ps before ``dll_out`` lost its edges at
+the bottom of the range, and with Select low it rose from -680 ps to about -55 ps at the top,
+so the logic flipped Select seven times. The fault is the comparator's delay and recovery at
+slow (``comp-budgets`` in the pending list), which the range rows of the delay-line testbench
+already show.
+
 **Two cycles a step left a stale edge in the delay line's figures.** To save CPU time the
 delay-line testbench was tried with two cycles on each ``vctrl`` step instead of three. The first
 ``dll_out`` edge after a step still belongs to the old ``vctrl``, and with two cycles the
