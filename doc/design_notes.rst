@@ -239,6 +239,14 @@ flip. The loop model's notes describe a ramp that ran into its ceiling and pulle
 ``ibias`` node down through its current sources' gate capacitance (delay deck). ``ibias`` was not
 probed in run 2, so whether the same kick steepens the ramp here was not established.
 
+**Run 2 starts away from the transistors' lock.** Run 1 at typical, on the typical parameters
+that the model bench fitted (code 26), locked at ``vctrl`` 0.128 V. The transistors locked at
+0.1465 V instead, where the model gives +84.5 ps against their +9 ps, and from 0.128 V their
+error was -49 ps after the first cycle (``python -m jingle_ramp.loop --corner typical --params
+model/params/typical.toml``, 28 cycles to the step). Settling from there took about ten cycles,
+which left 18 locked cycles before the step, so the bench now runs 32 cycles to the step. The
+first cycle after arming read +48 ps, one cycle before the -49 ps, and was not looked into.
+
 **At slow the loop's target lies between the two polarities' ranges.** The model fitted at slow
 (``python -m model.fit --corner slow``, 178 s of CPU) gives an edge only for ``vctrl`` from 0.134
 to 0.443 V, because the rise comparator needs 0.56 ns to recover after the reset and 0.63 ns to
@@ -249,9 +257,16 @@ a line delay of 2370 ps, inside the second gap. In run 1 at slow (``python -m ji
 --corner slow --params FILE`` on that fit) the logic never declared lock in 120 logic cycles.
 With Select high the error fell from 571 ps to about 50 ps before ``dll_out`` lost its edges at
 the bottom of the range, and with Select low it rose from -680 ps to about -55 ps at the top,
-so the logic flipped Select seven times. The fault is the comparator's delay and recovery at
-slow (``comp-budgets`` in the pending list), which the range rows of the delay-line testbench
-already show.
+so the logic flipped Select seven times. Run 2 then held Select low from run 1's last state
+(``vctrl`` 0.288 V, error -630 ps). On transistors no edge was lost and no window flag rose, and
+the error settled to -33.5 ps at ``vctrl`` 0.405 V by the step, still shrinking by under 1 ps a
+cycle, so in Select low the transistor loop was still inside its range and converging. At
+0.405 V the model gives
+-186 ps, against -622 ps and -630 ps for model and transistors at 0.288 V, so the fitted delay
+rises 3.7 ns/V over that span against 5.1 ns/V on the transistors, and the model's range ends
+about 150 ps short of the transistors'. The gaps of the model's ranges, and the flips of run 1,
+come from that error of the fit near the top of the window. The comparator's delay and recovery
+at slow (``comp-budgets`` in the pending list) still cut the range at both ends.
 
 **Two cycles a step left a stale edge in the delay line's figures.** To save CPU time the
 delay-line testbench was tried with two cycles on each ``vctrl`` step instead of three. The first
