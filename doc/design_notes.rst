@@ -225,6 +225,14 @@ that rate (an estimate, because the one-run form was not run on the current top 
 loop testbench uses its two-run form at every corner (README, testbench conditions), and
 ``make loop-full`` keeps the one-run form for runs outside CI.
 
+**The loop testbench is over its CPU budget at fast.** The specification's 30 minutes a
+corner cover the fit, the tree deck and both runs. The fit took 178 s at slow and 181 s at fast
+(``python -m model.fit``), and run 2 of 118 ns took 1517 s at typical (28 cycles to the step),
+1257 s at slow and 2129 s at fast (``python -m jingle_ramp.loop --params FILE``), so the whole
+testbench needs about 28, 24 and 39 minutes of CPU. At fast the edges are faster and run 2 costs
+18 s of CPU a nanosecond against 13 s at typical. The fast corner is not yet within its budget,
+and the bench's time-out of 35 minutes will end it in a sign-off run.
+
 **A long cycle steepens the next ramp.** In run 2 at typical (both 20 ps and 10 ps runs above)
 the stepped cycle lasted 2749 ps, and the rise ramp ran on into its clipping (peak 677 mV
 against 666 mV). The ramp after it rose at 0.285 V/ns against 0.261 V/ns in the cycles before,
