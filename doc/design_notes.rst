@@ -229,7 +229,8 @@ loop testbench uses its two-run form at every corner (README, testbench conditio
 corner cover the fit, the tree deck and both runs. The fit took 178 s at slow and 181 s at fast
 (``python -m model.fit``), and run 2 of 118 ns took 1517 s at typical (28 cycles to the step),
 1257 s at slow and 2129 s at fast (``python -m jingle_ramp.loop --params FILE``), so the whole
-testbench needs about 28, 24 and 39 minutes of CPU. At fast the edges are faster and run 2 costs
+testbench needs about 24 minutes of CPU at slow and 39 at fast, and about 28 at typical if its
+fit takes as long as the others (the typical run used the model bench's parameters). At fast the edges are faster and run 2 costs
 18 s of CPU a nanosecond against 13 s at typical. The fast corner is not yet within its budget,
 and the bench's time-out of 35 minutes will end it in a sign-off run.
 
