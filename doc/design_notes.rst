@@ -221,8 +221,8 @@ at the corner.
 took about 31 s of CPU a reference cycle at typical (1650 s for 53 cycles, table above). The
 one-run form needs the logic's search (16 logic cycles, 64 reference cycles), the settling from
 600 ps, 20 locked cycles and the step, about 175 cycles, which is well over an hour a corner at
-that rate (an estimate, because the one-run form was not run on the current top level). The specification allows 30 minutes, so the
-loop testbench uses its two-run form at every corner (README, testbench conditions), and
+that rate (an estimate, because the one-run form was not run on the current top level). The
+specification allows 30 minutes, so the loop testbench uses its two-run form at every corner (README, testbench conditions), and
 ``make loop-full`` keeps the one-run form for runs outside CI.
 
 **The loop testbench is over its CPU budget at fast.** The specification's 30 minutes a
@@ -230,8 +230,8 @@ corner cover the fit, the tree deck and both runs. The fit took 178 s at slow an
 (``python -m model.fit``), and run 2 of 118 ns took 1517 s at typical (28 cycles to the step),
 1257 s at slow and 2129 s at fast (``python -m jingle_ramp.loop --params FILE``), so the whole
 testbench needs about 24 minutes of CPU at slow and 39 at fast, and about 28 at typical if its
-fit takes as long as the others (the typical run used the model bench's parameters). At fast the edges are faster and run 2 costs
-18 s of CPU a nanosecond against 13 s at typical. The fast corner is not yet within its budget,
+fit takes as long as the others (the typical run used the model bench's parameters). At fast
+the edges are faster and run 2 costs 18 s of CPU a nanosecond against 13 s at typical. The fast corner is not yet within its budget,
 and the bench's time-out of 35 minutes will end it in a sign-off run.
 
 **A long cycle steepens the next ramp.** In run 2 at typical (both 20 ps and 10 ps runs above)
@@ -270,8 +270,7 @@ so the logic flipped Select seven times. Run 2 then held Select low from run 1's
 (``vctrl`` 0.288 V, error -630 ps). On transistors no edge was lost and no window flag rose, and
 the error settled to -33.5 ps at ``vctrl`` 0.405 V by the step, still shrinking by under 1 ps a
 cycle, so in Select low the transistor loop was still inside its range and converging. At
-0.405 V the model gives
--186 ps, against -622 ps and -630 ps for model and transistors at 0.288 V, so the fitted delay
+0.405 V the model gives -186 ps, against -622 ps and -630 ps for model and transistors at 0.288 V, so the fitted delay
 rises 3.7 ns/V over that span against 5.1 ns/V on the transistors, and the model's range ends
 about 150 ps short of the transistors'. The gaps of the model's ranges, and the flips of run 1,
 come from that error of the fit near the top of the window. The comparator's delay and recovery
