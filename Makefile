@@ -28,9 +28,11 @@ loop-r1: $(VENV)
 	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --form full --start-lag 350e-12 \
 	  --folder build/loop/r1/$(CORNER)
 
-# design review L8: the loop at half the largest time step; outside CI, result in the design notes
+# design review L8: the loop at half the largest time step, on the parameters that make loop
+# fitted at the corner; outside CI, figures in the design notes
 loop-halfstep: $(VENV)
-	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --max-step 10e-12 \
+	$(PYTHON) -m jingle_ramp.loop --corner $(CORNER) --max-step 5e-12 \
+	  --params build/loop/transistor/$(CORNER)/model/params.toml \
 	  --folder build/loop/halfstep/$(CORNER)
 
 # delay against vctrl in both polarities, and a Select toggle
@@ -52,8 +54,6 @@ bench-%: $(VENV)
 plots: $(VENV)
 	$(PYTHON) -m jingle_ramp.plots transient build/loop/transistor/typical doc/lock_transient.png \
 	  --title "loop bench, typical, 400 MHz (make loop): model settling, schematic lock and step"
-	$(PYTHON) -m jingle_ramp.plots transient build/loop/transistor/slow doc/lock_transient_slow.png \
-	  --title "loop bench, slow, 400 MHz (make loop CORNER=slow): model settling, schematic lock and step"
 	$(PYTHON) -m jingle_ramp.plots tuning build/vcsdl_400/transistor/typical \
 	  build/vcsdl_400/transistor/slow build/vcsdl_400/transistor/fast doc/tuning_400.png \
 	  --title "delay against vctrl, both polarities, schematic, 400 MHz (make vcsdl CORNER=...)"

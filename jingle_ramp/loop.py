@@ -28,7 +28,7 @@ START_LAG = 600e-12
 # integration. trtol=1 holds the locked loop's cycle-to-cycle scatter under 2 ps at a 20 ps
 # largest step; the sparse solver's operating point was singular at vout_rise with KLU until
 # rshunt was added
-MAX_STEP = 20e-12
+MAX_STEP = 10e-12
 OPTIONS = ".option method=trap klu rshunt=1e12 trtol=1 gminsteps=0"
 
 # tree replica: kit buffers, each driving a wire estimate, with 20 fF more on ck_fb
@@ -36,17 +36,16 @@ TREE_CELL = "sg13g2_buf_8"
 TREE_WIRE_FF = 60
 TREE_MOST = 40
 
-# the split form: the model settles, then the transistors run from its locked state. The
-# response is compared over its first RESPONSE_CYCLES; the run goes on until the transistors
-# have held lock again for longer than the row asks. The model steps between logic cycles, so
-# the cycles before the step are a multiple of four
-CYCLES_BEFORE_STEP = 12
-RESPONSE_CYCLES = 24
-CYCLES_AFTER_STEP = 28
+# the split form: the model settles, then the transistors run from its locked state, hold
+# lock and take the step. The model steps between logic cycles, so the cycles before the step
+# are a multiple of four
+CYCLES_BEFORE_STEP = 32
+RESPONSE_CYCLES = 12
+CYCLES_AFTER_STEP = 12
 FINAL_CYCLES = 20
-# run 2 arms at 10 ns, while the saw's bias still settles from the ramps' start at ground; the
-# detector follows the drift, and the cycles before the step are not figures of the lock
-SPLIT_ARM_TIME = 10e-9
+# run 2 arms at 5 ns, while the saw's bias still settles from the ramps' start at ground. The
+# detector follows the drift, and the locked run before the step starts once it has settled
+SPLIT_ARM_TIME = 5e-9
 SETTLE_LOGIC_CYCLES = 120
 HOLD_LOGIC_CYCLES = 8
 MODEL_WARMUP_LOGIC_CYCLES = 2
@@ -59,7 +58,8 @@ FULL_SETTLE_CYCLES = 80
 FORMS = {"typical": "split", "slow": "split", "fast": "split"}
 
 PROBES = ["xdut.max", "xdut.min", "xdut.up", "xdut.dn", "xdut.vout_rise", "xdut.ck_int",
-          "xdut.ramp1", "xdut.hit", "xdut.miss", "clk_logic", "max_s", "min_s", "miss_s"]
+          "xdut.ramp1", "xdut.ib_saw1", "xdut.hit", "xdut.miss", "clk_logic", "max_s", "min_s",
+          "miss_s"]
 LOGIC_NETS = ([f"code{index}" for index in range(5)] + ["band", "sel", "pd_en", "preset"]
               + [f"status{index}" for index in range(5)])
 
@@ -164,6 +164,16 @@ def fitted_params(folder, corner_name):
     return model_bench.write_params(folder / "params.toml", values, sources, header), cpu
 
 
+def given_params(folder, path):
+    """A parameter file fitted by an earlier run, copied to where the settling run reads it."""
+    from model import params as model_params
+
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(path).read_text()
+    (folder / "params.toml").write_text(text)
+    return model_params.load(folder / "params.toml")
+
+
 def predicted_search(p, fref):
     """Code and band that the logic's search ends at on the model: the band trial at code 20,
     then one above the largest code whose ramp gives no Hit."""
@@ -232,10 +242,14 @@ def deck(setup, fref, stages, stop, step_at, logic, state=None, max_step=MAX_STE
             "let supply = -i(vsup)", "let out = v(dll_out)"]
     nets = LOGIC_NETS if logic else []
     nets = nets + (PROBES if probe else [])
+    # keep only what is written out: every node of the top level held in memory costs about
+    # a gigabyte over the run
+    kept = ["ck_ref", "ck_fb", "vctrl", "dll_out"] + nets
     lines += [f".tran 5p {stop:.6g} 0 {max_step:.3g}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
+              "save " + " ".join(f"v({net})" for net in kept) + " vsup#branch",
               "run"] + lets + [
               "wrdata loop.dat " + " ".join(columns + [f"v({net})" for net in nets]),
               ".endc",
@@ -291,8 +305,9 @@ def figures(table, vdd, fref, arm_time, end_time=None):
     window_end = min(ref[-1] + period / 2, time[-1])
     tail = errors[-final:]
     results["static_error_ps"] = measure.static_error(errors, final) * 1e12
-    results["scatter_ps"] = float(np.std(tail)) * 1e12
-    results["largest_jump_ps"] = float(np.max(np.abs(np.diff(tail)))) * 1e12 if final > 1 else 0.0
+    if final > 2:
+        results["cycle_scatter_ps"] = float(np.std(np.diff(tail))) * 1e12
+        results["largest_jump_ps"] = float(np.max(np.abs(np.diff(tail)))) * 1e12
     supply = np.full_like(time, vdd)
     results["power_mw"] = measure.average_power(time, table["supply"], supply,
                                                 window_start, window_end) * 1e3
@@ -602,9 +617,9 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
         second["transistor_start_error_ps"] = float(errors[0]) * 1e12
     second["edge_fault_cycles"] = int(np.count_nonzero(np.isnan(errors)))
     second["logic_clock_faults"] = logic_clock_faults(table, vdd, fref, SPLIT_ARM_TIME, stop)
-    held, _ = figures(table, vdd, fref, step_at, stop)
-    for name in ("locked_cycles", "static_error_ps", "scatter_ps", "largest_jump_ps", "power_mw",
-                 "tree_delay_ps", "vctrl_locked_v"):
+    held, _ = figures(table, vdd, fref, SPLIT_ARM_TIME, step_at)
+    for name in ("locked_cycles", "static_error_ps", "cycle_scatter_ps", "largest_jump_ps",
+                 "power_mw", "tree_delay_ps", "vctrl_locked_v"):
         if name in held:
             second[name] = held[name]
     after = ref >= step_at
@@ -615,7 +630,8 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
              f"by kit cells at run 1's code, band and Select, vctrl started at run 1's, armed at "
              f"{SPLIT_ARM_TIME * 1e9:g} ns, ck_ref stepped by {STEP * 1e12:g} ps at "
              f"{step_at * 1e9:.3f} ns, {CYCLES_AFTER_STEP} cycles after it; lock figures from "
-             f"the final locked cycles; ngspice cpu {cpu:.0f} s, wall {wall:.0f} s"]
+             f"the final locked cycles before the step; ngspice cpu {cpu:.0f} s, wall "
+             f"{wall:.0f} s"]
     groups.append((notes, second))
 
     # the model runs the same step from the same state
@@ -721,6 +737,8 @@ def main(argv=None):
     parser.add_argument("--start-lag", type=float, default=START_LAG,
                         help="phase error to aim the tree replica at, seconds, ck_fb late")
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
+    parser.add_argument("--params", default="",
+                        help="a parameter file already fitted at the corner, in place of the fit")
     parser.add_argument("--folder", default="")
     args = parser.parse_args(argv)
 
@@ -729,12 +747,16 @@ def main(argv=None):
     setup = bench.Setup("loop", args.corner, (), args.folder)
     corner = setup.corner
     form = args.form or FORMS.get(corner.name, "split")
-    if os.environ.get("SIGNOFF_CORNER") and args.max_step != MAX_STEP:
-        raise SystemExit("a sign-off run integrates at the bench's own largest step")
+    if os.environ.get("SIGNOFF_CORNER") and (args.max_step != MAX_STEP or args.params):
+        raise SystemExit("a sign-off run fits the model and integrates at the bench's own "
+                         "largest step")
     period = 1.0 / args.fref
 
     try:
-        p, fit_cpu = fitted_params(setup.folder / "model", corner.name)
+        if args.params:
+            p, fit_cpu = given_params(setup.folder / "model", args.params), 0.0
+        else:
+            p, fit_cpu = fitted_params(setup.folder / "model", corner.name)
         code, band = predicted_search(p, args.fref)
         tree_setup = subfolder(setup, "tree")
         text, nodes = tree_deck(tree_setup)

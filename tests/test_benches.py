@@ -115,6 +115,22 @@ def test_loop_figures_clean_lock_counts_exactly():
     assert results["locked_cycles"] == LOCK_CYCLES - LOCK_START
     assert results["static_error_ps"] == pytest.approx(4.0, abs=0.05)
     assert results["edge_fault_cycles"] == 0
+    # 3 and 5 ps in turn: every step between cycles is 2 ps
+    assert results["cycle_scatter_ps"] == pytest.approx(2.0, abs=0.05)
+    assert results["largest_jump_ps"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_loop_figures_cycle_scatter_of_a_single_jump():
+    # a 6 ps jump and its return within a steady drift of 0.2 ps a cycle
+    cycles = 30
+    errors = 2 + 0.2 * np.arange(cycles)
+    errors[-10] += 6
+    table, refs = loop_table(errors * PS, 300 * PS, 2e-3, cycles)
+    results, _ = loop.figures(table, VDD, FREF, refs[0] - PERIOD / 4)
+    assert results["locked_cycles"] == cycles
+    assert results["largest_jump_ps"] == pytest.approx(6.2, abs=0.05)
+    # 19 steps from the final 20 cycles: 17 of 0.2 ps, one of +6.2 ps and one of -5.8 ps
+    assert results["cycle_scatter_ps"] == pytest.approx(1.945, abs=0.05)
 
 
 def test_loop_figures_power_over_the_locked_cycles_only():
@@ -783,3 +799,22 @@ def test_tuning_points_missing_or_garbled_fails(tmp_path, text):
     from jingle_ramp import plots
     with pytest.raises(ValueError):
         plots.tuning_points(write_tuning(tmp_path / "run", text))
+
+
+class DeckSetup:
+    def includes(self):
+        return []
+
+
+@pytest.mark.parametrize("probe", [False, True])
+def test_loop_deck_saves_every_vector_it_writes(probe):
+    state = {"code": 27, "band": 0, "sel": 1, "vctrl": 0.13}
+    text, columns, nets = loop.deck(DeckSetup(), FREF, 8, 20 * NS, 15 * NS, False, state,
+                                    probe=probe)
+    lines = text.splitlines()
+    saved = set(next(line for line in lines if line.startswith("save ")).split()[1:])
+    written = nets + [line.split("=", 1)[1].strip().lstrip("-") for line in lines
+                      if line.startswith("let ")]
+    assert len(written) == len(columns) + len(nets)
+    assert {vector.replace("i(vsup)", "vsup#branch") for vector in written} <= saved
+    assert lines.index(next(line for line in lines if line.startswith("save "))) < lines.index("run")
