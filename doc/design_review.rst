@@ -26,33 +26,36 @@ stands in ``signoff/pending`` until it exists.
        arming lies within ±T/2. The Select hold-off counts from ``pd_en`` rising.
      - pd testbench arming case (``make bench-pd``); transistor loop started with ck_fb lagging
        (``make loop-r1`` at typical, schematic: 340 ps late at the start, locked for the last
-       21 cycles with a static error of 4.5 ps). The model sweep over 64 start phases and the
-       logic case with ``max`` just after a flip belong to the model and the logic, which are
-       pending.
+       21 cycles with a static error of 4.5 ps, first landing). The model bench's lock runs
+       over 64 start phases and tree delays from 0 to 2.2 T with the first-edge detector, and
+       the logic case max_after_flip (bench ``logic``, passes).
    * - R2
      - Duty taps spanning 35.5·r points cannot give both ≤ 30% at code 0 and ≥ 65% at code 7
        for r between (k-1)/k and 1.
      - critical
      - pwdac taps for nominal duties of 24 to 69.5% in steps of 6.5 points, 0.06 to 0.28 of
        vdd.
-     - pwdac testbench prints the taps (``make bench-pwdac``). The duty testbench over corners
-       and 12 mismatch samples is pending.
+     - pwdac testbench prints the taps (``make bench-pwdac``). The duty testbench runs at every
+       corner with 12 mismatch samples (bench ``duty``); codes 0 and 1 lose their fall through
+       the comparator's recovery (L4), so the duty rows are open.
    * - R3
      - Lock declaration and synchronisers were left out of the lock-time budget, which reached
        259 cycles at 200 MHz.
      - critical
      - hitdet ignores the first ramp after a code change, Hit is synchronised in the ck_ref
        domain, five search trials, lock after 8 samples.
-     - hitdet testbench (``code_chg_ignored``); the model's lock-time runs are pending.
+     - hitdet testbench (``code_chg_ignored``); the model bench's lock-time runs: 172 to 184
+       cycles at 200 MHz at every corner, and 172 at typical 400 MHz, with runs at slow and fast
+       400 MHz that do not lock (pending as ``lock_time_400``).
    * - R4
      - The bandwidth window ignored the tree replica's latency; at g = 0.167 the bandwidth
        reached f_ref/19 with four cycles of latency.
      - major
      - g = 0.12 (C_LF = 2.1 pF, pump and ramp on the same unit current) held within ±15%.
-     - Pump and ramp units are both ibias/4 (saw and cp testbenches). The closed loop at
-       typical corrects about 0.10 of the error a cycle, at the lower edge of the band
-       (pending as ``loop-gain``). The model's bandwidth rows at one to four cycles of latency
-       are pending.
+     - Pump and ramp units are both ibias/4.5 (saw and cp testbenches), and the cp testbench
+       gives 0.113 to 0.126 at every corner in both bands (L6 below). The model bench's
+       bandwidth rows over tree delays from 0 to 2.2 T give divisors of 24.9 to 51.2 at
+       every corner (met).
    * - R5
      - The amp comparator's delay, the reset pedestal and window offsets cut the range under
        0.6 T.
@@ -72,12 +75,17 @@ stands in ``signoff/pending`` until it exists.
      - The first landing's comparator did not converge at slow-cold. The redesigned one does,
        with 72.9 mV of tail headroom at ``vref_amp`` (``make bench-comp CORNER=slow_cold``,
        schematic, once, outside CI; L2 and C5 below). The logic saturates at code 31 with the
-       error bit (logic case calibration_fails). The saw's unit was re-centred to ibias/4.5: the search ends at 28, 31 (error bit) and 22 at 400 MHz and at 24, 31 and 21 at 200 MHz at typical, slow and fast (bench ``vcsdl``), so slow still runs out of codes; open as ``review-r6``.
+       error bit (logic case calibration_fails). The saw's unit was re-centred to ibias/4.5,
+       and the search ends at 28, 31 (error bit) and 22 at 400 MHz and at 24, 31 and 21 at
+       200 MHz at typical, slow and fast (bench ``vcsdl``), so slow still runs out of codes.
+       Open as ``review-r6``.
    * - R7
      - Fixed delays in the high time spread the 50% duty beyond its budget.
      - major
      - A at 300 ps nominal and ±60 ps over corners, taps centred in the quantization band.
-     - Duty testbench over corners and mismatch, pending.
+     - Duty testbench at every corner with 12 mismatch samples (bench ``duty``): A is 652,
+       866 and 480 ps at typical, slow and fast against 300 ± 60 ps, because the comparator
+       is slower than its budget (L1). Open as ``duty_50``.
    * - R8
      - The jitter budget left out the ramp current source's noise (1.4 ps at V_ov = 0.2 V).
      - major
@@ -104,7 +112,8 @@ stands in ``signoff/pending`` until it exists.
        comparator.
      - minor
      - Slope override holds Select; the datasheet warns of the effect.
-     - Logic testbench with overrides of 0, k-2, k+4 and 31, pending.
+     - Logic testbench cases override_zero, override_k_minus_2, override_k_plus_4 and
+       override_31 (bench ``logic``, pass). The datasheet is not written yet.
    * - S1
      - og set by a fall edge without a rise (reset released between a rise and its fall
        crossing) clears both flops on the next rise and emits runts every cycle until the next
@@ -121,10 +130,12 @@ stands in ``signoff/pending`` until it exists.
        late one.
      - major
      - A ramp that ends without a rise crossing blocks the detector for that cycle and counts
-       as ``max``. This is a rule for the logic and the model, written into the control logic's
-       description (its Rules section) until they are built.
-     - Model case that calibrates at one temperature extreme and runs at the other, pending
-       with the model.
+       as ``max``; design review C4 later changed it to gate ``up`` only. The logic and the
+       model carry the rule.
+     - The model bench's S2 runs (calibrated at one temperature extreme, run at the other)
+       lock at the end in 12 of 12 at typical, slow and fast (bench ``model``); logic cases
+       miss_automatic and miss_select_held pass. The transistor case is not run (pending as
+       ``review-s2``).
    * - S3
      - A Select change through the debug register (mode 1, ``sel_value``) with the detector
        armed leaves a 1.5 T interval; the detector keeps its pairing, drives vctrl to vl and
@@ -132,8 +143,10 @@ stands in ``signoff/pending`` until it exists.
      - major
      - Every Select change, including those from ``mode`` and ``sel_value``, runs the same
        sequence: detector off, preset, toggle, wait for the new edges to reach ck_fb, re-arm.
-       This is a rule for the logic, written into its description (its Rules section).
-     - Logic testbench case, pending with the logic.
+       The logic runs this sequence for every Select change.
+     - Logic case select_write_armed (bench ``logic``, passes): the detector is off and
+       ``preset`` high for two cycles before Select moves, re-armed two cycles after, and the
+       loop relocks in the new polarity on the model.
    * - S4
      - The lock window t_w had no value; a window at the flops' pins of ±30 ps never shows lock
        once setup is counted, and 200 ps shows lock with large errors.
@@ -240,8 +253,15 @@ it, with what is still open.
    * - L8
      - With a 20 ps largest step the settling loop jumped by 10 to 30 ps in single cycles.
      - major
-     - SEE-L8
-     - SEE-L8T
+     - The loop bench integrates with trap, KLU (with a 1 TΩ shunt, without which the operating
+       point was singular), trtol 1 and a 10 ps largest step, and runs in the specification's
+       two-run form: the fitted model settles with the logic, and the transistor top level
+       runs from its locked state through the phase step.
+     - Runs at typical outside CI, recorded in the design notes (closed loop): with a 20 ps
+       step the locked loop scattered by 1.25 ps cycle to cycle (largest jump 2.76 ps), with
+       10 ps by 0.80 ps (2.06 ps), and the half-step run at 5 ps by 0.68 ps (2.25 ps), its
+       static error and step mismatch within 0.2 ps and 0.2 points of the 10 ps run's
+       (``make loop-halfstep``). Met.
    * - A1
      - A reference edge without a feedback edge within T/2 was dropped, and the lock count was
        taken over the rest.
