@@ -69,8 +69,9 @@ is armed at 20 ns.
 transistor loops corrected about 0.07; with the ramp capacitor resized (below) the typical run
 (``make loop``) falls by about 10% a cycle, so about 0.10, at the lower edge of the design
 review's ±15% band. The pump delivers about 38 µA on average during its short pulses against
-55 µA at dc at code 22. The cause inside the pump was not found in this iteration; the lock
-settles within the run, and the row stands in ``signoff/pending``.
+55 µA at dc at code 22. The cause was found later in the dump buffer, and the short pulses
+were not the loss (cp, "Low loop gain, cause"); the cp testbench now gives 0.113 to 0.126 at
+every corner.
 
 **Slope code typed from the first comparator.** The loop testbench holds the slope code that the
 saw testbench's search returns. The second comparator has about 16 fF less input capacitance
