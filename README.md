@@ -192,23 +192,28 @@ Without a locked run in run 2 the figures from `loop.static_error_ps` to `loop.v
 and `loop.step_mismatch_pct` are not printed, so their rows fail. In the same way no
 `loop.start_error_ps` is printed when the first cycle after arming has a missing or extra edge.
 
-- **Delay line.** The testbench copies from the top level the instances of ckbuf (both on
-  `ck_ref`), polmux, both saws, the rise, amp and fall comparators, hitdet, og, refgen and
-  pwdac, with the wire loads of their nets; og drives the first stage of the tree replica.
-  Lockdet and div4 join them for the search, and a 10 fF wire estimate stands for their pins on
-  `ck_ref` in the sweep. The slope code and band are the ones that the control logic's search
-  returns on this path: a first deck runs `rtl/dll_ctrl.sv` through d_cosim (`jingle_ramp/cosim.py`)
-  from reset, with `vctrl` held at `vinit` through 200 Ω and the window flags low, and reads
-  the code and band when `pd_en` rises (`vcsdl.slope_code`, `vcsdl.band`). The sweep deck
-  holds them with tie cells. `vctrl` is stepped through 200 Ω over `vl` less 10 mV, `vl`, 0.13,
-  0.18, 0.24, 0.30 and 0.35 of `vdd`, `vh` and `vh` plus 10 mV, three cycles a step, in Select
-  high, brought back to `vinit`, Select is toggled, and the steps are repeated downwards in
-  Select low. The 10 mV on each side is the budget for the window comparators' overshoot. A
-  step works when every ramp that starts and ends inside it (two of the three) gives exactly one
-  `dll_out` edge; `vcsdl.lost_steps_high` and `vcsdl.lost_steps_low` count the others over the
-  widened window. The range of a polarity is the delay span from `vl` to `vh`, over working
-  steps only, as a share of the period. `vcsdl.miss_disagreements` counts the ramps for which
-  hitdet's `miss` disagrees with `dll_out`. The largest time step is a 125th of the period.
+- **Delay line.** The delay-line testbench runs two decks. The search deck holds ckbuf,
+  polmux, the rise saw, the rise and amp comparators, refgen, div4, hitdet's hit path and the
+  lock detector's `hit` synchroniser, copied from the leaf netlists with the wire loads of their
+  nets. It runs `rtl/dll_ctrl.sv` through d_cosim (`jingle_ramp/cosim.py`) from reset, with
+  `vctrl` held at `vinit` through 200 Ω and the logic's other inputs held low by tie cells, for
+  15.75 logic cycles, and reads the code and band when `pd_en` rises (`vcsdl.slope_code`,
+  `vcsdl.band`). ngspice lowers trtol to 1 in a deck with XSPICE devices, so the search deck
+  sets `xtrtol` to 7, the sweep deck's value. The sweep deck holds ckbuf (both on `ck_ref`),
+  polmux, both saws, the rise, amp and fall comparators, hitdet, og, refgen and pwdac, with og
+  driving the first stage of the tree replica, and holds the searched code and band with tie
+  cells. `vctrl` is stepped through 200 Ω over `vl` less 10 mV, `vl`, 0.13, 0.18, 0.24, 0.30
+  and 0.35 of `vdd`, `vh` and `vh` plus 10 mV, two cycles a step, in Select high, brought back
+  to `vinit`, Select is toggled, and the steps are repeated downwards in Select low. Each step
+  starts 100 ps after a rise ramp's reset begins, at the `ck_int` lag measured in the search
+  (`vcsdl.ramp_lag_ps`), so a step holds exactly two whole ramps. The 10 mV on each side is the
+  budget for the window comparators' overshoot. A step works when both of its ramps give exactly
+  one `dll_out` edge, and its delay is read on the second ramp, since the comparator carries a
+  memory of the cycle before; `vcsdl.lost_steps_high` and `vcsdl.lost_steps_low` count the
+  others over the widened window. The range of a polarity is the delay span from `vl` to `vh`,
+  over working steps only, as a share of the period. `vcsdl.miss_disagreements` counts the ramps
+  for which hitdet's `miss` disagrees with `dll_out`, and `vcsdl.cpu_s` is the ngspice CPU time
+  of both decks. The largest time step is a 125th of the period.
 
 ## Repository
 
