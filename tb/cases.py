@@ -117,6 +117,12 @@ async def locked_loop(dut, plant_params, fref, tree, mode=0, sel_value=1, cycles
     loop = Loop(dut, model_loop.Plant(plant_params, fref, tree, 0.0), fref)
     loop.configure(mode=mode, sel_value=sel_value)
     await loop.reset()
+    await run_to_lock(loop, cycles)
+    return loop
+
+
+async def run_to_lock(loop, cycles):
+    """Run until lock has held for LOCK_SAMPLES cycles, or cycles pass."""
     count = 0
 
     def held(record):
@@ -125,7 +131,6 @@ async def locked_loop(dut, plant_params, fref, tree, mode=0, sel_value=1, cycles
         return count >= LOCK_SAMPLES
 
     await loop.run(cycles, until=held)
-    return loop
 
 
 def settled(loop, case, refs_after, what):
@@ -472,14 +477,7 @@ async def max_one_in_four(dut):
         plant = PulsedMax(plant_params, fref, tree, 0.0)
         loop = Loop(dut, plant, fref)
         await loop.reset()
-        count = 0
-
-        def held(record):
-            nonlocal count
-            count = count + 1 if record["lock"] else 0
-            return count >= LOCK_SAMPLES
-
-        await loop.run(120, until=held)
+        await run_to_lock(loop, 120)
         start = len(loop.records)
         first = len(plant.history) + 4
         first += (quarter - first) % 4
