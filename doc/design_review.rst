@@ -330,10 +330,11 @@ it, with what is still open.
      - ``max`` and ``min`` open the pump's own switches, and the overshoot is budgeted at
        10 mV.
      - Window testbench at typical, slow and fast (``make bench-window CORNER=...``,
-       schematic, outside CI): 13.4 mV past ``vh`` at slow against 10 mV, 16.1 and 20.8 mV at
-       typical, 28.0 and 34.1 mV at fast. ``max`` opens the up switch 59 to 105 ps after the
-       flag, but the window comparators flag the crossing 530 to 750 ps late. Open as
-       ``window-overshoot`` with ``comp-budgets``.
+       schematic, outside CI): 9.9 mV past ``vh`` at slow against 10 mV (11.0 mV at the
+       furthest point of the run), 20.2 and 14.2 mV at typical, 25.1 and 28.9 mV at fast.
+       ``max`` opens the up switch 59 to 105 ps after the flag, but the window comparators
+       flag the crossing 480 to 650 ps late. The delay-line testbench covers only ±10 mV, so
+       the finding stays open as ``window-overshoot`` with ``comp-budgets``.
    * - C3
      - Recovery was defined as the output back low, not as the earliest crossing that still
        fires at its normal delay.

@@ -206,15 +206,17 @@ printed.
 
 ``max`` takes the up switch's gate to half supply 78 ps after it crosses half supply itself at
 typical, 105 ps at slow and 59 ps at fast (``stop_delay_ps``). The overshoot is nonetheless set
-by the window comparators. In the worst cases the flag rises 530 to 750 ps after the crossing,
-while a command at code 31 moves ``vctrl`` by about 24 mV/ns at slow and 34 mV/ns at typical, so
-``vctrl`` is already 10.2 mV (slow) to 30.1 mV (fast) past the threshold when the flag rises. At
-slow the furthest point past ``vh`` comes before ``max`` reaches half supply, at the end of a
-command that the flag no longer reaches. The overshoot misses the 10 mV budget at slow (13.4 mV
-past ``vh``), and no change of the pump's stop can bring it there, because that budget assumes
-window comparators of 250 ps and the comparator document gives 590 to 910 ps. Toward ``vl`` at
-slow ``min`` rose 150 ps before ``vctrl`` reached ``vl`` in the worst case, and the overshoot there
-is 1.9 mV.
+by the window comparators. Toward ``vh`` the flag rises 480 to 650 ps after the crossing in the
+worst cases, so ``vctrl`` is already 8.4 mV (slow) to 23.1 mV (fast) past ``vh`` when it rises.
+The overshoot meets the 10 mV budget at slow with no margin (9.9 mV past ``vh``, and 11.0 mV
+at the furthest point of the whole run), and is 20 to 29 mV at typical and fast. No change of
+the pump's stop can lower it much, because the budget assumes window comparators of 250 ps and
+the comparator document gives 590 to 910 ps. Toward ``vl`` at slow ``min`` rises before
+``vctrl`` reaches ``vl`` in the worst case, and the overshoot there is under 0.1 mV.
+
+The first runs of this testbench, with the pump's unit at ``ibias/4``, gave 13.4 mV past ``vh``
+at slow. The unit at ``ibias/4.5`` (Charge pump above) lowers the current of a command by 11%,
+and with it the overshoot.
 
 After the flag ``vctrl`` can still rise by up to 4 mV over about 2 ns. During a long one-sided
 command the dump buffer cannot keep up with the idle current, and the dump node falls up to
@@ -232,12 +234,13 @@ per corner:
 
    make bench-cp CORNER=typical        (and CORNER=slow, CORNER=fast)
    make bench-pd CORNER=typical
-   make bench-window CORNER=typical
+   make bench-window CORNER=typical    (and CORNER=slow, CORNER=fast)
 
 The correction per cycle lies between 0.113 and 0.126 in both bands at the three corners,
 inside 0.12 ±15% (0.102 to 0.138). The window flags block a 300 ps command to within 0.002 fC,
-and ``miss`` leaves the ``dn`` charge alone. The overshoot past ``vh`` at slow (13.4 mV) misses
-the 10 mV budget, for the reason given under Window stop.
+and ``miss`` leaves the ``dn`` charge alone. The overshoot past ``vh`` at slow is 9.9 mV against
+the 10 mV budget, and 20 to 29 mV at typical and fast, for the reason given under Window
+stop.
 
 .. list-table:: Pump currents and supply (cp testbench, code 22 unless named)
    :header-rows: 1
@@ -491,51 +494,51 @@ the 10 mV budget, for the reason given under Window stop.
      - fast
    * - ``overshoot_hi_mv``
      - furthest ``vctrl`` above ``vh`` within 5 ns of ``max`` (mV)
-     - 16.1
-     - 13.4
-     - 28.0
+     - 20.2
+     - 9.9
+     - 25.1
    * - ``overshoot_lo_mv``
      - furthest ``vctrl`` below ``vl`` within 5 ns of ``min`` (mV)
-     - 20.8
-     - 1.9
-     - 34.1
+     - 14.2
+     - 0.0
+     - 28.9
    * - ``flag_hi_mv``
      - ``vctrl`` above ``vh`` as ``max`` crosses half supply (mV)
-     - 11.8
-     - 10.2
-     - 26.9
+     - 20.2
+     - 8.4
+     - 23.1
    * - ``flag_lo_mv``
      - ``vctrl`` below ``vl`` as ``min`` crosses half supply (mV)
-     - 16.6
-     - -3.2
-     - 30.1
+     - 8.0
+     - -0.9
+     - 26.7
    * - ``lag_hi_ps``
      - crossing of ``vh`` to ``max`` at half supply (ps)
-     - 752
-     - 750
-     - 602
+     - 652
+     - 484
+     - 565
    * - ``lag_lo_ps``
      - crossing of ``vl`` to ``min`` at half supply (ps)
-     - 532
-     - -150
-     - 672
+     - 274
+     - 990
+     - 645
    * - ``chatter_hi_mv``
      - furthest above ``vh`` over the whole run (mV)
-     - 23.2
-     - 13.4
-     - 28.0
+     - 20.3
+     - 11.0
+     - 25.1
    * - ``chatter_lo_mv``
      - furthest below ``vl`` over the whole run (mV)
-     - 23.2
-     - 3.6
-     - 34.1
+     - 22.1
+     - 2.2
+     - 28.9
    * - ``slew_hi_mv_per_ns``
      - mean slope of ``vctrl`` over the 5 ns before ``max`` (mV/ns)
-     - 12.0
-     - 11.0
-     - 18.9
+     - 10.8
+     - 7.8
+     - 19.3
    * - ``slew_lo_mv_per_ns``
      - the same before ``min`` (mV/ns)
-     - 12.5
-     - 9.0
-     - 20.3
+     - 12.9
+     - 8.1
+     - 16.8
