@@ -283,6 +283,10 @@ def ramp_parameters(figures, cycles, clipping=True):
 
 # the first cycle runs the ramps from their operating point, so og is held in reset through it
 DELAY_FIRST_CYCLE = 1
+# one cycle at the middle level after the staircase is not read. staircase cycles without an
+# edge leave the fall ramp saturated, and at fast its comparator then recovers too late for
+# og to take the fall before the next rise
+DELAY_SETTLE_CYCLES = 1
 DELAY_MARGIN = 0.02
 SPAN_MARGIN = 0.1e-9
 # crossings after the rise comparator's output has come down, in parts of its delay
@@ -325,8 +329,9 @@ def delay_plan(vl, vinit, vh, stairs=(), highest=None):
         stairs = [low]
     # levels only rise from cycle to cycle: a step down brings the rise edge before og has
     # taken the previous cycle's fall, and og drops it
-    levels = [stairs[0]] * DELAY_FIRST_CYCLE + stairs + [middle, high] + [high] * 2
-    return levels, DELAY_FIRST_CYCLE + len(stairs) + 2, len(stairs)
+    levels = ([stairs[0]] * DELAY_FIRST_CYCLE + stairs + [middle] * DELAY_SETTLE_CYCLES
+              + [middle, high] + [high] * 2)
+    return levels, DELAY_FIRST_CYCLE + len(stairs) + DELAY_SETTLE_CYCLES + 2, len(stairs)
 
 
 def recovery(stairs, upper):
@@ -413,8 +418,8 @@ def crossing_after(time, signal, threshold, start, stop):
 
 
 def read_delay(path, levels, toggle_cycle, period, code, stairs=0):
-    names = ["ck_ref_v", "ck_int_v", "ramp_v", "vctrl_v", "rise_v", "out_v", "hit_v", "amp_v",
-             "offset_v", "ofsp_v", "vinit_v", "clk_v", "logic_v", "vdd_v"]
+    names = ["ck_ref_v", "ck_int_v", "ramp_v", "vctrl_v", "rise_v", "out_v", "hit_v", "miss_v",
+             "amp_v", "offset_v", "ofsp_v", "vinit_v", "clk_v", "logic_v", "vdd_v"]
     table = read(path, names)
     time = table["time"]
     vdd = float(np.median(table["vdd_v"]))
@@ -452,7 +457,10 @@ def read_delay(path, levels, toggle_cycle, period, code, stairs=0):
     # rise comparator per cycle: ramp crossing vctrl, its output, og; the staircase cycles
     # may lose their edge, the upper levels must not
     crossings_seen, staircase = [], []
+    settled = DELAY_FIRST_CYCLE + stairs + DELAY_SETTLE_CYCLES
     for index in range(DELAY_FIRST_CYCLE, toggle_cycle):
+        if DELAY_FIRST_CYCLE + stairs <= index < settled:
+            continue
         start = ck_int[ck_int > ref_rises[index]][0]
         release = start + release_after(time, table["ramp_v"], start)
         crossing = crossing_after(time, table["ramp_v"], table["vctrl_v"], start + 0.1e-9,
@@ -476,10 +484,15 @@ def read_delay(path, levels, toggle_cycle, period, code, stairs=0):
                                "slope": local, "og": output - fired,
                                "elapsed": crossing - start})
 
-    # hit: the first hit edge after the ck_int edge that ends a ramp with an amp crossing
+    # hit: the first hit edge after the ck_int edge that ends a ramp with an amp crossing.
+    # miss is sampled with hit, so where no code reaches vref_amp in time (the search then ends
+    # at 31 with the error bit) its first edge, after a staircase ramp without a crossing,
+    # gives the same delay
     hits = edges(time, table["hit_v"], half)
     if not hits.size:
-        raise FitError("delay deck: hit never rose")
+        hits = edges(time, table["miss_v"], half)
+    if not hits.size:
+        raise FitError("delay deck: neither hit nor miss rose")
     before = ck_int[ck_int < hits[0]]
     hit_delay = float(hits[0] - before[-1])
 

@@ -421,15 +421,15 @@ def test_delay_plan_keeps_its_levels_inside_the_span():
     first = fit.DELAY_FIRST_CYCLE
     levels, toggle, stairs = fit.delay_plan(0.1, 0.29, 0.48)
     assert stairs == 1
-    assert levels[first:toggle] == pytest.approx([0.12, 0.29, 0.46])
+    assert levels[first:toggle] == pytest.approx([0.12, 0.29, 0.29, 0.46])
     assert levels == sorted(levels)
     levels, toggle, stairs = fit.delay_plan(0.1, 0.29, 0.48, [0.11, 0.15, 0.2], highest=0.4)
     assert stairs == 3
     assert levels[:first] == pytest.approx([0.11] * first)
-    assert levels[first:toggle] == pytest.approx([0.11, 0.15, 0.2, 0.29, 0.4])
+    assert levels[first:toggle] == pytest.approx([0.11, 0.15, 0.2, 0.29, 0.29, 0.4])
     # vinit under the staircase's top: the middle level moves to the centre of what is left
     levels, toggle, stairs = fit.delay_plan(0.1, 0.29, 0.48, [0.2, 0.3], highest=0.44)
-    assert levels[first:toggle] == pytest.approx([0.2, 0.3, 0.37, 0.44])
+    assert levels[first:toggle] == pytest.approx([0.2, 0.3, 0.37, 0.37, 0.44])
     with pytest.raises(fit.FitError, match="no span"):
         fit.delay_plan(0.1, 0.29, 0.48, [0.45], highest=0.44)
     with pytest.raises(fit.FitError, match="must rise"):
@@ -577,7 +577,8 @@ def test_charge_law_puts_its_balance_where_the_cycles_do():
     assert balance == pytest.approx(50e-12 * step_zero / (step_zero - step_fifty), rel=1e-9)
 
 
-def delay_table(path, levels, toggle, lose_middle=False, period=2.5e-9, step=1e-12):
+def delay_table(path, levels, toggle, lose_middle=False, lose_settle=False, hit=True,
+                period=2.5e-9, step=1e-12):
     """A delay deck's table: ck_int 250 ps after ck_ref (after its falls from the toggle on),
     ramps of 0.27 V/ns released 265 ps after ck_int, a rise comparator that fires 480 ps after
     its crossing when that comes at least 0.4 ns after the release, og 360 ps later, and the
@@ -589,7 +590,8 @@ def delay_table(path, levels, toggle, lose_middle=False, period=2.5e-9, step=1e-
     ck_int += [rise + period / 2 + 250e-12 for rise in ref_rises[toggle:]]
     columns = {name: np.zeros_like(time) for name in
                ("ck_ref_v", "ck_int_v", "ramp_v", "vctrl_v", "rise_v", "out_v", "hit_v",
-                "amp_v", "offset_v", "ofsp_v", "vinit_v", "clk_v", "logic_v", "vdd_v")}
+                "miss_v", "amp_v", "offset_v", "ofsp_v", "vinit_v", "clk_v", "logic_v",
+                "vdd_v")}
     for rise in ref_rises:
         columns["ck_ref_v"][(time >= rise) & (time < rise + period / 2)] = 1.2
     for edge in ck_int:
@@ -609,10 +611,12 @@ def delay_table(path, levels, toggle, lose_middle=False, period=2.5e-9, step=1e-
         elapsed = (level + 0.01) / 0.27e9
         if elapsed < 0.4e-9 or (lose_middle and index == toggle - 2):
             continue
+        if lose_settle and index == toggle - 3:
+            continue
         fired = release + elapsed + 480e-12 + 60e-12 * (level - 0.29)
         columns["rise_v"][(time >= fired) & (time < fired + 1e-9)] = 1.2
         columns["out_v"][(time >= fired + 360e-12) & (time < fired + 1.2e-9)] = 1.2
-    columns["hit_v"][time >= 3e-9] = 1.2
+    columns["hit_v" if hit else "miss_v"][time >= 3e-9] = 1.2
     columns["vinit_v"][:] = 0.29
     triangle = np.interp(time, [0, 2e-9, 7e-9, 12e-9, 20e-9], [-0.02, -0.02, 0.02, -0.02, -0.02])
     columns["ofsp_v"] = 0.29 + triangle
@@ -652,4 +656,34 @@ def test_delay_reader_fails_on_a_lost_edge_above_the_staircase(tmp_path):
         fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)
     path.write_text("time ck_ref_v\n0 0\n")
     with pytest.raises(fit.FitError, match="no column"):
+        fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)
+
+
+def test_delay_reader_skips_the_settling_cycle_after_the_staircase(tmp_path):
+    levels, toggle, stairs = fit.delay_plan(0.1, 0.29, 0.48, [0.08, 0.15, 0.19], highest=0.45)
+    assert levels[toggle - 3] == levels[toggle - 2]
+    path = tmp_path / "delay.dat"
+    delay_table(path, levels, toggle, lose_settle=True)
+    found = fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)
+    assert [c["cycle"] for c in found["crossings"]] == [toggle - 2, toggle - 1]
+
+
+def test_delay_reader_takes_the_sample_delay_from_miss_without_a_hit(tmp_path):
+    levels, toggle, stairs = fit.delay_plan(0.1, 0.29, 0.48, [0.08, 0.15, 0.19], highest=0.45)
+    path = tmp_path / "delay.dat"
+    delay_table(path, levels, toggle)
+    with_hit = fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)["hit_sample_delay"]
+    delay_table(path, levels, toggle, hit=False)
+    with_miss = fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)["hit_sample_delay"]
+    # ck_int at 0.75 ns, the sample at 3 ns
+    assert with_hit == pytest.approx(2.25e-9, abs=2e-12)
+    assert with_miss == pytest.approx(with_hit, abs=1e-15)
+    text = path.read_text().splitlines()
+    header = text[0].split()
+    column = header.index("miss_v")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[column] = "0"
+    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(fit.FitError, match="neither hit nor miss"):
         fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)

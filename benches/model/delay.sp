@@ -101,6 +101,7 @@ let vctrl_v = v(vctrl)
 let rise_v = v(vout_rise)
 let out_v = v(dll_out)
 let hit_v = v(hit)
+let miss_v = v(miss)
 let amp_v = v(cmp_amp)
 let offset_v = v(offset_out)
 let ofsp_v = v(ofsp)
@@ -108,6 +109,6 @@ let vinit_v = v(vinit)
 let clk_v = v(clk_logic)
 let logic_v = v(logic_out)
 let vdd_v = v(vdd)
-wrdata delay.dat ck_ref_v ck_int_v ramp_v vctrl_v rise_v out_v hit_v amp_v offset_v ofsp_v vinit_v clk_v logic_v vdd_v
+wrdata delay.dat ck_ref_v ck_int_v ramp_v vctrl_v rise_v out_v hit_v miss_v amp_v offset_v ofsp_v vinit_v clk_v logic_v vdd_v
 .endc
 .end
