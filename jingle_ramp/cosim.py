@@ -96,7 +96,9 @@ def fragment(folder, supply="vddb", ground="0", rtl=RTL, parameters=None, name="
     outputs = IP_OUTPUTS + STATUS
     lines.append(f"a{name} [{digital}] [{' '.join(f'{name}_d_{net}' for net in outputs)}] "
                  f"{name}_model")
-    lines.append(f".model {name}_model d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] "
+    # ngspice lower-cases the model line, so a folder with capitals breaks an absolute path;
+    # the deck runs in its own folder, where the image is
+    lines.append(f".model {name}_model d_cosim simulation=\"ivlng\" sim_args=[\"{image.name}\"] "
                  f"delay={COSIM_DELAY:g}")
 
     # outputs

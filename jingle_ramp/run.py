@@ -17,7 +17,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[e
 GARBLED = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*\S*\s*$")
 FATAL = re.compile(r"^\s*error\b|\bfatal\b|simulation\(s\) aborted|timestep too small|"
                    r"no such vector|=\s*failed\b|\bfailed:|measurement .* failed|"
-                   r"^\s*meas\b.*\bfailed!", re.IGNORECASE)
+                   r"^\s*meas\b.*\bfailed!|unable to open input file|"
+                   r"mismatched xspice/co-simulator", re.IGNORECASE)
 
 
 def write_run_files(folder, header):

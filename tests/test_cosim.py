@@ -56,7 +56,8 @@ def smoke_deck(folder):
 
 @pytest.fixture(scope="module")
 def smoke(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cosim")
+    # capitals in the folder, which ngspice lower-cases in a model line
+    folder = tmp_path_factory.mktemp("CosimRun")
     run.prepare(folder, corners.corner("typical"))
     text, probes = smoke_deck(folder)
     deck = folder / "smoke.sp"

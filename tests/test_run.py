@@ -133,6 +133,8 @@ def test_ngspice_fails_on_a_nonzero_exit(tmp_path, monkeypatch):
     "run simulation(s) aborted",
     "preset settling check failed: vctrl still outside 2% of vinit at 40 ns",
     "Error: no such vector v(nowhere)",
+    "/tmp/run/dll_ctrl.vvp: Unable to open input file.",
+    "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 20/0.",
 ])
 def test_ngspice_fails_on_a_fatal_line_with_a_clean_exit(tmp_path, monkeypatch, line):
     path = fake_ngspice(tmp_path, monkeypatch, line, 0)
