@@ -249,6 +249,15 @@ flip. The loop model's notes describe a ramp that ran into its ceiling and pulle
 ``ibias`` node down through its current sources' gate capacitance (delay deck). ``ibias`` was not
 probed in run 2, so whether the same kick steepens the ramp here was not established.
 
+**The logic never ran in a clone whose path had capitals.** The sign-off run of this landing was
+made in a clone under a temporary folder with capitals in its name. Every delay-line run then
+failed with "pd_en rose 0 times during the search run": ngspice lower-cases the ``.model`` line,
+so the absolute path of the compiled logic in ``sim_args`` named a folder that did not exist.
+d_cosim only warned ("Unable to open input file", then mismatched input and output counts) and
+ran with no logic. The fragment now names the image relative to the deck's folder, where ngspice
+runs, the deck runner treats both warnings as failures, and the co-simulation smoke test runs in
+a folder with capitals.
+
 **Run 2 starts away from the transistors' lock.** Run 1 at typical, on the typical parameters
 that the model bench fitted (code 26), locked at ``vctrl`` 0.128 V. The transistors locked at
 0.1465 V instead, where the model gives +84.5 ps against their +9 ps, and from 0.128 V their
@@ -1402,6 +1411,20 @@ reach of both. At fast the loop settles 18.7 ps late against lock window edges o
 one lock run of 64 at 400 MHz stays outside the window. Neither lies in the logic or the model:
 the first is the comparator's delay and recovery with the saw's current, the second the static
 offset of the detector and pump against the lock detector's window at fast.
+
+**The saw's re-centring broke the fit at slow and fast.** With the saw's unit at ``ibias/4.5``
+the sign-off run of this landing (the loop bench's fit, which is the model bench's) stopped at
+slow with "delay deck: hit never rose" and at fast with "no dll_out edge in cycle 4". At slow no
+code reaches ``vref_amp`` in time any more, so hit never rises, which is the case the logic ends
+at 31 with the error bit. hitdet samples ``miss`` with ``hit``, and the reader now takes the
+sample delay from the first ``miss`` edge, after a staircase ramp without a crossing, where no
+``hit`` edge comes. At fast the two lowest staircase levels gave no rise edge, and the fall ramp,
+triggered by the last rise edge before them, stayed in its ceiling for about 7.6 ns. After that
+its comparator recovered too late, og's high phase lasted 4.3 ns, and the rise of the first
+level above the staircase fell inside it. One cycle at the middle level now follows the staircase
+and is not read. With both changes the fit runs at fast (``signoff sim signoff/dll.toml model
+--corner slow,fast``); at slow the same run then stopped in the S2 ramp deck at -40 °C, whose
+operating point did not converge.
 
 duty
 ----

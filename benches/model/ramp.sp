@@ -2,8 +2,8 @@ model characterisation: ramp slope per code and band, and clipping
 .include header.spice
 .include cells.spice
 .option method=trap
-* straight to source stepping, which the operating point needs anyway
-.option gminsteps=0
+* ngspice's own order of gmin and then source stepping: source stepping alone failed at slow
+* and -40 degC once the saw's unit moved to ibias/4.5, where gmin stepping converges
 
 vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
