@@ -435,7 +435,19 @@ def simulate(folder, text):
     deck_path = folder / "duty.sp"
     deck_path.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run.ngspice(deck_path, folder, timeout=None)
+    try:
+        run.ngspice(deck_path, folder, timeout=None)
+    except RuntimeError:
+        # source stepping alone failed on one mismatch sample at fast; ngspice's own order,
+        # gmin stepping first, is slower but converges there
+        log = (folder / "run.log").read_text(errors="replace")
+        if "source stepping failed" not in log or OPTIONS not in text:
+            raise
+        print("duty testbench: operating point failed, deck run again with gmin stepping")
+        for stale in folder.glob("*.dat"):
+            stale.unlink()
+        deck_path.write_text(text.replace(OPTIONS, OPTIONS.replace(" gminsteps=0", "")))
+        run.ngspice(deck_path, folder, timeout=None)
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
 

@@ -436,3 +436,36 @@ def test_each_code_starts_from_a_fresh_operating_point(tmp_path):
     seven = control[transients[3] - 12:transients[3]]
     assert [line.strip() for line in seven if "reg_duty" in line] == [
         f"alterparam reg_duty{index} = {VDD:g}" for index in range(3)]
+
+
+def fake_runs(monkeypatch, logs):
+    """run.ngspice stand-in: each call writes the next log and fails where it names a failure."""
+    decks = []
+
+    def ngspice(deck, folder, timeout=None):
+        decks.append(Path(deck).read_text())
+        text = logs[len(decks) - 1]
+        (Path(folder) / "run.log").write_text(text)
+        if "failed" in text:
+            raise RuntimeError("ngspice failed")
+        return text
+
+    monkeypatch.setattr(duty.run, "ngspice", ngspice)
+    return decks
+
+
+def test_a_failed_operating_point_is_run_again_with_gmin_stepping(tmp_path, monkeypatch):
+    decks = fake_runs(monkeypatch, ["Warning: source stepping failed\nError: Transient op failed",
+                                    "Note: Dynamic gmin stepping completed"])
+    duty.simulate(tmp_path, "title\n" + duty.OPTIONS + "\n.end\n")
+    assert len(decks) == 2
+    assert "gminsteps=0" in decks[0] and "gminsteps" not in decks[1]
+
+
+def test_other_failures_and_a_second_failure_still_fail(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ["Error: no such vector v(nowhere) failed"])
+    with pytest.raises(RuntimeError):
+        duty.simulate(tmp_path, "title\n" + duty.OPTIONS + "\n.end\n")
+    fake_runs(monkeypatch, ["Warning: source stepping failed", "Warning: source stepping failed"])
+    with pytest.raises(RuntimeError):
+        duty.simulate(tmp_path, "title\n" + duty.OPTIONS + "\n.end\n")
