@@ -1455,6 +1455,14 @@ operating point were the same before and after a reset in fast sample 2, and dif
 3). Fast sample 2 then ran whole, and its code-4 high phase agreed with that of the failed run to
 within 0.1 ps (53.86%, runs by hand with the kit's mismatch sections and seed 2, schematic).
 
+**First operating point of a sample after the saw's re-centring.** With the saw's unit at
+``ibias/4.5`` the sign-off run of this landing stopped at fast sample 1 in its first operating
+point: source stepping failed (singular matrix at a pwdac resistor) and the transient operating
+point with it. The deck keeps ``gminsteps=0``, which saves 20 to 40 s a run where source stepping
+converges, and a run whose log shows source stepping failed is run again with ngspice's own order,
+gmin stepping first. Fast sample 1 then ran whole at 57.5% (``signoff sim signoff/dll.toml duty
+--corner fast --samples 2``, schematic).
+
 **Select toggled in the first cycle.** At the operating point the retiming flops in polmux
 settled in the inverted state at typical, so the first ``ck_int`` edge toggled Select and
 ``hold`` took a cycle. The slave node of each flop now starts at ``vdd`` (an initial condition),
