@@ -28,61 +28,70 @@ end of range.
 
 ## Results
 
-Every row of the specification's limits, as run by `signoff run signoff/dll.toml` (the run made
-for this table, report in `build/signoff/dll/report.json`, same decks and figures as `make loop`
-and `make vcsdl`). All figures come from the schematic netlists in `spice/`; no layout is drawn
-and the loop model is not built, so no figure comes from an extracted layout or from the model.
-Corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V,
--40 °C). "Pending" rows are listed, with their reasons, in `signoff/pending`.
+Every row of the specification's limits, with the figures of one sign-off run of this landing
+(`signoff run signoff/dll.toml` on a clean clone, as `.ci/run` makes it). The source of each
+figure is named: schematic (the netlists in `spice/`, simulated by ngspice) or model (the loop
+model of `model/`, fitted at the corner to schematic block decks by the same run). No layout is
+drawn, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 25 °C), slow
+(ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C), given as typical / slow / fast. "Pending"
+rows are listed, with their reasons, in `signoff/pending`.
 
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure (typical / slow / fast) | Bench, source | Status |
 |---|---|---|---|---|
-| lock_typical | ≥ 20 cycles | 32 | bench `loop`, typical | met |
-| lock_every_corner | ≥ 20 cycles | typical 32, slow 1, fast 18 | bench `loop` | pending: slow needs the logic's Select change; fast falls 2 cycles short |
-| lock_start_error | ≥ 500 ps | typical 599, slow 1237, fast 122 | bench `loop` | pending: fast |
-| static_phase_error | ≤ 30 ps | typical 0.3, slow 552, fast 1.0 | bench `loop` | pending: slow does not lock |
-| static_phase_error_stretch | ≤ 15 ps (stretch) | as above | bench `loop` | printed, not gated |
-| power | ≤ 6 mW | 2.33 | bench `loop`, typical | met |
-| model_agreement | ≤ 20 % | not printed | bench `loop` | pending: no model, no phase step |
-| duty_50 | 46 to 54 % | not printed | no duty testbench | pending |
-| duty_50_stretch | 48 to 52 % (stretch) | not printed | no duty testbench | not gated |
-| duty_50_200_stretch | 46 to 54 % at 200 MHz (stretch) | not printed | no duty testbench | not gated |
-| duty_lowest_code | ≤ 30 % | not printed | no duty testbench | pending |
-| duty_highest_code | ≥ 65 % | not printed | no duty testbench | pending |
-| duty_step_min | ≥ 3 points | not printed | no duty testbench | pending |
-| duty_step_max | ≤ 7 points | not printed | no duty testbench | pending |
-| range_select_high | ≥ 0.6 T | 400 MHz: typical 0.623, slow 0.407, fast 0.735; 200 MHz: typical 0.717, slow 0.618, fast 0.712 | bench `vcsdl` | pending: slow at 400 MHz |
-| range_select_low | ≥ 0.6 T | 400 MHz: typical 0.621, slow 0.335, fast 0.729; 200 MHz: typical 0.719, slow 0.620, fast 0.720 | bench `vcsdl` | pending: slow at 400 MHz |
-| range_overlap | ≥ 30° | 400 MHz: typical 43, slow -86, fast 83; 200 MHz: typical 78, slow 42, fast 77 | bench `vcsdl` | pending: slow at 400 MHz |
-| lock_time_200, lock_time_400 | ≤ 200 cycles | not printed | no model | pending |
-| flip_recovery_200, flip_recovery_400 | ≤ 60 cycles | not printed | no model | pending |
-| bandwidth_widest_200, bandwidth_widest_400 | f_ref/f_bw ≥ 20 | not printed | no model | pending |
-| bandwidth_narrowest_200, bandwidth_narrowest_400 | f_ref/f_bw ≤ 60 | not printed | no model | pending |
-| period_jitter | ≤ 3 ps rms | not printed | no jitter testbench | pending |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | not printed | no logic | pending |
-| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 markers, slack ≥ 0 | not printed | no logic | pending |
+| lock_typical | ≥ 20 cycles | 22 | `loop` run 2, schematic | met |
+| lock_every_corner | ≥ 20 cycles | 22 / none (the bench stops after edges are lost following the step) / 21 | `loop` run 2, schematic | pending: slow |
+| lock_start_error | ≥ 500 ps | 580 / none / 570 | `loop` run 1, model | pending: slow |
+| static_phase_error | ≤ 30 ps | 7.5 / none / 11.4 | `loop` run 2, schematic | pending: slow |
+| static_phase_error_stretch | ≤ 15 ps (stretch) | as above | `loop` run 2, schematic | not gated |
+| power | ≤ 6 mW at typical | 3.22 | `loop` run 2, schematic | met |
+| model_agreement | ≤ 20 % | 20.7 / none / 26.8 | `loop` run 2 and model | pending |
+| duty_50 | 46 to 54 % | 66.2 / 73.7 / 57.9 (12 samples a corner: 62.4–67.3, 72.9–76.2, 56.1–58.9) | `duty`, schematic | pending |
+| duty_50_stretch | 48 to 52 % (stretch) | as above | `duty`, schematic | not gated |
+| duty_50_200_stretch | 46 to 54 % at 200 MHz (stretch) | 51.5 / 58.6 / 45.9 | `duty`, schematic | not gated |
+| duty_lowest_code | ≤ 30 % | no fall at codes 0 and 1 (typical, slow) and code 0 (fast) | `duty`, schematic | pending |
+| duty_highest_code | ≥ 65 % | not taken (sweep fails at its lowest codes); code 7 gives 89.2 / 95.7 / 80.3 | `duty`, schematic | pending |
+| duty_step_min, duty_step_max | 3 to 7 points | not taken; codes 2 to 7 step by 7.6–7.8 / 6.8–7.5 / 6.6–7.8 | `duty`, schematic | pending |
+| range_select_high | ≥ 0.6 T | 400 MHz: 0.460 / 0.383 (run fails) / 0.491; 200 MHz: 0.611 / 0.682 / none (run fails) | `vcsdl`, schematic | pending |
+| range_select_low | ≥ 0.6 T | 400 MHz: 0.572 / none / 0.608; 200 MHz: 0.605 / 0.681 / none | `vcsdl`, schematic | pending |
+| range_overlap | ≥ 30° | 400 MHz: -13.1 / none / -2.0; 200 MHz: 38.4 / 64.2 / none | `vcsdl`, schematic | pending |
+| lock_time_200 | ≤ 200 cycles | 172 / 168 / 176 | `model`, model | met |
+| lock_time_400 | ≤ 200 cycles | 168 / 300 (5 of 64 runs do not lock) / 300 (1 of 64) | `model`, model | pending |
+| flip_recovery_200 | ≤ 60 cycles | 35 / 36 / 31 | `model`, model | met |
+| flip_recovery_400 | ≤ 60 cycles | 33 / 78 / 29 | `model`, model | pending: slow |
+| bandwidth_widest_200, _400 | f_ref/f_bw ≥ 20 | 200 MHz: 32.6 / 34.7 / 24.4; 400 MHz: 33.4 / 34.7 / 26.2 | `model`, model | met |
+| bandwidth_narrowest_200, _400 | f_ref/f_bw ≤ 60 | 200 MHz: 47.9 / 49.8 / 39.9; 400 MHz: 48.6 / 49.8 / 41.7 | `model`, model | met |
+| period_jitter | ≤ 3 ps rms | not printed | no jitter estimate yet | pending |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures of 22 cases, 0 unknown outputs | `logic`, RTL in Icarus against the model | met |
+| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 markers, slack ≥ 0 | not printed | the flow is later work | pending |
 
-The project adds three rows of its own for cases of the design review (S1 and S4), run by the
-same sign-off command: `og_runts` (og testbench: runts on `dll_out` after `rst` is released at
-eight phases; at most 0 at typical; 0 in `signoff sim signoff/dll.toml og`) and
-`lock_window_early` and `lock_window_late` (lock detector testbench: window edges between 15 and
-30 ps at every corner; -26.7 and +26.1 ps at typical in `signoff sim signoff/dll.toml lockdet`,
--22.9 and +19.8 ps at slow and -22.0 and +22.0 ps at fast from `make bench-lockdet`). These three
-rows were added after the sign-off run above and are run in CI.
+The searched codes behind these figures: the delay-line testbench's logic search ends at 28,
+31 (error bit) and 22 at 400 MHz and at 24, 31 and 21 (low band) at 200 MHz; the model's search
+in the loop and model benches ends at 29, 31 and 23 at 400 MHz. The loop bench's run 1 is the
+fitted model with the logic from reset, and its run 2 the whole transistor top level from run
+1's state (Testbench conditions below).
 
-The closed-loop run at typical took 979 s of ngspice CPU time (1079 s wall) in that sign-off run,
-with eight simulations sharing the machine's eight cores; `make loop` alone gave 1080 s with
-seven others running. Of the design review's runs asked of the blocks built so far, the loop
-started with `ck_fb` 340 ps late (`make loop-r1`, typical) locked for its last 21 cycles with a
-static error of 4.5 ps, and the Select toggle at `vinit` left no phase on `dll_out` shorter than
-0.336 T at typical and 400 MHz (`vcsdl.toggle_shortest_phase_tref`).
+The project adds rows of its own for cases of the design review, run by the same command at
+every corner. og (S1, A3): `og_runts` 0, and 19 to 20 `dll_out` pulses in the 20 cycles after
+`rst` is released at each of eight phases (`og_pulses_per_window_min` and `_max`). The lock
+detector (S4, A3): `lock_window_early` and `lock_window_late` between 15 and 30 ps,
+`lock_sweep_monotonic`, `lock_outputs_retimed` and `lock_sync_follow`, `lock_flag_hold` (the
+held flags seen by the logic at every phase) and `lock_clk_logic_margin`. All are met: the window edges
+are -23.8 and +23.3 ps, -27.7 and +27.5 ps and -19.8 and +19.6 ps, each check gives 1, the flag
+hold holds in its 12 cases and the logic clock has 1107, 1049 and 1145 ps of margin.
+
+The whole of `.ci/run` took 53 minutes on the machine's eight cores (340 CPU minutes), over the
+45 minutes that the project allows (pending as `ci-time`). The loop bench took 1847 s of CPU at
+typical and about 2400 s at fast, the duty bench 112 ngspice CPU minutes over its 42 runs, and a
+delay-line run 600 to 840 s.
 
 ![lock transient](doc/lock_transient.png)
 
 ![delay against vctrl](doc/tuning_400.png)
 
-The plots are made by `make plots` from the runs of `make loop` and `make vcsdl` at typical
-(`build/loop/transistor/typical`, `build/vcsdl_400/transistor/typical`).
+The lock transient is the loop bench at typical (run 1 on the model, run 2 on the schematic),
+from a run made outside sign-off with its title's command; the tuning plot shows both polarities
+at typical, slow and fast at 400 MHz from the delay-line runs named on it. Both are made by
+`make plots`. No slow lock transient is drawn, because the loop does not lock at slow.
 
 ## Running it
 
@@ -101,10 +110,11 @@ last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on 
 runs `make test`, then `signoff run` whole on every configuration in `signoff/` (each `*.toml` that is not a limits file), and prints `signoff/pending`.
 
 Other targets: `make bench-BLOCK CORNER=...` runs one block testbench (`benches/BLOCK.sp`) at one
-corner, `make vcsdl` the delay-line testbench, `make loop-r1` the closed loop started with
-`ck_fb` lagging (design review R1), `make loop-behavioural BLOCKS=...` the design-aid loop with the
-listed blocks replaced by behavioural stand-ins (`benches/behavioural/`), and `make plots` the
-figures in `doc/`.
+corner, `make vcsdl` the delay-line testbench (`make vcsdl-lowcode` at the lowest code of the high
+band's search, design review C1), `make loop-r1` the closed loop started with `ck_fb` lagging
+(design review R1), `make loop-full` the closed loop in one run with the logic through d_cosim,
+`make loop-halfstep` the loop at half the integration step (design review L8), and `make plots`
+the figures in `doc/`.
 
 The logic testbench runs under cocotb with Icarus Verilog (`iverilog` and `vvp` come with the
 machine), and cocotb is installed into the virtual environment from PyPI with the other packages
