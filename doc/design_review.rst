@@ -44,9 +44,9 @@ stands in ``signoff/pending`` until it exists.
      - critical
      - hitdet ignores the first ramp after a code change, Hit is synchronised in the ck_ref
        domain, five search trials, lock after 8 samples.
-     - hitdet testbench (``code_chg_ignored``); the model bench's lock-time runs: 172 to 184
-       cycles at 200 MHz at every corner, and 172 at typical 400 MHz, with runs at slow and fast
-       400 MHz that do not lock (pending as ``lock_time_400``).
+     - hitdet testbench (``code_chg_ignored``); the model bench's lock-time runs: 168 to 176
+       cycles at 200 MHz at every corner, and 168 at typical 400 MHz, with runs at slow and fast
+       400 MHz that do not lock (sign-off run of this landing; pending as ``lock_time_400``).
    * - R4
      - The bandwidth window ignored the tree replica's latency; at g = 0.167 the bandwidth
        reached f_ref/19 with four cycles of latency.
@@ -54,8 +54,8 @@ stands in ``signoff/pending`` until it exists.
      - g = 0.12 (C_LF = 2.1 pF, pump and ramp on the same unit current) held within ±15%.
      - Pump and ramp units are both ibias/4.5 (saw and cp testbenches), and the cp testbench
        gives 0.113 to 0.126 at every corner in both bands (L6 below). The model bench's
-       bandwidth rows over tree delays from 0 to 2.2 T give divisors of 24.9 to 51.2 at
-       every corner (met).
+       bandwidth rows over tree delays from 0 to 2.2 T give divisors of 24.4 to 49.8 at
+       every corner (met, sign-off run of this landing).
    * - R5
      - The amp comparator's delay, the reset pedestal and window offsets cut the range under
        0.6 T.
