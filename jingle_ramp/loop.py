@@ -623,8 +623,13 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
         if name in held:
             second[name] = held[name]
     after = ref >= step_at
-    second["step_correction_ok"] = correction_sign(ref[after], errors[after], table["ctrl"],
-                                                   table["time"])
+    lost = ""
+    try:
+        second["step_correction_ok"] = correction_sign(ref[after], errors[after], table["ctrl"],
+                                                       table["time"])
+    except ValueError as error:
+        # the figures of the lock before the step still stand; those of the step are not printed
+        lost = f"# run 2: {error} after the step, so no step figure is printed"
     second["cpu_s"] = cpu
     notes = [f"# run 2, transistors (schematic): the whole top level, the logic's outputs held "
              f"by kit cells at run 1's code, band and Select, vctrl started at run 1's, armed at "
@@ -632,10 +637,12 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
              f"{step_at * 1e9:.3f} ns, {CYCLES_AFTER_STEP} cycles after it; lock figures from "
              f"the final locked cycles before the step; ngspice cpu {cpu:.0f} s, wall "
              f"{wall:.0f} s"]
+    if lost:
+        notes.append(lost)
     groups.append((notes, second))
 
     # the model runs the same step from the same state
-    if "tree_delay_ps" in held:
+    if "tree_delay_ps" in held and not lost:
         measured = step_response(ref, errors, step_at, RESPONSE_CYCLES)
         modelled, modelled_errors = model_step(p, fref, held["tree_delay_ps"] * 1e-12, state,
                                                errors[0])
