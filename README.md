@@ -34,14 +34,16 @@ figure is named: schematic (the netlists in `spice/`, simulated by ngspice) or m
 model of `model/`, fitted at the corner to schematic block decks by the same run). No layout is
 drawn, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 25 °C), slow
 (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C), given as typical / slow / fast. "Pending"
-rows are listed, with their reasons, in `signoff/pending`.
+rows are listed, with their reasons, in `signoff/pending`. The loop bench's slow figures come from
+`signoff sim signoff/dll.toml loop --corner slow`, run after the bench was changed to keep its
+lock figures when edges are lost after the step; in the sign-off run it stopped there.
 
 | Row | Limit | Figure (typical / slow / fast) | Bench, source | Status |
 |---|---|---|---|---|
 | lock_typical | ≥ 20 cycles | 22 | `loop` run 2, schematic | met |
-| lock_every_corner | ≥ 20 cycles | 22 / none (the bench stops after edges are lost following the step) / 21 | `loop` run 2, schematic | pending: slow |
-| lock_start_error | ≥ 500 ps | 580 / none / 570 | `loop` run 1, model | pending: slow |
-| static_phase_error | ≤ 30 ps | 7.5 / none / 11.4 | `loop` run 2, schematic | pending: slow |
+| lock_every_corner | ≥ 20 cycles | 22 / 0 (edges lost in 40 cycles) / 21 | `loop` run 2, schematic | pending: slow |
+| lock_start_error | ≥ 500 ps | 580 / 590 / 570 | `loop` run 1, model | met |
+| static_phase_error | ≤ 30 ps | 7.5 / none (no locked cycle) / 11.4 | `loop` run 2, schematic | pending: slow |
 | static_phase_error_stretch | ≤ 15 ps (stretch) | as above | `loop` run 2, schematic | not gated |
 | power | ≤ 6 mW at typical | 3.22 | `loop` run 2, schematic | met |
 | model_agreement | ≤ 20 % | 20.7 / none / 26.8 | `loop` run 2 and model | pending |
