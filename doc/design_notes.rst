@@ -258,6 +258,13 @@ ran with no logic. The fragment now names the image relative to the deck's folde
 runs, the deck runner treats both warnings as failures, and the co-simulation smoke test runs in
 a folder with capitals.
 
+**The loop bench stopped at slow without its lock figures.** In the sign-off run of this landing
+the slow run stopped with "the first 11 cycles do not all have single edges" after the step, and
+printed nothing of run 2. Edges lost after the step now leave the lock figures before it printed,
+with a note, and no step figure. The slow run then showed why: run 2, started from run 1's state
+(code 31, lock held on the model at ``vctrl`` 0.1358 V), has a missing or extra edge in 40 of its
+cycles and no locked cycle (``signoff sim signoff/dll.toml loop --corner slow``, schematic).
+
 **Run 2 starts away from the transistors' lock.** Run 1 at typical, on the typical parameters
 that the model bench fitted (code 26), locked at ``vctrl`` 0.128 V. The transistors locked at
 0.1465 V instead, where the model gives +84.5 ps against their +9 ps, and from 0.128 V their
