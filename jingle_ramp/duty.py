@@ -430,13 +430,17 @@ def code_figures(table, vdd, period, expected_code):
 def simulate(folder, text):
     """Write and run the deck; the run is bounded by its count of transients, each with a
     fixed end, so no wall-clock limit is set. Returns the child CPU seconds."""
-    for stale in folder.glob("*.dat"):
-        stale.unlink()
     deck_path = folder / "duty.sp"
-    deck_path.write_text(text)
+
+    def attempt(deck_text):
+        for stale in folder.glob("*.dat"):
+            stale.unlink()
+        deck_path.write_text(deck_text)
+        run.ngspice(deck_path, folder, timeout=None)
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        run.ngspice(deck_path, folder, timeout=None)
+        attempt(text)
     except RuntimeError:
         # source stepping alone failed on one mismatch sample at fast; ngspice's own order,
         # gmin stepping first, is slower but converges there
@@ -444,10 +448,7 @@ def simulate(folder, text):
         if "source stepping failed" not in log or OPTIONS not in text:
             raise
         print("duty testbench: operating point failed, deck run again with gmin stepping")
-        for stale in folder.glob("*.dat"):
-            stale.unlink()
-        deck_path.write_text(text.replace(OPTIONS, OPTIONS.replace(" gminsteps=0", "")))
-        run.ngspice(deck_path, folder, timeout=None)
+        attempt(text.replace(OPTIONS, OPTIONS.replace(" gminsteps=0", "")))
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
 
