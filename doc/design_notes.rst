@@ -1433,6 +1433,23 @@ and is not read. With both changes the fit runs at fast (``signoff sim signoff/d
 --corner slow,fast``); at slow the same run then stopped in the S2 ramp deck at -40 °C, whose
 operating point did not converge.
 
+**The model had no memory of a longer cycle.** The loop bench compares its transistor run with
+the model's run of the same 250 ps step of ``ck_ref``, and the largest gap came in the first cycle
+after the step: -21.9 ps on the transistors against +31.0 ps in the model at typical, and -33.7
+against +33.7 ps at fast (the loop bench's last runs at typical and fast, run 2 and its
+``step.txt``). On the transistors the ramp after a longer cycle crosses early because the rise
+and amp comparators' tail node has not settled when the reset ends. The delay deck now runs one
+``ck_ref`` cycle 250 ps longer and one as much shorter at the middle level, and the model moves
+the release of the next two ramps by fitted coefficients times the change of the two cycles
+before (loop model, "Memory of a changed cycle"). The first deck placed the shorter cycle three
+cycles after the longer one and took four reference ramps, seven cycles more than before: the
+delay deck then took 157 s of CPU time at typical and 168 s at fast, and the bench 344 and
+347 s, over its 300 s (``signoff sim signoff/dll.toml model --corner typical``, and ``fast``). Its
+first ramp after the longer cycle fired 47.6 ps early at typical and 62.9 ps early at fast, and
+the reference ramps lay within 13.0 and 15.1 ps of each other. The shorter cycle now follows two
+cycles after the longer one, and the two ramps before the longer cycle are the reference, five
+cycles more than before.
+
 duty
 ----
 

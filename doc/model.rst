@@ -45,6 +45,20 @@ when it reaches ``vref_amp + comp_offset`` a fire lead before its end. ``dll_out
 ``og_delay`` after the rise comparator, and ``ck_fb`` follows by the tree replica's delay, which
 is an argument of the plant and may change during a run.
 
+**Memory of a changed cycle.** A ``ck_int`` cycle whose length differs from the reference
+period T moves the next two ramps. With Δ1 the length of the cycle that ends at a ramp's
+``ck_int`` edge less T, and Δ2 that of the cycle before it, the ramp's release moves by
+
+    Δt = m1 · Δ1 + m2 · Δ2.
+
+m1 is ``memory_first_longer`` where Δ1 is positive and ``memory_first_shorter`` otherwise, and
+m2 is ``memory_second_longer`` or ``memory_second_shorter`` by the sign of Δ2. The coefficients
+are negative, so a ramp after a longer cycle crosses early and one after a shorter cycle late,
+with its slope unchanged. The cause lies in the input charge of the rise and amp comparators,
+whose tail node has not settled when the reset ends. The whole ramp moves, so the amp
+comparator's crossing moves with the rise comparator's. The cycle in which a Select flip holds
+the ramp counts as no change, because the flip is already in the model as its hold.
+
 **Hit detector.** ``hit_sample_delay`` after each ``ck_int`` edge, ``hit`` and ``miss`` take the
 values of the ramp that this edge ended and hold them for a cycle. The first sample after
 ``code_chg`` rises gives no Hit.
@@ -163,6 +177,10 @@ by the fit and used by the logic testbench.
      - s
      - bottom of the usable span of the ramp
      - delay (staircase)
+   * - memory_first_longer, memory_second_longer, memory_first_shorter, memory_second_shorter
+     - 1
+     - move of the first and second ramp after a longer or a shorter cycle, per second of change
+     - delay (one longer and one shorter cycle)
    * - window_delay, window_offset_high, window_offset_low
      - s, V, V
      - window comparators
@@ -213,6 +231,11 @@ that crosses a quarter, a half and three quarters of a comparator delay after th
 comparator's output has come down from its last edge, and a top level that crosses a comparator
 delay and 100 ps before the reset.
 
+The memory coefficients come from the rise comparator's edge, timed from its ``ck_int`` edge, of
+the first and second ramp after each changed cycle. They are taken against the mean of the two
+ramps at the same level before the longer cycle, and divided by the change (250 ps). The gap
+between those two ramps is written into the coefficients' source.
+
 .. list-table::
    :header-rows: 1
    :widths: 12 52 26 10
@@ -234,8 +257,11 @@ delay and 100 ps before the reset.
        pwdac at duty code 4), og, hitdet, the first tree stage, div4 with one kit register; both
        ramps start at ground and polmux in the non-inverted state; og leaves reset after the
        first cycle; ``vctrl`` stepped through 20 Ω on the loop filter over the staircase, the
-       middle and the top level, Select toggled once; an offset instance on a ±20 mV triangle
-     - clock path, comparator law and recovery, og, hit sample, logic output delay, offset
+       middle and the top level, Select toggled once; at the middle level one ``ck_ref`` cycle
+       250 ps longer and, two cycles later, one as much shorter; an offset instance on a
+       ±20 mV triangle
+     - clock path, comparator law and recovery, og, hit sample, logic output delay, offset,
+       memory of a changed cycle
      - 20 ps
    * - pump
      - two ckbufs and pd into one pump on its filter, started at ``vinit``, with errors of 0,
@@ -412,7 +438,11 @@ rather than from a search of the latest crossing that still gives an edge. The r
 to within half a step of the delay deck's staircase (about 17 mV at typical and 20 mV at slow).
 The charge per detector cycle is linear on each side of zero error, fitted between ±100 ps;
 beyond that the circuit's charge grows about
-20% more slowly, so acquisition from large errors is a little faster in the model. The window
+20% more slowly, so acquisition from large errors is a little faster in the model. The memory of a
+changed cycle is fitted at the middle level of the delay deck and at 400 MHz for changes of
+±250 ps, and is taken as linear in the change and two cycles deep. Its reference ramps lie a few
+picoseconds apart (the gap is in the coefficients' source), so the second ramp's coefficients,
+which move a ramp by a few picoseconds at 250 ps, are known only to about that. The window
 comparators are a threshold and a fixed delay, whatever the overdrive. The low band's slope line
 is the high band's scaled by one code's ratio. Random jitter and device noise are not in the
 model.

@@ -293,6 +293,15 @@ SPAN_MARGIN = 0.1e-9
 STAIRCASE = (0.25, 0.5, 0.75)
 # a crossing fires normally when its delay lies within this of the law through the upper levels
 RECOVERY_TOLERANCE = 10e-12
+# after the middle cycle that the law reads, one ck_ref cycle is made longer and, two cycles
+# later, one shorter by the loop bench's step, all at the middle level. The model's memory is
+# two cycles deep, so the ramps after the shorter cycle carry none of the longer one's
+MEMORY_STEP = 250e-12
+MEMORY_LONG = 1
+MEMORY_SHORT = 3
+MEMORY_CYCLES = 5
+# ramps counted from the middle cycle whose history is steady
+MEMORY_REFERENCES = (0, 1)
 
 
 def span_levels(values, code, fref, low_after, lead):
@@ -330,8 +339,48 @@ def delay_plan(vl, vinit, vh, stairs=(), highest=None):
     # levels only rise from cycle to cycle: a step down brings the rise edge before og has
     # taken the previous cycle's fall, and og drops it
     levels = ([stairs[0]] * DELAY_FIRST_CYCLE + stairs + [middle] * DELAY_SETTLE_CYCLES
-              + [middle, high] + [high] * 2)
-    return levels, DELAY_FIRST_CYCLE + len(stairs) + DELAY_SETTLE_CYCLES + 2, len(stairs)
+              + [middle] * (1 + MEMORY_CYCLES) + [high] * 3)
+    toggle = DELAY_FIRST_CYCLE + len(stairs) + DELAY_SETTLE_CYCLES + MEMORY_CYCLES + 2
+    return levels, toggle, len(stairs)
+
+
+def memory_start(stairs):
+    """Index of the middle cycle that the comparator law reads, before the memory cycles."""
+    return DELAY_FIRST_CYCLE + stairs + DELAY_SETTLE_CYCLES
+
+
+def clock_rises(first, period, count, stairs):
+    """ck_ref rising edges of the delay deck: one cycle MEMORY_STEP longer and a later one as
+    much shorter, so that every edge from the shorter one on is back on the period's grid."""
+    start = memory_start(stairs)
+    longer, shorter = start + MEMORY_LONG, start + MEMORY_SHORT
+    return [first + index * period + (MEMORY_STEP if longer < index <= shorter else 0.0)
+            for index in range(count)]
+
+
+def memory_coefficients(since_edge):
+    """Shift of the first and second ramp after the longer and the shorter cycle, per second of
+    the cycle's change, from each memory ramp's rise comparator edge after its ck_int edge
+    (since_edge, indexed from the middle cycle). Positive coefficients make a ramp after a
+    longer cycle late."""
+    needed = set(MEMORY_REFERENCES) | {MEMORY_LONG + 1, MEMORY_LONG + 2, MEMORY_SHORT + 1,
+                                       MEMORY_SHORT + 2}
+    missing = sorted(index for index in needed
+                     if index not in since_edge or not math.isfinite(since_edge[index]))
+    if missing:
+        raise FitError("delay deck: no rise comparator edge in memory cycle "
+                       + ", ".join(str(index) for index in missing))
+    steady = float(np.mean([since_edge[index] for index in MEMORY_REFERENCES]))
+    spread = float(np.ptp([since_edge[index] for index in MEMORY_REFERENCES]))
+
+    def shift(index):
+        return since_edge[index] - steady
+
+    return {"memory_first_longer": shift(MEMORY_LONG + 1) / MEMORY_STEP,
+            "memory_second_longer": shift(MEMORY_LONG + 2) / MEMORY_STEP,
+            "memory_first_shorter": -shift(MEMORY_SHORT + 1) / MEMORY_STEP,
+            "memory_second_shorter": -shift(MEMORY_SHORT + 2) / MEMORY_STEP,
+            "steady": steady, "spread": spread}
 
 
 def recovery(stairs, upper):
@@ -388,8 +437,10 @@ def characterise_delay(runner, ramp_values, code, span=((), None), fref=400e6):
     toggle = first + toggle_cycle * period - 0.6e-9
     # the run ends once the first falling ck_ref edge after the held cycle has given ck_int
     stop = first + (toggle_cycle + 1.5) * period + 0.5e-9
+    rises = clock_rises(first, period, toggle_cycle + 3, stairs)
     substitutions = {
-        "period": f"{period:.4g}", "high": f"{period / 2 - 40e-12:.4g}", "stop": f"{stop:.4g}",
+        "clock_source": pulse_train("vck", rises, period / 2 - 40e-12, stop),
+        "stop": f"{stop:.4g}",
         "toggle": f"{toggle:.4g}", "toggle_end": f"{toggle + 40e-12:.4g}",
         "og_release": f"{first + DELAY_FIRST_CYCLE * period:.4g}",
         "og_release_end": f"{first + DELAY_FIRST_CYCLE * period + 40e-12:.4g}",
@@ -456,8 +507,8 @@ def read_delay(path, levels, toggle_cycle, period, code, stairs=0):
 
     # rise comparator per cycle: ramp crossing vctrl, its output, og; the staircase cycles
     # may lose their edge, the upper levels must not
-    crossings_seen, staircase = [], []
-    settled = DELAY_FIRST_CYCLE + stairs + DELAY_SETTLE_CYCLES
+    crossings_seen, staircase, since_edge = [], [], {}
+    settled = memory_start(stairs)
     for index in range(DELAY_FIRST_CYCLE, toggle_cycle):
         if DELAY_FIRST_CYCLE + stairs <= index < settled:
             continue
@@ -474,6 +525,10 @@ def read_delay(path, levels, toggle_cycle, period, code, stairs=0):
             delay = fired - crossing if output is not None else None
             staircase.append((crossing - release, delay, level))
             continue
+        if settled <= index <= settled + MEMORY_CYCLES:
+            since_edge[index - settled] = fired - start if fired is not None else math.nan
+            if index > settled:
+                continue
         if fired is None:
             raise FitError(f"delay deck: no rise comparator edge in cycle {index}")
         if output is None:
@@ -520,11 +575,12 @@ def read_delay(path, levels, toggle_cycle, period, code, stairs=0):
 
     upper = [(item["level"], item["delay"]) for item in crossings_seen]
     recovered = recovery(staircase, upper) if staircase else None
+    memory = memory_coefficients(since_edge)
 
     return {"code": code, "og_delay": float(np.median([item["og"] for item in crossings_seen])),
             "recovery": recovered, "staircase": staircase, "ck_int_delay": clock_delay, "ck_int_delay_inverted": float(np.mean(inverted)),
             "select_jump": jump, "crossings": crossings_seen, "hit_sample_delay": hit_delay,
-            "offset": offset, "logic_output_delay": float(np.mean(spans))}
+            "offset": offset, "logic_output_delay": float(np.mean(spans)), "memory": memory}
 
 
 # detector, pump and window comparators
@@ -923,6 +979,16 @@ def assemble(ramp, delay, pump, lockdet, corner_text):
     sources["og_delay"] = f"{deck_b}, rise comparator output to dll_out at vdd/2, median of cycles"
     values["hit_sample_delay"] = delay["hit_sample_delay"]
     sources["hit_sample_delay"] = f"{deck_b}, ck_int edge to the first rising edge of hit"
+    memory = delay["memory"]
+    text = (f"{deck_b}, one ck_ref cycle {MEMORY_STEP * 1e12:.0f} ps longer and a later one as "
+            f"much shorter at the middle level, code {delay['code']}: rise comparator edge "
+            f"after its ck_int edge less the mean of two ramps with a steady history "
+            f"({memory['steady'] * 1e12:.1f} ps, {memory['spread'] * 1e12:.1f} ps apart), over "
+            "the cycle's change")
+    for name in ("memory_first_longer", "memory_second_longer", "memory_first_shorter",
+                 "memory_second_shorter"):
+        values[name] = memory[name]
+        sources[name] = text
     values["logic_output_delay"] = delay["logic_output_delay"]
     sources["logic_output_delay"] = (f"{deck_b}, ck_ref rising edge through div4, a kit buf_4 "
                                      "and a kit dfrbpq_1 to its buffered output")

@@ -187,6 +187,8 @@ class Plant:
         self.polarity = 1
         self.ramp = None
         self.pending_ck_int = []
+        self.last_ck_int = None
+        self.cycle_changes = [0.0, 0.0]
 
         # hit detector outputs, with the history of miss for the pump's gate
         self.hit = 0
@@ -463,14 +465,31 @@ class Plant:
         held = self.drive["sel"] != self.polarity
         if held:
             self.polarity = self.drive["sel"]
-        ramp = Ramp(t, t + p.release_delay, slope(p, self.drive["code"], self.drive["band"]),
-                    held)
+        self._record_cycle(t, ended)
+        ramp = Ramp(t, t + p.release_delay + self.memory_shift(),
+                    slope(p, self.drive["code"], self.drive["band"]), held)
         self.ramp = ramp
         if held:
             return
         amp_elapsed = crossing_delay(p, ramp.slope, p.vref_amp + p.comp_offset)
         ramp.amp_time = ramp.release + amp_elapsed
         self._schedule_rise(ramp)
+
+    def _record_cycle(self, time, ended):
+        # a held ramp's cycle is the Select flip's, whose hold the model already treats
+        change = 0.0
+        if self.last_ck_int is not None and ended is not None and not ended.held:
+            change = time - self.last_ck_int - self.period
+        self.cycle_changes = [self.cycle_changes[1], change]
+        self.last_ck_int = time
+
+    def memory_shift(self):
+        """Move of the next ramp from the change in length of the last two ck_int cycles."""
+        p = self.params
+        before, last = self.cycle_changes
+        first = p.memory_first_longer if last > 0 else p.memory_first_shorter
+        second = p.memory_second_longer if before > 0 else p.memory_second_shorter
+        return first * last + second * before
 
     def _schedule_rise(self, ramp):
         p = self.params

@@ -235,6 +235,64 @@ def test_flip_holds_exactly_one_ramp(base):
     assert sum(record["miss"] for record in plant.history[start:]) == 1
 
 
+def memory_params(base, longer=(-0.14, -0.03), shorter=(-0.08, -0.01)):
+    return base.replace(memory_first_longer=longer[0], memory_second_longer=longer[1],
+                        memory_first_shorter=shorter[0], memory_second_shorter=shorter[1])
+
+
+def step_errors(chosen, step):
+    plant = loop.Plant(chosen, FREF, 0.3e-9, 0.0)
+    run(plant, 4)
+    start = len(plant.history)
+    plant.phase_step(step)
+    run(plant, 4)
+    return errors(plant, start)
+
+
+def step_deviations(chosen, base, step):
+    """Errors after a step of ck_ref that differ from those of the model without memory."""
+    with_memory, without = step_errors(chosen, step), step_errors(base, step)
+    assert len(with_memory) == len(without)
+    return [error - plain for error, plain in zip(with_memory, without)
+            if abs(error - plain) > 1e-15]
+
+
+@pytest.mark.parametrize("longer, shorter", [((-0.14, -0.03), (-0.08, -0.01)),
+                                             ((-0.08, -0.01), (-0.14, -0.03))])
+def test_longer_cycle_moves_the_next_two_ramps(base, longer, shorter):
+    chosen = memory_params(base, longer, shorter)
+    moved = step_deviations(chosen, base, 250e-12)
+    assert moved == pytest.approx([longer[0] * 250e-12, longer[1] * 250e-12], abs=1e-15)
+
+
+
+@pytest.mark.parametrize("longer, shorter", [((-0.14, -0.03), (-0.08, -0.01)),
+                                             ((-0.08, -0.01), (-0.14, -0.03))])
+@pytest.mark.parametrize("change", [250e-12, -250e-12])
+def test_memory_shift_of_one_changed_cycle(base, longer, shorter, change):
+    plant = loop.Plant(memory_params(base, longer, shorter), FREF, 0.3e-9, 0.0)
+    ramp = loop.Ramp(0.0, 0.0, 0.22e9, False)
+    first, second = longer if change > 0 else shorter
+    edges = [0.0, PERIOD, 2 * PERIOD + change, 3 * PERIOD + change, 4 * PERIOD + change]
+    shifts = []
+    for edge in edges:
+        plant._record_cycle(edge, ramp)
+        shifts.append(plant.memory_shift())
+    assert shifts == pytest.approx([0.0, 0.0, first * change, second * change, 0.0], abs=1e-18)
+
+
+def test_flip_hold_gives_no_memory_shift(base):
+    plant = loop.Plant(memory_params(base), FREF, 0.3e-9, 0.0)
+    run(plant, 4, preset=0)
+    before = errors(plant)[-1]
+    start = len(plant.history)
+    run(plant, 4, preset=0, sel=0)
+    later = [error for error in errors(plant, start) if abs(error - before) > 1e-15]
+    assert later
+    assert all(abs(wrapped(error - before)) == pytest.approx(PERIOD / 2, abs=1e-15)
+               for error in later)
+
+
 # hit detector, synchronisers and lock detector
 
 def test_hit_rises_above_the_searched_code_and_ignores_the_first_ramp(base):

@@ -27,6 +27,19 @@ def test_missing_parameter_is_named(tmp_path):
     assert caught.value.name == "pump_dn_dead"
 
 
+@pytest.mark.parametrize("name", ["memory_first_longer", "memory_second_shorter"])
+def test_missing_memory_coefficient_is_named(tmp_path, name):
+    path = tmp_path / "missing.toml"
+    path.write_text(text_without(name))
+    with pytest.raises(params.ParamError, match=name):
+        params.load(path)
+    text = (CASES / "model_params.toml").read_text()
+    path.write_text(text.replace(f'[{name}]\nvalue = 0.0\nunit = "1"',
+                                 f'[{name}]\nvalue = "-0.19"\nunit = "1"'))
+    with pytest.raises(params.ParamError, match=f"{name}: value"):
+        params.load(path)
+
+
 def test_garbled_value_is_named():
     with pytest.raises(params.ParamError, match="window_delay") as caught:
         params.load(CASES / "model_params_garbled.toml")

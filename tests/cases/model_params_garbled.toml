@@ -162,6 +162,26 @@ value = 3e-10
 unit = "s"
 source = "round value for the model's hand-worked tests"
 
+[memory_first_longer]
+value = 0.0
+unit = "1"
+source = "no memory in the model's hand-worked tests"
+
+[memory_second_longer]
+value = 0.0
+unit = "1"
+source = "no memory in the model's hand-worked tests"
+
+[memory_first_shorter]
+value = 0.0
+unit = "1"
+source = "no memory in the model's hand-worked tests"
+
+[memory_second_shorter]
+value = 0.0
+unit = "1"
+source = "no memory in the model's hand-worked tests"
+
 # vctrl crossing to max or min at the pump's slew
 [window_delay]
 value = "250 ps"
