@@ -1438,17 +1438,34 @@ the model's run of the same 250 ps step of ``ck_ref``, and the largest gap came 
 after the step: -21.9 ps on the transistors against +31.0 ps in the model at typical, and -33.7
 against +33.7 ps at fast (the loop bench's last runs at typical and fast, run 2 and its
 ``step.txt``). On the transistors the ramp after a longer cycle crosses early because the rise
-and amp comparators' tail node has not settled when the reset ends. The delay deck now runs one
-``ck_ref`` cycle 250 ps longer and one as much shorter at the middle level, and the model moves
-the release of the next two ramps by fitted coefficients times the change of the two cycles
-before (loop model, "Memory of a changed cycle"). The first deck placed the shorter cycle three
-cycles after the longer one and took four reference ramps, seven cycles more than before: the
-delay deck then took 157 s of CPU time at typical and 168 s at fast, and the bench 344 and
-347 s, over its 300 s (``signoff sim signoff/dll.toml model --corner typical``, and ``fast``). Its
-first ramp after the longer cycle fired 47.6 ps early at typical and 62.9 ps early at fast, and
-the reference ramps lay within 13.0 and 15.1 ps of each other. The shorter cycle now follows two
-cycles after the longer one, and the two ramps before the longer cycle are the reference, five
-cycles more than before.
+and amp comparators' tail node has not settled when the reset ends. The model now moves the
+release of the next two ramps by fitted coefficients times the change of the two cycles before
+(loop model, "Memory of a changed cycle"), and the delay deck fits them at the middle level.
+
+**The memory cycles took the bench over its CPU time.** The first deck ran one cycle 250 ps
+longer and, three cycles later, one as much shorter, with four reference ramps, seven cycles
+more than before. The delay deck took 157 s of CPU time at typical and 168 s at fast, and the
+bench 344 and 347 s (``signoff sim signoff/dll.toml model --corner typical``, and ``fast``). The
+second placed the shorter cycle two cycles after the longer one, against the two ramps before
+the longer one, five cycles more: 140 s for the delay deck and 325 s in all at typical, and
+124 s and 307 s at slow, against 89 s and 264 s for the bench without the memory cycles at
+typical on the same machine a few minutes later. Both gave separate coefficients for the two
+signs, -0.197 (longer) and -0.117 (shorter) for the first ramp at typical, -0.059 and -0.058 at
+slow, -0.257 and -0.244 at fast. No scenario of the model bench or the loop bench shortens a
+``ck_int`` cycle, so the deck now runs the longer cycle alone, three cycles more, and the model
+takes one pair of coefficients for both signs. The delay deck then took 130 s and the bench
+317 s at typical. Its transient is 35% longer than without the memory cycles, which on the
+89 s measured without them comes to about 31 s more.
+
+**The memory coefficients scatter with the deck.** The first ramp after the longer cycle fired
+47.6, 49.2 and 38.8 ps early in the three decks at typical, and 64.2 and 39.1 ps early in the
+last two at fast, although the stimulus before that ramp differs between them only in the
+breakpoints of the ``vctrl`` source. The two reference ramps of each run lie 11.2 ps (typical)
+and 13.0 ps (fast) apart. In the first deck at typical the rise comparator's delay stayed within
+1.7 ps over all eight middle-level ramps, so the scatter lies in the ramp's crossing, which the
+deck integrates with ngspice's default trtol at a largest step of 20 ps. The coefficients are
+therefore known to about 0.05 (12 ps at 250 ps), and ``memory_second`` (8.4 ps at typical) lies
+within that. A tighter trtol on the delay deck would cost CPU time that the bench does not have.
 
 duty
 ----

@@ -49,12 +49,10 @@ is an argument of the plant and may change during a run.
 period T moves the next two ramps. With Δ1 the length of the cycle that ends at a ramp's
 ``ck_int`` edge less T, and Δ2 that of the cycle before it, the ramp's release moves by
 
-    Δt = m1 · Δ1 + m2 · Δ2.
+    Δt = memory_first · Δ1 + memory_second · Δ2.
 
-m1 is ``memory_first_longer`` where Δ1 is positive and ``memory_first_shorter`` otherwise, and
-m2 is ``memory_second_longer`` or ``memory_second_shorter`` by the sign of Δ2. The coefficients
-are negative, so a ramp after a longer cycle crosses early and one after a shorter cycle late,
-with its slope unchanged. The cause lies in the input charge of the rise and amp comparators,
+The coefficients are negative, so a ramp after a longer cycle crosses early and one after a
+shorter cycle late, with its slope unchanged. The cause lies in the input charge of the rise and amp comparators,
 whose tail node has not settled when the reset ends. The whole ramp moves, so the amp
 comparator's crossing moves with the rise comparator's. The cycle in which a Select flip holds
 the ramp counts as no change, because the flip is already in the model as its hold.
@@ -177,10 +175,10 @@ by the fit and used by the logic testbench.
      - s
      - bottom of the usable span of the ramp
      - delay (staircase)
-   * - memory_first_longer, memory_second_longer, memory_first_shorter, memory_second_shorter
+   * - memory_first, memory_second
      - 1
-     - move of the first and second ramp after a longer or a shorter cycle, per second of change
-     - delay (one longer and one shorter cycle)
+     - move of the first and second ramp after a changed cycle, per second of change
+     - delay (one longer cycle)
    * - window_delay, window_offset_high, window_offset_low
      - s, V, V
      - window comparators
@@ -232,9 +230,9 @@ comparator's output has come down from its last edge, and a top level that cross
 delay and 100 ps before the reset.
 
 The memory coefficients come from the rise comparator's edge, timed from its ``ck_int`` edge, of
-the first and second ramp after each changed cycle. They are taken against the mean of the two
-ramps at the same level before the longer cycle, and divided by the change (250 ps). The gap
-between those two ramps is written into the coefficients' source.
+the first and second ramp after the longer cycle. They are taken against the mean of the two
+ramps at the same level before it, and divided by the change (250 ps). The gap between those two
+ramps is written into the coefficients' source.
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +256,7 @@ between those two ramps is written into the coefficients' source.
        ramps start at ground and polmux in the non-inverted state; og leaves reset after the
        first cycle; ``vctrl`` stepped through 20 Ω on the loop filter over the staircase, the
        middle and the top level, Select toggled once; at the middle level one ``ck_ref`` cycle
-       250 ps longer and, two cycles later, one as much shorter; an offset instance on a
-       ±20 mV triangle
+       250 ps longer; an offset instance on a ±20 mV triangle
      - clock path, comparator law and recovery, og, hit sample, logic output delay, offset,
        memory of a changed cycle
      - 20 ps
@@ -339,11 +336,11 @@ model --corner typical`` (and ``slow``, ``fast``). Corners are typical (tt, 1.2 
      - Limit
    * - lock_cycles_200
      - 172
-     - 184
-     - 180
+     - 168
+     - 176
      - ≤ 200 cycles
    * - lock_cycles_400
-     - 172
+     - 168
      - 300 (5 of 64 runs)
      - 300 (1 of 64 runs)
      - ≤ 200 cycles
@@ -354,29 +351,34 @@ model --corner typical`` (and ``slow``, ``fast``). Corners are typical (tt, 1.2 
      - ≤ 60 cycles
    * - flip_recovery_cycles_400
      - 33
-     - 93 (12 of 22 flips)
+     - 77 (2 of 12 flips)
      - 30
      - ≤ 60 cycles
    * - bw_divisor_low_200, _high_200
-     - 33.8, 49.0
-     - 35.8, 50.9
-     - 24.9, 40.4
+     - 32.6, 47.9
+     - 34.7, 49.9
+     - 24.4, 39.9
      - 20 to 60
    * - bw_divisor_low_400, _high_400
-     - 34.6, 49.7
-     - 36.1, 51.2
-     - 26.9, 42.3
+     - 33.4, 48.6
+     - 34.8, 49.9
+     - 26.3, 41.7
      - 20 to 60
    * - searched code, 400 MHz (high band) and 200 MHz (low band)
-     - 26, 23
-     - 31 (error bit), 28
-     - 21, 20
+     - 29, 25
+     - 31 (error bit), 30
+     - 23, 22
      -
    * - loop gain g at the 400 MHz code and ``vinit``
-     - 0.119
-     - 0.115
-     - 0.138
+     - 0.121
+     - 0.118
+     - 0.140
      - planned 0.102 to 0.138
+   * - memory_first, memory_second
+     - −0.155, −0.034
+     - −0.070, +0.014
+     - −0.156, −0.035
+     -
    * - settled error (``ck_fb`` late), lock window edges
      - 13.9, ±23.3 ps
      - 13.7, ±27.6 ps
@@ -398,10 +400,14 @@ model --corner typical`` (and ``slow``, ``fast``). Corners are typical (tt, 1.2 
      - 1 (400 MHz, cold to hot)
      -
    * - CPU time of the bench
-     - 264 s
-     - 251 s
-     - 282 s
+     - 317 s
+     - 278 s
+     - 302 s
      - 300 s
+
+The settled error and the usable ``vctrl`` come from the sign-off runs before the memory was
+added and were not read again. The CPU times were taken on a machine shared with other runs, where
+the bench without the memory cycles took 264 s at typical (see the design notes).
 
 At slow and 400 MHz the search ends at code 31 with the error bit set, and the rise comparator
 gives a normal edge only for crossings from 0.56 ns after the ramp's release to 0.63 ns before
@@ -439,10 +445,14 @@ to within half a step of the delay deck's staircase (about 17 mV at typical and 
 The charge per detector cycle is linear on each side of zero error, fitted between ±100 ps;
 beyond that the circuit's charge grows about
 20% more slowly, so acquisition from large errors is a little faster in the model. The memory of a
-changed cycle is fitted at the middle level of the delay deck and at 400 MHz for changes of
-±250 ps, and is taken as linear in the change and two cycles deep. Its reference ramps lie a few
-picoseconds apart (the gap is in the coefficients' source), so the second ramp's coefficients,
-which move a ramp by a few picoseconds at 250 ps, are known only to about that. The window
+changed cycle is fitted to one cycle 250 ps longer, at the middle level of the delay deck and at
+400 MHz, and is taken as linear in the change and two cycles deep. A shorter cycle takes the same
+coefficients, although it moves the next ramp less: a deck with a cycle 250 ps shorter as well
+gave a first coefficient of -0.117 for it against -0.197 for the longer one at typical, and
+-0.244 against -0.257 at fast (see the design notes). No scenario of the model bench or the loop
+bench shortens a cycle. The reference ramps lie a few picoseconds apart (the gap is in the
+coefficients' source), so ``memory_second``, which moves a ramp by about 10 ps at 250 ps, is
+known only to about that. The window
 comparators are a threshold and a fixed delay, whatever the overdrive. The low band's slope line
 is the high band's scaled by one code's ratio. Random jitter and device noise are not in the
 model.

@@ -293,13 +293,11 @@ SPAN_MARGIN = 0.1e-9
 STAIRCASE = (0.25, 0.5, 0.75)
 # a crossing fires normally when its delay lies within this of the law through the upper levels
 RECOVERY_TOLERANCE = 10e-12
-# after the middle cycle that the law reads, one ck_ref cycle is made longer and, two cycles
-# later, one shorter by the loop bench's step, all at the middle level. The model's memory is
-# two cycles deep, so the ramps after the shorter cycle carry none of the longer one's
+# after the middle cycle that the law reads, one ck_ref cycle is made longer by the loop
+# bench's step, and two more ramps run at the middle level
 MEMORY_STEP = 250e-12
 MEMORY_LONG = 1
-MEMORY_SHORT = 3
-MEMORY_CYCLES = 5
+MEMORY_CYCLES = 3
 # ramps counted from the middle cycle whose history is steady
 MEMORY_REFERENCES = (0, 1)
 
@@ -350,21 +348,18 @@ def memory_start(stairs):
 
 
 def clock_rises(first, period, count, stairs):
-    """ck_ref rising edges of the delay deck: one cycle MEMORY_STEP longer and a later one as
-    much shorter, so that every edge from the shorter one on is back on the period's grid."""
-    start = memory_start(stairs)
-    longer, shorter = start + MEMORY_LONG, start + MEMORY_SHORT
-    return [first + index * period + (MEMORY_STEP if longer < index <= shorter else 0.0)
+    """ck_ref rising edges of the delay deck, with one cycle MEMORY_STEP longer."""
+    longer = memory_start(stairs) + MEMORY_LONG
+    return [first + index * period + (MEMORY_STEP if index > longer else 0.0)
             for index in range(count)]
 
 
 def memory_coefficients(since_edge):
-    """Shift of the first and second ramp after the longer and the shorter cycle, per second of
-    the cycle's change, from each memory ramp's rise comparator edge after its ck_int edge
-    (since_edge, indexed from the middle cycle). Positive coefficients make a ramp after a
-    longer cycle late."""
-    needed = set(MEMORY_REFERENCES) | {MEMORY_LONG + 1, MEMORY_LONG + 2, MEMORY_SHORT + 1,
-                                       MEMORY_SHORT + 2}
+    """Move of the first and second ramp after the longer cycle, per second of the cycle's
+    change, from each memory ramp's rise comparator edge after its ck_int edge (since_edge,
+    indexed from the middle cycle). Positive coefficients make a ramp after a longer cycle
+    late."""
+    needed = set(MEMORY_REFERENCES) | {MEMORY_LONG + 1, MEMORY_LONG + 2}
     missing = sorted(index for index in needed
                      if index not in since_edge or not math.isfinite(since_edge[index]))
     if missing:
@@ -376,10 +371,8 @@ def memory_coefficients(since_edge):
     def shift(index):
         return since_edge[index] - steady
 
-    return {"memory_first_longer": shift(MEMORY_LONG + 1) / MEMORY_STEP,
-            "memory_second_longer": shift(MEMORY_LONG + 2) / MEMORY_STEP,
-            "memory_first_shorter": -shift(MEMORY_SHORT + 1) / MEMORY_STEP,
-            "memory_second_shorter": -shift(MEMORY_SHORT + 2) / MEMORY_STEP,
+    return {"memory_first": shift(MEMORY_LONG + 1) / MEMORY_STEP,
+            "memory_second": shift(MEMORY_LONG + 2) / MEMORY_STEP,
             "steady": steady, "spread": spread}
 
 
@@ -408,10 +401,10 @@ def recovery(stairs, upper):
     return found if failed is None else (found + failed) / 2
 
 
-def step_points(levels, first_edge, period, settle=0.1e-9, edge=40e-12):
+def step_points(levels, rises, settle=0.1e-9, edge=40e-12):
     points = [f"0 {levels[0]:.5g}"]
     for index in range(1, len(levels)):
-        when = first_edge + index * period + settle
+        when = rises[index] + settle
         points += [f"{when:.5g} {levels[index - 1]:.5g}", f"{when + edge:.5g} {levels[index]:.5g}"]
     return " ".join(points)
 
@@ -434,17 +427,17 @@ def characterise_delay(runner, ramp_values, code, span=((), None), fref=400e6):
     first = 0.5e-9
     levels, toggle_cycle, stairs = delay_plan(ramp_values["vl"], ramp_values["vinit"],
                                               ramp_values["vh"], *span)
-    toggle = first + toggle_cycle * period - 0.6e-9
-    # the run ends once the first falling ck_ref edge after the held cycle has given ck_int
-    stop = first + (toggle_cycle + 1.5) * period + 0.5e-9
     rises = clock_rises(first, period, toggle_cycle + 3, stairs)
+    toggle = rises[toggle_cycle] - 0.6e-9
+    # the run ends once the first falling ck_ref edge after the held cycle has given ck_int
+    stop = rises[toggle_cycle] + 1.5 * period + 0.5e-9
     substitutions = {
         "clock_source": pulse_train("vck", rises, period / 2 - 40e-12, stop),
         "stop": f"{stop:.4g}",
         "toggle": f"{toggle:.4g}", "toggle_end": f"{toggle + 40e-12:.4g}",
         "og_release": f"{first + DELAY_FIRST_CYCLE * period:.4g}",
         "og_release_end": f"{first + DELAY_FIRST_CYCLE * period + 40e-12:.4g}",
-        "vctrl_points": step_points(levels, first, period),
+        "vctrl_points": step_points(levels, rises),
         "supply": f"{runner.corner.vdd:g}",
         "code_ties": tie_lines({"k": (code, 0)})}
     runner.simulate("delay", substitutions)
@@ -980,13 +973,12 @@ def assemble(ramp, delay, pump, lockdet, corner_text):
     values["hit_sample_delay"] = delay["hit_sample_delay"]
     sources["hit_sample_delay"] = f"{deck_b}, ck_int edge to the first rising edge of hit"
     memory = delay["memory"]
-    text = (f"{deck_b}, one ck_ref cycle {MEMORY_STEP * 1e12:.0f} ps longer and a later one as "
-            f"much shorter at the middle level, code {delay['code']}: rise comparator edge "
-            f"after its ck_int edge less the mean of two ramps with a steady history "
+    text = (f"{deck_b}, one ck_ref cycle {MEMORY_STEP * 1e12:.0f} ps longer at the middle "
+            f"level, code {delay['code']}: rise comparator edge after its ck_int edge less the "
+            f"mean of the two ramps before it "
             f"({memory['steady'] * 1e12:.1f} ps, {memory['spread'] * 1e12:.1f} ps apart), over "
             "the cycle's change")
-    for name in ("memory_first_longer", "memory_second_longer", "memory_first_shorter",
-                 "memory_second_shorter"):
+    for name in ("memory_first", "memory_second"):
         values[name] = memory[name]
         sources[name] = text
     values["logic_output_delay"] = delay["logic_output_delay"]

@@ -485,11 +485,8 @@ class Plant:
 
     def memory_shift(self):
         """Move of the next ramp from the change in length of the last two ck_int cycles."""
-        p = self.params
         before, last = self.cycle_changes
-        first = p.memory_first_longer if last > 0 else p.memory_first_shorter
-        second = p.memory_second_longer if before > 0 else p.memory_second_shorter
-        return first * last + second * before
+        return self.params.memory_first * last + self.params.memory_second * before
 
     def _schedule_rise(self, ramp):
         p = self.params

@@ -59,11 +59,8 @@ SCHEMA = [
     ("comp_delay_slope_exponent", "1", "delay scales as (reference slope / slope) to this power"),
     ("comp_fire_lead", "s", "latest crossing before the reset onset that still gives an edge"),
     ("comp_recovery", "s", "earliest crossing after the release that still gives an edge"),
-    ("memory_first_longer", "1", "shift of the first ramp after a longer cycle, per second longer"),
-    ("memory_second_longer", "1", "shift of the second ramp after a longer cycle, per second longer"),
-    ("memory_first_shorter", "1", "shift of the first ramp after a shorter cycle, per second shorter"),
-    ("memory_second_shorter", "1",
-     "shift of the second ramp after a shorter cycle, per second shorter"),
+    ("memory_first", "1", "move of the first ramp after a changed cycle, per second of change"),
+    ("memory_second", "1", "move of the second ramp after a changed cycle, per second of change"),
 
     # window comparators
     ("window_delay", "s", "vctrl crossing to max or min at the pump's slew"),

@@ -580,15 +580,15 @@ def test_charge_law_puts_its_balance_where_the_cycles_do():
 
 
 def delay_table(path, levels, toggle, lose_middle=False, lose_settle=False, hit=True,
-                period=2.5e-9, step=1e-12, stairs=3, memory=(0.0, 0.0, 0.0, 0.0), lose=None):
+                period=2.5e-9, step=1e-12, stairs=3, memory=(0.0, 0.0), lose=None):
     """A delay deck's table: ck_int 250 ps after ck_ref (after its falls from the toggle on),
     ramps of 0.27 V/ns released 265 ps after ck_int, a rise comparator that fires 480 ps after
     its crossing when that comes at least 0.4 ns after the release, og 360 ps later, and the
-    offset, hit and logic columns. memory gives the ramp's shift per second of change of the
-    last and the one before last cycle, longer then shorter, as the loop model takes it."""
+    offset, hit and logic columns. memory gives the ramp's move per second of change of the
+    last and the one before last cycle, as the loop model takes it."""
     first = 0.5e-9
-    time = np.arange(0, first + (toggle + 1.5) * period + 0.5e-9, step)
     ref_rises = fit.clock_rises(first, period, len(levels), stairs)
+    time = np.arange(0, ref_rises[toggle] + 1.5 * period + 0.5e-9, step)
     middle = fit.memory_start(stairs)
     ck_int = [rise + 250e-12 for rise in ref_rises[:toggle + 1]]
     ck_int += [rise + period / 2 + 250e-12 for rise in ref_rises[toggle:]]
@@ -601,13 +601,12 @@ def delay_table(path, levels, toggle, lose_middle=False, lose_settle=False, hit=
     for edge in ck_int:
         columns["ck_int_v"][(time >= edge) & (time < edge + period / 2)] = 1.2
     for index, level in enumerate(levels):
-        columns["vctrl_v"][time >= first + index * period + 0.1e-9] = level
+        columns["vctrl_v"][time >= ref_rises[index] + 0.1e-9] = level
     changes = [0.0] + [later - earlier - period for earlier, later in zip(ck_int, ck_int[1:])]
     for index, edge in enumerate(ck_int[:-1]):
         last = changes[index]
         before = changes[index - 1] if index else 0.0
-        shift = ((memory[0] if last > 0 else memory[2]) * last
-                 + (memory[1] if before > 0 else memory[3]) * before)
+        shift = memory[0] * last + memory[1] * before
         release = edge + 265e-12 + (shift if index < toggle else 0.0)
         inside = (time >= edge) & (time < ck_int[index + 1])
         falling = inside & (time < release)
@@ -699,47 +698,43 @@ def test_delay_reader_takes_the_sample_delay_from_miss_without_a_hit(tmp_path):
         fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)
 
 
-def test_clock_has_one_longer_and_one_shorter_cycle():
+def test_clock_has_one_longer_cycle():
     rises = fit.clock_rises(0.5e-9, 2.5e-9, 20, 3)
     gaps = np.diff(rises) - 2.5e-9
-    start = fit.memory_start(3)
-    longer, shorter = start + fit.MEMORY_LONG, start + fit.MEMORY_SHORT
+    longer = fit.memory_start(3) + fit.MEMORY_LONG
     assert gaps[longer] == pytest.approx(250e-12, abs=1e-18)
-    assert gaps[shorter] == pytest.approx(-250e-12, abs=1e-18)
-    others = [gap for index, gap in enumerate(gaps) if index not in (longer, shorter)]
+    others = [gap for index, gap in enumerate(gaps) if index != longer]
     assert others == pytest.approx([0.0] * len(others), abs=1e-18)
-    assert rises[-1] == pytest.approx(0.5e-9 + 19 * 2.5e-9, abs=1e-18)
+    assert rises[-1] == pytest.approx(0.5e-9 + 19 * 2.5e-9 + 250e-12, abs=1e-18)
 
 
 def test_memory_coefficients_of_known_shifts():
     since_edge = {index: 1.0e-9 for index in range(fit.MEMORY_CYCLES + 1)}
+    since_edge[0] += 2e-12
+    since_edge[1] -= 2e-12
     since_edge[fit.MEMORY_LONG + 1] -= 36e-12
-    since_edge[fit.MEMORY_LONG + 2] -= 6e-12
-    since_edge[fit.MEMORY_SHORT + 1] += 20e-12
-    since_edge[fit.MEMORY_SHORT + 2] += 4e-12
+    since_edge[fit.MEMORY_LONG + 2] += 6e-12
     found = fit.memory_coefficients(since_edge)
-    assert found["memory_first_longer"] == pytest.approx(-0.144, rel=1e-9)
-    assert found["memory_second_longer"] == pytest.approx(-0.024, rel=1e-9)
-    assert found["memory_first_shorter"] == pytest.approx(-0.08, rel=1e-9)
-    assert found["memory_second_shorter"] == pytest.approx(-0.016, rel=1e-9)
+    assert found["memory_first"] == pytest.approx(-0.144, rel=1e-9)
+    assert found["memory_second"] == pytest.approx(0.024, rel=1e-9)
     assert found["steady"] == pytest.approx(1.0e-9, rel=1e-12)
-    since_edge[fit.MEMORY_SHORT + 1] = math.nan
-    with pytest.raises(fit.FitError, match=f"memory cycle {fit.MEMORY_SHORT + 1}"):
+    assert found["spread"] == pytest.approx(4e-12, rel=1e-9)
+    since_edge[fit.MEMORY_LONG + 2] = math.nan
+    with pytest.raises(fit.FitError, match=f"memory cycle {fit.MEMORY_LONG + 2}"):
         fit.memory_coefficients(since_edge)
     del since_edge[0]
     with pytest.raises(fit.FitError, match="memory cycle 0"):
         fit.memory_coefficients(since_edge)
 
 
-@pytest.mark.parametrize("memory", [(-0.14, -0.03, -0.08, -0.01), (-0.08, -0.01, -0.14, -0.03)])
-def test_delay_reader_fits_the_memory_of_a_longer_and_a_shorter_cycle(tmp_path, memory):
+@pytest.mark.parametrize("memory", [(-0.14, -0.03), (-0.03, -0.14)])
+def test_delay_reader_fits_the_memory_of_a_longer_cycle(tmp_path, memory):
     levels, toggle, stairs = fit.delay_plan(0.1, 0.29, 0.48, [0.08, 0.15, 0.19], highest=0.45)
     path = tmp_path / "delay.dat"
     delay_table(path, levels, toggle, memory=memory)
     found = fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)["memory"]
-    names = ("memory_first_longer", "memory_second_longer", "memory_first_shorter",
-             "memory_second_shorter")
-    assert [found[name] for name in names] == pytest.approx(list(memory), abs=0.01)
+    assert [found["memory_first"], found["memory_second"]] == pytest.approx(list(memory),
+                                                                          abs=0.01)
     assert found["spread"] < 3e-12
 
 

@@ -235,9 +235,8 @@ def test_flip_holds_exactly_one_ramp(base):
     assert sum(record["miss"] for record in plant.history[start:]) == 1
 
 
-def memory_params(base, longer=(-0.14, -0.03), shorter=(-0.08, -0.01)):
-    return base.replace(memory_first_longer=longer[0], memory_second_longer=longer[1],
-                        memory_first_shorter=shorter[0], memory_second_shorter=shorter[1])
+def memory_params(base, first=-0.14, second=-0.03):
+    return base.replace(memory_first=first, memory_second=second)
 
 
 def step_errors(chosen, step):
@@ -257,22 +256,18 @@ def step_deviations(chosen, base, step):
             if abs(error - plain) > 1e-15]
 
 
-@pytest.mark.parametrize("longer, shorter", [((-0.14, -0.03), (-0.08, -0.01)),
-                                             ((-0.08, -0.01), (-0.14, -0.03))])
-def test_longer_cycle_moves_the_next_two_ramps(base, longer, shorter):
-    chosen = memory_params(base, longer, shorter)
-    moved = step_deviations(chosen, base, 250e-12)
-    assert moved == pytest.approx([longer[0] * 250e-12, longer[1] * 250e-12], abs=1e-15)
+@pytest.mark.parametrize("first, second", [(-0.14, -0.03), (-0.03, -0.14)])
+def test_longer_cycle_moves_the_next_two_ramps(base, first, second):
+    moved = step_deviations(memory_params(base, first, second), base, 250e-12)
+    assert moved == pytest.approx([first * 250e-12, second * 250e-12], abs=1e-15)
 
 
 
-@pytest.mark.parametrize("longer, shorter", [((-0.14, -0.03), (-0.08, -0.01)),
-                                             ((-0.08, -0.01), (-0.14, -0.03))])
+@pytest.mark.parametrize("first, second", [(-0.14, -0.03), (-0.03, -0.14)])
 @pytest.mark.parametrize("change", [250e-12, -250e-12])
-def test_memory_shift_of_one_changed_cycle(base, longer, shorter, change):
-    plant = loop.Plant(memory_params(base, longer, shorter), FREF, 0.3e-9, 0.0)
+def test_memory_shift_of_one_changed_cycle(base, first, second, change):
+    plant = loop.Plant(memory_params(base, first, second), FREF, 0.3e-9, 0.0)
     ramp = loop.Ramp(0.0, 0.0, 0.22e9, False)
-    first, second = longer if change > 0 else shorter
     edges = [0.0, PERIOD, 2 * PERIOD + change, 3 * PERIOD + change, 4 * PERIOD + change]
     shifts = []
     for edge in edges:

@@ -27,7 +27,7 @@ def test_missing_parameter_is_named(tmp_path):
     assert caught.value.name == "pump_dn_dead"
 
 
-@pytest.mark.parametrize("name", ["memory_first_longer", "memory_second_shorter"])
+@pytest.mark.parametrize("name", ["memory_first", "memory_second"])
 def test_missing_memory_coefficient_is_named(tmp_path, name):
     path = tmp_path / "missing.toml"
     path.write_text(text_without(name))

@@ -13,7 +13,7 @@ vaux vaux 0 {vdd}
 * the offset instance takes the two one-unit window sinks together, a timing comparator's bias
 *> xref refgen vl=vl vinit=vinit vh=vh vref_amp=vref_amp ib_saw1=ib_saw1 ib_saw2=ib_saw2 ib_cp=vaux ib_rise=ib_rise ib_fall=ib_fall ib_amp=ib_amp ib_hi=ib_offset ib_lo=ib_offset vdd=vdd vss=0
 
-* reference clock, 40 ps edges behind 50 ohm, with one longer and one shorter cycle
+* reference clock, 40 ps edges behind 50 ohm, with one longer cycle
 {clock_source}
 rck ck_src ck_ref 50
 xwck ck_ref 0 cparasitic c=15f

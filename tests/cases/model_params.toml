@@ -162,22 +162,12 @@ value = 3e-10
 unit = "s"
 source = "round value for the model's hand-worked tests"
 
-[memory_first_longer]
+[memory_first]
 value = 0.0
 unit = "1"
 source = "no memory in the model's hand-worked tests"
 
-[memory_second_longer]
-value = 0.0
-unit = "1"
-source = "no memory in the model's hand-worked tests"
-
-[memory_first_shorter]
-value = 0.0
-unit = "1"
-source = "no memory in the model's hand-worked tests"
-
-[memory_second_shorter]
+[memory_second]
 value = 0.0
 unit = "1"
 source = "no memory in the model's hand-worked tests"
