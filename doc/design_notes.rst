@@ -1441,6 +1441,12 @@ against +33.7 ps at fast (the loop bench's last runs at typical and fast, run 2 
 and amp comparators' tail node has not settled when the reset ends. The model now moves the
 release of the next two ramps by fitted coefficients times the change of the two cycles before
 (loop model, "Memory of a changed cycle"), and the delay deck fits them at the middle level.
+The loop bench was not run again. Its saved run 2 at typical and fast, with the model's run of the
+step repeated through the loop bench's own ``model_step`` on that run's fitted parameters and the
+model bench's two coefficients of the corner added, gives a step mismatch of 5.6% at typical and
+11.3% at fast, against 21.2% and 27.0% without them. The first cycle after the step then reads
+-7.8 ps in the model against -21.9 ps on the transistors at typical, and -5.4 against -33.7 ps
+at fast.
 
 **The memory cycles took the bench over its CPU time.** The first deck ran one cycle 250 ps
 longer and, three cycles later, one as much shorter, with four reference ramps, seven cycles

@@ -450,9 +450,10 @@ changed cycle is fitted to one cycle 250 ps longer, at the middle level of the d
 coefficients, although it moves the next ramp less: a deck with a cycle 250 ps shorter as well
 gave a first coefficient of -0.117 for it against -0.197 for the longer one at typical, and
 -0.244 against -0.257 at fast (see the design notes). No scenario of the model bench or the loop
-bench shortens a cycle. The reference ramps lie a few picoseconds apart (the gap is in the
-coefficients' source), so ``memory_second``, which moves a ramp by about 10 ps at 250 ps, is
-known only to about that. The window
+bench shortens a cycle. The ramp's crossing in the delay deck scatters by some picoseconds from
+cycle to cycle (the reference ramps' gap is in the coefficients' source), and ``memory_first``
+moved by up to 0.1 between variants of the deck, so ``memory_second``, which moves a ramp by less
+than 10 ps at 250 ps, is within that scatter. The window
 comparators are a threshold and a fixed delay, whatever the overdrive. The low band's slope line
 is the high band's scaled by one code's ratio. Random jitter and device noise are not in the
 model.
