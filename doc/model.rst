@@ -51,8 +51,8 @@ period T moves the next two ramps. With Δ1 the length of the cycle that ends at
 
     Δt = memory_first · Δ1 + memory_second · Δ2.
 
-The coefficients are negative, so a ramp after a longer cycle crosses early and one after a
-shorter cycle late, with its slope unchanged. The cause lies in the input charge of the rise and amp comparators,
+``memory_first`` is negative at every corner, so a ramp after a longer cycle crosses early and
+one after a shorter cycle late, with its slope unchanged. The cause lies in the input charge of the rise and amp comparators,
 whose tail node has not settled when the reset ends. The whole ramp moves, so the amp
 comparator's crossing moves with the rise comparator's. The cycle in which a Select flip holds
 the ramp counts as no change, because the flip is already in the model as its hold.
