@@ -28,7 +28,8 @@ stands in ``signoff/pending`` until it exists.
        (``make loop-r1`` at typical, schematic: 340 ps late at the start, locked for the last
        21 cycles with a static error of 4.5 ps, first landing). The model bench's lock runs
        over 64 start phases and tree delays from 0 to 2.2 T with the first-edge detector, and
-       the logic case max_after_flip (bench ``logic``, passes).
+       the logic case max_after_flip_200 (bench ``logic``, passes; its 400 MHz version is a
+       listed miss, because the fitted model's polarities share no target there).
    * - R2
      - Duty taps spanning 35.5·r points cannot give both ≤ 30% at code 0 and ≥ 65% at code 7
        for r between (k-1)/k and 1.
@@ -144,7 +145,8 @@ stands in ``signoff/pending`` until it exists.
      - Every Select change, including those from ``mode`` and ``sel_value``, runs the same
        sequence: detector off, preset, toggle, wait for the new edges to reach ck_fb, re-arm.
        The logic runs this sequence for every Select change.
-     - Logic case select_write_armed (bench ``logic``, passes): the detector is off and
+     - Logic case select_write_armed_200 (bench ``logic``, passes; the 400 MHz version is a
+       listed miss, as for R1): the detector is off and
        ``preset`` high for two cycles before Select moves, re-armed two cycles after, and the
        loop relocks in the new polarity on the model.
    * - S4
@@ -349,7 +351,7 @@ it, with what is still open.
      - major
      - A miss gates ``up`` only and requests a flip only in automatic mode, and only when it
        persists; the miss made by a Select toggle's held ramp requests none.
-     - Logic testbench cases miss_automatic, miss_select_held, lone_miss and toggle_miss (bench
+     - Logic testbench cases miss_automatic, miss_select_held, lone_miss and toggle_miss_200 (bench
        ``logic``); the pump's up switch opens on ``miss`` (cp testbench).
    * - C5
      - The 60 mV tail margin could not be met at 0.44 vdd at slow-cold.

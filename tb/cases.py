@@ -348,11 +348,9 @@ class Stimulus:
         return None
 
 
-@cocotb.test()
-async def max_after_flip(dut):
+async def max_after_flip_case(dut, name, fref):
     """Design review R1: max high just after a flip waits for the hold-off."""
-    case = Case("max_after_flip")
-    fref = 400e6
+    case = Case(name)
     start_clock(dut, fref)
     for cycles, second in ((HOLDOFF_CYCLES + 2, True), (HOLDOFF_CYCLES - 2, False)):
         loop = await overlap_loop(dut, case, fref)
@@ -385,11 +383,9 @@ async def max_after_flip(dut):
     case.finish()
 
 
-@cocotb.test()
-async def toggle_miss(dut):
+async def toggle_miss_case(dut, name, fref):
     """Design review C4: the miss of a toggle's held ramp requests no second flip."""
-    case = Case("toggle_miss")
-    fref = 400e6
+    case = Case(name)
     start_clock(dut, fref)
     loop = await overlap_loop(dut, case, fref)
     if loop is not None:
@@ -412,6 +408,28 @@ async def toggle_miss(dut):
                        f"({len(drops)} taken later on the plant's own flags)")
             settled(loop, case, 40, "after the flip")
     case.finish()
+
+
+@cocotb.test()
+async def toggle_miss(dut):
+    await toggle_miss_case(dut, "toggle_miss", 400e6)
+
+
+# the same at 200 MHz, where the fitted model's two polarities share targets with margin
+@cocotb.test()
+async def toggle_miss_200(dut):
+    await toggle_miss_case(dut, "toggle_miss_200", 200e6)
+
+
+@cocotb.test()
+async def max_after_flip(dut):
+    await max_after_flip_case(dut, "max_after_flip", 400e6)
+
+
+# the same at 200 MHz, where the fitted model's two polarities share targets with margin
+@cocotb.test()
+async def max_after_flip_200(dut):
+    await max_after_flip_case(dut, "max_after_flip_200", 200e6)
 
 
 @cocotb.test()
@@ -496,11 +514,9 @@ async def max_one_in_four(dut):
     case.finish()
 
 
-@cocotb.test()
-async def select_write_armed(dut):
+async def select_write_armed_case(dut, name, fref):
     """Design review S3: Select written through mode and sel_value while the detector is armed."""
-    case = Case("select_write_armed")
-    fref = 400e6
+    case = Case(name)
     start_clock(dut, fref)
     plant_params = params()
     code, band = await search_only(dut, plant_params, fref)
@@ -533,6 +549,17 @@ async def select_write_armed(dut):
                "Select held low, loss of lock recorded")
     settled(loop, case, 40, "relock in Select low")
     case.finish()
+
+
+@cocotb.test()
+async def select_write_armed(dut):
+    await select_write_armed_case(dut, "select_write_armed", 400e6)
+
+
+# the same at 200 MHz, where the fitted model's two polarities share targets with margin
+@cocotb.test()
+async def select_write_armed_200(dut):
+    await select_write_armed_case(dut, "select_write_armed_200", 200e6)
 
 
 @cocotb.test()

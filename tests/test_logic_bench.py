@@ -83,12 +83,31 @@ def test_bench_fails_without_a_parameter_file(tmp_path):
 
 
 def test_bench_counts_the_cases_that_catch_a_missing_hold_off(tmp_path):
+    names = ["max_after_flip", "toggle_miss", "max_after_flip_200", "toggle_miss_200"]
     tests, failed, verdicts = runner.run("tb.cases", tmp_path, parameters={"HOLDOFF_CYCLES": 0},
-                                         testcase=["max_after_flip", "toggle_miss"],
+                                         testcase=names,
                                          env={"LOGIC_MODEL_PARAMS": str(ROUND_PARAMS)})
-    assert (tests, failed) == (2, 2)
-    assert [line.split()[:2] for line in verdicts] == [["FAIL", "max_after_flip:"],
-                                                       ["FAIL", "toggle_miss:"]]
+    assert (tests, failed) == (4, 4)
+    assert sorted(line.split()[:2] for line in verdicts) == sorted(
+        ["FAIL", f"{name}:"] for name in names)
+
+
+def test_listed_misses_leave_the_count_and_others_stay():
+    verdicts = ["PASS cold_start_400: lock", "FAIL toggle_miss: missed: target",
+                "FAIL loss_and_relock: missed: relock"]
+    listed = {"toggle_miss": "plant"}
+    assert logic_bench.counted_failures(2, verdicts, listed) == (1, ["toggle_miss"])
+    assert logic_bench.counted_failures(2, list(reversed(verdicts)), listed) == (
+        1, ["toggle_miss"])
+    assert logic_bench.counted_failures(0, ["PASS toggle_miss: lock"], listed) == (0, [])
+    assert logic_bench.counted_failures(1, ["FAIL loss_and_relock: x"], listed) == (1, [])
+
+
+def test_listed_misses_need_verdicts_that_agree_with_the_count():
+    with pytest.raises(ValueError):
+        logic_bench.counted_failures(2, ["FAIL toggle_miss: missed: target"], {"toggle_miss": ""})
+    with pytest.raises(ValueError):
+        logic_bench.counted_failures(0, ["FAIL toggle_miss: missed: target"], {"toggle_miss": ""})
 
 
 def test_runner_fails_on_a_test_module_that_does_not_load(tmp_path):

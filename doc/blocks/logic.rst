@@ -313,15 +313,15 @@ another hold-off fails.
      - band trial at code 20 in the high band, band follows its hit, every trial code follows the hits read, the result is one above the largest code without a hit, ``code_chg`` high exactly after each code change
    * - calibration_fails
      - every ramp slope of the model halved (design review R6): no hit, code 31 in the high band, error bit set, detector armed at code 31 (the ramps then miss ``vinit``, so Select may toggle after arming)
-   * - max_after_flip
+   * - max_after_flip, max_after_flip_200
      - design review R1: from reset at a target that both polarities reach, one cycle of ``max_s`` (a stimulus) starts a flip; ``max_s`` held high from the re-arming for 10 cycles gives the decision 8 cycles after ``pd_en`` rose and the toggle 2 cycles later; held for 6 cycles, no request is taken before the hold-off's end and none from the stimulus
-   * - toggle_miss
+   * - toggle_miss, toggle_miss_200
      - design review C4: as above, with ``miss_s`` held high from the toggle until two cycles after the re-arming; the plant's held ramp makes a miss, no request is taken before the hold-off's end and none from the miss; relock
    * - flip_at_vh
      - the target 0.1 T beyond the delay at ``vh`` in Select high, at four phases of ``ck_ref`` against the logic clock: at least one flip, and relock
    * - max_one_in_four
      - locked at a target that both polarities reach, then ``max`` at the plant's synchroniser input high in one reference cycle of four, twice, at each of the four phases against the logic clock (the pump still takes the comparator's ``max``): exactly one flip, taken at the first sample that has ``max_s``, and relock
-   * - select_write_armed
+   * - select_write_armed, select_write_armed_200
      - design review S3: locked in Select high at a point that Select low also reaches, then mode 1 with ``sel_value`` 0 written; ``pd_en`` low and ``preset`` high for the two cycles before Select moves, ``pd_en`` rises at least two cycles after it, loss of lock set, relock in Select low
    * - miss_automatic, miss_select_held
      - design review S2 and C4: locked 30 mV under ``vh``, then the model's slopes lowered until the last crossing that still fires lies 10 mV under ``vctrl``; ramps miss, ``dn`` brings ``vctrl`` under the ramp's top, no Select change in mode 0 or 1; relock in both
@@ -337,6 +337,13 @@ another hold-off fails.
      - tree delay stepped by 0.2 T after lock: lock falls within 6 logic cycles, loss of lock set and held, no Select change, relock
    * - reset_in_search
      - ``rst`` raised after three trial codes: outputs at their reset values at once; the search run again gives the undisturbed code; lock
+
+The three cases that need a target in both polarities run at 400 and at 200 MHz. The
+bench keeps a list of cases that fail for a reason outside the logic. A listed case still runs
+and prints its verdict, with the reason, and is left out of ``failures``. The list holds the
+400 MHz cases max_after_flip, toggle_miss and select_write_armed, because on parameters fitted
+to the current netlists the model's two polarities at 400 MHz share no target with 5% of the
+window to spare (the delay line's range_overlap miss).
 
 Other testbenches can close the logic around the model in the same way.
 ``tb.harness.Loop(dut, plant, fref)`` holds one run: ``configure`` writes the
@@ -356,19 +363,18 @@ Results
 -------
 
 ``python -m tb.logic_bench`` on ``model/params/typical.toml`` (fitted at typical to the
-schematic netlists by ``signoff sim signoff/dll.toml model --corner typical``) printed
-``failures = 0``, ``cases = 22`` and ``reset_unknown_outputs = 0`` in about 9 s. The searches
-end at code 26 in the high band at 400 MHz and code 23 in the low band at 200 MHz, and the cold
-starts lock 124 (400 MHz) and 120 (200 MHz) reference cycles after reset release. On these
-parameters the model settles with ``ck_fb`` 13.9 ps late, where the pump's charges balance,
-inside the lock window of ±23.3 ps.
+schematic netlists by ``signoff sim signoff/dll.toml model --corner typical``, with the memory of
+a changed cycle) printed ``failures = 0``, ``cases = 25`` and ``reset_unknown_outputs = 0``, with
+the three listed 400 MHz cases failing on their precondition alone (a best common target 14 mV
+from the window's edges against 19.6 mV). The searches end at code 29 in the high band at
+400 MHz and code 25 in the low band at 200 MHz, and the cold starts lock 120 (400 MHz) and 124
+(200 MHz) reference cycles after reset release. At 200 MHz the common target lies 39 mV from
+the window's edges.
 
-The parameters carry the rise comparator's recovery: it gives no edge for a crossing less than
-about 0.44 ns after the ramp's release, so the lowest 9 mV of the window above ``vl`` give no
-``dll_out`` edge at 400 MHz and code 26, and each polarity spans 0.544 T. Where a case looks for
-a point that both polarities reach, it skips the levels without an edge, and the best such point
-lies 20 mV from the window's edges, against the 19.5 mV (5% of the window) that those cases ask
-for. On parameters from an earlier run of the bench, which took the recovery at the first
+The parameters carry the rise comparator's recovery, and where a case looks for a point that
+both polarities reach, it skips the levels without an edge. On the parameters committed before
+these (searches ending at codes 26 and 23), the best such point lay 20 mV from the window's
+edges. On parameters from an earlier run of the bench, which took the recovery at the first
 staircase level that fires (0.51 ns, no edge in the lowest 30 mV), the margin was 11 mV, and
 max_after_flip, toggle_miss and select_write_armed failed on that precondition alone;
 beyond_top_select_held lost every ``dll_out`` edge, because ``dn`` ran ``vctrl`` into the levels
@@ -380,5 +386,5 @@ and ``pd_en`` is low at some samples. The architecture's rule is that a search w
 31 with the error bit set and arms the detector all the same, which the logic does, so the case
 was at fault; it now checks every armed sample after the search.
 
-A design built with ``HOLDOFF_CYCLES`` of 0 fails max_after_flip and toggle_miss
-(``tests/test_logic_bench.py``, model test parameters).
+A design built with ``HOLDOFF_CYCLES`` of 0 fails max_after_flip, toggle_miss and their
+200 MHz versions (``tests/test_logic_bench.py``, model test parameters).
