@@ -59,7 +59,7 @@ FORMS = {"typical": "split", "slow": "split", "fast": "split"}
 
 PROBES = ["xdut.max", "xdut.min", "xdut.up", "xdut.dn", "xdut.vout_rise", "xdut.ck_int",
           "xdut.ramp1", "xdut.ib_saw1", "xdut.hit", "xdut.miss", "clk_logic", "max_s", "min_s",
-          "miss_s"]
+          "miss_s", "xdut.hold", "xdut.xsaw1.gate", "xdut.xmux.selr"]
 LOGIC_NETS = ([f"code{index}" for index in range(5)] + ["band", "sel", "pd_en", "preset"]
               + [f"status{index}" for index in range(5)])
 
@@ -236,7 +236,12 @@ def deck(setup, fref, stages, stop, step_at, logic, state=None, max_step=MAX_STE
     lines += logic_lines(setup) if logic else held_lines(state)
     lines += bench.top() + tree_lines(stages)
     if state is not None:
-        lines.append(f".ic v(vctrl)={state['vctrl']:.6g}")
+        # Select's retiming flops start at the held Select (net5, the slave node, follows q).
+        # Left to the operating point they can settle inverted and toggle Select in the first
+        # cycle, which runs the rise ramp into its ceiling
+        level = setup.corner.vdd if state["sel"] else 0
+        lines.append(f".ic v(vctrl)={state['vctrl']:.6g} v(xdut.xmux.xselr.net5)={level:g} "
+                     f"v(xdut.xmux.xselq.net5)={level:g}")
     columns = ["ckref", "ckfb", "ctrl", "supply", "out"]
     lets = ["let ckref = v(ck_ref)", "let ckfb = v(ck_fb)", "let ctrl = v(vctrl)",
             "let supply = -i(vsup)", "let out = v(dll_out)"]
@@ -580,6 +585,15 @@ def logic_clock_faults(table, vdd, fref, begin, end):
     return int(np.count_nonzero(counts != 1))
 
 
+def split_times(fref):
+    """Time of run 2's phase step, a quarter period before the first stepped edge, and its stop
+    time, half a period after the last cycle that the step response reads."""
+    period = 1.0 / fref
+    first_armed = FIRST_EDGE + period * math.ceil((SPLIT_ARM_TIME - FIRST_EDGE) / period)
+    step_at = first_armed + CYCLES_BEFORE_STEP * period - period / 4
+    return step_at, step_at + CYCLES_AFTER_STEP * period
+
+
 def split_form(setup, p, fref, stages, tree_delay, max_step):
     """Run 1 on the model from reset, run 2 on transistors from its locked state. Returns the
     printed groups, each a list of comment lines and a dict of figures."""
@@ -603,9 +617,7 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
     groups = [(notes, first)]
 
     # run 2: the transistors from that state, then the phase step
-    first_armed = FIRST_EDGE + period * math.ceil((SPLIT_ARM_TIME - FIRST_EDGE) / period)
-    step_at = first_armed + CYCLES_BEFORE_STEP * period - period / 4
-    stop = step_at + (CYCLES_AFTER_STEP + 1) * period
+    step_at, stop = split_times(fref)
     text, columns, nets = deck(setup, fref, stages, stop, step_at, False, state, max_step,
                                probe=True)
     cpu, wall = simulate(setup, text, "loop")

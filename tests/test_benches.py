@@ -802,6 +802,8 @@ def test_tuning_points_missing_or_garbled_fails(tmp_path, text):
 
 
 class DeckSetup:
+    corner = type("Corner", (), {"vdd": 1.14})
+
     def includes(self):
         return []
 
@@ -818,3 +820,23 @@ def test_loop_deck_saves_every_vector_it_writes(probe):
     assert len(written) == len(columns) + len(nets)
     assert {vector.replace("i(vsup)", "vsup#branch") for vector in written} <= saved
     assert lines.index(next(line for line in lines if line.startswith("save "))) < lines.index("run")
+
+
+@pytest.mark.parametrize("sel, level", [(1, "1.14"), (0, "0")])
+def test_loop_deck_starts_select_flops_at_the_held_select(sel, level):
+    state = {"code": 27, "band": 0, "sel": sel, "vctrl": 0.13}
+    text, _, _ = loop.deck(DeckSetup(), FREF, 8, 20 * NS, 15 * NS, False, state)
+    start = next(line for line in text.splitlines() if line.startswith(".ic v(vctrl)"))
+    assert f"v(xdut.xmux.xselr.net5)={level} " in start + " "
+    assert f"v(xdut.xmux.xselq.net5)={level} " in start + " "
+    assert "v(vctrl)=0.13 " in start
+
+
+def test_split_run_reads_exactly_the_step_cycles_it_needs():
+    step_at, stop = loop.split_times(FREF)
+    rises = loop.clock_edges(FREF, stop, step_at)
+    whole = rises[rises + PERIOD / 2 <= stop]
+    assert np.count_nonzero(whole >= step_at) == loop.CYCLES_AFTER_STEP
+    armed = whole[whole >= loop.SPLIT_ARM_TIME]
+    assert np.count_nonzero(armed < step_at) == loop.CYCLES_BEFORE_STEP
+    assert whole[-1] + PERIOD / 2 < stop - PERIOD / 10
