@@ -293,6 +293,68 @@ about 150 ps short of the transistors'. The gaps of the model's ranges, and the 
 come from that error of the fit near the top of the window. The comparator's delay and recovery
 at slow (``comp-budgets`` in the pending list) still cut the range at both ends.
 
+**Select's retiming flops started inverted in run 2.** At run 2's operating point both of
+polmux's retiming flops settled with q low while Select was held high, so the first rising
+edge of ``ck_int`` clocked Select in and toggled the polarity. In the first 12 ns of run 2 at
+typical (code 26, ``vctrl`` 0.128 V from run 1 on ``model/params/typical.toml``, schematic, the
+bench's deck run by hand with more probes) the retimed Select rose at 2.75 ns, ``hold`` was
+high from 3.06 to 3.84 ns, and the ramp of that cycle peaked at 0.655 V against 0.58 V in the
+cycles after it. The first cycle after arming read +111.5 ps, against +57.0 ps in the same
+deck with the flops started at Select, while the second read 53.1 ps against 50.7 ps. Run 2
+now starts the slave node of both flops (``net5``, which q follows) at ``vdd`` for Select high
+and at ground for Select low.
+
+**vctrl moves with the ramp before arming.** Through the first 5 ns of the runs above,
+``pd_en``, ``up``, ``dn``, the pump's switch gates, ``max`` and ``min`` all stayed low, so no
+block drives charge into ``vctrl``. It rises by about 3.5 mV with ``ramp1`` in every cycle
+and falls back at the ramp's reset, through the input of the rise comparator, which takes
+``ramp1`` and ``vctrl`` (the kickback of the note on comparator kickback). The move from
+0.128 V to 0.133 V at about 2 ns is the top of that ripple. Read at the same point of the
+ramp, ``vctrl`` lay 1.8 mV above its initial condition after the first ramp and moved by
+0.4 mV over the next two cycles. The start state was left as it is.
+
+**At slow dll_out runs at half rate from the start.** In run 2 at slow (``make loop
+CORNER=slow``, schematic, code 31, Select high, ``vctrl`` started at 0.1358 V) the rise path
+works in every cycle before arming. ``vctrl`` stands at 0.1386 V, and ``ramp1`` crosses it
+994 ps after the rising edge of ``ck_int``, 643 ps after the ramp's reset pulse ends (the
+pulse runs from 212 to 351 ps after that edge). The rise comparator answers 612 ps later. The
+lost edge is the rising edge of ``dll_out`` in every second cycle, because the high phase
+before it is too long:
+
+.. list-table:: One lost rise of dll_out at slow, run 2 before arming, schematic
+   :header-rows: 1
+
+   * - Event
+     - Time (ns)
+   * - ``vout_rise`` rises, og's rise flop takes it
+     - 5.474
+   * - ``dll_out`` rises
+     - 5.988
+   * - ``vout_fall`` rises
+     - 7.332
+   * - og's ``clear_n`` falls
+     - 7.606
+   * - ``dll_out`` falls
+     - 7.849
+   * - ``clear_n`` rises
+     - 7.904
+   * - ``vout_rise`` rises, not taken
+     - 7.972
+   * - ``vout_rise`` rises, og's rise flop takes it
+     - 10.478
+
+``vout_fall`` comes 1858 ps after ``vout_rise``, og's clear takes 572 ps after it, and the
+next rise of ``vout_rise`` comes 68 ps after ``clear_n`` is released, too soon for og's rise
+flop. Once the detector is armed, every second cycle has no ``ck_fb`` edge, ``dn`` stays high
+for whole cycles, and ``vctrl`` falls from 0.1399 V at 8.9 ns to 0.093 V at 13.9 ns and then
+to 0.090 V, where ``min`` rises at 15.3 ns. There ``ramp1`` crosses ``vctrl`` 725 ps after
+``ck_int``, 374 ps after the reset ends, which is shorter than the rise comparator's recovery.
+``vout_rise`` stays high from 12.94 ns to the end of the run, and ``dll_out`` has no further
+edge, so 42 cycles have a missing edge and none is locked. The cause is the fall path's delay
+at slow (the fall comparator and og, ``duty_50`` at 73.7%), not run 2's start. The run saves
+``vout_fall``, og's ``clear_n``, the saw's reset gate, ``hold`` and the retimed Select with the
+other probes.
+
 **Two cycles a step left a stale edge in the delay line's figures.** To save CPU time the
 delay-line testbench was tried with two cycles on each ``vctrl`` step instead of three. The first
 ``dll_out`` edge after a step still belongs to the old ``vctrl``, and with two cycles the

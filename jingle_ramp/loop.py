@@ -59,7 +59,8 @@ FORMS = {"typical": "split", "slow": "split", "fast": "split"}
 
 PROBES = ["xdut.max", "xdut.min", "xdut.up", "xdut.dn", "xdut.vout_rise", "xdut.ck_int",
           "xdut.ramp1", "xdut.ib_saw1", "xdut.hit", "xdut.miss", "clk_logic", "max_s", "min_s",
-          "miss_s", "xdut.hold", "xdut.xsaw1.gate", "xdut.xmux.selr"]
+          "miss_s", "xdut.hold", "xdut.xsaw1.gate", "xdut.xmux.selr", "xdut.vout_fall",
+          "xdut.xog.clear_n"]
 LOGIC_NETS = ([f"code{index}" for index in range(5)] + ["band", "sel", "pd_en", "preset"]
               + [f"status{index}" for index in range(5)])
 
