@@ -625,6 +625,7 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
     table = measure.read_table(setup.folder / "loop.dat", columns + nets)
     ref, errors, _ = cycle_errors(table, vdd, fref, SPLIT_ARM_TIME, stop)
     write_errors(setup.folder / "errors.txt", ref, errors)
+    faults = edge_fault_notes(table, vdd, fref, SPLIT_ARM_TIME, stop)
     second = {}
     if np.isfinite(errors[0]):
         second["transistor_start_error_ps"] = float(errors[0]) * 1e12
@@ -650,6 +651,7 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
              f"{step_at * 1e9:.3f} ns, {CYCLES_AFTER_STEP} cycles after it; lock figures from "
              f"the final locked cycles before the step; ngspice cpu {cpu:.0f} s, wall "
              f"{wall:.0f} s"]
+    notes += faults
     if lost:
         notes.append(lost)
     groups.append((notes, second))
@@ -713,6 +715,35 @@ def full_form(setup, p, fref, stages, tree_delay, max_step):
                  f"delay and step, over {RESPONSE_CYCLES} cycles after it"]
         groups.append((notes, {"step_mismatch_pct": step_mismatch(measured, modelled, STEP)}))
     return groups
+
+
+def edge_fault_notes(table, vdd, fref, begin, end):
+    """Cycles from begin to end with a missing or extra edge, counted by net, and the time of
+    the first of them, as comment lines; none when every cycle has single edges."""
+    missing = [name for name in ("time", "ckref", "ckfb", "out") if name not in table]
+    if missing:
+        raise ValueError(f"no column {', '.join(missing)} to count edges in")
+    period = 1.0 / fref
+    ref, errors, edges = cycle_errors(table, vdd, fref, begin, end)
+    faults = np.isnan(errors)
+    if not np.any(faults):
+        return []
+    if edges is None:
+        silent = [name for name, column in (("ck_fb", "ckfb"), ("dll_out", "out"))
+                  if measure.crossings(table["time"], table[column], vdd / 2, "rise").size == 0]
+        kinds = f"{' and '.join(silent)} rose nowhere in the run"
+    else:
+        fb, out = edges
+        fb_counts = measure.edges_per_cycle(ref, fb, period)
+        out_counts = measure.edges_per_cycle(ref, out, period,
+                                             shift=measure.typical_lag(out, fb, period))
+        kinds = (f"ck_fb none in {np.count_nonzero(fb_counts == 0)} and more than one in "
+                 f"{np.count_nonzero(fb_counts > 1)}, dll_out none in "
+                 f"{np.count_nonzero(out_counts == 0)} and more than one in "
+                 f"{np.count_nonzero(out_counts > 1)}")
+    first = int(np.flatnonzero(faults)[0])
+    return [f"# run 2: {np.count_nonzero(faults)} cycles with a missing or extra edge, the first "
+            f"from the ck_ref edge at {ref[first] * 1e9:.2f} ns; {kinds}"]
 
 
 def aliasing_notes(table, vdd, fref, begin, end):

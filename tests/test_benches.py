@@ -840,3 +840,41 @@ def test_split_run_reads_exactly_the_step_cycles_it_needs():
     armed = whole[whole >= loop.SPLIT_ARM_TIME]
     assert np.count_nonzero(armed < step_at) == loop.CYCLES_BEFORE_STEP
     assert whole[-1] + PERIOD / 2 < stop - PERIOD / 10
+
+
+def test_loop_edge_fault_notes_count_each_net():
+    cycles = 40
+    kept = np.ones(cycles, dtype=bool)
+    kept[[25, 31]] = False
+    glitch = PERIOD * (1 + 12) - 300 * PS - PERIOD / 4
+    table, refs = loop_table(np.full(cycles, 5 * PS), 300 * PS, 1e-3, cycles, fb_kept=kept,
+                             glitches=[glitch])
+    notes = loop.edge_fault_notes(table, VDD, FREF, refs[2] - PERIOD / 4, refs[-1])
+    assert len(notes) == 1
+    assert "3 cycles with a missing or extra edge" in notes[0]
+    assert f"at {refs[12] * 1e9:.2f} ns" in notes[0]
+    assert "ck_fb none in 2 and more than one in 0" in notes[0]
+    assert "dll_out none in 2 and more than one in 1" in notes[0]
+
+
+def test_loop_edge_fault_notes_name_a_silent_net():
+    cycles = 20
+    table, refs = loop_table(np.full(cycles, 5 * PS), 300 * PS, 1e-3, cycles,
+                             fb_kept=np.zeros(cycles, dtype=bool))
+    notes = loop.edge_fault_notes(table, VDD, FREF, refs[0] - PERIOD / 4, refs[-1])
+    assert "19 cycles with a missing or extra edge" in notes[0]
+    assert "ck_fb and dll_out rose nowhere in the run" in notes[0]
+
+
+def test_loop_edge_fault_notes_quiet_when_every_cycle_is_whole():
+    cycles = 20
+    table, refs = loop_table(np.full(cycles, 5 * PS), 300 * PS, 1e-3, cycles)
+    assert loop.edge_fault_notes(table, VDD, FREF, refs[0] - PERIOD / 4, refs[-1]) == []
+
+
+def test_loop_edge_fault_notes_refuse_a_missing_column():
+    cycles = 20
+    table, refs = loop_table(np.full(cycles, 5 * PS), 300 * PS, 1e-3, cycles)
+    del table["out"]
+    with pytest.raises(ValueError, match="no column out"):
+        loop.edge_fault_notes(table, VDD, FREF, refs[0] - PERIOD / 4, refs[-1])
