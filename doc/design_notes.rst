@@ -302,7 +302,12 @@ high from 3.06 to 3.84 ns, and the ramp of that cycle peaked at 0.655 V against 
 cycles after it. The first cycle after arming read +111.5 ps, against +57.0 ps in the same
 deck with the flops started at Select, while the second read 53.1 ps against 50.7 ps. Run 2
 now starts the slave node of both flops (``net5``, which q follows) at ``vdd`` for Select high
-and at ground for Select low.
+and at ground for Select low. On the same fit at typical (code 29, ``vctrl`` 0.1304 V, ``make
+loop`` against the bench before the change run on that fit) the first cycle went from +52.6 ps
+to -44.0 ps and the second from -48.2 ps to -55.0 ps, and from the third on the two runs agree
+within 1 ps. The lock and step figures moved by no more than 0.5 points (below, Run time of the
+loop bench). The first cycles of +48 ps at typical and +95 ps at fast recorded earlier, of
+the opposite sign to the settling that follows, came from this toggle.
 
 **vctrl moves with the ramp before arming.** Through the first 5 ns of the runs above,
 ``pd_en``, ``up``, ``dn``, the pump's switch gates, ``max`` and ``min`` all stayed low, so no
@@ -354,6 +359,78 @@ edge, so 42 cycles have a missing edge and none is locked. The cause is the fall
 at slow (the fall comparator and og, ``duty_50`` at 73.7%), not run 2's start. The run saves
 ``vout_fall``, og's ``clear_n``, the saw's reset gate, ``hold`` and the retimed Select with the
 other probes.
+
+**Run time of the loop bench.** ngspice's own count over the first 6 ns of run 2 at typical
+(the deck of ``make loop`` run by hand with ``rusage all``) splits the time as follows. The
+operating point took 9 s by source stepping, and about 40 s in a run on a busier machine. The
+transient took 11.4 s a nanosecond, at 141 time points a nanosecond with 13% rejected and 3.5
+Newton iterations each, and 91% of it went into the devices' load. Most time points sit at
+the largest step of 10 ps. A ``reltol`` of 2e-3 cut the transient by 11% but lengthened the
+operating point to 19.5 s, 3% in all, and ``bypass`` changed nothing over 4 ns (82.2 s
+against 82.3 s), so neither was taken.
+
+Run 2 holds 2 cycles before arming, 32 to the step and 12 after it. It does not start near
+the transistors' lock, because run 1's ``vctrl`` lies below it (0.1304 V against 0.1492 V at
+typical, 0.1584 V against 0.1847 V at fast). The error settles from -55.0 ps in the second
+cycle to within 10 ps of the locked mean in 10 cycles at typical, and from -67.6 ps in 11
+cycles at fast, which leaves 22 and 21 locked cycles before the step. The model steps
+``ck_ref`` between logic cycles, so the cycles to the step are a multiple of four, and 28
+would leave 18 and 17. The run now stops half a period after the twelfth cycle of the step
+response, one cycle sooner than before.
+
+.. list-table:: The loop bench before and after, make loop, schematic
+   :header-rows: 1
+
+   * - Figure
+     - typical before
+     - typical after
+     - fast after
+     - slow after
+   * - run 2 CPU (s)
+     - 1518
+     - 1472
+     - 2161
+     - 1124
+   * - bench CPU with the fit (s)
+     - 1733
+     - 1683
+     - 2412
+     - 1329
+   * - transistor start error (ps)
+     - +52.6
+     - -44.0
+     - -50.6
+     - none
+   * - locked cycles
+     - 22
+     - 22
+     - 21
+     - 0
+   * - static error (ps)
+     - 7.52
+     - 7.58
+     - 11.43
+     - none
+   * - cycle-to-cycle scatter (ps)
+     - 0.60
+     - 0.60
+     - 1.58
+     - none
+   * - step mismatch (%)
+     - 20.65
+     - 21.15
+     - 26.97
+     - none
+
+Both typical runs used the same fit. The run before the change took its parameters from the
+run after it, so its bench CPU adds that run's fit (200 s) and tree deck. The machine ran up to
+eight other simulations, and the fast run 2 took 2161 s against 2129 s in an earlier run of the
+bench before the change, so the gain of about 3% lies within the spread of the load. The
+bench stays over its 30 minutes at fast (40.2 minutes) and near them at typical (28.1). The
+lock detector holds 590 of the top level's 1651 transistors and in run 2 drives only the held
+logic's input loads. Leaving it out would cut about a third of the device load (an estimate
+from the count, not run), but its supply current would then be missing from
+``loop.power_mw``, so it stays in.
 
 **Two cycles a step left a stale edge in the delay line's figures.** To save CPU time the
 delay-line testbench was tried with two cycles on each ``vctrl`` step instead of three. The first
