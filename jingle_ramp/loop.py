@@ -598,7 +598,6 @@ def split_times(fref):
 def split_form(setup, p, fref, stages, tree_delay, max_step):
     """Run 1 on the model from reset, run 2 on transistors from its locked state. Returns the
     printed groups, each a list of comment lines and a dict of figures."""
-    period = 1.0 / fref
     vdd = setup.corner.vdd
 
     # run 1: the model settles with the logic acting
