@@ -304,10 +304,13 @@ deck with the flops started at Select, while the second read 53.1 ps against 50.
 now starts the slave node of both flops (``net5``, which q follows) at ``vdd`` for Select high
 and at ground for Select low. On the same fit at typical (code 29, ``vctrl`` 0.1304 V, ``make
 loop`` against the bench before the change run on that fit) the first cycle went from +52.6 ps
-to -44.0 ps and the second from -48.2 ps to -55.0 ps, and from the third on the two runs agree
-within 1 ps. The lock and step figures moved by no more than 0.5 points (below, Run time of the
-loop bench). The first cycles of +48 ps at typical and +95 ps at fast recorded earlier, of
-the opposite sign to the settling that follows, came from this toggle.
+to -44.0 ps and the second from -48.2 ps to -55.0 ps, and from the third cycle to the step the
+two runs agree within 2.7 ps. At fast the first cycle went from +96.3 ps to -50.6 ps, the second
+from -45.0 ps to -67.6 ps, and the later cycles agree within 3.4 ps. The locked cycles did not
+change, the static error moved by under 0.1 ps and the step mismatch by 0.5 points at most (the
+table under Run time of the loop bench). The first cycles of +48 ps at typical
+and +95 ps at fast recorded earlier, of the opposite sign to the settling that follows, came
+from this toggle.
 
 **vctrl moves with the ramp before arming.** Through the first 5 ns of the runs above,
 ``pd_en``, ``up``, ``dn``, the pump's switch gates, ``max`` and ``min`` all stayed low, so no
@@ -358,7 +361,9 @@ to 0.090 V, where ``min`` rises at 15.3 ns. There ``ramp1`` crosses ``vctrl`` 72
 edge, so 42 cycles have a missing edge and none is locked. The cause is the fall path's delay
 at slow (the fall comparator and og, ``duty_50`` at 73.7%), not run 2's start. The run saves
 ``vout_fall``, og's ``clear_n``, the saw's reset gate, ``hold`` and the retimed Select with the
-other probes.
+other probes, and prints the first cycle with a missing or extra edge and the count of each
+kind for ``ck_fb`` and ``dll_out`` (at slow, neither edge in 42 cycles, the first from the
+``ck_ref`` edge at 6.02 ns).
 
 **Run time of the loop bench.** ngspice's own count over the first 6 ns of run 2 at typical
 (the deck of ``make loop`` run by hand with ``rusage all``) splits the time as follows. The
@@ -384,49 +389,58 @@ response, one cycle sooner than before.
    * - Figure
      - typical before
      - typical after
+     - fast before
      - fast after
      - slow after
    * - run 2 CPU (s)
      - 1518
      - 1472
+     - 2257
      - 2161
-     - 1124
+     - 1175
    * - bench CPU with the fit (s)
      - 1733
      - 1683
+     - 2508
      - 2412
-     - 1329
+     - 1425
    * - transistor start error (ps)
      - +52.6
      - -44.0
+     - +96.3
      - -50.6
      - none
    * - locked cycles
      - 22
      - 22
      - 21
+     - 21
      - 0
    * - static error (ps)
      - 7.52
      - 7.58
+     - 11.44
      - 11.43
      - none
    * - cycle-to-cycle scatter (ps)
      - 0.60
      - 0.60
+     - 1.67
      - 1.58
      - none
    * - step mismatch (%)
      - 20.65
      - 21.15
+     - 26.82
      - 26.97
      - none
 
-Both typical runs used the same fit. The run before the change took its parameters from the
-run after it, so its bench CPU adds that run's fit (200 s) and tree deck. The machine ran up to
-eight other simulations, and the fast run 2 took 2161 s against 2129 s in an earlier run of the
-bench before the change, so the gain of about 3% lies within the spread of the load. The
-bench stays over its 30 minutes at fast (40.2 minutes) and near them at typical (28.1). The
+The runs before and after the change at one corner used the same fit. Each run before it took
+its parameters from the run after it, so its bench CPU adds that run's fit (200 s at typical,
+239 s at fast). The machine ran up to eight other simulations, and two slow runs of the same
+bench took 1124 s and 1175 s for run 2 and 197 s and 236 s for the fit, so the gain of 3 to
+4% in run 2 is of the order of the spread from the load. The bench stays over its 30 minutes
+at fast (40.2 minutes) and near them at typical (28.1). The
 lock detector holds 590 of the top level's 1651 transistors and in run 2 drives only the held
 logic's input loads. Leaving it out would cut about a third of the device load (an estimate
 from the count, not run), but its supply current would then be missing from
