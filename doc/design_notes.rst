@@ -293,6 +293,159 @@ about 150 ps short of the transistors'. The gaps of the model's ranges, and the 
 come from that error of the fit near the top of the window. The comparator's delay and recovery
 at slow (``comp-budgets`` in the pending list) still cut the range at both ends.
 
+**Select's retiming flops started inverted in run 2.** At run 2's operating point both of
+polmux's retiming flops settled with q low while Select was held high, so the first rising
+edge of ``ck_int`` clocked Select in and toggled the polarity. In the first 12 ns of run 2 at
+typical (code 26, ``vctrl`` 0.128 V from run 1 on ``model/params/typical.toml``, schematic, the
+bench's deck run by hand with more probes) the retimed Select rose at 2.75 ns, ``hold`` was
+high from 3.06 to 3.84 ns, and the ramp of that cycle peaked at 0.655 V against 0.58 V in the
+cycles after it. The first cycle after arming read +111.5 ps, against +57.0 ps in the same
+deck with the flops started at Select, while the second read 53.1 ps against 50.7 ps. Run 2
+now starts the slave node of both flops (``net5``, which q follows) at ``vdd`` for Select high
+and at ground for Select low. On the same fit at typical (code 29, ``vctrl`` 0.1304 V, ``make
+loop`` against the bench before the change run on that fit) the first cycle went from +52.6 ps
+to -44.0 ps and the second from -48.2 ps to -55.0 ps, and from the third cycle to the step the
+two runs agree within 2.7 ps. At fast the first cycle went from +96.3 ps to -50.6 ps, the second
+from -45.0 ps to -67.6 ps, and the later cycles agree within 3.4 ps. The locked cycles did not
+change, the static error moved by under 0.1 ps and the step mismatch by 0.5 points at most (the
+table under Run time of the loop bench). The first cycles of +48 ps at typical
+and +95 ps at fast recorded earlier, of the opposite sign to the settling that follows, came
+from this toggle.
+
+**vctrl moves with the ramp before arming.** Through the first 5 ns of the runs above,
+``pd_en``, ``up``, ``dn``, the pump's switch gates, ``max`` and ``min`` all stayed low, so no
+block drives charge into ``vctrl``. It rises by about 3.5 mV with ``ramp1`` in every cycle
+and falls back at the ramp's reset, through the input of the rise comparator, which takes
+``ramp1`` and ``vctrl`` (the kickback of the note on comparator kickback). The move from
+0.128 V to 0.133 V at about 2 ns is the top of that ripple. Read at the same point of the
+ramp, ``vctrl`` lay 1.8 mV above its initial condition after the first ramp and moved by
+0.4 mV over the next two cycles. The start state was left as it is.
+
+**At slow dll_out runs at half rate from the start.** In run 2 at slow (``make loop
+CORNER=slow``, schematic, code 31, Select high, ``vctrl`` started at 0.1358 V) the rise path
+works in every cycle before arming. ``vctrl`` stands at 0.1386 V, and ``ramp1`` crosses it
+994 ps after the rising edge of ``ck_int``, 643 ps after the ramp's reset pulse ends (the
+pulse runs from 212 to 351 ps after that edge). The rise comparator answers 612 ps later. The
+lost edge is the rising edge of ``dll_out`` in every second cycle, because the high phase
+before it is too long:
+
+.. list-table:: One lost rise of dll_out at slow, run 2 before arming, schematic
+   :header-rows: 1
+
+   * - Event
+     - Time (ns)
+   * - ``vout_rise`` rises, og's rise flop takes it
+     - 5.474
+   * - ``dll_out`` rises
+     - 5.988
+   * - ``vout_fall`` rises
+     - 7.332
+   * - og's ``clear_n`` falls
+     - 7.606
+   * - ``dll_out`` falls
+     - 7.849
+   * - ``clear_n`` rises
+     - 7.904
+   * - ``vout_rise`` rises, not taken
+     - 7.972
+   * - ``vout_rise`` rises, og's rise flop takes it
+     - 10.478
+
+``vout_fall`` comes 1858 ps after ``vout_rise``, og's clear takes 572 ps after it, and the
+next rise of ``vout_rise`` comes 68 ps after ``clear_n`` is released, too soon for og's rise
+flop. Once the detector is armed, every second cycle has no ``ck_fb`` edge, ``dn`` stays high
+for whole cycles, and ``vctrl`` falls from 0.1399 V at 8.9 ns to 0.093 V at 13.9 ns and then
+to 0.090 V, where ``min`` rises at 15.3 ns. There ``ramp1`` crosses ``vctrl`` 725 ps after
+``ck_int``, 374 ps after the reset ends, which is shorter than the rise comparator's recovery.
+``vout_rise`` stays high from 12.94 ns to the end of the run, and ``dll_out`` has no further
+edge, so 42 cycles have a missing edge and none is locked. The cause is the fall path's delay
+at slow (the fall comparator and og, ``duty_50`` at 73.7%), not run 2's start. The run saves
+``vout_fall``, og's ``clear_n``, the saw's reset gate, ``hold`` and the retimed Select with the
+other probes, and prints the first cycle with a missing or extra edge and the count of each
+kind for ``ck_fb`` and ``dll_out`` (at slow, neither edge in 42 cycles, the first from the
+``ck_ref`` edge at 6.02 ns).
+
+**Run time of the loop bench.** ngspice's own count over the first 6 ns of run 2 at typical
+(the deck of ``make loop`` run by hand with ``rusage all``) splits the time as follows. The
+operating point took 9 s by source stepping, and about 40 s in a run on a busier machine. The
+transient took 11.4 s a nanosecond, at 141 time points a nanosecond with 13% rejected and 3.5
+Newton iterations each, and 91% of it went into the devices' load. Most time points sit at
+the largest step of 10 ps. A ``reltol`` of 2e-3 cut the transient by 11% but lengthened the
+operating point to 19.5 s, 3% in all, and ``bypass`` changed nothing over 4 ns (82.2 s
+against 82.3 s), so neither was taken.
+
+Run 2 holds 2 cycles before arming, 32 to the step and 12 after it. It does not start near
+the transistors' lock, because run 1's ``vctrl`` lies below it (0.1304 V against 0.1492 V at
+typical, 0.1584 V against 0.1847 V at fast). The error settles from -55.0 ps in the second
+cycle to within 10 ps of the locked mean in 10 cycles at typical, and from -67.6 ps in 11
+cycles at fast, which leaves 22 and 21 locked cycles before the step. The model steps
+``ck_ref`` between logic cycles, so the cycles to the step are a multiple of four, and 28
+would leave 18 and 17. The run now stops half a period after the twelfth cycle of the step
+response, one cycle sooner than before.
+
+.. list-table:: The loop bench before and after, make loop, schematic
+   :header-rows: 1
+
+   * - Figure
+     - typical before
+     - typical after
+     - fast before
+     - fast after
+     - slow after
+   * - run 2 CPU (s)
+     - 1518
+     - 1472
+     - 2257
+     - 2161
+     - 1175
+   * - bench CPU with the fit (s)
+     - 1733
+     - 1683
+     - 2508
+     - 2412
+     - 1425
+   * - transistor start error (ps)
+     - +52.6
+     - -44.0
+     - +96.3
+     - -50.6
+     - none
+   * - locked cycles
+     - 22
+     - 22
+     - 21
+     - 21
+     - 0
+   * - static error (ps)
+     - 7.52
+     - 7.58
+     - 11.44
+     - 11.43
+     - none
+   * - cycle-to-cycle scatter (ps)
+     - 0.60
+     - 0.60
+     - 1.67
+     - 1.58
+     - none
+   * - step mismatch (%)
+     - 20.65
+     - 21.15
+     - 26.82
+     - 26.97
+     - none
+
+The runs before and after the change at one corner used the same fit. Each run before it took
+its parameters from the run after it, so its bench CPU adds that run's fit (200 s at typical,
+239 s at fast). The machine ran up to eight other simulations, and two slow runs of the same
+bench took 1124 s and 1175 s for run 2 and 197 s and 236 s for the fit, so the gain of 3 to
+4% in run 2 is of the order of the spread from the load. The bench stays over its 30 minutes
+at fast (40.2 minutes) and near them at typical (28.1). The
+lock detector holds 590 of the top level's 1651 transistors and in run 2 drives only the held
+logic's input loads. Leaving it out would cut about a third of the device load (an estimate
+from the count, not run), but its supply current would then be missing from
+``loop.power_mw``, so it stays in.
+
 **Two cycles a step left a stale edge in the delay line's figures.** To save CPU time the
 delay-line testbench was tried with two cycles on each ``vctrl`` step instead of three. The first
 ``dll_out`` edge after a step still belongs to the old ``vctrl``, and with two cycles the

@@ -59,7 +59,8 @@ FORMS = {"typical": "split", "slow": "split", "fast": "split"}
 
 PROBES = ["xdut.max", "xdut.min", "xdut.up", "xdut.dn", "xdut.vout_rise", "xdut.ck_int",
           "xdut.ramp1", "xdut.ib_saw1", "xdut.hit", "xdut.miss", "clk_logic", "max_s", "min_s",
-          "miss_s"]
+          "miss_s", "xdut.hold", "xdut.xsaw1.gate", "xdut.xmux.selr", "xdut.vout_fall",
+          "xdut.xog.clear_n"]
 LOGIC_NETS = ([f"code{index}" for index in range(5)] + ["band", "sel", "pd_en", "preset"]
               + [f"status{index}" for index in range(5)])
 
@@ -236,7 +237,12 @@ def deck(setup, fref, stages, stop, step_at, logic, state=None, max_step=MAX_STE
     lines += logic_lines(setup) if logic else held_lines(state)
     lines += bench.top() + tree_lines(stages)
     if state is not None:
-        lines.append(f".ic v(vctrl)={state['vctrl']:.6g}")
+        # Select's retiming flops start at the held Select (net5, the slave node, follows q).
+        # Left to the operating point they can settle inverted and toggle Select in the first
+        # cycle, which runs the rise ramp into its ceiling
+        level = setup.corner.vdd if state["sel"] else 0
+        lines.append(f".ic v(vctrl)={state['vctrl']:.6g} v(xdut.xmux.xselr.net5)={level:g} "
+                     f"v(xdut.xmux.xselq.net5)={level:g}")
     columns = ["ckref", "ckfb", "ctrl", "supply", "out"]
     lets = ["let ckref = v(ck_ref)", "let ckfb = v(ck_fb)", "let ctrl = v(vctrl)",
             "let supply = -i(vsup)", "let out = v(dll_out)"]
@@ -580,10 +586,18 @@ def logic_clock_faults(table, vdd, fref, begin, end):
     return int(np.count_nonzero(counts != 1))
 
 
+def split_times(fref):
+    """Time of run 2's phase step, a quarter period before the first stepped edge, and its stop
+    time, half a period after the last cycle that the step response reads."""
+    period = 1.0 / fref
+    first_armed = FIRST_EDGE + period * math.ceil((SPLIT_ARM_TIME - FIRST_EDGE) / period)
+    step_at = first_armed + CYCLES_BEFORE_STEP * period - period / 4
+    return step_at, step_at + CYCLES_AFTER_STEP * period
+
+
 def split_form(setup, p, fref, stages, tree_delay, max_step):
     """Run 1 on the model from reset, run 2 on transistors from its locked state. Returns the
     printed groups, each a list of comment lines and a dict of figures."""
-    period = 1.0 / fref
     vdd = setup.corner.vdd
 
     # run 1: the model settles with the logic acting
@@ -603,15 +617,14 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
     groups = [(notes, first)]
 
     # run 2: the transistors from that state, then the phase step
-    first_armed = FIRST_EDGE + period * math.ceil((SPLIT_ARM_TIME - FIRST_EDGE) / period)
-    step_at = first_armed + CYCLES_BEFORE_STEP * period - period / 4
-    stop = step_at + (CYCLES_AFTER_STEP + 1) * period
+    step_at, stop = split_times(fref)
     text, columns, nets = deck(setup, fref, stages, stop, step_at, False, state, max_step,
                                probe=True)
     cpu, wall = simulate(setup, text, "loop")
     table = measure.read_table(setup.folder / "loop.dat", columns + nets)
     ref, errors, _ = cycle_errors(table, vdd, fref, SPLIT_ARM_TIME, stop)
     write_errors(setup.folder / "errors.txt", ref, errors)
+    faults = edge_fault_notes(table, vdd, fref, SPLIT_ARM_TIME, stop)
     second = {}
     if np.isfinite(errors[0]):
         second["transistor_start_error_ps"] = float(errors[0]) * 1e12
@@ -637,6 +650,7 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
              f"{step_at * 1e9:.3f} ns, {CYCLES_AFTER_STEP} cycles after it; lock figures from "
              f"the final locked cycles before the step; ngspice cpu {cpu:.0f} s, wall "
              f"{wall:.0f} s"]
+    notes += faults
     if lost:
         notes.append(lost)
     groups.append((notes, second))
@@ -700,6 +714,35 @@ def full_form(setup, p, fref, stages, tree_delay, max_step):
                  f"delay and step, over {RESPONSE_CYCLES} cycles after it"]
         groups.append((notes, {"step_mismatch_pct": step_mismatch(measured, modelled, STEP)}))
     return groups
+
+
+def edge_fault_notes(table, vdd, fref, begin, end):
+    """Cycles from begin to end with a missing or extra edge, counted by net, and the time of
+    the first of them, as comment lines; none when every cycle has single edges."""
+    missing = [name for name in ("time", "ckref", "ckfb", "out") if name not in table]
+    if missing:
+        raise ValueError(f"no column {', '.join(missing)} to count edges in")
+    period = 1.0 / fref
+    ref, errors, edges = cycle_errors(table, vdd, fref, begin, end)
+    faults = np.isnan(errors)
+    if not np.any(faults):
+        return []
+    if edges is None:
+        silent = [name for name, column in (("ck_fb", "ckfb"), ("dll_out", "out"))
+                  if measure.crossings(table["time"], table[column], vdd / 2, "rise").size == 0]
+        kinds = f"{' and '.join(silent)} rose nowhere in the run"
+    else:
+        fb, out = edges
+        fb_counts = measure.edges_per_cycle(ref, fb, period)
+        out_counts = measure.edges_per_cycle(ref, out, period,
+                                             shift=measure.typical_lag(out, fb, period))
+        kinds = (f"ck_fb none in {np.count_nonzero(fb_counts == 0)} and more than one in "
+                 f"{np.count_nonzero(fb_counts > 1)}, dll_out none in "
+                 f"{np.count_nonzero(out_counts == 0)} and more than one in "
+                 f"{np.count_nonzero(out_counts > 1)}")
+    first = int(np.flatnonzero(faults)[0])
+    return [f"# run 2: {np.count_nonzero(faults)} cycles with a missing or extra edge, the first "
+            f"from the ck_ref edge at {ref[first] * 1e9:.2f} ns; {kinds}"]
 
 
 def aliasing_notes(table, vdd, fref, begin, end):
