@@ -15,7 +15,9 @@ xref vl vinit vh vref_amp ib_saw1 ib_saw2 vaux ib_rise vaux ib_amp vaux vaux vau
 
 * trig from ck_int, 400 MHz with 40 ps edges through a kit buffer
 vtrig trigs 0 dc 0 pulse(0 {vdd} 0.5n 40p 40p 1.21n 2.5n)
-rtrig trigs trigr 50
+* the long and held cycles come from vmemory, which stays at zero until then
+vmemory trigm trigs dc 0 pwl(0 0 1u 0)
+rtrig trigm trigr 50
 xbtrig trig trigr vaux 0 sg13g2_buf_2
 
 * hold starts high so the first ramp starts from ground, as after a select toggle
@@ -236,6 +238,97 @@ meas tran held max v(ramp) from=0.4e-9 to=3.4e-9
 let held_mv = held*1000
 set held_v = "$&held_mv"
 
+* memory of a long and a held cycle at the 400 MHz code
+setplot const
+let rest = code400
+let b4 = floor(rest/16)
+let rest = rest - 16*b4
+let b3 = floor(rest/8)
+let rest = rest - 8*b3
+let b2 = floor(rest/4)
+let rest = rest - 4*b2
+let b1 = floor(rest/2)
+let b0 = rest - 2*b1
+let l4 = b4*supply
+let l3 = b3*supply
+let l2 = b2*supply
+let l1 = b1*supply
+let l0 = b0*supply
+let lband = band400*supply
+alter vc4 dc = $&l4
+alter vc3 dc = $&l3
+alter vc2 dc = $&l2
+alter vc1 dc = $&l1
+alter vc0 dc = $&l0
+alter vband dc = $&lband
+
+* edge 9 comes 250 ps late, and edge 13 half a period late as after a flip of Select
+* hold takes polmux's typical timing, 849 ps wide and ending 77 ps after edge 13
+let per = 2.5e-9
+let high = per/2
+let edges = vector(16)
+let k = 0
+let t = 0.5e-9
+set trig_pwl = "0 0"
+while k < 16
+  let edges[k] = t
+  let rise_end = t + 40e-12
+  let fall_start = t + high - 40e-12
+  let fall_end = t + high
+  set trig_pwl = "$trig_pwl $&t 0 $&rise_end $&supply $&fall_start $&supply $&fall_end 0"
+  let t = t + per
+  if k = 8
+    let t = t + 250e-12
+  end
+  if k = 12
+    let t = t + per/2
+  end
+  let k = k + 1
+end
+let hold_fall = edges[13] + 77e-12
+let hold_rise = hold_fall - 849e-12
+let hold_rise_end = hold_rise + 40e-12
+let hold_fall_end = hold_fall + 40e-12
+alter @vtrig[pulse] = [ 0 0 0.5e-9 40e-12 40e-12 1.21e-9 2.5e-9 ]
+alter @vmemory[pwl] = [ $trig_pwl ]
+alter @vhold[pwl] = [ 0 $&supply 0.3e-9 $&supply 0.34e-9 0 $&hold_rise 0 $&hold_rise_end $&supply $&hold_fall $&supply $&hold_fall_end 0 ]
+let tstop = edges[15] + 0.5e-9
+tran 5p $&tstop 0 10p
+set memory_run = $curplot
+setplot const
+
+* steady ramp 7, first and second ramps after the long ramp 8 and the held ramp 12
+let slopes = vector(5)
+let shifts = vector(5)
+let n = 0
+foreach ramp 7 9 10 13 14
+  let edge = edges[$ramp]
+  let after = edge + 0.1e-9
+  setplot $memory_run
+  meas tran memory_gatefall when v(xsaw.gate)=$&half fall=1 td=$&after
+  meas tran memory_reset when v(xsaw.gate)=$&half rise=1 td=$&memory_gatefall
+  meas tran memory_t10 when v(ramp)=$&l10 rise=1 from=$&memory_gatefall to=$&memory_reset
+  meas tran memory_t12 when v(ramp)=$&l12 rise=1 from=$&memory_gatefall to=$&memory_reset
+  meas tran memory_t40 when v(ramp)=$&l40 rise=1 from=$&memory_gatefall to=$&memory_reset
+  let ramp_slope = 0.3*supply/(memory_t40 - memory_t10)
+  let ramp_lag = memory_t12 - memory_gatefall
+  set memory_slope_v = "$&ramp_slope"
+  set memory_lag_v = "$&ramp_lag"
+  setplot const
+  let slopes[n] = $memory_slope_v
+  let shifts[n] = $memory_lag_v
+  let n = n + 1
+end
+let memory_steady = slopes[0]*1e-9
+let long_first = (slopes[1]/slopes[0] - 1)*100
+let long_second = (slopes[2]/slopes[0] - 1)*100
+let hold_first = (slopes[3]/slopes[0] - 1)*100
+let hold_second = (slopes[4]/slopes[0] - 1)*100
+let long_first_shift = (shifts[1] - shifts[0])*1e12
+let long_second_shift = (shifts[2] - shifts[0])*1e12
+let hold_first_shift = (shifts[3] - shifts[0])*1e12
+let hold_second_shift = (shifts[4] - shifts[0])*1e12
+
 let unit_ua = $unit_a*1e6
 let low_ratio = $unit_low_a/$unit_a
 let vov_mv = $vov_v*1000
@@ -263,5 +356,14 @@ echo "sat_margin_mv = $&margin_mv"
 echo "power_uw = $power_v"
 echo "source_power_uw = $ramp_power_v"
 echo "hold_peak_mv = $held_v"
+echo "memory_steady_slope_v_per_ns = $&memory_steady"
+echo "memory_long_first_pct = $&long_first"
+echo "memory_long_second_pct = $&long_second"
+echo "memory_hold_first_pct = $&hold_first"
+echo "memory_hold_second_pct = $&hold_second"
+echo "memory_long_first_shift_ps = $&long_first_shift"
+echo "memory_long_second_shift_ps = $&long_second_shift"
+echo "memory_hold_first_shift_ps = $&hold_first_shift"
+echo "memory_hold_second_shift_ps = $&hold_second_shift"
 .endc
 .end

@@ -484,6 +484,40 @@ change). No unit ratio of one band bit closes the gap while every search ends be
 31. A trial at code 15 closes it at the cost of high-band codes 16 to 20: a search by hand with
 the logic so compiled ended at 19 in the high band at typical and 275 MHz.
 
+**A long cycle moves the next crossing through the comparators.** In the loop runs at typical
+the ramp after the 2749 ps stepped cycle crossed ``vctrl`` about 38 ps early, and a kick of the
+sources' gate line (``ibias``) as the ramp ran toward its ceiling was suspected. The saw
+testbench now repeats that cycle, and a cycle held as after a Select flip, at the searched
+400 MHz code (saw block document, Long and held cycles). At typical the first ramp after the
+long cycle reaches 0.12 vdd 35.9 ps sooner after its reset than a steady ramp, close to the
+loop's figure, while its slope from 0.1 to 0.4 vdd is only 0.36% above the steady one. Probes
+of ``ibias``, ``sum``, the enabled sources' drains and the steering pair in a copy of the
+testbench (typical, code 28, by hand) found no lasting kick in the saw. The long ramp peaks at
+0.66 V and its sources stay in saturation. At the end of the next reset ``ibias`` was within
+0.05 mV of the steady cycles, and ``sum`` and the drains were within 4 mV, and within 1 mV
+0.1 ns later. With the rise and amp comparators replaced by 40 fF capacitors the same long cycle
+moved the crossing by 4 ps and the slope by 0.05%, so the memory lies at the comparators'
+inputs. Each comparator's ``tail1`` node has not settled from the previous ramp when the reset
+ends, and the gate charge of the input device on the ramp follows it through the next ramp.
+After the long cycle the two comparators drew 1.2 fC less from the ramp in its first 0.9 ns
+(about 5 mV). After the held cycle the amp comparator drew 7.5 fC less over 2 ns and the rise
+comparator 2.7 fC more, which makes that ramp 3.7% steeper. The repair belongs to the
+comparator. Two repairs in the saw were tried and neither was kept.
+
+**Ramp clamp.** A clamp that holds the ramp below about 0.70 V (a diode to a 0.63 V source, in
+the probe copy only) cut the held ramp's peak from 0.74 to 0.71 V, and the ramp after it was
+still 3.8% steeper. The long ramp (0.66 V) does not reach the clamp, and its shift stayed at
+36 ps. The ramp's ceiling is not the cause.
+
+**Wider dump switch.** With the comparators as capacitors the saw keeps a memory of its own
+after a held cycle. During the hold ``sum`` and the drains settle to the dump level, while after
+a normal ramp they are still 40 to 90 mV above it when the reset ends, and that charge goes into
+the ramp at its start. At slow the first ramp after the held cycle reached 0.1465 V 36.6 ps later
+after its reset than a steady ramp (about 8 mV lower). Doubling ``xmtodump`` to 12 µm settles
+``sum`` faster and cut this to 28.7 ps (slow, capacitors, by hand). It was not kept, because
+it removes a fifth of a shift that the comparators outweigh and it moves the start level that
+the searched codes rest on.
+
 comp
 ----
 

@@ -71,22 +71,19 @@ Results
 -------
 
 The figures below come from the schematic, from ``make bench-saw CORNER=typical``
-(and ``slow``, ``fast``), with the comparator of the first transistor loop and the
-bias diode of four units. The testbench has not been run with the 4.5-unit
-diode, so the codes, unit current, V_ov and saturation margin in the table
-belong to the four-unit diode. The testbench
-``benches/saw.sp`` drives ``trig`` from a pulse source with 40 ps edges through
-50 Ω and a kit buf_2, takes the bias and ``vref_amp`` from refgen, and loads the
-ramp with the real rise and amp comparators and the 4 fF wire estimate. The amp
-comparator drives a hitdet instance, and the slope search runs as the logic runs
-it on ``hit``: a trial at code 20 of the high band picks the band (a hit selects
-the low band), five trials find the largest code whose second ramp gives no hit,
-and the search ends one code above it, at 31 with the error flag if no trial hit.
-The unit current is measured on a second instance at code 1 with its ramp held
-at 0.25 vdd, in both bands. The remaining figures are taken at the code searched
-for 400 MHz.
+(and ``slow``, ``fast``), with the redesigned comparator and the bias diode of 4.5
+units. The testbench ``benches/saw.sp`` drives ``trig`` from a pulse source with
+40 ps edges through 50 Ω and a kit buf_2, takes the bias and ``vref_amp`` from
+refgen, and loads the ramp with the real rise and amp comparators and the 4 fF
+wire estimate. The amp comparator drives a hitdet instance, and the slope search
+runs as the logic runs it on ``hit``: a trial at code 20 of the high band picks
+the band (a hit selects the low band), five trials find the largest code whose
+second ramp gives no hit, and the search ends one code above it, at 31 with the
+error flag if no trial hit. The unit current is measured on a second instance at
+code 1 with its ramp held at 0.25 vdd, in both bands. The remaining figures are
+taken at the code searched for 400 MHz.
 
-.. list-table:: Bench figures
+.. list-table:: Bench figures, schematic
    :header-rows: 1
 
    * - Figure
@@ -94,86 +91,151 @@ for 400 MHz.
      - slow
      - fast
    * - code_400, band_400, error_400
-     - 24, 0, 0
-     - 30, 0, 0
-     - 31, 1, 1
+     - 28, 0, 0
+     - 31, 0, 1
+     - 22, 0, 0
    * - code_200, band_200, error_200
-     - 22, 1, 0
-     - 27, 1, 0
-     - 17, 1, 0
+     - 25, 1, 0
+     - 28, 1, 0
+     - 20, 1, 0
    * - start_mv (V_start)
-     - 12.2
-     - 12.0
-     - 17.8
+     - 6.9
+     - 8.4
+     - 16.1
    * - settle_mv (ramp as the reset gate falls through 0.9 vdd)
-     - -1.3
-     - 0.4
-     - -2.7
+     - 1.9
+     - 2.2
+     - 3.4
    * - peak_minus_vref_mv at 400 MHz
-     - 55.8
-     - 52.8
-     - -39.9
+     - 80.7
+     - 16.1
+     - 72.0
    * - peak_minus_vref_200_mv
-     - 38.1
-     - 35.5
-     - 18.5
+     - 44.4
+     - -0.5
+     - 37.6
    * - trst_ps
      - 101
      - 139
-     - 70
+     - 69
    * - trig_to_ramp_ps (trig to the end of reset)
      - 255
      - 352
      - 184
    * - slope_v_per_ns
-     - 0.239
-     - 0.234
-     - 0.202
+     - 0.263
+     - 0.230
+     - 0.258
+   * - linearity_pct
+     - 15.0
+     - 18.5
+     - 14.7
+   * - ctotal_ff
+     - 239.9
+     - 250.2
+     - 235.7
    * - unit_ua
-     - 2.50
-     - 2.06
-     - 3.06
+     - 2.25
+     - 1.85
+     - 2.77
    * - unit_low_band_ratio
+     - 0.511
      - 0.512
-     - 0.513
      - 0.511
    * - vov_mv (unit source, high band)
-     - 370
-     - 396
-     - 361
+     - 351
+     - 375
+     - 343
    * - sat_margin_mv (unit source, ramp at 0.46 vdd)
-     - 219
-     - 136
-     - 296
+     - 239
+     - 157
+     - 314
    * - power_uw
-     - 192
-     - 173
-     - 200
+     - 196
+     - 168
+     - 216
    * - source_power_uw (sources and bias diode)
-     - 84
-     - 80
-     - 135
+     - 87
+     - 74
+     - 91
    * - hold_peak_mv
      - 0.03
      - 0.02
      - 0.03
 
-At fast and 400 MHz the trial at code 20 already gives a hit, so the search takes
-the low band, where no code reaches ``vref_amp`` and it ends at 31 with the error
-flag. The figures taken at that code (slope, linearity, ``ctotal_ff``) are then
-those of the low band's code 31 and are not comparable, so ``ctotal_ff`` and
-``linearity_pct`` are left out of the table (251 fF and 4.8 % at typical, 264 fF
-and 5.1 % at slow).
+At slow and 400 MHz no code gives a hit and the search ends at 31 with the error
+flag (Slope code below), so the figures of that column are taken at code 31. The
+400 MHz codes agree with the delay-line runs. At 200 MHz this testbench ends at 25,
+28 and 20 where the delay-line search ends at 24, 31 and 21, and the cause of the
+difference was not examined.
 
 V_start is extrapolated from the straight ramp between 0.3 ns and 0.6 ns after
 the reset gate falls, so it includes the charge kicks of the reset switch, the
-dummy and the steering switch. The power beyond the sources is the pulse
-generator and the reset drive, which the power budget counts in the clock path.
-One bench run takes about 7 minutes of CPU, most of it in the fourteen searched
-transients, each of which runs to the hitdet sample after its second ramp.
+dummy and the steering switch. ``linearity_pct`` compares the time from 0.08 to
+0.12 vdd with the time from 0.36 to 0.40 vdd, so a positive value is a ramp that
+starts slower than it ends. ``ctotal_ff`` is the code's current over the slope. The
+power beyond the sources is the pulse generator and the reset drive, which the
+power budget counts in the clock path. One run takes 8 to 9 minutes of CPU (user
+time of the command), most of it in the fourteen searched transients, each of
+which runs to the hitdet sample after its second ramp.
 
 The low band lowers each source's V_ov (the jitter budget asks for 0.3 V), but
 the jitter row is set at 400 MHz, in the high band.
+
+Long and held cycles
+--------------------
+
+The last transient of the testbench runs the 400 MHz clock at the searched code
+through one cycle 250 ps longer than the period, as the loop's step of ``ck_ref``
+makes, and then through a Select flip. For the flip the edge after the held ramp
+comes half a period late, and ``hold`` rises 849 ps before it ends, 77 ps after that
+edge. These are polmux's typical figures, and they are used at every corner. Eight
+steady ramps come first, and the last of them is the reference. The first and
+second ramps after each event are compared with it by their slope from 0.1 to
+0.4 vdd and by the time from the end of reset (the reset gate falling through
+vdd/2) to the ramp's crossing of 0.12 vdd, which lies near the loop's lock point
+at typical. A negative shift is an early crossing.
+
+.. list-table:: Ramps after a long and a held cycle, schematic, ``make bench-saw``
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - memory_steady_slope_v_per_ns
+     - 0.2585
+     - 0.2280
+     - 0.2527
+   * - memory_long_first_pct, memory_long_second_pct
+     - 0.36, -0.12
+     - -0.20, -0.12
+     - 0.53, -0.13
+   * - memory_hold_first_pct, memory_hold_second_pct
+     - 3.74, 0.01
+     - 3.21, -0.12
+     - 3.88, 0.00
+   * - memory_long_first_shift_ps, memory_long_second_shift_ps
+     - -35.9, -6.4
+     - -21.7, -2.5
+     - -48.4, -11.2
+   * - memory_hold_first_shift_ps, memory_hold_second_shift_ps
+     - -11.9, -7.0
+     - -29.4, -5.5
+     - 71.8, 4.9
+
+After the long cycle the slope stays within 0.6 % of the steady one, but the first
+ramp crosses 0.12 vdd 22 to 48 ps early. After the held cycle the first ramp is 3.2
+to 3.9 % steeper. Both come mostly from the comparators on the ramp, whose input
+charge depends on how long ago their ramp last passed their reference. With the
+two comparators replaced by 40 fF capacitors (copies of the testbench run by hand
+at each corner) every ramp stays within 0.1 % of the steady slope, and the first
+ramp after the long cycle crosses 0.1465 V 3.5 to 6.6 ps early. The saw's own part
+is a lower start after the held cycle, which makes that crossing 30 to 37 ps late.
+During the hold ``sum`` and the source drains settle to the dump level, while after
+a normal ramp they are still some 40 to 90 mV above it when the reset ends, and that
+charge reaches the ramp at its start. The design notes record the probes and the
+repairs that were tried.
 
 Slope code
 ----------
@@ -229,8 +291,8 @@ schematic).
      - 21, low, 0
 
 At slow and 200 MHz code 30 misses and 31 gives Hit, so that corner sits at the
-top of the window with no margin. The saw testbench's search at four units (26
-at slow and 200 MHz), scaled to 4.5 units, had put it at 29 or 30.
+top of the window with no margin. The saw testbench's own search ends at 28 there
+(Results above).
 
 The pump's copy of the unit current is set by its own mirror. With the saw's
 unit lowered to 4/4.5 and the searched codes raised by 4.5/4, the pump's current
