@@ -501,8 +501,11 @@ inputs. Each comparator's ``tail1`` node has not settled from the previous ramp 
 ends, and the gate charge of the input device on the ramp follows it through the next ramp.
 After the long cycle the two comparators drew 1.2 fC less from the ramp in its first 0.9 ns
 (about 5 mV). After the held cycle the amp comparator drew 7.5 fC less over 2 ns and the rise
-comparator 2.7 fC more, which makes that ramp 3.7% steeper. The repair belongs to the
-comparator. Two repairs in the saw were tried and neither was kept.
+comparator 2.7 fC more, which makes that ramp 3.7% steeper. With the rise comparator alone on
+the ramp and the amp comparator as a capacitor, the long cycle moved the crossing of 0.1465 V by
+20 ps and the ramp after the held cycle kept its slope (0.00%), so the two comparators share
+the long cycle's shift and the amp comparator alone steepens the ramp after a hold. The repair
+belongs to the comparator. Two repairs in the saw were tried and neither was kept.
 
 **Ramp clamp.** A clamp that holds the ramp below about 0.70 V (a diode to a 0.63 V source, in
 the probe copy only) cut the held ramp's peak from 0.74 to 0.71 V, and the ramp after it was
