@@ -519,7 +519,10 @@ the ramp at its start. At slow the first ramp after the held cycle reached 0.146
 after its reset than a steady ramp (about 8 mV lower). Doubling ``xmtodump`` to 12 µm settles
 ``sum`` faster and cut this to 28.7 ps (slow, capacitors, by hand). It was not kept, because
 it removes a fifth of a shift that the comparators outweigh and it moves the start level that
-the searched codes rest on.
+the searched codes rest on. Holding ``sum`` still with the steering switch as a cascode was not
+tried. ``sum`` would have to stay about 0.1 V above the ramp's top (0.60 V at typical), while the
+sources leave saturation with their drains above about 0.80 V at typical and 0.69 V at slow
+(``sat_margin_mv``), and the code switches drop up to 0.1 V between them.
 
 comp
 ----

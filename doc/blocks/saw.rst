@@ -227,9 +227,10 @@ at typical. A negative shift is an early crossing.
 After the long cycle the slope stays within 0.6 % of the steady one, but the first
 ramp crosses 0.12 vdd 22 to 48 ps early. After the held cycle the first ramp is 3.2
 to 3.9 % steeper. Both come mostly from the comparators on the ramp, whose input
-charge depends on how long ago their ramp last passed their reference. With the
-two comparators replaced by 40 fF capacitors (copies of the testbench run by hand
-at each corner) every ramp stays within 0.1 % of the steady slope, and the first
+charge during a ramp depends on the state in which the previous cycle left the tail
+node of their input pair. With the two comparators replaced by 40 fF capacitors (a
+deck by hand with the same cycles at the searched codes, at each corner) every ramp
+stays within 0.1 % of the steady slope, and the first
 ramp after the long cycle crosses 0.1465 V 3.5 to 6.6 ps early. The saw's own part
 is a lower start after the held cycle, which makes that crossing 30 to 37 ps late.
 During the hold ``sum`` and the source drains settle to the dump level, while after
