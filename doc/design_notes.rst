@@ -1530,6 +1530,89 @@ A sample therefore stays at about twice the minute budgeted. The ten periods of 
 fixed by the logic's algorithm, and the looser integration that took fewer time points in them
 moved the edges that decide ``hit``.
 
+**Where the time of a run goes.** The deck of ``python -m jingle_ramp.duty --corner typical``
+(schematic, 400 MHz, slope code 24), run by hand with ngspice ``rusage`` after each stop, gave
+the counts below. The search took 2056 time
+points, 16% of them rejected, and 8184 iterations, and its operating point 254 iterations.
+Loading the matrix, which is the evaluation of the 887 PSP transistors, took 90% of the
+analysis time, and factoring and solving 6%. Each duty code took about 890 iterations to its
+rising edge and 520 more to its fall. Its operating point after a reset took 200 to 660
+iterations of source stepping, and each reset read the deck and the kit's model libraries again
+in about 5.5 s. The search is therefore about four fifths of a mismatch sample and about a third
+of the 400 MHz sweep. Each ramp of the search is set at its reset release: the traces of
+different settings below differ by a nearly constant offset from about 0.2 ns after the
+``ck_int`` edge to the next reset, and the slope does not change. Adjacent slope codes differ by
+about 20 mV at the end of a ramp (codes 16 and 24 reach 0.31 and 0.51 V 2.3 ns after their
+reset at typical).
+
+**Run time, second round.** The search's settings were tried on its first two trials (3298
+iterations), and the other changes on the whole deck, at typical without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figures
+     - Iterations
+     - Kept
+   * - trtol 7 in the search, 20 ps largest step
+     - each ramp moved by up to 3.0 mV
+     - 2625
+     - no
+   * - ``chgtol`` of 0.1 pC in the search
+     - each ramp moved by up to 3.3 mV
+     - 2425
+     - no
+   * - gear at trtol 3 in the search
+     - each ramp moved by up to 2.7 mV
+     - 4444
+     - no
+   * - ``vntol`` of 10 µV and ``abstol`` of 0.1 nA in the search
+     - ramps within 0.05 mV
+     - 3192
+     - no
+   * - trtol or ``chgtol`` changed at a stop, to loosen the search only between its samples
+     - ngspice keeps the tolerances that a transient started with
+     - unchanged
+     - no
+   * - code 4 read in the search's transient after the searched code is applied, without its own
+       operating point
+     - 63.4, 64.0 and 64.7% in the three cycles after the change, against 66.2% from the
+       operating point
+     - would save the operating point and about a period
+     - no
+   * - ``noopiter`` alone, gmin stepping, or ``rshunt`` of 1e12 Ω, for the operating point
+     - not compared
+     - 281, 459 and 442 iterations against 284 for the search's operating point
+     - no
+   * - each duty code's registers set with ``alter``, no reset, and ``noopiter``, so that
+       source stepping starts from where the last transient stopped
+     - within 0.005 points in 11 of 12 runs, 0.24 points lower (``fixed_high_ps`` 11 ps
+       shorter) at fast and 200 MHz, slope codes the same
+     - operating points of 160 to 423 iterations against 201 to 663, and no reset: the sweep
+       took 24968 iterations and 318 s against 26638 and 374 s (runs by hand one after the
+       other)
+     - no
+
+The last change was compared with the deck as it stands in ``signoff sim signoff/dll.toml duty
+--corner CORNER --samples 2 -j 1`` at typical, slow and fast, twelve runs of each deck (the
+400 MHz sweep, the 200 MHz run and samples 1 and 2 at each corner). In 10 of the 12 runs its
+operating points after a transient settled hitdet's capture and miss flops, the miss latch and
+the inner nodes of pwdac's NAND stacks in other states than a freshly read deck does. Fast
+sample 1 ran in the reset form with gmin stepping, because source stepping failed in its first
+operating point. The figures moved by
+0.005 points or less, except at fast and 200 MHz, where code 4 fell by 0.24 points, and other
+samples could move further. The initial state of those nodes is therefore part of what the deck
+measures, and the reset stays.
+
+A shift of 2 to 3 mV in the ramps would change the searched code of a sample whose threshold
+lies that close to a code, about one sample in eight, so the search keeps the deck's
+integration. Its ten periods at about 8400 iterations (about 12500 at 200 MHz) take about 100 s
+of CPU at the sign-off's load, so the 42 searches of the bench alone need about 70 CPU minutes.
+The bench cannot reach a minute a sample, nor 50 minutes in all, while its figures must stay
+those of the present deck. That needs a search that is integrated more loosely, accepting a
+changed code in some samples, or a sign-off with fewer runs.
+
 **Codes 0 and 1 lose their falling edge (design review L4).** With the first comparator code 0
 gave no falling edge at typical, slow and fast, because the fall ramp stays under ``vpw`` for
 less time after its reset than the fall comparator needs to recover. At slow code 1's fall also

@@ -125,22 +125,105 @@ within about 2 ps, and reads about 6 ps (0.25 points) longer than with a 5 ps st
 The first high phase after the operating point was 4 ps longer than the 22nd cycle of the same
 run (0.16 points), with ``vpw`` still drifting by about 0.02 mV a cycle under the fall
 comparator's kick (typical, code 4, slope code 22, runs by hand with the first comparator).
+With the redesigned comparator the figure is that of the first high phase only. Three cycles
+read in the search's transient after the searched code was applied gave 63.4 to 64.7% against
+66.2% from the operating point (typical, no mismatch, by hand). The states in which hitdet's
+flops and pwdac's inner nodes settle at the operating point also count: operating points that
+started from an earlier transient moved code 4 by up to 0.24 points (fast, 200 MHz).
 
-Every figure below comes from the schematic. The deck holds about 860 transistors, and an
-iteration costs about 12 ms of CPU on the shared machine. A mismatch sample runs two operating
-points of about 320 iterations each, then the search and the code-4 transient. At typical the search took 2094
-time points and 8630 iterations, and code 4 359 time points, so the search is about four fifths
-of a sample. Its ten periods are set by the logic's algorithm: five trials of two periods,
-because hitdet answers only after the next ramp has started. A sample took 94 to 167 s of
-ngspice CPU in the runs below, against the minute that the plan allows, and a sweep of the eight
-codes 326 to 424 s. The settings tried to shorten a sample are listed in the design notes.
+Every figure below comes from the schematic. The deck holds 887 transistors, whose evaluation
+is 90% of the analysis time, and an iteration costs about 12 ms of CPU on the shared machine.
+A mismatch sample reads the deck, runs the search's operating point (about 250 iterations) and
+the search, then reads the deck again at the reset and runs the code-4 operating point (200 to
+660 iterations) and transient (about 1400 iterations). At typical and 400 MHz the search took
+2056 time points and 8184 iterations, and at 200 MHz 12518 iterations, so it is about four
+fifths of a sample. Its ten periods are set by the logic's algorithm: five trials of two
+periods, because hitdet answers only after the next ramp has started. Integration settings that
+shorten it move each ramp by 2 to 3 mV at its reset release, against about 20 mV from one slope
+code to the next. The searches alone take about 70 of the bench's CPU minutes, so a sample
+stays at about twice the minute that the plan allows. The settings tried are listed in the
+design notes.
 
 Results
 -------
 
+Runs of ``signoff sim signoff/dll.toml duty --corner CORNER --samples 2 -j 1``, schematic,
+400 MHz unless noted, with the saw's unit current at ``ibias``/4.5. Every run ran whole. Fast
+sample 1 ran a second time with gmin stepping, because source stepping failed in its first
+operating point. The 400 MHz sweep failed on its lowest codes, so signoff took no figure from
+it, and the table gives its printed figures. The CPU times were taken one run at a time, at a load
+average of 7 to 9 on the machine's eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - ``slope_code``
+     - 24
+     - 30
+     - 20
+   * - ``code0_pct``, ``code1_pct``
+     - no fall, no fall
+     - no fall, no fall
+     - no fall, 36.3
+   * - ``code2_pct`` to ``code7_pct``
+     - 50.8, 58.5, 66.2, 73.9, 81.5, 89.2
+     - 59.4, 66.2, 73.7, 81.0, 88.3, 95.7
+     - 42.9, 50.7, 57.9, 65.3, 72.8, 80.3
+   * - steps between the codes that have a fall (points)
+     - 7.60 to 7.76
+     - 6.79 to 7.48
+     - 6.64 to 7.75
+   * - ``fixed_high_ps``
+     - 654
+     - 863
+     - 475
+   * - ``code4_above_pct``
+     - 64.4
+     - 72.1
+     - 55.7
+   * - ``slope_code``, samples 1 and 2
+     - 24, 26
+     - 29, 30
+     - 20, 20
+   * - ``code4_pct``, samples 1 and 2
+     - 65.9, 63.3
+     - 74.6, 74.0
+     - 57.5, 57.8
+   * - ``fixed_high_ps``, samples 1 and 2
+     - 631, 669
+     - 839, 875
+     - 445, 478
+   * - ``code4_pct`` at 200 MHz (slope code)
+     - 51.5 (24)
+     - 58.6 (28)
+     - 45.9 (20)
+   * - ``fixed_high_ps`` at 200 MHz
+     - 531
+     - 824
+     - 262
+   * - ngspice CPU, samples 1 and 2
+     - 146 s, 142 s
+     - 107 s, 94 s
+     - 204 s, 163 s
+   * - ngspice CPU, sweep and 200 MHz run
+     - 302 s, 159 s
+     - 331 s, 173 s
+     - 380 s, 200 s
+
+Code 0 loses its falling edge at every corner, and code 1 at typical and slow (design review L4),
+for the cause described below. The fixed part A is 445 to 875 ps over the 400 MHz runs against
+300 ± 60 ps, so code 4 misses the 46 to 54% row at every corner and in both samples.
+
+Results before the saw's re-centring
+------------------------------------
+
 Runs of ``signoff sim signoff/dll.toml duty --corner CORNER -j 2`` with the 12 samples of the
 rows, schematic, 400 MHz unless noted, with the saw's ``band`` input, hitdet's ``miss`` and the
-redesigned comparator. Every run ran whole. The nominal sweep failed at every corner
+redesigned comparator, before the saw's unit current was re-centred to ``ibias``/4.5. Every run ran whole. The nominal sweep failed at every corner
 on codes 0 and 1, so signoff took no figure from it, and the table gives its printed figures.
 
 .. list-table::
