@@ -1532,14 +1532,14 @@ moved the edges that decide ``hit``.
 
 **Where the time of a run goes.** The deck of ``python -m jingle_ramp.duty --corner typical``
 (schematic, 400 MHz, slope code 24), run by hand with ngspice ``rusage`` after each stop, gave
-the counts below. The search took 2056 time
-points, 16% of them rejected, and 8184 iterations, and its operating point 254 iterations.
+the counts below. The search took 2056 time points, about 16% of them rejected, and 8184
+iterations, and its operating point 254 iterations.
 Loading the matrix, which is the evaluation of the 887 PSP transistors, took 90% of the
 analysis time, and factoring and solving 6%. Each duty code took about 890 iterations to its
 rising edge and 520 more to its fall. Its operating point after a reset took 200 to 660
 iterations of source stepping, and each reset read the deck and the kit's model libraries again
 in about 5.5 s. The search is therefore about four fifths of a mismatch sample and about a third
-of the 400 MHz sweep. Each ramp of the search is set at its reset release: the traces of
+of the 400 MHz sweep. Each ramp of the search is set at its reset release. The traces of
 different settings below differ by a nearly constant offset from about 0.2 ns after the
 ``ck_int`` edge to the next reset, and the slope does not change. Adjacent slope codes differ by
 about 20 mV at the end of a ramp (codes 16 and 24 reach 0.31 and 0.51 V 2.3 ns after their

@@ -128,20 +128,20 @@ comparator's kick (typical, code 4, slope code 22, runs by hand with the first c
 With the redesigned comparator the figure is that of the first high phase only. Three cycles
 read in the search's transient after the searched code was applied gave 63.4 to 64.7% against
 66.2% from the operating point (typical, no mismatch, by hand). The states in which hitdet's
-flops and pwdac's inner nodes settle at the operating point also count: operating points that
+flops and pwdac's inner nodes settle at the operating point also count. Operating points that
 started from an earlier transient moved code 4 by up to 0.24 points (fast, 200 MHz).
 
 Every figure below comes from the schematic. The deck holds 887 transistors, whose evaluation
 is 90% of the analysis time, and an iteration costs about 12 ms of CPU on the shared machine.
 A mismatch sample reads the deck, runs the search's operating point (about 250 iterations) and
 the search, then reads the deck again at the reset and runs the code-4 operating point (200 to
-660 iterations) and transient (about 1400 iterations). At typical and 400 MHz the search took
-2056 time points and 8184 iterations, and at 200 MHz 12518 iterations, so it is about four
-fifths of a sample. Its ten periods are set by the logic's algorithm: five trials of two
+660 iterations) and transient (about 1400 iterations). In runs by hand at typical without
+mismatch the search took 2056 time points and 8184 iterations at 400 MHz and 12518 iterations
+at 200 MHz, so it is about four fifths of a sample. Its ten periods are set by the logic's algorithm: five trials of two
 periods, because hitdet answers only after the next ramp has started. Integration settings that
 shorten it move each ramp by 2 to 3 mV at its reset release, against about 20 mV from one slope
-code to the next. The searches alone take about 70 of the bench's CPU minutes, so a sample
-stays at about twice the minute that the plan allows. The settings tried are listed in the
+code to the next. At 12 ms an iteration the 42 searches of a sign-off take about 70 CPU
+minutes by themselves, and a sample stays at about twice the minute that the plan allows. The settings tried are listed in the
 design notes.
 
 Results
