@@ -1587,8 +1587,8 @@ iterations), and the other changes on the whole deck, at typical without mismatc
      - no
    * - each duty code's registers set with ``alter``, no reset, and ``noopiter``, so that
        source stepping starts from where the last transient stopped
-     - within 0.005 points in 11 of 12 runs, 0.24 points lower (``fixed_high_ps`` 11 ps
-       shorter) at fast and 200 MHz, slope codes the same
+     - within 0.006 points in 10 of 12 runs, up to 0.22 points in the fast sweep and
+       0.24 points (``fixed_high_ps`` 11 ps shorter) at fast and 200 MHz, slope codes the same
      - operating points of 160 to 423 iterations against 201 to 663, and no reset: the sweep
        took 24968 iterations and 318 s against 26638 and 374 s (runs by hand one after the
        other)
@@ -1601,8 +1601,8 @@ operating points after a transient settled hitdet's capture and miss flops, the 
 the inner nodes of pwdac's NAND stacks in other states than a freshly read deck does. Fast
 sample 1 ran in the reset form with gmin stepping, because source stepping failed in its first
 operating point. The figures moved by
-0.005 points or less, except at fast and 200 MHz, where code 4 fell by 0.24 points, and other
-samples could move further. The initial state of those nodes is therefore part of what the deck
+0.006 points or less, except at fast, where the sweep's codes moved by up to 0.22 points and
+code 4 at 200 MHz by 0.24 points, and other samples could move further. The initial state of those nodes is therefore part of what the deck
 measures, and the reset stays.
 
 A shift of 2 to 3 mV in the ramps would change the searched code of a sample whose threshold

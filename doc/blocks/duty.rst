@@ -129,7 +129,7 @@ With the redesigned comparator the figure is that of the first high phase only. 
 read in the search's transient after the searched code was applied gave 63.4 to 64.7% against
 66.2% from the operating point (typical, no mismatch, by hand). The states in which hitdet's
 flops and pwdac's inner nodes settle at the operating point also count. Operating points that
-started from an earlier transient moved code 4 by up to 0.24 points (fast, 200 MHz).
+started from an earlier transient moved the figures by up to 0.24 points at fast.
 
 Every figure below comes from the schematic. The deck holds 887 transistors, whose evaluation
 is 90% of the analysis time, and an iteration costs about 12 ms of CPU on the shared machine.
