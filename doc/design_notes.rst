@@ -1613,6 +1613,14 @@ The bench cannot reach a minute a sample, nor 50 minutes in all, while its figur
 those of the present deck. That needs a search that is integrated more loosely, accepting a
 changed code in some samples, or a sign-off with fewer runs.
 
+**First high phase against later cycles.** The figure is the first high phase after the
+operating point. In one transient of 26 periods from the operating point (typical, no mismatch,
+code 4 at slope code 24, by hand) it read 66.21%, as the testbench gives, cycles 2 to 5 read
+67.0 to 67.5%, and cycles 10 to 25 66.8 to 67.3%, with ``vpw`` still falling by about 0.06 mV a
+cycle under the fall comparator's kick. The testbench's figure therefore lies 0.6 to 1.3 points
+under the later cycles at typical. The testbench is unchanged, and the other corners are not
+run.
+
 **Codes 0 and 1 lose their falling edge (design review L4).** With the first comparator code 0
 gave no falling edge at typical, slow and fast, because the fall ramp stays under ``vpw`` for
 less time after its reset than the fall comparator needs to recover. At slow code 1's fall also

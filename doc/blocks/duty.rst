@@ -125,9 +125,12 @@ within about 2 ps, and reads about 6 ps (0.25 points) longer than with a 5 ps st
 The first high phase after the operating point was 4 ps longer than the 22nd cycle of the same
 run (0.16 points), with ``vpw`` still drifting by about 0.02 mV a cycle under the fall
 comparator's kick (typical, code 4, slope code 22, runs by hand with the first comparator).
-With the redesigned comparator the figure is that of the first high phase only. Three cycles
-read in the search's transient after the searched code was applied gave 63.4 to 64.7% against
-66.2% from the operating point (typical, no mismatch, by hand). The states in which hitdet's
+With the redesigned comparator the first high phase reads lower than the cycles after it. From
+the operating point at typical without mismatch (code 4, slope code 24, one transient of
+26 periods by hand) the first read 66.21%, as the testbench gives, cycles 2 to 5 read 67.0 to
+67.5%, and cycles 10 to 25 66.8 to 67.3%, with ``vpw`` falling by about 0.06 mV a cycle. The
+three cycles read in the search's transient just after the searched code was applied gave 63.4
+to 64.7%, because the ramps had not yet recovered from the code change. The states in which hitdet's
 flops and pwdac's inner nodes settle at the operating point also count. Operating points that
 started from an earlier transient moved the figures by up to 0.24 points at fast.
 
