@@ -1609,9 +1609,9 @@ A shift of 2 to 3 mV in the ramps would change the searched code of a sample who
 lies that close to a code, about one sample in eight, so the search keeps the deck's
 integration. Its ten periods at about 8400 iterations (about 12500 at 200 MHz) take about 100 s
 of CPU at the sign-off's load, so the 42 searches of the bench alone need about 70 CPU minutes.
-The bench cannot reach a minute a sample, nor 50 minutes in all, while its figures must stay
-those of the present deck. That needs a search that is integrated more loosely, accepting a
-changed code in some samples, or a sign-off with fewer runs.
+The bench cannot reach the plan's minute a sample while its figures stay those of the present
+deck. Reaching it needs a search that is integrated more loosely, accepting a changed code in
+some samples, or a sign-off with fewer runs.
 
 **First high phase against later cycles.** The figure is the first high phase after the
 operating point. In one transient of 26 periods from the operating point (typical, no mismatch,
