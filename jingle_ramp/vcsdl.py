@@ -5,6 +5,7 @@ python3 -m jingle_ramp.vcsdl [--corner NAME] [--fref HZ]
 
 import argparse
 import os
+import re
 
 import numpy as np
 
@@ -16,7 +17,7 @@ OVERSHOOT = 0.010
 LEVELS = [(0.08, -OVERSHOOT), (0.08, 0), (0.13, 0), (0.18, 0), (0.24, 0), (0.30, 0), (0.35, 0),
           (0.40, 0), (0.40, OVERSHOOT)]
 HOLD = 2
-START = 8
+START = 3
 SOURCE_OHM = 200
 VINIT = (0.24, 0)
 REFERENCE_DELAY = 1e-9
@@ -31,8 +32,13 @@ RESET_ALLOWANCE = 200e-12
 DEFAULT_LAG = 250e-12
 
 # the delay path of the top level with its next-stage loads
-DELAY_PATH = ["xckmux", "xckref", "xmux", "xsaw1", "xrise", "xamp", "xsaw2", "xfall", "xog", "xhit",
-              "xref", "xdac"]
+DELAY_PATH = ["xckmux", "xckref", "xmux", "xsaw1", "xrise", "xamp", "xsaw2", "xfall", "xog", "xref",
+              "xdac"]
+# the sweep reads miss alone, so of hitdet only the miss path and the sample clock that times it
+# stay; its hit path and code-change flops were 150 of the deck's 828 transistors
+MISS_PATH = ["xckinv", "xckbuf", "xdelay1", "xrcdrive", "xrcres", "xrccap", "xrcout", "xdelaybuf",
+             "xrisedly", "xriseinv", "xriseset", "xlatch1", "xlatch2", "xmissdly1", "xmissdly2",
+             "xmisssample", "xclrbuf", "xclrdly", "xclrinv", "xclrpulse", "xmissout"]
 # the search reads hit alone, so it keeps what loads ramp1 and what makes hit_s and clk_logic:
 # the fall ramp, og and pwdac go, and of hitdet and lockdet only the hit path stays
 SEARCH_PATH = ["xckmux", "xckref", "xmux", "xsaw1", "xrise", "xamp", "xref", "xdiv"]
@@ -41,6 +47,7 @@ HIT_PATH = ["xckinv", "xckbuf", "xdelay1", "xrcdrive", "xrcres", "xrccap", "xrco
             "xpulsedelay", "xpulse", "xchange1", "xchange2", "xcapreset", "xcapture", "xsample",
             "xmissdly1"]
 SYNCHRONISER = ["xsyncinv", "xsyncmid", "xsyncbuf", "xhit1", "xhit2"]
+HELD_INPUTS = ("max_s", "min_s", "miss_s", "early", "late")
 RESET = 3e-9
 # largest time step a period: 20 ps at 400 MHz. the operating point goes straight to source
 # stepping, because the failed gmin stepping before it took three times as long.
@@ -96,6 +103,23 @@ def delay_path(setup, name, keep, promoted=()):
     return ports, path
 
 
+def polmux_start(instance):
+    """Select's retiming flops hold the non-inverted clock, as after a reset (the slave node of
+    the kit flop is its q); from the operating point they could start inverted and toggle Select
+    in the first cycle, which runs the rise ramp into its ceiling."""
+    return " ".join(f"v({instance}.xmux.{flop}.net5)={{vdd}}" for flop in ("xselr", "xselq"))
+
+
+def driven_registers(lines, ports):
+    """The lines of bench.registers, less the registers whose net no kept block reads."""
+    kept = []
+    for line in lines:
+        register = re.search(r"\bxreg_(\w+)", line)
+        if register is None or register.group(1) in ports:
+            kept.append(line)
+    return kept
+
+
 def tree_load():
     """og drives the first stage of the tree replica."""
     return ["* first stage of the clock-tree replica",
@@ -107,7 +131,10 @@ def tree_load():
 def sweep_deck(setup, code, band, fref, lag=DEFAULT_LAG):
     period = 1.0 / fref
     steps, toggle, stop = schedule(fref, lag)
-    ports, path = delay_path(setup, "delay_path", DELAY_PATH)
+    ports, path = delay_path(setup, "delay_path", DELAY_PATH, ["ck_int", "vout_rise"])
+    with open(path, "a") as handle:
+        handle.write(bench.leaf_subset(setup.netlist, "hitdet", "miss_path", MISS_PATH,
+                                       ["rise", "ck_int", "miss", "vdd", "vss"]))
     previous = level_text(LEVELS[0])
     shaped = [f"0 {previous}"]
     for when, level, *_ in steps:
@@ -117,14 +144,17 @@ def sweep_deck(setup, code, band, fref, lag=DEFAULT_LAG):
 
     lines = ["jingle_ramp delay line"] + setup.includes(path) + [OPTIONS]
     lines += bench.supplies() + bench.reference_clock(fref, REFERENCE_DELAY)
-    lines += bench.registers(code, band, 4, [(0, 1), (toggle, 0)], [(0, 0)], [(0, 0)])
+    lines += driven_registers(bench.registers(code, band, 4, [(0, 1), (toggle, 0)], [(0, 0)],
+                                              [(0, 0)]), ports)
     lines += ["* control voltage from the bench",
               f"vctl ctlsrc 0 pwl({' '.join(shaped)})",
               f"rctl ctlsrc vctrl {SOURCE_OHM}",
               "* lockdet and div4 pins on ck_ref",
               "xwlock ck_ref 0 cparasitic c=10f",
               f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} delay_path",
-              ".ic v(xdut.ramp1)=0 v(xdut.ramp2)=0"]
+              "xmiss vout_rise ck_int miss vdd 0 miss_path",
+              "xwmiss miss 0 cparasitic c=8f",
+              f".ic v(xdut.ramp1)=0 v(xdut.ramp2)=0 {polmux_start('xdut')}"]
     lines += tree_load()
     lines += [f".tran 5p {stop:.5g} 0 {period / STEPS:.3g}",
               ".control",
@@ -132,13 +162,18 @@ def sweep_deck(setup, code, band, fref, lag=DEFAULT_LAG):
               "set wr_vecnames",
               "run",
               "let ckref = v(ck_ref)",
-              "let ckint = v(xdut.ck_int)",
+              "let ckint = v(ck_int)",
               "let out = v(dll_out)",
               "let ctrl = v(vctrl)",
               "let high = v(xdut.vh)",
-              "let miss = v(xdut.miss)",
+              "let miss = v(miss)",
               "let low = v(xdut.vl)",
-              "wrdata vcsdl.dat ckref ckint out ctrl high low miss",
+              "let ramp = v(xdut.ramp1)",
+              "let rise = v(vout_rise)",
+              "let select = v(sel)",
+              "let hold = v(xdut.hold)",
+              "let bias = v(xdut.ib_saw1)",
+              "wrdata vcsdl.dat ckref ckint out ctrl high low miss ramp rise select hold bias",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", steps, toggle
@@ -167,11 +202,14 @@ def search_deck(setup, fref):
     # rst rises after time zero: asserted from the start, it gave the logic no edge, and with
     # div4 holding clk_logic low in reset the logic never left its unknown state
     lines.append(bench.stepped("rst", [(0, 0), (RESET / 6, 1), (RESET, 0)]))
+    # the configuration and the inputs that no block of this deck drives go straight to the
+    # logic's bridge: as kit tie cells and input buffers they were a sixth of the deck's devices
     lines += ["* configuration: duty 4, automatic mode"]
     settings = {"duty_reg2": 1, "sel_value_reg": 1}
-    lines += [bench.register(net, settings.get(net, 0)) for net in cosim.BENCH_INPUTS[1:]]
+    lines += [f"vcfg_{net} {net} 0 {'{vdd}' if settings.get(net) else 0}"
+              for net in cosim.BENCH_INPUTS[1:]]
     lines += ["* the logic reads only hit_s until it arms the detector",
-              *[bench.register(net, 0) for net in ("max_s", "min_s", "miss_s", "early", "late")],
+              *[f"vheld_{net} logic_in_{net} 0 0" for net in HELD_INPUTS],
               f"vctl ctlsrc 0 {level_text(VINIT)}",
               f"rctl ctlsrc vctrl {SOURCE_OHM}",
               f"xdut {' '.join('0' if port == 'vss' else port for port in ports)} search_path",
@@ -180,10 +218,17 @@ def search_deck(setup, fref):
               "xsync ck_ref hit hit_s vdd 0 hit_synchroniser",
               "* the rest of lockdet's pins on ck_ref",
               "xwlock ck_ref 0 cparasitic c=5f",
-              ".ic v(xdut.ramp1)=0"]
+              f".ic v(xdut.ramp1)=0 {polmux_start('xdut')}"]
     # compiled into a subfolder of the run folder, the logic drove every output low and
     # reported nothing, so it is compiled into the run folder itself
-    lines += cosim.fragment(setup.folder, supply="vddb")
+    read = set(ports) | {"code_chg", "pd_en"}
+    for line in cosim.fragment(setup.folder, supply="vddb"):
+        name = line.split()[0]
+        if name.startswith("xlogic_drive_") and name.removeprefix("xlogic_drive_") not in read:
+            continue
+        if name.startswith("xlogic_load_") and name.removeprefix("xlogic_load_") in HELD_INPUTS:
+            continue
+        lines.append(line)
     probes = [f"code{index}" for index in range(5)] + ["band", "pd_en", "status2", "ck_ref", "ck_int"]
     # with an XSPICE device in the deck ngspice drops trtol from 7 to 1 for the whole circuit,
     # which took twice the time steps; xtrtol keeps the sweep deck's 7

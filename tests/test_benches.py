@@ -453,6 +453,34 @@ def test_leaves_hold_the_hit_path_of_the_search():
     assert "xsample hit ck_sample captured" in text and "xmissout" not in text
 
 
+def test_leaves_hold_the_miss_path_of_the_sweep():
+    spice = Path(__file__).parent.parent / "spice"
+    text = bench.leaf_subset(spice / "hitdet.spice", "hitdet", "miss_path", vcsdl.MISS_PATH,
+                             ["rise", "ck_int", "miss", "vdd", "vss"])
+    assert "xmissout miss ck_sample crossed_b" in text and "xdelaybuf ck_sample ck_late" in text
+    assert "xcapture" not in text and "code_chg" not in text and " cmp " not in text
+    ports, text = bench.top_subset("delay_path", vcsdl.DELAY_PATH, ["ck_int", "vout_rise"])
+    assert ports[-2:] == ["ck_int", "vout_rise"] and "xhit" not in text and "code_chg" not in ports
+    assert "xw_vout_rise vout_rise vss cparasitic" in text and "xw_miss" not in text
+
+
+def test_registers_that_drive_no_kept_block_are_left_out():
+    lines = vcsdl.driven_registers(bench.registers(5, 1, 4, [(0, 1), (2e-9, 0)], [(0, 0)],
+                                                   [(0, 0)]), ["code0", "code2", "sel", "rst"])
+    text = "\n".join(lines)
+    assert lines[0].startswith("*")
+    assert "xreg_code0 code0 vddb 0 sg13g2_tiehi" in text and "xreg_code2 code2" in text
+    assert "vsrc_sel src_sel" in text and "xreg_rst rst src_rst" in text
+    assert "xreg_code1" not in text and "xreg_pd_en" not in text and "xreg_preset" not in text
+    assert len(lines) == 5
+    assert vcsdl.driven_registers(["xreg_code0 code0 vddb 0 sg13g2_tiehi"], []) == []
+
+
+def test_polmux_start_sets_both_retiming_flops():
+    text = vcsdl.polmux_start("xdut")
+    assert text == "v(xdut.xmux.xselr.net5)={vdd} v(xdut.xmux.xselq.net5)={vdd}"
+
+
 def test_ramp_lag_known_answer():
     time = np.linspace(0, 20 * PERIOD, 40001)
     refs = PERIOD * np.arange(20)
