@@ -17,7 +17,7 @@ OVERSHOOT = 0.010
 LEVELS = [(0.08, -OVERSHOOT), (0.08, 0), (0.13, 0), (0.18, 0), (0.24, 0), (0.30, 0), (0.35, 0),
           (0.40, 0), (0.40, OVERSHOOT)]
 HOLD = 2
-START = 3
+START = 8
 SOURCE_OHM = 200
 VINIT = (0.24, 0)
 REFERENCE_DELAY = 1e-9
