@@ -408,6 +408,76 @@ not monotonic, so the testbench failed the run (``signoff sim signoff/dll.toml v
 fast``). The run writes neither ``ramp1`` nor the rise comparator's output, and the cause was
 not found in this iteration.
 
+**Where the delay-line run spends its time.** Short runs of both decks with ngspice's ``rusage``
+(typical, 400 MHz, five and ten reference cycles, runs by hand) showed an operating point of about
+6 s, about four Newton iterations a time point and nine tenths of the time in loading the devices,
+so the CPU time follows the transistor count times the time points. The sweep deck held 828
+transistors, 150 of them in hitdet's hit path and code-change flops, whose outputs the sweep never
+reads. The search deck held 675, of which 116 were tie cells and buffers on the logic's
+configuration, on its inputs that no block of the deck drives and on its outputs that no block
+reads. The sweep now keeps only hitdet's miss path (``vcsdl.MISS_PATH``) and leaves out the
+registers that drive no kept block (666 transistors), and the search deck sets the configuration
+and the unused inputs with sources at the logic's bridge (559 transistors). A ten-cycle sweep went
+from 12.7 to 10.5 ms a Newton iteration. Two other attempts gave nothing and are not used: saving
+only the vectors that the testbench reads (60.6 against 60.1 s for ten cycles), and looser Newton
+tolerances (``vntol`` 10 µV, ``abstol`` 100 pA), which cut the iterations by under 2%.
+
+**Three cycles before the first step.** The sweep was tried with three cycles before its first step
+instead of eight. At typical and 200 MHz, together with the trimmed decks and the start of polmux's
+flops (below), every Select high delay came 25 to 73 ps later and the Select low delays moved by
+-148 to +19 ps (``make vcsdl CORNER=typical FREF=200e6``). The trimmed decks alone moved them by
+-57 to +136 ps, so the start's share is not known, but the first 40 ns are still settling: at fast
+and 200 MHz with ``vctrl`` held at ``vl`` less 10 mV the rise comparator fired 1158, 1094, 1076,
+1071 and 1069 ps after successive ramp starts. The sweep starts after eight cycles again.
+
+**polmux's flops started inverted in the delay-line decks.** Both decks took polmux's retiming
+flops from the operating point, where they settled inverted in every sign-off run of the old decks:
+the first ``ck_int`` edge came from the falling edge of ``ck_ref`` (2.52 ns at typical and 400 MHz,
+3.77 ns at 200 MHz) and Select toggled in the first cycle. Both decks now set the flops' slave
+nodes to ``vdd`` with ``.ic`` as the duty testbench does (``vcsdl.polmux_start``), and the first
+``ck_int`` edge follows the first rising edge of ``ck_ref`` (1.27 ns at typical). The searched code
+and the lag did not move (28 and 248.56 against 248.59 ps at typical and 400 MHz, 24 and 249.46 ps
+at typical and 200 MHz). The old deck with only this change moved the 200 MHz typical delays by
+-138 to +139 ps (sweep at code 24 with a lag of 249.464 ps, run by hand), which is within the
+scatter that the next notes describe.
+
+**The delay-line figures move by about 11 ps under neutral changes.** The deck itself repeats
+exactly: run again, the 200 MHz typical deck gave every figure of the sign-off run to the last
+digit. But at typical and 400 MHz the deck with only its start moved from eight to three cycles
+changed four of its eleven delays by 8.7 to 12.1 ps and left the others within 3 ps, and the
+trimmed decks with the start at eight cycles changed three delays by 10.5 to 11.9 ps (sweeps at
+code 28 with a lag of 248.59 ps, runs by hand). A step's delay carries the history of the cycles
+before it (next note), so a change to the deck can be held to about ±12 ps of the old figures at
+400 MHz, not to 3 ps.
+
+**Scatter of the delay at fast and 200 MHz, cause.** The run was repeated at fast and 200 MHz with
+code 21 in the low band, saving ``ramp1``, the rise and amp comparators' outputs, their tail nodes,
+``ib_rise``, ``ib_saw1``, ``hold`` and Select (``make vcsdl`` with ``--slope 21,1,182.83`` and the
+probes added, on the old deck and on the trimmed one). The ramp's reset and release do not move
+(lowest point 188 to 208 ps after the ``ck_int`` edge, 10 mV above it 8 to 20 ps later) and
+``ib_saw1`` at the ramp starts stays within 0.6 mV, but the ramp's first nanosecond depends on
+``vctrl`` and on the cycles before. On the trimmed deck, one nanosecond after the ``ck_int`` edge
+``ramp1`` stood at 0.107 to 0.123 V with ``vctrl`` at 0.091 V and at 0.044 to 0.053 V with
+``vctrl`` at 0.504 V. The rise comparator's input pair is the cause: its tail node sits at
+``vctrl`` plus a gate-source voltage when the ramp resets, 0.93 V at ``vctrl`` 0.514 V against 0.56
+V at 0.091 V, and falls to follow the ramp during the first 300 to 600 ps of the new ramp, after
+the reset switch has opened, pulling ``ramp1`` down through the input device's gate-source
+capacitance. The comparator's output stays high until 430 to 830 ps after the ``ck_int`` edge. The
+pull depends on where the tail stood at the reset, so the first ramp after a step carries the step
+before, and ``ib_rise``, kicked by 15 to 20 mV each cycle, adds a memory of three to four cycles.
+After the step from 0.30 vdd to ``vh`` plus 10 mV in Select low, ``ramp1`` at 1 ns read 0.082,
+0.059, 0.048 and 0.044 V on the four ramps of the steps at ``vh`` plus 10 mV and ``vh``, and the
+rise comparator fired 51 ps later on the second ramp at ``vh`` than on the second at ``vh`` plus 10
+mV, which is the non-monotonic delay. At the searched code the amp comparator also fires within
+about 300 ps of the ``ck_int`` edge that resets the ramp, before or after it, and with ``vctrl``
+held constant the ramp at 1 ns alternated between 0.107 and 0.123 V over the first cycles. The
+testbench is not the cause. ``vctrl`` at each crossing lies within 2 mV of its level (under 20 ps
+of delay, against the 100 to 190 ps seen), and the saw's bias line does not move. The fault lies in
+the comparator's coupling into the ramp (comp, rise instance on ``ramp1``) and is left to the
+comparator's next iteration. With two cycles a step, the sweep at 200 MHz reads a delay that has
+not settled. The sweep now writes ``ramp1``, the rise comparator's output, Select, ``hold`` and
+``ib_saw1`` into ``vcsdl.dat`` with its other vectors.
+
 saw
 ---
 
