@@ -278,6 +278,10 @@ def searched_code(table, vdd):
     return code, bit("band"), bit("status2")
 
 
+class NotMonotonic(ValueError):
+    pass
+
+
 def ramp_boundary(ramp_starts, out_edges, period):
     """Phase after a ramp start, in [0, period), that separates the output edges of one ramp
     from those of the next: the middle of the widest gap in the edges' phases."""
@@ -351,7 +355,7 @@ def curve(table, steps, fref, select, edges):
     control = np.array([row[0] for row in rows])
     delay = measure.unwrap_delays(np.array([row[1] for row in rows]), period)
     if np.any(np.diff(delay) <= 0):
-        raise ValueError(f"delay is not monotonic in vctrl with Select {select}")
+        raise NotMonotonic(f"delay is not monotonic in vctrl with Select {select}")
     return control, delay, lost, ramp_ends
 
 
@@ -385,8 +389,13 @@ def figures(table, steps, toggle, fref, vdd):
     results, curves, spans, failures = {}, {}, {}, []
     disagreements = 0
     for select, name in ((1, "high"), (0, "low")):
-        control, delay, lost, ramp_ends = curve(table, steps, fref, select,
-                                                (ref, ramp_starts, rises))
+        # a polarity whose delay is not monotonic fails the run but leaves the other's figures
+        try:
+            control, delay, lost, ramp_ends = curve(table, steps, fref, select,
+                                                    (ref, ramp_starts, rises))
+        except NotMonotonic as error:
+            failures.append(str(error))
+            continue
         disagreements += miss_disagreements(table, ramp_ends, vdd)
         results[f"lost_steps_{name}"] = len(lost)
         if control.size < 2:

@@ -388,8 +388,27 @@ def test_vcsdl_ramp_boundary_without_a_gap_fails():
 def test_vcsdl_figures_garbled_control_fails():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET)
     table["ctrl"] = table["ctrl"][::-1].copy()
-    with pytest.raises(ValueError):
-        vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, curves, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert failures == [f"delay is not monotonic in vctrl with Select {select}" for select in (1, 0)]
+    assert curves == {} and "range_high_tref" not in results
+
+
+def test_vcsdl_one_polarity_not_monotonic_keeps_the_other():
+    # the first ramp of each step keeps all of the delay before it, so a late last ramp at vl in
+    # Select high comes after the one at 0.13 vdd; Select low, going down, stays monotonic
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET)
+    times = table["time"]
+    first, second = [step[0] for step in steps[1:3]]
+    edges = measure.crossings(times, table["out"], VDD / 2, "rise")
+    late = edges[(edges > first) & (edges < second)][-1]
+    shift = (times >= late - 1 * PS) & (times < late + 0.2 * PERIOD)
+    table["out"] = np.where(shift, 0.0, table["out"])
+    table["out"] = np.where((times >= late + 0.2 * PERIOD) & (times < late + 0.2 * PERIOD + PERIOD / 2),
+                            VDD, table["out"])
+    results, curves, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert failures == ["delay is not monotonic in vctrl with Select 1"]
+    assert "low" in curves and "high" not in curves
+    assert results["range_low_tref"] == pytest.approx(GAIN * 0.32 * VDD / PERIOD, rel=0.02)
 
 
 def test_vcsdl_figures_missing_ck_int_fails():
