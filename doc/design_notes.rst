@@ -435,48 +435,115 @@ flops from the operating point, where they settled inverted in every sign-off ru
 the first ``ck_int`` edge came from the falling edge of ``ck_ref`` (2.52 ns at typical and 400 MHz,
 3.77 ns at 200 MHz) and Select toggled in the first cycle. Both decks now set the flops' slave
 nodes to ``vdd`` with ``.ic`` as the duty testbench does (``vcsdl.polmux_start``), and the first
-``ck_int`` edge follows the first rising edge of ``ck_ref`` (1.27 ns at typical). The searched code
-and the lag did not move (28 and 248.56 against 248.59 ps at typical and 400 MHz, 24 and 249.46 ps
-at typical and 200 MHz). The old deck with only this change moved the 200 MHz typical delays by
--138 to +139 ps (sweep at code 24 with a lag of 249.464 ps, run by hand), which is within the
-scatter that the next notes describe.
+``ck_int`` edge follows the first rising edge of ``ck_ref`` (1.27 ns at typical). The searched
+codes, bands and error bits did not move at any corner or frequency, and the lags moved by at most
+0.12 ps (``make vcsdl`` at each corner and frequency). The old deck with only this change moved the
+200 MHz typical delays by -138 to +139 ps (sweep at code 24 with a lag of 249.464 ps, run by hand),
+which is of the order of the scatter that the next notes describe.
 
-**The delay-line figures move by about 11 ps under neutral changes.** The deck itself repeats
-exactly: run again, the 200 MHz typical deck gave every figure of the sign-off run to the last
-digit. But at typical and 400 MHz the deck with only its start moved from eight to three cycles
-changed four of its eleven delays by 8.7 to 12.1 ps and left the others within 3 ps, and the
-trimmed decks with the start at eight cycles changed three delays by 10.5 to 11.9 ps (sweeps at
-code 28 with a lag of 248.59 ps, runs by hand). A step's delay carries the history of the cycles
-before it (next note), so a change to the deck can be held to about ±12 ps of the old figures at
-400 MHz, not to 3 ps.
+**The delay-line figures move under neutral changes.** The deck itself repeats exactly: run again,
+the old deck gave every figure of the sign-off run at typical and 200 MHz to the last digit. But
+the old deck with only its start moved from eight to three cycles changed four of its eleven delays
+at typical and 400 MHz by 8.7 to 12.1 ps and left the others within 3 ps (sweep at code 28 with a
+lag of 248.59 ps, run by hand). At typical and 200 MHz the old deck with two of its instance lines
+in another order, the same circuit, moved the delays by -57 to +103 ps, and the ranges to 0.598 and
+0.611 T against 0.611 and 0.605 T and the overlap to 35.5 against 38.4 degrees (sweep at code 24
+with a lag of 249.464 ps, run by hand). A step's delay carries the history of the cycles before it
+(next note), and a change to the deck can be held to about ±12 ps of the old figures at 400 MHz and
+about ±100 ps at 200 MHz, not to 3 ps.
 
 **Scatter of the delay at fast and 200 MHz, cause.** The run was repeated at fast and 200 MHz with
 code 21 in the low band, saving ``ramp1``, the rise and amp comparators' outputs, their tail nodes,
-``ib_rise``, ``ib_saw1``, ``hold`` and Select (``make vcsdl`` with ``--slope 21,1,182.83`` and the
-probes added, on the old deck and on the trimmed one). The ramp's reset and release do not move
-(lowest point 188 to 208 ps after the ``ck_int`` edge, 10 mV above it 8 to 20 ps later) and
-``ib_saw1`` at the ramp starts stays within 0.6 mV, but the ramp's first nanosecond depends on
-``vctrl`` and on the cycles before. On the trimmed deck, one nanosecond after the ``ck_int`` edge
-``ramp1`` stood at 0.107 to 0.123 V with ``vctrl`` at 0.091 V and at 0.044 to 0.053 V with
-``vctrl`` at 0.504 V. The rise comparator's input pair is the cause: its tail node sits at
-``vctrl`` plus a gate-source voltage when the ramp resets, 0.93 V at ``vctrl`` 0.514 V against 0.56
-V at 0.091 V, and falls to follow the ramp during the first 300 to 600 ps of the new ramp, after
-the reset switch has opened, pulling ``ramp1`` down through the input device's gate-source
-capacitance. The comparator's output stays high until 430 to 830 ps after the ``ck_int`` edge. The
-pull depends on where the tail stood at the reset, so the first ramp after a step carries the step
-before, and ``ib_rise``, kicked by 15 to 20 mV each cycle, adds a memory of three to four cycles.
-After the step from 0.30 vdd to ``vh`` plus 10 mV in Select low, ``ramp1`` at 1 ns read 0.082,
-0.059, 0.048 and 0.044 V on the four ramps of the steps at ``vh`` plus 10 mV and ``vh``, and the
-rise comparator fired 51 ps later on the second ramp at ``vh`` than on the second at ``vh`` plus 10
-mV, which is the non-monotonic delay. At the searched code the amp comparator also fires within
-about 300 ps of the ``ck_int`` edge that resets the ramp, before or after it, and with ``vctrl``
-held constant the ramp at 1 ns alternated between 0.107 and 0.123 V over the first cycles. The
-testbench is not the cause. ``vctrl`` at each crossing lies within 2 mV of its level (under 20 ps
-of delay, against the 100 to 190 ps seen), and the saw's bias line does not move. The fault lies in
-the comparator's coupling into the ramp (comp, rise instance on ``ramp1``) and is left to the
-comparator's next iteration. With two cycles a step, the sweep at 200 MHz reads a delay that has
-not settled. The sweep now writes ``ramp1``, the rise comparator's output, Select, ``hold`` and
-``ib_saw1`` into ``vcsdl.dat`` with its other vectors.
+``ib_rise``, ``ib_saw1``, ``hold`` and Select (``python -m jingle_ramp.vcsdl --corner fast --fref
+200e6 --slope 21,1,182.83`` with the probes added, on the old deck and on the trimmed one). The
+ramp's reset and release do not move (lowest point 188 to 208 ps after the ``ck_int`` edge, 10 mV
+above it 8 to 20 ps later) and ``ib_saw1`` at the ramp starts stays within 0.6 mV, but the ramp's
+first nanosecond depends on ``vctrl`` and on the cycles before. On the trimmed deck, one nanosecond
+after the ``ck_int`` edge ``ramp1`` stood at 0.107 to 0.123 V with ``vctrl`` at 0.091 V and at
+0.044 to 0.053 V with ``vctrl`` at 0.504 V. The rise comparator's input pair is the cause: its tail
+node sits at ``vctrl`` plus a gate-source voltage when the ramp resets, 0.93 V at ``vctrl`` 0.514 V
+against 0.56 V at 0.091 V, and falls to follow the ramp during the first 300 to 600 ps of the new
+ramp, after the reset switch has opened, pulling ``ramp1`` down through the input device's
+gate-source capacitance. The comparator's output stays high until 430 to 830 ps after the
+``ck_int`` edge. The pull depends on where the tail stood at the reset, so the first ramp after a
+step carries the step before, and ``ib_rise``, kicked by 15 to 20 mV each cycle, adds a memory of
+three to four cycles. After the step from 0.30 vdd to ``vh`` plus 10 mV in Select low, ``ramp1`` at
+1 ns read 0.082, 0.059, 0.048 and 0.044 V on the four ramps of the steps at ``vh`` plus 10 mV and
+``vh``, and the rise comparator fired 51 ps later on the second ramp at ``vh`` than on the second
+at ``vh`` plus 10 mV, which is the non-monotonic delay. At the searched code the amp comparator
+also fires within about 300 ps of the ``ck_int`` edge that resets the ramp, before or after it, and
+with ``vctrl`` held constant the ramp at 1 ns alternated between 0.107 and 0.123 V over the first
+cycles. The testbench is not the cause. ``vctrl`` at each crossing lies within 2 mV of its level
+(under 20 ps of delay, against the 100 to 190 ps seen), and the saw's bias line does not move. The
+fault lies in the comparator's coupling into the ramp (comp, rise instance on ``ramp1``) and is
+left to the comparator's next iteration. With two cycles a step, the sweep at 200 MHz reads a delay
+that has not settled. The sweep now writes ``ramp1``, the rise comparator's output, Select,
+``hold`` and ``ib_saw1`` into ``vcsdl.dat`` with its other vectors.
+
+**The delay-line run after the trims.** The table gives one run at each corner and frequency
+(``make vcsdl CORNER=... FREF=...``, on a machine with a load average of 6 to 8). The sign-off run
+of the old decks took 603 to 839 s a run. Run side by side at typical and 200 MHz, the old decks
+took 405 s for the search and 486 s for the sweep and the trimmed ones, with three cycles before
+the first step, 348 and 337 s. At typical and 400 MHz, side by side, the old decks took 343 and 407
+s and the trimmed ones 300 and 314 s, 18% less, and the trimmed run repeated the table's figures
+exactly. The run stays over the plan's 480 s at every corner and frequency. The search's 64
+reference cycles are set by the logic, the sweep needs 52, and every cycle costs 5 to 8 s of CPU at
+about four Newton iterations a time point, so the budget cannot be met with the trims alone.
+
+.. list-table:: Delay line after the trims, schematic, saw unit ibias/4.5
+   :header-rows: 1
+
+   * - Run
+     - code, band, error
+     - CPU search + sweep (s)
+     - range high / low (T)
+     - overlap (°)
+     - lost steps high / low
+   * - typical, 400 MHz
+     - 28, high band, 0
+     - 303 + 297
+     - 0.460 / 0.570
+     - -13.4
+     - 4 / 2
+   * - slow, 400 MHz
+     - 31, high band, 1
+     - 285 + 273
+     - 0.382 / none
+     - none
+     - 5 / 9
+   * - fast, 400 MHz
+     - 22, high band, 0
+     - 314 + 346
+     - 0.491 / 0.608
+     - -1.8
+     - 4 / 2
+   * - typical, 200 MHz
+     - 24, low band, 0
+     - 349 + 394
+     - 0.598 / 0.606
+     - 36.3
+     - 2 / 2
+   * - slow, 200 MHz
+     - 31, low band, 0
+     - 354 + 373
+     - 0.694 / 0.686
+     - 67.2
+     - 1 / 0
+   * - fast, 200 MHz
+     - 21, low band, 0
+     - not printed
+     - none / 0.727
+     - none
+     - not printed / 0
+
+The codes and the lost steps are those of the old decks, except that Select low now keeps ``vh``
+plus 10 mV at typical and 400 MHz and Select high loses ``vl`` less 10 mV at slow and 200 MHz,
+where the second ramp of the first step gave no edge. The fast 200 MHz run still fails, now in
+Select high: its two steps at ``vl`` less 10 mV and ``vl`` gave ``dll_out`` 1539, 1538, 1531 and
+1472 ps after the starts of their four ramps, so the delay at ``vl`` came out shorter than the one
+10 mV below it. That run's CPU and search figures were not printed, because the testbench then
+stopped at the first polarity that failed. It now fails the run but prints the search's figures and
+those of the other polarity (range of Select low 0.727 T from the same data).
 
 saw
 ---
