@@ -120,6 +120,20 @@ def driven_registers(lines, ports):
     return kept
 
 
+def bridge_lines(fragment, read):
+    """The logic's fragment less the output buffers of nets that neither a kept block nor the
+    bench reads, and less the input buffers of HELD_INPUTS, which sources hold at the bridge."""
+    kept = []
+    for line in fragment:
+        name = line.split()[0]
+        if name.startswith("xlogic_drive_") and name.removeprefix("xlogic_drive_") not in read:
+            continue
+        if name.startswith("xlogic_load_") and name.removeprefix("xlogic_load_") in HELD_INPUTS:
+            continue
+        kept.append(line)
+    return kept
+
+
 def tree_load():
     """og drives the first stage of the tree replica."""
     return ["* first stage of the clock-tree replica",
@@ -221,14 +235,8 @@ def search_deck(setup, fref):
               f".ic v(xdut.ramp1)=0 {polmux_start('xdut')}"]
     # compiled into a subfolder of the run folder, the logic drove every output low and
     # reported nothing, so it is compiled into the run folder itself
-    read = set(ports) | {"code_chg", "pd_en"}
-    for line in cosim.fragment(setup.folder, supply="vddb"):
-        name = line.split()[0]
-        if name.startswith("xlogic_drive_") and name.removeprefix("xlogic_drive_") not in read:
-            continue
-        if name.startswith("xlogic_load_") and name.removeprefix("xlogic_load_") in HELD_INPUTS:
-            continue
-        lines.append(line)
+    lines += bridge_lines(cosim.fragment(setup.folder, supply="vddb"),
+                          set(ports) | {"code_chg", "pd_en"})
     probes = [f"code{index}" for index in range(5)] + ["band", "pd_en", "status2", "ck_ref", "ck_int"]
     # with an XSPICE device in the deck ngspice drops trtol from 7 to 1 for the whole circuit,
     # which took twice the time steps; xtrtol keeps the sweep deck's 7

@@ -495,6 +495,19 @@ def test_registers_that_drive_no_kept_block_are_left_out():
     assert vcsdl.driven_registers(["xreg_code0 code0 vddb 0 sg13g2_tiehi"], []) == []
 
 
+def test_bridge_keeps_the_buffers_that_something_reads():
+    fragment = ["* control logic in Icarus through d_cosim",
+                "xlogic_load_clk_logic logic_in_clk_logic clk_logic vddb 0 sg13g2_buf_1",
+                "xlogic_load_max_s logic_in_max_s max_s vddb 0 sg13g2_buf_1",
+                "alogic_adc [logic_in_clk_logic logic_in_max_s] [a b] logic_adc",
+                "xlogic_drive_code0 code0 logic_out_code0 vddb 0 sg13g2_buf_1",
+                "xlogic_drive_duty0 duty0 logic_out_duty0 vddb 0 sg13g2_buf_1",
+                "xlogic_drive_pd_en pd_en logic_out_pd_en vddb 0 sg13g2_buf_1"]
+    kept = vcsdl.bridge_lines(fragment, {"code0", "pd_en"})
+    assert kept == [fragment[0], fragment[1], fragment[3], fragment[4], fragment[6]]
+    assert vcsdl.bridge_lines(fragment[4:6], set()) == []
+
+
 def test_polmux_start_sets_both_retiming_flops():
     text = vcsdl.polmux_start("xdut")
     assert text == "v(xdut.xmux.xselr.net5)={vdd} v(xdut.xmux.xselq.net5)={vdd}"
