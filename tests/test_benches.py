@@ -388,8 +388,27 @@ def test_vcsdl_ramp_boundary_without_a_gap_fails():
 def test_vcsdl_figures_garbled_control_fails():
     table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET)
     table["ctrl"] = table["ctrl"][::-1].copy()
-    with pytest.raises(ValueError):
-        vcsdl.figures(table, steps, toggle, FREF, VDD)
+    results, curves, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert failures == [f"delay is not monotonic in vctrl with Select {select}" for select in (1, 0)]
+    assert curves == {} and "range_high_tref" not in results
+
+
+def test_vcsdl_one_polarity_not_monotonic_keeps_the_other():
+    # the first ramp of each step keeps all of the delay before it, so a late last ramp at vl in
+    # Select high comes after the one at 0.13 vdd; Select low, going down, stays monotonic
+    table, steps, toggle, _ = vcsdl_table(GAIN, OFFSET)
+    times = table["time"]
+    first, second = [step[0] for step in steps[1:3]]
+    edges = measure.crossings(times, table["out"], VDD / 2, "rise")
+    late = edges[(edges > first) & (edges < second)][-1]
+    shift = (times >= late - 1 * PS) & (times < late + 0.2 * PERIOD)
+    table["out"] = np.where(shift, 0.0, table["out"])
+    table["out"] = np.where((times >= late + 0.2 * PERIOD) & (times < late + 0.2 * PERIOD + PERIOD / 2),
+                            VDD, table["out"])
+    results, curves, failures = vcsdl.figures(table, steps, toggle, FREF, VDD)
+    assert failures == ["delay is not monotonic in vctrl with Select 1"]
+    assert "low" in curves and "high" not in curves
+    assert results["range_low_tref"] == pytest.approx(GAIN * 0.32 * VDD / PERIOD, rel=0.02)
 
 
 def test_vcsdl_figures_missing_ck_int_fails():
@@ -451,6 +470,47 @@ def test_leaves_hold_the_hit_path_of_the_search():
     text = bench.leaf_subset(spice / "hitdet.spice", "hitdet", "hit_path", vcsdl.HIT_PATH,
                              ["cmp", "ck_int", "code_chg", "hit", "vdd", "vss"])
     assert "xsample hit ck_sample captured" in text and "xmissout" not in text
+
+
+def test_leaves_hold_the_miss_path_of_the_sweep():
+    spice = Path(__file__).parent.parent / "spice"
+    text = bench.leaf_subset(spice / "hitdet.spice", "hitdet", "miss_path", vcsdl.MISS_PATH,
+                             ["rise", "ck_int", "miss", "vdd", "vss"])
+    assert "xmissout miss ck_sample crossed_b" in text and "xdelaybuf ck_sample ck_late" in text
+    assert "xcapture" not in text and "code_chg" not in text and " cmp " not in text
+    ports, text = bench.top_subset("delay_path", vcsdl.DELAY_PATH, ["ck_int", "vout_rise"])
+    assert ports[-2:] == ["ck_int", "vout_rise"] and "xhit" not in text and "code_chg" not in ports
+    assert "xw_vout_rise vout_rise vss cparasitic" in text and "xw_miss" not in text
+
+
+def test_registers_that_drive_no_kept_block_are_left_out():
+    lines = vcsdl.driven_registers(bench.registers(5, 1, 4, [(0, 1), (2e-9, 0)], [(0, 0)],
+                                                   [(0, 0)]), ["code0", "code2", "sel", "rst"])
+    text = "\n".join(lines)
+    assert lines[0].startswith("*")
+    assert "xreg_code0 code0 vddb 0 sg13g2_tiehi" in text and "xreg_code2 code2" in text
+    assert "vsrc_sel src_sel" in text and "xreg_rst rst src_rst" in text
+    assert "xreg_code1" not in text and "xreg_pd_en" not in text and "xreg_preset" not in text
+    assert len(lines) == 5
+    assert vcsdl.driven_registers(["xreg_code0 code0 vddb 0 sg13g2_tiehi"], []) == []
+
+
+def test_bridge_keeps_the_buffers_that_something_reads():
+    fragment = ["* control logic in Icarus through d_cosim",
+                "xlogic_load_clk_logic logic_in_clk_logic clk_logic vddb 0 sg13g2_buf_1",
+                "xlogic_load_max_s logic_in_max_s max_s vddb 0 sg13g2_buf_1",
+                "alogic_adc [logic_in_clk_logic logic_in_max_s] [a b] logic_adc",
+                "xlogic_drive_code0 code0 logic_out_code0 vddb 0 sg13g2_buf_1",
+                "xlogic_drive_duty0 duty0 logic_out_duty0 vddb 0 sg13g2_buf_1",
+                "xlogic_drive_pd_en pd_en logic_out_pd_en vddb 0 sg13g2_buf_1"]
+    kept = vcsdl.bridge_lines(fragment, {"code0", "pd_en"})
+    assert kept == [fragment[0], fragment[1], fragment[3], fragment[4], fragment[6]]
+    assert vcsdl.bridge_lines(fragment[4:6], set()) == []
+
+
+def test_polmux_start_sets_both_retiming_flops():
+    text = vcsdl.polmux_start("xdut")
+    assert text == "v(xdut.xmux.xselr.net5)={vdd} v(xdut.xmux.xselq.net5)={vdd}"
 
 
 def test_ramp_lag_known_answer():
