@@ -157,8 +157,9 @@ the top level's delay path alone, as described under Delay line below.
   sources through `sg13g2_buf_1`, which give them real edges. `rst` falls at 3 ns and `pd_en`
   rises at 5 ns, when the detector is armed and the phase error is first read.
 - **Start.** Run 1 starts from the logic's reset, which presets `vctrl` to `vinit`. In run 2 both
-  ramps start from ground, as after a reset (an initial condition on `ramp1` and `ramp2`), and
-  `vctrl` starts at run 1's final level.
+  ramps start from ground, as after a reset (an initial condition on `ramp1` and `ramp2`),
+  `vctrl` starts at run 1's final level, and the slave nodes of polmux's two retiming flops
+  start at the held Select.
 - **Tree replica.** `dll_out` drives a chain of kit `sg13g2_buf_8`, each driving 60 fF of wire
   (`cparasitic`), with 20 fF more on `ck_fb`. Its length is set at each corner so that the loop
   starts with `ck_fb` about 600 ps late. The fitted model gives the delay line's delay with
@@ -208,11 +209,14 @@ and `loop.step_mismatch_pct` are not printed, so their rows fail. In the same wa
   polmux, the rise saw, the rise and amp comparators, refgen, div4, hitdet's hit path and the
   lock detector's `hit` synchroniser, copied from the leaf netlists with the wire loads of their
   nets. It runs `rtl/dll_ctrl.sv` through d_cosim (`jingle_ramp/cosim.py`) from reset, with
-  `vctrl` held at `vinit` through 200 Ω and the logic's other inputs held low by tie cells, for
+  `vctrl` held at `vinit` through 200 Ω, for
   15.75 logic cycles, and reads the code and band when `pd_en` rises (`vcsdl.slope_code`,
-  `vcsdl.band`). ngspice lowers trtol to 1 in a deck with XSPICE devices, so the search deck
+  `vcsdl.band`). The logic's configuration, and those of its inputs that no block of the deck
+  drives, are set by sources at its bridge, and only the outputs that a kept block reads are
+  buffered. ngspice lowers trtol to 1 in a deck with XSPICE devices, so the search deck
   sets `xtrtol` to 7, the sweep deck's value. The sweep deck holds ckbuf (both on `ck_ref`),
-  polmux, both saws, the rise, amp and fall comparators, hitdet, og, refgen and pwdac, with og
+  polmux, both saws, the rise, amp and fall comparators, hitdet's miss path, og, refgen and
+  pwdac, with og
   driving the first stage of the tree replica, and holds the searched code and band with tie
   cells. `vctrl` is stepped through 200 Ω over `vl` less 10 mV, `vl`, 0.13, 0.18, 0.24, 0.30
   and 0.35 of `vdd`, `vh` and `vh` plus 10 mV, two cycles a step, in Select high, brought back
@@ -225,7 +229,9 @@ and `loop.step_mismatch_pct` are not printed, so their rows fail. In the same wa
   others over the widened window. The range of a polarity is the delay span from `vl` to `vh`,
   over working steps only, as a share of the period. `vcsdl.miss_disagreements` counts the ramps
   for which hitdet's `miss` disagrees with `dll_out`, and `vcsdl.cpu_s` is the ngspice CPU time
-  of both decks. The largest time step is a 125th of the period.
+  of both decks. The largest time step is a 125th of the period. Both decks start the ramps
+  from ground and polmux's retiming flops holding the non-inverted clock. A polarity whose delay
+  is not monotonic fails the run, and the other polarity's figures are still printed.
 
 ## Repository
 
