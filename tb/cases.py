@@ -383,6 +383,17 @@ async def max_after_flip_case(dut, name, fref):
     case.finish()
 
 
+@cocotb.test()
+async def max_after_flip(dut):
+    await max_after_flip_case(dut, "max_after_flip", 400e6)
+
+
+# the same at 200 MHz, where the fitted model's two polarities share targets with margin
+@cocotb.test()
+async def max_after_flip_200(dut):
+    await max_after_flip_case(dut, "max_after_flip_200", 200e6)
+
+
 async def toggle_miss_case(dut, name, fref):
     """Design review C4: the miss of a toggle's held ramp requests no second flip."""
     case = Case(name)
@@ -419,17 +430,6 @@ async def toggle_miss(dut):
 @cocotb.test()
 async def toggle_miss_200(dut):
     await toggle_miss_case(dut, "toggle_miss_200", 200e6)
-
-
-@cocotb.test()
-async def max_after_flip(dut):
-    await max_after_flip_case(dut, "max_after_flip", 400e6)
-
-
-# the same at 200 MHz, where the fitted model's two polarities share targets with margin
-@cocotb.test()
-async def max_after_flip_200(dut):
-    await max_after_flip_case(dut, "max_after_flip_200", 200e6)
 
 
 @cocotb.test()
