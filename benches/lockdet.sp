@@ -5,9 +5,9 @@ lockdet window edges from a running clock, flag hold and synchronisers
 .option method=trap gminsteps=0
 .options noinit
 
-* fb of each copy: offset base + k*slope in reference cycle k, plus o0 to o3 in cycles 0 to 3
-.param base_a=0 slope_a=0 o0_a=0 o1_a=0 o2_a=0 o3_a=0
-.param base_b=0 slope_b=0 o0_b=0 o1_b=0 o2_b=0 o3_b=0
+* fb of each copy: offset base + k*slope in reference cycle k, plus o0 to o2 in cycles 0 to 2
+.param base_a=0 slope_a=0 o0_a=0 o1_a=0 o2_a=0
+.param base_b=0 slope_b=0 o0_b=0 o1_b=0 o2_b=0
 * flag and hit stimuli on or off
 .param flags=0
 
@@ -23,12 +23,12 @@ rsource source drive 50
 xdrive out drive vdd 0 sg13g2_inv_2
 .ends
 
-.subckt fb_driver out vdd base=0 slope=0 o0=0 o1=0 o2=0 o3=0
+.subckt fb_driver out vdd base=0 slope=0 o0=0 o1=0 o2=0
 vsource source 0 pwl(0 {vdd}
 + {0.25n+base+0*slope+o0} {vdd} {0.25n+40p+base+0*slope+o0} 0 {0.25n+1.25n+base+0*slope+o0} 0 {0.25n+1.29n+base+0*slope+o0} {vdd}
 + {2.75n+base+1*slope+o1} {vdd} {2.75n+40p+base+1*slope+o1} 0 {2.75n+1.25n+base+1*slope+o1} 0 {2.75n+1.29n+base+1*slope+o1} {vdd}
 + {5.25n+base+2*slope+o2} {vdd} {5.25n+40p+base+2*slope+o2} 0 {5.25n+1.25n+base+2*slope+o2} 0 {5.25n+1.29n+base+2*slope+o2} {vdd}
-+ {7.75n+base+3*slope+o3} {vdd} {7.75n+40p+base+3*slope+o3} 0 {7.75n+1.25n+base+3*slope+o3} 0 {7.75n+1.29n+base+3*slope+o3} {vdd}
++ {7.75n+base+3*slope} {vdd} {7.75n+40p+base+3*slope} 0 {7.75n+1.25n+base+3*slope} 0 {7.75n+1.29n+base+3*slope} {vdd}
 + {10.25n+base+4*slope} {vdd} {10.25n+40p+base+4*slope} 0 {10.25n+1.25n+base+4*slope} 0 {10.25n+1.29n+base+4*slope} {vdd}
 + {12.75n+base+5*slope} {vdd} {12.75n+40p+base+5*slope} 0 {12.75n+1.25n+base+5*slope} 0 {12.75n+1.29n+base+5*slope} {vdd}
 + {15.25n+base+6*slope} {vdd} {15.25n+40p+base+6*slope} 0 {15.25n+1.25n+base+6*slope} 0 {15.25n+1.29n+base+6*slope} {vdd}
@@ -77,14 +77,14 @@ xwclk clk_logic 0 cparasitic c=20f
 * two copies, each with its own clock pair. the flags are high in cycles 3 to 6 and six
 * cycles later, so that each meets every phase of the four against clk_logic on one copy
 xref_a ref_a vdd ref_driver
-xfb_a fb_a vdd fb_driver base={base_a} slope={slope_a} o0={o0_a} o1={o1_a} o2={o2_a} o3={o3_a}
+xfb_a fb_a vdd fb_driver base={base_a} slope={slope_a} o0={o0_a} o1={o1_a} o2={o2_a}
 xmax_a max_a vdd flag_driver first=3 on={flags}
 xmin_a min_a vdd flag_driver first=4 on={flags}
 xmiss_a miss_a vdd flag_driver first=5 on={flags}
 xdut_a ref_a fb_a hit max_a min_a miss_a clk_logic early_a late_a hit_s_a max_s_a min_s_a miss_s_a vdd_a 0 lockdet
 
 xref_b ref_b vdd ref_driver
-xfb_b fb_b vdd fb_driver base={base_b} slope={slope_b} o0={o0_b} o1={o1_b} o2={o2_b} o3={o3_b}
+xfb_b fb_b vdd fb_driver base={base_b} slope={slope_b} o0={o0_b} o1={o1_b} o2={o2_b}
 xmax_b max_b vdd flag_driver first=4 on={flags}
 xmin_b min_b vdd flag_driver first=5 on={flags}
 xmiss_b miss_b vdd flag_driver first=6 on={flags}
@@ -145,7 +145,7 @@ alterparam base_b = 90p
 alterparam slope_b = -10p
 alterparam flags = 1
 reset
-tran 10p 46.5n
+tran 10p 45.3n
 echo "cycle offset_a early_a late_a offset_b early_b late_b"
 let index = 1
 while index < 18
@@ -221,7 +221,7 @@ echo "sweep_monotonic = $&sweep_ok"
 
 * hit_s must change once, on the second falling ref edge after its input
 meas tran hit_before find v(hit_s_a) at=17.7n
-meas tran hit_after find v(hit_s_a) at=46.4n
+meas tran hit_after find v(hit_s_a) at=45.2n
 meas tran hit_pin when v(hit)=$half rise=1
 meas tran hit_out when v(hit_s_a)=$half rise=1
 meas tran hit_out_last when v(hit_s_a)=$half rise=last
@@ -298,8 +298,9 @@ let power_uw = power_avg*1e6
 echo "power_uw = $&power_uw"
 
 * each edge bisected four times inside its 10 ps step, from a running clock: cycle 0 at
-* -80 ps (copy a) or +80 ps (copy b) sets both copies' first flag, cycle 1 tries its edge from
-* set; cycle 2 at 0 clears both flags, cycle 3 tries the other flag's edge from clear
+* -80 ps (copy a) or +80 ps (copy b) sets that copy's first flag and clears the other, cycle 1
+* tries the first flag's edge from set and cycle 2 the other flag's edge from clear. the other
+* flag stays clear through cycle 1, whose offset lies beyond its edge on the clear side
 alterparam base_a = 0
 alterparam slope_a = 0
 alterparam base_b = 0
@@ -314,15 +315,15 @@ while run < 4
   let try_c = (in_c + out_c)/2
   let try_d = (in_d + out_d)/2
   alterparam o1_a = $&try_a
-  alterparam o3_a = $&try_d
+  alterparam o2_a = $&try_d
   alterparam o1_b = $&try_c
-  alterparam o3_b = $&try_b
+  alterparam o2_b = $&try_b
   reset
-  tran 10p 10.3n
+  tran 10p 7.8n
   meas tran flag_ea find v(early_a) at=5.19n
   meas tran flag_lb find v(late_b) at=5.19n
-  meas tran flag_la find v(late_a) at=10.19n
-  meas tran flag_eb find v(early_b) at=10.19n
+  meas tran flag_la find v(late_a) at=7.69n
+  meas tran flag_eb find v(early_b) at=7.69n
   if flag_ea gt $half
     let in_a = try_a
   else
@@ -349,16 +350,16 @@ end
 * the pins lag the sources by the same driver delay; take each trial's pin offset
 meas tran ref_a_rise1 when v(ref_a)=$half rise=2
 meas tran fb_a_rise1 when v(fb_a)=$half rise=2
-meas tran ref_a_rise3 when v(ref_a)=$half rise=4
-meas tran fb_a_rise3 when v(fb_a)=$half rise=4
+meas tran ref_a_rise2 when v(ref_a)=$half rise=3
+meas tran fb_a_rise2 when v(fb_a)=$half rise=3
 meas tran ref_b_rise1 when v(ref_b)=$half rise=2
 meas tran fb_b_rise1 when v(fb_b)=$half rise=2
-meas tran ref_b_rise3 when v(ref_b)=$half rise=4
-meas tran fb_b_rise3 when v(fb_b)=$half rise=4
+meas tran ref_b_rise2 when v(ref_b)=$half rise=3
+meas tran fb_b_rise2 when v(fb_b)=$half rise=3
 let edge_early_from_set_ps = ((in_a + out_a)/2 + fb_a_rise1 - ref_a_rise1 - try_a)*1e12
-let edge_late_from_clear_ps = ((in_d + out_d)/2 + fb_a_rise3 - ref_a_rise3 - try_d)*1e12
+let edge_late_from_clear_ps = ((in_d + out_d)/2 + fb_a_rise2 - ref_a_rise2 - try_d)*1e12
 let edge_late_from_set_ps = ((in_c + out_c)/2 + fb_b_rise1 - ref_b_rise1 - try_c)*1e12
-let edge_early_from_clear_ps = ((in_b + out_b)/2 + fb_b_rise3 - ref_b_rise3 - try_b)*1e12
+let edge_early_from_clear_ps = ((in_b + out_b)/2 + fb_b_rise2 - ref_b_rise2 - try_b)*1e12
 echo "edge_early_from_set_ps = $&edge_early_from_set_ps"
 echo "edge_early_from_clear_ps = $&edge_early_from_clear_ps"
 echo "edge_late_from_set_ps = $&edge_late_from_set_ps"
