@@ -2,7 +2,7 @@ og testbench
 .include header.spice
 .include ../spice/saw.spice
 .include ../spice/og.spice
-.param per=2.5n high=1.25n release=5.5n
+.param per=2.5n high_a=1.25n high_b=1.25n high_c=1.25n release=3n
 .option method=trap gminsteps=0
 
 * og on vdd, everything else on vaux
@@ -13,7 +13,32 @@ vaux vaux 0 {vdd}
 vrise rises 0 pulse(0 {vdd} 0.5n 40p 40p 1n {per})
 rrise rises riser 100
 xbrise rise riser vaux 0 sg13g2_buf_2
-vfall falls 0 pulse(0 {vdd} {0.5n+high} 40p 40p 1n {per})
+* rise-to-fall spacing high_a in cycles 0 to 4, high_b in 5 to 7 and high_c from 8 on
+vfall falls 0 pwl(0 0
++ {0.5n+high_a} 0 {0.5n+high_a+40p} {vdd} {0.5n+high_a+1.04n} {vdd} {0.5n+high_a+1.08n} 0
++ {3n+high_a} 0 {3n+high_a+40p} {vdd} {3n+high_a+1.04n} {vdd} {3n+high_a+1.08n} 0
++ {5.5n+high_a} 0 {5.5n+high_a+40p} {vdd} {5.5n+high_a+1.04n} {vdd} {5.5n+high_a+1.08n} 0
++ {8n+high_a} 0 {8n+high_a+40p} {vdd} {8n+high_a+1.04n} {vdd} {8n+high_a+1.08n} 0
++ {10.5n+high_a} 0 {10.5n+high_a+40p} {vdd} {10.5n+high_a+1.04n} {vdd} {10.5n+high_a+1.08n} 0
++ {13n+high_b} 0 {13n+high_b+40p} {vdd} {13n+high_b+1.04n} {vdd} {13n+high_b+1.08n} 0
++ {15.5n+high_b} 0 {15.5n+high_b+40p} {vdd} {15.5n+high_b+1.04n} {vdd} {15.5n+high_b+1.08n} 0
++ {18n+high_b} 0 {18n+high_b+40p} {vdd} {18n+high_b+1.04n} {vdd} {18n+high_b+1.08n} 0
++ {20.5n+high_c} 0 {20.5n+high_c+40p} {vdd} {20.5n+high_c+1.04n} {vdd} {20.5n+high_c+1.08n} 0
++ {23n+high_c} 0 {23n+high_c+40p} {vdd} {23n+high_c+1.04n} {vdd} {23n+high_c+1.08n} 0
++ {25.5n+high_c} 0 {25.5n+high_c+40p} {vdd} {25.5n+high_c+1.04n} {vdd} {25.5n+high_c+1.08n} 0
++ {28n+high_c} 0 {28n+high_c+40p} {vdd} {28n+high_c+1.04n} {vdd} {28n+high_c+1.08n} 0
++ {30.5n+high_c} 0 {30.5n+high_c+40p} {vdd} {30.5n+high_c+1.04n} {vdd} {30.5n+high_c+1.08n} 0
++ {33n+high_c} 0 {33n+high_c+40p} {vdd} {33n+high_c+1.04n} {vdd} {33n+high_c+1.08n} 0
++ {35.5n+high_c} 0 {35.5n+high_c+40p} {vdd} {35.5n+high_c+1.04n} {vdd} {35.5n+high_c+1.08n} 0
++ {38n+high_c} 0 {38n+high_c+40p} {vdd} {38n+high_c+1.04n} {vdd} {38n+high_c+1.08n} 0
++ {40.5n+high_c} 0 {40.5n+high_c+40p} {vdd} {40.5n+high_c+1.04n} {vdd} {40.5n+high_c+1.08n} 0
++ {43n+high_c} 0 {43n+high_c+40p} {vdd} {43n+high_c+1.04n} {vdd} {43n+high_c+1.08n} 0
++ {45.5n+high_c} 0 {45.5n+high_c+40p} {vdd} {45.5n+high_c+1.04n} {vdd} {45.5n+high_c+1.08n} 0
++ {48n+high_c} 0 {48n+high_c+40p} {vdd} {48n+high_c+1.04n} {vdd} {48n+high_c+1.08n} 0
++ {50.5n+high_c} 0 {50.5n+high_c+40p} {vdd} {50.5n+high_c+1.04n} {vdd} {50.5n+high_c+1.08n} 0
++ {53n+high_c} 0 {53n+high_c+40p} {vdd} {53n+high_c+1.04n} {vdd} {53n+high_c+1.08n} 0
++ {55.5n+high_c} 0 {55.5n+high_c+40p} {vdd} {55.5n+high_c+1.04n} {vdd} {55.5n+high_c+1.08n} 0
++ {58n+high_c} 0 {58n+high_c+40p} {vdd} {58n+high_c+1.04n} {vdd} {58n+high_c+1.08n} 0)
 rfall falls fallr 100
 xbfall fall fallr vaux 0 sg13g2_buf_2
 
@@ -35,35 +60,34 @@ xtree tree out vaux 0 sg13g2_buf_8
 xwtree tree 0 cparasitic c=50f
 
 .control
-* clock to out at rise-to-fall spacings of 24, 50 and 69.5 percent of the cycle
-setplot const
+* clock to out at rise-to-fall spacings of 50, 24 and 69.5 percent of the cycle, each read at
+* the rise input edge two cycles after rst is released or the spacing changes
 let per = 2.5e-9
+alterparam high_b=0.6n
+alterparam high_c=1.7375n
+reset
+tran 2p 28.3n 0 5p
+let half = v(vdd)[0]/2
 let spacing = 0
 while spacing < 3
-  if spacing = 0
-    alterparam high=1.25n
-  end
+  let t1 = 0.5e-9 + 3*per - 0.2e-9
   if spacing = 1
-    alterparam high=0.6n
+    let t1 = 0.5e-9 + 7*per - 0.2e-9
   end
   if spacing = 2
-    alterparam high=1.7375n
+    let t1 = 0.5e-9 + 10*per - 0.2e-9
   end
-  reset
-  tran 2p 30n 0 5p
-  let half = v(vdd)[0]/2
-  let t1 = 0.5e-9 + 10*per - 0.2e-9
   meas tran rise_in when v(rise)=$&half rise=1 td=$&t1
   meas tran out_rise when v(out)=$&half rise=1 td=$&t1
   meas tran fall_in when v(fall)=$&half rise=1 td=$&rise_in
   meas tran out_fall when v(out)=$&half fall=1 td=$&out_rise
-  meas tran supply avg i(vdd) from=$&t1 to=30e-9
   let delay_rise = (out_rise - rise_in)*1e12
   let delay_fall = (out_fall - fall_in)*1e12
   let asym = delay_fall - delay_rise
   let high_time = (out_fall - out_rise)*1e12
-  let power = -supply*v(vdd)[0]*1e6
   if spacing = 0
+    meas tran supply avg i(vdd) from=$&t1 to=12.5e-9
+    let power = -supply*v(vdd)[0]*1e6
     echo "delay_rise_ps = $&delay_rise"
     echo "delay_fall_ps = $&delay_fall"
     echo "asym_ps = $&asym"
@@ -82,13 +106,13 @@ while spacing < 3
     echo "clear_to_next_rise_long_ps = $&margin"
     echo "high_time_long_ps = $&high_time"
   end
-  set spacing_v = "$&spacing"
-  setplot const
-  let spacing = $spacing_v + 1
+  let spacing = spacing + 1
 end
-alterparam high=1.25n
+setplot const
+alterparam high_b=1.25n
+alterparam high_c=1.25n
 
-* rst released at eight phases, (phase + 1/2)/8 of a cycle after a rise input edge
+* rst released at eight phases, (phase + 1/2)/8 of a cycle after the second rise input edge
 let high = 1.25e-9
 let phase = 0
 let runts = 0
@@ -98,10 +122,10 @@ set by_phase = ""
 let width_min = 1
 let width_max = 0
 while phase < 8
-  let release = 0.5e-9 + 2*per + (phase + 0.5)*per/8
+  let release = 0.5e-9 + per + (phase + 0.5)*per/8
   alterparam release=$&release
   reset
-  let stop = release + 21*per
+  let stop = release + 20*per + 1.5e-9
   tran 5p $&stop 0 20p
   let half = v(vdd)[0]/2
 
