@@ -112,7 +112,7 @@ setplot const
 alterparam high_b=1.25n
 alterparam high_c=1.25n
 
-* rst released at eight phases, (phase + 1/2)/8 of a cycle after the second rise input edge
+* rst released at eight phases, (phase + 1/2)/8 of a cycle after a rise input edge
 let high = 1.25e-9
 let phase = 0
 let runts = 0
@@ -122,7 +122,7 @@ set by_phase = ""
 let width_min = 1
 let width_max = 0
 while phase < 8
-  let release = 0.5e-9 + per + (phase + 0.5)*per/8
+  let release = 0.5e-9 + 2*per + (phase + 0.5)*per/8
   alterparam release=$&release
   reset
   let stop = release + 20*per + 1.5e-9
