@@ -145,7 +145,7 @@ alterparam base_b = 90p
 alterparam slope_b = -10p
 alterparam flags = 1
 reset
-tran 10p 45.3n
+tran 10p 46.5n
 echo "cycle offset_a early_a late_a offset_b early_b late_b"
 let index = 1
 while index < 18
@@ -221,7 +221,7 @@ echo "sweep_monotonic = $&sweep_ok"
 
 * hit_s must change once, on the second falling ref edge after its input
 meas tran hit_before find v(hit_s_a) at=17.7n
-meas tran hit_after find v(hit_s_a) at=45.2n
+meas tran hit_after find v(hit_s_a) at=46.4n
 meas tran hit_pin when v(hit)=$half rise=1
 meas tran hit_out when v(hit_s_a)=$half rise=1
 meas tran hit_out_last when v(hit_s_a)=$half rise=last
