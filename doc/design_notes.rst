@@ -725,6 +725,43 @@ replaced by ``og_flop``. Larger input and precharge gates inside the flop loaded
 A 20 ps maximum step moved the og asymmetry by 1.6 ps. The clock-to-out runs
 now use a 5 ps maximum step, and only the runt windows use 20 ps.
 
+The testbench took about 5 minutes of CPU a corner in sign-off, against a goal of 3. At
+typical the three clock-to-out runs of 30 ns took 27 to 30 s each and the eight runt windows
+16 to 22 s each (a copy of the deck with ngspice's resource report, by hand). Both largest
+steps stay, for the reason above.
+
+The clock-to-out figures were read eight cycles after ``rst`` was released, but og starts every
+cycle from its clear state. Read two cycles after the release they came out the same to the
+printed digits, and with the release a cycle earlier as well, at 3 ns, within 0.012 ps and
+0.1 µW (``signoff sim``, typical). The three spacings now share one transient of 28.3 ns, in
+which ``fall`` comes from a PWL source with one spacing for each group of cycles, and each is
+read two cycles after ``rst`` is released or the spacing changes. The runt windows end 1.5 ns
+after the 20 cycles instead of a whole cycle after them. With ``rst`` released after the first
+rise input edge instead of the second, ``width_min_ps`` moved by 0.17 ps at typical and 0.52 ps
+at slow, so the release stays after the second.
+
+.. list-table:: CPU time of the og testbench, schematic, ``signoff sim signoff/dll.toml og --corner CORNER``
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - typical
+     - 277 s
+     - 213 s
+   * - slow
+     - 285 s
+     - 210 s
+   * - fast
+     - 268 s
+     - 213 s
+
+The CPU time is that of the whole command, nearly all of it ngspice's, on a machine shared with
+other runs, and it moves by about a tenth with the load. At all three corners every figure came
+out the same except the clock-to-out figures, within 0.012 ps, and ``power_uw``, within 0.12 µW.
+The goal of 3 minutes is not met. The eight runt windows at a 20 ps step take about 150 s of
+what remains.
+
 div4
 ----
 
@@ -1057,6 +1094,69 @@ lock run at typical 200 MHz, five at slow and one at fast 400 MHz rested at
 ``vh`` or ``vl`` with 145 to 450 ps of error). Each of these flags now passes a
 third flop that ORs it over the cycles between two logic samples, restarted by
 ``clk_logic``.
+
+The testbench took about 10 minutes of CPU a corner in sign-off, against a goal of 5. A copy
+of the deck with ngspice's resource report after each analysis (typical, by hand) showed where
+the time goes. The sweep run took 319 s for 5284 time points and 16610 iterations, and each of
+the four bisection runs took 72 to 88 s for about 1170 points. The five operating points took
+3 to 4 s each. The 10 ps largest step alone gives 4650 points in the sweep, so it sets
+nearly every step, and an iteration costs about 19 ms. The changes below were tried on that
+copy at typical.
+
+.. list-table:: Run time of the lock detector testbench, schematic, typical unless named
+   :header-rows: 1
+
+   * - Change
+     - Figures
+     - CPU
+     - Kept
+   * - KLU in place of the sparse solver
+     - unchanged
+     - 643 s against 668 s, with the same 16610 iterations in the sweep
+     - no
+   * - 25 ps largest step in every run
+     - edges moved by +0.9 and −1.6 ps, ``sync_latency_cycles`` by 5.6 ps and
+       ``clk_logic_margin_ps`` by −3.9 ps
+     - sweep 200 s against 319 s, bisection runs 46 to 49 s against 72 to 88 s
+     - no
+   * - 25 ps largest step at trtol 1
+     - edges moved by up to 0.6 ps, and the edges from a set and from a clear flag came
+       0.58 ps apart
+     - sweep 296 s, bisection runs 70 to 79 s
+     - no
+   * - bisection runs of three cycles
+     - unchanged
+     - table below
+     - yes
+   * - sweep run ended at 45.3 ns, after its last flag read
+     - unchanged at typical, but at slow the fifth logic clock edge comes at 45.83 ns, and
+       the run stopped on the failed measure of the flag hold samples
+     - not measured on its own, 2.6% of the sweep's length
+     - no
+
+KLU left the time where it was, which points to the evaluation of the 1450 PSP devices of the
+deck (counted from its netlist and the kit cells') rather than the matrix. A larger step
+changes the window flops' decisions, as the loop model's notes found ("The window flops'
+decisions depend on the time step"), so every run keeps the 10 ps step.
+
+Each bisection run had a cycle at zero offset that cleared both flags before the trial from
+clear. The flag tried from clear is already clear after cycle 0, and cycle 1 leaves it clear,
+because that cycle's offset lies on its clear side. The trial from clear now follows in
+cycle 2, and the runs end at 7.8 ns instead of 10.3 ns.
+
+.. list-table:: CPU time of the lock detector testbench, schematic, ``signoff sim signoff/dll.toml lockdet --corner CORNER``
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - slow
+     - 749 s
+     - 619 s
+
+The CPU time is taken as for og. Every figure came out the same, and the sweep table and the
+logic samples printed the same lines. The goal of 5 minutes is not met. The sweep run of 17
+cycles on two copies at a 10 ps largest step takes about 310 s at typical by itself.
 
 Not run: mismatch (the weak clock PMOS is 0.4 µm by 0.13 µm and will add a few
 picoseconds of spread per edge), the crossing corners, other pin drivers than
