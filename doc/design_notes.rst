@@ -1150,12 +1150,20 @@ cycle 2, and the runs end at 7.8 ns instead of 10.3 ns.
    * - Corner
      - Before
      - After
+   * - typical
+     - 653 s
+     - 655 s
    * - slow
      - 749 s
      - 619 s
+   * - fast
+     - 683 s
+     - 643 s
 
-The CPU time is taken as for og. Every figure came out the same, and the sweep table and the
-logic samples printed the same lines. The goal of 5 minutes is not met. The sweep run of 17
+The CPU time is taken as for og. The typical run after the change shared the machine with a
+second run of this testbench and with other simulations, and the same deck with a sweep run
+1.2 ns shorter took 586 s at typical earlier. At all three corners every figure came out the
+same, and the sweep table and the logic samples printed the same lines. The goal of 5 minutes is not met. The sweep run of 17
 cycles on two copies at a 10 ps largest step takes about 310 s at typical by itself.
 
 Not run: mismatch (the weak clock PMOS is 0.4 µm by 0.13 µm and will add a few
