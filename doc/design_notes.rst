@@ -1161,10 +1161,11 @@ cycle 2, and the runs end at 7.8 ns instead of 10.3 ns.
      - 643 s
 
 The CPU time is taken as for og. The typical run after the change shared the machine with a
-second run of this testbench and with other simulations, and the same deck with a sweep run
-1.2 ns shorter took 586 s at typical earlier. At all three corners every figure came out the
-same, and the sweep table and the logic samples printed the same lines. The goal of 5 minutes is not met. The sweep run of 17
-cycles on two copies at a 10 ps largest step takes about 310 s at typical by itself.
+second run of this testbench and with other simulations, and the same deck with a sweep run 1.2
+ns shorter took 586 s at typical earlier. At all three corners every figure came out the same,
+and the sweep table and the logic samples printed the same lines. The goal of 5 minutes is not
+met. The sweep run of 17 cycles on two copies at a 10 ps largest step takes about 320 s at
+typical by itself.
 
 Not run: mismatch (the weak clock PMOS is 0.4 µm by 0.13 µm and will add a few
 picoseconds of spread per edge), the crossing corners, other pin drivers than
