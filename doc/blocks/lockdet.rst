@@ -139,37 +139,51 @@ Testbench
 ~~~~~~~~~
 
 ``benches/lockdet.sp`` holds two copies of the block, each with its own pair of
-clock drivers. A coarse sweep from -80 to +80 ps in 5 ps steps (copy a on the
-even points, copy b on the odd ones) reads the window flops 0.45 ns after the
-first ``ref`` edge and prints a table to ``run.log``. The deck checks that each
-output changes exactly once over the sweep, then bisects each edge inside its
-5 ps step four times and corrects for the driver delay measured at the pins. A
-last run of 10 ns places ``fb`` 60 ps early on one copy and 60 ps late on the
-other to check the retimed outputs, and switches ``hit``, ``max`` and ``min``
-(kit inverters behind 50 Ω) once at 5 ns. Every output is loaded with the D
-input of a kit flop, as in the control logic.
+clock drivers (kit inverters behind 50 Ω from 40 ps edges), and a div4 on its own
+copy of the reference driver that makes ``clk_logic``. The held flags drive kit
+flops of the logic on that clock, and every other output drives a kit inv_1,
+about a flop's D input. All runs use a 10 ps largest step, because a larger step
+moves the window flops' decisions.
+
+The sweep run (46.5 ns) moves the ``fb`` edge 10 ps a cycle with the clock
+running, from -80 to +80 ps on copy a and from +80 to -80 ps on copy b, and reads
+the retimed flags 0.1 ns before each ``ck_ref`` edge into a table in ``run.log``.
+Each flag must start in its state and leave it exactly once, in its own half of
+the sweep. The same run switches ``hit`` once at cycle 7, and drives ``max``,
+``min`` and ``miss`` high for one reference cycle, starting in cycles 3 to 6, and
+again six cycles later, so that each flag meets every phase of ``clk_logic`` on
+one copy. It also reads the retimed outputs at 60 ps early,
+60 ps late and on time. Each edge is then bisected four times inside its 10 ps
+step in runs of 7.8 ns. Cycle 0 sets the copy's first flag, cycle 1 tries that
+flag's edge from set and cycle 2 the other flag's edge from clear. The pins lag
+the sources by the driver delay, which is measured and taken out.
 
 .. list-table:: Printed figures
    :header-rows: 1
 
    * - Figure
      - Definition
+   * - edge_early_from_set_ps, edge_early_from_clear_ps, edge_late_from_set_ps, edge_late_from_clear_ps
+     - ``fb`` offset at the pins at which each flag changes, from each state
    * - edge_early_ps, edge_late_ps
-     - ``fb`` offset at the pins at which ``early`` or ``late`` changes, with its sign
-   * - window_centre_ps
-     - mean of the two edges
+     - of the two states, the edge farther from the middle of the 15 to 30 ps band, with its sign
+   * - window_centre_ps, window_hysteresis_ps
+     - mean of the two edges, and the larger spread between a flag's edges from set and from clear
    * - sweep_monotonic
-     - 1 when each output changes exactly once over the sweep
+     - 1 when each flag starts in its state and changes exactly once, in its own half of the sweep
    * - outputs_retimed_ok
-     - 1 when the retimed outputs read (1, 0) at -60 ps and (0, 1) at +60 ps
-   * - sync_follow_ok
-     - 1 when ``hit_s``, ``max_s`` and ``min_s`` hold the old inputs before the switch and the new ones two ``ref`` cycles after it
-   * - sync_latency_cycles
-     - ``hit`` pin to ``hit_s``, in ``ref`` periods
+     - 1 when the retimed outputs read (1, 0) at -60 ps, (0, 1) at +60 ps and (0, 0) on time
+   * - sync_follow_ok, sync_latency_cycles
+     - 1 when ``hit_s`` changes once, on the second falling ``ref`` edge after its input, and that latency in ``ref`` periods
+   * - flag_hold_cases
+     - pulses of ``max``, ``min`` and ``miss`` on both copies that the logic's flop on ``clk_logic`` reads in exactly one of its first five samples (12 of 12)
+   * - clk_logic_margin_ps
+     - smallest time between an edge of ``clk_logic`` and a rising edge of the clock in lockdet that samples it
    * - power_uw
-     - supply power of one copy at 400 MHz over three cycles, ``fb`` 60 ps early
+     - supply power of copy a over two reference cycles before its first flag pulse, ``fb`` 80 and 70 ps early
 
-A corner takes about 5 minutes.
+A corner takes 620 to 660 s of CPU (``signoff sim signoff/dll.toml lockdet``,
+three corners, shared machine), most of it in the sweep run.
 
 Hit detector
 ------------
