@@ -34,36 +34,34 @@ figure is named: schematic (the netlists in `spice/`, simulated by ngspice) or m
 model of `model/`, fitted at the corner to schematic block decks by the same run). No layout is
 drawn, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 25 °C), slow
 (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C), given as typical / slow / fast. "Pending"
-rows are listed, with their reasons, in `signoff/pending`. The loop bench's slow figures come from
-`signoff sim signoff/dll.toml loop --corner slow`, run after the bench was changed to keep its
-lock figures when edges are lost after the step; in the sign-off run it stopped there.
+rows are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | Figure (typical / slow / fast) | Bench, source | Status |
 |---|---|---|---|---|
 | lock_typical | ≥ 20 cycles | 22 | `loop` run 2, schematic | met |
-| lock_every_corner | ≥ 20 cycles | 22 / 0 (edges lost in 40 cycles) / 21 | `loop` run 2, schematic | pending: slow |
+| lock_every_corner | ≥ 20 cycles | 22 / 0 (edges lost in 42 cycles) / 21 | `loop` run 2, schematic | pending: slow |
 | lock_start_error | ≥ 500 ps | 580 / 590 / 570 | `loop` run 1, model | met |
-| static_phase_error | ≤ 30 ps | 7.5 / none (no locked cycle) / 11.4 | `loop` run 2, schematic | pending: slow |
+| static_phase_error | ≤ 30 ps | 7.3 / none (no locked cycle) / 11.2 | `loop` run 2, schematic | pending: slow |
 | static_phase_error_stretch | ≤ 15 ps (stretch) | as above | `loop` run 2, schematic | not gated |
 | power | ≤ 6 mW at typical | 3.22 | `loop` run 2, schematic | met |
-| model_agreement | ≤ 20 % | 20.7 / none / 26.8 | `loop` run 2 and model | pending |
+| model_agreement | ≤ 20 % | 5.4 / none / 11.1 | `loop` run 2 and model | pending: slow |
 | duty_50 | 46 to 54 % | 66.2 / 73.7 / 57.9 (12 samples a corner: 62.4–67.3, 72.9–76.2, 56.1–58.9) | `duty`, schematic | pending |
 | duty_50_stretch | 48 to 52 % (stretch) | as above | `duty`, schematic | not gated |
 | duty_50_200_stretch | 46 to 54 % at 200 MHz (stretch) | 51.5 / 58.6 / 45.9 | `duty`, schematic | not gated |
 | duty_lowest_code | ≤ 30 % | no fall at codes 0 and 1 (typical, slow) and code 0 (fast) | `duty`, schematic | pending |
 | duty_highest_code | ≥ 65 % | not taken (sweep fails at its lowest codes); code 7 gives 89.2 / 95.7 / 80.3 | `duty`, schematic | pending |
 | duty_step_min, duty_step_max | 3 to 7 points | not taken; codes 2 to 7 step by 7.6–7.8 / 6.8–7.5 / 6.6–7.8 | `duty`, schematic | pending |
-| range_select_high | ≥ 0.6 T | 400 MHz: 0.460 / 0.383 (run fails) / 0.491; 200 MHz: 0.611 / 0.682 / none (run fails) | `vcsdl`, schematic | pending |
-| range_select_low | ≥ 0.6 T | 400 MHz: 0.572 / none / 0.608; 200 MHz: 0.605 / 0.681 / none | `vcsdl`, schematic | pending |
-| range_overlap | ≥ 30° | 400 MHz: -13.1 / none / -2.0; 200 MHz: 38.4 / 64.2 / none | `vcsdl`, schematic | pending |
+| range_select_high | ≥ 0.6 T | 400 MHz: 0.460 / 0.382 (run fails) / 0.491; 200 MHz: 0.598 / 0.694 / none (run fails) | `vcsdl`, schematic | pending |
+| range_select_low | ≥ 0.6 T | 400 MHz: 0.570 / none / 0.608; 200 MHz: 0.606 / 0.686 / 0.727 (run fails) | `vcsdl`, schematic | pending |
+| range_overlap | ≥ 30° | 400 MHz: -13.4 / none / -1.8; 200 MHz: 36.3 / 67.2 / none | `vcsdl`, schematic | pending |
 | lock_time_200 | ≤ 200 cycles | 172 / 168 / 176 | `model`, model | met |
-| lock_time_400 | ≤ 200 cycles | 168 / 300 (5 of 64 runs do not lock) / 300 (1 of 64) | `model`, model | pending |
-| flip_recovery_200 | ≤ 60 cycles | 35 / 36 / 31 | `model`, model | met |
-| flip_recovery_400 | ≤ 60 cycles | 33 / 78 / 29 | `model`, model | pending: slow |
-| bandwidth_widest_200, _400 | f_ref/f_bw ≥ 20 | 200 MHz: 32.6 / 34.7 / 24.4; 400 MHz: 33.4 / 34.7 / 26.2 | `model`, model | met |
-| bandwidth_narrowest_200, _400 | f_ref/f_bw ≤ 60 | 200 MHz: 47.9 / 49.8 / 39.9; 400 MHz: 48.6 / 49.8 / 41.7 | `model`, model | met |
+| lock_time_400 | ≤ 200 cycles | 168 / 300 / 300 (runs that do not lock within 300 cycles) | `model`, model | pending |
+| flip_recovery_200 | ≤ 60 cycles | 35 / 37 / 31 | `model`, model | met |
+| flip_recovery_400 | ≤ 60 cycles | 33 / 77 / 30 | `model`, model | pending: slow |
+| bandwidth_widest_200, _400 | f_ref/f_bw ≥ 20 | 200 MHz: 32.6 / 34.7 / 24.4; 400 MHz: 33.4 / 34.8 / 26.3 | `model`, model | met |
+| bandwidth_narrowest_200, _400 | f_ref/f_bw ≤ 60 | 200 MHz: 47.9 / 49.9 / 39.9; 400 MHz: 48.6 / 49.9 / 41.7 | `model`, model | met |
 | period_jitter | ≤ 3 ps rms | not printed | no jitter estimate yet | pending |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures of 22 cases, 0 unknown outputs | `logic`, RTL in Icarus against the model | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures of 25 cases (3 listed misses at 400 MHz, `logic-listed-misses`), 0 unknown outputs | `logic`, RTL in Icarus against the model | met |
 | flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 markers, slack ≥ 0 | not printed | the flow is later work | pending |
 
 The searched codes behind these figures: the delay-line testbench's logic search ends at 28,
@@ -81,10 +79,12 @@ held flags seen by the logic at every phase) and `lock_clk_logic_margin`. All ar
 are -23.8 and +23.3 ps, -27.7 and +27.5 ps and -19.8 and +19.6 ps, each check gives 1, the flag
 hold holds in its 12 cases and the logic clock has 1107, 1049 and 1145 ps of margin.
 
-The whole of `.ci/run` took 53 minutes on the machine's eight cores (340 CPU minutes), over the
-45 minutes that the project allows (pending as `ci-time`). The loop bench took 1847 s of CPU at
-typical and about 2400 s at fast, the duty bench 112 ngspice CPU minutes over its 42 runs, and a
-delay-line run 600 to 840 s.
+The whole of `.ci/run` took 47.4 minutes on the machine's eight cores (about 315 CPU minutes),
+over the 45 minutes that the project allows (pending as `ci-time`). The loop bench took 1707,
+1349 and 2294 s of CPU, the duty bench 103 ngspice CPU minutes over its 42 runs, a delay-line
+run 514 to 790 s and the model bench 273 to 293 s a corner. The benches are now listed in
+`signoff/dll.toml` with the longest runs first, since in that run the lock detector's, listed
+last, ran alone for its final 11 minutes.
 
 ![lock transient](doc/lock_transient.png)
 
