@@ -88,12 +88,17 @@ last, ran alone for its final 11 minutes.
 
 ![lock transient](doc/lock_transient.png)
 
+![lock transient at slow](doc/lock_transient_slow.png)
+
 ![delay against vctrl](doc/tuning_400.png)
 
 The lock transient is the loop bench at typical (run 1 on the model, run 2 on the schematic),
-from a run made outside sign-off with its title's command; the tuning plot shows both polarities
-at typical, slow and fast at 400 MHz from the delay-line runs named on it. Both are made by
-`make plots`. No slow lock transient is drawn, because the loop does not lock at slow.
+from a run made outside sign-off with its title's command. The slow plot is run 2 of the loop
+bench at slow from the first sign-off run of this landing (its folder copied to the one that
+`make loop CORNER=slow` fills): two cycles read an error before the detector drives `vctrl` to
+`vl`, and no other cycle has both edges (`lock_every_corner`). The tuning plot shows both
+polarities at typical, slow and fast at 400 MHz from the delay-line runs named on it. All three
+are made by `make plots`.
 
 ## Running it
 
