@@ -53,7 +53,7 @@ bench-%: $(VENV)
 # figures in doc/ from the runs that make loop and make vcsdl leave
 plots: $(VENV)
 	$(PYTHON) -m jingle_ramp.plots transient build/loop/transistor/typical doc/lock_transient.png \
-	  --title "loop bench, typical, 400 MHz (make loop): model settling, schematic lock and step"
+	  --title "loop bench, typical, 400 MHz: model settling, schematic lock and step"
 	$(PYTHON) -m jingle_ramp.plots lock build/loop/transistor/slow doc/lock_transient_slow.png \
 	  --title "loop bench, slow, 400 MHz, run 2 on the schematic: no lock"
 	$(PYTHON) -m jingle_ramp.plots tuning build/vcsdl_400/transistor/typical \

@@ -92,10 +92,10 @@ last, ran alone for its final 11 minutes.
 
 ![delay against vctrl](doc/tuning_400.png)
 
-The lock transient is the loop bench at typical (run 1 on the model, run 2 on the schematic),
-from a run made outside sign-off with its title's command. The slow plot is run 2 of the loop
-bench at slow from the first sign-off run of this landing (its folder copied to the one that
-`make loop CORNER=slow` fills): two cycles read an error before the detector drives `vctrl` to
+The lock transients are the loop bench at typical (run 1 on the model, run 2 on the schematic
+against the fitted model's run of the same step) and run 2 at slow, both from the first
+sign-off run of this landing, whose run folders were copied to those that `make loop` fills.
+At slow two cycles read an error before the detector drives `vctrl` to
 `vl`, and no other cycle has both edges (`lock_every_corner`). The tuning plot shows both
 polarities at typical, slow and fast at 400 MHz from the delay-line runs named on it. All three
 are made by `make plots`.
