@@ -79,12 +79,14 @@ held flags seen by the logic at every phase) and `lock_clk_logic_margin`. All ar
 are -23.8 and +23.3 ps, -27.7 and +27.5 ps and -19.8 and +19.6 ps, each check gives 1, the flag
 hold holds in its 12 cases and the logic clock has 1107, 1049 and 1145 ps of margin.
 
-The whole of `.ci/run` took 47.4 minutes on the machine's eight cores (about 315 CPU minutes),
-over the 45 minutes that the project allows (pending as `ci-time`). The loop bench took 1707,
+The whole of `.ci/run` took 47.4 minutes on the machine's eight cores (about 315 CPU minutes)
+in the first run of this landing and 44.8 minutes in the second, against the 45 minutes that the
+project allows (pending as `ci-time`, with no margin). The loop bench took 1707,
 1349 and 2294 s of CPU, the duty bench 103 ngspice CPU minutes over its 42 runs, a delay-line
-run 514 to 790 s and the model bench 273 to 293 s a corner. The benches are now listed in
-`signoff/dll.toml` with the longest runs first, since in that run the lock detector's, listed
-last, ran alone for its final 11 minutes.
+run 514 to 790 s and the model bench 273 to 293 s a corner. The lock detector's three runs
+started after every other bench's and ran alone for their final 11 minutes. A second run with
+the benches listed longest first in `signoff/dll.toml` started them last as well, so the order
+of the list does not set it, and the list is back in its first order.
 
 ![lock transient](doc/lock_transient.png)
 
