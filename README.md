@@ -117,6 +117,9 @@ install; it comes with the machine, as do ngspice and the IHP SG13G2 kit under `
 last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the list in
 `signoff/pending`, which also names every part not built yet. `.ci/run` installs what it uses,
 runs `make test`, then `signoff run` whole on every configuration in `signoff/` (each `*.toml` that is not a limits file), and prints `signoff/pending`.
+The sign-off also plants each `[[fault]]` of `signoff/dll.toml` in a copy of the project and
+requires a passing item to fail there. One is in place: Select control without its hold-off
+(`tests/faults/select_holdoff.patch`), which the logic testbench's flip cases must catch.
 
 Other targets: `make bench-BLOCK CORNER=...` runs one block testbench (`benches/BLOCK.sp`) at one
 corner, `make vcsdl` the delay-line testbench (`make vcsdl-lowcode` at the lowest code of the high
@@ -252,4 +255,4 @@ and `loop.step_mismatch_pct` are not printed, so their rows fail. In the same wa
 | `jingle_ramp/` | the closed-loop, delay-line and duty testbenches, measurements, the d_cosim fragment, block-testbench runner and plots |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | design review, design notes, block documents and figures |
-| `tests/` | tests of the measurements; `tests/cases/` holds their inputs |
+| `tests/` | tests of the measurements; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
