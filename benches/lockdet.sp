@@ -145,8 +145,7 @@ alterparam base_b = 90p
 alterparam slope_b = -10p
 alterparam flags = 1
 reset
-* a 40 ps largest step here: the sweep only reads states, and each edge is bisected at 10 ps
-tran 10p 46.5n 0 40p
+tran 10p 46.5n
 echo "cycle offset_a early_a late_a offset_b early_b late_b"
 let index = 1
 while index < 18

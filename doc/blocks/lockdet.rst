@@ -142,12 +142,12 @@ Testbench
 clock drivers (kit inverters behind 50 Ω from 40 ps edges), and a div4 on its own
 copy of the reference driver that makes ``clk_logic``. The held flags drive kit
 flops of the logic on that clock, and every other output drives a kit inv_1,
-about a flop's D input. The bisection runs use a 10 ps largest step, because a larger
-step moves the window flops' decisions by up to 0.7 ps. The sweep run, which only reads
-states, uses 40 ps. At typical this left every state of the sweep and both edges as they
-were at 10 ps, moved ``clk_logic_margin_ps`` from 1106.7 to 1095.1 ps and
-``power_uw`` from 268.6 to 270.2, and took 432 s of CPU against 516 s (single runs of
-the bench's deck, schematic).
+about a flop's D input. All runs use a 10 ps largest step, because a larger step
+moves the window flops' decisions. With the sweep alone at 40 ps the typical run kept
+its states and both edges, but at slow the late edge moved from 27.5 to 29.9 ps and at
+fast both edges moved by about 0.5 ps, because the sweep handed the bisection other
+10 ps steps (``signoff sim signoff/dll.toml lockdet``, schematic). It saved 16% of the
+CPU time and was not kept.
 
 The sweep run (46.5 ns) moves the ``fb`` edge 10 ps a cycle with the clock
 running, from -80 to +80 ps on copy a and from +80 to -80 ps on copy b, and reads
@@ -186,8 +186,8 @@ the sources by the driver delay, which is measured and taken out.
    * - power_uw
      - supply power of copy a over two reference cycles before its first flag pulse, ``fb`` 80 and 70 ps early
 
-A corner took 620 to 660 s of CPU with the 10 ps sweep (``signoff sim
-signoff/dll.toml lockdet``, three corners, shared machine).
+A corner takes 620 to 660 s of CPU (``signoff sim signoff/dll.toml lockdet``,
+three corners, shared machine), most of it in the sweep run.
 
 Hit detector
 ------------
