@@ -50,6 +50,11 @@ vcsdl-lowcode: $(VENV)
 bench-%: $(VENV)
 	$(PYTHON) -m jingle_ramp.run $* --corner $(CORNER)
 
+# the lock detector's deck in its two parts: the sweep and its checks, then the window's edges
+bench-lockdet: $(VENV)
+	$(PYTHON) -m jingle_ramp.run lockdet --define window=0 --corner $(CORNER)
+	$(PYTHON) -m jingle_ramp.run lockdet --define window=1 --corner $(CORNER)
+
 # figures in doc/ from the runs that make loop and make vcsdl leave
 plots: $(VENV)
 	$(PYTHON) -m jingle_ramp.plots transient build/loop/transistor/typical doc/lock_transient.png \

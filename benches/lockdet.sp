@@ -135,253 +135,266 @@ let margin = 1
 let gap = 0
 let retime_ok = 1
 
-* sweeps from a running clock, the ck_fb edge 10 ps further each cycle: copy a from -80 to
-* +80 ps (early from set, then late from clear), copy b from +80 to -80 ps (late from set,
-* then early from clear). cycle 0 starts from the operating point and is not used; the retimed
-* flags are read 0.1 ns before the next ck_ref edge. the flags, hit and clk_logic run along
-alterparam base_a = -90p
-alterparam slope_a = 10p
-alterparam base_b = 90p
-alterparam slope_b = -10p
-alterparam flags = 1
-reset
-tran 10p 46.5n
-echo "cycle offset_a early_a late_a offset_b early_b late_b"
-let index = 1
-while index < 18
-  let at = 0.19n + (index + 1)*2.5n
-  meas tran flag_ea find v(early_a) at=$&at
-  meas tran flag_la find v(late_a) at=$&at
-  meas tran flag_eb find v(early_b) at=$&at
-  meas tran flag_lb find v(late_b) at=$&at
-  let bits[index] = flag_ea gt $half
-  let bits[19 + index] = flag_la gt $half
-  let bits[38 + index] = flag_lb gt $half
-  let bits[57 + index] = flag_eb gt $half
-  let offset_a = -90 + 10*index
-  let offset_b = 90 - 10*index
-  let bit_ea = bits[index]
-  let bit_la = bits[19 + index]
-  let bit_eb = bits[57 + index]
-  let bit_lb = bits[38 + index]
-  echo "$&index $&offset_a $&bit_ea $&bit_la $&offset_b $&bit_eb $&bit_lb"
-  let index = index + 1
-end
-
-* retimed outputs: (1, 0) with fb 60 ps early, (0, 1) 60 ps late and (0, 0) on time
-let retime_ok = bits[3] & (bits[22] eq 0) & bits[41] & (bits[60] eq 0) & (bits[9] eq 0) & (bits[28] eq 0) & (bits[47] eq 0) & (bits[66] eq 0)
-echo "outputs_retimed_ok = $&retime_ok"
-
-* each flag must start in its state and leave it exactly once, in its own half of the sweep;
-* the offsets on each side of the change bracket the edge of that state
-let in_a = -80p
-let out_a = -80p
-let in_b = 0
-let out_b = 0
-let in_c = 80p
-let out_c = 80p
-let in_d = 0
-let out_d = 0
-let sweep_ok = bits[1] & (bits[20] eq 0) & bits[39] & (bits[58] eq 0)
-let scan = 0
-while scan < 4
-  let changes = 0
-  let index = 2
+* window=0 runs the sweep and its checks, window=1 bisects the window's edges; ngspice -D
+* sets it, so that the two parts run as two benches side by side
+if $window eq 0
+  * sweeps from a running clock, the ck_fb edge 10 ps further each cycle: copy a from -80 to
+  * +80 ps (early from set, then late from clear), copy b from +80 to -80 ps (late from set,
+  * then early from clear). cycle 0 starts from the operating point and is not used; the retimed
+  * flags are read 0.1 ns before the next ck_ref edge. the flags, hit and clk_logic run along
+  alterparam base_a = -90p
+  alterparam slope_a = 10p
+  alterparam base_b = 90p
+  alterparam slope_b = -10p
+  alterparam flags = 1
+  reset
+  tran 10p 46.5n
+  echo "cycle offset_a early_a late_a offset_b early_b late_b"
+  let index = 1
   while index < 18
-    let offset = -90p + 10p*index
-    if scan ge 2
-      let offset = 90p - 10p*index
+    let at = 0.19n + (index + 1)*2.5n
+    meas tran flag_ea find v(early_a) at=$&at
+    meas tran flag_la find v(late_a) at=$&at
+    meas tran flag_eb find v(early_b) at=$&at
+    meas tran flag_lb find v(late_b) at=$&at
+    let bits[index] = flag_ea gt $half
+    let bits[19 + index] = flag_la gt $half
+    let bits[38 + index] = flag_lb gt $half
+    let bits[57 + index] = flag_eb gt $half
+    let offset_a = -90 + 10*index
+    let offset_b = 90 - 10*index
+    let bit_ea = bits[index]
+    let bit_la = bits[19 + index]
+    let bit_eb = bits[57 + index]
+    let bit_lb = bits[38 + index]
+    echo "$&index $&offset_a $&bit_ea $&bit_la $&offset_b $&bit_eb $&bit_lb"
+    let index = index + 1
+  end
+
+  * retimed outputs: (1, 0) with fb 60 ps early, (0, 1) 60 ps late and (0, 0) on time
+  let retime_ok = bits[3] & (bits[22] eq 0) & bits[41] & (bits[60] eq 0) & (bits[9] eq 0) & (bits[28] eq 0) & (bits[47] eq 0) & (bits[66] eq 0)
+  echo "outputs_retimed_ok = $&retime_ok"
+
+  * each flag must start in its state and leave it exactly once, in its own half of the sweep;
+  * the offsets on each side of the change bracket the edge of that state
+  let in_a = -80p
+  let out_a = -80p
+  let in_b = 0
+  let out_b = 0
+  let in_c = 80p
+  let out_c = 80p
+  let in_d = 0
+  let out_d = 0
+  let sweep_ok = bits[1] & (bits[20] eq 0) & bits[39] & (bits[58] eq 0)
+  let scan = 0
+  while scan < 4
+    let changes = 0
+    let index = 2
+    while index < 18
+      let offset = -90p + 10p*index
+      if scan ge 2
+        let offset = 90p - 10p*index
+      end
+      if bits[19*scan + index] ne bits[19*scan + index - 1]
+        let changes = changes + 1
+        if scan eq 0
+          let in_a = offset - 10p
+          let out_a = offset
+        end
+        if scan eq 1
+          let in_d = offset - 10p
+          let out_d = offset
+        end
+        if scan eq 2
+          let in_c = offset + 10p
+          let out_c = offset
+        end
+        if scan eq 3
+          let in_b = offset + 10p
+          let out_b = offset
+        end
+      end
+      let index = index + 1
     end
-    if bits[19*scan + index] ne bits[19*scan + index - 1]
-      let changes = changes + 1
-      if scan eq 0
-        let in_a = offset - 10p
-        let out_a = offset
+    let sweep_ok = sweep_ok & (changes eq 1)
+    let scan = scan + 1
+  end
+  let sweep_ok = sweep_ok & (in_a lt 0) & (out_a le 0) & (in_d ge 0) & (out_d gt 0) & (in_c gt 0) & (out_c ge 0) & (in_b le 0) & (out_b lt 0)
+  echo "sweep_monotonic = $&sweep_ok"
+
+  * hit_s must change once, on the second falling ref edge after its input
+  meas tran hit_before find v(hit_s_a) at=17.7n
+  meas tran hit_after find v(hit_s_a) at=46.4n
+  meas tran hit_pin when v(hit)=$half rise=1
+  meas tran hit_out when v(hit_s_a)=$half rise=1
+  meas tran hit_out_last when v(hit_s_a)=$half rise=last
+  let sync_latency_cycles = (hit_out - hit_pin)/2.5n
+  let sync_ok = (hit_before lt 0.3) & (hit_after gt 0.9) & (abs(hit_out_last - hit_out) lt 1p) & (sync_latency_cycles gt 1) & (sync_latency_cycles lt 2.5)
+  echo "sync_latency_cycles = $&sync_latency_cycles"
+  echo "sync_follow_ok = $&sync_ok"
+
+  * the logic's samples of max_s, min_s and miss_s, read 0.4 ns after each of the first five
+  * logic clock edges: each pulse of a flag must be seen in exactly one sample
+  let edge = 1
+  while edge < 6
+    meas tran logic_edge when v(clk_core)=$half rise=$&edge
+    let at = logic_edge + 0.4n
+    meas tran s_max_a find v(logic_max_s_a) at=$&at
+    meas tran s_min_a find v(logic_min_s_a) at=$&at
+    meas tran s_miss_a find v(logic_miss_s_a) at=$&at
+    meas tran s_max_b find v(logic_max_s_b) at=$&at
+    meas tran s_min_b find v(logic_min_s_b) at=$&at
+    meas tran s_miss_b find v(logic_miss_s_b) at=$&at
+    let counts[0] = counts[0] + (s_max_a gt $half)
+    let counts[1] = counts[1] + (s_min_a gt $half)
+    let counts[2] = counts[2] + (s_miss_a gt $half)
+    let counts[3] = counts[3] + (s_max_b gt $half)
+    let counts[4] = counts[4] + (s_min_b gt $half)
+    let counts[5] = counts[5] + (s_miss_b gt $half)
+    let edge = edge + 1
+  end
+  let flag_hold_cases = 0
+  let index = 0
+  while index < 6
+    let flag_hold_cases = flag_hold_cases + 2*(counts[index] eq 2)
+    let index = index + 1
+  end
+  echo "logic samples high, max min miss of a then b: $&counts"
+  echo "flag_hold_cases = $&flag_hold_cases"
+
+  * clk_logic edges against the rising edges of the sync clock that samples it
+  let index = 0
+  while index < 17
+    let number = index + 1
+    meas tran sync_rise when v(xdut_a.sync_clock)=$half rise=$&number
+    let sync_rises[index] = sync_rise
+    let index = index + 1
+  end
+  let index = 0
+  while index < 4
+    let number = index + 1
+    meas tran clock_rise when v(clk_logic)=$half rise=$&number
+    meas tran clock_fall when v(clk_logic)=$half fall=$&number
+    let clock_edges[2*index] = clock_rise
+    let clock_edges[2*index + 1] = clock_fall
+    let index = index + 1
+  end
+  let index = 0
+  while index < 8
+    let number = 0
+    while number < 17
+      let gap = abs(clock_edges[index] - sync_rises[number])
+      if gap lt margin
+        let margin = gap
       end
-      if scan eq 1
-        let in_d = offset - 10p
-        let out_d = offset
-      end
-      if scan eq 2
-        let in_c = offset + 10p
-        let out_c = offset
-      end
-      if scan eq 3
-        let in_b = offset + 10p
-        let out_b = offset
-      end
+      let number = number + 1
     end
     let index = index + 1
   end
-  let sweep_ok = sweep_ok & (changes eq 1)
-  let scan = scan + 1
-end
-let sweep_ok = sweep_ok & (in_a lt 0) & (out_a le 0) & (in_d ge 0) & (out_d gt 0) & (in_c gt 0) & (out_c ge 0) & (in_b le 0) & (out_b lt 0)
-echo "sweep_monotonic = $&sweep_ok"
+  let clk_logic_margin_ps = margin*1e12
+  echo "clk_logic_margin_ps = $&clk_logic_margin_ps"
 
-* hit_s must change once, on the second falling ref edge after its input
-meas tran hit_before find v(hit_s_a) at=17.7n
-meas tran hit_after find v(hit_s_a) at=46.4n
-meas tran hit_pin when v(hit)=$half rise=1
-meas tran hit_out when v(hit_s_a)=$half rise=1
-meas tran hit_out_last when v(hit_s_a)=$half rise=last
-let sync_latency_cycles = (hit_out - hit_pin)/2.5n
-let sync_ok = (hit_before lt 0.3) & (hit_after gt 0.9) & (abs(hit_out_last - hit_out) lt 1p) & (sync_latency_cycles gt 1) & (sync_latency_cycles lt 2.5)
-echo "sync_latency_cycles = $&sync_latency_cycles"
-echo "sync_follow_ok = $&sync_ok"
-
-* the logic's samples of max_s, min_s and miss_s, read 0.4 ns after each of the first five
-* logic clock edges: each pulse of a flag must be seen in exactly one sample
-let edge = 1
-while edge < 6
-  meas tran logic_edge when v(clk_core)=$half rise=$&edge
-  let at = logic_edge + 0.4n
-  meas tran s_max_a find v(logic_max_s_a) at=$&at
-  meas tran s_min_a find v(logic_min_s_a) at=$&at
-  meas tran s_miss_a find v(logic_miss_s_a) at=$&at
-  meas tran s_max_b find v(logic_max_s_b) at=$&at
-  meas tran s_min_b find v(logic_min_s_b) at=$&at
-  meas tran s_miss_b find v(logic_miss_s_b) at=$&at
-  let counts[0] = counts[0] + (s_max_a gt $half)
-  let counts[1] = counts[1] + (s_min_a gt $half)
-  let counts[2] = counts[2] + (s_miss_a gt $half)
-  let counts[3] = counts[3] + (s_max_b gt $half)
-  let counts[4] = counts[4] + (s_min_b gt $half)
-  let counts[5] = counts[5] + (s_miss_b gt $half)
-  let edge = edge + 1
-end
-let flag_hold_cases = 0
-let index = 0
-while index < 6
-  let flag_hold_cases = flag_hold_cases + 2*(counts[index] eq 2)
-  let index = index + 1
-end
-echo "logic samples high, max min miss of a then b: $&counts"
-echo "flag_hold_cases = $&flag_hold_cases"
-
-* clk_logic edges against the rising edges of the sync clock that samples it
-let index = 0
-while index < 17
-  let number = index + 1
-  meas tran sync_rise when v(xdut_a.sync_clock)=$half rise=$&number
-  let sync_rises[index] = sync_rise
-  let index = index + 1
-end
-let index = 0
-while index < 4
-  let number = index + 1
-  meas tran clock_rise when v(clk_logic)=$half rise=$&number
-  meas tran clock_fall when v(clk_logic)=$half fall=$&number
-  let clock_edges[2*index] = clock_rise
-  let clock_edges[2*index + 1] = clock_fall
-  let index = index + 1
-end
-let index = 0
-while index < 8
-  let number = 0
-  while number < 17
-    let gap = abs(clock_edges[index] - sync_rises[number])
-    if gap lt margin
-      let margin = gap
+  * copy a over two whole ref cycles before its first flag pulse, fb 80 and 70 ps early
+  let supply_power = -v(vdd_a)*i(vsupply_a)
+  meas tran power_avg avg supply_power from=2.79n to=7.79n
+  let power_uw = power_avg*1e6
+  echo "power_uw = $&power_uw"
+else
+  * each edge bisected six times inside 0 to 40 ps on its side, from a running clock: cycle 0 at
+  * -80 ps (copy a) or +80 ps (copy b) sets that copy's first flag and clears the other, cycle 1
+  * tries the first flag's edge from set and cycle 2 the other flag's edge from clear. the other
+  * flag stays clear through cycle 1, whose offset lies beyond its edge on the clear side. an
+  * edge outside its 40 ps ends at that end, outside the 15 to 30 ps band
+  let in_a = -40p
+  let out_a = 0
+  let in_b = 0
+  let out_b = -40p
+  let in_c = 40p
+  let out_c = 0
+  let in_d = 0
+  let out_d = 40p
+  alterparam base_a = 0
+  alterparam slope_a = 0
+  alterparam base_b = 0
+  alterparam slope_b = 0
+  alterparam flags = 0
+  alterparam o0_a = -80p
+  alterparam o0_b = 80p
+  let run = 0
+  while run < 6
+    let try_a = (in_a + out_a)/2
+    let try_b = (in_b + out_b)/2
+    let try_c = (in_c + out_c)/2
+    let try_d = (in_d + out_d)/2
+    alterparam o1_a = $&try_a
+    alterparam o2_a = $&try_d
+    alterparam o1_b = $&try_c
+    alterparam o2_b = $&try_b
+    reset
+    tran 10p 7.8n
+    meas tran flag_ea find v(early_a) at=5.19n
+    meas tran flag_lb find v(late_b) at=5.19n
+    meas tran flag_la find v(late_a) at=7.69n
+    meas tran flag_eb find v(early_b) at=7.69n
+    if flag_ea gt $half
+      let in_a = try_a
+    else
+      let out_a = try_a
     end
-    let number = number + 1
+    if flag_lb gt $half
+      let in_c = try_c
+    else
+      let out_c = try_c
+    end
+    if flag_la gt $half
+      let out_d = try_d
+    else
+      let in_d = try_d
+    end
+    if flag_eb gt $half
+      let out_b = try_b
+    else
+      let in_b = try_b
+    end
+    let run = run + 1
   end
-  let index = index + 1
-end
-let clk_logic_margin_ps = margin*1e12
-echo "clk_logic_margin_ps = $&clk_logic_margin_ps"
 
-* copy a over two whole ref cycles before its first flag pulse, fb 80 and 70 ps early
-let supply_power = -v(vdd_a)*i(vsupply_a)
-meas tran power_avg avg supply_power from=2.79n to=7.79n
-let power_uw = power_avg*1e6
-echo "power_uw = $&power_uw"
+  * the pins lag the sources by the same driver delay; take each trial's pin offset
+  meas tran ref_a_rise1 when v(ref_a)=$half rise=2
+  meas tran fb_a_rise1 when v(fb_a)=$half rise=2
+  meas tran ref_a_rise2 when v(ref_a)=$half rise=3
+  meas tran fb_a_rise2 when v(fb_a)=$half rise=3
+  meas tran ref_b_rise1 when v(ref_b)=$half rise=2
+  meas tran fb_b_rise1 when v(fb_b)=$half rise=2
+  meas tran ref_b_rise2 when v(ref_b)=$half rise=3
+  meas tran fb_b_rise2 when v(fb_b)=$half rise=3
+  let edge_early_from_set_ps = ((in_a + out_a)/2 + fb_a_rise1 - ref_a_rise1 - try_a)*1e12
+  let edge_late_from_clear_ps = ((in_d + out_d)/2 + fb_a_rise2 - ref_a_rise2 - try_d)*1e12
+  let edge_late_from_set_ps = ((in_c + out_c)/2 + fb_b_rise1 - ref_b_rise1 - try_c)*1e12
+  let edge_early_from_clear_ps = ((in_b + out_b)/2 + fb_b_rise2 - ref_b_rise2 - try_b)*1e12
+  echo "edge_early_from_set_ps = $&edge_early_from_set_ps"
+  echo "edge_early_from_clear_ps = $&edge_early_from_clear_ps"
+  echo "edge_late_from_set_ps = $&edge_late_from_set_ps"
+  echo "edge_late_from_clear_ps = $&edge_late_from_clear_ps"
 
-* each edge bisected four times inside its 10 ps step, from a running clock: cycle 0 at
-* -80 ps (copy a) or +80 ps (copy b) sets that copy's first flag and clears the other, cycle 1
-* tries the first flag's edge from set and cycle 2 the other flag's edge from clear. the other
-* flag stays clear through cycle 1, whose offset lies beyond its edge on the clear side
-alterparam base_a = 0
-alterparam slope_a = 0
-alterparam base_b = 0
-alterparam slope_b = 0
-alterparam flags = 0
-alterparam o0_a = -80p
-alterparam o0_b = 80p
-let run = 0
-while run < 4
-  let try_a = (in_a + out_a)/2
-  let try_b = (in_b + out_b)/2
-  let try_c = (in_c + out_c)/2
-  let try_d = (in_d + out_d)/2
-  alterparam o1_a = $&try_a
-  alterparam o2_a = $&try_d
-  alterparam o1_b = $&try_c
-  alterparam o2_b = $&try_b
-  reset
-  tran 10p 7.8n
-  meas tran flag_ea find v(early_a) at=5.19n
-  meas tran flag_lb find v(late_b) at=5.19n
-  meas tran flag_la find v(late_a) at=7.69n
-  meas tran flag_eb find v(early_b) at=7.69n
-  if flag_ea gt $half
-    let in_a = try_a
-  else
-    let out_a = try_a
+  * of the two states, the edge farther from the middle of the 15 to 30 ps band
+  let edge_early_ps = edge_early_from_set_ps
+  if abs(edge_early_from_clear_ps + 22.5) gt abs(edge_early_from_set_ps + 22.5)
+    let edge_early_ps = edge_early_from_clear_ps
   end
-  if flag_lb gt $half
-    let in_c = try_c
-  else
-    let out_c = try_c
+  let edge_late_ps = edge_late_from_set_ps
+  if abs(edge_late_from_clear_ps - 22.5) gt abs(edge_late_from_set_ps - 22.5)
+    let edge_late_ps = edge_late_from_clear_ps
   end
-  if flag_la gt $half
-    let out_d = try_d
-  else
-    let in_d = try_d
+  let window_centre_ps = (edge_early_ps + edge_late_ps)/2
+  let hysteresis_ps = abs(edge_early_from_set_ps - edge_early_from_clear_ps)
+  if abs(edge_late_from_set_ps - edge_late_from_clear_ps) gt hysteresis_ps
+    let hysteresis_ps = abs(edge_late_from_set_ps - edge_late_from_clear_ps)
   end
-  if flag_eb gt $half
-    let out_b = try_b
-  else
-    let in_b = try_b
-  end
-  let run = run + 1
+  echo "edge_early_ps = $&edge_early_ps"
+  echo "edge_late_ps = $&edge_late_ps"
+  echo "window_centre_ps = $&window_centre_ps"
+  echo "window_hysteresis_ps = $&hysteresis_ps"
 end
-
-* the pins lag the sources by the same driver delay; take each trial's pin offset
-meas tran ref_a_rise1 when v(ref_a)=$half rise=2
-meas tran fb_a_rise1 when v(fb_a)=$half rise=2
-meas tran ref_a_rise2 when v(ref_a)=$half rise=3
-meas tran fb_a_rise2 when v(fb_a)=$half rise=3
-meas tran ref_b_rise1 when v(ref_b)=$half rise=2
-meas tran fb_b_rise1 when v(fb_b)=$half rise=2
-meas tran ref_b_rise2 when v(ref_b)=$half rise=3
-meas tran fb_b_rise2 when v(fb_b)=$half rise=3
-let edge_early_from_set_ps = ((in_a + out_a)/2 + fb_a_rise1 - ref_a_rise1 - try_a)*1e12
-let edge_late_from_clear_ps = ((in_d + out_d)/2 + fb_a_rise2 - ref_a_rise2 - try_d)*1e12
-let edge_late_from_set_ps = ((in_c + out_c)/2 + fb_b_rise1 - ref_b_rise1 - try_c)*1e12
-let edge_early_from_clear_ps = ((in_b + out_b)/2 + fb_b_rise2 - ref_b_rise2 - try_b)*1e12
-echo "edge_early_from_set_ps = $&edge_early_from_set_ps"
-echo "edge_early_from_clear_ps = $&edge_early_from_clear_ps"
-echo "edge_late_from_set_ps = $&edge_late_from_set_ps"
-echo "edge_late_from_clear_ps = $&edge_late_from_clear_ps"
-
-* of the two states, the edge farther from the middle of the 15 to 30 ps band
-let edge_early_ps = edge_early_from_set_ps
-if abs(edge_early_from_clear_ps + 22.5) gt abs(edge_early_from_set_ps + 22.5)
-  let edge_early_ps = edge_early_from_clear_ps
-end
-let edge_late_ps = edge_late_from_set_ps
-if abs(edge_late_from_clear_ps - 22.5) gt abs(edge_late_from_set_ps - 22.5)
-  let edge_late_ps = edge_late_from_clear_ps
-end
-let window_centre_ps = (edge_early_ps + edge_late_ps)/2
-let hysteresis_ps = abs(edge_early_from_set_ps - edge_early_from_clear_ps)
-if abs(edge_late_from_set_ps - edge_late_from_clear_ps) gt hysteresis_ps
-  let hysteresis_ps = abs(edge_late_from_set_ps - edge_late_from_clear_ps)
-end
-echo "edge_early_ps = $&edge_early_ps"
-echo "edge_late_ps = $&edge_late_ps"
-echo "window_centre_ps = $&window_centre_ps"
-echo "window_hysteresis_ps = $&hysteresis_ps"
 .endc
 .end

@@ -1497,6 +1497,20 @@ and the sweep table and the logic samples printed the same lines. The goal of 5 
 met. The sweep run of 17 cycles on two copies at a 10 ps largest step takes about 320 s at
 typical by itself.
 
+**A larger step in the sweep handed the bisection other steps.** With the sweep run alone at
+a 40 ps largest step and the bisection kept at 10 ps, the typical run kept every state and both
+edges and took 432 s of CPU against 516 s, but at slow the late edge moved from 27.5 to 29.9 ps
+and at fast both edges moved by about 0.5 ps (``signoff sim signoff/dll.toml lockdet`` at each
+corner, schematic), because the sweep changed state one 10 ps step away and the bisection stayed
+inside that step. The sweep stays at 10 ps.
+
+**The detector's runs ended CI alone.** The sign-off starts the lock detector's runs after every
+other bench's, and the bench ran alone for the last 10 to 11 minutes of CI. Its bisection no
+longer takes its step from the sweep: it bisects six times within 0 to 40 ps on each edge's side,
+to the same 0.6 ps, and runs as a bench of its own (``lockwin``) beside the sweep (``lockdet``),
+from the same deck. At slow the edges came out at -27.7 and +27.5 ps as before, and the two parts
+took about 6.1 and 6.7 minutes of wall time side by side on a shared machine.
+
 Not run: mismatch (the weak clock PMOS is 0.4 µm by 0.13 µm and will add a few
 picoseconds of spread per edge), the crossing corners, other pin drivers than
 kit inv_2, and 200 MHz.

@@ -45,6 +45,7 @@ def prepare_signoff(folder):
                                    f".include {corners.stdcell_netlist()}\n")
 
 
+DEFINE = re.compile(r"^[A-Za-z_]\w*=[\w.+-]+$")
 INCLUDE = re.compile(r"^\.include\s+\.\./spice/(\w+)\.spice\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -73,14 +74,15 @@ def signoff_deck(deck, folder, netlist):
     return copy
 
 
-def ngspice(deck, folder, timeout=None):
+def ngspice(deck, folder, timeout=None, defines=()):
     """Run a deck in batch mode inside its run folder and return the log text.
 
     A deck ends by its own step and cycle counts, so no wall-clock limit is set unless a caller
-    passes one (in seconds)."""
+    passes one (in seconds). Each of defines, NAME=VALUE, sets an ngspice variable."""
     log = folder / "run.log"
+    command = ["ngspice", "-b"] + [f"--define={define}" for define in defines] + [str(deck)]
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+        result = subprocess.run(command, cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=timeout)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if FATAL.search(line)]
@@ -109,7 +111,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench")
     parser.add_argument("--corner", default="typical")
+    parser.add_argument("--define", action="append", default=[], metavar="NAME=VALUE",
+                        help="an ngspice variable for the deck")
     args = parser.parse_args(argv)
+    for define in args.define:
+        if not DEFINE.match(define):
+            sys.exit(f"--define takes NAME=VALUE, not {define!r}")
 
     deck = corners.ROOT / "benches" / f"{args.bench}.sp"
     if not deck.is_file():
@@ -120,9 +127,10 @@ def main(argv=None):
         deck = signoff_deck(deck, folder, os.environ["SIGNOFF_NETLIST"])
     else:
         entry = corners.corner(args.corner)
-        folder = corners.ROOT / "build" / "bench" / args.bench / entry.name
+        name = "_".join([args.bench] + [define.replace("=", "") for define in args.define])
+        folder = corners.ROOT / "build" / "bench" / name / entry.name
         prepare(folder, entry)
-    text = ngspice(deck, folder)
+    text = ngspice(deck, folder, defines=args.define)
     try:
         found = figures(text)
     except ValueError as error:

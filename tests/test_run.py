@@ -95,6 +95,26 @@ def test_ngspice_returns_the_log_of_a_clean_run(tmp_path):
     assert (tmp_path / "run.log").read_text() == text
 
 
+def test_ngspice_passes_each_define_to_the_deck(tmp_path):
+    body = "if $part eq 1\n  echo \"part = 1\"\nelse\n  echo \"part = 0\"\nend\n"
+    for value in (1, 0):
+        path = deck(tmp_path, body)
+        text = run.ngspice(path, tmp_path, defines=[f"part={value}"])
+        assert run.figures(text) == [("part", float(value))]
+
+
+def test_ngspice_fails_on_a_deck_whose_variable_is_not_defined(tmp_path):
+    path = deck(tmp_path, "if $part eq 1\n  echo \"part = 1\"\nend\n")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        run.ngspice(path, tmp_path)
+
+
+def test_main_refuses_a_define_without_a_value(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        run.main(["lockdet", "--define", "window"])
+    assert stop.value.code not in (0, None)
+
+
 def test_ngspice_fails_on_a_failed_measure(tmp_path):
     # a fourth rising edge would come after the end of the run
     path = deck(tmp_path, "meas tran up when v(a)=0.5 rise=4\necho \"done = 1\"\n")
@@ -166,7 +186,7 @@ def run_main(tmp_path, monkeypatch, capsys, log):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.setattr(corners, "ROOT", tmp_path)
     monkeypatch.setattr(run, "prepare", lambda folder, entry: folder.mkdir(parents=True))
-    monkeypatch.setattr(run, "ngspice", lambda deck, folder: log)
+    monkeypatch.setattr(run, "ngspice", lambda deck, folder, defines=(): log)
     run.main(["og", "--corner", "slow"])
     return capsys.readouterr().out
 

@@ -157,10 +157,20 @@ the sweep. The same run switches ``hit`` once at cycle 7, and drives ``max``,
 ``min`` and ``miss`` high for one reference cycle, starting in cycles 3 to 6, and
 again six cycles later, so that each flag meets every phase of ``clk_logic`` on
 one copy. It also reads the retimed outputs at 60 ps early,
-60 ps late and on time. Each edge is then bisected four times inside its 10 ps
-step in runs of 7.8 ns. Cycle 0 sets the copy's first flag, cycle 1 tries that
-flag's edge from set and cycle 2 the other flag's edge from clear. The pins lag
-the sources by the driver delay, which is measured and taken out.
+60 ps late and on time.
+
+The window's edges are bisected six times each between 0 and 40 ps on their own
+side, to 0.6 ps, in runs of 7.8 ns. Cycle 0 sets the copy's first flag, cycle 1
+tries that flag's edge from set and cycle 2 the other flag's edge from clear. An
+edge outside its 40 ps would end at one end of it, outside the 15 to 30 ps band.
+The pins lag the sources by the driver delay, which is measured and taken out.
+
+The deck runs in two parts, chosen by the ngspice variable ``window``: the sweep
+(bench ``lockdet``, ``window=0``) and the bisection (bench ``lockwin``,
+``window=1``). ``make bench-lockdet`` runs both. The bisection first took its
+10 ps step from the sweep and bisected it four times, so the two could not run
+side by side, and the detector's sign-off runs, which start after every other
+bench's, ran alone for the last 10 to 11 minutes of CI.
 
 .. list-table:: Printed figures
    :header-rows: 1
