@@ -1430,6 +1430,419 @@ B returns a little range with no change to the taps. At 400 MHz the range is set
 which took 1.2 to 2.1 times the delay wherever a crossing passed, and neither change addresses it.
 The offset rule costs 30 to 45 ps at slow on its own, whatever the taps.
 
+Fourth iteration: study for a change of the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan leaves two changes open to the comparator, and neither may be adopted before it is
+reviewed. In change A, ``vh`` and ``vref_amp`` move down together and ``vl`` stays at 0.08 vdd,
+with ``vinit`` at the middle of the window. In change B, the taps stay where they are and the
+pair's wells sit 0.2 to 0.3 V below its common source. This study sized the fastest comparator
+that each change allows under the plan's other rules, measured it, and recomputed the range from
+the architecture's formula. ``spice/comp.spice`` and every other committed circuit are unchanged.
+
+**Deck.** Every figure in this section comes from runs by hand on a small deck, not kept, on the
+schematic. One refgen gives the bias units, and each threshold is a tap of 50 equal rppd units
+with cmim decoupling. Kit saws at 400 MHz and 200 MHz are triggered through 50 Ω and kit buffers
+with 40 ps edges, and each ramp carries two comparator inputs, as ramp1 does. Each comparator is
+loaded as in the loop, by og's rise input, a saw trigger and 10 fF, or by hitdet at ``vref_amp``.
+The delays are the first crossing of 200 MHz ramps at the 400 MHz code, as in the committed
+testbench. Six instances on 400 MHz ramps, at 0.04 to 0.24 vdd in steps of 0.04 vdd, give the
+recovery by the committed testbench's test (low at the crossing after the second and third resets,
+low 10 ps before the first ramp's delay and high 10 ps after it). A headroom instance has both
+inputs at ``vref_amp``. A narrower pair lightens the ramp, so a wire load of 2 × 45 fF × (1 - W/40
+µm) was added to each ramp in place of a shorter ramp capacitor.
+
+The code is the one that brings the ramp to ``vref_amp`` one amp delay before the reset, taken
+from the candidate's own slope per code and amp delay at that corner with a ramp window of 2.02 ns
+(ramp start to reset, read from the deck). Hitdet saw a hit at that code at every corner. A code
+above 31 runs on a doubled saw unit at half the code, as a re-centred unit would, because every
+option needs more than 31 at slow. The 200 MHz amp delay comes from the same deck with the ramp at
+the low band's slope. On this deck the committed comparator gave 620 and 594 ps at ``vinit`` and
+``vref_amp`` at slow (code 31) and 72.9 mV of headroom at slow_cold, against 611 ps, 586 ps and
+72.9 mV in the committed testbench.
+
+**Rules held.** Every candidate keeps 60 mV between the first tail's V_SD and its ``vdss`` with
+both inputs at the new ``vref_amp`` at slow_cold. It draws at most 400 µW at typical (supply
+current at the operating point with both inputs at ``vref_amp``, bias and well bias included). Its
+offset estimate is 2 mV or less from the comparator document's sources (the kit's Pelgrom
+coefficients, each source over the gain in front of it at typical), with each stage's gain taken
+as gm·R at the operating point. That gain is higher than the document's (3.3 and 3.2 against 3.0
+and 2.5 for the committed comparator, which comes to 2.4 mV this way against the document's 2.9
+mV), so by the document's gains the candidates lie near 2.4 mV and the offset rule is not shown
+met. The first two stages keep rppd loads, the third its NMOS mirror, and the inverters and their
+load are the committed ones. The sizes for A at 0.32/0.34 and for B came from a coordinate search
+on the delay at slow over the pair's width, the three tail currents, the first stage's drain
+level, the second pair's width and the mirror's width, with the offset, headroom and power checked
+at every step. A at 0.36/0.38 takes the sizes found for 0.32/0.34. A at 0.40/0.42 keeps the
+committed pair and first tail, which its headroom allows, with the later stages found by the
+search and the remaining power spent on the second and third tails.
+
+**The offset rule binds before the headroom rule.** The committed comparator's estimate is 2.9 mV,
+most of it from the 3 µm second pair and the 1 µm mirror behind a first-stage gain of 3.0. Meeting
+2 mV took a 4 µm to 5 µm second pair, a 1.5 µm to 2 µm mirror and a first-stage gain of 3.4 to
+4.3, and it holds the pair at about 32 µm by 0.2 µm whatever the taps (a 16 µm pair alone gives
+1.7 mV). With the taps as now, the fastest comparator found that meets 2 mV takes 618 to 665 ps at
+slow, against 588 to 621 ps for the committed one on the same deck and codes. The headroom that
+either change frees therefore buys current density in a pair of about the same size, and the
+search spent it on a 1.5 times larger first tail. At 0.32/0.34 vdd the headroom is 135 mV, far
+above the rule, and power and offset set the sizes. A 25.6 µm pair was 18 ps faster at 0.32/0.34
+vdd but gave 2.2 mV.
+
+.. list-table:: Sizes of the study's comparators (third pair 2/0.13 µm, loads 1/30 µm and inverters as committed)
+   :header-rows: 1
+
+   * - Device
+     - A, 0.40/0.42
+     - A, 0.36/0.38
+     - A, 0.32/0.34
+     - B, 0.40/0.42
+   * - first pair (W/L, fingers)
+     - 40/0.2 µm, 20
+     - 32/0.2 µm, 16
+     - 32/0.2 µm, 16
+     - 32/0.2 µm, 16
+   * - first tail (× ``ibias``)
+     - 3
+     - 4.5
+     - 4.5
+     - 4.5
+   * - first-stage loads (rppd 1 µm wide)
+     - 25.6 µm
+     - 17.1 µm
+     - 17.1 µm
+     - 17.1 µm
+   * - second pair (W/L)
+     - 4/0.13 µm
+     - 4/0.13 µm
+     - 4/0.13 µm
+     - 5/0.13 µm
+   * - second tail (× ``ibias``)
+     - 6
+     - 5
+     - 5
+     - 5
+   * - third tail (× ``ibias``)
+     - 6.75
+     - 6
+     - 6
+     - 5.25
+   * - NMOS mirror (W/L)
+     - 2/0.13 µm
+     - 2/0.13 µm
+     - 2/0.13 µm
+     - 1.5/0.13 µm
+   * - pair wells
+     - common source
+     - common source
+     - common source
+     - rppd 1/187 µm from the common source, 4 µA sink
+
+.. list-table:: Rules held: headroom at slow_cold, power and offset estimate at typical
+   :header-rows: 1
+
+   * - Comparator
+     - headroom (mV)
+     - power (µW)
+     - offset estimate (mV)
+     - first-stage gain
+   * - committed, 0.40/0.42
+     - 73
+     - 330
+     - 2.42
+     - 3.3
+   * - A, 0.40/0.42
+     - 72
+     - 360
+     - 1.68
+     - 4.3
+   * - A, 0.36/0.38
+     - 91
+     - 396
+     - 2.00
+     - 3.6
+   * - A, 0.32/0.34
+     - 135
+     - 398
+     - 1.99
+     - 3.6
+   * - B, 0.40/0.42
+     - 92
+     - 390
+     - 1.98
+     - 3.4
+
+**Well bias for change B.** The well node is fed from the common source through 48.6 kΩ of rppd (1
+µm by 187 µm) and sunk by 4 µA, a fifth of ``ibias`` copied by a PMOS of a fifth of the bias
+diode's width into an NMOS mirror (4 µm / 1 µm). The bias draws 8 µA in all, counted in the power
+above. The drop is set by the supply and the ratio of two rppd resistors, refgen's and this one. A
+100 fF cmim from the common source to the well holds the bias while the common source follows the
+ramp, and 10 fF of ``cparasitic`` stands for the well's own capacitance to the substrate. The
+forward current is the current into the pair's bulk terminals at the operating point, with both
+inputs at ``vref_amp``. The drop while the ramps run was read on the ``vinit`` instance over the
+whole transient. The fast corner at 125 °C (ff, 1.26 V, passives bcs) is not one of the project's
+corners and was run for this figure alone.
+
+.. list-table:: Well bias of change B, schematic
+   :header-rows: 1
+
+   * - Corner
+     - drop at rest (mV)
+     - drop while the ramps run (mV)
+     - forward current (nA)
+   * - typical
+     - 274
+     - 213 to 273
+     - 0.01
+   * - slow (125 °C)
+     - 245
+     - 200 to 248
+     - 17
+   * - fast (-40 °C)
+     - 312
+     - 236 to 302
+     - under 0.01
+   * - slow_cold
+     - 247
+     - 185 to 250
+     - 0.01
+   * - fast at 125 °C, 1.26 V
+     - 314
+     - 248 to 302
+     - 65
+
+The drop is 12 mV above 0.3 V at fast, and a resistor 4 % shorter would centre it. The junction
+current at fast and 125 °C is 65 nA for the two devices of the pair, under 0.1 % of the first
+tail. The forward-biased p+ sources inject holes into the n-well as the emitter of the vertical
+PNP to the substrate, so the pair needs a continuous n-well guard ring and substrate taps beside
+it, and no latch-up check has been made.
+
+**Delay.** Change A at 0.32/0.34 vdd takes 541 to 575 ps at slow, 80 to 90 ps less than the 2 mV
+comparator at the present taps and about 45 ps less than the committed one, on a ramp about a
+fifth shallower. At 0.36/0.38 vdd the same sizes take 542 to 575 ps on a ramp between the two.
+Change B takes 560 to 593 ps at slow with the taps as now, 60 to 70 ps less than the 2 mV
+comparator at the same taps. Neither comes near the 200 ps budget, and the spread over typical,
+slow and fast at ``vinit`` is ±97 ps (A at 0.32/0.34) and ±103 ps (B) against ±50 ps. The amp
+comparator on the low band's slope at 200 MHz is 40 to 70 ps slower again.
+
+.. list-table:: Delay and recovery
+   :header-rows: 1
+
+   * - Comparator and figure
+     - typical
+     - slow
+     - fast
+   * - committed, 0.40/0.42: code, slope (V/ns), hit
+     - 32, 0.320, yes
+     - 42, 0.314, yes
+     - 25, 0.333, yes
+   * - committed, 0.40/0.42: delay at vl, vinit, vh, vref_amp (ps)
+     - 493, 491, 497, 474
+     - 613, 613, 621, 588
+     - 403, 398, 405, 389
+   * - committed, 0.40/0.42: delay at vref_amp, 200 MHz slope (ps)
+     - 522 at 0.130 V/ns
+     - 634 at 0.128 V/ns
+     - 432 at 0.126 V/ns
+   * - committed, 0.40/0.42: recovery, last crossing that failed to first that passed (ps after the reset)
+     - over 906
+     - over 894
+     - over 810
+   * - A, 0.40/0.42: code, slope (V/ns), hit
+     - 34, 0.317, yes
+     - 45, 0.323, yes
+     - 29, 0.337, yes
+   * - A, 0.40/0.42: delay at vl, vinit, vh, vref_amp (ps)
+     - 534, 526, 515, 491
+     - 663, 665, 653, 618
+     - 433, 432, 416, 400
+   * - A, 0.40/0.42: delay at vref_amp, 200 MHz slope (ps)
+     - 555 at 0.137 V/ns
+     - 684 at 0.132 V/ns
+     - 455 at 0.145 V/ns
+   * - A, 0.40/0.42: recovery, last crossing that failed to first that passed (ps after the reset)
+     - over 801
+     - over 765
+     - over 615
+   * - A, 0.36/0.38: code, slope (V/ns), hit
+     - 31, 0.294, yes
+     - 40, 0.275, yes
+     - 25, 0.300, yes
+   * - A, 0.36/0.38: delay at vl, vinit, vh, vref_amp (ps)
+     - 451, 454, 463, 440
+     - 562, 568, 575, 542
+     - 371, 370, 376, 360
+   * - A, 0.36/0.38: delay at vref_amp, 200 MHz slope (ps)
+     - 488 at 0.122 V/ns
+     - 594 at 0.118 V/ns
+     - 404 at 0.120 V/ns
+   * - A, 0.36/0.38: recovery, last crossing that failed to first that passed (ps after the reset)
+     - 634 to 866
+     - 682 to 918
+     - 548 to 775
+   * - A, 0.32/0.34: code, slope (V/ns), hit
+     - 28, 0.263, yes
+     - 37, 0.259, yes
+     - 22, 0.261, yes
+   * - A, 0.32/0.34: delay at vl, vinit, vh, vref_amp (ps)
+     - 455, 459, 465, 443
+     - 565, 570, 575, 541
+     - 376, 376, 381, 364
+   * - A, 0.32/0.34: delay at vref_amp, 200 MHz slope (ps)
+     - 494 at 0.102 V/ns
+     - 600 at 0.102 V/ns
+     - 407 at 0.106 V/ns
+   * - A, 0.32/0.34: recovery, last crossing that failed to first that passed (ps after the reset)
+     - 728 to 987
+     - 731 to 980
+     - 451 to 673
+   * - B, 0.40/0.42: code, slope (V/ns), hit
+     - 35, 0.324, yes
+     - 46, 0.309, yes
+     - 28, 0.329, yes
+   * - B, 0.40/0.42: delay at vl, vinit, vh, vref_amp (ps)
+     - 461, 463, 474, 452
+     - 574, 581, 593, 560
+     - 378, 375, 381, 366
+   * - B, 0.40/0.42: delay at vref_amp, 200 MHz slope (ps)
+     - 499 at 0.131 V/ns
+     - 609 at 0.125 V/ns
+     - 407 at 0.143 V/ns
+   * - B, 0.40/0.42: recovery, last crossing that failed to first that passed (ps after the reset)
+     - over 952
+     - over 955
+     - 502 to 704
+
+**Recovery.** No comparator recovered within 350 ps at any corner. By the committed testbench's
+test, the first crossing that fired normally came 730 to 980 ps after the reset at typical and
+slow for A at 0.32/0.34 vdd and 634 to 918 ps for A at 0.36/0.38 vdd. For A at 0.40/0.42 vdd, for
+B at typical and slow and for the committed comparator none did up to the last instance, 615 to
+955 ps after the reset, because their steeper ramps reach 0.24 vdd sooner. B passed 502 to 704 ps
+after the reset at fast. A second run of each at slow printed the output at the third crossing and
+showed two kinds of failure. Up to 500 to 620 ps after the reset the output is still high from the
+ramp before, and the edge is lost. Later crossings find the output low but fire more than 10 ps
+before the first ramp's delay, because the first ramp starts from rest and the later ones do not.
+The test then fails a crossing whose edge is present, one whose delay differs from the first
+ramp's.
+
+.. list-table:: Recovery at slow, 400 MHz, by the output at the third crossing after a reset
+   :header-rows: 1
+
+   * - Comparator
+     - output still high (ps after the reset)
+     - output low (ps after the reset)
+     - first crossing within 10 ps of the first ramp's delay
+   * - committed, 0.40/0.42
+     - 520
+     - 735
+     - none up to 894
+   * - A, 0.40/0.42
+     - 623
+     - 765
+     - none up to 765
+   * - A, 0.36/0.38
+     - 504
+     - 682
+     - 918
+   * - A, 0.32/0.34
+     - 542
+     - 731
+     - 980
+   * - B, 0.40/0.42
+     - 590
+     - 796
+     - none up to 955
+
+**Range.** The first figure in each cell is the architecture's formula with k = 20, the lowest
+code the band's search leaves, T_rst = 120 ps, ``V_start`` = 0, 10 mV of window offset at each
+end, and the searched peak raised by the slope times the measured amp delay at the corner. The
+second removes the crossings lost to recovery at the bottom of the window, from the recovery
+instances' crossing times and the slope, as a span between the last instance that failed and the
+first that passed ("under" where none passed). At 200 MHz the same recovery time after the reset
+was assumed. The top of the window lost nothing, because at the searched code the ramp passes
+``vh`` less 10 mV more than one delay before the reset. At slow every option needs a code above 31
+for that, so with the saw's present unit the search would run out of codes there and the top would
+be lost as it is now. Counting only the edges that are lost outright (the output still high at the
+crossing), the range at slow and 400 MHz would be 0.34 to 0.43 T for the committed comparator,
+0.32 to 0.38 T for A at 0.40/0.42 vdd, 0.38 to 0.45 T at 0.36/0.38 vdd, 0.35 to 0.43 T at
+0.32/0.34 vdd and 0.33 to 0.41 T for B.
+
+.. list-table:: Range of each polarity at 400 MHz (T), k = 20: formula, then with the edges lost to recovery
+   :header-rows: 1
+
+   * - Comparator
+     - typical
+     - slow
+     - fast
+   * - committed, 0.40/0.42
+     - 0.52, under 0.30
+     - 0.49, under 0.28
+     - 0.55, under 0.36
+   * - A, 0.40/0.42
+     - 0.52, under 0.34
+     - 0.48, under 0.32
+     - 0.54, under 0.43
+   * - A, 0.36/0.38
+     - 0.51, 0.33 to 0.42
+     - 0.48, 0.28 to 0.38
+     - 0.53, 0.37 to 0.46
+   * - A, 0.32/0.34
+     - 0.48, 0.27 to 0.37
+     - 0.46, 0.25 to 0.35
+     - 0.51, 0.40 to 0.49
+   * - B, 0.40/0.42
+     - 0.53, under 0.29
+     - 0.50, under 0.27
+     - 0.55, 0.41 to 0.49
+
+.. list-table:: Range of each polarity at 200 MHz (T), k = 20: formula, then with the edges lost to recovery
+   :header-rows: 1
+
+   * - Comparator
+     - typical
+     - slow
+     - fast
+   * - committed, 0.40/0.42
+     - 0.60, under 0.59
+     - 0.58, under 0.57
+     - 0.61, under 0.61
+   * - A, 0.40/0.42
+     - 0.59, under 0.59
+     - 0.57, under 0.57
+     - 0.61, under 0.61
+   * - A, 0.36/0.38
+     - 0.58, 0.58
+     - 0.56, 0.56
+     - 0.59, 0.59
+   * - A, 0.32/0.34
+     - 0.55, 0.55
+     - 0.53, 0.53
+     - 0.56, 0.56
+   * - B, 0.40/0.42
+     - 0.60, under 0.58
+     - 0.58, under 0.57
+     - 0.62, 0.62
+
+**Cost of the lower taps.** At equal amp delay, moving ``vh`` and ``vref_amp`` from 0.40/0.42 to
+0.32/0.34 vdd takes 0.048, 0.046 and 0.050 T from each polarity's range at 400 MHz at typical,
+slow and fast, because the window shrinks by a quarter while the peak falls by a fifth. The faster
+comparator of change A returns 0.012, 0.019 and 0.009 T, so the formula's range falls from 0.52,
+0.48 and 0.54 T to 0.48, 0.46 and 0.51 T. The shallower ramp moves the edges lost to recovery down
+to 0.16 to 0.20 vdd, but the range left at 400 MHz is still 0.25 to 0.37 T at typical and slow. At
+200 MHz the formula falls from 0.59, 0.57 and 0.61 T to 0.55, 0.53 and 0.56 T. Halfway, at
+0.36/0.38 vdd, the formula gives 0.51, 0.48 and 0.53 T at 400 MHz, level with the present taps at
+slow and below them elsewhere, and 0.58, 0.56 and 0.59 T at 200 MHz. Change B keeps the window and
+gains 0.010, 0.016 and 0.009 T by the formula at 400 MHz over the 2 mV comparator at the same
+taps, for 8 µA, a well node per comparator and forward-biased junctions.
+
+**Conclusion.** Neither change brings the comparator near its budgets of 200 ps delay and 350 ps
+recovery at slow. Change A at 0.32/0.34 vdd loses more range through its narrower window than its
+faster comparator returns, at both frequencies, and at 0.36/0.38 vdd it breaks even at slow and
+400 MHz and loses elsewhere. With the recovery losses counted, 0.36/0.38 vdd keeps the most of the
+400 MHz range found here (0.28 to 0.38 T at slow), but every option stays far below 0.6 T. Change
+B returns a little range with no change to the taps. At 400 MHz the range is set by recovery,
+which took 1.2 to 2.1 times the delay wherever a crossing passed, and neither change addresses it.
+The offset rule costs 30 to 45 ps at slow on its own, whatever the taps.
+
 polmux
 ------
 
