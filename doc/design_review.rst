@@ -360,3 +360,44 @@ it, with what is still open.
      - Comparator testbench at slow-cold prints the tail's V_SD against its knee at
        ``vref_amp``: 72.9 mV of headroom (``make bench-comp CORNER=slow_cold``, once, outside
        CI). Met.
+
+Changes of the plan studied for the comparator
+----------------------------------------------
+
+The comparator misses its delay and recovery budgets after three recorded attempts of its third
+iteration (``comp-budgets`` in ``signoff/pending``), and the plan names two ways past the headroom
+rule that bounds its input pair: ``vh`` and ``vref_amp`` moved down together, or the pair's wells
+forward-biased below the common source. Both need review before they are adopted, so both were
+sized on a small deck of one comparator on a real saw, with its loads as in the loop (runs by hand,
+schematic, not kept; design notes, comp, fourth iteration).
+
+.. list-table:: Comparator options at slow, 400 MHz, schematic
+   :header-rows: 1
+
+   * - Option
+     - Delay at vl to vref_amp (ps)
+     - Earliest recovery after reset (ps)
+     - Range by the plan's formula (T)
+   * - Taps as now, committed comparator
+     - 588 to 621
+     - none up to 894
+     - 0.49
+   * - ``vh``/``vref_amp`` at 0.36/0.38 vdd
+     - 542 to 575
+     - 682 to 918
+     - 0.48
+   * - ``vh``/``vref_amp`` at 0.32/0.34 vdd
+     - 541 to 575
+     - 731 to 980
+     - 0.46
+   * - Wells about 0.25 V below the common source
+     - 560 to 593
+     - none up to 955
+     - 0.50
+
+Lower taps lose more range than the faster comparator returns, and forward well bias gains
+60 to 70 ps and about 0.01 T at the cost of a well bias per comparator, forward-biased junctions
+(65 nA a pair at ff, 1.26 V and 125 °C) and guard rings. Neither reaches the 200 ps and 350 ps
+budgets, and at 400 MHz the recovery, not the delay, sets the range. Neither change is proposed.
+The next iteration stays within the plan: stages brought back to balance during the ramp's reset,
+so that recovery no longer depends on how far past the threshold the last ramp ran.
