@@ -8,6 +8,7 @@ table, or a waveform that does not show what the deck is built to show, raises F
 import argparse
 import math
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ import numpy as np
 from jingle_ramp import corners, measure
 
 from . import decks, params
+from . import loop as model_loop
 
 ROOT = corners.ROOT
 
@@ -300,6 +302,14 @@ MEMORY_LONG = 1
 MEMORY_CYCLES = 3
 # ramps counted from the middle cycle whose history is steady
 MEMORY_REFERENCES = (0, 1)
+# vctrl floats on the loop filter through each ramp, as in the loop, where the rise comparator
+# pulls it about 3 mV down between the reset and the crossing. Each new level is reached by a
+# pulse sized for the filter's 1.82 pF and the comparator's input at the corner's MIM density,
+# and 10 kohm then hold it
+DRIVE_RESISTANCE = 10e3
+DRIVE_CAPACITANCE = 1.85e-12
+DRIVE_PULSE = 0.1e-9
+MIM_DENSITY = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 
 
 def span_levels(values, code, fref, low_after, lead):
@@ -401,11 +411,20 @@ def recovery(stairs, upper):
     return found if failed is None else (found + failed) / 2
 
 
-def step_points(levels, rises, settle=0.1e-9, edge=40e-12):
-    points = [f"0 {levels[0]:.5g}"]
+def drive_points(levels, rises, resistance=DRIVE_RESISTANCE, capacitance=DRIVE_CAPACITANCE,
+                 pulse=DRIVE_PULSE, edge=20e-12):
+    """PWL points of the vctrl source: each new level is reached by a pulse, from a ck_ref edge,
+    that charges capacitance through resistance within pulse; the source then holds the level."""
+    decay = math.exp(-pulse / (resistance * capacitance))
+    points = [f"0 {levels[0]:.6g}"]
     for index in range(1, len(levels)):
-        when = rises[index] + settle
-        points += [f"{when:.5g} {levels[index - 1]:.5g}", f"{when + edge:.5g} {levels[index]:.5g}"]
+        old, new = levels[index - 1], levels[index]
+        if new == old:
+            continue
+        start = rises[index]
+        peak = (new - old * decay) / (1 - decay)
+        points += [f"{start:.6g} {old:.6g}", f"{start + edge:.6g} {peak:.6g}",
+                   f"{start + pulse:.6g} {peak:.6g}", f"{start + pulse + edge:.6g} {new:.6g}"]
     return " ".join(points)
 
 
@@ -437,7 +456,9 @@ def characterise_delay(runner, ramp_values, code, span=((), None), fref=400e6):
         "toggle": f"{toggle:.4g}", "toggle_end": f"{toggle + 40e-12:.4g}",
         "og_release": f"{first + DELAY_FIRST_CYCLE * period:.4g}",
         "og_release_end": f"{first + DELAY_FIRST_CYCLE * period + 40e-12:.4g}",
-        "vctrl_points": step_points(levels, rises),
+        "vctrl_points": drive_points(levels, rises, capacitance=DRIVE_CAPACITANCE
+                                     * MIM_DENSITY[runner.corner.cap]),
+        "drive_resistance": f"{DRIVE_RESISTANCE:g}",
         "supply": f"{runner.corner.vdd:g}",
         "code_ties": tie_lines({"k": (code, 0)})}
     runner.simulate("delay", substitutions)
@@ -500,7 +521,7 @@ def read_delay(path, levels, toggle_cycle, period, code, stairs=0):
 
     # rise comparator per cycle: ramp crossing vctrl, its output, og; the staircase cycles
     # may lose their edge, the upper levels must not
-    crossings_seen, staircase, since_edge = [], [], {}
+    crossings_seen, staircase, stair_paths, since_edge = [], [], [], {}
     settled = memory_start(stairs)
     for index in range(DELAY_FIRST_CYCLE, toggle_cycle):
         if DELAY_FIRST_CYCLE + stairs <= index < settled:
@@ -511,12 +532,16 @@ def read_delay(path, levels, toggle_cycle, period, code, stairs=0):
                                   start + period)
         if crossing is None:
             raise FitError(f"delay deck: the ramp never crosses vctrl in cycle {index}")
-        level = float(np.interp(crossing, time, table["vctrl_v"]))
+        # the level is that of the filter before the reset, which the loop model holds
+        level = float(np.interp(start, time, table["vctrl_v"]))
         fired = after(rise_out, crossing, period / 2)
         output = after(out, fired, period / 2) if fired is not None else None
         if index < DELAY_FIRST_CYCLE + stairs:
             delay = fired - crossing if output is not None else None
             staircase.append((crossing - release, delay, level))
+            if delay is not None:
+                stair_paths.append({"level": level, "path": fired - start,
+                                    "elapsed": crossing - release})
             continue
         if settled <= index <= settled + MEMORY_CYCLES:
             since_edge[index - settled] = fired - start if fired is not None else math.nan
@@ -530,7 +555,7 @@ def read_delay(path, levels, toggle_cycle, period, code, stairs=0):
         local = float(np.polyfit(time[near], table["ramp_v"][near], 1)[0])
         crossings_seen.append({"cycle": index, "level": level, "delay": fired - crossing,
                                "slope": local, "og": output - fired,
-                               "elapsed": crossing - start})
+                               "elapsed": crossing - start, "path": fired - start})
 
     # hit: the first hit edge after the ck_int edge that ends a ramp with an amp crossing.
     # miss is sampled with hit, so where no code reaches vref_amp in time (the search then ends
@@ -571,7 +596,8 @@ def read_delay(path, levels, toggle_cycle, period, code, stairs=0):
     memory = memory_coefficients(since_edge)
 
     return {"code": code, "og_delay": float(np.median([item["og"] for item in crossings_seen])),
-            "recovery": recovered, "staircase": staircase, "ck_int_delay": clock_delay, "ck_int_delay_inverted": float(np.mean(inverted)),
+            "recovery": recovered, "staircase": staircase, "stair_paths": stair_paths,
+            "ck_int_delay": clock_delay, "ck_int_delay_inverted": float(np.mean(inverted)),
             "select_jump": jump, "crossings": crossings_seen, "hit_sample_delay": hit_delay,
             "offset": offset, "logic_output_delay": float(np.mean(spans)), "memory": memory}
 
@@ -898,8 +924,8 @@ def comparator_parameters(ramp_cycles, delay, values):
     sources["comp_offset"] = (f"{deck_b}, mean of the two switching points of a comparator on a "
                               "triangle of +-20 mV around vinit")
 
-    # slope exponent from the ramps of the ramp deck, and the level dependence from the delay
-    # path at one slope; the ramps cross at two levels, so each fit takes the other's result
+    # slope exponent from the ramps of the ramp deck, less the comparator's own level dependence
+    # in the delay path; the ramps cross at two levels, so each fit takes the other's result
     timed = [cycle for cycle in ramp_cycles if "comp_delay" in cycle]
     slopes = np.array([cycle["slope"] for cycle in timed])
     measured = np.array([cycle["comp_delay"] for cycle in timed])
@@ -924,15 +950,25 @@ def comparator_parameters(ramp_cycles, delay, values):
         residual = (np.array([cycle["delay"] - offset / cycle["slope"] for cycle in cycles])
                     - scaled)
         per_volt = float(np.polyfit(levels - reference["level"], residual, 1)[0])
-    result.update(comp_delay=reference_delay, comp_reference_slope=reference["slope"],
-                  comp_reference_level=reference["level"], comp_delay_per_volt=per_volt,
+
+    # the delay path's law is taken against the model's ramp line, not the deck's own ramp
+    recovered = delay["recovery"]
+    points = [stair for stair in delay["stair_paths"]
+              if recovered is not None and stair["elapsed"] >= recovered]
+    points += cycles
+    law = path_law(points, values, delay["code"], offset, exponent, reference["level"])
+    result.update(comp_delay=law["delay"], comp_reference_slope=law["slope"],
+                  comp_reference_level=reference["level"], comp_delay_per_volt=law["per_volt"],
                   comp_delay_slope_exponent=exponent)
-    text = (f"{deck_b}, rise comparator in the delay path: crossing of vctrl by the ramp to its "
-            f"output at vdd/2, less offset/slope, at code {delay['code']}")
-    for name in ("comp_delay", "comp_reference_slope", "comp_reference_level"):
-        sources[name] = text + ", the cycle nearest vinit"
-    sources["comp_delay_per_volt"] = (text + f", line through {len(cycles)} levels inside the "
-                                       "span where it fires")
+    levels = ", ".join(f"{point['level'] * 1e3:.0f}" for point in points)
+    text = (f"{deck_b}, ck_int to the rise comparator's output at vdd/2 less the release and the "
+            f"crossing of the model's ramp line at code {delay['code']}, least squares over the "
+            f"levels that fire normally ({levels} mV, largest departure "
+            f"{law['residual'] * 1e12:.1f} ps)")
+    sources["comp_delay"] = sources["comp_delay_per_volt"] = text
+    sources["comp_reference_slope"] = (f"the ramp deck's slope line at code {delay['code']}, where "
+                                       f"{deck_b} fits the delay law")
+    sources["comp_reference_level"] = f"{deck_b}, the level nearest vinit"
     sources["comp_delay_slope_exponent"] = (
         f"{deck_a}, rise comparators on the ramps of codes {codes} that fire before their "
         "reset, less the level dependence, log-log line of delay against slope")
@@ -952,6 +988,35 @@ def comparator_parameters(ramp_cycles, delay, values):
                                 f"{RECOVERY_TOLERANCE * 1e12:.0f} ps of the delay law of the "
                                 "levels above and the first from which every one does")
     return result, sources
+
+
+def path_law(points, values, code, offset, exponent, reference_level):
+    """Comparator delay at the reference level and its change per volt at the delay deck's
+    code, reckoned from where the model's ramp line crosses each level, so that the model gives
+    the deck's ck_int to rise comparator delay (path) at every level of points.
+
+    The rise comparator on vctrl pulls its ramp off the ramp deck's line by up to 140 ps, so a
+    delay taken from the true crossing would leave that error in the model's delay line."""
+    if len({round(point["level"], 4) for point in points}) < 2:
+        raise FitError("delay deck: the delay law needs two levels that fire normally")
+    line = types.SimpleNamespace(ramp_start=values["ramp_start"],
+                                 ramp_knee=values.get("ramp_knee", math.inf),
+                                 ramp_ceiling=values.get("ramp_ceiling", math.inf))
+    ramp_slope = values["slope_per_code_high"] * code + values["slope_offset_high"]
+    rows, remainders = [], []
+    for point in points:
+        level = point["level"] + offset
+        elapsed = model_loop.crossing_delay(line, ramp_slope, level)
+        if not math.isfinite(elapsed):
+            raise FitError(f"delay deck: the model's ramp never reaches {level:.3f} V")
+        ratio = ramp_slope / model_loop.ramp_slope_at(line, ramp_slope, elapsed)
+        rows.append([ratio ** exponent, level - reference_level])
+        remainders.append(point["path"] - values["release_delay"] - elapsed)
+    rows, remainders = np.array(rows), np.array(remainders)
+    (delay, per_volt), *_ = np.linalg.lstsq(rows, remainders, rcond=None)
+    residual = float(np.max(np.abs(rows @ np.array([delay, per_volt]) - remainders)))
+    return {"delay": float(delay), "per_volt": float(per_volt), "slope": ramp_slope,
+            "residual": residual}
 
 
 def assemble(ramp, delay, pump, lockdet, corner_text):

@@ -273,6 +273,22 @@ def test_lock_detector_reader_refuses_a_clock_off_its_plan(tmp_path):
         fit.read_lockdet(path, period, plan)
 
 
+# a ramp line of 0.25 V/ns at code 21 from -10 mV, released 270 ps after ck_int
+LINE = {"vinit": 0.29, "release_delay": 0.27e-9, "ramp_start": -0.01,
+        "slope_per_code_high": 0.01e9, "slope_offset_high": 0.04e9}
+
+
+def deck_crossings(levels, offset, intrinsic, slope=0.25e9, start=-0.01):
+    """Crossings of the delay deck's upper levels on a ramp of slope from start."""
+    crossings = []
+    for level in levels:
+        elapsed = (level - start) / slope
+        delay = intrinsic(level) + offset / slope
+        crossings.append({"level": level, "slope": slope, "delay": delay,
+                          "path": LINE["release_delay"] + elapsed + delay})
+    return crossings
+
+
 def test_comparator_law_from_known_delays():
     # delays of 200 ps at 0.25 V/ns scaling as 1/sqrt(slope), 100 ps/V with level, 5 mV offset
     offset = 0.005
@@ -282,21 +298,69 @@ def test_comparator_law_from_known_delays():
         intrinsic = 200e-12 * math.sqrt(0.25e9 / slope) + 100e-12 * (level - 0.29)
         ramp_cycles.append({"slope": slope, "index": 1, "code": code, "comp_level": level,
                             "comp_delay": intrinsic + offset / slope})
-    crossings = []
-    for level in (0.12, 0.29, 0.46):
-        intrinsic = 200e-12 + 100e-12 * (level - 0.29)
-        crossings.append({"level": level, "slope": 0.25e9, "delay": intrinsic + offset / 0.25e9})
+    crossings = deck_crossings((0.12, 0.29, 0.46), offset,
+                               lambda level: 200e-12 + 100e-12 * (level - 0.29))
     delay = {"offset": offset, "crossings": crossings, "code": 21, "recovery": 0.43e-9,
-             "staircase": [(0.3e-9, None, 0.1), (0.43e-9, 0.46e-9, 0.12)]}
-    found, sources = fit.comparator_parameters(ramp_cycles, delay, {"vinit": 0.29,
-                                                                    "release_delay": 0.27e-9})
+             "staircase": [(0.3e-9, None, 0.1), (0.43e-9, 0.46e-9, 0.12)], "stair_paths": []}
+    found, sources = fit.comparator_parameters(ramp_cycles, delay, LINE)
     assert found["comp_delay_slope_exponent"] == pytest.approx(0.5, rel=1e-6)
-    assert found["comp_delay"] == pytest.approx(200e-12, rel=1e-6)
+    # the law is taken at vctrl plus the offset, where the model evaluates it
+    assert found["comp_delay"] == pytest.approx(200e-12 - 100e-12 * offset, rel=1e-6)
     assert found["comp_delay_per_volt"] == pytest.approx(100e-12, rel=1e-6)
+    assert found["comp_reference_slope"] == pytest.approx(0.25e9, rel=1e-9)
     assert found["comp_fire_lead"] == pytest.approx(217e-12, rel=1e-6)
     assert found["comp_recovery"] == pytest.approx(0.43e-9, rel=1e-6)
     assert "100, 120 mV" in sources["comp_recovery"]
     assert set(sources) == set(found)
+
+
+def model_line(values, found, code=21):
+    """ck_int to the rise comparator's edge in the loop model with the fitted law."""
+    p = dict(values, comp_offset=found["comp_offset"], comp_delay=found["comp_delay"],
+             comp_reference_slope=found["comp_reference_slope"],
+             comp_reference_level=found["comp_reference_level"],
+             comp_delay_per_volt=found["comp_delay_per_volt"],
+             comp_delay_slope_exponent=found["comp_delay_slope_exponent"],
+             comp_recovery=0.0, comp_fire_lead=0.0, ck_int_delay=0.0, og_delay=0.0,
+             reset_onset=0.15e-9, ramp_knee=1.0, ramp_ceiling=1.5)
+    p = type("Params", (), p)
+    return lambda level: loop.line_delay(p, 400e6, code, 0, level)
+
+
+@pytest.mark.parametrize("slope, start", [(0.23e9, 0.02), (0.28e9, -0.03)])
+def test_delay_law_follows_the_deck_where_its_ramp_leaves_the_line(slope, start):
+    # the deck's ramp, 0.23 V/ns from +20 mV, crosses up to 80 ps from the model's line; the
+    # model must still give the deck's delay at every level that fires normally
+    offset = 0.004
+    ramp_cycles = [{"slope": 0.16e9, "index": 1, "code": 16, "comp_delay": 230e-12},
+                   {"slope": 0.31e9, "index": 1, "code": 31, "comp_delay": 190e-12}]
+    crossings = deck_crossings((0.29, 0.46), offset, lambda level: 480e-12 + 30e-12 * level,
+                               slope, start)
+    low = deck_crossings((0.15,), offset, lambda level: 480e-12 + 30e-12 * level, slope, start)[0]
+    # a staircase level that fires before the comparator has recovered is left out
+    early = dict(deck_crossings((0.12,), offset, lambda level: 600e-12, slope, start)[0])
+    stairs = [{"level": early["level"], "path": early["path"], "elapsed": 0.3e-9},
+              {"level": low["level"], "path": low["path"], "elapsed": 0.5e-9}]
+    delay = {"offset": offset, "crossings": crossings, "code": 21, "recovery": 0.45e-9,
+             "staircase": [(0.3e-9, 700e-12, 0.12), (0.5e-9, 480e-12, 0.15)],
+             "stair_paths": stairs}
+    found, sources = fit.comparator_parameters(ramp_cycles, delay, LINE)
+    line = model_line(LINE, found)
+    for point in [low] + crossings:
+        assert line(point["level"]) == pytest.approx(point["path"], abs=0.05e-12)
+    assert line(0.12) != pytest.approx(early["path"], abs=10e-12)
+    # each volt costs 1/slope of the deck's ramp, not of the line
+    assert found["comp_delay_per_volt"] == pytest.approx(1 / slope - 1 / 0.25e9 + 30e-12,
+                                                         rel=1e-6)
+    assert "150, 290, 460 mV" in sources["comp_delay"]
+
+
+def test_delay_law_needs_two_levels():
+    points = [{"level": 0.29, "path": 1.9e-9}, {"level": 0.29, "path": 1.91e-9}]
+    with pytest.raises(fit.FitError, match="two levels"):
+        fit.path_law(points, LINE, 21, 0.0, 0.5, 0.29)
+    with pytest.raises(KeyError):
+        fit.path_law([{"level": 0.15}, {"level": 0.29}], LINE, 21, 0.0, 0.5, 0.29)
 
 
 def charge_cycles(up_rate, dn_rate, overlap, up_dead, dn_dead, errors):
@@ -376,7 +440,7 @@ def test_comparator_law_needs_edges_at_two_codes():
     cycles = [{"slope": 0.31e9, "index": 1, "code": 31, "comp_delay": 400e-12},
               {"slope": 0.16e9, "index": 1, "code": 16}]
     delay = {"offset": 0.0, "crossings": [], "code": 21, "recovery": 0.43e-9,
-             "staircase": []}
+             "staircase": [], "stair_paths": []}
     with pytest.raises(fit.FitError, match=r"codes \[31\] only"):
         fit.comparator_parameters(cycles, delay, {"vinit": 0.29, "release_delay": 0.27e-9})
 
@@ -649,6 +713,14 @@ def test_delay_reader_takes_the_recovery_from_the_staircase(tmp_path):
     assert found["recovery"] == pytest.approx((0.09 / 0.27e9 + 0.16 / 0.27e9) / 2, abs=3e-12)
     assert [c["level"] for c in found["crossings"]] == pytest.approx([0.29, 0.45], abs=1e-3)
     assert found["crossings"][0]["delay"] == pytest.approx(480e-12, abs=3e-12)
+    # ck_int to the rise comparator's edge: release, crossing and comparator
+    assert found["crossings"][0]["path"] == pytest.approx(265e-12 + 0.3 / 0.27e9 + 480e-12,
+                                                          abs=3e-12)
+    assert [point["level"] for point in found["stair_paths"]] == pytest.approx([0.15, 0.19],
+                                                                              abs=1e-3)
+    assert found["stair_paths"][0]["path"] == pytest.approx(
+        265e-12 + 0.16 / 0.27e9 + 480e-12 - 60e-12 * 0.14, abs=3e-12)
+    assert found["stair_paths"][0]["elapsed"] == pytest.approx(0.16 / 0.27e9, abs=3e-12)
     assert found["og_delay"] == pytest.approx(360e-12, abs=3e-12)
     assert found["ck_int_delay"] == pytest.approx(250e-12, abs=2e-12)
     assert found["ck_int_delay_inverted"] == pytest.approx(250e-12, abs=2e-12)
@@ -696,6 +768,33 @@ def test_delay_reader_takes_the_sample_delay_from_miss_without_a_hit(tmp_path):
     path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(fit.FitError, match="neither hit nor miss"):
         fit.read_delay(path, levels, toggle, 2.5e-9, 26, stairs)
+
+
+def charged(points, resistance, capacitance, times, start):
+    """The voltage of capacitance charged through resistance from a PWL source."""
+    words = [float(word) for word in points.split()]
+    grid = np.arange(0.0, max(times) + 1e-12, 0.1e-12)
+    source = np.interp(grid, words[0::2], words[1::2])
+    level, levels = start, np.empty_like(grid)
+    for index, value in enumerate(source):
+        level += (value - level) * 0.1e-12 / (resistance * capacitance)
+        levels[index] = level
+    return np.interp(times, grid, levels)
+
+
+@pytest.mark.parametrize("levels", [[0.10, 0.10, 0.14, 0.18, 0.29, 0.47],
+                                    [0.29, 0.47, 0.47, 0.20]])
+def test_drive_pulse_lands_each_level_before_the_ramp(levels):
+    rises = [0.5e-9 + 2.5e-9 * index for index in range(len(levels))]
+    points = fit.drive_points(levels, rises, 10e3, 1.9e-12, 0.1e-9)
+    # read 0.2 ns and 2.4 ns after each ck_ref edge: landed, and held through the ramp
+    early = charged(points, 10e3, 1.9e-12, [rise + 0.2e-9 for rise in rises], levels[0])
+    late = charged(points, 10e3, 1.9e-12, [rise + 2.4e-9 for rise in rises], levels[0])
+    assert early == pytest.approx(levels, abs=0.5e-3)
+    assert late == pytest.approx(levels, abs=0.5e-3)
+    # a capacitance twice as large lands only half way
+    half = charged(points, 10e3, 3.8e-12, [rises[1] + 0.2e-9], levels[0])[0]
+    assert half == pytest.approx((levels[0] + levels[1]) / 2, abs=3e-3)
 
 
 def test_clock_has_one_longer_cycle():

@@ -29,9 +29,10 @@ vogrst og_rst_src 0 pwl(0 {vdd} {og_release} {vdd} {og_release_end} 0)
 xogrst og_rst og_rst_src vaux 0 sg13g2_buf_1
 {code_ties}
 
-* vctrl stepped through 20 ohm onto the loop filter, settled within the reset
+* vctrl set by a pulse through a high resistance at each ck_ref edge and left to float on the
+* loop filter through the ramp, as the pump leaves it in the loop
 vctrl_src vctrl_drive 0 pwl({vctrl_points})
-rctrl vctrl_drive vctrl 20
+rctrl vctrl_drive vctrl {drive_resistance}
 *> xlf lf vctrl=vctrl vss=0
 xwvctrl vctrl 0 cparasitic c=12f
 
