@@ -446,6 +446,83 @@ logic's input loads. Leaving it out would cut about a third of the device load (
 from the count, not run), but its supply current would then be missing from
 ``loop.power_mw``, so it stays in.
 
+**Run 1 took the tree replica's delay from the wrong drive and loads.** The chain deck drives
+``dll_out`` from a kit buf_8 and loads each stage's output with the next stage, while in run 2
+og drives ``dll_out`` with 10 fF of the top level's wire and ``ck_fb`` carries ckbuf and the lock
+detector. The chain gave 625 ps for seven stages at typical and 863 ps for fourteen at fast,
+against 629.7 ps and 866.7 ps in run 2 (loop bench, runs on the earlier fit). The bench now
+times the chosen replica again in a deck of its own, driven by og from a kit buffer on its rise
+input, with the top level's wire on ``dll_out`` and ckbuf and the lock detector on ``ck_fb`` (the
+detector's other inputs held low), and run 1 takes that delay. At typical it gives 629.5 ps. With
+ckbuf alone on ``ck_fb`` it gave 626.4 ps, so the lock detector stays. The deck takes 17 to 28 s
+of CPU, most of it in the lock detector's flops.
+
+**Run 2 started away from lock for a second reason.** With the refitted model (loop model,
+"The fitted delay line missed its own deck") run 1 locked at 0.1481 V at typical and 0.1720 V at
+fast, where the transistors, once locked, stood at 150.5 and 173.5 mV at the ``ck_int`` edge. Yet
+the first cycle after arming read +46.4 ps against a locked mean of 8.8 ps at typical, and +75.8
+ps against 14.5 ps at fast, and with 24 cycles to the step only 19 and 18 were locked (``python
+-m jingle_ramp.loop --corner typical --params FILE``, and ``fast``, on the parameters of ``signoff
+sim signoff/dll.toml model``, schematic). Two causes showed in the probes. From the operating
+point, where the ramps sit at ground, ``vctrl`` follows the first ramp up through the rise
+comparator's input and keeps the charge: it stood 4.8 mV (typical) and 5.8 mV (fast) above its
+initial condition at the first ``ck_int`` edge and 5.2 and 6.6 mV above it at the arming cycle's.
+And the first cycles run long by themselves: at typical the arming cycle took 1906 ps from
+``ck_ref`` to ``dll_out`` at 153.3 mV, 27 ps more than the locked loop at 150.5 mV, where the
+locked delay grows 4.1 ps a millivolt, and the excess fell over about five cycles as the ramp's
+crossing moved from 555 to 535 ps after its release. The bench now runs the same deck from run
+1's state up to the arming cycle's ``ck_int`` edge first, and starts run 2 lower by what
+``vctrl`` gained there, so that it stands at run 1's level when the detector is armed. The short
+run costs 82 s of CPU at typical.
+
+.. list-table:: Run 2 with 24 cycles to the step, schematic
+   :header-rows: 1
+
+   * - Figure
+     - typical, run 1's level
+     - typical, started lower
+     - fast, run 1's level
+     - fast, started lower
+   * - ``vctrl`` at the arming cycle's ``ck_int`` edge (mV)
+     - 153.3
+     - 148.0
+     - 178.7
+     - 171.9
+   * - first and second cycle after arming (ps)
+     - +46.4, +36.0
+     - +20.4, +9.8
+     - +75.8, +58.1
+     - +44.6, +26.8
+   * - locked cycles before the step
+     - 19
+     - 23
+     - 18
+     - 22
+   * - static error (ps)
+     - 10.91
+     - 8.15
+     - 16.63
+     - 13.76
+   * - step mismatch (%)
+     - 3.59
+     - 3.80
+     - 4.60
+     - 4.66
+   * - ngspice CPU of run 2, and of the start run (s)
+     - 1206
+     - 1163, 82
+     - 1745
+     - 1800, 107
+
+The settling that took 10 cycles at typical and 11 at fast from the earlier fit's ``vctrl`` now
+takes one cycle at typical and two at fast, where the first cycles' own excess (12 ps over the
+locked mean at typical and 31 ps at fast in the first cycle) is left. The cycles to the step went
+from 32 to 24, the lowest multiple of four that leaves 20 locked cycles with margin at both
+corners. The bench's CPU without the fit was 1277 s at typical and 1953 s at fast. The fit, run
+here by the model bench on the same decks, took 238 s and 190 s (``signoff sim signoff/dll.toml
+model``), so a corner comes to about 25 minutes at typical and 36 minutes at fast against the 30
+allowed. At fast run 2 costs about 19 s of CPU a nanosecond, against 12 s at typical.
+
 **Two cycles a step left a stale edge in the delay line's figures.** To save CPU time the
 delay-line testbench was tried with two cycles on each ``vctrl`` step instead of three. The first
 ``dll_out`` edge after a step still belongs to the old ``vctrl``, and with two cycles the
@@ -1921,6 +1998,96 @@ and 13.0 ps (fast) apart. In the first deck at typical the rise comparator's del
 deck integrates with ngspice's default trtol at a largest step of 20 ps. The coefficients are
 therefore known to about 0.05 (12 ps at 250 ps), and ``memory_second`` (8.4 ps at typical) lies
 within that. A tighter trtol on the delay deck would cost CPU time that the bench does not have.
+
+**The fitted delay line missed its own deck by up to 125 ps.** Run 1 locked ``vctrl`` 19 mV
+(typical) and 26 mV (fast) below the transistors. The delay deck of the fit (``python -m
+model.fit --corner typical`` and ``fast``, before the change) gave these delays from ``ck_ref``
+to ``dll_out``, against the fitted model's at the same ``vctrl``:
+
+.. list-table:: Delay deck against the fit before the change, schematic
+   :header-rows: 1
+
+   * - Corner, code
+     - vctrl (mV)
+     - deck (ps)
+     - model (ps)
+   * - typical, 29
+     - 139, 175, 292, 467
+     - 1849, 2010, 2506, 3192
+     - 1922, 2045, 2456, 3068
+   * - fast, 23
+     - 143, 313, 494
+     - 1475, 2210, 2914
+     - 1600, 2208, 2854
+
+The fit took the crossing from the ramp deck's straight line (0.288 V/ns from -24 mV at code 29,
+typical) and the comparator's delay from the true crossing in the delay deck. ``ramp1`` in the
+delay path does not follow that line, because the rise comparator on ``vctrl`` pulls it through
+its input: at typical it crossed 139 mV 497 ps after its release against the line's 553 ps, and
+467 mV 1829 ps after it against 1690 ps. So the delay grew 4.1 ns/V in the deck against 3.5 ns/V
+in the model, and the loop's lock near 150 mV lay where the model ran 70 ps long. The deck itself
+described the top level: at 147 mV on the rise comparator's input, run 2 of the loop bench at
+typical took 1877.5 ps and the deck, between its levels, 1885.5 ps. The comparator's law is now
+fitted from ``ck_int`` to its output, less the release and the crossing of the model's own ramp
+line, over every level of the deck that fires normally, the staircase's included
+(``fit.path_law``). The ramp line still serves the amp comparator and the search. The law is
+straight in the level, and the deck's delays bend, so it departs from them by up to 15 ps (table
+below).
+
+**vctrl held through 20 Ω hid the comparator's pull on it.** In the loop ``vctrl`` floats on the
+filter between pump pulses, and the rise comparator pulls it down at each reset. In run 2 at
+typical (locked cycles) it stood at 150.4 mV at the ``ck_int`` edge, 146.3 mV at the ramp's
+release and 147.7 mV at the crossing, and was back at 150.5 mV half a cycle later (186.3, 181.3
+and 183.3 mV at fast). The deck's source held it within 0.2 mV. A copy of the deck at one level
+of 150 mV took 1892 ps through 20 Ω, with a slope of 4.5 ns/V. Through 20 kΩ ``vctrl`` read
+about 3 mV less at the crossing than at the ``ck_int`` edge, and at 154.5 mV at that edge the
+delay was 1903 ps, about 10 ps less than the held copy gives at the same level (runs by hand,
+typical, code 29). The model's ``vctrl`` is the filter's level before the reset, so the deck now
+reads each level at the ``ck_int`` edge and lets ``vctrl`` float: the source sits behind 10 kΩ and reaches each new level with a 100 ps pulse at a ``ck_ref`` edge,
+sized for the filter and the comparator's input. The first version sized the pulse for 1.9 pF at
+every corner. At fast, whose MIM capacitance is 10% lower, the middle level then landed at 342 mV for 313
+mV planned, fell by 3 mV a cycle, and the memory's reference ramps lay 29 ps apart
+(``memory_first`` -0.32). Sized for 1.85 pF times the corner's MIM factor (0.9 to 1.1), the levels land within
+7 mV of plan and hold within 0.5 mV, and the reference ramps lie 15.4 ps (typical) and 10.8 ps
+(fast) apart.
+
+.. list-table:: The delay law and run 1 after the change, schematic decks
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - fast
+   * - model less deck at the deck's levels (ps)
+     - +8.6, -5.1, -15.2 at 143, 178, 295 mV
+     - +6.3, -14.6, +7.7 at 146, 315, 493 mV
+   * - run 1's ``vctrl`` before, with the law, with the floating deck (V)
+     - 0.1304, 0.1452, 0.1481
+     - 0.1584, 0.1830, 0.1867
+   * - transistors' ``vctrl`` at the ``ck_int`` edge when locked (V)
+     - 0.1504
+     - 0.1863
+   * - loop gain at ``vinit`` before and after
+     - 0.121, 0.143
+     - 0.140, 0.162
+   * - memory_first, memory_second
+     - -0.193, -0.035
+     - -0.230, -0.037
+
+The decks are those of ``signoff sim signoff/dll.toml model --corner typical`` and ``fast``, and
+run 1 is the bench's settling run on their parameters with the tree delays of the earlier runs
+(629.5 and 866.5 ps, run by hand). The transistors' level is that of the loop bench's run 2 on
+the earlier fit, with the same trees. The higher gain is the transistors': over the
+fourth to eleventh cycles after the step, run 2's error shrank by a factor of 0.832 a cycle at
+typical and 0.817 at fast, against 0.870 and 0.843 in the earlier model's run of the same step
+(``step.txt`` of the same runs). On the new fit run 2 gave 0.825 and 0.822, and the model 0.855
+and 0.823 (closed loop, "Run 2 started away from lock for a second reason").
+
+**The bandwidth row at fast now misses.** With the gain of the transistors' delay path the
+model bench gives f_ref/f_bw of 19.96 at fast and 400 MHz, against at least 20 (``signoff sim
+signoff/dll.toml model --corner fast``). Before the change it gave 26.3. Every other row of the
+bench holds at typical and fast, and lock_time_400 at fast, which missed with one lock run of 64
+that stayed out of the window, is now met (172 cycles). The cause lies in the pump's rate and
+the delay line's gain at fast, not in the fit.
 
 duty
 ----

@@ -35,11 +35,18 @@ OPTIONS = ".option method=trap klu rshunt=1e12 trtol=1 gminsteps=0"
 TREE_CELL = "sg13g2_buf_8"
 TREE_WIRE_FF = 60
 TREE_MOST = 40
+# the chosen replica is timed again from og, with the top level's loads on dll_out and ck_fb
+# and their other inputs held low: the chain's buf_8 drive and next-stage loads put its delay
+# about 4 ps short of run 2's
+FEEDBACK_LOADS = ["xckfb", "xlock"]
+FEEDBACK_INTERNAL = ("hit", "max", "min", "miss")
+FEEDBACK_HELD = ("ck_ref", "clk_logic") + FEEDBACK_INTERNAL
+REPLICA_RISE = 0.5e-9
 
 # the split form: the model settles, then the transistors run from its locked state, hold
 # lock and take the step. The model steps between logic cycles, so the cycles before the step
 # are a multiple of four
-CYCLES_BEFORE_STEP = 32
+CYCLES_BEFORE_STEP = 24
 RESPONSE_CYCLES = 12
 CYCLES_AFTER_STEP = 12
 FINAL_CYCLES = 20
@@ -117,6 +124,35 @@ def tree_deck(setup):
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", nodes
+
+
+def replica_deck(setup, stages):
+    """The chosen replica between og, which a rising edge at its rise input sets, and the top
+    level's loads on ck_fb."""
+    ports, text = bench.top_subset("feedback_load", FEEDBACK_LOADS, FEEDBACK_INTERNAL)
+    path = setup.folder / "feedback_load.spice"
+    path.write_text(text)
+    nets = {"ck_fb": "ck_fb", "vdd": "vddb", "vss": "0"}
+    nets.update({port: "0" for port in FEEDBACK_HELD})
+    stop = REPLICA_RISE + 0.3e-9 * (stages + 2)
+    lines = ["jingle_ramp tree replica from og"] + setup.includes()[:3] + [f".include {path}"]
+    lines += [".option gminsteps=0", "vbench vddb 0 {vdd}",
+              bench.stepped("rst", [(0, 1), (0.2e-9, 0)]),
+              bench.stepped("rise", [(0, 0), (REPLICA_RISE, 1)]),
+              "xog rise 0 rst dll_out vddb 0 og",
+              "xwdll dll_out 0 cparasitic c=10f",
+              "xfeedback " + " ".join(nets.get(port, f"load_{port}") for port in ports)
+              + " feedback_load"]
+    lines += tree_lines(stages)
+    lines += [f".tran 1p {stop:.4g} 0 5p",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              "wrdata replica.dat v(dll_out) v(ck_fb)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def tree_delays(table, nodes, vdd):
@@ -586,12 +622,43 @@ def logic_clock_faults(table, vdd, fref, begin, end):
     return int(np.count_nonzero(counts != 1))
 
 
+def first_armed_edge(fref):
+    """The first rising edge of ck_ref after run 2 arms the detector."""
+    period = 1.0 / fref
+    return FIRST_EDGE + period * math.ceil((SPLIT_ARM_TIME - FIRST_EDGE) / period)
+
+
+def start_level(table, vdd, when):
+    """vctrl at the last rising edge of ck_int before when."""
+    edges = measure.crossings(table["time"], table["v(xdut.ck_int)"], vdd / 2, "rise")
+    edges = edges[edges < when]
+    if edges.size == 0:
+        raise LoopError(f"no ck_int edge before {when * 1e9:.2f} ns in the start run")
+    return float(np.interp(edges[-1], table["time"], table["ctrl"]))
+
+
+def start_state(setup, fref, stages, state, max_step):
+    """Run 1's state with vctrl started so low that it stands at run 1's level at the arming
+    cycle's ck_int edge, and the CPU seconds of the short run that shows how far it moves.
+
+    From the operating point, where the ramps sit at ground, vctrl follows the first ramp up
+    through the rise comparator's input and keeps about 5 mV of it, which the loop's own
+    level before a reset does not hold."""
+    part = subfolder(setup, "start")
+    until = first_armed_edge(fref) + 0.5 / fref
+    text, columns, nets = deck(part, fref, stages, until, None, False, state, max_step,
+                               probe=True)
+    cpu, _ = simulate(part, text, "loop")
+    table = measure.read_table(part.folder / "loop.dat", columns + nets)
+    measured = start_level(table, setup.corner.vdd, until)
+    return dict(state, vctrl=2 * state["vctrl"] - measured, measured=measured), cpu
+
+
 def split_times(fref):
     """Time of run 2's phase step, a quarter period before the first stepped edge, and its stop
     time, half a period after the last cycle that the step response reads."""
     period = 1.0 / fref
-    first_armed = FIRST_EDGE + period * math.ceil((SPLIT_ARM_TIME - FIRST_EDGE) / period)
-    step_at = first_armed + CYCLES_BEFORE_STEP * period - period / 4
+    step_at = first_armed_edge(fref) + CYCLES_BEFORE_STEP * period - period / 4
     return step_at, step_at + CYCLES_AFTER_STEP * period
 
 
@@ -617,8 +684,9 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
     groups = [(notes, first)]
 
     # run 2: the transistors from that state, then the phase step
+    start, start_cpu = start_state(setup, fref, stages, state, max_step)
     step_at, stop = split_times(fref)
-    text, columns, nets = deck(setup, fref, stages, stop, step_at, False, state, max_step,
+    text, columns, nets = deck(setup, fref, stages, stop, step_at, False, start, max_step,
                                probe=True)
     cpu, wall = simulate(setup, text, "loop")
     table = measure.read_table(setup.folder / "loop.dat", columns + nets)
@@ -645,11 +713,13 @@ def split_form(setup, p, fref, stages, tree_delay, max_step):
         lost = f"# run 2: {error} after the step, so no step figure is printed"
     second["cpu_s"] = cpu
     notes = [f"# run 2, transistors (schematic): the whole top level, the logic's outputs held "
-             f"by kit cells at run 1's code, band and Select, vctrl started at run 1's, armed at "
-             f"{SPLIT_ARM_TIME * 1e9:g} ns, ck_ref stepped by {STEP * 1e12:g} ps at "
-             f"{step_at * 1e9:.3f} ns, {CYCLES_AFTER_STEP} cycles after it; lock figures from "
-             f"the final locked cycles before the step; ngspice cpu {cpu:.0f} s, wall "
-             f"{wall:.0f} s"]
+             f"by kit cells at run 1's code, band and Select, vctrl started at "
+             f"{start['vctrl']:.4f} V so that it stands at run 1's {state['vctrl']:.4f} V at the "
+             f"arming cycle's ck_int edge (start run {start['measured']:.4f} V, ngspice cpu "
+             f"{start_cpu:.0f} s), armed at {SPLIT_ARM_TIME * 1e9:g} ns, ck_ref stepped by "
+             f"{STEP * 1e12:g} ps at {step_at * 1e9:.3f} ns, {CYCLES_AFTER_STEP} cycles after "
+             f"it; lock figures from the final locked cycles before the step; ngspice cpu "
+             f"{cpu:.0f} s, wall {wall:.0f} s"]
     notes += faults
     if lost:
         notes.append(lost)
@@ -816,13 +886,17 @@ def main(argv=None):
         delays = tree_delays(table, nodes, corner.vdd)
         line = line_at(p, args.fref, code, band, p.vinit, 1)
         stages, predicted = choose_stages(line, delays, period, args.start_lag)
+        replica_cpu, _ = simulate(tree_setup, replica_deck(tree_setup, stages), "replica")
+        table = measure.read_table(tree_setup.folder / "replica.dat", ["v(dll_out)", "v(ck_fb)"])
+        tree_delay = float(tree_delays(table, ["ck_fb"], corner.vdd)[0])
         print(f"# corner {corner.name}, {args.fref / 1e6:g} MHz, {form} form; model fit "
-              f"{fit_cpu:.0f} s and tree deck {tree_cpu:.0f} s of ngspice cpu")
+              f"{fit_cpu:.0f} s and tree decks {tree_cpu + replica_cpu:.0f} s of ngspice cpu")
         print(f"# model search: code {code}, band {band}; line delay at vinit {line * 1e12:.0f} ps;"
               f" tree replica of {stages} {TREE_CELL} with {TREE_WIRE_FF} fF each, "
-              f"{delays[stages - 1] * 1e12:.0f} ps, predicted start error {predicted * 1e12:.0f} ps")
+              f"{delays[stages - 1] * 1e12:.0f} ps in the chain and {tree_delay * 1e12:.1f} ps "
+              f"from og with the loads of ck_fb, predicted start error {predicted * 1e12:.0f} ps")
         form_run = split_form if form == "split" else full_form
-        groups = form_run(setup, p, args.fref, stages, float(delays[stages - 1]), args.max_step)
+        groups = form_run(setup, p, args.fref, stages, tree_delay, args.max_step)
     except (LoopError, ValueError, RuntimeError, OSError, subprocess.SubprocessError) as error:
         sys.exit(f"loop bench failed: {error}")
 

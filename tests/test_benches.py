@@ -634,6 +634,42 @@ def test_tree_delays_missing_edge_fails():
         loop.tree_delays(table, nodes, VDD)
 
 
+def test_replica_deck_drives_the_chosen_chain_from_og_into_the_loads_of_ck_fb(tmp_path):
+    class Setup:
+        folder = tmp_path
+
+        def includes(self):
+            return [".include header", ".include cells", ".include leaves", ".include top"]
+
+    text = loop.replica_deck(Setup(), 7)
+    lines = text.splitlines()
+    assert ".include leaves" in lines and ".include top" not in lines
+    assert "xog rise 0 rst dll_out vddb 0 og" in lines
+    stages = [line for line in lines if line.startswith("xtb")]
+    assert len(stages) == 7 and stages[-1].split()[1] == "ck_fb"
+    subset = (tmp_path / "feedback_load.spice").read_text()
+    assert "ckbuf" in subset and "lockdet" in subset
+    ports = subset.splitlines()[0].split()[2:]
+    nets = dict(zip(ports, [line for line in lines if line.startswith("xfeedback")][0].split()[1:]))
+    assert nets["ck_fb"] == "ck_fb" and nets["vdd"] == "vddb"
+    assert all(nets[port] == "0" for port in ("ck_ref", "clk_logic", "hit", "max", "min", "miss"))
+    # the detector's outputs are left to themselves, never tied to a rail
+    assert all(nets[port] == f"load_{port}" for port in ("early", "late", "hit_s", "max_s"))
+
+
+def test_start_level_reads_vctrl_at_the_last_ck_int_edge_before_the_arming_cycle():
+    grid = np.linspace(0, 8 * NS, 8001)
+    ck_int = square([1.25 * NS, 3.75 * NS, 6.25 * NS], 1.25 * NS, 8 * NS)
+    table = {"time": grid, "v(xdut.ck_int)": sample(grid, ck_int),
+             "ctrl": 0.150 + 0.001 * grid / NS}
+    assert loop.start_level(table, VDD, 6.5 * NS) == pytest.approx(0.15625, abs=2e-5)
+    assert loop.start_level(table, VDD, 6.0 * NS) == pytest.approx(0.15375, abs=2e-5)
+    with pytest.raises(loop.LoopError, match="no ck_int edge"):
+        loop.start_level(table, VDD, 1.0 * NS)
+    with pytest.raises(KeyError):
+        loop.start_level({"time": grid, "ctrl": table["ctrl"]}, VDD, 6.5 * NS)
+
+
 def test_choose_stages_lands_nearest_the_target():
     delays = 100 * PS * np.arange(1, 41)
     # the line gives 2000 ps: 1100 ps more wraps to 600 ps late, 2400 ps more to 600 ps early

@@ -139,12 +139,14 @@ form at every corner, because one transistor run with the logic from reset would
 
 1. the model bench's fit (`model.fit`, decks in `benches/model`), which writes the loop model's
    parameters;
-2. a chain of 40 tree-replica stages, which gives the delay of every length;
+2. a chain of 40 tree-replica stages, which gives the delay of every length, and the chosen
+   replica driven by og with the top level's loads on `ck_fb`, which gives the delay that run 1
+   takes;
 3. run 1 (model): the control logic `rtl/dll_ctrl.sv` in Icarus, closed through cocotb around the
    fitted model (`model.loop.Plant`) from reset in automatic mode, until the logic has held its
    lock output for more than 8 logic cycles (120 logic cycles at most);
 4. run 2 (schematic): the whole transistor top level, `spice/jingle_ramp.spice` with every leaf of
-   `spice/`, from run 1's final state, for 32 reference cycles after arming and 12 more after a
+   `spice/`, from run 1's final state, for 24 reference cycles after arming and 12 more after a
    250 ps step of `ck_ref`;
 5. the fitted model's run of the same step from the same state.
 
@@ -156,7 +158,7 @@ the top level's delay path alone, as described under Delay line below.
   bench (register stand-ins, tree replica, loads on the logic inputs) runs from a second source
   at the same voltage, so the IP's power is the first source's alone.
 - **Reference clock.** `ck_ref` is a 0 to `vdd` source with 40 ps edges behind 50 Ω. In run 2
-  the rising edge 32 cycles after the first one that follows arming, and every edge after it,
+  the rising edge 24 cycles after the first one that follows arming, and every edge after it,
   come 250 ps late.
 - **Logic outputs.** In run 2 the logic's register outputs are held by kit cells
   (`sg13g2_tiehi`, `sg13g2_tielo`): the slope code, band and Select at run 1's final values,
@@ -165,14 +167,19 @@ the top level's delay path alone, as described under Delay line below.
   rises at 5 ns, when the detector is armed and the phase error is first read.
 - **Start.** Run 1 starts from the logic's reset, which presets `vctrl` to `vinit`. In run 2 both
   ramps start from ground, as after a reset (an initial condition on `ramp1` and `ramp2`),
-  `vctrl` starts at run 1's final level, and the slave nodes of polmux's two retiming flops
-  start at the held Select.
+  and the slave nodes of polmux's two retiming flops start at the held Select. `vctrl` follows
+  the first ramp up by about 5 mV through the rise comparator's input, so a short run of the
+  same deck from run 1's final level up to the arming cycle's `ck_int` edge comes first, and
+  run 2 starts `vctrl` lower by what it gained there, which puts it at run 1's level when the
+  detector is armed.
 - **Tree replica.** `dll_out` drives a chain of kit `sg13g2_buf_8`, each driving 60 fF of wire
   (`cparasitic`), with 20 fF more on `ck_fb`. Its length is set at each corner so that the loop
   starts with `ck_fb` about 600 ps late. The fitted model gives the delay line's delay with
   `vctrl` at `vinit`, Select high, at the code and band that its search predicts, and the
   fewest stages that bring the wrapped phase error within half a stage of 600 ps are used. Both
-  runs use that chain, and the model takes its delay from the chain's deck. `make loop-r1` aims
+  runs use that chain. The model takes its delay from a deck of the chosen chain alone, driven
+  by og from a kit buffer on its rise input, with the top level's wire on `dll_out` and its
+  `ck_fb` loads (ckbuf and the lock detector, their other inputs held low). `make loop-r1` aims
   at 350 ps instead (design review R1).
 - **Loads.** Each logic input of the IP (`hit_s`, `max_s`, `min_s`, `miss_s`, `early`, `late`,
   `clk_logic`) drives a kit `sg13g2_buf_1`.
