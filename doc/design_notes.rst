@@ -520,8 +520,10 @@ locked mean at typical and 31 ps at fast in the first cycle) is left. The cycles
 from 32 to 24, the lowest multiple of four that leaves 20 locked cycles with margin at both
 corners. The bench's CPU without the fit was 1277 s at typical and 1953 s at fast. The fit, run
 here by the model bench on the same decks, took 238 s and 190 s (``signoff sim signoff/dll.toml
-model``), so a corner comes to about 25 minutes at typical and 36 minutes at fast against the 30
-allowed. At fast run 2 costs about 19 s of CPU a nanosecond, against 12 s at typical.
+model``), so fast comes to about 36 minutes against the 30 allowed. Under signoff at typical
+(``signoff sim signoff/dll.toml loop --corner typical``) the whole bench took 1669 s (28 minutes)
+with its own fit of 279 s, a start run of 127 s and run 2 of 1228 s, and gave the same figures as
+the table. At fast run 2 costs about 19 s of CPU a nanosecond, against 12 s at typical.
 
 **Two cycles a step left a stale edge in the delay line's figures.** To save CPU time the
 delay-line testbench was tried with two cycles on each ``vctrl`` step instead of three. The first
