@@ -38,6 +38,12 @@ which keeps the slope continuous at the knee.
     t_d = comp_delay · (comp_reference_slope / S)^comp_delay_slope_exponent
           + comp_delay_per_volt · (L − comp_reference_level).
 
+The crossing is where the model's own ramp line reaches that level. ``comp_delay`` and
+``comp_delay_per_volt`` are fitted so that release, crossing and delay together give the delay
+deck's time from ``ck_int`` to the rise comparator's output at every level that fires normally,
+because the rise comparator on ``vctrl`` pulls its own ramp off the ramp deck's line by up to
+140 ps, and a delay taken from the true crossing left that error in the delay line.
+
 A crossing gives an edge only when it comes at least ``comp_recovery`` after the release and at
 least ``comp_fire_lead`` before the end of the ramp. Otherwise the ramp ends without a rise
 crossing, which is a miss. The amp comparator shares the cell and the law: a ramp gives a Hit
@@ -254,8 +260,9 @@ ramps is written into the coefficients' source.
      - ckbuf, polmux, both saws, rise, amp and fall comparators (the fall one on ``vpw`` from
        pwdac at duty code 4), og, hitdet, the first tree stage, div4 with one kit register; both
        ramps start at ground and polmux in the non-inverted state; og leaves reset after the
-       first cycle; ``vctrl`` stepped through 20 Ω on the loop filter over the staircase, the
-       middle and the top level, Select toggled once; at the middle level one ``ck_ref`` cycle
+       first cycle; ``vctrl`` on the loop filter, driven through 10 kΩ with a 100 ps pulse at
+       each change of level and floating through the ramps as in the loop, over the staircase,
+       the middle and the top level, each level read at the ``ck_int`` edge, Select toggled once; at the middle level one ``ck_ref`` cycle
        250 ps longer; an offset instance on a ±20 mV triangle
      - clock path, comparator law and recovery, og, hit sample, logic output delay, offset,
        memory of a changed cycle
@@ -430,8 +437,11 @@ exactly once together at every corner, so one edge serves both states. The lock 
 testbench gives −26.7 and 26.1 ps at typical, −22.9 and 19.8 ps at slow and −22.0 and 22.0 ps at
 fast from the first edge after its operating point; it was not run again here.
 
-``model/params/typical.toml`` is the typical sign-off run's ``params.toml``, written by
-``model/bench.py``, and is what the logic testbench uses.
+``model/params/typical.toml`` is a typical sign-off run's ``params.toml``, written by
+``model/bench.py``, and is what the logic testbench uses. The committed file comes from the fit
+before the delay law was taken from the delay deck's own path. Written again by the current
+fit, it leaves three logic cases failing whose cause is not found (``logic-params`` in
+``signoff/pending``), so it has not been replaced.
 
 Limits of the model
 -------------------
