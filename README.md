@@ -38,13 +38,13 @@ rows are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | Figure (typical / slow / fast) | Bench, source | Status |
 |---|---|---|---|---|
-| lock_typical | ≥ 20 cycles | 22 | `loop` run 2, schematic | met |
-| lock_every_corner | ≥ 20 cycles | 22 / 0 (edges lost in 42 cycles) / 21 | `loop` run 2, schematic | pending: slow |
-| lock_start_error | ≥ 500 ps | 580 / 590 / 570 | `loop` run 1, model | met |
-| static_phase_error | ≤ 30 ps | 7.3 / none (no locked cycle) / 11.2 | `loop` run 2, schematic | pending: slow |
+| lock_typical | ≥ 20 cycles | 23 | `loop` run 2, schematic | met |
+| lock_every_corner | ≥ 20 cycles | 23 / 0 (edges lost) / 22 | `loop` run 2, schematic | pending: slow |
+| lock_start_error | ≥ 500 ps | 609 / 658 / 602 | `loop` run 1, model | met |
+| static_phase_error | ≤ 30 ps | 8.1 / none (no locked cycle) / 13.8 | `loop` run 2, schematic | pending: slow |
 | static_phase_error_stretch | ≤ 15 ps (stretch) | as above | `loop` run 2, schematic | not gated |
 | power | ≤ 6 mW at typical | 3.22 | `loop` run 2, schematic | met |
-| model_agreement | ≤ 20 % | 5.4 / none / 11.1 | `loop` run 2 and model | pending: slow |
+| model_agreement | ≤ 20 % | 3.8 / none / 4.7 | `loop` run 2 and model | pending: slow |
 | duty_50 | 46 to 54 % | 66.2 / 73.7 / 57.9 (12 samples a corner: 62.4–67.3, 72.9–76.2, 56.1–58.9) | `duty`, schematic | pending |
 | duty_50_stretch | 48 to 52 % (stretch) | as above | `duty`, schematic | not gated |
 | duty_50_200_stretch | 46 to 54 % at 200 MHz (stretch) | 51.5 / 58.6 / 45.9 | `duty`, schematic | not gated |
@@ -54,12 +54,12 @@ rows are listed, with their reasons, in `signoff/pending`.
 | range_select_high | ≥ 0.6 T | 400 MHz: 0.460 / 0.382 (run fails) / 0.491; 200 MHz: 0.598 / 0.694 / none (run fails) | `vcsdl`, schematic | pending |
 | range_select_low | ≥ 0.6 T | 400 MHz: 0.570 / none / 0.608; 200 MHz: 0.606 / 0.686 / 0.727 (run fails) | `vcsdl`, schematic | pending |
 | range_overlap | ≥ 30° | 400 MHz: -13.4 / none / -1.8; 200 MHz: 36.3 / 67.2 / none | `vcsdl`, schematic | pending |
-| lock_time_200 | ≤ 200 cycles | 172 / 168 / 176 | `model`, model | met |
-| lock_time_400 | ≤ 200 cycles | 168 / 300 / 300 (runs that do not lock within 300 cycles) | `model`, model | pending |
-| flip_recovery_200 | ≤ 60 cycles | 35 / 37 / 31 | `model`, model | met |
-| flip_recovery_400 | ≤ 60 cycles | 33 / 77 / 30 | `model`, model | pending: slow |
-| bandwidth_widest_200, _400 | f_ref/f_bw ≥ 20 | 200 MHz: 32.6 / 34.7 / 24.4; 400 MHz: 33.4 / 34.8 / 26.3 | `model`, model | met |
-| bandwidth_narrowest_200, _400 | f_ref/f_bw ≤ 60 | 200 MHz: 47.9 / 49.9 / 39.9; 400 MHz: 48.6 / 49.9 / 41.7 | `model`, model | met |
+| lock_time_200 | ≤ 200 cycles | 168 / 164 / 172 | `model`, model | met |
+| lock_time_400 | ≤ 200 cycles | 168 / 300 (runs that do not lock within 300 cycles) / 172 | `model`, model | pending: slow |
+| flip_recovery_200 | ≤ 60 cycles | 33 / 34 / 29 | `model`, model | met |
+| flip_recovery_400 | ≤ 60 cycles | 28 / 28 / 25 | `model`, model | met |
+| bandwidth_widest_200, _400 | f_ref/f_bw ≥ 20 | 200 MHz: 28.8 / 30.3 / 21.4; 400 MHz: 25.1 / 26.4 / 19.96 | `model`, model | 200 MHz met; 400 MHz pending: fast |
+| bandwidth_narrowest_200, _400 | f_ref/f_bw ≤ 60 | 200 MHz: 44.2 / 45.6 / 36.9; 400 MHz: 40.6 / 41.9 / 35.4 | `model`, model | met |
 | period_jitter | ≤ 3 ps rms | not printed | no jitter estimate yet | pending |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures of 25 cases (3 listed misses at 400 MHz, `logic-listed-misses`), 0 unknown outputs | `logic`, RTL in Icarus against the model | met |
 | flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 markers, slack ≥ 0 | not printed | the flow is later work | pending |
@@ -79,14 +79,14 @@ held flags seen by the logic at every phase) and `lock_clk_logic_margin`. All ar
 are -23.8 and +23.3 ps, -27.7 and +27.5 ps and -19.8 and +19.6 ps, each check gives 1, the flag
 hold holds in its 12 cases and the logic clock has 1107, 1049 and 1145 ps of margin.
 
-The whole of `.ci/run` took 47.4 minutes on the machine's eight cores (about 315 CPU minutes)
-in the first run of this landing and 44.8 minutes in the second, against the 45 minutes that the
-project allows (pending as `ci-time`, with no margin). The loop bench took 1707,
-1349 and 2294 s of CPU, the duty bench 103 ngspice CPU minutes over its 42 runs, a delay-line
-run 514 to 790 s and the model bench 273 to 293 s a corner. The lock detector's three runs
-started after every other bench's and ran alone for their final 11 minutes. A second run with
-the benches listed longest first in `signoff/dll.toml` started them last as well, so the order
-of the list does not set it, and the list is back in its first order.
+The whole of `.ci/run` took 42.3 minutes on the machine's eight cores in the sign-off run of
+this landing, against the 45 minutes that the project allows and the 30 it aims at
+(`ci-time`). The benches took about 311 minutes of wall time between them: the duty bench 106
+over its 42 runs, the loop bench 1566, 1291 and 2171 s of CPU at typical, slow and fast, a
+delay-line run 550 to 769 s of ngspice CPU, the model bench 174 to 196 s of wall time a corner,
+the lock detector's sweep (`lockdet`) 294 to 322 s and its window's edges (`lockwin`) 363 to
+381 s, and og 160 to 210 s. The detector's two benches now run side by side at the end, where
+its one bench ran alone for 10 to 11 minutes before.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -95,10 +95,10 @@ of the list does not set it, and the list is back in its first order.
 ![delay against vctrl](doc/tuning_400.png)
 
 The lock transients are the loop bench at typical (run 1 on the model, run 2 on the schematic
-against the fitted model's run of the same step) and run 2 at slow, both from the first
-sign-off run of this landing, whose run folders were copied to those that `make loop` fills.
-At slow two cycles read an error before the detector drives `vctrl` to
-`vl`, and no other cycle has both edges (`lock_every_corner`). The tuning plot shows both
+against the fitted model's run of the same step) and run 2 at slow, both from the sign-off run
+of this landing, whose run folders were copied to those that `make loop` fills. At slow two
+cycles read an error before the detector drives `vctrl` to `vl`, and no other cycle has both
+edges (`lock_every_corner`). The tuning plot shows both
 polarities at typical, slow and fast at 400 MHz from the delay-line runs named on it. All three
 are made by `make plots`.
 
