@@ -2145,6 +2145,21 @@ the low band, past the 0.138 top of its band. The pump's diodes are now 4.5 unit
 the cp testbench gives 0.123, 0.115 and 0.124 (0.122, 0.113 and 0.126 in the low band) at
 typical, slow and fast (``make bench-cp CORNER=...``).
 
+**Correction per cycle after the delay law was refitted.** With the delay law taken from the
+delay deck's own path the model gives 0.143 at typical and 0.162 at fast at the searched code
+and ``vinit``, because the rise comparator pulls its own ramp and the delay grows about 4.1 ns/V
+against the ramp's 3.5 ns/V; run 2 of the loop bench agrees (its error after the step shrinks
+by 0.825 and 0.822 a cycle). Both pump diodes were widened from 4.5 to 5.4 units on a copy, a
+pump unit of 0.83 times the ramp's, and the model bench was run at the three corners
+(``signoff sim signoff/dll.toml model``). The gain came down to 0.139 at fast and the widest
+bandwidth at 400 MHz rose from 19.96 to 26.5 there, but at fast none of the 64 lock runs at
+either frequency held lock within 300 cycles (``lock_time_200`` and ``_400`` at 300, both met
+before), and the tree sweeps ended 20.5 to 28.7 ps from zero. The lock detector's window at
+fast ends at -19.8 and +19.6 ps, and the model's static error there is 19.1 ps with the pump
+as it is (run 1 of the loop bench, sign-off run of this landing), so a smaller pump current
+moves the loop's settled error out of the window. The change was not kept. The static error
+at fast, not the pump's ratio alone, has to come down first.
+
 lf
 ~~
 
