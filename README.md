@@ -73,7 +73,7 @@ fitted model with the logic from reset, and its run 2 the whole transistor top l
 The project adds rows of its own for cases of the design review, run by the same command at
 every corner. og (S1, A3): `og_runts` 0, and 19 to 20 `dll_out` pulses in the 20 cycles after
 `rst` is released at each of eight phases (`og_pulses_per_window_min` and `_max`). The lock
-detector (S4, A3): `lock_window_early` and `lock_window_late` between 15 and 30 ps,
+detector (S4, A3, benches `lockwin` and `lockdet` from one deck): `lock_window_early` and `lock_window_late` between 15 and 30 ps,
 `lock_sweep_monotonic`, `lock_outputs_retimed` and `lock_sync_follow`, `lock_flag_hold` (the
 held flags seen by the logic at every phase) and `lock_clk_logic_margin`. All are met: the window edges
 are -23.8 and +23.3 ps, -27.7 and +27.5 ps and -19.8 and +19.6 ps, each check gives 1, the flag
