@@ -2569,6 +2569,21 @@ at 400 MHz, not a fault of the logic. The three cases now also run at 200 MHz, w
 lies 39 mV from the edges and every check passes, and the 400 MHz versions stay in as listed
 misses that the bench prints and leaves out of ``failures``.
 
+On the typical parameters fitted with the refitted delay law, the three drift cases
+(miss_automatic, miss_select_held, beyond_top_select_held) fail. A copy of miss_select_held that
+writes the plant's history (runs by hand on the committed and the regenerated parameters, not
+kept) shows how. With both files the loop locks at 0.46 V, the slope falls to 0.87 of its value,
+and three ramps end without a rise crossing, during which ``vctrl`` falls by about 85 mV a cycle,
+to 0.21 V. On the committed file the first edges after that read -97 ps, the error grows to
+-747 ps and comes back through ``early`` to lock. On the regenerated file, whose delay law grows
+0.67 ns/V with the crossing level against 0.03 ns/V, the same fall reads -196 ps and then -588
+and -947 ps while ``vctrl`` keeps falling to ``vl``, where the error jumps between about -1090
+and +1090 ps in a six-cycle limit cycle with ``min`` set and never relocks. The fault is the
+charge that the miss cycles put on ``vctrl``, about 250 mV in three cycles, which the steeper
+delay law turns into more than the detector can capture. The file has not been replaced, and
+the repair belongs to the miss rule or the pump's behaviour in a cycle without a ``dll_out``
+edge.
+
 Loop model
 ----------
 
