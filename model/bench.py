@@ -23,6 +23,9 @@ ROOT = corners.ROOT
 FREQUENCIES = (200e6, 400e6)
 EXTREMES = (-40.0, 125.0)
 TREE_POINTS = 45
+# a flip never back within 30 ps counts as 240 cycles, four times the recovery limit, so that it
+# fails its row however soon the next flip came
+NEVER_RECOVERED = 240
 
 
 def write_params(path, values, sources, header):
@@ -233,16 +236,22 @@ def report(p, results, runs):
                      f"lock runs not locked within 30 ps at the end of {cap} cycles")
         lines.append(f"lock_cycles_{tag} = {worst(lock, cap)}")
 
-        sweeps = found["sweeps"]["runs"]
-        flips = [(flip["recovery"], flip["span"]) for sweep in sweeps
-                 for flip in sweep["recoveries"]]
-        if not flips:
+        try:
+            sweeps = found["sweeps"]["runs"]
+            recoveries = [flip["recovery"] for sweep in sweeps for flip in sweep["recoveries"]]
+        except (KeyError, TypeError) as error:
+            raise RuntimeError(f"garbled tree sweep results at {tag} MHz: {error!r}") from error
+        if not recoveries:
             raise RuntimeError(f"no Select flip in the tree sweeps at {tag} MHz")
-        never = sum(1 for recovery, _ in flips if recovery is None)
-        lines.append(f"# {tag} MHz: {len(flips)} flips in the tree sweeps, {never} never back "
-                     f"within 30 ps before the next flip or the end")
-        lines.append(f"flip_recovery_cycles_{tag} = "
-                     f"{max(span if recovery is None else recovery for recovery, span in flips)}")
+        for value in recoveries:
+            if value is not None and (type(value) is not int or value < 0):
+                raise RuntimeError(f"flip recovery {value!r} at {tag} MHz is not a cycle count")
+        never = sum(1 for value in recoveries if value is None)
+        lines.append(f"# {tag} MHz: {len(recoveries)} flips in the tree sweeps, {never} never back "
+                     f"within 30 ps before the next flip or the end, each counted as "
+                     f"{NEVER_RECOVERED} cycles")
+        lines.append(f"flip_never_recovered_{tag} = {never}")
+        lines.append(f"flip_recovery_cycles_{tag} = {worst(recoveries, NEVER_RECOVERED)}")
 
         code, band = max(((run["code"], run["band"]) for run in found["lock"]["runs"]),
                          key=lambda pair: sum(1 for run in found["lock"]["runs"]

@@ -83,12 +83,16 @@ def test_worst_counts_an_unsettled_run_as_the_cap():
     assert bench.worst([10, None, 40], 300) == 300
 
 
-def runs(lock_cycles, recoveries):
+def runs(lock_cycles, recoveries, down=None):
+    """Bench results with the given flip recoveries in the upward sweep, and in the downward one
+    (the same unless given)."""
     lock = [{"cycles": value, "code": 27, "band": 0} for value in lock_cycles]
-    sweeps = [{"direction": direction, "flips": len(recoveries),
-               "recoveries": [{"recovery": value, "span": 400} for value in recoveries],
-               "missing_edges": len(recoveries), "final_worst": 8 * PS, "locked": 1}
-              for direction in (1, -1)]
+    sweeps = []
+    for direction, values in ((1, recoveries), (-1, recoveries if down is None else down)):
+        flips = [value if isinstance(value, dict) else {"recovery": value, "span": 400}
+                 for value in values]
+        sweeps.append({"direction": direction, "flips": len(flips), "recoveries": flips,
+                       "missing_edges": len(flips), "final_worst": 8 * PS, "locked": 1})
     drift = [{"case": case, "tree": 0.0, "code": 27, "flips": 0, "misses": 0,
               "missing_edges": 0, "final_worst": 6 * PS, "locked": 1}
              for case in ("cold_to_hot", "hot_to_cold")]
@@ -113,11 +117,93 @@ def test_report_takes_the_worst_run_at_each_frequency():
     assert values["lock_cycles_200"] == 180
     assert values["lock_cycles_400"] == 300
     assert values["flip_recovery_cycles_200"] == 35
-    assert values["flip_recovery_cycles_400"] == 400
+    assert values["flip_recovery_cycles_400"] == bench.NEVER_RECOVERED
+    assert values["flip_never_recovered_200"] == 0
+    assert values["flip_never_recovered_400"] == 2
     assert values["s2_cold_to_hot_final_error_ps_200"] == pytest.approx(6)
     for tag in ("200", "400"):
         assert 20 < values[f"bw_divisor_low_{tag}"] <= values[f"bw_divisor_high_{tag}"]
     assert all(math.isfinite(value) for value in values.values())
+
+
+def flip_figures(recoveries, down=None):
+    p = params.load(CASES / "model_params.toml")
+    found = {200e6: runs([120] * 64, [20]), 400e6: runs([90] * 64, recoveries, down)}
+    values = figures(bench.report(p, {"pump": {"code": 22}}, found))
+    return values["flip_recovery_cycles_400"], values["flip_never_recovered_400"]
+
+
+def test_never_recovered_cap_fails_the_row():
+    assert bench.NEVER_RECOVERED > 60
+    assert bench.worst([None, 35], bench.NEVER_RECOVERED) == bench.NEVER_RECOVERED
+
+
+def test_flip_that_never_comes_back_fails_the_figure():
+    # one flip at reference cycle 44, after which the error stays at 100 ps to the end
+    sel = [1] * 10 + [0] * 90
+    errors = [5 * PS] * 44 + [100 * PS] * 356
+    found = scenarios.flip_recoveries(FakeLoop(sel, errors), 0)
+    assert [item["recovery"] for item in found] == [None]
+    value, never = flip_figures(found, [])
+    assert value == bench.NEVER_RECOVERED and value > 60
+    assert never == 1
+
+
+def test_chattering_flips_fail_the_figure():
+    # Select changes every 7 or 8 logic cycles, about 30 reference cycles apart, with the error
+    # out of the limit between them; after the last change the loop settles
+    sel, value = [], 1
+    for length in [7, 8] * 5:
+        sel += [value] * length
+        value = 1 - value
+    sel += [value] * 60
+    refs = [4 * cycle + 4 for cycle in range(1, len(sel)) if sel[cycle] != sel[cycle - 1]]
+    errors = [5 * PS] * (4 * len(sel) + 4)
+    for first, last in zip(refs, refs[1:]):
+        errors[first:last] = [120 * PS] * 10 + [20 * PS] * (last - first - 10)
+    errors[refs[-1]:refs[-1] + 17] = [-150 * PS] * 17
+    found = scenarios.flip_recoveries(FakeLoop(sel, errors), 0)
+    assert len(found) == 10
+    assert {item["span"] for item in found[:-1]} == {28, 32}
+    assert [item["recovery"] for item in found] == [None] * 9 + [17]
+    value, never = flip_figures(found, [])
+    assert value == bench.NEVER_RECOVERED and value > 60
+    assert never == 9
+
+
+def test_recovered_flips_give_the_slowest_recovery():
+    assert flip_figures([13], []) == (13, 0)
+    assert flip_figures([20, 35], []) == (35, 0)
+    assert flip_figures([35, 20], []) == (35, 0)
+    assert flip_figures([20], [35]) == (35, 0)
+    assert flip_figures([35], [20]) == (35, 0)
+    assert flip_figures([None, 35], []) == (bench.NEVER_RECOVERED, 1)
+    assert flip_figures([35, None], [None]) == (bench.NEVER_RECOVERED, 2)
+
+
+def test_never_recovered_flip_is_counted_as_the_cap_not_its_span():
+    short = {"recovery": None, "span": 30}
+    assert flip_figures([short, 20], []) == (bench.NEVER_RECOVERED, 1)
+    assert flip_figures([20, short], [short]) == (bench.NEVER_RECOVERED, 2)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda found: found.pop("sweeps"),
+    lambda found: found["sweeps"].pop("runs"),
+    lambda found: found["sweeps"]["runs"][0].pop("recoveries"),
+    lambda found: found["sweeps"]["runs"][1]["recoveries"][0].pop("recovery"),
+    lambda found: found["sweeps"]["runs"][0].update(recoveries=None),
+    lambda found: found["sweeps"]["runs"][0]["recoveries"][0].update(recovery="30"),
+    lambda found: found["sweeps"]["runs"][0]["recoveries"][0].update(recovery=-3),
+    lambda found: found["sweeps"]["runs"][0]["recoveries"][0].update(recovery=12.5),
+    lambda found: found["sweeps"]["runs"][0]["recoveries"][0].update(recovery=True),
+])
+def test_report_refuses_garbled_flip_records(garble):
+    p = params.load(CASES / "model_params.toml")
+    found = {200e6: runs([120] * 64, [20]), 400e6: runs([90] * 64, [30])}
+    garble(found[400e6])
+    with pytest.raises(RuntimeError, match="400 MHz"):
+        bench.report(p, {"pump": {"code": 22}}, found)
 
 
 def test_report_refuses_missing_runs():
