@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -5,6 +6,7 @@ import pytest
 from model import params
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 
 
 def text_without(name):
@@ -80,3 +82,15 @@ def test_dump_refuses_a_parameter_without_source():
     sources = dict(loaded.sources, vl="")
     with pytest.raises(params.ParamError, match="vl"):
         params.dump(loaded.values, sources)
+
+
+def test_typical_plant_is_the_generated_fit():
+    path = ROOT / "model" / "params" / "typical.toml"
+    lines = path.read_text().splitlines()
+    recipe = (ROOT / "Makefile").read_text().split("\nmodel-params:")[1].split("\n\n")[0]
+    header = re.findall(r"'(# [^']*)'", recipe)
+    assert len(header) == 3 and lines[:3] == header
+    assert "make model-params" in lines[0] and "do not edit by hand" in lines[0]
+    loaded = params.load(path)
+    assert set(loaded.values) == set(params.UNITS)
+    assert all("typical corner (tt, 1.2 V, 25 C" in source for source in loaded.sources.values())
