@@ -122,8 +122,9 @@ Parameters
 
 Every parameter is a TOML table with its value, its unit and the run or equation that gave it
 (``model/params.py``). A missing parameter, a wrong unit or a value that is not a finite number
-stops the load with ``ParamError`` naming the parameter. ``model/params/typical.toml`` is written
-by the fit and used by the logic testbench.
+stops the load with ``ParamError`` naming the parameter. ``model/params/typical.toml``, the plant
+of the logic testbench, is the model bench's fit at typical and is written by ``make
+model-params`` (see Results).
 
 .. list-table::
    :header-rows: 1
@@ -312,8 +313,12 @@ time in all.
        does not get there at least 60 cycles before its end counts as 300.
    * - flip_recovery_cycles_200, _400
      - the flips of the two tree sweeps below; cycles from each Select change until the error
-       lies within 30 ps for 60 cycles in a row, worst flip. A flip that never gets there before
-       the next one counts as the cycles in between.
+       lies within 30 ps for 60 cycles in a row, looked for up to the next change or the end of
+       the run, worst flip. A flip that never gets there counts as 240 cycles, four times the
+       limit, however soon the next flip came, so chattering flips fail the row.
+   * - flip_never_recovered_200, _400
+     - the flips of the two tree sweeps that never get there, each counted as 240 cycles in the
+       figure above
    * - bw_divisor_low_200, _high_200, _low_400, _high_400
      - smallest and largest f_ref/f_bw over 45 tree delays from 0 to 2.2 T in both polarities,
        at the searched code, with g and L of each locked point
@@ -352,15 +357,20 @@ model --corner typical`` (and ``slow``, ``fast``). Corners are typical (tt, 1.2 
      - 300 (1 of 64 runs)
      - ≤ 200 cycles
    * - flip_recovery_cycles_200
-     - 35
-     - 37
-     - 31
+     - 33
+     - 34
+     - 29
      - ≤ 60 cycles
    * - flip_recovery_cycles_400
-     - 33
-     - 77 (2 of 12 flips)
-     - 30
+     - 28
+     - 28
+     - 25
      - ≤ 60 cycles
+   * - flip_never_recovered_200, _400
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     -
    * - bw_divisor_low_200, _high_200
      - 32.6, 47.9
      - 34.7, 49.9
@@ -412,9 +422,12 @@ model --corner typical`` (and ``slow``, ``fast``). Corners are typical (tt, 1.2 
      - 302 s
      - 300 s
 
-The settled error and the usable ``vctrl`` come from the sign-off runs before the memory was
-added and were not read again. The CPU times were taken on a machine shared with other runs, where
-the bench without the memory cycles took 264 s at typical (see the design notes).
+The settled error and the usable ``vctrl`` come from the sign-off runs before the memory was added
+and were not read again. The flip rows were read again with the figure as defined above, from
+``signoff sim signoff/dll.toml model`` at each corner on the netlists from which the committed
+``model/params/typical.toml`` was fitted; the other rows were not. The CPU times were taken on a
+machine shared with other runs, where the bench without the memory cycles took 264 s at typical (see
+the design notes).
 
 At slow and 400 MHz the search ends at code 31 with the error bit set, and the rise comparator
 gives a normal edge only for crossings from 0.56 ns after the ramp's release to 0.63 ns before
@@ -437,11 +450,16 @@ exactly once together at every corner, so one edge serves both states. The lock 
 testbench gives −26.7 and 26.1 ps at typical, −22.9 and 19.8 ps at slow and −22.0 and 22.0 ps at
 fast from the first edge after its operating point; it was not run again here.
 
-``model/params/typical.toml`` is a typical sign-off run's ``params.toml``, written by
-``model/bench.py``, and is what the logic testbench uses. The committed file comes from the fit
-before the delay law was taken from the delay deck's own path. Written again by the current
-fit, it leaves three logic cases failing whose cause is not found (``logic-params`` in
-``signoff/pending``), so it has not been replaced.
+``model/params/typical.toml`` is what the logic testbench closes its cases around. ``make
+model-params`` runs ``python -m model.bench --corner typical --folder build/model/params``, checks
+the run's ``params.toml`` with the loader and writes it under three header lines that name the
+target and the run, above the bench's own header. The committed file comes from that run on the
+schematic netlists of this landing (91 s of wall time and 174 s of CPU), and it equals value for
+value a separate run of the same fit on the same netlists. Against the earlier file, which was
+fitted before the delay law was taken from the delay deck's own path, ``comp_delay_per_volt``
+moved from 0.030 to 0.668 ns/V, ``memory_first`` from −0.155 to −0.193, ``comp_delay`` from 498
+to 523 ps and ``hit_sample_delay`` from 1.433 to 1.305 ns. The logic testbench was not run on the
+file as part of its regeneration.
 
 Limits of the model
 -------------------
