@@ -18,7 +18,7 @@ BENCH_INPUTS = (["rst"] + [f"duty_reg{index}" for index in range(3)]
 IP_OUTPUTS = ([f"code{index}" for index in range(5)]
               + ["band", "sel", "pd_en", "preset", "code_chg"]
               + [f"duty{index}" for index in range(3)])
-STATUS = [f"status{index}" for index in range(5)]
+STATUS = [f"status{index}" for index in range(6)]
 
 # the logic's output after a clock edge: a kit flop's clock to output, about 100 ps
 COSIM_DELAY = 100e-12
@@ -29,7 +29,7 @@ DAC_EDGE = 40e-12
 CORE_PORTS = ["clk", "rst", "hit_s", "max_s", "min_s", "miss_s", "early", "late", "duty_reg",
               "mode_reg", "sel_value_reg", "slope_reg", "code", "band", "sel", "pd_en", "preset",
               "code_chg", "duty", "status"]
-VECTORS = {"code": 5, "duty": 3, "status": 5, "duty_reg": 3, "mode_reg": 2, "slope_reg": 6}
+VECTORS = {"code": 5, "duty": 3, "status": 6, "duty_reg": 3, "mode_reg": 2, "slope_reg": 6}
 
 
 class CosimError(RuntimeError):

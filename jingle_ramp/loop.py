@@ -69,7 +69,7 @@ PROBES = ["xdut.max", "xdut.min", "xdut.up", "xdut.dn", "xdut.vout_rise", "xdut.
           "miss_s", "xdut.hold", "xdut.xsaw1.gate", "xdut.xmux.selr", "xdut.vout_fall",
           "xdut.xog.clear_n"]
 LOGIC_NETS = ([f"code{index}" for index in range(5)] + ["band", "sel", "pd_en", "preset"]
-              + [f"status{index}" for index in range(5)])
+              + [f"status{index}" for index in range(6)])
 
 
 class LoopError(RuntimeError):

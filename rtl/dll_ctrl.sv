@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 
 module dll_ctrl #(
+    parameter int WATCHDOG_CYCLES = 4,
     parameter int TRIAL_CYCLES = 2,
     parameter int BAND_TRIAL_CODE = 20,
     parameter int PRESET_CYCLES = 2,
@@ -28,7 +29,7 @@ module dll_ctrl #(
     output logic       preset,
     output logic       code_chg,
     output logic [2:0] duty,
-    output logic [4:0] status
+    output logic [5:0] status
 );
 
     typedef enum logic [2:0] {
@@ -46,6 +47,7 @@ module dll_ctrl #(
     localparam logic [COUNT_BITS-1:0] HOLDOFF = COUNT_BITS'(HOLDOFF_CYCLES);
     localparam logic [COUNT_BITS-1:0] LOCK_LAST = COUNT_BITS'(LOCK_SAMPLES - 1);
     localparam logic [COUNT_BITS-1:0] UNLOCK_LAST = COUNT_BITS'(UNLOCK_SAMPLES - 1);
+    localparam logic [COUNT_BITS-1:0] WATCHDOG_LAST = COUNT_BITS'(WATCHDOG_CYCLES - 1);
     localparam logic [4:0] TRIAL_CODE = 5'(BAND_TRIAL_CODE);
 
     // reset release, synchronised
@@ -101,6 +103,8 @@ module dll_ctrl #(
     logic [COUNT_BITS-1:0] holdoff, holdoff_next;
     logic [COUNT_BITS-1:0] in_window_count, in_window_next;
     logic [COUNT_BITS-1:0] out_window_count, out_window_next;
+    logic [COUNT_BITS-1:0] miss_count, miss_count_next;
+    logic [COUNT_BITS-1:0] flag_count, flag_count_next;
     logic [2:0] search_bit, search_bit_next;
     logic [4:0] below, below_next;
     logic [4:0] searched_code, searched_code_next;
@@ -111,12 +115,17 @@ module dll_ctrl #(
     logic       lock, lock_next;
     logic       loss_of_lock, loss_next;
     logic       error, error_next;
+    logic       watchdog, watchdog_next;
     logic       miss_before;
 
     // delay-line setting and Select while running
     logic [4:0] target_code;
     logic       target_band;
+    logic       holdoff_over;
+    logic       window_request;
+    logic       miss_request;
     logic       flip_request;
+    logic       stuck_request;
     logic       change_request;
     logic       in_window;
     logic [4:0] trial_below;
@@ -124,11 +133,20 @@ module dll_ctrl #(
     assign target_code = slope_override ? slope_code : searched_code;
     assign target_band = slope_override ? slope_band : searched_band;
 
-    // a miss asks for a flip only in automatic mode, and only in two samples running: a lone
-    // miss, such as a ramp cut short by an early ck_ref edge, recovers through dn alone.
-    // max, min and miss all wait for the hold-off
-    assign flip_request = !sel_held && (holdoff >= HOLDOFF)
-                       && (max_s || min_s || (miss_s && miss_before));
+    // requests are taken only once the hold-off from pd_en rising has run out
+    assign holdoff_over = (state == RUN) && (holdoff >= HOLDOFF);
+
+    // in automatic mode max or min requests a flip, and so does a miss in two samples running:
+    // a lone miss, such as a ramp cut short by an early ck_ref edge, recovers through dn alone
+    assign window_request = !sel_held && (max_s || min_s);
+    assign miss_request = !sel_held && miss_s && miss_before;
+    assign flip_request = holdoff_over && (window_request || miss_request);
+
+    // watchdog: a loop that has lost its edges sits at a window edge, where with Select held
+    // nothing else restarts it; in automatic mode the flip request comes first
+    assign stuck_request = holdoff_over
+                        && ((miss_s && (miss_count == WATCHDOG_LAST))
+                            || (sel_held && (max_s || min_s) && (flag_count == WATCHDOG_LAST)));
     assign change_request = (sel_held && (sel_value != sel))
                          || (target_code != code) || (target_band != band);
 
@@ -143,6 +161,8 @@ module dll_ctrl #(
         holdoff_next = holdoff;
         in_window_next = '0;
         out_window_next = '0;
+        miss_count_next = '0;
+        flag_count_next = '0;
         search_bit_next = search_bit;
         below_next = below;
         searched_code_next = searched_code;
@@ -156,6 +176,7 @@ module dll_ctrl #(
         lock_next = lock;
         loss_next = loss_of_lock;
         error_next = error;
+        watchdog_next = watchdog;
 
         case (state)
             // high band at the trial code; a hit there means the low band
@@ -236,7 +257,13 @@ module dll_ctrl #(
                     end
                 end
 
-                if (flip_request || change_request) begin
+                if (holdoff_over && miss_s) miss_count_next = miss_count + 1'b1;
+                if (holdoff_over && sel_held && (max_s || min_s))
+                    flag_count_next = flag_count + 1'b1;
+
+                if (stuck_request && !flip_request) watchdog_next = 1'b1;
+
+                if (flip_request || stuck_request || change_request) begin
                     toggle_next = flip_request;
                     pd_en_next = 1'b0;
                     preset_next = 1'b1;
@@ -259,6 +286,8 @@ module dll_ctrl #(
             holdoff <= '0;
             in_window_count <= '0;
             out_window_count <= '0;
+            miss_count <= '0;
+            flag_count <= '0;
             search_bit <= 3'd4;
             below <= '0;
             searched_code <= TRIAL_CODE;
@@ -273,6 +302,7 @@ module dll_ctrl #(
             lock <= 1'b0;
             loss_of_lock <= 1'b0;
             error <= 1'b0;
+            watchdog <= 1'b0;
             miss_before <= 1'b0;
         end else begin
             state <= state_next;
@@ -280,6 +310,8 @@ module dll_ctrl #(
             holdoff <= holdoff_next;
             in_window_count <= in_window_next;
             out_window_count <= out_window_next;
+            miss_count <= miss_count_next;
+            flag_count <= flag_count_next;
             search_bit <= search_bit_next;
             below <= below_next;
             searched_code <= searched_code_next;
@@ -294,10 +326,11 @@ module dll_ctrl #(
             lock <= lock_next;
             loss_of_lock <= loss_next;
             error <= error_next;
+            watchdog <= watchdog_next;
             miss_before <= miss_s;
         end
     end
 
-    assign status = {band, sel, error, loss_of_lock, lock};
+    assign status = {watchdog, band, sel, error, loss_of_lock, lock};
 
 endmodule

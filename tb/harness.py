@@ -10,7 +10,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 DRIVE = ("code", "band", "sel", "pd_en", "preset", "code_chg")
 SENSE = ("hit_s", "max_s", "min_s", "miss_s", "early", "late")
-STATUS = ("lock", "loss_of_lock", "error", "status_sel", "status_band")
+STATUS = ("lock", "loss_of_lock", "error", "status_sel", "status_band", "watchdog")
 
 
 class HarnessError(RuntimeError):
@@ -78,7 +78,8 @@ class Loop:
         record.update(cycle=len(self.records), ref=len(self.plant.history),
                       duty=read(dut.duty, "duty"), status=status, lock=status & 1,
                       loss_of_lock=(status >> 1) & 1, error=(status >> 2) & 1,
-                      status_sel=(status >> 3) & 1, status_band=(status >> 4) & 1)
+                      status_sel=(status >> 3) & 1, status_band=(status >> 4) & 1,
+                      watchdog=(status >> 5) & 1)
         sense = self.plant.logic_cycle(drive)
         record["plant"] = dict(sense)
         if self.override is not None:

@@ -11,17 +11,17 @@ module reset_tb;
     wire  [4:0] code;
     wire        band, sel, pd_en, preset, code_chg;
     wire  [2:0] duty;
-    wire  [4:0] status;
+    wire  [5:0] status;
 
     dll_ctrl dut (.*);
 
-    wire [17:0] outputs = {code, band, sel, pd_en, preset, code_chg, duty, status};
-    logic [17:0] unknown = '0;
+    wire [18:0] outputs = {code, band, sel, pd_en, preset, code_chg, duty, status};
+    logic [18:0] unknown = '0;
     integer checks = 0;
 
     // bits that are x or z at this instant join the count
     task automatic check;
-        for (int index = 0; index < 18; index++)
+        for (int index = 0; index < 19; index++)
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown[index] = 1'b1;
         checks++;
     endtask

@@ -92,7 +92,7 @@ def test_the_sequence_outputs_follow_the_logic(smoke):
     assert [level(smoke, "code_chg", when) for when in (30, 35, 40, 45)] == [1, 0, 1, 0]
     # duty 4 from the synchronised register; no lock, no error, Select high in the status
     assert [level(smoke, f"duty{index}", 92) for index in range(3)] == [0, 0, 1]
-    assert [level(smoke, f"status{index}", 92) for index in range(5)] == [0, 0, 0, 1, 0]
+    assert [level(smoke, f"status{index}", 92) for index in range(6)] == [0, 0, 0, 1, 0, 0]
 
 
 def test_outputs_leave_a_clock_edge_through_the_delay_and_a_kit_buffer(smoke):

@@ -38,3 +38,13 @@ def test_the_command_fails_without_icarus(tmp_path, monkeypatch, capsys):
         reset_test.main(["--folder", str(tmp_path)])
     assert stop.value.code not in (0, None)
     assert "reset_unknown_outputs" not in capsys.readouterr().out
+
+
+def test_a_watchdog_bit_without_reset_is_counted(tmp_path):
+    line = "            watchdog <= 1'b0;\n"
+    text = reset_test.RTL.read_text()
+    assert text.count(line) == 1
+    broken = tmp_path / "dll_ctrl.sv"
+    broken.write_text(text.replace(line, ""))
+    # status bit 5 keeps its unknown power-up value, since nothing sets it in the run
+    assert reset_test.run(broken, tmp_path / "run") == 1
