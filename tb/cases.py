@@ -1,7 +1,9 @@
 """Named cases of the logic testbench: dll_ctrl in Icarus, closed around the loop model.
 
 Each case prints one line, PASS or FAIL with its name and what it checked, and fails its cocotb
-test when any check fails.
+test when any check fails. A failed check shows as "missed: TEXT". A precondition is a condition
+of the scenario rather than of the logic; when one fails the case ends there, and its line starts
+"FAIL NAME: precondition LABEL missed: TEXT", which tb.logic_bench reads.
 """
 
 import math
@@ -22,10 +24,13 @@ PARAMS = Path(os.environ.get("LOGIC_MODEL_PARAMS", ROOT / "model" / "params" / "
 
 # timing of the logic as the architecture sets it, in logic cycles; never read from the design
 PRESET_CYCLES = 2
+TREE_WAIT_CYCLES = 2
 HOLDOFF_CYCLES = 8
 LOCK_SAMPLES = 8
 UNLOCK_SAMPLES = 4
+WATCHDOG_CYCLES = 4
 BAND_TRIAL_CODE = 20
+CONFIG_LATENCY = 4
 
 # the specification's figures that the cases hold the loop to
 LOCK_LIMIT_REFS = 200
@@ -41,25 +46,51 @@ FAILED_SLOPE_SCALE = 0.5
 # a step of ck_ref, as a fraction of the period, that ends one ramp before its crossing
 LONE_MISS_STEP = 0.45
 
+# a rise comparator that cannot fire near the bottom of the window, as at slow (design review
+# D3): its recovery lengthened until the ramp has reached this fraction of the window above vl
+DEAD_FRACTION = 0.15
+
+# the locked point above the lowest level that fires, less than one missing edge's dn moves vctrl
+DEAD_MARGIN = 0.04
+
+MISSED = "missed: "
+
 
 class Case:
     def __init__(self, name):
         self.name = name
         self.results = []
+        self.unmet = None
 
     def check(self, ok, text):
+        if MISSED in text:
+            raise ValueError(f"{self.name}: a check's text may not hold {MISSED!r}")
         self.results.append((bool(ok), text))
         return bool(ok)
+
+    def precondition(self, ok, label, text):
+        """A condition of the scenario; when it fails the case ends here."""
+        if not label or any(character.isspace() for character in label) or MISSED in text:
+            raise ValueError(f"{self.name}: precondition label {label!r} or text unusable")
+        if ok:
+            self.results.append((True, text))
+            return
+        self.unmet = (label, text)
+        self.finish()
 
     def finish(self):
         failed = [text for ok, text in self.results if not ok]
         passed = [text for ok, text in self.results if ok]
-        if not self.results:
+        if not self.results and self.unmet is None:
             failed = ["no check ran"]
-        verdict = "FAIL" if failed else "PASS"
-        shown = ([f"missed: {text}" for text in failed] + passed)
+        shown = []
+        if self.unmet is not None:
+            label, text = self.unmet
+            shown.append(f"precondition {label} {MISSED}{text}")
+        shown += [f"{MISSED}{text}" for text in failed] + passed
+        verdict = "FAIL" if len(shown) > len(passed) else "PASS"
         print(f"{verdict} {self.name}: " + "; ".join(shown), flush=True)
-        assert not failed, f"{self.name}: " + "; ".join(failed)
+        assert verdict == "PASS", f"{self.name}: " + "; ".join(shown[:len(shown) - len(passed)])
 
 
 def params():
@@ -162,6 +193,16 @@ def requested_by_plant(loop, cycle):
         sample["plant"][name] for name in ("max_s", "min_s", "miss_s"))
 
 
+def plant_flags(record):
+    return [name for name in ("max_s", "min_s", "miss_s") if record["plant"][name]]
+
+
+def watchdog_quiet(case, loop, start, what):
+    set_at = [record["cycle"] for record in loop.records[start:] if record["watchdog"]]
+    case.check(not set_at, f"{what}: watchdog bit 0 throughout"
+                           + (f" (set from cycle {set_at[0]})" if set_at else ""))
+
+
 def sar_codes(hits, band_hit):
     """Codes that the search must drive, and its result, for the hit answers it was given."""
     below, codes = 0, [BAND_TRIAL_CODE]
@@ -199,6 +240,7 @@ async def cold_start(dut, fref, expected_band):
                f"31, no error)")
     case.check(len(select_changes(loop, loop.release_cycle)) <= 1,
                f"{len(select_changes(loop, loop.release_cycle))} Select changes (at most one)")
+    watchdog_quiet(case, loop, 0, "search and cold start")
     case.finish()
 
 
@@ -309,15 +351,18 @@ async def overlap_loop(dut, case, fref):
     plant_params = params()
     code, band = await search_only(dut, plant_params, fref)
     choice, margin = both_polarities(plant_params, fref, code, band)
-    span = plant_params.vh - plant_params.vl
-    if not case.check(choice is not None and margin >= 0.05 * span,
-                      f"a target with {margin * 1e3:.0f} mV to the window's edges in both "
-                      f"polarities (at least 5% of the window)"):
-        return None
+    overlap_precondition(case, plant_params, choice, margin)
     tree = tree_for(plant_params, fref, code, band, choice)
     loop = Loop(dut, model_loop.Plant(plant_params, fref, tree, 0.0), fref)
     await loop.reset()
     return loop
+
+
+def overlap_precondition(case, plant_params, choice, margin):
+    span = plant_params.vh - plant_params.vl
+    case.precondition(choice is not None and margin >= 0.05 * span, "overlap",
+                      f"a target with {margin * 1e3:.0f} mV to the window's edges in both "
+                      f"polarities (at least 5% of the window)")
 
 
 class Stimulus:
@@ -354,8 +399,6 @@ async def max_after_flip_case(dut, name, fref):
     start_clock(dut, fref)
     for cycles, second in ((HOLDOFF_CYCLES + 2, True), (HOLDOFF_CYCLES - 2, False)):
         loop = await overlap_loop(dut, case, fref)
-        if loop is None:
-            break
         stimulus = Stimulus(loop, {"after": {"max_s": 1}}, cycles)
         loop.override = stimulus
         await loop.run(80, until=lambda record: stimulus.armed is not None
@@ -399,25 +442,24 @@ async def toggle_miss_case(dut, name, fref):
     case = Case(name)
     start_clock(dut, fref)
     loop = await overlap_loop(dut, case, fref)
-    if loop is not None:
-        # the toggle's miss is stretched on the logic's input from the flip to two cycles past
-        # the re-arming, so that the logic samples it whatever its phase
-        stimulus = Stimulus(loop, {"during": {"miss_s": 1}, "after": {"miss_s": 1}}, 2)
-        loop.override = stimulus
-        await loop.run(150)
-        if case.check(stimulus.armed is not None,
-                      "one cycle of max_s flipped Select and the detector re-armed"):
-            flip_ref = loop.records[stimulus.flip]["ref"]
-            misses = [entry for entry in loop.plant.history[flip_ref - 4:flip_ref + 12]
-                      if entry["miss"]]
-            case.check(misses, f"the plant's held ramp made a miss after the toggle "
-                               f"({len(misses)} reference cycles)")
-            drops = falls(loop, stimulus.armed)
-            own = [cycle for cycle in drops if not requested_by_plant(loop, cycle)]
-            case.check(not own and (not drops or drops[0] >= stimulus.armed + HOLDOFF_CYCLES),
-                       f"no request taken before the hold-off's end and none from the miss "
-                       f"({len(drops)} taken later on the plant's own flags)")
-            settled(loop, case, 40, "after the flip")
+    # the toggle's miss is stretched on the logic's input from the flip to two cycles past
+    # the re-arming, so that the logic samples it whatever its phase
+    stimulus = Stimulus(loop, {"during": {"miss_s": 1}, "after": {"miss_s": 1}}, 2)
+    loop.override = stimulus
+    await loop.run(150)
+    if case.check(stimulus.armed is not None,
+                  "one cycle of max_s flipped Select and the detector re-armed"):
+        flip_ref = loop.records[stimulus.flip]["ref"]
+        misses = [entry for entry in loop.plant.history[flip_ref - 4:flip_ref + 12]
+                  if entry["miss"]]
+        case.check(misses, f"the plant's held ramp made a miss after the toggle "
+                           f"({len(misses)} reference cycles)")
+        drops = falls(loop, stimulus.armed)
+        own = [cycle for cycle in drops if not requested_by_plant(loop, cycle)]
+        case.check(not own and (not drops or drops[0] >= stimulus.armed + HOLDOFF_CYCLES),
+                   f"no request taken before the hold-off's end and none from the miss "
+                   f"({len(drops)} taken later on the plant's own flags)")
+        settled(loop, case, 40, "after the flip")
     case.finish()
 
 
@@ -459,6 +501,7 @@ async def flip_at_vh(dut):
                    f"last sample")
         if flips:
             settled(loop, case, 40, f"phase {quarter}/4 T, relock")
+        watchdog_quiet(case, loop, 0, f"phase {quarter}/4 T")
     case.finish()
 
 
@@ -488,8 +531,7 @@ async def max_one_in_four(dut):
     plant_params = params()
     code, band = await search_only(dut, plant_params, fref)
     choice, margin = both_polarities(plant_params, fref, code, band)
-    if not case.check(choice is not None, "a target that both polarities reach"):
-        case.finish()
+    case.precondition(choice is not None, "overlap", "a target that both polarities reach")
     tree = tree_for(plant_params, fref, code, band, choice)
     for quarter in range(4):
         plant = PulsedMax(plant_params, fref, tree, 0.0)
@@ -511,6 +553,7 @@ async def max_one_in_four(dut):
                        f"{flips[0] - requests[0]['cycle'] if requests else None} cycles later "
                        f"({1 + PRESET_CYCLES})")
             settled(loop, case, 40, f"phase {quarter}/4, relock")
+        watchdog_quiet(case, loop, 0, f"phase {quarter}/4")
     case.finish()
 
 
@@ -521,11 +564,7 @@ async def select_write_armed_case(dut, name, fref):
     plant_params = params()
     code, band = await search_only(dut, plant_params, fref)
     choice, margin = both_polarities(plant_params, fref, code, band)
-    span = plant_params.vh - plant_params.vl
-    if not case.check(choice is not None and margin >= 0.05 * span,
-                      f"a target with {margin * 1e3:.0f} mV to the window's edges in both "
-                      f"polarities (at least 5% of the window)"):
-        case.finish()
+    overlap_precondition(case, plant_params, choice, margin)
     tree = tree_for(plant_params, fref, code, band, choice)
     loop = await locked_loop(dut, plant_params, fref, tree)
     case.check(loop.records[-1]["lock"] and loop.records[-1]["sel"] == 1,
@@ -605,6 +644,95 @@ def top_delay(plant_params, fref, code, band):
     return model_loop.line_delay(plant_params, fref, code, band, low)
 
 
+def drifted(plant_params, fref, code, band, vctrl):
+    """The parameters with every slope lowered until the latest crossing that fires lies 10 mV
+    under vctrl, and that scale."""
+    ramp_time = (period(fref) - plant_params.release_delay + plant_params.reset_onset
+                 - plant_params.comp_fire_lead)
+    full = model_loop.slope(plant_params, code, band)
+    low, high = 0.3, 1.0
+    for _ in range(40):
+        middle = (low + high) / 2
+        top = model_loop.ramp_level(plant_params, full * middle, ramp_time)
+        if top - plant_params.comp_offset < vctrl - 0.01:
+            low = middle
+        else:
+            high = middle
+    return plant_params.replace(
+        slope_per_code_high=plant_params.slope_per_code_high * low,
+        slope_offset_high=plant_params.slope_offset_high * low,
+        slope_per_code_low=plant_params.slope_per_code_low * low,
+        slope_offset_low=plant_params.slope_offset_low * low), low
+
+
+class LaterParams(model_loop.Plant):
+    """The plant with new parameters from a chosen reference cycle on, so that a change can
+    start at any of the four reference cycles of a logic cycle."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.pending = None
+        self.pending_ref = None
+
+    def set_params_at(self, params, ref):
+        self.pending, self.pending_ref = params, ref
+
+    def _ref_rise(self):
+        if self.pending is not None and len(self.history) >= self.pending_ref:
+            self.set_params(self.pending)
+            self.pending = None
+        super()._ref_rise()
+
+
+@cocotb.test()
+async def miss_automatic(dut):
+    """Design review S2 and V4: the ramp's top falls below vctrl after lock, in automatic mode,
+    with the change at each reference cycle of a logic cycle; misses of the plant's own in two
+    samples running must flip Select."""
+    case = Case("miss_automatic")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    locked_at = plant_params.vh - 0.03
+    tree = tree_for(plant_params, fref, code, band, locked_at)
+    flipped = []
+    for offset in range(4):
+        where = f"change at reference cycle {offset}"
+        plant = LaterParams(plant_params, fref, tree, 0.0)
+        loop = Loop(dut, plant, fref)
+        await loop.reset()
+        await run_to_lock(loop, 120)
+        case.precondition(loop.records[-1]["lock"], "locked",
+                          f"{where}: locked near the top of the window ({locked_at:.3f} V)")
+        lowered, scale = drifted(plant_params, fref, code, band, plant.history[-1]["vctrl"])
+        changed = len(loop.records)
+        plant.set_params_at(lowered, len(plant.history) + offset)
+        await loop.run(150)
+
+        # the first two samples after the change that carry a flag of the plant's own
+        flagged = [record["cycle"] for record in loop.records[changed:] if plant_flags(record)]
+        first = flagged[0] if flagged else None
+        pair = ([loop.records[first], loop.records[first + 1]]
+                if first is not None and first + 1 < len(loop.records) else [])
+        if pair and all(plant_flags(record) == ["miss_s"] for record in pair):
+            flipped.append(offset)
+            flips = select_changes(loop, changed - 1)
+            second = first + 1
+            case.check(loop.records[second]["pd_en"] and not loop.records[second + 1]["pd_en"],
+                       f"{where}: miss_s alone in two samples running, pd_en falls on the edge "
+                       f"that takes the second")
+            case.check(flips and flips[0] == second + 1 + PRESET_CYCLES,
+                       f"{where}: Select toggles {flips[0] - second if flips else None} cycles "
+                       f"after the second sample ({1 + PRESET_CYCLES})")
+        watchdog_quiet(case, loop, changed, where)
+        settled(loop, case, 40, f"{where}, slope at {scale:.2f}, relock")
+    case.precondition(flipped, "alignment",
+                      f"the plant's own miss_s alone in two samples running, at reference cycles "
+                      f"{flipped} of the change (at least one)")
+    case.finish()
+
+
 async def drift_case(dut, name, mode, beyond=False):
     """Design review S2 and C4: the ramp's top falls below vctrl after lock; with beyond, the
     target then moves a tenth of a period past the delay at the ramp's top, under vh."""
@@ -616,42 +744,27 @@ async def drift_case(dut, name, mode, beyond=False):
     locked_at = plant_params.vh - 0.03
     tree = tree_for(plant_params, fref, code, band, locked_at)
     loop = await locked_loop(dut, plant_params, fref, tree, mode=mode, sel_value=1)
-    case.check(loop.records[-1]["lock"], f"locked near the top of the window ({locked_at:.3f} V)")
-
-    # slope lowered until the latest crossing that fires lies 10 mV under the locked vctrl
-    ramp_time = (period(fref) - plant_params.release_delay + plant_params.reset_onset
-                 - plant_params.comp_fire_lead)
-    full = model_loop.slope(plant_params, code, band)
-    low, high = 0.3, 1.0
-    for _ in range(40):
-        middle = (low + high) / 2
-        top = model_loop.ramp_level(plant_params, full * middle, ramp_time)
-        if top - plant_params.comp_offset < loop.plant.history[-1]["vctrl"] - 0.01:
-            low = middle
-        else:
-            high = middle
-    scale = low
-    drifted = plant_params.replace(
-        slope_per_code_high=plant_params.slope_per_code_high * scale,
-        slope_offset_high=plant_params.slope_offset_high * scale,
-        slope_per_code_low=plant_params.slope_per_code_low * scale,
-        slope_offset_low=plant_params.slope_offset_low * scale)
+    case.precondition(loop.records[-1]["lock"], "locked",
+                      f"locked near the top of the window ({locked_at:.3f} V)")
+    lowered, scale = drifted(plant_params, fref, code, band, loop.plant.history[-1]["vctrl"])
     changed = len(loop.records)
     changed_ref = len(loop.plant.history)
-    loop.plant.set_params(drifted)
+    loop.plant.set_params(lowered)
     if beyond:
-        top = top_delay(drifted, fref, code, band)
+        top = top_delay(lowered, fref, code, band)
         tree = (-(top + 0.1 * period(fref))) % period(fref)
         while tree < 0.3e-9:
             tree += period(fref)
         loop.plant.tree_delay = tree
     await loop.run(150)
     misses = [entry for entry in loop.plant.history[changed_ref:] if entry["miss"]]
-    case.check(misses, f"ramps without a rise crossing after the slope fell to {scale:.2f} of "
-                       f"its value ({len(misses)} reference cycles)")
+    case.precondition(misses, "misses",
+                      f"ramps without a rise crossing after the slope fell to {scale:.2f} of its "
+                      f"value ({len(misses)} reference cycles)")
     seen = [record["cycle"] for record in loop.records[changed:] if record["sense"]["miss_s"]]
     flips = select_changes(loop, changed - 1)
-    if mode == 0 and beyond:
+    watchdog = loop.records[-1]["watchdog"]
+    if mode == 0:
         if case.check(seen and flips, "miss_s seen and Select flipped"):
             request = loop.records[flips[0] - PRESET_CYCLES - 1]
             before = loop.records[flips[0] - PRESET_CYCLES - 2]
@@ -661,24 +774,20 @@ async def drift_case(dut, name, mode, beyond=False):
             # the missing edges can also slip the detector, whose dn then runs vctrl to vl
             case.check(flags and request["sense"] == request["plant"],
                        f"the flip was requested by the plant's own {', '.join(flags) or 'nothing'}")
+        watchdog_quiet(case, loop, changed, "automatic mode")
         settled(loop, case, 40, "relock in the other polarity")
     elif beyond:
         case.check(seen, f"miss_s seen by the logic ({len(seen)} cycles)")
-        case.check(not flips, f"{len(flips)} Select changes in mode 1 (none)")
+        case.check(not flips, f"{len(flips)} Select changes in mode 1 (none), watchdog bit "
+                              f"{watchdog}")
         tail = loop.plant.history[-41:-1]
         edges = sum(1 for entry in tail if entry["phase_error"] is not None)
         case.check(edges >= 30, f"dll_out edges in {edges} of the last 40 reference cycles with "
                                 f"the target out of reach (at least 30)")
     else:
-        case.check(not flips, f"{len(flips)} Select changes (none): the misses recover "
-                              f"through dn")
+        case.check(not flips, f"{len(flips)} Select changes (none), watchdog bit {watchdog}")
         settled(loop, case, 40, "recovered")
     case.finish()
-
-
-@cocotb.test()
-async def miss_automatic(dut):
-    await drift_case(dut, "miss_automatic", 0)
 
 
 @cocotb.test()
@@ -694,6 +803,161 @@ async def beyond_top_automatic(dut):
 @cocotb.test()
 async def beyond_top_select_held(dut):
     await drift_case(dut, "beyond_top_select_held", 1, beyond=True)
+
+
+# watchdog
+
+async def edges_stopped_case(dut, name, mode):
+    """Design review D3: a lost edge near the bottom of the window, where the rise comparator
+    cannot fire, lets the detector's reference-first dn run vctrl to vl with min and miss set."""
+    case = Case(name)
+    fref = 400e6
+    start_clock(dut, fref)
+    base = params()
+    code, band = await search_only(dut, base, fref)
+    lowest = base.vl + DEAD_FRACTION * (base.vh - base.vl)
+    recovery = model_loop.crossing_delay(base, model_loop.slope(base, code, band),
+                                         lowest + base.comp_offset)
+    plant_params = base.replace(comp_recovery=max(base.comp_recovery, recovery))
+    tree = tree_for(plant_params, fref, code, band, lowest + DEAD_MARGIN)
+    loop = Loop(dut, model_loop.Plant(plant_params, fref, tree, 0.0), fref)
+    loop.configure(mode=mode, sel_value=1, slope=(band << 5) | code)
+    await loop.reset()
+    await run_to_lock(loop, 120)
+    case.precondition(loop.records[-1]["lock"], "locked",
+                      f"locked {DEAD_MARGIN * 1e3:.0f} mV above {lowest:.3f} V, below which the "
+                      f"comparator's recovery of {plant_params.comp_recovery * 1e12:.0f} ps gives "
+                      f"no edge")
+
+    # ck_ref early, which ends one ramp before its crossing
+    stepped = len(loop.records)
+    stepped_ref = len(loop.plant.history)
+    loop.plant.phase_step(-LONE_MISS_STEP * period(fref))
+    await loop.run(150)
+    drops = falls(loop, stepped)
+    acted = drops[0] if drops else None
+    before = loop.plant.history[stepped_ref:None if acted is None else loop.records[acted]["ref"]]
+    stuck = [entry for entry in before
+             if entry["phase_error"] is None and entry["min"] and entry["miss"]]
+    case.precondition(len(stuck) >= 4, "edges",
+                      f"ck_ref {LONE_MISS_STEP:.2f} T early: no dll_out edge, min and miss set, "
+                      f"in {len(stuck)} reference cycles before pd_en fell (at least 4)")
+
+    flips = select_changes(loop, stepped - 1)
+    case.check(acted is not None, "pd_en fell after the edges stopped")
+    if acted is not None and mode == 0:
+        request = loop.records[acted - 1]
+        case.check(flips and flips[0] == acted + PRESET_CYCLES and requested_by_plant(loop, acted),
+                   f"a flip acted, requested by the plant's own {', '.join(plant_flags(request))}")
+        watchdog_quiet(case, loop, 0, "automatic mode, the flip's request first")
+    elif acted is not None:
+        window = loop.records[acted - WATCHDOG_CYCLES:acted]
+        case.check(all(record["sense"] == record["plant"] and plant_flags(record)
+                       for record in window),
+                   f"the plant's own min_s or miss_s in the {WATCHDOG_CYCLES} samples before "
+                   f"pd_en fell")
+        case.check(loop.records[acted]["watchdog"] and not loop.records[acted - 1]["watchdog"]
+                   and all(record["watchdog"] for record in loop.records[acted:]),
+                   "watchdog bit set on the edge that drops pd_en, and held")
+        preset = loop.records[acted:acted + PRESET_CYCLES + TREE_WAIT_CYCLES]
+        rearmed = loop.records[acted + PRESET_CYCLES + TREE_WAIT_CYCLES]
+        case.check(all(not record["pd_en"] and record["preset"] for record in preset)
+                   and rearmed["pd_en"] and not rearmed["preset"],
+                   f"pd_en low and preset high for {PRESET_CYCLES + TREE_WAIT_CYCLES} cycles, "
+                   f"then re-armed")
+        case.check(not flips and all(record["code"] == code for record in loop.records[stepped:]),
+                   f"{len(flips)} Select changes (none), code {code} kept")
+    settled(loop, case, 40, "restart and relock")
+    case.finish()
+
+
+@cocotb.test()
+async def edges_stopped_automatic(dut):
+    await edges_stopped_case(dut, "edges_stopped_automatic", 0)
+
+
+@cocotb.test()
+async def edges_stopped_select_held(dut):
+    await edges_stopped_case(dut, "edges_stopped_select_held", 1)
+
+
+@cocotb.test()
+async def edges_stopped_override(dut):
+    await edges_stopped_case(dut, "edges_stopped_override", 2)
+
+
+def schedule(start, entries):
+    """A stimulus: entries maps logic cycles from start to the flags put on the logic's inputs."""
+    table = {start + offset: flags for offset, flags in entries.items()}
+    return lambda record: table.get(record["cycle"])
+
+
+# flags shorter than the watchdog's run, then runs of exactly its length, on a locked loop
+SHORT_FLAGS = {0: {"max_s": 1}, 2: {"min_s": 1},
+               4: {"max_s": 1}, 5: {"max_s": 1}, 6: {"max_s": 1},
+               8: {"min_s": 1}, 9: {"min_s": 1}, 10: {"min_s": 1},
+               12: {"miss_s": 1},
+               14: {"miss_s": 1}, 15: {"miss_s": 1}, 16: {"miss_s": 1},
+               18: {"max_s": 1}, 19: {"min_s": 1}, 20: {"max_s": 1},
+               22: {"max_s": 1}, 23: {"max_s": 1}, 24: {"max_s": 1},
+               26: {"max_s": 1}, 27: {"max_s": 1}, 28: {"max_s": 1}}
+SHORT_SPAN = 31
+
+
+@cocotb.test()
+async def held_flags(dut):
+    """Design review V1: with Select held, flags of up to three samples running and a lone miss
+    leave pd_en and preset alone; four samples running start the watchdog's preset on the
+    edge that takes the fourth. The flags are a stimulus on the logic's inputs."""
+    case = Case("held_flags")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    tree = tree_for(plant_params, fref, code, band, plant_params.vinit)
+    for mode in (1, 2):
+        loop = Loop(dut, model_loop.Plant(plant_params, fref, tree, 0.0), fref)
+        loop.configure(mode=mode, sel_value=1, slope=(band << 5) | code)
+        await loop.reset()
+        await run_to_lock(loop, 120)
+        case.precondition(loop.records[-1]["lock"], "locked", f"mode {mode}: locked at vinit")
+
+        start = len(loop.records)
+        loop.override = schedule(start, SHORT_FLAGS)
+        await loop.run(SHORT_SPAN)
+        loop.override = None
+        span = loop.records[start:start + SHORT_SPAN]
+        case.precondition(not any(plant_flags(record) for record in span), "quiet",
+                          f"mode {mode}: no flag of the plant's own under the stimulus")
+        case.check(all(record["pd_en"] and not record["preset"] and not record["watchdog"]
+                       for record in span) and not select_changes(loop, start - 1),
+                   f"mode {mode}: pd_en high, preset low, watchdog bit 0 and Select unchanged "
+                   f"through max_s and min_s of one to three samples running, runs of three "
+                   f"apart by one sample, a lone miss_s and three running")
+
+        for flag in ("max_s", "miss_s", "min_s"):
+            await run_to_lock(loop, 120)
+            start = len(loop.records)
+            loop.override = schedule(start, {offset: {flag: 1}
+                                             for offset in range(WATCHDOG_CYCLES)})
+            await loop.run(WATCHDOG_CYCLES + PRESET_CYCLES + TREE_WAIT_CYCLES + 2)
+            loop.override = None
+            drops = falls(loop, start - 1)
+            acted = drops[0] if drops else None
+            case.check(acted == start + WATCHDOG_CYCLES,
+                       f"mode {mode}: {flag} in {WATCHDOG_CYCLES} samples running drops pd_en "
+                       f"{acted - start if acted is not None else None} cycles after the first "
+                       f"({WATCHDOG_CYCLES})")
+            if acted is not None:
+                preset = loop.records[acted:acted + PRESET_CYCLES + TREE_WAIT_CYCLES]
+                case.check(loop.records[acted]["watchdog"] and all(
+                    record["preset"] and not record["pd_en"] for record in preset),
+                           f"mode {mode}: watchdog bit set, preset high and pd_en low for "
+                           f"{PRESET_CYCLES + TREE_WAIT_CYCLES} cycles")
+            case.check(not select_changes(loop, start - 1), f"mode {mode}: no Select change")
+        await run_to_lock(loop, 120)
+        settled(loop, case, 40, f"mode {mode}: relock")
+    case.finish()
 
 
 @cocotb.test()
@@ -722,6 +986,7 @@ async def lone_miss(dut):
     case.check(len(seen) == 1, f"miss_s in {len(seen)} logic samples (one)")
     case.check(not select_changes(loop, stepped - 1), "no Select change")
     settled(loop, case, 40, "after the step")
+    watchdog_quiet(case, loop, 0, "lone miss")
 
     # miss_s in two samples running, a stimulus
     if choice is not None:
@@ -825,6 +1090,52 @@ async def loss_and_relock(dut):
                    "loss of lock set and held")
     case.check(not select_changes(loop, stepped - 1), "no Select change")
     settled(loop, case, 40, "relock after the step")
+    watchdog_quiet(case, loop, 0, "tree delay step")
+    case.finish()
+
+
+@cocotb.test()
+async def lock_count(dut):
+    """Design review V1: lock after exactly 8 in-window samples running and lost after exactly 4
+    out of it. The out-of-window samples are a stimulus (early high on the logic's input); the
+    in-window ones are the plant's own."""
+    case = Case("lock_count")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    tree = tree_for(plant_params, fref, code, band, plant_params.vinit)
+    loop = await locked_loop(dut, plant_params, fref, tree)
+    case.precondition(loop.records[-1]["lock"], "locked", "locked at vinit")
+
+    out = {"early": 1}
+    pattern = {0: out, 1: out, 2: out, 4: out, 5: out, 6: out,
+               8: out, 9: out, 10: out, 11: out, 19: out}
+    start = len(loop.records)
+    loop.override = schedule(start, pattern)
+    await loop.run(30)
+    loop.override = None
+    records = loop.records[start:]
+    case.precondition(all(not (record["plant"]["early"] or record["plant"]["late"]
+                               or record["plant"]["miss_s"]) for record in records),
+                      "window", "the plant's own samples in the window throughout")
+
+    lock = [record["lock"] for record in records]
+    case.check(all(lock[1:9]),
+               "lock kept through three out-of-window samples, one in, three out, one in")
+    case.check(lock[11] and not lock[12],
+               f"lock held after 3 out-of-window samples running and lost after the 4th "
+               f"(lock {lock[11]}, then {lock[12]})")
+    case.check(records[12]["loss_of_lock"] and not records[11]["loss_of_lock"],
+               "loss of lock set on the edge that drops lock")
+    case.check(not any(lock[12:20]),
+               "no lock after 7 in-window samples running, one out of the window next")
+    case.check(not lock[27] and all(lock[28:]),
+               f"lock declared after the 8th in-window sample running and not the 7th "
+               f"(lock {lock[27]}, then {lock[28]})")
+    case.check(not any(record["watchdog"] for record in records)
+               and all(record["pd_en"] for record in records),
+               "detector armed and watchdog bit 0 throughout")
     case.finish()
 
 
@@ -854,4 +1165,62 @@ async def reset_in_search(dut):
                f"the search run again gives code {searched[0]['code'] if searched else None} "
                f"(undisturbed search: {code})")
     settled(loop, case, 40, "lock after the second search")
+    case.finish()
+
+
+# registers
+
+@cocotb.test()
+async def config_write(dut):
+    """Design review V1: a configuration word is taken on the fourth edge after it appears, and
+    a word held for one cycle, or bits that change on different edges, never show."""
+    case = Case("config_write")
+    fref = 400e6
+    start_clock(dut, fref)
+    plant_params = params()
+    code, band = await search_only(dut, plant_params, fref)
+    tree = tree_for(plant_params, fref, code, band, plant_params.vinit)
+    loop = await locked_loop(dut, plant_params, fref, tree)
+    case.precondition(loop.records[-1]["lock"] and loop.records[-1]["duty"] == 4, "locked",
+                      "locked at vinit, duty 4")
+
+    # a held write, 4 to 3
+    start = len(loop.records)
+    loop.configure(duty=3)
+    await loop.run(CONFIG_LATENCY + 2)
+    duty = [record["duty"] for record in loop.records[start:]]
+    case.check(duty == [4] * (CONFIG_LATENCY - 1) + [3] * 3,
+               f"duty 3 written: duty {duty} after each edge, taken on edge {CONFIG_LATENCY}")
+
+    # a word on the inputs for one cycle
+    start = len(loop.records)
+    loop.configure(duty=6)
+    await loop.step()
+    loop.configure(duty=3)
+    await loop.run(CONFIG_LATENCY + 2)
+    duty = [record["duty"] for record in loop.records[start:]]
+    case.check(6 not in duty and duty[-1] == 3, f"duty 6 for one cycle never taken: duty {duty}")
+
+    # 3 to 4 with bit 2 a cycle ahead of bits 1 and 0, which shows 7 for one cycle
+    start = len(loop.records)
+    loop.configure(duty=7)
+    await loop.step()
+    loop.configure(duty=4)
+    await loop.run(CONFIG_LATENCY + 2)
+    duty = [record["duty"] for record in loop.records[start:]]
+    case.check(7 not in duty and duty[CONFIG_LATENCY:] == [4] * 3
+               and duty[CONFIG_LATENCY - 1] == 3,
+               f"duty 4 with its bits a cycle apart: duty {duty}, 7 never shown, 4 taken on edge "
+               f"{CONFIG_LATENCY} after the last bit")
+
+    # mode 1 with sel_value 0 for one cycle
+    start = len(loop.records)
+    loop.configure(duty=4, mode=1, sel_value=0)
+    await loop.step()
+    loop.configure(duty=4, mode=0, sel_value=1)
+    await loop.run(12)
+    records = loop.records[start:]
+    case.check(not select_changes(loop, start - 1) and all(
+        record["pd_en"] and not record["preset"] and record["lock"] for record in records),
+               "mode 1 with sel_value 0 for one cycle never taken: Select, pd_en and lock steady")
     case.finish()

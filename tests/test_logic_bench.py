@@ -92,22 +92,101 @@ def test_bench_counts_the_cases_that_catch_a_missing_hold_off(tmp_path):
         ["FAIL", f"{name}:"] for name in names)
 
 
-def test_listed_misses_leave_the_count_and_others_stay():
-    verdicts = ["PASS cold_start_400: lock", "FAIL toggle_miss: missed: target",
+LISTED = {"toggle_miss": ("overlap", "plant")}
+ON_PRECONDITION = "FAIL toggle_miss: precondition overlap missed: a target; locked"
+
+
+def test_a_listed_case_failing_on_its_precondition_alone_is_excused():
+    verdicts = ["PASS cold_start_400: lock", ON_PRECONDITION,
                 "FAIL loss_and_relock: missed: relock"]
-    listed = {"toggle_miss": "plant"}
-    assert logic_bench.counted_failures(2, verdicts, listed) == (1, ["toggle_miss"])
-    assert logic_bench.counted_failures(2, list(reversed(verdicts)), listed) == (
+    assert logic_bench.counted_failures(3, 2, verdicts, LISTED) == (1, ["toggle_miss"])
+    assert logic_bench.counted_failures(3, 2, list(reversed(verdicts)), LISTED) == (
         1, ["toggle_miss"])
-    assert logic_bench.counted_failures(0, ["PASS toggle_miss: lock"], listed) == (0, [])
-    assert logic_bench.counted_failures(1, ["FAIL loss_and_relock: x"], listed) == (1, [])
+    assert logic_bench.counted_failures(1, 0, ["PASS toggle_miss: lock"], LISTED) == (0, [])
 
 
-def test_listed_misses_need_verdicts_that_agree_with_the_count():
+def test_a_listed_case_failing_on_anything_else_counts():
+    # another check as well as the precondition
+    both = "FAIL toggle_miss: precondition overlap missed: a target; missed: relock; locked"
+    assert logic_bench.counted_failures(1, 1, [both], LISTED) == (1, [])
+    # another check alone
+    assert logic_bench.counted_failures(1, 1, ["FAIL toggle_miss: missed: relock"], LISTED) == (
+        1, [])
+    # a precondition other than the one it is listed for
+    other = "FAIL toggle_miss: precondition locked missed: locked at vinit"
+    assert logic_bench.counted_failures(1, 1, [other], LISTED) == (1, [])
+    # a case that is not listed, failing on a precondition
+    unlisted = "FAIL loss_and_relock: precondition overlap missed: a target"
+    assert logic_bench.counted_failures(2, 2, [ON_PRECONDITION, unlisted], LISTED) == (
+        1, ["toggle_miss"])
+
+
+@pytest.mark.parametrize("line", [
+    "FAIL toggle_miss precondition overlap missed: a target",
+    "FAIL toggle_miss: precondition overlap: a target",
+    "FAIL toggle_miss: precondition missed: a target",
+    "FAIL toggle_miss: precondition overlap missed: ",
+    "FAIL toggle_miss: locked",
+    "PASS toggle_miss: missed: relock",
+    "PASS toggle_miss:",
+])
+def test_a_garbled_verdict_line_fails(line):
     with pytest.raises(ValueError):
-        logic_bench.counted_failures(2, ["FAIL toggle_miss: missed: target"], {"toggle_miss": ""})
+        logic_bench.counted_failures(1, int(line.startswith("FAIL")), [line], LISTED)
+
+
+def test_a_missing_or_extra_verdict_line_fails():
     with pytest.raises(ValueError):
-        logic_bench.counted_failures(0, ["FAIL toggle_miss: missed: target"], {"toggle_miss": ""})
+        logic_bench.counted_failures(2, 1, [ON_PRECONDITION], LISTED)
+    with pytest.raises(ValueError):
+        logic_bench.counted_failures(1, 1, [ON_PRECONDITION, ON_PRECONDITION], LISTED)
+    # a listed case without a verdict of its own
+    with pytest.raises(ValueError):
+        logic_bench.counted_failures(1, 0, ["PASS cold_start_400: lock"], LISTED)
+
+
+def test_verdict_lines_must_agree_with_the_count():
+    with pytest.raises(ValueError):
+        logic_bench.counted_failures(2, 2, [ON_PRECONDITION, "PASS cold_start_400: x"], LISTED)
+    with pytest.raises(ValueError):
+        logic_bench.counted_failures(1, 0, [ON_PRECONDITION], LISTED)
+
+
+def test_a_failed_precondition_ends_the_case_in_a_line_the_bench_reads(capsys):
+    case = cases.Case("toggle_miss")
+    case.check(True, "locked")
+    with pytest.raises(AssertionError):
+        case.precondition(False, "overlap", "a target with 14 mV")
+    line = capsys.readouterr().out.strip()
+    assert line == "FAIL toggle_miss: precondition overlap missed: a target with 14 mV; locked"
+    assert logic_bench.read_verdict(line) == ("FAIL", "toggle_miss", "overlap", 1)
+    assert logic_bench.counted_failures(1, 1, [line], LISTED) == (0, ["toggle_miss"])
+
+
+def test_a_failed_check_before_the_precondition_still_counts(capsys):
+    case = cases.Case("toggle_miss")
+    case.check(False, "relock")
+    with pytest.raises(AssertionError):
+        case.precondition(False, "overlap", "a target")
+    line = capsys.readouterr().out.strip()
+    assert logic_bench.counted_failures(1, 1, [line], LISTED) == (1, [])
+
+
+def test_a_met_precondition_reads_as_a_passed_check(capsys):
+    case = cases.Case("toggle_miss")
+    case.precondition(True, "overlap", "a target")
+    case.finish()
+    line = capsys.readouterr().out.strip()
+    assert line == "PASS toggle_miss: a target"
+    assert logic_bench.counted_failures(1, 0, [line], LISTED) == (0, [])
+
+
+def test_a_case_refuses_text_that_would_read_as_a_failure():
+    case = cases.Case("toggle_miss")
+    with pytest.raises(ValueError):
+        case.check(True, "missed: nothing")
+    with pytest.raises(ValueError):
+        case.precondition(True, "two words", "a target")
 
 
 def test_runner_fails_on_a_test_module_that_does_not_load(tmp_path):
