@@ -3,7 +3,8 @@ Control logic (dll_ctrl)
 
 ``rtl/dll_ctrl.sv`` runs on ``clk_logic`` (f_ref/4, 50 to 100 MHz). It searches the
 slope code after reset, arms the phase detector, changes Select when ``vctrl``
-leaves the window, declares lock and holds the registers. Every output comes from
+leaves the window, restarts a loop that has lost its edges, declares lock and
+holds the registers. Every output comes from
 a flop. ``rst`` clears every flop at once and is released through a two-flop
 synchroniser, so the logic starts two edges after ``rst`` falls. The inputs from
 the IP (``hit_s``, ``max_s``, ``min_s``, ``miss_s``, ``early``, ``late``) change
@@ -55,9 +56,9 @@ Ports
    * - duty[2:0]
      - out
      - duty code, to pwdac
-   * - status[4:0]
+   * - status[5:0]
      - out
-     - {band, sel, error, loss_of_lock, lock}
+     - {watchdog, band, sel, error, loss_of_lock, lock}
 
 Start-up and slope search
 -------------------------
@@ -138,6 +139,31 @@ holds in reset at a toggle ends without a crossing and makes one miss. It
 arrives during the tree wait, when no request is taken, and the hold-off covers
 any later sample, so it never causes a second toggle.
 
+Watchdog
+--------
+
+A loop can lose every ``dll_out`` edge, for instance when a disturbance takes
+``vctrl`` below the lowest level at which the rise comparator fires (design
+review D3). The reference-first ``dn`` of the missing edges then runs ``vctrl``
+to ``vl``, where ``min`` stops ``dn`` and ``miss`` stops ``up``. In automatic
+mode ``min`` or the repeated miss flips Select, but with Select held nothing
+else would restart the loop.
+
+The watchdog counts two runs of samples: ``miss_s`` in every mode, and
+``max_s`` or ``min_s`` while Select is held (modes 1 and 2). It counts only in
+the running state once the hold-off has ended, so it never acts during the
+search, a preset or the hold-off, and a sample without the flag restarts its
+count. On the edge that takes the fourth sample of either run the logic drops
+``pd_en`` and raises ``preset``, drives the code and band again after two cycles
+without toggling Select, and re-arms after the tree wait, the same sequence as a
+flip. Lock is dropped, ``loss_of_lock`` is set if lock was declared, and status
+bit 5 is set until reset.
+
+In automatic mode a flip request is taken first, because a flag in one sample or
+a miss in two samples running already requests one, so there the watchdog is
+only a backstop and never toggles Select. Flags shorter than four samples, and a
+lone miss, leave ``pd_en`` and ``preset`` alone while Select is held.
+
 Lock detection
 --------------
 
@@ -175,7 +201,7 @@ Registers
      - 6
      - bit 5 the band, bits 4 to 0 the code, in mode 2
    * - status
-     - 5
+     - 6
      - read only, below
 
 .. list-table:: Status bits
@@ -199,6 +225,9 @@ Registers
    * - 4
      - band
      - band as driven
+   * - 5
+     - watchdog
+     - the watchdog has preset and re-armed the loop (sticky until reset)
 
 Each configuration word passes two flops and is taken only when two successive
 synchronised samples agree, so bits that cross on different edges never show a
@@ -237,6 +266,9 @@ Timing constants
    * - UNLOCK_SAMPLES
      - 4
      - consecutive samples out of the window to lose it
+   * - WATCHDOG_CYCLES
+     - 4
+     - samples running of a flag before the watchdog acts
 
 Counters are five bits wide, so each constant must lie between 1 and 31
 (``HOLDOFF_CYCLES`` may be 0).
@@ -253,7 +285,7 @@ reads is loaded by a kit ``sg13g2_buf_1`` whose output goes through an
 ``d_cosim`` instance runs Icarus (``ivlng``) with a 100 ps delay, about a kit
 flop's clock to output. Each register output leaves through a ``dac_bridge`` with
 40 ps edges into a kit ``sg13g2_buf_1`` on the bench supply, which drives the IP,
-and the status bits leave on nets ``status0`` to ``status4`` through the bridge
+and the status bits leave on nets ``status0`` to ``status5`` through the bridge
 alone.
 
 Verification
@@ -269,7 +301,7 @@ Lint and synthesis, run on the current RTL:
    * - ``verilator --lint-only -Wall rtl/dll_ctrl.sv``
      - no warning
    * - ``yosys -p "read_slang rtl/dll_ctrl.sv; synth -top dll_ctrl; stat"``
-     - no warning, 410 cells of which 104 flops
+     - no warning, 461 cells of which 115 flops
 
 The reset test (``python -m tb.reset_test``, ``tb/reset_tb.sv`` in Icarus) holds
 every input at x, asserts ``rst`` with the clock still x, runs four clock cycles
@@ -277,7 +309,8 @@ in reset with the inputs x, then drives the inputs, releases ``rst`` and runs 60
 cycles. It prints ``reset_unknown_outputs``, the number of output bits that were
 x or z at any of the 67 checks from the assertion of ``rst`` on. It prints 0. A
 copy of the RTL with the reset of ``code`` removed, made in a temporary folder by
-``tests/test_logic_reset.py``, gives 6 (the five code bits and ``code_chg``).
+``tests/test_logic_reset.py``, gives 6 (the five code bits and ``code_chg``), and
+a copy without the reset of the watchdog bit gives 1.
 
 The co-simulation smoke test (``tests/test_cosim.py``) runs the fragment at the
 typical corner with a 200 MHz ``clk_logic`` from a 50 Ω pulse source through a kit
@@ -292,15 +325,24 @@ Logic testbench
 
 ``python -m tb.logic_bench`` (bench ``logic``) runs the reset test and the cases
 of ``tb/cases.py`` in cocotb on Icarus, each closed around the loop model
-(``model.loop.Plant``) as its plant (``tb/harness.py``). At each rising edge of
-``clk`` the harness reads the logic's outputs, runs the plant for four reference
-cycles, and drives the plant's sense outputs into the logic at the falling edge.
-A case may put a stimulus on those inputs in place of the plant's value, and the
-case says so. Every case prints PASS or FAIL with the checks it made, and the
-bench prints ``failures``, ``cases`` and ``reset_unknown_outputs``. The
-expectations use the architecture's constants (hold-off 8, preset 2, lock 8 and
-unlock 4 samples), never the design's own parameters, so a design built with
-another hold-off fails.
+(``model.loop.Plant``) as its plant (``tb/harness.py``). ``--params`` names
+another parameter file for the plant and ``--rtl`` another copy of the design.
+At each rising edge of ``clk`` the harness reads the logic's outputs, runs the
+plant for four reference cycles, and drives the plant's sense outputs into the
+logic at the falling edge. A case may put a stimulus on those inputs in place of
+the plant's value, and the case says so. The expectations use the
+architecture's constants (hold-off 8, preset 2, tree wait 2, lock 8, unlock 4
+and watchdog 4 samples, configuration latency 4 edges), never the design's own
+parameters, so a design built with another hold-off fails.
+
+Every case prints one line, PASS or FAIL with its name and the checks it made,
+each failed check marked ``missed:``. Some checks are preconditions, conditions
+of the scenario rather than of the logic (a target that both polarities reach,
+a plant that loses its edges). A failed precondition ends the case, and its line
+then starts ``FAIL NAME: precondition LABEL missed:``. The bench prints
+``failures``, ``cases`` and ``reset_unknown_outputs``, and stops with an error
+when a case prints no verdict, a line cannot be read, or the lines disagree with
+the simulator's count of failed cases.
 
 .. list-table:: Cases
    :header-rows: 1
@@ -308,83 +350,157 @@ another hold-off fails.
    * - Case
      - Checks
    * - cold_start_400, cold_start_200
-     - lock within 200 reference cycles of reset release and held, phase error within 30 ps from lock on, band 0 at 400 MHz and 1 at 200 MHz, code 20 to 31, at most one Select change; tree delay 3.1 ns (400 MHz) and 7.3 ns (200 MHz)
+     - lock within 200 reference cycles of reset release and held, phase error within 30 ps from lock on, band 0 at 400 MHz and 1 at 200 MHz, code 20 to 31, at most one Select change, watchdog bit 0 throughout; tree delay 3.1 ns (400 MHz) and 7.3 ns (200 MHz)
    * - band_choice_400, band_choice_200
      - band trial at code 20 in the high band, band follows its hit, every trial code follows the hits read, the result is one above the largest code without a hit, ``code_chg`` high exactly after each code change
    * - calibration_fails
      - every ramp slope of the model halved (design review R6): no hit, code 31 in the high band, error bit set, detector armed at code 31 (the ramps then miss ``vinit``, so Select may toggle after arming)
    * - max_after_flip, max_after_flip_200
-     - design review R1: from reset at a target that both polarities reach, one cycle of ``max_s`` (a stimulus) starts a flip; ``max_s`` held high from the re-arming for 10 cycles gives the decision 8 cycles after ``pd_en`` rose and the toggle 2 cycles later; held for 6 cycles, no request is taken before the hold-off's end and none from the stimulus
+     - design review R1: from reset at a target that both polarities reach with 5% of the window to spare (precondition ``overlap``), one cycle of ``max_s`` (a stimulus) starts a flip; ``max_s`` held high from the re-arming for 10 cycles gives the decision 8 cycles after ``pd_en`` rose and the toggle 2 cycles later; held for 6 cycles, no request is taken before the hold-off's end and none from the stimulus
    * - toggle_miss, toggle_miss_200
      - design review C4: as above, with ``miss_s`` held high from the toggle until two cycles after the re-arming; the plant's held ramp makes a miss, no request is taken before the hold-off's end and none from the miss; relock
    * - flip_at_vh
-     - the target 0.1 T beyond the delay at ``vh`` in Select high, at four phases of ``ck_ref`` against the logic clock: at least one flip, and relock
+     - the target 0.1 T beyond the delay at ``vh`` in Select high, at four phases of ``ck_ref`` against the logic clock: at least one flip, relock, watchdog bit 0 throughout
    * - max_one_in_four
-     - locked at a target that both polarities reach, then ``max`` at the plant's synchroniser input high in one reference cycle of four, twice, at each of the four phases against the logic clock (the pump still takes the comparator's ``max``): exactly one flip, taken at the first sample that has ``max_s``, and relock
+     - locked at a target that both polarities reach, then ``max`` at the plant's synchroniser input high in one reference cycle of four, twice, at each of the four phases against the logic clock (the pump still takes the comparator's ``max``): exactly one flip, taken at the first sample that has ``max_s``, relock, watchdog bit 0 throughout
    * - select_write_armed, select_write_armed_200
-     - design review S3: locked in Select high at a point that Select low also reaches, then mode 1 with ``sel_value`` 0 written; ``pd_en`` low and ``preset`` high for the two cycles before Select moves, ``pd_en`` rises at least two cycles after it, loss of lock set, relock in Select low
-   * - miss_automatic, miss_select_held
-     - design review S2 and C4: locked 30 mV under ``vh``, then the model's slopes lowered until the last crossing that still fires lies 10 mV under ``vctrl``; ramps miss, ``dn`` brings ``vctrl`` under the ramp's top, no Select change in mode 0 or 1; relock in both
+     - design review S3: locked in Select high at a point that Select low also reaches (precondition ``overlap``), then mode 1 with ``sel_value`` 0 written; ``pd_en`` low and ``preset`` high for the two cycles before Select moves, ``pd_en`` rises at least two cycles after it, loss of lock set, relock in Select low
+   * - miss_automatic
+     - design review S2 and V4: locked 30 mV under ``vh``, then the model's slopes lowered until the last crossing that still fires lies 10 mV under ``vctrl``, the change taking effect at each of the four reference cycles of a logic cycle in turn; where the plant's own ``miss_s`` is high in two samples running with neither ``max_s`` nor ``min_s``, ``pd_en`` falls on the edge that takes the second and Select toggles two cycles later, and at least one alignment must give that (precondition ``alignment``); relock and watchdog bit 0 at every alignment
+   * - miss_select_held
+     - design review S2 and C4: the same slope change in mode 1; no Select change (the line says whether the watchdog acted), relock
    * - beyond_top_automatic, beyond_top_select_held
-     - design review S2: as above, and the target then moved 0.1 T beyond the delay at the lowered ramp's top, which lies under ``vh``; mode 0 flips on the plant's own flags (``miss_s`` in two samples running, or ``min_s`` where the missing edges let the detector slip and run ``vctrl`` to ``vl``) and relocks; mode 1 sees ``miss_s``, makes no Select change and keeps ``dll_out`` edges in at least 30 of the last 40 reference cycles
+     - design review S2: as above, and the target then moved 0.1 T beyond the delay at the lowered ramp's top, which lies under ``vh``; mode 0 flips on the plant's own flags (``miss_s`` in two samples running, or ``min_s`` where the missing edges let the detector slip and run ``vctrl`` to ``vl``), relocks, and leaves the watchdog bit at 0; mode 1 sees ``miss_s``, makes no Select change and keeps ``dll_out`` edges in at least 30 of the last 40 reference cycles
+   * - edges_stopped_automatic, edges_stopped_select_held, edges_stopped_override
+     - design review D3: the model's rise comparator given a recovery long enough that no crossing below 15% of the window above ``vl`` fires, locked 40 mV above that level in mode 0, 1 or 2, then ``ck_ref`` 0.45 T early; the lost edge's ``dn`` takes ``vctrl`` below the level, and for at least 4 reference cycles there is no ``dll_out`` edge while ``min`` and ``miss`` are set (precondition ``edges``). Mode 0: a flip requested by the plant's own flags acts, watchdog bit 0. Modes 1 and 2: the plant's own ``min_s`` or ``miss_s`` in the 4 samples before ``pd_en`` falls, the watchdog bit set on that edge and held, ``pd_en`` low and ``preset`` high for 4 cycles and then re-armed, no Select change, code kept. Relock in every mode
+   * - held_flags
+     - design review V1: locked at ``vinit`` in mode 1 and again in mode 2; a stimulus of ``max_s`` and ``min_s`` in one to three samples running, two runs of three one sample apart, a lone ``miss_s`` and three running: ``pd_en`` high, ``preset`` low, watchdog bit 0 and Select unchanged throughout; then ``max_s``, ``miss_s`` and ``min_s`` each in 4 samples running: ``pd_en`` falls on the edge that takes the fourth, the watchdog bit is set, ``preset`` is high for 4 cycles and Select does not change; relock
    * - lone_miss
-     - locked in mode 0, then ``ck_ref`` 0.45 T early, which ends one ramp before its crossing: one miss, ``miss_s`` in one sample, no Select change, relock; then ``miss_s`` in two samples running (a stimulus) gives a toggle 4 cycles after the first
+     - locked in mode 0, then ``ck_ref`` 0.45 T early, which ends one ramp before its crossing: one miss, ``miss_s`` in one sample, no Select change, relock, watchdog bit 0; then ``miss_s`` in two samples running (a stimulus) gives a toggle 4 cycles after the first
    * - override_zero, override_k_minus_2, override_k_plus_4, override_31
      - design review R11: locked at ``vinit`` in mode 1, then mode 2 with the code written; ``pd_en`` low before the code moves, the code and band held, ``code_chg`` for one cycle, no Select change; relock where the model's line delay reaches the target within the window, no lock where it does not
    * - mode_three
      - mode 3 written with ``sel_value`` 0 and a slope while locked changes nothing; one cycle of ``max_s`` then gives a toggle as in mode 0
    * - loss_and_relock
-     - tree delay stepped by 0.2 T after lock: lock falls within 6 logic cycles, loss of lock set and held, no Select change, relock
+     - tree delay stepped by 0.2 T after lock: lock falls within 6 logic cycles, loss of lock set and held, no Select change, relock, watchdog bit 0
+   * - lock_count
+     - design review V1: locked at ``vinit``, then ``early`` high (a stimulus) in 3 samples, one of the plant's samples in the window, 3 more and one in: lock kept; then 4 running: lock held after the third and lost after the fourth, ``loss_of_lock`` set on that edge; then 7 of the plant's samples in the window, one out and 8 in: no lock after the seventh of either run, lock after the eighth of the second
    * - reset_in_search
      - ``rst`` raised after three trial codes: outputs at their reset values at once; the search run again gives the undisturbed code; lock
+   * - config_write
+     - design review V1: locked, then duty 3 written, which shows on the fourth edge after the write; duty 6 on the inputs for one cycle never shows; duty 3 to 4 with bit 2 a cycle ahead of the others (7 for one cycle) never shows 7 and gives 4 on the fourth edge after the last bit; mode 1 with ``sel_value`` 0 for one cycle moves neither Select, ``pd_en`` nor lock
 
-The three cases that need a target in both polarities run at 400 and at 200 MHz. The
-bench keeps a list of cases that fail for a reason outside the logic. A listed case still runs
-and prints its verdict, with the reason, and is left out of ``failures``. The list holds the
-400 MHz cases max_after_flip, toggle_miss and select_write_armed, because on parameters fitted
-to the current netlists the model's two polarities at 400 MHz share no target with 5% of the
-window to spare (the delay line's range_overlap miss).
+The cases that need a target in both polarities run at 400 and at 200 MHz. The bench lists
+the 400 MHz cases max_after_flip, toggle_miss and select_write_armed as cases that can fail
+for a reason outside the logic, each with its precondition ``overlap``: on some fitted
+parameters the model's two polarities at 400 MHz share no target with 5% of the window to
+spare (the delay line's range_overlap miss). A listed case still runs and prints its verdict.
+It is left out of ``failures`` only when its line shows that precondition failed and no other
+check, and any other failure of it counts.
 
 Other testbenches can close the logic around the model in the same way.
 ``tb.harness.Loop(dut, plant, fref)`` holds one run: ``configure`` writes the
 registers, ``reset`` holds ``rst`` for two logic cycles while the plant runs on the
 reset outputs, and ``run`` steps logic cycles. ``records`` holds one entry per
-logic cycle (outputs, status bits, what the plant returned and what the logic
-was given, and the plant's reference-cycle count), and ``release_ref`` is the
-plant's reference-cycle count at the release of ``rst``. ``tb.runner.run`` builds
-the design for Icarus, with parameter overrides if given, runs a cocotb test
-module and returns the number of tests, the number failed and the verdict lines.
+logic cycle (outputs, the status bits including ``watchdog``, what the plant
+returned and what the logic was given, and the plant's reference-cycle count),
+and ``release_ref`` is the plant's reference-cycle count at the release of
+``rst``. ``tb.runner.run`` builds the design for Icarus, with parameter
+overrides if given, runs a cocotb test module and returns the number of tests,
+the number failed and the verdict lines.
 
 A step of ``ck_ref`` alone is no disturbance for this loop, because the step
 passes through the delay line to ``ck_fb`` within the loop's latency, so the
 loss-of-lock case steps the tree delay.
 
+Planted faults
+--------------
+
+Each patch in ``tests/faults`` changes one line of a copy of the RTL and says in
+its first lines that it is a deliberate test bug. ``tests/test_logic_faults.py``
+applies each to a copy in a temporary folder, runs the logic testbench on the
+copy with ``--rtl`` and requires at least one counted failure. A slip that the
+testbench misses would stay in that test as a listed miss (an expected failure
+with its reason); there is none. The sign-off plants ``select_holdoff`` itself.
+The cases that failed on each, from ``python -m tb.logic_bench --rtl COPY`` on the
+committed parameters and on the regenerated ones (below), both model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Change
+     - Failing cases, counted
+   * - logic_lock_first_sample
+     - lock on the first in-window sample
+     - lock_count
+   * - logic_unlock_first_sample
+     - lock lost on the first out-of-window sample
+     - lock_count
+   * - logic_flags_while_held
+     - ``max`` and ``min`` request a flip in modes 1 and 2
+     - held_flags, edges_stopped_select_held, edges_stopped_override; beyond_top_select_held on the regenerated parameters
+   * - logic_miss_while_held
+     - a miss in two samples running requests a flip with Select held
+     - as above
+   * - logic_config_unsynchronised
+     - configuration registers taken straight from their inputs
+     - config_write
+   * - select_holdoff
+     - ``HOLDOFF_CYCLES`` of 0
+     - max_after_flip_200, toggle_miss_200, mode_three; max_after_flip, toggle_miss and beyond_top_select_held on the regenerated parameters
+
 Results
 -------
 
-``python -m tb.logic_bench`` on ``model/params/typical.toml`` (fitted at typical to the
-schematic netlists by ``signoff sim signoff/dll.toml model --corner typical``, with the memory of
-a changed cycle) printed ``failures = 0``, ``cases = 25`` and ``reset_unknown_outputs = 0``, with
-the three listed 400 MHz cases failing on their precondition alone (a best common target 14 mV
-from the window's edges against 19.6 mV). The searches end at code 29 in the high band at
-400 MHz and code 25 in the low band at 200 MHz, and the cold starts lock 120 (400 MHz) and 124
-(200 MHz) reference cycles after reset release. At 200 MHz the common target lies 39 mV from
-the window's edges.
+All figures below are from ``python -m tb.logic_bench`` on the model, the RTL in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plant parameters
+     - failures
+     - cases
+     - reset_unknown_outputs
+     - Listed 400 MHz cases
+   * - ``model/params/typical.toml`` (committed)
+     - 0
+     - 31
+     - 0
+     - fail on ``overlap`` alone: best common target 14 mV from the window's edges against 19.6 mV
+   * - ``--params`` on the model bench's current typical fit (``python -m model.bench --corner typical`` on the committed netlists)
+     - 0
+     - 31
+     - 0
+     - pass: common target 40 mV from the window's edges
+
+On both files the searches end at code 29 in the high band at 400 MHz and at code 25 in the low
+band at 200 MHz, and the 200 MHz common target lies 39 and 50 mV from the window's edges. The
+cold starts lock 120 and 116 (400 MHz) and 124 and 124 (200 MHz) reference cycles after reset
+release. The edges-stopped cases take the lowest level that fires to 0.155 V with a recovery of
+607 ps. In modes 1 and 2 the watchdog acts after 17 reference cycles without an edge and with
+``min`` and ``miss`` set, and the loop relocks in Select high. The model bench's runs of the
+logic (``model.scenarios`` at 200 and 400 MHz on the regenerated parameters and their -40 and
+125 °C variants, run by hand through ``model.bench.run_logic``) give the same results with the
+watchdog as without it.
+
+The drift cases differ between the two files. On the committed file miss_select_held recovers
+through ``dn`` without the watchdog. On the regenerated file the three misses after the slope
+change put about 85 mV each on ``vctrl`` through the reference-first ``dn``, which the steeper
+delay law (0.67 against 0.03 ns/V with the crossing level) turns into an error beyond half a
+period. The detector then slips a cycle and runs ``vctrl`` to ``vl``, where ``min`` stays set.
+In mode 0 that ``min_s`` flips Select. In mode 1 the watchdog presets and re-arms after four
+samples of ``min_s``, and the loop relocks; without the watchdog the same case never relocked
+(worst error 1093 ps). beyond_top_select_held repeats that restart while its target is out of
+reach, and keeps ``dll_out`` edges in 36 (committed) and 31 (regenerated) of its last 40
+reference cycles. In miss_automatic the plant's misses reach two samples running without
+another flag when the change takes effect at reference cycles 1 and 2 of the logic cycle on the
+committed file, and at reference cycle 2 on the regenerated one, where at cycle 1 ``min_s``
+arrives in the second sample too. At the other alignments the flip comes from ``min_s`` or, on
+the committed file, the misses recover through ``dn``.
+
+The design before the watchdog, run by hand against these cases on both files, never drops
+``pd_en`` in edges_stopped_select_held and edges_stopped_override and does not relock there.
 
 The parameters carry the rise comparator's recovery, and where a case looks for a point that
-both polarities reach, it skips the levels without an edge. On the parameters committed before
-these (searches ending at codes 26 and 23), the best such point lay 20 mV from the window's
-edges. On parameters from an earlier run of the bench, which took the recovery at the first
-staircase level that fires (0.51 ns, no edge in the lowest 30 mV), the margin was 11 mV, and
-max_after_flip, toggle_miss and select_write_armed failed on that precondition alone;
-beyond_top_select_held lost every ``dll_out`` edge, because ``dn`` ran ``vctrl`` into the levels
-without an edge, where ``min`` stops ``dn`` only at ``vl`` and Select is held.
-
-calibration_fails had failed because it read the detector as armed at its last sample only. With
-every slope halved the ramps at code 31 miss, so in automatic mode Select toggles after arming
-and ``pd_en`` is low at some samples. The architecture's rule is that a search without Hit ends at
-31 with the error bit set and arms the detector all the same, which the logic does, so the case
-was at fault; it now checks every armed sample after the search.
-
-A design built with ``HOLDOFF_CYCLES`` of 0 fails max_after_flip, toggle_miss and their
-200 MHz versions (``tests/test_logic_bench.py``, model test parameters).
+both polarities reach, it skips the levels without an edge.
