@@ -467,3 +467,64 @@ than 10 ps at 250 ps, is within that scatter. The window
 comparators are a threshold and a fixed delay, whatever the overdrive. The low band's slope line
 is the high band's scaled by one code's ratio. Random jitter and device noise are not in the
 model.
+
+Open points
+-----------
+
+The delay law's straight line and the scatter of the memory coefficients are open. The runs below
+used the decks of ``signoff sim signoff/dll.toml model`` at typical and fast, or copies of them
+that were not kept, and the loop bench's runs on the fitted parameters.
+
+Delay law against the delay deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the change the fit took the crossing from the ramp deck's straight line (0.288 V/ns from
+-24 mV at code 29, typical). ``ramp1`` in the delay path crossed 139 mV 497 ps after its release
+against the line's 553 ps and 467 mV 1829 ps after it against 1690 ps, because the rise comparator
+pulls it through its input, while the deck itself matched the top level (at 147 mV run 2 took
+1877.5 ps and the deck 1885.5 ps).
+
+============  =====================  =========================  =========================
+Corner, code  vctrl                  Deck                       Model before the change
+============  =====================  =========================  =========================
+typical, 29   139, 175, 292, 467 mV  1849, 2010, 2506, 3192 ps  1922, 2045, 2456, 3068 ps
+fast, 23      143, 313, 494 mV       1475, 2210, 2914 ps        1600, 2208, 2854 ps
+============  =====================  =========================  =========================
+
+In run 2 at typical ``vctrl`` stood at 150.4 mV at the ``ck_int`` edge, 146.3 mV at the release and
+147.7 mV at the crossing, while the deck's source held it within 0.2 mV. Through 20 kΩ a copy read
+about 3 mV less at the crossing, and about 10 ps less delay at the same level. The deck now reaches
+each level with a 100 ps pulse through 10 kΩ sized for 1.85 pF times the corner's MIM factor. Sized
+for 1.9 pF at every corner, the middle level at fast landed at 342 mV for 313 mV and fell 3 mV a
+cycle.
+
+======================  ====================================  ====================================
+Figure                  Typical                               Fast
+======================  ====================================  ====================================
+model less deck         +8.6, -5.1, -15.2 ps at 143, 178 and  +6.3, -14.6, +7.7 ps at 146, 315 and
+                        295 mV                                493 mV
+run 1's ``vctrl``       0.1304, 0.1452, 0.1481 V before,      0.1584, 0.1830, 0.1867 V
+                        with the law, with the floating deck
+transistors' ``vctrl``  0.1504 V at the ``ck_int`` edge when  0.1863 V
+                        locked
+loop gain at ``vinit``  0.121 before, 0.143 after             0.140 before, 0.162 after
+memory coefficients     ``memory_first`` -0.193,              -0.230, -0.037
+                        ``memory_second`` -0.035
+======================  ====================================  ====================================
+
+The law is straight in the level while the deck's delays bend, so it departs from them by up to
+15 ps, and it is measured at the searched code of the high band only.
+
+Memory coefficients
+~~~~~~~~~~~~~~~~~~~
+
+The first ramp after the longer cycle fired 47.6, 49.2 and 38.8 ps early in three variants of the
+deck at typical and 64.2 and 39.1 ps early in two at fast, although the stimulus before it differed
+only in the breakpoints of the ``vctrl`` source. The rise comparator's delay stayed within 1.7 ps
+over the middle level's ramps, so the scatter lies in the ramp's crossing, which the deck
+integrates at the default trtol and a 20 ps step. The coefficients are known to about 0.05 (12 ps
+at 250 ps), and ``memory_second`` lies within that. A deck with a shorter cycle as well gave -0.197
+for the longer and -0.117 for the shorter at typical, -0.059 and -0.058 at slow and -0.257 and
+-0.244 at fast, and took the delay deck from 89 to 140 s. The deck now runs the longer cycle alone,
+about 31 s more than without the memory cycles, and a tighter trtol would cost CPU time that the
+bench does not have.

@@ -414,3 +414,118 @@ ramp capacitance of 245 to 256 fF, which gives a correction of 0.117 to 0.122 pe
 0.12 ±15 %. The fall ramp, with its one comparator input, is 246 to 266 fF.
 
 Not run: Monte Carlo offset, ``.noise``, the fast_hot_low and passive crossing corners.
+
+Open points
+-----------
+
+The comparator misses its delay and recovery budgets after three iterations, and neither of the
+plan's two ways past the headroom rule has been adopted. The runs below were made on small decks
+and on copies of the testbench and were not kept. Their figures are schematic.
+
+Iterations tried
+~~~~~~~~~~~~~~~~
+
+The first cut had two stages. A symmetric OTA with NMOS diode loads took 840 ps at typical, because
+the idle diode cut off and the mirror's gate capacitance set the lag. The loads became rppd
+resistors, which also hold the drains near 0.23 V where NMOS diodes sat at 0.45 to 0.55 V at
+slow_cold. With the wells on the tail node the pair stayed unbalanced for about 450 ps after the
+crossing, so they went to ``vdd``, until the third iteration returned them to the common source for
+headroom. Ten times the bias current did not shorten the delay, which the pair's gain-bandwidth
+against its own drain capacitance set.
+
+The second iteration tried a PMOS pair into an NMOS mirror, which took 530 to 840 ps at typical
+over four sizings because the mirror output starts near ground and must charge 15 to 20 fF by 0.4 V
+with a current that grows as gm·S·t. A latch as the decision stage took 550 to 800 ps, a symmetric
+OTA as the last stage was 60 to 100 ps slower than the mirror stage, and PMOS followers into an
+NMOS pair lagged 215 ps in the followers alone at 20 µA. Every femtofarad on ``da`` or ``db`` costs
+about 4 ps. Its own chain with an 8 µm pair gives 529 ps at slow on the third iteration's small
+deck, but misses the headroom rule.
+
+The third iteration kept the 40 µm pair that the headroom rule allows and tried three chains behind
+it, on a deck of one comparator driven by an ideal 0.21 V/ns ramp and loaded by a kit inv_2 and
+10 fF. The pair alone lags about 45 ps as its load goes to zero and 95 ps at a gain of 1, against
+20 and 40 ps for a 10 µm pair, which needs 65 mV more V_SG at slow_cold.
+
+=======================================  =============  ==========================================
+Chain behind the pair                    Slow           Outcome
+=======================================  =============  ==========================================
+rppd stage, mirror stage, two inverters  580 to 610 ps  the mirror node gains under 2 and reaches
+                                                        balance 150 to 190 ps after the first
+                                                        stage
+two rppd stages, clamped push-pull node  480 ps         720 µW at typical, and 660 ps when held to
+                                                        300 µW at slow
+folded cascode into a PMOS mirror        600 to 620 ps  the fold node carries the pair's 22 fF,
+                                                        and the sinks add 1.5 to 2 mV of offset a
+                                                        side
+three rppd and mirror stages             577 ps         kept, at 13.5 times ``ibias``: 500 ps at
+                                                        typical, -4.7 mV of systematic offset at
+                                                        slow, 314 µW at typical
+=======================================  =============  ==========================================
+
+An NMOS follower clamp on ``stage3`` saved 40 ps at slow but moved the systematic offset from -4.7
+to -10.8 mV. A 4 µm / 0.2 µm second pair and a 2 µm / 0.26 µm mirror bring the offset estimate to
+about 2.1 mV and add 95 ps at slow. With the wells 0.3 V below the common source a 10 µm pair needs
+0.51 V of V_SG at slow_cold (single-device runs), which would halve the first stage's lag. A chain
+of ideal 60 Grad/s integrators after the pair still needs about 160 ps before the output inverter,
+and two kit inverters into the rise load take 110 to 180 ps at slow. No chain behind a pair sized
+for the headroom rule therefore reaches 200 ps at slow within the power budget.
+
+Fourth-iteration study
+~~~~~~~~~~~~~~~~~~~~~~
+
+The study sized the fastest comparator that each of the plan's two changes allows. Change A moves
+``vh`` and ``vref_amp`` down together with ``vl`` at 0.08 vdd, and change B puts the pair's wells
+0.2 to 0.3 V below its common source. The deck holds one refgen, thresholds from taps of 50 rppd
+units, and kit saws at 400 and 200 MHz with two comparator inputs a ramp and the loop's loads. The
+delay is the first crossing of a 200 MHz ramp at the 400 MHz code, and six instances at 0.04 to
+0.24 vdd on 400 MHz ramps give the recovery by the testbench's test. A code above 31 runs on a
+doubled unit at half the code. On this deck the committed comparator gave 620 and 594 ps at
+``vinit`` and ``vref_amp`` at slow and 72.9 mV of headroom, against 611 ps, 586 ps and 72.9 mV in
+the testbench.
+
+Every candidate keeps 60 mV of headroom at the new ``vref_amp`` at slow_cold, draws at most 400 µW
+at typical and has an offset estimate of 2 mV or less with each stage's gain taken as gm·R. That
+gain is higher than the offset table's, so the committed comparator comes to 2.42 mV this way
+against 2.9 mV, and the rule is not shown met by the table's gains. Meeting 2 mV holds the pair at
+about 32 µm and costs 30 to 45 ps at slow whatever the taps.
+
+============  ========  =====  ======  ==================  ==============  ================
+Comparator    Headroom  Power  Offset  Delay at slow (ps)  Recovery at     Range at slow
+              (mV)      (µW)   (mV)                        slow (ps)       (T)
+============  ========  =====  ======  ==================  ==============  ================
+committed     73        330    2.42    613, 613, 621, 588  none up to 894  0.49, under 0.28
+A, 0.40/0.42  72        360    1.68    663, 665, 653, 618  none up to 765  0.48, under 0.32
+A, 0.36/0.38  91        396    2.00    562, 568, 575, 542  682 to 918      0.48, 0.28 to
+                                                                           0.38
+A, 0.32/0.34  135       398    1.99    565, 570, 575, 541  731 to 980      0.46, 0.25 to
+                                                                           0.35
+B, 0.40/0.42  92        390    1.98    574, 581, 593, 560  none up to 955  0.50, under 0.27
+============  ========  =====  ======  ==================  ==============  ================
+
+The taps are ``vh`` and ``vref_amp`` as fractions of vdd (0.40/0.42 for the committed comparator),
+and the delays are at ``vl``, ``vinit``, ``vh`` and ``vref_amp``. Recovery is the span after the
+reset from the last crossing that failed to the first that passed. The range of each polarity at
+400 MHz is the architecture's formula with k = 20, then with the crossings lost to recovery at the
+bottom of the window taken out. A at 0.40/0.42 vdd is the fastest comparator that meets the offset
+rule at the present taps. At 200 MHz the formula gives 0.53 to 0.58 T at slow for the five. B's
+well node is fed from the common source through 48.6 kΩ of rppd and sunk by 4 µA, 8 µA in all, and
+drops 274, 245, 312 and 247 mV at typical, slow, fast and slow_cold. Its forward current reaches
+65 nA for the pair at fast and 125 °C, a corner run for this figure alone, so the pair would need
+an n-well guard ring and substrate taps, and no latch-up check has been made.
+
+The study rules out both changes as a way to the budgets. Neither comes near 200 ps at slow, and
+none recovers before 500 ps. At equal amp delay, moving the taps to 0.32/0.34 vdd takes 0.048,
+0.046 and 0.050 T from each polarity at 400 MHz at typical, slow and fast, and the faster
+comparator returns 0.012, 0.019 and 0.009 T. B returns 0.010, 0.016 and 0.009 T for 8 µA, a well
+node per comparator and forward-biased junctions. At 400 MHz the range is set by recovery, which
+took 1.2 to 2.1 times the delay wherever a crossing passed, and neither change addresses it. The
+next iteration is a comparator whose stages are brought back to balance during the ramp's reset.
+
+Recovery reference
+~~~~~~~~~~~~~~~~~~
+
+Up to 500 to 620 ps after a reset at slow the output is still high from the ramp before, and the
+edge is lost. Later crossings find the output low but fire more than 10 ps before the first ramp's
+delay, because the first ramp starts from rest. The testbench counts those as not recovered (design
+review C3), so whether the first-ramp reference or the comparator sets the recovery figures is not
+established. The testbench is unchanged.

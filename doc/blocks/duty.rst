@@ -367,3 +367,50 @@ than a period. A is 684 ps at typical against the 300 ps planned, because the fa
 alone takes about 440 ps from the ramp's crossing of ``vpw`` to its output, so each code sits 17
 to 20 points above its planned duty at typical and code 4 misses the 46 to 54% row at every
 corner and in every sample.
+
+Open points
+-----------
+
+A mismatch sample takes about twice the minute that the architecture allows. At typical without
+mismatch the search took 2056 time points, about 16% of them rejected, and 8184 iterations, and its
+operating point 254 iterations. Loading the 887 PSP transistors took 90% of the analysis time. Each
+duty code took about 890 iterations to its rise and 520 more to its fall, its operating point after
+a reset 200 to 660 iterations, and each reset read the deck and the kit's libraries again in about
+5.5 s. The changes below were run on copies of the deck at typical, sample 1 or without mismatch,
+and were not kept. The last one was also compared through ``signoff sim signoff/dll.toml duty
+--corner CORNER --samples 2 -j 1`` at the three corners.
+
+================================  ================================  ======================  ====
+Change                            Figures                           Cost                    Kept
+================================  ================================  ======================  ====
+``reset`` before each duty code   code 4 moved by 0.001 points      149 s against 144 s     yes
+no code 4 one code up in samples  no row reads it                   138 s against 165 s     yes
+search at trtol 7 and 50 ps       amp edge of a trial moved 33 ps,  6195 iterations         no
+                                  ``ck_int`` edges 6.5 ps           against 8630
+search at trtol 3 and 50 ps       not compared                      8410 iterations         no
+                                                                    against 8630
+search at trtol 7 and 20 ps       ramps moved by up to 3.0 mV       2625 iterations         no
+                                                                    against 3298
+search at ``chgtol`` 0.1 pC       ramps moved by up to 3.3 mV       2425 iterations         no
+search with Gear at trtol 3       ramps moved by up to 2.7 mV       4444 iterations         no
+search at ``vntol`` 10 µV         with ``abstol`` 0.1 nA, ramps     3192 iterations         no
+                                  within 0.05 mV
+tolerances changed at a stop      ngspice keeps a transient's       unchanged               no
+                                  starting tolerances
+code 4 read in the search         63.4, 64.0 and 64.7% against      an operating point and  no
+                                  66.2%                             a period less
+operating-point options           ``noopiter``, gmin stepping or    281, 459 and 442        no
+                                  ``rshunt``, not compared          iterations against 284
+``alter`` without a reset         within 0.006 points in 10 of 12   sweep 318 s against     no
+                                  runs, 0.22 and 0.24 points at     374 s
+                                  fast
+================================  ================================  ======================  ====
+
+The figures of the search trials are for its first two trials (3298 iterations). Without a reset
+the operating points after a transient settled hitdet's flops, the miss latch and pwdac's inner
+nodes in other states than a freshly read deck does, so that state is part of what the deck
+measures. A shift of 2 to 3 mV in the ramps would change the searched code of a sample whose
+threshold lies that close to a code, about one sample in eight. At about 100 s of CPU a search the
+42 searches of the bench need about 70 CPU minutes, so the minute a sample is out of reach while
+the figures stay those of the present deck. Reaching it needs a search integrated more loosely,
+which accepts a changed code in some samples, or a sign-off with fewer runs.

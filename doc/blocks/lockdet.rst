@@ -410,3 +410,40 @@ testbench takes about 13 minutes of CPU a corner.
      - 1 when ramps with an edge, none and an edge give ``miss`` of 0, 1 and 0
    * - power_uw
      - supply power of the code-change copy at 400 MHz
+
+Open points
+-----------
+
+The lock detector testbench is over its goal of 5 minutes of CPU a corner. A copy of the deck with
+ngspice's resource report at typical showed a sweep of 319 s for 5284 time points and 16610
+iterations, bisection runs of 72 to 88 s for about 1170 points, and operating points of 3 to 4 s.
+The 10 ps largest step alone gives 4650 points in the sweep, and an iteration costs about 19 ms in
+the 1450 PSP devices of the deck. The changes below were tried on that copy at typical and were not
+kept. The CPU times of the bisection change and the 40 ps sweep come from ``signoff sim
+signoff/dll.toml lockdet`` at each corner, and the split into two benches from a run that was not
+kept.
+
+==============================  ================================  =========================  ====
+Change                          Figures                           CPU                        Kept
+==============================  ================================  =========================  ====
+KLU                             unchanged                         643 s against 668 s        no
+25 ps step in every run         edges moved by +0.9 and -1.6 ps   sweep 200 s against 319 s  no
+25 ps step at trtol 1           edges moved by up to 0.6 ps,      sweep 296 s                no
+                                states 0.58 ps apart
+bisection runs of three cycles  unchanged                         653, 749, 683 s to 655,    yes
+                                                                  619, 643 s
+sweep cut after its last read   the fifth logic clock edge at     2.6% of the sweep          no
+                                slow came later
+sweep alone at a 40 ps step     late edge at slow from 27.5 to    432 s against 516 s at     no
+                                29.9 ps                           typical
+bisection as ``lockwin``        slow edges -27.7 and +27.5 ps as  6.1 and 6.7 minutes of     yes
+                                before                            wall time side by side
+==============================  ================================  =========================  ====
+
+A larger step changes the window flops' decisions, so every run keeps 10 ps, and the sweep of
+17 cycles on two copies takes about 320 s at typical by itself. Not run for the lock detector:
+mismatch (the weak clock PMOS is 0.4 µm by 0.13 µm and will add a few picoseconds of spread per
+edge), the crossing corners, pin drivers other than kit inv_2, and 200 MHz. Not run for the hit
+detector: the real saw and amp comparator, the crossing corners, 200 MHz, and a Select flip, during
+which ``ck_int`` may carry a short pulse that the delay gate can swallow, so that one sample is
+skipped.

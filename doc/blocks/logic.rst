@@ -388,3 +388,20 @@ was at fault; it now checks every armed sample after the search.
 
 A design built with ``HOLDOFF_CYCLES`` of 0 fails max_after_flip, toggle_miss and their
 200 MHz versions (``tests/test_logic_bench.py``, model test parameters).
+
+Open points
+-----------
+
+``model/params/typical.toml`` stays from the fit before the delay law was refitted, because the
+three drift cases fail on the regenerated file. A copy of miss_select_held that writes the plant's
+history was run on both files (not kept, model). With both the loop locks at 0.46 V, the slope
+falls to 0.87 of its value, and three ramps end without a rise crossing, during which ``vctrl``
+falls by about 85 mV a cycle to 0.21 V, about 250 mV in all. On the committed file the first edges
+after that read -97 ps, the error grows to -747 ps and comes back through ``early`` to lock. On the
+regenerated file, whose delay law grows 0.67 ns/V with the crossing level against 0.03 ns/V (about
+110 ps more delay at that level), the same fall reads -196 ps and then -588 and -947 ps while
+``vctrl`` keeps falling to ``vl``, where the error jumps between about -1090 and +1090 ps in a
+six-cycle limit cycle with ``min`` set and never relocks. Of the regenerated parameters
+``comp_delay_per_volt`` moved most, and ``memory_first`` moved from -0.155 to -0.193. ``python -m
+tb.logic_bench --params`` on the model bench's typical parameters gives the three failures. The
+repair belongs to the miss rule or to the pump's behaviour in a cycle without a ``dll_out`` edge.

@@ -542,3 +542,57 @@ stop.
      - 12.9
      - 8.1
      - 16.8
+
+Open points
+-----------
+
+The loop gain at fast and the window overshoot are open. The runs below were made on copies of the
+pump deck and the testbenches and were not kept, except where a command is named. Their figures are
+schematic, or model where the model bench is named.
+
+Dump buffer and loop gain
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A deck at typical (code 22, the pump with a copy of the detector's output stage, the filter and the
+three comparator loads) carried equal 196 ps commands every cycle and 106 ps more of ``up`` or
+``dn`` in one. With the landing's buffer the switches passed 0.99 of the dc current times the added
+width within that cycle but only 0.84 to 0.86 over it and the next four, and 0.80 to 0.82 reached
+the filter. With the dump node held at ``vctrl`` by an ideal source they passed 1.01 to 1.03 and
+the filter took 0.96 to 0.98.
+
+==================================  =============================================  ====
+Buffer change                       Share passed over five cycles                  Kept
+==================================  =============================================  ====
+tail and NMOS mirror doubled, 1 pF  0.86, the mirror's gate capacitance slowed it  no
+                                    as much as the current sped it
+0.5 pF and a 40 µA tail             0.88 for ``up``, 0.91 for ``dn``               yes
+pair of 40 µm / 0.5 µm              0.93 and 0.96, in weak inversion, against      yes
+                                    20 µm / 1 µm before
+1 pF on the sink gates              cp testbench 0.103 to 0.099 at slow and 0.109  no
+                                    to 0.108 at typical
+==================================  =============================================  ====
+
+Pump unit at fast
+~~~~~~~~~~~~~~~~~
+
+Both pump diodes widened from 4.5 to 5.4 units, a pump unit of 0.83 times the ramp's, brought the
+correction per cycle at fast to 0.139 and the widest bandwidth at 400 MHz from 19.96 to 26.5
+(``signoff sim signoff/dll.toml model`` at the three corners, on a copy, model). At fast none of
+the 64 lock runs at either frequency then held lock within 300 cycles, and the tree sweeps ended
+20.5 to 28.7 ps from zero. The lock detector's window at fast ends at -19.8 and +19.6 ps, and the
+model's static error there is 19.1 ps with the pump as it is, so a smaller pump current moves the
+settled error out of the window. The static error at fast has to come down before the pump's ratio
+can.
+
+Window overshoot
+~~~~~~~~~~~~~~~~
+
+In the window testbench's first runs, with the pump's unit at ``ibias/4``, the window comparator
+flagged the crossing 530 to 750 ps after it in every worst case. At slow (0.85 ns offset) ``vctrl``
+crossed ``vh`` at 26.65 ns and reached its furthest point, about 10 mV, at 27.07 ns as the command
+ended, and ``max`` reached half supply at 27.17 ns, so no change to the pump's stop lowers the slow
+figure. After the flag ``vctrl`` still rose by up to 4 mV over about 2 ns at typical: at code 31
+the buffer's 40 µA tail cannot supply the sink's 79 µA, the dump node fell 132 mV below ``vctrl``,
+and while it recovered 3 to 8 µA flowed into ``vctrl`` as through about 0.1 pF. With the buffer
+pair's wells on ``vdd`` the return was still 2.6 mV against 3.9 mV, so most of it passes through
+the pair's gate-source capacitance, and the wells stay on the tail.

@@ -492,3 +492,111 @@ the same settings, and their sweeps were stopped.
 
 Not run: the fall configuration (``inputs=1``), the crossing corners, noise and
 mismatch.
+
+Open points
+-----------
+
+The memory of a changed cycle and the delay-line testbench's run time and scatter are open. The
+probes below were made on copies of the saw and delay-line decks and were not kept, except where a
+``make`` target is named. Their figures are schematic.
+
+Memory of a long or held cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Probes of ``ibias``, ``sum``, the enabled sources' drains and the steering pair at typical and code
+28 found no lasting kick in the saw. The long ramp peaks at 0.66 V with its sources in saturation,
+and at the end of the next reset ``ibias`` was within 0.05 mV of the steady cycles and ``sum`` and
+the drains within 4 mV, and within 1 mV 0.1 ns later. After the long cycle the two comparators drew
+1.2 fC less from the ramp in its first 0.9 ns (about 5 mV). After the held cycle the amp comparator
+drew 7.5 fC less over 2 ns and the rise comparator 2.7 fC more, which makes that ramp 3.7% steeper.
+With the rise comparator alone on the ramp and the amp comparator as a capacitor, the long cycle
+moved the crossing of 0.1465 V by 20 ps and the ramp after the held cycle kept its slope, so the
+two comparators share the long cycle's shift and the amp comparator alone steepens the ramp after a
+hold.
+
+A clamp holding the ramp below about 0.70 V cut the held ramp's peak from 0.74 to 0.71 V, and the
+ramp after it was still 3.8% steeper, while the long ramp's shift stayed at 36 ps, so the ramp's
+ceiling is not the cause. With the comparators as capacitors the saw keeps a memory of its own
+after a held cycle, because ``sum`` and the drains settle to the dump level during the hold but are
+still 40 to 90 mV above it after a normal ramp. At slow the first ramp after the held cycle then
+reached 0.1465 V 36.6 ps late, and a 12 µm ``xmtodump`` cut that to 28.7 ps. It was not kept,
+because it removes a fifth of a shift that the comparators outweigh and moves the start level that
+the searched codes rest on. A cascode holding ``sum`` still was not tried. It would have to keep
+``sum`` about 0.1 V above the ramp's top (0.60 V at typical) while the sources leave saturation
+above about 0.80 V at typical and 0.69 V at slow (``sat_margin_mv``). The repair belongs to the
+comparator.
+
+Delay-line run time
+~~~~~~~~~~~~~~~~~~~
+
+The run is over the plan's 8 minutes (480 s) at every corner and frequency. Its time follows the
+transistor count times the time points. Short runs with ngspice's ``rusage`` at typical and 400 MHz
+showed an operating point of about 6 s, about four Newton iterations a time point and nine tenths
+of the time in loading the devices, and most time points sit at the largest step.
+
+==================================  ======================================================  ====
+Change                              Result                                                  Kept
+==================================  ======================================================  ====
+delay path alone                    the whole top level took 14 to 26 minutes of CPU        yes
+straight to source stepping, KLU    operating point from 43 s to 13 s of a 146 s run,       yes
+                                    transient a tenth shorter, edges within 0.1 ps
+``xtrtol`` 7 in the search          first 45 ns from 4616 time points and 223 s to 2729     yes
+                                    and 119 s, amp edges within 8.5 ps, same code
+search without unread blocks        132 s to 107 s for 45 ns, but ``hit`` came 26 ps early  yes
+                                    without a miss-path gate on ``ck_buf``, which was put
+                                    back
+steps aligned to the ramps          sweep from 71 to 51 cycles                              yes
+unread registers and ties cut       sweep deck 828 to 666 transistors, search deck 675 to   yes
+                                    559, ten-cycle sweep 12.7 to 10.5 ms a Newton
+                                    iteration
+largest step 50 ps                  a fifth less CPU, but a ``dll_out`` edge moved 34 ps    no
+                                    and the search's amp edges 29 ps
+only the read vectors saved         60.6 s against 60.1 s for ten cycles                    no
+``vntol`` 10 µV, ``abstol`` 100 pA  under 2% fewer iterations                               no
+three cycles before the first step  at fast 200 MHz with ``vctrl`` held the rise            no
+                                    comparator fired 1158, 1094, 1076, 1071 and 1069 ps
+                                    after successive ramp starts
+==================================  ======================================================  ====
+
+With the first five changes a run at typical and 400 MHz took 704 s against 2176 s before
+(``signoff sim signoff/dll.toml vcsdl --corner typical``). Side by side at typical and 400 MHz the
+old decks took 343 s for the search and 407 s for the sweep and the trimmed ones 300 and 314 s, 18%
+less, with the figures repeated exactly. The search's 64 reference cycles are set by the logic and
+the sweep needs 52, at 5 to 8 s of CPU a cycle, so trims cannot meet the budget. The runs after the
+trims (``make vcsdl CORNER=... FREF=...``) give the figures of the range rows:
+
+================  =================  ==================  ================  =======  ===============
+Run               Code, band, error  CPU search + sweep  Range high / low  Overlap  Lost high / low
+================  =================  ==================  ================  =======  ===============
+typical, 400 MHz  28, high, 0        303 + 297 s         0.460 / 0.570 T   -13.4°   4 / 2
+slow, 400 MHz     31, high, 1        285 + 273 s         0.382 T / none    none     5 / 9
+fast, 400 MHz     22, high, 0        314 + 346 s         0.491 / 0.608 T   -1.8°    4 / 2
+typical, 200 MHz  24, low, 0         349 + 394 s         0.598 / 0.606 T   36.3°    2 / 2
+slow, 200 MHz     31, low, 0         354 + 373 s         0.694 / 0.686 T   67.2°    1 / 0
+fast, 200 MHz     21, low, 0         not printed         none / 0.727 T    none     not printed / 0
+================  =================  ==================  ================  =======  ===============
+
+Select low now keeps ``vh`` plus 10 mV at typical and 400 MHz, and Select high loses ``vl`` less
+10 mV at slow and 200 MHz. The fast 200 MHz run fails in Select high, and its Select low range was
+read from the same data.
+
+Scatter of the delay
+~~~~~~~~~~~~~~~~~~~~
+
+The deck repeats exactly, but neutral changes move its figures. The old deck with its start moved
+from eight to three cycles changed four of its eleven delays at typical and 400 MHz by 8.7 to
+12.1 ps. At typical and 200 MHz two instance lines in another order moved the delays by -57 to
++103 ps, the ranges to 0.598 and 0.611 T against 0.611 and 0.605 T and the overlap to 35.5 against
+38.4 degrees, and polmux's start alone moved them by -138 to +139 ps. A change to the deck can
+therefore be held to about ±12 ps of the old figures at 400 MHz and about ±100 ps at 200 MHz.
+
+Probes at fast and 200 MHz (code 21, low band) found the cause. The ramp's reset and release do not
+move, and ``ib_saw1`` stays within 0.6 mV at the ramp starts. The rise comparator's tail node sits
+at ``vctrl`` plus a gate-source voltage when the ramp resets, 0.93 V at ``vctrl`` 0.514 V against
+0.56 V at 0.091 V, and falls during the first 300 to 600 ps of the new ramp, pulling ``ramp1`` down
+through the input device. ``ib_rise``, kicked by 15 to 20 mV each cycle, adds a memory of three to
+four cycles. After the step from 0.30 vdd to ``vh`` plus 10 mV in Select low ``ramp1`` read 0.082,
+0.059, 0.048 and 0.044 V at 1 ns on the four ramps at ``vh`` plus 10 mV and ``vh``, and the rise
+comparator fired 51 ps later on the second ramp at ``vh``, which is the non-monotonic delay. The
+sweep now writes ``ramp1``, the rise comparator's output, Select, ``hold`` and ``ib_saw1`` into
+``vcsdl.dat``. The repair belongs to the comparator.
