@@ -29,12 +29,12 @@ end of range.
 ## Results
 
 Every row of the specification's limits, with the figures of one sign-off run of this landing
-(`signoff run signoff/dll.toml` on a clean clone, as `.ci/run` makes it). The source of each
-figure is named: schematic (the netlists in `spice/`, simulated by ngspice) or model (the loop
-model of `model/`, fitted at the corner to schematic block decks by the same run). No layout is
-drawn, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 25 °C), slow
-(ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C), given as typical / slow / fast. "Pending"
-rows are listed, with their reasons, in `signoff/pending`.
+(`signoff run signoff/dll.toml` on a clean clone, as `.ci/run` makes it). Each figure names its
+source: schematic (the netlists in `spice/`, simulated by ngspice) or model (the loop model of
+`model/`, fitted at the corner to schematic block decks by the same run). No layout is drawn, so no
+figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V,
+125 °C) and fast (ff, 1.26 V, -40 °C), given as typical / slow / fast. Pending rows stand with
+their reasons in `signoff/pending`.
 
 | Row | Limit | Figure (typical / slow / fast) | Bench, source | Status |
 |---|---|---|---|---|
@@ -70,23 +70,36 @@ in the loop and model benches ends at 29, 31 and 23 at 400 MHz. The loop bench's
 fitted model with the logic from reset, and its run 2 the whole transistor top level from run
 1's state (Testbench conditions below).
 
-The project adds rows of its own for cases of the design review, run by the same command at
-every corner. og (S1, A3): `og_runts` 0, and 19 to 20 `dll_out` pulses in the 20 cycles after
-`rst` is released at each of eight phases (`og_pulses_per_window_min` and `_max`). The lock
-detector (S4, A3, benches `lockwin` and `lockdet` from one deck): `lock_window_early` and `lock_window_late` between 15 and 30 ps,
-`lock_sweep_monotonic`, `lock_outputs_retimed` and `lock_sync_follow`, `lock_flag_hold` (the
-held flags seen by the logic at every phase) and `lock_clk_logic_margin`. All are met: the window edges
-are -23.8 and +23.3 ps, -27.7 and +27.5 ps and -19.8 and +19.6 ps, each check gives 1, the flag
-hold holds in its 12 cases and the logic clock has 1107, 1049 and 1145 ps of margin.
+The project's own rows for cases of the design review run in the same sign-off at every corner,
+on the schematic, and are all met:
 
-The whole of `.ci/run` took 42.3 minutes on the machine's eight cores in the sign-off run of
-this landing, against the 45 minutes that the project allows and the 30 it aims at
-(`ci-time`). The benches took about 311 minutes of wall time between them: the duty bench 106
-over its 42 runs, the loop bench 1566, 1291 and 2171 s of CPU at typical, slow and fast, a
-delay-line run 550 to 769 s of ngspice CPU, the model bench 174 to 196 s of wall time a corner,
-the lock detector's sweep (`lockdet`) 294 to 322 s and its window's edges (`lockwin`) 363 to
-381 s, and og 160 to 210 s. The detector's two benches now run side by side at the end, where
-its one bench ran alone for 10 to 11 minutes before.
+| Row | Bench | Figure (typical / slow / fast) |
+|---|---|---|
+| og_runts (S1, A3) | `og` | 0 |
+| og_pulses_per_window_min, _max (S1, A3) | `og` | 19 to 20 `dll_out` pulses in the 20 cycles after `rst` is released, at each of eight phases |
+| lock_window_early, lock_window_late (S4, A3), 15 to 30 ps | `lockwin` | -23.8 and +23.3 / -27.7 and +27.5 / -19.8 and +19.6 ps |
+| lock_sweep_monotonic, lock_outputs_retimed, lock_sync_follow | `lockdet` | 1 at every corner |
+| lock_flag_hold (held flags seen by the logic at every phase) | `lockdet` | 12 of 12 cases |
+| lock_clk_logic_margin | `lockdet` | 1107 / 1049 / 1145 ps |
+
+Run times of the same sign-off run, on the machine's eight cores (`ci-time`, `loop-cpu`,
+`vcsdl-time` and `duty-run-time` in `signoff/pending`):
+
+| Bench | Corner | Time | Run |
+|---|---|---|---|
+| whole `.ci/run` | all | 42.3 min wall, against 45 allowed and 30 aimed at | sign-off run of this landing, clean clone |
+| every bench together | all | about 311 min wall | sign-off run of this landing |
+| `duty` | all, 42 runs | 106 min wall; 309 to 362 s ngspice CPU a 400 MHz sweep | sign-off run of this landing |
+| `loop` | typical | 1566 s CPU (fit 244, tree decks 27, start run 110, run 2 1185) | sign-off run of this landing |
+| `loop` | slow | 1291 s CPU | sign-off run of this landing |
+| `loop` | fast | 2171 s CPU (fit 257, tree decks 41, start run 120, run 2 1753) | sign-off run of this landing |
+| `loop` | all | 82 min wall | sign-off run of this landing |
+| `vcsdl` | typical / slow / fast | 400 MHz 586 / 550 / 638 s, 200 MHz 716 / 669 / 769 s ngspice CPU | sign-off run of this landing |
+| `vcsdl` | all | 71 min wall | sign-off run of this landing |
+| `model` | each | 174 to 196 s wall; 9 min in all | sign-off run of this landing |
+| `lockdet` | each | 294 to 322 s wall | sign-off run of this landing |
+| `lockwin` | each | 363 to 381 s wall; with `lockdet` 34 min in all | sign-off run of this landing |
+| `og` | each | 160 to 210 s wall; 9 min in all | sign-off run of this landing |
 
 ![lock transient](doc/lock_transient.png)
 
@@ -95,12 +108,10 @@ its one bench ran alone for 10 to 11 minutes before.
 ![delay against vctrl](doc/tuning_400.png)
 
 The lock transients are the loop bench at typical (run 1 on the model, run 2 on the schematic
-against the fitted model's run of the same step) and run 2 at slow, both from the sign-off run
-of this landing, whose run folders were copied to those that `make loop` fills. At slow two
-cycles read an error before the detector drives `vctrl` to `vl`, and no other cycle has both
-edges (`lock_every_corner`). The tuning plot shows both
-polarities at typical, slow and fast at 400 MHz from the delay-line runs named on it. All three
-are made by `make plots`.
+against the fitted model's run of the same step) and run 2 at slow, which has no locked cycle
+(`lock_every_corner`). Both come from the sign-off run of this landing, whose run folders were
+copied to those that `make loop` fills. The tuning plot shows both polarities at typical, slow and
+fast at 400 MHz from the delay-line runs named on it. `make plots` makes all three.
 
 ## Running it
 
@@ -170,11 +181,10 @@ the top level's delay path alone, as described under Delay line below.
   rises at 5 ns, when the detector is armed and the phase error is first read.
 - **Start.** Run 1 starts from the logic's reset, which presets `vctrl` to `vinit`. In run 2 both
   ramps start from ground, as after a reset (an initial condition on `ramp1` and `ramp2`),
-  and the slave nodes of polmux's two retiming flops start at the held Select. `vctrl` follows
-  the first ramp up by about 5 mV through the rise comparator's input, so a short run of the
-  same deck from run 1's final level up to the arming cycle's `ck_int` edge comes first, and
-  run 2 starts `vctrl` lower by what it gained there, which puts it at run 1's level when the
-  detector is armed.
+  and the slave nodes of polmux's two retiming flops start at the held Select. A short run of
+  the same deck from run 1's final level up to the arming cycle's `ck_int` edge comes first, and
+  run 2 starts `vctrl` lower by what it gained there, so that it stands at run 1's level when the
+  detector is armed (design notes, closed loop).
 - **Tree replica.** `dll_out` drives a chain of kit `sg13g2_buf_8`, each driving 60 fF of wire
   (`cparasitic`), with 20 fF more on `ck_fb`. Its length is set at each corner so that the loop
   starts with `ck_fb` about 600 ps late. The fitted model gives the delay line's delay with
@@ -222,33 +232,30 @@ Without a locked run in run 2 the figures from `loop.static_error_ps` to `loop.v
 and `loop.step_mismatch_pct` are not printed, so their rows fail. In the same way no
 `loop.start_error_ps` is printed when the first cycle after arming has a missing or extra edge.
 
-- **Delay line.** The delay-line testbench runs two decks. The search deck holds ckbuf,
-  polmux, the rise saw, the rise and amp comparators, refgen, div4, hitdet's hit path and the
-  lock detector's `hit` synchroniser, copied from the leaf netlists with the wire loads of their
-  nets. It runs `rtl/dll_ctrl.sv` through d_cosim (`jingle_ramp/cosim.py`) from reset, with
-  `vctrl` held at `vinit` through 200 Ω, for
-  15.75 logic cycles, and reads the code and band when `pd_en` rises (`vcsdl.slope_code`,
-  `vcsdl.band`). The logic's configuration, and those of its inputs that no block of the deck
-  drives, are set by sources at its bridge, and only the outputs that a kept block reads are
-  buffered. ngspice lowers trtol to 1 in a deck with XSPICE devices, so the search deck
-  sets `xtrtol` to 7, the sweep deck's value. The sweep deck holds ckbuf (both on `ck_ref`),
-  polmux, both saws, the rise, amp and fall comparators, hitdet's miss path, og, refgen and
-  pwdac, with og
-  driving the first stage of the tree replica, and holds the searched code and band with tie
-  cells. `vctrl` is stepped through 200 Ω over `vl` less 10 mV, `vl`, 0.13, 0.18, 0.24, 0.30
-  and 0.35 of `vdd`, `vh` and `vh` plus 10 mV, two cycles a step, in Select high, brought back
-  to `vinit`, Select is toggled, and the steps are repeated downwards in Select low. Each step
-  starts 100 ps after a rise ramp's reset begins, at the `ck_int` lag measured in the search
-  (`vcsdl.ramp_lag_ps`), so a step holds exactly two whole ramps. The 10 mV on each side is the
-  budget for the window comparators' overshoot. A step works when both of its ramps give exactly
-  one `dll_out` edge, and its delay is read on the second ramp, since the comparator carries a
-  memory of the cycle before; `vcsdl.lost_steps_high` and `vcsdl.lost_steps_low` count the
-  others over the widened window. The range of a polarity is the delay span from `vl` to `vh`,
-  over working steps only, as a share of the period. `vcsdl.miss_disagreements` counts the ramps
-  for which hitdet's `miss` disagrees with `dll_out`, and `vcsdl.cpu_s` is the ngspice CPU time
-  of both decks. The largest time step is a 125th of the period. Both decks start the ramps
-  from ground and polmux's retiming flops holding the non-inverted clock. A polarity whose delay
-  is not monotonic fails the run, and the other polarity's figures are still printed.
+- **Delay line.** The delay-line testbench runs two decks. The search deck holds ckbuf, polmux, the
+  rise saw, the rise and amp comparators, refgen, div4, hitdet's hit path and the lock detector's
+  `hit` synchroniser, copied from the leaf netlists with the wire loads of their nets. It runs
+  `rtl/dll_ctrl.sv` through d_cosim (`jingle_ramp/cosim.py`) from reset, with `vctrl` held at
+  `vinit` through 200 Ω, for 15.75 logic cycles, and reads the code and band when `pd_en` rises
+  (`vcsdl.slope_code`, `vcsdl.band`). The logic's configuration, and those of its inputs that no
+  block of the deck drives, are set by sources at its bridge, and only the outputs that a kept
+  block reads are buffered. The search deck sets `xtrtol` to 7, the sweep deck's value. The sweep
+  deck holds ckbuf (both on `ck_ref`), polmux, both saws, the rise, amp and fall comparators,
+  hitdet's miss path, og, refgen and pwdac, with og driving the first stage of the tree replica,
+  and holds the searched code and band with tie cells. `vctrl` is stepped through 200 Ω over `vl`
+  less 10 mV, `vl`, 0.13, 0.18, 0.24, 0.30 and 0.35 of `vdd`, `vh` and `vh` plus 10 mV, two cycles
+  a step, in Select high, brought back to `vinit`, Select is toggled, and the steps are repeated
+  downwards in Select low. Each step starts 100 ps after a rise ramp's reset begins, at the
+  `ck_int` lag measured in the search (`vcsdl.ramp_lag_ps`), so a step holds exactly two whole
+  ramps. The 10 mV on each side is the budget for the window comparators' overshoot. A step works
+  when both of its ramps give exactly one `dll_out` edge, and its delay is read on the second ramp
+  (design notes, delay line). `vcsdl.lost_steps_high` and `vcsdl.lost_steps_low` count the others
+  over the widened window. The range of a polarity is the delay span from `vl` to `vh`, over
+  working steps only, as a share of the period. `vcsdl.miss_disagreements` counts the ramps for
+  which hitdet's `miss` disagrees with `dll_out`, and `vcsdl.cpu_s` is the ngspice CPU time of both
+  decks. The largest time step is a 125th of the period. Both decks start the ramps from ground and
+  polmux's retiming flops holding the non-inverted clock. A polarity whose delay is not monotonic
+  fails the run, and the other polarity's figures are still printed.
 
 ## Repository
 
