@@ -525,6 +525,6 @@ over the middle level's ramps, so the scatter lies in the ramp's crossing, which
 integrates at the default trtol and a 20 ps step. The coefficients are known to about 0.05 (12 ps
 at 250 ps), and ``memory_second`` lies within that. A deck with a shorter cycle as well gave -0.197
 for the longer and -0.117 for the shorter at typical, -0.059 and -0.058 at slow and -0.257 and
--0.244 at fast, and took the delay deck from 89 to 140 s. The deck now runs the longer cycle alone,
-about 31 s more than without the memory cycles, and a tighter trtol would cost CPU time that the
-bench does not have.
+-0.244 at fast, and took the delay deck from 89 to 140 s and the bench from 264 to 325 s at
+typical. The deck now runs the longer cycle alone, about 31 s more than without the memory cycles,
+and a tighter trtol would cost CPU time that the bench does not have.
