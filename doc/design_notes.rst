@@ -63,9 +63,9 @@ The one-run form (search, settling, 20 locked cycles and the step, about 175 cyc
 well over an hour a corner at 31 s of CPU a cycle (an estimate, not run on the current top level),
 so the bench runs the specification's two-run form. The sign-off run of this landing took 1566,
 1291 and 2171 s of CPU at typical, slow and fast against 30 minutes a corner. At fast run 2 costs
-about 19 s a nanosecond against 12 s at typical, 91% of it in loading the devices. ``reltol`` of
-2e-3 saved 3% and ``bypass`` nothing (the ``make loop`` deck at typical, not kept), and the lock
-detector stays because ``loop.power_mw`` needs its current.
+about 19 s a nanosecond against 12 s at typical, where 91% of the transient goes into loading the
+devices. ``reltol`` of 2e-3 saved 3% and ``bypass`` nothing (the ``make loop`` deck at typical, not
+kept), and the lock detector stays because ``loop.power_mw`` needs its current.
 
 Run 2 started away from the transistors' lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -192,10 +192,11 @@ The slope code was chosen from the ramp's peak
 The saw testbench first chose the smallest code whose peak reaches ``vref_amp``, a peak that first
 included a 13 mV kick from the steering switch. At typical that left the peak 5 mV above
 ``vref_amp``, and the amp comparator, which needs about 450 ps, never fired in the loop. A code
-typed from that search locked at 0.19 V with a start error of 412 ps. The saw testbench now
-searches on hitdet's ``hit`` as the logic does (typical 400 MHz code from 22 to 24), the comparator
-testbench asks for the ramp at ``vref_amp`` one amp delay before the reset, and the delay-line and
-loop benches take their code from the logic's search (design review L3).
+typed in from the first comparator's search made the second's ramp 14% too steep, and the loop
+locked at 0.19 V with a start error of 412 ps. The saw testbench now searches on hitdet's ``hit``
+as the logic does (typical 400 MHz code from 22 to 24), the comparator testbench asks for the ramp
+at ``vref_amp`` one amp delay before the reset, and the delay-line and loop benches take their code
+from the logic's search (design review L3).
 
 The band bit does not halve the unit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
