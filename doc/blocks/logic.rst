@@ -504,3 +504,11 @@ The design before the watchdog, run by hand against these cases on both files, n
 
 The parameters carry the rise comparator's recovery, and where a case looks for a point that
 both polarities reach, it skips the levels without an edge.
+
+Open points
+-----------
+
+The charge that a missing ``dll_out`` edge puts on ``vctrl`` is unchanged. On the current typical
+fit three misses take ``vctrl`` down by about 85 mV each through the reference-first ``dn``, and
+the loop recovers only through the flip (mode 0) or the watchdog (modes 1 and 2), not through
+``dn`` alone. A repair belongs to the miss rule or to the pump in a cycle without an edge.
