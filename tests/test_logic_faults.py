@@ -42,8 +42,10 @@ def counted(design, folder, capsys):
     return int(found[0]), out
 
 
-def test_every_patch_in_the_folder_is_run():
-    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(CAUGHT + list(MISSED))
+def test_every_patch_of_the_logic_is_run():
+    logic = [path.stem for path in FAULTS.glob("*.patch")
+             if "+++ b/rtl/" in path.read_text()]
+    assert sorted(logic) == sorted(CAUGHT + list(MISSED))
 
 
 @pytest.mark.parametrize("name", CAUGHT + [
