@@ -571,27 +571,41 @@ the pump also reads, and calibration_fails read the detector as armed at its las
 Under pytest the cocotb runner ended the process on a failing case, and it now counts failures from
 the results file. The smoke deck went from about two minutes of CPU to about 17 s.
 
-Three cases fail on their precondition at 400 MHz
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Three cases failed on their precondition at 400 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On typical parameters fitted to the current netlists max_after_flip, toggle_miss and
-select_write_armed find no target that both polarities reach at 400 MHz with 5% of the window
-(19.6 mV) to spare, and the best lies 14 mV from the window's edges (``python -m tb.logic_bench``,
-model). This is the delay line's range_overlap miss, not a fault of the logic. The three also run
-at 200 MHz, where the target lies 39 mV from the edges and every check passes, and the 400 MHz
-versions are listed misses that the bench prints and leaves out of ``failures``.
+On the typical parameters of the fit before the delay law was refitted, max_after_flip,
+toggle_miss and select_write_armed found no target that both polarities reach at 400 MHz with 5%
+of the window (19.6 mV) to spare, the best lying 14 mV from the window's edges (``python -m
+tb.logic_bench``, model), and the bench excused them by name whatever check failed. A listed case
+is now excused only when its verdict shows its stated precondition missed and nothing else. On the
+regenerated parameters (``make model-params``) the best common target lies 40 mV from the edges
+and the three pass, so none is listed.
 
-The drift cases fail on the refitted typical parameters
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The drift cases failed on the refitted typical parameters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Regenerated from the refitted delay law, the typical parameters give 3 failures of 25 cases
-(``python -m tb.logic_bench``, model). miss_automatic flips Select once, miss_select_held does not
-recover and beyond_top_select_held has no ``dll_out`` edge in its last 40 cycles. Three ramps
-without a crossing take ``vctrl`` down about 85 mV each, the steeper law (0.67 against 0.03 ns/V)
-reads that as -196, -588 and -947 ps, and the loop runs to ``vl`` into a limit cycle of about
-±1090 ps with ``min`` set. The file stays from the earlier fit. The repair belongs to the miss rule
-or to the pump in a cycle without a ``dll_out`` edge. The trace is under Open points in "Control
-logic (dll_ctrl)".
+Regenerated from the refitted delay law, the typical parameters gave 3 failures of 25 cases
+(``python -m tb.logic_bench``, model): miss_automatic flipped Select once, miss_select_held did not
+recover (worst 1093 ps) and beyond_top_select_held had no ``dll_out`` edge in its last 40 cycles.
+Three ramps without a crossing take ``vctrl`` down about 85 mV each through the reference-first
+``dn``, the steeper law (0.67 against 0.03 ns/V) reads that as -196, -588 and -947 ps, the detector
+slips a cycle and ``vctrl`` runs to ``vl`` with ``min`` set. In mode 0 ``min_s`` flips Select. With
+the watchdog the two held cases restart after four samples of ``min_s`` and pass, and miss_automatic
+now checks the miss-requested flip, so the file is regenerated and all 31 cases pass on it. The
+charge that a missing edge puts on ``vctrl`` is unchanged (Control logic (dll_ctrl), Open points).
+
+A loop with Select held stayed at vl after a lost edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the rise comparator unable to fire below 0.155 V (recovery 607 ps, as at slow), a ``ck_ref``
+edge 0.45 T early cut one ramp short, its reference-first ``dn`` took ``vctrl`` about 85 mV down,
+and ``dn`` then ran it to ``vl``, where ``min`` stopped ``dn`` and ``miss`` stopped ``up``. With
+Select held nothing requested a restart and ``pd_en`` never fell. The watchdog now runs the flip's
+preset and re-arm without a toggle after four samples running of ``miss_s``, or of ``max_s`` or
+``min_s`` with Select held, and sets status bit 5. In modes 1 and 2 it acts after 17 reference
+cycles without an edge and the loop relocks (logic cases edges_stopped_*, ``python -m
+tb.logic_bench``, model, on both the old and the regenerated parameters).
 
 Loop model
 ----------

@@ -401,3 +401,87 @@ Lower taps lose more range than the faster comparator returns, and forward well 
 budgets, and at 400 MHz the recovery, not the delay, sets the range. Neither change is proposed.
 The next iteration stays within the plan: stages brought back to balance during the ramp's reset,
 so that recovery no longer depends on how far past the threshold the last ramp ran.
+
+Logic, model and corners landings
+---------------------------------
+
+The landings that built the logic, the model, their testbenches, the duty testbench and the
+two-run loop at every corner were reviewed in turn. The rows below are those repaired with the
+watchdog and the testbench work. K1, D1, D2, D4, D5 and the findings on the plan's second change
+(E1 to E5) belong to the comparator, ramp-start, og and pump work and stand open until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D3
+     - Once an edge is lost at the bottom of the span, ``dn`` runs ``vctrl`` to ``vl``, ``min``
+       stops ``dn``, ``miss`` stops ``up``, and with Select held nothing restarts the loop.
+     - critical
+     - A watchdog in the logic: four samples running of ``miss_s``, or of ``max_s`` or
+       ``min_s`` with Select held, after the hold-off, run the flip's preset and re-arm without
+       a toggle and set status bit 5. In automatic mode the flip request keeps its priority.
+     - Logic cases edges_stopped_automatic, edges_stopped_select_held and
+       edges_stopped_override (restart and relock, plant unable to fire below 0.155 V), and the
+       watchdog bit checked quiet in the cold starts, flip_at_vh, max_one_in_four, lone_miss
+       and loss_and_relock (bench ``logic``, model, 0 failures of 31). The design before the
+       watchdog fails edges_stopped_select_held and edges_stopped_override (run by hand, not
+       kept). The model's span against the delay-line testbench's is not compared yet
+       (``review-d3-span``).
+   * - V1
+     - Five one-line slips of the logic each left 0 failures of 25 cases: lock on the first
+       in-window sample, lock lost on the first out-of-window sample, flags acted on with
+       Select held, a miss flipping while held, the configuration synchroniser bypassed.
+     - critical
+     - Cases that check the exact counts (lock on the eighth in-window sample and not the
+       seventh, lost on the fourth out-of-window sample and not the third), that ``pd_en`` and
+       ``preset`` stay steady while Select is held, and that a register word held for one cycle
+       or written bit by bit is never taken.
+     - Logic cases lock_count, held_flags and config_write. Each slip is a patch in
+       ``tests/faults`` that ``tests/test_logic_faults.py`` applies to a copy of the RTL: every
+       one gives counted failures (``make test``), and none is a listed miss.
+   * - V2
+     - A flip that never came back within 30 ps counted its span to the next flip, so
+       chattering flips 30 cycles apart read as 30 cycles against the 60-cycle limit.
+     - critical
+     - A flip never back within 30 ps for 60 cycles counts as 240 cycles, four times the limit,
+       and the model bench prints how many there were (``flip_never_recovered_200`` and
+       ``_400``).
+     - ``tests/test_model_bench.py``: a flip whose error stays at 100 ps, and chattering flips
+       28 and 32 cycles apart, each give 240 with their count. Model bench at every corner: 0
+       never recovered, 33/34/29 and 28/28/25 cycles (``signoff sim signoff/dll.toml model``).
+   * - V3
+     - Listed misses were excused by name whatever check failed, and the logic testbench's
+       plant was a fit from before the delay law was refitted.
+     - major
+     - A listed case is excused only when its verdict shows its stated precondition missed
+       and nothing else. ``model/params/typical.toml`` is written by ``make model-params`` from
+       the model bench's typical run and says so in its first lines.
+     - ``tests/test_logic_bench.py`` (a listed case failing on another check counts; a garbled
+       or missing verdict fails). On the regenerated plant the logic testbench gives 0 failures
+       of 31, the three drift cases pass (two through the watchdog) and the three 400 MHz cases
+       that were listed now pass their precondition (40 mV to the window's edges).
+   * - V4
+     - The pending row for S2 said a miss in automatic mode requests a flip, and cited
+       miss_automatic, which asserted that Select does not change.
+     - major
+     - miss_automatic applies the slope change at each of the four reference cycles of a logic
+       cycle and checks that misses in two samples running, from the plant's own ``miss_s``
+       with no ``max_s`` or ``min_s``, drop ``pd_en`` and toggle Select, and that every
+       alignment relocks.
+     - Logic case miss_automatic (bench ``logic``, model): the miss-requested flip happens at
+       one alignment on the regenerated plant, where the others flip on ``min_s``. The
+       ``review-s2`` row says what was run.
+   * - W1
+     - The design notes held 177 notes in 34,000 words with one comparator study twice, and 24
+       of the 47 pending rows ran over 400 characters.
+     - major
+     - One note per design failure in about eight lines, studies moved to each block
+       document's open points, one pending line per row with its figure, limit and cause.
+     - ``doc/design_notes.rst``: 66 notes in 745 lines. No pending row is longer than 300
+       characters (``awk 'length > 300' signoff/pending`` prints nothing).
