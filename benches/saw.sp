@@ -86,9 +86,12 @@ let unit = $unit_a
 let unit_low = $unit_low_a
 let half = supply/2
 
-* slope search at 400 and 200 MHz as the logic runs it on hit: a trial at code 20 of the high
-* band picks the band, then five trials find the largest code whose ramp gives no hit, and
-* the search ends one code above it. hit is read after the sample of the second ramp.
+* slope search at 400 and 200 MHz as the logic runs it on hit, from the tables that
+* slope_search.ctl holds (python -m sim.search): each trial's code and band at its node, the
+* next node by the answer, and the searched code, band and error bit after the last answer. A
+* last run at the searched code gives the figures. hit is read after the sample of the second
+* ramp.
+.include slope_search.ctl
 foreach period 2.5e-9 5e-9
   let per = $period
   let width = per/2 - 40e-12
@@ -97,22 +100,16 @@ foreach period 2.5e-9 5e-9
   let stop = 0.5e-9 + 2*per - 0.05e-9
   let read = 0.5e-9 + 2*per + 1.8e-9
   let onset = 0.1*supply
-  let band = 0
-  let found = 0
-  let bit = 16
+  let node = 0
   let pass = 0
-  while pass < 7
-    if pass = 0
-      let trial = 20
+  while pass <= slope_answers
+    if pass < slope_answers
+      let trial = slope_trial_code[node]
+      let band = slope_trial_band[node]
     else
-      if pass < 6
-        let trial = found + bit
-      else
-        let trial = found + 1
-        if trial > 31
-          let trial = 31
-        end
-      end
+      let leaf = node - slope_nodes
+      let trial = slope_code[leaf]
+      let band = slope_band[leaf]
     end
     let rest = trial
     let b4 = floor(rest/16)
@@ -144,25 +141,15 @@ foreach period 2.5e-9 5e-9
     setplot const
     let peak = $peak_v
     let hit = $hit_v
-    if pass = 0
-      if hit > half
-        let band = 1
-      end
-    end
-    if pass > 0
-      if pass < 6
-        if hit < half
-          let found = trial
-        end
-        let bit = bit/2
+    if pass < slope_answers
+      let node = 2*node + 2
+      if hit < half
+        let node = node - 1
       end
     end
     let pass = pass + 1
   end
-  let error = 0
-  if found = 31
-    let error = 1
-  end
+  let error = slope_error[leaf]
 
   * figures at the searched code
   if per < 3e-9

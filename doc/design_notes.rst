@@ -2283,7 +2283,7 @@ Equal paths cannot hold the window. With ``ref`` and ``fb`` through two inv_1
 each into clock and D, the edges were at ±64 ps at typical, ±98 ps at slow and
 ±33 ps at fast, which is the setup of a rising data edge alone. The falling data
 edge, a slow clock edge and the rppd delay were found by sweeping variants in a
-scratch deck (ngspice on folders prepared by ``jingle_ramp.run.prepare``). A
+scratch deck (ngspice on folders prepared by ``sim.ngspice.prepare``). A
 weaker data NMOS in place of the resistor moved the edges more at slow than at
 fast and was dropped.
 
@@ -2556,7 +2556,7 @@ Cases crashed on the fitted typical parameters. Once the model carried the rise
 comparator's recovery, the lowest levels of the window gave no ``dll_out`` edge,
 and the search for a point that both polarities reach asked the model for the
 tree delay at such a level, which raised an error in four cases, so they printed
-no verdict (``python -m tb.logic_bench`` on an early parameter file of this
+no verdict (``python -m jingle_ramp.logic_bench`` on an early parameter file of this
 round). The search now skips levels without an edge.
 
 When the typical parameters were fitted again from the current netlists (with the model's
@@ -2656,7 +2656,7 @@ switch. The model uses the straight line through that span, and the slope law's 
 pump alone with single up and dn pulses of 100 and 300 ps from kit inverters, which gave 1.01 and
 1.14 mV/ns per code and dead widths of +33 ps (up) and -52 ps (down) at typical. With those
 figures the modelled loop balanced the charges of its two overlapping pulses only at a phase
-error of -121 ps, and no lock run of the model bench locked (``python -m model.bench --corner
+error of -121 ps, and no lock run of the model bench locked (``python -m jingle_ramp.model_bench --corner
 typical``, first full run). The detector-driven pump of the same deck, once started at ``vinit``
 instead of the 0.79 V that its operating point gave it, balanced within 9 ps: the single pulses
 switch ``up`` and ``upb`` through an inverter each, so both steering switches are briefly off, and
@@ -2694,7 +2694,7 @@ reader, which wanted errors beyond ±25 ps, found one early cycle. It now classe
 ±0.6 T from lock. A step that brings the next edge earlier ends a ramp before its crossing, the
 logic takes the miss as a reason to flip, and the loop then finds its target beyond the window in
 the new polarity and flips back. Recovery from the first flip then took 65 to 89 cycles at
-typical, against 27 to 36 cycles for single flips (``python -m model.bench --corner typical``,
+typical, against 27 to 36 cycles for single flips (``python -m jingle_ramp.model_bench --corner typical``,
 second full run). The plant also clamped a backward step at the current time, so those steps
 were smaller than asked. The flip figure now comes from the tree sweeps in both directions that
 the architecture names, whose flips come from ``max`` and ``min``. That a single miss could flip

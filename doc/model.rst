@@ -292,7 +292,7 @@ the clipping stays the corner's.
 Model bench
 -----------
 
-``python -m model.bench`` (bench ``model`` in ``signoff/dll.toml``) characterises and fits the
+``python -m jingle_ramp.model_bench`` (bench ``model`` in ``signoff/dll.toml``) characterises and fits the
 corner, writes ``params.toml`` into its run folder, and runs ``model/scenarios.py`` under cocotb
 with the logic testbench's harness (``tb/harness.py``) at 200 and 400 MHz, two simulators at a
 time. Its comment lines give the CPU time of each part (characterisation decks, fit, S2 ramp

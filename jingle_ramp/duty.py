@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, corners, measure, run
+from sim import corners, decks, measure, ngspice, search
 
 DUTY_CODES = range(8)
 HALF_CODE = 4
-TOP_CODE = 31
-FIRST_TRIAL = 16
-TRIALS = 5
+TOP_CODE = search.TOP_CODE
+FIRST_TRIAL = 1 << (search.BITS - 1)
+TRIALS = search.BITS
 
 # hit is read this long after a ck_ref edge. hitdet's sample moves hit up to 2.17 ns after the
 # edge (slow, 200 MHz), and at 400 MHz and fast the next code must still reach the saw before
@@ -93,14 +93,19 @@ def register(net, level, vdd):
             f"xreg_{net} {net} src_{net} vddb 0 sg13g2_buf_1"]
 
 
+def band_at(fref):
+    """The band that the search picks at a reference frequency, which the deck holds."""
+    return 1 if fref < 300e6 else 0
+
+
 def circuit(ports, fref, vdd):
-    band = 1 if fref < 300e6 else 0
+    band = band_at(fref)
     period = 1 / fref
     start = clock_start(fref)
     supply = {"vdd": "vdd", "vss": "0"}
     code_nets = {f"code{index}": f"code{index}" for index in range(5)}
 
-    lines = bench.supplies()
+    lines = decks.supplies()
     lines += ["* reference clock, 40 ps edges behind 50 ohm",
               f"vck cksrc 0 pulse(0 {vdd:g} {start:.4g} 40p 40p {period / 2 - 40e-12:.5g} "
               f"{period:.5g})",
@@ -118,7 +123,7 @@ def circuit(ports, fref, vdd):
         lines += register("band", band, vdd)
     lines += register("sel", 1, vdd)
     lines += register("code_chg", 0, vdd)
-    lines.append(bench.stepped("rst", [(0, 1), (start, 0)]))
+    lines.append(decks.stepped("rst", [(0, 1), (start, 0)]))
 
     lines += [
         "* clock path",
@@ -174,7 +179,7 @@ def circuit(ports, fref, vdd):
                         ("ib_saw2", 10), ("ib_cp", 10), ("ib_rise", 10), ("ib_fall", 10),
                         ("ib_amp", 10), ("ib_hi", 10), ("ib_lo", 10), ("dll_out", 10)):
         lines.append(f"xw_{net} {net} 0 cparasitic c={farads}f")
-    lines += bench.tree(1, bench.TREE["cell"], bench.TREE["wire_ff"])
+    lines += decks.tree(1, decks.TREE["cell"], decks.TREE["wire_ff"])
 
     # both ramps start from ground and Select's retiming flops (the slave node of the kit flop
     # is its q) hold the non-inverted clock, as after a reset; at the operating point the
@@ -199,17 +204,18 @@ def code_levels(code_vector, target):
 
 
 def search_control(fref, vdd):
-    """The slope search, one transient with a stop at each read. A miss keeps the trial code,
-    and the next trial adds the next lower bit; the result is one code above the last miss."""
+    """The slope search from its band, one transient with a stop at each read. Each trial's
+    code comes from the search's tables at the node that the answers so far lead to."""
     period = 1 / fref
     reads = read_times(fref)
     lines = ["* slope search",
              "setplot const",
              f"let supply = {vdd:g}",
-             f"let half = {vdd / 2:g}",
-             "let found = 0",
-             f"let trial = {FIRST_TRIAL}",
-             f"let step = {FIRST_TRIAL}"]
+             f"let half = {vdd / 2:g}"]
+    lines += search.control_lines()
+    # the band is held, so the walk starts at the node that the band trial's answer leads to
+    lines += [f"let node = {search.node([band_at(fref)])}",
+              "let trial = slope_trial_code[node]"]
     for number, when in enumerate(reads, 1):
         lines += ["delete all", f"stop when time > {when:.6g}"]
         if number == 1:
@@ -222,13 +228,13 @@ def search_control(fref, vdd):
                   'set level_text = "$&level"',
                   "setplot const",
                   "let hit_level = $level_text",
+                  "let node = 2*node + 2",
                   "if hit_level < half",
-                  "  let found = trial",
+                  "  let node = node - 1",
                   "end",
                   f"echo search: trial {number} code $&trial hit $&hit_level"]
         if number < TRIALS:
-            lines += ["let step = step/2",
-                      "let trial = found + step"]
+            lines += ["let trial = slope_trial_code[node]"]
             lines += code_levels("trial", "level")
             lines += alter_code("code", [f"level{index}" for index in range(5)])
             lines += ["alter vreg_code_chg dc = $&supply",
@@ -243,10 +249,8 @@ def search_control(fref, vdd):
     lines += [f"let code{index}v = v(code{index})" for index in range(5)]
     lines += ["wrdata search.dat ckref hitv " + " ".join(f"code{index}v" for index in range(5)),
               "setplot const",
-              "let code = found + 1",
-              f"if code > {TOP_CODE}",
-              f"  let code = {TOP_CODE}",
-              "end",
+              "let leaf = node - slope_nodes",
+              "let code = slope_code[leaf]",
               "let above = code + 1",
               "echo search: result $&code"]
     lines += code_levels("code", "chosen")
@@ -303,21 +307,14 @@ def deck(setup, ports, fref, vdd, codes, above):
 
 # measurements
 
-def search_trials(hits):
-    """Trial codes of the successive-approximation search for the given hit answers, and its
-    result: one code above the largest code that missed, at most 31. error is set when no
-    trial hit, as the logic's error bit."""
-    hits = [bool(hit) for hit in hits]
+def search_trials(hits, band=0):
+    """Trial codes of the search in a band for the given hit answers, and its code and error
+    bit, as the logic runs it after a band trial that picked that band."""
+    hits = list(hits)
     if len(hits) != TRIALS:
         raise ValueError(f"the search takes {TRIALS} answers, got {len(hits)}")
-    found, step, trials = 0, FIRST_TRIAL, []
-    for hit in hits:
-        trial = found + step
-        trials.append(trial)
-        if not hit:
-            found = trial
-        step //= 2
-    return trials, min(found + 1, TOP_CODE), found == TOP_CODE
+    found = search.trials([band] + hits)
+    return [code for code, _ in found.trials[1:]], found.code, found.error
 
 
 def level_at(time, value, when):
@@ -436,7 +433,7 @@ def simulate(folder, text):
         for stale in folder.glob("*.dat"):
             stale.unlink()
         deck_path.write_text(deck_text)
-        run.ngspice(deck_path, folder, timeout=None)
+        ngspice.run(deck_path, folder, timeout=None)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
@@ -492,7 +489,7 @@ def figures(folder, codes, fref, vdd, above=True):
     search = measure.read_table(folder / "search.dat",
                                 ["hitv"] + [f"code{index}v" for index in range(5)])
     hits, applied = search_result(search, read_times(fref), vdd, period)
-    trials, code, error = search_trials(hits)
+    trials, code, error = search_trials(hits, band_at(fref))
     if applied != trials:
         raise ValueError(f"the search ran codes {applied}, its answers {hits} call for {trials}")
     results["slope_code"] = code
@@ -534,7 +531,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     codes = parse_codes(args.codes, args.fref)
-    setup = bench.Setup(f"duty_{args.fref / 1e6:g}", args.corner, (), args.folder)
+    setup = decks.Setup(f"duty_{args.fref / 1e6:g}", args.corner, (), args.folder)
     vdd = setup.corner.vdd
     ports = subckt_ports(setup.netlist)
     above = measures_above(args.fref)
@@ -543,7 +540,7 @@ def main(argv=None):
 
     print(f"# corner {setup.corner.name}, {args.fref / 1e6:g} MHz, duty codes "
           f"{','.join(map(str, codes))}, ngspice cpu {cpu:.0f} s")
-    bench.print_figures(results)
+    decks.print_figures(results)
     for failure in failures:
         print(f"duty testbench: {failure}", file=sys.stderr)
     if failures:

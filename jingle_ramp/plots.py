@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import measure  # noqa: E402
+from sim import measure  # noqa: E402
 
 
 def stamp(figure, folder, source):

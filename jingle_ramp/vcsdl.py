@@ -9,7 +9,7 @@ import re
 
 import numpy as np
 
-from . import bench, measure
+from sim import cosim, decks, measure
 
 # vctrl steps as (fraction of vdd, volts): vl and vh, and 10 mV beyond each, the window
 # comparators' overshoot budget
@@ -97,7 +97,7 @@ def schedule(fref, lag=DEFAULT_LAG):
 
 
 def delay_path(setup, name, keep, promoted=()):
-    ports, text = bench.top_subset(name, keep, promoted)
+    ports, text = decks.top_subset(name, keep, promoted)
     path = setup.folder / f"{name}.spice"
     path.write_text(text)
     return ports, path
@@ -111,7 +111,7 @@ def polmux_start(instance):
 
 
 def driven_registers(lines, ports):
-    """The lines of bench.registers, less the registers whose net no kept block reads."""
+    """The lines of decks.registers, less the registers whose net no kept block reads."""
     kept = []
     for line in lines:
         register = re.search(r"\bxreg_(\w+)", line)
@@ -137,9 +137,9 @@ def bridge_lines(fragment, read):
 def tree_load():
     """og drives the first stage of the tree replica."""
     return ["* first stage of the clock-tree replica",
-            f"xtw0 dll_out 0 cparasitic c={bench.TREE['wire_ff']}f",
-            f"xtb0 tree0 dll_out vddb 0 {bench.TREE['cell']}",
-            f"xtw1 tree0 0 cparasitic c={bench.TREE['wire_ff']}f"]
+            f"xtw0 dll_out 0 cparasitic c={decks.TREE['wire_ff']}f",
+            f"xtb0 tree0 dll_out vddb 0 {decks.TREE['cell']}",
+            f"xtw1 tree0 0 cparasitic c={decks.TREE['wire_ff']}f"]
 
 
 def sweep_deck(setup, code, band, fref, lag=DEFAULT_LAG):
@@ -147,7 +147,7 @@ def sweep_deck(setup, code, band, fref, lag=DEFAULT_LAG):
     steps, toggle, stop = schedule(fref, lag)
     ports, path = delay_path(setup, "delay_path", DELAY_PATH, ["ck_int", "vout_rise"])
     with open(path, "a") as handle:
-        handle.write(bench.leaf_subset(setup.netlist, "hitdet", "miss_path", MISS_PATH,
+        handle.write(decks.leaf_subset(setup.netlist, "hitdet", "miss_path", MISS_PATH,
                                        ["rise", "ck_int", "miss", "vdd", "vss"]))
     previous = level_text(LEVELS[0])
     shaped = [f"0 {previous}"]
@@ -157,8 +157,8 @@ def sweep_deck(setup, code, band, fref, lag=DEFAULT_LAG):
         shaped.append(f"{when + EDGE:.5g} {previous}")
 
     lines = ["jingle_ramp delay line"] + setup.includes(path) + [OPTIONS]
-    lines += bench.supplies() + bench.reference_clock(fref, REFERENCE_DELAY)
-    lines += driven_registers(bench.registers(code, band, 4, [(0, 1), (toggle, 0)], [(0, 0)],
+    lines += decks.supplies() + decks.reference_clock(fref, REFERENCE_DELAY)
+    lines += driven_registers(decks.registers(code, band, 4, [(0, 1), (toggle, 0)], [(0, 0)],
                                               [(0, 0)]), ports)
     lines += ["* control voltage from the bench",
               f"vctl ctlsrc 0 pwl({' '.join(shaped)})",
@@ -196,26 +196,21 @@ def sweep_deck(setup, code, band, fref, lag=DEFAULT_LAG):
 def search_deck(setup, fref):
     """The delay path with the control logic in ngspice, from reset to the end of its search.
     Returns the code, band and error bit, the lag of ck_int after ck_ref and the CPU time."""
-    try:
-        from . import cosim
-    except ImportError as error:
-        raise RuntimeError("the slope search needs the control logic's d_cosim fragment, "
-                           "jingle_ramp/cosim.py, which is missing") from error
     period = 1.0 / fref
     stop = RESET + SEARCH_CYCLES * 4 * period
     ports, path = delay_path(setup, "search_path", SEARCH_PATH, ["ck_int", "cmp_amp"])
-    parts = [bench.leaf_subset(setup.netlist, "hitdet", "hit_path", HIT_PATH,
+    parts = [decks.leaf_subset(setup.netlist, "hitdet", "hit_path", HIT_PATH,
                                ["cmp", "ck_int", "code_chg", "hit", "vdd", "vss"]),
-             bench.leaf_subset(setup.netlist, "lockdet", "hit_synchroniser", SYNCHRONISER,
+             decks.leaf_subset(setup.netlist, "lockdet", "hit_synchroniser", SYNCHRONISER,
                                ["ref", "hit", "hit_s", "vdd", "vss"])]
     with open(path, "a") as handle:
         handle.write("".join(parts))
 
     lines = ["jingle_ramp delay line, slope search"] + setup.includes(path)
-    lines += [OPTIONS] + bench.supplies() + bench.reference_clock(fref, REFERENCE_DELAY)
+    lines += [OPTIONS] + decks.supplies() + decks.reference_clock(fref, REFERENCE_DELAY)
     # rst rises after time zero: asserted from the start, it gave the logic no edge, and with
     # div4 holding clk_logic low in reset the logic never left its unknown state
-    lines.append(bench.stepped("rst", [(0, 0), (RESET / 6, 1), (RESET, 0)]))
+    lines.append(decks.stepped("rst", [(0, 0), (RESET / 6, 1), (RESET, 0)]))
     # the configuration and the inputs that no block of this deck drives go straight to the
     # logic's bridge: as kit tie cells and input buffers they were a sixth of the deck's devices
     lines += ["* configuration: duty 4, automatic mode"]
@@ -442,7 +437,7 @@ def main(argv=None):
                              "ck_int LAG_PS after ck_ref (design runs only, refused under signoff)")
     args = parser.parse_args(argv)
 
-    setup = bench.Setup(f"vcsdl_{args.fref / 1e6:g}", args.corner, (), args.folder)
+    setup = decks.Setup(f"vcsdl_{args.fref / 1e6:g}", args.corner, (), args.folder)
     if args.slope:
         if os.environ.get("SIGNOFF_CORNER"):
             raise SystemExit("a sign-off run takes its slope code from the logic's search")
@@ -466,7 +461,7 @@ def main(argv=None):
                 handle.write(f"{name} {volts:.5f} {seconds:.6e}\n")
     print(f"# corner {setup.corner.name}, {args.fref / 1e6:g} MHz, ngspice cpu {search_cpu:.0f} s "
           f"for the search and {cpu:.0f} s for the sweep")
-    bench.print_figures({"slope_code": code, "band": band, "search_error": error,
+    decks.print_figures({"slope_code": code, "band": band, "search_error": error,
                          "ramp_lag_ps": lag * 1e12, "cpu_s": search_cpu + cpu, **results})
     if failures:
         raise SystemExit("; ".join(failures))

@@ -14,7 +14,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from jingle_ramp import corners, run
+from sim import corners, ngspice
 
 DECKS = corners.ROOT / "benches" / "model"
 LEAVES = ["ckbuf", "polmux", "saw", "comp", "hitdet", "og", "pd", "cp", "lf", "pwdac", "refgen",
@@ -105,7 +105,7 @@ class Runner:
         self.temperature = entry.temp if temperature is None else float(temperature)
         if temperature is not None:
             header += f".temp {self.temperature:g}\n"
-        run.write_run_files(self.folder, header)
+        ngspice.write_run_files(self.folder, header)
         (self.folder / "cells.spice").write_text(self.cells_text)
         self.ports = subcircuit_ports(self.netlist_text)
         self.cpu = 0.0
@@ -130,7 +130,7 @@ class Runner:
         return self.ngspice(deck)
 
     def ngspice(self, deck):
-        """Run a deck in its folder as jingle_ramp.run does, keeping its own CPU time (two
+        """Run a deck in its folder as sim.ngspice.run does, keeping its own CPU time (two
         decks run at once, so the children's total cannot tell them apart)."""
         log = self.folder / "run.log"
         with open(log, "w") as handle:
@@ -140,7 +140,7 @@ class Runner:
         self.cpu += usage.ru_utime + usage.ru_stime
         code = os.waitstatus_to_exitcode(status)
         text = log.read_text(errors="replace")
-        bad = [line for line in text.splitlines() if run.FATAL.search(line)]
+        bad = [line for line in text.splitlines() if ngspice.FATAL.search(line)]
         if code != 0 or bad:
             detail = "\n".join(bad[:10])
             raise DeckError(f"ngspice failed on {deck} (exit {code}), see {log}\n{detail}")

@@ -13,6 +13,7 @@ from cocotb.clock import Clock
 
 from model import loop as model_loop
 from model import params as model_params
+from sim import search
 from tb.harness import Loop, within
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -164,13 +165,8 @@ def requested_by_plant(loop, cycle):
 
 def sar_codes(hits, band_hit):
     """Codes that the search must drive, and its result, for the hit answers it was given."""
-    below, codes = 0, [BAND_TRIAL_CODE]
-    for bit, hit in zip(range(4, -1, -1), hits):
-        trial = below | (1 << bit)
-        codes.append(trial)
-        if not hit:
-            below = trial
-    return codes, min(below + 1, 31), below == 31
+    found = search.trials([band_hit] + list(hits))
+    return [code for code, _ in found.trials], found.code, found.error
 
 
 # cold start and band choice

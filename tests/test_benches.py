@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jingle_ramp import bench, loop, measure, vcsdl
+from jingle_ramp import loop, vcsdl
+from sim import decks, measure
 
 PS = 1e-12
 NS = 1e-9
@@ -433,13 +434,13 @@ def test_vcsdl_miss_that_disagrees_is_counted():
 
 
 def test_delay_path_subset_of_the_top_level():
-    ports, text = bench.top_subset("delay_path", vcsdl.DELAY_PATH)
+    ports, text = decks.top_subset("delay_path", vcsdl.DELAY_PATH)
     assert ports[:3] == ["ck_ref", "dll_out", "code0"]
     assert "band" in ports and "vctrl" in ports and ports[-1] == "vss"
     assert "ck_fb" not in ports and "up" not in text
     assert "xw_ramp1 ramp1 vss cparasitic" in text
     assert "xwinhi" not in text and "xcp " not in text
-    ports, text = bench.top_subset("search_path", vcsdl.SEARCH_PATH, ["ck_int", "cmp_amp"])
+    ports, text = decks.top_subset("search_path", vcsdl.SEARCH_PATH, ["ck_int", "cmp_amp"])
     assert ports[-2:] == ["ck_int", "cmp_amp"] and "clk_logic" in ports and "ck_fb" not in ports
     assert "xsaw2" not in text and "xog" not in text and "xlock" not in text and "xhit" not in text
 
@@ -451,40 +452,40 @@ def test_leaf_subset_copies_the_listed_instances(tmp_path):
                     "xflop q clkb d\n+ vdd vss dff\nxdrop q vss cap\n.ends flops\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f".include {leaf}\n")
-    text = bench.leaf_subset(netlist, "flops", "part", ["xinv", "xflop"], ["d", "clk", "q", "vdd", "vss"])
+    text = decks.leaf_subset(netlist, "flops", "part", ["xinv", "xflop"], ["d", "clk", "q", "vdd", "vss"])
     assert text.splitlines() == [".subckt part d clk q vdd vss", "xinv clkb clk vdd vss inv",
                                  "xflop q clkb d vdd vss dff", ".ends part"]
     with pytest.raises(RuntimeError):
-        bench.leaf_subset(netlist, "flops", "part", ["xnokit"], ["d"])
+        decks.leaf_subset(netlist, "flops", "part", ["xnokit"], ["d"])
     with pytest.raises(RuntimeError):
-        bench.leaf_subset(netlist, "nokit", "part", ["xinv"], ["d"])
+        decks.leaf_subset(netlist, "nokit", "part", ["xinv"], ["d"])
     with pytest.raises(RuntimeError):
-        bench.leaf_subset(tmp_path / "missing.spice", "flops", "part", ["xinv"], ["d"])
+        decks.leaf_subset(tmp_path / "missing.spice", "flops", "part", ["xinv"], ["d"])
 
 
 def test_leaves_hold_the_hit_path_of_the_search():
     spice = Path(__file__).parent.parent / "spice"
-    text = bench.leaf_subset(spice / "lockdet.spice", "lockdet", "hit_synchroniser",
+    text = decks.leaf_subset(spice / "lockdet.spice", "lockdet", "hit_synchroniser",
                              vcsdl.SYNCHRONISER, ["ref", "hit", "hit_s", "vdd", "vss"])
     assert "xhit2 hit_s sync_clock hit_meta" in text and "xearly" not in text
-    text = bench.leaf_subset(spice / "hitdet.spice", "hitdet", "hit_path", vcsdl.HIT_PATH,
+    text = decks.leaf_subset(spice / "hitdet.spice", "hitdet", "hit_path", vcsdl.HIT_PATH,
                              ["cmp", "ck_int", "code_chg", "hit", "vdd", "vss"])
     assert "xsample hit ck_sample captured" in text and "xmissout" not in text
 
 
 def test_leaves_hold_the_miss_path_of_the_sweep():
     spice = Path(__file__).parent.parent / "spice"
-    text = bench.leaf_subset(spice / "hitdet.spice", "hitdet", "miss_path", vcsdl.MISS_PATH,
+    text = decks.leaf_subset(spice / "hitdet.spice", "hitdet", "miss_path", vcsdl.MISS_PATH,
                              ["rise", "ck_int", "miss", "vdd", "vss"])
     assert "xmissout miss ck_sample crossed_b" in text and "xdelaybuf ck_sample ck_late" in text
     assert "xcapture" not in text and "code_chg" not in text and " cmp " not in text
-    ports, text = bench.top_subset("delay_path", vcsdl.DELAY_PATH, ["ck_int", "vout_rise"])
+    ports, text = decks.top_subset("delay_path", vcsdl.DELAY_PATH, ["ck_int", "vout_rise"])
     assert ports[-2:] == ["ck_int", "vout_rise"] and "xhit" not in text and "code_chg" not in ports
     assert "xw_vout_rise vout_rise vss cparasitic" in text and "xw_miss" not in text
 
 
 def test_registers_that_drive_no_kept_block_are_left_out():
-    lines = vcsdl.driven_registers(bench.registers(5, 1, 4, [(0, 1), (2e-9, 0)], [(0, 0)],
+    lines = vcsdl.driven_registers(decks.registers(5, 1, 4, [(0, 1), (2e-9, 0)], [(0, 0)],
                                                    [(0, 0)]), ["code0", "code2", "sel", "rst"])
     text = "\n".join(lines)
     assert lines[0].startswith("*")
@@ -546,9 +547,9 @@ def test_vcsdl_sweep_out_of_step_with_the_ramps_fails():
 
 def test_delay_path_subset_refuses_what_the_top_level_lacks():
     with pytest.raises(RuntimeError):
-        bench.top_subset("delay_path", vcsdl.DELAY_PATH + ["xnokit"])
+        decks.top_subset("delay_path", vcsdl.DELAY_PATH + ["xnokit"])
     with pytest.raises(RuntimeError):
-        bench.top_subset("delay_path", vcsdl.DELAY_PATH, ["up"])
+        decks.top_subset("delay_path", vcsdl.DELAY_PATH, ["up"])
 
 
 def test_searched_code_read_when_the_detector_arms():

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from jingle_ramp import corners, cosim, measure, run
+from sim import corners, cosim, measure, ngspice
 
 NS = 1e-9
 PERIOD = 5
@@ -58,11 +58,11 @@ def smoke_deck(folder):
 def smoke(tmp_path_factory):
     # capitals in the folder, which ngspice lower-cases in a model line
     folder = tmp_path_factory.mktemp("CosimRun")
-    run.prepare(folder, corners.corner("typical"))
+    ngspice.prepare(folder, corners.corner("typical"))
     text, probes = smoke_deck(folder)
     deck = folder / "smoke.sp"
     deck.write_text(text)
-    run.ngspice(deck, folder, timeout=600)
+    ngspice.run(deck, folder, timeout=600)
     table = measure.read_table(folder / "smoke.dat", [f"v({net})" for net in probes])
     return {net: table[f"v({net})"] for net in probes} | {"time": table["time"]}
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from jingle_ramp import duty
-from jingle_ramp.measure import read_table
+from sim.measure import read_table
 
 CASES = Path(__file__).parent / "cases"
 NS = 1e-9
@@ -439,7 +439,7 @@ def test_each_code_starts_from_a_fresh_operating_point(tmp_path):
 
 
 def fake_runs(monkeypatch, logs):
-    """run.ngspice stand-in: each call writes the next log and fails where it names a failure."""
+    """sim.ngspice.run stand-in: each call writes the next log and fails where it names a failure."""
     decks = []
 
     def ngspice(deck, folder, timeout=None):
@@ -450,7 +450,7 @@ def fake_runs(monkeypatch, logs):
             raise RuntimeError("ngspice failed")
         return text
 
-    monkeypatch.setattr(duty.run, "ngspice", ngspice)
+    monkeypatch.setattr(duty.ngspice, "run", ngspice)
     return decks
 
 

@@ -4,7 +4,8 @@ import pytest
 
 from model import loop as model_loop
 from model import params as model_params
-from tb import cases, harness, logic_bench, runner
+from jingle_ramp import logic_bench
+from tb import cases, harness, runner
 
 PS = 1e-12
 ROUND_PARAMS = cases.ROOT / "tests" / "cases" / "model_params.toml"

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jingle_ramp.measure import (average_power, crossings, delays_after, edges_per_cycle, locked_cycles,
+from sim.measure import (average_power, crossings, delays_after, edges_per_cycle, locked_cycles,
                                  phase_errors, polarity_overlap, read_table, shortest_phase,
                                  start_error, static_error, typical_lag, unwrap_delays, usable_span)
 

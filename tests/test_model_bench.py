@@ -4,7 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import bench, params, scenarios
+from jingle_ramp import model_bench as bench
+from model import params
+from tb import scenarios
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12

@@ -4,7 +4,8 @@ import os
 
 import pytest
 
-from jingle_ramp import corners, run
+from jingle_ramp import run
+from sim import corners, ngspice
 
 
 def write(path, text):
@@ -19,7 +20,7 @@ def test_signoff_deck_puts_the_netlist_in_place_of_its_cells(tmp_path):
     netlist = write(tmp_path / "cells.spice", ".subckt og a b\n.ends\n.SUBCKT saw c d\n.ends\n")
     folder = tmp_path / "bench"
     folder.mkdir()
-    copy = run.signoff_deck(deck, folder, netlist).read_text().splitlines()
+    copy = ngspice.signoff_deck(deck, folder, netlist).read_text().splitlines()
     assert copy.count(f".include {netlist}") == 1
     assert ".include ../spice/og.spice" not in copy
     assert ".include ../spice/saw.spice" not in copy
@@ -27,17 +28,33 @@ def test_signoff_deck_puts_the_netlist_in_place_of_its_cells(tmp_path):
     assert copy[:2] == ["og testbench", ".include header.spice"]
 
 
+def test_signoff_deck_points_an_include_beside_the_deck_at_its_file(tmp_path):
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    deck = write(benches / "saw.sp", "saw testbench\n.include header.spice\n"
+                 ".include ../spice/saw.spice\n.control\n.include slope_search.ctl\n.endc\n.end\n")
+    tables = write(benches / "slope_search.ctl", "compose a values 1 2\n")
+    netlist = write(tmp_path / "cells.spice", ".subckt saw a b\n.ends\n")
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    copy = ngspice.signoff_deck(deck, folder, netlist).read_text().splitlines()
+    assert f".include {tables.resolve()}" in copy
+    assert ".include slope_search.ctl" not in copy
+    # header.spice is the run folder's own, written beside the copy
+    assert ".include header.spice" in copy
+
+
 def test_signoff_deck_refuses_a_deck_without_the_cells(tmp_path):
     deck = write(tmp_path / "x.sp", "x\n.include ../spice/refgen.spice\n.end\n")
     netlist = write(tmp_path / "cells.spice", ".subckt og a b\n.ends\n")
     with pytest.raises(RuntimeError):
-        run.signoff_deck(deck, tmp_path, netlist)
+        ngspice.signoff_deck(deck, tmp_path, netlist)
 
 
 def test_signoff_deck_fails_on_a_missing_netlist(tmp_path):
     deck = write(tmp_path / "x.sp", "x\n.include ../spice/og.spice\n.end\n")
     with pytest.raises(FileNotFoundError):
-        run.signoff_deck(deck, tmp_path, tmp_path / "none.spice")
+        ngspice.signoff_deck(deck, tmp_path, tmp_path / "none.spice")
 
 
 # figures
@@ -59,20 +76,20 @@ large = 1.5E+3
 
 
 def test_figures_reads_each_value_as_printed():
-    assert run.figures(LOG) == [("rise_in", 2.56127e-08), ("asym_ps", -4.28), ("runt_count", 0.0),
+    assert ngspice.figures(LOG) == [("rise_in", 2.56127e-08), ("asym_ps", -4.28), ("runt_count", 0.0),
                                 ("pulses_per_window_min", 19.0), ("edge_early_ps", -26.7197),
                                 ("fraction", 0.5), ("whole", 3.0), ("large", 1500.0)]
 
 
 def test_figures_keeps_repeats_in_order():
-    assert run.figures("up = 1e-9\nup = 2.5e-9\n") == [("up", 1e-9), ("up", 2.5e-9)]
+    assert ngspice.figures("up = 1e-9\nup = 2.5e-9\n") == [("up", 1e-9), ("up", 2.5e-9)]
 
 
 @pytest.mark.parametrize("line", ["sync_latency_cycles = nan", "code_400 = $code400_v",
                                   "runt_count = ", "width_ps = 12ps", "power_uw = inf"])
 def test_figures_refuses_a_figure_that_is_no_number(line):
     with pytest.raises(ValueError, match="line 2 names a figure"):
-        run.figures(f"ok = 1\n{line}\n")
+        ngspice.figures(f"ok = 1\n{line}\n")
 
 
 # ngspice
@@ -89,9 +106,9 @@ def deck(folder, body):
 def test_ngspice_returns_the_log_of_a_clean_run(tmp_path):
     path = deck(tmp_path, "meas tran up when v(a)=0.5 rise=1\nlet up_ns = up*1e9\n"
                           "echo \"up_ns = $&up_ns\"\n")
-    text = run.ngspice(path, tmp_path)
-    assert run.figures(text)[-1][0] == "up_ns"
-    assert run.figures(text)[-1][1] == pytest.approx(1.05, abs=0.01)
+    text = ngspice.run(path, tmp_path)
+    assert ngspice.figures(text)[-1][0] == "up_ns"
+    assert ngspice.figures(text)[-1][1] == pytest.approx(1.05, abs=0.01)
     assert (tmp_path / "run.log").read_text() == text
 
 
@@ -99,14 +116,14 @@ def test_ngspice_passes_each_define_to_the_deck(tmp_path):
     body = "if $part eq 1\n  echo \"part = 1\"\nelse\n  echo \"part = 0\"\nend\n"
     for value in (1, 0):
         path = deck(tmp_path, body)
-        text = run.ngspice(path, tmp_path, defines=[f"part={value}"])
-        assert run.figures(text) == [("part", float(value))]
+        text = ngspice.run(path, tmp_path, defines=[f"part={value}"])
+        assert ngspice.figures(text) == [("part", float(value))]
 
 
 def test_ngspice_fails_on_a_deck_whose_variable_is_not_defined(tmp_path):
     path = deck(tmp_path, "if $part eq 1\n  echo \"part = 1\"\nend\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        run.ngspice(path, tmp_path)
+        ngspice.run(path, tmp_path)
 
 
 def test_main_refuses_a_define_without_a_value(tmp_path):
@@ -119,13 +136,13 @@ def test_ngspice_fails_on_a_failed_measure(tmp_path):
     # a fourth rising edge would come after the end of the run
     path = deck(tmp_path, "meas tran up when v(a)=0.5 rise=4\necho \"done = 1\"\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        run.ngspice(path, tmp_path)
+        ngspice.run(path, tmp_path)
 
 
 def test_ngspice_fails_on_an_unknown_node(tmp_path):
     path = deck(tmp_path, "meas tran up when v(nowhere)=0.5 rise=1\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        run.ngspice(path, tmp_path)
+        ngspice.run(path, tmp_path)
 
 
 def fake_ngspice(tmp_path, monkeypatch, output, code):
@@ -143,7 +160,7 @@ def fake_ngspice(tmp_path, monkeypatch, output, code):
 def test_ngspice_fails_on_a_nonzero_exit(tmp_path, monkeypatch):
     path = fake_ngspice(tmp_path, monkeypatch, "result = 1", 3)
     with pytest.raises(RuntimeError, match="exit 3"):
-        run.ngspice(path, tmp_path)
+        ngspice.run(path, tmp_path)
 
 
 @pytest.mark.parametrize("line", [
@@ -159,14 +176,14 @@ def test_ngspice_fails_on_a_nonzero_exit(tmp_path, monkeypatch):
 def test_ngspice_fails_on_a_fatal_line_with_a_clean_exit(tmp_path, monkeypatch, line):
     path = fake_ngspice(tmp_path, monkeypatch, line, 0)
     with pytest.raises(RuntimeError, match="exit 0"):
-        run.ngspice(path, tmp_path)
+        ngspice.run(path, tmp_path)
 
 
 @pytest.mark.parametrize("line", ["Warning: Dynamic gmin stepping failed",
                                   "Note: Simulation executed from .control section"])
 def test_ngspice_passes_a_harmless_warning(tmp_path, monkeypatch, line):
     path = fake_ngspice(tmp_path, monkeypatch, line, 0)
-    assert line in run.ngspice(path, tmp_path)
+    assert line in ngspice.run(path, tmp_path)
 
 
 def test_ngspice_missing_tool_fails(tmp_path, monkeypatch):
@@ -174,7 +191,7 @@ def test_ngspice_missing_tool_fails(tmp_path, monkeypatch):
     path = tmp_path / "check.sp"
     path.write_text("runner check\n.end\n")
     with pytest.raises(FileNotFoundError):
-        run.ngspice(path, tmp_path)
+        ngspice.run(path, tmp_path)
 
 
 # main
@@ -185,8 +202,8 @@ def run_main(tmp_path, monkeypatch, capsys, log):
     (benches / "og.sp").write_text("og testbench\n.end\n")
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.setattr(corners, "ROOT", tmp_path)
-    monkeypatch.setattr(run, "prepare", lambda folder, entry: folder.mkdir(parents=True))
-    monkeypatch.setattr(run, "ngspice", lambda deck, folder, defines=(): log)
+    monkeypatch.setattr(ngspice, "prepare", lambda folder, entry: folder.mkdir(parents=True))
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, defines=(): log)
     run.main(["og", "--corner", "slow"])
     return capsys.readouterr().out
 

@@ -290,7 +290,7 @@ its ``clk_logic`` edge. It takes about 17 s of CPU.
 Logic testbench
 ---------------
 
-``python -m tb.logic_bench`` (bench ``logic``) runs the reset test and the cases
+``python -m jingle_ramp.logic_bench`` (bench ``logic``) runs the reset test and the cases
 of ``tb/cases.py`` in cocotb on Icarus, each closed around the loop model
 (``model.loop.Plant``) as its plant (``tb/harness.py``). At each rising edge of
 ``clk`` the harness reads the logic's outputs, runs the plant for four reference
@@ -362,7 +362,7 @@ loss-of-lock case steps the tree delay.
 Results
 -------
 
-``python -m tb.logic_bench`` on ``model/params/typical.toml`` (fitted at typical to the
+``python -m jingle_ramp.logic_bench`` on ``model/params/typical.toml`` (fitted at typical to the
 schematic netlists by ``signoff sim signoff/dll.toml model --corner typical``, with the memory of
 a changed cycle) printed ``failures = 0``, ``cases = 25`` and ``reset_unknown_outputs = 0``, with
 the three listed 400 MHz cases failing on their precondition alone (a best common target 14 mV

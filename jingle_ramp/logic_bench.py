@@ -1,4 +1,4 @@
-"""Logic testbench: python3 -m tb.logic_bench [--params FILE] [--folder DIR].
+"""Logic testbench: python3 -m jingle_ramp.logic_bench [--params FILE] [--folder DIR].
 
 Runs the reset test and the named cases of tb.cases, prints each case's verdict line, then the
 figures failures, cases and reset_unknown_outputs. Exits non-zero when either simulation cannot

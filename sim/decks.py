@@ -5,17 +5,10 @@ import resource
 import time
 from pathlib import Path
 
-from . import corners, run
+from . import corners, ngspice
 
 LEAVES = ["ckbuf", "polmux", "saw", "comp", "hitdet", "og", "pd", "cp", "lf",
           "pwdac", "refgen", "lockdet", "div4"]
-
-# slope code and band that the logic's search returns in the delay-line testbench, for a bench
-# that holds the code in place of the logic (signoff sim signoff/dll.toml vcsdl --corner ...)
-PRESET_CODE = {
-    ("typical", 400e6): (28, 0), ("slow", 400e6): (31, 0), ("fast", 400e6): (22, 0),
-    ("typical", 200e6): (24, 1), ("slow", 200e6): (31, 1), ("fast", 200e6): (21, 1),
-}
 
 TOP_PORTS = ("ck_ref ck_fb dll_out code0 code1 code2 code3 code4 band sel pd_en preset code_chg "
              "duty0 duty1 duty2 rst hit_s max_s min_s miss_s early late clk_logic vctrl vdd 0")
@@ -41,7 +34,7 @@ class Setup:
                 raise SystemExit(f"unknown leaves {sorted(unknown)}")
             tag = "behavioural" if behavioural else "transistor"
             self.folder = Path(folder).resolve() if folder else corners.ROOT / "build" / name / tag / entry.name
-            self.header = run.prepare(self.folder, entry, stdcells=False)
+            self.header = ngspice.prepare(self.folder, entry, stdcells=False)
             self.netlist = self.folder / "cells.spice"
             self.netlist.write_text(cell_netlist(behavioural))
         self.corner = entry
@@ -61,7 +54,7 @@ class Setup:
         deck.write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         begun = time.time()
-        run.ngspice(deck, self.folder)
+        ngspice.run(deck, self.folder)
         self.wall = time.time() - begun
         return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
@@ -74,14 +67,6 @@ def behavioural_leaves(text):
 def print_figures(results):
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-
-
-def preset_code(corner_name, fref):
-    """(code, band) for a corner and frequency."""
-    key = (corner_name, float(fref))
-    if key not in PRESET_CODE:
-        raise SystemExit(f"no preset slope code for {corner_name} at {fref / 1e6:g} MHz")
-    return PRESET_CODE[key]
 
 
 def cell_netlist(behavioural):
