@@ -211,6 +211,22 @@ def test_search_needs_five_answers():
         duty.search_trials([True] * 4)
 
 
+def test_search_in_the_low_band_takes_the_same_codes():
+    assert duty.search_trials([False, True, False, True, False], band=1)[:2] == (
+        [16, 24, 20, 22, 21], 22)
+
+
+@pytest.mark.parametrize("fref, node", [(400e6, 1), (200e6, 2)])
+def test_search_control_walks_the_tables_from_the_held_band(fref, node):
+    control = duty.search_control(fref, VDD)
+    tables = [line for line in control if line.startswith("compose slope_trial_code ")]
+    assert len(tables) == 1 and tables[0].startswith("compose slope_trial_code values 20 16 16 24 8")
+    assert f"let node = {node}" in control
+    # the walk's first trial is the code that the deck's registers start at
+    assert duty.search.tables()["trial_code"][node] == duty.FIRST_TRIAL
+    assert not any("found" in line or "step/2" in line for line in control)
+
+
 def search_table(hits, codes, fref=400e6, late=None):
     """A search trace: hit takes each answer 1 ns before its read time, and each trial's code is
     held from one period before its ramp."""
