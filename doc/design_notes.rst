@@ -556,7 +556,7 @@ A single miss flipped Select
 An early ``ck_ref`` edge, as in a phase step, ends one ramp before its crossing, and the logic took
 that miss as a flip request. The loop then found its target beyond the window and flipped back, and
 recovery took 65 to 89 cycles at typical, against 27 to 36 for single flips (``python -m
-model.bench --corner typical``, model). A miss now requests a flip only when ``miss_s`` is high in
+jingle_ramp.model_bench --corner typical``, model). A miss now requests a flip only when ``miss_s`` is high in
 two samples running. The S2 drift cases, whose short misses ``dn`` recovers, now expect no flip,
 and two cases move the target beyond the lowered ramp's top, where mode 0 must flip.
 
@@ -577,7 +577,7 @@ Three cases failed on their precondition at 400 MHz
 On the typical parameters of the fit before the delay law was refitted, max_after_flip,
 toggle_miss and select_write_armed found no target that both polarities reach at 400 MHz with 5%
 of the window (19.6 mV) to spare, the best lying 14 mV from the window's edges (``python -m
-tb.logic_bench``, model), and the bench excused them by name whatever check failed. A listed case
+jingle_ramp.logic_bench``, model), and the bench excused them by name whatever check failed. A listed case
 is now excused only when its verdict shows its stated precondition missed and nothing else. On the
 regenerated parameters (``make model-params``) the best common target lies 40 mV from the edges
 and the three pass, so none is listed.
@@ -586,7 +586,7 @@ The drift cases failed on the refitted typical parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Regenerated from the refitted delay law, the typical parameters gave 3 failures of 25 cases
-(``python -m tb.logic_bench``, model): miss_automatic flipped Select once, miss_select_held did not
+(``python -m jingle_ramp.logic_bench``, model): miss_automatic flipped Select once, miss_select_held did not
 recover (worst 1093 ps) and beyond_top_select_held had no ``dll_out`` edge in its last 40 cycles.
 Three ramps without a crossing take ``vctrl`` down about 85 mV each through the reference-first
 ``dn``, the steeper law (0.67 against 0.03 ns/V) reads that as -196, -588 and -947 ps, the detector
@@ -605,7 +605,7 @@ Select held nothing requested a restart and ``pd_en`` never fell. The watchdog n
 preset and re-arm without a toggle after four samples running of ``miss_s``, or of ``max_s`` or
 ``min_s`` with Select held, and sets status bit 5. In modes 1 and 2 it acts after 17 reference
 cycles without an edge and the loop relocks (logic cases edges_stopped_*, ``python -m
-tb.logic_bench``, model, on both the old and the regenerated parameters).
+jingle_ramp.logic_bench``, model, on both the old and the regenerated parameters).
 
 Loop model
 ----------
@@ -644,7 +644,7 @@ The single-pulse pump fit gave a 121 ps static error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Fitted from single 100 and 300 ps pulses, the pump had dead widths of +33 ps (up) and -52 ps
-(down), and the model balanced only at -121 ps, so no lock run locked (``python -m model.bench
+(down), and the model balanced only at -121 ps, so no lock run locked (``python -m jingle_ramp.model_bench
 --corner typical``, first full run, model). Single pulses leave both switches briefly off and
 inject charge that overlapping detector pulses do not. The pump is now fitted from the detector at
 errors of 0, ±50 and ±100 ps, with rates 3% apart at typical and 24% at fast. Lines through that

@@ -293,8 +293,8 @@ the clipping stays the corner's.
 Model bench
 -----------
 
-``python -m model.bench`` (bench ``model`` in ``signoff/dll.toml``) characterises and fits the
-corner, writes ``params.toml`` into its run folder, and runs ``model/scenarios.py`` under cocotb
+``python -m jingle_ramp.model_bench`` (bench ``model`` in ``signoff/dll.toml``) characterises and fits the
+corner, writes ``params.toml`` into its run folder, and runs ``tb/scenarios.py`` under cocotb
 with the logic testbench's harness (``tb/harness.py``) at 200 and 400 MHz, two simulators at a
 time. Its comment lines give the CPU time of each part (characterisation decks, fit, S2 ramp
 decks, logic runs, bandwidth) and of each deck; a corner must take no more than 5 minutes of CPU
@@ -451,7 +451,7 @@ testbench gives −26.7 and 26.1 ps at typical, −22.9 and 19.8 ps at slow and 
 fast from the first edge after its operating point; it was not run again here.
 
 ``model/params/typical.toml`` is what the logic testbench closes its cases around. ``make
-model-params`` runs ``python -m model.bench --corner typical --folder build/model/params``, checks
+model-params`` runs ``python -m jingle_ramp.model_bench --corner typical --folder build/model/params``, checks
 the run's ``params.toml`` with the loader and writes it under three header lines that name the
 target and the run, above the bench's own header. The committed file comes from that run on the
 schematic netlists of this landing (91 s of wall time and 174 s of CPU), and it equals value for

@@ -3,7 +3,7 @@
 Each case prints one line, PASS or FAIL with its name and what it checked, and fails its cocotb
 test when any check fails. A failed check shows as "missed: TEXT". A precondition is a condition
 of the scenario rather than of the logic; when one fails the case ends there, and its line starts
-"FAIL NAME: precondition LABEL missed: TEXT", which tb.logic_bench reads.
+"FAIL NAME: precondition LABEL missed: TEXT", which jingle_ramp.logic_bench reads.
 """
 
 import math
@@ -15,6 +15,7 @@ from cocotb.clock import Clock
 
 from model import loop as model_loop
 from model import params as model_params
+from sim import search
 from tb.harness import Loop, within
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -205,13 +206,8 @@ def watchdog_quiet(case, loop, start, what):
 
 def sar_codes(hits, band_hit):
     """Codes that the search must drive, and its result, for the hit answers it was given."""
-    below, codes = 0, [BAND_TRIAL_CODE]
-    for bit, hit in zip(range(4, -1, -1), hits):
-        trial = below | (1 << bit)
-        codes.append(trial)
-        if not hit:
-            below = trial
-    return codes, min(below + 1, 31), below == 31
+    found = search.trials([band_hit] + list(hits))
+    return [code for code, _ in found.trials], found.code, found.error
 
 
 # cold start and band choice

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from jingle_ramp import duty
-from jingle_ramp.measure import read_table
+from sim.measure import read_table
 
 CASES = Path(__file__).parent / "cases"
 NS = 1e-9
@@ -209,6 +209,22 @@ def test_search_with_every_trial_hit_ends_at_one():
 def test_search_needs_five_answers():
     with pytest.raises(ValueError):
         duty.search_trials([True] * 4)
+
+
+def test_search_in_the_low_band_takes_the_same_codes():
+    assert duty.search_trials([False, True, False, True, False], band=1)[:2] == (
+        [16, 24, 20, 22, 21], 22)
+
+
+@pytest.mark.parametrize("fref, node", [(400e6, 1), (200e6, 2)])
+def test_search_control_walks_the_tables_from_the_held_band(fref, node):
+    control = duty.search_control(fref, VDD)
+    tables = [line for line in control if line.startswith("compose slope_trial_code ")]
+    assert len(tables) == 1 and tables[0].startswith("compose slope_trial_code values 20 16 16 24 8")
+    assert f"let node = {node}" in control
+    # the walk's first trial is the code that the deck's registers start at
+    assert duty.search.tables()["trial_code"][node] == duty.FIRST_TRIAL
+    assert not any("found" in line or "step/2" in line for line in control)
 
 
 def search_table(hits, codes, fref=400e6, late=None):
@@ -439,7 +455,7 @@ def test_each_code_starts_from_a_fresh_operating_point(tmp_path):
 
 
 def fake_runs(monkeypatch, logs):
-    """run.ngspice stand-in: each call writes the next log and fails where it names a failure."""
+    """sim.ngspice.run stand-in: each call writes the next log and fails where it names a failure."""
     decks = []
 
     def ngspice(deck, folder, timeout=None):
@@ -450,7 +466,7 @@ def fake_runs(monkeypatch, logs):
             raise RuntimeError("ngspice failed")
         return text
 
-    monkeypatch.setattr(duty.run, "ngspice", ngspice)
+    monkeypatch.setattr(duty.ngspice, "run", ngspice)
     return decks
 
 

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from tb import logic_bench
+from jingle_ramp import logic_bench
 
 ROOT = logic_bench.ROOT
 FAULTS = ROOT / "tests" / "faults"

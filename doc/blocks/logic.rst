@@ -276,7 +276,7 @@ Counters are five bits wide, so each constant must lie between 1 and 31
 Co-simulation
 -------------
 
-``jingle_ramp/cosim.py`` puts the logic into an ngspice deck. ``fragment(folder)``
+``sim/cosim.py`` puts the logic into an ngspice deck. ``fragment(folder)``
 compiles the RTL with a wrapper of scalar ports (``dll_ctrl_cosim``) into
 ``folder/dll_ctrl.vvp`` and returns the deck lines. Each IP output that the logic
 reads is loaded by a kit ``sg13g2_buf_1`` whose output goes through an
@@ -323,7 +323,7 @@ its ``clk_logic`` edge. It takes about 17 s of CPU.
 Logic testbench
 ---------------
 
-``python -m tb.logic_bench`` (bench ``logic``) runs the reset test and the cases
+``python -m jingle_ramp.logic_bench`` (bench ``logic``) runs the reset test and the cases
 of ``tb/cases.py`` in cocotb on Icarus, each closed around the loop model
 (``model.loop.Plant``) as its plant (``tb/harness.py``). ``--params`` names
 another parameter file for the plant and ``--rtl`` another copy of the design.
@@ -422,7 +422,7 @@ applies each to a copy in a temporary folder, runs the logic testbench on the
 copy with ``--rtl`` and requires at least one counted failure. A slip that the
 testbench misses would stay in that test as a listed miss (an expected failure
 with its reason); there is none. The sign-off plants ``select_holdoff`` itself.
-The cases that failed on each, from ``python -m tb.logic_bench --rtl COPY`` on the
+The cases that failed on each, from ``python -m jingle_ramp.logic_bench --rtl COPY`` on the
 committed parameters and on the regenerated ones (below), both model:
 
 .. list-table::
@@ -453,7 +453,7 @@ committed parameters and on the regenerated ones (below), both model:
 Results
 -------
 
-All figures below are from ``python -m tb.logic_bench`` on the model, the RTL in Icarus.
+All figures below are from ``python -m jingle_ramp.logic_bench`` on the model, the RTL in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -468,7 +468,7 @@ All figures below are from ``python -m tb.logic_bench`` on the model, the RTL in
      - 31
      - 0
      - fail on ``overlap`` alone: best common target 14 mV from the window's edges against 19.6 mV
-   * - ``--params`` on the model bench's current typical fit (``python -m model.bench --corner typical`` on the committed netlists)
+   * - ``--params`` on the model bench's current typical fit (``python -m jingle_ramp.model_bench --corner typical`` on the committed netlists)
      - 0
      - 31
      - 0
@@ -481,7 +481,7 @@ release. The edges-stopped cases take the lowest level that fires to 0.155 V wit
 607 ps. In modes 1 and 2 the watchdog acts after 17 reference cycles without an edge and with
 ``min`` and ``miss`` set, and the loop relocks in Select high. The model bench's runs of the
 logic (``model.scenarios`` at 200 and 400 MHz on the regenerated parameters and their -40 and
-125 °C variants, run by hand through ``model.bench.run_logic``) give the same results with the
+125 °C variants, run by hand through ``jingle_ramp.model_bench.run_logic``) give the same results with the
 watchdog as without it.
 
 The drift cases differ between the two files. On the committed file miss_select_held recovers
