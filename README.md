@@ -129,15 +129,21 @@ last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on 
 `signoff/pending`, which also names every part not built yet. `.ci/run` installs what it uses,
 runs `make test`, then `signoff run` whole on every configuration in `signoff/` (each `*.toml` that is not a limits file), and prints `signoff/pending`.
 The sign-off also plants each `[[fault]]` of `signoff/dll.toml` in a copy of the project and
-requires a passing item to fail there. One is in place: Select control without its hold-off
-(`tests/faults/select_holdoff.patch`), which the logic testbench's flip cases must catch.
+requires a passing item to fail there. Two are in place: Select control without its hold-off
+(`tests/faults/select_holdoff.patch`), which the logic testbench's flip cases must catch, and
+the pump's mirror at half its ratio (`tests/faults/pump_mirror.patch`), which must move the
+model bench's narrowest bandwidth at 400 MHz past its limit. The five one-line slips of the
+logic in `tests/faults/logic_*.patch` are applied to copies of the RTL by
+`tests/test_logic_faults.py` under `make test`, and the logic testbench must count a failure on
+each.
 
 Other targets: `make bench-BLOCK CORNER=...` runs one block testbench (`benches/BLOCK.sp`) at one
 corner, `make vcsdl` the delay-line testbench (`make vcsdl-lowcode` at the lowest code of the high
 band's search, design review C1), `make loop-r1` the closed loop started with `ck_fb` lagging
 (design review R1), `make loop-full` the closed loop in one run with the logic through d_cosim,
-`make loop-halfstep` the loop at half the integration step (design review L8), and `make plots`
-the figures in `doc/`.
+`make loop-halfstep` the loop at half the integration step (design review L8), `make plots`
+the figures in `doc/`, and `make model-params` the logic testbench's plant,
+`model/params/typical.toml`, from the model bench's typical run.
 
 Each bench of `signoff/dll.toml` is a command in `jingle_ramp/` that can also be run by hand:
 `python -m jingle_ramp.loop`, `jingle_ramp.vcsdl`, `jingle_ramp.duty` and
