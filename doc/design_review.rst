@@ -485,3 +485,17 @@ watchdog and the testbench work. K1, D1, D2, D4, D5 and the findings on the plan
        document's open points, one pending line per row with its figure, limit and cause.
      - ``doc/design_notes.rst``: 66 notes in 745 lines. No pending row is longer than 300
        characters (``awk 'length > 300' signoff/pending`` prints nothing).
+   * - W2
+     - The Python packages imported each other both ways, and the slope search was written six
+       times, with copies that disagreed.
+     - major
+     - Four layers: ``sim`` (corners, ngspice runs, measurements, deck helpers, d_cosim, the
+       search), ``model`` on it, the cocotb testbenches ``tb`` on the model, and the bench
+       commands ``jingle_ramp`` on top. The loop bench calls the model's fit and the settling
+       run of ``tb`` instead of holding either. The search is ``sim/search.py``, beside the
+       RTL's, and the saw and duty decks walk tables generated from it.
+     - ``tests/test_layers.py`` parses every file of the four packages and fails on an upward
+       import (none today). ``tests/test_search.py``: threshold plants in both bands, the
+       saturated search, and ngspice walking the generated tables over all 64 answer
+       sequences as Python does. Model, og, delay-line, duty, saw and loop benches at typical
+       gave the figures of the code before the change (schematic and model, runs by hand).
