@@ -61,7 +61,7 @@ their reasons in `signoff/pending`.
 | bandwidth_widest_200, _400 | f_ref/f_bw ≥ 20 | 200 MHz: 28.8 / 30.3 / 21.4; 400 MHz: 25.1 / 26.4 / 19.96 | `model`, model | 200 MHz met; 400 MHz pending: fast |
 | bandwidth_narrowest_200, _400 | f_ref/f_bw ≤ 60 | 200 MHz: 44.2 / 45.6 / 36.9; 400 MHz: 40.6 / 41.9 / 35.4 | `model`, model | met |
 | period_jitter | ≤ 3 ps rms | not printed | no jitter estimate yet | pending |
-| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures of 25 cases (3 listed misses at 400 MHz, `logic-listed-misses`), 0 unknown outputs | `logic`, RTL in Icarus against the model | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures of 31 cases (three 400 MHz cases are listed, excused only if they miss their precondition alone; all three pass), 0 unknown outputs | `logic`, RTL in Icarus against the model | met |
 | flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 markers, slack ≥ 0 | not printed | the flow is later work | pending |
 
 The searched codes behind these figures: the delay-line testbench's logic search ends at 28,
@@ -87,19 +87,15 @@ Run times of the same sign-off run, on the machine's eight cores (`ci-time`, `lo
 
 | Bench | Corner | Time | Run |
 |---|---|---|---|
-| whole `.ci/run` | all | 42.3 min wall, against 45 allowed and 30 aimed at | sign-off run of this landing, clean clone |
-| every bench together | all | about 311 min wall | sign-off run of this landing |
-| `duty` | all, 42 runs | 106 min wall; 309 to 362 s ngspice CPU a 400 MHz sweep | sign-off run of this landing |
-| `loop` | typical | 1566 s CPU (fit 244, tree decks 27, start run 110, run 2 1185) | sign-off run of this landing |
-| `loop` | slow | 1291 s CPU | sign-off run of this landing |
-| `loop` | fast | 2171 s CPU (fit 257, tree decks 41, start run 120, run 2 1753) | sign-off run of this landing |
-| `loop` | all | 82 min wall | sign-off run of this landing |
-| `vcsdl` | typical / slow / fast | 400 MHz 586 / 550 / 638 s, 200 MHz 716 / 669 / 769 s ngspice CPU | sign-off run of this landing |
-| `vcsdl` | all | 71 min wall | sign-off run of this landing |
-| `model` | each | 174 to 196 s wall; 9 min in all | sign-off run of this landing |
-| `lockdet` | each | 294 to 322 s wall | sign-off run of this landing |
-| `lockwin` | each | 363 to 381 s wall; with `lockdet` 34 min in all | sign-off run of this landing |
-| `og` | each | 160 to 210 s wall; 9 min in all | sign-off run of this landing |
+| whole `.ci/run` | all | 36.8 min wall with both planted faults (spec check 2007 s, faults 114 s), against the plan's 35 and the 30 aimed at | sign-off run of this landing, clean clone |
+| `loop` | typical / slow / fast | 1295 / 1085 / 1790 s CPU, 1244 / 1024 / 1777 s wall | sign-off run of this landing |
+| `vcsdl` | typical / slow / fast | ngspice CPU (search and sweep) 400 MHz 493 / 453 / 512 s, 200 MHz 590 / 549 / 615 s; 498 to 667 s wall a run | sign-off run of this landing |
+| `duty` | all, 42 runs | 78 to 322 s wall a run, 87 min in all; 263 / 282 / 319 s ngspice CPU for the 400 MHz sweep at slow / typical / fast | sign-off run of this landing |
+| `model` | typical / slow / fast | 140 / 151 / 158 s wall | sign-off run of this landing |
+| `lockdet` | typical / slow / fast | 280 / 293 / 235 s wall | sign-off run of this landing |
+| `lockwin` | typical / slow / fast | 323 / 350 / 322 s wall | sign-off run of this landing |
+| `og` | typical / slow / fast | 150 / 150 / 135 s wall | sign-off run of this landing |
+| the two planted faults | typical, and each corner for the pump mirror | 114 s wall in all (the pump-mirror fault reruns the model bench at three corners) | sign-off run of this landing |
 
 ![lock transient](doc/lock_transient.png)
 
