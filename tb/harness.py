@@ -76,10 +76,8 @@ class Loop:
         status = read(dut.status, "status")
         record = dict(drive)
         record.update(cycle=len(self.records), ref=len(self.plant.history),
-                      duty=read(dut.duty, "duty"), status=status, lock=status & 1,
-                      loss_of_lock=(status >> 1) & 1, error=(status >> 2) & 1,
-                      status_sel=(status >> 3) & 1, status_band=(status >> 4) & 1,
-                      watchdog=(status >> 5) & 1)
+                      duty=read(dut.duty, "duty"), status=status)
+        record.update({name: (status >> bit) & 1 for bit, name in enumerate(STATUS)})
         sense = self.plant.logic_cycle(drive)
         record["plant"] = dict(sense)
         if self.override is not None:
