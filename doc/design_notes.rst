@@ -41,8 +41,8 @@ Start error read before the bias settled
 
 Armed at 10 ns, the first loop run read a start error of 409 ps against the 500 ps row, because
 with the ramps at ``vdd`` at the operating point the saw's gate line (about 1.5 pF on the 10 µA
-diode) takes about 50 ns to settle. Both ramps now start from ground, as after a reset, and the
-bias settles within 20 ns. The run was not kept.
+diode) takes about 50 ns to settle. Both ramps now start from ground, as after a clock that has run
+for a while, and the bias settles within 20 ns. The run was not kept.
 
 Single-cycle jumps of the error came from the integrator (design review L8)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -499,3 +499,9 @@ watchdog and the testbench work. K1, D1, D2, D4, D5 and the findings on the plan
        saturated search, and ngspice walking the generated tables over all 64 answer
        sequences as Python does. Model, og, delay-line, duty, saw and loop benches at typical
        gave the figures of the code before the change (schematic and model, runs by hand).
+   * - T1
+     - The documents omitted how long ``rst`` must be held, and overstated lock_time_400,
+       flip_recovery_400, bandwidth_widest_200 and the static error.
+     - major
+     - Logic document, README and pending rows state the limits found.
+     - Documents only, nothing run.

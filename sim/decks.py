@@ -144,8 +144,8 @@ def logic_loads():
 
 
 def top():
-    # the ramps start from ground, as after a reset; from the DC point, where they sit at vdd,
-    # the saw's current-source gate line takes some 50 ns to settle
+    # the ramps start from ground, as after a clock that has run for a while; from the DC point,
+    # where they sit at vdd, the saw's current-source gate line takes some 50 ns to settle
     return [f"xdut {TOP_PORTS} jingle_ramp", ".ic v(xdut.ramp1)=0 v(xdut.ramp2)=0"]
 
 

@@ -28,7 +28,8 @@ Ports
      - ``clk_logic`` from div4
    * - rst
      - in
-     - asserts at once, active high; released on the second ``clk`` edge after it falls
+     - asserts at once, active high; released on the second ``clk`` edge after it falls. Hold
+       ``rst`` high while ``ck_ref`` runs for at least 100 reference cycles.
    * - hit_s
      - in
      - synchronised hit flag from lockdet
@@ -83,6 +84,11 @@ rises on the same edge. The detector arms on the next falling edge of ``ck_ref``
 The search runs after every reset, in every mode. In mode 1 or 2 Select takes
 ``sel_value`` on the edge that drives the final code, and in mode 2 that edge
 drives the slope register's code and band instead of the searched ones.
+
+Hold ``rst`` high while ``ck_ref`` runs for at least 100 reference cycles. When
+it is released sooner after ``ck_ref`` starts, the band trial reads ramps whose
+bias has not settled, and at fast and 400 MHz the search then ends at code 31 in
+the low band with the error bit set.
 
 .. list-table:: Start-up, in logic cycles from the falling edge of ``rst``
    :header-rows: 1

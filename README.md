@@ -41,7 +41,7 @@ their reasons in `signoff/pending`.
 | lock_typical | ≥ 20 cycles | 23 | `loop` run 2, schematic | met |
 | lock_every_corner | ≥ 20 cycles | 23 / 0 (edges lost) / 22 | `loop` run 2, schematic | pending: slow |
 | lock_start_error | ≥ 500 ps | 609 / 658 / 602 | `loop` run 1, model | met |
-| static_phase_error | ≤ 30 ps | 8.1 / none (no locked cycle) / 13.8 | `loop` run 2, schematic | pending: slow |
+| static_phase_error | ≤ 30 ps | 8.1 / none (no locked cycle) / 13.8; a mean over run 2's 20 cycles after arming, which still hold part of the start error; not the settled error | `loop` run 2, schematic | pending: slow |
 | static_phase_error_stretch | ≤ 15 ps (stretch) | as above | `loop` run 2, schematic | not gated |
 | power | ≤ 6 mW at typical | 3.22 | `loop` run 2, schematic | met |
 | model_agreement | ≤ 20 % | 3.8 / none / 4.7 | `loop` run 2 and model | pending: slow |
@@ -55,10 +55,10 @@ their reasons in `signoff/pending`.
 | range_select_low | ≥ 0.6 T | 400 MHz: 0.570 / none / 0.608; 200 MHz: 0.606 / 0.686 / 0.727 (run fails) | `vcsdl`, schematic | pending |
 | range_overlap | ≥ 30° | 400 MHz: -13.4 / none / -1.8; 200 MHz: 36.3 / 67.2 / none | `vcsdl`, schematic | pending |
 | lock_time_200 | ≤ 200 cycles | 168 / 164 / 172 | `model`, model | met |
-| lock_time_400 | ≤ 200 cycles | 168 / 300 (runs that do not lock within 300 cycles) / 172 | `model`, model | pending: slow |
+| lock_time_400 | ≤ 200 cycles | 168 / 300 (runs that do not lock within 300 cycles) / 172 | `model`, model | pending: slow; typical and fast met on the model; at 400 MHz a tree delay in the range_overlap gap never locks, and a flip into it never recovers |
 | flip_recovery_200 | ≤ 60 cycles | 33 / 34 / 29 | `model`, model | met |
-| flip_recovery_400 | ≤ 60 cycles | 28 / 28 / 25 | `model`, model | met |
-| bandwidth_widest_200, _400 | f_ref/f_bw ≥ 20 | 200 MHz: 28.8 / 30.3 / 21.4; 400 MHz: 25.1 / 26.4 / 19.96 | `model`, model | 200 MHz met; 400 MHz pending: fast |
+| flip_recovery_400 | ≤ 60 cycles | 28 / 28 / 25 | `model`, model | met on the model; at 400 MHz a tree delay in the range_overlap gap never locks, and a flip into it never recovers |
+| bandwidth_widest_200, _400 | f_ref/f_bw ≥ 20 | 200 MHz: 28.8 / 30.3 / 21.4; 400 MHz: 25.1 / 26.4 / 19.96 | `model`, model | 200 MHz met at typical, slow and fast; both frequencies miss f_ref/20 at the fast-hot crossing (ff, 125 °C); 400 MHz pending: fast |
 | bandwidth_narrowest_200, _400 | f_ref/f_bw ≤ 60 | 200 MHz: 44.2 / 45.6 / 36.9; 400 MHz: 40.6 / 41.9 / 35.4 | `model`, model | met |
 | period_jitter | ≤ 3 ps rms | not printed | no jitter estimate yet | pending |
 | logic_bench, logic_cases, logic_reset | 0 failures, ≥ 6 cases, 0 unknown outputs | 0 failures of 31 cases (three 400 MHz cases are listed, excused only if they miss their precondition alone; all three pass), 0 unknown outputs | `logic`, RTL in Icarus against the model | met |
@@ -190,8 +190,9 @@ the top level's delay path alone, as described under Delay line below.
   sources through `sg13g2_buf_1`, which give them real edges. `rst` falls at 3 ns and `pd_en`
   rises at 5 ns, when the detector is armed and the phase error is first read.
 - **Start.** Run 1 starts from the logic's reset, which presets `vctrl` to `vinit`. In run 2 both
-  ramps start from ground, as after a reset (an initial condition on `ramp1` and `ramp2`),
-  and the slave nodes of polmux's two retiming flops start at the held Select. A short run of
+  ramps start from ground (an initial condition on `ramp1` and `ramp2`), and the slave nodes of
+  polmux's two retiming flops start at the held Select. Starting `ramp1` at ground puts the
+  saw's bias at its running level, as after a clock that has run for a while. A short run of
   the same deck from run 1's final level up to the arming cycle's `ck_int` edge comes first, and
   run 2 starts `vctrl` lower by what it gained there, so that it stands at run 1's level when the
   detector is armed (design notes, closed loop).
@@ -226,7 +227,7 @@ the top level's delay path alone, as described under Delay line below.
 | `loop.settling_flips` | 1 | Select changes from reset to the end |
 | `loop.transistor_start_error_ps` | 2 | signed error of the first cycle after arming |
 | `loop.locked_cycles` | 2 | length of the locked run that ends at the step |
-| `loop.static_error_ps` | 2 | magnitude of the mean error over the final 20 cycles of that run (the whole run if shorter) |
+| `loop.static_error_ps` | 2 | magnitude of the mean error over the final 20 cycles of that run (the whole run if shorter); a mean over run 2's 20 cycles after arming, which still hold part of the start error; not the settled error |
 | `loop.cycle_scatter_ps`, `loop.largest_jump_ps` | 2 | standard deviation and largest magnitude of the change from one of those cycles to the next |
 | `loop.power_mw` | 2 | mean of `vdd` times the IP's supply current over those cycles |
 | `loop.tree_delay_ps`, `loop.vctrl_locked_v` | 2 | mean lag of `ck_fb` after `dll_out`, and mean `vctrl`, over those cycles |
@@ -263,8 +264,8 @@ and `loop.step_mismatch_pct` are not printed, so their rows fail. In the same wa
   over the widened window. The range of a polarity is the delay span from `vl` to `vh`, over
   working steps only, as a share of the period. `vcsdl.miss_disagreements` counts the ramps for
   which hitdet's `miss` disagrees with `dll_out`, and `vcsdl.cpu_s` is the ngspice CPU time of both
-  decks. The largest time step is a 125th of the period. Both decks start the ramps from ground and
-  polmux's retiming flops holding the non-inverted clock. A polarity whose delay is not monotonic
+  decks. The largest time step is a 125th of the period. Both decks start the ramps from ground, as
+  run 2 does, with polmux's retiming flops holding the non-inverted clock. A polarity whose delay is not monotonic
   fails the run, and the other polarity's figures are still printed.
 
 ## Layout
