@@ -87,15 +87,15 @@ Run times of the same sign-off run, on the machine's eight cores (`ci-time`, `lo
 
 | Bench | Corner | Time | Run |
 |---|---|---|---|
-| whole `.ci/run` | all | 36.8 min wall with both planted faults (spec check 2007 s, faults 114 s), against the plan's 35 and the 30 aimed at | sign-off run of this landing, clean clone |
-| `loop` | typical / slow / fast | 1295 / 1085 / 1790 s CPU, 1244 / 1024 / 1777 s wall | sign-off run of this landing |
-| `vcsdl` | typical / slow / fast | ngspice CPU (search and sweep) 400 MHz 493 / 453 / 512 s, 200 MHz 590 / 549 / 615 s; 498 to 667 s wall a run | sign-off run of this landing |
-| `duty` | all, 42 runs | 78 to 322 s wall a run, 87 min in all; 263 / 282 / 319 s ngspice CPU for the 400 MHz sweep at slow / typical / fast | sign-off run of this landing |
-| `model` | typical / slow / fast | 140 / 151 / 158 s wall | sign-off run of this landing |
-| `lockdet` | typical / slow / fast | 280 / 293 / 235 s wall | sign-off run of this landing |
-| `lockwin` | typical / slow / fast | 323 / 350 / 322 s wall | sign-off run of this landing |
-| `og` | typical / slow / fast | 150 / 150 / 135 s wall | sign-off run of this landing |
-| the two planted faults | typical, and each corner for the pump mirror | 114 s wall in all (the pump-mirror fault reruns the model bench at three corners) | sign-off run of this landing |
+| whole `.ci/run` | all | 40.5 min wall with both planted faults (spec check 2183 s, faults 146 s), against the plan's 35 and the 30 aimed at | sign-off run of this landing, clean clone |
+| `loop` | typical / slow / fast | 1406 / 1080 / 1944 s CPU, 1354 / 1029 / 1938 s wall | sign-off run of this landing |
+| `vcsdl` | typical / slow / fast | ngspice CPU (search and sweep) 400 MHz 530 / 495 / 527 s, 200 MHz 635 / 622 / 678 s; 542 to 734 s wall a run | sign-off run of this landing |
+| `duty` | all, 42 runs | 95 to 326 s wall a run, 94 min in all; 286 / 282 / 324 s ngspice CPU for the 400 MHz sweep at slow / typical / fast | sign-off run of this landing |
+| `model` | typical / slow / fast | 167 / 164 / 164 s wall | sign-off run of this landing |
+| `lockdet` | typical / slow / fast | 329 / 348 / 293 s wall | sign-off run of this landing |
+| `lockwin` | typical / slow / fast | 356 / 381 / 345 s wall | sign-off run of this landing |
+| `og` | typical / slow / fast | 196 / 192 / 169 s wall | sign-off run of this landing |
+| the two planted faults | typical, and each corner for the pump mirror | 146 s wall in all (the pump-mirror fault reruns the model bench at three corners) | sign-off run of this landing |
 
 ![lock transient](doc/lock_transient.png)
 
@@ -107,7 +107,7 @@ The lock transients are the loop bench at typical (run 1 on the model, run 2 on 
 against the fitted model's run of the same step) and run 2 at slow, which has no locked cycle
 (`lock_every_corner`). Both come from the sign-off run of this landing, whose run folders were
 copied to those that `make loop` fills. The tuning plot shows both polarities at typical, slow and
-fast at 400 MHz from the delay-line runs named on it. `make plots` makes all three.
+fast at 400 MHz from the same run's delay-line folders, copied to those named on it. `make plots` makes all three.
 
 ## Running it
 
