@@ -107,7 +107,8 @@ The lock transients are the loop bench at typical (run 1 on the model, run 2 on 
 against the fitted model's run of the same step) and run 2 at slow, which has no locked cycle
 (`lock_every_corner`). Both come from the sign-off run of this landing, whose run folders were
 copied to those that `make loop` fills. The tuning plot shows both polarities at typical, slow and
-fast at 400 MHz from the same run's delay-line folders, copied to those named on it. `make plots` makes all three.
+fast at 400 MHz from the same run's delay-line folders, copied to those named on it. `make plots`
+makes all three.
 
 ## Running it
 
@@ -227,7 +228,7 @@ the top level's delay path alone, as described under Delay line below.
 | `loop.settling_flips` | 1 | Select changes from reset to the end |
 | `loop.transistor_start_error_ps` | 2 | signed error of the first cycle after arming |
 | `loop.locked_cycles` | 2 | length of the locked run that ends at the step |
-| `loop.static_error_ps` | 2 | magnitude of the mean error over the final 20 cycles of that run (the whole run if shorter); a mean over run 2's 20 cycles after arming, which still hold part of the start error; not the settled error |
+| `loop.static_error_ps` | 2 | magnitude of the mean error over the final 20 cycles of that run (the whole run if shorter); those cycles still hold part of the start error, so this is not the settled error |
 | `loop.cycle_scatter_ps`, `loop.largest_jump_ps` | 2 | standard deviation and largest magnitude of the change from one of those cycles to the next |
 | `loop.power_mw` | 2 | mean of `vdd` times the IP's supply current over those cycles |
 | `loop.tree_delay_ps`, `loop.vctrl_locked_v` | 2 | mean lag of `ck_fb` after `dll_out`, and mean `vctrl`, over those cycles |
@@ -265,8 +266,8 @@ and `loop.step_mismatch_pct` are not printed, so their rows fail. In the same wa
   working steps only, as a share of the period. `vcsdl.miss_disagreements` counts the ramps for
   which hitdet's `miss` disagrees with `dll_out`, and `vcsdl.cpu_s` is the ngspice CPU time of both
   decks. The largest time step is a 125th of the period. Both decks start the ramps from ground, as
-  run 2 does, with polmux's retiming flops holding the non-inverted clock. A polarity whose delay is not monotonic
-  fails the run, and the other polarity's figures are still printed.
+  run 2 does, with polmux's retiming flops holding the non-inverted clock. A polarity whose delay
+  is not monotonic fails the run, and the other polarity's figures are still printed.
 
 ## Layout
 
