@@ -505,3 +505,9 @@ watchdog and the testbench work. K1, D1, D2, D4, D5 and the findings on the plan
      - major
      - Logic document, README and pending rows state the limits found.
      - Documents only, nothing run.
+   * - T2
+     - The documents tied the error bit at fast and 400 MHz to an early ``rst`` release
+       alone; the fast-hot crossing ends there with ``rst`` held.
+     - major
+     - Logic document, README and ``band-gap`` row state it.
+     - Documents only, nothing run.

@@ -90,6 +90,10 @@ it is released sooner after ``ck_ref`` starts, the band trial reads ramps whose
 bias has not settled, and at fast and 400 MHz the search then ends at code 31 in
 the low band with the error bit set.
 
+At the fast-hot crossing (ff, 125 °C, 1.26 V) and 400 MHz the search ends at
+code 31 in the low band with the error bit set even with ``rst`` held, because
+the band trial at code 20 hits.
+
 .. list-table:: Start-up, in logic cycles from the falling edge of ``rst``
    :header-rows: 1
 
