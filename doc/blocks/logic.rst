@@ -92,7 +92,11 @@ the low band with the error bit set.
 
 At the fast-hot crossing (ff, 125 °C, 1.26 V) and 400 MHz the search ends at
 code 31 in the low band with the error bit set even with ``rst`` held, because
-the band trial at code 20 hits.
+the band trial at code 20 hits. This comes from a schematic run of the top
+level's delay path at that corner, with ``ramp1`` started at ground as a held
+``rst`` leaves it and ``hit`` read on the last 6 of 12 ramps; no bench of the
+project repeats that run, and the delay-line testbench has not been run at the
+crossings.
 
 .. list-table:: Start-up, in logic cycles from the falling edge of ``rst``
    :header-rows: 1

@@ -68,8 +68,9 @@ The searched codes behind these figures: the delay-line testbench's logic search
 31 (error bit) and 22 at 400 MHz and at 24, 31 and 21 (low band) at 200 MHz; the model's search
 in the loop and model benches ends at 29, 31 and 23 at 400 MHz. At the fast-hot crossing (ff,
 125 °C, 1.26 V) and 400 MHz the search ends at 31 in the low band with the error bit set,
-because the band trial at code 20 hits. The loop bench's run 1 is the fitted model with the
-logic from reset, and its run 2 the whole transistor top level from run 1's state (Testbench
+because the band trial at code 20 hits. The logic document's Start-up and slope search names
+the schematic run that showed it. The loop bench's run 1 is the fitted model with the logic
+from reset, and its run 2 the whole transistor top level from run 1's state (Testbench
 conditions below).
 
 The project's own rows for cases of the design review run in the same sign-off at every corner,
